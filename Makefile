@@ -1,0 +1,42 @@
+# nowdroop-tracking-pll
+
+PYTHON ?= python3
+CORNER ?= tt
+HAND := build/hand
+
+.PHONY: all test unit signoff pending blocks loop loop-plot behavioural tables clean
+
+all: loop-plot
+
+# everything that CI runs
+test: unit signoff pending
+
+unit:
+	$(PYTHON) -m pytest tests -q
+
+signoff:
+	signoff run signoff/pll.toml
+
+pending:
+	@echo "open items (signoff/pending):"
+	@grep -v '^#' signoff/pending | sed '/^$$/d'
+
+# one bench at one corner, through signoff
+blocks loop:
+	signoff sim signoff/pll.toml $@ --corner $(CORNER)
+
+# closed loop at a corner outside signoff, with its lock transient
+loop-plot:
+	$(PYTHON) benches/pll_bench.py loop --hand $(CORNER) --folder $(HAND)
+	$(PYTHON) benches/plot_lock.py $(HAND)/loop/$(CORNER) doc/plots/lock_transient_$(CORNER).png
+
+# the loop closed on behavioural blocks
+behavioural:
+	$(PYTHON) benches/pllbench/loop.py $(CORNER) model
+
+# gm/ID and delay tables (committed; rerun after a kit change)
+tables:
+	$(PYTHON) sizing/tables.py
+
+clean:
+	rm -rf build .pytest_cache

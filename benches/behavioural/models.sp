@@ -1,0 +1,79 @@
+* behavioural stand-ins for closing the loop first
+* Each subcircuit has the ports of the transistor block of the same name
+* without the _model suffix, and is fitted to the numbers of the plan.
+
+.subckt ref_buffer_model in out vdd vss
+* two kit inverters, as the real receiver
+xa vss vdd in mid INVx1_ASAP7_75t_R
+xb vss vdd mid out INVx2_ASAP7_75t_R
+.ends
+
+* digital gates act on 0/vdd levels through bridges with set delays
+.model to_digital adc_bridge(in_low=0.3 in_high=0.4 rise_delay=1e-12 fall_delay=1e-12)
+.model to_analog dac_bridge(out_low=0 out_high=0.7 out_undef=0.35 t_rise=10e-12 t_fall=10e-12)
+.model flop d_dff(clk_delay=5e-12 set_delay=5e-12 reset_delay=5e-12 rise_delay=5e-12 fall_delay=5e-12)
+.model both d_and(rise_delay=50e-12 fall_delay=5e-12)
+.model high d_pullup
+
+.subckt pfd_model ref fb up upb dn dnb vdd vss
+abridge [ref fb] [dref dfb] to_digital
+aone one high
+aup one dref NULL dreset dup dupb flop
+adn one dfb NULL dreset ddn ddnb flop
+areset [dup ddn] dreset both
+aout [dup dupb ddn ddnb] [up upb dn dnb] to_analog
+.ends
+
+.subckt divider_model vco n0 n1 n2 n3 n4 rst fb vdd vss params: ratio=16
+abridge [vco rst] [dvco drst] to_digital
+arun drst drun invert
+agate [dvco drun] dclock gate
+adiv dclock dfb count
+.model count d_fdiv(div_factor={ratio} high_cycles={ratio/2} i_count=0 rise_delay=5e-12 fall_delay=5e-12)
+.model invert d_inverter(rise_delay=1e-12 fall_delay=1e-12)
+.model gate d_and(rise_delay=1e-12 fall_delay=1e-12)
+aout [dfb] [fb] to_analog
+.ends
+
+.subckt ref_guard_model up dn ref arm hold ret vdd vss
+rhold hold vss 1k
+rret ret vss 1k
+.ends
+
+* up and down currents of (icode + 1) x 7.5 uA
+.subckt pump_model up upb dn dnb hold ret icode0 icode1 icode2 iref vctrl vdd vss
+bpump vss vctrl i = {37.5u} * (0.5 + 0.5*tanh((v(up)-0.35)*40)) * (0.5 - 0.5*tanh((v(hold)-0.35)*40))
++ - {37.5u} * (0.5 + 0.5*tanh((v(dn)-0.35)*40)) * (0.5 - 0.5*tanh((v(hold)-0.35)*40))
+.ends
+
+.subckt bias_model en iref vdd vss
+riref iref vss 10k
+.ends
+
+.subckt filter_model vctrl precharge vdd vss
+r1 vctrl top {1k*res_scale}
+c1 top vss {140p*cap_scale}
+c2 vctrl vss {0.2p*cap_scale}
+.ends
+
+* code 0: every unit's bottom plate at vss
+.subckt modulator_model vctrl code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 slew hold vdd vss
+cunits vctrl vss {15*0.36p*cap_scale}
+.ends
+
+.subckt vco_bias_model vctrl vbn vbp vdd vss
+ebn vbn vss vctrl vss 1
+ebp vbp vss vctrl vss 1
+.ends
+
+* f = 4 GHz exp(4 /V (vbn - 0.35 V)); the phase in cycles is the voltage on cphase
+.subckt ring_model vbn vbp band0 band1 band2 vco vdd vss
+bphase vss phase i = 4e9 * exp(4 * (v(vbn, vss) - 0.35))
+cphase phase vss 1 ic=0
+rphase phase vss 1e15
+bvco vco vss v = 0.35 + 0.35 * tanh(8 * sin(2 * 3.14159265 * v(phase)))
+.ends
+
+.subckt clock_switch_model ref vco sel0 sel1 force_pll rst out vdd vss
+eout out vss vco vss 1
+.ends

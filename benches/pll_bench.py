@@ -1,0 +1,96 @@
+#!/usr/bin/env python3
+"""PLL command bench"""
+
+import argparse
+import sys
+import time
+from pathlib import Path
+
+sys.path[:0] = [str(Path(__file__).resolve().parents[1]), str(Path(__file__).resolve().parent)]
+
+from pllbench import divider, loop, pfd, pump, ring, sensitivity  # noqa: E402
+from pllbench.common import Context, SimulationError  # noqa: E402
+from nowdroop.measure import MeasurementError  # noqa: E402
+
+TARGETS = {"3p0": 3.0, "4p0": 4.0, "4p5": 4.5}
+
+
+def report(figures, prefix=""):
+    for name, value in figures.items():
+        print(f"{prefix}{name} = {value:.6g}", flush=True)
+
+
+def step(title, function, *args, **kwargs):
+    print(f"# {title}", flush=True)
+    started = time.time()
+    figures = function(*args, **kwargs)
+    print(f"# {title} took {time.time() - started:.0f} s", flush=True)
+    return figures
+
+
+def lock_points(figures):
+    return {key: (int(figures[f"band_{key}"]), figures[f"vctrl_lock_{key}"]) for key in TARGETS}
+
+
+def blocks(ctx):
+    figures = {}
+
+    # pump first, because its window bounds the ring's tuning
+    figures |= step("pump, bias and filter", pump.measure, ctx)
+    report(figures)
+    low, high = figures["pump_window_low_v"], figures["pump_window_high_v"]
+
+    found = step("ring over bands and lock points", ring.measure, ctx, low, high)
+    report(found)
+    figures |= found
+
+    found = step("divider and clock switch", divider.measure, ctx)
+    found["divider_headroom_pct"] = 100.0 * (found["divider_fmax_ghz"] / figures["ring_fmax_ghz"] - 1.0)
+    report(found)
+    figures |= found
+
+    found = step("pfd and reference guard", pfd.measure, ctx)
+    report(found)
+    figures |= found
+
+    found = step("supply sensitivity at 150 MHz", sensitivity.measure, ctx, lock_points(figures))
+    report(found)
+    figures |= found
+
+    band, vctrl = lock_points(figures)["4p0"]
+    found = {"power_mw": step("power at 4.0 GHz in lock", loop.power, ctx, band, vctrl)}
+    report(found)
+    return figures | found
+
+
+def closed_loop(ctx):
+    band, vctrl = step("lock point at 4.0 GHz", ring.lock_point, ctx, 4.0)
+    report({"band": band, "vctrl_preset_v": vctrl})
+    figures, traces = step("closed loop from a phase error", loop.run, ctx, band, vctrl)
+    for index, error in enumerate(traces["errors"]):
+        print(f"# cycle {index} phase error {error * 1e12:.1f} ps")
+    report(figures)
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("mode", choices=["blocks", "loop"])
+    parser.add_argument("--hand", metavar="CORNER", help="run outside signoff at a corner of the locked limits")
+    parser.add_argument("--folder", default="build/hand")
+    arguments = parser.parse_args()
+    try:
+        if arguments.hand:
+            ctx = Context.by_hand(arguments.hand, Path(arguments.folder) / arguments.mode / arguments.hand)
+        else:
+            ctx = Context.from_signoff()
+        print(f"# bench {arguments.mode} at {ctx.corner}: {ctx.vdd} V, {ctx.temp} C, {ctx.params}", flush=True)
+        (blocks if arguments.mode == "blocks" else closed_loop)(ctx)
+    except (SimulationError, MeasurementError) as failure:
+        print(f"# bench {arguments.mode} stopped: {failure}", flush=True)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

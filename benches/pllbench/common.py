@@ -1,0 +1,161 @@
+"""Corner context and ngspice runs for the command benches"""
+
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+LIMITS = ROOT / "signoff" / "pll.limits.toml"
+
+# ngspice prints these when a run is worthless, whatever its exit code
+FATAL = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
+                   r"interrupted due to error|no such command|undefined parameter|unable to open")
+VALUE = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Context:
+    """One corner of one bench run: header, cell netlist, parameters and a run folder"""
+
+    def __init__(self, corner, vdd, temp, params, header, netlist, folder):
+        self.corner = corner
+        self.vdd = float(vdd)
+        self.temp = float(temp)
+        self.params = {key: float(value) for key, value in params.items()}
+        self.header = Path(header)
+        self.netlist = Path(netlist)
+        self.dir = Path(folder)
+        self.dir.mkdir(parents=True, exist_ok=True)
+        self.environment = dict(os.environ)
+
+    @classmethod
+    def from_signoff(cls):
+        """The corner that signoff hands to a command bench"""
+        need = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+        missing = [name for name in need if not os.environ.get(name)]
+        if missing:
+            raise SimulationError(f"not run by signoff: {', '.join(missing)} unset")
+        params = {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("res_scale", "cap_scale", "wire_scale")}
+        return cls(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_VDD"], os.environ["SIGNOFF_TEMP"], params,
+                   os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"])
+
+    @classmethod
+    def by_hand(cls, corner, folder, temp=None, vdd=None):
+        """A corner of the locked limits, with the project's own subcircuits, for work outside signoff"""
+        table = tomllib.loads(LIMITS.read_text())
+        entry = next((item for item in table["corner"] if item["name"] == corner), None)
+        if entry is None:
+            raise SimulationError(f"no corner {corner} in {LIMITS.name}")
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        vdd = entry["vdd"] if vdd is None else vdd
+        temp = entry["temp"] if temp is None else temp
+        pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+        lines = [f".include {pdk}/asap7/models/ngspice/7nm_{entry['process'].upper()}.pm", ".option seed=1",
+                 f".temp {temp}", f".param vdd={vdd}"]
+        lines += [f".param {key}={value}" for key, value in entry["params"].items()]
+        (folder / "header.spice").write_text("\n".join(lines) + "\n")
+        (folder / "cells.spice").write_text(_own_cells(pdk))
+        (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+                                           f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+        context = cls(corner, vdd, temp, entry["params"], folder / "header.spice", folder / "cells.spice", folder)
+        context.environment["SPICE_USERINIT_DIR"] = str(folder)
+        return context
+
+    def param(self, name):
+        return self.params[name]
+
+    def simulate(self, name, body, timeout=3600):
+        """Run one deck; returns the log text. Any ngspice error raises SimulationError"""
+        deck = self.dir / f"{name}.sp"
+        log = self.dir / f"{name}.log"
+        kit = self._kit_loads(name, body)
+        deck.write_text(f"{name}\n.include {self.header}\n.include {self.netlist}\n{kit}{body.strip()}\n.end\n")
+        try:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir, env=self.environment,
+                                  capture_output=True, text=True, timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise SimulationError(f"{name}: ngspice had not finished after {timeout} s") from None
+        text = done.stdout + done.stderr
+        log.write_text(text)
+        if done.returncode != 0 or FATAL.search(text):
+            found = FATAL.search(text)
+            reason = found.group(0).strip() if found else f"exit code {done.returncode}"
+            raise SimulationError(f"{name}: ngspice failed ({reason}); see {log}")
+        return text
+
+    def _kit_loads(self, name, body):
+        """Kit cells that the deck uses as sources or loads and the cell netlist lacks"""
+        text = body + "".join(Path(path).read_text() for path in re.findall(r"(?im)^\.include\s+(\S+)", body))
+        defined = {cell.lower() for cell in re.findall(r"(?im)^\.subckt\s+(\S+)", self.netlist.read_text())}
+        wanted = sorted({cell for cell in KIT_NAME.findall(text) if cell.lower() not in defined})
+        if not wanted:
+            return ""
+        pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+        path = self.dir / f"{name}.kit.spice"
+        path.write_text("\n".join(_kit_cell(_kit_text(pdk, cell), cell) for cell in wanted) + "\n")
+        return f".include {path}\n"
+
+    def measures(self, text, names):
+        """The values that .meas or print gave for each name; a missing or failed one raises"""
+        found = {key.lower(): float(value) for key, value in VALUE.findall(text)}
+        missing = [name for name in names if name.lower() not in found]
+        if missing:
+            raise SimulationError(f"no value printed for {', '.join(missing)}")
+        return {name: found[name.lower()] for name in names}
+
+    def table(self, file, names):
+        """Columns written by wrdata: one time column, then a (time, value) pair per vector"""
+        path = self.dir / file
+        if not path.exists():
+            raise SimulationError(f"{file} was not written")
+        data = np.loadtxt(path, ndmin=2)
+        if data.shape[1] != 2 * len(names) or len(data) < 2:
+            raise SimulationError(f"{file} holds {data.shape[1]} columns, not {2 * len(names)}")
+        # ngspice can write a breakpoint twice; keep the later point of a repeated time
+        keep = np.append(np.diff(data[:, 0]) > 0, True)
+        data = data[keep]
+        columns = {"time": data[:, 0]}
+        columns.update({name: data[:, 2 * index + 1] for index, name in enumerate(names)})
+        return columns
+
+
+KIT_NAME = re.compile(r"(?i)\b(\w+_ASAP7_75t_(?:SL|L|R))\b")
+
+
+def _kit_text(pdk, name):
+    flavour = name.rsplit("_", 1)[1].upper()
+    return Path(pdk, "asap7", "netlist", f"asap7sc7p5t_28_{flavour}.sp").read_text()
+
+
+def _own_cells(pdk):
+    """Every subcircuit of spice/, with any kit cell it calls copied in as ngspice reads it"""
+    text = "\n".join(path.read_text() for path in sorted((ROOT / "spice").glob("*.sp")))
+    for name in sorted(set(KIT_NAME.findall(text))):
+        text += "\n" + _kit_cell(_kit_text(pdk, name), name)
+    return text + "\n"
+
+
+def _kit_cell(kit, name):
+    parts, name = {}, name.lower()
+    for part in re.split(r"(?im)^\.subckt\s", kit)[1:]:
+        parts[part.split(None, 1)[0].lower()] = ".subckt " + part.split("\n.ends", 1)[0] + "\n.ends\n"
+    done, queue, out = set(), [name], []
+    while queue:
+        key = queue.pop()
+        if key in done:
+            continue
+        done.add(key)
+        body = parts[key].replace("\n+", " ")
+        body = re.sub(r"(?m)^M(\w+)", r"NM\1", body)
+        body = re.sub(r"(?i)\s+W=\S+", "", body)
+        out.append(body)
+        queue += [word.lower() for word in re.findall(r"(?m)^x\S+\s.*\s(\S+)\s*$", body) if word.lower() in parts]
+    return "\n".join(reversed(out))

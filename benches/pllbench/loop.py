@@ -1,0 +1,141 @@
+"""Closed loop from preset codes"""
+
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path[:0] = [str(Path(__file__).resolve().parents[2]), str(Path(__file__).resolve().parents[1])]
+
+from nowdroop import measure  # noqa: E402
+from pllbench.common import Context, SimulationError  # noqa: E402
+
+BLOCKS = ["ref_buffer", "pfd", "ref_guard", "bias", "pump", "filter", "modulator", "vco_bias", "ring", "divider", "clock_switch"]
+BEHAVIOURAL = Path(__file__).resolve().parents[1] / "behavioural" / "models.sp"
+REFERENCE_PERIOD = 4e-9
+SETTLED_CYCLES = 20
+RESET_RELEASE = 1e-9
+
+
+def bits(value, count):
+    return [(value >> index) & 1 for index in range(count)]
+
+
+def top(choice, band, icode, ratio):
+    """The PLL netlist with each block as transistors or as its behavioural stand-in"""
+    name = {block: block + ("_model" if choice.get(block) == "model" else "") for block in BLOCKS}
+    logic = {f"band{index}": bit for index, bit in enumerate(bits(band, 3))}
+    logic |= {f"icode{index}": bit for index, bit in enumerate(bits(icode, 3))}
+    logic |= {f"n{index}": bit for index, bit in enumerate(bits(ratio, 5))}
+    logic |= {f"code{index}": 0 for index in range(15)}
+    logic |= {"en": 1, "arm": 0, "precharge": 0, "slew": 0, "mod_hold": 0, "sel0": 0, "sel1": 1, "force_pll": 0}
+    codes = " ".join(f"code{index}" for index in range(15))
+    divider = name["divider"] + (f" params: ratio={ratio}" if choice.get("divider") == "model" else "")
+    lines = [
+        "* static codes from the controller, as logic levels",
+        *(f"vl_{net} {net} vss {{{level}*vdd}}" for net, level in logic.items()),
+        f"vl_rst rst vss pwl(0 {{vdd}} {RESET_RELEASE} {{vdd}} {RESET_RELEASE + 20e-12} 0)",
+        "",
+        "* blocks",
+        f"xref ref_source ref vdd vss {name['ref_buffer']}",
+        f"xpfd ref fb up upb dn dnb vdd vss {name['pfd']}",
+        f"xguard up dn ref arm hold ret vdd vss {name['ref_guard']}",
+        f"xbias en iref vdd vss {name['bias']}",
+        f"xpump up upb dn dnb hold ret icode0 icode1 icode2 iref vctrl vdd vss {name['pump']}",
+        f"xfilter vctrl precharge vdd vss {name['filter']}",
+        f"xmod vctrl {codes} slew mod_hold vdd vss {name['modulator']}",
+        f"xvbias vctrl vbn vbp vdd vss {name['vco_bias']}",
+        f"xring vbn vbp band0 band1 band2 vco vdd vss {name['ring']}",
+        f"xdiv vco n0 n1 n2 n3 n4 rst fb vdd vss {divider}",
+        f"xswitch ref vco sel0 sel1 force_pll rst out vdd vss {name['clock_switch']}",
+        "",
+        "* spine input, on its own supply so that PLL power excludes it",
+        "xspine vss vdd_spine out spine_in INVx4_ASAP7_75t_R",
+        "cspine spine_in vss 2f",
+    ]
+    if "model" in choice.values():
+        lines.insert(0, f".include {BEHAVIOURAL}")
+    return "\n".join(lines)
+
+
+def deck(choice, band, icode, ratio, vctrl, vdd, first_edge, stop, step="2p", filter_top="xfilter.top"):
+    """Reference through a real edge into ref_buffer; vctrl and the top of C1 preset to the lock voltage"""
+    return f"""
+vsupply vdd 0 {vdd}
+vspine vdd_spine 0 {vdd}
+vground vss 0 0
+vreference ref_source vss pulse(0 {vdd} {first_edge} 15p 15p {REFERENCE_PERIOD / 2 - 15e-12} {REFERENCE_PERIOD})
+{top(choice, band, icode, ratio)}
+.ic v(vctrl)={vctrl} v({filter_top})={vctrl}{" v(xring.phase)=0" if choice.get("ring") == "model" else ""}
+.option method=trap
+.control
+tran {step} {stop} 0 {step}
+wrdata loop.dat v(ref) v(fb) v(vctrl) i(vsupply)
+.endc
+"""
+
+
+def edges(ctx, vdd):
+    data = ctx.table("loop.dat", ["ref", "fb", "vctrl", "isupply"])
+    level = vdd / 2
+    return data, measure.crossings(data["time"], data["ref"], level), measure.crossings(data["time"], data["fb"], level)
+
+
+def run(ctx, band, vctrl, icode=4, ratio=16, choice=None, lead=300e-12, cycles=60, step="2p", filter_top="xfilter.top", check=True):
+    """Closed loop from a phase error of lead (fb lagging); returns its figures and the traces"""
+    choice = choice or {}
+
+    # find the first fb edge with the reference parked beyond it
+    probe = deck(choice, band, icode, ratio, vctrl, ctx.vdd, 1.0, RESET_RELEASE + 2.5 * REFERENCE_PERIOD, step, filter_top)
+    ctx.simulate("loop_probe", probe)
+    _, _, feedback = edges(ctx, ctx.vdd)
+    feedback = feedback[feedback > RESET_RELEASE]
+    if len(feedback) < 1:
+        raise SimulationError("no fb edge after the reset in the probe run")
+
+    # lead the first fb edge after the reset, so that no fb edge goes unanswered
+    first_edge = feedback[0] - lead - 7e-12
+
+    # close the loop with the reference leading the first fb edge
+    stop = first_edge + cycles * REFERENCE_PERIOD + 1e-9
+    ctx.simulate("loop", deck(choice, band, icode, ratio, vctrl, ctx.vdd, first_edge, stop, step, filter_top))
+    data, reference, feedback = edges(ctx, ctx.vdd)
+    errors = measure.phase_errors(reference, feedback)
+    if not check:
+        return {}, {"reference": reference, "errors": errors, "data": data}
+    if len(errors) < SETTLED_CYCLES + 5:
+        raise SimulationError(f"only {len(errors)} reference cycles")
+    figures = {
+        "cpu_s": cpu_seconds(ctx, "loop"),
+        "start_error_ps": abs(errors[0]) * 1e12,
+        "phase_error_ps": measure.settled_error(errors, SETTLED_CYCLES) * 1e12,
+        "vctrl_final_v": float(np.mean(data["vctrl"][-200:])),
+        "cycles": len(errors),
+    }
+    return figures, {"reference": reference, "errors": errors, "data": data}
+
+
+def cpu_seconds(ctx, name):
+    found = re.findall(r"Total analysis time \(seconds\) = (\S+)", (ctx.dir / f"{name}.log").read_text())
+    if not found:
+        raise SimulationError(f"{name}: ngspice printed no analysis time")
+    return float(found[-1])
+
+
+def power(ctx, band, vctrl, icode=4, ratio=16, choice=None, filter_top="xfilter.top"):
+    """Supply power in lock, averaged over the last two reference periods of a short run"""
+    _, traces = run(ctx, band, vctrl, icode, ratio, choice, lead=5e-12, cycles=4, filter_top=filter_top, check=False)
+    data = traces["data"]
+    stop = data["time"][-1]
+    return measure.average_power(data["time"], data["isupply"], ctx.vdd, stop - 2 * REFERENCE_PERIOD, stop) * 1e3
+
+
+if __name__ == "__main__":
+    corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
+    mode = sys.argv[2] if len(sys.argv) > 2 else "model"
+    context = Context.by_hand(corner, f"/tmp/work/loop/{corner}_{mode}")
+    chosen = {block: "model" for block in BLOCKS} if mode == "model" else {}
+    values, _ = run(context, 4, 0.35, choice=chosen, filter_top="xfilter.top")
+    for key, value in values.items():
+        print(f"{key} = {value:.6g}")
