@@ -29,9 +29,9 @@ class Context:
         self.vdd = float(vdd)
         self.temp = float(temp)
         self.params = {key: float(value) for key, value in params.items()}
-        self.header = Path(header)
-        self.netlist = Path(netlist)
-        self.dir = Path(folder)
+        self.header = Path(header).resolve()
+        self.netlist = Path(netlist).resolve()
+        self.dir = Path(folder).resolve()
         self.dir.mkdir(parents=True, exist_ok=True)
         self.environment = dict(os.environ)
 

@@ -132,10 +132,14 @@ def power(ctx, band, vctrl, icode=4, ratio=16, choice=None, filter_top="xfilter.
 
 
 if __name__ == "__main__":
+    # corner, then the blocks on transistors ("all" or none for every block behavioural)
     corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
-    mode = sys.argv[2] if len(sys.argv) > 2 else "model"
-    context = Context.by_hand(corner, f"/tmp/work/loop/{corner}_{mode}")
-    chosen = {block: "model" for block in BLOCKS} if mode == "model" else {}
-    values, _ = run(context, 4, 0.35, choice=chosen, filter_top="xfilter.top")
+    real = sys.argv[2:] if len(sys.argv) > 2 else []
+    real = BLOCKS if real == ["all"] else real
+    label = "_".join(real) if real else "model"
+    context = Context.by_hand(corner, f"build/hand/swap/{corner}_{label}")
+    chosen = {block: "model" for block in BLOCKS if block not in real}
+    band, vctrl = (4, 0.35) if "ring" not in real else (int(sys.argv[-2]), float(sys.argv[-1]))
+    values, _ = run(context, band, vctrl, choice=chosen)
     for key, value in values.items():
         print(f"{key} = {value:.6g}")
