@@ -17,3 +17,73 @@ Sizing tables: flat gm/ID columns
 ---------------------------------
 
 Device quantities written with ``wrdata`` after a DC sweep came out constant at their last value because they had not been saved by name. Every device quantity is now saved before the sweep. Shown by ``make tables``.
+
+Bias: amplifier output out of range
+-----------------------------------
+
+In the first bias an nmos follower sat above the amplifier's reachable output, so the set node reached only 0.13 V and iref was 4.1 uA against 7.5 uA. A pmos pass device, an lvt input pair and a reference of vdd/4 fixed it. Shown by the pump bench (``benches/pllbench/pump.py``) at tt.
+
+Bias: offset at high temperature
+--------------------------------
+
+With 80 nm pass and mirror devices the set node sat 19 mV high at ff and 105 C (iref 9% high), because the output-side input device had only 70 mV across it. 160 nm rvt pass and mirror devices and an 80 nm pair bring the offset to 5 mV or less. Shown by the pump bench at ff, 105 C.
+
+Pump: dump buffer saturated
+---------------------------
+
+With a two-unit tail the unity-gain buffer could not carry Icp while up or dn was held, and the dump node fell to 10 mV. The tail is now ten units. Shown by the pump bench at tt.
+
+Pump: replica mismatch at the top of the window
+-----------------------------------------------
+
+Up and down currents differed by 4.9% at ss and 0.50 V because the replica switch ran at a higher current density than the up switch and the amplifier load sat away from vbp. Matching both densities brings the mismatch to 0.2%. Shown by the pump bench at ss.
+
+Pump: off legs leaking
+----------------------
+
+Off pmos_slvt legs leaked about 0.4 uA at 105 C, so icode 0 reached 6.5% mismatch and the compliance window was empty. The legs are now pmos_lvt with twice the fins. Shown by the pump bench at ff, 105 C.
+
+Filter: precharge switch leakage
+--------------------------------
+
+An slvt precharge switch leaked 0.77 nA at ss because its p side has only 0.165 V of off drive at vctrl 0.5 V and vdd 0.665 V. lvt devices with more fins keep the leakage below 1 nA. Shown by the pump bench at ss.
+
+Filter: ringing at vmid
+-----------------------
+
+Trapezoidal integration rang by 13 mV from point to point on vmid, which carried only its wire load. vmid now has 2 pF. Shown by the pump bench's precharge run at tt.
+
+Filter: operating point with 703 A of gate current
+--------------------------------------------------
+
+At ff and 0 C the filter's operating point with precharge low converged to a state with 703 A in the precharge inverter's gate. The bench now gives a nodeset and checks every deck's supply current, and the final sizes no longer reproduce it. Shown by the pump bench at ff.
+
+PFD: spurious reset with a stopped reference
+--------------------------------------------
+
+With bare dynamic nodes in the TSPC flops and the reference stopped high at ff and 105 C, leakage pulled the reference flop's evaluate node low enough to fire the reset path. dn dropped 27 ns after hold rose, which would have released hold during holdover. Weak keepers for both levels on both dynamic nodes of each flop fixed it (keepers for one level alone broke the operating point at ff). Shown by the guard run of the pfd bench (``benches/pllbench/pfd.py``) at ff, 105 C.
+
+Guard: t_guard spread over corners
+----------------------------------
+
+The first guard delay cell charged an ideal capacitor from a starved pmos, and t_guard ran from 0.27 ns at ff to 0.91 ns at ss, where both the current and cap_scale slow it. The cell now discharges a MOS gate capacitance through an ideal resistor, whose spread runs against that of the gate, and t_guard stays within 0.50 to 0.55 ns. Shown by the pfd bench at ss and ff.
+
+Guard: returned charge short
+----------------------------
+
+With equal delay cells the ret window was 3.58 times t_guard, because t_guard also carries about 50 ps of gate delay from fb to dn. Ten long inverters in the ret path track that delay, and the ratio is now 3.93 to 4.15 over corners and crossings. Shown by the pfd bench at every corner.
+
+PFD: up/dn offset from the reset gate
+-------------------------------------
+
+The reset NOR's series pull-up in one order gave a 0.3 ps offset at zero phase and up to 4.6% gain error at 20 ps. Splitting the pull-up into two halves in opposite order removed it. Shown by the pfd bench's gain run at tt.
+
+Divider: TSPC charge sharing
+----------------------------
+
+The first 2/3 cells divided by 1, because the clock device sat away from the dynamic node in two stages and the inner stack nodes shared charge onto it while the outputs moved. Moving the clock devices next to the dynamic nodes fixed it. Shown by the divider bench (``benches/pllbench/divider.py``) at tt.
+
+Clock switch: operating point with kit flops
+--------------------------------------------
+
+The first switch used the kit's DFFASRHQNx1, whose operating point failed at ff (and alone at tt and ff with clear asserted). The switch now uses its own static transmission-gate flops and gates. Its deck at ff still needs more Newton iterations than the default (``itl1=2000 itl6=500``). Shown by the divider bench's switch run at ff.

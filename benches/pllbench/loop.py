@@ -1,6 +1,6 @@
 """Closed loop from preset codes"""
 
-import re
+import resource
 import sys
 from pathlib import Path
 
@@ -15,7 +15,9 @@ BLOCKS = ["ref_buffer", "pfd", "ref_guard", "bias", "pump", "filter", "modulator
 BEHAVIOURAL = Path(__file__).resolve().parents[1] / "behavioural" / "models.sp"
 REFERENCE_PERIOD = 4e-9
 SETTLED_CYCLES = 20
-RESET_RELEASE = 1e-9
+# The loop starts from uic, because its flops and latches leave the DC operating point
+# without a unique answer. 30 ns lets the bias and the pump's buffer settle first.
+RESET_RELEASE = 30e-9
 
 
 def bits(value, count):
@@ -59,6 +61,13 @@ def top(choice, band, icode, ratio):
     return "\n".join(lines)
 
 
+def ring_start(choice, vdd):
+    """A definite start state for the ring; the stand-in's phase integrator needs a DC value"""
+    if choice.get("ring") == "model":
+        return "v(xring.phase)=0"
+    return f"v(xring.n1)=0 v(xring.n2)={vdd} v(xring.n3)=0 v(xring.n4)={vdd}"
+
+
 def deck(choice, band, icode, ratio, vctrl, vdd, first_edge, stop, step="2p", filter_top="xfilter.top"):
     """Reference through a real edge into ref_buffer; vctrl and the top of C1 preset to the lock voltage"""
     return f"""
@@ -67,10 +76,10 @@ vspine vdd_spine 0 {vdd}
 vground vss 0 0
 vreference ref_source vss pulse(0 {vdd} {first_edge} 15p 15p {REFERENCE_PERIOD / 2 - 15e-12} {REFERENCE_PERIOD})
 {top(choice, band, icode, ratio)}
-.ic v(vctrl)={vctrl} v({filter_top})={vctrl}{" v(xring.phase)=0" if choice.get("ring") == "model" else ""}
-.option method=trap
+.ic v(vctrl)={vctrl} v({filter_top})={vctrl} {ring_start(choice, vdd)}
+.option method=trap itl1=2000 itl6=500
 .control
-tran {step} {stop} 0 {step}
+tran {step} {stop} 0 {step} uic
 wrdata loop.dat v(ref) v(fb) v(vctrl) i(vsupply)
 .endc
 """
@@ -79,10 +88,13 @@ wrdata loop.dat v(ref) v(fb) v(vctrl) i(vsupply)
 def edges(ctx, vdd):
     data = ctx.table("loop.dat", ["ref", "fb", "vctrl", "isupply"])
     level = vdd / 2
-    return data, measure.crossings(data["time"], data["ref"], level), measure.crossings(data["time"], data["fb"], level)
+
+    # drop the edges of the power-up from uic, long before the reset is released
+    reference, feedback = (measure.crossings(data["time"], data[name], level) for name in ("ref", "fb"))
+    return data, reference[reference > RESET_RELEASE / 2], feedback[feedback > RESET_RELEASE / 2]
 
 
-def run(ctx, band, vctrl, icode=4, ratio=16, choice=None, lead=300e-12, cycles=60, step="2p", filter_top="xfilter.top", check=True):
+def run(ctx, band, vctrl, icode=4, ratio=16, choice=None, lead=250e-12, cycles=64, step="2p", filter_top="xfilter.top", check=True):
     """Closed loop from a phase error of lead (fb lagging); returns its figures and the traces"""
     choice = choice or {}
 
@@ -99,7 +111,9 @@ def run(ctx, band, vctrl, icode=4, ratio=16, choice=None, lead=300e-12, cycles=6
 
     # close the loop with the reference leading the first fb edge
     stop = first_edge + cycles * REFERENCE_PERIOD + 1e-9
+    started = child_cpu_seconds()
     ctx.simulate("loop", deck(choice, band, icode, ratio, vctrl, ctx.vdd, first_edge, stop, step, filter_top))
+    cpu = child_cpu_seconds() - started
     data, reference, feedback = edges(ctx, ctx.vdd)
     errors = measure.phase_errors(reference, feedback)
     if not check:
@@ -107,7 +121,7 @@ def run(ctx, band, vctrl, icode=4, ratio=16, choice=None, lead=300e-12, cycles=6
     if len(errors) < SETTLED_CYCLES + 5:
         raise SimulationError(f"only {len(errors)} reference cycles")
     figures = {
-        "cpu_s": cpu_seconds(ctx, "loop"),
+        "cpu_s": cpu,
         "start_error_ps": abs(errors[0]) * 1e12,
         "phase_error_ps": measure.settled_error(errors, SETTLED_CYCLES) * 1e12,
         "vctrl_final_v": float(np.mean(data["vctrl"][-200:])),
@@ -116,11 +130,9 @@ def run(ctx, band, vctrl, icode=4, ratio=16, choice=None, lead=300e-12, cycles=6
     return figures, {"reference": reference, "errors": errors, "data": data}
 
 
-def cpu_seconds(ctx, name):
-    found = re.findall(r"Total analysis time \(seconds\) = (\S+)", (ctx.dir / f"{name}.log").read_text())
-    if not found:
-        raise SimulationError(f"{name}: ngspice printed no analysis time")
-    return float(found[-1])
+def child_cpu_seconds():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
 
 
 def power(ctx, band, vctrl, icode=4, ratio=16, choice=None, filter_top="xfilter.top"):
@@ -132,14 +144,12 @@ def power(ctx, band, vctrl, icode=4, ratio=16, choice=None, filter_top="xfilter.
 
 
 if __name__ == "__main__":
-    # corner, then the blocks on transistors ("all" or none for every block behavioural)
-    corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
-    real = sys.argv[2:] if len(sys.argv) > 2 else []
-    real = BLOCKS if real == ["all"] else real
-    label = "_".join(real) if real else "model"
+    # corner, lock band, lock vctrl, then the blocks on transistors ("all", or none for every block behavioural)
+    corner, band, vctrl = sys.argv[1], int(sys.argv[2]), float(sys.argv[3])
+    real = BLOCKS if sys.argv[4:] == ["all"] else sys.argv[4:]
+    label = "_".join(real) if 0 < len(real) < len(BLOCKS) else ("all" if real else "model")
     context = Context.by_hand(corner, f"build/hand/swap/{corner}_{label}")
     chosen = {block: "model" for block in BLOCKS if block not in real}
-    band, vctrl = (4, 0.35) if "ring" not in real else (int(sys.argv[-2]), float(sys.argv[-1]))
     values, _ = run(context, band, vctrl, choice=chosen)
     for key, value in values.items():
         print(f"{key} = {value:.6g}")

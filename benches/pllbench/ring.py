@@ -1,0 +1,217 @@
+"""Ring oscillator and vco_bias testbench"""
+
+import math
+import os
+import resource
+import sys
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+    from pllbench.common import ROOT, Context, SimulationError
+else:
+    from .common import ROOT, Context, SimulationError
+
+import numpy as np
+
+sys.path.insert(0, str(ROOT))
+from nowdroop import measure as waveform  # noqa: E402
+
+LOCK_LOW = 0.20
+LOCK_HIGH = 0.50
+BANDS = range(8)
+GRID_POINTS = 5
+TARGETS = {"3p0": 3.0e9, "4p0": 4.0e9, "4p5": 4.5e9}
+GAIN_STEP = 0.02
+SUPPLY_STEP = 0.01
+STOP = 4e-9
+SUPPLY_SANE_A = 50e-3
+
+# ASAP7 at ff and 0 C aborts with "timestep too small" on this ring at a 2 ps
+# maximum step, so every point runs at 1 ps.
+MAX_STEP = "1p"
+
+
+def _deck(ctx, points, tag):
+    """One ngspice run over a list of (band, vctrl, supply scale) points"""
+    vdd = ctx.vdd
+    lines = [
+        "vsupply vdd 0 {vdd}",
+        "vbias_supply vdd_bias 0 {vdd}",
+        "vload_supply vdd_load 0 {vdd}",
+        "vctrl vctrl 0 0.35",
+        "vband0 band0 0 0",
+        "vband1 band1 0 0",
+        "vband2 band2 0 0",
+        "xbias vctrl vbn vbp vdd_bias 0 vco_bias",
+        "xring vbn vbp band0 band1 band2 vco vdd 0 ring",
+        "",
+        "* next stage: the divider and clock switch inputs, as one wire and one kit inverter",
+        "cload vco 0 {1f*cap_scale}",
+        "xload 0 vdd_load vco load_out INVx2_ASAP7_75t_R",
+        "cw_load_out load_out 0 0.15f",
+        "",
+        "* start the ring from a definite state",
+        f".ic v(xring.n1)=0 v(xring.n2)={vdd} v(xring.n3)=0 v(xring.n4)={vdd}",
+        ".control",
+    ]
+    for index, (band, vctrl, scale) in enumerate(points):
+        supply = vdd * scale
+        lines += [f"alter vsupply dc={supply}", f"alter vbias_supply dc={supply}", f"alter vload_supply dc={supply}",
+                  f"alter vctrl dc={vctrl}"]
+        lines += [f"alter vband{bit} dc={supply if (band >> bit) & 1 else 0}" for bit in range(3)]
+        lines += [f"tran {MAX_STEP} {STOP}",
+                  f"wrdata {tag}_{index}.dat v(vco) i(vsupply) i(vbias_supply)"]
+    lines.append(".endc")
+    return "\n".join(lines)
+
+
+def _point(ctx, file, supply):
+    """Frequency, ring power and bias power of one point"""
+    data = ctx.table(file, ["vco", "ring", "bias"])
+    time = data["time"]
+    if max(abs(data["ring"]).max(), abs(data["bias"]).max()) > SUPPLY_SANE_A:
+        raise SimulationError(f"{file}: supply current above {SUPPLY_SANE_A} A, the operating point is not physical")
+    try:
+        edges = waveform.crossings(time, data["vco"], supply / 2)[1:]
+        if len(edges) < 2:
+            raise waveform.MeasurementError("no whole cycle after start-up, so the ring is below about 0.3 GHz or stopped")
+        frequency = (len(edges) - 1) / (edges[-1] - edges[0])
+        falls = waveform.crossings(time, data["vco"], supply / 2, "fall")
+        falls = falls[(falls > edges[0]) & (falls < edges[-1])]
+        duty = 100 * float(np.mean(falls - edges[:len(falls)])) * frequency if len(falls) else math.nan
+        ring = waveform.average_power(time, data["ring"], supply, edges[0], edges[-1])
+        bias = waveform.average_power(time, data["bias"], supply, edges[0], edges[-1])
+    except waveform.MeasurementError as error:
+        raise SimulationError(f"{file}: {error}") from None
+    return {"frequency": frequency, "duty": duty, "ring": ring, "bias": bias}
+
+
+def _run(ctx, groups, stage):
+    """Simulate each group of points as its own deck, several at once"""
+    jobs = int(os.environ.get("RING_JOBS", min(4, os.cpu_count() or 1)))
+
+    def one(item):
+        index, points = item
+        tag = f"ring_{stage}{index}"
+        ctx.simulate(tag, _deck(ctx, points, tag))
+        return [_point(ctx, f"{tag}_{number}.dat", ctx.vdd * point[2]) for number, point in enumerate(points)]
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(one, enumerate(groups)))
+    return {point: value for points, values in zip(groups, results) for point, value in zip(points, values)}
+
+
+def _lock_voltage(grid, frequencies, target):
+    """vctrl at which a band meets the target, or None outside the window"""
+    grid = np.asarray(grid, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if grid.shape != frequencies.shape or len(grid) < 2:
+        raise SimulationError(f"{len(frequencies)} frequencies for {len(grid)} control voltages")
+    if not (np.all(np.isfinite(frequencies)) and np.all(frequencies > 0) and np.isfinite(target) and target > 0):
+        raise SimulationError("a frequency or the target is not a positive number")
+    logs = np.log(frequencies)
+    if np.any(np.diff(logs) <= 0):
+        raise SimulationError("frequency does not rise with vctrl across a band")
+    if not logs[0] <= math.log(target) <= logs[-1]:
+        return None
+    return float(np.interp(math.log(target), logs, grid))
+
+
+def measure_ring(ctx, low=LOCK_LOW, high=LOCK_HIGH):
+    start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    grid = np.linspace(low, high, GRID_POINTS)
+    centre = (low + high) / 2
+
+    # tune every band over the window
+    print(f"ring {ctx.corner}: tuning 8 bands over {low:.2f} to {high:.2f} V", flush=True)
+    groups = [[(band, float(vctrl), 1.0) for vctrl in grid] for band in BANDS]
+    groups[-1].append((7, ctx.vdd, 1.0))
+    tuning = _run(ctx, groups, "tune")
+    curves = {band: np.array([tuning[(band, float(vctrl), 1.0)]["frequency"] for vctrl in grid]) for band in BANDS}
+
+    figures = {
+        "range_low_ghz": curves[0][0] / 1e9,
+        "range_high_ghz": curves[7][-1] / 1e9,
+        "band_overlap_pct": waveform.band_overlap_pct([(curve[0], curve[-1]) for curve in curves.values()]),
+        "ring_fmax_ghz": tuning[(7, ctx.vdd, 1.0)]["frequency"] / 1e9,
+    }
+    for band in BANDS:
+        figures[f"band{band}_low_ghz"] = curves[band][0] / 1e9
+        figures[f"band{band}_centre_ghz"] = float(np.exp(np.interp(centre, grid, np.log(curves[band])))) / 1e9
+        figures[f"band{band}_high_ghz"] = curves[band][-1] / 1e9
+
+    # pick the lock band for each target
+    locks = {}
+    for name, target in TARGETS.items():
+        choices = [(abs(voltage - centre), band, voltage) for band in BANDS
+                   if (voltage := _lock_voltage(grid, curves[band], target)) is not None]
+        if not choices:
+            raise SimulationError(f"no band reaches {target / 1e9:g} GHz inside {low} to {high} V")
+        _, band, voltage = min(choices)
+        locks[name] = (band, voltage)
+
+    # gain and supply sensitivity at each lock point
+    print(f"ring {ctx.corner}: gain and supply sensitivity at " +
+          ", ".join(f"{name} (band {band}, {voltage:.3f} V)" for name, (band, voltage) in locks.items()), flush=True)
+    groups = [[(band, voltage - GAIN_STEP, 1.0), (band, voltage, 1.0), (band, voltage + GAIN_STEP, 1.0),
+               (band, voltage, 1 - SUPPLY_STEP), (band, voltage, 1 + SUPPLY_STEP)] for band, voltage in locks.values()]
+    points = _run(ctx, groups, "lock")
+    for name, (band, voltage) in locks.items():
+        below, at, above = (points[(band, voltage + step, 1.0)] for step in (-GAIN_STEP, 0.0, GAIN_STEP))
+        gain = math.log(above["frequency"] / below["frequency"]) / (2 * GAIN_STEP)
+        falling = 1 / points[(band, voltage, 1 - SUPPLY_STEP)]["frequency"]
+        rising = 1 / points[(band, voltage, 1 + SUPPLY_STEP)]["frequency"]
+        sensitivity = -(rising - falling) * at["frequency"] / (2 * SUPPLY_STEP)
+        figures[f"band_{name}"] = band
+        figures[f"vctrl_lock_{name}"] = voltage + math.log(TARGETS[name] / at["frequency"]) / gain
+        figures[f"k_per_v_{name}"] = gain
+        figures[f"s0_pct_{name}"] = sensitivity
+        figures[f"duty_pct_{name}"] = at["duty"]
+        figures[f"ring_power_mw_{name}"] = at["ring"] * 1e3
+        figures[f"vco_bias_power_mw_{name}"] = at["bias"] * 1e3
+
+    gains = [figures[f"k_per_v_{name}"] for name in TARGETS]
+    sensitivities = [figures[f"s0_pct_{name}"] for name in TARGETS]
+    figures.update(k_min_per_v=min(gains), k_max_per_v=max(gains),
+                   s0_min_pct=min(sensitivities), s0_max_pct=max(sensitivities))
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["ring_cpu_s"] = used.ru_utime + used.ru_stime - start.ru_utime - start.ru_stime
+    return figures
+
+
+def measure(ctx, low=LOCK_LOW, high=LOCK_HIGH):
+    return measure_ring(ctx, low, high)
+
+
+def lock_point(ctx, target_ghz, low=LOCK_LOW, high=LOCK_HIGH):
+    """Band and vctrl for one target, from three points a band and one refinement"""
+    target = target_ghz * 1e9
+    grid = np.linspace(low, high, 3)
+    centre = (low + high) / 2
+    tuning = _run(ctx, [[(band, float(vctrl), 1.0) for vctrl in grid] for band in BANDS], "point")
+    choices = []
+    for band in BANDS:
+        voltage = _lock_voltage(grid, np.array([tuning[(band, float(vctrl), 1.0)]["frequency"] for vctrl in grid]), target)
+        if voltage is not None:
+            choices.append((abs(voltage - centre), band, voltage))
+    if not choices:
+        raise SimulationError(f"no band reaches {target_ghz:g} GHz inside {low} to {high} V")
+    _, band, voltage = min(choices)
+
+    # refine on a pair of points around the first guess
+    pair = [voltage - GAIN_STEP / 2, voltage + GAIN_STEP / 2]
+    found = _run(ctx, [[(band, pair[0], 1.0)], [(band, pair[1], 1.0)]], "refine")
+    below, above = found[(band, pair[0], 1.0)]["frequency"], found[(band, pair[1], 1.0)]["frequency"]
+    gain = math.log(above / below) / GAIN_STEP
+    return band, pair[0] + math.log(target / below) / gain
+
+if __name__ == "__main__":
+    corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
+    low = float(sys.argv[2]) if len(sys.argv) > 2 else LOCK_LOW
+    high = float(sys.argv[3]) if len(sys.argv) > 3 else LOCK_HIGH
+    folder = Path(tempfile.gettempdir()) / "pllbench" / f"ring_{corner}"
+    for name, value in measure_ring(Context.by_hand(corner, folder), low, high).items():
+        print(f"{name} = {value:.6g}")

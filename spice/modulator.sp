@@ -1,0 +1,119 @@
+* supply-sensitivity modulator
+.subckt modulator vctrl code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 slew hold vdd vss
+
+* bias for the limited drivers, about 0.8 uA
+Rbias vdd vbn {600k*res_scale}
+Nbiasn vbn vbn vss vss nmos_lvt l=100n nfin=8 $ eight unit sources, long for matching and weak inversion
+Nmirror vbp vbn vss vss nmos_lvt l=100n nfin=8 $ copies the diode current
+Nbiasp vbp vbp vdd vdd pmos_lvt l=100n nfin=8 $ eight unit sources
+
+* hold parks the unit bias at the rails, so a moving plate stops where it is
+Nholdp holdb hold vdd vdd pmos_lvt l=20n nfin=1 $ static control
+Nholdn holdb hold vss vss nmos_lvt l=20n nfin=1 $ static control
+Npass_n vbn_unit holdb vbn vss nmos_lvt l=20n nfin=1 $ gate load only
+Npark_n vbn_unit hold vss vss nmos_lvt l=20n nfin=1 $ gate load only
+Npass_p vbp_unit hold vbp vdd pmos_lvt l=20n nfin=1 $ gate load only
+Npark_p vbp_unit holdb vdd vdd pmos_lvt l=20n nfin=1 $ gate load only
+
+* latch clocks
+Nslew_n_p slew_n slew vdd vdd pmos_lvt l=20n nfin=1 $ 15 pass gates
+Nslew_n_n slew_n slew vss vss nmos_lvt l=20n nfin=1 $ 15 pass gates
+Nslew_p_p slew_p slew_n vdd vdd pmos_lvt l=20n nfin=1 $ 15 pass gates
+Nslew_p_n slew_p slew_n vss vss nmos_lvt l=20n nfin=1 $ 15 pass gates
+
+* units
+xunit0 vctrl plate0 code0 slew_p slew_n vbn_unit vbp_unit vdd vss modulator_unit
+xunit1 vctrl plate1 code1 slew_p slew_n vbn_unit vbp_unit vdd vss modulator_unit
+xunit2 vctrl plate2 code2 slew_p slew_n vbn_unit vbp_unit vdd vss modulator_unit
+xunit3 vctrl plate3 code3 slew_p slew_n vbn_unit vbp_unit vdd vss modulator_unit
+xunit4 vctrl plate4 code4 slew_p slew_n vbn_unit vbp_unit vdd vss modulator_unit
+xunit5 vctrl plate5 code5 slew_p slew_n vbn_unit vbp_unit vdd vss modulator_unit
+xunit6 vctrl plate6 code6 slew_p slew_n vbn_unit vbp_unit vdd vss modulator_unit
+xunit7 vctrl plate7 code7 slew_p slew_n vbn_unit vbp_unit vdd vss modulator_unit
+xunit8 vctrl plate8 code8 slew_p slew_n vbn_unit vbp_unit vdd vss modulator_unit
+xunit9 vctrl plate9 code9 slew_p slew_n vbn_unit vbp_unit vdd vss modulator_unit
+xunit10 vctrl plate10 code10 slew_p slew_n vbn_unit vbp_unit vdd vss modulator_unit
+xunit11 vctrl plate11 code11 slew_p slew_n vbn_unit vbp_unit vdd vss modulator_unit
+xunit12 vctrl plate12 code12 slew_p slew_n vbn_unit vbp_unit vdd vss modulator_unit
+xunit13 vctrl plate13 code13 slew_p slew_n vbn_unit vbp_unit vdd vss modulator_unit
+xunit14 vctrl plate14 code14 slew_p slew_n vbn_unit vbp_unit vdd vss modulator_unit
+
+* wire load
+Cw_vbn vbn vss {0.15f*wire_scale}
+Cw_vbp vbp vss {0.15f*wire_scale}
+Cw_holdb holdb vss {0.15f*wire_scale}
+Cw_vbn_unit vbn_unit vss {0.15f*wire_scale}
+Cw_vbp_unit vbp_unit vss {0.15f*wire_scale}
+Cw_slew_n slew_n vss {0.15f*wire_scale}
+Cw_slew_p slew_p vss {0.15f*wire_scale}
+Cw_plate0 plate0 vss {0.15f*wire_scale}
+Cw_plate1 plate1 vss {0.15f*wire_scale}
+Cw_plate2 plate2 vss {0.15f*wire_scale}
+Cw_plate3 plate3 vss {0.15f*wire_scale}
+Cw_plate4 plate4 vss {0.15f*wire_scale}
+Cw_plate5 plate5 vss {0.15f*wire_scale}
+Cw_plate6 plate6 vss {0.15f*wire_scale}
+Cw_plate7 plate7 vss {0.15f*wire_scale}
+Cw_plate8 plate8 vss {0.15f*wire_scale}
+Cw_plate9 plate9 vss {0.15f*wire_scale}
+Cw_plate10 plate10 vss {0.15f*wire_scale}
+Cw_plate11 plate11 vss {0.15f*wire_scale}
+Cw_plate12 plate12 vss {0.15f*wire_scale}
+Cw_plate13 plate13 vss {0.15f*wire_scale}
+Cw_plate14 plate14 vss {0.15f*wire_scale}
+.ends modulator
+
+* one unit capacitor with its plate drivers
+* The strong driver of an idle unit stays on while slew is high, so only the
+* moving plate is left to its limited driver.
+.subckt modulator_unit vctrl plate code slew_p slew_n vbn vbp vdd vss
+Cu vctrl plate {0.36p*cap_scale}
+
+* settled code, latched while slew is high
+Nlatch_n state slew_n code vss nmos_lvt l=20n nfin=2 $ pass gate, overrides the keeper
+Nlatch_p state slew_p code vdd pmos_lvt l=20n nfin=2 $ pass gate, overrides the keeper
+Nstate_p stateb state vdd vdd pmos_lvt l=20n nfin=1 $ static control
+Nstate_n stateb state vss vss nmos_lvt l=20n nfin=1 $ static control
+Nkeep_p state stateb vdd vdd pmos_lvt l=20n nfin=1 $ half a pass gate, so a new code wins
+Nkeep_n state stateb vss vss nmos_lvt l=20n nfin=1 $ half a pass gate, so a new code wins
+
+* strong driver enables, on only while the code equals the settled code
+Nnand_pa enable_p code vdd vdd pmos_lvt l=40n nfin=1 $ slow edges into about 8 fF of driver gates
+Nnand_pb enable_p state vdd vdd pmos_lvt l=40n nfin=1
+Nnand_na enable_p code nand_mid vss nmos_lvt l=40n nfin=1
+Nnand_nb nand_mid state vss vss nmos_lvt l=40n nfin=1
+Nnor_pa nor_mid code vdd vdd pmos_lvt l=40n nfin=1 $ slow edges into about 6 fF of driver gates
+Nnor_pb enable_n state nor_mid vdd pmos_lvt l=40n nfin=1
+Nnor_na enable_n code vss vss nmos_lvt l=40n nfin=1
+Nnor_nb enable_n state vss vss nmos_lvt l=40n nfin=1
+
+* strong driver
+* Two rvt devices in series on each side, both off while the plate moves. rvt
+* leaks a tenth of what lvt does, so the crossing stays near the limited rate.
+* 2 x 12.6 kohm (pmos) and 2 x 8.4 kohm (nmos) a fin at ss give 160 and 150 ohm.
+Npstrong1 plate enable_p strong_p vdd pmos_rvt l=20n nfin=160
+Npstrong2 strong_p enable_p vdd vdd pmos_rvt l=20n nfin=160
+Nnstrong1 plate enable_n strong_n vss nmos_rvt l=20n nfin=112
+Nnstrong2 strong_n enable_n vss vss nmos_rvt l=20n nfin=112
+
+* current-limited driver
+Npcode codeb code vdd vdd pmos_lvt l=20n nfin=1 $ two switch gates
+Nncode codeb code vss vss nmos_lvt l=20n nfin=1 $ two switch gates
+Npswitch plate codeb source_p vdd pmos_lvt l=20n nfin=1 $ switch only
+Npsource source_p vbp vdd vdd pmos_lvt l=100n nfin=1 $ one eighth of the bias diode
+Nnswitch plate codeb source_n vss nmos_lvt l=20n nfin=1 $ switch only
+Nnsource source_n vbn vss vss nmos_lvt l=100n nfin=1 $ one eighth of the bias diode
+
+* wire load
+Cw_state state vss {0.15f*wire_scale}
+Cw_stateb stateb vss {0.15f*wire_scale}
+Cw_enable_p enable_p vss {0.15f*wire_scale}
+Cw_enable_n enable_n vss {0.15f*wire_scale}
+Cw_nand_mid nand_mid vss {0.15f*wire_scale}
+Cw_nor_mid nor_mid vss {0.15f*wire_scale}
+Cw_strong_p strong_p vss {0.15f*wire_scale}
+Cw_strong_n strong_n vss {0.15f*wire_scale}
+Cw_codeb codeb vss {0.15f*wire_scale}
+Cw_source_p source_p vss {0.15f*wire_scale}
+Cw_source_n source_n vss {0.15f*wire_scale}
+.ends modulator_unit

@@ -1,0 +1,94 @@
+* reference guard
+.subckt ref_guard up dn ref arm hold ret vdd vss
+
+* ref itself is not used, because up rises on the reference edge and releases hold by itself
+
+* start the timer while dn waits alone
+Nip upn up vdd vdd pmos_lvt l=20n nfin=1 $ local inverse of up, minimum load on the pfd
+Nin upn up vss vss nmos_lvt l=20n nfin=1 $ local inverse of up, minimum load on the pfd
+Nsp1 startb dn vdd vdd pmos_lvt l=20n nfin=1 $ NAND pull-up, clears the timer, not timed
+Nsp2 startb upn vdd vdd pmos_lvt l=20n nfin=1 $ NAND pull-up
+Nsp3 startb arm vdd vdd pmos_lvt l=20n nfin=1 $ NAND pull-up
+Nsn1 startb dn sn1 vss nmos_lvt l=20n nfin=2 $ NAND stack, doubled for the timed edge
+Nsn2 sn1 upn sn2 vss nmos_lvt l=20n nfin=2 $ NAND stack, doubled for the timed edge
+Nsn3 sn2 arm vss vss nmos_lvt l=20n nfin=2 $ NAND stack, doubled for the timed edge
+Nbp start startb vdd vdd pmos_lvt l=20n nfin=1 $ drives one cell
+Nbn start startb vss vss nmos_lvt l=20n nfin=1 $ drives one cell
+
+* matched delay line
+* taps at one, three and seven cells give t_guard, t_late and the end of ret
+xcell1 start o1 vdd vss ref_guard_cell
+xcell2 o1 o2 vdd vss ref_guard_cell
+xcell3 o2 o3 vdd vss ref_guard_cell
+xcell4 o3 o4 vdd vss ref_guard_cell
+xcell5 o4 o5 vdd vss ref_guard_cell
+xcell6 o5 o6 vdd vss ref_guard_cell
+xcell7 o6 o7 vdd vss ref_guard_cell
+
+* trim the end of ret by four times the gate delay that t_guard carries from the pfd and the NAND
+* long inverters track that gate delay over corners better than a resistor and capacitor would
+xtrim1 o7 trim1 vdd vss ref_guard_stage
+xtrim2 trim1 trim2 vdd vss ref_guard_stage
+xtrim3 trim2 trim3 vdd vss ref_guard_stage
+xtrim4 trim3 trim4 vdd vss ref_guard_stage
+xtrim5 trim4 trim5 vdd vss ref_guard_stage
+xtrim6 trim5 trim6 vdd vss ref_guard_stage
+xtrim7 trim6 trim7 vdd vss ref_guard_stage
+xtrim8 trim7 trim8 vdd vss ref_guard_stage
+xtrim9 trim8 trim9 vdd vss ref_guard_stage
+xtrim10 trim9 o8 vdd vss ref_guard_stage
+
+* hold from the first tap until up
+Nhip o1b o1 vdd vdd pmos_lvt l=20n nfin=1 $ inverts the tap, minimum
+Nhin o1b o1 vss vss nmos_lvt l=20n nfin=1 $ inverts the tap, minimum
+Nhp1 hp1 o1b vdd vdd pmos_lvt l=20n nfin=2 $ series NOR pull-up, doubled
+Nhp2 hold up hp1 vdd vdd pmos_lvt l=20n nfin=2 $ series NOR pull-up, doubled
+Nhn1 hold o1b vss vss nmos_lvt l=20n nfin=1 $ clears hold when the line resets
+Nhn2 hold up vss vss nmos_lvt l=20n nfin=2 $ releases hold quickly on a late reference edge
+
+* ret from the third tap to the end of the line
+Nrip o3b o3 vdd vdd pmos_lvt l=20n nfin=1 $ inverts the tap, minimum
+Nrin o3b o3 vss vss nmos_lvt l=20n nfin=1 $ inverts the tap, minimum
+Nrp1 rp1 o3b vdd vdd pmos_lvt l=20n nfin=2 $ series NOR pull-up, doubled
+Nrp2 rp2 o8 rp1 vdd pmos_lvt l=20n nfin=2 $ series NOR pull-up, doubled
+Nrp3 ret up rp2 vdd pmos_lvt l=20n nfin=2 $ series NOR pull-up, doubled
+Nrn1 ret o3b vss vss nmos_lvt l=20n nfin=1 $ NOR pull-down, minimum
+Nrn2 ret o8 vss vss nmos_lvt l=20n nfin=1 $ NOR pull-down, minimum
+Nrn3 ret up vss vss nmos_lvt l=20n nfin=1 $ NOR pull-down, minimum
+
+* wire loads
+Cw_upn upn vss 0.15f
+Cw_startb startb vss 0.15f
+Cw_sn1 sn1 vss 0.15f
+Cw_sn2 sn2 vss 0.15f
+Cw_start start vss 0.15f
+Cw_o1b o1b vss 0.15f
+Cw_hp1 hp1 vss 0.15f
+Cw_o3b o3b vss 0.15f
+Cw_rp1 rp1 vss 0.15f
+Cw_rp2 rp2 vss 0.15f
+Cw_hold hold vss 0.15f
+Cw_ret ret vss 0.15f
+.ends ref_guard
+
+* delay cell, slow to start and fast to clear
+* a gate capacitor discharges through a resistor, and their spreads cancel in part over corners
+* (the resistor is 20% high at ss, where the gate capacitance is about 25% low)
+.subckt ref_guard_cell in out vdd vss
+Np c in vdd vdd pmos_lvt l=20n nfin=2 $ restores the cell quickly
+Nn c in m vss nmos_lvt l=20n nfin=2 $ switch, small beside the resistor
+Rd m vss {140k*res_scale} $ with Nc sets the 0.5 ns unit
+Nc vss c vss vss nmos_lvt l=150n nfin=10 $ about 3 fF, inverted over the whole ramp
+Nop out c vdd vdd pmos_lvt l=20n nfin=1 $ senses the ramp, minimum load
+Non out c vss vss nmos_lvt l=20n nfin=1 $ senses the ramp, minimum load
+Cw_c c vss 0.15f
+Cw_m m vss 0.15f
+Cw_out out vss 0.15f
+.ends ref_guard_cell
+
+* trim stage
+.subckt ref_guard_stage in out vdd vss
+Np out in vdd vdd pmos_lvt l=110n nfin=1 $ long, about 20 ps a stage at tt
+Nn out in vss vss nmos_lvt l=110n nfin=1 $ long, about 20 ps a stage at tt
+Cw_out out vss 0.15f
+.ends ref_guard_stage

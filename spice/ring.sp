@@ -1,0 +1,85 @@
+* ring oscillator
+.subckt ring vbn vbp band0 band1 band2 vco vdd vss
+
+* stages
+Xstage1 n5 n1 vbn vbp sel0 sel0b sel1 sel1b sel2 sel2b vdd vss ring_stage
+Xstage2 n1 n2 vbn vbp sel0 sel0b sel1 sel1b sel2 sel2b vdd vss ring_stage
+Xstage3 n2 n3 vbn vbp sel0 sel0b sel1 sel1b sel2 sel2b vdd vss ring_stage
+Xstage4 n3 n4 vbn vbp sel0 sel0b sel1 sel1b sel2 sel2b vdd vss ring_stage
+Xstage5 n4 n5 vbn vbp sel0 sel0b sel1 sel1b sel2 sel2b vdd vss ring_stage
+
+* band decode
+* sel is high where a band bit is low, and switches that bit's capacitors in.
+* Each inverter drives the gates of one bit's five switches.
+Nsel0p sel0 band0 vdd vdd pmos_lvt l=20n nfin=6
+Nsel0n sel0 band0 vss vss nmos_lvt l=20n nfin=6
+Nsel0bp sel0b sel0 vdd vdd pmos_lvt l=20n nfin=6
+Nsel0bn sel0b sel0 vss vss nmos_lvt l=20n nfin=6
+Nsel1p sel1 band1 vdd vdd pmos_lvt l=20n nfin=6
+Nsel1n sel1 band1 vss vss nmos_lvt l=20n nfin=6
+Nsel1bp sel1b sel1 vdd vdd pmos_lvt l=20n nfin=6
+Nsel1bn sel1b sel1 vss vss nmos_lvt l=20n nfin=6
+Nsel2p sel2 band2 vdd vdd pmos_lvt l=20n nfin=6
+Nsel2n sel2 band2 vss vss nmos_lvt l=20n nfin=6
+Nsel2bp sel2b sel2 vdd vdd pmos_lvt l=20n nfin=6
+Nsel2bn sel2b sel2 vss vss nmos_lvt l=20n nfin=6
+
+* output buffer
+Nbuf1p mid n5 vdd vdd pmos_lvt l=20n nfin=4 $ small, to load the last stage lightly
+Nbuf1n mid n5 vss vss nmos_lvt l=20n nfin=3 $ small, to load the last stage lightly
+Nbuf2p vco mid vdd vdd pmos_lvt l=20n nfin=6 $ full swing into the divider and clock switch
+Nbuf2n vco mid vss vss nmos_lvt l=20n nfin=4 $ full swing into the divider and clock switch
+
+* wire loads
+Cw_sel0 sel0 vss {0.15f*wire_scale}
+Cw_sel0b sel0b vss {0.15f*wire_scale}
+Cw_sel1 sel1 vss {0.15f*wire_scale}
+Cw_sel1b sel1b vss {0.15f*wire_scale}
+Cw_sel2 sel2 vss {0.15f*wire_scale}
+Cw_sel2b sel2b vss {0.15f*wire_scale}
+Cw_mid mid vss {0.15f*wire_scale}
+Cw_vco vco vss {0.15f*wire_scale}
+.ends
+
+.subckt ring_stage in out vbn vbp sel0 sel0b sel1 sel1b sel2 sel2b vdd vss
+
+* inverter
+* At 40n the slow corner could not reach 4.5 GHz near the middle of the lock
+* window, so these are 30n. The starving devices keep 40n for flicker noise.
+Npi out in head vdd pmos_lvt l=30n nfin=75 $ strong, so the head and foot set the current
+Nni out in foot vss nmos_lvt l=30n nfin=60 $ strong, so the head and foot set the current
+
+* starved head and foot
+* mirrors of vco_bias at 3/4 of the pmos diode and twice the nmos diode
+Nps head vbp vdd vdd pmos_lvt l=40n nfin=48
+Nns foot vbn vss vss nmos_slvt l=40n nfin=24
+
+* fixed share
+* The resistors and the always-on rvt devices carry the current that vctrl does
+* not control, which sets the gain and the supply sensitivity. The rvt devices
+* weaken most at the slow, hot corner, where the starved share then grows and
+* holds the gain up.
+Rhead head vdd {8k*res_scale}
+Rfoot foot vss {8k*res_scale}
+Nfh head vss vdd vdd pmos_rvt l=40n nfin=4 $ about a third of the fixed current at tt
+Nff foot vdd vss vss nmos_rvt l=40n nfin=4 $ about a third of the fixed current at tt
+
+* band capacitors
+Nb0n out sel0 cap0 vss nmos_lvt l=20n nfin=6 $ on-resistance well below the stage delay
+Nb0p out sel0b cap0 vdd pmos_lvt l=20n nfin=6 $ pass the upper half of the swing
+Cb0 cap0 vss {1.5f*cap_scale}
+Nb1n out sel1 cap1 vss nmos_lvt l=20n nfin=12 $ twice bit 0
+Nb1p out sel1b cap1 vdd pmos_lvt l=20n nfin=12 $ twice bit 0
+Cb1 cap1 vss {3f*cap_scale}
+Nb2n out sel2 cap2 vss nmos_lvt l=20n nfin=24 $ four times bit 0
+Nb2p out sel2b cap2 vdd pmos_lvt l=20n nfin=24 $ four times bit 0
+Cb2 cap2 vss {6f*cap_scale}
+
+* wire loads
+Cw_out out vss {0.15f*wire_scale}
+Cw_head head vss {0.15f*wire_scale}
+Cw_foot foot vss {0.15f*wire_scale}
+Cw_cap0 cap0 vss {0.15f*wire_scale}
+Cw_cap1 cap1 vss {0.15f*wire_scale}
+Cw_cap2 cap2 vss {0.15f*wire_scale}
+.ends

@@ -1,0 +1,776 @@
+"""Tests of the benches' own measurement code"""
+
+import math
+import re
+
+import numpy as np
+import pytest
+
+from nowdroop.measure import MeasurementError
+from pllbench import divider, loop, pfd, pump, ring, sensitivity
+from pllbench.common import Context, SimulationError
+
+VDD = 0.7
+
+
+def clock_trace(rises, highs, stop, vdd=VDD, ramp=2e-12):
+    """A clock from 0 to vdd that crosses vdd/2 exactly at each rise and at rise + high"""
+    highs = np.broadcast_to(np.asarray(highs, dtype=float), np.shape(rises))
+    time, value = [0.0], [0.0]
+    for rise, high in zip(rises, highs):
+        time += [rise - ramp / 2, rise + ramp / 2, rise + high - ramp / 2, rise + high + ramp / 2]
+        value += [0.0, vdd, vdd, 0.0]
+    time.append(stop)
+    value.append(0.0)
+    return np.array(time), np.array(value)
+
+
+def write_wrdata(path, time, columns):
+    """Columns as ngspice's wrdata writes them: a time column before every vector"""
+    np.savetxt(path, np.column_stack([part for column in columns for part in (time, column)]))
+
+
+def values_text(values):
+    return "\n".join(f"{name} = {value:.9e}" for name, value in values.items()) + "\n"
+
+
+@pytest.fixture
+def ctx(tmp_path):
+    """A corner context whose simulate is replaced by each test"""
+    params = {"res_scale": 1.0, "cap_scale": 1.0, "wire_scale": 1.0}
+    context = Context("tt", VDD, 25, params, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "run")
+
+    def refuse(name, body, timeout=3600):
+        raise AssertionError(f"{name}: a test must not run ngspice")
+
+    context.simulate = refuse
+    return context
+
+
+# clock switch output
+
+def switch_output(ref_before=(1e-9, 5e-9), vco_count=24, vco_until=13.65e-9, ref_after=(17e-9, 21e-9),
+                  vco_high=None, extra=(), final=0.0):
+    """out as the switch should give it: ref, then vco pulses, then ref, then parked low"""
+    half = divider.VCO_PERIOD / 2
+    last = vco_until - divider.VCO_PERIOD
+    vco = [last - divider.VCO_PERIOD * index for index in range(vco_count)][::-1]
+    rises = list(ref_before) + vco + list(ref_after) + [rise for rise, _ in extra]
+    highs = ([divider.REFERENCE_PERIOD / 2] * len(ref_before) + [half] * len(vco)
+             + [divider.REFERENCE_PERIOD / 2] * len(ref_after) + [high for _, high in extra])
+    if vco_high is not None:
+        highs[len(ref_before) + vco_count // 2] = vco_high
+    order = np.argsort(rises)
+    time, value = clock_trace(np.array(rises)[order], np.array(highs)[order], divider.SWITCH_STOP)
+    value[-1] = final
+    return {"time": time, "v(out)": value}
+
+
+def follows(data):
+    times, rising = divider.crossings(data, VDD / 2)
+    return bool(divider.follows_selection(times, rising, data["v(out)"][-1], VDD))
+
+
+def test_switch_crossings_give_times_and_edge_direction():
+    time, value = clock_trace([1e-9, 3e-9], [0.5e-9, 0.25e-9], 5e-9)
+    times, rising = divider.crossings({"time": time, "v(out)": value}, VDD / 2)
+    assert times == pytest.approx([1e-9, 1.5e-9, 3e-9, 3.25e-9], abs=1e-15)
+    assert list(rising) == [True, False, True, False]
+
+
+def test_switch_crossings_start_from_a_high_output():
+    time = np.array([0.0, 1e-9, 1.1e-9, 2e-9, 2.1e-9, 3e-9])
+    value = np.array([VDD, VDD, 0.0, 0.0, VDD, VDD])
+    times, rising = divider.crossings({"time": time, "v(out)": value}, VDD / 2)
+    assert times == pytest.approx([1.05e-9, 2.05e-9], abs=1e-15)
+    assert list(rising) == [False, True]
+
+
+@pytest.mark.parametrize("data", [
+    {"time": np.linspace(0, 1e-9, 5), "v(out)": np.array([0, 0.7, math.nan, 0, 0.7])},
+    {"time": np.linspace(0, 1e-9, 5)},
+    {"time": np.linspace(0, 1e-9, 5), "v(out)": np.zeros(4)},
+])
+def test_switch_crossings_reject_a_garbled_trace(data):
+    with pytest.raises(SimulationError):
+        divider.crossings(data, VDD / 2)
+
+
+def test_switch_output_that_follows_the_selection_passes():
+    assert follows(switch_output())
+
+
+def test_switch_needs_eight_vco_pulses():
+    assert follows(switch_output(vco_count=divider.SWITCH_VCO_PULSES))
+    assert not follows(switch_output(vco_count=divider.SWITCH_VCO_PULSES - 1))
+
+
+@pytest.mark.parametrize("change", [
+    {"ref_before": ()},
+    {"ref_after": ()},
+    {"vco_count": 0},
+    {"ref_after": (), "vco_count": 70, "vco_until": 27e-9},
+    {"extra": [(24.5e-9, 0.5e-9), (25.5e-9, 0.5e-9)]},
+    {"final": VDD},
+])
+def test_switch_output_that_ignores_the_selection_fails(change):
+    assert not follows(switch_output(**change))
+
+
+def switch_run(ctx, data, supply="supply = -2.000000e-05\n"):
+    def simulate(name, body, timeout=3600):
+        write_wrdata(ctx.dir / "switch_out.dat", data["time"], [data["v(out)"]])
+        return supply
+
+    ctx.simulate = simulate
+    return divider.switch_min_pulse(ctx)
+
+
+def test_switch_min_pulse_is_half_a_vco_period_for_clean_pulses(ctx):
+    pulse, power = switch_run(ctx, switch_output())
+    assert pulse == pytest.approx(50.0, abs=0.01)
+    assert power == pytest.approx(2e-5 * VDD, rel=1e-6)
+
+
+def test_switch_min_pulse_finds_a_runt(ctx):
+    pulse, _ = switch_run(ctx, switch_output(vco_high=50e-12))
+    assert pulse == pytest.approx(20.0, abs=0.01)
+
+
+def test_switch_min_pulse_is_zero_when_out_ignores_the_selection(ctx):
+    pulse, power = switch_run(ctx, switch_output(ref_after=()))
+    assert pulse == 0.0
+    assert power == pytest.approx(2e-5 * VDD, rel=1e-6)
+
+
+def test_switch_min_pulse_needs_edges_and_power(ctx):
+    with pytest.raises(SimulationError):
+        switch_run(ctx, switch_output(), supply="supply = failed\n")
+    flat = {"time": np.linspace(0, divider.SWITCH_STOP, 50), "v(out)": np.zeros(50)}
+    with pytest.raises(SimulationError):
+        switch_run(ctx, flat)
+
+
+# divider
+
+def divider_text(first, second, high=0.69, low=0.01, supply=-1e-5, ratio=16, ghz=4.0):
+    period = 1e-9 / ghz
+    edge1 = 2e-9
+    edge2 = edge1 + first * period
+    edge3 = edge2 + second * period
+    return values_text({"edge1": edge1, "edge2": edge2, "edge3": edge3, "fb_high": high, "fb_low": low,
+                        "supply": supply})
+
+
+def divides_with(ctx, text, ratio=16, ghz=4.0):
+    ctx.simulate = lambda name, body, timeout=3600: text
+    return divider.divides(ctx, ratio, ghz)
+
+
+def test_divider_divides_by_its_ratio(ctx):
+    good, power = divides_with(ctx, divider_text(16, 16))
+    assert good
+    assert power == pytest.approx(1e-5 * VDD, rel=1e-6)
+
+
+@pytest.mark.parametrize("counts", [(15, 15), (17, 17), (16, 17), (17, 16), (8, 8), (32, 32)])
+def test_divider_with_a_wrong_count_fails(ctx, counts):
+    good, _ = divides_with(ctx, divider_text(*counts))
+    assert not good
+
+
+@pytest.mark.parametrize("levels", [(0.5, 0.01), (0.69, 0.2)])
+def test_divider_without_full_swing_fails(ctx, levels):
+    good, _ = divides_with(ctx, divider_text(16, 16, *levels))
+    assert not good
+
+
+def test_divider_with_a_failed_measure_fails(ctx):
+    text = divider_text(16, 16).replace("edge3 = ", "edge3 = failed ")
+    assert divides_with(ctx, text) == (False, None)
+
+
+@pytest.mark.parametrize("limit, expected", [(99.0, 12.0), (5.3, 5.25), (4.0, 4.0), (3.9, 0.0), (11.9, 11.75)])
+def test_highest_divider_frequency_by_bisection(ctx, monkeypatch, limit, expected):
+    tried = []
+
+    def divides(context, ratio, ghz):
+        tried.append(ghz)
+        return ghz <= limit, 1e-5
+
+    monkeypatch.setattr(divider, "divides", divides)
+    assert divider.highest_ghz(ctx, 16) == expected
+    assert len(tried) <= 7
+
+
+@pytest.mark.parametrize("limits", [
+    {ratio: 7.0 + 0.25 * (ratio - 12) for ratio in divider.RATIOS},
+    {ratio: 8.5 - 0.25 * (ratio - 12) for ratio in divider.RATIOS},
+])
+def test_divider_headroom_is_the_lowest_ratio_limit(ctx, monkeypatch, limits):
+    monkeypatch.setattr(divider, "divides", lambda context, ratio, ghz: (ghz <= limits[ratio], 3e-5))
+    monkeypatch.setattr(divider, "switch_min_pulse", lambda context: (45.0, 4e-5))
+    figures = divider.measure(ctx)
+    assert figures["divider_fmax_ghz"] == min(limits.values())
+    assert figures["divider_fmax_n12_ghz"] == limits[12]
+    assert figures["divider_fmax_n18_ghz"] == limits[18]
+    assert figures["divider_power_uw"] == pytest.approx(30.0)
+    assert figures["switch_min_pulse_pct"] == 45.0
+    assert figures["switch_power_uw"] == pytest.approx(40.0)
+
+
+def test_divider_that_fails_at_the_power_point_raises(ctx, monkeypatch):
+    monkeypatch.setattr(divider, "divides", lambda context, ratio, ghz: (False, None))
+    with pytest.raises(SimulationError):
+        divider.measure(ctx)
+
+
+# ring point
+
+def ring_point(ctx, duty, ring_current=-5e-3, bias_current=-1e-3, period=0.25e-9, vco=None):
+    rises = 0.1e-9 + period * np.arange(15)
+    time, value = clock_trace(rises, duty * period, ring.STOP)
+    if vco is not None:
+        value = vco(time)
+    write_wrdata(ctx.dir / "ring_test_0.dat", time,
+                 [value, np.full_like(time, ring_current), np.full_like(time, bias_current)])
+    return ring._point(ctx, "ring_test_0.dat", VDD)
+
+
+@pytest.mark.parametrize("duty", [0.3, 0.7])
+def test_ring_point_frequency_duty_and_power(ctx, duty):
+    point = ring_point(ctx, duty)
+    assert point["frequency"] == pytest.approx(4e9, rel=1e-9)
+    assert point["duty"] == pytest.approx(100 * duty, abs=1e-6)
+    assert point["ring"] == pytest.approx(5e-3 * VDD, rel=1e-9)
+    assert point["bias"] == pytest.approx(1e-3 * VDD, rel=1e-9)
+
+
+@pytest.mark.parametrize("change", [
+    {"ring_current": -0.2},
+    {"bias_current": 0.2},
+    {"bias_current": math.nan},
+    {"vco": lambda time: np.zeros_like(time)},
+    {"period": 2e-9},
+])
+def test_ring_point_rejects_a_bad_trace(ctx, change):
+    with pytest.raises(SimulationError):
+        ring_point(ctx, 0.5, **change)
+
+
+def test_ring_point_needs_its_file(ctx):
+    with pytest.raises(SimulationError):
+        ring._point(ctx, "missing.dat", VDD)
+
+
+# ring lock voltage
+
+GRID = np.linspace(ring.LOCK_LOW, ring.LOCK_HIGH, ring.GRID_POINTS)
+
+
+def test_lock_voltage_of_an_exponential_tuning_curve():
+    frequencies = 3e9 * np.exp(3.5 * (GRID - 0.35))
+    assert ring._lock_voltage(GRID, frequencies, 3.3e9) == pytest.approx(0.35 + math.log(1.1) / 3.5, abs=1e-12)
+    assert ring._lock_voltage(GRID, frequencies, 2.7e9) == pytest.approx(0.35 + math.log(0.9) / 3.5, abs=1e-12)
+
+
+def test_lock_voltage_outside_the_window_is_none():
+    frequencies = 3e9 * np.exp(3.5 * (GRID - 0.35))
+    assert ring._lock_voltage(GRID, frequencies, frequencies[-1] * 1.01) is None
+    assert ring._lock_voltage(GRID, frequencies, frequencies[0] * 0.99) is None
+
+
+@pytest.mark.parametrize("frequencies, target", [
+    (3e9 * np.exp(-3.5 * (GRID - 0.35)), 3e9),
+    (np.array([2e9, 2.5e9, math.nan, 3.5e9, 4e9]), 3e9),
+    (np.array([0.0, 2.5e9, 3e9, 3.5e9, 4e9]), 3e9),
+    (np.array([2e9, 2.5e9, 3e9, 3.5e9]), 3e9),
+    (np.array([2e9, 2.5e9, 3e9, 3.5e9, 4e9]), math.nan),
+])
+def test_lock_voltage_rejects_a_garbled_curve(frequencies, target):
+    with pytest.raises(SimulationError):
+        ring._lock_voltage(GRID, frequencies, target)
+
+
+# ring gain, supply sensitivity and lock choice
+
+class RingModel:
+    """Bands a factor 1.25 apart, exponential in vctrl, with a set supply sensitivity per band"""
+
+    def __init__(self, gains, sensitivities):
+        self.gains = gains
+        self.sensitivities = sensitivities
+
+    def frequency(self, band, vctrl, scale):
+        centre = 2.4e9 * 1.25 ** band * math.exp(self.gains[band] * (vctrl - 0.35))
+        return centre / (1 - self.sensitivities[band] * (scale - 1))
+
+    def lock(self, band, target):
+        return 0.35 + math.log(target / (2.4e9 * 1.25 ** band)) / self.gains[band]
+
+    def run(self, ctx, groups, stage):
+        return {point: {"frequency": self.frequency(*point), "duty": 40.0 + point[0], "ring": 1e-3 * (point[0] + 1),
+                        "bias": 1e-4 * (point[0] + 1)} for points in groups for point in points}
+
+
+RISING_GAIN = RingModel([3.0 + 0.2 * band for band in range(8)], [0.1 * band - 0.15 for band in range(8)])
+FALLING_GAIN = RingModel([4.6 - 0.2 * band for band in range(8)], [0.15 - 0.1 * band for band in range(8)])
+
+
+@pytest.mark.parametrize("model", [RISING_GAIN, FALLING_GAIN])
+def test_ring_figures_from_a_known_tuning_model(ctx, monkeypatch, model):
+    monkeypatch.setattr(ring, "_run", model.run)
+    figures = ring.measure_ring(ctx)
+
+    # bands nearest the window centre: 3.0 GHz at it, 4.0 GHz above it and 4.5 GHz below it
+    assert [figures[f"band_{name}"] for name in ("3p0", "4p0", "4p5")] == [1, 2, 3]
+    for name, band in (("3p0", 1), ("4p0", 2), ("4p5", 3)):
+        target = ring.TARGETS[name]
+        assert figures[f"vctrl_lock_{name}"] == pytest.approx(model.lock(band, target), abs=1e-9)
+        assert figures[f"k_per_v_{name}"] == pytest.approx(model.gains[band], rel=1e-9)
+        assert figures[f"s0_pct_{name}"] == pytest.approx(model.sensitivities[band], abs=1e-9)
+        assert figures[f"duty_pct_{name}"] == 40.0 + band
+        assert figures[f"ring_power_mw_{name}"] == pytest.approx(band + 1.0)
+        assert figures[f"vco_bias_power_mw_{name}"] == pytest.approx(0.1 * (band + 1))
+
+    gains = [model.gains[band] for band in (1, 2, 3)]
+    sensitivities = [model.sensitivities[band] for band in (1, 2, 3)]
+    assert figures["k_min_per_v"] == pytest.approx(min(gains))
+    assert figures["k_max_per_v"] == pytest.approx(max(gains))
+    assert figures["s0_min_pct"] == pytest.approx(min(sensitivities))
+    assert figures["s0_max_pct"] == pytest.approx(max(sensitivities))
+
+    # range and bands straight from the model
+    assert figures["range_low_ghz"] == pytest.approx(model.frequency(0, ring.LOCK_LOW, 1) / 1e9)
+    assert figures["range_high_ghz"] == pytest.approx(model.frequency(7, ring.LOCK_HIGH, 1) / 1e9)
+    assert figures["band2_centre_ghz"] == pytest.approx(2.4 * 1.25 ** 2)
+    assert figures["ring_fmax_ghz"] == pytest.approx(model.frequency(7, VDD, 1) / 1e9)
+
+
+def test_ring_lock_choice_takes_the_band_nearest_the_centre_either_side(ctx, monkeypatch):
+    monkeypatch.setattr(ring, "_run", RISING_GAIN.run)
+    below = {"3p0": 3.75e9 * math.exp(3.4 * -0.03), "4p0": 4.0e9, "4p5": 4.5e9}
+    monkeypatch.setattr(ring, "TARGETS", below)
+    assert ring.measure_ring(ctx)["band_3p0"] == 2
+    above = dict(below, **{"3p0": 3.75e9 * math.exp(3.4 * 0.03)})
+    monkeypatch.setattr(ring, "TARGETS", above)
+    assert ring.measure_ring(ctx)["band_3p0"] == 2
+
+
+def test_ring_with_a_falling_tuning_curve_raises(ctx, monkeypatch):
+    model = RingModel([3.0] * 7 + [-3.0], [0.0] * 8)
+    monkeypatch.setattr(ring, "_run", model.run)
+    with pytest.raises((SimulationError, MeasurementError)):
+        ring.measure_ring(ctx)
+
+
+def test_ring_without_a_band_for_a_target_raises(ctx, monkeypatch):
+    monkeypatch.setattr(ring, "_run", RISING_GAIN.run)
+    monkeypatch.setattr(ring, "TARGETS", dict(ring.TARGETS, **{"4p5": 40e9}))
+    with pytest.raises(SimulationError):
+        ring.measure_ring(ctx)
+
+
+@pytest.mark.parametrize("target_ghz, band", [(3.0, 1), (4.0, 2), (4.5, 3)])
+def test_ring_lock_point_from_three_points_and_a_refinement(ctx, monkeypatch, target_ghz, band):
+    monkeypatch.setattr(ring, "_run", RISING_GAIN.run)
+    found_band, voltage = ring.lock_point(ctx, target_ghz)
+    assert found_band == band
+    assert voltage == pytest.approx(RISING_GAIN.lock(band, target_ghz * 1e9), abs=1e-9)
+
+
+# period sensitivity to the supply
+
+def modulated_ring(sensitivity_value, period=0.25e-9, depth=0.01):
+    """A ring whose period moves by -sensitivity_value times the relative supply at the middle of each cycle"""
+    stop = sensitivity.SETTLE + sensitivity.CYCLES / sensitivity.RIPPLE_HZ
+    omega = 2 * math.pi * sensitivity.RIPPLE_HZ
+    edges = [0.05e-9]
+    while edges[-1] < stop - 2 * period:
+        relative = depth * math.sin(omega * (edges[-1] + period / 2))
+        edges.append(edges[-1] + period * (1 - sensitivity_value * relative))
+    edges = np.array(edges[:-1])
+    clock_time, clock_value = clock_trace(edges, np.diff(np.append(edges, edges[-1] + period)) / 2, stop)
+    time = np.union1d(clock_time, np.arange(0, stop, 5e-12))
+    return time, np.interp(time, clock_time, clock_value), VDD * (1 + depth * np.sin(omega * time))
+
+
+@pytest.mark.parametrize("value", [1.5, 0.2, -0.8])
+def test_period_sensitivity_of_a_known_ring(value):
+    time, vco, supply = modulated_ring(value)
+    found, ripple, frequency = sensitivity.period_sensitivity(time, vco, supply, VDD / 2, sensitivity.SETTLE)
+    assert found == pytest.approx(value, abs=0.02 * abs(value) + 0.005)
+    assert ripple == pytest.approx(0.01, rel=0.01)
+    assert frequency == pytest.approx(4e9, rel=0.001)
+
+
+def test_period_sensitivity_needs_cycles_after_the_start():
+    time, vco, supply = modulated_ring(1.0)
+    with pytest.raises(SimulationError):
+        sensitivity.period_sensitivity(time, vco, supply, VDD / 2, time[-1] - 2e-9)
+
+
+@pytest.mark.parametrize("garble", ["flat", "nan_supply", "short_supply", "still_supply"])
+def test_period_sensitivity_rejects_a_garbled_trace(garble):
+    time, vco, supply = modulated_ring(1.0)
+    if garble == "flat":
+        vco = np.zeros_like(vco)
+    elif garble == "nan_supply":
+        supply[len(supply) // 2] = math.nan
+    elif garble == "short_supply":
+        supply = supply[:-10]
+    else:
+        supply = np.full_like(supply, VDD)
+    with pytest.raises(SimulationError):
+        sensitivity.period_sensitivity(time, vco, supply, VDD / 2, sensitivity.SETTLE)
+
+
+LOCKS = {"3p0": (1, 0.35), "4p0": (2, 0.37), "4p5": (3, 0.34)}
+
+
+@pytest.mark.parametrize("values", [
+    {("3p0", 0): 0.1, ("4p0", 0): 0.3, ("4p5", 0): 0.2, ("3p0", 15): 2.0, ("4p0", 15): 2.4, ("4p5", 15): 1.9},
+    {("3p0", 0): 0.3, ("4p0", 0): 0.1, ("4p5", 0): 0.2, ("3p0", 15): 1.9, ("4p0", 15): 2.0, ("4p5", 15): 2.4},
+])
+def test_sensitivity_worst_is_the_highest_at_code_0_and_the_lowest_at_code_15(ctx, monkeypatch, values):
+    ctx.simulate = lambda name, body, timeout=3600: ""
+    ctx.table = lambda file, names: {"time": file, "vco": None, "supply": None}
+    by_file = {f"sensitivity_{name}_code{code}.dat": value for (name, code), value in values.items()}
+    monkeypatch.setattr(sensitivity, "period_sensitivity",
+                        lambda time, vco, supply, level, start: (by_file[time], 0.0105, 4.2e9))
+    figures = sensitivity.measure_sensitivity(ctx, LOCKS)
+    assert figures["sensitivity_code0_pct"] == 0.3
+    assert figures["sensitivity_code15_pct"] == 1.9
+    assert figures["sensitivity_code15_pct_4p0"] == values[("4p0", 15)]
+    assert figures["sensitivity_ripple_pct_4p5_code0"] == pytest.approx(1.05)
+    assert figures["sensitivity_ghz_3p0_code15"] == pytest.approx(4.2)
+
+
+def test_sensitivity_without_a_lock_point_raises(ctx):
+    with pytest.raises(SimulationError):
+        sensitivity.measure_sensitivity(ctx, {"3p0": (1, 0.35), "4p0": (2, 0.37)})
+
+
+# modulator crossing and drive
+
+def modulator_run(ctx, crossing, drive):
+    texts = {"modulator_crossing": values_text(crossing), "modulator_drive": values_text(drive)}
+    ctx.simulate = lambda name, body, timeout=3600: texts[name]
+    return sensitivity.measure_modulator(ctx)
+
+
+CROSSING = {"rise_low": 0.25e-6, "rise_high": 1.45e-6, "rise_end": 1.7e-6, "fall_high": 6.05e-6,
+            "fall_low": 7.35e-6, "fall_end": 7.9e-6, "held_first": 0.350, "held_last": 0.352}
+
+
+def test_modulator_figures_from_crossing_times(ctx):
+    figures = modulator_run(ctx, CROSSING, {"low_ohm": 800.0, "high_ohm": 950.0})
+    assert figures["modulator_rise_us"] == pytest.approx(1.2)
+    assert figures["modulator_fall_us"] == pytest.approx(1.3)
+    assert figures["modulator_rise_settle_us"] == pytest.approx(1.5)
+    assert figures["modulator_fall_settle_us"] == pytest.approx(1.9)
+    assert figures["modulator_hold_drift_mv"] == pytest.approx(2.0)
+    assert figures["modulator_cross_min_us"] == pytest.approx(1.2)
+    assert figures["modulator_cross_max_us"] == pytest.approx(1.9)
+    assert figures["modulator_pull_down_ohm"] == 800.0
+    assert figures["modulator_pull_up_ohm"] == 950.0
+    assert figures["modulator_drive_ohm"] == 950.0
+
+
+def test_modulator_worst_figures_in_the_other_order(ctx):
+    crossing = dict(CROSSING, rise_high=1.75e-6, rise_end=2.3e-6, held_last=0.347)
+    figures = modulator_run(ctx, crossing, {"low_ohm": 1200.0, "high_ohm": 700.0})
+    assert figures["modulator_cross_min_us"] == pytest.approx(1.3)
+    assert figures["modulator_cross_max_us"] == pytest.approx(2.1)
+    assert figures["modulator_hold_drift_mv"] == pytest.approx(-3.0)
+    assert figures["modulator_drive_ohm"] == 1200.0
+
+
+def test_modulator_with_a_failed_measure_raises(ctx):
+    crossing = dict(CROSSING)
+    del crossing["fall_end"]
+    with pytest.raises(SimulationError):
+        modulator_run(ctx, crossing, {"low_ohm": 800.0, "high_ohm": 950.0})
+
+
+# phase-frequency detector and reference guard
+
+def pfd_gain_values(errors, reset=60e-12, skew=3e-12):
+    """Pulse widths for each offset of fb behind ref, with a relative gain error per offset"""
+    values = {}
+    for index, offset in enumerate(pfd.OFFSETS_PS, start=1):
+        effective = offset * (1 + errors.get(offset, 0.0)) * 1e-12
+        values[f"upw{index}"] = reset + max(effective, 0) + (2e-12 if offset == 0 else 0)
+        values[f"dnw{index}"] = reset + max(-effective, 0) - (2e-12 if offset == 0 else 0)
+    values.update(refrise=15e-12, upskew=skew, supply=-20e-6)
+    return values
+
+
+GUARD = {"holdlock": 0.01, "retlock": 0.01, "holdlate": 0.6e-9, "release": 40e-12, "retearly": 0.02,
+         "holdtime": 0.55e-9, "pumped": 0.5e-9, "latetime": 1.5e-9, "retwidth": 2.2e-9, "retrepeat": 0.01,
+         "holdstays": 0.69, "returned": 50e-12, "holdoff": 0.01, "retoff": 0.01}
+
+
+def pfd_run(ctx, gain, guard=GUARD):
+    texts = {"pfd_gain": values_text(gain), "pfd_guard": values_text(guard)}
+    ctx.simulate = lambda name, body, timeout=3600: texts[name]
+    return pfd.measure(ctx)
+
+
+def test_pfd_figures_from_pulse_widths(ctx):
+    figures = pfd_run(ctx, pfd_gain_values({-100: 0.04, 20: -0.02, 5: -1.0}))
+    assert figures["pfd_reset_ps"] == pytest.approx(60.0)
+    assert figures["pfd_diff_m100_ps"] == pytest.approx(-104.0)
+    assert figures["pfd_diff_p100_ps"] == pytest.approx(100.0)
+    assert figures["pfd_diff_p20_ps"] == pytest.approx(19.6)
+    assert figures["pfd_diff_p5_ps"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["pfd_diff_p0_ps"] == pytest.approx(4.0)
+    assert figures["pfd_gain_error_pct"] == pytest.approx(4.0)
+    assert figures["pfd_clock_edge_ps"] == pytest.approx(15.0)
+    assert figures["pfd_up_skew_ps"] == pytest.approx(3.0)
+    assert figures["pfd_power_uw"] == pytest.approx(20.0 * VDD)
+
+
+def test_pfd_gain_error_is_the_worst_offset_in_the_other_order(ctx):
+    figures = pfd_run(ctx, pfd_gain_values({-100: 0.02, 20: -0.06, -5: 1.0}))
+    assert figures["pfd_gain_error_pct"] == pytest.approx(6.0)
+
+
+def test_pfd_guard_figures(ctx):
+    figures = pfd_run(ctx, pfd_gain_values({}))
+    assert figures["pfd_gain_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["guard_hold_ns"] == pytest.approx(0.55)
+    assert figures["guard_late_ns"] == pytest.approx(1.5)
+    assert figures["guard_ret_ns"] == pytest.approx(2.2)
+    assert figures["guard_ret_ratio"] == pytest.approx(4.0)
+    assert figures["guard_pumped_ns"] == pytest.approx(0.5)
+    assert figures["guard_release_ps"] == pytest.approx(40.0)
+
+
+@pytest.mark.parametrize("change", [
+    *({name: 0.5} for name in ("holdlock", "retlock", "retearly", "retrepeat", "holdoff", "retoff")),
+    {"holdlate": 0.9e-9},
+    {"holdstays": 0.2},
+])
+def test_pfd_guard_misbehaviour_raises(ctx, change):
+    with pytest.raises(SimulationError):
+        pfd_run(ctx, pfd_gain_values({}), dict(GUARD, **change))
+
+
+def test_pfd_with_a_failed_measure_raises(ctx):
+    gain = pfd_gain_values({})
+    del gain["dnw3"]
+    with pytest.raises(SimulationError):
+        pfd_run(ctx, gain)
+
+
+# charge pump
+
+PUMP_SWEEP = pump.SWEEP_LOW + pump.SWEEP_STEP * np.arange(round((pump.SWEEP_HIGH - pump.SWEEP_LOW) / pump.SWEEP_STEP) + 1)
+
+
+def pump_sweeps(up_bumps=(), dn_bumps=()):
+    """40 uA each way, up falling above 0.6 V and dn below 0.15 V, with single-point bumps in uA"""
+    up = 40.0 - 400.0 * np.clip(PUMP_SWEEP - 0.6, 0, None)
+    dn = 40.0 - 300.0 * np.clip(0.15 - PUMP_SWEEP, 0, None)
+    for current, bumps in ((up, up_bumps), (dn, dn_bumps)):
+        for voltage, size in bumps:
+            current[np.argmin(np.abs(PUMP_SWEEP - voltage))] += size
+    return PUMP_SWEEP, up, dn
+
+
+def test_pump_figures_of_known_sweeps():
+    figures = pump.pump_figures(*pump_sweeps())
+    assert figures["pump_up_ua"] == pytest.approx(40.0)
+    assert figures["pump_dn_ua"] == pytest.approx(40.0)
+    assert figures["pump_mismatch_pct"] == pytest.approx(0.0, abs=1e-12)
+    assert figures["pump_window_low_v"] == pytest.approx(0.145)
+    assert figures["pump_window_high_v"] == pytest.approx(0.600)
+
+
+def test_pump_window_spans_the_sweep_when_every_point_holds():
+    figures = pump.pump_figures(PUMP_SWEEP, np.full_like(PUMP_SWEEP, 40.0), np.full_like(PUMP_SWEEP, 40.0))
+    assert figures["pump_window_low_v"] == pytest.approx(pump.SWEEP_LOW)
+    assert figures["pump_window_high_v"] == pytest.approx(pump.SWEEP_HIGH)
+
+
+def test_pump_window_ends_where_either_current_leaves_its_spread():
+    # up and dn droop together, so the mismatch stays under its limit past the spread limit
+    high = np.clip((PUMP_SWEEP - 0.6) / 0.05, 0, None) * 0.1
+    low = np.clip((0.15 - PUMP_SWEEP) / 0.05, 0, None) * 0.1
+    up = 40.0 * (1 - 0.8 * high - 1.2 * low)
+    dn = 40.0 * (1 - 1.2 * high - 0.8 * low)
+    figures = pump.pump_figures(PUMP_SWEEP, up, dn)
+    assert figures["pump_window_low_v"] == pytest.approx(0.110)
+    assert figures["pump_window_high_v"] == pytest.approx(0.640)
+
+
+@pytest.mark.parametrize("up_size, dn_size, worst", [
+    (0.8, 1.2, -200 * 1.2 / 81.2),
+    (1.2, 0.8, 200 * 1.2 / 81.2),
+])
+def test_pump_mismatch_is_the_larger_of_either_sign(up_size, dn_size, worst):
+    figures = pump.pump_figures(*pump_sweeps([(0.25, up_size)], [(0.45, dn_size)]))
+    assert figures["pump_mismatch_pct"] == pytest.approx(worst)
+    assert figures["pump_window_low_v"] == pytest.approx(0.145)
+    assert figures["pump_window_high_v"] == pytest.approx(0.600)
+
+
+def test_pump_mismatch_counts_the_window_ends_and_nothing_beyond():
+    figures = pump.pump_figures(*pump_sweeps(dn_bumps=[(0.50, 1.6), (0.505, 3.0)]))
+    assert figures["pump_mismatch_pct"] == pytest.approx(-200 * 1.6 / 81.6)
+    assert figures["pump_window_high_v"] == pytest.approx(0.500)
+    figures = pump.pump_figures(*pump_sweeps(up_bumps=[(0.20, 1.6), (0.195, 3.0)]))
+    assert figures["pump_mismatch_pct"] == pytest.approx(200 * 1.6 / 81.6)
+    assert figures["pump_window_low_v"] == pytest.approx(0.200)
+
+
+def test_pump_window_is_empty_when_the_centre_fails():
+    figures = pump.pump_figures(*pump_sweeps(dn_bumps=[(pump.CENTRE, 5.0)]))
+    assert figures["pump_window_low_v"] == figures["pump_window_high_v"] == pump.CENTRE
+    assert figures["pump_mismatch_pct"] == pytest.approx(-200 * 5.0 / 85.0)
+
+
+@pytest.mark.parametrize("garble", ["nan", "short", "falling", "no_centre", "negative", "cancel"])
+def test_pump_figures_reject_garbled_sweeps(garble):
+    sweep, up, dn = pump_sweeps()
+    if garble == "nan":
+        up[40] = math.nan
+    elif garble == "short":
+        dn = dn[:-1]
+    elif garble == "falling":
+        sweep, up, dn = sweep[::-1], up[::-1], dn[::-1]
+    elif garble == "no_centre":
+        sweep, up, dn = sweep[:40], up[:40], dn[:40]
+    elif garble == "negative":
+        dn = -dn
+    else:
+        up[80], dn[80] = 10.0, -10.0
+    with pytest.raises(SimulationError):
+        pump.pump_figures(sweep, up, dn)
+
+
+def pump_run(ctx, supplies=(3e-4, 3e-4), write=True):
+    def simulate(name, body, timeout=3600):
+        assert "wrdata pump_sweep_4.dat up_ua dn_ua" in body
+        if write:
+            sweep, up, dn = pump_sweeps([(0.3, 0.5)])
+            write_wrdata(ctx.dir / "pump_sweep_4.dat", sweep, [up, dn])
+        return values_text({"up_supply": supplies[0], "dn_supply": supplies[1]})
+
+    ctx.simulate = simulate
+    return pump.pump_currents(ctx)
+
+
+def test_pump_currents_from_the_written_sweeps(ctx):
+    figures = pump_run(ctx)
+    assert figures["pump_mismatch_pct"] == pytest.approx(200 * 0.5 / 80.5)
+    assert figures["pump_window_low_v"] == pytest.approx(0.145)
+    assert figures["pump_window_high_v"] == pytest.approx(0.600)
+
+
+@pytest.mark.parametrize("supplies", [(0.5, 3e-4), (3e-4, -0.5), (math.nan, 3e-4)])
+def test_pump_currents_reject_an_unphysical_point(ctx, supplies):
+    with pytest.raises(SimulationError):
+        pump_run(ctx, supplies)
+
+
+def test_pump_currents_reject_a_missing_sweep(ctx):
+    pump_run(ctx)
+    with pytest.raises(SimulationError):
+        pump_run(ctx, write=False)
+
+
+def test_pump_currents_reject_a_failed_measure(ctx):
+    ctx.simulate = lambda name, body, timeout=3600: "up_supply = 3e-4\nError: measure  dn_supply  :  failed!\n"
+    with pytest.raises(SimulationError):
+        pump.pump_currents(ctx)
+
+
+# closed loop
+
+def fake_loop(ctx, errors, vctrl_final=0.36, probe_edges=True, power_up=()):
+    """Reference edges from the deck and fb edges a set error after each"""
+    feedback_start = 35e-9
+
+    def simulate(name, body, timeout=3600):
+        first = float(re.search(r"pulse\(0 \S+ (\S+) ", body).group(1))
+        stop = float(re.search(r"(?m)^tran \S+ (\S+)", body).group(1))
+        if name == "loop_probe":
+            count = int((stop - feedback_start) / loop.REFERENCE_PERIOD) + 1 if probe_edges else 0
+            feedback = feedback_start + loop.REFERENCE_PERIOD * np.arange(count)
+            reference = np.array([])
+        else:
+            reference = first + 7.5e-12 + loop.REFERENCE_PERIOD * np.arange(len(errors))
+            feedback = reference + np.asarray(errors)
+            reference = np.concatenate([power_up, reference])
+            feedback = np.concatenate([power_up, feedback])
+        clocks = []
+        for edges in (reference, feedback):
+            if len(edges):
+                clocks.append(clock_trace(edges, loop.REFERENCE_PERIOD / 2, edges[-1] + loop.REFERENCE_PERIOD))
+            else:
+                clocks.append((np.array([0.0, stop]), np.zeros(2)))
+
+        # keep every clock corner on the time axis so that each crossing is exact
+        corners = np.concatenate([clock_time for clock_time, _ in clocks])
+        time = np.union1d(np.linspace(0, stop, 2001), corners[corners < stop])
+        columns = [np.interp(time, clock_time, clock_value) for clock_time, clock_value in clocks]
+        columns += [np.where(time > stop / 2, vctrl_final, 0.3), np.full_like(time, -7e-3)]
+        write_wrdata(ctx.dir / "loop.dat", time, columns)
+        return ""
+
+    ctx.simulate = simulate
+
+
+def loop_run(ctx, errors, **options):
+    fake_loop(ctx, errors, **options)
+    return loop.run(ctx, 4, 0.35)
+
+
+def settling_errors(lead, ripple, count=60):
+    """A decaying error with an alternating ripple, three times larger before the settled cycles"""
+    start = lead + 7e-12
+    settled = count - loop.SETTLED_CYCLES
+    return [start * math.exp(-index / 3) + ripple * (-1) ** index * (1 if index >= settled else 3)
+            for index in range(count)]
+
+
+@pytest.mark.parametrize("ripple", [2e-12, -2e-12])
+def test_loop_phase_error_figures(ctx, ripple):
+    figures, traces = loop_run(ctx, settling_errors(300e-12, ripple))
+    assert figures["start_error_ps"] == pytest.approx(307.0 + 3 * ripple * 1e12, abs=0.01)
+    assert figures["phase_error_ps"] == pytest.approx(2.0, abs=0.01)
+    assert figures["vctrl_final_v"] == pytest.approx(0.36)
+    assert figures["cycles"] == 60
+    assert figures["cpu_s"] >= 0
+    assert traces["errors"][0] > 0
+
+
+def test_loop_phase_error_with_fb_leading(ctx):
+    errors = [-value for value in settling_errors(300e-12, 5e-12)]
+    figures, traces = loop_run(ctx, errors)
+    assert figures["start_error_ps"] == pytest.approx(322.0, abs=0.01)
+    assert figures["phase_error_ps"] == pytest.approx(5.0, abs=0.01)
+    assert traces["errors"][0] < 0
+
+
+def test_loop_ignores_power_up_edges_before_the_reset(ctx):
+    figures, _ = loop_run(ctx, settling_errors(300e-12, 2e-12), power_up=[2e-9, 6.5e-9])
+    assert figures["start_error_ps"] == pytest.approx(313.0, abs=0.01)
+    assert figures["cycles"] == 60
+
+
+def test_loop_with_too_few_cycles_raises(ctx):
+    with pytest.raises(SimulationError):
+        loop_run(ctx, settling_errors(300e-12, 2e-12, count=loop.SETTLED_CYCLES + 2))
+
+
+def test_loop_without_fb_after_reset_raises(ctx):
+    with pytest.raises(SimulationError):
+        loop_run(ctx, settling_errors(300e-12, 2e-12), probe_edges=False)
+
+
+def test_loop_power_over_the_last_two_reference_periods(ctx):
+    fake_loop(ctx, settling_errors(5e-12, 1e-12, count=6))
+    assert loop.power(ctx, 4, 0.35) == pytest.approx(7e-3 * VDD * 1e3, rel=1e-9)
