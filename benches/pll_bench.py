@@ -35,6 +35,12 @@ def lock_points(figures):
 def blocks(ctx):
     figures = {}
 
+    # The fast corner at 105 C exists for the holdover row alone, which the phase-domain
+    # model will measure; until it is built, this point simulates nothing.
+    if ctx.corner == "ff" and ctx.temp == 105:
+        print("# ff at 105 C serves only the holdover row, whose model is not built yet: no block is simulated here")
+        return figures
+
     # pump first, because its window bounds the ring's tuning
     figures |= step("pump, bias and filter", pump.measure, ctx)
     report(figures)
@@ -57,20 +63,34 @@ def blocks(ctx):
     report(found)
     figures |= found
 
+    # the power row holds at tt alone, and this whole-PLL run is the bench's longest
+    if ctx.corner != "tt":
+        print(f"# power at 4.0 GHz is judged at tt only, so it is not run at {ctx.corner}")
+        return figures
     band, vctrl = lock_points(figures)["4p0"]
-    found = {"power_mw": step("power at 4.0 GHz in lock", loop.power, ctx, band, vctrl)}
+    found = {"power_mw": step("power at 4.0 GHz in lock on transistors", loop.power, ctx, band, vctrl)}
     report(found)
     return figures | found
 
 
 def closed_loop(ctx):
-    band, vctrl = step("lock point at 4.0 GHz", ring.lock_point, ctx, 4.0)
-    report({"band": band, "vctrl_preset_v": vctrl})
-    figures, traces = step("closed loop from a phase error", loop.run, ctx, band, vctrl)
+    band, vctrl, gain = step("lock point and gain at 4.0 GHz", ring.lock_fit, ctx, 4.0)
+    report({"band": band, "vctrl_preset_v": vctrl, "gain_per_v": gain})
+
+    # The whole loop on transistors takes over 30 minutes a corner, so two runs serve in
+    # its place: the settling run with the oscillator and divider fitted to the ring bench,
+    # and ten reference cycles with every block on transistors.
+    print("# phase_error_ps and start_error_ps come from the settling run: pfd, ref_guard, bias, pump, filter,")
+    print("# modulator, ref_buffer and clock_switch on transistors; vco_bias, ring and divider behavioural, fitted here")
+    figures, traces = step("settling run from a phase error", loop.settling, ctx, band, vctrl, gain)
     for index, error in enumerate(traces["errors"]):
         print(f"# cycle {index} phase error {error * 1e12:.1f} ps")
     report(figures)
-    return figures
+
+    print("# transistor_* figures come from ten reference cycles with every block on transistors, started at the lock voltage")
+    found = step("ten reference cycles on transistors", loop.transistor_cycles, ctx, band, vctrl)
+    report(found)
+    return figures | found
 
 
 def main():

@@ -87,3 +87,48 @@ Clock switch: operating point with kit flops
 --------------------------------------------
 
 The first switch used the kit's DFFASRHQNx1, whose operating point failed at ff (and alone at tt and ff with clear asserted). The switch now uses its own static transmission-gate flops and gates. Its deck at ff still needs more Newton iterations than the default (``itl1=2000 itl6=500``). Shown by the divider bench's switch run at ff.
+
+Ring: time steps too small at ff
+--------------------------------
+
+At ff and 0 C, with a 2 ps maximum step, ngspice stopped at random times with "timestep too small" on a ring node. Shunt resistance and tolerance options did not cure it. Every ring point now runs at 1 ps, and a check at tt shows the frequency moves by 0.03% between 1 and 2 ps. Shown by the ring bench (``benches/pllbench/ring.py``) at ff.
+
+Ring: no starving share met both K and S0
+-----------------------------------------
+
+With a fixed path of transistors alone, S0 was 0.8 to 1.0 %/% at K below 3 /V, and a fully starved ring gave S0 of -0.1 to -0.7 %/% at K of 7 to 13 /V. A resistor in the fixed path centred S0 at tt but left K at ss at 0.71 of K at ff. An rvt device beside the resistor, which weakens at slow and hot, raised that ratio to about 0.8. Shown by the ring bench at tt, ss and ff.
+
+vco_bias: weak pmos diode
+-------------------------
+
+The first vco_bias used an rvt pmos diode, which pulled vbp to 0.18 V at vctrl 0.4 V, so the input device left saturation and K collapsed at ss. A larger lvt diode replaced it. Shown by the ring bench at ss.
+
+Ring bench: duty reported as the low share
+------------------------------------------
+
+The ring bench subtracted the high time from one period, so a 30% duty clock read 70%. Synthetic clocks of 30% and 70% duty in the bench tests showed it, and the duty is now the high time times the frequency. Shown by ``tests/test_bench_measures.py``.
+
+Pump bench: mismatch missed the window end
+------------------------------------------
+
+The worst up/dn mismatch came from an ngspice measure over 0.2 to 0.5 V that left out the 0.5 V point, where the mismatch is largest at ss (-1.44% against -1.30% reported). The window and mismatch are now found in Python with both ends included. Shown by ``tests/test_bench_measures.py`` and the pump bench at ss.
+
+Modulator: enable leakage under hold
+------------------------------------
+
+The first strong driver used lvt enables of 160 fins, which leak about 0.5 uA at ss and 105 C, five times the 0.1 uA crossing current. Under hold, idle plates drifted 40 to 55 mV/us and moved vctrl by 4.3 mV in 1.9 us. Series rvt devices, both off while a plate moves, and a latch in each unit that keeps idle units strongly driven while slew is high, bring the drift to 0.7 mV at ff. Shown by the modulator run of ``benches/pllbench/sensitivity.py`` at ff.
+
+Modulator: charge dump at the end of slew
+-----------------------------------------
+
+With enable and data devices in series, the floating node between them dumped charge onto every plate when slew fell, a 2.8 mV step on vctrl (about 1% of frequency) at tt. The latch in each unit stops idle units from toggling. The kick has not been measured again on the final modulator.
+
+Loop: several hours on the default solver
+-----------------------------------------
+
+The whole loop on transistors (about 1,000 devices) needed 6.6 Newton iterations a time point, and ngspice's default sparse solver did not finish 5 ns in four minutes. KLU (``.option klu``) ran the same 5 ns in 65 to 87 s, but that is still about 13 s of CPU a nanosecond, so the 290 ns of a settling run would take over an hour a corner. The loop bench therefore uses the two runs that the specification allows: the settling run with the oscillator and divider behavioural and fitted to the ring bench at the same corner, and ten reference cycles with every block on transistors. Shown by hand runs of the loop deck at tt.
+
+Loop: no DC operating point
+---------------------------
+
+The loop deck's operating point failed ("timestep too small" after gmin and source stepping) as soon as the transistor PFD was in, because its keepers and those of the divider, switch and modulator give the DC problem more than one answer. The loop now starts from ``uic`` with vctrl, the top of C1 and the ring's nodes preset, and releases the divider's reset at 30 ns, once the bias and pump have settled. Shown by the swap runs at tt.

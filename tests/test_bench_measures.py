@@ -694,9 +694,10 @@ def fake_loop(ctx, errors, vctrl_final=0.36, probe_edges=True, power_up=()):
     feedback_start = 35e-9
 
     def simulate(name, body, timeout=3600):
-        first = float(re.search(r"pulse\(0 \S+ (\S+) ", body).group(1))
+        pulse = re.search(r"pulse\(0 \S+ (\S+) ", body)
+        first = float(pulse.group(1)) if pulse else 0.0
         stop = float(re.search(r"(?m)^tran \S+ (\S+)", body).group(1))
-        if name == "loop_probe":
+        if name in ("loop_probe", "loop_oscillator", "power_oscillator"):
             count = int((stop - feedback_start) / loop.REFERENCE_PERIOD) + 1 if probe_edges else 0
             feedback = feedback_start + loop.REFERENCE_PERIOD * np.arange(count)
             reference = np.array([])
@@ -716,7 +717,7 @@ def fake_loop(ctx, errors, vctrl_final=0.36, probe_edges=True, power_up=()):
         corners = np.concatenate([clock_time for clock_time, _ in clocks])
         time = np.union1d(np.linspace(0, stop, 2001), corners[corners < stop])
         columns = [np.interp(time, clock_time, clock_value) for clock_time, clock_value in clocks]
-        columns += [np.where(time > stop / 2, vctrl_final, 0.3), np.full_like(time, -7e-3)]
+        columns += [np.where(time > stop / 2, vctrl_final, 0.3), np.full_like(time, -7e-3), np.zeros_like(time)]
         write_wrdata(ctx.dir / "loop.dat", time, columns)
         return ""
 
@@ -774,3 +775,42 @@ def test_loop_without_fb_after_reset_raises(ctx):
 def test_loop_power_over_the_last_two_reference_periods(ctx):
     fake_loop(ctx, settling_errors(5e-12, 1e-12, count=6))
     assert loop.power(ctx, 4, 0.35) == pytest.approx(7e-3 * VDD * 1e3, rel=1e-9)
+
+
+def transistor_trace(ratio_counts, vctrl_start, vctrl_end):
+    """fb edges every 4 ns after the reset, with a chosen count of vco cycles in each fb period"""
+    period = loop.REFERENCE_PERIOD
+    feedback = loop.RESET_RELEASE + 1e-9 + period * np.arange(len(ratio_counts) + 1)
+    vco = np.concatenate([start + (np.arange(count) + 0.5) * period / count
+                          for start, count in zip(feedback, ratio_counts)])
+    reference = feedback - 60e-12
+    time = np.linspace(0, feedback[-1] + 1e-9, 400001)
+    square = lambda edges, width: np.any([(time >= edge) & (time < edge + width) for edge in edges], axis=0)
+    data = {
+        "time": time,
+        "vco": np.where(square(vco, 20e-12), VDD, 0.0),
+        "vctrl": np.interp(time, [reference[0], reference[-1]], [vctrl_start, vctrl_end]),
+    }
+    return data, reference, feedback
+
+
+@pytest.mark.parametrize("start, end, sign", [(0.35, 0.352, 1), (0.352, 0.35, -1)])
+def test_transistor_cycles_count_and_correction_sign(start, end, sign):
+    data, reference, feedback = transistor_trace([16] * 5, start, end)
+    figures = loop.transistor_figures(data, reference, feedback, 16, VDD, 1.0)
+    assert figures["transistor_count_errors"] == 0
+    assert figures["transistor_cycles"] == 6
+    assert figures["transistor_start_error_ps"] == pytest.approx(60.0, abs=0.01)
+    assert figures["transistor_vctrl_step_mv"] == pytest.approx(2.0 * sign, abs=1e-3)
+
+
+def test_transistor_cycles_count_a_wrong_division():
+    data, reference, feedback = transistor_trace([16, 15, 16, 32, 16], 0.35, 0.35)
+    figures = loop.transistor_figures(data, reference, feedback, 16, VDD, 1.0)
+    assert figures["transistor_count_errors"] == 2
+
+
+def test_transistor_cycles_without_edges_raise():
+    data, reference, feedback = transistor_trace([16] * 5, 0.35, 0.35)
+    with pytest.raises(SimulationError):
+        loop.transistor_figures(data, reference[:2], feedback, 16, VDD, 1.0)

@@ -9,8 +9,8 @@ xb vss vdd mid out INVx2_ASAP7_75t_R
 .ends
 
 * digital gates act on 0/vdd levels through bridges with set delays
-.model to_digital adc_bridge(in_low=0.3 in_high=0.4 rise_delay=1e-12 fall_delay=1e-12)
-.model to_analog dac_bridge(out_low=0 out_high=0.7 out_undef=0.35 t_rise=10e-12 t_fall=10e-12)
+.model to_digital adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1e-12 fall_delay=1e-12)
+.model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10e-12 t_fall=10e-12)
 .model flop d_dff(clk_delay=5e-12 set_delay=5e-12 reset_delay=5e-12 rise_delay=5e-12 fall_delay=5e-12)
 .model both d_and(rise_delay=50e-12 fall_delay=5e-12)
 .model high d_pullup
@@ -42,8 +42,8 @@ rret ret vss 1k
 
 * up and down currents of (icode + 1) x 7.5 uA
 .subckt pump_model up upb dn dnb hold ret icode0 icode1 icode2 iref vctrl vdd vss
-bpump vss vctrl i = {37.5u} * (0.5 + 0.5*tanh((v(up)-0.35)*40)) * (0.5 - 0.5*tanh((v(hold)-0.35)*40))
-+ - {37.5u} * (0.5 + 0.5*tanh((v(dn)-0.35)*40)) * (0.5 - 0.5*tanh((v(hold)-0.35)*40))
+bpump vss vctrl i = {37.5u} * (0.5 + 0.5*tanh((v(up)-{vdd/2})*40)) * (0.5 - 0.5*tanh((v(hold)-{vdd/2})*40))
++ - {37.5u} * (0.5 + 0.5*tanh((v(dn)-{vdd/2})*40)) * (0.5 - 0.5*tanh((v(hold)-{vdd/2})*40))
 .ends
 
 .subckt bias_model en iref vdd vss
@@ -66,14 +66,29 @@ ebn vbn vss vctrl vss 1
 ebp vbp vss vctrl vss 1
 .ends
 
-* f = 4 GHz exp(4 /V (vbn - 0.35 V)); the phase in cycles is the voltage on cphase
-.subckt ring_model vbn vbp band0 band1 band2 vco vdd vss
-bphase vss phase i = 4e9 * exp(4 * (v(vbn, vss) - 0.35))
-cphase phase vss 1 ic=0
+* f = frequency exp(gain (vbn - lock)), fitted to the ring bench at the lock point;
+* the phase in cycles is the voltage on cphase
+.subckt ring_model vbn vbp band0 band1 band2 vco vdd vss params: frequency=4e9 gain=4 lock=0.35
+bphase vss phase i = {frequency} * exp({gain} * (v(vbn, vss) - {lock}))
+cphase phase vss 1
 rphase phase vss 1e15
-bvco vco vss v = 0.35 + 0.35 * tanh(8 * sin(2 * 3.14159265 * v(phase)))
+bvco vco vss v = {vdd/2} + {vdd/2} * tanh(8 * sin(2 * 3.14159265 * v(phase)))
 .ends
 
 .subckt clock_switch_model ref vco sel0 sel1 force_pll rst out vdd vss
 eout out vss vco vss 1
+.ends
+
+* vco_bias, ring and divider in one analog stand-in, so that KLU can solve the deck.
+* f = frequency exp(gain (vctrl - lock)), fitted to the ring bench at the lock point.
+* The phase in cycles is the voltage on cphase; it is held at zero until rst falls,
+* and fb rises at every ratio-th cycle from then on. vco idles low, never at mid-rail,
+* because the clock switch's flops would sit metastable on it.
+.subckt oscillator_model vctrl rst vco fb vdd vss params: frequency=4e9 gain=4 lock=0.35 ratio=16
+brun run vss v = 0.5 - 0.5 * tanh(40 * (v(rst, vss) / {vdd} - 0.5))
+bphase vss phase i = v(run) * {frequency} * exp({gain} * (v(vctrl, vss) - {lock})) - (1 - v(run)) * v(phase) * 1e12
+cphase phase vss 1
+rphase phase vss 1e15
+bvco vco vss v = {vdd/2} + {vdd/2} * tanh(8 * sin(2 * 3.14159265 * (v(phase) + 0.75)))
+bfb fb vss v = v(run) * ({vdd/2} + {vdd/2} * tanh(40 * sin(2 * 3.14159265 * v(phase) / {ratio})))
 .ends

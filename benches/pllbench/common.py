@@ -58,7 +58,7 @@ class Context:
         vdd = entry["vdd"] if vdd is None else vdd
         temp = entry["temp"] if temp is None else temp
         pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-        lines = [f".include {pdk}/asap7/models/ngspice/7nm_{entry['process'].upper()}.pm", ".option seed=1",
+        lines = [f".include {pdk}/asap7/models/ngspice/7nm_{entry['process'].upper()}.pm", ".option seed=1 klu",
                  f".temp {temp}", f".param vdd={vdd}"]
         lines += [f".param {key}={value}" for key, value in entry["params"].items()]
         (folder / "header.spice").write_text("\n".join(lines) + "\n")

@@ -15,29 +15,51 @@ BLOCKS = ["ref_buffer", "pfd", "ref_guard", "bias", "pump", "filter", "modulator
 BEHAVIOURAL = Path(__file__).resolve().parents[1] / "behavioural" / "models.sp"
 REFERENCE_PERIOD = 4e-9
 SETTLED_CYCLES = 20
+
+# The oscillator and divider of the settling run are behavioural, fitted to the ring
+# bench at the corner; everything else is transistors.
+SETTLING = {"oscillator": "model"}
+
 # The loop starts from uic, because its flops and latches leave the DC operating point
-# without a unique answer. 30 ns lets the bias and the pump's buffer settle first.
+# without a unique answer. The supplies ramp up over 1 ns, and 30 ns lets the bias and the pump's buffer settle first.
 RESET_RELEASE = 30e-9
+POWER_UP = 1e-9
+TRANSISTOR_CYCLES = 10
 
 
 def bits(value, count):
     return [(value >> index) & 1 for index in range(count)]
 
 
-def top(choice, band, icode, ratio):
-    """The PLL netlist with each block as transistors or as its behavioural stand-in"""
-    name = {block: block + ("_model" if choice.get(block) == "model" else "") for block in BLOCKS}
+def logic_sources(band, icode, ratio):
+    """Static codes from the controller, and the divider's reset release"""
     logic = {f"band{index}": bit for index, bit in enumerate(bits(band, 3))}
     logic |= {f"icode{index}": bit for index, bit in enumerate(bits(icode, 3))}
     logic |= {f"n{index}": bit for index, bit in enumerate(bits(ratio, 5))}
     logic |= {f"code{index}": 0 for index in range(15)}
     logic |= {"en": 1, "arm": 0, "precharge": 0, "slew": 0, "mod_hold": 0, "sel0": 0, "sel1": 1, "force_pll": 0}
+    lines = [f"vl_{net} {net} vss {{{level}*vdd}}" for net, level in logic.items()]
+    lines.append(f"vl_rst rst vss pwl(0 {{vdd}} {RESET_RELEASE} {{vdd}} {RESET_RELEASE + 20e-12} 0)")
+    return lines
+
+
+def top(choice, band, icode, ratio, fit=None):
+    """The PLL netlist with each block as transistors or as its behavioural stand-in"""
+    name = {block: block + ("_model" if choice.get(block) == "model" else "") for block in BLOCKS}
     codes = " ".join(f"code{index}" for index in range(15))
     divider = name["divider"] + (f" params: ratio={ratio}" if choice.get("divider") == "model" else "")
+    oscillator = [
+        f"xvbias vctrl vbn vbp vdd vss {name['vco_bias']}",
+        f"xring vbn vbp band0 band1 band2 vco vdd vss {name['ring']}",
+        f"xdiv vco n0 n1 n2 n3 n4 rst fb vdd vss {divider}",
+    ]
+    if choice.get("oscillator") == "model":
+        frequency, gain, lock = fit
+        oscillator = [f"xosc vctrl rst vco fb vdd vss oscillator_model params: frequency={frequency:.6g} "
+                      f"gain={gain:.6g} lock={lock:.6g} ratio={ratio}"]
     lines = [
         "* static codes from the controller, as logic levels",
-        *(f"vl_{net} {net} vss {{{level}*vdd}}" for net, level in logic.items()),
-        f"vl_rst rst vss pwl(0 {{vdd}} {RESET_RELEASE} {{vdd}} {RESET_RELEASE + 20e-12} 0)",
+        *logic_sources(band, icode, ratio),
         "",
         "* blocks",
         f"xref ref_source ref vdd vss {name['ref_buffer']}",
@@ -47,9 +69,7 @@ def top(choice, band, icode, ratio):
         f"xpump up upb dn dnb hold ret icode0 icode1 icode2 iref vctrl vdd vss {name['pump']}",
         f"xfilter vctrl precharge vdd vss {name['filter']}",
         f"xmod vctrl {codes} slew mod_hold vdd vss {name['modulator']}",
-        f"xvbias vctrl vbn vbp vdd vss {name['vco_bias']}",
-        f"xring vbn vbp band0 band1 band2 vco vdd vss {name['ring']}",
-        f"xdiv vco n0 n1 n2 n3 n4 rst fb vdd vss {divider}",
+        *oscillator,
         f"xswitch ref vco sel0 sel1 force_pll rst out vdd vss {name['clock_switch']}",
         "",
         "* spine input, on its own supply so that PLL power excludes it",
@@ -62,31 +82,56 @@ def top(choice, band, icode, ratio):
 
 
 def ring_start(choice, vdd):
-    """A definite start state for the ring; the stand-in's phase integrator needs a DC value"""
+    """A definite start state for the ring; the stand-in's phase integrator starts at zero"""
+    if choice.get("oscillator") == "model":
+        return "v(xosc.phase)=0"
     if choice.get("ring") == "model":
         return "v(xring.phase)=0"
     return f"v(xring.n1)=0 v(xring.n2)={vdd} v(xring.n3)=0 v(xring.n4)={vdd}"
 
 
-def deck(choice, band, icode, ratio, vctrl, vdd, first_edge, stop, step="2p", filter_top="xfilter.top"):
+def deck(choice, band, icode, ratio, vctrl, vdd, first_edge, stop, step, fit=None):
     """Reference through a real edge into ref_buffer; vctrl and the top of C1 preset to the lock voltage"""
     return f"""
-vsupply vdd 0 {vdd}
-vspine vdd_spine 0 {vdd}
+vsupply vdd 0 pwl(0 0 {POWER_UP} {vdd})
+vspine vdd_spine 0 pwl(0 0 {POWER_UP} {vdd})
 vground vss 0 0
 vreference ref_source vss pulse(0 {vdd} {first_edge} 15p 15p {REFERENCE_PERIOD / 2 - 15e-12} {REFERENCE_PERIOD})
-{top(choice, band, icode, ratio)}
-.ic v(vctrl)={vctrl} v({filter_top})={vctrl} {ring_start(choice, vdd)}
+{top(choice, band, icode, ratio, fit)}
+.ic v(vctrl)={vctrl} v(xfilter.top)={vctrl} {ring_start(choice, vdd)}
 .option method=trap itl1=2000 itl6=500
 .control
 tran {step} {stop} 0 {step} uic
-wrdata loop.dat v(ref) v(fb) v(vctrl) i(vsupply)
+wrdata loop.dat v(ref) v(fb) v(vctrl) i(vsupply) v(vco)
+.endc
+"""
+
+
+def oscillator_deck(band, ratio, vctrl, vdd, stop, step):
+    """vco_bias, ring, divider and clock switch alone, with vctrl held, to time the first fb edge"""
+    return f"""
+vsupply vdd 0 pwl(0 0 {POWER_UP} {vdd})
+vground vss 0 0
+vcontrol vctrl vss {vctrl}
+vreference ref vss 0
+{chr(10).join(logic_sources(band, 4, ratio))}
+xvbias vctrl vbn vbp vdd vss vco_bias
+xring vbn vbp band0 band1 band2 vco vdd vss ring
+xdiv vco n0 n1 n2 n3 n4 rst fb vdd vss divider
+xswitch ref vco sel0 sel1 force_pll rst out vdd vss clock_switch
+xspine vss vdd out spine_in INVx4_ASAP7_75t_R
+cspine spine_in vss 2f
+.ic {ring_start({}, vdd)}
+.option method=trap itl1=2000 itl6=500
+.control
+tran {step} {stop} 0 {step} uic
+wrdata loop.dat v(ref) v(fb) v(vctrl) i(vsupply) v(vco)
 .endc
 """
 
 
 def edges(ctx, vdd):
-    data = ctx.table("loop.dat", ["ref", "fb", "vctrl", "isupply"])
+    data = ctx.table("loop.dat", ["ref", "fb", "vctrl", "isupply", "vco"])
     level = vdd / 2
 
     # drop the edges of the power-up from uic, long before the reset is released
@@ -94,25 +139,34 @@ def edges(ctx, vdd):
     return data, reference[reference > RESET_RELEASE / 2], feedback[feedback > RESET_RELEASE / 2]
 
 
-def run(ctx, band, vctrl, icode=4, ratio=16, choice=None, lead=250e-12, cycles=64, step="2p", filter_top="xfilter.top", check=True):
+def child_cpu_seconds():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+def first_fb_edge(ctx, name):
+    _, _, feedback = edges(ctx, ctx.vdd)
+    feedback = feedback[feedback > RESET_RELEASE]
+    if len(feedback) < 1:
+        raise SimulationError(f"{name}: no fb edge after the reset")
+    return feedback[0]
+
+
+def run(ctx, band, vctrl, icode=4, ratio=16, choice=None, lead=250e-12, cycles=64, step="2p", fit=None, check=True):
     """Closed loop from a phase error of lead (fb lagging); returns its figures and the traces"""
     choice = choice or {}
 
     # find the first fb edge with the reference parked beyond it
-    probe = deck(choice, band, icode, ratio, vctrl, ctx.vdd, 1.0, RESET_RELEASE + 2.5 * REFERENCE_PERIOD, step, filter_top)
+    probe = deck(choice, band, icode, ratio, vctrl, ctx.vdd, 1.0, RESET_RELEASE + 2.5 * REFERENCE_PERIOD, step, fit)
     ctx.simulate("loop_probe", probe)
-    _, _, feedback = edges(ctx, ctx.vdd)
-    feedback = feedback[feedback > RESET_RELEASE]
-    if len(feedback) < 1:
-        raise SimulationError("no fb edge after the reset in the probe run")
 
     # lead the first fb edge after the reset, so that no fb edge goes unanswered
-    first_edge = feedback[0] - lead - 7e-12
+    first_edge = first_fb_edge(ctx, "loop_probe") - lead - 7e-12
 
     # close the loop with the reference leading the first fb edge
     stop = first_edge + cycles * REFERENCE_PERIOD + 1e-9
     started = child_cpu_seconds()
-    ctx.simulate("loop", deck(choice, band, icode, ratio, vctrl, ctx.vdd, first_edge, stop, step, filter_top))
+    ctx.simulate("loop", deck(choice, band, icode, ratio, vctrl, ctx.vdd, first_edge, stop, step, fit))
     cpu = child_cpu_seconds() - started
     data, reference, feedback = edges(ctx, ctx.vdd)
     errors = measure.phase_errors(reference, feedback)
@@ -130,16 +184,53 @@ def run(ctx, band, vctrl, icode=4, ratio=16, choice=None, lead=250e-12, cycles=6
     return figures, {"reference": reference, "errors": errors, "data": data}
 
 
-def child_cpu_seconds():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime
+def settling(ctx, band, vctrl, gain, ratio=16, **options):
+    """The settling run: ring, vco_bias and divider behavioural, fitted to the ring bench at this corner"""
+    fit = (ratio * 1e9 / (REFERENCE_PERIOD * 1e9), gain, vctrl)
+    return run(ctx, band, vctrl, ratio=ratio, choice=SETTLING, fit=fit, **options)
 
 
-def power(ctx, band, vctrl, icode=4, ratio=16, choice=None, filter_top="xfilter.top"):
-    """Supply power in lock, averaged over the last two reference periods of a short run"""
-    _, traces = run(ctx, band, vctrl, icode, ratio, choice, lead=5e-12, cycles=4, filter_top=filter_top, check=False)
-    data = traces["data"]
-    stop = data["time"][-1]
+def transistor_cycles(ctx, band, vctrl, ratio=16, lead=60e-12, cycles=TRANSISTOR_CYCLES, step="2p"):
+    """Ten reference cycles with every block on transistors, started at the lock voltage with fb lagging by lead"""
+    ctx.simulate("loop_oscillator", oscillator_deck(band, ratio, vctrl, ctx.vdd, RESET_RELEASE + 2.5 * REFERENCE_PERIOD, step))
+    first_edge = first_fb_edge(ctx, "loop_oscillator") - lead - 7e-12
+
+    stop = first_edge + cycles * REFERENCE_PERIOD + 0.5e-9
+    started = child_cpu_seconds()
+    ctx.simulate("loop_transistors", deck({}, band, 4, ratio, vctrl, ctx.vdd, first_edge, stop, step))
+    cpu = child_cpu_seconds() - started
+    data, reference, feedback = edges(ctx, ctx.vdd)
+    return transistor_figures(data, reference, feedback, ratio, ctx.vdd, cpu)
+
+
+def transistor_figures(data, reference, feedback, ratio, vdd, cpu):
+    """Count of vco cycles in each fb period, and the sign of the correction"""
+    reference = reference[reference > RESET_RELEASE]
+    feedback = feedback[feedback > RESET_RELEASE]
+    if len(reference) < 3 or len(feedback) < 3:
+        raise SimulationError("too few reference or fb edges in the transistor run")
+    errors = measure.phase_errors(reference, feedback)
+    vco = measure.crossings(data["time"], data["vco"], vdd / 2)
+    counts = [int(np.sum((vco > start) & (vco <= end))) for start, end in zip(feedback, feedback[1:])]
+    start = np.interp(reference[0], data["time"], data["vctrl"])
+    end = np.interp(reference[-1], data["time"], data["vctrl"])
+    return {
+        "transistor_cpu_s": cpu,
+        "transistor_cycles": len(errors),
+        "transistor_count_errors": sum(count != ratio for count in counts),
+        "transistor_start_error_ps": errors[0] * 1e12,
+        "transistor_end_error_ps": errors[-1] * 1e12,
+        "transistor_vctrl_step_mv": (end - start) * 1e3,
+    }
+
+
+def power(ctx, band, vctrl, icode=4, ratio=16):
+    """Supply power in lock on transistors, averaged over the last two reference periods of a short run"""
+    ctx.simulate("power_oscillator", oscillator_deck(band, ratio, vctrl, ctx.vdd, RESET_RELEASE + 2.5 * REFERENCE_PERIOD, "2p"))
+    first_edge = first_fb_edge(ctx, "power_oscillator") - 7e-12
+    stop = first_edge + 4 * REFERENCE_PERIOD
+    ctx.simulate("power", deck({}, band, icode, ratio, vctrl, ctx.vdd, first_edge, stop, "2p"))
+    data = ctx.table("loop.dat", ["ref", "fb", "vctrl", "isupply", "vco"])
     return measure.average_power(data["time"], data["isupply"], ctx.vdd, stop - 2 * REFERENCE_PERIOD, stop) * 1e3
 
 
@@ -150,6 +241,6 @@ if __name__ == "__main__":
     label = "_".join(real) if 0 < len(real) < len(BLOCKS) else ("all" if real else "model")
     context = Context.by_hand(corner, f"build/hand/swap/{corner}_{label}")
     chosen = {block: "model" for block in BLOCKS if block not in real}
-    values, _ = run(context, band, vctrl, choice=chosen)
+    values, _ = run(context, band, vctrl, choice=chosen, fit=(4e9, 4.0, vctrl))
     for key, value in values.items():
         print(f"{key} = {value:.6g}")

@@ -186,8 +186,8 @@ def measure(ctx, low=LOCK_LOW, high=LOCK_HIGH):
     return measure_ring(ctx, low, high)
 
 
-def lock_point(ctx, target_ghz, low=LOCK_LOW, high=LOCK_HIGH):
-    """Band and vctrl for one target, from three points a band and one refinement"""
+def lock_fit(ctx, target_ghz, low=LOCK_LOW, high=LOCK_HIGH):
+    """Band, vctrl and K = d ln f / d vctrl for one target, from three points a band and one refinement"""
     target = target_ghz * 1e9
     grid = np.linspace(low, high, 3)
     centre = (low + high) / 2
@@ -206,7 +206,14 @@ def lock_point(ctx, target_ghz, low=LOCK_LOW, high=LOCK_HIGH):
     found = _run(ctx, [[(band, pair[0], 1.0)], [(band, pair[1], 1.0)]], "refine")
     below, above = found[(band, pair[0], 1.0)]["frequency"], found[(band, pair[1], 1.0)]["frequency"]
     gain = math.log(above / below) / GAIN_STEP
-    return band, pair[0] + math.log(target / below) / gain
+    return band, pair[0] + math.log(target / below) / gain, gain
+
+
+def lock_point(ctx, target_ghz, low=LOCK_LOW, high=LOCK_HIGH):
+    """Band and vctrl for one target"""
+    band, voltage, _ = lock_fit(ctx, target_ghz, low, high)
+    return band, voltage
+
 
 if __name__ == "__main__":
     corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
