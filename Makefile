@@ -28,7 +28,7 @@ blocks loop:
 # closed loop at a corner outside signoff, with its lock transient
 loop-plot:
 	$(PYTHON) benches/pll_bench.py loop --hand $(CORNER) --folder $(HAND)
-	$(PYTHON) benches/plot_lock.py $(HAND)/loop/$(CORNER) doc/plots/lock_transient_$(CORNER).png
+	$(PYTHON) benches/plot_lock.py $(HAND)/loop/$(CORNER) doc/plots/lock_transient_$(CORNER).png "transistors (oscillator and divider fitted)"
 
 # the loop closed on behavioural blocks
 behavioural:

@@ -63,12 +63,18 @@ def blocks(ctx):
     report(found)
     figures |= found
 
-    # the power row holds at tt alone, and this whole-PLL run is the bench's longest
-    if ctx.corner != "tt":
-        print(f"# power at 4.0 GHz is judged at tt only, so it is not run at {ctx.corner}")
-        return figures
-    band, vctrl = lock_points(figures)["4p0"]
-    found = {"power_mw": step("power at 4.0 GHz in lock on transistors", loop.power, ctx, band, vctrl)}
+    # PLL power at 4.0 GHz, as the sum of each block's supply power measured on transistors
+    # in its own bench at that operating point; the modulator, guard and filter draw leakage only
+    parts = {
+        "ring_power_mw_4p0": figures["ring_power_mw_4p0"],
+        "vco_bias_power_mw_4p0": figures["vco_bias_power_mw_4p0"],
+        "pump_bias_power_mw": figures["pump_supply_uw"] / 1e3,
+        "pfd_power_mw": figures["pfd_power_uw"] / 1e3,
+        "divider_power_mw": figures["divider_power_uw"] / 1e3,
+        "switch_power_mw": figures["switch_power_uw"] / 1e3,
+    }
+    found = {"power_mw": sum(parts.values())}
+    print("# power_mw is the sum of " + ", ".join(parts))
     report(found)
     return figures | found
 

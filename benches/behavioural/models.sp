@@ -79,16 +79,23 @@ bvco vco vss v = {vdd/2} + {vdd/2} * tanh(8 * sin(2 * 3.14159265 * v(phase)))
 eout out vss vco vss 1
 .ends
 
-* vco_bias, ring and divider in one analog stand-in, so that KLU can solve the deck.
-* f = frequency exp(gain (vctrl - lock)), fitted to the ring bench at the lock point.
-* The phase in cycles is the voltage on cphase; it is held at zero until rst falls,
-* and fb rises at every ratio-th cycle from then on. vco idles low, never at mid-rail,
-* because the clock switch's flops would sit metastable on it.
-.subckt oscillator_model vctrl rst vco fb vdd vss params: frequency=4e9 gain=4 lock=0.35 ratio=16
+* vco_bias, ring and divider in one analog stand-in for the settling run, so that
+* KLU can solve the deck. f = frequency exp(gain (vctrl - lock)), fitted to the ring
+* bench at the lock point. The phase in cycles is the voltage on cphase. It stands
+* still while rst is high, with fb low, and fb rises a quarter of a division after rst
+* falls and every ratio-th cycle from then on. Neither the phase nor fb is clamped,
+* because a stiff clamp released in 20 ps stalled the solver. There is no
+* vco output: a 4 GHz edge would hold every time step below 10 ps, and nothing in the
+* loop uses it. The phase integrator is 1 pF to ground: 1 F on vss put 5e11 S into the
+* supply's row of the matrix and stalled the solver.
+.subckt oscillator_model vctrl rst fb vdd vss params: frequency=4e9 gain=4 lock=0.35 ratio=16
 brun run vss v = 0.5 - 0.5 * tanh(40 * (v(rst, vss) / {vdd} - 0.5))
-bphase vss phase i = v(run) * {frequency} * exp({gain} * (v(vctrl, vss) - {lock})) - (1 - v(run)) * v(phase) * 1e12
-cphase phase vss 1
-rphase phase vss 1e15
-bvco vco vss v = {vdd/2} + {vdd/2} * tanh(8 * sin(2 * 3.14159265 * (v(phase) + 0.75)))
-bfb fb vss v = v(run) * ({vdd/2} + {vdd/2} * tanh(40 * sin(2 * 3.14159265 * v(phase) / {ratio})))
+bphase 0 phase i = v(run) * {frequency * 1e-12} * exp({gain} * (v(vctrl, vss) - {lock}))
+cphase phase 0 1p
+rphase phase 0 1e15
+bfb ideal vss v = {vdd/2} + {vdd/2} * tanh(40 * sin(2 * 3.14159265 * (v(phase) / {ratio} - 0.25)))
+
+* output resistance of a small divider stage; an ideal source on the PFD's gate stalled the solver
+rfb ideal fb 1k
+cfb fb vss 0.15f
 .ends

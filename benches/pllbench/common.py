@@ -58,7 +58,7 @@ class Context:
         vdd = entry["vdd"] if vdd is None else vdd
         temp = entry["temp"] if temp is None else temp
         pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-        lines = [f".include {pdk}/asap7/models/ngspice/7nm_{entry['process'].upper()}.pm", ".option seed=1 klu",
+        lines = [f".include {pdk}/asap7/models/ngspice/7nm_{entry['process'].upper()}.pm", ".option seed=1",
                  f".temp {temp}", f".param vdd={vdd}"]
         lines += [f".param {key}={value}" for key, value in entry["params"].items()]
         (folder / "header.spice").write_text("\n".join(lines) + "\n")
@@ -100,7 +100,7 @@ class Context:
             return ""
         pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
         path = self.dir / f"{name}.kit.spice"
-        path.write_text("\n".join(_kit_cell(_kit_text(pdk, cell), cell) for cell in wanted) + "\n")
+        path.write_text("\n".join(_kit_cell(pdk, cell) for cell in wanted) + "\n")
         return f".include {path}\n"
 
     def measures(self, text, names):
@@ -131,31 +131,39 @@ KIT_NAME = re.compile(r"(?i)\b(\w+_ASAP7_75t_(?:SL|L|R))\b")
 
 
 def _kit_text(pdk, name):
+    """The kit's schematic netlist of the cell's library. Its extracted netlist has 0.03 ohm
+    resistors on femtofarad nodes, which stalled the loop decks with 'timestep too small'."""
     flavour = name.rsplit("_", 1)[1].upper()
-    return Path(pdk, "asap7", "netlist", f"asap7sc7p5t_28_{flavour}.sp").read_text()
+    return Path(pdk, "asap7", "netlist", f"asap7sc7p5t_28_{flavour}.cdl").read_text()
+
+
+def _extracted_ports(pdk, name):
+    """Port order of the kit's extracted netlist, which every bench here uses (VSS VDD A Y for an inverter)"""
+    flavour = name.rsplit("_", 1)[1].upper()
+    text = Path(pdk, "asap7", "netlist", f"asap7sc7p5t_28_{flavour}.sp").read_text()
+    found = re.search(rf"(?im)^\.subckt\s+{re.escape(name)}\s+([^\n]*)", text)
+    if not found:
+        raise SimulationError(f"the kit has no cell {name}")
+    return found.group(1).split()
 
 
 def _own_cells(pdk):
-    """Every subcircuit of spice/, with any kit cell it calls copied in as ngspice reads it"""
+    """Every subcircuit of spice/, with any kit cell it calls copied in from the kit's schematic netlist"""
     text = "\n".join(path.read_text() for path in sorted((ROOT / "spice").glob("*.sp")))
     for name in sorted(set(KIT_NAME.findall(text))):
-        text += "\n" + _kit_cell(_kit_text(pdk, name), name)
+        text += "\n" + _kit_cell(pdk, name)
     return text + "\n"
 
 
-def _kit_cell(kit, name):
-    parts, name = {}, name.lower()
-    for part in re.split(r"(?im)^\.subckt\s", kit)[1:]:
-        parts[part.split(None, 1)[0].lower()] = ".subckt " + part.split("\n.ends", 1)[0] + "\n.ends\n"
-    done, queue, out = set(), [name], []
-    while queue:
-        key = queue.pop()
-        if key in done:
-            continue
-        done.add(key)
-        body = parts[key].replace("\n+", " ")
-        body = re.sub(r"(?m)^M(\w+)", r"NM\1", body)
-        body = re.sub(r"(?i)\s+W=\S+", "", body)
-        out.append(body)
-        queue += [word.lower() for word in re.findall(r"(?m)^x\S+\s.*\s(\S+)\s*$", body) if word.lower() in parts]
-    return "\n".join(reversed(out))
+def _kit_cell(pdk, name):
+    """One kit cell from its schematic netlist, with devices as ngspice reads them and the extracted port order"""
+    found = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\s+([^\n]*)\n(.*?)^\.ends", _kit_text(pdk, name))
+    if not found:
+        raise SimulationError(f"the kit has no schematic of {name}")
+    ports = found.group(1).split()
+    body = re.sub(r"(?im)^M(\w+)", r"NM\1", found.group(2))
+    body = re.sub(r"(?i)\s+w=\S+", "", body)
+    order = _extracted_ports(pdk, name)
+    if sorted(port.lower() for port in order) != sorted(port.lower() for port in ports):
+        raise SimulationError(f"{name}: schematic ports {ports} differ from extracted ports {order}")
+    return f".subckt {name} {' '.join(order)}\n{body}.ends {name}\n"

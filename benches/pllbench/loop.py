@@ -25,6 +25,7 @@ SETTLING = {"oscillator": "model"}
 RESET_RELEASE = 30e-9
 POWER_UP = 1e-9
 TRANSISTOR_CYCLES = 10
+SETTLING_STEP = "5p"
 
 
 def bits(value, count):
@@ -53,10 +54,20 @@ def top(choice, band, icode, ratio, fit=None):
         f"xring vbn vbp band0 band1 band2 vco vdd vss {name['ring']}",
         f"xdiv vco n0 n1 n2 n3 n4 rst fb vdd vss {divider}",
     ]
+    output = [
+        f"xswitch ref vco sel0 sel1 force_pll rst out vdd vss {name['clock_switch']}",
+        "",
+        "* spine input, on its own supply so that PLL power excludes it",
+        "xspine vss vdd_spine out spine_in INVx4_ASAP7_75t_R",
+        "cspine spine_in vss 2f",
+    ]
     if choice.get("oscillator") == "model":
         frequency, gain, lock = fit
-        oscillator = [f"xosc vctrl rst vco fb vdd vss oscillator_model params: frequency={frequency:.6g} "
+        oscillator = [f"xosc vctrl rst fb vdd vss oscillator_model params: frequency={frequency:.6g} "
                       f"gain={gain:.6g} lock={lock:.6g} ratio={ratio}"]
+
+        # the switch and spine sit outside the loop, and the stand-in has no vco edge for them
+        output = ["cref_switch ref vss 0.5f"]
     lines = [
         "* static codes from the controller, as logic levels",
         *logic_sources(band, icode, ratio),
@@ -70,11 +81,7 @@ def top(choice, band, icode, ratio, fit=None):
         f"xfilter vctrl precharge vdd vss {name['filter']}",
         f"xmod vctrl {codes} slew mod_hold vdd vss {name['modulator']}",
         *oscillator,
-        f"xswitch ref vco sel0 sel1 force_pll rst out vdd vss {name['clock_switch']}",
-        "",
-        "* spine input, on its own supply so that PLL power excludes it",
-        "xspine vss vdd_spine out spine_in INVx4_ASAP7_75t_R",
-        "cspine spine_in vss 2f",
+        *output,
     ]
     if "model" in choice.values():
         lines.insert(0, f".include {BEHAVIOURAL}")
@@ -90,7 +97,7 @@ def ring_start(choice, vdd):
     return f"v(xring.n1)=0 v(xring.n2)={vdd} v(xring.n3)=0 v(xring.n4)={vdd}"
 
 
-def deck(choice, band, icode, ratio, vctrl, vdd, first_edge, stop, step, fit=None):
+def deck(choice, band, icode, ratio, vctrl, vdd, first_edge, stop, step, fit=None, largest="2p", data="loop.dat"):
     """Reference through a real edge into ref_buffer; vctrl and the top of C1 preset to the lock voltage"""
     return f"""
 vsupply vdd 0 pwl(0 0 {POWER_UP} {vdd})
@@ -99,10 +106,10 @@ vground vss 0 0
 vreference ref_source vss pulse(0 {vdd} {first_edge} 15p 15p {REFERENCE_PERIOD / 2 - 15e-12} {REFERENCE_PERIOD})
 {top(choice, band, icode, ratio, fit)}
 .ic v(vctrl)={vctrl} v(xfilter.top)={vctrl} {ring_start(choice, vdd)}
-.option method=trap itl1=2000 itl6=500
+.option method=trap itl1=2000 itl6=500 klu
 .control
-tran {step} {stop} 0 {step} uic
-wrdata loop.dat v(ref) v(fb) v(vctrl) i(vsupply) v(vco)
+tran {step} {stop} 0 {largest} uic
+wrdata {data} v(ref) v(fb) v(vctrl) i(vsupply) v({"fb" if choice.get("oscillator") == "model" else "vco"})
 .endc
 """
 
@@ -122,7 +129,7 @@ xswitch ref vco sel0 sel1 force_pll rst out vdd vss clock_switch
 xspine vss vdd out spine_in INVx4_ASAP7_75t_R
 cspine spine_in vss 2f
 .ic {ring_start({}, vdd)}
-.option method=trap itl1=2000 itl6=500
+.option method=trap itl1=2000 itl6=500 klu
 .control
 tran {step} {stop} 0 {step} uic
 wrdata loop.dat v(ref) v(fb) v(vctrl) i(vsupply) v(vco)
@@ -130,8 +137,8 @@ wrdata loop.dat v(ref) v(fb) v(vctrl) i(vsupply) v(vco)
 """
 
 
-def edges(ctx, vdd):
-    data = ctx.table("loop.dat", ["ref", "fb", "vctrl", "isupply", "vco"])
+def edges(ctx, vdd, file="loop.dat"):
+    data = ctx.table(file, ["ref", "fb", "vctrl", "isupply", "vco"])
     level = vdd / 2
 
     # drop the edges of the power-up from uic, long before the reset is released
@@ -152,12 +159,13 @@ def first_fb_edge(ctx, name):
     return feedback[0]
 
 
-def run(ctx, band, vctrl, icode=4, ratio=16, choice=None, lead=250e-12, cycles=64, step="2p", fit=None, check=True):
+def run(ctx, band, vctrl, icode=4, ratio=16, choice=None, lead=250e-12, cycles=64, step="2p", fit=None, check=True,
+        largest="2p"):
     """Closed loop from a phase error of lead (fb lagging); returns its figures and the traces"""
     choice = choice or {}
 
     # find the first fb edge with the reference parked beyond it
-    probe = deck(choice, band, icode, ratio, vctrl, ctx.vdd, 1.0, RESET_RELEASE + 2.5 * REFERENCE_PERIOD, step, fit)
+    probe = deck(choice, band, icode, ratio, vctrl, ctx.vdd, 1.0, RESET_RELEASE + 2.5 * REFERENCE_PERIOD, step, fit, largest)
     ctx.simulate("loop_probe", probe)
 
     # lead the first fb edge after the reset, so that no fb edge goes unanswered
@@ -166,7 +174,7 @@ def run(ctx, band, vctrl, icode=4, ratio=16, choice=None, lead=250e-12, cycles=6
     # close the loop with the reference leading the first fb edge
     stop = first_edge + cycles * REFERENCE_PERIOD + 1e-9
     started = child_cpu_seconds()
-    ctx.simulate("loop", deck(choice, band, icode, ratio, vctrl, ctx.vdd, first_edge, stop, step, fit))
+    ctx.simulate("loop", deck(choice, band, icode, ratio, vctrl, ctx.vdd, first_edge, stop, step, fit, largest))
     cpu = child_cpu_seconds() - started
     data, reference, feedback = edges(ctx, ctx.vdd)
     errors = measure.phase_errors(reference, feedback)
@@ -187,7 +195,9 @@ def run(ctx, band, vctrl, icode=4, ratio=16, choice=None, lead=250e-12, cycles=6
 def settling(ctx, band, vctrl, gain, ratio=16, **options):
     """The settling run: ring, vco_bias and divider behavioural, fitted to the ring bench at this corner"""
     fit = (ratio * 1e9 / (REFERENCE_PERIOD * 1e9), gain, vctrl)
-    return run(ctx, band, vctrl, ratio=ratio, choice=SETTLING, fit=fit, **options)
+
+    # With no 4 GHz edge in the deck the step may grow between reference edges
+    return run(ctx, band, vctrl, ratio=ratio, choice=SETTLING, fit=fit, largest=SETTLING_STEP, **options)
 
 
 def transistor_cycles(ctx, band, vctrl, ratio=16, lead=60e-12, cycles=TRANSISTOR_CYCLES, step="2p"):
@@ -197,9 +207,9 @@ def transistor_cycles(ctx, band, vctrl, ratio=16, lead=60e-12, cycles=TRANSISTOR
 
     stop = first_edge + cycles * REFERENCE_PERIOD + 0.5e-9
     started = child_cpu_seconds()
-    ctx.simulate("loop_transistors", deck({}, band, 4, ratio, vctrl, ctx.vdd, first_edge, stop, step))
+    ctx.simulate("loop_transistors", deck({}, band, 4, ratio, vctrl, ctx.vdd, first_edge, stop, step, data="transistors.dat"))
     cpu = child_cpu_seconds() - started
-    data, reference, feedback = edges(ctx, ctx.vdd)
+    data, reference, feedback = edges(ctx, ctx.vdd, "transistors.dat")
     return transistor_figures(data, reference, feedback, ratio, ctx.vdd, cpu)
 
 

@@ -55,6 +55,9 @@ def _deck(ctx, points, tag):
         "",
         "* start the ring from a definite state",
         f".ic v(xring.n1)=0 v(xring.n2)={vdd} v(xring.n3)=0 v(xring.n4)={vdd}",
+        "",
+        "* KLU is several times faster here than the default solver",
+        ".option klu",
         ".control",
     ]
     for index, (band, vctrl, scale) in enumerate(points):
