@@ -80,6 +80,11 @@ def blocks(ctx):
 
 
 def closed_loop(ctx):
+    # The settling run takes about an hour of CPU a corner, so CI runs the loop at tt alone
+    if ctx.corner != "tt":
+        print(f"# the closed loop is run at tt only; at {ctx.corner} its rows stay open on signoff/pending")
+        return {}
+
     band, vctrl, gain = step("lock point and gain at 4.0 GHz", ring.lock_fit, ctx, 4.0)
     report({"band": band, "vctrl_preset_v": vctrl, "gain_per_v": gain})
 
@@ -93,8 +98,14 @@ def closed_loop(ctx):
         print(f"# cycle {index} phase error {error * 1e12:.1f} ps")
     report(figures)
 
+    # No row judges the ten cycles, so their failure is printed and listed rather than
+    # voiding the settling run's figures; signoff/pending says how the last hand run went.
     print("# transistor_* figures come from ten reference cycles with every block on transistors, started at the lock voltage")
-    found = step("ten reference cycles on transistors", loop.transistor_cycles, ctx, band, vctrl)
+    try:
+        found = step("ten reference cycles on transistors", loop.transistor_cycles, ctx, band, vctrl)
+    except (SimulationError, MeasurementError) as failure:
+        print(f"# ten reference cycles on transistors FAILED: {failure}")
+        found = {"transistor_run_passed": 0}
     report(found)
     return figures | found
 

@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work began, by working concrete cases through it at the worst corner. Each accepted finding is listed below with the fix that was taken into the design and the test or run that covers it. A covering test that does not exist yet is marked pending and names the part that will bring it. Every pending item is also on ``signoff/pending``.
+The architecture was reviewed before design work began, by working concrete cases through it at the worst corner. Each accepted finding is listed below with the fix that was taken into the design and the test or run that covers it. A covering test that does not exist yet is marked pending and names the part that will bring it. Every pending item is also on ``signoff/pending``.
 
-Findings on the plan
---------------------
+Findings on the architecture
+----------------------------
 
 .. list-table::
    :header-rows: 1
@@ -61,8 +61,8 @@ Findings on the plan
      - Precharge from reset, from the top of C1, with at most 1.5 kohm at ss, and 1 us of bias and precharge wait before the first count.
      - Switch resistance and leakage in bench blocks (pump module). Row cold_start and a band-search model case at N = 12 and 18 (pending, model).
 
-Cases from the second review
-----------------------------
+Cases from the second design review
+-----------------------------------
 
 .. list-table::
    :header-rows: 1

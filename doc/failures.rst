@@ -132,3 +132,18 @@ Loop: no DC operating point
 ---------------------------
 
 The loop deck's operating point failed ("timestep too small" after gmin and source stepping) as soon as the transistor PFD was in, because its keepers and those of the divider, switch and modulator give the DC problem more than one answer. The loop now starts from ``uic`` with vctrl, the top of C1 and the ring's nodes preset, and releases the divider's reset at 30 ns, once the bias and pump have settled. Shown by the swap runs at tt.
+
+Loop: extracted kit cells stalled the solver
+--------------------------------------------
+
+With the reference buffer made of kit inverters, the loop deck stopped with "timestep too small" at a kit inverter's inner node at the first fb edge after the reset, with KLU and with the default solver, under trap and under gear. The kit's extracted netlists carry 0.03 ohm resistors on femtofarad nodes. ref_buffer is now two inverters of the project's own devices, sized as the kit's INVx1 and INVx2, and the benches take any kit cell they use as a source or load from the kit's schematic netlist. Shown by the probe runs of the loop deck at tt.
+
+Loop: stand-in oscillator stalled the solver
+--------------------------------------------
+
+Three versions of the oscillator stand-in stopped the settling run. XSPICE bridges with KLU stopped at power-up. A phase integrator of 1 F on vss put 5e11 S into the supply's row of the matrix, and a clamp of the phase released in 20 ps stalled at the reset release. A maximum step of 20 ps let fb move 0.35 V in one step at its first edge, and Newton did not recover. The stand-in is now a 1 pF integrator to ground that stands still in reset, fb idles low and comes through 1 kohm, and the settling run's maximum step is 5 ps. Shown by the probe runs of the loop deck at tt.
+
+Loop: vco at mid-rail in reset
+------------------------------
+
+The first stand-in held its phase at zero in reset, which put vco at mid-rail for 30 ns. The clock switch's flops sat metastable on it, and ngspice stopped at the reset release. The settling run now has no vco edge at all and leaves the clock switch and spine out, because they sit outside the loop. Shown by the probe run of the loop deck at tt.

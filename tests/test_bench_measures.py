@@ -694,8 +694,8 @@ def fake_loop(ctx, errors, vctrl_final=0.36, probe_edges=True, power_up=()):
     feedback_start = 35e-9
 
     def simulate(name, body, timeout=3600):
-        pulse = re.search(r"pulse\(0 \S+ (\S+) ", body)
-        first = float(pulse.group(1)) if pulse else 0.0
+        pulse = re.search(r"pulse\(\S+ \S+ (\d+)p ", body)
+        first = float(pulse.group(1)) * 1e-12 if pulse else 0.0
         stop = float(re.search(r"(?m)^tran \S+ (\S+)", body).group(1))
         if name in ("loop_probe", "loop_oscillator", "power_oscillator"):
             count = int((stop - feedback_start) / loop.REFERENCE_PERIOD) + 1 if probe_edges else 0

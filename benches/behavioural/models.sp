@@ -1,6 +1,6 @@
 * behavioural stand-ins for closing the loop first
 * Each subcircuit has the ports of the transistor block of the same name
-* without the _model suffix, and is fitted to the numbers of the plan.
+* without the _model suffix, with the architecture's numbers (K 4 /V, Icp 37.5 uA).
 
 .subckt ref_buffer_model in out vdd vss
 * two kit inverters, as the real receiver

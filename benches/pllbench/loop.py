@@ -24,6 +24,14 @@ SETTLING = {"oscillator": "model"}
 # without a unique answer. The supplies ramp up over 1 ns, and 30 ns lets the bias and the pump's buffer settle first.
 RESET_RELEASE = 30e-9
 POWER_UP = 1e-9
+
+# Every corner of the reference's pulse lies on a 10 ps grid, because ngspice stopped
+# with "timestep too small" at corners that fell between its steps.
+EDGE = 20e-12
+GRID = 10e-12
+
+# pulse to PFD input through the kit inverter and ref_buffer, roughly; the probe's lead absorbs the rest
+REFERENCE_DELAY = 25e-12
 TRANSISTOR_CYCLES = 10
 SETTLING_STEP = "5p"
 
@@ -103,7 +111,8 @@ def deck(choice, band, icode, ratio, vctrl, vdd, first_edge, stop, step, fit=Non
 vsupply vdd 0 pwl(0 0 {POWER_UP} {vdd})
 vspine vdd_spine 0 pwl(0 0 {POWER_UP} {vdd})
 vground vss 0 0
-vreference ref_source vss pulse(0 {vdd} {first_edge} 15p 15p {REFERENCE_PERIOD / 2 - 15e-12} {REFERENCE_PERIOD})
+vreference ref_pulse vss pulse({vdd} 0 {first_edge * 1e12:.0f}p {EDGE * 1e12:.0f}p {EDGE * 1e12:.0f}p {(REFERENCE_PERIOD / 2 - EDGE) * 1e12:.0f}p {REFERENCE_PERIOD * 1e12:.0f}p)
+xreference vss vdd ref_pulse ref_source INVx2_ASAP7_75t_R
 {top(choice, band, icode, ratio, fit)}
 .ic v(vctrl)={vctrl} v(xfilter.top)={vctrl} {ring_start(choice, vdd)}
 .option method=trap itl1=2000 itl6=500 klu
@@ -146,6 +155,10 @@ def edges(ctx, vdd, file="loop.dat"):
     return data, reference[reference > RESET_RELEASE / 2], feedback[feedback > RESET_RELEASE / 2]
 
 
+def on_grid(time):
+    return round(time / GRID) * GRID
+
+
 def child_cpu_seconds():
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     return used.ru_utime + used.ru_stime
@@ -169,7 +182,7 @@ def run(ctx, band, vctrl, icode=4, ratio=16, choice=None, lead=250e-12, cycles=6
     ctx.simulate("loop_probe", probe)
 
     # lead the first fb edge after the reset, so that no fb edge goes unanswered
-    first_edge = first_fb_edge(ctx, "loop_probe") - lead - 7e-12
+    first_edge = on_grid(first_fb_edge(ctx, "loop_probe") - lead - REFERENCE_DELAY)
 
     # close the loop with the reference leading the first fb edge
     stop = first_edge + cycles * REFERENCE_PERIOD + 1e-9
@@ -203,7 +216,7 @@ def settling(ctx, band, vctrl, gain, ratio=16, **options):
 def transistor_cycles(ctx, band, vctrl, ratio=16, lead=60e-12, cycles=TRANSISTOR_CYCLES, step="2p"):
     """Ten reference cycles with every block on transistors, started at the lock voltage with fb lagging by lead"""
     ctx.simulate("loop_oscillator", oscillator_deck(band, ratio, vctrl, ctx.vdd, RESET_RELEASE + 2.5 * REFERENCE_PERIOD, step))
-    first_edge = first_fb_edge(ctx, "loop_oscillator") - lead - 7e-12
+    first_edge = on_grid(first_fb_edge(ctx, "loop_oscillator") - lead - REFERENCE_DELAY)
 
     stop = first_edge + cycles * REFERENCE_PERIOD + 0.5e-9
     started = child_cpu_seconds()
@@ -237,7 +250,7 @@ def transistor_figures(data, reference, feedback, ratio, vdd, cpu):
 def power(ctx, band, vctrl, icode=4, ratio=16):
     """Supply power in lock on transistors, averaged over the last two reference periods of a short run"""
     ctx.simulate("power_oscillator", oscillator_deck(band, ratio, vctrl, ctx.vdd, RESET_RELEASE + 2.5 * REFERENCE_PERIOD, "2p"))
-    first_edge = first_fb_edge(ctx, "power_oscillator") - 7e-12
+    first_edge = on_grid(first_fb_edge(ctx, "power_oscillator") - REFERENCE_DELAY)
     stop = first_edge + 4 * REFERENCE_PERIOD
     ctx.simulate("power", deck({}, band, icode, ratio, vctrl, ctx.vdd, first_edge, stop, "2p"))
     data = ctx.table("loop.dat", ["ref", "fb", "vctrl", "isupply", "vco"])
