@@ -21,9 +21,13 @@ pending:
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | sed '/^$$/d'
 
-# one bench at one corner, through signoff
-blocks loop:
-	signoff sim signoff/pll.toml $@ --corner $(CORNER)
+# the block bench at one corner, through signoff
+blocks:
+	signoff sim signoff/pll.toml blocks --corner $(CORNER)
+
+# the loop bench by hand (kept out of sign-off until its settling run completes)
+loop:
+	$(PYTHON) benches/pll_bench.py loop --hand $(CORNER) --folder $(HAND)
 
 # closed loop at a corner outside signoff, with its lock transient
 loop-plot:

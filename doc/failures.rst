@@ -147,3 +147,8 @@ Loop: vco at mid-rail in reset
 ------------------------------
 
 The first stand-in held its phase at zero in reset, which put vco at mid-rail for 30 ns. The clock switch's flops sat metastable on it, and ngspice stopped at the reset release. The settling run now has no vco edge at all and leaves the clock switch and spine out, because they sit outside the loop. Shown by the probe run of the loop deck at tt.
+
+Loop: reference edges between time steps
+----------------------------------------
+
+The first settling runs at tt and ff stopped with "timestep too small" at the first reference edge, at ref_buffer's inner node, because the reference pulse's corners fell between the simulator's steps. The pulse now has 20 ps edges and starts on a 10 ps grid, and it reaches ref_buffer through a kit inverter, so the receiver sees a real edge and a real source impedance. Shown by the CI-style run of ``signoff run`` on a fresh clone at tt and ff.

@@ -24,8 +24,8 @@ Every figure below is from the schematic (ASAP7 BSIM-CMG models in ngspice 45, e
 | sensitivity_high, code 15 at 150 MHz (at least 1.8 %/%) | 2.47 | 2.24 | 2.40 | bench blocks, schematic |
 | divider_headroom (at least 0%) | 40 | 81 | 19 | bench blocks, schematic |
 | power at 4.0 GHz (at most 20 mW, tt only) | 0.63 | | | bench blocks, schematic, sum of block supplies |
-| lock_typical, settled phase error (at most 25 ps, tt) | LOCK_ERROR | | | bench loop, settling run |
-| lock_start, start phase error (at least 200 ps) | LOCK_START | | | bench loop, settling run |
+| lock_typical, settled phase error (at most 25 ps, tt) | not met | | | bench loop by hand, settling run stops |
+| lock_start, start phase error (at least 200 ps) | not met | | | bench loop by hand, settling run stops |
 
 The divider's headroom is a lower bound, because its bench stops searching at 12 GHz, where every ratio still divides. The pump's compliance window, over which the ring's range is taken, is 0.145 to 0.62 V at tt, 0.155 to 0.58 V at ss and 0.145 to 0.655 V at ff (up/dn mismatch within 5% and each current within 10%). The power is the sum of the supply power of ring, vco_bias, pump with bias, PFD, divider and clock switch at 4.0 GHz, each from its own bench; the modulator, guard and filter draw leakage only and are not in the sum.
 
@@ -35,7 +35,9 @@ Rows of the phase-domain model (bandwidth, phase margin, jitter, holdover, cold 
 
 ## The closed loop
 
-LOOP_TEXT
+The closed loop is not yet signed off. On transistors the whole PLL is about 1,000 devices, and ngspice with KLU needs about 13 s of CPU for each nanosecond, so the 290 ns that the loop needs to settle from a 250 ps phase error would take over an hour a corner (hand runs at tt). The loop bench (`make loop`) therefore makes the two runs that the specification allows. The settling run keeps the PFD, guard, bias, pump, filter, modulator and reference receiver on transistors, with the oscillator and divider replaced by a stand-in fitted at the same corner to the ring bench's lock point and gain. Ten reference cycles with every block on transistors, started at the lock voltage, then show the divider's count and the sign of the correction.
+
+The settling run at tt still stops in ngspice with "timestep too small" at the reference driver after 12 reference cycles, so neither run has yet given a figure, and the bench is kept out of `signoff run`. The same loop closed with every block behavioural (`make behavioural`, about 4.5 minutes of CPU) settles from 286 ps to a mean of 20.6 ps over its last 20 cycles.
 
 ## Using it
 
@@ -43,10 +45,10 @@ You need ngspice 45, Python 3.11 and the ASAP7 kit under `$PDK_ROOT`. You also n
 
 | command | what it does |
 |---|---|
-| `make` | closes the loop on transistors at tt and writes the lock-transient plot to `doc/plots/` |
+| `make` | runs the loop bench at tt by hand and writes the lock-transient plot to `doc/plots/` (its settling run does not complete yet) |
 | `make test` | everything that CI runs: the unit tests, `signoff run signoff/pll.toml` and the open-items list |
 | `make blocks CORNER=ss` | the block bench at one corner, through `signoff sim` |
-| `make loop CORNER=tt` | the closed-loop bench at one corner, through `signoff sim` |
+| `make loop` | the loop bench at tt by hand |
 | `make behavioural` | the loop closed on the behavioural stand-ins of `benches/behavioural/` |
 | `make tables` | regenerates the gm/ID and delay tables in `sizing/tables/` |
 
