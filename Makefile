@@ -36,7 +36,7 @@ loop-plot:
 
 # the loop closed on behavioural blocks
 behavioural:
-	$(PYTHON) benches/pllbench/loop.py $(CORNER) model
+	$(PYTHON) benches/pllbench/loop.py $(CORNER) 4 0.35
 
 # gm/ID and delay tables (committed; rerun after a kit change)
 tables:

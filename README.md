@@ -37,7 +37,7 @@ Rows of the phase-domain model (bandwidth, phase margin, jitter, holdover, cold 
 
 The closed loop is not yet signed off. On transistors the whole PLL is about 1,000 devices, and ngspice with KLU needs about 13 s of CPU for each nanosecond, so the 290 ns that the loop needs to settle from a 250 ps phase error would take over an hour a corner (hand runs at tt). The loop bench (`make loop`) therefore makes the two runs that the specification allows. The settling run keeps the PFD, guard, bias, pump, filter, modulator and reference receiver on transistors, with the oscillator and divider replaced by a stand-in fitted at the same corner to the ring bench's lock point and gain. Ten reference cycles with every block on transistors, started at the lock voltage, then show the divider's count and the sign of the correction.
 
-The settling run at tt still stops in ngspice with "timestep too small" at the reference driver after 12 reference cycles, so neither run has yet given a figure, and the bench is kept out of `signoff run`. The same loop closed with every block behavioural (`make behavioural`, about 4.5 minutes of CPU) settles from 286 ps to a mean of 20.6 ps over its last 20 cycles.
+The settling run at tt still stops in ngspice with "timestep too small" at the reference driver after 12 reference cycles, so neither run has yet given a figure, and the bench is kept out of `signoff run`. A loop closed with every block behavioural at tt (`make behavioural`, run by hand before the transistor blocks were in, about 4.5 minutes of CPU) settled from 286 ps to a mean of 20.6 ps over its last 20 cycles.
 
 ## Using it
 
