@@ -13,19 +13,19 @@ nowdroop-tracking-pll is the core clock generator of a many-core processor on AS
 
 ## Results
 
-Every figure below is from the schematic (ASAP7 BSIM-CMG models in ngspice 45, every net with its estimated wire load), not from an extracted layout. The block figures come from the command bench `benches/pll_bench.py blocks`, run through `signoff sim signoff/pll.toml blocks --corner tt` at tt and by hand (`--hand ss`, `--hand ff`) at ss and ff. CI runs the same bench at every corner through `signoff run`.
+Every figure below is from the schematic (ASAP7 BSIM-CMG models in ngspice 45, every net with its estimated wire load), not from an extracted layout. The block figures come from the command bench `benches/pll_bench.py blocks`, run through `signoff sim signoff/pll.toml blocks --corner tt` at tt and by hand (`--hand ss`, `--hand ff`, `--hand ss_wire2x`) at the other corners. CI runs the same bench at every corner through `signoff run`.
 
-| row (limit) | tt | ss | ff | run |
-|---|---|---|---|---|
-| range_low, lowest band at the pump window's bottom (at most 3.0 GHz) | 1.03 | 0.78 | 1.37 | bench blocks, schematic |
-| range_high, highest band at the window's top (at least 4.5 GHz) | 8.30 | 6.41 | 9.87 | bench blocks, schematic |
-| band_overlap (at least 10%) | 93.7 | 91.5 | 95.0 | bench blocks, schematic |
-| sensitivity_low, code 0 at 150 MHz (at most 0.5 %/%) | 0.29 | 0.29 | 0.17 | bench blocks, schematic |
-| sensitivity_high, code 15 at 150 MHz (at least 1.8 %/%) | 2.47 | 2.24 | 2.40 | bench blocks, schematic |
-| divider_headroom (at least 0%) | 40 | 81 | 19 | bench blocks, schematic |
-| power at 4.0 GHz (at most 20 mW, tt only) | 0.63 | | | bench blocks, schematic, sum of block supplies |
-| lock_typical, settled phase error (at most 25 ps, tt) | not met | | | bench loop by hand, settling run stops |
-| lock_start, start phase error (at least 200 ps) | not met | | | bench loop by hand, settling run stops |
+| row (limit) | tt | ss | ff | ss_wire2x | run |
+|---|---|---|---|---|---|
+| range_low, lowest band at the pump window's bottom (at most 3.0 GHz) | 1.03 | 0.78 | 1.37 | 0.77 | bench blocks, schematic |
+| range_high, highest band at the window's top (at least 4.5 GHz) | 8.30 | 6.41 | 9.87 | 6.34 | bench blocks, schematic |
+| band_overlap (at least 10%) | 93.7 | 91.5 | 95.0 | 91.1 | bench blocks, schematic |
+| sensitivity_low, code 0 at 150 MHz (at most 0.5 %/%) | 0.29 | 0.29 | 0.17 | 0.29 | bench blocks, schematic |
+| sensitivity_high, code 15 at 150 MHz (at least 1.8 %/%) | 2.47 | 2.24 | 2.40 | 2.19 | bench blocks, schematic |
+| divider_headroom (at least 0%) | 40 | 81 | 19 | 83 | bench blocks, schematic |
+| power at 4.0 GHz (at most 20 mW, tt only) | 0.63 | | | | bench blocks, schematic, sum of block supplies |
+| lock_typical, settled phase error (at most 25 ps, tt) | not met | | | | bench loop by hand, settling run stops |
+| lock_start, start phase error (at least 200 ps) | not met | | | | bench loop by hand, settling run stops |
 
 The divider's headroom is a lower bound, because its bench stops searching at 12 GHz, where every ratio still divides. The pump's compliance window, over which the ring's range is taken, is 0.145 to 0.62 V at tt, 0.155 to 0.58 V at ss and 0.145 to 0.655 V at ff (up/dn mismatch within 5% and each current within 10%). The power is the sum of the supply power of ring, vco_bias, pump with bias, PFD, divider and clock switch at 4.0 GHz, each from its own bench; the modulator, guard and filter draw leakage only and are not in the sum.
 
