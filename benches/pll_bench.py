@@ -35,10 +35,12 @@ def lock_points(figures):
 def blocks(ctx):
     figures = {}
 
-    # The fast corner at 105 C exists for the holdover row alone, which the phase-domain
-    # model will measure; until it is built, this point simulates nothing.
+    # The fast corner at 105 C exists for the holdover row, which the phase-domain model
+    # will measure from the held pump's leakage into vctrl; that leakage is measured here.
     if ctx.corner == "ff" and ctx.temp == 105:
-        print("# ff at 105 C serves only the holdover row, whose model is not built yet: no block is simulated here")
+        print("# ff at 105 C serves the holdover row: the held pump's leakage, for the model that is not built yet")
+        figures |= step("pump held, leakage", pump.pump_hold, ctx)
+        report(figures)
         return figures
 
     # pump first, because its window bounds the ring's tuning
