@@ -152,3 +152,8 @@ Loop: reference edges between time steps
 ----------------------------------------
 
 The first settling runs at tt and ff stopped with "timestep too small" at the first reference edge, at ref_buffer's inner node, because the reference pulse's corners fell between the simulator's steps. The pulse now has 20 ps edges and starts on a 10 ps grid, and it reaches ref_buffer through a kit inverter, so the receiver sees a real edge and a real source impedance. Shown by the CI-style run of ``signoff run`` on a fresh clone at tt and ff.
+
+Loop: settling run stopped at the twelfth reference edge
+--------------------------------------------------------
+
+The settling run at tt stopped with "timestep too small" (6e-24 s) at node ref_source, the output of the kit inverter that drives ref_buffer, 120 ps after the twelfth reference edge. The same run went through with a wire load of 0.15 fF on ref_pulse and ref_source, which every other local net already had, and with the default sparse solver in place of KLU. With a maximum step of 20 or 50 ps the deck stopped at the first reference edge whatever the integration method, iteration limit, tolerances or gmin; a deck of the reference path and one PFD flop alone showed it, and changing the length of a single keeper in the flop moved the stop without a pattern (20 and 60 nm ran, 30, 40, 80 and 100 nm stopped). It is a property of the time step on these models, not of one device: the settling run keeps its 5 ps maximum step, and the reference nets carry their wire load. Shown by hand runs of the settling deck and of the reduced deck at tt.

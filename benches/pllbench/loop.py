@@ -113,6 +113,8 @@ vspine vdd_spine 0 pwl(0 0 {POWER_UP} {vdd})
 vground vss 0 0
 vreference ref_pulse vss pulse({vdd} 0 {first_edge * 1e12:.0f}p {EDGE * 1e12:.0f}p {EDGE * 1e12:.0f}p {(REFERENCE_PERIOD / 2 - EDGE) * 1e12:.0f}p {REFERENCE_PERIOD * 1e12:.0f}p)
 xreference vss vdd ref_pulse ref_source INVx2_ASAP7_75t_R
+cw_ref_pulse ref_pulse vss {{0.15f*wire_scale}}
+cw_ref_source ref_source vss {{0.15f*wire_scale}}
 {top(choice, band, icode, ratio, fit)}
 .ic v(vctrl)={vctrl} v(xfilter.top)={vctrl} {ring_start(choice, vdd)}
 .option method=trap itl1=2000 itl6=500 klu
@@ -172,7 +174,7 @@ def first_fb_edge(ctx, name):
     return feedback[0]
 
 
-def run(ctx, band, vctrl, icode=4, ratio=16, choice=None, lead=250e-12, cycles=64, step="2p", fit=None, check=True,
+def run(ctx, band, vctrl, icode=4, ratio=16, choice=None, lead=230e-12, cycles=72, step="2p", fit=None, check=True,
         largest="2p"):
     """Closed loop from a phase error of lead (fb lagging); returns its figures and the traces"""
     choice = choice or {}
