@@ -4,6 +4,7 @@
 import argparse
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path[:0] = [str(Path(__file__).resolve().parents[1]), str(Path(__file__).resolve().parent)]
@@ -82,7 +83,8 @@ def blocks(ctx):
 
 
 def closed_loop(ctx):
-    # The settling run takes about an hour of CPU a corner, so CI runs the loop at tt alone
+    # The settling run takes about 20 minutes of CPU a corner and the ten transistor cycles
+    # about 25, so CI runs the loop at tt alone; signoff/pending says so under lock_corners.
     if ctx.corner != "tt":
         print(f"# the closed loop is run at tt only; at {ctx.corner} its rows stay open on signoff/pending")
         return {}
@@ -91,23 +93,26 @@ def closed_loop(ctx):
     report({"band": band, "vctrl_preset_v": vctrl, "gain_per_v": gain})
 
     # The whole loop on transistors takes over 30 minutes a corner, so two runs serve in
-    # its place: the settling run with the oscillator and divider fitted to the ring bench,
-    # and ten reference cycles with every block on transistors.
+    # its place, side by side: the settling run with the oscillator and divider fitted to
+    # the ring bench, and ten reference cycles with every block on transistors.
     print("# phase_error_ps and start_error_ps come from the settling run: pfd, ref_guard, bias, pump, filter,")
-    print("# modulator, ref_buffer and clock_switch on transistors; vco_bias, ring and divider behavioural, fitted here")
-    figures, traces = step("settling run from a phase error", loop.settling, ctx, band, vctrl, gain)
-    for index, error in enumerate(traces["errors"]):
-        print(f"# cycle {index} phase error {error * 1e12:.1f} ps")
-    report(figures)
-
-    # No row judges the ten cycles, so their failure is printed and listed rather than
-    # voiding the settling run's figures; signoff/pending says how the last hand run went.
+    print("# modulator, ref_buffer and a kit inverter on transistors; vco_bias, ring and divider behavioural, fitted here")
     print("# transistor_* figures come from ten reference cycles with every block on transistors, started at the lock voltage")
-    try:
-        found = step("ten reference cycles on transistors", loop.transistor_cycles, ctx, band, vctrl)
-    except (SimulationError, MeasurementError) as failure:
-        print(f"# ten reference cycles on transistors FAILED: {failure}")
-        found = {"transistor_run_passed": 0}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        settling = pool.submit(step, "settling run from a phase error", loop.settling, ctx, band, vctrl, gain)
+        cycles = pool.submit(step, "ten reference cycles on transistors", loop.transistor_cycles, ctx, band, vctrl)
+        figures, traces = settling.result()
+        for index, error in enumerate(traces["errors"]):
+            print(f"# cycle {index} phase error {error * 1e12:.1f} ps")
+        report(figures)
+
+        # No row judges the ten cycles, so their failure is printed and listed rather than
+        # voiding the settling run's figures.
+        try:
+            found = cycles.result() | {"transistor_run_passed": 1}
+        except (SimulationError, MeasurementError) as failure:
+            print(f"# ten reference cycles on transistors FAILED: {failure}")
+            found = {"transistor_run_passed": 0}
     report(found)
     return figures | found
 

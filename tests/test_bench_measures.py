@@ -718,10 +718,13 @@ def fake_loop(ctx, errors, vctrl_final=0.36, probe_edges=True, power_up=()):
         time = np.union1d(np.linspace(0, stop, 2001), corners[corners < stop])
         columns = [np.interp(time, clock_time, clock_value) for clock_time, clock_value in clocks]
         columns += [np.where(time > stop / 2, vctrl_final, 0.3), np.full_like(time, -7e-3), np.zeros_like(time)]
-        write_wrdata(ctx.dir / "loop.dat", time, columns)
-        return ""
+        write_wrdata(ctx.dir / re.search(r"(?m)^wrdata (\S+)", body).group(1), time, columns)
+        return f"Total analysis time (seconds) = {ANALYSIS_SECONDS}\n"
 
     ctx.simulate = simulate
+
+
+ANALYSIS_SECONDS = 12.5
 
 
 def loop_run(ctx, errors, **options):
@@ -744,7 +747,7 @@ def test_loop_phase_error_figures(ctx, ripple):
     assert figures["phase_error_ps"] == pytest.approx(2.0, abs=0.01)
     assert figures["vctrl_final_v"] == pytest.approx(0.36)
     assert figures["cycles"] == 60
-    assert figures["cpu_s"] >= 0
+    assert figures["cpu_s"] == ANALYSIS_SECONDS
     assert traces["errors"][0] > 0
 
 
@@ -814,3 +817,25 @@ def test_transistor_cycles_without_edges_raise():
     data, reference, feedback = transistor_trace([16] * 5, 0.35, 0.35)
     with pytest.raises(SimulationError):
         loop.transistor_figures(data, reference[:2], feedback, 16, VDD, 1.0)
+
+
+def test_analysis_time_is_the_one_that_ngspice_printed():
+    text = "No. of Data Rows : 10008\nTotal analysis time (seconds) = 1406.96\nNote: done\n"
+    assert loop.analysis_seconds(text, "run") == pytest.approx(1406.96)
+
+
+@pytest.mark.parametrize("text", ["", "Total analysis time (seconds) = \n",
+                                  "Total analysis time (seconds) = 3\nTotal analysis time (seconds) = 4\n"])
+def test_analysis_time_missing_or_repeated_raises(text):
+    with pytest.raises(SimulationError):
+        loop.analysis_seconds(text, "run")
+
+
+def test_paced_deck_windows_start_before_each_reference_edge():
+    body = loop.deck(loop.SETTLING, 5, 4, 16, 0.36, VDD, 30.74e-9, 100e-9, "2p", (4e9, 4.0, 0.36),
+                     "20p", paced=True)
+    window = re.search(r"(?m)^vpace_edges pace_edges 0 pulse\(0 1 (\d+)p 10p 10p (\d+)p (\d+)p\)", body)
+    assert window is not None
+    assert [int(value) for value in window.groups()] == [30690, 560, 2000]
+    assert re.search(r"(?m)^tran 2p \S+ 0 20p uic$", body)
+    assert "pace" not in loop.deck(loop.SETTLING, 5, 4, 16, 0.36, VDD, 30.74e-9, 100e-9, "2p", (4e9, 4.0, 0.36), "5p")

@@ -1,6 +1,6 @@
 """Closed loop from preset codes"""
 
-import resource
+import re
 import sys
 from pathlib import Path
 
@@ -33,7 +33,16 @@ GRID = 10e-12
 # pulse to PFD input through the kit inverter and ref_buffer, roughly; the probe's lead absorbs the rest
 REFERENCE_DELAY = 25e-12
 TRANSISTOR_CYCLES = 10
+
+# The settling run's probe keeps a 5 ps maximum step; the settling run itself is paced: about
+# 1.6 ps through a window from 50 ps before each reference edge (rising and falling) to 530 ps
+# after it, which holds the fb edge over the whole run, and up to 20 ps between windows.
 SETTLING_STEP = "5p"
+PACED_STEP = "20p"
+WINDOW_LEAD = 50e-12
+WINDOW = 580e-12
+PACE_PERIOD = 12e-12
+PACE_POWER = 1.5e-9
 
 
 def bits(value, count):
@@ -105,9 +114,29 @@ def ring_start(choice, vdd):
     return f"v(xring.n1)=0 v(xring.n2)={vdd} v(xring.n3)=0 v(xring.n4)={vdd}"
 
 
-def deck(choice, band, icode, ratio, vctrl, vdd, first_edge, stop, step, fit=None, largest="2p", data="loop.dat"):
+def pacing(first_edge):
+    """Sources that hold the time step near 1.6 ps at power-up and around every reference and fb edge.
+
+    The pace node is connected to nothing in the PLL. Its sine burst limits ngspice's step through
+    the truncation error of its own capacitor, so the step may grow to the deck's largest between
+    edges, where nothing switches. A step of more than a few picoseconds landing on a switching
+    gate stalled ngspice on these models.
+    """
+    start = first_edge - WINDOW_LEAD
+    return "\n".join([
+        "* time-step pacing (not part of the PLL): bursts at power-up and around each edge",
+        f"vpace_power pace_power 0 pwl(0 1 {PACE_POWER * 1e9:.3f}n 1 {PACE_POWER * 1e9 + 0.01:.3f}n 0)",
+        f"vpace_edges pace_edges 0 pulse(0 1 {start * 1e12:.0f}p 10p 10p {(WINDOW - 20e-12) * 1e12:.0f}p {REFERENCE_PERIOD / 2 * 1e12:.0f}p)",
+        f"bpace pace 0 v = (v(pace_power) + v(pace_edges)) * sin(6.2831853 * time / {PACE_PERIOD * 1e12:.0f}p)",
+        "cpace pace 0 1p",
+    ])
+
+
+def deck(choice, band, icode, ratio, vctrl, vdd, first_edge, stop, step, fit=None, largest="2p", data="loop.dat",
+         paced=False):
     """Reference through a real edge into ref_buffer; vctrl and the top of C1 preset to the lock voltage"""
     return f"""
+{pacing(first_edge) if paced else ""}
 vsupply vdd 0 pwl(0 0 {POWER_UP} {vdd})
 vspine vdd_spine 0 pwl(0 0 {POWER_UP} {vdd})
 vground vss 0 0
@@ -120,12 +149,13 @@ cw_ref_source ref_source vss {{0.15f*wire_scale}}
 .option method=trap itl1=2000 itl6=500 klu
 .control
 tran {step} {stop} 0 {largest} uic
+rusage totaltime
 wrdata {data} v(ref) v(fb) v(vctrl) i(vsupply) v({"fb" if choice.get("oscillator") == "model" else "vco"})
 .endc
 """
 
 
-def oscillator_deck(band, ratio, vctrl, vdd, stop, step):
+def oscillator_deck(band, ratio, vctrl, vdd, stop, step, data="oscillator.dat"):
     """vco_bias, ring, divider and clock switch alone, with vctrl held, to time the first fb edge"""
     return f"""
 vsupply vdd 0 pwl(0 0 {POWER_UP} {vdd})
@@ -143,7 +173,7 @@ cspine spine_in vss 2f
 .option method=trap itl1=2000 itl6=500 klu
 .control
 tran {step} {stop} 0 {step} uic
-wrdata loop.dat v(ref) v(fb) v(vctrl) i(vsupply) v(vco)
+wrdata {data} v(ref) v(fb) v(vctrl) i(vsupply) v(vco)
 .endc
 """
 
@@ -161,13 +191,19 @@ def on_grid(time):
     return round(time / GRID) * GRID
 
 
-def child_cpu_seconds():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime
+ANALYSIS_TIME = re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)")
 
 
-def first_fb_edge(ctx, name):
-    _, _, feedback = edges(ctx, ctx.vdd)
+def analysis_seconds(text, name):
+    """The run's own analysis time, as ngspice's rusage printed it"""
+    found = ANALYSIS_TIME.findall(text)
+    if len(found) != 1:
+        raise SimulationError(f"{name}: ngspice printed {len(found)} analysis times, not one")
+    return float(found[0])
+
+
+def first_fb_edge(ctx, name, file="loop.dat"):
+    _, _, feedback = edges(ctx, ctx.vdd, file)
     feedback = feedback[feedback > RESET_RELEASE]
     if len(feedback) < 1:
         raise SimulationError(f"{name}: no fb edge after the reset")
@@ -175,7 +211,7 @@ def first_fb_edge(ctx, name):
 
 
 def run(ctx, band, vctrl, icode=4, ratio=16, choice=None, lead=230e-12, cycles=72, step="2p", fit=None, check=True,
-        largest="2p"):
+        largest="2p", paced=None):
     """Closed loop from a phase error of lead (fb lagging); returns its figures and the traces"""
     choice = choice or {}
 
@@ -188,9 +224,9 @@ def run(ctx, band, vctrl, icode=4, ratio=16, choice=None, lead=230e-12, cycles=7
 
     # close the loop with the reference leading the first fb edge
     stop = first_edge + cycles * REFERENCE_PERIOD + 1e-9
-    started = child_cpu_seconds()
-    ctx.simulate("loop", deck(choice, band, icode, ratio, vctrl, ctx.vdd, first_edge, stop, step, fit, largest))
-    cpu = child_cpu_seconds() - started
+    text = ctx.simulate("loop", deck(choice, band, icode, ratio, vctrl, ctx.vdd, first_edge, stop, step, fit,
+                                     paced or largest, paced=bool(paced)))
+    cpu = analysis_seconds(text, "loop")
     data, reference, feedback = edges(ctx, ctx.vdd)
     errors = measure.phase_errors(reference, feedback)
     if not check:
@@ -212,18 +248,19 @@ def settling(ctx, band, vctrl, gain, ratio=16, **options):
     fit = (ratio * 1e9 / (REFERENCE_PERIOD * 1e9), gain, vctrl)
 
     # With no 4 GHz edge in the deck the step may grow between reference edges
-    return run(ctx, band, vctrl, ratio=ratio, choice=SETTLING, fit=fit, largest=SETTLING_STEP, **options)
+    return run(ctx, band, vctrl, ratio=ratio, choice=SETTLING, fit=fit, largest=SETTLING_STEP, paced=PACED_STEP,
+               **options)
 
 
 def transistor_cycles(ctx, band, vctrl, ratio=16, lead=60e-12, cycles=TRANSISTOR_CYCLES, step="2p"):
     """Ten reference cycles with every block on transistors, started at the lock voltage with fb lagging by lead"""
     ctx.simulate("loop_oscillator", oscillator_deck(band, ratio, vctrl, ctx.vdd, RESET_RELEASE + 2.5 * REFERENCE_PERIOD, step))
-    first_edge = on_grid(first_fb_edge(ctx, "loop_oscillator") - lead - REFERENCE_DELAY)
+    first_edge = on_grid(first_fb_edge(ctx, "loop_oscillator", "oscillator.dat") - lead - REFERENCE_DELAY)
 
     stop = first_edge + cycles * REFERENCE_PERIOD + 0.5e-9
-    started = child_cpu_seconds()
-    ctx.simulate("loop_transistors", deck({}, band, 4, ratio, vctrl, ctx.vdd, first_edge, stop, step, data="transistors.dat"))
-    cpu = child_cpu_seconds() - started
+    text = ctx.simulate("loop_transistors",
+                        deck({}, band, 4, ratio, vctrl, ctx.vdd, first_edge, stop, step, data="transistors.dat"))
+    cpu = analysis_seconds(text, "loop_transistors")
     data, reference, feedback = edges(ctx, ctx.vdd, "transistors.dat")
     return transistor_figures(data, reference, feedback, ratio, ctx.vdd, cpu)
 
@@ -252,10 +289,10 @@ def transistor_figures(data, reference, feedback, ratio, vdd, cpu):
 def power(ctx, band, vctrl, icode=4, ratio=16):
     """Supply power in lock on transistors, averaged over the last two reference periods of a short run"""
     ctx.simulate("power_oscillator", oscillator_deck(band, ratio, vctrl, ctx.vdd, RESET_RELEASE + 2.5 * REFERENCE_PERIOD, "2p"))
-    first_edge = on_grid(first_fb_edge(ctx, "power_oscillator") - REFERENCE_DELAY)
+    first_edge = on_grid(first_fb_edge(ctx, "power_oscillator", "oscillator.dat") - REFERENCE_DELAY)
     stop = first_edge + 4 * REFERENCE_PERIOD
-    ctx.simulate("power", deck({}, band, icode, ratio, vctrl, ctx.vdd, first_edge, stop, "2p"))
-    data = ctx.table("loop.dat", ["ref", "fb", "vctrl", "isupply", "vco"])
+    ctx.simulate("power", deck({}, band, icode, ratio, vctrl, ctx.vdd, first_edge, stop, "2p", data="power.dat"))
+    data = ctx.table("power.dat", ["ref", "fb", "vctrl", "isupply", "vco"])
     return measure.average_power(data["time"], data["isupply"], ctx.vdd, stop - 2 * REFERENCE_PERIOD, stop) * 1e3
 
 
