@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 HAND := build/hand
 
-.PHONY: all test unit signoff pending blocks loop loop-plot behavioural tables clean
+.PHONY: all test unit signoff pending blocks loop loop-plot swaps tables clean
 
 all: loop-plot
 
@@ -25,7 +25,7 @@ pending:
 blocks:
 	signoff sim signoff/pll.toml blocks --corner $(CORNER)
 
-# the loop bench by hand (kept out of sign-off until its settling run completes)
+# the loop bench by hand
 loop:
 	$(PYTHON) benches/pll_bench.py loop --hand $(CORNER) --folder $(HAND)
 
@@ -34,9 +34,11 @@ loop-plot:
 	$(PYTHON) benches/pll_bench.py loop --hand $(CORNER) --folder $(HAND)
 	$(PYTHON) benches/plot_lock.py $(HAND)/loop/$(CORNER) doc/plots/lock_transient_$(CORNER).png "transistors (oscillator and divider fitted)"
 
-# the loop closed on behavioural blocks
-behavioural:
-	$(PYTHON) benches/pllbench/loop.py $(CORNER) 4 0.35
+# the swap sequence: the loop on the oscillator stand-in fitted to the plan, with the other
+# blocks swapped for transistors one at a time (step 0 all behavioural, step 6 the settling run's set)
+VCTRL ?= 0.359
+swaps:
+	for step in 0 1 2 3 4 5 6; do $(PYTHON) benches/pllbench/loop.py $(CORNER) $(VCTRL) $$step || exit 1; done
 
 # gm/ID and delay tables (committed; rerun after a kit change)
 tables:

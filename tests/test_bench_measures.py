@@ -833,9 +833,42 @@ def test_analysis_time_missing_or_repeated_raises(text):
 
 def test_paced_deck_windows_start_before_each_reference_edge():
     body = loop.deck(loop.SETTLING, 5, 4, 16, 0.36, VDD, 30.74e-9, 100e-9, "2p", (4e9, 4.0, 0.36),
-                     "20p", paced=True)
+                     "20p", pace=12e-12)
     window = re.search(r"(?m)^vpace_edges pace_edges 0 pulse\(0 1 (\d+)p 10p 10p (\d+)p (\d+)p\)", body)
     assert window is not None
     assert [int(value) for value in window.groups()] == [30690, 560, 2000]
+    assert re.search(r"(?m)^bpace pace 0 v = .* time / 12p\)$", body)
     assert re.search(r"(?m)^tran 2p \S+ 0 20p uic$", body)
     assert "pace" not in loop.deck(loop.SETTLING, 5, 4, 16, 0.36, VDD, 30.74e-9, 100e-9, "2p", (4e9, 4.0, 0.36), "5p")
+
+
+def test_settling_run_is_repeated_once_with_a_finer_pace(ctx):
+    fake_loop(ctx, settling_errors(300e-12, 2e-12))
+    written = ctx.simulate
+    paces = []
+
+    def simulate(name, body, timeout=3600):
+        if name == "loop":
+            paces.append(re.search(r"time / (\d+)p\)", body).group(1))
+            if len(paces) == 1:
+                raise SimulationError("loop: ngspice failed (Timestep too small)")
+        return written(name, body, timeout)
+
+    ctx.simulate = simulate
+    figures, _ = loop.settling(ctx, 4, 0.35, 4.0)
+    assert paces == ["12", "8"]
+    assert figures["phase_error_ps"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_settling_run_that_stops_at_every_pace_raises(ctx):
+    fake_loop(ctx, settling_errors(300e-12, 2e-12))
+    written = ctx.simulate
+
+    def simulate(name, body, timeout=3600):
+        if name == "loop":
+            raise SimulationError("loop: ngspice failed (Timestep too small)")
+        return written(name, body, timeout)
+
+    ctx.simulate = simulate
+    with pytest.raises(SimulationError):
+        loop.settling(ctx, 4, 0.35, 4.0)

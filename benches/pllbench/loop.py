@@ -36,12 +36,13 @@ TRANSISTOR_CYCLES = 10
 
 # The settling run's probe keeps a 5 ps maximum step; the settling run itself is paced: about
 # 1.6 ps through a window from 50 ps before each reference edge (rising and falling) to 530 ps
-# after it, which holds the fb edge over the whole run, and up to 20 ps between windows.
+# after it, which holds the fb edge over the whole run, and up to 20 ps between windows. A run
+# that still stops is repeated once with a finer burst (about 1.1 ps steps in the windows).
 SETTLING_STEP = "5p"
 PACED_STEP = "20p"
 WINDOW_LEAD = 50e-12
 WINDOW = 580e-12
-PACE_PERIOD = 12e-12
+PACE_PERIODS = (12e-12, 8e-12)
 PACE_POWER = 1.5e-9
 
 
@@ -114,7 +115,7 @@ def ring_start(choice, vdd):
     return f"v(xring.n1)=0 v(xring.n2)={vdd} v(xring.n3)=0 v(xring.n4)={vdd}"
 
 
-def pacing(first_edge):
+def pacing(first_edge, period):
     """Sources that hold the time step near 1.6 ps at power-up and around every reference and fb edge.
 
     The pace node is connected to nothing in the PLL. Its sine burst limits ngspice's step through
@@ -127,16 +128,16 @@ def pacing(first_edge):
         "* time-step pacing (not part of the PLL): bursts at power-up and around each edge",
         f"vpace_power pace_power 0 pwl(0 1 {PACE_POWER * 1e9:.3f}n 1 {PACE_POWER * 1e9 + 0.01:.3f}n 0)",
         f"vpace_edges pace_edges 0 pulse(0 1 {start * 1e12:.0f}p 10p 10p {(WINDOW - 20e-12) * 1e12:.0f}p {REFERENCE_PERIOD / 2 * 1e12:.0f}p)",
-        f"bpace pace 0 v = (v(pace_power) + v(pace_edges)) * sin(6.2831853 * time / {PACE_PERIOD * 1e12:.0f}p)",
+        f"bpace pace 0 v = (v(pace_power) + v(pace_edges)) * sin(6.2831853 * time / {period * 1e12:.0f}p)",
         "cpace pace 0 1p",
     ])
 
 
 def deck(choice, band, icode, ratio, vctrl, vdd, first_edge, stop, step, fit=None, largest="2p", data="loop.dat",
-         paced=False):
+         pace=None):
     """Reference through a real edge into ref_buffer; vctrl and the top of C1 preset to the lock voltage"""
     return f"""
-{pacing(first_edge) if paced else ""}
+{pacing(first_edge, pace) if pace else ""}
 vsupply vdd 0 pwl(0 0 {POWER_UP} {vdd})
 vspine vdd_spine 0 pwl(0 0 {POWER_UP} {vdd})
 vground vss 0 0
@@ -211,7 +212,7 @@ def first_fb_edge(ctx, name, file="loop.dat"):
 
 
 def run(ctx, band, vctrl, icode=4, ratio=16, choice=None, lead=230e-12, cycles=72, step="2p", fit=None, check=True,
-        largest="2p", paced=None):
+        largest="2p", pace=None):
     """Closed loop from a phase error of lead (fb lagging); returns its figures and the traces"""
     choice = choice or {}
 
@@ -225,7 +226,7 @@ def run(ctx, band, vctrl, icode=4, ratio=16, choice=None, lead=230e-12, cycles=7
     # close the loop with the reference leading the first fb edge
     stop = first_edge + cycles * REFERENCE_PERIOD + 1e-9
     text = ctx.simulate("loop", deck(choice, band, icode, ratio, vctrl, ctx.vdd, first_edge, stop, step, fit,
-                                     paced or largest, paced=bool(paced)))
+                                     PACED_STEP if pace else largest, pace=pace))
     cpu = analysis_seconds(text, "loop")
     data, reference, feedback = edges(ctx, ctx.vdd)
     errors = measure.phase_errors(reference, feedback)
@@ -246,10 +247,15 @@ def run(ctx, band, vctrl, icode=4, ratio=16, choice=None, lead=230e-12, cycles=7
 def settling(ctx, band, vctrl, gain, ratio=16, **options):
     """The settling run: ring, vco_bias and divider behavioural, fitted to the ring bench at this corner"""
     fit = (ratio * 1e9 / (REFERENCE_PERIOD * 1e9), gain, vctrl)
-
-    # With no 4 GHz edge in the deck the step may grow between reference edges
-    return run(ctx, band, vctrl, ratio=ratio, choice=SETTLING, fit=fit, largest=SETTLING_STEP, paced=PACED_STEP,
-               **options)
+    for attempt, period in enumerate(PACE_PERIODS):
+        try:
+            return run(ctx, band, vctrl, ratio=ratio, choice=SETTLING, fit=fit, largest=SETTLING_STEP, pace=period,
+                       **options)
+        except SimulationError as failure:
+            if attempt == len(PACE_PERIODS) - 1:
+                raise
+            print(f"# settling run stopped with a {period * 1e12:.0f} ps pace ({failure}); "
+                  f"repeated with {PACE_PERIODS[attempt + 1] * 1e12:.0f} ps", flush=True)
 
 
 def transistor_cycles(ctx, band, vctrl, ratio=16, lead=60e-12, cycles=TRANSISTOR_CYCLES, step="2p"):
@@ -296,13 +302,26 @@ def power(ctx, band, vctrl, icode=4, ratio=16):
     return measure.average_power(data["time"], data["isupply"], ctx.vdd, stop - 2 * REFERENCE_PERIOD, stop) * 1e3
 
 
+# The swap sequence: the loop closed with the oscillator and divider stand-in fitted to the
+# plan (4 GHz, K = 4 /V at the preset), and the other blocks swapped for transistors one at a time.
+SWAPS = [[], ["pfd"], ["pfd", "pump", "bias"], ["pfd", "pump", "bias", "filter"],
+         ["pfd", "pump", "bias", "filter", "ref_guard"], ["pfd", "pump", "bias", "filter", "ref_guard", "ref_buffer"],
+         ["pfd", "pump", "bias", "filter", "ref_guard", "ref_buffer", "modulator"]]
+
+
+def swap(ctx, real, vctrl):
+    """One step of the swap sequence: the blocks in real on transistors, the rest behavioural"""
+    chosen = SETTLING | {block: "model" for block in BLOCKS if block not in real}
+    return run(ctx, 0, vctrl, choice=chosen, fit=(4e9, 4.0, vctrl), largest=SETTLING_STEP, pace=PACE_PERIODS[0])
+
+
 if __name__ == "__main__":
-    # corner, lock band, lock vctrl, then the blocks on transistors ("all", or none for every block behavioural)
-    corner, band, vctrl = sys.argv[1], int(sys.argv[2]), float(sys.argv[3])
-    real = BLOCKS if sys.argv[4:] == ["all"] else sys.argv[4:]
-    label = "_".join(real) if 0 < len(real) < len(BLOCKS) else ("all" if real else "model")
-    context = Context.by_hand(corner, f"build/hand/swap/{corner}_{label}")
-    chosen = {block: "model" for block in BLOCKS if block not in real}
-    values, _ = run(context, band, vctrl, choice=chosen, fit=(4e9, 4.0, vctrl))
+    # corner, preset vctrl, and the number of the step in the swap sequence
+    corner, vctrl, index = sys.argv[1], float(sys.argv[2]), int(sys.argv[3])
+    real = SWAPS[index]
+    context = Context.by_hand(corner, f"build/hand/swap/{corner}_{index}_{'_'.join(real) or 'model'}")
+    print(f"swap {index} at {corner}: on transistors {', '.join(real) or 'none'}", flush=True)
+    values, traces = swap(context, real, vctrl)
+    print("errors (ps): " + " ".join(f"{error * 1e12:.1f}" for error in traces["errors"]))
     for key, value in values.items():
         print(f"{key} = {value:.6g}")
