@@ -150,7 +150,7 @@ cw_ref_source ref_source vss {{0.15f*wire_scale}}
 .option method=trap itl1=2000 itl6=500 klu
 .control
 tran {step} {stop} 0 {largest} uic
-rusage totaltime
+rusage time
 wrdata {data} v(ref) v(fb) v(vctrl) i(vsupply) v({"fb" if choice.get("oscillator") == "model" else "vco"})
 .endc
 """
