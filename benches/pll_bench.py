@@ -106,13 +106,9 @@ def closed_loop(ctx):
             print(f"# cycle {index} phase error {error * 1e12:.1f} ps")
         report(figures)
 
-        # No row judges the ten cycles, so their failure is printed and listed rather than
-        # voiding the settling run's figures.
-        try:
-            found = cycles.result() | {"transistor_run_passed": 1}
-        except (SimulationError, MeasurementError) as failure:
-            print(f"# ten reference cycles on transistors FAILED: {failure}")
-            found = {"transistor_run_passed": 0}
+        # The two runs serve together: a ten-cycle run that fails, miscounts or corrects the
+        # wrong way stops the bench, and with it every figure of the loop.
+        found = cycles.result()
     report(found)
     return figures | found
 

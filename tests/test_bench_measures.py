@@ -813,6 +813,31 @@ def test_transistor_cycles_count_a_wrong_division():
     assert figures["transistor_count_errors"] == 2
 
 
+@pytest.mark.parametrize("start, end", [(0.35, 0.352), (0.352, 0.35)])
+def test_transistor_verdict_wants_a_correction_that_cuts_the_error(start, end):
+    data, reference, feedback = transistor_trace([16] * 5, start, end)
+    figures = loop.transistor_figures(data, reference, feedback, 16, VDD, 1.0)
+    if end > start:
+        assert loop.transistor_verdict(figures) is figures
+    else:
+        with pytest.raises(SimulationError):
+            loop.transistor_verdict(figures)
+
+
+def test_transistor_verdict_fails_with_fb_leading_and_vctrl_rising():
+    figures = {"transistor_count_errors": 0, "transistor_start_error_ps": -60.0, "transistor_vctrl_step_mv": 0.5}
+    with pytest.raises(SimulationError):
+        loop.transistor_verdict(figures)
+    figures["transistor_vctrl_step_mv"] = -0.5
+    assert loop.transistor_verdict(figures) is figures
+
+
+def test_transistor_verdict_fails_on_a_wrong_count():
+    data, reference, feedback = transistor_trace([16, 15, 16, 16, 16], 0.35, 0.352)
+    with pytest.raises(SimulationError):
+        loop.transistor_verdict(loop.transistor_figures(data, reference, feedback, 16, VDD, 1.0))
+
+
 def test_transistor_cycles_without_edges_raise():
     data, reference, feedback = transistor_trace([16] * 5, 0.35, 0.35)
     with pytest.raises(SimulationError):

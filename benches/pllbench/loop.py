@@ -33,6 +33,7 @@ GRID = 10e-12
 # pulse to PFD input through the kit inverter and ref_buffer, roughly; the probe's lead absorbs the rest
 REFERENCE_DELAY = 25e-12
 TRANSISTOR_CYCLES = 10
+TRANSISTOR_STEPS = ("2p", "1p")
 
 # The settling run's probe keeps a 5 ps maximum step; the settling run itself is paced: about
 # 1.6 ps through a window from 50 ps before each reference edge (rising and falling) to 530 ps
@@ -258,17 +259,39 @@ def settling(ctx, band, vctrl, gain, ratio=16, **options):
                   f"repeated with {PACE_PERIODS[attempt + 1] * 1e12:.0f} ps", flush=True)
 
 
-def transistor_cycles(ctx, band, vctrl, ratio=16, lead=60e-12, cycles=TRANSISTOR_CYCLES, step="2p"):
-    """Ten reference cycles with every block on transistors, started at the lock voltage with fb lagging by lead"""
-    ctx.simulate("loop_oscillator", oscillator_deck(band, ratio, vctrl, ctx.vdd, RESET_RELEASE + 2.5 * REFERENCE_PERIOD, step))
-    first_edge = on_grid(first_fb_edge(ctx, "loop_oscillator", "oscillator.dat") - lead - REFERENCE_DELAY)
+def transistor_cycles(ctx, band, vctrl, ratio=16, lead=60e-12, cycles=TRANSISTOR_CYCLES, steps=TRANSISTOR_STEPS):
+    """Ten reference cycles with every block on transistors, started at the lock voltage with fb lagging by lead.
 
-    stop = first_edge + cycles * REFERENCE_PERIOD + 0.5e-9
-    text = ctx.simulate("loop_transistors",
-                        deck({}, band, 4, ratio, vctrl, ctx.vdd, first_edge, stop, step, data="transistors.dat"))
+    A run that ngspice stops is repeated once at the finer step; a wrong count or sign raises.
+    """
+    for attempt, step in enumerate(steps):
+        try:
+            ctx.simulate("loop_oscillator",
+                         oscillator_deck(band, ratio, vctrl, ctx.vdd, RESET_RELEASE + 2.5 * REFERENCE_PERIOD, step))
+            first_edge = on_grid(first_fb_edge(ctx, "loop_oscillator", "oscillator.dat") - lead - REFERENCE_DELAY)
+            stop = first_edge + cycles * REFERENCE_PERIOD + 0.5e-9
+            text = ctx.simulate("loop_transistors",
+                                deck({}, band, 4, ratio, vctrl, ctx.vdd, first_edge, stop, step, data="transistors.dat"))
+            break
+        except SimulationError as failure:
+            if attempt == len(steps) - 1:
+                raise
+            print(f"# ten transistor cycles stopped at a {step} step ({failure}); repeated at {steps[attempt + 1]}",
+                  flush=True)
     cpu = analysis_seconds(text, "loop_transistors")
     data, reference, feedback = edges(ctx, ctx.vdd, "transistors.dat")
-    return transistor_figures(data, reference, feedback, ratio, ctx.vdd, cpu)
+    return transistor_verdict(transistor_figures(data, reference, feedback, ratio, ctx.vdd, cpu))
+
+
+def transistor_verdict(figures):
+    """The ten cycles must divide by the ratio every time and move vctrl the way that cuts the error"""
+    if figures["transistor_count_errors"]:
+        raise SimulationError(f"{figures['transistor_count_errors']} fb periods of the transistor run "
+                              "did not hold the ratio's count of vco cycles")
+    if figures["transistor_vctrl_step_mv"] * figures["transistor_start_error_ps"] <= 0:
+        raise SimulationError(f"vctrl moved {figures['transistor_vctrl_step_mv']:.3f} mV after a start error of "
+                              f"{figures['transistor_start_error_ps']:.1f} ps, which does not cut the error")
+    return figures
 
 
 def transistor_figures(data, reference, feedback, ratio, vdd, cpu):
