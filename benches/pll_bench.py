@@ -2,6 +2,7 @@
 """PLL command bench"""
 
 import argparse
+import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -35,6 +36,10 @@ def lock_points(figures):
 
 def blocks(ctx):
     figures = {}
+
+    # The block bench's many short runs yield the CPU to the loop bench, whose two long serial
+    # runs are the longest chain of a CI run.
+    os.nice(5)
 
     # The fast corner at 105 C exists for the holdover row, which the phase-domain model
     # will measure from the held pump's leakage into vctrl; that leakage is measured here.
