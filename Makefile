@@ -32,7 +32,7 @@ loop:
 # closed loop at a corner outside signoff, with its lock transient
 loop-plot:
 	$(PYTHON) benches/pll_bench.py loop --hand $(CORNER) --folder $(HAND)
-	$(PYTHON) benches/plot_lock.py $(HAND)/loop/$(CORNER) doc/plots/lock_transient_$(CORNER).png "transistors (oscillator and divider fitted)"
+	$(PYTHON) benches/plot_lock.py $(HAND)/loop/$(CORNER) doc/plots/lock_transient_$(CORNER).png "Settling run, $(CORNER), schematic (bench loop by hand)"
 
 # the swap sequence: the loop on the oscillator stand-in fitted to the plan, with the other
 # blocks swapped for transistors one at a time (step 0 all behavioural, step 6 the settling run's set)

@@ -156,4 +156,4 @@ The first settling runs at tt and ff stopped with "timestep too small" at the fi
 Loop: settling run stopped at the twelfth reference edge
 --------------------------------------------------------
 
-The settling run at tt stopped with "timestep too small" (6e-24 s) at node ref_source, the output of the kit inverter that drives ref_buffer, 120 ps after the twelfth reference edge. The same run went through with a wire load of 0.15 fF on ref_pulse and ref_source, which every other local net already had, and with the default sparse solver in place of KLU. With a maximum step of 20 or 50 ps the deck stopped at the first reference edge whatever the integration method, iteration limit, tolerances or gmin; a deck of the reference path and one PFD flop alone showed it, and changing the length of a single keeper in the flop moved the stop without a pattern (20 and 60 nm ran, 30, 40, 80 and 100 nm stopped). It is a property of the time step on these models, not of one device: a step of more than a few picoseconds that lands on a switching gate leaves ngspice unable to converge at any smaller step. With a 5 ps maximum step the settling run still stopped at random edges (at 63 ns with a start error of 230 ps in place of 250). The reference nets now carry their wire load, and the settling run is paced: an isolated source and capacitor, connected to nothing in the PLL, carry a 12 ps sine burst from 50 ps before each reference edge, rising and falling, to 530 ps after it, which holds ngspice's step near 1.6 ps wherever a gate switches, and lets it grow to 20 ps between the windows. The paced run went through 73 reference cycles in 1,562 s of CPU. Shown by hand runs of the settling deck and of the reduced deck at tt.
+The settling run at tt stopped with "timestep too small" (6e-24 s) at node ref_source, the output of the kit inverter that drives ref_buffer, 120 ps after the twelfth reference edge. The same run went through with a wire load of 0.15 fF on ref_pulse and ref_source, which every other local net already had, and with the default sparse solver in place of KLU. With a maximum step of 20 or 50 ps the deck stopped at the first reference edge whatever the integration method, iteration limit, tolerances or gmin; a deck of the reference path and one PFD flop alone showed it, and changing the length of a single keeper in the flop moved the stop without a pattern (20 and 60 nm ran, 30, 40, 80 and 100 nm stopped). It is a property of the time step on these models, not of one device: a step of more than a few picoseconds that lands on a switching gate leaves ngspice unable to converge at any smaller step. With a 5 ps maximum step the settling run still stopped at random edges (at 63 ns with a start error of 230 ps in place of 250). The reference nets now carry their wire load, and the settling run is paced: an isolated source and capacitor, connected to nothing in the PLL, carry a 12 ps sine burst from 50 ps before each reference edge, rising and falling, to 530 ps after it, which holds ngspice's step near 1.6 ps wherever a gate switches, and lets it grow to 20 ps between the windows. The paced run went through 73 reference cycles in 1,562 s of CPU, and twice more (a start error of 240 ps, and the bench run); a 20 ps burst, with steps near 2.6 ps, stopped at 75 ns, so a run that stops is repeated once with an 8 ps burst. Shown by hand runs of the settling deck and of the reduced deck at tt.

@@ -13,7 +13,7 @@ nowdroop-tracking-pll is the core clock generator of a many-core processor on AS
 
 ## Results
 
-Every figure below is from the schematic (ASAP7 BSIM-CMG models in ngspice 45, every net with its estimated wire load), not from an extracted layout. The block figures come from the command bench `benches/pll_bench.py blocks`, run through `signoff sim signoff/pll.toml blocks --corner tt` at tt and by hand (`--hand ss`, `--hand ff`, `--hand ss_wire2x`) at the other corners. CI runs the same bench at every corner through `signoff run`.
+Every figure below is from the schematic (ASAP7 BSIM-CMG models in ngspice 45, every net with its estimated wire load), not from an extracted layout. The block figures come from the command bench `benches/pll_bench.py blocks`, run through `signoff sim signoff/pll.toml blocks --corner tt` at tt and by hand (`--hand ss`, `--hand ff`, `--hand ss_wire2x`) at the other corners; the sensitivity rows at those corners come from runs of six ripple cycles, where the bench now takes four (at tt four cycles gave 0.287 and 2.475 %/%, hand run). The loop figures come from `benches/pll_bench.py loop --hand tt` (`make loop`). CI runs both benches through `signoff run`: blocks at every corner, loop at tt.
 
 | row (limit) | tt | ss | ff | ss_wire2x | run |
 |---|---|---|---|---|---|
@@ -24,8 +24,8 @@ Every figure below is from the schematic (ASAP7 BSIM-CMG models in ngspice 45, e
 | sensitivity_high, code 15 at 150 MHz (at least 1.8 %/%) | 2.47 | 2.24 | 2.40 | 2.19 | bench blocks, schematic |
 | divider_headroom (at least 0%) | 40 | 81 | 19 | 83 | bench blocks, schematic |
 | power at 4.0 GHz (at most 20 mW, tt only) | 0.63 | | | | bench blocks, schematic, sum of block supplies |
-| lock_typical, settled phase error (at most 25 ps, tt) | not met | | | | bench loop by hand, settling run stops |
-| lock_start, start phase error (at least 200 ps) | not met | | | | bench loop by hand, settling run stops |
+| lock_typical, settled phase error (at most 25 ps, tt) | 15.5 | | | | bench loop at tt by hand, settling run, schematic |
+| lock_start, start phase error (at least 200 ps) | 227.1 | not run | not run | not run | bench loop at tt by hand, settling run, schematic |
 
 The divider's headroom is a lower bound, because its bench stops searching at 12 GHz, where every ratio still divides. The pump's compliance window, over which the ring's range is taken, is 0.145 to 0.62 V at tt, 0.155 to 0.58 V at ss and 0.145 to 0.655 V at ff (up/dn mismatch within 5% and each current within 10%). The power is the sum of the supply power of ring, vco_bias, pump with bias, PFD, divider and clock switch at 4.0 GHz, each from its own bench; the modulator, guard and filter draw leakage only and are not in the sum.
 
@@ -35,9 +35,30 @@ Rows of the phase-domain model (bandwidth, phase margin, jitter, holdover, cold 
 
 ## The closed loop
 
-The closed loop is not yet signed off. On transistors the whole PLL is about 1,000 devices, and ngspice with KLU needs about 13 s of CPU for each nanosecond, so the 290 ns that the loop needs to settle from a 250 ps phase error would take over an hour a corner (hand runs at tt). The loop bench (`make loop`) therefore makes the two runs that the specification allows. The settling run keeps the PFD, guard, bias, pump, filter, modulator and reference receiver on transistors, with the oscillator and divider replaced by a stand-in fitted at the same corner to the ring bench's lock point and gain. Ten reference cycles with every block on transistors, started at the lock voltage, then show the divider's count and the sign of the correction.
+On transistors the whole PLL is about 1,000 devices, and ngspice with KLU needs 17 to 19 s of CPU for each nanosecond at a 2 ps step (hand runs at tt), so the 320 ns that the loop needs to settle from a 230 ps phase error would take well over an hour a corner. The loop bench therefore makes the two runs that the specification allows, side by side, and both must pass:
 
-The settling run at tt still stops in ngspice with "timestep too small" at the reference driver after 12 reference cycles, so neither run has yet given a figure, and the bench is kept out of `signoff run`. A loop closed with every block behavioural at tt (`make behavioural`, run by hand before the transistor blocks were in, about 4.5 minutes of CPU) settled from 286 ps to a mean of 20.6 ps over its last 20 cycles.
+- The settling run keeps the reference receiver (driven by a kit inverter with 20 ps edges), PFD, guard, bias, pump, filter and modulator on transistors, with vco_bias, ring and divider replaced by one stand-in fitted at the same corner to the ring bench's lock point and gain (K = d ln f / d vctrl). It starts with vctrl and the top of C1 preset to the lock voltage, band and icode preset, N = 16, and the reference leading the first fb edge after the reset by 230 ps, and runs 72 reference cycles. Its time step is held near 1.6 ps around each edge and may grow to 20 ps between them (design failure note "Loop: settling run stopped at the twelfth reference edge").
+- Ten reference cycles with every block on transistors, started at the lock voltage with fb lagging, must show 16 vco cycles in every fb period and vctrl moving the way that cuts the error.
+
+![Lock transient at tt](doc/plots/lock_transient_tt.png)
+
+Settling run at tt (schematic, hand run `benches/pll_bench.py loop --hand tt`): the phase error starts at 227.1 ps, grows for four cycles while the pump's first pulses pull vctrl down, then settles to a mean of 15.5 ps over the last 20 cycles, with a slow tail set by the filter zero (R C1 = 140 ns). The run took 1,322 s of ngspice CPU; the whole loop bench at tt took 27 min of wall time on a machine busy with five to nine other ngspice runs on 8 cores. In the same bench run the ten transistor cycles took 1,278 s of CPU: no fb periods off the count, start error +100.6 ps, end error +44.8 ps, vctrl up by 0.51 mV. The loop runs at tt alone in CI; at ss, ff and ss_wire2x the two runs would cost about as much again each, so lock_corners and lock_start stay open there.
+
+### Swap sequence
+
+The loop was first closed on behavioural blocks fitted to the plan (pump 37.5 uA, filter 1 kohm, 140 pF and 0.2 pF, oscillator stand-in at 4 GHz with K = 4 /V), and the blocks were then swapped for transistors one at a time (`make swaps`, hand runs at tt, schematic). No swap broke lock.
+
+| step | on transistors | start error (ps) | settled error (ps) | CPU (s) |
+|---|---|---|---|---|
+| 0 | none | 226.5 | 11.7 | 44 |
+| 1 | pfd | 227.4 | 15.1 | 369 |
+| 2 | + pump, bias | 228.1 | 15.3 | 331 |
+| 3 | + filter | 228.3 | 14.3 | 352 |
+| 4 | + ref_guard | 228.3 | 16.1 | 580 |
+| 5 | + ref_buffer | 227.1 | 15.8 | 436 |
+| 6 | + modulator (the settling run's set, with the ring's fitted K of 4.07 /V) | 227.1 | 15.5 | 1,322 |
+
+From step 2 on, the error first grows by about 20 ps over four cycles: with the transistor pump and bias, vctrl falls by about 0.3 mV over the first reference cycles instead of rising, so the first pump pulses after the idle reset deliver net negative charge. The cause inside the pump has not been analysed; the loop turns after four cycles and settles.
 
 ## Using it
 
@@ -45,11 +66,11 @@ You need ngspice 45, Python 3.11 and the ASAP7 kit under `$PDK_ROOT`. You also n
 
 | command | what it does |
 |---|---|
-| `make` | runs the loop bench at tt by hand and writes the lock-transient plot to `doc/plots/` (its settling run does not complete yet) |
+| `make` | runs the loop bench at tt by hand (about 27 minutes) and writes the lock-transient plot to `doc/plots/` |
 | `make test` | everything that CI runs: the unit tests, `signoff run signoff/pll.toml` and the open-items list |
 | `make blocks CORNER=ss` | the block bench at one corner, through `signoff sim` |
 | `make loop` | the loop bench at tt by hand |
-| `make behavioural` | the loop closed on the behavioural stand-ins of `benches/behavioural/` |
+| `make swaps` | the swap sequence: the loop on the fitted stand-ins, with blocks swapped for transistors one at a time |
 | `make tables` | regenerates the gm/ID and delay tables in `sizing/tables/` |
 
 CI runs `.ci/run`, which installs the Python packages into a virtual environment of the checkout and calls `make test`.
