@@ -13,19 +13,19 @@ nowdroop-tracking-pll is the core clock generator of a many-core processor on AS
 
 ## Results
 
-Every figure below is from the schematic (ASAP7 BSIM-CMG models in ngspice 45, every net with its estimated wire load), not from an extracted layout. The block figures come from the command bench `benches/pll_bench.py blocks`, run through `signoff sim signoff/pll.toml blocks --corner tt` at tt and by hand (`--hand ss`, `--hand ff`, `--hand ss_wire2x`) at the other corners; the sensitivity rows at those corners come from runs of six ripple cycles, where the bench now takes four (at tt four cycles gave 0.287 and 2.475 %/%, hand run). The loop figures come from `benches/pll_bench.py loop --hand tt` (`make loop`). CI runs both benches through `signoff run`: blocks at every corner, loop at tt.
+Every figure below is from the schematic (ASAP7 BSIM-CMG models in ngspice 45, every net with its estimated wire load), not from an extracted layout. All of them come from one `signoff run signoff/pll.toml` on a clean clone through `.ci/run` (commit 13857ff, 33 min 43 s of wall time on 8 cores), which runs the command bench `benches/pll_bench.py`: mode blocks at every corner and mode loop at tt. Hand runs of the same benches gave the same figures.
 
 | row (limit) | tt | ss | ff | ss_wire2x | run |
 |---|---|---|---|---|---|
-| range_low, lowest band at the pump window's bottom (at most 3.0 GHz) | 1.03 | 0.78 | 1.37 | 0.77 | bench blocks, schematic |
-| range_high, highest band at the window's top (at least 4.5 GHz) | 8.30 | 6.41 | 9.87 | 6.34 | bench blocks, schematic |
-| band_overlap (at least 10%) | 93.7 | 91.5 | 95.0 | 91.1 | bench blocks, schematic |
-| sensitivity_low, code 0 at 150 MHz (at most 0.5 %/%) | 0.29 | 0.29 | 0.17 | 0.29 | bench blocks, schematic |
-| sensitivity_high, code 15 at 150 MHz (at least 1.8 %/%) | 2.47 | 2.24 | 2.40 | 2.19 | bench blocks, schematic |
-| divider_headroom (at least 0%) | 40 | 81 | 19 | 83 | bench blocks, schematic |
-| power at 4.0 GHz (at most 20 mW, tt only) | 0.63 | | | | bench blocks, schematic, sum of block supplies |
-| lock_typical, settled phase error (at most 25 ps, tt) | 15.5 | | | | bench loop at tt by hand, settling run, schematic |
-| lock_start, start phase error (at least 200 ps) | 227.1 | not run | not run | not run | bench loop at tt by hand, settling run, schematic |
+| range_low, lowest band at the pump window's bottom (at most 3.0 GHz) | 1.03 | 0.78 | 1.37 | 0.77 | signoff run, bench blocks, schematic |
+| range_high, highest band at the window's top (at least 4.5 GHz) | 8.30 | 6.41 | 9.87 | 6.34 | signoff run, bench blocks, schematic |
+| band_overlap (at least 10%) | 93.7 | 91.5 | 95.0 | 91.1 | signoff run, bench blocks, schematic |
+| sensitivity_low, code 0 at 150 MHz (at most 0.5 %/%) | 0.29 | 0.29 | 0.17 | 0.29 | signoff run, bench blocks, schematic |
+| sensitivity_high, code 15 at 150 MHz (at least 1.8 %/%) | 2.48 | 2.25 | 2.40 | 2.19 | signoff run, bench blocks, schematic |
+| divider_headroom (at least 0%) | 40 | 81 | 19 | 83 | signoff run, bench blocks, schematic |
+| power at 4.0 GHz (at most 20 mW, tt only) | 0.63 | | | | signoff run, bench blocks, schematic, sum of block supplies |
+| lock_typical, settled phase error (at most 25 ps, tt) | 15.5 | | | | signoff run, bench loop, settling run, schematic |
+| lock_start, start phase error (at least 200 ps) | 227.1 | not run | not run | not run | signoff run, bench loop, settling run, schematic |
 
 The divider's headroom is a lower bound, because its bench stops searching at 12 GHz, where every ratio still divides. The pump's compliance window, over which the ring's range is taken, is 0.145 to 0.62 V at tt, 0.155 to 0.58 V at ss and 0.145 to 0.655 V at ff (up/dn mismatch within 5% and each current within 10%). The power is the sum of the supply power of ring, vco_bias, pump with bias, PFD, divider and clock switch at 4.0 GHz, each from its own bench; the modulator, guard and filter draw leakage only and are not in the sum.
 
@@ -42,7 +42,7 @@ On transistors the whole PLL is about 1,000 devices, and ngspice with KLU needs 
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
-Settling run at tt (schematic, hand run `benches/pll_bench.py loop --hand tt`): the phase error starts at 227.1 ps, grows for four cycles while the pump's first pulses pull vctrl down, then settles to a mean of 15.5 ps over the last 20 cycles, with a slow tail set by the filter zero (R C1 = 140 ns). The run took 1,322 s of ngspice CPU; the whole loop bench at tt took 27 min of wall time on a machine busy with five to nine other ngspice runs on 8 cores. In the same bench run the ten transistor cycles took 1,278 s of CPU: no fb periods off the count, start error +100.6 ps, end error +44.8 ps, vctrl up by 0.51 mV. The loop runs at tt alone in CI; at ss, ff and ss_wire2x the two runs would cost about as much again each, so lock_corners and lock_start stay open there.
+Settling run at tt (schematic, hand run `benches/pll_bench.py loop --hand tt`): the phase error starts at 227.1 ps, grows for four cycles while the pump's first pulses pull vctrl down, then settles to a mean of 15.5 ps over the last 20 cycles, with a slow tail set by the filter zero (R C1 = 140 ns). The run took 1,322 s of ngspice CPU; the whole loop bench at tt took 27 min of wall time on a machine busy with five to nine other ngspice runs on 8 cores. In the same bench run the ten transistor cycles took 1,278 s of CPU: no fb periods off the count, start error +100.6 ps, end error +44.8 ps, vctrl up by 0.51 mV. In CI (`signoff run` through `.ci/run` on a clean clone, alongside the block bench at four corners) the two runs gave the same figures in 1,621 and 1,604 s of CPU, and the loop bench took 33 minutes of wall time. The loop runs at tt alone in CI; at ss, ff and ss_wire2x the two runs would cost about as much again each, so lock_corners and lock_start stay open there.
 
 ### Swap sequence
 
