@@ -13,7 +13,7 @@ nowdroop-tracking-pll is the core clock generator of a many-core processor on AS
 
 ## Results
 
-Every figure below is from the schematic (ASAP7 BSIM-CMG models in ngspice 45, every net with its estimated wire load), not from an extracted layout. All of them come from one `signoff run signoff/pll.toml` on a clean clone through `.ci/run` (commit 13857ff, 33 min 43 s of wall time on 8 cores), which runs the command bench `benches/pll_bench.py`: mode blocks at every corner and mode loop at tt. Hand runs of the same benches gave the same figures.
+Every figure below is from the schematic (ASAP7 BSIM-CMG models in ngspice 45, every net with its estimated wire load), not from an extracted layout. All of them come from one `signoff run signoff/pll.toml` on a clean clone through `.ci/run` (commit 13857ff, 33 min 43 s of wall time on 8 cores), which runs the command bench `benches/pll_bench.py`: mode blocks at every corner and mode loop at tt.
 
 | row (limit) | tt | ss | ff | ss_wire2x | run |
 |---|---|---|---|---|---|
