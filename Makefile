@@ -35,7 +35,8 @@ loop-plot:
 	$(PYTHON) benches/plot_lock.py $(HAND)/loop/$(CORNER) doc/plots/lock_transient_$(CORNER).png "Settling run, $(CORNER), schematic (bench loop by hand)"
 
 # the swap sequence: the loop on the oscillator stand-in fitted to the plan, with the other
-# blocks swapped for transistors one at a time (step 0 all behavioural, step 6 the settling run's set)
+# blocks swapped for transistors one at a time (step 0 behavioural but for the kit inverters of the
+# receiver's stand-in, step 6 the settling run's set)
 VCTRL ?= 0.359
 swaps:
 	for step in 0 1 2 3 4 5 6; do $(PYTHON) benches/pllbench/loop.py $(CORNER) $(VCTRL) $$step || exit 1; done

@@ -28,8 +28,8 @@ RIPPLE_SHARE = 0.01
 # the lock point while the ripple still comes through a real impedance.
 SOURCE_OHM = 1.0
 DECAP = "20p"
-# 10 ns lets the ring and bias settle from their preset; four ripple cycles gave the same
-# worst figures at tt as six (0.287 and 2.475 %/% against 0.29 and 2.47, hand run), for two
+# 10 ns of settling from the preset and four ripple cycles gave the same worst figures at
+# tt as 15 ns and six cycles (0.287 and 2.475 %/% against 0.29 and 2.47, hand runs), for two
 # thirds of the CPU
 SETTLE = 10e-9
 CYCLES = 4

@@ -50,12 +50,12 @@ The loop was first closed on behavioural blocks fitted to the plan (pump 37.5 uA
 
 | step | on transistors | start error (ps) | settled error (ps) | CPU (s) |
 |---|---|---|---|---|
-| 0 | none | 226.5 | 11.7 | 44 |
+| 0 | none but the receiver's stand-in, two kit inverters | 226.5 | 11.7 | 44 |
 | 1 | pfd | 227.4 | 15.1 | 369 |
 | 2 | + pump, bias | 228.1 | 15.3 | 331 |
 | 3 | + filter | 228.3 | 14.3 | 352 |
 | 4 | + ref_guard | 228.3 | 16.1 | 580 |
-| 5 | + ref_buffer | 227.1 | 15.8 | 436 |
+| 5 | + ref_buffer (the project's own inverters) | 227.1 | 15.8 | 436 |
 | 6 | + modulator (the settling run's set, with the ring's fitted K of 4.07 /V) | 227.1 | 15.5 | 1,322 |
 
 From step 2 on, the error first grows by about 20 ps over four cycles: with the transistor pump and bias, vctrl falls by about 0.3 mV over the first reference cycles instead of rising, so the first pump pulses after the idle reset deliver net negative charge. The cause inside the pump has not been analysed; the loop turns after four cycles and settles.
