@@ -88,7 +88,7 @@ def blocks(ctx):
 
 
 def closed_loop(ctx):
-    # The settling run and the ten transistor cycles take 22 to 27 minutes of CPU each a
+    # The settling run and the ten transistor cycles take 22 to 35 minutes of CPU each a
     # corner, so CI runs the loop at tt alone; signoff/pending says so under lock_corners.
     if ctx.corner != "tt":
         print(f"# the closed loop is run at tt only; at {ctx.corner} its rows stay open on signoff/pending")

@@ -39,7 +39,7 @@ Findings on the architecture
      - Holdover error averaged over 100 ns hid 1.6 to 5% over the first reference period after a guard trip at ff and 105 C, and a reference lost inside a disarm window left 2.7 to 5% for good.
      - serious
      - The error is taken per reference period. After t_late the guard returns the pumped charge at a quarter of the pump current, matched within 10%. The guard stays armed in lock, and control-node leakage is held below 5 nA.
-     - Row holdover (pending, model). Guard return ratio and pump leakage in bench blocks.
+     - Row holdover (pending, model). Guard return ratio and pump leakage in bench blocks at every corner, and the held pump's leakage at ff and 105 C (0.043 nA, signoff run).
    * - R6
      - vco_bias sits after the filter, so its noise reaches the ring unfiltered. A 0.3 mS input device adds 3.7 ps and the total reaches 4.6 ps at ss.
      - serious

@@ -157,3 +157,13 @@ Loop: settling run stopped at the twelfth reference edge
 --------------------------------------------------------
 
 The settling run at tt stopped with "timestep too small" (6e-24 s) at node ref_source, the output of the kit inverter that drives ref_buffer, 120 ps after the twelfth reference edge. The same run went through with a wire load of 0.15 fF on ref_pulse and ref_source, which every other local net already had, and with the default sparse solver in place of KLU. With a maximum step of 20 or 50 ps the deck stopped at the first reference edge whatever the integration method, iteration limit, tolerances or gmin; a deck of the reference path and one PFD flop alone showed it, and changing the length of a single keeper in the flop moved the stop without a pattern (20 and 60 nm ran, 30, 40, 80 and 100 nm stopped). It is a property of the time step on these models, not of one device: a step of more than a few picoseconds that lands on a switching gate leaves ngspice unable to converge at any smaller step. With a 5 ps maximum step the settling run still stopped at random edges (at 63 ns with a start error of 230 ps in place of 250). The reference nets now carry their wire load, and the settling run is paced: an isolated source and capacitor, connected to nothing in the PLL, carry a 12 ps sine burst from 50 ps before each reference edge, rising and falling, to 530 ps after it, which holds ngspice's step near 1.6 ps wherever a gate switches, and lets it grow to 20 ps between the windows. The paced run went through 73 reference cycles in 1,562 s of CPU, and twice more (a start error of 240 ps, and the bench run); a 20 ps burst, with steps near 2.6 ps, stopped at 75 ns, so a run that stops is repeated once with an 8 ps burst. Shown by hand runs of the settling deck and of the reduced deck at tt.
+
+CI: power read as a unit error, and a corner that simulated nothing
+-------------------------------------------------------------------
+
+A ``signoff run`` failed on the power row: 0.632 mW against at most 20 mW looked to signoff like a figure missing its unit's prefix. The figure is right, because the PLL's blocks are a few fins each, and the block bench now lists power_mw as printed. In the same run the block bench at ff and 105 C, which exists for the holdover row, simulated nothing and so never read the netlist; it now measures the held pump's leakage there (0.043 nA), which the holdover model will use. Shown by the CI run of the previous submission and by ``signoff sim`` at ff and 105 C.
+
+Loop bench: no analysis time in the log
+---------------------------------------
+
+The loop decks asked ngspice for ``rusage totaltime``, which ngspice 45 does not print, so the first swap run simulated to the end and then stopped the bench with "printed 0 analysis times". The decks now ask for ``rusage time``, whose "Total analysis time" line the bench reads; a unit test holds the parser to one value. Shown by the swap run of step 0 at tt.

@@ -144,8 +144,8 @@ vspine vdd_spine 0 pwl(0 0 {POWER_UP} {vdd})
 vground vss 0 0
 vreference ref_pulse vss pulse({vdd} 0 {first_edge * 1e12:.0f}p {EDGE * 1e12:.0f}p {EDGE * 1e12:.0f}p {(REFERENCE_PERIOD / 2 - EDGE) * 1e12:.0f}p {REFERENCE_PERIOD * 1e12:.0f}p)
 xreference vss vdd ref_pulse ref_source INVx2_ASAP7_75t_R
-cw_ref_pulse ref_pulse vss {{0.15f*wire_scale}}
-cw_ref_source ref_source vss {{0.15f*wire_scale}}
+cw_ref_pulse ref_pulse vss 0.15f
+cw_ref_source ref_source vss 0.15f
 {top(choice, band, icode, ratio, fit)}
 .ic v(vctrl)={vctrl} v(xfilter.top)={vctrl} {ring_start(choice, vdd)}
 .option method=trap itl1=2000 itl6=500 klu

@@ -27,9 +27,9 @@ Every figure below is from the schematic (ASAP7 BSIM-CMG models in ngspice 45, e
 | lock_typical, settled phase error (at most 25 ps, tt) | 15.5 | | | | signoff run, bench loop, settling run, schematic |
 | lock_start, start phase error (at least 200 ps) | 227.1 | not run | not run | not run | signoff run, bench loop, settling run, schematic |
 
-The divider's headroom is a lower bound, because its bench stops searching at 12 GHz, where every ratio still divides. The pump's compliance window, over which the ring's range is taken, is 0.145 to 0.62 V at tt, 0.155 to 0.58 V at ss and 0.145 to 0.655 V at ff (up/dn mismatch within 5% and each current within 10%). The power is the sum of the supply power of ring, vco_bias, pump with bias, PFD, divider and clock switch at 4.0 GHz, each from its own bench; the modulator, guard and filter draw leakage only and are not in the sum.
+The divider's headroom is a lower bound, because its bench stops searching at 12 GHz, where every ratio still divides. The pump's compliance window (same run), over which the ring's range is taken, is 0.145 to 0.62 V at tt, 0.155 to 0.58 V at ss and 0.145 to 0.655 V at ff (up/dn mismatch within 5% and each current within 10%). The power is the sum of the supply power of ring, vco_bias, pump with bias, PFD, divider and clock switch at 4.0 GHz, each from its own bench; the modulator, guard and filter draw leakage only and are not in the sum.
 
-At the lock points of 3.0, 4.0 and 4.5 GHz the ring's gain K is 3.36 to 3.64 /V at tt, 3.05 to 3.45 /V at ss and 3.43 to 4.52 /V at ff, and its own supply sensitivity S0 is 0.12 to 0.29 %/%. K at ss is below the 3.4 /V that the architecture assumes, but the code-15 sensitivity still holds with 0.44 %/% to spare.
+At the lock points of 3.0, 4.0 and 4.5 GHz (same signoff run, bench blocks, schematic) the ring's gain K is 3.36 to 3.64 /V at tt, 3.05 to 3.45 /V at ss, 3.43 to 4.52 /V at ff and 2.88 to 3.93 /V at ss_wire2x, and its own supply sensitivity S0 is 0.12 to 0.31 %/%. K at ss and ss_wire2x falls below the 3.4 /V that the architecture assumes, but the code-15 sensitivity still holds, with 0.45 %/% to spare at ss and 0.39 at ss_wire2x.
 
 Rows of the phase-domain model (bandwidth, phase margin, jitter, holdover, cold start, model agreement), the glitch bench, the logic and its flow, and the spine are not built yet and stand open on `signoff/pending`, each with its reason.
 
