@@ -79,22 +79,22 @@ Nkeep_n state stateb vss vss nmos_lvt l=20n nfin=1 $ half a pass gate, so a new 
 
 * strong driver enables, on only while the code equals the settled code
 Nnand_pa enable_p code vdd vdd pmos_lvt l=40n nfin=1 $ slow edges into about 8 fF of driver gates
-Nnand_pb enable_p state vdd vdd pmos_lvt l=40n nfin=1
-Nnand_na enable_p code nand_mid vss nmos_lvt l=40n nfin=1
-Nnand_nb nand_mid state vss vss nmos_lvt l=40n nfin=1
+Nnand_pb enable_p state vdd vdd pmos_lvt l=40n nfin=1 $ as Nnand_pa
+Nnand_na enable_p code nand_mid vss nmos_lvt l=40n nfin=1 $ as Nnand_pa
+Nnand_nb nand_mid state vss vss nmos_lvt l=40n nfin=1 $ as Nnand_pa
 Nnor_pa nor_mid code vdd vdd pmos_lvt l=40n nfin=1 $ slow edges into about 6 fF of driver gates
-Nnor_pb enable_n state nor_mid vdd pmos_lvt l=40n nfin=1
-Nnor_na enable_n code vss vss nmos_lvt l=40n nfin=1
-Nnor_nb enable_n state vss vss nmos_lvt l=40n nfin=1
+Nnor_pb enable_n state nor_mid vdd pmos_lvt l=40n nfin=1 $ as Nnor_pa
+Nnor_na enable_n code vss vss nmos_lvt l=40n nfin=1 $ as Nnor_pa
+Nnor_nb enable_n state vss vss nmos_lvt l=40n nfin=1 $ as Nnor_pa
 
 * strong driver
 * Two rvt devices in series on each side, both off while the plate moves. rvt
 * leaks a tenth of what lvt does, so the crossing stays near the limited rate.
 * 2 x 12.6 kohm (pmos) and 2 x 8.4 kohm (nmos) a fin at ss give 160 and 150 ohm.
-Npstrong1 plate enable_p strong_p vdd pmos_rvt l=20n nfin=160
-Npstrong2 strong_p enable_p vdd vdd pmos_rvt l=20n nfin=160
-Nnstrong1 plate enable_n strong_n vss nmos_rvt l=20n nfin=112
-Nnstrong2 strong_n enable_n vss vss nmos_rvt l=20n nfin=112
+Npstrong1 plate enable_p strong_p vdd pmos_rvt l=20n nfin=160 $ 2 x 12.6 kohm a fin at ss over 160 fins: 160 ohm
+Npstrong2 strong_p enable_p vdd vdd pmos_rvt l=20n nfin=160 $ the other half of the 160 ohm stack
+Nnstrong1 plate enable_n strong_n vss nmos_rvt l=20n nfin=112 $ 2 x 8.4 kohm a fin at ss over 112 fins: 150 ohm
+Nnstrong2 strong_n enable_n vss vss nmos_rvt l=20n nfin=112 $ the other half of the 150 ohm stack
 
 * current-limited driver
 Npcode codeb code vdd vdd pmos_lvt l=20n nfin=1 $ two switch gates

@@ -11,18 +11,18 @@ Xstage5 n4 n5 vbn vbp sel0 sel0b sel1 sel1b sel2 sel2b vdd vss ring_stage
 * band decode
 * sel is high where a band bit is low, and switches that bit's capacitors in.
 * Each inverter drives the gates of one bit's five switches.
-Nsel0p sel0 band0 vdd vdd pmos_lvt l=20n nfin=6
-Nsel0n sel0 band0 vss vss nmos_lvt l=20n nfin=6
-Nsel0bp sel0b sel0 vdd vdd pmos_lvt l=20n nfin=6
-Nsel0bn sel0b sel0 vss vss nmos_lvt l=20n nfin=6
-Nsel1p sel1 band1 vdd vdd pmos_lvt l=20n nfin=6
-Nsel1n sel1 band1 vss vss nmos_lvt l=20n nfin=6
-Nsel1bp sel1b sel1 vdd vdd pmos_lvt l=20n nfin=6
-Nsel1bn sel1b sel1 vss vss nmos_lvt l=20n nfin=6
-Nsel2p sel2 band2 vdd vdd pmos_lvt l=20n nfin=6
-Nsel2n sel2 band2 vss vss nmos_lvt l=20n nfin=6
-Nsel2bp sel2b sel2 vdd vdd pmos_lvt l=20n nfin=6
-Nsel2bn sel2b sel2 vss vss nmos_lvt l=20n nfin=6
+Nsel0p sel0 band0 vdd vdd pmos_lvt l=20n nfin=6 $ 6 fins drive the five switch gates of one bit within a few ps
+Nsel0n sel0 band0 vss vss nmos_lvt l=20n nfin=6 $ 6 fins drive the five switch gates of one bit within a few ps
+Nsel0bp sel0b sel0 vdd vdd pmos_lvt l=20n nfin=6 $ 6 fins drive the five switch gates of one bit within a few ps
+Nsel0bn sel0b sel0 vss vss nmos_lvt l=20n nfin=6 $ 6 fins drive the five switch gates of one bit within a few ps
+Nsel1p sel1 band1 vdd vdd pmos_lvt l=20n nfin=6 $ 6 fins drive the five switch gates of one bit within a few ps
+Nsel1n sel1 band1 vss vss nmos_lvt l=20n nfin=6 $ 6 fins drive the five switch gates of one bit within a few ps
+Nsel1bp sel1b sel1 vdd vdd pmos_lvt l=20n nfin=6 $ 6 fins drive the five switch gates of one bit within a few ps
+Nsel1bn sel1b sel1 vss vss nmos_lvt l=20n nfin=6 $ 6 fins drive the five switch gates of one bit within a few ps
+Nsel2p sel2 band2 vdd vdd pmos_lvt l=20n nfin=6 $ 6 fins drive the five switch gates of one bit within a few ps
+Nsel2n sel2 band2 vss vss nmos_lvt l=20n nfin=6 $ 6 fins drive the five switch gates of one bit within a few ps
+Nsel2bp sel2b sel2 vdd vdd pmos_lvt l=20n nfin=6 $ 6 fins drive the five switch gates of one bit within a few ps
+Nsel2bn sel2b sel2 vss vss nmos_lvt l=20n nfin=6 $ 6 fins drive the five switch gates of one bit within a few ps
 
 * output buffer
 Nbuf1p mid n5 vdd vdd pmos_lvt l=20n nfin=4 $ small, to load the last stage lightly
