@@ -1,20 +1,32 @@
 # nowdroop-tracking-pll
 
-PYTHON ?= python3
 CORNER ?= tt
 HAND := build/hand
+VENV := .venv
+PYTHON := $(VENV)/bin/python3
 
-.PHONY: all test unit signoff pending blocks loop loop-plot swaps tables clean
+# the benches that signoff starts call python3, so the environment's interpreter comes first
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all test venv unit signoff pending blocks loop loop-plot swaps tables clean
 
 all: loop-plot
+
+# pinned Python packages in a virtual environment of the checkout
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # everything that CI runs
 test: unit signoff pending
 
-unit:
+unit: venv
 	$(PYTHON) -m pytest tests -q
 
-signoff:
+signoff: venv
 	signoff run signoff/pll.toml
 
 pending:
@@ -22,15 +34,15 @@ pending:
 	@grep -v '^#' signoff/pending | sed '/^$$/d'
 
 # the block bench at one corner, through signoff
-blocks:
+blocks: venv
 	signoff sim signoff/pll.toml blocks --corner $(CORNER)
 
 # the loop bench by hand
-loop:
+loop: venv
 	$(PYTHON) benches/pll_bench.py loop --hand $(CORNER) --folder $(HAND)
 
 # closed loop at a corner outside signoff, with its lock transient
-loop-plot:
+loop-plot: venv
 	$(PYTHON) benches/pll_bench.py loop --hand $(CORNER) --folder $(HAND)
 	$(PYTHON) benches/plot_lock.py $(HAND)/loop/$(CORNER) doc/plots/lock_transient_$(CORNER).png "Settling run, $(CORNER), schematic (bench loop by hand)"
 
@@ -38,11 +50,11 @@ loop-plot:
 # blocks swapped for transistors one at a time (step 0 behavioural but for the kit inverters of the
 # receiver's stand-in, step 6 the settling run's set)
 VCTRL ?= 0.359
-swaps:
+swaps: venv
 	for step in 0 1 2 3 4 5 6; do $(PYTHON) benches/pllbench/loop.py $(CORNER) $(VCTRL) $$step || exit 1; done
 
 # gm/ID and delay tables (committed; rerun after a kit change)
-tables:
+tables: venv
 	$(PYTHON) sizing/tables.py
 
 clean:

@@ -22,11 +22,14 @@ def report(figures, prefix=""):
         print(f"{prefix}{name} = {value:.6g}", flush=True)
 
 
-def step(title, function, *args, **kwargs):
+def step(title, function, ctx, *args, prefix="", **kwargs):
+    """One bench step, with the ngspice CPU of its runs (those named from prefix where steps overlap)"""
     print(f"# {title}", flush=True)
     started = time.time()
-    figures = function(*args, **kwargs)
-    print(f"# {title} took {time.time() - started:.0f} s", flush=True)
+    mark = len(ctx.cpu)
+    figures = function(ctx, *args, **kwargs)
+    print(f"# {title} took {ctx.cpu_since(mark, prefix):.0f} s of ngspice CPU, {time.time() - started:.0f} s of wall time",
+          flush=True)
     return figures
 
 
@@ -104,8 +107,10 @@ def closed_loop(ctx):
     print("# modulator, ref_buffer and a kit inverter on transistors; vco_bias, ring and divider behavioural, fitted here")
     print("# transistor_* figures come from ten reference cycles with every block on transistors, started at the lock voltage")
     with ThreadPoolExecutor(max_workers=2) as pool:
-        settling = pool.submit(step, "settling run from a phase error", loop.settling, ctx, band, vctrl, gain)
-        cycles = pool.submit(step, "ten reference cycles on transistors", loop.transistor_cycles, ctx, band, vctrl)
+        settling = pool.submit(step, "settling run from a phase error", loop.settling, ctx, band, vctrl, gain,
+                               prefix="loop")
+        cycles = pool.submit(step, "ten reference cycles on transistors", loop.transistor_cycles, ctx, band, vctrl,
+                             prefix="cycles")
         figures, traces = settling.result()
         for index, error in enumerate(traces["errors"]):
             print(f"# cycle {index} phase error {error * 1e12:.1f} ps")

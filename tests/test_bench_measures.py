@@ -697,7 +697,7 @@ def fake_loop(ctx, errors, vctrl_final=0.36, probe_edges=True, power_up=()):
         pulse = re.search(r"pulse\(\S+ \S+ (\d+)p ", body)
         first = float(pulse.group(1)) * 1e-12 if pulse else 0.0
         stop = float(re.search(r"(?m)^tran \S+ (\S+)", body).group(1))
-        if name in ("loop_probe", "loop_oscillator", "power_oscillator"):
+        if name in ("loop_probe", "cycles_oscillator", "power_oscillator"):
             count = int((stop - feedback_start) / loop.REFERENCE_PERIOD) + 1 if probe_edges else 0
             feedback = feedback_start + loop.REFERENCE_PERIOD * np.arange(count)
             reference = np.array([])

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import time
 import tomllib
 from pathlib import Path
 
@@ -34,6 +35,7 @@ class Context:
         self.dir = Path(folder).resolve()
         self.dir.mkdir(parents=True, exist_ok=True)
         self.environment = dict(os.environ)
+        self.cpu = []
 
     @classmethod
     def from_signoff(cls):
@@ -78,18 +80,19 @@ class Context:
         log = self.dir / f"{name}.log"
         kit = self._kit_loads(name, body)
         deck.write_text(f"{name}\n.include {self.header}\n.include {self.netlist}\n{kit}{body.strip()}\n.end\n")
-        try:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir, env=self.environment,
-                                  capture_output=True, text=True, timeout=timeout)
-        except subprocess.TimeoutExpired:
-            raise SimulationError(f"{name}: ngspice had not finished after {timeout} s") from None
-        text = done.stdout + done.stderr
-        log.write_text(text)
-        if done.returncode != 0 or FATAL.search(text):
+        returncode, cpu = _run_ngspice(deck.name, log, self.dir, self.environment, timeout, name)
+        self.cpu.append((name, cpu))
+        print(f"# ngspice {name}: {cpu:.1f} s CPU", flush=True)
+        text = log.read_text(errors="replace")
+        if returncode != 0 or FATAL.search(text):
             found = FATAL.search(text)
-            reason = found.group(0).strip() if found else f"exit code {done.returncode}"
+            reason = found.group(0).strip() if found else f"exit code {returncode}"
             raise SimulationError(f"{name}: ngspice failed ({reason}); see {log}")
         return text
+
+    def cpu_since(self, mark, prefix=""):
+        """CPU seconds of the runs recorded after mark whose deck names start with prefix"""
+        return sum(cpu for name, cpu in self.cpu[mark:] if name.startswith(prefix))
 
     def _kit_loads(self, name, body):
         """Kit cells that the deck uses as sources or loads and the cell netlist lacks"""
@@ -125,6 +128,25 @@ class Context:
         columns = {"time": data[:, 0]}
         columns.update({name: data[:, 2 * index + 1] for index, name in enumerate(names)})
         return columns
+
+
+def _run_ngspice(deck, log, folder, environment, timeout, name):
+    """ngspice in batch mode with its output in log; returns the exit code and the run's own CPU seconds"""
+    with open(log, "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, env=environment, stdout=output,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        deadline = time.monotonic() + timeout
+        while True:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.monotonic() > deadline:
+                process.kill()
+                os.wait4(process.pid, 0)
+                raise SimulationError(f"{name}: ngspice had not finished after {timeout} s")
+            time.sleep(0.1)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
 
 
 KIT_NAME = re.compile(r"(?i)\b(\w+_ASAP7_75t_(?:SL|L|R))\b")

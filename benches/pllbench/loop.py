@@ -266,11 +266,11 @@ def transistor_cycles(ctx, band, vctrl, ratio=16, lead=60e-12, cycles=TRANSISTOR
     """
     for attempt, step in enumerate(steps):
         try:
-            ctx.simulate("loop_oscillator",
+            ctx.simulate("cycles_oscillator",
                          oscillator_deck(band, ratio, vctrl, ctx.vdd, RESET_RELEASE + 2.5 * REFERENCE_PERIOD, step))
-            first_edge = on_grid(first_fb_edge(ctx, "loop_oscillator", "oscillator.dat") - lead - REFERENCE_DELAY)
+            first_edge = on_grid(first_fb_edge(ctx, "cycles_oscillator", "oscillator.dat") - lead - REFERENCE_DELAY)
             stop = first_edge + cycles * REFERENCE_PERIOD + 0.5e-9
-            text = ctx.simulate("loop_transistors",
+            text = ctx.simulate("cycles_transistors",
                                 deck({}, band, 4, ratio, vctrl, ctx.vdd, first_edge, stop, step, data="transistors.dat"))
             break
         except SimulationError as failure:
@@ -278,7 +278,7 @@ def transistor_cycles(ctx, band, vctrl, ratio=16, lead=60e-12, cycles=TRANSISTOR
                 raise
             print(f"# ten transistor cycles stopped at a {step} step ({failure}); repeated at {steps[attempt + 1]}",
                   flush=True)
-    cpu = analysis_seconds(text, "loop_transistors")
+    cpu = analysis_seconds(text, "cycles_transistors")
     data, reference, feedback = edges(ctx, ctx.vdd, "transistors.dat")
     return transistor_verdict(transistor_figures(data, reference, feedback, ratio, ctx.vdd, cpu))
 

@@ -1,0 +1,37 @@
+// Controller constants
+// The phase-domain model reads this file too (nowdroop/controller.py), so that the
+// sequencer's timing and the band table exist once.
+package pll_ctrl_pkg;
+
+  // reference and division ratio
+  localparam int unsigned RefMhz = 250;
+  localparam int unsigned RatioMin = 12;
+  localparam int unsigned RatioMax = 18;
+  localparam int unsigned RatioReset = 16;
+
+  // start-up: bias and precharge, then binary band search over three bits
+  localparam int unsigned PrechargeCycles = 250;
+  localparam int unsigned BandBits = 3;
+  localparam int unsigned BandSettleCycles = 32;
+  localparam int unsigned BandCountCycles = 64;
+
+  // lock detection on fb counts over reference windows
+  localparam int unsigned LockWindowCycles = 64;
+  localparam int unsigned LockWindows = 4;
+  localparam int unsigned LockTolerance = 1;
+  localparam int unsigned UnlockDifference = 2;
+
+  // loss and return of the reference
+  localparam int unsigned RefLossFbCycles = 4;
+  localparam int unsigned RefReturnCycles = 256;
+
+  // modulator crossing and sensitivity calibration
+  localparam int unsigned SlewCycles = 750;
+  localparam int unsigned CalWindowCycles = 4096;
+  localparam int unsigned SensCodes = 15;
+
+  // pump current code for each band, (icode + 1) x 7.5 uA
+  localparam int unsigned IcodeReset = 4;
+  localparam logic [2:0] IcodeTable [8] = '{3'd4, 3'd4, 3'd4, 3'd4, 3'd4, 3'd4, 3'd4, 3'd4};
+
+endpackage
