@@ -21,6 +21,9 @@ package pll_ctrl_pkg;
   localparam int unsigned LockTolerance = 1;
   localparam int unsigned UnlockDifference = 2;
 
+  // acquisition that never locks restarts the search
+  localparam int unsigned AcquireTimeoutCycles = 4096;
+
   // loss and return of the reference
   localparam int unsigned RefLossFbCycles = 4;
   localparam int unsigned RefReturnCycles = 256;
@@ -29,6 +32,9 @@ package pll_ctrl_pkg;
   localparam int unsigned SlewCycles = 750;
   localparam int unsigned CalWindowCycles = 4096;
   localparam int unsigned SensCodes = 15;
+  localparam int unsigned SensCodeReset = 0;
+  localparam int unsigned TrimBits = 6;
+  localparam int unsigned CalFilterLimit = 2;
 
   // pump current code for each band, (icode + 1) x 7.5 uA
   localparam int unsigned IcodeReset = 4;

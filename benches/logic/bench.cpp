@@ -1,0 +1,788 @@
+// Closed-loop testbench of pll_ctrl
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <functional>
+#include <map>
+#include <memory>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "Vpll_ctrl.h"
+#include "verilated.h"
+
+namespace {
+
+// controller constants, as in pll_ctrl_pkg
+constexpr int kRatioReset = 16;
+constexpr int kSlewCycles = 750;
+constexpr int kRefReturnCycles = 256;
+constexpr int kLockWindowCycles = 64;
+
+// register addresses and fields
+constexpr int kAddrRatio = 0;
+constexpr int kAddrMode = 1;
+constexpr int kAddrBand = 2;
+constexpr int kAddrIcode = 3;
+constexpr int kAddrSens = 4;
+constexpr int kAddrStatus = 5;
+constexpr int kAddrCodes = 6;
+constexpr int kAddrError = 7;
+
+constexpr int kModeCal = 2;
+constexpr int kBandOverride = 0x10;
+constexpr int kIcodeOverride = 0x10;
+constexpr int kSensOverride = 0x20;
+
+constexpr int kErrRatio = 1;
+constexpr int kErrBand = 2;
+constexpr int kErrIcode = 4;
+constexpr int kErrSens = 8;
+constexpr int kErrOverride = 16;
+
+// clock switch selections
+constexpr int kSelPark = 0;
+constexpr int kSelReference = 1;
+constexpr int kSelVco = 2;
+
+// sequencer states
+enum State { kPrecharge = 0, kSettle, kCount, kLoad, kAcquire, kLocked, kParked };
+const char* const kStateNames[] = {"precharge", "settle", "count", "load", "acquire", "locked", "parked"};
+
+// cold start limit of 10 us in reference cycles
+constexpr long kColdStartCycles = 2500;
+
+struct Params {
+  double ref_hz = 0, gain_per_v = 0, icp_unit_a = 0, r_ohm = 0, c1_f = 0, c2_f = 0, cs_f = 0, vmid_v = 0;
+  double band_centre_hz[8] = {};
+};
+
+Params read_params(const char* path) {
+  std::ifstream file(path);
+  if (!file) {
+    std::fprintf(stderr, "cannot open %s\n", path);
+    std::exit(2);
+  }
+  std::map<std::string, double> values;
+  std::string line;
+  while (std::getline(file, line)) {
+    std::istringstream words(line);
+    std::string name, equals;
+    double value;
+    if (!(words >> name >> equals >> value) || equals != "=") {
+      std::fprintf(stderr, "unreadable parameter line '%s'\n", line.c_str());
+      std::exit(2);
+    }
+    values[name] = value;
+  }
+  auto take = [&](const std::string& name) {
+    auto found = values.find(name);
+    if (found == values.end()) {
+      std::fprintf(stderr, "parameter %s is missing\n", name.c_str());
+      std::exit(2);
+    }
+    return found->second;
+  };
+  Params p;
+  p.ref_hz = take("ref_hz");
+  p.gain_per_v = take("gain_per_v");
+  p.icp_unit_a = take("icp_unit_a");
+  p.r_ohm = take("r_ohm");
+  p.c1_f = take("c1_f");
+  p.c2_f = take("c2_f");
+  p.cs_f = take("cs_f");
+  p.vmid_v = take("vmid_v");
+  for (int band = 0; band < 8; ++band) p.band_centre_hz[band] = take("band_centre_hz_" + std::to_string(band));
+  return p;
+}
+
+// controller outputs that the plant reads at the start of each reference cycle
+struct Drive {
+  bool bias = false, precharge = true, hold = true, slew = false, mod_hold = false, clear = false;
+  int band = 0, icode = 0, ratio = kRatioReset, code = 0, trim = 0;
+};
+
+struct Edge {
+  double time;
+  bool level;
+};
+
+enum class Replica { kNormal, kNever, kAlways };
+
+// Phase-domain PLL stepped once a reference cycle: pump charge into the filter, oscillator by
+// band and control voltage, divider by N, and the replica's sticky error.
+class Plant {
+ public:
+  explicit Plant(const Params& p) : p_(p) {}
+
+  double vctrl = 0.0;
+  double vc1 = 0.0;
+  bool fb_enabled = true;
+  double forced_ratio = 0.0;
+  double alternate_ps = 0.0;
+  Replica replica = Replica::kNormal;
+  int best_code = 5;
+  double limit_trim = 40.0;
+  double slope_trim = 3.0;
+  bool err = false;
+  bool fb_level = false;
+
+  double frequency(const Drive& d) const {
+    double v = std::clamp(vctrl, 0.0, 0.7);
+    return p_.band_centre_hz[d.band & 7] * std::exp(p_.gain_per_v * (v - p_.vmid_v));
+  }
+
+  double fb_rate(const Drive& d) const {
+    if (forced_ratio > 0) return forced_ratio * p_.ref_hz;
+    return frequency(d) / std::max(d.ratio, 2);
+  }
+
+  // fb edges in [t0, t0 + period), times in ps
+  std::vector<Edge> fb_edges(double t0, double period, const Drive& d, long cycle) {
+    std::vector<Edge> edges;
+    if (!fb_enabled || !d.bias) return edges;
+    if (alternate_ps > 0) {
+      for (long k = cycle; k <= cycle + 1; ++k) {
+        double rise = k * period + ((k % 2) ? alternate_ps : -alternate_ps);
+        if (rise >= t0 && rise < t0 + period) edges.push_back({rise, true});
+        double fall = rise + period / 2;
+        if (fall >= t0 && fall < t0 + period) edges.push_back({fall, false});
+      }
+      std::sort(edges.begin(), edges.end(), [](const Edge& a, const Edge& b) { return a.time < b.time; });
+      phase_ = 0.0;
+      return edges;
+    }
+    double rate = fb_rate(d) * 1e-12;
+    double end = phase_ + rate * period;
+    for (double crossing = std::floor(phase_ * 2.0) / 2.0 + 0.5; crossing <= end; crossing += 0.5) {
+      bool rising = std::fabs(crossing - std::round(crossing)) < 1e-9;
+      edges.push_back({t0 + (crossing - phase_) / rate, rising});
+    }
+    phase_ = end - std::floor(end);
+    return edges;
+  }
+
+  // pump, guardless PFD and filter over one reference period
+  void finish(double t0, double period, const Drive& d, bool ref_edge, const std::vector<Edge>& edges) {
+    double net = 0.0, last = t0;
+    auto advance = [&](double t) {
+      net += ((up_ ? 1.0 : 0.0) - (down_ ? 1.0 : 0.0)) * (t - last);
+      last = t;
+    };
+    if (ref_edge) {
+      up_ = true;
+      if (down_) up_ = down_ = false;
+    }
+    for (const Edge& edge : edges) {
+      if (!edge.level) continue;
+      advance(edge.time);
+      down_ = true;
+      if (up_) up_ = down_ = false;
+    }
+    advance(t0 + period);
+
+    double shunt = p_.c2_f + p_.cs_f;
+    double charge = d.hold ? 0.0 : (d.icode + 1) * p_.icp_unit_a * net * 1e-12;
+
+    // modulator plate crossing, spread over the slew time
+    int step = d.code - last_code_;
+    if (step != 0) {
+      charge += crossing_left_ * crossing_charge_;
+      crossing_charge_ = step * (p_.cs_f / 15.0) * 0.7 / kSlewCycles;
+      crossing_left_ = d.slew ? kSlewCycles : 0;
+      if (!d.slew) charge += step * (p_.cs_f / 15.0) * 0.7;
+      last_code_ = d.code;
+    }
+    if (crossing_left_ > 0 && !d.mod_hold) {
+      charge += crossing_charge_;
+      --crossing_left_;
+    }
+    vctrl += charge / shunt;
+
+    // precharge switch on the top of C1, about 1.5 kohm
+    double seconds = period * 1e-12;
+    if (d.precharge) vc1 = p_.vmid_v + (vc1 - p_.vmid_v) * std::exp(-seconds / (1.5e3 * p_.c1_f));
+
+    // charge sharing through R
+    double total = shunt + p_.c1_f;
+    double mean = (shunt * vctrl + p_.c1_f * vc1) / total;
+    double split = (vctrl - vc1) * std::exp(-seconds / (p_.r_ohm * shunt * p_.c1_f / total));
+    vctrl = mean + split * p_.c1_f / total;
+    vc1 = mean - split * shunt / total;
+
+    // replica: errs past the longest tolerated trim, and at random while a plate crosses
+    ++replica_cycle_;
+    if (d.clear) err = false;
+    bool late = false;
+    if (replica == Replica::kAlways) late = true;
+    if (replica == Replica::kNormal) late = d.trim > limit_trim - slope_trim * std::abs(d.code - best_code);
+    if (d.slew && replica_cycle_ % 97 == 0) late = true;
+    if (late) err = true;
+  }
+
+  void resync() { phase_ = 0.0; }
+
+ private:
+  Params p_;
+  double phase_ = 0.0;
+  bool up_ = false, down_ = false;
+  int last_code_ = 0;
+  int crossing_left_ = 0;
+  double crossing_charge_ = 0.0;
+  long replica_cycle_ = 0;
+};
+
+int popcount15(int code) {
+  int ones = 0;
+  for (int bit = 0; bit < 15; ++bit) ones += (code >> bit) & 1;
+  return ones;
+}
+
+class Harness {
+ public:
+  explicit Harness(const Params& p) : p_(p), context_(std::make_unique<VerilatedContext>()), plant(p) {
+    dut = std::make_unique<Vpll_ctrl>(context_.get());
+    period = 1e12 / p.ref_hz;
+    dut->ref_clk_i = 0;
+    dut->fb_clk_i = 0;
+    dut->rst_ni = 0;
+    dut->reg_we_i = 0;
+    dut->reg_addr_i = kAddrStatus;
+    dut->reg_wdata_i = 0;
+    dut->replica_err_i = 0;
+    dut->eval();
+  }
+
+  ~Harness() { dut->final(); }
+
+ private:
+  Params p_;
+  // the context must outlive the model
+  std::unique_ptr<VerilatedContext> context_;
+
+ public:
+  std::unique_ptr<Vpll_ctrl> dut;
+  Plant plant;
+  double period = 4000.0;
+  long cycle = 0;
+  bool ref_on = true;
+  std::function<void()> monitor;
+
+  Drive drive() const {
+    Drive d;
+    d.bias = dut->bias_en_o;
+    d.precharge = dut->precharge_o;
+    d.hold = dut->pump_hold_o;
+    d.band = dut->band_o;
+    d.icode = dut->icode_o;
+    d.ratio = dut->ratio_o;
+    d.code = popcount15(dut->mod_code_o);
+    d.slew = dut->mod_slew_o;
+    d.mod_hold = dut->mod_hold_o;
+    d.trim = dut->replica_trim_o;
+    d.clear = dut->replica_clear_o;
+    return d;
+  }
+
+  // one reference period: the reference edge, then fb edges in time order
+  void step() {
+    double t0 = cycle * period;
+    Drive d = drive();
+    std::vector<Edge> fb = plant.fb_edges(t0, period, d, cycle);
+    struct Event {
+      double time;
+      bool reference;
+      bool level;
+    };
+    std::vector<Event> events;
+    if (ref_on) {
+      events.push_back({t0, true, true});
+      events.push_back({t0 + period / 2, true, false});
+    }
+    for (const Edge& edge : fb) events.push_back({edge.time, false, edge.level});
+    std::stable_sort(events.begin(), events.end(), [](const Event& a, const Event& b) { return a.time < b.time; });
+    for (const Event& event : events) {
+      if (event.reference) {
+        dut->ref_clk_i = event.level;
+      } else {
+        dut->fb_clk_i = event.level;
+        plant.fb_level = event.level;
+      }
+      dut->eval();
+      if (event.reference && event.level) dut->reg_we_i = 0;
+    }
+    plant.finish(t0, period, d, ref_on, fb);
+    dut->replica_err_i = plant.err;
+    dut->eval();
+    ++cycle;
+    if (monitor) monitor();
+  }
+
+  void run(long cycles) {
+    for (long i = 0; i < cycles; ++i) step();
+  }
+
+  // run until the condition holds, for at most a bounded number of cycles
+  long run_until(long limit, const std::function<bool()>& done) {
+    for (long i = 0; i < limit; ++i) {
+      if (done()) return i;
+      step();
+    }
+    return done() ? limit : -1;
+  }
+
+  void reset(long cycles = 4) {
+    dut->rst_ni = 0;
+    dut->eval();
+    run(cycles);
+    dut->rst_ni = 1;
+    dut->eval();
+  }
+
+  void write(int address, int data) {
+    dut->reg_we_i = 1;
+    dut->reg_addr_i = address;
+    dut->reg_wdata_i = data;
+    dut->eval();
+    step();
+    dut->reg_we_i = 0;
+    dut->reg_addr_i = kAddrStatus;
+    dut->eval();
+  }
+
+  int read(int address) {
+    dut->reg_addr_i = address;
+    dut->eval();
+    int value = dut->reg_rdata_o;
+    dut->reg_addr_i = kAddrStatus;
+    dut->eval();
+    return value;
+  }
+
+  int state() const { return (dut->reg_rdata_o >> 6) & 7; }
+  bool locked() const { return dut->lock_o; }
+  double output_hz() const { return plant.frequency(drive()); }
+};
+
+// checks and results
+int total_checks = 0;
+int total_failures = 0;
+int total_cases = 0;
+
+class Case {
+ public:
+  explicit Case(std::string name) : name_(std::move(name)) {
+    std::printf("case %s: running\n", name_.c_str());
+    std::fflush(stdout);
+  }
+
+  ~Case() {
+    ++total_cases;
+    if (failures_ == 0) {
+      std::printf("case %s: pass (%d checks)%s\n", name_.c_str(), checks_, note_.c_str());
+    } else {
+      std::printf("case %s: FAIL (%d of %d checks)%s\n", name_.c_str(), failures_, checks_, note_.c_str());
+    }
+    std::fflush(stdout);
+  }
+
+  bool check(bool condition, const std::string& what) {
+    ++checks_;
+    ++total_checks;
+    if (!condition) {
+      ++failures_;
+      ++total_failures;
+      std::printf("  check failed in %s: %s\n", name_.c_str(), what.c_str());
+    }
+    return condition;
+  }
+
+  void note(const std::string& text) { note_ += " " + text; }
+
+ private:
+  std::string name_;
+  int checks_ = 0;
+  int failures_ = 0;
+  std::string note_;
+};
+
+std::string format(const char* pattern, double a = 0, double b = 0, double c = 0) {
+  char text[256];
+  std::snprintf(text, sizeof text, pattern, a, b, c);
+  return text;
+}
+
+// reset and lock at a ratio, returning the cycles from reset to lock or -1
+long start_and_lock(Harness& h, int ratio) {
+  h.reset();
+  if (ratio != kRatioReset) h.write(kAddrRatio, ratio);
+  return h.run_until(kColdStartCycles, [&] { return h.locked(); });
+}
+
+void cold_start(const Params& p, int ratio) {
+  Case c("cold_start_n" + std::to_string(ratio));
+  Harness h(p);
+  bool search_open = true;
+  h.monitor = [&] {
+    int state = h.state();
+    if (state == kSettle || state == kCount) {
+      search_open &= h.dut->precharge_o && h.dut->pump_hold_o && h.dut->clk_sel_o == kSelReference;
+    }
+  };
+  long cycles = start_and_lock(h, ratio);
+  c.check(cycles >= 0, "no lock within 10 us of reset");
+  c.check(search_open, "band search without precharge, pump hold or bypass");
+  if (cycles < 0) return;
+  h.run(3 * kLockWindowCycles);
+  double target = ratio * p.ref_hz;
+  double error = h.output_hz() / target - 1.0;
+  c.check(std::fabs(error) < 0.01, format("output %.4g GHz against %.4g GHz", h.output_hz() / 1e9, target / 1e9));
+  c.check(h.locked() && h.dut->clk_sel_o == kSelVco, "lock or output selection lost after lock");
+  c.check(h.plant.vctrl > 0.2 && h.plant.vctrl < 0.5, format("vctrl %.3f V outside 0.2 to 0.5 V", h.plant.vctrl));
+  c.check(h.dut->guard_arm_o, "guard not armed in steady lock");
+  c.note(format("(lock after %.2f us, band %.0f, vctrl %.3f V)", cycles * h.period * 1e-6, h.dut->band_o,
+                h.plant.vctrl));
+}
+
+// reach a sequencer state from reset (parked through a first loss in band search)
+bool reach_state(Harness& h, int target, int ratio = kRatioReset) {
+  h.reset();
+  if (ratio != kRatioReset) h.write(kAddrRatio, ratio);
+  if (target == kParked) {
+    if (h.run_until(kColdStartCycles, [&] { return h.state() == kCount; }) < 0) return false;
+    h.ref_on = false;
+    h.run(50);
+    h.ref_on = true;
+  }
+  return h.run_until(kColdStartCycles, [&] { return h.state() == target; }) >= 0;
+}
+
+void reference_lost_in(const Params& p, int target) {
+  Case c(std::string("reference_lost_in_") + kStateNames[target]);
+  Harness h(p);
+  if (!c.check(reach_state(h, target), "state not reached")) return;
+  bool holdover = target == kLocked;
+  int band = h.dut->band_o, icode = h.dut->icode_o, code = h.dut->mod_code_o, trim = h.dut->replica_trim_o;
+
+  // lose the reference for 2 us
+  h.ref_on = false;
+  bool held = false, wrong_output = false, codes_moved = false, forced = false;
+  h.monitor = [&] {
+    if (!h.dut->ref_lost_o) return;
+    held = true;
+    forced |= h.dut->force_pll_o;
+    wrong_output |= holdover ? !(h.dut->force_pll_o && h.dut->clk_sel_o == kSelVco)
+                             : (h.dut->force_pll_o || h.dut->clk_sel_o != kSelPark);
+    wrong_output |= !h.dut->pump_hold_o || !h.dut->mod_hold_o;
+    codes_moved |= h.dut->band_o != band || h.dut->icode_o != icode || h.dut->mod_code_o != code ||
+                   h.dut->replica_trim_o != trim;
+  };
+  h.run(2);
+  c.check(!h.dut->ref_lost_o, "loss declared within 2 reference periods");
+  h.run(498);
+  c.check(held && h.dut->ref_lost_o, "loss not declared");
+  c.check(!wrong_output, holdover ? "holdover without force_pll, vco selection, pump or modulator hold"
+                                  : "output not parked, or forced onto the ring, or pump not held");
+  c.check(holdover || !forced, "forced onto the ring from outside steady lock");
+  c.check(!codes_moved, "a code moved while the reference was lost");
+
+  // return, and clear after the return count
+  h.ref_on = true;
+  long cleared = h.run_until(kRefReturnCycles + 20, [&] { return !h.dut->ref_lost_o && !h.dut->force_pll_o; });
+  c.check(cleared >= kRefReturnCycles - 4 && cleared <= kRefReturnCycles + 12,
+          format("hold cleared %.0f cycles after the return", cleared));
+  h.monitor = nullptr;
+  long relock = h.run_until(3 * kColdStartCycles, [&] { return h.locked(); });
+  c.check(relock >= 0, "no lock after the return");
+  if (relock >= 0) c.note(format("(lock %.2f us after hold cleared)", relock * h.period * 1e-6));
+}
+
+// a second loss while parked, before the return count ends
+void reference_lost_in_parked(const Params& p) {
+  Case c("reference_lost_in_parked");
+  Harness h(p);
+  if (!c.check(reach_state(h, kParked), "state not reached")) return;
+  h.run(100);
+  c.check(h.state() == kParked && h.dut->clk_sel_o == kSelPark, "not parked during the return count");
+  h.ref_on = false;
+  bool forced = false;
+  h.monitor = [&] { forced |= h.dut->force_pll_o || (h.dut->ref_lost_o && h.dut->clk_sel_o != kSelPark); };
+  h.run(500);
+  c.check(h.dut->ref_lost_o, "second loss not held");
+  h.ref_on = true;
+  long relock = h.run_until(3 * kColdStartCycles, [&] { return h.locked(); });
+  c.check(!forced, "forced onto the ring or unparked while lost");
+  c.check(relock > kRefReturnCycles, "no lock after the second return, or lock before the return count");
+}
+
+// S2: a 10 ms loss with fb stopped, cleared on ref_clk alone
+void long_loss_fb_stopped(const Params& p) {
+  Case c("long_loss_fb_stopped");
+  Harness h(p);
+  if (!c.check(start_and_lock(h, 16) >= 0, "no lock before the loss")) return;
+  h.ref_on = false;
+  h.run(2500);
+  c.check(h.dut->force_pll_o && h.dut->pump_hold_o, "no holdover before fb stops");
+  h.plant.fb_enabled = false;
+  h.run(10);
+  h.cycle += 2500000 - 2510;  // jump to 10 ms with both clocks stopped
+  h.ref_on = true;
+  long cleared = h.run_until(kRefReturnCycles + 20, [&] { return !h.dut->ref_lost_o && !h.dut->force_pll_o; });
+  c.check(cleared >= 0 && cleared <= kRefReturnCycles + 12,
+          format("hold and force_pll not cleared by ref_clk (%.0f cycles)", cleared));
+  c.check(!h.dut->mod_hold_o, "modulator still held");
+  h.run(200);
+  h.plant.fb_enabled = true;
+  long relock = h.run_until(12 * kColdStartCycles, [&] { return h.locked(); });
+  c.check(relock >= 0, "no lock once fb runs again");
+  c.check(!h.dut->force_pll_o && !h.dut->ref_lost_o, "loss still flagged after relock");
+}
+
+// R2: fb 100 ps either side of the reference
+void fb_alternating(const Params& p) {
+  Case c("fb_alternating_100ps");
+  Harness h(p);
+  if (!c.check(start_and_lock(h, 16) >= 0, "no lock before the case")) return;
+  h.plant.alternate_ps = 100.0;
+  bool lost = false, unlocked = false;
+  h.monitor = [&] {
+    lost |= h.dut->ref_lost_o || h.dut->force_pll_o;
+    unlocked |= !h.dut->lock_o;
+  };
+  h.run(5000);
+  c.check(!lost, "loss of reference declared with the reference running");
+  c.check(!unlocked, "lock dropped");
+  h.plant.alternate_ps = 0.0;
+  h.plant.resync();
+}
+
+void ratio_rewritten(const Params& p) {
+  Case c("ratio_rewritten_in_lock");
+  Harness h(p);
+  if (!c.check(start_and_lock(h, 16) >= 0, "no lock before the case")) return;
+  h.write(kAddrRatio, 13);
+  h.run(2);
+  c.check(h.dut->clk_sel_o == kSelReference && !h.dut->lock_o && h.state() == kPrecharge,
+          "new ratio did not restart the search on bypass");
+  long relock = h.run_until(kColdStartCycles, [&] { return h.locked(); });
+  c.check(relock >= 0, "no lock at the new ratio");
+  h.run(3 * kLockWindowCycles);
+  c.check(std::fabs(h.output_hz() / (13 * p.ref_hz) - 1.0) < 0.01, "output not at 13 x fref");
+  c.check((h.read(kAddrRatio) & 31) == 13, "ratio read back wrong");
+}
+
+void band_override_restarts(const Params& p) {
+  Case c("band_override_restarts");
+  Harness h(p);
+  if (!c.check(start_and_lock(h, 16) >= 0, "no lock before the case")) return;
+  h.write(kAddrBand, kBandOverride | 5);
+  h.run(2);
+  c.check(h.dut->clk_sel_o == kSelReference && h.state() == kPrecharge, "override did not restart on bypass");
+  h.run_until(kColdStartCycles, [&] { return h.state() == kAcquire; });
+  c.check(h.dut->band_o == 5, "band override not loaded");
+}
+
+// R1: an override from 0 to 15 walks one unit a crossing
+void override_walk(const Params& p) {
+  Case c("override_walk_0_to_15");
+  Harness h(p);
+  if (!c.check(start_and_lock(h, 16) >= 0, "no lock before the case")) return;
+  int last = h.dut->mod_code_o;
+  long since = 1 << 20;
+  bool jump = false, short_crossing = false, no_slew = false, bad_code = false, unlocked = false;
+  int steps = 0;
+  h.monitor = [&] {
+    int code = h.dut->mod_code_o;
+    bad_code |= (code & (code + 1)) != 0;
+    ++since;
+    if (code != last) {
+      ++steps;
+      jump |= std::abs(popcount15(code) - popcount15(last)) != 1;
+      short_crossing |= since < kSlewCycles;
+      no_slew |= !h.dut->mod_slew_o;
+      since = 0;
+      last = code;
+    } else if (since < kSlewCycles) {
+      no_slew |= !h.dut->mod_slew_o;
+    }
+    unlocked |= !h.dut->lock_o;
+  };
+  h.write(kAddrSens, kSensOverride | 15);
+  h.run_until(20 * (kSlewCycles + 2), [&] { return popcount15(h.dut->mod_code_o) == 15 && !h.dut->mod_slew_o; });
+  c.check(popcount15(h.dut->mod_code_o) == 15, "code did not reach 15");
+  c.check(steps == 15, format("%.0f steps", steps));
+  c.check(!jump, "a step of more than one unit");
+  c.check(!short_crossing, "a step within the crossing time of the last");
+  c.check(!no_slew, "slew not held through a crossing");
+  c.check(!bad_code, "modulator code not a thermometer code");
+  c.check(!unlocked, "lock dropped during the walk");
+}
+
+// R7: calibration on the replica
+void calibration(const Params& p, const std::string& name, Replica replica, int best, bool expect_fail) {
+  Case c(name);
+  Harness h(p);
+  h.plant.replica = replica;
+  h.plant.best_code = best;
+  if (!c.check(start_and_lock(h, 16) >= 0, "no lock before the case")) return;
+  h.write(kAddrMode, kModeCal);
+  auto finished = [&] { return (h.dut->reg_rdata_o & 0x18) != 0; };
+  long cycles = h.run_until(2000000, finished);
+  c.check(cycles >= 0, "calibration did not finish");
+  int status = h.read(kAddrStatus);
+
+  // let the walk back to the chosen code end, then hold it
+  h.run(3 * (kSlewCycles + 1));
+  int code = popcount15(h.dut->mod_code_o);
+  h.run(10 * kSlewCycles);
+  c.check(popcount15(h.dut->mod_code_o) == code && !h.dut->mod_slew_o, "code moved after calibration ended");
+  if (expect_fail) {
+    c.check(h.dut->cal_fail_o && (status & 0x10), "cal_fail not raised");
+  } else {
+    c.check(!h.dut->cal_fail_o && (status & 0x08), "calibration did not converge");
+    c.check(std::abs(code - best) <= 1, format("code %.0f against best %.0f", code, best));
+  }
+  c.check(h.locked(), "lock dropped during calibration");
+  c.note(format("(code %.0f after %.2f ms)", code, cycles * h.period * 1e-9));
+}
+
+// R8: a dead reference during band search parks the output low
+void dead_reference_in_search(const Params& p) {
+  Case c("dead_reference_in_search");
+  Harness h(p);
+  h.reset();
+  h.write(kAddrRatio, 12);
+  if (!c.check(h.run_until(kColdStartCycles, [&] { return h.state() == kCount && h.dut->band_o == 4; }) >= 0,
+               "search never counted band 4")) {
+    return;
+  }
+  h.ref_on = false;
+  bool forced = false, unparked = false;
+  h.monitor = [&] {
+    forced |= h.dut->force_pll_o || h.dut->clk_sel_o == kSelVco;
+    if (h.dut->ref_lost_o) unparked |= h.dut->clk_sel_o != kSelPark;
+  };
+  h.run(5000);
+  c.check(h.dut->ref_lost_o, "loss not declared");
+  c.check(!forced, "output forced onto the ring");
+  c.check(!unparked, "output not parked low");
+}
+
+void reset_in(const Params& p, int target) {
+  Case c(std::string("reset_in_") + kStateNames[target]);
+  Harness h(p);
+  if (!c.check(reach_state(h, target, 14), "state not reached")) return;
+  h.dut->rst_ni = 0;
+  h.dut->eval();
+  c.check(h.dut->precharge_o && h.dut->pump_hold_o && !h.dut->lock_o && !h.dut->force_pll_o &&
+              h.dut->clk_sel_o == kSelReference && h.dut->mod_code_o == 0 && !h.dut->cal_fail_o,
+          "outputs not at their reset values during reset");
+  h.run(3);
+  c.check((h.read(kAddrRatio) & 31) == kRatioReset && h.read(kAddrError) == 0, "registers not reset");
+  h.dut->rst_ni = 1;
+  h.dut->eval();
+  long relock = h.run_until(kColdStartCycles, [&] { return h.locked(); });
+  c.check(relock >= 0, "no lock within 10 us of the reset");
+}
+
+// each bad write keeps the last good value and raises its error bit
+void bad_writes(const Params& p) {
+  Case c("bad_register_writes");
+  Harness h(p);
+  if (!c.check(start_and_lock(h, 16) >= 0, "no lock before the case")) return;
+  struct Write {
+    const char* what;
+    int address, data, read_address, error;
+  };
+  const Write writes[] = {
+      {"N = 11", kAddrRatio, 11, kAddrRatio, kErrRatio},
+      {"N = 19", kAddrRatio, 19, kAddrRatio, kErrRatio},
+      {"band override 9", kAddrBand, kBandOverride | 9, kAddrBand, kErrBand},
+      {"icode override 8", kAddrIcode, kIcodeOverride | 8, kAddrIcode, kErrIcode},
+      {"sensitivity override 16", kAddrSens, kSensOverride | 16, kAddrSens, kErrSens},
+  };
+  for (const Write& w : writes) {
+    int before = h.read(w.read_address);
+    h.write(w.address, w.data);
+    c.check(h.read(w.read_address) == before, std::string(w.what) + ": value not kept");
+    c.check(h.read(kAddrError) == w.error, std::string(w.what) + ": error bit not raised alone");
+    c.check(h.read(kAddrStatus) & 0x20, std::string(w.what) + ": status bit not raised");
+    h.write(kAddrError, 0x3f);
+    c.check(h.read(kAddrError) == 0, std::string(w.what) + ": error not cleared");
+  }
+  c.check(h.locked(), "lock dropped by a rejected write");
+
+  // overrides while calibration runs
+  h.write(kAddrMode, kModeCal);
+  const Write during[] = {
+      {"sensitivity override in calibration", kAddrSens, kSensOverride | 3, kAddrSens, kErrOverride},
+      {"band override in calibration", kAddrBand, kBandOverride | 2, kAddrBand, kErrOverride},
+      {"icode override in calibration", kAddrIcode, kIcodeOverride | 2, kAddrIcode, kErrOverride},
+  };
+  for (const Write& w : during) {
+    int before = h.read(w.read_address);
+    h.write(w.address, w.data);
+    c.check(h.read(w.read_address) == before, std::string(w.what) + ": value not kept");
+    c.check(h.read(kAddrError) == w.error, std::string(w.what) + ": error bit not raised alone");
+    h.write(kAddrError, 0x3f);
+  }
+  c.check(h.state() == kLocked, "a rejected override restarted the loop");
+
+  // a good write still lands
+  h.write(kAddrMode, 0);
+  h.write(kAddrIcode, kIcodeOverride | 6);
+  c.check(h.dut->icode_o == 6 && h.read(kAddrError) == 0, "good icode override refused");
+}
+
+// loss of lock at a count difference of 2, and none at 1
+void unlock_difference(const Params& p) {
+  Case c("unlock_at_difference_2");
+  Harness h(p);
+  if (!c.check(start_and_lock(h, 16) >= 0, "no lock before the case")) return;
+  h.plant.forced_ratio = 64.5 / 64.0;
+  bool dropped = false;
+  h.monitor = [&] { dropped |= !h.dut->lock_o; };
+  h.run(20 * kLockWindowCycles);
+  c.check(!dropped, "lock dropped at a difference of 1");
+  h.plant.forced_ratio = 65.5 / 64.0;
+  long lost = h.run_until(4 * kLockWindowCycles, [&] { return !h.dut->lock_o; });
+  c.check(lost >= 0, "lock kept at a difference of 2");
+  h.plant.forced_ratio = 0.0;
+  h.monitor = nullptr;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  if (argc < 2) {
+    std::fprintf(stderr, "usage: %s PARAMETERS\n", argv[0]);
+    return 2;
+  }
+  Params p = read_params(argv[1]);
+  std::printf("plant: ref %.4g MHz, gain %.3g /V, pump unit %.3g uA, vmid %.3g V\n", p.ref_hz / 1e6, p.gain_per_v,
+              p.icp_unit_a * 1e6, p.vmid_v);
+
+  for (int ratio = 12; ratio <= 18; ++ratio) cold_start(p, ratio);
+  for (int state = kPrecharge; state <= kLocked; ++state) reference_lost_in(p, state);
+  reference_lost_in_parked(p);
+  long_loss_fb_stopped(p);
+  fb_alternating(p);
+  ratio_rewritten(p);
+  band_override_restarts(p);
+  override_walk(p);
+  calibration(p, "calibration_converges", Replica::kNormal, 5, false);
+  calibration(p, "calibration_never_errs", Replica::kNever, 5, true);
+  calibration(p, "calibration_always_errs", Replica::kAlways, 5, true);
+  calibration(p, "calibration_best_below_code_0", Replica::kNormal, -3, true);
+  dead_reference_in_search(p);
+  for (int state = kPrecharge; state <= kParked; ++state) reset_in(p, state);
+  bad_writes(p);
+  unlock_difference(p);
+
+  std::printf("summary: cases = %d, checks = %d, failures = %d\n", total_cases, total_checks, total_failures);
+  return 0;
+}

@@ -1,0 +1,202 @@
+// Register block
+
+module regs
+  import pll_ctrl_pkg::*;
+(
+  input  logic        clk_i,
+  input  logic        rst_ni,
+
+  // register port
+  input  logic        we_i,
+  input  logic [2:0]  addr_i,
+  input  logic [15:0] wdata_i,
+  output logic [15:0] rdata_o,
+
+  // settings
+  output logic [4:0]  ratio_o,
+  output logic        bypass_o,
+  output logic        cal_enable_o,
+  output logic        band_override_o,
+  output logic [2:0]  band_value_o,
+  output logic        icode_override_o,
+  output logic [2:0]  icode_value_o,
+  output logic        sens_override_o,
+  output logic [3:0]  sens_value_o,
+
+  // status
+  input  logic        lock_i,
+  input  logic        hold_i,
+  input  logic        holdover_i,
+  input  logic        cal_done_i,
+  input  logic        cal_fail_i,
+  input  logic [2:0]  state_i,
+  input  logic [2:0]  band_i,
+  input  logic [2:0]  icode_i,
+  input  logic [3:0]  sens_code_i,
+  input  logic [5:0]  trim_i
+);
+
+  // addresses
+  localparam logic [2:0] AddrRatio  = 3'd0;
+  localparam logic [2:0] AddrMode   = 3'd1;
+  localparam logic [2:0] AddrBand   = 3'd2;
+  localparam logic [2:0] AddrIcode  = 3'd3;
+  localparam logic [2:0] AddrSens   = 3'd4;
+  localparam logic [2:0] AddrStatus = 3'd5;
+  localparam logic [2:0] AddrCodes  = 3'd6;
+  localparam logic [2:0] AddrError  = 3'd7;
+
+  // error bits
+  localparam int unsigned ErrRatio    = 0;
+  localparam int unsigned ErrBand     = 1;
+  localparam int unsigned ErrIcode    = 2;
+  localparam int unsigned ErrSens     = 3;
+  localparam int unsigned ErrOverride = 4;
+  localparam int unsigned ErrReadOnly = 5;
+
+  logic [4:0] ratio_q, ratio_d;
+  logic       bypass_q, bypass_d;
+  logic       cal_q, cal_d;
+  logic       band_en_q, band_en_d;
+  logic [2:0] band_q, band_d;
+  logic       icode_en_q, icode_en_d;
+  logic [2:0] icode_q, icode_d;
+  logic       sens_en_q, sens_en_d;
+  logic [3:0] sens_q, sens_d;
+  logic [5:0] error_q, error_d;
+
+  logic       any_override;
+
+  assign any_override = band_en_q | icode_en_q | sens_en_q;
+
+  // Check each write and keep the last good value of a field that fails.
+  always_comb begin
+    ratio_d    = ratio_q;
+    bypass_d   = bypass_q;
+    cal_d      = cal_q;
+    band_en_d  = band_en_q;
+    band_d     = band_q;
+    icode_en_d = icode_en_q;
+    icode_d    = icode_q;
+    sens_en_d  = sens_en_q;
+    sens_d     = sens_q;
+    error_d    = error_q;
+
+    if (we_i) begin
+      unique case (addr_i)
+        AddrRatio: begin
+          if (wdata_i < 16'(RatioMin) || wdata_i > 16'(RatioMax)) begin
+            error_d[ErrRatio] = 1'b1;
+          end else begin
+            ratio_d = wdata_i[4:0];
+          end
+        end
+
+        // overrides and calibration exclude each other
+        AddrMode: begin
+          if (wdata_i[1] && any_override) begin
+            error_d[ErrOverride] = 1'b1;
+          end else begin
+            bypass_d = wdata_i[0];
+            cal_d    = wdata_i[1];
+          end
+        end
+
+        AddrBand: begin
+          if (wdata_i[3:0] > 4'd7 || wdata_i[15:5] != '0) begin
+            error_d[ErrBand] = 1'b1;
+          end else if (wdata_i[4] && cal_q) begin
+            error_d[ErrOverride] = 1'b1;
+          end else begin
+            band_d    = wdata_i[2:0];
+            band_en_d = wdata_i[4];
+          end
+        end
+
+        AddrIcode: begin
+          if (wdata_i[3:0] > 4'd7 || wdata_i[15:5] != '0) begin
+            error_d[ErrIcode] = 1'b1;
+          end else if (wdata_i[4] && cal_q) begin
+            error_d[ErrOverride] = 1'b1;
+          end else begin
+            icode_d    = wdata_i[2:0];
+            icode_en_d = wdata_i[4];
+          end
+        end
+
+        AddrSens: begin
+          if (wdata_i[4:0] > 5'(SensCodes) || wdata_i[15:6] != '0) begin
+            error_d[ErrSens] = 1'b1;
+          end else if (wdata_i[5] && cal_q) begin
+            error_d[ErrOverride] = 1'b1;
+          end else begin
+            sens_d    = wdata_i[3:0];
+            sens_en_d = wdata_i[5];
+          end
+        end
+
+        // write ones to clear
+        AddrError: begin
+          error_d = error_q & ~wdata_i[5:0];
+        end
+
+        default: begin
+          error_d[ErrReadOnly] = 1'b1;
+        end
+      endcase
+    end
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      ratio_q    <= 5'(RatioReset);
+      bypass_q   <= 1'b0;
+      cal_q      <= 1'b0;
+      band_en_q  <= 1'b0;
+      band_q     <= '0;
+      icode_en_q <= 1'b0;
+      icode_q    <= 3'(IcodeReset);
+      sens_en_q  <= 1'b0;
+      sens_q     <= 4'(SensCodeReset);
+      error_q    <= '0;
+    end else begin
+      ratio_q    <= ratio_d;
+      bypass_q   <= bypass_d;
+      cal_q      <= cal_d;
+      band_en_q  <= band_en_d;
+      band_q     <= band_d;
+      icode_en_q <= icode_en_d;
+      icode_q    <= icode_d;
+      sens_en_q  <= sens_en_d;
+      sens_q     <= sens_d;
+      error_q    <= error_d;
+    end
+  end
+
+  // read port
+  always_comb begin
+    rdata_o = '0;
+    unique case (addr_i)
+      AddrRatio:  rdata_o = {11'd0, ratio_q};
+      AddrMode:   rdata_o = {14'd0, cal_q, bypass_q};
+      AddrBand:   rdata_o = {11'd0, band_en_q, 1'b0, band_q};
+      AddrIcode:  rdata_o = {11'd0, icode_en_q, 1'b0, icode_q};
+      AddrSens:   rdata_o = {10'd0, sens_en_q, 1'b0, sens_q};
+      AddrStatus: rdata_o = {7'd0, state_i, (error_q != '0), cal_fail_i, cal_done_i, holdover_i, hold_i, lock_i};
+      AddrCodes:  rdata_o = {trim_i, sens_code_i, icode_i, band_i};
+      AddrError:  rdata_o = {10'd0, error_q};
+      default:    rdata_o = '0;
+    endcase
+  end
+
+  assign ratio_o          = ratio_q;
+  assign bypass_o         = bypass_q;
+  assign cal_enable_o     = cal_q;
+  assign band_override_o  = band_en_q;
+  assign band_value_o     = band_q;
+  assign icode_override_o = icode_en_q;
+  assign icode_value_o    = icode_q;
+  assign sens_override_o  = sens_en_q;
+  assign sens_value_o     = sens_q;
+
+endmodule
