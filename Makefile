@@ -8,7 +8,7 @@ PYTHON := $(VENV)/bin/python3
 # the benches that signoff starts call python3, so the environment's interpreter comes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test venv unit signoff pending blocks loop loop-plot swaps tables clean
+.PHONY: all test venv unit signoff pending blocks loop loop-plot swaps tables logic clean
 
 all: loop-plot
 
@@ -40,6 +40,10 @@ blocks: venv
 # the loop bench by hand
 loop: venv
 	$(PYTHON) benches/pll_bench.py loop --hand $(CORNER) --folder $(HAND)
+
+# the controller's logic bench by hand
+logic: venv
+	$(PYTHON) benches/logic_bench.py --folder build/logic
 
 # closed loop at a corner outside signoff, with its lock transient
 loop-plot: venv

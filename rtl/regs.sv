@@ -66,8 +66,22 @@ module regs
   logic [5:0] error_q, error_d;
 
   logic       any_override;
+  logic       ratio_bad;
+  logic       small_bad;
+  logic       sens_bad;
+  logic       mode_cal;
+  logic       field_enable;
+  logic       sens_enable;
 
   assign any_override = band_en_q | icode_en_q | sens_en_q;
+
+  // field checks of the write data
+  assign ratio_bad   = (wdata_i < 16'(RatioMin)) || (wdata_i > 16'(RatioMax));
+  assign small_bad   = (wdata_i[3:0] > 4'd7) || (wdata_i[15:5] != '0);
+  assign sens_bad    = (wdata_i[4:0] > 5'(SensCodes)) || (wdata_i[15:6] != '0);
+  assign mode_cal    = wdata_i[1];
+  assign field_enable = wdata_i[4];
+  assign sens_enable = wdata_i[5];
 
   // Check each write and keep the last good value of a field that fails.
   always_comb begin
@@ -85,7 +99,7 @@ module regs
     if (we_i) begin
       unique case (addr_i)
         AddrRatio: begin
-          if (wdata_i < 16'(RatioMin) || wdata_i > 16'(RatioMax)) begin
+          if (ratio_bad) begin
             error_d[ErrRatio] = 1'b1;
           end else begin
             ratio_d = wdata_i[4:0];
@@ -94,44 +108,44 @@ module regs
 
         // overrides and calibration exclude each other
         AddrMode: begin
-          if (wdata_i[1] && any_override) begin
+          if (mode_cal && any_override) begin
             error_d[ErrOverride] = 1'b1;
           end else begin
             bypass_d = wdata_i[0];
-            cal_d    = wdata_i[1];
+            cal_d    = mode_cal;
           end
         end
 
         AddrBand: begin
-          if (wdata_i[3:0] > 4'd7 || wdata_i[15:5] != '0) begin
+          if (small_bad) begin
             error_d[ErrBand] = 1'b1;
-          end else if (wdata_i[4] && cal_q) begin
+          end else if (field_enable && cal_q) begin
             error_d[ErrOverride] = 1'b1;
           end else begin
             band_d    = wdata_i[2:0];
-            band_en_d = wdata_i[4];
+            band_en_d = field_enable;
           end
         end
 
         AddrIcode: begin
-          if (wdata_i[3:0] > 4'd7 || wdata_i[15:5] != '0) begin
+          if (small_bad) begin
             error_d[ErrIcode] = 1'b1;
-          end else if (wdata_i[4] && cal_q) begin
+          end else if (field_enable && cal_q) begin
             error_d[ErrOverride] = 1'b1;
           end else begin
             icode_d    = wdata_i[2:0];
-            icode_en_d = wdata_i[4];
+            icode_en_d = field_enable;
           end
         end
 
         AddrSens: begin
-          if (wdata_i[4:0] > 5'(SensCodes) || wdata_i[15:6] != '0) begin
+          if (sens_bad) begin
             error_d[ErrSens] = 1'b1;
-          end else if (wdata_i[5] && cal_q) begin
+          end else if (sens_enable && cal_q) begin
             error_d[ErrOverride] = 1'b1;
           end else begin
             sens_d    = wdata_i[3:0];
-            sens_en_d = wdata_i[5];
+            sens_en_d = sens_enable;
           end
         end
 
