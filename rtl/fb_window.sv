@@ -49,7 +49,8 @@ module fb_window #(
     count_d          = count_q;
     request          = 1'b0;
 
-    if (start_i) begin
+    // Restart after a loss of the reference too, because the snapshot taken before it is stale.
+    if (start_i || freeze_i) begin
       start_pending_d = 1'b1;
       armed_d         = 1'b0;
     end
@@ -82,7 +83,7 @@ module fb_window #(
     end
 
     // difference of consecutive snapshots
-    if (snapshot_valid && armed_q && !start_i) begin
+    if (snapshot_valid && armed_q && !start_i && !freeze_i) begin
       previous_d       = snapshot;
       previous_valid_d = 1'b1;
       if (previous_valid_q) begin

@@ -23,6 +23,10 @@ constexpr int kSlewCycles = 750;
 constexpr int kRefReturnCycles = 256;
 constexpr int kLockWindowCycles = 64;
 
+// ref_guard timing in ps
+constexpr double kGuardPs = 500.0;
+constexpr double kLatePs = 1500.0;
+
 // register addresses and fields
 constexpr int kAddrRatio = 0;
 constexpr int kAddrMode = 1;
@@ -102,7 +106,7 @@ Params read_params(const char* path) {
 
 // controller outputs that the plant reads at the start of each reference cycle
 struct Drive {
-  bool bias = false, precharge = true, hold = true, slew = false, mod_hold = false, clear = false;
+  bool bias = false, precharge = true, hold = true, slew = false, mod_hold = false, clear = false, guard = false;
   int band = 0, icode = 0, ratio = kRatioReset, code = 0, trim = 0;
 };
 
@@ -166,24 +170,44 @@ class Plant {
     return edges;
   }
 
-  // pump, guardless PFD and filter over one reference period
+  // PFD, pump and filter over one reference period
   void finish(double t0, double period, const Drive& d, bool ref_edge, const std::vector<Edge>& edges) {
-    double net = 0.0, last = t0;
-    auto advance = [&](double t) {
-      net += ((up_ ? 1.0 : 0.0) - (down_ ? 1.0 : 0.0)) * (t - last);
-      last = t;
+    struct Event {
+      double time;
+      bool reference;
     };
-    if (ref_edge) {
-      up_ = true;
-      if (down_) up_ = down_ = false;
-    }
+    std::vector<Event> events;
+    if (ref_edge) events.push_back({t0, true});
     for (const Edge& edge : edges) {
-      if (!edge.level) continue;
-      advance(edge.time);
-      down_ = true;
-      if (up_) up_ = down_ = false;
+      if (edge.level) events.push_back({edge.time, false});
     }
-    advance(t0 + period);
+
+    // An armed guard books a down pulse only when it ends: clipped at t_guard, and returned
+    // whole when no reference edge has come by t_late.
+    auto guarded = [](double width) { return width <= kGuardPs ? width : (width <= kLatePs ? kGuardPs : 0.0); };
+    double net = 0.0, cursor = t0;
+    auto book = [&](double until) {
+      if (up_) net += until - cursor;
+      if (down_ && !d.guard) net -= until - cursor;
+      cursor = until;
+    };
+    for (const Event& event : events) {
+      book(event.time);
+      if (event.reference) {
+        if (down_) {
+          if (d.guard) net -= guarded(event.time - down_start_);
+          down_ = false;
+        } else {
+          up_ = true;
+        }
+      } else if (up_) {
+        up_ = false;
+      } else if (!down_) {
+        down_ = true;
+        down_start_ = event.time;
+      }
+    }
+    book(t0 + period);
 
     double shunt = p_.c2_f + p_.cs_f;
     double charge = d.hold ? 0.0 : (d.icode + 1) * p_.icp_unit_a * net * 1e-12;
@@ -230,6 +254,7 @@ class Plant {
   Params p_;
   double phase_ = 0.0;
   bool up_ = false, down_ = false;
+  double down_start_ = 0.0;
   int last_code_ = 0;
   int crossing_left_ = 0;
   double crossing_charge_ = 0.0;
@@ -285,6 +310,7 @@ class Harness {
     d.mod_hold = dut->mod_hold_o;
     d.trim = dut->replica_trim_o;
     d.clear = dut->replica_clear_o;
+    d.guard = dut->guard_arm_o;
     return d;
   }
 
@@ -496,6 +522,13 @@ void reference_lost_in(const Params& p, int target) {
   c.check(cleared >= kRefReturnCycles - 4 && cleared <= kRefReturnCycles + 12,
           format("hold cleared %.0f cycles after the return", cleared));
   h.monitor = nullptr;
+  if (holdover) {
+    bool dropped = false;
+    h.monitor = [&] { dropped |= !h.dut->lock_o; };
+    h.run(8 * kLockWindowCycles);
+    c.check(!dropped, "lock dropped after the return from holdover");
+    return;
+  }
   long relock = h.run_until(3 * kColdStartCycles, [&] { return h.locked(); });
   c.check(relock >= 0, "no lock after the return");
   if (relock >= 0) c.note(format("(lock %.2f us after hold cleared)", relock * h.period * 1e-6));
