@@ -1,0 +1,361 @@
+Controller logic
+================
+
+The controller ``pll_ctrl`` starts the loop, watches its lock and its reference, and calibrates the supply-sensitivity modulator against the critical-path replica. It is synthesisable SystemVerilog in ``rtl/``, one module a file. Everything runs on ``ref_clk`` (250 MHz) except the loss-of-reference detector, which runs on ``fb_clk`` from the divider (up to 600 MHz during band search), so that it keeps working when the reference stops. The constants are kept once, in ``rtl/pll_ctrl_pkg.sv``, which the phase-domain model reads too. If you add a constant, write it as ``localparam int unsigned Name = N;`` or as a table ``localparam logic [2:0] Name [8] = '{...};`` and run ``make unit``, because the model's reader takes no other form.
+
+.. list-table:: Modules
+   :header-rows: 1
+
+   * - module
+     - clock
+     - function
+   * - ``sequencer``
+     - ref_clk
+     - precharge, band search, pump current from the band table, acquisition and lock
+   * - ``lock_detect``
+     - ref_clk
+     - lock and loss of lock from fb counts over reference windows
+   * - ``ref_monitor``
+     - fb_clk, ref_clk
+     - loss and return of the reference, pump and modulator hold, holdover or park
+   * - ``sens_cal``
+     - ref_clk
+     - modulator code walk, trim servo on the replica, code calibration
+   * - ``regs``
+     - ref_clk
+     - register block
+   * - ``fb_window``
+     - ref_clk
+     - fb edges over a window of reference cycles
+   * - ``fb_count_sync``
+     - both
+     - qualified handshake that brings an fb edge count to ref_clk
+   * - ``gray_count``
+     - ref_clk
+     - 3-bit Gray count of reference edges
+   * - ``sync_2ff``
+     - either
+     - two-flop synchroniser
+
+Start-up
+--------
+
+While ``rst_ni`` is low, vctrl is precharged to vmid and the pump is held. The bias is enabled as soon as reset is released, so the ring and the divider run from then on. The sequencer then steps through the states below. The state can be read in the status register.
+
+.. list-table:: Sequencer states
+   :header-rows: 1
+
+   * - state
+     - code
+     - precharge
+     - pump
+     - output
+     - leaves when
+   * - Precharge
+     - 0
+     - on
+     - held
+     - reference
+     - 250 cycles (1 us) have passed
+   * - Settle
+     - 1
+     - on
+     - held
+     - reference
+     - 32 cycles have passed with the trial band
+   * - Count
+     - 2
+     - on
+     - held
+     - reference
+     - the fb count of a 64-cycle window has come back
+   * - Load
+     - 3
+     - off
+     - held
+     - reference
+     - after one cycle, with the pump current of the band
+   * - Acquire
+     - 4
+     - off
+     - running
+     - reference
+     - lock, or 4096 cycles without lock (search again)
+   * - Locked
+     - 5
+     - off
+     - running
+     - vco
+     - loss of lock (back to Acquire)
+   * - Parked
+     - 6
+     - on
+     - held
+     - parked low
+     - the reference has run 256 cycles after a loss
+
+The band search is binary over three bits, starting from band 4. Each trial band settles for 32 cycles and then fb edges are counted over 64 reference cycles with vctrl held at vmid. The divider makes that count equal to the window length when the output runs at N times the reference, so a count above 64 means the band is too fast and its bit is cleared. The search ends on the fastest band whose count does not exceed 64, which is the fastest band that does not run above N x fref at vmid. The pump current code then comes from ``IcodeTable`` for that band.
+
+A new N, or a new band override, restarts the sequence from Precharge with the output on the reference. With a band override the search is skipped and the override is loaded. An icode override replaces the table value at once and does not restart anything.
+
+Lock detection
+--------------
+
+In Acquire and Locked, fb edges are counted over windows of 64 reference cycles. Lock is declared after 4 consecutive windows whose count is within 1 of 64, and lost as soon as one window is 2 or more away. Because fb and reference edges coincide in lock, each snapshot of the fb count can land one fb cycle early or late, so a locked loop reads 63 to 65, inside the tolerance.
+
+Sensitivity calibration
+-----------------------
+
+The modulator code moves one unit at a time. After each step ``mod_slew_o`` is asserted for 750 cycles (3 us) while the plate crosses through its current-limited driver, and the next step waits for it. An override of the code is walked the same way.
+
+Calibration runs in Locked when it is enabled and no override is set. At a code, the replica trim is found by successive approximation: for each trim bit from the top, the sticky error is cleared and errors are counted over a window of 4096 cycles, and the bit is kept if the window saw none. The result is the longest trim that never errs at that code. Windows only start once the plate has crossed, so they never see a crossing. The trim is measured at the codes either side of the current one, and the filter counter moves one step toward the side that tolerates the longer path. When it reaches 2 the code moves one unit. Calibration ends (``cal_done``) when the counter turns back toward the code it came from, or after two ties in a row.
+
+``cal_fail`` is raised and the code is held when one of these occurs:
+
+* the longest trim never errs,
+* the shortest trim always errs,
+* the counter reaches its limit pointing past code 0 or code 15.
+
+Clear the calibration enable to reset ``cal_done`` and ``cal_fail``.
+
+Loss of the reference
+---------------------
+
+``ref_monitor`` samples the Gray count of reference edges on ``fb_clk`` through a two-flop synchroniser. After 4 fb cycles with no change it declares a loss. The pump and the modulator plates are held at once, from ``fb_clk`` flops, and every code stops because the reference-side logic has no clock. A sample taken as a reference edge arrives can only see the old or the new count, so fb jitter around the reference edge hides at most one edge.
+
+If the sequencer was in Locked when the reference stopped, ``force_pll_o`` forces the clock switch onto the vco and the loop runs in holdover. From any other state the output is parked low (``clk_sel_o`` = 0) and is never forced onto the ring. When the reference comes back it is counted on ``ref_clk``. After 256 reference cycles the hold, ``force_pll_o`` and the park are released, even if fb has stopped during a long loss. A parked loop then searches again from Precharge, and a loop in holdover carries on in Locked. ``ref_guard`` is armed from ``fb_clk`` whenever the sequencer is in Locked.
+
+Crossings
+---------
+
+Every crossing is one instance, so that the flow's constraints can name it.
+
+.. list-table:: Clock-domain crossings
+   :header-rows: 1
+
+   * - signal
+     - from
+     - to
+     - scheme
+     - instance
+   * - reference edge count
+     - ref_clk
+     - fb_clk
+     - 3-bit Gray count, two flops
+     - ``u_gray_count``, ``u_ref_monitor.u_gray_sync``
+   * - steady lock, return seen
+     - ref_clk
+     - fb_clk
+     - two flops
+     - ``u_ref_monitor.u_lock_sync``
+   * - loss, park, loss epoch
+     - fb_clk
+     - ref_clk
+     - two flops
+     - ``u_ref_monitor.u_lost_sync``
+   * - fb edge count
+     - fb_clk
+     - ref_clk
+     - request and acknowledge toggles through two flops, data read after the acknowledge
+     - ``u_fb_window.u_fb_count_sync``
+   * - replica error
+     - replica
+     - ref_clk
+     - two flops
+     - ``u_replica_sync``
+   * - fb_clk reset release
+     - rst_ni
+     - fb_clk
+     - two flops
+     - ``u_fb_reset_sync``
+
+``pump_hold_o``, ``mod_hold_o``, ``force_pll_o`` and ``clk_sel_o`` combine flops of both clocks. Each term changes only in the direction that keeps the output monotonic, so they cannot glitch.
+
+Ports
+-----
+
+.. list-table:: Ports of pll_ctrl
+   :header-rows: 1
+
+   * - port
+     - direction
+     - width
+     - function
+   * - ``ref_clk_i``
+     - in
+     - 1
+     - reference clock, 250 MHz
+   * - ``fb_clk_i``
+     - in
+     - 1
+     - divider output
+   * - ``rst_ni``
+     - in
+     - 1
+     - asynchronous reset, active low, released synchronously to ``ref_clk``
+   * - ``reg_we_i``, ``reg_addr_i``, ``reg_wdata_i``
+     - in
+     - 1, 3, 16
+     - register write, taken on a ``ref_clk`` rising edge
+   * - ``reg_rdata_o``
+     - out
+     - 16
+     - register read data for ``reg_addr_i``, combinational
+   * - ``replica_err_i``
+     - in
+     - 1
+     - sticky error of the replica, asynchronous
+   * - ``replica_trim_o``, ``replica_clear_o``
+     - out
+     - 6, 1
+     - replica trim and error clear
+   * - ``bias_en_o``, ``precharge_o``
+     - out
+     - 1, 1
+     - bias enable, vctrl precharge to vmid
+   * - ``pump_hold_o``, ``guard_arm_o``
+     - out
+     - 1, 1
+     - pump hold, ref_guard arm
+   * - ``icode_o``, ``band_o``, ``ratio_o``
+     - out
+     - 3, 3, 5
+     - pump current code, ring band, division ratio
+   * - ``mod_code_o``, ``mod_slew_o``, ``mod_hold_o``
+     - out
+     - 15, 1, 1
+     - modulator thermometer code, current-limited crossing, plate hold
+   * - ``clk_sel_o``, ``force_pll_o``
+     - out
+     - 2, 1
+     - clock switch selection (0 parked low, 1 reference, 2 vco) and holdover force
+   * - ``lock_o``, ``ref_lost_o``, ``cal_fail_o``
+     - out
+     - 1, 1, 1
+     - lock in Locked, reference lost and held, calibration failed
+
+Registers
+---------
+
+A write is accepted only as a whole. A bad write leaves the register at its last good value and sets its bit in ERROR, which you clear by writing ones to it. STATUS bit 5 is set while any ERROR bit is.
+
+.. list-table:: Registers
+   :header-rows: 1
+
+   * - address
+     - name
+     - fields
+     - reset
+     - a write is refused when
+   * - 0
+     - RATIO
+     - [4:0] N
+     - 16
+     - N is outside 12 to 18 (ERROR bit 0)
+   * - 1
+     - MODE
+     - [0] bypass, [1] calibration enable
+     - 0
+     - calibration is enabled while an override is set (bit 4)
+   * - 2
+     - BAND
+     - [2:0] band, [4] override
+     - 0
+     - [3:0] is above 7 or bits [15:5] are set (bit 1), or an override is set while calibration is enabled (bit 4)
+   * - 3
+     - ICODE
+     - [2:0] icode, [4] override
+     - 4, off
+     - [3:0] is above 7 or bits [15:5] are set (bit 2), or an override is set while calibration is enabled (bit 4)
+   * - 4
+     - SENS
+     - [3:0] code, [5] override
+     - 0, off
+     - [4:0] is above 15 or bits [15:6] are set (bit 3), or an override is set while calibration is enabled (bit 4)
+   * - 5
+     - STATUS (read only)
+     - [0] lock, [1] reference lost, [2] holdover, [3] calibration done, [4] calibration failed, [5] error, [8:6] sequencer state
+     - 0
+     - written at all (bit 5)
+   * - 6
+     - CODES (read only)
+     - [2:0] band, [5:3] icode, [9:6] modulator code, [15:10] trim
+     - 
+     - written at all (bit 5)
+   * - 7
+     - ERROR
+     - [0] ratio, [1] band, [2] icode, [3] sensitivity, [4] override during calibration, [5] read-only register
+     - 0
+     - never (write ones to clear)
+
+Logic bench
+-----------
+
+The logic bench builds the controller with Verilator and closes its loops around a behavioural PLL in C++ (``benches/logic/bench.cpp``). The plant is stepped once a reference period. The PFD's pulses pump ``(icode + 1) x icp_unit_a`` into R, C1 and C2 plus the modulator's 5.4 pF, and an armed guard books a down pulse only up to 0.5 ns and returns it when no reference edge comes by 1.5 ns. The oscillator runs at ``band_centre_hz[band] x exp(gain_per_v x (vctrl - vmid_v))``, the divider gives the fb edges, and a modulator step moves its charge over the crossing. The replica errs when the trim exceeds a tolerated length that peaks at one code, and at random while a plate crosses. The plant's parameters come from ``parameters()`` in ``benches/logic/plant.py`` and are written to ``parameters.json`` in the run folder.
+
+The same command then runs the reset test in Icarus, which fails on any output that is x or z after reset is asserted, and synthesises ``pll_ctrl`` with Yosys to the ASAP7 RVT TT cells. Icarus 13 takes no unpacked array parameter, so its copy of the package holds the band table as a package variable with the same values. ABC maps with a plain ``map`` script, because the stock flow's ABC scripts abort on these libraries during their sizing steps.
+
+Run it by hand with ``make logic`` (run folder ``build/logic``), or through sign-off with ``signoff sim signoff/pll.toml logic``. It takes about half a CPU-minute. The last two lines are the figures:
+
+.. list-table:: Figures
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``failures``
+     - failed checks of the Verilator bench, plus latches and multiply driven nets in the synthesised netlist
+   * - ``reset_unknowns``
+     - outputs that were x or z after reset in the Icarus run
+
+.. list-table:: Cases of the Verilator bench
+   :header-rows: 1
+
+   * - case
+     - what must hold
+   * - ``cold_start_n12`` to ``n18``
+     - lock within 10 us of reset with precharge, pump hold and bypass during the search, output within 1% of N x fref, vctrl within 0.2 to 0.5 V, guard armed
+   * - ``reference_lost_in_STATE``
+     - for every state: loss declared, pump and plates held, codes frozen, holdover from Locked and park from the others, never forced onto the ring outside lock, release 256 cycles after the return, lock again
+   * - ``long_loss_fb_stopped``
+     - after 10 ms without reference and with fb stopped, hold and force released by the returning reference alone, then lock once fb runs
+   * - ``fb_alternating_100ps``
+     - fb 100 ps either side of the reference for 5000 cycles never declares a loss nor drops lock
+   * - ``ratio_rewritten_in_lock``, ``band_override_restarts``
+     - restart on the reference from Precharge, lock at the new ratio, override loaded
+   * - ``override_walk_0_to_15``
+     - 15 steps of one unit, each at least 750 cycles apart with slew asserted, thermometer code, lock kept
+   * - ``calibration_converges``
+     - code within one of the replica's best code, then held
+   * - ``calibration_never_errs``, ``calibration_always_errs``, ``calibration_best_below_code_0``
+     - ``cal_fail`` raised and the code held
+   * - ``dead_reference_in_search``
+     - a dead reference during the count of band 4 at N = 12 parks the output low and never forces it onto the ring
+   * - ``reset_in_STATE``
+     - reset values at once in every state, registers reset, lock again
+   * - ``bad_register_writes``
+     - each bad write keeps the last good value and raises its own ERROR bit and the status bit
+   * - ``unlock_at_difference_2``
+     - lock kept at fb counts of 64 and 65, lost at 66
+
+The planted fault ``tests/faults/unlock_off_by_one.patch`` makes the loss-of-lock comparison need a difference of 3, and ``unlock_at_difference_2`` catches it.
+
+.. list-table:: Results (``make logic``, RTL simulation and Yosys synthesis, plant at typical values)
+   :header-rows: 1
+
+   * - item
+     - result
+   * - Verilator cases
+     - 33 cases, 206 checks, 0 failed
+   * - cold start to lock, N = 12 to 18
+     - 3.29 to 3.31 us
+   * - calibration with the best code at 5
+     - ends at code 5 after 2.48 ms
+   * - Icarus reset test
+     - 0 outputs unknown
+   * - Yosys on ASAP7 RVT TT
+     - 0 latches, 0 multiply driven nets, 256 flops, 235 um2 of cells before placement
+
+Limits of the bench
+-------------------
+
+A simulated flop samples every bit of a bus at the same instant, so the bench cannot tell the Gray count from a binary one. What it does show is that a single toggle in place of the count declares a false loss in ``fb_alternating_100ps``. The plant has no leakage and no noise, and its holdover frequency is not the holdover row's figure, which comes from the phase-domain model.
