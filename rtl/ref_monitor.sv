@@ -28,6 +28,7 @@ module ref_monitor
   logic [2:0]             gray_fb;
   logic                   lock_fb;
   logic                   returned_fb;
+  logic                   returned_epoch_fb;
 
   logic [2:0]             gray_previous_q;
   logic [StaleWidth-1:0]  stale_q, stale_d;
@@ -53,11 +54,11 @@ module ref_monitor
     .q_o    (gray_fb)
   );
 
-  sync_2ff #(.Width(2)) u_lock_sync (
+  sync_2ff #(.Width(3)) u_lock_sync (
     .clk_i  (fb_clk_i),
     .rst_ni (fb_rst_ni),
-    .d_i    ({steady_lock_i, returned_q}),
-    .q_o    ({lock_fb, returned_fb})
+    .d_i    ({steady_lock_i, returned_q, returned_epoch_q}),
+    .q_o    ({lock_fb, returned_fb, returned_epoch_fb})
   );
 
   always_comb begin
@@ -82,8 +83,9 @@ module ref_monitor
       epoch_d    = !epoch_q;
     end
 
-    // clear it once the reference side has counted the return
-    if (lost_q && returned_fb) begin
+    // Clear it once the reference side has counted the return of this loss. The epoch keeps a
+    // return that is still passing the synchroniser from clearing a newer loss.
+    if (lost_q && returned_fb && returned_epoch_fb == epoch_q) begin
       lost_d     = 1'b0;
       holdover_d = 1'b0;
       park_d     = 1'b0;
@@ -126,7 +128,12 @@ module ref_monitor
     if (lost_ref) begin
       run_d      = run_q;
       returned_d = returned_q;
-      if (!returned_q) begin
+
+      // a loss of a newer epoch starts its own count
+      if (returned_q && epoch_ref != returned_epoch_q) begin
+        returned_d = 1'b0;
+        run_d      = '0;
+      end else if (!returned_q) begin
         if (run_q == ReturnWidth'(RefReturnCycles - 1)) begin
           returned_d       = 1'b1;
           returned_epoch_d = epoch_ref;
@@ -160,6 +167,6 @@ module ref_monitor
   assign guard_arm_o    = arm_q;
 
   assign lost_ref_o     = lost_ref & ~returned_q;
-  assign park_ref_o     = park_ref & ~returned_q;
+  assign park_ref_o     = park_ref & lost_ref & ~returned_q;
 
 endmodule

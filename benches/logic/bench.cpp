@@ -552,6 +552,31 @@ void reference_lost_in_parked(const Params& p) {
   c.check(relock > kRefReturnCycles, "no lock after the second return, or lock before the return count");
 }
 
+// a second loss just as the first one clears
+void reference_lost_again_on_return(const Params& p) {
+  Case c("reference_lost_again_on_return");
+  Harness h(p);
+  if (!c.check(start_and_lock(h, 16) >= 0, "no lock before the loss")) return;
+  h.ref_on = false;
+  h.run(500);
+  h.ref_on = true;
+  long cleared = h.run_until(kRefReturnCycles + 20, [&] { return !h.dut->ref_lost_o; });
+  c.check(cleared >= 0, "first loss not cleared");
+  h.ref_on = false;
+  long held = h.run_until(10, [&] { return h.dut->ref_lost_o; });
+  c.check(held >= 0, "second loss not declared");
+  bool released = false;
+  h.monitor = [&] { released |= !h.dut->ref_lost_o || !h.dut->force_pll_o || !h.dut->pump_hold_o; };
+  h.run(2000);
+  c.check(!released, "hold or holdover released while the reference was still gone");
+  h.monitor = nullptr;
+  h.ref_on = true;
+  cleared = h.run_until(kRefReturnCycles + 20, [&] { return !h.dut->ref_lost_o; });
+  c.check(cleared >= kRefReturnCycles - 4, "second loss not cleared after the return count");
+  h.run(8 * kLockWindowCycles);
+  c.check(h.locked(), "no lock after the second return");
+}
+
 // S2: a 10 ms loss with fb stopped, cleared on ref_clk alone
 void long_loss_fb_stopped(const Params& p) {
   Case c("long_loss_fb_stopped");
@@ -802,6 +827,7 @@ int main(int argc, char** argv) {
   for (int ratio = 12; ratio <= 18; ++ratio) cold_start(p, ratio);
   for (int state = kPrecharge; state <= kLocked; ++state) reference_lost_in(p, state);
   reference_lost_in_parked(p);
+  reference_lost_again_on_return(p);
   long_loss_fb_stopped(p);
   fb_alternating(p);
   ratio_rewritten(p);
