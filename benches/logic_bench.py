@@ -13,8 +13,9 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path[:0] = [str(ROOT / "benches" / "logic")]
+sys.path[:0] = [str(ROOT), str(ROOT / "benches" / "logic")]
 
+from nowdroop.controller import ConstantsError, constants  # noqa: E402
 from plant import parameters  # noqa: E402
 from results import LogicBenchError, bench_results, reset_unknowns, synthesis_faults  # noqa: E402
 
@@ -55,7 +56,7 @@ def run(command, folder, log, seconds):
 
 
 def write_parameters(folder):
-    """Plant parameters into the run folder, as JSON and as the harness reads them"""
+    """Plant parameters and controller constants into the run folder, as the harness reads them"""
     values = parameters()
     if set(values) != KEYS:
         raise BenchError(f"plant parameters have keys {sorted(values)}, not {sorted(KEYS)}")
@@ -69,6 +70,8 @@ def write_parameters(folder):
         else:
             lines.append(f"{name} = {float(value)!r}")
     (folder / "plant_parameters.txt").write_text("\n".join(lines) + "\n")
+    scalars = {name: value for name, value in constants(PACKAGE).items() if isinstance(value, int)}
+    (folder / "controller_constants.txt").write_text("".join(f"{name} = {value}\n" for name, value in scalars.items()))
     print("# plant: " + ", ".join(f"{name} {values[name]:.4g}" for name in sorted(KEYS - {"band_centre_hz"})),
           flush=True)
 
@@ -80,7 +83,8 @@ def verilator_bench(folder):
                "--top-module", "pll_ctrl", "--Mdir", str(build), "-CFLAGS", "-O2 -std=c++17",
                "-o", "logic_bench"] + [str(path) for path in sources()] + [str(HERE / "bench.cpp")]
     run(command, folder, "verilator_build.log", 600)
-    text = run([str(build / "logic_bench"), str(folder / "plant_parameters.txt")], folder, "verilator_run.log", 600)
+    text = run([str(build / "logic_bench"), str(folder / "plant_parameters.txt"), str(folder / "controller_constants.txt")],
+               folder, "verilator_run.log", 600)
     for line in text.splitlines():
         if line.startswith("case ") and not line.endswith("running") or line.startswith("  check failed"):
             print(line, flush=True)
@@ -169,7 +173,7 @@ def main():
         bench = verilator_bench(folder)
         unknowns = icarus_reset(folder)
         synthesis = yosys_synthesis(folder)
-    except (BenchError, LogicBenchError, OSError) as error:
+    except (BenchError, LogicBenchError, ConstantsError, OSError) as error:
         print(f"logic bench error: {error}", file=sys.stderr, flush=True)
         return 1
 

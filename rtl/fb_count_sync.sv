@@ -27,7 +27,7 @@ module fb_count_sync #(
   logic [Width-1:0] edges_q;
   logic [Width-1:0] snapshot_q;
 
-  // fb side: free-running edge count, snapshot taken on each new request
+  // count fb edges and take a snapshot on each new request
   sync_2ff u_request_sync (
     .clk_i  (fb_clk_i),
     .rst_ni (fb_rst_ni),
@@ -51,7 +51,7 @@ module fb_count_sync #(
     end
   end
 
-  // reference side: the snapshot is read only once its ack toggle has been synchronised
+  // read the snapshot only once its ack toggle has crossed
   sync_2ff u_ack_sync (
     .clk_i  (ref_clk_i),
     .rst_ni (ref_rst_ni),

@@ -82,7 +82,7 @@ module fb_window #(
       end
     end
 
-    // difference of consecutive snapshots
+    // count the edges between consecutive snapshots
     if (snapshot_valid && armed_q && !start_i && !freeze_i) begin
       previous_d       = snapshot;
       previous_valid_d = 1'b1;

@@ -19,7 +19,7 @@ module lock_detect
   logic [GoodWidth-1:0] good_q, good_d;
   logic                 lock_q, lock_d;
 
-  // fb count against the window length, which is the count at N x fref
+  // compare the fb count with the window length, its value at N x fref
   assign difference = (window_count_i > 8'(LockWindowCycles)) ? window_count_i - 8'(LockWindowCycles)
                                                               : 8'(LockWindowCycles) - window_count_i;
 

@@ -72,7 +72,7 @@ module pll_ctrl
   logic [3:0]  sens_code;
   logic        cal_done;
 
-  // fb_clk reset, released on fb edges
+  // release the fb_clk reset on fb edges
   sync_2ff u_fb_reset_sync (
     .clk_i  (fb_clk_i),
     .rst_ni (rst_ni),

@@ -46,7 +46,7 @@ module ref_monitor
   logic                   returned_epoch_q, returned_epoch_d;
   logic                   cleared;
 
-  // reference count, steady lock and the return into fb_clk
+  // bring the reference count, steady lock and the return into fb_clk
   sync_2ff #(.Width(3)) u_gray_sync (
     .clk_i  (fb_clk_i),
     .rst_ni (fb_rst_ni),

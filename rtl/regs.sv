@@ -75,7 +75,7 @@ module regs
 
   assign any_override = band_en_q | icode_en_q | sens_en_q;
 
-  // field checks of the write data
+  // check the fields of the write data
   assign ratio_bad   = (wdata_i < 16'(RatioMin)) || (wdata_i > 16'(RatioMax));
   assign small_bad   = (wdata_i[3:0] > 4'd7) || (wdata_i[15:5] != '0);
   assign sens_bad    = (wdata_i[4:0] > 5'(SensCodes)) || (wdata_i[15:6] != '0);

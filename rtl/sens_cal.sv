@@ -65,7 +65,7 @@ module sens_cal
   logic                  found;
   logic [TrimBits-1:0]   result;
 
-  // next code toward the goal, one unit per crossing
+  // step toward the goal one unit per crossing
   always_comb begin
     unique case (state_q)
       Move, Clear, Window, Decide, Done, Fail: goal = target_q;
@@ -188,7 +188,7 @@ module sens_cal
           end
         end
 
-        // low neighbour first, then high
+        // measure the low neighbour first, then the high one
         if (found) begin
           if (!high_q) begin
             edge_low_d = result;

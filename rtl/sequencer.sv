@@ -98,7 +98,7 @@ module sequencer
         end
       end
 
-      // binary search: a band that counts fast loses its bit
+      // search by bits, clearing the bit of a band that counts fast
       Count: begin
         window_length_o = 8'(BandCountCycles);
         if (window_valid_i) begin
@@ -195,7 +195,7 @@ module sequencer
     end
   end
 
-  // loop controls by state
+  // drive the loop controls from the state
   always_comb begin
     precharge_o = 1'b0;
     pump_hold_o = 1'b1;

@@ -17,11 +17,11 @@
 
 namespace {
 
-// controller constants, as in pll_ctrl_pkg
-constexpr int kRatioReset = 16;
-constexpr int kSlewCycles = 750;
-constexpr int kRefReturnCycles = 256;
-constexpr int kLockWindowCycles = 64;
+// controller constants, read from the package by the bench script
+struct Constants {
+  int ratio_reset = 0, slew_cycles = 0, ref_return_cycles = 0, lock_window_cycles = 0;
+};
+Constants constants;
 
 // ref_guard timing in ps
 constexpr double kGuardPs = 500.0;
@@ -65,7 +65,8 @@ struct Params {
   double band_centre_hz[8] = {};
 };
 
-Params read_params(const char* path) {
+// name = value lines
+std::map<std::string, double> read_values(const char* path) {
   std::ifstream file(path);
   if (!file) {
     std::fprintf(stderr, "cannot open %s\n", path);
@@ -78,36 +79,52 @@ Params read_params(const char* path) {
     std::string name, equals;
     double value;
     if (!(words >> name >> equals >> value) || equals != "=") {
-      std::fprintf(stderr, "unreadable parameter line '%s'\n", line.c_str());
+      std::fprintf(stderr, "unreadable line '%s' in %s\n", line.c_str(), path);
       std::exit(2);
     }
     values[name] = value;
   }
-  auto take = [&](const std::string& name) {
-    auto found = values.find(name);
-    if (found == values.end()) {
-      std::fprintf(stderr, "parameter %s is missing\n", name.c_str());
-      std::exit(2);
-    }
-    return found->second;
-  };
+  return values;
+}
+
+double take(const std::map<std::string, double>& values, const std::string& name) {
+  auto found = values.find(name);
+  if (found == values.end()) {
+    std::fprintf(stderr, "%s is missing\n", name.c_str());
+    std::exit(2);
+  }
+  return found->second;
+}
+
+Params read_params(const char* path) {
+  auto values = read_values(path);
   Params p;
-  p.ref_hz = take("ref_hz");
-  p.gain_per_v = take("gain_per_v");
-  p.icp_unit_a = take("icp_unit_a");
-  p.r_ohm = take("r_ohm");
-  p.c1_f = take("c1_f");
-  p.c2_f = take("c2_f");
-  p.cs_f = take("cs_f");
-  p.vmid_v = take("vmid_v");
-  for (int band = 0; band < 8; ++band) p.band_centre_hz[band] = take("band_centre_hz_" + std::to_string(band));
+  p.ref_hz = take(values, "ref_hz");
+  p.gain_per_v = take(values, "gain_per_v");
+  p.icp_unit_a = take(values, "icp_unit_a");
+  p.r_ohm = take(values, "r_ohm");
+  p.c1_f = take(values, "c1_f");
+  p.c2_f = take(values, "c2_f");
+  p.cs_f = take(values, "cs_f");
+  p.vmid_v = take(values, "vmid_v");
+  for (int band = 0; band < 8; ++band) p.band_centre_hz[band] = take(values, "band_centre_hz_" + std::to_string(band));
   return p;
+}
+
+Constants read_constants(const char* path) {
+  auto values = read_values(path);
+  Constants c;
+  c.ratio_reset = static_cast<int>(take(values, "RatioReset"));
+  c.slew_cycles = static_cast<int>(take(values, "SlewCycles"));
+  c.ref_return_cycles = static_cast<int>(take(values, "RefReturnCycles"));
+  c.lock_window_cycles = static_cast<int>(take(values, "LockWindowCycles"));
+  return c;
 }
 
 // controller outputs that the plant reads at the start of each reference cycle
 struct Drive {
   bool bias = false, precharge = true, hold = true, slew = false, mod_hold = false, clear = false, guard = false;
-  int band = 0, icode = 0, ratio = kRatioReset, code = 0, trim = 0;
+  int band = 0, icode = 0, ratio = constants.ratio_reset, code = 0, trim = 0;
 };
 
 struct Edge {
@@ -216,8 +233,8 @@ class Plant {
     int step = d.code - last_code_;
     if (step != 0) {
       charge += crossing_left_ * crossing_charge_;
-      crossing_charge_ = step * (p_.cs_f / 15.0) * 0.7 / kSlewCycles;
-      crossing_left_ = d.slew ? kSlewCycles : 0;
+      crossing_charge_ = step * (p_.cs_f / 15.0) * 0.7 / constants.slew_cycles;
+      crossing_left_ = d.slew ? constants.slew_cycles : 0;
       if (!d.slew) charge += step * (p_.cs_f / 15.0) * 0.7;
       last_code_ = d.code;
     }
@@ -445,7 +462,7 @@ std::string format(const char* pattern, double a = 0, double b = 0, double c = 0
 // reset and lock at a ratio, returning the cycles from reset to lock or -1
 long start_and_lock(Harness& h, int ratio) {
   h.reset();
-  if (ratio != kRatioReset) h.write(kAddrRatio, ratio);
+  if (ratio != constants.ratio_reset) h.write(kAddrRatio, ratio);
   return h.run_until(kColdStartCycles, [&] { return h.locked(); });
 }
 
@@ -463,7 +480,7 @@ void cold_start(const Params& p, int ratio) {
   c.check(cycles >= 0, "no lock within 10 us of reset");
   c.check(search_open, "band search without precharge, pump hold or bypass");
   if (cycles < 0) return;
-  h.run(3 * kLockWindowCycles);
+  h.run(3 * constants.lock_window_cycles);
   double target = ratio * p.ref_hz;
   double error = h.output_hz() / target - 1.0;
   c.check(std::fabs(error) < 0.01, format("output %.4g GHz against %.4g GHz", h.output_hz() / 1e9, target / 1e9));
@@ -475,9 +492,9 @@ void cold_start(const Params& p, int ratio) {
 }
 
 // reach a sequencer state from reset (parked through a first loss in band search)
-bool reach_state(Harness& h, int target, int ratio = kRatioReset) {
+bool reach_state(Harness& h, int target, int ratio = constants.ratio_reset) {
   h.reset();
-  if (ratio != kRatioReset) h.write(kAddrRatio, ratio);
+  if (ratio != constants.ratio_reset) h.write(kAddrRatio, ratio);
   if (target == kParked) {
     if (h.run_until(kColdStartCycles, [&] { return h.state() == kCount; }) < 0) return false;
     h.ref_on = false;
@@ -518,14 +535,14 @@ void reference_lost_in(const Params& p, int target) {
 
   // return, and clear after the return count
   h.ref_on = true;
-  long cleared = h.run_until(kRefReturnCycles + 20, [&] { return !h.dut->ref_lost_o && !h.dut->force_pll_o; });
-  c.check(cleared >= kRefReturnCycles - 4 && cleared <= kRefReturnCycles + 12,
+  long cleared = h.run_until(constants.ref_return_cycles + 20, [&] { return !h.dut->ref_lost_o && !h.dut->force_pll_o; });
+  c.check(cleared >= constants.ref_return_cycles - 4 && cleared <= constants.ref_return_cycles + 12,
           format("hold cleared %.0f cycles after the return", cleared));
   h.monitor = nullptr;
   if (holdover) {
     bool dropped = false;
     h.monitor = [&] { dropped |= !h.dut->lock_o; };
-    h.run(8 * kLockWindowCycles);
+    h.run(8 * constants.lock_window_cycles);
     c.check(!dropped, "lock dropped after the return from holdover");
     return;
   }
@@ -549,7 +566,7 @@ void reference_lost_in_parked(const Params& p) {
   h.ref_on = true;
   long relock = h.run_until(3 * kColdStartCycles, [&] { return h.locked(); });
   c.check(!forced, "forced onto the ring or unparked while lost");
-  c.check(relock > kRefReturnCycles, "no lock after the second return, or lock before the return count");
+  c.check(relock > constants.ref_return_cycles, "no lock after the second return, or lock before the return count");
 }
 
 // a second loss just as the first one clears
@@ -560,7 +577,7 @@ void reference_lost_again_on_return(const Params& p) {
   h.ref_on = false;
   h.run(500);
   h.ref_on = true;
-  long cleared = h.run_until(kRefReturnCycles + 20, [&] { return !h.dut->ref_lost_o; });
+  long cleared = h.run_until(constants.ref_return_cycles + 20, [&] { return !h.dut->ref_lost_o; });
   c.check(cleared >= 0, "first loss not cleared");
   h.ref_on = false;
   long held = h.run_until(10, [&] { return h.dut->ref_lost_o; });
@@ -571,9 +588,9 @@ void reference_lost_again_on_return(const Params& p) {
   c.check(!released, "hold or holdover released while the reference was still gone");
   h.monitor = nullptr;
   h.ref_on = true;
-  cleared = h.run_until(kRefReturnCycles + 20, [&] { return !h.dut->ref_lost_o; });
-  c.check(cleared >= kRefReturnCycles - 4, "second loss not cleared after the return count");
-  h.run(8 * kLockWindowCycles);
+  cleared = h.run_until(constants.ref_return_cycles + 20, [&] { return !h.dut->ref_lost_o; });
+  c.check(cleared >= constants.ref_return_cycles - 4, "second loss not cleared after the return count");
+  h.run(8 * constants.lock_window_cycles);
   c.check(h.locked(), "no lock after the second return");
 }
 
@@ -589,8 +606,8 @@ void long_loss_fb_stopped(const Params& p) {
   h.run(10);
   h.cycle += 2500000 - 2510;  // jump to 10 ms with both clocks stopped
   h.ref_on = true;
-  long cleared = h.run_until(kRefReturnCycles + 20, [&] { return !h.dut->ref_lost_o && !h.dut->force_pll_o; });
-  c.check(cleared >= 0 && cleared <= kRefReturnCycles + 12,
+  long cleared = h.run_until(constants.ref_return_cycles + 20, [&] { return !h.dut->ref_lost_o && !h.dut->force_pll_o; });
+  c.check(cleared >= 0 && cleared <= constants.ref_return_cycles + 12,
           format("hold and force_pll not cleared by ref_clk (%.0f cycles)", cleared));
   c.check(!h.dut->mod_hold_o, "modulator still held");
   h.run(200);
@@ -628,7 +645,7 @@ void ratio_rewritten(const Params& p) {
           "new ratio did not restart the search on bypass");
   long relock = h.run_until(kColdStartCycles, [&] { return h.locked(); });
   c.check(relock >= 0, "no lock at the new ratio");
-  h.run(3 * kLockWindowCycles);
+  h.run(3 * constants.lock_window_cycles);
   c.check(std::fabs(h.output_hz() / (13 * p.ref_hz) - 1.0) < 0.01, "output not at 13 x fref");
   c.check((h.read(kAddrRatio) & 31) == 13, "ratio read back wrong");
 }
@@ -660,17 +677,17 @@ void override_walk(const Params& p) {
     if (code != last) {
       ++steps;
       jump |= std::abs(popcount15(code) - popcount15(last)) != 1;
-      short_crossing |= since < kSlewCycles;
+      short_crossing |= since < constants.slew_cycles;
       no_slew |= !h.dut->mod_slew_o;
       since = 0;
       last = code;
-    } else if (since < kSlewCycles) {
+    } else if (since < constants.slew_cycles) {
       no_slew |= !h.dut->mod_slew_o;
     }
     unlocked |= !h.dut->lock_o;
   };
   h.write(kAddrSens, kSensOverride | 15);
-  h.run_until(20 * (kSlewCycles + 2), [&] { return popcount15(h.dut->mod_code_o) == 15 && !h.dut->mod_slew_o; });
+  h.run_until(20 * (constants.slew_cycles + 2), [&] { return popcount15(h.dut->mod_code_o) == 15 && !h.dut->mod_slew_o; });
   c.check(popcount15(h.dut->mod_code_o) == 15, "code did not reach 15");
   c.check(steps == 15, format("%.0f steps", steps));
   c.check(!jump, "a step of more than one unit");
@@ -694,9 +711,9 @@ void calibration(const Params& p, const std::string& name, Replica replica, int 
   int status = h.read(kAddrStatus);
 
   // let the walk back to the chosen code end, then hold it
-  h.run(3 * (kSlewCycles + 1));
+  h.run(3 * (constants.slew_cycles + 1));
   int code = popcount15(h.dut->mod_code_o);
-  h.run(10 * kSlewCycles);
+  h.run(10 * constants.slew_cycles);
   c.check(popcount15(h.dut->mod_code_o) == code && !h.dut->mod_slew_o, "code moved after calibration ended");
   if (expect_fail) {
     c.check(h.dut->cal_fail_o && (status & 0x10), "cal_fail not raised");
@@ -740,7 +757,7 @@ void reset_in(const Params& p, int target) {
               h.dut->clk_sel_o == kSelReference && h.dut->mod_code_o == 0 && !h.dut->cal_fail_o,
           "outputs not at their reset values during reset");
   h.run(3);
-  c.check((h.read(kAddrRatio) & 31) == kRatioReset && h.read(kAddrError) == 0, "registers not reset");
+  c.check((h.read(kAddrRatio) & 31) == constants.ratio_reset && h.read(kAddrError) == 0, "registers not reset");
   h.dut->rst_ni = 1;
   h.dut->eval();
   long relock = h.run_until(kColdStartCycles, [&] { return h.locked(); });
@@ -804,10 +821,10 @@ void unlock_difference(const Params& p) {
   h.plant.forced_ratio = 64.5 / 64.0;
   bool dropped = false;
   h.monitor = [&] { dropped |= !h.dut->lock_o; };
-  h.run(20 * kLockWindowCycles);
+  h.run(20 * constants.lock_window_cycles);
   c.check(!dropped, "lock dropped at a difference of 1");
   h.plant.forced_ratio = 65.5 / 64.0;
-  long lost = h.run_until(4 * kLockWindowCycles, [&] { return !h.dut->lock_o; });
+  long lost = h.run_until(4 * constants.lock_window_cycles, [&] { return !h.dut->lock_o; });
   c.check(lost >= 0, "lock kept at a difference of 2");
   h.plant.forced_ratio = 0.0;
   h.monitor = nullptr;
@@ -816,11 +833,12 @@ void unlock_difference(const Params& p) {
 }  // namespace
 
 int main(int argc, char** argv) {
-  if (argc < 2) {
-    std::fprintf(stderr, "usage: %s PARAMETERS\n", argv[0]);
+  if (argc < 3) {
+    std::fprintf(stderr, "usage: %s PARAMETERS CONSTANTS\n", argv[0]);
     return 2;
   }
   Params p = read_params(argv[1]);
+  constants = read_constants(argv[2]);
   std::printf("plant: ref %.4g MHz, gain %.3g /V, pump unit %.3g uA, vmid %.3g V\n", p.ref_hz / 1e6, p.gain_per_v,
               p.icp_unit_a * 1e6, p.vmid_v);
 
