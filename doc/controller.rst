@@ -291,7 +291,7 @@ A write is accepted only as a whole. A bad write leaves the register at its last
 Logic bench
 -----------
 
-The logic bench builds the controller with Verilator and closes its loops around a behavioural PLL in C++ (``benches/logic/bench.cpp``). The plant is stepped once a reference period. The PFD's pulses pump ``(icode + 1) x icp_unit_a`` into R, C1 and C2 plus the modulator's 5.4 pF, and an armed guard books a down pulse only up to 0.5 ns and returns it when no reference edge comes by 1.5 ns. The oscillator runs at ``band_centre_hz[band] x exp(gain_per_v x (vctrl - vmid_v))``, the divider gives the fb edges, and a modulator step moves its charge over the crossing. The replica errs when the trim exceeds a tolerated length that peaks at one code, and at random while a plate crosses. The plant's parameters come from ``parameters()`` in ``benches/logic/plant.py`` and are written to ``parameters.json`` in the run folder.
+The logic bench builds the controller with Verilator and closes its loops around a behavioural PLL in C++ (``benches/logic/bench.cpp``). The plant is stepped once a reference period. The PFD's pulses pump ``(icode + 1) x icp_unit_a`` into R, C1 and C2 plus the modulator's 5.4 pF, and an armed guard books a down pulse only up to 0.5 ns and returns it when no reference edge comes by 1.5 ns. The oscillator runs at ``band_centre_hz[band] x exp(gain_per_v x (vctrl - vmid_v))``, the divider gives the fb edges, and a modulator step moves its charge over the crossing. The replica errs when the trim exceeds a tolerated length that peaks at one code, and at random while a plate crosses. The plant's parameters come from ``parameters()`` in ``benches/logic/plant.py`` and are written to ``parameters.json`` in the run folder. The harness takes the controller's constants from the package through the model's reader, so they are never copied.
 
 The same command then runs the reset test in Icarus, which fails on any output that is x or z after reset is asserted, and synthesises ``pll_ctrl`` with Yosys to the ASAP7 RVT TT cells. Icarus 13 takes no unpacked array parameter, so its copy of the package holds the band table as a package variable with the same values. ABC maps with a plain ``map`` script, because the stock flow's ABC scripts abort on these libraries during their sizing steps.
 
@@ -316,6 +316,8 @@ Run it by hand with ``make logic`` (run folder ``build/logic``), or through sign
      - lock within 10 us of reset with precharge, pump hold and bypass during the search, output within 1% of N x fref, vctrl within 0.2 to 0.5 V, guard armed
    * - ``reference_lost_in_STATE``
      - for every state: loss declared, pump and plates held, codes frozen, holdover from Locked and park from the others, never forced onto the ring outside lock, release 256 cycles after the return, lock again
+   * - ``reference_lost_again_on_return``
+     - a second loss just as the first one clears is held through, and released 256 cycles after its own return
    * - ``long_loss_fb_stopped``
      - after 10 ms without reference and with fb stopped, hold and force released by the returning reference alone, then lock once fb runs
    * - ``fb_alternating_100ps``
@@ -345,7 +347,7 @@ The planted fault ``tests/faults/unlock_off_by_one.patch`` makes the loss-of-loc
    * - item
      - result
    * - Verilator cases
-     - 33 cases, 206 checks, 0 failed
+     - 34 cases, 212 checks, 0 failed
    * - cold start to lock, N = 12 to 18
      - 3.29 to 3.31 us
    * - calibration with the best code at 5
@@ -353,7 +355,7 @@ The planted fault ``tests/faults/unlock_off_by_one.patch`` makes the loss-of-loc
    * - Icarus reset test
      - 0 outputs unknown
    * - Yosys on ASAP7 RVT TT
-     - 0 latches, 0 multiply driven nets, 256 flops, 235 um2 of cells before placement
+     - 0 latches, 0 multiply driven nets, 256 flops, 231 um2 of cells before placement
 
 Limits of the bench
 -------------------

@@ -29,6 +29,9 @@ def test_parameters_written(tmp_path):
     lines = (tmp_path / "plant_parameters.txt").read_text().splitlines()
     assert "ref_hz = 250000000.0" in lines and "band_centre_hz_7 = 5300000000.0" in lines
     assert len(lines) == 8 + 8
+    controller = (tmp_path / "controller_constants.txt").read_text().splitlines()
+    assert "SlewCycles = 750" in controller and "RefReturnCycles = 256" in controller
+    assert not any("IcodeTable" in line for line in controller)
 
 
 def test_parameters_missing_key(tmp_path, monkeypatch):
