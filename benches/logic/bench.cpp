@@ -134,8 +134,8 @@ struct Edge {
 
 enum class Replica { kNormal, kNever, kAlways };
 
-// Phase-domain PLL stepped once a reference cycle: pump charge into the filter, oscillator by
-// band and control voltage, divider by N, and the replica's sticky error.
+// Phase-domain PLL stepped once a reference cycle, with the pump charging the filter, an oscillator
+// set by band and control voltage, the divider and the replica's sticky error
 class Plant {
  public:
   explicit Plant(const Params& p) : p_(p) {}
@@ -199,8 +199,8 @@ class Plant {
       if (edge.level) events.push_back({edge.time, false});
     }
 
-    // An armed guard books a down pulse only when it ends: clipped at t_guard, and returned
-    // whole when no reference edge has come by t_late.
+    // An armed guard books a down pulse only when it ends. It clips the pulse at t_guard and returns
+    // all of it when no reference edge has come by t_late.
     auto guarded = [](double width) { return width <= kGuardPs ? width : (width <= kLatePs ? kGuardPs : 0.0); };
     double net = 0.0, cursor = t0;
     auto book = [&](double until) {
@@ -255,7 +255,7 @@ class Plant {
     vctrl = mean + split * p_.c1_f / total;
     vc1 = mean - split * shunt / total;
 
-    // replica: errs past the longest tolerated trim, and at random while a plate crosses
+    // let the replica err past the longest tolerated trim, and at random while a plate crosses
     ++replica_cycle_;
     if (d.clear) err = false;
     bool late = false;
@@ -594,7 +594,7 @@ void reference_lost_again_on_return(const Params& p) {
   c.check(h.locked(), "no lock after the second return");
 }
 
-// S2: a 10 ms loss with fb stopped, cleared on ref_clk alone
+// a 10 ms loss with fb stopped, cleared on ref_clk alone (S2)
 void long_loss_fb_stopped(const Params& p) {
   Case c("long_loss_fb_stopped");
   Harness h(p);
@@ -617,7 +617,7 @@ void long_loss_fb_stopped(const Params& p) {
   c.check(!h.dut->force_pll_o && !h.dut->ref_lost_o, "loss still flagged after relock");
 }
 
-// R2: fb 100 ps either side of the reference
+// fb 100 ps either side of the reference (R2)
 void fb_alternating(const Params& p) {
   Case c("fb_alternating_100ps");
   Harness h(p);
@@ -661,7 +661,7 @@ void band_override_restarts(const Params& p) {
   c.check(h.dut->band_o == 5, "band override not loaded");
 }
 
-// R1: an override from 0 to 15 walks one unit a crossing
+// an override from 0 to 15 walks one unit a crossing (R1)
 void override_walk(const Params& p) {
   Case c("override_walk_0_to_15");
   Harness h(p);
@@ -697,7 +697,7 @@ void override_walk(const Params& p) {
   c.check(!unlocked, "lock dropped during the walk");
 }
 
-// R7: calibration on the replica
+// calibration on the replica (R7)
 void calibration(const Params& p, const std::string& name, Replica replica, int best, bool expect_fail) {
   Case c(name);
   Harness h(p);
@@ -725,7 +725,7 @@ void calibration(const Params& p, const std::string& name, Replica replica, int 
   c.note(format("(code %.0f after %.2f ms)", code, cycles * h.period * 1e-9));
 }
 
-// R8: a dead reference during band search parks the output low
+// a dead reference during band search parks the output low (R8)
 void dead_reference_in_search(const Params& p) {
   Case c("dead_reference_in_search");
   Harness h(p);
