@@ -470,15 +470,25 @@ void cold_start(const Params& p, int ratio) {
   Case c("cold_start_n" + std::to_string(ratio));
   Harness h(p);
   bool search_open = true;
+  long first_count = -1;
+  double vctrl_at_count = 0.0;
   h.monitor = [&] {
     int state = h.state();
     if (state == kSettle || state == kCount) {
       search_open &= h.dut->precharge_o && h.dut->pump_hold_o && h.dut->clk_sel_o == kSelReference;
     }
+    if (state == kCount && first_count < 0) {
+      first_count = h.cycle;
+      vctrl_at_count = h.plant.vctrl;
+    }
   };
   long cycles = start_and_lock(h, ratio);
   c.check(cycles >= 0, "no lock within 10 us of reset");
   c.check(search_open, "band search without precharge, pump hold or bypass");
+
+  // the first count waits out 1 us of bias and precharge (R9)
+  c.check(first_count * h.period >= 1e6, format("first band count %.0f cycles after reset", first_count));
+  c.check(std::fabs(vctrl_at_count - p.vmid_v) < 0.005, format("vctrl %.3f V at the first band count", vctrl_at_count));
   if (cycles < 0) return;
   h.run(3 * constants.lock_window_cycles);
   double target = ratio * p.ref_hz;
