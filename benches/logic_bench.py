@@ -70,8 +70,12 @@ def write_parameters(folder):
         else:
             lines.append(f"{name} = {float(value)!r}")
     (folder / "plant_parameters.txt").write_text("\n".join(lines) + "\n")
-    scalars = {name: value for name, value in constants(PACKAGE).items() if isinstance(value, int)}
-    (folder / "controller_constants.txt").write_text("".join(f"{name} = {value}\n" for name, value in scalars.items()))
+    lines = []
+    for name, value in constants(PACKAGE).items():
+        entries = value if isinstance(value, list) else [value]
+        names = [f"{name}_{index}" for index in range(len(entries))] if isinstance(value, list) else [name]
+        lines += [f"{key} = {entry}" for key, entry in zip(names, entries)]
+    (folder / "controller_constants.txt").write_text("\n".join(lines) + "\n")
     print("# plant: " + ", ".join(f"{name} {values[name]:.4g}" for name in sorted(KEYS - {"band_centre_hz"})),
           flush=True)
 

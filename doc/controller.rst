@@ -313,7 +313,7 @@ Run it by hand with ``make logic`` (run folder ``build/logic``), or through sign
    * - case
      - what must hold
    * - ``cold_start_n12`` to ``n18``
-     - first band count at least 1 us after reset with vctrl within 5 mV of vmid, precharge, pump hold and bypass during the search, lock within 10 us of reset, output within 1% of N x fref, vctrl within 0.2 to 0.5 V, guard armed
+     - first band count at least 1 us after reset with vctrl within 5 mV of vmid, precharge, pump hold and bypass during the search, lock within 10 us of reset, output within 1% of N x fref, vctrl within 0.2 to 0.5 V, guard armed, pump current code from the band table
    * - ``reference_lost_in_STATE``
      - for every state: loss declared, pump and plates held, codes frozen, holdover from Locked and park from the others, never forced onto the ring outside lock, release 256 cycles after the return, lock again
    * - ``reference_lost_again_on_return``
@@ -334,6 +334,8 @@ Run it by hand with ``make logic`` (run folder ``build/logic``), or through sign
      - a dead reference during the count of band 4 at N = 12 parks the output low and never forces it onto the ring
    * - ``reset_in_STATE``
      - reset values at once in every state, registers reset, lock again
+   * - ``bypass_in_lock``
+     - bypass selects the reference and back without a loss of lock
    * - ``bad_register_writes``
      - each bad write keeps the last good value and raises its own ERROR bit and the status bit
    * - ``unlock_at_difference_2``
@@ -347,7 +349,7 @@ The planted fault ``tests/faults/unlock_off_by_one.patch`` makes the loss-of-loc
    * - item
      - result
    * - Verilator cases
-     - 34 cases, 226 checks, 0 failed
+     - 35 cases, 237 checks, 0 failed
    * - cold start to lock, N = 12 to 18
      - 3.29 to 3.31 us
    * - calibration with the best code at 5

@@ -31,7 +31,7 @@ def test_parameters_written(tmp_path):
     assert len(lines) == 8 + 8
     controller = (tmp_path / "controller_constants.txt").read_text().splitlines()
     assert "SlewCycles = 750" in controller and "RefReturnCycles = 256" in controller
-    assert not any("IcodeTable" in line for line in controller)
+    assert "IcodeTable_0 = 4" in controller and "IcodeTable_7 = 4" in controller
 
 
 def test_parameters_missing_key(tmp_path, monkeypatch):

@@ -20,6 +20,7 @@ namespace {
 // controller constants, read from the package by the bench script
 struct Constants {
   int ratio_reset = 0, slew_cycles = 0, ref_return_cycles = 0, lock_window_cycles = 0;
+  int icode_table[8] = {};
 };
 Constants constants;
 
@@ -118,6 +119,7 @@ Constants read_constants(const char* path) {
   c.slew_cycles = static_cast<int>(take(values, "SlewCycles"));
   c.ref_return_cycles = static_cast<int>(take(values, "RefReturnCycles"));
   c.lock_window_cycles = static_cast<int>(take(values, "LockWindowCycles"));
+  for (int band = 0; band < 8; ++band) c.icode_table[band] = static_cast<int>(take(values, "IcodeTable_" + std::to_string(band)));
   return c;
 }
 
@@ -497,6 +499,7 @@ void cold_start(const Params& p, int ratio) {
   c.check(h.locked() && h.dut->clk_sel_o == kSelVco, "lock or output selection lost after lock");
   c.check(h.plant.vctrl > 0.2 && h.plant.vctrl < 0.5, format("vctrl %.3f V outside 0.2 to 0.5 V", h.plant.vctrl));
   c.check(h.dut->guard_arm_o, "guard not armed in steady lock");
+  c.check(h.dut->icode_o == constants.icode_table[h.dut->band_o], "pump current code not the band table's");
   c.note(format("(lock after %.2f us, band %.0f, vctrl %.3f V)", cycles * h.period * 1e-6, h.dut->band_o,
                 h.plant.vctrl));
 }
@@ -774,6 +777,23 @@ void reset_in(const Params& p, int target) {
   c.check(relock >= 0, "no lock within 10 us of the reset");
 }
 
+// bypass puts the reference on the output without touching the loop
+void bypass_in_lock(const Params& p) {
+  Case c("bypass_in_lock");
+  Harness h(p);
+  if (!c.check(start_and_lock(h, 16) >= 0, "no lock before the case")) return;
+  bool dropped = false;
+  h.monitor = [&] { dropped |= !h.dut->lock_o; };
+  h.write(kAddrMode, 1);
+  h.run(2);
+  c.check(h.dut->clk_sel_o == kSelReference && h.state() == kLocked, "bypass did not select the reference alone");
+  h.run(4 * constants.lock_window_cycles);
+  h.write(kAddrMode, 0);
+  h.run(2);
+  c.check(h.dut->clk_sel_o == kSelVco, "vco not selected again");
+  c.check(!dropped, "lock dropped by the bypass");
+}
+
 // each bad write keeps the last good value and raises its error bit
 void bad_writes(const Params& p) {
   Case c("bad_register_writes");
@@ -867,6 +887,7 @@ int main(int argc, char** argv) {
   calibration(p, "calibration_best_below_code_0", Replica::kNormal, -3, true);
   dead_reference_in_search(p);
   for (int state = kPrecharge; state <= kParked; ++state) reset_in(p, state);
+  bypass_in_lock(p);
   bad_writes(p);
   unlock_difference(p);
 
