@@ -330,6 +330,8 @@ Run it by hand with ``make logic`` (run folder ``build/logic``), or through sign
      - code within one of the replica's best code, then held
    * - ``calibration_never_errs``, ``calibration_always_errs``, ``calibration_best_below_code_0``
      - ``cal_fail`` raised and the code held
+   * - ``calibration_interrupted_by_unlock``
+     - no code step or replica clear while out of lock, then calibration ends within one of the best code once locked again
    * - ``dead_reference_in_search``
      - a dead reference during the count of band 4 at N = 12 parks the output low and never forces it onto the ring
    * - ``reset_in_STATE``
@@ -349,7 +351,7 @@ The planted fault ``tests/faults/unlock_off_by_one.patch`` makes the loss-of-loc
    * - item
      - result
    * - Verilator cases
-     - 35 cases, 237 checks, 0 failed
+     - 36 cases, 243 checks, 0 failed
    * - cold start to lock, N = 12 to 18
      - 3.29 to 3.31 us
    * - calibration with the best code at 5

@@ -738,6 +738,34 @@ void calibration(const Params& p, const std::string& name, Replica replica, int 
   c.note(format("(code %.0f after %.2f ms)", code, cycles * h.period * 1e-9));
 }
 
+// calibration stops while the loop is out of lock and starts again after it
+void calibration_interrupted(const Params& p) {
+  Case c("calibration_interrupted_by_unlock");
+  Harness h(p);
+  h.plant.best_code = 4;
+  if (!c.check(start_and_lock(h, 16) >= 0, "no lock before the case")) return;
+  h.write(kAddrMode, kModeCal);
+  h.run(150000);
+  h.plant.forced_ratio = 66.0 / 64.0;
+  c.check(h.run_until(4 * constants.lock_window_cycles, [&] { return !h.dut->lock_o; }) >= 0, "lock not lost");
+  h.run(constants.slew_cycles + 2);
+  int code = h.dut->mod_code_o;
+  bool moved = false, cleared = false;
+  h.monitor = [&] {
+    moved |= h.dut->mod_code_o != code || h.dut->mod_slew_o;
+    cleared |= h.dut->replica_clear_o;
+  };
+  h.run(20000);
+  c.check(!moved && !cleared, "calibration went on out of lock");
+  h.monitor = nullptr;
+  h.plant.forced_ratio = 0.0;
+  c.check(h.run_until(6 * kColdStartCycles, [&] { return h.locked(); }) >= 0, "no lock again");
+  c.check(h.run_until(2000000, [&] { return (h.dut->reg_rdata_o & 0x18) != 0; }) >= 0, "calibration did not finish");
+  h.run(3 * (constants.slew_cycles + 1));
+  int final_code = popcount15(h.dut->mod_code_o);
+  c.check(!h.dut->cal_fail_o && std::abs(final_code - 4) <= 1, format("code %.0f against best 4", final_code));
+}
+
 // a dead reference during band search parks the output low (R8)
 void dead_reference_in_search(const Params& p) {
   Case c("dead_reference_in_search");
@@ -885,6 +913,7 @@ int main(int argc, char** argv) {
   calibration(p, "calibration_never_errs", Replica::kNever, 5, true);
   calibration(p, "calibration_always_errs", Replica::kAlways, 5, true);
   calibration(p, "calibration_best_below_code_0", Replica::kNormal, -3, true);
+  calibration_interrupted(p);
   dead_reference_in_search(p);
   for (int state = kPrecharge; state <= kParked; ++state) reset_in(p, state);
   bypass_in_lock(p);
