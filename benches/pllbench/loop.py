@@ -25,6 +25,13 @@ SETTLING = {"oscillator": "model"}
 RESET_RELEASE = 30e-9
 POWER_UP = 1e-9
 
+# The pump's replica amplifier charges Cvbp (1 pF, to the supply) from a 7.5 uA tail, so vbp started
+# from 0 V reaches its operating point only about 50 ns after power-up, and the first up pulses after
+# the reset release carried almost no current. Cvbp therefore starts charged to 0.25 V (vbp sits 0.215
+# to 0.276 V below the supply at ss, tt and ff). The preset applies at t = 0, before the supply ramps,
+# so vbp is given as -0.25 V.
+PUMP_SOURCE_BIAS = 0.25
+
 # Every corner of the reference's pulse lies on a 10 ps grid, because ngspice stopped
 # with "timestep too small" at corners that fell between its steps.
 EDGE = 20e-12
@@ -137,6 +144,7 @@ def pacing(first_edge, period):
 def deck(choice, band, icode, ratio, vctrl, vdd, first_edge, stop, step, fit=None, largest="2p", data="loop.dat",
          pace=None):
     """Reference through a real edge into ref_buffer; vctrl and the top of C1 preset to the lock voltage"""
+    pump_start = "" if choice.get("pump") == "model" else f" v(xpump.vbp)={-PUMP_SOURCE_BIAS}"
     return f"""
 {pacing(first_edge, pace) if pace else ""}
 vsupply vdd 0 pwl(0 0 {POWER_UP} {vdd})
@@ -147,7 +155,7 @@ xreference vss vdd ref_pulse ref_source INVx2_ASAP7_75t_R
 cw_ref_pulse ref_pulse vss 0.15f
 cw_ref_source ref_source vss 0.15f
 {top(choice, band, icode, ratio, fit)}
-.ic v(vctrl)={vctrl} v(xfilter.top)={vctrl} {ring_start(choice, vdd)}
+.ic v(vctrl)={vctrl} v(xfilter.top)={vctrl} {ring_start(choice, vdd)}{pump_start}
 .option method=trap itl1=2000 itl6=500 klu
 .control
 tran {step} {stop} 0 {largest} uic
