@@ -123,9 +123,23 @@ def closed_loop(ctx):
     return figures | found
 
 
+def guard(ctx):
+    figures, faults = step("reference guard sequence", pfd.guard, ctx)
+    report(figures)
+    missed = pfd.guard_budget(figures)
+    for name in missed:
+        print(f"# guard budget missed: {name}", flush=True)
+    for fault in faults:
+        print(f"# {fault}", flush=True)
+    if missed or faults:
+        raise SimulationError(f"{len(missed)} budgets missed and {len(faults)} faults in the guard sequence")
+    return figures
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("mode", choices=["blocks", "loop"])
+    modes = {"blocks": blocks, "loop": closed_loop, "guard": guard}
+    parser.add_argument("mode", choices=list(modes))
     parser.add_argument("--hand", metavar="CORNER", help="run outside signoff at a corner of the locked limits")
     parser.add_argument("--folder", default="build/hand")
     arguments = parser.parse_args()
@@ -135,7 +149,7 @@ def main():
         else:
             ctx = Context.from_signoff()
         print(f"# bench {arguments.mode} at {ctx.corner}: {ctx.vdd} V, {ctx.temp} C, {ctx.params}", flush=True)
-        (blocks if arguments.mode == "blocks" else closed_loop)(ctx)
+        modes[arguments.mode](ctx)
     except (SimulationError, MeasurementError) as failure:
         print(f"# bench {arguments.mode} stopped: {failure}", flush=True)
         return 1

@@ -38,17 +38,47 @@ xtrim8 trim7 trim8 vdd vss ref_guard_stage
 xtrim9 trim8 trim9 vdd vss ref_guard_stage
 xtrim10 trim9 o8 vdd vss ref_guard_stage
 
-* hold from the first tap until up
-Nhip o1b o1 vdd vdd pmos_lvt l=20n nfin=1 $ inverts the tap, minimum
-Nhin o1b o1 vss vss nmos_lvt l=20n nfin=1 $ inverts the tap, minimum
+* stand-down flop
+* up samples the first tap, so a reference edge after t_guard stands the guard down (s1 low) and one
+* within t_guard re-arms it. arm low resets the flop to the armed state.
+Nckp upd upn vdd vdd pmos_lvt l=20n nfin=1 $ local clock, keeps the flop off the pfd output
+Nckn upd upn vss vss nmos_lvt l=20n nfin=1 $ local clock, keeps the flop off the pfd output
+Narp armb arm vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum
+Narn armb arm vss vss nmos_lvt l=20n nfin=1 $ static, minimum
+Nmtn o1 upn m1 vss nmos_lvt l=20n nfin=1 $ master pass gate, open while up is low
+Nmtp o1 upd m1 vdd pmos_lvt l=20n nfin=1 $ master pass gate, open while up is low
+Nm2p m2 m1 vdd vdd pmos_lvt l=20n nfin=1 $ master inverter, minimum
+Nm2n m2 m1 vss vss nmos_lvt l=20n nfin=1 $ master inverter, minimum
+Nmfp1 mf1 m2 vdd vdd pmos_lvt l=20n nfin=1 $ master keeper, driven only while up is high
+Nmfp2 m1 upn mf1 vdd pmos_lvt l=20n nfin=1 $ master keeper clock
+Nmfn2 m1 upd mf2 vss nmos_lvt l=20n nfin=1 $ master keeper clock
+Nmfn1 mf2 m2 vss vss nmos_lvt l=20n nfin=1 $ master keeper, driven only while up is high
+Nstn m2 upd s1 vss nmos_lvt l=20n nfin=1 $ slave pass gate, open while up is high
+Nstp m2 upn s1 vdd pmos_lvt l=20n nfin=1 $ slave pass gate, open while up is high
+Nsdp1 sd1 s1 vdd vdd pmos_lvt l=20n nfin=1 $ NOR of s1 and armb, minimum
+Nsdp2 sd armb sd1 vdd pmos_lvt l=20n nfin=1 $ NOR of s1 and armb, minimum
+Nsdn1 sd s1 vss vss nmos_lvt l=20n nfin=1 $ NOR of s1 and armb, minimum
+Nsdn2 sd armb vss vss nmos_lvt l=20n nfin=1 $ clears the flop when the guard is disarmed
+Nsfp1 sf1 sd vdd vdd pmos_lvt l=20n nfin=1 $ slave keeper, driven only while up is low
+Nsfp2 s1 upd sf1 vdd pmos_lvt l=20n nfin=1 $ slave keeper clock
+Nsfn2 s1 upn sf2 vss nmos_lvt l=20n nfin=1 $ slave keeper clock
+Nsfn1 sf2 sd vss vss nmos_lvt l=20n nfin=1 $ slave keeper, driven only while up is low
+
+* hold from the first tap until up, unless stood down (s1 low)
+Nhip o1b o1 vdd vdd pmos_lvt l=20n nfin=1 $ NAND pull-up, minimum
+Nhis o1b s1 vdd vdd pmos_lvt l=20n nfin=1 $ NAND pull-up, blocks hold while stood down
+Nhin o1b o1 hi1 vss nmos_lvt l=20n nfin=2 $ NAND stack, doubled to keep the inverter's timed edge
+Nhit hi1 s1 vss vss nmos_lvt l=20n nfin=2 $ NAND stack, doubled to keep the inverter's timed edge
 Nhp1 hp1 o1b vdd vdd pmos_lvt l=20n nfin=2 $ series NOR pull-up, doubled
 Nhp2 hold up hp1 vdd vdd pmos_lvt l=20n nfin=2 $ series NOR pull-up, doubled
 Nhn1 hold o1b vss vss nmos_lvt l=20n nfin=1 $ clears hold when the line resets
 Nhn2 hold up vss vss nmos_lvt l=20n nfin=2 $ releases hold quickly on a late reference edge
 
-* ret from the third tap to the end of the line
-Nrip o3b o3 vdd vdd pmos_lvt l=20n nfin=1 $ inverts the tap, minimum
-Nrin o3b o3 vss vss nmos_lvt l=20n nfin=1 $ inverts the tap, minimum
+* ret from the third tap to the end of the line, unless stood down
+Nrip o3b o3 vdd vdd pmos_lvt l=20n nfin=1 $ NAND pull-up, minimum
+Nris o3b s1 vdd vdd pmos_lvt l=20n nfin=1 $ NAND pull-up, blocks ret while stood down
+Nrin o3b o3 ri1 vss nmos_lvt l=20n nfin=2 $ NAND stack, same as the hold tap so the two edges track
+Nrit ri1 s1 vss vss nmos_lvt l=20n nfin=2 $ NAND stack, same as the hold tap so the two edges track
 Nrp1 rp1 o3b vdd vdd pmos_lvt l=20n nfin=2 $ series NOR pull-up, doubled
 Nrp2 rp2 o8 rp1 vdd pmos_lvt l=20n nfin=2 $ series NOR pull-up, doubled
 Nrp3 ret up rp2 vdd pmos_lvt l=20n nfin=2 $ series NOR pull-up, doubled
@@ -62,7 +92,20 @@ Cw_startb startb vss 0.15f
 Cw_sn1 sn1 vss 0.15f
 Cw_sn2 sn2 vss 0.15f
 Cw_start start vss 0.15f
+Cw_upd upd vss 0.15f
+Cw_armb armb vss 0.15f
+Cw_m1 m1 vss 0.15f
+Cw_m2 m2 vss 0.15f
+Cw_mf1 mf1 vss 0.15f
+Cw_mf2 mf2 vss 0.15f
+Cw_s1 s1 vss 0.15f
+Cw_sd sd vss 0.15f
+Cw_sd1 sd1 vss 0.15f
+Cw_sf1 sf1 vss 0.15f
+Cw_sf2 sf2 vss 0.15f
 Cw_o1b o1b vss 0.15f
+Cw_hi1 hi1 vss 0.15f
+Cw_ri1 ri1 vss 0.15f
 Cw_hp1 hp1 vss 0.15f
 Cw_o3b o3b vss 0.15f
 Cw_rp1 rp1 vss 0.15f

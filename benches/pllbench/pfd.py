@@ -4,6 +4,8 @@ import sys
 import tempfile
 from pathlib import Path
 
+import numpy as np
+
 from pllbench.common import Context, SimulationError
 
 PERIOD = 4e-9
@@ -11,7 +13,6 @@ EDGE = 16e-12
 CLOCK_LOAD = "3f"
 OFFSETS_PS = [-100, -20, -5, 0, 5, 20, 100]
 LINEAR_FROM_PS = 20
-LATE_EDGE = 0.8e-9
 
 
 def _clock(name, edges, stop):
@@ -68,15 +69,68 @@ def _run_gain(ctx):
     return offsets[1:], values
 
 
-def _run_guard(ctx):
-    """Lock, a late reference edge, a dead reference, then the same dead reference disarmed"""
+# Reference edge after each fb edge of the guard run (None: no edge). Two locked cycles, four late
+# edges as after a 5% supply step at code 15 (one beyond t_late), one within t_guard, a dead
+# reference for two cycles, its return, then a dead cycle with the guard disarmed.
+GUARD_SEQUENCE = (0.0, 0.0, 0.8e-9, 1.0e-9, 1.8e-9, 0.9e-9, 0.3e-9, None, None, 0.0, None, 0.0)
+LOCKED = 1
+LATE = (2, 3, 4, 5)
+REARM = 6
+DEAD = 7
+BACK = 9
+DISARMED = 10
+
+# budgets of the guard mode
+T_GUARD_NS = (0.4, 0.6)
+T_LATE_NS = (1.2, 1.8)
+RETURN_ERROR_PCT = 10.0
+RESET_PS = (40.0, 80.0)
+
+# An output counts as asserted in a cycle when it stays above half supply for longer than this.
+GLITCH = 2e-12
+
+
+def high_time(time, signal, level, start, end):
+    """Time that signal spends above level between start and end, with crossings interpolated"""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or len(time) < 2:
+        raise SimulationError("a trace needs one time and one value for each of at least two points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))) or np.any(np.diff(time) <= 0):
+        raise SimulationError("a trace holds a value that is not finite, or its time does not rise")
+    if not (np.isfinite(level) and time[0] <= start < end <= time[-1]):
+        raise SimulationError(f"window {start:g} to {end:g} s lies outside the trace")
+
+    # clip the trace to the window
+    inside = (time > start) & (time < end)
+    points = np.concatenate(([start], time[inside], [end]))
+    values = np.interp(points, time, signal)
+
+    # add up each segment's share above level
+    low, high = values[:-1] - level, values[1:] - level
+    length = np.diff(points)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        share = np.where(low * high < 0, np.where(high > 0, high, low) / (high - low), 0.0)
+    above = np.where((low >= 0) & (high >= 0), length, np.abs(share) * length)
+    return float(np.sum(above))
+
+
+def cycle_high_times(time, signal, level, starts, length):
+    return [high_time(time, signal, level, start, start + length) for start in starts]
+
+
+def _guard_edges():
     start = 1e-9
-    fb_edges = [start + index * PERIOD for index in range(10)]
-    late = LATE_EDGE
-    ref_edges = [fb_edges[0], fb_edges[1], fb_edges[2] + late, fb_edges[3], fb_edges[6], fb_edges[7], fb_edges[9]]
-    dead = fb_edges[4]
-    disarmed = fb_edges[8]
-    stop = fb_edges[9] + PERIOD / 2
+    fb_edges = [start + index * PERIOD for index in range(len(GUARD_SEQUENCE))]
+    ref_edges = [edge + offset for edge, offset in zip(fb_edges, GUARD_SEQUENCE) if offset is not None]
+    return fb_edges, ref_edges
+
+
+def _run_guard(ctx):
+    """The guard sequence; returns the measures and the hold and ret traces"""
+    fb_edges, ref_edges = _guard_edges()
+    stop = fb_edges[-1] + PERIOD / 2
+    dead, back, disarmed = fb_edges[DEAD], fb_edges[BACK] + GUARD_SEQUENCE[BACK], fb_edges[DISARMED]
     arm_low = disarmed - PERIOD / 2
 
     # drive arm through a kit inverter like the clocks
@@ -87,23 +141,24 @@ def _run_guard(ctx):
     body += ["xpfd ref fb up upb dn dnb vdd vss pfd",
              "xguard up dn ref arm hold ret vdd vss ref_guard",
              "Cload_hold hold vss 0.5f", "Cload_ret ret vss 0.5f",
-             ".control", f"tran 0.5p {stop * 1e9:.3f}n 0 2p"]
+             ".control", f"tran 0.5p {stop * 1e9:.3f}n 0 2p", "wrdata guard.dat v(hold) v(ret)"]
     half = ctx.vdd / 2
-    lock = fb_edges[2] - 0.5e-9
-    late_window = fb_edges[2] - 0.5e-9
+    late = fb_edges[LATE[0]]
+    lock = late - 0.5e-9
+    locked = fb_edges[LOCKED] - 0.5e-9
     dead_window = dead - 0.5e-9
-    back = ref_edges[4]
 
-    # check that lock raises neither output
-    body += [f"meas tran holdlock max v(hold) from={start:.4e} to={lock:.4e}",
-             f"meas tran retlock max v(ret) from={start:.4e} to={lock:.4e}"]
+    # time the reset pulse on the locked cycle, and check that lock raises neither output
+    body += [f"meas tran upreset trig v(up) val={half} td={locked:.4e} rise=1 targ v(up) val={half} td={locked:.4e} fall=1",
+             f"meas tran dnreset trig v(dn) val={half} td={locked:.4e} rise=1 targ v(dn) val={half} td={locked:.4e} fall=1",
+             f"meas tran holdlock max v(hold) from=1e-9 to={lock:.4e}",
+             f"meas tran retlock max v(ret) from=1e-9 to={lock:.4e}"]
 
-    # time hold against a late but live reference edge
-    body += [f"meas tran holdlate trig v(fb) val={half} td={late_window:.4e} rise=1 "
-             f"targ v(hold) val={half} td={late_window:.4e} rise=1",
-             f"meas tran release trig v(ref) val={half} td={fb_edges[2] + 0.5 * late:.4e} rise=1 "
-             f"targ v(hold) val={half} td={fb_edges[2] + 0.5 * late:.4e} fall=1",
-             f"meas tran retearly max v(ret) from={fb_edges[2]:.4e} to={fb_edges[3]:.4e}"]
+    # time hold against the first late but live reference edge
+    body += [f"meas tran holdlate trig v(fb) val={half} td={late - 0.5e-9:.4e} rise=1 "
+             f"targ v(hold) val={half} td={late - 0.5e-9:.4e} rise=1",
+             f"meas tran release trig v(ref) val={half} td={late + 0.5 * GUARD_SEQUENCE[LATE[0]]:.4e} rise=1 "
+             f"targ v(hold) val={half} td={late + 0.5 * GUARD_SEQUENCE[LATE[0]]:.4e} fall=1"]
 
     # time hold and ret after the reference stops, and hold's release when it returns
     body += [f"meas tran holdtime trig v(fb) val={half} td={dead_window:.4e} rise=1 "
@@ -126,10 +181,84 @@ def _run_guard(ctx):
     # check that the disarmed guard stays quiet
     body += [f"meas tran holdoff max v(hold) from={disarmed - 1e-9:.4e} to={stop:.4e}",
              f"meas tran retoff max v(ret) from={disarmed - 1e-9:.4e} to={stop:.4e}"]
-    names = ["holdlock", "retlock", "holdlate", "release", "retearly", "holdtime", "pumped", "latetime", "retwidth",
-             "retrepeat", "holdstays", "returned", "holdoff", "retoff"]
+    names = ["upreset", "dnreset", "holdlock", "retlock", "holdlate", "release", "holdtime", "pumped", "latetime",
+             "retwidth", "retrepeat", "holdstays", "returned", "holdoff", "retoff"]
     body += [f"print {name}" for name in names] + [".endc"]
-    return ctx.measures(ctx.simulate("pfd_guard", "\n".join(body)), names)
+
+    # remove the last run's trace so that a run that writes none cannot pass
+    (ctx.dir / "guard.dat").unlink(missing_ok=True)
+    values = ctx.measures(ctx.simulate("pfd_guard", "\n".join(body)), names)
+    return values, ctx.table("guard.dat", ["hold", "ret"])
+
+
+def guard_figures(ctx, values, trace):
+    """Guard timing, and hold and ret in each cycle of the stand-down sequence"""
+    figures = {"guard_reset_ps": 0.5e12 * (values["upreset"] + values["dnreset"])}
+    figures |= guard_cycles(trace, ctx.vdd / 2)
+    figures["guard_hold_ns"] = 1e9 * values["holdtime"]
+    figures["guard_late_ns"] = 1e9 * values["latetime"]
+    figures["guard_ret_ns"] = 1e9 * values["retwidth"]
+    figures["guard_ret_ratio"] = values["retwidth"] / values["holdtime"]
+    figures["guard_pumped_ns"] = 1e9 * values["pumped"]
+    figures["guard_return_error_pct"] = 100 * (values["retwidth"] / (4 * values["pumped"]) - 1)
+    figures["guard_release_ps"] = 1e12 * values["release"]
+    return figures
+
+
+def guard_faults(vdd, values, figures):
+    """What the guard did wrong in the sequence, one sentence each"""
+    faults = []
+    for name in ("holdlock", "retlock", "retrepeat", "holdoff", "retoff"):
+        if values[name] > vdd / 2:
+            faults.append(f"ref_guard asserted an output where it must stay low ({name} = {values[name]:.3f} V)")
+    if values["holdstays"] < vdd / 2:
+        faults.append("ref_guard dropped hold while the reference was still missing")
+
+    # the first late edge is clipped, and the guard then stays out of the way until an edge within t_guard
+    first = GUARD_SEQUENCE[LATE[0]]
+    if values["holdlate"] > first or figures["guard_late1_hold_ps"] <= 1e12 * GLITCH:
+        faults.append("ref_guard did not hold the pump before the first late reference edge")
+    if figures["guard_standdown_hold_ps"] > 1e12 * GLITCH or figures["guard_standdown_ret_ps"] > 1e12 * GLITCH:
+        faults.append("ref_guard held or returned charge on a late reference edge after the first")
+    if figures["guard_rearm_hold_ps"] > 1e12 * GLITCH:
+        faults.append("ref_guard held the pump on a reference edge within t_guard")
+    if not figures["guard_rearmed"]:
+        faults.append("ref_guard did not re-arm: a dead reference after an edge within t_guard was not held")
+    return faults
+
+
+def guard_cycles(trace, level):
+    """hold and ret in each cycle from the first late fb edge to the dead reference"""
+    fb_edges, _ = _guard_edges()
+    cycles = list(LATE) + [REARM, DEAD]
+    starts = [fb_edges[index] for index in cycles]
+    length = PERIOD - 0.1e-9
+    holds = dict(zip(cycles, cycle_high_times(trace["time"], trace["hold"], level, starts, length)))
+    rets = dict(zip(cycles, cycle_high_times(trace["time"], trace["ret"], level, starts, length)))
+    figures = {f"guard_late{number}_hold_ps": 1e12 * holds[index] for number, index in enumerate(LATE, start=1)}
+    figures["guard_standdown_hold_ps"] = 1e12 * max(holds[index] for index in LATE[1:])
+    figures["guard_standdown_ret_ps"] = 1e12 * max(rets[index] for index in LATE)
+    figures["guard_rearm_hold_ps"] = 1e12 * holds[REARM]
+    figures["guard_rearmed"] = float(holds[DEAD] > GLITCH and rets[DEAD] > GLITCH)
+    return figures
+
+
+def guard_budget(figures):
+    """Names of the guard's and the reset pulse's budgets that the figures miss"""
+    checks = {
+        "t_guard": T_GUARD_NS[0] <= figures["guard_hold_ns"] <= T_GUARD_NS[1],
+        "t_late": T_LATE_NS[0] <= figures["guard_late_ns"] <= T_LATE_NS[1],
+        "returned charge": abs(figures["guard_return_error_pct"]) <= RETURN_ERROR_PCT,
+        "reset pulse": RESET_PS[0] <= figures["guard_reset_ps"] <= RESET_PS[1],
+    }
+    return [name for name, met in checks.items() if not met]
+
+
+def guard(ctx):
+    """The guard sequence's figures, and what the guard did wrong in it"""
+    values, trace = _run_guard(ctx)
+    figures = guard_figures(ctx, values, trace)
+    return figures, guard_faults(ctx.vdd, values, figures)
 
 
 def measure(ctx):
@@ -150,22 +279,10 @@ def measure(ctx):
     figures["pfd_up_skew_ps"] = 1e12 * widths["upskew"]
     figures["pfd_power_uw"] = -1e6 * ctx.vdd * widths["supply"]
 
-    guard = _run_guard(ctx)
-    half = ctx.vdd / 2
-    for name in ("holdlock", "retlock", "retearly", "retrepeat", "holdoff", "retoff"):
-        if guard[name] > half:
-            raise SimulationError(f"ref_guard asserted an output where it must stay low ({name} = {guard[name]:.3f} V)")
-    if guard["holdlate"] > LATE_EDGE:
-        raise SimulationError("ref_guard did not assert hold before the late reference edge")
-    if guard["holdstays"] < half:
-        raise SimulationError("ref_guard dropped hold while the reference was still missing")
-    figures["guard_hold_ns"] = 1e9 * guard["holdtime"]
-    figures["guard_late_ns"] = 1e9 * guard["latetime"]
-    figures["guard_ret_ns"] = 1e9 * guard["retwidth"]
-    figures["guard_ret_ratio"] = guard["retwidth"] / guard["holdtime"]
-    figures["guard_pumped_ns"] = 1e9 * guard["pumped"]
-    figures["guard_release_ps"] = 1e12 * guard["release"]
-    return figures
+    found, faults = guard(ctx)
+    if faults:
+        raise SimulationError("; ".join(faults))
+    return figures | found
 
 
 if __name__ == "__main__":
