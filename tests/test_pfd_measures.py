@@ -86,11 +86,13 @@ def guard_trace(hold_spans=None, ret_spans=None):
     """hold and ret as the guard should give them over the sequence, with spans in place of any cycle's"""
     late = fb_edge(pfd.LATE[0])
     dead = fb_edge(pfd.DEAD)
-    hold = {pfd.LATE[0]: (late + 0.52e-9, late + 0.8e-9 + 30e-12), pfd.DEAD: (dead + 0.52e-9, fb_edge(pfd.BACK) + 30e-12)}
-    ret = {pfd.DEAD: (dead + 1.46e-9, dead + 3.55e-9)}
+    again = fb_edge(pfd.DEAD_AGAIN)
+    hold = {pfd.DEAD: (dead + 0.52e-9, fb_edge(pfd.BACK) + 30e-12), pfd.LATE[0]: (late + 0.52e-9, late + 0.83e-9),
+            pfd.DEAD_AGAIN: (again + 0.52e-9, fb_edge(pfd.DISARMED) + 0.25e-9)}
+    ret = {pfd.DEAD: (dead + 1.46e-9, dead + 3.56e-9), pfd.DEAD_AGAIN: (again + 1.46e-9, again + 3.56e-9)}
     hold.update(hold_spans or {})
     ret.update(ret_spans or {})
-    stop = fb_edge(len(pfd.GUARD_SEQUENCE) - 1) + pfd.PERIOD / 2
+    stop = fb_edge(pfd.DISARMED) + 3e-9
     hold_time, hold_value = pulses(sorted(span for span in hold.values() if span), stop)
     ret_time, ret_value = pulses(sorted(span for span in ret.values() if span), stop)
     time = np.union1d(hold_time, ret_time)
@@ -139,7 +141,7 @@ def test_guard_figures_of_a_good_sequence(ctx):
     assert pfd.guard_budget(figures) == []
 
 
-@pytest.mark.parametrize("order", [(3, 5), (5, 3)])
+@pytest.mark.parametrize("order", [(pfd.LATE[1], pfd.LATE[3]), (pfd.LATE[3], pfd.LATE[1])])
 def test_guard_stand_down_takes_the_worst_cycle_in_either_order(order):
     first, second = order
     spans = {first: (fb_edge(first) + 0.5e-9, fb_edge(first) + 1.5e-9),
@@ -153,13 +155,13 @@ def test_guard_stand_down_takes_the_worst_cycle_in_either_order(order):
 
 
 @pytest.mark.parametrize("case", [
-    {"hold": {4: (1, 0.6e-9, 0.9e-9)}},
-    {"ret": {4: (1, 1.5e-9, 3.5e-9)}},
-    {"ret": {2: (1, 1.5e-9, 1.6e-9)}},
+    {"hold": {pfd.LATE[2]: (1, 0.6e-9, 0.9e-9)}},
+    {"ret": {pfd.LATE[2]: (1, 1.5e-9, 3.5e-9)}},
+    {"ret": {pfd.LATE[0]: (1, 1.5e-9, 1.6e-9)}},
     {"hold": {pfd.REARM: (1, 0.5e-9, 0.6e-9)}},
     {"hold": {pfd.LATE[0]: None}},
-    {"hold": {pfd.DEAD: None}},
-    {"ret": {pfd.DEAD: None}},
+    {"hold": {pfd.DEAD_AGAIN: None}},
+    {"ret": {pfd.DEAD_AGAIN: None}},
 ])
 def test_guard_misbehaviour_in_the_sequence_raises(ctx, case):
     spans = {}
@@ -181,8 +183,8 @@ def test_guard_measure_misbehaviour_raises(ctx, change):
 
 
 def test_guard_faults_name_each_misbehaviour(ctx):
-    late = fb_edge(3)
-    trace = guard_trace(hold_spans={3: (late + 0.5e-9, late + 1.0e-9), pfd.REARM: (fb_edge(pfd.REARM) + 0.5e-9,
+    late = fb_edge(pfd.LATE[1])
+    trace = guard_trace(hold_spans={pfd.LATE[1]: (late + 0.5e-9, late + 1.0e-9), pfd.REARM: (fb_edge(pfd.REARM) + 0.5e-9,
                                                                               fb_edge(pfd.REARM) + 0.6e-9)})
     ctx.simulate = lambda name, body, timeout=3600: (np.savetxt(ctx.dir / "guard.dat", np.column_stack(
         [trace["time"], trace["hold"], trace["time"], trace["ret"]])), values_text(GUARD))[1]

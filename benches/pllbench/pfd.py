@@ -69,16 +69,19 @@ def _run_gain(ctx):
     return offsets[1:], values
 
 
-# Reference edge after each fb edge of the guard run (None: no edge). Two locked cycles, four late
-# edges as after a 5% supply step at code 15 (one beyond t_late), one within t_guard, a dead
-# reference for two cycles, its return, then a dead cycle with the guard disarmed.
-GUARD_SEQUENCE = (0.0, 0.0, 0.8e-9, 1.0e-9, 1.8e-9, 0.9e-9, 0.3e-9, None, None, 0.0, None, 0.0)
+# Reference edge after each fb edge of the guard run (None: no edge). Two locked cycles, a dead
+# reference for two cycles and its return, a locked cycle, four late edges as after a 5% supply step
+# at code 15 (one beyond t_late), one within t_guard, and a dead reference again, which arm low ends.
+# The timing figures come from the first dead reference, so that they are measured even when the
+# stand-down is broken.
+GUARD_SEQUENCE = (0.0, 0.0, None, None, 0.0, 0.0, 0.8e-9, 1.0e-9, 1.8e-9, 0.9e-9, 0.3e-9, None, None)
 LOCKED = 1
-LATE = (2, 3, 4, 5)
-REARM = 6
-DEAD = 7
-BACK = 9
-DISARMED = 10
+DEAD = 2
+BACK = 4
+LATE = (6, 7, 8, 9)
+REARM = 10
+DEAD_AGAIN = 11
+DISARMED = 12
 
 # budgets of the guard mode
 T_GUARD_NS = (0.4, 0.6)
@@ -129,9 +132,9 @@ def _guard_edges():
 def _run_guard(ctx):
     """The guard sequence; returns the measures and the hold and ret traces"""
     fb_edges, ref_edges = _guard_edges()
-    stop = fb_edges[-1] + PERIOD / 2
     dead, back, disarmed = fb_edges[DEAD], fb_edges[BACK] + GUARD_SEQUENCE[BACK], fb_edges[DISARMED]
-    arm_low = disarmed - PERIOD / 2
+    arm_low = disarmed + 0.2e-9
+    stop = disarmed + 3e-9
 
     # drive arm through a kit inverter like the clocks
     arm = (f"varm_in arm_in vss pwl(0 0 {arm_low * 1e12:.3f}p 0 {(arm_low + EDGE) * 1e12:.3f}p {{vdd}})",
@@ -144,7 +147,7 @@ def _run_guard(ctx):
              ".control", f"tran 0.5p {stop * 1e9:.3f}n 0 2p", "wrdata guard.dat v(hold) v(ret)"]
     half = ctx.vdd / 2
     late = fb_edges[LATE[0]]
-    lock = late - 0.5e-9
+    lock = dead - 0.5e-9
     locked = fb_edges[LOCKED] - 0.5e-9
     dead_window = dead - 0.5e-9
 
@@ -178,9 +181,9 @@ def _run_guard(ctx):
              f"meas tran returned trig v(ref) val={half} td={back - 0.5e-9:.4e} rise=1 "
              f"targ v(hold) val={half} td={back - 0.5e-9:.4e} fall=1"]
 
-    # check that the disarmed guard stays quiet
-    body += [f"meas tran holdoff max v(hold) from={disarmed - 1e-9:.4e} to={stop:.4e}",
-             f"meas tran retoff max v(ret) from={disarmed - 1e-9:.4e} to={stop:.4e}"]
+    # check that disarming releases hold and keeps the guard quiet
+    body += [f"meas tran holdoff max v(hold) from={arm_low + 0.3e-9:.4e} to={stop:.4e}",
+             f"meas tran retoff max v(ret) from={arm_low + 0.3e-9:.4e} to={stop:.4e}"]
     names = ["upreset", "dnreset", "holdlock", "retlock", "holdlate", "release", "holdtime", "pumped", "latetime",
              "retwidth", "retrepeat", "holdstays", "returned", "holdoff", "retoff"]
     body += [f"print {name}" for name in names] + [".endc"]
@@ -228,9 +231,9 @@ def guard_faults(vdd, values, figures):
 
 
 def guard_cycles(trace, level):
-    """hold and ret in each cycle from the first late fb edge to the dead reference"""
+    """hold and ret in each cycle from the first late fb edge to the second dead reference"""
     fb_edges, _ = _guard_edges()
-    cycles = list(LATE) + [REARM, DEAD]
+    cycles = list(LATE) + [REARM, DEAD_AGAIN]
     starts = [fb_edges[index] for index in cycles]
     length = PERIOD - 0.1e-9
     holds = dict(zip(cycles, cycle_high_times(trace["time"], trace["hold"], level, starts, length)))
@@ -239,7 +242,7 @@ def guard_cycles(trace, level):
     figures["guard_standdown_hold_ps"] = 1e12 * max(holds[index] for index in LATE[1:])
     figures["guard_standdown_ret_ps"] = 1e12 * max(rets[index] for index in LATE)
     figures["guard_rearm_hold_ps"] = 1e12 * holds[REARM]
-    figures["guard_rearmed"] = float(holds[DEAD] > GLITCH and rets[DEAD] > GLITCH)
+    figures["guard_rearmed"] = float(holds[DEAD_AGAIN] > GLITCH and rets[DEAD_AGAIN] > GLITCH)
     return figures
 
 
