@@ -6,7 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-from pllbench.common import Context, SimulationError
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from pllbench.common import Context, SimulationError  # noqa: E402
 
 PERIOD = 4e-9
 EDGE = 16e-12
