@@ -85,7 +85,8 @@ REARM = 10
 DEAD_AGAIN = 11
 DISARMED = 12
 
-# budgets of the guard mode
+# Budgets of the guard mode. t_guard and t_late are nominal values with no stated tolerance, so
+# each may move by 20%.
 T_GUARD_NS = (0.4, 0.6)
 T_LATE_NS = (1.2, 1.8)
 RETURN_ERROR_PCT = 10.0
