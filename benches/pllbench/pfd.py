@@ -92,6 +92,10 @@ T_LATE_NS = (1.2, 1.8)
 RETURN_ERROR_PCT = 10.0
 RESET_PS = (40.0, 80.0)
 
+# The guard starts disarmed, as it does on the chip, because the armed stand-down flop holds either
+# state and left ngspice without an operating point at ss and 0 C. arm rises before the first edge.
+ARM_RISE = 0.5e-9
+
 # An output counts as asserted in a cycle when it stays above half supply for longer than this.
 GLITCH = 2e-12
 
@@ -136,11 +140,12 @@ def _run_guard(ctx):
     """The guard sequence; returns the measures and the hold and ret traces"""
     fb_edges, ref_edges = _guard_edges()
     dead, back, disarmed = fb_edges[DEAD], fb_edges[BACK] + GUARD_SEQUENCE[BACK], fb_edges[DISARMED]
-    arm_low = disarmed + 0.2e-9
+    arm_high, arm_low = ARM_RISE, disarmed + 0.2e-9
     stop = disarmed + 3e-9
 
     # drive arm through a kit inverter like the clocks
-    arm = (f"varm_in arm_in vss pwl(0 0 {arm_low * 1e12:.3f}p 0 {(arm_low + EDGE) * 1e12:.3f}p {{vdd}})",
+    arm = (f"varm_in arm_in vss pwl(0 {{vdd}} {arm_high * 1e12:.3f}p {{vdd}} {(arm_high + EDGE) * 1e12:.3f}p 0 "
+           f"{arm_low * 1e12:.3f}p 0 {(arm_low + EDGE) * 1e12:.3f}p {{vdd}})",
            "xarm_drive vss vdrive arm_in arm INVx1_ASAP7_75t_R")
     body = _supply() + _clock("ref", ref_edges, stop) + _clock("fb", fb_edges, stop) + _pump_loads()
     body += list(arm)
