@@ -10,7 +10,7 @@ from pathlib import Path
 
 sys.path[:0] = [str(Path(__file__).resolve().parents[1]), str(Path(__file__).resolve().parent)]
 
-from pllbench import divider, loop, pfd, pump, ring, sensitivity  # noqa: E402
+from pllbench import divider, loop, noise, pfd, pump, ring, sensitivity  # noqa: E402
 from pllbench.common import Context, SimulationError  # noqa: E402
 from nowdroop.measure import MeasurementError  # noqa: E402
 
@@ -58,6 +58,11 @@ def blocks(ctx):
     low, high = figures["pump_window_low_v"], figures["pump_window_high_v"]
 
     found = step("ring over bands and lock points", ring.measure, ctx, low, high)
+    report(found)
+    figures |= found
+
+    found = step("noise sources at the 4.0 GHz lock point", noise.measure, ctx, int(figures["band_4p0"]),
+                 figures["vctrl_lock_4p0"])
     report(found)
     figures |= found
 

@@ -115,10 +115,9 @@ def _bias_deck(ctx, band, vctrl, tag):
         ".control",
         "op",
         "let bias_current = -i(vbias_supply)",
-        "let leakage = abs(i(vctrl))",
         "let vbn_op = v(vbn)",
         "let vbp_op = v(vbp)",
-        "print bias_current leakage vbn_op vbp_op",
+        "print bias_current vbn_op vbp_op",
         f"noise v(vbn,vbp) vctrl {SWEEP}",
         f"wrdata {tag}.dat noise1.inoise_spectrum",
         f"noise v(vbn) vctrl {SWEEP}",
@@ -133,11 +132,32 @@ def _bias_deck(ctx, band, vctrl, tag):
     return "\n".join(lines)
 
 
+def _leakage_deck(vctrl):
+    """vco_bias alone, for its input current"""
+    lines = [
+        "vsupply vdd 0 {vdd}",
+        f"vctrl vctrl 0 dc {vctrl:.6f}",
+        "xbias vctrl vbn vbp vdd 0 vco_bias",
+        "cload_vbn vbn 0 1f",
+        "cload_vbp vbp 0 1f",
+        ".control",
+        "op",
+        "let leakage = abs(i(vctrl))",
+        "print leakage",
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
 def measure_bias(ctx, band, vctrl):
     tag = "noise_bias"
     print(f"noise {ctx.corner}: vco_bias at {vctrl:.3f} V into band {band}", flush=True)
     text = ctx.simulate(tag, _bias_deck(ctx, band, vctrl, tag))
-    values = ctx.measures(text, ["bias_current", "leakage", "vbn_op", "vbp_op", "gain_dc", "bandwidth"])
+    values = ctx.measures(text, ["bias_current", "vbn_op", "vbp_op", "gain_dc", "bandwidth"])
+
+    # Take the input current from vco_bias alone. With the ring at its DC point in the same
+    # deck, the operating point is only good to about 1 nA at this node.
+    values |= ctx.measures(ctx.simulate("noise_leakage", _leakage_deck(vctrl)), ["leakage"])
     frequency, density = read_spectrum(ctx.dir / f"{tag}.dat")
     _, single = read_spectrum(ctx.dir / f"{tag}_vbn.dat")
     white, corner = fit_flicker(frequency, density ** 2)
@@ -480,10 +500,47 @@ def measure(ctx, band, vctrl):
     return figures
 
 
-if __name__ == "__main__":
-    corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
-    band = int(sys.argv[2]) if len(sys.argv) > 2 else 4
-    vctrl = float(sys.argv[3]) if len(sys.argv) > 3 else 0.35
+def plot_bias(spectra, path, title):
+    """vco_bias input noise against frequency, one curve a corner"""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(6, 4))
+    for label, (frequency, density) in spectra.items():
+        axes.loglog(frequency, density * 1e9, label=label)
+    axes.axhline(2.9, color="black", linestyle="--", linewidth=1, label="budget 2.9 nV/rtHz")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("input noise (nV/rtHz)")
+    axes.set_title(title, fontsize=9)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+
+
+def main(arguments):
+    # noise.py CORNER BAND VCTRL, or noise.py --plot FILE RUN CORNER:BAND:VCTRL ...
+    if arguments and arguments[0] == "--plot":
+        path, run, points = arguments[1], arguments[2], arguments[3:]
+        spectra = {}
+        for point in points:
+            corner, band, vctrl = point.split(":")
+            ctx = Context.by_hand(corner, Path(tempfile.gettempdir()) / "pllbench" / f"noise_plot_{corner}")
+            found, _, spectrum = measure_bias(ctx, int(band), float(vctrl))
+            spectra[f"{corner}, {float(vctrl):.3f} V"] = spectrum
+            print(f"{corner}: {found['vco_bias_noise_nv_1mhz']:.2f} nV/rtHz at 1 MHz, "
+                  f"{found['vco_bias_noise_nv_10mhz']:.2f} at 10 MHz", flush=True)
+        plot_bias(spectra, path, f"vco_bias input noise at the 4.0 GHz lock point, {run}\n(schematic, estimate)")
+        print(f"wrote {path}")
+        return
+    corner = arguments[0] if arguments else "tt"
+    band = int(arguments[1]) if len(arguments) > 1 else 4
+    vctrl = float(arguments[2]) if len(arguments) > 2 else 0.35
     folder = Path(tempfile.gettempdir()) / "pllbench" / f"noise_{corner}"
     for name, value in measure(Context.by_hand(corner, folder), band, vctrl).items():
         print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
