@@ -105,6 +105,10 @@ def _band_levels(band, level="{vdd}"):
 
 def _bias_deck(ctx, band, vctrl, tag):
     """vco_bias into the ring at its DC point; noise at vbn against vbp, referred to vctrl"""
+
+    # The ring's heads and feet mirror the same current, so its frequency follows vbn - vbp,
+    # and that is where the input noise is referred. vbn alone carries every device of
+    # vco_bias and is reported beside it.
     lines = [
         "vsupply vdd 0 {vdd}",
         "vbias_supply vdd_bias 0 {vdd}",
@@ -181,7 +185,7 @@ def measure_bias(ctx, band, vctrl):
 def _ring_pair(ctx, band, vctrl, kicks, stop):
     """Two identical rings on the same time steps, the second with charge kicks into n1"""
     vdd = ctx.vdd
-    lines = ["vctrl vctrl 0 dc {:.6f}".format(vctrl)]
+    lines = [f"vctrl vctrl 0 dc {vctrl:.6f}"]
     for copy in ("ref", "kick"):
         lines += [
             f"vsupply_{copy} vdd_{copy} 0 {{vdd}}",
@@ -312,6 +316,9 @@ def _stage_deck(ctx, band, vbn, vbp, inputs, outputs):
     for bit in range(3):
         high = (band >> bit) & 1
         selects += ["0" if high else "{vdd}", "{vdd}" if high else "0"]
+
+    # Hold vbn and vbp at vco_bias's operating point from noiseless sources, because
+    # vco_bias's noise is a source of its own in the model.
     lines = [
         "vsupply vdd 0 {vdd}",
         f"vbn vbn 0 dc {vbn:.6f}",
