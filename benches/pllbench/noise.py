@@ -210,10 +210,10 @@ def _ring_pair(ctx, band, vctrl, kicks, stop):
     return "\n".join(lines)
 
 
-def _edges(time, wave, level, direction="rise"):
+def _edges(time, wave, level):
+    """Rising crossings of level, interpolated between samples"""
     above = wave >= level
-    index = np.flatnonzero(~above[:-1] & above[1:]) if direction == "rise" else \
-        np.flatnonzero(above[:-1] & ~above[1:])
+    index = np.flatnonzero(~above[:-1] & above[1:])
     fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
     return time[index] + fraction * (time[index + 1] - time[index])
 
