@@ -510,6 +510,7 @@ def measure(ctx, band, vctrl):
 def plot_bias(spectra, path, title):
     """vco_bias input noise against frequency, one curve a corner"""
     import matplotlib
+    import matplotlib.ticker
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
@@ -519,6 +520,9 @@ def plot_bias(spectra, path, title):
     axes.axhline(2.9, color="black", linestyle="--", linewidth=1, label="budget 2.9 nV/rtHz")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("input noise (nV/rtHz)")
+    axes.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    axes.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
+    axes.set_yticks([1, 2, 2.9, 5, 10, 20])
     axes.set_title(title, fontsize=9)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8)
@@ -538,7 +542,7 @@ def main(arguments):
             spectra[f"{corner}, {float(vctrl):.3f} V"] = spectrum
             print(f"{corner}: {found['vco_bias_noise_nv_1mhz']:.2f} nV/rtHz at 1 MHz, "
                   f"{found['vco_bias_noise_nv_10mhz']:.2f} at 10 MHz", flush=True)
-        plot_bias(spectra, path, f"vco_bias input noise at the 4.0 GHz lock point, {run}\n(schematic, estimate)")
+        plot_bias(spectra, path, f"vco_bias input noise at the 4.0 GHz lock point\n{run} (schematic, estimate)")
         print(f"wrote {path}")
         return
     corner = arguments[0] if arguments else "tt"
