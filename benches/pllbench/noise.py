@@ -347,7 +347,8 @@ DEVICES = ["n.xstage.npi", "n.xstage.nni", "n.xstage.nps", "n.xstage.nns", "n.xs
 def phase_noise(phases, sensitivity, white, flicker, stages=STAGES):
     """White level a (rad^2 Hz) and flicker corner of S_phi(f) = a / f^2 (1 + corner / f).
 
-    Hajimiri and Lee's linear time-variant model, with h = dphi/dq the measured sensitivity
+    The linear time-variant model of Hajimiri and Lee ("A general theory of phase noise in
+    electrical oscillators", IEEE JSSC, 1998), with h = dphi/dq the measured sensitivity
     (Gamma / qmax) and each device d's noise current white_dj + flicker_dj / f at bias
     point j of the cycle, N stages alike:
         a = N / (2 pi)^2 * sum_j w_j h_j^2 sum_d white_dj
