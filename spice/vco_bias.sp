@@ -5,7 +5,7 @@
 * The bias sits after the loop filter, so its noise reaches the ring unfiltered.
 * Every device here is twelve times the first cut, at the same current density, so
 * vbp and vbn and with them the ring's tuning stay where they were.
-Nin vbp vctrl vss vss nmos_slvt l=40n nfin=288 $ input noise 2.4 nV/rtHz at 1 MHz at ss and the 4.0 GHz lock point, against 2.9
+Nin vbp vctrl vss vss nmos_slvt l=40n nfin=288 $ input noise at most 2.5 nV/rtHz at 1 MHz at the 4.0 GHz lock points (ss_wire2x worst), against 2.9
 
 * pmos diode for the ring heads, and its mirror into the nmos diode
 Npd vbp vbp vdd vdd pmos_lvt l=40n nfin=768 $ keeps the input saturated over most of the lock window
