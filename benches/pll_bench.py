@@ -10,9 +10,10 @@ from pathlib import Path
 
 sys.path[:0] = [str(Path(__file__).resolve().parents[1]), str(Path(__file__).resolve().parent)]
 
-from pllbench import divider, loop, pfd, pump, ring, sensitivity  # noqa: E402
+from pllbench import divider, loop, model_rows, pfd, pump, ring, sensitivity  # noqa: E402
 from pllbench.common import Context, SimulationError  # noqa: E402
 from nowdroop.measure import MeasurementError  # noqa: E402
+from nowdroop.plant import ModelError  # noqa: E402
 
 TARGETS = {"3p0": 3.0, "4p0": 4.0, "4p5": 4.5}
 
@@ -44,13 +45,18 @@ def blocks(ctx):
     # runs are the longest chain of a CI run.
     os.nice(5)
 
-    # The fast corner at 105 C exists for the holdover row, which the phase-domain model
-    # will measure from the held pump's leakage into vctrl; that leakage is measured here.
+    # The fast corner at 105 C exists for the holdover row alone, so it measures only what the
+    # phase-domain model's holdover run takes: leakage, pump and guard, K at 4.0 GHz and the plate crossing.
     if ctx.corner == "ff" and ctx.temp == 105:
-        print("# ff at 105 C serves the holdover row: the held pump's leakage, for the model that is not built yet")
+        print("# ff at 105 C serves the holdover row: held leakage, guard timing, K and plate crossing for the model")
         figures |= step("pump held, leakage", pump.pump_hold, ctx)
         report(figures)
-        return figures
+        found = step("pump, guard, lock point and plate crossing for holdover", model_rows.holdover_measure, ctx)
+        report(found)
+        figures |= found
+        found = step("phase-domain model, holdover", model_rows.holdover, ctx, figures)
+        report(found)
+        return figures | found
 
     # pump first, because its window bounds the ring's tuning
     figures |= step("pump, bias and filter", pump.measure, ctx)
@@ -87,6 +93,11 @@ def blocks(ctx):
     found = {"power_mw": sum(parts.values())}
     print("# power_mw is the sum of " + ", ".join(parts))
     report(found)
+    figures |= found
+
+    # phase-domain model on the figures measured above at this corner
+    found = step("phase-domain model", model_rows.blocks, ctx, figures)
+    report(found)
     return figures | found
 
 
@@ -115,6 +126,10 @@ def closed_loop(ctx):
         for index, error in enumerate(traces["errors"]):
             print(f"# cycle {index} phase error {error * 1e12:.1f} ps")
         report(figures)
+        found = step("sampled model from the settling run's start", model_rows.agreement, ctx, traces, band, vctrl, gain,
+                     prefix="pump")
+        report(found)
+        figures |= found
 
         # The two runs serve together: a ten-cycle run that fails, miscounts or corrects the
         # wrong way stops the bench, and with it every figure of the loop.
@@ -136,7 +151,7 @@ def main():
             ctx = Context.from_signoff()
         print(f"# bench {arguments.mode} at {ctx.corner}: {ctx.vdd} V, {ctx.temp} C, {ctx.params}", flush=True)
         (blocks if arguments.mode == "blocks" else closed_loop)(ctx)
-    except (SimulationError, MeasurementError) as failure:
+    except (SimulationError, MeasurementError, ModelError) as failure:
         print(f"# bench {arguments.mode} stopped: {failure}", flush=True)
         return 1
     return 0

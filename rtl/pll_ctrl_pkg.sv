@@ -21,7 +21,8 @@ package pll_ctrl_pkg;
   localparam int unsigned LockTolerance = 1;
   localparam int unsigned UnlockDifference = 2;
 
-  // loss and return of the reference
+  // loss and return of the reference; the Gray count crosses into fb_clk through RefSyncStages flops
+  localparam int unsigned RefSyncStages = 2;
   localparam int unsigned RefLossFbCycles = 4;
   localparam int unsigned RefReturnCycles = 256;
 

@@ -1,0 +1,261 @@
+"""Phase-domain model rows of the block and loop benches"""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+    from pllbench import pfd, pump, ring, sensitivity
+    from pllbench.common import ROOT
+else:
+    from . import pfd, pump, ring, sensitivity
+    from .common import ROOT
+
+sys.path.insert(0, str(ROOT))
+from nowdroop import cases, noise  # noqa: E402
+from nowdroop.controller import constants  # noqa: E402
+from nowdroop.plant import Exponential, ModelError, Plant, figure, passives, pump_current, ring_curves  # noqa: E402
+from nowdroop.sampled import Guard  # noqa: E402
+
+TARGETS = {"3p0": 3.0e9, "4p0": 4.0e9, "4p5": 4.5e9}
+JITTER_RATIO = 16
+SUPPLY_STEP_SHARE = 0.05
+STANDDOWN_STEP_V = 0.07
+
+# The precharge divider's two 600 ohm resistors drive vmid through 300 ohm in series with the switch.
+DIVIDER_OHM = 300.0
+
+
+def say(text):
+    print(f"# model: {text}", flush=True)
+
+
+def corner_plant(ctx, oscillator, ratio, icp_up, icp_dn, **changes):
+    values = passives(ctx.param("res_scale"), ctx.param("cap_scale"))
+    return Plant(oscillator=oscillator, ratio=ratio, icp_up_a=icp_up, icp_dn_a=icp_dn, vdd=ctx.vdd, temp_c=ctx.temp,
+                 **values, **changes)
+
+
+def pump_at_icode4(figures):
+    return (figure(figures, "pump_up_ua", positive=True) * 1e-6, figure(figures, "pump_dn_ua", positive=True) * 1e-6)
+
+
+def band_pump(figures, band, table):
+    """Up and dn currents of the band's table entry"""
+    up, dn = pump_at_icode4(figures)
+    return pump_current(table[band], up), pump_current(table[band], dn)
+
+
+def guard_of(figures, stand_down=False):
+    return Guard.from_figures(figures, figure(figures, "pump_ret_ua", positive=True) * 1e-6, stand_down)
+
+
+def loop_rows(ctx, figures, curves, table):
+    """Bandwidth and phase margin over N = 12 to 18 and every band that locks inside the pump window"""
+    window = (figure(figures, "pump_window_low_v"), figure(figures, "pump_window_high_v"))
+    package = constants()
+    reset = figure(figures, "pfd_reset_ps", low=0.0) * 1e-12
+
+    def build(curve, ratio, icp):
+        return corner_plant(ctx, curve, ratio, icp[0], icp[1], reset_s=reset)
+
+    points, worst = cases.loop_over_ratios(curves, window, lambda band: band_pump(figures, band, table), build,
+                                           range(package["RatioMin"], package["RatioMax"] + 1), package["RefMhz"] * 1e6)
+    say(f"{len(points)} lock points over N = {package['RatioMin']} to {package['RatioMax']} inside "
+        f"{window[0]:.3f} to {window[1]:.3f} V")
+    for name, point in worst.items():
+        say(f"{name}: N = {point['ratio']}, band {point['band']}, vctrl {point['lock_v']:.3f} V, "
+            f"K {point['gain_per_v']:.2f} /V, bandwidth {point['bandwidth_hz'] / 1e6:.2f} MHz, "
+            f"phase margin {point['phase_margin_deg']:.1f} deg, crossover {point['crossover_hz'] / 1e6:.2f} MHz")
+    return {
+        "bandwidth_min_mhz": worst["bandwidth_min"]["bandwidth_hz"] / 1e6,
+        "bandwidth_max_mhz": worst["bandwidth_max"]["bandwidth_hz"] / 1e6,
+        "phase_margin_min_deg": worst["phase_margin_min"]["phase_margin_deg"],
+        "model_lock_points": len(points),
+    }
+
+
+def gain_check(figures, curves):
+    """K from the three-point tuning curve against K measured directly at the ring bench's lock points"""
+    worst = 0.0
+    for name in TARGETS:
+        band = int(figure(figures, f"band_{name}"))
+        volts = figure(figures, f"vctrl_lock_{name}")
+        measured = figure(figures, f"k_per_v_{name}", positive=True)
+        fitted = curves[band].gain(volts)
+        difference = 100 * (fitted / measured - 1)
+        say(f"K at {name} (band {band}, {volts:.3f} V): curve {fitted:.3f} /V, measured {measured:.3f} /V, "
+            f"difference {difference:+.1f}%")
+        worst = max(worst, abs(difference))
+    return {"model_gain_curve_error_pct": worst}
+
+
+def lock_plant(ctx, figures, table, name="4p0", **changes):
+    """The loop at one of the ring bench's lock points, with the measured K there"""
+    band = int(figure(figures, f"band_{name}"))
+    hz = TARGETS[name]
+    oscillator = Exponential(hz, figure(figures, f"vctrl_lock_{name}"), figure(figures, f"k_per_v_{name}", positive=True))
+    up, dn = band_pump(figures, band, table)
+    return corner_plant(ctx, oscillator, int(round(hz / 250e6)), up, dn,
+                        reset_s=figure(figures, "pfd_reset_ps", low=0.0) * 1e-12, **changes)
+
+
+def cold_start_row(ctx, figures, curves, table):
+    package = constants()
+    vmid = figure(figures, "filter_vmid_v", positive=True)
+    resistance = figure(figures, "filter_switch_ohm", positive=True) + DIVIDER_OHM * ctx.param("res_scale")
+    reset = figure(figures, "pfd_reset_ps", low=0.0) * 1e-12
+
+    def build(curve, band):
+        up, dn = band_pump(figures, band, table)
+        return corner_plant(ctx, curve, ratio, up, dn, reset_s=reset)
+
+    # compare the model's precharge with the filter bench's 5 mV settling time
+    tau = resistance * (passives(ctx.param("res_scale"), ctx.param("cap_scale"))["c1_f"])
+    say(f"precharge through {resistance:.0f} ohm: within 5 mV of vmid after {tau * math.log(vmid / 5e-3) * 1e6:.2f} us "
+        f"(filter bench {figure(figures, 'filter_precharge_us'):.2f} us)")
+
+    results = {}
+    for ratio in range(package["RatioMin"], package["RatioMax"] + 1):
+        results[ratio] = cases.cold_start(curves, ratio, package, build, vmid, resistance)
+        found = results[ratio]
+        say(f"cold start N = {ratio}: band {found['band']}, released at {found['release_s'] * 1e6:.2f} us, "
+            f"lock at {found['lock_s'] * 1e6:.2f} us")
+    ratio = max(results, key=lambda key: results[key]["lock_s"])
+    if not math.isfinite(results[ratio]["lock_s"]):
+        say(f"no lock by {cases.LOCK_LIMIT * 1e6:.0f} us at N = {ratio}; the row takes that bound")
+        return {"lock_time_us": cases.LOCK_LIMIT * 1e6}
+    say(f"lock_time_us is the worst over N, at N = {ratio}")
+    return {"lock_time_us": results[ratio]["lock_s"] * 1e6}
+
+
+def spur_row(ctx, figures, table):
+    plant = lock_plant(ctx, figures, table)
+    ripple = cases.ripple_from_mismatch(plant, plant.icp_up_a, plant.icp_dn_a, plant.reset_s)
+    say(f"ripple at 250 MHz from {abs(plant.icp_up_a - plant.icp_dn_a) * 1e9:.1f} nA of mismatch over a "
+        f"{plant.reset_s * 1e12:.1f} ps reset pulse: {ripple * 1e6:.3f} uV (upper bound, impulse charge)")
+    return {"reference_spur_dbc": cases.spur_dbc(ripple, plant.gain_per_v, plant.f_out_hz, plant.ref_hz)}
+
+
+def noise_sources(figures):
+    """The measured noise sources, or None while none of them is measured; a partial set raises"""
+    present = {key: figures[key] for key in noise.KEYS if key in figures}
+    return noise.check_sources(present) if present else None
+
+
+def jitter_row(ctx, figures, table):
+    sources = noise_sources(figures)
+    if sources is None:
+        say("jitter_rms_ps not given: the noise sources are not measured in this bench yet")
+        return {}
+    plant = lock_plant(ctx, figures, table)
+    rms = noise.jitter(plant, sources)
+    for name, value in rms.items():
+        say(f"jitter from {name}: {value * 1e12:.3f} ps rms (model estimate)")
+    path = ROOT / "doc" / "plots" / f"phase_noise_{ctx.corner}.png"
+    noise.plot(plant, sources, path, f"Phase noise at 4.0 GHz, {ctx.corner}, model estimate (bench blocks)")
+    say(f"phase noise by source plotted in {path.relative_to(ROOT)}")
+    return {"jitter_rms_ps": rms["total"] * 1e12}
+
+
+def modulator_cases(ctx, figures, table, crossing):
+    """A unit crossing in lock, a 5% supply step at code 15, and the 0.07 V step with the guard's stand-down"""
+    found = {}
+    plant = lock_plant(ctx, figures, table)
+    step = cases.modulator_step(plant, guard_of(figures), crossing)
+    say(f"one unit crossing over {crossing * 1e6:.2f} us in lock at 4.0 GHz: output period moves "
+        f"{step['period_pct']:.3f}%, phase error peaks at {step['error_ps']:.1f} ps")
+    found["model_code_step_period_pct"] = step["period_pct"]
+    found["model_code_step_error_ps"] = step["error_ps"]
+
+    coded = plant.replace(code=15, s0=figure(figures, "s0_pct_4p0") / 100)
+    supply = cases.supply_step(coded, guard_of(figures), SUPPLY_STEP_SHARE * ctx.vdd)
+    say(f"5% supply step at code 15: phase error peaks at {supply['error_ps']:.0f} ps, {supply['holds']} holds, "
+        f"longest {supply['hold_periods']:.2f} reference periods, {supply['slips']} slipped cycles")
+    found["model_supply_step_error_ps"] = supply["error_ps"]
+    found["model_supply_step_hold_periods"] = supply["hold_periods"]
+    found["model_supply_step_slips"] = supply["slips"]
+
+    for label, stand_down in (("standdown", True), ("no_standdown", False)):
+        result = cases.supply_step(coded, guard_of(figures, stand_down), STANDDOWN_STEP_V)
+        say(f"{STANDDOWN_STEP_V * 1e3:.0f} mV supply step at code 15, guard {label.replace('_', ' ')}: "
+            f"phase error peaks at {result['error_ps']:.0f} ps, {result['holds']} holds, "
+            f"{result['slips']} slipped cycles, {result['final_ps']:.2f} ps over the last 20 cycles")
+        found[f"model_step70_{label}_error_ps"] = result["error_ps"]
+        found[f"model_step70_{label}_slips"] = result["slips"]
+    return found
+
+
+def crossing_time(figures):
+    """The fastest plate crossing, 10% to 90%, stretched to the whole swing"""
+    return min(figure(figures, "modulator_rise_us", positive=True),
+               figure(figures, "modulator_fall_us", positive=True)) * 1e-6 / 0.8
+
+
+def blocks(ctx, figures):
+    """Every model row of the block bench at a corner, from the figures measured earlier in the same run"""
+    table = constants()["IcodeTable"]
+    curves = ring_curves(figures, figure(figures, "pump_window_low_v"), figure(figures, "pump_window_high_v"))
+    found = {}
+    found |= loop_rows(ctx, figures, curves, table)
+    found |= gain_check(figures, curves)
+    found |= cold_start_row(ctx, figures, curves, table)
+    found |= spur_row(ctx, figures, table)
+    found |= jitter_row(ctx, figures, table)
+
+    modulator = sensitivity.measure_modulator(ctx)
+    found |= modulator_cases(ctx, figures, table, crossing_time(modulator))
+    return found
+
+
+def holdover_measure(ctx):
+    """Figures the holdover model needs at ff and 105 C, beyond the held pump's leakage"""
+    figures = {}
+    figures |= pump.pump_currents(ctx)
+    figures |= pump.filter_switch(ctx)
+    figures |= pfd.measure(ctx)
+    band, volts, gain = ring.lock_fit(ctx, 4.0)
+    figures |= {"band_4p0": band, "vctrl_lock_4p0": volts, "k_per_v_4p0": gain}
+    figures |= sensitivity.measure_modulator(ctx)
+    return figures
+
+
+def holdover(ctx, figures):
+    """Holdover at ff and 105 C: a reference lost in steady lock, and lost at the start of a plate crossing"""
+    table = constants()["IcodeTable"]
+    leak = (figure(figures, "pump_leak_na") + figure(figures, "filter_leak_na")) * 1e-9
+    say(f"held leakage into vctrl: pump {figure(figures, 'pump_leak_na'):.3f} nA, precharge switch "
+        f"{figure(figures, 'filter_leak_na'):.3f} nA (vco_bias gate leakage is not measured and is left out)")
+    plant = lock_plant(ctx, figures, table, held_leak_a=leak)
+    guard = guard_of(figures)
+    say(f"guard: dn pumps {guard.hold_s * 1e9:.3f} ns, ret from {guard.late_s * 1e9:.3f} ns for {guard.ret_s * 1e9:.3f} ns "
+        f"at {guard.ret_a * 1e6:.2f} uA against {plant.icp_dn_a * 1e6:.2f} uA of dn, K {plant.gain_per_v:.3f} /V")
+
+    steady = cases.holdover(plant, guard)
+    crossing = crossing_time(figures)
+    drift = plant.cu_f * figure(figures, "modulator_hold_drift_mv") * 1e-3 / (sensitivity.HOLD_STOP - sensitivity.HOLD_START - 100e-9)
+    moving = cases.holdover_mid_crossing(plant, guard, constants(), crossing, drift)
+    for label, result in (("steady lock", steady), ("start of a plate crossing", moving)):
+        say(f"reference lost in {label}: worst period {result['worst_period']} at {result['drift_pct']:.3f}%, "
+            f"{result['errors_pct'][-1]:+.3f}% after 10 us")
+    worse = max(steady["drift_pct"], moving["drift_pct"])
+    return {"holdover_drift_pct": worse, "model_holdover_steady_pct": steady["drift_pct"],
+            "model_holdover_crossing_pct": moving["drift_pct"]}
+
+
+def agreement(ctx, traces, band, vctrl, gain, ratio=16):
+    """The settling run against the sampled model from the same start, cycle by cycle"""
+    errors = np.asarray(traces["errors"], dtype=float)
+    currents = pump.pump_currents(ctx)
+    up, dn = pump_at_icode4(currents)
+    oscillator = Exponential(ratio * 250e6, vctrl, gain)
+    plant = corner_plant(ctx, oscillator, ratio, up, dn)
+    found = cases.agreement(plant, errors)
+    for index, (measured, model) in enumerate(zip(errors, found["model_errors"])):
+        print(f"# cycle {index} settling run {measured * 1e12:.1f} ps, model {model * 1e12:.1f} ps", flush=True)
+    say(f"band {band}, pump {up * 1e6:.2f}/{dn * 1e6:.2f} uA, K {gain:.3f} /V; worst difference at cycle "
+        f"{found['worst_cycle']}")
+    return {"model_error_pct": found["error_pct"], "model_worst_cycle": found["worst_cycle"]}

@@ -1,0 +1,215 @@
+"""Loop plant: oscillator, pump and filter"""
+
+import math
+from dataclasses import dataclass, field, fields
+from functools import cached_property
+
+import numpy as np
+
+REF_HZ = 250e6
+ICP_UNIT_A = 7.5e-6
+R_OHM = 1.0e3
+C1_F = 140e-12
+C2_F = 0.2e-12
+UNIT_F = 0.36e-12
+UNITS = 15
+VMID_V = 0.35
+BOLTZMANN = 1.380649e-23
+
+
+class ModelError(ValueError):
+    pass
+
+
+def number(name, value, low=None, positive=False):
+    """A finite float, or ModelError naming the value"""
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise ModelError(f"{name} is not a number: {value!r}") from None
+    if not math.isfinite(value):
+        raise ModelError(f"{name} is not finite: {value}")
+    if positive and value <= 0:
+        raise ModelError(f"{name} must be positive, not {value:g}")
+    if low is not None and value < low:
+        raise ModelError(f"{name} must be at least {low:g}, not {value:g}")
+    return value
+
+
+def figure(figures, name, **checks):
+    """One figure from a bench's dict; a missing or garbled one raises"""
+    if name not in figures:
+        raise ModelError(f"figure {name} is missing")
+    return number(name, figures[name], **checks)
+
+
+def pump_current(icode, icode4_a):
+    """Pump current of a code, scaled from the current measured at icode 4"""
+    if int(icode) != icode or not 0 <= icode <= 7:
+        raise ModelError(f"icode {icode} is not a 3-bit code")
+    return number("pump current at icode 4", icode4_a, positive=True) * (icode + 1) / 5
+
+
+def passives(res_scale=1.0, cap_scale=1.0):
+    """Filter and modulator values at a corner's spread"""
+    res_scale = number("res_scale", res_scale, positive=True)
+    cap_scale = number("cap_scale", cap_scale, positive=True)
+    return {"r_ohm": R_OHM * res_scale, "c1_f": C1_F * cap_scale, "c2_f": C2_F * cap_scale,
+            "cs_f": UNITS * UNIT_F * cap_scale, "cu_f": UNIT_F * cap_scale}
+
+
+class Exponential:
+    """f(v) = hz x exp(gain (v - volts)), with K = gain the same everywhere"""
+
+    def __init__(self, hz, volts, gain_per_v):
+        self.hz = number("oscillator frequency", hz, positive=True)
+        self.volts = number("oscillator voltage", volts)
+        self.gain_per_v = number("oscillator gain", gain_per_v, positive=True)
+
+    def frequency(self, volts):
+        return self.hz * np.exp(self.gain_per_v * (np.asarray(volts, dtype=float) - self.volts))
+
+    def gain(self, volts):
+        return self.gain_per_v
+
+    def voltage(self, hz):
+        return self.volts + math.log(hz / self.hz) / self.gain_per_v
+
+
+class Curve:
+    """ln f through three measured points of a band, quadratic inside and straight beyond the ends"""
+
+    def __init__(self, volts, hz):
+        volts = [number("tuning voltage", value) for value in volts]
+        hz = [number("tuning frequency", value, positive=True) for value in hz]
+        if len(volts) != 3 or len(hz) != 3:
+            raise ModelError("a tuning curve takes exactly three points")
+        if not volts[0] < volts[1] < volts[2]:
+            raise ModelError(f"tuning voltages {volts} do not rise")
+        if not hz[0] < hz[1] < hz[2]:
+            raise ModelError(f"tuning frequencies {hz} do not rise with the voltage")
+        self.low, self.high = volts[0], volts[2]
+        self.poly = np.polyfit(volts, np.log(hz), 2)
+        self.slope = np.polyder(self.poly)
+        if min(np.polyval(self.slope, self.low), np.polyval(self.slope, self.high)) <= 0:
+            raise ModelError("the fitted tuning curve is not monotonic over the window")
+
+    def _log(self, volts):
+        volts = np.asarray(volts, dtype=float)
+        clipped = np.clip(volts, self.low, self.high)
+        return np.polyval(self.poly, clipped) + np.polyval(self.slope, clipped) * (volts - clipped)
+
+    def frequency(self, volts):
+        return np.exp(self._log(volts))
+
+    def gain(self, volts):
+        return float(np.polyval(self.slope, np.clip(volts, self.low, self.high)))
+
+    def voltage(self, hz):
+        """Control voltage for hz, or None outside the curve's window"""
+        target = math.log(number("target frequency", hz, positive=True))
+        if not self._log(self.low) <= target <= self._log(self.high):
+            return None
+        low, high = self.low, self.high
+        for _ in range(60):
+            middle = 0.5 * (low + high)
+            low, high = (middle, high) if self._log(middle) < target else (low, middle)
+        return 0.5 * (low + high)
+
+
+def ring_curves(figures, low, high):
+    """Tuning curve of every band from the ring bench's figures at the window's bottom, middle and top"""
+    volts = (low, 0.5 * (low + high), high)
+    curves = {}
+    for band in range(8):
+        hz = [figure(figures, f"band{band}_{point}_ghz", positive=True) * 1e9 for point in ("low", "centre", "high")]
+        curves[band] = Curve(volts, hz)
+    return curves
+
+
+@dataclass
+class Plant:
+    """Everything the loop needs at one operating point"""
+
+    oscillator: object
+    ratio: int
+    icp_up_a: float
+    icp_dn_a: float
+    r_ohm: float
+    c1_f: float
+    c2_f: float
+    cs_f: float
+    ref_hz: float = REF_HZ
+    cu_f: float = UNIT_F
+    vdd: float = 0.7
+    code: int = 0
+    reset_s: float = 0.0
+    held_leak_a: float = 0.0
+    s0: float = 0.0
+    temp_c: float = 25.0
+    extra: dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        if int(self.ratio) != self.ratio or not 1 <= self.ratio <= 64:
+            raise ModelError(f"division ratio {self.ratio} is not a small positive integer")
+        for name in ("icp_up_a", "icp_dn_a", "r_ohm", "c1_f", "ref_hz", "vdd"):
+            setattr(self, name, number(name, getattr(self, name), positive=True))
+        for name in ("c2_f", "cs_f", "cu_f", "reset_s"):
+            setattr(self, name, number(name, getattr(self, name), low=0.0))
+        for name in ("held_leak_a", "s0", "temp_c"):
+            setattr(self, name, number(name, getattr(self, name)))
+        if self.c2_f + self.cs_f <= 0:
+            raise ModelError("the control node has no shunt capacitance")
+        if not 0 <= self.code <= UNITS:
+            raise ModelError(f"modulator code {self.code} is outside 0 to {UNITS}")
+
+    @property
+    def icp_a(self):
+        return 0.5 * (self.icp_up_a + self.icp_dn_a)
+
+    @property
+    def cp_f(self):
+        """Shunt capacitance at vctrl: C2 and every modulator unit"""
+        return self.c2_f + self.cs_f
+
+    @property
+    def f_out_hz(self):
+        return self.ratio * self.ref_hz
+
+    @cached_property
+    def lock_v(self):
+        volts = self.oscillator.voltage(self.f_out_hz)
+        if volts is None:
+            raise ModelError(f"the oscillator does not reach {self.f_out_hz / 1e9:g} GHz")
+        return volts
+
+    @cached_property
+    def gain_per_v(self):
+        return self.oscillator.gain(self.lock_v)
+
+    def replace(self, **changes):
+        values = {item.name: getattr(self, item.name) for item in fields(self)}
+        return Plant(**(values | changes))
+
+
+def typical_parameters():
+    """Typical plant for the behavioural PLL of the logic bench.
+
+    Band centres are at vmid from the ring bench at tt (schematic, hand run of ring.measure over the
+    pump window 0.145 to 0.62 V); K is the mean of its gains at the 3.0, 4.0 and 4.5 GHz lock points.
+    """
+    return {
+        "ref_hz": REF_HZ,
+        "gain_per_v": TYPICAL_GAIN_PER_V,
+        "icp_unit_a": ICP_UNIT_A,
+        "r_ohm": R_OHM,
+        "c1_f": C1_F,
+        "c2_f": C2_F,
+        "cs_f": UNITS * UNIT_F,
+        "vmid_v": VMID_V,
+        "band_centre_hz": list(TYPICAL_BAND_CENTRE_HZ),
+    }
+
+
+TYPICAL_GAIN_PER_V = 3.47
+TYPICAL_BAND_CENTRE_HZ = (2.501e9, 2.712e9, 2.942e9, 3.237e9, 3.540e9, 3.976e9, 4.491e9, 5.212e9)
