@@ -10,7 +10,7 @@ from .sampled import Plate, SampledLoop, errors_by_reference, reference_edges
 
 WINDOW_HOLDOVER = 10e-6
 LOCK_LIMIT = 40e-6
-FIRST_TRY = 8e-6
+TRIES = (1.5e-6, 5e-6)
 
 
 def loop_over_ratios(curves, window, icp_of_band, build, ratios, ref_hz):
@@ -138,7 +138,8 @@ def cold_start(curves, ratio, constants, build, vmid, precharge_ohm, start_phase
     """Reset to lock: precharge, band search, release and lock detection; returns the time (s) and the band.
 
     build(curve, band) gives the plant of the band at its table current. The divider's phase at release
-    is unknown, so the worst of start_phases evenly spread phases is taken.
+    is unknown, so the worst of start_phases evenly spread phases is taken. Lock windows run back to back
+    from release, with no wait for acquisition.
     """
     period = 1 / build(curves[0], 0).ref_hz
     search = constants["BandBits"] * (constants["BandSettleCycles"] + constants["BandCountCycles"])
@@ -158,7 +159,7 @@ def cold_start(curves, ratio, constants, build, vmid, precharge_ohm, start_phase
 
         # most starts lock within a few microseconds, so try a short run before the whole limit
         locked = None
-        for stop in sorted({min(limit, release + FIRST_TRY), limit}):
+        for stop in sorted({min(limit, release + extra) for extra in TRIES} | {limit}):
             reference = period * (1 + np.arange(int((stop - release) / period)))
             record = SampledLoop(plant).run(stop - release, reference, start, divider_phase=phase)
             locked = lock_detect(record.feedback + release, release, stop, period, constants)

@@ -8,10 +8,10 @@ import numpy as np
 
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-    from pllbench import pfd, pump, ring, sensitivity
+    from pllbench import pfd, pump, ring
     from pllbench.common import ROOT
 else:
-    from . import pfd, pump, ring, sensitivity
+    from . import pfd, pump, ring
     from .common import ROOT
 
 sys.path.insert(0, str(ROOT))
@@ -24,6 +24,7 @@ TARGETS = {"3p0": 3.0e9, "4p0": 4.0e9, "4p5": 4.5e9}
 JITTER_RATIO = 16
 SUPPLY_STEP_SHARE = 0.05
 STANDDOWN_STEP_V = 0.07
+SHORTEST_CROSSING = 1e-6
 
 # The precharge divider's two 600 ohm resistors drive vmid through 300 ohm in series with the switch.
 DIVIDER_OHM = 300.0
@@ -70,6 +71,16 @@ def loop_rows(ctx, figures, curves, table):
         say(f"{name}: N = {point['ratio']}, band {point['band']}, vctrl {point['lock_v']:.3f} V, "
             f"K {point['gain_per_v']:.2f} /V, bandwidth {point['bandwidth_hz'] / 1e6:.2f} MHz, "
             f"phase margin {point['phase_margin_deg']:.1f} deg, crossover {point['crossover_hz'] / 1e6:.2f} MHz")
+
+    # the same figures on the bands that band search picks, for comparison
+    vmid = figure(figures, "filter_vmid_v", positive=True)
+    picked = [point for point in points
+              if point["band"] == cases.band_search(curves, point["ratio"], package, vmid, package["RefMhz"] * 1e6)]
+    if picked:
+        say(f"on the bands that band search picks: bandwidth {min(p['bandwidth_hz'] for p in picked) / 1e6:.2f} to "
+            f"{max(p['bandwidth_hz'] for p in picked) / 1e6:.2f} MHz, phase margin at least "
+            f"{min(p['phase_margin_deg'] for p in picked):.1f} deg, K {min(p['gain_per_v'] for p in picked):.2f} to "
+            f"{max(p['gain_per_v'] for p in picked):.2f} /V")
     return {
         "bandwidth_min_mhz": worst["bandwidth_min"]["bandwidth_hz"] / 1e6,
         "bandwidth_max_mhz": worst["bandwidth_max"]["bandwidth_hz"] / 1e6,
@@ -181,7 +192,8 @@ def modulator_cases(ctx, figures, table, crossing):
 
     for label, stand_down in (("standdown", True), ("no_standdown", False)):
         result = cases.supply_step(coded, guard_of(figures, stand_down), STANDDOWN_STEP_V)
-        say(f"{STANDDOWN_STEP_V * 1e3:.0f} mV supply step at code 15, guard {label.replace('_', ' ')}: "
+        say(f"{STANDDOWN_STEP_V * 1e3:.0f} mV supply step at code 15, guard {'with' if stand_down else 'without'} "
+            f"stand-down: "
             f"phase error peaks at {result['error_ps']:.0f} ps, {result['holds']} holds, "
             f"{result['slips']} slipped cycles, {result['final_ps']:.2f} ps over the last 20 cycles")
         found[f"model_step70_{label}_error_ps"] = result["error_ps"]
@@ -190,7 +202,15 @@ def modulator_cases(ctx, figures, table, crossing):
 
 
 def crossing_time(figures):
-    """The fastest plate crossing, 10% to 90%, stretched to the whole swing"""
+    """The fastest plate crossing, 10% to 90% stretched to the whole swing, or the shortest crossing allowed.
+
+    The modulator's crossing deck is not part of the block bench, and it stops with 'timestep too
+    small' at ff and 105 C, so without its figures the cases take the 1 us minimum, the fastest and
+    worst crossing.
+    """
+    if "modulator_rise_us" not in figures and "modulator_fall_us" not in figures:
+        say(f"plate crossing not measured in this bench: the cases take the {SHORTEST_CROSSING * 1e6:g} us minimum")
+        return SHORTEST_CROSSING
     return min(figure(figures, "modulator_rise_us", positive=True),
                figure(figures, "modulator_fall_us", positive=True)) * 1e-6 / 0.8
 
@@ -205,9 +225,7 @@ def blocks(ctx, figures):
     found |= cold_start_row(ctx, figures, curves, table)
     found |= spur_row(ctx, figures, table)
     found |= jitter_row(ctx, figures, table)
-
-    modulator = sensitivity.measure_modulator(ctx)
-    found |= modulator_cases(ctx, figures, table, crossing_time(modulator))
+    found |= modulator_cases(ctx, figures, table, crossing_time(figures))
     return found
 
 
@@ -219,7 +237,6 @@ def holdover_measure(ctx):
     figures |= pfd.measure(ctx)
     band, volts, gain = ring.lock_fit(ctx, 4.0)
     figures |= {"band_4p0": band, "vctrl_lock_4p0": volts, "k_per_v_4p0": gain}
-    figures |= sensitivity.measure_modulator(ctx)
     return figures
 
 
@@ -235,11 +252,11 @@ def holdover(ctx, figures):
         f"at {guard.ret_a * 1e6:.2f} uA against {plant.icp_dn_a * 1e6:.2f} uA of dn, K {plant.gain_per_v:.3f} /V")
 
     steady = cases.holdover(plant, guard)
-    crossing = crossing_time(figures)
-    drift = plant.cu_f * figure(figures, "modulator_hold_drift_mv") * 1e-3 / (sensitivity.HOLD_STOP - sensitivity.HOLD_START - 100e-9)
-    moving = cases.holdover_mid_crossing(plant, guard, constants(), crossing, drift)
-    for label, result in (("steady lock", steady), ("start of a plate crossing", moving)):
-        say(f"reference lost in {label}: worst period {result['worst_period']} at {result['drift_pct']:.3f}%, "
+
+    # a held plate's drift is measured only by the crossing deck, which does not run here
+    moving = cases.holdover_mid_crossing(plant, guard, constants(), crossing_time(figures))
+    for label, result in (("in steady lock", steady), ("at the start of a plate crossing", moving)):
+        say(f"reference lost {label}: worst period {result['worst_period']} at {result['drift_pct']:.3f}%, "
             f"{result['errors_pct'][-1]:+.3f}% after 10 us")
     worse = max(steady["drift_pct"], moving["drift_pct"])
     return {"holdover_drift_pct": worse, "model_holdover_steady_pct": steady["drift_pct"],
