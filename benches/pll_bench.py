@@ -46,12 +46,12 @@ def blocks(ctx):
     os.nice(5)
 
     # The fast corner at 105 C exists for the holdover row alone, so it measures only what the
-    # phase-domain model's holdover run takes: leakage, pump and guard, K at 4.0 GHz and the plate crossing.
+    # phase-domain model's holdover run takes: leakage, pump and guard, and K at 4.0 GHz.
     if ctx.corner == "ff" and ctx.temp == 105:
-        print("# ff at 105 C serves the holdover row: held leakage, guard timing, K and plate crossing for the model")
+        print("# ff at 105 C serves the holdover row: held leakage, guard timing and K for the model")
         figures |= step("pump held, leakage", pump.pump_hold, ctx)
         report(figures)
-        found = step("pump, guard, lock point and plate crossing for holdover", model_rows.holdover_measure, ctx)
+        found = step("pump, guard and lock point for holdover", model_rows.holdover_measure, ctx)
         report(found)
         figures |= found
         found = step("phase-domain model, holdover", model_rows.holdover, ctx, figures)
