@@ -5,7 +5,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .plant import ModelError, number
+from .measure import phase_errors
+from .plant import ModelError, figure, number
 
 NODES, WEIGHTS = np.polynomial.legendre.leggauss(8)
 LONGEST_PIECE = 2e-9
@@ -32,7 +33,6 @@ class Guard:
     @classmethod
     def from_figures(cls, figures, ret_a, stand_down=False):
         """Guard timing from pfd.measure; the PFD's own delay from fb to dn is taken off every time"""
-        from .plant import figure
         hold = figure(figures, "guard_hold_ns", positive=True) * 1e-9
         pumped = figure(figures, "guard_pumped_ns", positive=True) * 1e-9
         late = figure(figures, "guard_late_ns", positive=True) * 1e-9
@@ -117,7 +117,7 @@ class SampledLoop:
         return guess
 
     def run(self, stop, reference, vctrl, top=None, divider_phase=0.0, supply_steps=(), plates=(), samples=(),
-            loss_hold=INFINITY, armed=True, precharge=None):
+            loss_hold=INFINITY, armed=True):
         """Simulate from t = 0 to stop.
 
         reference: rising edge times of the reference. divider_phase: output cycles already counted
@@ -276,7 +276,6 @@ class SampledLoop:
 
 def errors_by_reference(record):
     """fb minus the nearest reference edge, for every reference edge: positive when fb lags"""
-    from .measure import phase_errors
     return phase_errors(record.reference, record.feedback)
 
 
