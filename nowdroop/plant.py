@@ -1,7 +1,7 @@
 """Loop plant: oscillator, pump and filter"""
 
 import math
-from dataclasses import dataclass, field, fields
+from dataclasses import dataclass, fields
 from functools import cached_property
 
 import numpy as np
@@ -147,7 +147,6 @@ class Plant:
     held_leak_a: float = 0.0
     s0: float = 0.0
     temp_c: float = 25.0
-    extra: dict = field(default_factory=dict)
 
     def __post_init__(self):
         if int(self.ratio) != self.ratio or not 1 <= self.ratio <= 64:

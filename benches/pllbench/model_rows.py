@@ -17,11 +17,10 @@ else:
 sys.path.insert(0, str(ROOT))
 from nowdroop import cases, noise  # noqa: E402
 from nowdroop.controller import constants  # noqa: E402
-from nowdroop.plant import Exponential, ModelError, Plant, figure, passives, pump_current, ring_curves  # noqa: E402
+from nowdroop.plant import Exponential, Plant, figure, passives, pump_current, ring_curves  # noqa: E402
 from nowdroop.sampled import Guard  # noqa: E402
 
 TARGETS = {"3p0": 3.0e9, "4p0": 4.0e9, "4p5": 4.5e9}
-JITTER_RATIO = 16
 SUPPLY_STEP_SHARE = 0.05
 STANDDOWN_STEP_V = 0.07
 SHORTEST_CROSSING = 1e-6
