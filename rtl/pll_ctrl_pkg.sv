@@ -24,7 +24,8 @@ package pll_ctrl_pkg;
   // acquisition that never locks restarts the search
   localparam int unsigned AcquireTimeoutCycles = 4096;
 
-  // loss and return of the reference
+  // loss and return of the reference; the Gray count crosses into fb_clk through RefSyncStages flops
+  localparam int unsigned RefSyncStages = 2;
   localparam int unsigned RefLossFbCycles = 4;
   localparam int unsigned RefReturnCycles = 256;
 
