@@ -5,6 +5,7 @@ from dataclasses import dataclass, fields
 from functools import cached_property
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
 
 REF_HZ = 250e6
 ICP_UNIT_A = 7.5e-6
@@ -77,33 +78,45 @@ class Exponential:
 
 
 class Curve:
-    """ln f through three measured points of a band, quadratic inside and straight beyond the ends"""
+    """ln f through the measured points of a band, straight beyond the ends.
+
+    Three points give a quadratic. More points give a monotone cubic (PCHIP) in ln f, because the
+    ring's tuning is S-shaped over the pump's window and a quadratic through three points misses
+    K at the lock points by about 20% there.
+    """
 
     def __init__(self, volts, hz):
         volts = [number("tuning voltage", value) for value in volts]
         hz = [number("tuning frequency", value, positive=True) for value in hz]
-        if len(volts) != 3 or len(hz) != 3:
-            raise ModelError("a tuning curve takes exactly three points")
-        if not volts[0] < volts[1] < volts[2]:
+        if len(volts) != len(hz) or len(volts) < 3:
+            raise ModelError(f"a tuning curve takes three or more points, not {len(volts)} voltages "
+                             f"and {len(hz)} frequencies")
+        if any(lower >= upper for lower, upper in zip(volts, volts[1:])):
             raise ModelError(f"tuning voltages {volts} do not rise")
-        if not hz[0] < hz[1] < hz[2]:
+        if any(lower >= upper for lower, upper in zip(hz, hz[1:])):
             raise ModelError(f"tuning frequencies {hz} do not rise with the voltage")
-        self.low, self.high = volts[0], volts[2]
-        self.poly = np.polyfit(volts, np.log(hz), 2)
-        self.slope = np.polyder(self.poly)
-        if min(np.polyval(self.slope, self.low), np.polyval(self.slope, self.high)) <= 0:
+        self.low, self.high = volts[0], volts[-1]
+        if len(volts) == 3:
+            poly = np.polyfit(volts, np.log(hz), 2)
+            self._value = lambda v: np.polyval(poly, v)
+            self._slope = lambda v: np.polyval(np.polyder(poly), v)
+        else:
+            spline = PchipInterpolator(volts, np.log(hz))
+            self._value = spline
+            self._slope = spline.derivative()
+        if min(self._slope(self.low), self._slope(self.high)) <= 0:
             raise ModelError("the fitted tuning curve is not monotonic over the window")
 
     def _log(self, volts):
         volts = np.asarray(volts, dtype=float)
         clipped = np.clip(volts, self.low, self.high)
-        return np.polyval(self.poly, clipped) + np.polyval(self.slope, clipped) * (volts - clipped)
+        return self._value(clipped) + self._slope(clipped) * (volts - clipped)
 
     def frequency(self, volts):
         return np.exp(self._log(volts))
 
     def gain(self, volts):
-        return float(np.polyval(self.slope, np.clip(volts, self.low, self.high)))
+        return float(self._slope(np.clip(volts, self.low, self.high)))
 
     def voltage(self, hz):
         """Control voltage for hz, or None outside the curve's window"""
@@ -118,11 +131,20 @@ class Curve:
 
 
 def ring_curves(figures, low, high):
-    """Tuning curve of every band from the ring bench's figures at the window's bottom, middle and top"""
-    volts = (low, 0.5 * (low + high), high)
+    """Tuning curve of every band from the ring bench's grid points, or from the window's bottom, middle and top"""
+    if "tuning_point0_v" in figures:
+        count = sum(1 for index in range(32) if f"tuning_point{index}_v" in figures)
+        volts = [figure(figures, f"tuning_point{index}_v") for index in range(count)]
+        if abs(volts[0] - low) > 1e-6 or abs(volts[-1] - high) > 1e-6:
+            raise ModelError(f"tuning grid {volts[0]:.3f} to {volts[-1]:.3f} V is not the window "
+                             f"{low:.3f} to {high:.3f} V")
+        points = [f"point{index}" for index in range(count)]
+    else:
+        volts = (low, 0.5 * (low + high), high)
+        points = ("low", "centre", "high")
     curves = {}
     for band in range(8):
-        hz = [figure(figures, f"band{band}_{point}_ghz", positive=True) * 1e9 for point in ("low", "centre", "high")]
+        hz = [figure(figures, f"band{band}_{point}_ghz", positive=True) * 1e9 for point in points]
         curves[band] = Curve(volts, hz)
     return curves
 

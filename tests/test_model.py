@@ -336,3 +336,32 @@ def test_reference_edges_and_slips():
     assert edges == pytest.approx([1e-9, 5e-9, 9e-9, 13e-9, 17e-9])
     assert SampledLoop._fb_slips(edges, edges + 0.1e-9) == 0
     assert SampledLoop._fb_slips(edges, np.sort(np.append(edges, 9.5e-9))) == 1
+
+
+def test_five_point_curve_follows_an_s_shaped_tuning():
+    volts = [0.15, 0.27, 0.38, 0.50, 0.62]
+
+    # K of 3.5 /V up to 0.45 V, then 0.9 /V, as the ring's tuning flattens at the top of the window
+    def log_hz(v):
+        return math.log(3e9) + 3.5 * (min(v, 0.45) - 0.38) + 0.9 * max(v - 0.45, 0.0)
+
+    curve = Curve(volts, [math.exp(log_hz(v)) for v in volts])
+    assert curve.gain(0.33) == pytest.approx(3.5, rel=0.08)
+    assert curve.gain(0.58) == pytest.approx(0.9, rel=0.25)
+    assert curve.voltage(3e9) == pytest.approx(0.38, abs=1e-6)
+    assert curve.voltage(1e9) is None
+
+
+def test_ring_curves_take_every_grid_point():
+    volts = [0.15, 0.27, 0.38, 0.50, 0.62]
+    figures = {f"tuning_point{index}_v": value for index, value in enumerate(volts)}
+    for band in range(8):
+        for index, value in enumerate(volts):
+            figures[f"band{band}_point{index}_ghz"] = (2.0 + 0.4 * band) * math.exp(4.0 * (value - 0.38))
+    curves = ring_curves(figures, 0.15, 0.62)
+    assert curves[3].gain(0.38) == pytest.approx(4.0, rel=0.01)
+    with pytest.raises(ModelError):
+        ring_curves(figures, 0.145, 0.62)
+    del figures["band5_point2_ghz"]
+    with pytest.raises(ModelError):
+        ring_curves(figures, 0.15, 0.62)

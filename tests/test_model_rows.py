@@ -84,15 +84,13 @@ def test_partial_noise_sources_raise():
         model_rows.noise_sources({"ring_phase_white_rad2hz": 1e3})
 
 
-def test_jitter_row_when_sources_are_measured(ctx, tmp_path, monkeypatch):
-    monkeypatch.setattr(model_rows, "ROOT", tmp_path)
-    (tmp_path / "doc" / "plots").mkdir(parents=True)
+def test_jitter_row_when_sources_are_measured(ctx):
     figures = synthetic_figures() | {"ring_phase_white_rad2hz": 1e3, "ring_flicker_corner_hz": 1e5,
                                      "vco_bias_noise_white_v2hz": 8.4e-18, "vco_bias_flicker_corner_hz": 1e6,
                                      "pump_noise_white_a2hz": 1e-24, "pump_flicker_corner_hz": 1e5}
     found = model_rows.jitter_row(ctx, figures, [4] * 8)
     assert 0 < found["jitter_rms_ps"] < 100
-    assert (tmp_path / "doc" / "plots" / "phase_noise_tt.png").exists()
+    assert (ctx.dir / "phase_noise_tt.png").exists()
 
 
 def test_crossing_time():

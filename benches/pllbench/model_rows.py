@@ -165,9 +165,9 @@ def jitter_row(ctx, figures, table):
     rms = noise.jitter(plant, sources)
     for name, value in rms.items():
         say(f"jitter from {name}: {value * 1e12:.3f} ps rms (model estimate)")
-    path = ROOT / "doc" / "plots" / f"phase_noise_{ctx.corner}.png"
+    path = ctx.dir / f"phase_noise_{ctx.corner}.png"
     noise.plot(plant, sources, path, f"Phase noise at 4.0 GHz, {ctx.corner}, model estimate (bench blocks)")
-    say(f"phase noise by source plotted in {path.relative_to(ROOT)}")
+    say(f"phase noise by source plotted in {path}")
     return {"jitter_rms_ps": rms["total"] * 1e12}
 
 

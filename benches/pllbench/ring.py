@@ -141,7 +141,11 @@ def measure_ring(ctx, low=LOCK_LOW, high=LOCK_HIGH):
         "band_overlap_pct": waveform.band_overlap_pct([(curve[0], curve[-1]) for curve in curves.values()]),
         "ring_fmax_ghz": tuning[(7, ctx.vdd, 1.0)]["frequency"] / 1e9,
     }
+    for index, vctrl in enumerate(grid):
+        figures[f"tuning_point{index}_v"] = float(vctrl)
     for band in BANDS:
+        for index in range(len(grid)):
+            figures[f"band{band}_point{index}_ghz"] = curves[band][index] / 1e9
         figures[f"band{band}_low_ghz"] = curves[band][0] / 1e9
         figures[f"band{band}_centre_ghz"] = float(np.exp(np.interp(centre, grid, np.log(curves[band])))) / 1e9
         figures[f"band{band}_high_ghz"] = curves[band][-1] / 1e9
