@@ -167,3 +167,63 @@ Loop bench: no analysis time in the log
 ---------------------------------------
 
 The loop decks asked ngspice for ``rusage totaltime``, which ngspice 45 does not print, so the first swap run simulated to the end and then stopped the bench with "printed 0 analysis times". The decks now ask for ``rusage time``, whose "Total analysis time" line the bench reads; a unit test holds the parser to one value. Shown by the swap run of step 0 at tt.
+
+Loop: first up pulses carried no current
+----------------------------------------
+
+The settling run's error grew from 227 ps to 251 ps over four reference cycles before it turned, and the swap sequence showed the same from step 2 on (pump and bias on transistors). The pump's replica amplifier charges Cvbp (1 pF, to the supply) from its 7.5 uA tail. From the ``uic`` start the supply ramp lifted vbp to the supply, and vbp then slewed at about 7 mV/ns, so it reached its operating point (0.44 V at tt) about 22 ns after the divider's reset release. Until then the up pulses carried almost no current while the dn reset pulses carried the full current, and vctrl fell by 0.3 mV. On the chip the sequencer allows 1 us for bias and precharge, so the pump is unchanged. The loop decks now start the bias and pump from their own operating point at the corner, and the run follows a linear loop of the measured gain, pump current and filter from the first cycle (start 235.9 ps, 216.4 ps after one cycle at tt). Shown by swap step 2 and the settling runs at every corner, and by ``loop.model_error_pct``.
+
+Guard: no operating point with the stand-down flop
+--------------------------------------------------
+
+With the stand-down flop armed from t = 0, the guard deck of the PFD bench found no operating point at ss and 0 C ("timestep too small" after gmin and source stepping), because an armed flop holds either state. The run now starts disarmed and arms at 0.5 ns, as the guard does on the chip. Shown by the PFD bench at ss and 0 C.
+
+vco_bias: input noise over its budget
+-------------------------------------
+
+The first vco_bias gave 7.7 nV/rtHz at 1 MHz at tt and 9.6 at ss_wire2x (across vbn and vbp, at the 4.0 GHz lock point). Its input device carried 0.4 mA, and the pmos diode and the half-current vbn mirror added almost as much noise as the input. Every device was scaled by 12 at the same current density, and the mirror now carries the full input current. The input noise is at most 2.47 nV/rtHz at every corner and the ring's tuning is unchanged, for 3.0 to 6.6 mW. Shown by the noise step of the block bench at every corner.
+
+Noise bench: input current read as 1.2 nA
+-----------------------------------------
+
+With the ring at its DC point in the same deck, the operating point is only good to about 1 nA at vctrl, and a second vco_bias in that deck read 1.0 nA as well. The input current is now taken from vco_bias alone (36 pA at ss). Shown by the noise step at ss.
+
+Noise bench: spectra not found after .noise
+-------------------------------------------
+
+ngspice answered "no such vector inoise_spectrum", because after ``.noise`` the current plot is the integrated-noise plot. The spectra are now written by plot name. Shown by the noise step at tt.
+
+Noise bench: kicks bunched in phase
+-----------------------------------
+
+Kick phases stepped by a fixed share of the nominal cycle fell into three groups when the ring ran away from 4.0 GHz, so the impulse sensitivity function was sampled at three phases. Golden-ratio phase steps spread them over the cycle. Shown by the noise step at tt.
+
+Model: loop step response overflowed
+------------------------------------
+
+Closing the loop on the Pade delay's polynomials in seconds spans about 60 decades, and python-control's step response overflowed. The response is now taken with time in nanoseconds, and it matches the sampled loop within 5% of a 20 ps step at mid-period. Shown by ``tests/test_model.py``.
+
+Model: three points do not follow the tuning curve
+--------------------------------------------------
+
+A quadratic in ln f through the window's bottom, middle and top gave K 18 to 21% under the gain measured directly at the lock points at tt, because the ring's tuning is S-shaped over the pump's window. The ring bench now prints every point of its five-point grid, and the model takes a monotone cubic through them (K 5 to 18% off the directly measured gain at the three lock points over the corners). Shown by ``model_gain_curve_error_pct`` of the block bench.
+
+Loop: bandwidth and margin collapse at the top of the pump window
+-----------------------------------------------------------------
+
+The ring's tuning flattens above about 0.5 V: K is about 3.3 /V at 0.15 V, 4.5 to 5.5 /V near 0.3 V and below 1 /V near 0.58 V. A band that locks its N near the window's top (band 0 at N = 16 and 0.585 V at tt) gives a closed-loop bandwidth of 1.9 MHz and 45 degrees of margin, and 1.1 MHz and 40 degrees at ss_wire2x. The bands that band search picks stay at 6.5 to 13.2 MHz and at least 61 degrees. This is not mended; the rows bandwidth_low and phase_margin stay open. Shown by the model step of the block bench at every corner.
+
+Controller: loss of reference at reset went unseen
+--------------------------------------------------
+
+Bias was enabled by a ref_clk flop, so a reference missing from the moment reset was released left the ring stopped. With no fb edges, ref_monitor could never declare the loss, and the output was never parked. Bias now follows the release of rst_ni, so fb runs and the monitor works before the first reference edge. Shown by ``reference_lost_in_precharge`` in the logic bench.
+
+Controller: spurious loss of lock after holdover
+------------------------------------------------
+
+The fb window kept its snapshot from before a loss. The first window after the reference returned counted every fb edge of the loss, and lock dropped after each holdover. Windows now restart after a loss, and snapshots from the old window are ignored. Shown by ``reference_lost_in_locked`` in the logic bench.
+
+Controller: a second loss at the moment of return held the pump
+---------------------------------------------------------------
+
+When the reference stopped again just as the first loss cleared, the reference-side return flag stayed set. It masked the loss and stopped the new return count, so hold never cleared, and the fb side could also clear the new loss from the old verdict. Each loss now carries an epoch bit: a return clears and masks only its own epoch, and a newer epoch restarts the count. Shown by ``reference_lost_again_on_return`` in the logic bench.
