@@ -74,8 +74,8 @@ def blocks(ctx):
     report(found)
     figures |= found
 
-    # PLL power at 4.0 GHz, as the sum of each block's supply power measured on transistors
-    # in its own bench at that operating point; the modulator, guard and filter draw leakage only
+    # PLL power at 4.0 GHz from the whole PLL on transistors in lock, with the sum of each block's
+    # supply power in its own bench as a cross-check; the modulator, guard and filter draw leakage only
     parts = {
         "ring_power_mw_4p0": figures["ring_power_mw_4p0"],
         "vco_bias_power_mw_4p0": figures["vco_bias_power_mw_4p0"],
@@ -84,20 +84,24 @@ def blocks(ctx):
         "divider_power_mw": figures["divider_power_uw"] / 1e3,
         "switch_power_mw": figures["switch_power_uw"] / 1e3,
     }
-    found = {"power_mw": sum(parts.values())}
-    print("# power_mw is the sum of " + ", ".join(parts))
+    found = {"power_sum_mw": sum(parts.values())}
+    print("# power_sum_mw is the sum of " + ", ".join(parts))
+    if ctx.corner == "tt":
+        band, vctrl = lock_points(figures)["4p0"]
+        found["power_mw"] = step("PLL power in lock on transistors", loop.power, ctx, band, vctrl)
+        print(f"# power_mw is the supply power of the whole PLL on transistors in lock at 4.0 GHz (band {band}, "
+              f"vctrl {vctrl:.3f} V), over the last two of {loop.POWER_CYCLES} reference cycles")
     report(found)
-    return figures | found
+    figures |= found
+
+    figures["cpu_s"] = ctx.cpu_since(0)
+    report({"cpu_s": figures["cpu_s"]})
+    return figures
 
 
 def closed_loop(ctx):
-    # The settling run and the ten transistor cycles take 22 to 35 minutes of CPU each a
-    # corner, so CI runs the loop at tt alone; signoff/pending says so under lock_corners.
-    if ctx.corner != "tt":
-        print(f"# the closed loop is run at tt only; at {ctx.corner} its rows stay open on signoff/pending")
-        return {}
-
     band, vctrl, gain = step("lock point and gain at 4.0 GHz", ring.lock_fit, ctx, 4.0)
+    print(f"# stand-in fitted at {ctx.corner}: band {band}, lock voltage {vctrl:.4f} V, K {gain:.3f} /V", flush=True)
     report({"band": band, "vctrl_preset_v": vctrl, "gain_per_v": gain})
 
     # The whole loop on transistors takes over 30 minutes a corner, so two runs serve in
@@ -120,7 +124,9 @@ def closed_loop(ctx):
         # wrong way stops the bench, and with it every figure of the loop.
         found = cycles.result()
     report(found)
-    return figures | found
+    total = {"cpu_s": ctx.cpu_since(0)}
+    report(total)
+    return figures | found | total
 
 
 def main():

@@ -163,3 +163,50 @@ def worst(values, pick):
         raise MeasurementError("no values, or a value that is not finite")
     choose = max if pick == "highest" else min
     return choose(items, key=lambda item: item[1])
+
+
+def static_phase_offset(errors, count):
+    """Mean signed phase error over the last count entries: positive when fb lags"""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or count < 1 or len(errors) < count:
+        raise MeasurementError(f"need {count} values, have {errors.size}")
+    if not np.all(np.isfinite(errors[-count:])):
+        raise MeasurementError("an error value is not finite")
+    return float(np.mean(errors[-count:]))
+
+
+def _last_cycles(time, edges, count):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or count < 1 or len(edges) < count + 1:
+        raise MeasurementError(f"need {count + 1} reference edges, have {edges.size}")
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasurementError("reference edges must be finite and rise")
+    edges = edges[-count - 1:]
+    if edges[0] < time[0] or edges[-1] > time[-1]:
+        raise MeasurementError("the last reference cycles lie outside the record")
+    return edges
+
+
+def ripple_peak_to_peak(time, signal, edges, count):
+    """Largest peak-to-peak swing of the signal within one reference cycle, over the last count cycles"""
+    time, signal = _trace(time, signal)
+    edges = _last_cycles(time, edges, count)
+    swings = []
+    for start, stop in zip(edges, edges[1:]):
+        inside = (time > start) & (time < stop)
+        values = np.concatenate([np.interp([start, stop], time, signal), signal[inside]])
+        swings.append(values.max() - values.min())
+    return float(max(swings))
+
+
+def ripple_fundamental(time, signal, edges, count, points=400):
+    """Amplitude of the signal at the reference frequency over the last count cycles, from a sine fit.
+
+    The fit removes an offset and a linear drift. The record is resampled evenly first, because a
+    simulator's time points crowd around the edges and would weight them over the rest of the cycle.
+    """
+    time, signal = _trace(time, signal)
+    edges = _last_cycles(time, edges, count)
+    frequency = count / (edges[-1] - edges[0])
+    grid = np.linspace(edges[0], edges[-1], points * count, endpoint=False)
+    return float(abs(sine_fit(grid, np.interp(grid, time, signal), frequency)))

@@ -372,11 +372,26 @@ def test_ring_without_a_band_for_a_target_raises(ctx, monkeypatch):
 
 
 @pytest.mark.parametrize("target_ghz, band", [(3.0, 1), (4.0, 2), (4.5, 3)])
-def test_ring_lock_point_from_three_points_and_a_refinement(ctx, monkeypatch, target_ghz, band):
+def test_ring_lock_point_from_the_band_centres_and_two_refinements(ctx, monkeypatch, target_ghz, band):
     monkeypatch.setattr(ring, "_run", RISING_GAIN.run)
     found_band, voltage = ring.lock_point(ctx, target_ghz)
     assert found_band == band
     assert voltage == pytest.approx(RISING_GAIN.lock(band, target_ghz * 1e9), abs=1e-9)
+
+
+@pytest.mark.parametrize("model", [RISING_GAIN, FALLING_GAIN])
+def test_ring_lock_fit_gives_the_band_gain(ctx, monkeypatch, model):
+    monkeypatch.setattr(ring, "_run", model.run)
+    band, voltage, gain = ring.lock_fit(ctx, 4.0)
+    assert gain == pytest.approx(model.gains[band], rel=1e-9)
+    assert voltage == pytest.approx(model.lock(band, 4.0e9), abs=1e-9)
+
+
+@pytest.mark.parametrize("target_ghz", [40.0, 0.4])
+def test_ring_lock_fit_out_of_reach_raises(ctx, monkeypatch, target_ghz):
+    monkeypatch.setattr(ring, "_run", RISING_GAIN.run)
+    with pytest.raises(SimulationError):
+        ring.lock_fit(ctx, target_ghz)
 
 
 # period sensitivity to the supply
@@ -691,9 +706,11 @@ def test_pump_currents_reject_a_failed_measure(ctx):
 
 def fake_loop(ctx, errors, vctrl_final=0.36, probe_edges=True, power_up=()):
     """Reference edges from the deck and fb edges a set error after each"""
-    feedback_start = 35e-9
+    feedback_start = loop.RESET_RELEASE + 5e-9
 
     def simulate(name, body, timeout=3600):
+        if name.endswith("_preset"):
+            return PRESET_TEXT
         pulse = re.search(r"pulse\(\S+ \S+ (\d+)p ", body)
         first = float(pulse.group(1)) * 1e-12 if pulse else 0.0
         stop = float(re.search(r"(?m)^tran \S+ (\S+)", body).group(1))
@@ -725,6 +742,19 @@ def fake_loop(ctx, errors, vctrl_final=0.36, probe_edges=True, power_up=()):
 
 
 ANALYSIS_SECONDS = 12.5
+PRESET_TEXT = """xbias.gate = 2.68e-01
+xpump.vbp = 4.397e-01
+xfilter.vmid = 3.508e-01
+xmod.vbn = 2.284e-01
+xguard.startb = 7.0e-01
+iref = 2.775e-01
+hold = 0.0e+00
+ret = 0.0e+00
+vdd = 7.0e-01
+up = 0.0e+00
+vctrl = 3.5e-01
+vsupply#branch = -1.586e-04
+"""
 
 
 def loop_run(ctx, errors, **options):
@@ -747,7 +777,7 @@ def test_loop_phase_error_figures(ctx, ripple):
     assert figures["phase_error_ps"] == pytest.approx(2.0, abs=0.01)
     assert figures["vctrl_final_v"] == pytest.approx(0.36)
     assert figures["cycles"] == 60
-    assert figures["cpu_s"] == ANALYSIS_SECONDS
+    assert figures["settling_cpu_s"] == ANALYSIS_SECONDS
     assert traces["errors"][0] > 0
 
 
@@ -760,7 +790,7 @@ def test_loop_phase_error_with_fb_leading(ctx):
 
 
 def test_loop_ignores_power_up_edges_before_the_reset(ctx):
-    figures, _ = loop_run(ctx, settling_errors(300e-12, 2e-12), power_up=[2e-9, 6.5e-9])
+    figures, _ = loop_run(ctx, settling_errors(300e-12, 2e-12), power_up=[0.5e-9, 1.5e-9])
     assert figures["start_error_ps"] == pytest.approx(313.0, abs=0.01)
     assert figures["cycles"] == 60
 
@@ -805,6 +835,23 @@ def test_transistor_cycles_count_and_correction_sign(start, end, sign):
     assert figures["transistor_cycles"] == 6
     assert figures["transistor_start_error_ps"] == pytest.approx(60.0, abs=0.01)
     assert figures["transistor_vctrl_step_mv"] == pytest.approx(2.0 * sign, abs=1e-3)
+
+
+@pytest.mark.parametrize("lead", [60e-12, -25e-12])
+def test_transistor_cycles_static_phase_offset_and_ripple(lead):
+    data, reference, feedback = transistor_trace([16] * 5, 0.35, 0.35)
+    reference = feedback - lead
+    data["vctrl"] = 0.35 + 0.2e-3 * np.sin(2 * np.pi * data["time"] / loop.REFERENCE_PERIOD + 1.0)
+    figures = loop.transistor_figures(data, reference, feedback, 16, VDD, 1.0)
+    assert figures["static_phase_offset_ps"] == pytest.approx(lead * 1e12, abs=0.01)
+    assert figures["ripple_mv"] == pytest.approx(0.4, rel=1e-3)
+    assert figures["ripple_fundamental_mv"] == pytest.approx(0.2, rel=1e-3)
+
+
+def test_transistor_cycles_ripple_needs_the_last_cycles():
+    data, reference, feedback = transistor_trace([16] * 3, 0.35, 0.352)
+    with pytest.raises(SimulationError):
+        loop.transistor_figures(data, reference, feedback, 16, VDD, 1.0)
 
 
 def test_transistor_cycles_count_a_wrong_division():
@@ -861,10 +908,51 @@ def test_paced_deck_windows_start_before_each_reference_edge():
                      "20p", pace=12e-12)
     window = re.search(r"(?m)^vpace_edges pace_edges 0 pulse\(0 1 (\d+)p 10p 10p (\d+)p (\d+)p\)", body)
     assert window is not None
-    assert [int(value) for value in window.groups()] == [30690, 560, 2000]
+    assert [int(value) for value in window.groups()] == [30690, 280, 2000]
     assert re.search(r"(?m)^bpace pace 0 v = .* time / 12p\)$", body)
     assert re.search(r"(?m)^tran 2p \S+ 0 20p uic$", body)
     assert "pace" not in loop.deck(loop.SETTLING, 5, 4, 16, 0.36, VDD, 30.74e-9, 100e-9, "2p", (4e9, 4.0, 0.36), "5p")
+
+
+@pytest.mark.parametrize("ratio", [16, 12])
+def test_paced_deck_fb_window_opens_around_each_fb_edge(ratio):
+    body = loop.deck(loop.SETTLING, 5, 4, ratio, 0.36, VDD, 30.74e-9, 100e-9, "2p", (4e9, 4.0, 0.36),
+                     "20p", pace=12e-12)
+    expression = re.search(r"(?m)^bpace_fb pace_fb 0 v = (.*)$", body).group(1)
+
+    def window(phase):
+        text = expression.replace("v(xosc.phase)", repr(phase))
+        return eval(text, {"tanh": math.tanh, "cos": math.cos})
+
+    # fb edges of the stand-in at a quarter and three quarters of a division
+    for edge in (ratio / 4, 3 * ratio / 4, ratio + ratio / 4):
+        assert window(edge) > 0.99
+        assert window(edge - 0.15) > 0.9
+        assert window(edge + 0.95) > 0.9
+        assert window(edge - 0.3) < 0.05
+        assert window(edge + 1.1) < 0.05
+        assert window(edge + ratio / 4) < 1e-6
+
+
+def test_preset_nodes_cover_every_preset_block():
+    lines = loop.preset_nodes(PRESET_TEXT, loop.SETTLING)
+    assert "v(xpump.vbp)=0.4397" in lines and "v(vdd)=0.7" in lines and "v(iref)=0.2775" in lines
+    assert "v(up)" not in lines and "v(vctrl)" not in lines and "branch" not in lines
+    assert all(line.startswith(".ic v(") for line in lines.splitlines())
+
+
+def test_preset_nodes_skip_behavioural_blocks():
+    text = "\n".join(line for line in PRESET_TEXT.splitlines() if not line.startswith("xpump."))
+    lines = loop.preset_nodes(text, dict(loop.SETTLING, pump="model"))
+    assert "xpump" not in lines and "v(xbias.gate)=0.268" in lines
+
+
+def test_preset_nodes_without_a_block_raise():
+    text = "\n".join(line for line in PRESET_TEXT.splitlines() if not line.startswith("xmod."))
+    with pytest.raises(SimulationError):
+        loop.preset_nodes(text, loop.SETTLING)
+    with pytest.raises(SimulationError):
+        loop.preset_nodes("Error: no convergence in op\n", loop.SETTLING)
 
 
 def test_settling_run_is_repeated_once_with_a_finer_pace(ctx):

@@ -301,3 +301,85 @@ def test_worst_picks_in_both_orders():
 def test_worst_garbled_input_raises(values, pick):
     with pytest.raises(MeasurementError):
         measure.worst(values, pick)
+
+
+# static phase offset and ripple
+
+def test_static_phase_offset_keeps_the_sign():
+    errors = [100e-12, 40e-12, 12e-12, -4e-12, 8e-12]
+    assert measure.static_phase_offset(errors, 3) == pytest.approx(16e-12 / 3)
+    assert measure.static_phase_offset([-value for value in errors], 3) == pytest.approx(-16e-12 / 3)
+    assert measure.static_phase_offset(errors, 1) == pytest.approx(8e-12)
+
+
+@pytest.mark.parametrize("errors, count", [([1e-12, 2e-12], 3), ([1e-12, NAN], 2), ([1e-12], 0)])
+def test_static_phase_offset_rejects_short_or_bad_input(errors, count):
+    with pytest.raises(MeasurementError):
+        measure.static_phase_offset(errors, count)
+
+
+def ripple_trace(spikes, period=4e-9, cycles=8, step=0.2, offset=0.35, fundamental=0.0):
+    """A control voltage with one spike of the given height early in each cycle, a step after it, and a sine"""
+    time = np.linspace(0, cycles * period, cycles * 2000 + 1)
+    phase = (time % period) / period
+    spike = np.interp(phase, [0, 0.02, 0.04, 0.06, 1], [0, 0, 1, 0, 0])
+    heights = np.asarray(spikes)[np.minimum((time // period).astype(int), len(spikes) - 1)]
+    signal = offset + heights * spike + step * 1e-3 * (time // period)
+    signal = signal + fundamental * np.sin(2 * np.pi * time / period + 0.4)
+    return time, signal, period * np.arange(cycles + 1)
+
+
+def test_ripple_peak_to_peak_takes_the_worst_cycle():
+    spikes = [5e-3, 5e-3, 5e-3, 5e-3, 0.6e-3, 0.9e-3, 0.7e-3, 0.8e-3]
+    time, signal, edges = ripple_trace(spikes, step=0.0)
+    assert measure.ripple_peak_to_peak(time, signal, edges, 4) == pytest.approx(0.9e-3, rel=1e-3)
+    assert measure.ripple_peak_to_peak(time, signal, edges, 2) == pytest.approx(0.8e-3, rel=1e-3)
+    time, signal, edges = ripple_trace(spikes[::-1], step=0.0)
+    assert measure.ripple_peak_to_peak(time, signal, edges, 4) == pytest.approx(5e-3, rel=1e-3)
+
+
+def test_ripple_peak_to_peak_includes_the_step_within_a_cycle():
+    time, signal, edges = ripple_trace([0.0] * 8, step=0.0)
+    signal = signal + 1e-3 * np.where((time % 4e-9) > 2e-9, 1.0, 0.0)
+    assert measure.ripple_peak_to_peak(time, signal, edges, 4) == pytest.approx(1e-3, rel=1e-3)
+
+
+def test_ripple_fundamental_from_a_sine_fit():
+    time, signal, edges = ripple_trace([0.0] * 8, step=0.0, fundamental=0.25e-3)
+    assert measure.ripple_fundamental(time, signal, edges, 4) == pytest.approx(0.25e-3, rel=1e-3)
+    time, signal, edges = ripple_trace([0.0] * 8, step=0.0, fundamental=0.5e-3)
+    assert measure.ripple_fundamental(time, signal, edges, 4) == pytest.approx(0.5e-3, rel=1e-3)
+
+
+def test_ripple_fundamental_of_one_spike_a_cycle():
+    # A triangle of height h and half-base a in each period T has a fundamental of 2 h (a/T) sinc^2(a/T).
+    # The fit's drift term takes about 1% of it here.
+    time, signal, edges = ripple_trace([1e-3] * 8, step=0.0)
+    half = 0.02
+    expected = 2 * 1e-3 * half * np.sinc(half) ** 2
+    assert measure.ripple_fundamental(time, signal, edges, 4) == pytest.approx(expected, rel=3e-2)
+
+
+def test_ripple_fundamental_samples_evenly_on_crowded_points():
+    time, signal, edges = ripple_trace([0.0] * 8, step=0.0, fundamental=0.3e-3)
+    crowded = np.union1d(time, np.linspace(0, 1e-10, 5000) + 4e-9 * np.arange(8)[:, None]).ravel()
+    crowded = np.unique(crowded[crowded <= time[-1]])
+    values = np.interp(crowded, time, signal)
+    assert measure.ripple_fundamental(crowded, values, edges, 4) == pytest.approx(0.3e-3, rel=1e-3)
+
+
+@pytest.mark.parametrize("garble", ["few_edges", "outside", "falling", "nan"])
+def test_ripple_rejects_garbled_input(garble):
+    time, signal, edges = ripple_trace([1e-3] * 8)
+    count = 4
+    if garble == "few_edges":
+        edges = edges[:3]
+    elif garble == "outside":
+        edges = edges + 1e-9
+    elif garble == "falling":
+        edges = edges[::-1]
+    else:
+        signal[100] = NAN
+    for function in (measure.ripple_peak_to_peak, measure.ripple_fundamental):
+        with pytest.raises(MeasurementError):
+            function(time, signal, edges, count)

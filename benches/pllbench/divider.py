@@ -20,6 +20,9 @@ POWER_RATIO = 16
 RESET_RELEASE = 0.2e-9
 EDGE = 12e-12
 
+# two ngspice runs at once, because signoff starts every corner of every bench together
+JOBS = 2
+
 # meas lines may carry "at=" or "from= to=" after the value
 MEAS = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
 
@@ -202,7 +205,8 @@ def measure(ctx):
         raise SimulationError(f"divider does not divide by {POWER_RATIO} at {POWER_GHZ} GHz")
 
     print("divider: highest input frequency per ratio", flush=True)
-    with ThreadPoolExecutor(min(len(RATIOS), os.cpu_count() or 1)) as pool:
+    jobs = int(os.environ.get("DIVIDER_JOBS", min(JOBS, os.cpu_count() or 1)))
+    with ThreadPoolExecutor(jobs) as pool:
         highest = dict(zip(RATIOS, pool.map(lambda ratio: highest_ghz(ctx, ratio), RATIOS)))
 
     print("clock switch: ref, vco, ref, parked", flush=True)

@@ -1,5 +1,6 @@
 """Closed loop from preset codes"""
 
+import math
 import re
 import sys
 from pathlib import Path
@@ -21,9 +22,13 @@ SETTLED_CYCLES = 20
 SETTLING = {"oscillator": "model"}
 
 # The loop starts from uic, because its flops and latches leave the DC operating point
-# without a unique answer. The supplies ramp up over 1 ns, and 30 ns lets the bias and the pump's buffer settle first.
-RESET_RELEASE = 30e-9
-POWER_UP = 1e-9
+# without a unique answer. The bias, pump, filter, guard and modulator do have one, so their
+# nodes are preset from an op run at the lock voltage and the supplies stand at vdd from the
+# start. A 1 ns supply ramp with a 30 ns reset left the pump's vbp 150 mV from its operating
+# point at the first reference edge (parked settling deck at tt and ss), so the up current was
+# still starting while dn already flowed.
+RESET_RELEASE = 5e-9
+PRESET_BLOCKS = {"bias": "xbias", "pump": "xpump", "filter": "xfilter", "modulator": "xmod", "ref_guard": "xguard"}
 
 # Every corner of the reference's pulse lies on a 10 ps grid, because ngspice stopped
 # with "timestep too small" at corners that fell between its steps.
@@ -33,16 +38,24 @@ GRID = 10e-12
 # pulse to PFD input through the kit inverter and ref_buffer, roughly; the probe's lead absorbs the rest
 REFERENCE_DELAY = 25e-12
 TRANSISTOR_CYCLES = 10
+
+POWER_CYCLES = 3
+
+# static phase offset and ripple from the last half of the ten transistor cycles
+LAST_CYCLES = 5
 TRANSISTOR_STEPS = ("2p", "1p")
 
 # The settling run's probe keeps a 5 ps maximum step; the settling run itself is paced: about
-# 1.6 ps through a window from 50 ps before each reference edge (rising and falling) to 530 ps
-# after it, which holds the fb edge over the whole run, and up to 20 ps between windows. A run
+# 1.6 ps through a window from 50 ps before each reference edge (rising and falling) to 250 ps
+# after it, and through a window that follows the stand-in's fb edges from 50 ps before to
+# 250 ps after, and up to 20 ps between windows. The fb window must never be dropped, because
+# a fixed reference window that stopped short of a late fb edge stalled the run there. A run
 # that still stops is repeated once with a finer burst (about 1.1 ps steps in the windows).
 SETTLING_STEP = "5p"
 PACED_STEP = "20p"
 WINDOW_LEAD = 50e-12
-WINDOW = 580e-12
+WINDOW = 300e-12
+FB_WINDOW = (-0.2, 1.0)
 PACE_PERIODS = (12e-12, 8e-12)
 PACE_POWER = 1.5e-9
 
@@ -116,31 +129,100 @@ def ring_start(choice, vdd):
     return f"v(xring.n1)=0 v(xring.n2)={vdd} v(xring.n3)=0 v(xring.n4)={vdd}"
 
 
-def pacing(first_edge, period):
+def pacing(first_edge, period, ratio):
     """Sources that hold the time step near 1.6 ps at power-up and around every reference and fb edge.
 
     The pace node is connected to nothing in the PLL. Its sine burst limits ngspice's step through
     the truncation error of its own capacitor, so the step may grow to the deck's largest between
     edges, where nothing switches. A step of more than a few picoseconds landing on a switching
-    gate stalled ngspice on these models.
+    gate stalled ngspice on these models. The fb window reads the stand-in's phase, in vco cycles,
+    so that it opens before each fb edge; both fb edges fall at ratio/4 modulo ratio/2.
     """
     start = first_edge - WINDOW_LEAD
+    spacing = ratio / 2
+    centre = ratio / 4 + sum(FB_WINDOW) / 2
+    edge = math.cos(math.pi * (FB_WINDOW[1] - FB_WINDOW[0]) / spacing)
+    fb_window = f"0.5 + 0.5 * tanh(300 * (cos(6.2831853 * (v(xosc.phase) - {centre:g}) / {spacing:g}) - {edge:.6f}))"
     return "\n".join([
-        "* time-step pacing (not part of the PLL): bursts at power-up and around each edge",
+        "* time-step pacing (not part of the PLL): bursts at power-up and around each reference and fb edge",
         f"vpace_power pace_power 0 pwl(0 1 {PACE_POWER * 1e9:.3f}n 1 {PACE_POWER * 1e9 + 0.01:.3f}n 0)",
         f"vpace_edges pace_edges 0 pulse(0 1 {start * 1e12:.0f}p 10p 10p {(WINDOW - 20e-12) * 1e12:.0f}p {REFERENCE_PERIOD / 2 * 1e12:.0f}p)",
-        f"bpace pace 0 v = (v(pace_power) + v(pace_edges)) * sin(6.2831853 * time / {period * 1e12:.0f}p)",
+        f"bpace_fb pace_fb 0 v = {fb_window}",
+        "* the union of the three windows, so that overlapping windows do not shrink the step further",
+        "bpace pace 0 v = (1 - (1 - v(pace_power)) * (1 - v(pace_edges)) * (1 - v(pace_fb)))"
+        f" * sin(6.2831853 * time / {period * 1e12:.0f}p)",
         "cpace pace 0 1p",
     ])
 
 
+def preset_deck(choice, icode, vctrl):
+    """Blocks with a unique operating point, idle at the lock voltage, for one op run"""
+    name = {block: block + ("_model" if choice.get(block) == "model" else "") for block in PRESET_BLOCKS}
+    codes = " ".join(f"code{index}" for index in range(15))
+    logic = [line for line in logic_sources(0, icode, 16) if line.split()[1] in PRESET_LOGIC]
+    lines = [
+        "vsupply vdd 0 {vdd}",
+        "vground vss 0 0",
+        f"vcontrol vctrl vss {vctrl}",
+        *logic,
+        "vl_up up vss 0",
+        "vl_upb upb vss {vdd}",
+        "vl_dn dn vss 0",
+        "vl_dnb dnb vss {vdd}",
+        "vl_ref ref vss 0",
+        f"xguard up dn ref arm hold ret vdd vss {name['ref_guard']}",
+        f"xbias en iref vdd vss {name['bias']}",
+        f"xpump up upb dn dnb hold ret icode0 icode1 icode2 iref vctrl vdd vss {name['pump']}",
+        f"xfilter vctrl precharge vdd vss {name['filter']}",
+        f"xmod vctrl {codes} slew mod_hold vdd vss {name['modulator']}",
+        ".option klu",
+        ".control",
+        "op",
+        "print all",
+        ".endc",
+    ]
+    if any(value.endswith("_model") for value in name.values()):
+        lines.insert(0, f".include {BEHAVIOURAL}")
+    return "\n".join(lines)
+
+
+# Every net of the op run is preset but those that the PFD and reference drive in the loop.
+# Under uic a capacitor starts from the preset voltages of its two nodes, so the supply and
+# the logic levels are preset too: a node preset against a supply that starts at 0 is thrown
+# by the supply's own step.
+PRESET_LOGIC = {"en", "arm", "precharge", "slew", "mod_hold", "icode0", "icode1", "icode2",
+                *(f"code{index}" for index in range(15))}
+PRESET_SKIPPED = {"up", "upb", "dn", "dnb", "ref", "vctrl", "vss"}
+NODE_VOLTAGE = re.compile(r"(?m)^\s*([a-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def preset_nodes(text, choice):
+    """.ic lines for every net of the op run on transistors, but those the PFD and reference drive"""
+    skipped = tuple(f"{instance}." for block, instance in PRESET_BLOCKS.items() if choice.get(block) == "model")
+    found = [(node, float(value)) for node, value in NODE_VOLTAGE.findall(text)
+             if node not in PRESET_SKIPPED and not node.startswith(skipped) and not node.startswith("v")
+             or node == "vdd"]
+    wanted = ["vdd", "iref", "hold", "ret"] + [f"{instance}." for block, instance in PRESET_BLOCKS.items()
+                                              if choice.get(block) != "model"]
+    missing = [name for name in wanted if not any(node == name or node.startswith(name) and name.endswith(".")
+                                                  for node, _ in found)]
+    if missing:
+        raise SimulationError(f"the preset op run printed no voltage for {', '.join(missing)}")
+    return "\n".join(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in found[index:index + 8])
+                     for index in range(0, len(found), 8))
+
+
+def presets(ctx, choice, icode, vctrl, name="loop_preset"):
+    return preset_nodes(ctx.simulate(name, preset_deck(choice, icode, vctrl)), choice)
+
+
 def deck(choice, band, icode, ratio, vctrl, vdd, first_edge, stop, step, fit=None, largest="2p", data="loop.dat",
-         pace=None):
+         pace=None, preset=""):
     """Reference through a real edge into ref_buffer; vctrl and the top of C1 preset to the lock voltage"""
     return f"""
-{pacing(first_edge, pace) if pace else ""}
-vsupply vdd 0 pwl(0 0 {POWER_UP} {vdd})
-vspine vdd_spine 0 pwl(0 0 {POWER_UP} {vdd})
+{pacing(first_edge, pace, ratio) if pace else ""}
+vsupply vdd 0 {vdd}
+vspine vdd_spine 0 {vdd}
 vground vss 0 0
 vreference ref_pulse vss pulse({vdd} 0 {first_edge * 1e12:.0f}p {EDGE * 1e12:.0f}p {EDGE * 1e12:.0f}p {(REFERENCE_PERIOD / 2 - EDGE) * 1e12:.0f}p {REFERENCE_PERIOD * 1e12:.0f}p)
 xreference vss vdd ref_pulse ref_source INVx2_ASAP7_75t_R
@@ -148,6 +230,7 @@ cw_ref_pulse ref_pulse vss 0.15f
 cw_ref_source ref_source vss 0.15f
 {top(choice, band, icode, ratio, fit)}
 .ic v(vctrl)={vctrl} v(xfilter.top)={vctrl} {ring_start(choice, vdd)}
+{preset}
 .option method=trap itl1=2000 itl6=500 klu
 .control
 tran {step} {stop} 0 {largest} uic
@@ -160,7 +243,7 @@ wrdata {data} v(ref) v(fb) v(vctrl) i(vsupply) v({"fb" if choice.get("oscillator
 def oscillator_deck(band, ratio, vctrl, vdd, stop, step, data="oscillator.dat"):
     """vco_bias, ring, divider and clock switch alone, with vctrl held, to time the first fb edge"""
     return f"""
-vsupply vdd 0 pwl(0 0 {POWER_UP} {vdd})
+vsupply vdd 0 {vdd}
 vground vss 0 0
 vcontrol vctrl vss {vctrl}
 vreference ref vss 0
@@ -217,8 +300,12 @@ def run(ctx, band, vctrl, icode=4, ratio=16, choice=None, lead=230e-12, cycles=7
     """Closed loop from a phase error of lead (fb lagging); returns its figures and the traces"""
     choice = choice or {}
 
+    # preset the blocks that have an operating point
+    preset = presets(ctx, choice, icode, vctrl)
+
     # find the first fb edge with the reference parked beyond it
-    probe = deck(choice, band, icode, ratio, vctrl, ctx.vdd, 1.0, RESET_RELEASE + 2.5 * REFERENCE_PERIOD, step, fit, largest)
+    probe = deck(choice, band, icode, ratio, vctrl, ctx.vdd, 1.0, RESET_RELEASE + 2.5 * REFERENCE_PERIOD, step, fit, largest,
+                 preset=preset)
     ctx.simulate("loop_probe", probe)
 
     # lead the first fb edge after the reset, so that no fb edge goes unanswered
@@ -227,7 +314,7 @@ def run(ctx, band, vctrl, icode=4, ratio=16, choice=None, lead=230e-12, cycles=7
     # close the loop with the reference leading the first fb edge
     stop = first_edge + cycles * REFERENCE_PERIOD + 1e-9
     text = ctx.simulate("loop", deck(choice, band, icode, ratio, vctrl, ctx.vdd, first_edge, stop, step, fit,
-                                     PACED_STEP if pace else largest, pace=pace))
+                                     PACED_STEP if pace else largest, pace=pace, preset=preset))
     cpu = analysis_seconds(text, "loop")
     data, reference, feedback = edges(ctx, ctx.vdd)
     errors = measure.phase_errors(reference, feedback)
@@ -236,7 +323,7 @@ def run(ctx, band, vctrl, icode=4, ratio=16, choice=None, lead=230e-12, cycles=7
     if len(errors) < SETTLED_CYCLES + 5:
         raise SimulationError(f"only {len(errors)} reference cycles")
     figures = {
-        "cpu_s": cpu,
+        "settling_cpu_s": cpu,
         "start_error_ps": abs(errors[0]) * 1e12,
         "phase_error_ps": measure.settled_error(errors, SETTLED_CYCLES) * 1e12,
         "vctrl_final_v": float(np.mean(data["vctrl"][-200:])),
@@ -264,6 +351,7 @@ def transistor_cycles(ctx, band, vctrl, ratio=16, lead=60e-12, cycles=TRANSISTOR
 
     A run that ngspice stops is repeated once at the finer step; a wrong count or sign raises.
     """
+    preset = presets(ctx, {}, 4, vctrl, "cycles_preset")
     for attempt, step in enumerate(steps):
         try:
             ctx.simulate("cycles_oscillator",
@@ -271,7 +359,8 @@ def transistor_cycles(ctx, band, vctrl, ratio=16, lead=60e-12, cycles=TRANSISTOR
             first_edge = on_grid(first_fb_edge(ctx, "cycles_oscillator", "oscillator.dat") - lead - REFERENCE_DELAY)
             stop = first_edge + cycles * REFERENCE_PERIOD + 0.5e-9
             text = ctx.simulate("cycles_transistors",
-                                deck({}, band, 4, ratio, vctrl, ctx.vdd, first_edge, stop, step, data="transistors.dat"))
+                                deck({}, band, 4, ratio, vctrl, ctx.vdd, first_edge, stop, step, data="transistors.dat",
+                                     preset=preset))
             break
         except SimulationError as failure:
             if attempt == len(steps) - 1:
@@ -305,6 +394,12 @@ def transistor_figures(data, reference, feedback, ratio, vdd, cpu):
     counts = [int(np.sum((vco > start) & (vco <= end))) for start, end in zip(feedback, feedback[1:])]
     start = np.interp(reference[0], data["time"], data["vctrl"])
     end = np.interp(reference[-1], data["time"], data["vctrl"])
+    try:
+        offset = measure.static_phase_offset(errors, LAST_CYCLES)
+        ripple = measure.ripple_peak_to_peak(data["time"], data["vctrl"], reference, LAST_CYCLES)
+        fundamental = measure.ripple_fundamental(data["time"], data["vctrl"], reference, LAST_CYCLES)
+    except measure.MeasurementError as error:
+        raise SimulationError(f"transistor run: {error}") from None
     return {
         "transistor_cpu_s": cpu,
         "transistor_cycles": len(errors),
@@ -312,17 +407,25 @@ def transistor_figures(data, reference, feedback, ratio, vdd, cpu):
         "transistor_start_error_ps": errors[0] * 1e12,
         "transistor_end_error_ps": errors[-1] * 1e12,
         "transistor_vctrl_step_mv": (end - start) * 1e3,
+        "static_phase_offset_ps": offset * 1e12,
+        "ripple_mv": ripple * 1e3,
+        "ripple_fundamental_mv": fundamental * 1e3,
     }
 
 
 def power(ctx, band, vctrl, icode=4, ratio=16):
-    """Supply power in lock on transistors, averaged over the last two reference periods of a short run"""
+    """Supply power of the whole PLL on transistors in lock, over the last two of three reference periods"""
+    preset = presets(ctx, {}, icode, vctrl, "power_preset")
     ctx.simulate("power_oscillator", oscillator_deck(band, ratio, vctrl, ctx.vdd, RESET_RELEASE + 2.5 * REFERENCE_PERIOD, "2p"))
     first_edge = on_grid(first_fb_edge(ctx, "power_oscillator", "oscillator.dat") - REFERENCE_DELAY)
-    stop = first_edge + 4 * REFERENCE_PERIOD
-    ctx.simulate("power", deck({}, band, icode, ratio, vctrl, ctx.vdd, first_edge, stop, "2p", data="power.dat"))
+    stop = first_edge + POWER_CYCLES * REFERENCE_PERIOD
+    ctx.simulate("power", deck({}, band, icode, ratio, vctrl, ctx.vdd, first_edge, stop, "2p", data="power.dat",
+                               preset=preset))
     data = ctx.table("power.dat", ["ref", "fb", "vctrl", "isupply", "vco"])
-    return measure.average_power(data["time"], data["isupply"], ctx.vdd, stop - 2 * REFERENCE_PERIOD, stop) * 1e3
+    try:
+        return measure.average_power(data["time"], data["isupply"], ctx.vdd, stop - 2 * REFERENCE_PERIOD, stop) * 1e3
+    except measure.MeasurementError as error:
+        raise SimulationError(f"power: {error}") from None
 
 
 # The swap sequence: the loop closed with the oscillator and divider stand-in fitted to the

@@ -25,9 +25,17 @@ BANDS = range(8)
 GRID_POINTS = 5
 TARGETS = {"3p0": 3.0e9, "4p0": 4.0e9, "4p5": 4.5e9}
 GAIN_STEP = 0.02
+
+# K near the lock point over the corners is 3 to 4.5 /V, so 4 /V places the first guess of the
+# lock fit within about 20 mV
+GUESS_GAIN = 4.0
 SUPPLY_STEP = 0.01
 STOP = 4e-9
 SUPPLY_SANE_A = 50e-3
+
+# Signoff starts every corner of the block and loop benches at once, so a bench keeps
+# two ngspice runs going rather than taking every core from the loop runs.
+JOBS = 2
 
 # ASAP7 at ff and 0 C aborts with "timestep too small" on this ring at a 2 ps
 # maximum step, so every point runs at 1 ps.
@@ -94,7 +102,7 @@ def _point(ctx, file, supply):
 
 def _run(ctx, groups, stage):
     """Simulate each group of points as its own deck, several at once"""
-    jobs = int(os.environ.get("RING_JOBS", min(4, os.cpu_count() or 1)))
+    jobs = int(os.environ.get("RING_JOBS", min(JOBS, os.cpu_count() or 1)))
 
     def one(item):
         index, points = item
@@ -190,26 +198,30 @@ def measure(ctx, low=LOCK_LOW, high=LOCK_HIGH):
 
 
 def lock_fit(ctx, target_ghz, low=LOCK_LOW, high=LOCK_HIGH):
-    """Band, vctrl and K = d ln f / d vctrl for one target, from three points a band and one refinement"""
+    """Band, vctrl and K = d ln f / d vctrl for one target, from the centre of each band and two refinements"""
     target = target_ghz * 1e9
-    grid = np.linspace(low, high, 3)
     centre = (low + high) / 2
-    tuning = _run(ctx, [[(band, float(vctrl), 1.0) for vctrl in grid] for band in BANDS], "point")
-    choices = []
-    for band in BANDS:
-        voltage = _lock_voltage(grid, np.array([tuning[(band, float(vctrl), 1.0)]["frequency"] for vctrl in grid]), target)
-        if voltage is not None:
-            choices.append((abs(voltage - centre), band, voltage))
-    if not choices:
-        raise SimulationError(f"no band reaches {target_ghz:g} GHz inside {low} to {high} V")
-    _, band, voltage = min(choices)
 
-    # refine on a pair of points around the first guess
-    pair = [voltage - GAIN_STEP / 2, voltage + GAIN_STEP / 2]
-    found = _run(ctx, [[(band, pair[0], 1.0)], [(band, pair[1], 1.0)]], "refine")
-    below, above = found[(band, pair[0], 1.0)]["frequency"], found[(band, pair[1], 1.0)]["frequency"]
-    gain = math.log(above / below) / GAIN_STEP
-    return band, pair[0] + math.log(target / below) / gain, gain
+    # pick the band whose centre lies nearest the target
+    groups = [[(band, centre, 1.0) for band in BANDS[half::2]] for half in (0, 1)]
+    tuning = _run(ctx, groups, "point")
+    distance, band = min((abs(math.log(tuning[(band, centre, 1.0)]["frequency"] / target)), band) for band in BANDS)
+    if distance > GUESS_GAIN * (high - centre):
+        raise SimulationError(f"no band centre lies within reach of {target_ghz:g} GHz inside {low} to {high} V")
+
+    # measure the gain around a first guess, then once more around the lock voltage it gives
+    voltage = centre + math.log(target / tuning[(band, centre, 1.0)]["frequency"]) / GUESS_GAIN
+    for stage in ("guess", "refine"):
+        pair = [voltage - GAIN_STEP / 2, voltage + GAIN_STEP / 2]
+        found = _run(ctx, [[(band, pair[0], 1.0)], [(band, pair[1], 1.0)]], stage)
+        below, above = found[(band, pair[0], 1.0)]["frequency"], found[(band, pair[1], 1.0)]["frequency"]
+        gain = math.log(above / below) / GAIN_STEP
+        if not gain > 0:
+            raise SimulationError(f"band {band}: frequency does not rise with vctrl near {voltage:.3f} V")
+        voltage = pair[0] + math.log(target / below) / gain
+    if not low <= voltage <= high:
+        raise SimulationError(f"band {band} meets {target_ghz:g} GHz at {voltage:.3f} V, outside {low} to {high} V")
+    return band, voltage, gain
 
 
 def lock_point(ctx, target_ghz, low=LOCK_LOW, high=LOCK_HIGH):

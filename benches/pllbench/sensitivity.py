@@ -153,7 +153,7 @@ def measure_sensitivity(ctx, locks=None):
               f"ripple {100 * result[1]:.3f} %, {result[2] / 1e9:.3f} GHz", flush=True)
         return result
 
-    jobs = int(os.environ.get("SENSITIVITY_JOBS", min(len(points), os.cpu_count() or 1)))
+    jobs = int(os.environ.get("SENSITIVITY_JOBS", min(ring.JOBS, os.cpu_count() or 1)))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = dict(zip(points, pool.map(one, points)))
 
