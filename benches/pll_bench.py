@@ -109,7 +109,8 @@ def closed_loop(ctx):
     # the ring bench, and ten reference cycles with every block on transistors.
     print("# phase_error_ps and start_error_ps come from the settling run: pfd, ref_guard, bias, pump, filter,")
     print("# modulator, ref_buffer and a kit inverter on transistors; vco_bias, ring and divider behavioural, fitted here")
-    print("# transistor_* figures come from ten reference cycles with every block on transistors, started at the lock voltage")
+    print("# transistor_* figures come from ten reference cycles with every block on transistors, started at the lock voltage;")
+    print(f"# static_phase_offset_ps, ripple_mv and ripple_fundamental_mv from their last {loop.LAST_CYCLES} cycles")
     with ThreadPoolExecutor(max_workers=2) as pool:
         settling = pool.submit(step, "settling run from a phase error", loop.settling, ctx, band, vctrl, gain,
                                prefix="loop")

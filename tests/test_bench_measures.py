@@ -709,6 +709,7 @@ def fake_loop(ctx, errors, vctrl_final=0.36, probe_edges=True, power_up=()):
     feedback_start = loop.RESET_RELEASE + 5e-9
 
     def simulate(name, body, timeout=3600):
+        ctx.cpu.append((name, DECK_CPU))
         if name.endswith("_preset"):
             return PRESET_TEXT
         pulse = re.search(r"pulse\(\S+ \S+ (\d+)p ", body)
@@ -742,6 +743,7 @@ def fake_loop(ctx, errors, vctrl_final=0.36, probe_edges=True, power_up=()):
 
 
 ANALYSIS_SECONDS = 12.5
+DECK_CPU = 9.5
 PRESET_TEXT = """xbias.gate = 2.68e-01
 xpump.vbp = 4.397e-01
 xfilter.vmid = 3.508e-01
@@ -777,7 +779,7 @@ def test_loop_phase_error_figures(ctx, ripple):
     assert figures["phase_error_ps"] == pytest.approx(2.0, abs=0.01)
     assert figures["vctrl_final_v"] == pytest.approx(0.36)
     assert figures["cycles"] == 60
-    assert figures["settling_cpu_s"] == ANALYSIS_SECONDS
+    assert figures["settling_cpu_s"] == DECK_CPU
     assert traces["errors"][0] > 0
 
 
@@ -985,3 +987,11 @@ def test_settling_run_that_stops_at_every_pace_raises(ctx):
     ctx.simulate = simulate
     with pytest.raises(SimulationError):
         loop.settling(ctx, 4, 0.35, 4.0)
+
+
+def test_deck_cpu_takes_the_last_run_of_the_deck(ctx):
+    ctx.cpu.extend([("loop", 5.0), ("cycles_transistors", 7.0), ("loop", 11.0)])
+    assert loop.deck_cpu(ctx, "loop") == 11.0
+    assert loop.deck_cpu(ctx, "cycles_transistors") == 7.0
+    with pytest.raises(SimulationError):
+        loop.deck_cpu(ctx, "power")

@@ -287,6 +287,14 @@ def analysis_seconds(text, name):
     return float(found[0])
 
 
+def deck_cpu(ctx, name):
+    """ngspice CPU of the last run of the named deck; ngspice's own analysis time is elapsed time, not CPU"""
+    found = [cpu for run, cpu in ctx.cpu if run == name]
+    if not found:
+        raise SimulationError(f"no CPU recorded for {name}")
+    return found[-1]
+
+
 def first_fb_edge(ctx, name, file="loop.dat"):
     _, _, feedback = edges(ctx, ctx.vdd, file)
     feedback = feedback[feedback > RESET_RELEASE]
@@ -315,7 +323,8 @@ def run(ctx, band, vctrl, icode=4, ratio=16, choice=None, lead=230e-12, cycles=7
     stop = first_edge + cycles * REFERENCE_PERIOD + 1e-9
     text = ctx.simulate("loop", deck(choice, band, icode, ratio, vctrl, ctx.vdd, first_edge, stop, step, fit,
                                      PACED_STEP if pace else largest, pace=pace, preset=preset))
-    cpu = analysis_seconds(text, "loop")
+    analysis_seconds(text, "loop")
+    cpu = deck_cpu(ctx, "loop")
     data, reference, feedback = edges(ctx, ctx.vdd)
     errors = measure.phase_errors(reference, feedback)
     if not check:
@@ -367,7 +376,8 @@ def transistor_cycles(ctx, band, vctrl, ratio=16, lead=60e-12, cycles=TRANSISTOR
                 raise
             print(f"# ten transistor cycles stopped at a {step} step ({failure}); repeated at {steps[attempt + 1]}",
                   flush=True)
-    cpu = analysis_seconds(text, "cycles_transistors")
+    analysis_seconds(text, "cycles_transistors")
+    cpu = deck_cpu(ctx, "cycles_transistors")
     data, reference, feedback = edges(ctx, ctx.vdd, "transistors.dat")
     return transistor_verdict(transistor_figures(data, reference, feedback, ratio, ctx.vdd, cpu))
 

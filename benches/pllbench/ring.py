@@ -22,7 +22,10 @@ from nowdroop import measure as waveform  # noqa: E402
 LOCK_LOW = 0.20
 LOCK_HIGH = 0.50
 BANDS = range(8)
-GRID_POINTS = 5
+# The tuning curves are smooth and nearly exponential, and every figure taken from them lies on
+# the window's ends or centre, which a three-point grid holds exactly; the lock points are then
+# simulated directly, so the grid only picks their band and first guess.
+GRID_POINTS = 3
 TARGETS = {"3p0": 3.0e9, "4p0": 4.0e9, "4p5": 4.5e9}
 GAIN_STEP = 0.02
 
