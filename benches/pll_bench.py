@@ -90,7 +90,7 @@ def blocks(ctx):
         band, vctrl = lock_points(figures)["4p0"]
         found["power_mw"] = step("PLL power in lock on transistors", loop.power, ctx, band, vctrl)
         print(f"# power_mw is the supply power of the whole PLL on transistors in lock at 4.0 GHz (band {band}, "
-              f"vctrl {vctrl:.3f} V), over the last two of {loop.POWER_CYCLES} reference cycles")
+              f"vctrl {vctrl:.3f} V), over the last of {loop.POWER_CYCLES} reference cycles")
     report(found)
     figures |= found
 

@@ -807,7 +807,7 @@ def test_loop_without_fb_after_reset_raises(ctx):
         loop_run(ctx, settling_errors(300e-12, 2e-12), probe_edges=False)
 
 
-def test_loop_power_over_the_last_two_reference_periods(ctx):
+def test_loop_power_over_the_last_reference_period(ctx):
     fake_loop(ctx, settling_errors(5e-12, 1e-12, count=6))
     assert loop.power(ctx, 4, 0.35) == pytest.approx(7e-3 * VDD * 1e3, rel=1e-9)
 

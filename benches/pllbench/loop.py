@@ -28,6 +28,10 @@ SETTLING = {"oscillator": "model"}
 # point at the first reference edge (parked settling deck at tt and ss), so the up current was
 # still starting while dn already flowed.
 RESET_RELEASE = 5e-9
+
+# The first fb edge after the reset comes 16 vco cycles (about 4 ns) after it on transistors and
+# a quarter of a division after it on the stand-in, so the probes stop 6 ns after the reset.
+PROBE_STOP = RESET_RELEASE + 1.5 * REFERENCE_PERIOD
 PRESET_BLOCKS = {"bias": "xbias", "pump": "xpump", "filter": "xfilter", "modulator": "xmod", "ref_guard": "xguard"}
 
 # Every corner of the reference's pulse lies on a 10 ps grid, because ngspice stopped
@@ -39,7 +43,7 @@ GRID = 10e-12
 REFERENCE_DELAY = 25e-12
 TRANSISTOR_CYCLES = 10
 
-POWER_CYCLES = 3
+POWER_CYCLES = 2
 
 # static phase offset and ripple from the last half of the ten transistor cycles
 LAST_CYCLES = 5
@@ -312,7 +316,7 @@ def run(ctx, band, vctrl, icode=4, ratio=16, choice=None, lead=230e-12, cycles=7
     preset = presets(ctx, choice, icode, vctrl)
 
     # find the first fb edge with the reference parked beyond it
-    probe = deck(choice, band, icode, ratio, vctrl, ctx.vdd, 1.0, RESET_RELEASE + 2.5 * REFERENCE_PERIOD, step, fit, largest,
+    probe = deck(choice, band, icode, ratio, vctrl, ctx.vdd, 1.0, PROBE_STOP, step, fit, largest,
                  preset=preset)
     ctx.simulate("loop_probe", probe)
 
@@ -364,7 +368,7 @@ def transistor_cycles(ctx, band, vctrl, ratio=16, lead=60e-12, cycles=TRANSISTOR
     for attempt, step in enumerate(steps):
         try:
             ctx.simulate("cycles_oscillator",
-                         oscillator_deck(band, ratio, vctrl, ctx.vdd, RESET_RELEASE + 2.5 * REFERENCE_PERIOD, step))
+                         oscillator_deck(band, ratio, vctrl, ctx.vdd, PROBE_STOP, step))
             first_edge = on_grid(first_fb_edge(ctx, "cycles_oscillator", "oscillator.dat") - lead - REFERENCE_DELAY)
             stop = first_edge + cycles * REFERENCE_PERIOD + 0.5e-9
             text = ctx.simulate("cycles_transistors",
@@ -424,16 +428,16 @@ def transistor_figures(data, reference, feedback, ratio, vdd, cpu):
 
 
 def power(ctx, band, vctrl, icode=4, ratio=16):
-    """Supply power of the whole PLL on transistors in lock, over the last two of three reference periods"""
+    """Supply power of the whole PLL on transistors in lock, over the second of two reference periods"""
     preset = presets(ctx, {}, icode, vctrl, "power_preset")
-    ctx.simulate("power_oscillator", oscillator_deck(band, ratio, vctrl, ctx.vdd, RESET_RELEASE + 2.5 * REFERENCE_PERIOD, "2p"))
+    ctx.simulate("power_oscillator", oscillator_deck(band, ratio, vctrl, ctx.vdd, PROBE_STOP, "2p"))
     first_edge = on_grid(first_fb_edge(ctx, "power_oscillator", "oscillator.dat") - REFERENCE_DELAY)
     stop = first_edge + POWER_CYCLES * REFERENCE_PERIOD
     ctx.simulate("power", deck({}, band, icode, ratio, vctrl, ctx.vdd, first_edge, stop, "2p", data="power.dat",
                                preset=preset))
     data = ctx.table("power.dat", ["ref", "fb", "vctrl", "isupply", "vco"])
     try:
-        return measure.average_power(data["time"], data["isupply"], ctx.vdd, stop - 2 * REFERENCE_PERIOD, stop) * 1e3
+        return measure.average_power(data["time"], data["isupply"], ctx.vdd, stop - REFERENCE_PERIOD, stop) * 1e3
     except measure.MeasurementError as error:
         raise SimulationError(f"power: {error}") from None
 

@@ -28,11 +28,12 @@ RIPPLE_SHARE = 0.01
 # the lock point while the ripple still comes through a real impedance.
 SOURCE_OHM = 1.0
 DECAP = "20p"
-# 10 ns of settling from the preset and four ripple cycles gave the same worst figures at
-# tt as 15 ns and six cycles (0.287 and 2.475 %/% against 0.29 and 2.47, hand runs), for two
-# thirds of the CPU
-SETTLE = 10e-9
-CYCLES = 4
+# 7 ns of settling from the preset and three ripple cycles, for three quarters of the CPU of
+# 10 ns and four cycles. Hand run at tt, 4.0 GHz lock point, code 15, fitted over windows of one
+# run: 2.9093 %/% against 2.9109 (10 ns, four cycles) and 2.9106 (10 ns, three cycles).
+# 10 ns and four cycles had matched 15 ns and six (0.287 and 2.475 %/% against 0.29 and 2.47).
+SETTLE = 7e-9
+CYCLES = 3
 
 # ASAP7 on ngspice can stall on the ring at the coarser step, so a failed run is
 # repeated once at the finer one.
