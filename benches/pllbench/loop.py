@@ -345,6 +345,15 @@ def run(ctx, band, vctrl, icode=4, ratio=16, choice=None, lead=230e-12, cycles=7
     return figures, {"reference": reference, "errors": errors, "data": data}
 
 
+def keep_log(ctx, name, tag):
+    """Keep a stopped run's log, which the repeated run would overwrite"""
+    log = ctx.dir / f"{name}.log"
+    kept = ctx.dir / f"{name}_{tag}.log"
+    if log.exists():
+        log.replace(kept)
+    return kept.name
+
+
 def settling(ctx, band, vctrl, gain, ratio=16, **options):
     """The settling run: ring, vco_bias and divider behavioural, fitted to the ring bench at this corner"""
     fit = (ratio * 1e9 / (REFERENCE_PERIOD * 1e9), gain, vctrl)
@@ -355,7 +364,8 @@ def settling(ctx, band, vctrl, gain, ratio=16, **options):
         except SimulationError as failure:
             if attempt == len(PACE_PERIODS) - 1:
                 raise
-            print(f"# settling run stopped with a {period * 1e12:.0f} ps pace ({failure}); "
+            kept = keep_log(ctx, "loop", f"pace{period * 1e12:.0f}p")
+            print(f"# settling run stopped with a {period * 1e12:.0f} ps pace ({failure}; log kept as {kept}); "
                   f"repeated with {PACE_PERIODS[attempt + 1] * 1e12:.0f} ps", flush=True)
 
 
@@ -378,8 +388,9 @@ def transistor_cycles(ctx, band, vctrl, ratio=16, lead=60e-12, cycles=TRANSISTOR
         except SimulationError as failure:
             if attempt == len(steps) - 1:
                 raise
-            print(f"# ten transistor cycles stopped at a {step} step ({failure}); repeated at {steps[attempt + 1]}",
-                  flush=True)
+            kept = keep_log(ctx, "cycles_transistors", f"step{step}")
+            print(f"# ten transistor cycles stopped at a {step} step ({failure}; log kept as {kept}); "
+                  f"repeated at {steps[attempt + 1]}", flush=True)
     analysis_seconds(text, "cycles_transistors")
     cpu = deck_cpu(ctx, "cycles_transistors")
     data, reference, feedback = edges(ctx, ctx.vdd, "transistors.dat")
