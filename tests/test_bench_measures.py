@@ -975,6 +975,22 @@ def test_settling_run_is_repeated_once_with_a_finer_pace(ctx):
     assert figures["phase_error_ps"] == pytest.approx(2.0, abs=0.01)
 
 
+def test_settling_run_at_ff_starts_at_the_finer_pace(ctx):
+    fake_loop(ctx, settling_errors(300e-12, 2e-12))
+    written = ctx.simulate
+    paces = []
+
+    def simulate(name, body, timeout=3600):
+        if name == "loop":
+            paces.append(re.search(r"time / (\d+)p\)", body).group(1))
+        return written(name, body, timeout)
+
+    ctx.simulate = simulate
+    ctx.corner = "ff"
+    loop.settling(ctx, 4, 0.35, 4.0)
+    assert paces == ["8"]
+
+
 def test_settling_run_that_stops_at_every_pace_raises(ctx):
     fake_loop(ctx, settling_errors(300e-12, 2e-12))
     written = ctx.simulate

@@ -61,6 +61,11 @@ WINDOW_LEAD = 50e-12
 WINDOW = 300e-12
 FB_WINDOW = (-0.2, 1.0)
 PACE_PERIODS = (12e-12, 8e-12)
+
+# At ff and 0 C the settling run stopped at the 12 ps pace in three runs out of three, each at
+# a different reference edge and with or without the fb window, and ran through at 8 ps. It
+# starts there at 8 ps, so that CI does not pay for the stopped run first.
+FAST_PACE_PERIODS = (8e-12, 6e-12)
 PACE_POWER = 1.5e-9
 
 
@@ -357,16 +362,17 @@ def keep_log(ctx, name, tag):
 def settling(ctx, band, vctrl, gain, ratio=16, **options):
     """The settling run: ring, vco_bias and divider behavioural, fitted to the ring bench at this corner"""
     fit = (ratio * 1e9 / (REFERENCE_PERIOD * 1e9), gain, vctrl)
-    for attempt, period in enumerate(PACE_PERIODS):
+    periods = FAST_PACE_PERIODS if ctx.corner == "ff" else PACE_PERIODS
+    for attempt, period in enumerate(periods):
         try:
             return run(ctx, band, vctrl, ratio=ratio, choice=SETTLING, fit=fit, largest=SETTLING_STEP, pace=period,
                        **options)
         except SimulationError as failure:
-            if attempt == len(PACE_PERIODS) - 1:
+            if attempt == len(periods) - 1:
                 raise
             kept = keep_log(ctx, "loop", f"pace{period * 1e12:.0f}p")
             print(f"# settling run stopped with a {period * 1e12:.0f} ps pace ({failure}; log kept as {kept}); "
-                  f"repeated with {PACE_PERIODS[attempt + 1] * 1e12:.0f} ps", flush=True)
+                  f"repeated with {periods[attempt + 1] * 1e12:.0f} ps", flush=True)
 
 
 def transistor_cycles(ctx, band, vctrl, ratio=16, lead=60e-12, cycles=TRANSISTOR_CYCLES, steps=TRANSISTOR_STEPS):
