@@ -453,8 +453,13 @@ def power(ctx, band, vctrl, icode=4, ratio=16):
     ctx.simulate("power", deck({}, band, icode, ratio, vctrl, ctx.vdd, first_edge, stop, "2p", data="power.dat",
                                preset=preset))
     data = ctx.table("power.dat", ["ref", "fb", "vctrl", "isupply", "vco"])
+
+    # end the window on the last point written, which rounding can put a hair before stop
+    end = data["time"][-1]
+    if end < stop - GRID:
+        raise SimulationError(f"power: the record ends at {end * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
     try:
-        return measure.average_power(data["time"], data["isupply"], ctx.vdd, stop - REFERENCE_PERIOD, stop) * 1e3
+        return measure.average_power(data["time"], data["isupply"], ctx.vdd, end - REFERENCE_PERIOD, end) * 1e3
     except measure.MeasurementError as error:
         raise SimulationError(f"power: {error}") from None
 
