@@ -42,19 +42,19 @@ GRID = 10e-12
 # pulse to PFD input through the kit inverter and ref_buffer, roughly; the probe's lead absorbs the rest
 REFERENCE_DELAY = 25e-12
 TRANSISTOR_CYCLES = 10
-
+TRANSISTOR_STEPS = ("2p", "1p")
 POWER_CYCLES = 2
 
 # static phase offset and ripple from the last half of the ten transistor cycles
 LAST_CYCLES = 5
-TRANSISTOR_STEPS = ("2p", "1p")
 
 # The settling run's probe keeps a 5 ps maximum step; the settling run itself is paced: about
 # 1.6 ps through a window from 50 ps before each reference edge (rising and falling) to 250 ps
 # after it, and through a window that follows the stand-in's fb edges from 50 ps before to
-# 250 ps after, and up to 20 ps between windows. The fb window must never be dropped, because
-# a fixed reference window that stopped short of a late fb edge stalled the run there. A run
-# that still stops is repeated once with a finer burst (about 1.1 ps steps in the windows).
+# 250 ps after, and up to 20 ps between windows. Windows of 580 ps after each reference edge
+# alone had to reach the latest fb edge of the run; once the loop settles, the fb window lies
+# inside the reference window and the step is fine for about 300 ps an edge. A run that still
+# stops is repeated once with a finer burst (about 1.1 ps steps in the windows).
 SETTLING_STEP = "5p"
 PACED_STEP = "20p"
 WINDOW_LEAD = 50e-12
@@ -209,8 +209,7 @@ def preset_nodes(text, choice):
     """.ic lines for every net of the op run on transistors, but those the PFD and reference drive"""
     skipped = tuple(f"{instance}." for block, instance in PRESET_BLOCKS.items() if choice.get(block) == "model")
     found = [(node, float(value)) for node, value in NODE_VOLTAGE.findall(text)
-             if node not in PRESET_SKIPPED and not node.startswith(skipped) and not node.startswith("v")
-             or node == "vdd"]
+             if node not in PRESET_SKIPPED and not node.startswith(skipped)]
     wanted = ["vdd", "iref", "hold", "ret"] + [f"{instance}." for block, instance in PRESET_BLOCKS.items()
                                               if choice.get(block) != "model"]
     missing = [name for name in wanted if not any(node == name or node.startswith(name) and name.endswith(".")
