@@ -22,11 +22,13 @@ from nowdroop import measure as waveform  # noqa: E402
 LOCK_LOW = 0.20
 LOCK_HIGH = 0.50
 BANDS = range(8)
+
 # Three points a band give the same range, overlap and band figures, which lie on the window's
 # ends and centre, but move the first guess of each lock point by a few millivolts, and with it
 # K by 3% and S0 by 5% at tt (4.0 GHz: K 3.29 against 3.40 /V, S0 0.278 against 0.266 %/%,
 # hand runs), so the five points stay.
 GRID_POINTS = 5
+
 TARGETS = {"3p0": 3.0e9, "4p0": 4.0e9, "4p5": 4.5e9}
 GAIN_STEP = 0.02
 

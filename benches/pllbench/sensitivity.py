@@ -29,9 +29,10 @@ RIPPLE_SHARE = 0.01
 SOURCE_OHM = 1.0
 DECAP = "20p"
 # 7 ns of settling from the preset and three ripple cycles, for three quarters of the CPU of
-# 10 ns and four cycles. Hand run at tt, 4.0 GHz lock point, code 15, fitted over windows of one
-# run: 2.9093 %/% against 2.9109 (10 ns, four cycles) and 2.9106 (10 ns, three cycles).
-# 10 ns and four cycles had matched 15 ns and six (0.287 and 2.475 %/% against 0.29 and 2.47).
+# 10 ns and four cycles. Hand run at tt, band 5 at 0.359 V, code 15, fitted over windows of one
+# run: 2.9093 %/% against 2.9109 (10 ns, four cycles) and 2.9106 (10 ns, three cycles). The
+# block bench at tt then gave worst figures of 0.2869 and 2.4774 %/% against 0.287 and 2.475
+# with 10 ns and four cycles, which had matched 15 ns and six (0.29 and 2.47).
 SETTLE = 7e-9
 CYCLES = 3
 
