@@ -13,6 +13,7 @@ sys.path[:0] = [str(Path(__file__).resolve().parents[1]), str(Path(__file__).res
 from pllbench import divider, loop, model_rows, noise, pfd, pump, ring, sensitivity  # noqa: E402
 from pllbench.common import Context, SimulationError  # noqa: E402
 from nowdroop.measure import MeasurementError  # noqa: E402
+from nowdroop import cases  # noqa: E402
 from nowdroop.plant import ModelError  # noqa: E402
 
 TARGETS = {"3p0": 3.0, "4p0": 4.0, "4p5": 4.5}
@@ -85,8 +86,8 @@ def blocks(ctx):
     report(found)
     figures |= found
 
-    # PLL power at 4.0 GHz, as the sum of each block's supply power measured on transistors
-    # in its own bench at that operating point; the modulator, guard and filter draw leakage only
+    # PLL power at 4.0 GHz from the whole PLL on transistors in lock, with the sum of each block's
+    # supply power in its own bench as a cross-check; the modulator, guard and filter draw leakage only
     parts = {
         "ring_power_mw_4p0": figures["ring_power_mw_4p0"],
         "vco_bias_power_mw_4p0": figures["vco_bias_power_mw_4p0"],
@@ -95,25 +96,29 @@ def blocks(ctx):
         "divider_power_mw": figures["divider_power_uw"] / 1e3,
         "switch_power_mw": figures["switch_power_uw"] / 1e3,
     }
-    found = {"power_mw": sum(parts.values())}
-    print("# power_mw is the sum of " + ", ".join(parts))
+    found = {"power_sum_mw": sum(parts.values())}
+    print("# power_sum_mw is the sum of " + ", ".join(parts))
+    if ctx.corner == "tt":
+        band, vctrl = lock_points(figures)["4p0"]
+        found["power_mw"] = step("PLL power in lock on transistors", loop.power, ctx, band, vctrl)
+        print(f"# power_mw is the supply power of the whole PLL on transistors in lock at 4.0 GHz (band {band}, "
+              f"vctrl {vctrl:.3f} V), over the last of {loop.POWER_CYCLES} reference cycles")
     report(found)
     figures |= found
 
     # phase-domain model on the figures measured above at this corner
     found = step("phase-domain model", model_rows.blocks, ctx, figures)
     report(found)
-    return figures | found
+    figures |= found
+
+    figures["bench_cpu_s"] = ctx.cpu_since(0)
+    report({"bench_cpu_s": figures["bench_cpu_s"]})
+    return figures
 
 
 def closed_loop(ctx):
-    # The settling run and the ten transistor cycles take 22 to 35 minutes of CPU each a
-    # corner, so CI runs the loop at tt alone; signoff/pending says so under lock_corners.
-    if ctx.corner != "tt":
-        print(f"# the closed loop is run at tt only; at {ctx.corner} its rows stay open on signoff/pending")
-        return {}
-
     band, vctrl, gain = step("lock point and gain at 4.0 GHz", ring.lock_fit, ctx, 4.0)
+    print(f"# stand-in fitted at {ctx.corner}: band {band}, lock voltage {vctrl:.4f} V, K {gain:.3f} /V", flush=True)
     report({"band": band, "vctrl_preset_v": vctrl, "gain_per_v": gain})
 
     # The whole loop on transistors takes over 30 minutes a corner, so two runs serve in
@@ -121,7 +126,8 @@ def closed_loop(ctx):
     # the ring bench, and ten reference cycles with every block on transistors.
     print("# phase_error_ps and start_error_ps come from the settling run: pfd, ref_guard, bias, pump, filter,")
     print("# modulator, ref_buffer and a kit inverter on transistors; vco_bias, ring and divider behavioural, fitted here")
-    print("# transistor_* figures come from ten reference cycles with every block on transistors, started at the lock voltage")
+    print("# transistor_* figures come from ten reference cycles with every block on transistors, started at the lock voltage;")
+    print(f"# static_phase_offset_ps, ripple_mv and ripple_fundamental_mv from their last {loop.LAST_CYCLES} cycles")
     with ThreadPoolExecutor(max_workers=2) as pool:
         settling = pool.submit(step, "settling run from a phase error", loop.settling, ctx, band, vctrl, gain,
                                prefix="loop")
@@ -139,8 +145,13 @@ def closed_loop(ctx):
         # The two runs serve together: a ten-cycle run that fails, miscounts or corrects the
         # wrong way stops the bench, and with it every figure of the loop.
         found = cycles.result()
+
+    # reference spur from the ripple of the transistor run, through the fitted gain (model estimate)
+    found["reference_spur_dbc"] = cases.spur_dbc(found["ripple_fundamental_mv"] * 1e-3, gain, 16 * 250e6, 250e6)
     report(found)
-    return figures | found
+    total = {"bench_cpu_s": ctx.cpu_since(0)}
+    report(total)
+    return figures | found | total
 
 
 def guard(ctx):
