@@ -227,3 +227,18 @@ Controller: a second loss at the moment of return held the pump
 ---------------------------------------------------------------
 
 When the reference stopped again just as the first loss cleared, the reference-side return flag stayed set. It masked the loss and stopped the new return count, so hold never cleared, and the fb side could also clear the new loss from the old verdict. Each loss now carries an epoch bit: a return clears and masks only its own epoch, and a newer epoch restarts the count. Shown by ``reference_lost_again_on_return`` in the logic bench.
+
+Loop: settling run at ff stopped at the 12 ps pace
+--------------------------------------------------
+
+At ff (0.735 V, 0 C) the settling run stopped with "timestep too small" at the 12 ps pace in three runs out of three, each at a different reference edge and each inside a paced window: 38 ps after the 12th reference edge at the stand-in's phase node, 14 ps after the 36th at the fb pace window's node, and 3 ps after the 28th at ref_source with the earlier 580 ps windows and no fb window. The window's width is therefore not the cause. At the 8 ps pace the run went through (238.2 ps to 9.3 ps, 1,491 s of CPU), so at ff the settling run starts at 8 ps and CI does not pay for a stopped run first. Shown by the loop bench at ff and three hand runs.
+
+Loop bench: analysis time read as CPU
+-------------------------------------
+
+The loop figures of CPU were ngspice's "Total analysis time", which is elapsed time: 1,638 s printed against 1,018 s of process CPU at tt on a busy machine. Every run's CPU now comes from the ngspice process's own resource usage. Shown by the loop bench at tt.
+
+Modulator: leaner unit held back by leakage
+-------------------------------------------
+
+A unit of 16 devices was tried, with the latch and the code gating the strong stacks directly in place of the NAND and NOR. At ss and 105 C its plate rose in 2.15 us but fell in 4.05 us, beyond the 3 us of slew, and a held plate drifted 98 mV in 1.9 us, because during a crossing one device of the opposing stack is always on, and a single off device (about 23 nA of pmos) holds back a crossing current under 0.1 uA. A variant of 14 devices has the same fault. The unit was kept as it was. Shown by the modulator's crossing deck at ss.
