@@ -19,12 +19,12 @@ Findings on the architecture
      - A modulator unit switched in one step puts about 0.28 pC on the control node, a 42 mV jump. The output runs 17 to 24% fast for tens of cycles, fb leads by over 1 ns, the replica errs after every up step so calibration runs to code 15, and an override from 0 to 15 moves vctrl by 0.64 V.
      - fatal
      - One unit moves at a time. Its bottom plate crosses through a current-limited driver over at least 1 us, and the strong driver is enabled only after the crossing. Overrides are walked one unit at a time, and error windows are blanked while a plate moves.
-     - Row code_step in the glitch bench (pending, glitch bench). Model case of a code step in lock (pending, model).
+     - Model case of a one-unit crossing in lock in bench blocks at every corner (0.069% period change at tt, model). Logic bench case override_walk_0_to_15 (one unit a step, slew held). Row code_step (pending, glitch bench).
    * - R2
      - In lock the fb and reference edges coincide. With 5% supply noise at 125 MHz and code 6, fb moves 64 ps either way, so a one-bit reference toggle sampled on fb can look unchanged for four cycles and ref_monitor freezes a healthy loop.
      - fatal
      - Reference edges cross into the fb domain as a 3-bit Gray count, so an ambiguous sample hides at most one interval.
-     - Logic bench case with fb alternating 100 ps either side of the reference for thousands of cycles (pending, logic).
+     - Logic bench case fb_alternating_100ps: 5,000 cycles, no loss declared.
    * - R3
      - With S0 = -0.3 %/% and K = 3.2 /V, the code-15 sensitivity is 1.62 to 1.77 %/%, under 1.8, and no coupling ratio rescues it.
      - serious
@@ -34,32 +34,32 @@ Findings on the architecture
      - A 5% supply step in lock at code 15 makes fb lead by 0.52 to 0.95 ns, beyond t_guard. A latching guard then declared a dead reference while the reference ran.
      - serious
      - The guard holds the pump only until the next reference edge. Only ref_monitor declares a loss.
-     - Guard timing in bench blocks (pfd module). Model case of a 5% supply step at code 15 at each corner (pending, model).
+     - Guard timing and the stand-down sequence in bench blocks (pfd module). Model case of a 5% supply step at code 15 in bench blocks at every corner (longest hold 0.01 reference periods at tt, no slipped cycle).
    * - R5
      - Holdover error averaged over 100 ns hid 1.6 to 5% over the first reference period after a guard trip at ff and 105 C, and a reference lost inside a disarm window left 2.7 to 5% for good.
      - serious
      - The error is taken per reference period. After t_late the guard returns the pumped charge at a quarter of the pump current, matched within 10%. The guard stays armed in lock, and control-node leakage is held below 5 nA.
-     - Row holdover (pending, model). Guard return ratio and pump leakage in bench blocks at every corner, and the held pump's leakage at ff and 105 C (0.043 nA, signoff run).
+     - Row holdover at ff and 105 C (model with the held leakage, guard timing and K measured at that corner), with a second case lost at the start of a crossing; fault pump_dn_unheld (the dn driver ignores hold) must fail it. Guard return ratio in bench blocks at every corner.
    * - R6
      - vco_bias sits after the filter, so its noise reaches the ring unfiltered. A 0.3 mS input device adds 3.7 ps and the total reaches 4.6 ps at ss.
      - serious
      - vco_bias input noise below 2.9 nV/rtHz (gm about 2 mS), with its own line in the jitter budget.
-     - Row jitter with phase noise by source (pending, model).
+     - Row jitter with phase noise by source (model estimate from the noise step of bench blocks at every corner, vco_bias among the sources).
    * - R7
      - With a fixed replica tap, one tap is worth five codes. At ff no code errs and calibration sits at code 0 with no flag, and one tap longer every code errs.
      - serious
      - sens_cal servoes a fine replica trim (at most 1 ps a step) to the edge of first error at each code, and moves the code through a filter counter. cal_fail covers the never-errs and always-errs cases.
-     - Row calibration (pending, spine). Logic bench cases where the replica never errs and always errs (pending, logic).
+     - Logic bench cases calibration_converges, calibration_never_errs, calibration_always_errs and calibration_best_below_code_0. Row calibration (pending, spine).
    * - R8
      - A reference lost during band search at ff with N = 12 forced the output onto a free-running ring of up to 7.2 GHz.
      - serious
      - The switch is forced onto the ring only when the reference is lost from steady lock. Otherwise the output parks low and band search restarts after 256 reference cycles.
-     - Logic bench with the reference stopped in each sequencer state, and a glitch bench case with a dead reference during search (both pending).
+     - Logic bench cases dead_reference_in_search and reference_lost_in_* in every sequencer state. Glitch bench case with a dead reference during search (pending, glitch bench).
    * - R9
      - The precharge switch, sized for leakage, charged C1 through R with a 0.5 us time constant, so the first band count saw vctrl 0.14 V low and the search ended two to four bands fast.
      - serious
      - Precharge from reset, from the top of C1, with at most 1.5 kohm at ss, and 1 us of bias and precharge wait before the first count.
-     - Switch resistance and leakage in bench blocks (pump module). Row cold_start and a band-search model case at N = 12 and 18 (pending, model).
+     - Switch resistance and leakage in bench blocks (pump module). Row cold_start (model with the measured switch resistance, band search at every N from 12 to 18, every corner). Logic bench cold-start cases check the 1 us wait before the first band count.
 
 Cases from the second design review
 -----------------------------------
@@ -77,19 +77,67 @@ Cases from the second design review
      - At ss, code 15, a load release from 0.665 to 0.735 V jumps vctrl by 67 mV and fb leads by 0.9 ns after one cycle and 1.5 ns after two. Clipping each pulse at t_guard, and returning charge after t_late, shrinks the correction as the lead grows, so the loop slips cycles.
      - serious
      - A reference edge that arrives after t_guard proves the reference alive. The guard then stands down until the phase error is back below t_guard.
-     - Model case of a 0.665 to 0.735 V step in lock at code 15 (pending, model). The guard's stand-down needs a state the transistor guard does not yet have (pending, ref_guard).
+     - Stand-down built in ref_guard and shown by the guard sequence of bench blocks (pfd module) and by the guard mode of the command bench. Model case of the 0.665 to 0.735 V step at code 15 in bench blocks at every corner, with and without the stand-down (no slipped cycle either way).
    * - S2
      - After a long reference loss from steady lock, the held control node leaks until the ring or the divider stops. fb_clk then stops, ref_monitor cannot see the reference return, and hold and force_pll stay asserted until reset.
      - serious
      - The reference's return is detected on ref_clk. After 256 reference cycles hold and force_pll clear without needing fb, the output parks low, passes to bypass, and the sequencer precharges and restarts band search.
-     - Logic bench case of a 10 ms loss with fb stopped (pending, logic).
+     - Logic bench case long_loss_fb_stopped: a 10 ms loss with fb stopped, hold and force_pll cleared on ref_clk.
    * - S3
      - The crossing of a modulator plate had a minimum time but no maximum. If slew ends before a slow plate arrives, the strong driver jumps it and the output frequency steps by about 4.5% outside the 100 ns that code_step measures.
      - serious
      - The modulator's crossing time has a stated maximum over corners, and slew is held for longer than that maximum before the strong driver is enabled. The glitch bench must also hold the period change within 1% through the handover.
-     - Crossing time per corner in the modulator's bench, and the handover case in the glitch bench (pending, glitch bench).
+     - Crossing time per corner in the modulator's bench by hand, and the handover case in the glitch bench (pending, glitch bench).
    * - S4
      - A reference lost while a plate is crossing leaves the current-limited driver moving charge onto the held node, 0.87% of frequency at ff and 105 C, which with the budgeted leakage exceeds the 1% holdover limit.
      - serious
      - hold also stops the current-limited drivers, so a plate in transit stays where it is. The modulator has a hold input for this.
-     - Model holdover run with the loss at the start of a crossing (pending, model).
+     - Model holdover case with the reference lost at the start of a crossing, at ff and 105 C in bench blocks. Logic bench cases reference_lost_in_* check mod_hold.
+
+Findings on the first loop on transistors
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - CI used 4 to 5 hours of CPU with the loop at tt alone, and the loop at every corner would take it past its 120 minutes on a machine of 2 cores.
+     - serious
+     - Each run's ngspice CPU is printed, and CI prints its whole CPU. Op-run presets with a 5 ns reset, narrower pace windows, a lock fit on 12 points, sensitivity over 7 ns and 3 ripple cycles and two ngspice runs a bench cut the loop bench at tt from about 3,400 to about 2,300 CPU-seconds (hand runs) and the block bench's sensitivity step from 2,147 to 1,382 s at tt. A leaner modulator unit failed its crossing and was not taken.
+     - CI's last line of CPU. The aim of 200 CPU-minutes is not met (``ci_cpu`` on the open items).
+   * - L2
+     - The power row was a sum of six separate block benches.
+     - minor
+     - The block bench at tt runs the whole PLL on transistors in lock for two reference cycles and takes power_mw from it, with the sum kept as power_sum_mw.
+     - Row power (bench blocks at tt).
+   * - L3
+     - The settling run's error grew for four cycles after the start, so no model that pumps on the first edge could agree with it.
+     - serious
+     - The pump's vbp was still slewing from the supply ramp at the first reference edge. The loop decks preset the bias, pump, filter, guard and modulator from an op run at the lock voltage, with the supplies at vdd from the start.
+     - Row model_agreement (bench loop at every corner, 2.1 to 2.8% in hand runs).
+   * - L4
+     - Neither the static phase offset nor the ripple was reported.
+     - minor
+     - The ten transistor cycles give static_phase_offset_ps, ripple_mv and ripple_fundamental_mv at every corner, and the loop bench turns the ripple into a spur estimate.
+     - Bench loop at every corner; stretch row reference_spur (bench blocks, from the pump's mismatch).
+   * - L5
+     - vco_bias input noise was 7.2 nV/rtHz against 2.9.
+     - serious
+     - Every vco_bias device was scaled by 12 at the same current density, and the vbn mirror carries the full input current (1.65 to 2.47 nV/rtHz at 1 MHz across vbn and vbp, 3.0 to 6.6 mW).
+     - Noise step of bench blocks at every corner, and row jitter.
+   * - L6
+     - The transistor guard had no stand-down state.
+     - serious
+     - A flop clocked by up samples the guard's first tap, so a late reference edge stands the guard down and an edge within t_guard re-arms it.
+     - Guard sequence of bench blocks (pfd module), the guard mode of the command bench and fault guard_resistor_mistyped; model case of the 0.665 to 0.735 V step at code 15.
+   * - L7
+     - On a fresh clone ``make test`` and ``make`` stopped for want of pytest and matplotlib.
+     - minor
+     - The Makefile builds a virtual environment from requirements.txt (pinned), on which every target depends.
+     - ``.ci/run``, which calls ``make test`` on a fresh clone.
