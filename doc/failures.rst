@@ -211,7 +211,9 @@ A quadratic in ln f through the window's bottom, middle and top gave K 18 to 21%
 Loop: bandwidth and margin collapse at the top of the pump window
 -----------------------------------------------------------------
 
-The ring's tuning flattens above about 0.5 V: K is about 3.3 /V at 0.15 V, 4.5 to 5.5 /V near 0.3 V and below 1 /V near 0.58 V. A band that locks its N near the window's top (band 0 at N = 16 and 0.585 V at tt) gives a closed-loop bandwidth of 1.9 MHz and 45 degrees of margin, and 1.1 MHz and 40 degrees at ss_wire2x. The bands that band search picks stay at 6.5 to 13.2 MHz and at least 61 degrees. This is not mended; the rows bandwidth_low and phase_margin stay open. Shown by the model step of the block bench at every corner.
+The ring's tuning flattens above about 0.5 V: K is about 3.3 /V at 0.15 V, 4.5 to 5.5 /V near 0.3 V and below 1 /V near 0.58 V. A band that locks its N near the window's top (band 0 at N = 16 and 0.585 V at tt) gives a closed-loop bandwidth of 1.9 MHz and 45 degrees of margin, and 1.1 MHz and 40 degrees at ss_wire2x. The bands that band search picks stay at 6.5 to 13.2 MHz and at least 61 degrees. Shown by the model step of the block bench at every corner.
+
+A DC sweep of vco_bias shows the cause. The input's drain is vbp, which drops below the input's saturation voltage at 0.47 V at tt and 0.45 V at ss_wire2x, and the pmos mirror into vbn follows about 50 mV later, so the bias gain dvbn/dvctrl falls from 0.94 to 0.24 over the top of the window. The ring's starving head and foot devices run in triode (20 to 55 mV across them) and act as resistors set by vbp and vbn. A first attempt (slvt pmos diodes at a sixteenth of the input's current density, a wider nmos diode, narrower heads and feet, and a high-threshold device beside the input) kept every bias device saturated to 0.65 V and gave 6.0 MHz and 63 degrees at tt and 5.1 MHz and 62 degrees at ss_wire2x in the model. It was not taken, because at ff the bias drew 45 mA with vctrl at the rail, the ring reached 11.95 GHz against the divider's 12 GHz, and S0 turned negative (-0.04 %/%). The rows bandwidth_low and phase_margin stay open. Shown by DC sweeps and ring bench hand runs at tt, ss_wire2x and ff.
 
 Controller: loss of reference at reset went unseen
 --------------------------------------------------
