@@ -244,3 +244,8 @@ Modulator: leaner unit held back by leakage
 -------------------------------------------
 
 A unit of 16 devices was tried, with the latch and the code gating the strong stacks directly in place of the NAND and NOR. At ss and 105 C its plate rose in 2.15 us but fell in 4.05 us, beyond the 3 us of slew, and a held plate drifted 98 mV in 1.9 us, because during a crossing one device of the opposing stack is always on, and a single off device (about 23 nA of pmos) holds back a crossing current under 0.1 uA. A variant of 14 devices has the same fault. The unit was kept as it was. Shown by the modulator's crossing deck at ss.
+
+Loop: ten cycles started fast
+-----------------------------
+
+With vco_bias scaled twelve times, the ten transistor cycles failed their sign check at every corner in a ``signoff run`` (vctrl fell 0.05 to 0.09 mV after a start error of +52 ps). The ring's nodes start from uic at power-up, and their first swing kicks vctrl by about 45 mV through the large input device of vco_bias. The charge spreads into C1 through R with a time constant of about 5.6 ns, so vctrl was still 0.3 to 0.4 mV high at the first reference edge, 3.6 ns after a reset released at 5 ns. The ring ran 0.22% fast (fb periods of 3,991 ps), the error crossed zero within the ten cycles, and the loop correctly pumped down, against the sign that the start error asks for. vco_bias is now preset from the same op run as the other blocks, and the ten cycles release their reset at 20 ns, when vctrl is within 15 uV of C1. Shown by hand runs of ``loop.transistor_cycles`` at every corner.

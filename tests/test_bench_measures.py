@@ -640,7 +640,7 @@ def fake_loop(ctx, errors, vctrl_final=0.36, probe_edges=True, power_up=()):
     def simulate(name, body, timeout=3600):
         ctx.cpu.append((name, DECK_CPU))
         if name.endswith("_preset"):
-            return PRESET_TEXT
+            return PRESET_TEXT + ("vbn = 3.49e-01\nvbp = 3.34e-01\n" if "xvbias" in body else "")
         pulse = re.search(r"pulse\(\S+ \S+ (\d+)p ", body)
         first = float(pulse.group(1)) * 1e-12 if pulse else 0.0
         stop = float(re.search(r"(?m)^tran \S+ (\S+)", body).group(1))
@@ -870,6 +870,16 @@ def test_preset_nodes_cover_every_preset_block():
     assert "v(xpump.vbp)=0.4397" in lines and "v(vdd)=0.7" in lines and "v(iref)=0.2775" in lines
     assert "v(up)" not in lines and "v(vctrl)" not in lines and "branch" not in lines
     assert all(line.startswith(".ic v(") for line in lines.splitlines())
+
+
+def test_preset_nodes_take_vco_bias_with_the_ring_on_transistors():
+    text = PRESET_TEXT + "vbn = 3.49e-01\nvbp = 3.34e-01\n"
+    lines = loop.preset_nodes(text, {})
+    assert "v(vbn)=0.349" in lines and "v(vbp)=0.334" in lines
+    assert "xvbias vctrl vbn vbp" in loop.preset_deck({}, 4, 0.35)
+    assert "xvbias" not in loop.preset_deck(loop.SETTLING, 4, 0.35)
+    with pytest.raises(SimulationError):
+        loop.preset_nodes(PRESET_TEXT, {})
 
 
 def test_preset_nodes_skip_behavioural_blocks():

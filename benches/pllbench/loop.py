@@ -42,6 +42,12 @@ GRID = 10e-12
 # pulse to PFD input through the kit inverter and ref_buffer, roughly; the probe's lead absorbs the rest
 REFERENCE_DELAY = 25e-12
 TRANSISTOR_CYCLES = 10
+
+# The ring's nodes start from uic at power-up and kick vctrl by about 45 mV through vco_bias's
+# input device, which leaves vctrl 0.4 mV above the top of C1; it relaxes through R with about
+# 5.6 ns. Released at 5 ns, the ten cycles started 0.22% fast and pumped down against a reference
+# that led, so their reset is released after 20 ns, when vctrl is within 15 uV of C1.
+CYCLES_RESET = 20e-9
 TRANSISTOR_STEPS = ("2p", "1p")
 POWER_CYCLES = 2
 
@@ -73,7 +79,7 @@ def bits(value, count):
     return [(value >> index) & 1 for index in range(count)]
 
 
-def logic_sources(band, icode, ratio):
+def logic_sources(band, icode, ratio, reset=RESET_RELEASE):
     """Static codes from the controller, and the divider's reset release"""
     logic = {f"band{index}": bit for index, bit in enumerate(bits(band, 3))}
     logic |= {f"icode{index}": bit for index, bit in enumerate(bits(icode, 3))}
@@ -81,11 +87,11 @@ def logic_sources(band, icode, ratio):
     logic |= {f"code{index}": 0 for index in range(15)}
     logic |= {"en": 1, "arm": 0, "precharge": 0, "slew": 0, "mod_hold": 0, "sel0": 0, "sel1": 1, "force_pll": 0}
     lines = [f"vl_{net} {net} vss {{{level}*vdd}}" for net, level in logic.items()]
-    lines.append(f"vl_rst rst vss pwl(0 {{vdd}} {RESET_RELEASE} {{vdd}} {RESET_RELEASE + 20e-12} 0)")
+    lines.append(f"vl_rst rst vss pwl(0 {{vdd}} {reset} {{vdd}} {reset + 20e-12} 0)")
     return lines
 
 
-def top(choice, band, icode, ratio, fit=None):
+def top(choice, band, icode, ratio, fit=None, reset=RESET_RELEASE):
     """The PLL netlist with each block as transistors or as its behavioural stand-in"""
     name = {block: block + ("_model" if choice.get(block) == "model" else "") for block in BLOCKS}
     codes = " ".join(f"code{index}" for index in range(15))
@@ -111,7 +117,7 @@ def top(choice, band, icode, ratio, fit=None):
         output = ["cref_switch ref vss 0.5f"]
     lines = [
         "* static codes from the controller, as logic levels",
-        *logic_sources(band, icode, ratio),
+        *logic_sources(band, icode, ratio, reset),
         "",
         "* blocks",
         f"xref ref_source ref vdd vss {name['ref_buffer']}",
@@ -164,6 +170,18 @@ def pacing(first_edge, period, ratio):
     ])
 
 
+def oscillator_bias(choice):
+    """vco_bias for the op run when the ring is on transistors.
+
+    Its twelve-times devices started from 0 V under uic kicked vctrl by 45 mV at t = 0, which left
+    it about 1 mV high after the charge had spread into C1, so the ten transistor cycles pumped down
+    against a reference that led.
+    """
+    if choice.get("oscillator") == "model" or choice.get("vco_bias") == "model":
+        return []
+    return ["xvbias vctrl vbn vbp vdd vss vco_bias"]
+
+
 def preset_deck(choice, icode, vctrl):
     """Blocks with a unique operating point, idle at the lock voltage, for one op run"""
     name = {block: block + ("_model" if choice.get(block) == "model" else "") for block in PRESET_BLOCKS}
@@ -184,6 +202,7 @@ def preset_deck(choice, icode, vctrl):
         f"xpump up upb dn dnb hold ret icode0 icode1 icode2 iref vctrl vdd vss {name['pump']}",
         f"xfilter vctrl precharge vdd vss {name['filter']}",
         f"xmod vctrl {codes} slew mod_hold vdd vss {name['modulator']}",
+        *oscillator_bias(choice),
         ".option klu",
         ".control",
         "op",
@@ -212,6 +231,8 @@ def preset_nodes(text, choice):
              if node not in PRESET_SKIPPED and not node.startswith(skipped)]
     wanted = ["vdd", "iref", "hold", "ret"] + [f"{instance}." for block, instance in PRESET_BLOCKS.items()
                                               if choice.get(block) != "model"]
+    if oscillator_bias(choice):
+        wanted += ["vbn", "vbp"]
     missing = [name for name in wanted if not any(node == name or node.startswith(name) and name.endswith(".")
                                                   for node, _ in found)]
     if missing:
@@ -225,7 +246,7 @@ def presets(ctx, choice, icode, vctrl, name="loop_preset"):
 
 
 def deck(choice, band, icode, ratio, vctrl, vdd, first_edge, stop, step, fit=None, largest="2p", data="loop.dat",
-         pace=None, preset=""):
+         pace=None, preset="", reset=RESET_RELEASE):
     """Reference through a real edge into ref_buffer; vctrl and the top of C1 preset to the lock voltage"""
     return f"""
 {pacing(first_edge, pace, ratio) if pace else ""}
@@ -236,7 +257,7 @@ vreference ref_pulse vss pulse({vdd} 0 {first_edge * 1e12:.0f}p {EDGE * 1e12:.0f
 xreference vss vdd ref_pulse ref_source INVx2_ASAP7_75t_R
 cw_ref_pulse ref_pulse vss 0.15f
 cw_ref_source ref_source vss 0.15f
-{top(choice, band, icode, ratio, fit)}
+{top(choice, band, icode, ratio, fit, reset)}
 .ic v(vctrl)={vctrl} v(xfilter.top)={vctrl} {ring_start(choice, vdd)}
 {preset}
 .option method=trap itl1=2000 itl6=500 klu
@@ -248,14 +269,14 @@ wrdata {data} v(ref) v(fb) v(vctrl) i(vsupply) v({"fb" if choice.get("oscillator
 """
 
 
-def oscillator_deck(band, ratio, vctrl, vdd, stop, step, data="oscillator.dat"):
+def oscillator_deck(band, ratio, vctrl, vdd, stop, step, data="oscillator.dat", reset=RESET_RELEASE):
     """vco_bias, ring, divider and clock switch alone, with vctrl held, to time the first fb edge"""
     return f"""
 vsupply vdd 0 {vdd}
 vground vss 0 0
 vcontrol vctrl vss {vctrl}
 vreference ref vss 0
-{chr(10).join(logic_sources(band, 4, ratio))}
+{chr(10).join(logic_sources(band, 4, ratio, reset))}
 xvbias vctrl vbn vbp vdd vss vco_bias
 xring vbn vbp band0 band1 band2 vco vdd vss ring
 xdiv vco n0 n1 n2 n3 n4 rst fb vdd vss divider
@@ -383,12 +404,13 @@ def transistor_cycles(ctx, band, vctrl, ratio=16, lead=60e-12, cycles=TRANSISTOR
     for attempt, step in enumerate(steps):
         try:
             ctx.simulate("cycles_oscillator",
-                         oscillator_deck(band, ratio, vctrl, ctx.vdd, PROBE_STOP, step))
+                         oscillator_deck(band, ratio, vctrl, ctx.vdd, CYCLES_RESET + PROBE_STOP - RESET_RELEASE, step,
+                                         reset=CYCLES_RESET))
             first_edge = on_grid(first_fb_edge(ctx, "cycles_oscillator", "oscillator.dat") - lead - REFERENCE_DELAY)
             stop = first_edge + cycles * REFERENCE_PERIOD + 0.5e-9
             text = ctx.simulate("cycles_transistors",
                                 deck({}, band, 4, ratio, vctrl, ctx.vdd, first_edge, stop, step, data="transistors.dat",
-                                     preset=preset))
+                                     preset=preset, reset=CYCLES_RESET))
             break
         except SimulationError as failure:
             if attempt == len(steps) - 1:
