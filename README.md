@@ -1,6 +1,6 @@
 # nowdroop-tracking-pll
 
-nowdroop-tracking-pll is the core clock generator of a many-core processor on ASAP7 at 0.7 V. It is an integer-N charge-pump PLL that multiplies a 250 MHz reference by 12 to 18, giving 3.0 to 4.5 GHz, and whose output period follows first-droop supply resonance (100 to 300 MHz) by a programmable amount. A capacitive modulator of 15 unit capacitors couples a chosen share of the supply onto the control node, above the loop bandwidth, so that the clock period stretches with the datapath when the supply droops. The IP is a pre-layout design on the kit's predictive 0.7 V FinFET models, with every analog block hand-written as a SPICE subcircuit in `spice/`.
+nowdroop-tracking-pll is the core clock generator of a many-core processor on ASAP7 at 0.7 V. It is an integer-N charge-pump PLL that multiplies a 250 MHz reference by 12 to 18, giving 3.0 to 4.5 GHz, and whose output period follows first-droop supply resonance (100 to 300 MHz) by a programmable amount. A capacitive modulator of 15 unit capacitors couples a chosen share of the supply onto the control node, above the loop bandwidth, so that the clock period stretches with the datapath when the supply droops. The IP is a pre-layout design on the kit's predictive 0.7 V FinFET models, with every analog block hand-written as a SPICE subcircuit in `spice/`, a controller in SystemVerilog in `rtl/`, and a phase-domain model in `nowdroop/`.
 
 ```
             +-----+   up/dn   +------+ icp  +--------+  vctrl  +----------+  vbn,vbp  +------+  vco
@@ -9,56 +9,86 @@ nowdroop-tracking-pll is the core clock generator of a many-core processor on AS
              ^  |  ref_guard ---^ hold           | modulator (15 units, k to vdd, 15-k to vss)    |
              |  +-> ref_guard                    |                                                  |
              +-------------------- fb ---------- divider (12..18) <---------------------------------+
+                         pll_ctrl (ref_clk, fb_clk): sequencer, lock_detect, ref_monitor, sens_cal, regs
 ```
 
 ## Results
 
-Every figure below is from the schematic (ASAP7 BSIM-CMG models in ngspice 45, every net with its estimated wire load), not from an extracted layout. All of them come from one `signoff run signoff/pll.toml` on a clean clone through `.ci/run` (commit 13857ff, 33 min 43 s of wall time on 8 cores), which runs the command bench `benches/pll_bench.py`: mode blocks at every corner and mode loop at tt.
+Every figure below comes from one `signoff run signoff/pll.toml` on a clean clone through `.ci/run` (commit be49a04, the design as it stands but for the ten-cycle runs' later reset release), unless its row names another run. Block rows are from the schematic (ASAP7 BSIM-CMG models in ngspice 45, every net with its estimated wire load), model rows from the phase-domain model run in the same bench on the figures measured at that corner. Nothing is from an extracted layout. Jitter and phase noise are estimates.
 
-| row (limit) | tt | ss | ff | ss_wire2x | run |
+| row (limit) | tt | ss | ff | ss_wire2x | source |
 |---|---|---|---|---|---|
-| range_low, lowest band at the pump window's bottom (at most 3.0 GHz) | 1.03 | 0.78 | 1.37 | 0.77 | signoff run, bench blocks, schematic |
-| range_high, highest band at the window's top (at least 4.5 GHz) | 8.30 | 6.41 | 9.87 | 6.34 | signoff run, bench blocks, schematic |
-| band_overlap (at least 10%) | 93.7 | 91.5 | 95.0 | 91.1 | signoff run, bench blocks, schematic |
-| sensitivity_low, code 0 at 150 MHz (at most 0.5 %/%) | 0.29 | 0.29 | 0.17 | 0.29 | signoff run, bench blocks, schematic |
-| sensitivity_high, code 15 at 150 MHz (at least 1.8 %/%) | 2.48 | 2.25 | 2.40 | 2.19 | signoff run, bench blocks, schematic |
-| divider_headroom (at least 0%) | 40 | 81 | 19 | 83 | signoff run, bench blocks, schematic |
-| power at 4.0 GHz (at most 20 mW, tt only) | 0.63 | | | | signoff run, bench blocks, schematic, sum of block supplies |
-| lock_typical, settled phase error (at most 25 ps, tt) | 15.5 | | | | signoff run, bench loop, settling run, schematic |
-| lock_start, start phase error (at least 200 ps) | 227.1 | not run | not run | not run | signoff run, bench loop, settling run, schematic |
+| range_low, lowest band at the pump window's bottom (at most 3.0 GHz) | 1.03 | 0.78 | 1.37 | 0.77 | bench blocks, schematic |
+| range_high, highest band at the window's top (at least 4.5 GHz) | 8.29 | 6.41 | 9.86 | 6.33 | bench blocks, schematic |
+| band_overlap (at least 10%) | 93.7 | 91.5 | 95.0 | 91.1 | bench blocks, schematic |
+| bandwidth_low (at least 4 MHz) | **1.93** | **1.90** | 5.46 | **1.11** | bench blocks, model |
+| bandwidth_high (at most 16 MHz) | 13.30 | 11.17 | 13.62 | 11.11 | bench blocks, model |
+| phase_margin (at least 50 deg) | **44.9** | 54.0 | 56.9 | **40.4** | bench blocks, model |
+| jitter, 10 kHz to 100 MHz at 4.0 GHz (at most 4 ps; stretch 3 ps) | 2.73 | 3.28 | 2.16 | 3.28 | bench blocks, model estimate |
+| sensitivity_low, code 0 at 150 MHz (at most 0.5 %/%) | 0.31 | 0.30 | 0.19 | 0.31 | bench blocks, schematic |
+| sensitivity_high, code 15 at 150 MHz (at least 1.8 %/%) | 2.45 | 2.22 | 2.36 | 2.16 | bench blocks, schematic |
+| divider_headroom (at least 0%) | 40.5 | 80.7 | 18.8 | 82.9 | bench blocks, schematic |
+| holdover at ff and 105 C (at most 1%) | | | 0.59 | | bench blocks, model with the held leakage from the schematic |
+| cold_start (at most 10 us) | 3.18 | 3.18 | 3.18 | 3.43 | bench blocks, model |
+| power at 4.0 GHz (at most 20 mW, tt only) | 4.79 | | | | bench blocks, whole PLL on transistors in lock for two reference cycles (the sum of the block supplies is 4.90) |
+| reference_spur (stretch, at most -35 dBc) | -108 | -119 | -107 | -120 | bench blocks, model estimate from the pump's mismatch |
+| lock_typical and lock_corners, settled error (at most 25 ps) | 14.4 | 16.0 | 9.3 | 16.3 | bench loop, settling run, schematic |
+| lock_start, start error (at least 200 ps) | 235.9 | 232.3 | 238.2 | 232.4 | bench loop, settling run, schematic |
+| model_agreement (at most 20%) | 2.6 | 2.1 | 2.8 | 2.1 | bench loop, settling run against the model |
+| logic_bench, failed checks (0) | 0 | | | | bench logic, RTL |
+| logic_reset, unknown outputs after reset (0) | 0 | | | | bench logic, RTL in Icarus |
+| pulse_width, code_step | not built | | | | glitch bench |
+| logic_routing, setup and hold slack | not built | | | | OpenROAD flow |
+| calibration | not built | | | | spine and replica |
 
-The divider's headroom is a lower bound, because its bench stops searching at 12 GHz, where every ratio still divides. The pump's compliance window (same run), over which the ring's range is taken, is 0.145 to 0.62 V at tt, 0.155 to 0.58 V at ss and 0.145 to 0.655 V at ff (up/dn mismatch within 5% and each current within 10%). The power is the sum of the supply power of ring, vco_bias, pump with bias, PFD, divider and clock switch at 4.0 GHz, each from its own bench; the modulator, guard and filter draw leakage only and are not in the sum.
+Bold figures miss their limit. Every row that misses, and every part not built yet, stands on `signoff/pending` with its reason and its best figure.
 
-At the lock points of 3.0, 4.0 and 4.5 GHz (same signoff run, bench blocks, schematic) the ring's gain K is 3.36 to 3.64 /V at tt, 3.05 to 3.45 /V at ss, 3.43 to 4.52 /V at ff and 2.88 to 3.93 /V at ss_wire2x, and its own supply sensitivity S0 is 0.12 to 0.31 %/%. K at ss and ss_wire2x falls below the 3.4 /V that the architecture assumes, but the code-15 sensitivity still holds, with 0.45 %/% to spare at ss and 0.39 at ss_wire2x.
+The bandwidth and phase margin rows take every band that can lock each N from 12 to 18 inside the pump's compliance window, with K from the ring bench's five-point tuning curve at each lock point. The ring's tuning flattens above about 0.5 V, because vco_bias's input device and its pmos mirror leave saturation there, so a band that locks its N near the window's top sees K below 1 /V. On the bands that band search picks, the same runs give 10.3 to 12.0 MHz at tt, 6.9 to 10.6 MHz at ss, 10.3 to 13.2 MHz at ff and 6.5 to 10.4 MHz at ss_wire2x, with at least 61 degrees everywhere. One attempt at the tuning's linearity is recorded in `doc/failures.rst`.
 
-Rows of the phase-domain model (bandwidth, phase margin, jitter, holdover, cold start, model agreement), the glitch bench, the logic and its flow, and the spine are not built yet and stand open on `signoff/pending`, each with its reason.
+At the lock points of 3.0, 4.0 and 4.5 GHz (same run) the ring's gain K is 3.34 to 3.62 /V at tt, 3.04 to 3.45 /V at ss, 3.43 to 4.50 /V at ff and 2.87 to 3.92 /V at ss_wire2x, and its own supply sensitivity S0 is 0.12 to 0.31 %/%. vco_bias's input noise at the 4.0 GHz lock point is 1.65 to 2.47 nV/rtHz at 1 MHz and 1.21 to 1.87 nV/rtHz at 10 MHz over the corners, against the 2.9 of the jitter budget.
 
 ## The closed loop
 
-On transistors the whole PLL is about 1,000 devices, and ngspice with KLU needs 17 to 19 s of CPU for each nanosecond at a 2 ps step (hand runs at tt), so the 320 ns that the loop needs to settle from a 230 ps phase error would take well over an hour a corner. The loop bench therefore makes the two runs that the specification allows, side by side, and both must pass:
+On transistors the whole PLL is about 1,000 devices, and the 300 ns that the loop needs to settle from a 230 ps phase error would take well over an hour a corner. The loop bench therefore makes the two runs that the specification allows, side by side, at every corner, and both must pass:
 
-- The settling run keeps the reference receiver (driven by a kit inverter with 20 ps edges), PFD, guard, bias, pump, filter and modulator on transistors, with vco_bias, ring and divider replaced by one stand-in fitted at the same corner to the ring bench's lock point and gain (K = d ln f / d vctrl). It starts with vctrl and the top of C1 preset to the lock voltage, band and icode preset, N = 16, and the reference leading the first fb edge after the reset by 230 ps, and runs 72 reference cycles. Its time step is held near 1.6 ps around each edge and may grow to 20 ps between them (design failure note "Loop: settling run stopped at the twelfth reference edge").
-- Ten reference cycles with every block on transistors, started at the lock voltage with fb lagging, must show 16 vco cycles in every fb period and vctrl moving the way that cuts the error.
+- The settling run keeps the reference receiver (driven by a kit inverter with 20 ps edges), PFD, guard, bias, pump, filter and modulator on transistors, with vco_bias, ring and divider replaced by one stand-in fitted at the same corner to the ring bench's lock point and gain. The bias, pump, filter, guard and modulator start from their own operating point at the lock voltage (an op run), the divider's reset is released at 5 ns, and the reference leads the first fb edge by about 230 ps. It runs 72 reference cycles, with its time step paced near 1.6 ps around each reference and fb edge.
+- Ten reference cycles with every block on transistors, started at the lock voltage with fb lagging by about 60 ps, must show 16 vco cycles in every fb period and vctrl moving the way that cuts the error.
+
+| corner | stand-in: band, lock voltage, K | settling: start, settled (ps) | model error (%) | ten cycles: count errors, start, end (ps), vctrl step (mV) | static phase offset (ps) | ripple p-p, at 250 MHz (mV) |
+|---|---|---|---|---|---|---|
+| tt | 5, 0.3599 V, 4.18 /V | 235.9, 14.4 | 2.6 | 0, +52.2, -13.8, +0.003 | -6.1 | 0.52, 0.007 |
+| ss | 7, 0.3328 V, 4.16 /V | 232.3, 16.0 | 2.1 | 0, +53.6, -8.0, +0.046 | +0.6 | 0.48, 0.005 |
+| ff | 3, 0.3576 V, 4.34 /V | 238.2, 9.3 | 2.8 | 0, +53.4, -15.3, +0.014 | -8.4 | 0.57, 0.018 |
+| ss_wire2x | 7, 0.3355 V, 4.10 /V | 232.4, 16.3 | 2.1 | 0, +56.0, -7.8, +0.054 | +1.3 | 0.48, 0.006 |
+
+The settling figures and the model error are from the `signoff run` above. The ten-cycle figures are from hand runs of `loop.transistor_cycles` at the same lock points (hand runs on the design of the final commit, 1,070 to 1,114 s of ngspice CPU each), because the run above released their reset at 5 ns: there the ring's start from uic kicked vctrl through vco_bias's large input device and left it 0.4 mV above C1, the ring started 0.22% fast, and the loop pumped down against a reference that led, which the bench rejects (design failure note "Loop: ten cycles started fast"). In every corner the error crosses zero within the ten cycles, because the ring in the whole PLL (driving the divider and the clock switch) runs about 0.16% above the frequency that the ring bench's lock point gives, so the correction's sign check passes with a small margin at tt (vctrl up by 3 uV). The static phase offset is the mean signed error of the last five of the ten cycles, which are still correcting, so it is indicative only.
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
-Settling run at tt (schematic, hand run `benches/pll_bench.py loop --hand tt`): the phase error starts at 227.1 ps, grows for four cycles while the pump's first pulses pull vctrl down, then settles to a mean of 15.5 ps over the last 20 cycles, with a slow tail set by the filter zero (R C1 = 140 ns). The run took 1,322 s of ngspice CPU; the whole loop bench at tt took 27 min of wall time on a machine busy with five to nine other ngspice runs on 8 cores. In the same bench run the ten transistor cycles took 1,278 s of CPU: no fb periods off the count, start error +100.6 ps, end error +44.8 ps, vctrl up by 0.51 mV. In CI (`signoff run` through `.ci/run` on a clean clone, alongside the block bench at four corners) the two runs gave the same figures in 1,621 and 1,604 s of CPU, and the loop bench took 33 minutes of wall time. The loop runs at tt alone in CI; at ss, ff and ss_wire2x the two runs would cost about as much again each, so lock_corners and lock_start stay open there.
+The lock transients of every corner are in `doc/plots/` (settling runs by hand with the loop bench, before the guard's stand-down and the quieter vco_bias; the settling run's figures above are the later ones). The settling run follows the phase-domain model from the first cycle: the largest difference is 2.1 to 2.8% of the start error, at cycles 13 to 17.
 
-### Swap sequence
+## The phase-domain model
 
-The loop was first closed on behavioural blocks fitted to the plan (pump 37.5 uA, filter 1 kohm, 140 pF and 0.2 pF, oscillator stand-in at 4 GHz with K = 4 /V), and the blocks were then swapped for transistors one at a time (`make swaps`, hand runs at tt, schematic). No swap broke lock.
+The model in `nowdroop/` is built from the loop's named transfer functions (PFD and pump, filter impedance, oscillator, divider and the PFD's half-period sampling delay) in python-control, a cycle-by-cycle sampled loop with the guard's hold, returned charge and stand-down, and the noise of each source through its transfer function. The block bench runs it on the figures it has just measured at the corner, with the sequencer's timing read from the RTL's own constants package. Besides its rows it prints its own cases: one modulator unit crossing in lock (0.069% period change at tt), a 5% supply step at code 15 (no hold longer than a hundredth of a reference period, no slipped cycle), and the step from 0.665 to 0.735 V at code 15 with and without the guard's stand-down (no slipped cycle either way).
 
-| step | on transistors | start error (ps) | settled error (ps) | CPU (s) |
-|---|---|---|---|---|
-| 0 | none but the receiver's stand-in, two kit inverters | 226.5 | 11.7 | 44 |
-| 1 | pfd | 227.4 | 15.1 | 369 |
-| 2 | + pump, bias | 228.1 | 15.3 | 331 |
-| 3 | + filter | 228.3 | 14.3 | 352 |
-| 4 | + ref_guard | 228.3 | 16.1 | 580 |
-| 5 | + ref_buffer (the project's own inverters) | 227.1 | 15.8 | 436 |
-| 6 | + modulator (the settling run's set, with the ring's fitted K of 4.07 /V) | 227.1 | 15.5 | 1,322 |
+Random jitter is an estimate. The ring's phase noise comes from its impulse sensitivity function (24 small charge kicks in one transient at the lock point) and the device noise from .noise at the kicks' bias points, vco_bias's input noise and the pump's output noise from .noise, and the filter resistor's 4kTR.
 
-From step 2 on, the error first grows by about 20 ps over four cycles: with the transistor pump and bias, vctrl falls by about 0.3 mV over the first reference cycles instead of rising, so the first pump pulses after the idle reset deliver net negative charge. The cause inside the pump has not been analysed; the loop turns after four cycles and settles.
+![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
+
+![Phase noise by source at ss_wire2x](doc/plots/phase_noise_ss_wire2x.png)
+
+## Controller
+
+The controller `pll_ctrl` (sequencer, lock detection, loss-of-reference monitor, sensitivity calibration and registers) is described in `doc/controller.rst`. Its logic bench closes the controller's loops around a behavioural PLL stepped once a reference cycle with the model's typical parameters, in Verilator, through 36 cases (cold start at every N, the reference lost in every sequencer state and for 10 ms with fb stopped, fb alternating 100 ps either side of the reference, N rewritten in lock, an override walked from 0 to 15, calibration that never or always errs, reset in every state, bad register writes). An Icarus run checks that no output is unknown after reset, and Yosys synthesises the top to ASAP7 cells (231 um2 before placement) without a latch or a multiply driven net. The OpenROAD flow is not run yet.
+
+## Faults
+
+Three planted faults, each a patch that signoff applies to a copy of the project, must be caught: the pump's dn driver ignoring hold (row holdover), the guard delay cell's resistor a decade low (the guard mode of the command bench at tt, about 100 CPU-seconds), and the loss-of-lock comparison off by one (row logic_bench).
+
+## CI time
+
+The `signoff run` above took 67 minutes of wall time on 8 cores, on a machine that was also running four hand runs of the loop bench for most of it. From the benches' own figures it used about 355 CPU-minutes of ngspice (block bench 2,450 to 2,820 s a corner and 340 s at ff and 105 C, loop bench about 2,500 s a corner, the three faults about 500 s), against an aim of 200. Most of it is the loop bench's two runs at four corners and the block bench's supply-sensitivity step (about 1,350 s a corner). `.ci/run` prints the whole run's CPU at its end. A machine of 2 cores would need about three hours, beyond CI's 120 minutes, so the CPU stays on the open items.
+
 
 ## Using it
 
@@ -66,23 +96,25 @@ You need ngspice 45, Python 3.11 and the ASAP7 kit under `$PDK_ROOT`. You also n
 
 | command | what it does |
 |---|---|
-| `make` | runs the loop bench at tt by hand (about 27 minutes) and writes the lock-transient plot to `doc/plots/` |
+| `make` | runs the loop bench at tt by hand (about 20 minutes) and writes the lock-transient plot to `doc/plots/` |
 | `make test` | everything that CI runs: the unit tests, `signoff run signoff/pll.toml` and the open-items list |
 | `make blocks CORNER=ss` | the block bench at one corner, through `signoff sim` |
-| `make loop` | the loop bench at tt by hand |
+| `make loop CORNER=ss` | the loop bench at one corner by hand |
+| `make logic` | the controller's logic bench by hand (Verilator, Icarus and Yosys, about half a CPU-minute) |
 | `make swaps` | the swap sequence: the loop on the fitted stand-ins, with blocks swapped for transistors one at a time |
 | `make tables` | regenerates the gm/ID and delay tables in `sizing/tables/` |
 
-CI runs `.ci/run`, which installs the Python packages into a virtual environment of the checkout and calls `make test`.
+Every target first builds a virtual environment in `.venv` from the pinned `requirements.txt`. CI runs `.ci/run`, which installs the system packages it needs, calls `make test` and prints the whole run's CPU time at its end.
 
 ## Layout
 
 | folder | contents |
 |---|---|
 | `spice/` | one subcircuit a block, with the reasons for its sizes beside the devices |
-| `benches/` | the command bench (`pll_bench.py`) and its parts in `pllbench/`, behavioural stand-ins, plots |
-| `nowdroop/` | waveform measurements, later the phase-domain model |
+| `benches/` | the command bench (`pll_bench.py`) and its parts in `pllbench/`, the logic bench (`logic_bench.py`, `logic/`), behavioural stand-ins, plots |
+| `nowdroop/` | waveform measurements and the phase-domain model (`plant`, `loop`, `sampled`, `noise`, `cases`) |
+| `rtl/` | the controller `pll_ctrl`, one module a file, and the constants package that the model reads too |
 | `sizing/` | the gm/ID and delay table generator and its committed tables |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `doc/` | design review table, design failures, plots |
-| `tests/` | unit tests of the measurements; `tests/cases/` holds inputs the project writes |
+| `doc/` | controller guide, design review table, design failures, plots |
+| `tests/` | unit tests of the measurements and the model; `tests/cases/` holds inputs the project writes, `tests/faults/` the planted faults |
