@@ -87,7 +87,7 @@ Three planted faults, each a patch that signoff applies to a copy of the project
 
 ## CI time
 
-The `signoff run` above took 67 minutes of wall time on 8 cores, on a machine that was also running four hand runs of the loop bench for most of it. From the benches' own figures it used about 355 CPU-minutes of ngspice (block bench 2,450 to 2,820 s a corner and 340 s at ff and 105 C, loop bench about 2,500 s a corner, the three faults about 500 s), against an aim of 200. Most of it is the loop bench's two runs at four corners and the block bench's supply-sensitivity step (about 1,350 s a corner). `.ci/run` prints the whole run's CPU at its end. A machine of 2 cores would need about three hours, beyond CI's 120 minutes, so the CPU stays on the open items.
+A clean-clone `.ci/run` on commit 9b1d479 (the final design and benches) ended SIGNOFF OPEN with every failing item on `signoff/pending`, and printed 62.3 minutes of wall time on 8 cores and 369.4 CPU-minutes, against an aim of 200. Most of it is the loop bench's two runs at four corners (about 2,600 s a corner) and the block bench's supply-sensitivity step (about 1,400 s a corner). A machine of 2 cores would need about three hours, beyond CI's 120 minutes, so the CPU stays on the open items.
 
 
 ## Using it
