@@ -8,7 +8,7 @@ import pytest
 
 from nowdroop.measure import MeasurementError
 from pllbench import divider, loop, pfd, pump, ring, sensitivity
-from pllbench.common import Context, SimulationError
+from pllbench.common import SimulationError
 
 VDD = 0.7
 
@@ -32,19 +32,6 @@ def write_wrdata(path, time, columns):
 
 def values_text(values):
     return "\n".join(f"{name} = {value:.9e}" for name, value in values.items()) + "\n"
-
-
-@pytest.fixture
-def ctx(tmp_path):
-    """A corner context whose simulate is replaced by each test"""
-    params = {"res_scale": 1.0, "cap_scale": 1.0, "wire_scale": 1.0}
-    context = Context("tt", VDD, 25, params, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "run")
-
-    def refuse(name, body, timeout=3600):
-        raise AssertionError(f"{name}: a test must not run ngspice")
-
-    context.simulate = refuse
-    return context
 
 
 # clock switch output

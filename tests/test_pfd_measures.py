@@ -4,24 +4,11 @@ import numpy as np
 import pytest
 
 from pllbench import pfd
-from pllbench.common import Context, SimulationError
+from pllbench.common import SimulationError
 
 VDD = 0.7
 HALF = VDD / 2
 RAMP = 2e-12
-
-
-@pytest.fixture
-def ctx(tmp_path):
-    """A corner context whose simulate is replaced by each test"""
-    params = {"res_scale": 1.0, "cap_scale": 1.0, "wire_scale": 1.0}
-    context = Context("tt", VDD, 25, params, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "run")
-
-    def refuse(name, body, timeout=3600):
-        raise AssertionError(f"{name}: a test must not run ngspice")
-
-    context.simulate = refuse
-    return context
 
 
 def pulses(spans, stop, start=0.0):
