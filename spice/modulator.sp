@@ -46,21 +46,6 @@ Cw_vbn_unit vbn_unit vss {0.15f*wire_scale}
 Cw_vbp_unit vbp_unit vss {0.15f*wire_scale}
 Cw_slew_n slew_n vss {0.15f*wire_scale}
 Cw_slew_p slew_p vss {0.15f*wire_scale}
-Cw_plate0 plate0 vss {0.15f*wire_scale}
-Cw_plate1 plate1 vss {0.15f*wire_scale}
-Cw_plate2 plate2 vss {0.15f*wire_scale}
-Cw_plate3 plate3 vss {0.15f*wire_scale}
-Cw_plate4 plate4 vss {0.15f*wire_scale}
-Cw_plate5 plate5 vss {0.15f*wire_scale}
-Cw_plate6 plate6 vss {0.15f*wire_scale}
-Cw_plate7 plate7 vss {0.15f*wire_scale}
-Cw_plate8 plate8 vss {0.15f*wire_scale}
-Cw_plate9 plate9 vss {0.15f*wire_scale}
-Cw_plate10 plate10 vss {0.15f*wire_scale}
-Cw_plate11 plate11 vss {0.15f*wire_scale}
-Cw_plate12 plate12 vss {0.15f*wire_scale}
-Cw_plate13 plate13 vss {0.15f*wire_scale}
-Cw_plate14 plate14 vss {0.15f*wire_scale}
 .ends modulator
 
 * one unit capacitor with its plate drivers
@@ -114,6 +99,7 @@ Cw_nor_mid nor_mid vss {0.15f*wire_scale}
 Cw_strong_p strong_p vss {0.15f*wire_scale}
 Cw_strong_n strong_n vss {0.15f*wire_scale}
 Cw_codeb codeb vss {0.15f*wire_scale}
+Cw_plate plate vss {0.15f*wire_scale}
 Cw_source_p source_p vss {0.15f*wire_scale}
 Cw_source_n source_n vss {0.15f*wire_scale}
 .ends modulator_unit

@@ -78,7 +78,7 @@ class Context:
         """Run one deck; returns the log text. Any ngspice error raises SimulationError"""
         deck = self.dir / f"{name}.sp"
         log = self.dir / f"{name}.log"
-        kit = self._kit_loads(name, body)
+        kit = self._kit_loads(name, body) + self._merged_loads(body)
         deck.write_text(f"{name}\n.include {self.header}\n.include {self.netlist}\n{kit}{body.strip()}\n.end\n")
         returncode, cpu = _run_ngspice(deck.name, log, self.dir, self.environment, timeout, name)
         self.cpu.append((name, cpu))
@@ -93,6 +93,11 @@ class Context:
     def cpu_since(self, mark, prefix=""):
         """CPU seconds of the runs recorded after mark whose deck names start with prefix"""
         return sum(cpu for name, cpu in self.cpu[mark:] if name.startswith(prefix))
+
+    def _merged_loads(self, body):
+        """The merged modulator, generated from this run's cell netlist, where the deck calls it"""
+        from . import tied
+        return tied.include(self) + "\n" if re.search(rf"(?m)\b{tied.TIED}\s*$", body) else ""
 
     def _kit_loads(self, name, body):
         """Kit cells that the deck uses as sources or loads and the cell netlist lacks"""

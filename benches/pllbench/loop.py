@@ -10,6 +10,7 @@ import numpy as np
 sys.path[:0] = [str(Path(__file__).resolve().parents[2]), str(Path(__file__).resolve().parents[1])]
 
 from nowdroop import measure  # noqa: E402
+from pllbench import tied  # noqa: E402
 from pllbench.common import Context, SimulationError  # noqa: E402
 
 BLOCKS = ["ref_buffer", "pfd", "ref_guard", "bias", "pump", "filter", "modulator", "vco_bias", "ring", "divider", "clock_switch"]
@@ -79,6 +80,18 @@ def bits(value, count):
     return [(value >> index) & 1 for index in range(count)]
 
 
+def cells(choice, blocks):
+    """Each block's subcircuit: its stand-in where chosen, and the merged modulator on transistors.
+
+    Every unit of the modulator holds code 0 in the loop decks, so one unit of fifteen times the
+    fins and capacitance stands for the fifteen (pllbench/tied.py), at about a third of their CPU.
+    """
+    name = {block: block + ("_model" if choice.get(block) == "model" else "") for block in blocks}
+    if "modulator" in name and choice.get("modulator") != "model":
+        name["modulator"] = tied.TIED
+    return name
+
+
 def logic_sources(band, icode, ratio, reset=RESET_RELEASE):
     """Static codes from the controller, and the divider's reset release"""
     logic = {f"band{index}": bit for index, bit in enumerate(bits(band, 3))}
@@ -93,7 +106,7 @@ def logic_sources(band, icode, ratio, reset=RESET_RELEASE):
 
 def top(choice, band, icode, ratio, fit=None, reset=RESET_RELEASE):
     """The PLL netlist with each block as transistors or as its behavioural stand-in"""
-    name = {block: block + ("_model" if choice.get(block) == "model" else "") for block in BLOCKS}
+    name = cells(choice, BLOCKS)
     codes = " ".join(f"code{index}" for index in range(15))
     divider = name["divider"] + (f" params: ratio={ratio}" if choice.get("divider") == "model" else "")
     oscillator = [
@@ -184,7 +197,7 @@ def oscillator_bias(choice):
 
 def preset_deck(choice, icode, vctrl):
     """Blocks with a unique operating point, idle at the lock voltage, for one op run"""
-    name = {block: block + ("_model" if choice.get(block) == "model" else "") for block in PRESET_BLOCKS}
+    name = cells(choice, PRESET_BLOCKS)
     codes = " ".join(f"code{index}" for index in range(15))
     logic = [line for line in logic_sources(0, icode, 16) if line.split()[1] in PRESET_LOGIC]
     lines = [

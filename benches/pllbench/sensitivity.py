@@ -8,10 +8,10 @@ from pathlib import Path
 
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-    from pllbench import ring
+    from pllbench import ring, tied
     from pllbench.common import ROOT, Context, SimulationError
 else:
-    from . import ring
+    from . import ring, tied
     from .common import ROOT, Context, SimulationError
 
 import numpy as np
@@ -48,7 +48,10 @@ PROBE_A = 10e-6
 
 
 def _deck(ctx, band, vctrl, code, tag, max_step):
-    """vco_bias, ring, filter, modulator and a held pump on one supply fed through a real source impedance"""
+    """vco_bias, ring, filter, modulator and a held pump on one supply fed through a real source impedance.
+
+    Every unit holds the same code here, so the merged modulator (pllbench/tied.py) stands for the fifteen.
+    """
     vdd = ctx.vdd
     stop = SETTLE + CYCLES / RIPPLE_HZ
     level = "vdd_chip" if code else "0"
@@ -63,7 +66,7 @@ def _deck(ctx, band, vctrl, code, tag, max_step):
         f"xpump 0 vdd_chip 0 vdd_chip vdd_chip 0 {' '.join('vdd_chip' if (ICODE >> bit) & 1 else '0' for bit in range(3))} "
         "iref vctrl vdd_chip 0 pump",
         "xfilter vctrl 0 vdd_chip 0 filter",
-        f"xmodulator vctrl {' '.join([level] * 15)} 0 0 vdd_chip 0 modulator",
+        f"xmodulator vctrl {' '.join([level] * 15)} 0 0 vdd_chip 0 {tied.TIED}",
         "",
         "* oscillator",
         "xvco_bias vctrl vbn vbp vdd_chip 0 vco_bias",

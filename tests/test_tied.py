@@ -1,0 +1,89 @@
+"""Tests of the merged modulator"""
+
+import re
+
+import pytest
+
+from pllbench import loop, tied
+from pllbench.common import ROOT, SimulationError
+
+UNIT = """\
+.subckt modulator_unit vctrl plate code slew_p slew_n vbn vbp vdd vss
+Cu vctrl plate {0.36p*cap_scale}
+* driver
+Nup plate code vdd vdd pmos_lvt l=20n nfin=160 $ strong
+Ndown plate code vss vss nmos_lvt l=20n nfin=1
+Cw_plate plate vss 0.15f
+.ends modulator_unit
+"""
+
+
+def top(units=3, odd=None):
+    calls = [f"xunit{index} vctrl plate{index} code{index} slew_p slew_n vbn vbp vdd vss modulator_unit"
+             for index in range(units)]
+    if odd is not None:
+        calls[odd] = calls[odd].replace("vbn", "vbn_other")
+    codes = " ".join(f"code{index}" for index in range(units))
+    return (f".subckt modulator vctrl {codes} slew hold vdd vss\nRbias vdd vbn 600k\n"
+            + "\n".join(calls) + "\n.ends modulator\n")
+
+
+def fins(text, name):
+    return int(re.search(rf"(?m)^{name} .*\bnfin=(\d+)", text).group(1))
+
+
+def test_unit_fins_and_capacitors_scale():
+    print("three units merged: fins and capacitors three times, nets unchanged")
+    text = tied.merged_unit(UNIT, units=3)
+    assert text.startswith(".subckt modulator_unit_tied vctrl plate code ")
+    assert fins(text, "Nup") == 480 and fins(text, "Ndown") == 3
+    assert "Cu vctrl plate {3*(0.36p*cap_scale)}" in text
+    assert "Cw_plate plate vss {3*(0.15f)}" in text
+    assert "$" not in text
+
+
+def test_top_keeps_one_unit_on_code0():
+    print("three units in the top: the first is kept on the merged unit, the others go")
+    text = tied.merged_top(top(), units=3)
+    assert text.startswith(".subckt modulator_tied vctrl code0 code1 code2 slew hold vdd vss")
+    assert "xunit0 vctrl plate0 code0 slew_p slew_n vbn vbp vdd vss modulator_unit_tied" in text
+    assert "xunit1" not in text and "xunit2" not in text
+    assert "Rbias vdd vbn 600k" in text
+
+
+def test_project_modulator_merges_fifteen():
+    print("the project's modulator: fifteen units into one of fifteen times the fins")
+    source = (ROOT / "spice" / "modulator.sp").read_text()
+    text = tied.netlist(source)
+    unit = re.search(r"(?ms)^\.subckt modulator_unit .*?^\.ends", source).group(0)
+    merged = re.search(r"(?ms)^\.subckt modulator_unit_tied .*?^\.ends", text).group(0)
+    assert sum(map(int, re.findall(r"nfin=(\d+)", merged))) == 15 * sum(map(int, re.findall(r"nfin=(\d+)", unit)))
+    assert len(re.findall(r"(?m)^xunit", text)) == 1
+
+
+@pytest.mark.parametrize("garbled", [
+    UNIT.replace("Cw_plate plate vss 0.15f", "Rleak plate vss 1meg"),
+    UNIT.replace("nfin=1\n", "\n"),
+    UNIT.replace(".subckt modulator_unit ", ".subckt other_unit "),
+])
+def test_unit_that_cannot_merge_fails(garbled):
+    print("a resistor, a device without nfin or a missing unit must fail")
+    with pytest.raises(SimulationError):
+        tied.merged_unit(garbled, units=3)
+
+
+@pytest.mark.parametrize("garbled", [
+    top(units=2), top(odd=1), top().replace("xunit0 vctrl plate0 code0", "xunit0 vctrl plate0 code1"),
+    top().replace("Rbias vdd vbn 600k", "Rbias vdd vbn 600k\nCw_plate2 plate2 vss 0.15f"),
+])
+def test_top_that_cannot_merge_fails(garbled):
+    print("a wrong unit count, units on different nets, a first unit off code0 or a load on a dropped plate must fail")
+    with pytest.raises(SimulationError):
+        tied.merged_top(garbled, units=3)
+
+
+def test_loop_decks_use_merged_modulator_on_transistors_only():
+    print("the loop decks call the merged modulator, and the stand-in where it is chosen")
+    assert "modulator_tied" in loop.top({}, 4, 4, 16)
+    assert "modulator_model" in loop.top({"modulator": "model"}, 4, 4, 16)
+    assert re.search(r"(?m)^vl_code\d+ code\d+ vss \{0\*vdd\}$", loop.top({}, 4, 4, 16))
