@@ -44,7 +44,7 @@ def blocks(ctx):
 
     # The block bench's many short runs yield the CPU to the loop bench, whose two long serial
     # runs are the longest chain of a CI run.
-    os.nice(5)
+    os.nice(10)
 
     # The fast corner at 105 C exists for the holdover row alone, so it measures only what the
     # phase-domain model's holdover run takes: leakage, pump and guard, and K at 4.0 GHz.
@@ -64,27 +64,31 @@ def blocks(ctx):
     report(figures)
     low, high = figures["pump_window_low_v"], figures["pump_window_high_v"]
 
-    found = step("ring over bands and lock points", ring.measure, ctx, low, high)
-    report(found)
-    figures |= found
+    # The divider, switch, PFD and guard do not depend on the ring, so they run beside it, and
+    # the noise, sensitivity and power runs start together once the lock points are known.
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        side = pool.submit(divider_and_pfd, ctx)
+        found = step("ring over bands and lock points", ring.measure, ctx, low, high, prefix="ring_")
+        report(found)
+        figures |= found
 
-    found = step("noise sources at the 4.0 GHz lock point", noise.measure, ctx, int(figures["band_4p0"]),
-                 figures["vctrl_lock_4p0"])
-    report(found)
-    figures |= found
+        locks = lock_points(figures)
+        band, vctrl = locks["4p0"]
+        jobs = [
+            pool.submit(step, "noise sources at the 4.0 GHz lock point", noise.measure, ctx, band, vctrl,
+                        prefix="noise_"),
+            pool.submit(step, "supply sensitivity at 150 MHz", sensitivity.measure, ctx, locks, prefix="sensitivity_"),
+        ]
+        if ctx.corner == "tt":
+            jobs.append(pool.submit(step, "PLL power in lock on transistors", whole_power, ctx, band, vctrl,
+                                    prefix="power"))
+        for job in [side, *jobs]:
+            found = job.result()
+            report(found)
+            figures |= found
 
-    found = step("divider and clock switch", divider.measure, ctx)
-    found["divider_headroom_pct"] = 100.0 * (found["divider_fmax_ghz"] / figures["ring_fmax_ghz"] - 1.0)
-    report(found)
-    figures |= found
-
-    found = step("pfd and reference guard", pfd.measure, ctx)
-    report(found)
-    figures |= found
-
-    found = step("supply sensitivity at 150 MHz", sensitivity.measure, ctx, lock_points(figures))
-    report(found)
-    figures |= found
+    figures["divider_headroom_pct"] = 100.0 * (figures["divider_fmax_ghz"] / figures["ring_fmax_ghz"] - 1.0)
+    report({"divider_headroom_pct": figures["divider_headroom_pct"]})
 
     # PLL power at 4.0 GHz from the whole PLL on transistors in lock, with the sum of each block's
     # supply power in its own bench as a cross-check; the modulator, guard and filter draw leakage only
@@ -98,11 +102,6 @@ def blocks(ctx):
     }
     found = {"power_sum_mw": sum(parts.values())}
     print("# power_sum_mw is the sum of " + ", ".join(parts))
-    if ctx.corner == "tt":
-        band, vctrl = lock_points(figures)["4p0"]
-        found["power_mw"] = step("PLL power in lock on transistors", loop.power, ctx, band, vctrl)
-        print(f"# power_mw is the supply power of the whole PLL on transistors in lock at 4.0 GHz (band {band}, "
-              f"vctrl {vctrl:.3f} V), over the last of {loop.POWER_CYCLES} reference cycles")
     report(found)
     figures |= found
 
@@ -113,6 +112,18 @@ def blocks(ctx):
 
     figures["bench_cpu_s"] = ctx.cpu_since(0)
     report({"bench_cpu_s": figures["bench_cpu_s"]})
+    return figures
+
+
+def divider_and_pfd(ctx):
+    figures = step("divider and clock switch", divider.measure, ctx, prefix=("divider_", "clock_switch"))
+    return figures | step("pfd and reference guard", pfd.measure, ctx, prefix="pfd_")
+
+
+def whole_power(ctx, band, vctrl):
+    figures = {"power_mw": loop.power(ctx, band, vctrl)}
+    print(f"# power_mw is the supply power of the whole PLL on transistors in lock at 4.0 GHz (band {band}, "
+          f"vctrl {vctrl:.3f} V), over the last of {loop.POWER_CYCLES} reference cycles", flush=True)
     return figures
 
 

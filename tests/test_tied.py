@@ -86,4 +86,6 @@ def test_loop_decks_use_merged_modulator_on_transistors_only():
     print("the loop decks call the merged modulator, and the stand-in where it is chosen")
     assert "modulator_tied" in loop.top({}, 4, 4, 16)
     assert "modulator_model" in loop.top({"modulator": "model"}, 4, 4, 16)
-    assert re.search(r"(?m)^vl_code\d+ code\d+ vss \{0\*vdd\}$", loop.top({}, 4, 4, 16))
+    deck = loop.top({}, 4, 4, 16)
+    assert re.search(r"(?m)^vl_code code vss \{0\*vdd\}$", deck)
+    assert re.search(r"(?m)^xmod vctrl( code){15} slew mod_hold vdd vss modulator_tied$", deck)

@@ -83,8 +83,10 @@ def bits(value, count):
 def cells(choice, blocks):
     """Each block's subcircuit: its stand-in where chosen, and the merged modulator on transistors.
 
-    Every unit of the modulator holds code 0 in the loop decks, so one unit of fifteen times the
-    fins and capacitance stands for the fifteen (pllbench/tied.py), at about a third of their CPU.
+    Every unit of the modulator holds code 0 in the loop decks, on one code net, so one unit of
+    fifteen times the fins and capacitance stands for the fifteen (pllbench/tied.py), at about a
+    third of their CPU. A code net of its own for each unit would meet no device in the merged
+    modulator, and KLU cannot hold the .ic of a node that only a source drives.
     """
     name = {block: block + ("_model" if choice.get(block) == "model" else "") for block in blocks}
     if "modulator" in name and choice.get("modulator") != "model":
@@ -97,7 +99,7 @@ def logic_sources(band, icode, ratio, reset=RESET_RELEASE):
     logic = {f"band{index}": bit for index, bit in enumerate(bits(band, 3))}
     logic |= {f"icode{index}": bit for index, bit in enumerate(bits(icode, 3))}
     logic |= {f"n{index}": bit for index, bit in enumerate(bits(ratio, 5))}
-    logic |= {f"code{index}": 0 for index in range(15)}
+    logic |= {"code": 0}
     logic |= {"en": 1, "arm": 0, "precharge": 0, "slew": 0, "mod_hold": 0, "sel0": 0, "sel1": 1, "force_pll": 0}
     lines = [f"vl_{net} {net} vss {{{level}*vdd}}" for net, level in logic.items()]
     lines.append(f"vl_rst rst vss pwl(0 {{vdd}} {reset} {{vdd}} {reset + 20e-12} 0)")
@@ -107,7 +109,7 @@ def logic_sources(band, icode, ratio, reset=RESET_RELEASE):
 def top(choice, band, icode, ratio, fit=None, reset=RESET_RELEASE):
     """The PLL netlist with each block as transistors or as its behavioural stand-in"""
     name = cells(choice, BLOCKS)
-    codes = " ".join(f"code{index}" for index in range(15))
+    codes = " ".join(["code"] * 15)
     divider = name["divider"] + (f" params: ratio={ratio}" if choice.get("divider") == "model" else "")
     oscillator = [
         f"xvbias vctrl vbn vbp vdd vss {name['vco_bias']}",
@@ -198,7 +200,7 @@ def oscillator_bias(choice):
 def preset_deck(choice, icode, vctrl):
     """Blocks with a unique operating point, idle at the lock voltage, for one op run"""
     name = cells(choice, PRESET_BLOCKS)
-    codes = " ".join(f"code{index}" for index in range(15))
+    codes = " ".join(["code"] * 15)
     logic = [line for line in logic_sources(0, icode, 16) if line.split()[1] in PRESET_LOGIC]
     lines = [
         "vsupply vdd 0 {vdd}",
@@ -231,8 +233,7 @@ def preset_deck(choice, icode, vctrl):
 # Under uic a capacitor starts from the preset voltages of its two nodes, so the supply and
 # the logic levels are preset too: a node preset against a supply that starts at 0 is thrown
 # by the supply's own step.
-PRESET_LOGIC = {"en", "arm", "precharge", "slew", "mod_hold", "icode0", "icode1", "icode2",
-                *(f"code{index}" for index in range(15))}
+PRESET_LOGIC = {"en", "arm", "precharge", "slew", "mod_hold", "icode0", "icode1", "icode2", "code"}
 PRESET_SKIPPED = {"up", "upb", "dn", "dnb", "ref", "vctrl", "vss"}
 NODE_VOLTAGE = re.compile(r"(?m)^\s*([a-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
 

@@ -496,15 +496,15 @@ def measure(ctx, band, vctrl):
     mark = len(ctx.cpu)
     found, bias, _ = measure_bias(ctx, band, vctrl)
     figures |= found
-    figures["noise_bias_cpu_s"] = ctx.cpu_since(mark)
+    figures["noise_bias_cpu_s"] = ctx.cpu_since(mark, ("noise_bias", "noise_leakage"))
 
     mark = len(ctx.cpu)
     figures |= measure_ring(ctx, band, vctrl, bias)
-    figures["noise_ring_cpu_s"] = ctx.cpu_since(mark)
+    figures["noise_ring_cpu_s"] = ctx.cpu_since(mark, ("noise_isf", "noise_stage"))
 
     mark = len(ctx.cpu)
     figures |= measure_pump(ctx, vctrl)
-    figures["noise_pump_cpu_s"] = ctx.cpu_since(mark)
+    figures["noise_pump_cpu_s"] = ctx.cpu_since(mark, ("noise_pulse", "noise_pump"))
     return figures
 
 

@@ -2,7 +2,6 @@
 
 import math
 import os
-import resource
 import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
@@ -138,7 +137,7 @@ def _lock_voltage(grid, frequencies, target):
 
 
 def measure_ring(ctx, low=LOCK_LOW, high=LOCK_HIGH):
-    start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    mark = len(ctx.cpu)
     grid = np.linspace(low, high, GRID_POINTS)
     centre = (low + high) / 2
 
@@ -198,8 +197,7 @@ def measure_ring(ctx, low=LOCK_LOW, high=LOCK_HIGH):
     sensitivities = [figures[f"s0_pct_{name}"] for name in TARGETS]
     figures.update(k_min_per_v=min(gains), k_max_per_v=max(gains),
                    s0_min_pct=min(sensitivities), s0_max_pct=max(sensitivities))
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["ring_cpu_s"] = used.ru_utime + used.ru_stime - start.ru_utime - start.ru_stime
+    figures["ring_cpu_s"] = ctx.cpu_since(mark, "ring_")
     return figures
 
 

@@ -1,7 +1,6 @@
 """Supply sensitivity of the output period at 150 MHz"""
 
 import os
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -127,7 +126,7 @@ def measure_sensitivity(ctx, locks=None):
 
     locks maps 3p0, 4p0 and 4p5 to (band, lock vctrl); without it the ring bench is run first.
     """
-    start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    mark = len(ctx.cpu)
     if locks is None:
         locks = _locks_from_ring(ctx)
     missing = [name for name in TARGETS if name not in locks]
@@ -171,8 +170,7 @@ def measure_sensitivity(ctx, locks=None):
     high = {name: results[(name, 15)][0] for name in TARGETS}
     figures["sensitivity_code0_pct"] = waveform.worst(low, "highest")[1]
     figures["sensitivity_code15_pct"] = waveform.worst(high, "lowest")[1]
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["sensitivity_cpu_s"] = used.ru_utime + used.ru_stime - start.ru_utime - start.ru_stime
+    figures["sensitivity_cpu_s"] = ctx.cpu_since(mark, "sensitivity_")
     return figures
 
 
