@@ -11,7 +11,7 @@ from pathlib import Path
 sys.path[:0] = [str(Path(__file__).resolve().parents[1]), str(Path(__file__).resolve().parent)]
 
 from pllbench import divider, loop, model_rows, noise, pfd, pump, ring, sensitivity  # noqa: E402
-from pllbench.common import Context, SimulationError  # noqa: E402
+from pllbench.common import Context, LineOutput, SimulationError  # noqa: E402
 from nowdroop.measure import MeasurementError  # noqa: E402
 from nowdroop import cases  # noqa: E402
 from nowdroop.plant import ModelError  # noqa: E402
@@ -185,6 +185,7 @@ def main():
     parser.add_argument("--hand", metavar="CORNER", help="run outside signoff at a corner of the locked limits")
     parser.add_argument("--folder", default="build/hand")
     arguments = parser.parse_args()
+    sys.stdout = LineOutput(sys.stdout)
     try:
         if arguments.hand:
             ctx = Context.by_hand(arguments.hand, Path(arguments.folder) / arguments.mode / arguments.hand)

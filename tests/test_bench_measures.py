@@ -937,3 +937,43 @@ def test_deck_cpu_takes_the_last_run_of_the_deck(ctx):
     assert loop.deck_cpu(ctx, "cycles_transistors") == 7.0
     with pytest.raises(SimulationError):
         loop.deck_cpu(ctx, "power")
+
+
+# whole lines from steps side by side
+
+def test_line_output_keeps_lines_whole():
+    import io
+    import threading
+    from pllbench.common import LineOutput
+
+    print("two threads print 200 lines each, in pieces; every line must come out whole")
+    sink = io.StringIO()
+    stream = LineOutput(sink)
+
+    def writer(name):
+        for index in range(200):
+            stream.write(f"{name}_{index}")
+            stream.write(f" = {index}")
+            stream.write("\n")
+
+    threads = [threading.Thread(target=writer, args=(name,)) for name in ("alpha", "beta")]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    lines = sink.getvalue().splitlines()
+    assert len(lines) == 400
+    assert all(re.fullmatch(r"(alpha|beta)_(\d+) = \2", line) for line in lines)
+
+
+def test_line_output_holds_an_unfinished_line():
+    import io
+    from pllbench.common import LineOutput
+
+    print("text without a newline stays back until its line ends")
+    sink = io.StringIO()
+    stream = LineOutput(sink)
+    stream.write("power_mw = ")
+    assert sink.getvalue() == ""
+    stream.write("4.8\nnext")
+    assert sink.getvalue() == "power_mw = 4.8\n"

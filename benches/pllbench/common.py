@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import threading
 import time
 import tomllib
 from pathlib import Path
@@ -194,3 +195,25 @@ def _kit_cell(pdk, name):
     if sorted(port.lower() for port in order) != sorted(port.lower() for port in ports):
         raise SimulationError(f"{name}: schematic ports {ports} differ from extracted ports {order}")
     return f".subckt {name} {' '.join(order)}\n{body}.ends {name}\n"
+
+
+class LineOutput:
+    """A stream that writes whole lines only, so that the steps running side by side cannot
+    splice their lines together (print writes its text and its newline as two calls)"""
+
+    def __init__(self, stream):
+        self.stream = stream
+        self.lock = threading.Lock()
+        self.local = threading.local()
+
+    def write(self, text):
+        pending = getattr(self.local, "text", "") + text
+        *lines, self.local.text = pending.split("\n")
+        if lines:
+            with self.lock:
+                self.stream.write("".join(line + "\n" for line in lines))
+        return len(text)
+
+    def flush(self):
+        with self.lock:
+            self.stream.flush()
