@@ -249,3 +249,18 @@ Loop: ten cycles started fast
 -----------------------------
 
 With vco_bias scaled twelve times, the ten transistor cycles failed their sign check at every corner in a ``signoff run`` (vctrl fell 0.05 to 0.09 mV after a start error of +52 ps). The ring's nodes start from uic at power-up, and their first swing kicks vctrl by about 45 mV through the large input device of vco_bias. The charge spreads into C1 through R with a time constant of about 5.6 ns, so vctrl was still 0.3 to 0.4 mV high at the first reference edge, 3.6 ns after a reset released at 5 ns. The ring ran 0.22% fast (fb periods of 3,991 ps), the error crossed zero within the ten cycles, and the loop correctly pumped down, against the sign that the start error asks for. vco_bias is now preset from the same op run as the other blocks, and the ten cycles release their reset at 20 ns, when vctrl is within 15 uV of C1. Shown by hand runs of ``loop.transistor_cycles`` at every corner.
+
+Benches: a subcircuit multiplier does not reach the kit's devices
+-----------------------------------------------------------------
+
+To cut the CPU of decks whose fifteen modulator units all hold one code, one unit was called with ``m=15``. The sensitivity at 4.0 GHz and code 15 fell from 2.479 to 2.320 %/% at tt, and the plate followed the supply with 0.918 of its swing at 150 MHz against 0.994. ngspice does not pass a subcircuit call's multiplier to the kit's compiled BSIM-CMG devices: one nmos_rvt of 112 fins called with m=15 drew the current of one device, while a single device of 1,680 fins drew that of fifteen within 0.02%. The merged unit now multiplies every device's fins and every capacitor by 15 (``benches/pllbench/tied.py``). At tt it gives 2.479323 %/% against 2.479330 for the fifteen units, at 71 s of ngspice CPU against 198 s. Shown by hand runs of the sensitivity deck at tt and by ``tests/test_tied.py``.
+
+Loop: preset of a code net that only a source drives
+----------------------------------------------------
+
+With the merged modulator in the loop decks, the probe run of the settling run stopped at once with "doAnalyses: out of memory". Each of the codes 1 to 14 still had its own net and source, and no device in the merged modulator touches those nets, so the preset's ``.ic`` asked KLU for a matrix element that did not exist. All fifteen code inputs now share one code net in the loop decks. Shown by the loop bench at tt.
+
+Block bench: lines of steps side by side spliced
+------------------------------------------------
+
+With the divider and PFD running beside the ring, and the noise, sensitivity and power steps together, one step's title and another step's figure came out on one line ("# PLL power in lock on transistorsdivider_fmax_n12_ghz = 12"), so that figure was lost to the reader. ``print`` writes its text and its newline in two calls. The command bench now writes through a stream that passes only whole lines. Shown by the block bench at tt and by ``tests/test_bench_measures.py``.
