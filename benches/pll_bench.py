@@ -128,6 +128,9 @@ def whole_power(ctx, band, vctrl):
 
 
 def closed_loop(ctx):
+    # the loop's two long runs are the longest chain of a CI run, so they take the next free core
+    ctx.poll = 0.05
+
     band, vctrl, gain = step("lock point and gain at 4.0 GHz", ring.lock_fit, ctx, 4.0)
     print(f"# stand-in fitted at {ctx.corner}: band {band}, lock voltage {vctrl:.4f} V, K {gain:.3f} /V", flush=True)
     report({"band": band, "vctrl_preset_v": vctrl, "gain_per_v": gain})

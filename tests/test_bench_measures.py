@@ -977,3 +977,48 @@ def test_line_output_holds_an_unfinished_line():
     assert sink.getvalue() == ""
     stream.write("4.8\nnext")
     assert sink.getvalue() == "power_mw = 4.8\n"
+
+
+# one ngspice run a core across the benches of a run
+
+def test_slots_hold_back_a_third_run(tmp_path):
+    import threading
+    import time
+    from pllbench.common import Slot
+
+    print("two slots and three runs: the third starts only when a slot is freed")
+    started, release = [], threading.Event()
+
+    def run(name):
+        with Slot(tmp_path, 2, 0.01) as index:
+            started.append((name, index))
+            release.wait(5)
+
+    threads = [threading.Thread(target=run, args=(name,)) for name in ("a", "b", "c")]
+    for thread in threads:
+        thread.start()
+        time.sleep(0.05)
+    time.sleep(0.2)
+    assert len(started) == 2 and {index for _, index in started} == {0, 1}
+    release.set()
+    for thread in threads:
+        thread.join(5)
+    assert len(started) == 3
+
+
+@pytest.mark.parametrize("value", ["0", "two", "-1"])
+def test_slot_count_garbled_fails(monkeypatch, value):
+    from pllbench.common import slot_count
+
+    print(f"NGSPICE_SLOTS={value} must fail")
+    monkeypatch.setenv("NGSPICE_SLOTS", value)
+    with pytest.raises(SimulationError):
+        slot_count()
+
+
+def test_slot_count_from_environment(monkeypatch):
+    from pllbench.common import slot_count
+
+    print("NGSPICE_SLOTS=3 gives three slots")
+    monkeypatch.setenv("NGSPICE_SLOTS", "3")
+    assert slot_count() == 3

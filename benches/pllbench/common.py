@@ -1,5 +1,6 @@
 """Corner context and ngspice runs for the command benches"""
 
+import fcntl
 import os
 import re
 import subprocess
@@ -37,6 +38,9 @@ class Context:
         self.dir.mkdir(parents=True, exist_ok=True)
         self.environment = dict(os.environ)
         self.cpu = []
+
+        # a bench on the critical path asks for a free core more often than the others
+        self.poll = SLOT_POLL
 
     @classmethod
     def from_signoff(cls):
@@ -81,7 +85,8 @@ class Context:
         log = self.dir / f"{name}.log"
         kit = self._kit_loads(name, body) + self._merged_loads(body)
         deck.write_text(f"{name}\n.include {self.header}\n.include {self.netlist}\n{kit}{body.strip()}\n.end\n")
-        returncode, cpu = _run_ngspice(deck.name, log, self.dir, self.environment, timeout, name)
+        with Slot(SLOT_FOLDER, slot_count(), self.poll):
+            returncode, cpu = _run_ngspice(deck.name, log, self.dir, self.environment, timeout, name)
         self.cpu.append((name, cpu))
         print(f"# ngspice {name}: {cpu:.1f} s CPU", flush=True)
         text = log.read_text(errors="replace")
@@ -134,6 +139,51 @@ class Context:
         columns = {"time": data[:, 0]}
         columns.update({name: data[:, 2 * index + 1] for index, name in enumerate(names)})
         return columns
+
+
+# signoff starts every corner's benches together, and each bench starts several runs, so
+# without a limit about three runs share each core. That stretched each run's own CPU by up
+# to 1.7 times (settling run at tt: 682 s in CI against 411 s on a machine with 10 runs), so
+# every bench of one project tree takes a slot, one a core, before it starts ngspice.
+SLOT_FOLDER = ROOT / "build" / "ngspice_slots"
+SLOT_POLL = 0.5
+
+
+def slot_count():
+    value = os.environ.get("NGSPICE_SLOTS") or str(os.cpu_count() or 1)
+    if not value.isdigit() or int(value) < 1:
+        raise SimulationError(f"NGSPICE_SLOTS is '{value}', not a positive count")
+    return int(value)
+
+
+class Slot:
+    """One of count lock files in folder, held for one ngspice run; the kernel frees it if the bench dies"""
+
+    def __init__(self, folder, count, poll):
+        self.folder = Path(folder)
+        self.count = count
+        self.poll = poll
+        self.handle = None
+
+    def __enter__(self):
+        self.folder.mkdir(parents=True, exist_ok=True)
+        while True:
+            for index in range(self.count):
+                handle = os.open(self.folder / f"slot{index}.lock", os.O_CREAT | os.O_RDWR)
+                try:
+                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                except BlockingIOError:
+                    os.close(handle)
+                    continue
+                self.handle = handle
+                return index
+            time.sleep(self.poll)
+
+    def __exit__(self, *failure):
+        fcntl.flock(self.handle, fcntl.LOCK_UN)
+        os.close(self.handle)
+        self.handle = None
+        return False
 
 
 def _run_ngspice(deck, log, folder, environment, timeout, name):
