@@ -54,6 +54,8 @@ On transistors the whole PLL is about 1,000 devices, and the 300 ns that the loo
 - The settling run keeps the reference receiver (driven by a kit inverter with 20 ps edges), PFD, guard, bias, pump, filter and modulator on transistors, with vco_bias, ring and divider replaced by one stand-in fitted at the same corner to the ring bench's lock point and gain. The bias, pump, filter, guard and modulator start from their own operating point at the lock voltage (an op run), the divider's reset is released at 5 ns, and the reference leads the first fb edge by about 230 ps. It runs 72 reference cycles, with its time step paced near 1.6 ps around each reference and fb edge.
 - Ten reference cycles with every block on transistors, started at the lock voltage with fb lagging by about 60 ps, must show 16 vco cycles in every fb period and vctrl moving the way that cuts the error.
 
+Every modulator unit holds code 0 in both runs, so the decks call a merged modulator: one unit with fifteen times the fins of every device and fifteen times every capacitor, generated from the cell netlist by `benches/pllbench/tied.py`. It is the same circuit as the fifteen units on one code net, at about a third of their CPU. The sensitivity decks of the block bench, where every unit holds code 0 or code 15, use it too (2.479323 against 2.479330 %/% for the fifteen units at tt and 4.0 GHz, hand runs). The modulator's own crossing deck keeps its fifteen units.
+
 | corner | stand-in: band, lock voltage, K | settling: start, settled (ps) | model error (%) | ten cycles: count errors, start, end (ps), vctrl step (mV) | static phase offset (ps) | ripple p-p, at 250 MHz (mV) |
 |---|---|---|---|---|---|---|
 | tt | 5, 0.3599 V, 4.18 /V | 235.9, 14.4 | 2.6 | 0, +52.2, -13.8, +0.003 | -6.1 | 0.52, 0.007 |
