@@ -50,6 +50,9 @@ def blocks(ctx):
     # phase-domain model's holdover run takes: leakage, pump and guard, and K at 4.0 GHz.
     if ctx.corner == "ff" and ctx.temp == 105:
         print("# ff at 105 C serves the holdover row: held leakage, guard timing and K for the model")
+
+        # signoff holds a loop corner back until a bench command ends, and this one is short
+        ctx.poll = 0.05
         figures |= step("pump held, leakage", pump.pump_hold, ctx)
         report(figures)
         found = step("pump, guard and lock point for holdover", model_rows.holdover_measure, ctx)
