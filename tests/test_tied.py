@@ -1,4 +1,4 @@
-"""Tests of the merged modulator"""
+"""Tests of the merged modulator and the loop decks"""
 
 import re
 
@@ -89,3 +89,10 @@ def test_loop_decks_use_merged_modulator_on_transistors_only():
     deck = loop.top({}, 4, 4, 16)
     assert re.search(r"(?m)^vl_code code vss \{0\*vdd\}$", deck)
     assert re.search(r"(?m)^xmod vctrl( code){15} slew mod_hold vdd vss modulator_tied$", deck)
+
+
+def test_start_clamp_only_where_asked():
+    print("the start clamp holds vctrl at the preset for the first nanosecond, and only in decks that ask for it")
+    clamped = loop.deck({}, 5, 4, 16, 0.36, 0.7, 4e-9, 10e-9, "2p", clamp=True)
+    assert re.search(r"(?m)^bstart vctrl vss i = time < 1e-09 \? \(v\(vctrl\) - 0\.36\) : 0$", clamped)
+    assert "bstart" not in loop.deck({}, 5, 4, 16, 0.36, 0.7, 4e-9, 10e-9, "2p")

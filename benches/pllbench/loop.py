@@ -44,11 +44,12 @@ GRID = 10e-12
 REFERENCE_DELAY = 25e-12
 TRANSISTOR_CYCLES = 10
 
-# The ring's nodes start from uic at power-up and kick vctrl by about 45 mV through vco_bias's
-# input device, which leaves vctrl 0.4 mV above the top of C1; it relaxes through R with about
-# 5.6 ns. Released at 5 ns, the ten cycles started 0.22% fast and pumped down against a reference
-# that led, so their reset is released after 20 ns, when vctrl is within 15 uV of C1.
-CYCLES_RESET = 20e-9
+# The first step under uic kicks vctrl by about 48 mV through vco_bias's large input device, and
+# the charge left on it relaxes into C1 through R with about 5.6 ns. Released at 5 ns with nothing
+# more, the ten cycles started 0.22% fast and pumped down against a reference that led. A clamp of
+# 1 ohm to the preset over the first nanosecond takes the kick, and leaves vctrl within 2 uV of C1
+# (hand run at tt), where a reset released at 20 ns had left 15 uV.
+START_CLAMP = 1e-9
 TRANSISTOR_STEPS = ("2p", "1p")
 POWER_CYCLES = 2
 
@@ -259,8 +260,16 @@ def presets(ctx, choice, icode, vctrl, name="loop_preset"):
     return preset_nodes(ctx.simulate(name, preset_deck(choice, icode, vctrl)), choice)
 
 
+def start_clamp(vctrl):
+    """A current that holds vctrl at its preset through the start, and nothing after it"""
+    return "\n".join([
+        "* start clamp (not part of the PLL): 1 ohm to the preset for the first nanosecond",
+        f"bstart vctrl vss i = time < {START_CLAMP:g} ? (v(vctrl) - {vctrl}) : 0",
+    ])
+
+
 def deck(choice, band, icode, ratio, vctrl, vdd, first_edge, stop, step, fit=None, largest="2p", data="loop.dat",
-         pace=None, preset="", reset=RESET_RELEASE):
+         pace=None, preset="", reset=RESET_RELEASE, clamp=False):
     """Reference through a real edge into ref_buffer; vctrl and the top of C1 preset to the lock voltage"""
     return f"""
 {pacing(first_edge, pace, ratio) if pace else ""}
@@ -274,6 +283,7 @@ cw_ref_source ref_source vss 0.15f
 {top(choice, band, icode, ratio, fit, reset)}
 .ic v(vctrl)={vctrl} v(xfilter.top)={vctrl} {ring_start(choice, vdd)}
 {preset}
+{start_clamp(vctrl) if clamp else ""}
 .option method=trap itl1=2000 itl6=500 klu
 .control
 tran {step} {stop} 0 {largest} uic
@@ -417,14 +427,12 @@ def transistor_cycles(ctx, band, vctrl, ratio=16, lead=60e-12, cycles=TRANSISTOR
     preset = presets(ctx, {}, 4, vctrl, "cycles_preset")
     for attempt, step in enumerate(steps):
         try:
-            ctx.simulate("cycles_oscillator",
-                         oscillator_deck(band, ratio, vctrl, ctx.vdd, CYCLES_RESET + PROBE_STOP - RESET_RELEASE, step,
-                                         reset=CYCLES_RESET))
+            ctx.simulate("cycles_oscillator", oscillator_deck(band, ratio, vctrl, ctx.vdd, PROBE_STOP, step))
             first_edge = on_grid(first_fb_edge(ctx, "cycles_oscillator", "oscillator.dat") - lead - REFERENCE_DELAY)
             stop = first_edge + cycles * REFERENCE_PERIOD + 0.5e-9
             text = ctx.simulate("cycles_transistors",
                                 deck({}, band, 4, ratio, vctrl, ctx.vdd, first_edge, stop, step, data="transistors.dat",
-                                     preset=preset, reset=CYCLES_RESET))
+                                     preset=preset, clamp=True))
             break
         except SimulationError as failure:
             if attempt == len(steps) - 1:
@@ -486,7 +494,7 @@ def power(ctx, band, vctrl, icode=4, ratio=16):
     first_edge = on_grid(first_fb_edge(ctx, "power_oscillator", "oscillator.dat") - REFERENCE_DELAY)
     stop = first_edge + POWER_CYCLES * REFERENCE_PERIOD
     ctx.simulate("power", deck({}, band, icode, ratio, vctrl, ctx.vdd, first_edge, stop, "2p", data="power.dat",
-                               preset=preset))
+                               preset=preset, clamp=True))
     data = ctx.table("power.dat", ["ref", "fb", "vctrl", "isupply", "vco"])
 
     # end the window on the last point written, which rounding can put a hair before stop
