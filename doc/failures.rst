@@ -250,7 +250,7 @@ Loop: ten cycles started fast
 
 With vco_bias scaled twelve times, the ten transistor cycles failed their sign check at every corner in a ``signoff run`` (vctrl fell 0.05 to 0.09 mV after a start error of +52 ps). The ring's nodes start from uic at power-up, and their first swing kicks vctrl by about 45 mV through the large input device of vco_bias. The charge spreads into C1 through R with a time constant of about 5.6 ns, so vctrl was still 0.3 to 0.4 mV high at the first reference edge, 3.6 ns after a reset released at 5 ns. The ring ran 0.22% fast (fb periods of 3,991 ps), the error crossed zero within the ten cycles, and the loop correctly pumped down, against the sign that the start error asks for. vco_bias is now preset from the same op run as the other blocks, and the ten cycles release their reset at 20 ns, when vctrl is within 15 uV of C1. Shown by hand runs of ``loop.transistor_cycles`` at every corner.
 
-A shorter reset was tried to save CPU: the ring, divider and clock switch were preset from a snapshot (``wrnodev``) of the oscillator running at the lock voltage, with vco_bias's nodes from the same snapshot. vctrl still stood 48 mV above its preset at the first time point, exactly as with the ring started from four node voltages, so the kick does not come from the ring's state but from the first step under uic itself. The reset stays at 20 ns. Shown by hand runs of the ten-cycle deck at tt, 3 ns each.
+A shorter reset was tried to save CPU: the ring, divider and clock switch were preset from a snapshot (``wrnodev``) of the oscillator running at the lock voltage, with vco_bias's nodes from the same snapshot. vctrl still stood 48 mV above its preset at the first time point, exactly as with the ring started from four node voltages, so the kick does not come from the ring's state but from the first step under uic itself. A current of 1 ohm to the preset on vctrl over the first nanosecond then took the kick and left vctrl within 2 uV of C1 from then on, so the ten cycles (and the power run) now release their reset at 5 ns behind that clamp. The ten cycles passed at every corner with vctrl up 0.05 to 0.11 mV from start errors of +63 to +66 ps (against +0.003 to +0.054 mV with the 20 ns reset), at about 650 s of ngspice CPU against about 1,000 s on the same loaded machine. Shown by hand runs of the ten-cycle deck at tt (3 and 6 ns) and of ``loop.transistor_cycles`` at every corner.
 
 Benches: a subcircuit multiplier does not reach the kit's devices
 -----------------------------------------------------------------
