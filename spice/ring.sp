@@ -46,34 +46,44 @@ Cw_vco vco vss {0.15f*wire_scale}
 * inverter
 * At 40n the slow corner could not reach 4.5 GHz near the middle of the lock
 * window, so these are 30n. The starving devices keep 40n for flicker noise.
-Npi out in head vdd pmos_lvt l=30n nfin=75 $ strong, so the head and foot set the current
-Nni out in foot vss nmos_lvt l=30n nfin=60 $ strong, so the head and foot set the current
+* The inverter is also most of the stage's load. A device load follows the corner with
+* the ring's drive, where a fixed capacitor would follow cap_scale the other way (+20% at
+* ss, -20% at ff), and that spread pushed the fast corner past the divider while the slow
+* corner still locked near the top of the window.
+Npi out in head vdd pmos_lvt l=30n nfin=150 $ twice the first cut, so K holds up near the top of the window
+Nni out in foot vss nmos_lvt l=30n nfin=120 $ twice the first cut, so K holds up near the top of the window
 
 * starved head and foot
-* mirrors of vco_bias at 3/4 of the pmos diode and twice the nmos diode
-Nps head vbp vdd vdd pmos_lvt l=40n nfin=48
-Nns foot vbn vss vss nmos_slvt l=40n nfin=24
+* mirrors of vco_bias at about 1/14 of the pmos diode and 1/10 of the nmos diode
+Nps head vbp vdd vdd pmos_lvt l=40n nfin=225 $ 4.5 GHz in band 0 near 0.44 V at ss_wire2x, and the ring below 10.7 GHz at ff
+Nns foot vbn vss vss nmos_slvt l=40n nfin=112 $ half the heads, as in the first cut
 
 * fixed share
 * The resistors and the always-on rvt devices carry the current that vctrl does
 * not control, which sets the gain and the supply sensitivity. The rvt devices
 * weaken most at the slow, hot corner, where the starved share then grows and
-* holds the gain up.
-Rhead head vdd {8k*res_scale}
-Rfoot foot vss {8k*res_scale}
-Nfh head vss vdd vdd pmos_rvt l=40n nfin=4 $ about a third of the fixed current at tt
-Nff foot vdd vss vss nmos_rvt l=40n nfin=4 $ about a third of the fixed current at tt
+* holds the gain up. The share is 1.74 times the first cut's to go with the larger
+* heads, which holds S0 within 0.05 %/% of zero at ss_wire2x. A share 2.5 times the
+* first cut's put the slowest band at ff above 3.0 GHz at the window's bottom.
+Rhead head vdd {4.6k*res_scale}
+Rfoot foot vss {4.6k*res_scale}
+Nfh head vss vdd vdd pmos_rvt l=40n nfin=7 $ about a third of the fixed current at tt
+Nff foot vdd vss vss nmos_rvt l=40n nfin=7 $ about a third of the fixed current at tt
 
 * band capacitors
-Nb0n out sel0 cap0 vss nmos_lvt l=20n nfin=6 $ on-resistance well below the stage delay
-Nb0p out sel0b cap0 vdd pmos_lvt l=20n nfin=6 $ pass the upper half of the swing
-Cb0 cap0 vss {1.5f*cap_scale}
-Nb1n out sel1 cap1 vss nmos_lvt l=20n nfin=12 $ twice bit 0
-Nb1p out sel1b cap1 vdd pmos_lvt l=20n nfin=12 $ twice bit 0
-Cb1 cap1 vss {3f*cap_scale}
-Nb2n out sel2 cap2 vss nmos_lvt l=20n nfin=24 $ four times bit 0
-Nb2p out sel2b cap2 vdd pmos_lvt l=20n nfin=24 $ four times bit 0
-Cb2 cap2 vss {6f*cap_scale}
+* The bands are about a tenth of the first cut, so every band reaches 4.5 GHz at the slow
+* corner below 0.5 V, where K is still near 3 /V, and the fastest band stays below the
+* divider at the fast corner. Each capacitor with its node's 0.15 fF wire load is binary
+* weighted, because without the wire load bands 3 and 4 came out equal.
+Nb0n out sel0 cap0 vss nmos_lvt l=20n nfin=2 $ on-resistance well below the stage delay
+Nb0p out sel0b cap0 vdd pmos_lvt l=20n nfin=2 $ pass the upper half of the swing
+Cb0 cap0 vss {0.15f*cap_scale}
+Nb1n out sel1 cap1 vss nmos_lvt l=20n nfin=2 $ twice bit 0's capacitor on the same switch
+Nb1p out sel1b cap1 vdd pmos_lvt l=20n nfin=2 $ twice bit 0's capacitor on the same switch
+Cb1 cap1 vss {0.45f*cap_scale}
+Nb2n out sel2 cap2 vss nmos_lvt l=20n nfin=4 $ twice bit 1
+Nb2p out sel2b cap2 vdd pmos_lvt l=20n nfin=4 $ twice bit 1
+Cb2 cap2 vss {1.05f*cap_scale}
 
 * wire loads
 Cw_out out vss {0.15f*wire_scale}
