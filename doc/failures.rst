@@ -215,6 +215,10 @@ The ring's tuning flattens above about 0.5 V: K is about 3.3 /V at 0.15 V, 4.5 t
 
 A DC sweep of vco_bias shows the cause. The input's drain is vbp, which drops below the input's saturation voltage at 0.47 V at tt and 0.45 V at ss_wire2x, and the pmos mirror into vbn follows about 50 mV later, so the bias gain dvbn/dvctrl falls from 0.94 to 0.24 over the top of the window. The ring's starving head and foot devices run in triode (20 to 55 mV across them) and act as resistors set by vbp and vbn. A first attempt (slvt pmos diodes at a sixteenth of the input's current density, a wider nmos diode, narrower heads and feet, and a high-threshold device beside the input) kept every bias device saturated to 0.65 V and gave 6.0 MHz and 63 degrees at tt and 5.1 MHz and 62 degrees at ss_wire2x in the model. It was not taken, because at ff the bias drew 45 mA with vctrl at the rail, the ring reached 11.95 GHz against the divider's 12 GHz, and S0 turned negative (-0.04 %/%). The rows bandwidth_low and phase_margin stay open. Shown by DC sweeps and ring bench hand runs at tt, ss_wire2x and ff.
 
+Four more attempts followed. The bias diodes at a quarter of their current density with heads and feet four times wider (attempt 2a) lifted K at 0.53 V at ss_wire2x from about 0.95 to 1.9 /V, but the ring reached 14.2 GHz at ff, above the divider's 12 GHz. Smaller bands with a fixed capacitor on each stage (attempt 2b, six variants at ff and ss_wire2x) left ff at 10.8 to 12.5 GHz and the highest lock points at ss_wire2x near 0.50 V with K about 2.1 /V, because an ideal capacitor follows cap_scale (+20% at ss, -20% at ff) against the ring's drive and widens the spread between the corners. An lvt input with doubled inverters (attempt 3a) flattened the tuning at the bottom of the window at tt, where the model's monotone curve then had no slope. Doubled inverters with a fixed share 1.25 times the first cut's (attempt 3b) gave 6.7 MHz and 58.6 degrees at ss_wire2x, but S0 fell to -0.19 to -0.25 %/% there.
+
+The design taken (attempt 3c) keeps the diodes at a quarter of their density, so vbp is 0.34 V with vctrl at 0.6 V at tt (0.22 V before) and the input stays saturated further up the window. The ring's inverters are twice the first cut and carry most of the stage's load, so the load follows the corner with the ring's drive; the bands are about a tenth of the first cut, binary weighted together with their wire loads; the heads are 225 fins and the fixed share 1.74 times the first cut's. Every band reaches 4.5 GHz below 0.45 V at ss_wire2x, where K is near 3 /V, the ring stays below 10.7 GHz at ff, and the model gives at least 6.24 MHz and 59.3 degrees at every corner. S0 is -0.01 to -0.08 %/% at ss and ss_wire2x, below the architecture's aim of 0 to 0.4 %/% but within its row. A fixed share 2.5 times the first cut's put band 0 at ff above 3.0 GHz at the bottom of the window. Shown by hand runs of the pump, ring, noise and sensitivity steps and the model at every corner (schematic), and by the CI run named in the README.
+
 Controller: loss of reference at reset went unseen
 --------------------------------------------------
 
