@@ -19,7 +19,7 @@ Findings on the architecture
      - A modulator unit switched in one step puts about 0.28 pC on the control node, a 42 mV jump. The output runs 17 to 24% fast for tens of cycles, fb leads by over 1 ns, the replica errs after every up step so calibration runs to code 15, and an override from 0 to 15 moves vctrl by 0.64 V.
      - fatal
      - One unit moves at a time. Its bottom plate crosses through a current-limited driver over at least 1 us, and the strong driver is enabled only after the crossing. Overrides are walked one unit at a time, and error windows are blanked while a plate moves.
-     - Model case of a one-unit crossing in lock in bench blocks at every corner (0.069% period change at tt, model). Logic bench case override_walk_0_to_15 (one unit a step, slew held). Row code_step (pending, glitch bench).
+     - Model case of a one-unit crossing in lock in bench blocks at every corner (0.083% period change at tt, model). Logic bench case override_walk_0_to_15 (one unit a step, slew held). Row code_step (pending, glitch bench).
    * - R2
      - In lock the fb and reference edges coincide. With 5% supply noise at 125 MHz and code 6, fb moves 64 ps either way, so a one-bit reference toggle sampled on fb can look unchanged for four cycles and ref_monitor freezes a healthy loop.
      - fatal
@@ -29,7 +29,7 @@ Findings on the architecture
      - With S0 = -0.3 %/% and K = 3.2 /V, the code-15 sensitivity is 1.62 to 1.77 %/%, under 1.8, and no coupling ratio rescues it.
      - serious
      - S0 is held between 0 and +0.4 %/% by the starving share, K at least 3.4 /V, C2 cut to 0.2 pF and the units sized so that c(15) is 0.964.
-     - Rows sensitivity_low and sensitivity_high at every corner (bench blocks), with S0 and K printed at the same lock points.
+     - Rows sensitivity_low and sensitivity_high at every corner (bench blocks), with S0 and K printed at the same lock points. In the CI run on edcf735 S0 is -0.11 to +0.30 %/% and slightly negative at ss and ss_wire2x, and K is 3.37 to 4.72 /V, so both miss the fix's aim in places (``ring_gain_spread`` on the open items), while code 15 still gives at least 2.09 %/%.
    * - R4
      - A 5% supply step in lock at code 15 makes fb lead by 0.52 to 0.95 ns, beyond t_guard. A latching guard then declared a dead reference while the reference ran.
      - serious
@@ -109,8 +109,8 @@ Findings on the first loop on transistors
    * - L1
      - CI used 4 to 5 hours of CPU with the loop at tt alone, and the loop at every corner would take it past its 120 minutes on a machine of 2 cores.
      - serious
-     - Each run's ngspice CPU is printed, and CI prints its whole CPU. Op-run presets with a 5 ns reset, narrower pace windows, a lock fit on 12 points, sensitivity over 7 ns and 3 ripple cycles and two ngspice runs a bench cut the loop bench at tt from about 3,400 to about 2,300 CPU-seconds (hand runs) and the block bench's sensitivity step from 2,147 to 1,382 s at tt. A leaner modulator unit failed its crossing and was not taken.
-     - CI's last line of CPU. The aim of 200 CPU-minutes is not met (``ci_cpu`` on the open items).
+     - Each run's ngspice CPU is printed, and CI prints its whole CPU. Op-run presets, narrower pace windows, a lock fit on 12 points and sensitivity over 7 ns and 3 ripple cycles came first. Then the decks whose modulator units all hold one code take a merged unit of fifteen times the fins (a third of the CPU), the ten cycles start behind a 1 ns clamp on vctrl in place of a 20 ns reset, the block bench runs its independent steps side by side, and every bench takes one of as many ngspice slots as there are cores. A leaner modulator unit failed its crossing and was not taken.
+     - CI's last line: 28.0 minutes of wall time on 8 cores and 190.0 CPU-minutes (clean-clone ``.ci/run`` on edcf735).
    * - L2
      - The power row was a sum of six separate block benches.
      - minor
@@ -120,7 +120,7 @@ Findings on the first loop on transistors
      - The settling run's error grew for four cycles after the start, so no model that pumps on the first edge could agree with it.
      - serious
      - The pump's vbp was still slewing from the supply ramp at the first reference edge. The loop decks preset the bias, pump, filter, guard and modulator from an op run at the lock voltage, with the supplies at vdd from the start.
-     - Row model_agreement (bench loop at every corner, 2.1 to 2.8% in hand runs).
+     - Row model_agreement (bench loop at every corner, 2.2 to 2.9% in the CI run on edcf735).
    * - L4
      - Neither the static phase offset nor the ripple was reported.
      - minor
@@ -129,7 +129,7 @@ Findings on the first loop on transistors
    * - L5
      - vco_bias input noise was 7.2 nV/rtHz against 2.9.
      - serious
-     - Every vco_bias device was scaled by 12 at the same current density, and the vbn mirror carries the full input current (1.65 to 2.47 nV/rtHz at 1 MHz across vbn and vbp, 3.0 to 6.6 mW).
+     - Every vco_bias device was scaled by 12 at the same current density, and the vbn mirror carries the full input current (1.65 to 2.47 nV/rtHz at 1 MHz across vbn and vbp, 3.0 to 6.6 mW). With the later tuning change (diodes at a quarter of the density) it is 1.35 to 2.24 nV/rtHz at 1 MHz and 3.0 to 3.9 mW at the 4.0 GHz lock points (CI run on edcf735).
      - Noise step of bench blocks at every corner, and row jitter.
    * - L6
      - The transistor guard had no stand-down state.

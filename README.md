@@ -14,38 +14,38 @@ nowdroop-tracking-pll is the core clock generator of a many-core processor on AS
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/pll.toml` on a clean clone through `.ci/run` (commit be49a04, the design as it stands but for the ten-cycle runs' later reset release), unless its row names another run. Block rows are from the schematic (ASAP7 BSIM-CMG models in ngspice 45, every net with its estimated wire load), model rows from the phase-domain model run in the same bench on the figures measured at that corner. Nothing is from an extracted layout. Jitter and phase noise are estimates.
+Every figure below comes from one `signoff run signoff/pll.toml` on a clean clone through `.ci/run` (commit edcf735), unless its row names another run. Block rows are from the schematic (ASAP7 BSIM-CMG models in ngspice 45, every net with its estimated wire load), model rows from the phase-domain model run in the same bench on the figures measured at that corner. Nothing is from an extracted layout. Jitter and phase noise are estimates.
 
 | row (limit) | tt | ss | ff | ss_wire2x | source |
 |---|---|---|---|---|---|
-| range_low, lowest band at the pump window's bottom (at most 3.0 GHz) | 1.03 | 0.78 | 1.37 | 0.77 | bench blocks, schematic |
-| range_high, highest band at the window's top (at least 4.5 GHz) | 8.29 | 6.41 | 9.86 | 6.33 | bench blocks, schematic |
-| band_overlap (at least 10%) | 93.7 | 91.5 | 95.0 | 91.1 | bench blocks, schematic |
-| bandwidth_low (at least 4 MHz) | **1.93** | **1.90** | 5.46 | **1.11** | bench blocks, model |
-| bandwidth_high (at most 16 MHz) | 13.30 | 11.17 | 13.62 | 11.11 | bench blocks, model |
-| phase_margin (at least 50 deg) | **44.9** | 54.0 | 56.9 | **40.4** | bench blocks, model |
-| jitter, 10 kHz to 100 MHz at 4.0 GHz (at most 4 ps; stretch 3 ps) | 2.73 | 3.28 | 2.16 | 3.28 | bench blocks, model estimate |
-| sensitivity_low, code 0 at 150 MHz (at most 0.5 %/%) | 0.31 | 0.30 | 0.19 | 0.31 | bench blocks, schematic |
-| sensitivity_high, code 15 at 150 MHz (at least 1.8 %/%) | 2.45 | 2.22 | 2.36 | 2.16 | bench blocks, schematic |
-| divider_headroom (at least 0%) | 40.5 | 80.7 | 18.8 | 82.9 | bench blocks, schematic |
-| holdover at ff and 105 C (at most 1%) | | | 0.59 | | bench blocks, model with the held leakage from the schematic |
-| cold_start (at most 10 us) | 3.18 | 3.18 | 3.18 | 3.43 | bench blocks, model |
-| power at 4.0 GHz (at most 20 mW, tt only) | 4.79 | | | | bench blocks, whole PLL on transistors in lock for two reference cycles (the sum of the block supplies is 4.90) |
-| reference_spur (stretch, at most -35 dBc) | -108 | -119 | -107 | -120 | bench blocks, model estimate from the pump's mismatch |
-| lock_typical and lock_corners, settled error (at most 25 ps) | 14.4 | 16.0 | 9.3 | 16.3 | bench loop, settling run, schematic |
-| lock_start, start error (at least 200 ps) | 235.9 | 232.3 | 238.2 | 232.4 | bench loop, settling run, schematic |
-| model_agreement (at most 20%) | 2.6 | 2.1 | 2.8 | 2.1 | bench loop, settling run against the model |
+| range_low, lowest band at the pump window's bottom (at most 3.0 GHz) | 1.92 | 1.56 | 2.29 | 1.52 | bench blocks, schematic |
+| range_high, highest band at the window's top (at least 4.5 GHz) | 8.61 | 6.80 | 10.03 | 6.76 | bench blocks, schematic |
+| band_overlap (at least 10%) | 99.3 | 99.1 | 99.3 | 98.9 | bench blocks, schematic |
+| bandwidth_low (at least 4 MHz) | 8.29 | 6.46 | 6.57 | 6.24 | bench blocks, model |
+| bandwidth_high (at most 16 MHz) | 11.99 | 10.70 | 12.11 | 10.71 | bench blocks, model |
+| phase_margin (at least 50 deg) | 62.1 | 61.1 | 59.3 | 61.1 | bench blocks, model |
+| jitter, 10 kHz to 100 MHz at 4.0 GHz (at most 4 ps; stretch 3 ps) | 2.75 | 3.16 | 2.32 | 3.16 | bench blocks, model estimate |
+| sensitivity_low, code 0 at 150 MHz (at most 0.5 %/%) | 0.20 | -0.01 | 0.28 | -0.02 | bench blocks, schematic |
+| sensitivity_high, code 15 at 150 MHz (at least 1.8 %/%) | 2.53 | 2.10 | 2.68 | 2.09 | bench blocks, schematic |
+| divider_headroom (at least 0%) | 29.8 | 60.9 | 13.0 | 61.9 | bench blocks, schematic |
+| holdover at ff and 105 C (at most 1%) | | | 0.63 | | bench blocks, model with the held leakage from the schematic |
+| cold_start (at most 10 us) | 3.43 | 3.69 | 3.43 | 3.69 | bench blocks, model |
+| power at 4.0 GHz (at most 20 mW, tt only) | 4.14 | | | | bench blocks, whole PLL on transistors in lock for two reference cycles (the sum of the block supplies is 4.20) |
+| reference_spur (stretch, at most -35 dBc) | -106 | -117 | -105 | -117 | bench blocks, model estimate from the pump's mismatch |
+| lock_typical and lock_corners, settled error (at most 25 ps) | 13.8 | 16.7 | 9.0 | 16.8 | bench loop, settling run, schematic |
+| lock_start, start error (at least 200 ps) | 235.8 | 232.4 | 228.3 | 232.4 | bench loop, settling run, schematic |
+| model_agreement (at most 20%) | 2.6 | 2.2 | 2.9 | 2.2 | bench loop, settling run against the model |
 | logic_bench, failed checks (0) | 0 | | | | bench logic, RTL |
 | logic_reset, unknown outputs after reset (0) | 0 | | | | bench logic, RTL in Icarus |
 | pulse_width, code_step | not built | | | | glitch bench |
 | logic_routing, setup and hold slack | not built | | | | OpenROAD flow |
 | calibration | not built | | | | spine and replica |
 
-Bold figures miss their limit. Every row that misses, and every part not built yet, stands on `signoff/pending` with its reason and its best figure.
+Every row that is built meets its limit; the stretch jitter row (3 ps) is missed at ss and ss_wire2x. Every part not built yet stands on `signoff/pending` with its reason.
 
-The bandwidth and phase margin rows take every band that can lock each N from 12 to 18 inside the pump's compliance window, with K from the ring bench's five-point tuning curve at each lock point. The ring's tuning flattens above about 0.5 V, because vco_bias's input device and its pmos mirror leave saturation there, so a band that locks its N near the window's top sees K below 1 /V. On the bands that band search picks, the same runs give 10.3 to 12.0 MHz at tt, 6.9 to 10.6 MHz at ss, 10.3 to 13.2 MHz at ff and 6.5 to 10.4 MHz at ss_wire2x, with at least 61 degrees everywhere. One attempt at the tuning's linearity is recorded in `doc/failures.rst`.
+The bandwidth and phase margin rows take every band that can lock each N from 12 to 18 inside the pump's compliance window, with K from the ring bench's five-point tuning curve at each lock point. vco_bias's diodes run at a low current density, so its input stays saturated to near the top of the window, and the ring's inverters carry most of each stage's load, so that every band reaches 4.5 GHz below 0.45 V at ss_wire2x, where K is still near 3 /V. On the bands that band search picks, the same runs give 10.5 to 12.0 MHz at tt, 7.4 to 10.7 MHz at ss, 7.4 to 12.1 MHz at ff and 7.4 to 10.6 MHz at ss_wire2x, with at least 60.5 degrees everywhere. The attempts that led to this design are recorded in `doc/failures.rst`.
 
-At the lock points of 3.0, 4.0 and 4.5 GHz (same run) the ring's gain K is 3.34 to 3.62 /V at tt, 3.04 to 3.45 /V at ss, 3.43 to 4.50 /V at ff and 2.87 to 3.92 /V at ss_wire2x, and its own supply sensitivity S0 is 0.12 to 0.31 %/%. vco_bias's input noise at the 4.0 GHz lock point is 1.65 to 2.47 nV/rtHz at 1 MHz and 1.21 to 1.87 nV/rtHz at 10 MHz over the corners, against the 2.9 of the jitter budget.
+At the lock points of 3.0, 4.0 and 4.5 GHz (same run) the ring's gain K is 4.00 to 4.72 /V at tt, 3.40 to 4.43 /V at ss, 3.89 to 4.51 /V at ff and 3.37 to 4.41 /V at ss_wire2x. Its own supply sensitivity S0 from a 1% DC step is -0.11 to +0.30 %/%, and it is slightly negative at every lock point at ss and ss_wire2x, below the architecture's aim of 0 to 0.4 %/% (the sensitivity rows still hold). vco_bias's input noise at the 4.0 GHz lock point is 1.35 to 2.24 nV/rtHz at 1 MHz and 1.22 to 1.89 nV/rtHz at 10 MHz over the corners, against the 2.9 of the jitter budget.
 
 ## The closed loop
 
@@ -58,22 +58,22 @@ Every modulator unit holds code 0 in both runs, so the decks call a merged modul
 
 | corner | stand-in: band, lock voltage, K | settling: start, settled (ps) | model error (%) | ten cycles: count errors, start, end (ps), vctrl step (mV) | static phase offset (ps) | ripple p-p, at 250 MHz (mV) |
 |---|---|---|---|---|---|---|
-| tt | 5, 0.3599 V, 4.18 /V | 235.9, 14.4 | 2.6 | 0, +52.2, -13.8, +0.003 | -6.1 | 0.52, 0.007 |
-| ss | 7, 0.3328 V, 4.16 /V | 232.3, 16.0 | 2.1 | 0, +53.6, -8.0, +0.046 | +0.6 | 0.48, 0.005 |
-| ff | 3, 0.3576 V, 4.34 /V | 238.2, 9.3 | 2.8 | 0, +53.4, -15.3, +0.014 | -8.4 | 0.57, 0.018 |
-| ss_wire2x | 7, 0.3355 V, 4.10 /V | 232.4, 16.3 | 2.1 | 0, +56.0, -7.8, +0.054 | +1.3 | 0.48, 0.006 |
+| tt | 2, 0.3520 V, 4.41 /V | 235.8, 13.8 | 2.6 | 0, +70.1, -0.2, +0.145 | +8.7 | 0.58, 0.026 |
+| ss | 7, 0.3697 V, 3.93 /V | 232.4, 16.7 | 2.2 | 0, +74.2, +5.4, +0.200 | +16.4 | 0.55, 0.028 |
+| ff | 0, 0.3279 V, 4.54 /V | 228.3, 9.0 | 2.9 | 0, +73.0, +1.7, +0.196 | +9.8 | 0.71, 0.047 |
+| ss_wire2x | 7, 0.3712 V, 3.91 /V | 232.4, 16.8 | 2.2 | 0, +76.6, +5.7, +0.208 | +17.0 | 0.56, 0.029 |
 
-The settling figures and the model error are from the `signoff run` above. The ten-cycle figures are from hand runs of `loop.transistor_cycles` at the same lock points (hand runs on the design of the final commit, 1,070 to 1,114 s of ngspice CPU each), because the run above released their reset at 5 ns: there the ring's start from uic kicked vctrl through vco_bias's large input device and left it 0.4 mV above C1, the ring started 0.22% fast, and the loop pumped down against a reference that led, which the bench rejects (design failure note "Loop: ten cycles started fast"). In every corner the error crosses zero within the ten cycles, because the ring in the whole PLL (driving the divider and the clock switch) runs about 0.16% above the frequency that the ring bench's lock point gives, so the correction's sign check passes with a small margin at tt (vctrl up by 3 uV). The static phase offset is the mean signed error of the last five of the ten cycles, which are still correcting, so it is indicative only.
+Every figure of the table is from the `signoff run` above. The ten cycles release the divider's reset at 5 ns. The first time step under uic kicks vctrl by about 48 mV through vco_bias's large input device, so the deck holds vctrl at its preset through 1 ohm for the first nanosecond (a bench element, not part of the PLL), which leaves it within a few microvolts of C1 (design failure note "Loop: ten cycles started fast"). The power run at tt starts the same way. The static phase offset is the mean signed error of the last five of the ten cycles, which are still correcting, so it is indicative only.
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
-The lock transients of every corner are in `doc/plots/` (settling runs by hand with the loop bench, before the guard's stand-down and the quieter vco_bias; the settling run's figures above are the later ones). The settling run follows the phase-domain model from the first cycle: the largest difference is 2.1 to 2.8% of the start error, at cycles 13 to 17.
+The lock transients of every corner are in `doc/plots/` (settling runs by hand with the loop bench, before the guard's stand-down, the quieter vco_bias and the ring's present tuning; the settling run's figures above are the later ones). The settling run follows the phase-domain model from the first cycle: the largest difference is 2.2 to 2.9% of the start error, at cycles 13 to 17.
 
 ## The phase-domain model
 
-The model in `nowdroop/` is built from the loop's named transfer functions (PFD and pump, filter impedance, oscillator, divider and the PFD's half-period sampling delay) in python-control, a cycle-by-cycle sampled loop with the guard's hold, returned charge and stand-down, and the noise of each source through its transfer function. The block bench runs it on the figures it has just measured at the corner, with the sequencer's timing read from the RTL's own constants package. Besides its rows it prints its own cases: one modulator unit crossing in lock (0.069% period change at tt), a 5% supply step at code 15 (no hold longer than a hundredth of a reference period, no slipped cycle), and the step from 0.665 to 0.735 V at code 15 with and without the guard's stand-down (no slipped cycle either way).
+The model in `nowdroop/` is built from the loop's named transfer functions (PFD and pump, filter impedance, oscillator, divider and the PFD's half-period sampling delay) in python-control, a cycle-by-cycle sampled loop with the guard's hold, returned charge and stand-down, and the noise of each source through its transfer function. The block bench runs it on the figures it has just measured at the corner, with the sequencer's timing read from the RTL's own constants package. Besides its rows it prints its own cases: one modulator unit crossing in lock (0.083% period change at tt, model), a 5% supply step at code 15 (no hold longer than a hundredth of a reference period, no slipped cycle), and the step from 0.665 to 0.735 V at code 15 with and without the guard's stand-down (no slipped cycle either way).
 
-Random jitter is an estimate. The ring's phase noise comes from its impulse sensitivity function (24 small charge kicks in one transient at the lock point) and the device noise from .noise at the kicks' bias points, vco_bias's input noise and the pump's output noise from .noise, and the filter resistor's 4kTR.
+Random jitter is an estimate. The ring's phase noise comes from its impulse sensitivity function (24 small charge kicks in one transient at the lock point) and the device noise from .noise at the kicks' bias points, vco_bias's input noise and the pump's output noise from .noise, and the filter resistor's 4kTR. The block bench draws the phase noise by source at every corner (`benches/pllbench/model_rows.py`); the plots below, at tt and at the worst corner, are copied from the CI run on edcf735.
 
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
@@ -89,8 +89,14 @@ Three planted faults, each a patch that signoff applies to a copy of the project
 
 ## CI time
 
-A clean-clone `.ci/run` on commit 9b1d479 (the final design and benches) ended SIGNOFF OPEN with every failing item on `signoff/pending`, and printed 62.3 minutes of wall time on 8 cores and 369.4 CPU-minutes, against an aim of 200. Most of it is the loop bench's two runs at four corners (about 2,600 s a corner) and the block bench's supply-sensitivity step (about 1,400 s a corner). A machine of 2 cores would need about three hours, beyond CI's 120 minutes, so the CPU stays on the open items.
+The clean-clone `.ci/run` on commit edcf735 ended SIGNOFF OPEN with every failing item on `signoff/pending`, and printed 28.0 minutes of wall time on 8 cores and 190.0 CPU-minutes, against an aim of 200. The benches' own figures of ngspice CPU in that run:
 
+| bench | tt | ss | ff | ss_wire2x | ff, 105 C |
+|---|---|---|---|---|---|
+| loop (settling run, ten cycles) | 1,273 s (481, 593) | 1,205 s (472, 571) | 1,392 s (571, 629) | 1,207 s (415, 557) | |
+| blocks | 1,515 s | 1,268 s | 1,298 s | 1,303 s | 211 s |
+
+In the block bench the ring over bands takes about 470 s a corner, the supply sensitivity about 380 s, the divider and clock switch about 185 s, the PFD and guard about 140 s, the noise sources about 95 s and the whole-PLL power run at tt 227 s. The unit tests, the logic bench and the three faults take the rest. Each bench takes one of as many ngspice slots as there are cores before each run (`benches/pllbench/common.py`), the loop's runs first, because signoff starts eight bench commands at once and each bench starts several runs. On a fully loaded machine without the slots each run's own CPU grew by up to 1.7 times.
 
 ## Using it
 
