@@ -217,7 +217,7 @@ A DC sweep of vco_bias shows the cause. The input's drain is vbp, which drops be
 
 Four more attempts followed. The bias diodes at a quarter of their current density with heads and feet four times wider (attempt 2a) lifted K at 0.53 V at ss_wire2x from about 0.95 to 1.9 /V, but the ring reached 14.2 GHz at ff, above the divider's 12 GHz. Smaller bands with a fixed capacitor on each stage (attempt 2b, six variants at ff and ss_wire2x) left ff at 10.8 to 12.5 GHz and the highest lock points at ss_wire2x near 0.50 V with K about 2.1 /V, because an ideal capacitor follows cap_scale (+20% at ss, -20% at ff) against the ring's drive and widens the spread between the corners. An lvt input with doubled inverters (attempt 3a) flattened the tuning at the bottom of the window at tt, where the model's monotone curve then had no slope. Doubled inverters with a fixed share 1.25 times the first cut's (attempt 3b) gave 6.7 MHz and 58.6 degrees at ss_wire2x, but S0 fell to -0.19 to -0.25 %/% there.
 
-The design taken (attempt 3c) keeps the diodes at a quarter of their density, so vbp is 0.34 V with vctrl at 0.6 V at tt (0.22 V before) and the input stays saturated further up the window. The ring's inverters are twice the first cut and carry most of the stage's load, so the load follows the corner with the ring's drive; the bands are about a tenth of the first cut, binary weighted together with their wire loads; the heads are 225 fins and the fixed share 1.74 times the first cut's. Every band reaches 4.5 GHz below 0.45 V at ss_wire2x, where K is near 3 /V, the ring stays below 10.7 GHz at ff, and the model gives at least 6.24 MHz and 59.3 degrees at every corner. S0 is -0.01 to -0.08 %/% at ss and ss_wire2x, below the architecture's aim of 0 to 0.4 %/% but within its row. A fixed share 2.5 times the first cut's put band 0 at ff above 3.0 GHz at the bottom of the window. Shown by hand runs of the pump, ring, noise and sensitivity steps and the model at every corner (schematic), and by the CI run named in the README.
+The design taken (attempt 3c) keeps the diodes at a quarter of their density, so vbp is 0.34 V with vctrl at 0.6 V at tt (0.22 V before) and the input stays saturated further up the window. The ring's inverters are twice the first cut and carry most of the stage's load, so the load follows the corner with the ring's drive; the bands are about a tenth of the first cut, binary weighted together with their wire loads; the heads are 225 fins and the fixed share 1.74 times the first cut's. Every band reaches 4.5 GHz below 0.45 V at ss_wire2x, where K is near 3 /V, the ring stays below 10.7 GHz at ff, and the model gives at least 6.24 MHz and 59.3 degrees at every corner. S0 is -0.01 to -0.08 %/% at ss and ss_wire2x in the hand runs, below the architecture's aim of 0 to 0.4 %/% but within its row; in the CI run the ring's S0 is -0.11 to +0.30 %/% over the corners, negative at every lock point at ss and ss_wire2x and at 4.5 GHz at tt and ff. A fixed share 2.5 times the first cut's put band 0 at ff above 3.0 GHz at the bottom of the window. Shown by hand runs of the pump, ring, noise and sensitivity steps and the model at every corner (schematic), and by the CI run named in the README.
 
 Controller: loss of reference at reset went unseen
 --------------------------------------------------
@@ -254,7 +254,7 @@ Loop: ten cycles started fast
 
 With vco_bias scaled twelve times, the ten transistor cycles failed their sign check at every corner in a ``signoff run`` (vctrl fell 0.05 to 0.09 mV after a start error of +52 ps). The ring's nodes start from uic at power-up, and their first swing kicks vctrl by about 45 mV through the large input device of vco_bias. The charge spreads into C1 through R with a time constant of about 5.6 ns, so vctrl was still 0.3 to 0.4 mV high at the first reference edge, 3.6 ns after a reset released at 5 ns. The ring ran 0.22% fast (fb periods of 3,991 ps), the error crossed zero within the ten cycles, and the loop correctly pumped down, against the sign that the start error asks for. vco_bias is now preset from the same op run as the other blocks, and the ten cycles release their reset at 20 ns, when vctrl is within 15 uV of C1. Shown by hand runs of ``loop.transistor_cycles`` at every corner.
 
-A shorter reset was tried to save CPU: the ring, divider and clock switch were preset from a snapshot (``wrnodev``) of the oscillator running at the lock voltage, with vco_bias's nodes from the same snapshot. vctrl still stood 48 mV above its preset at the first time point, exactly as with the ring started from four node voltages, so the kick does not come from the ring's state but from the first step under uic itself. A current of 1 ohm to the preset on vctrl over the first nanosecond then took the kick and left vctrl within 2 uV of C1 from then on, so the ten cycles (and the power run) now release their reset at 5 ns behind that clamp. The ten cycles passed at every corner with vctrl up 0.05 to 0.11 mV from start errors of +63 to +66 ps (against +0.003 to +0.054 mV with the 20 ns reset), at about 650 s of ngspice CPU against about 1,000 s on the same loaded machine. Shown by hand runs of the ten-cycle deck at tt (3 and 6 ns) and of ``loop.transistor_cycles`` at every corner.
+A shorter reset was tried to save CPU: the ring, divider and clock switch were preset from a snapshot (``wrnodev``) of the oscillator running at the lock voltage, with vco_bias's nodes from the same snapshot. vctrl still stood 48 mV above its preset at the first time point, exactly as with the ring started from four node voltages, so the kick does not come from the ring's state but from the first step under uic itself. A current of 1 ohm to the preset on vctrl over the first nanosecond then took the kick and left vctrl within 2 uV of C1 from then on, so the ten cycles (and the power run) now release their reset at 5 ns behind that clamp. The ten cycles passed at every corner with vctrl up 0.05 to 0.11 mV from start errors of +63 to +66 ps (against +0.003 to +0.054 mV with the 20 ns reset), at about 650 s of ngspice CPU against about 1,000 s on the same loaded machine. Shown by hand runs of the ten-cycle deck at tt (3 and 6 ns) and of ``loop.transistor_cycles`` at every corner, on the ring before its tuning change. With the present ring the CI run gives vctrl up 0.14 to 0.21 mV from start errors of +70 to +77 ps.
 
 Benches: a subcircuit multiplier does not reach the kit's devices
 -----------------------------------------------------------------
@@ -270,3 +270,8 @@ Block bench: lines of steps side by side spliced
 ------------------------------------------------
 
 With the divider and PFD running beside the ring, and the noise, sensitivity and power steps together, one step's title and another step's figure came out on one line ("# PLL power in lock on transistorsdivider_fmax_n12_ghz = 12"), so that figure was lost to the reader. ``print`` writes its text and its newline in two calls. The command bench now writes through a stream that passes only whole lines. Shown by the block bench at tt and by ``tests/test_bench_measures.py``.
+
+CI: three ngspice runs to a core
+--------------------------------
+
+signoff starts eight bench commands at once, and each bench kept two to four ngspice runs going, so about 25 runs shared the 8 cores. Each run's own CPU grew by 1.3 to 1.7 times (settling run at tt: 682 s against 411 s on a lightly loaded machine), and the block bench at ff and 105 C, starved behind the others, held back the loop at ss_wire2x, which signoff starts only when a first bench command ends. Every bench of a project tree now takes one of as many ngspice slots as there are cores before each run (lock files under ``build/ngspice_slots``), and the loop and the short bench at ff and 105 C ask for a free slot ten times as often as the others. A clean-clone ``.ci/run`` then took 28.0 minutes and 190.0 CPU-minutes, against a run without the slots stopped after 52 minutes with its block benches still running. Shown by those two runs and by ``tests/test_bench_measures.py``.

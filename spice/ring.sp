@@ -63,7 +63,7 @@ Nns foot vbn vss vss nmos_slvt l=40n nfin=112 $ half the heads, as in the first 
 * not control, which sets the gain and the supply sensitivity. The rvt devices
 * weaken most at the slow, hot corner, where the starved share then grows and
 * holds the gain up. The share is 1.74 times the first cut's to go with the larger
-* heads, which holds S0 within 0.05 %/% of zero at ss_wire2x. A share 2.5 times the
+* heads, which keeps the ring's S0 between -0.07 and 0 %/% at ss and ss_wire2x. A share 2.5 times the
 * first cut's put the slowest band at ff above 3.0 GHz at the window's bottom.
 Rhead head vdd {4.6k*res_scale}
 Rfoot foot vss {4.6k*res_scale}

@@ -13,6 +13,6 @@ Npd vbp vbp vdd vdd pmos_lvt l=40n nfin=3072 $ vbp at 0.34 V with vctrl at 0.6 V
 Npm vbn vbp vdd vdd pmos_lvt l=40n nfin=3072 $ full input current rather than half, which halves the input noise that the vbn mirror adds
 Nnd vbn vbn vss vss nmos_slvt l=40n nfin=1152 $ a quarter of the input's density, so vbn and with it the feet's saturation voltage stay low
 
-Cw_vbp vbp vss 0.15f
-Cw_vbn vbn vss 0.15f
+Cw_vbp vbp vss {0.15f*wire_scale}
+Cw_vbn vbn vss {0.15f*wire_scale}
 .ends
