@@ -274,4 +274,4 @@ With the divider and PFD running beside the ring, and the noise, sensitivity and
 CI: three ngspice runs to a core
 --------------------------------
 
-signoff starts eight bench commands at once, and each bench kept two to four ngspice runs going, so about 25 runs shared the 8 cores. Each run's own CPU grew by 1.3 to 1.7 times (settling run at tt: 682 s against 411 s on a lightly loaded machine), and the block bench at ff and 105 C, starved behind the others, held back the loop at ss_wire2x, which signoff starts only when a first bench command ends. Every bench of a project tree now takes one of as many ngspice slots as there are cores before each run (lock files under ``build/ngspice_slots``), and the loop and the short bench at ff and 105 C ask for a free slot ten times as often as the others. A clean-clone ``.ci/run`` then took 28.0 minutes and 190.0 CPU-minutes, against a run without the slots stopped after 52 minutes with its block benches still running. Shown by those two runs and by ``tests/test_bench_measures.py``.
+signoff starts eight bench commands at once, and each bench kept two to four ngspice runs going, so about 25 runs shared the 8 cores. Each run's own CPU grew by 1.3 to 1.7 times (settling run at tt: 682 s against 411 s on a lightly loaded machine), and the block bench at ff and 105 C, starved behind the others, held back the loop at ss_wire2x, which signoff starts only when a first bench command ends. Every bench of a project tree now takes one of as many ngspice slots as there are cores before each run (lock files under ``build/ngspice_slots``), and the loop and the short bench at ff and 105 C ask for a free slot ten times as often as the others. A clean-clone ``.ci/run`` then took 28.0 minutes and 190.0 CPU-minutes. Two earlier clean-clone runs, one without the slots and one with them but without the earlier slot for the bench at ff and 105 C, both on a machine that also carried three runs of a tuning study, were stopped after about 40 and 60 minutes with their block benches still running. Shown by those runs and by ``tests/test_bench_measures.py``.
