@@ -14,7 +14,7 @@ nowdroop-tracking-pll is the core clock generator of a many-core processor on AS
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/pll.toml` on a clean clone through `.ci/run` (commit edcf735), unless its row names another run. Block rows are from the schematic (ASAP7 BSIM-CMG models in ngspice 45, every net with its estimated wire load), model rows from the phase-domain model run in the same bench on the figures measured at that corner. Nothing is from an extracted layout. Jitter and phase noise are estimates.
+Every figure below comes from one `signoff run signoff/pll.toml` on a clean clone through `.ci/run` (commit 4dcb878; the run on edcf735, before the wire load on vco_bias's outputs took wire_scale, gave the same figures to the digits shown), unless its row names another run. Block rows are from the schematic (ASAP7 BSIM-CMG models in ngspice 45, every net with its estimated wire load), model rows from the phase-domain model run in the same bench on the figures measured at that corner. Nothing is from an extracted layout. Jitter and phase noise are estimates.
 
 | row (limit) | tt | ss | ff | ss_wire2x | source |
 |---|---|---|---|---|---|
@@ -63,7 +63,7 @@ Every modulator unit holds code 0 in both runs, so the decks call a merged modul
 | ff | 0, 0.3279 V, 4.54 /V | 228.3, 9.0 | 2.9 | 0, +73.0, +1.7, +0.196 | +9.8 | 0.71, 0.047 |
 | ss_wire2x | 7, 0.3712 V, 3.91 /V | 232.4, 16.8 | 2.2 | 0, +76.6, +5.7, +0.208 | +17.0 | 0.56, 0.029 |
 
-Every figure of the table is from the `signoff run` above. The ten cycles release the divider's reset at 5 ns. The first time step under uic kicks vctrl by about 48 mV through vco_bias's large input device, so the deck holds vctrl at its preset through 1 ohm for the first nanosecond (a bench element, not part of the PLL), which leaves it within a few microvolts of C1 (design failure note "Loop: ten cycles started fast"). The power run at tt starts the same way. The static phase offset is the mean signed error of the last five of the ten cycles, which are still correcting, so it is indicative only.
+Every figure of the table is from the `signoff run` above (4dcb878). The ten cycles release the divider's reset at 5 ns. The first time step under uic kicks vctrl by about 48 mV through vco_bias's large input device, so the deck holds vctrl at its preset through 1 ohm for the first nanosecond (a bench element, not part of the PLL), which leaves it within a few microvolts of C1 (design failure note "Loop: ten cycles started fast"). The power run at tt starts the same way. The static phase offset is the mean signed error of the last five of the ten cycles, which are still correcting, so it is indicative only.
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
@@ -73,7 +73,7 @@ The lock transients of every corner are in `doc/plots/` (settling runs by hand w
 
 The model in `nowdroop/` is built from the loop's named transfer functions (PFD and pump, filter impedance, oscillator, divider and the PFD's half-period sampling delay) in python-control, a cycle-by-cycle sampled loop with the guard's hold, returned charge and stand-down, and the noise of each source through its transfer function. The block bench runs it on the figures it has just measured at the corner, with the sequencer's timing read from the RTL's own constants package. Besides its rows it prints its own cases: one modulator unit crossing in lock (0.083% period change at tt, model), a 5% supply step at code 15 (no hold longer than a hundredth of a reference period, no slipped cycle), and the step from 0.665 to 0.735 V at code 15 with and without the guard's stand-down (no slipped cycle either way).
 
-Random jitter is an estimate. The ring's phase noise comes from its impulse sensitivity function (24 small charge kicks in one transient at the lock point) and the device noise from .noise at the kicks' bias points, vco_bias's input noise and the pump's output noise from .noise, and the filter resistor's 4kTR. The block bench draws the phase noise by source at every corner (`benches/pllbench/model_rows.py`); the plots below, at tt and at the worst corner, are copied from the CI run on edcf735.
+Random jitter is an estimate. The ring's phase noise comes from its impulse sensitivity function (24 small charge kicks in one transient at the lock point) and the device noise from .noise at the kicks' bias points, vco_bias's input noise and the pump's output noise from .noise, and the filter resistor's 4kTR. The block bench draws the phase noise by source at every corner (`benches/pllbench/model_rows.py`); the plots below, at tt and at the worst corner, are copied from the CI run on edcf735 (the same figures as on 4dcb878).
 
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
@@ -89,12 +89,12 @@ Three planted faults, each a patch that signoff applies to a copy of the project
 
 ## CI time
 
-The clean-clone `.ci/run` on commit edcf735 ended SIGNOFF OPEN with every failing item on `signoff/pending`, and printed 28.0 minutes of wall time on 8 cores and 190.0 CPU-minutes, against an aim of 200. The benches' own figures of ngspice CPU in that run:
+The clean-clone `.ci/run` on commit 4dcb878 ended SIGNOFF OPEN with every failing item on `signoff/pending`, and printed 31.2 minutes of wall time on 8 cores and 207.0 CPU-minutes, against an aim of 200. The same run on edcf735, whose netlists differ only in two 0.15 fF wire loads at ss_wire2x, printed 28.0 minutes and 190.0 CPU-minutes, so the whole run sits at the aim and varies by about 9% from run to run on this machine (the aim stays on `signoff/pending`). The benches' own figures of ngspice CPU in the run on 4dcb878:
 
 | bench | tt | ss | ff | ss_wire2x | ff, 105 C |
 |---|---|---|---|---|---|
-| loop (settling run, ten cycles) | 1,273 s (481, 593) | 1,205 s (472, 571) | 1,392 s (571, 629) | 1,207 s (415, 557) | |
-| blocks | 1,515 s | 1,268 s | 1,298 s | 1,303 s | 211 s |
+| loop (settling run, ten cycles) | 1,361 s (502, 665) | 1,346 s (515, 636) | 1,527 s (647, 668) | 1,269 s (483, 555) | |
+| blocks | 1,595 s | 1,441 s | 1,488 s | 1,396 s | 231 s |
 
 In the block bench the ring over bands takes about 470 s a corner, the supply sensitivity about 380 s, the divider and clock switch about 185 s, the PFD and guard about 140 s, the noise sources about 95 s and the whole-PLL power run at tt 227 s. The unit tests, the logic bench and the three faults take the rest. Each bench takes one of as many ngspice slots as there are cores before each run (`benches/pllbench/common.py`), the loop's runs first, because signoff starts eight bench commands at once and each bench starts several runs. On a fully loaded machine without the slots each run's own CPU grew by up to 1.7 times.
 
