@@ -10,7 +10,7 @@ from pathlib import Path
 
 sys.path[:0] = [str(Path(__file__).resolve().parents[1]), str(Path(__file__).resolve().parent)]
 
-from pllbench import divider, loop, model_rows, noise, pfd, pump, ring, sensitivity  # noqa: E402
+from pllbench import divider, glitch, loop, model_rows, noise, pfd, pump, ring, sensitivity  # noqa: E402
 from pllbench.common import Context, LineOutput, SimulationError  # noqa: E402
 from nowdroop.measure import MeasurementError  # noqa: E402
 from nowdroop import cases  # noqa: E402
@@ -171,6 +171,16 @@ def closed_loop(ctx):
     return figures | found | total
 
 
+def glitches(ctx):
+    print("# min_pulse_pct is the shortest high or low time at the spine input over the switch runs of every seed,")
+    print("# as a share of the shorter of the reference and vco periods, 0 where out did not follow sel or park")
+    print("# code_step_period_pct is the modulator deck's vctrl change through K (open loop, pump held)")
+    figures = step("clock switch, band and modulator steps", glitch.measure_all, ctx)
+    figures["bench_cpu_s"] = ctx.cpu_since(0)
+    report(figures)
+    return figures
+
+
 def guard(ctx):
     figures, faults = step("reference guard sequence", pfd.guard, ctx)
     report(figures)
@@ -186,7 +196,7 @@ def guard(ctx):
 
 def main():
     parser = argparse.ArgumentParser()
-    modes = {"blocks": blocks, "loop": closed_loop, "guard": guard}
+    modes = {"blocks": blocks, "loop": closed_loop, "glitch": glitches, "guard": guard}
     parser.add_argument("mode", choices=list(modes))
     parser.add_argument("--hand", metavar="CORNER", help="run outside signoff at a corner of the locked limits")
     parser.add_argument("--folder", default="build/hand")

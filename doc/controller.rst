@@ -106,7 +106,7 @@ In Acquire and Locked, fb edges are counted over windows of 64 reference cycles.
 Sensitivity calibration
 -----------------------
 
-The modulator code moves one unit at a time. After each step ``mod_slew_o`` is asserted for 750 cycles (3 us) while the plate crosses through its current-limited driver, and the next step waits for it. An override of the code is walked the same way.
+The modulator code moves one unit at a time. ``mod_slew_o`` is asserted one reference cycle before ``mod_code_o`` moves and stays asserted for 1,250 cycles (5 us) after it, while the plate crosses through its current-limited driver, and the next step waits for it. The lead keeps every unit's latch closed when the new code arrives, because a unit whose latch is still open drives its plate over at once. Between the steps of a walk ``mod_slew_o`` stays asserted, so the strong drivers take over once the walk ends. An override of the code is walked the same way.
 
 Calibration runs in Locked when it is enabled and no override is set. At a code, the replica trim is found by successive approximation: for each trim bit from the top, the sticky error is cleared and errors are counted over a window of 4096 cycles, and the bit is kept if the window saw none. The result is the longest trim that never errs at that code. Windows only start once the plate has crossed, so they never see a crossing. The trim is measured at the codes either side of the current one, and the filter counter moves one step toward the side that tolerates the longer path. When it reaches 2 the code moves one unit. Calibration ends (``cal_done``) when the counter turns back toward the code it came from, or after two ties in a row.
 
@@ -325,7 +325,7 @@ Run it by hand with ``make logic`` (run folder ``build/logic``), or through sign
    * - ``ratio_rewritten_in_lock``, ``band_override_restarts``
      - restart on the reference from Precharge, lock at the new ratio, override loaded
    * - ``override_walk_0_to_15``
-     - 15 steps of one unit, each at least 750 cycles apart with slew asserted, thermometer code, lock kept
+     - 15 steps of one unit, each at least 1,250 cycles apart with slew asserted, thermometer code, lock kept
    * - ``calibration_converges``
      - code within one of the replica's best code, then held
    * - ``calibration_never_errs``, ``calibration_always_errs``, ``calibration_best_below_code_0``

@@ -275,3 +275,24 @@ CI: three ngspice runs to a core
 --------------------------------
 
 signoff starts eight bench commands at once, and each bench kept two to four ngspice runs going, so about 25 runs shared the 8 cores. Each run's own CPU grew by 1.3 to 1.7 times (settling run at tt: 682 s against 411 s on a lightly loaded machine), and the block bench at ff and 105 C, starved behind the others, held back the loop at ss_wire2x, which signoff starts only when a first bench command ends. Every bench of a project tree now takes one of as many ngspice slots as there are cores before each run (lock files under ``build/ngspice_slots``), and the loop and the short bench at ff and 105 C ask for a free slot ten times as often as the others. A clean-clone ``.ci/run`` then took 28.0 minutes and 190.0 CPU-minutes. Two earlier clean-clone runs, one without the slots and one with them but without the earlier slot for the bench at ff and 105 C, both on a machine that also carried three runs of a tuning study, were stopped after about 40 and 60 minutes with their block benches still running. Shown by those runs and by ``tests/test_bench_measures.py``.
+
+Clock switch: output held high by a reference stopped high
+----------------------------------------------------------
+
+A reference that stops high during band search leaves the switch's reference side enabled, because its two flops are clocked by the reference itself, so the park that ref_monitor asks for (sel 00) never reached the output and it stayed high. The park selection now clears the reference side at once, as force_pll already did. Both come only after the monitor has seen no reference edge for 4 fb cycles, so the clear never cuts a pulse of a running reference. Shown by the switch runs of the glitch bench, where the output falls at the park and stays low until the reference side is enabled again.
+
+Controller: modulator code and slew on one edge
+-----------------------------------------------
+
+sens_cal moved the code and raised slew on the same reference edge. A unit whose latch is still open when its code arrives turns its strong driver on and drives the plate over at once, the 42 mV step that the slew mechanism exists to avoid. pll_ctrl now registers the thermometer code, so it moves a reference cycle after slew rises, and holds slew one cycle longer, so that every plate still gets the full crossing time. Shown by the logic bench (override_walk_0_to_15 holds slew over every step) and by the glitch bench's modulator steps, which drive the code a cycle after slew.
+
+Modulator: fall at ss beyond slew, and held plates lifted by leakage
+--------------------------------------------------------------------
+
+The crossing deck at ss and 105 C gave a rise of 2.1 us but a fall of 4.0 us (10 to 90%), and a held plate rose 101 mV in 1.9 us. The rvt pull-up stack of the strong driver, off while the plate moves, leaked about 29 nA against a limited pull-down of about 0.1 uA. The pull-up stack is now the kit's sram pmos, which leaks 0.12 nA a fin at ss and 105 C against 0.40 for rvt, with 192 fins for the same 158 ohm. The fall then took 3.0 us and a held plate drifted 22 mV in 1.9 us, but the rise, which the rvt leakage had helped, slowed to 2.5 us (3.4 us to 98%). Slew is now held 5 us (1,250 reference cycles) in place of 3 us. Shown by the crossing deck at ss and by the glitch bench's modulator steps at every corner, which report the plate's share of its swing when slew falls.
+
+Modulator: steps stopped at the fall of slew
+--------------------------------------------
+
+The modulator's crossing deck, and the glitch bench's modulator steps built from it, stopped with "timestep too small" at vctrl about 40 ps after slew fell, when the moved unit's strong driver turns on, at tt and ff (at ss they ran). A 0.2 ns maximum step, a slower slew edge, slew through two kit inverters, gear integration, KLU, and vco_bias removed from vctrl all stopped at the same point. A 1 Tohm shunt on every node (rshunt) let two runs of six through. The truncation tolerances did: with trtol=1 and chgtol=1e-16 every run at tt and ff, up and down, went through, at about 17 s in place of 13 s. Both decks now set them. Shown by hand runs of the glitch bench's modulator steps at tt and ff.
+

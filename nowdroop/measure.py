@@ -210,3 +210,49 @@ def ripple_fundamental(time, signal, edges, count, points=400):
     frequency = count / (edges[-1] - edges[0])
     grid = np.linspace(edges[0], edges[-1], points * count, endpoint=False)
     return float(abs(sine_fit(grid, np.interp(grid, time, signal), frequency)))
+
+
+def pulses(time, signal, level):
+    """Every whole high or low time: start, width and whether it was high. The open first and last are left out"""
+    time, signal = _trace(time, signal)
+    rises = crossings(time, signal, level, "rise")
+    falls = crossings(time, signal, level, "fall")
+    edges = np.concatenate([rises, falls])
+    rising = np.concatenate([np.ones(len(rises), bool), np.zeros(len(falls), bool)])
+    order = np.argsort(edges, kind="stable")
+    edges, rising = edges[order], rising[order]
+    if np.any(rising[1:] == rising[:-1]):
+        raise MeasurementError("two edges of one sense follow each other")
+    return edges[:-1], np.diff(edges), rising[:-1]
+
+
+def min_pulse_pct(time, signal, level, shortest_period, start=None):
+    """Shortest whole high or low time after start, in percent of the shorter clock period"""
+    if not (np.isfinite(shortest_period) and shortest_period > 0):
+        raise MeasurementError(f"period {shortest_period} is not a positive number")
+    starts, widths, _ = pulses(time, signal, level)
+    if start is not None:
+        keep = starts >= start
+        starts, widths = starts[keep], widths[keep]
+    if not len(widths):
+        raise MeasurementError("no whole pulse, so no shortest pulse")
+    return float(100 * widths.min() / shortest_period)
+
+
+def period_step_pct(time, control, start, window, gain, before=1e-9):
+    """Largest change of the period in window after start, against the period just before, in percent.
+
+    The period follows the control voltage through K = d ln f / d v, so a change of dv moves the
+    period by a factor exp(-K dv). The level just before is the mean over before."""
+    time, control = _trace(time, control)
+    if not (np.isfinite(gain) and gain > 0):
+        raise MeasurementError(f"gain {gain} /V is not a positive number")
+    if not (window > 0 and before > 0):
+        raise MeasurementError("window and before must be positive")
+    ahead = (time >= start - before) & (time < start)
+    inside = (time >= start) & (time <= start + window)
+    if time[0] > start - before or time[-1] < start + window or ahead.sum() < 2 or inside.sum() < 2:
+        raise MeasurementError(f"the trace does not cover {before:g} s before and {window:g} s after {start:g} s")
+    level = np.trapezoid(control[ahead], time[ahead]) / (time[ahead][-1] - time[ahead][0])
+    ratio = np.exp(-gain * (control[inside] - level))
+    return float(100 * np.abs(ratio - 1).max())

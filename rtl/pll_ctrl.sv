@@ -70,7 +70,11 @@ module pll_ctrl
   logic        park_ref;
 
   logic [3:0]  sens_code;
+  logic        sens_slew;
   logic        cal_done;
+
+  logic [14:0] mod_code_q;
+  logic        slew_tail_q;
 
   // release the fb_clk reset on fb edges
   sync_2ff u_fb_reset_sync (
@@ -196,7 +200,7 @@ module pll_ctrl
     .override_value_i (sens_value),
     .error_i          (replica_err),
     .code_o           (sens_code),
-    .slew_o           (mod_slew_o),
+    .slew_o           (sens_slew),
     .trim_o           (replica_trim_o),
     .clear_o          (replica_clear_o),
     .done_o           (cal_done),
@@ -204,7 +208,21 @@ module pll_ctrl
   );
 
   // thermometer code for the modulator
-  assign mod_code_o = 15'((16'd1 << sens_code) - 16'd1);
+  // sens_cal moves its code and raises slew on one edge, and a unit whose latch is still open
+  // as its code arrives snaps its plate over at once. The code therefore leaves a reference
+  // cycle after slew rises, and slew falls a cycle late to keep the whole crossing time.
+  always_ff @(posedge ref_clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      mod_code_q  <= 15'((16'd1 << SensCodeReset) - 16'd1);
+      slew_tail_q <= 1'b0;
+    end else begin
+      mod_code_q  <= 15'((16'd1 << sens_code) - 16'd1);
+      slew_tail_q <= sens_slew;
+    end
+  end
+
+  assign mod_code_o = mod_code_q;
+  assign mod_slew_o = sens_slew | slew_tail_q;
 
   // The monitor's hold and park come from fb_clk, so they act with the reference gone.
   assign pump_hold_o = sequencer_hold | monitor_hold;

@@ -30,7 +30,8 @@ package pll_ctrl_pkg;
   localparam int unsigned RefReturnCycles = 256;
 
   // modulator crossing and sensitivity calibration
-  localparam int unsigned SlewCycles = 750;
+  // slew outlasts the slowest plate crossing, 4.1 us to 98% of the swing at ss
+  localparam int unsigned SlewCycles = 1250;
   localparam int unsigned CalWindowCycles = 4096;
   localparam int unsigned SensCodes = 15;
   localparam int unsigned SensCodeReset = 0;

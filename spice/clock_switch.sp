@@ -10,10 +10,11 @@ xref_free sel1 force_pll ref_free vdd vss clock_switch_nor
 xref_want sel0 ref_free ref_want_b vdd vss clock_switch_nand
 xrst_inv rst rst_b vdd vss clock_switch_inv
 
-* clear the ref side on force_pll
-* force_pll comes only once the reference has stopped, and a stopped reference
-* can no longer clock its own side off.
-xref_clear_b rst force_pll ref_clear_b vdd vss clock_switch_nor
+* clear the ref side on force_pll or park
+* Both come only once the reference has stopped, and a reference stopped high
+* can no longer clock its own side off, so the output would stay high.
+xpark sel0 sel1 park vdd vss clock_switch_nor
+xref_clear_b rst force_pll park ref_clear_b vdd vss clock_switch_nor3
 xref_clear ref_clear_b ref_clear vdd vss clock_switch_inv
 
 * enable the ref side only while the vco side is stopped
@@ -42,6 +43,7 @@ Cw_vco_want_b vco_want_b vss 0.15f
 Cw_ref_free ref_free vss 0.15f
 Cw_ref_want_b ref_want_b vss 0.15f
 Cw_rst_b rst_b vss 0.15f
+Cw_park park vss 0.15f
 Cw_ref_clear_b ref_clear_b vss 0.15f
 Cw_ref_clear ref_clear vss 0.15f
 Cw_ref_request ref_request vss 0.15f
@@ -129,3 +131,14 @@ Nna y a vss vss nmos_lvt l=20n nfin=1 $ static select path
 Nnb y b vss vss nmos_lvt l=20n nfin=1 $ static select path
 Cw_stack stack vss 0.15f
 .ends clock_switch_nor
+
+.subckt clock_switch_nor3 a b c y vdd vss
+Npa stack_a a vdd vdd pmos_lvt l=20n nfin=1 $ static clear path
+Npb stack_b b stack_a vdd pmos_lvt l=20n nfin=1 $ static clear path
+Npc y c stack_b vdd pmos_lvt l=20n nfin=1 $ static clear path
+Nna y a vss vss nmos_lvt l=20n nfin=1 $ static clear path
+Nnb y b vss vss nmos_lvt l=20n nfin=1 $ static clear path
+Nnc y c vss vss nmos_lvt l=20n nfin=1 $ static clear path
+Cw_stack_a stack_a vss 0.15f
+Cw_stack_b stack_b vss 0.15f
+.ends clock_switch_nor3

@@ -73,11 +73,14 @@ Nnor_na enable_n code vss vss nmos_lvt l=40n nfin=1 $ as Nnor_pa
 Nnor_nb enable_n state vss vss nmos_lvt l=40n nfin=1 $ as Nnor_pa
 
 * strong driver
-* Two rvt devices in series on each side, both off while the plate moves. rvt
-* leaks a tenth of what lvt does, so the crossing stays near the limited rate.
-* 2 x 12.6 kohm (pmos) and 2 x 8.4 kohm (nmos) a fin at ss give 160 and 150 ohm.
-Npstrong1 plate enable_p strong_p vdd pmos_rvt l=20n nfin=160 $ 2 x 12.6 kohm a fin at ss over 160 fins: 160 ohm
-Npstrong2 strong_p enable_p vdd vdd pmos_rvt l=20n nfin=160 $ the other half of the 160 ohm stack
+* Two devices in series on each side, both off while the plate moves, so the
+* crossing stays near the limited rate. At ss and 105 C an rvt pull-up stack
+* leaked 29 nA against the limited pull-down, which stretched the fall to 4 us,
+* past slew, and lifted a held plate by 50 mV/us. The kit's sram pmos leaks 0.12
+* nA a fin there against 0.40 for rvt, for 14% less drive.
+* 2 x 15.2 kohm (pmos) and 2 x 8.4 kohm (nmos) a fin at ss give 158 and 150 ohm.
+Npstrong1 plate enable_p strong_p vdd pmos_sram l=20n nfin=192 $ 2 x 15.2 kohm a fin at ss over 192 fins: 158 ohm
+Npstrong2 strong_p enable_p vdd vdd pmos_sram l=20n nfin=192 $ the other half of the 158 ohm stack
 Nnstrong1 plate enable_n strong_n vss nmos_rvt l=20n nfin=112 $ 2 x 8.4 kohm a fin at ss over 112 fins: 150 ohm
 Nnstrong2 strong_n enable_n vss vss nmos_rvt l=20n nfin=112 $ the other half of the 150 ohm stack
 

@@ -30,7 +30,7 @@ def test_parameters_written(tmp_path):
     assert "ref_hz = 250000000.0" in lines and f"band_centre_hz_7 = {centres[7]}" in lines
     assert len(lines) == 8 + 8
     controller = (tmp_path / "controller_constants.txt").read_text().splitlines()
-    assert "SlewCycles = 750" in controller and "RefReturnCycles = 256" in controller
+    assert "SlewCycles = 1250" in controller and "RefReturnCycles = 256" in controller
     assert "IcodeTable_0 = 4" in controller and "IcodeTable_7 = 4" in controller
 
 

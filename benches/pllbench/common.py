@@ -101,9 +101,11 @@ class Context:
         return sum(cpu for name, cpu in self.cpu[mark:] if name.startswith(prefix))
 
     def _merged_loads(self, body):
-        """The merged modulator, generated from this run's cell netlist, where the deck calls it"""
+        """The merged or split modulator, generated from this run's cell netlist, where the deck calls it"""
         from . import tied
-        return tied.include(self) + "\n" if re.search(rf"(?m)\b{tied.TIED}\s*$", body) else ""
+        lines = [tied.include(self, split=split) + "\n" for split, name in ((False, tied.TIED), (True, tied.SPLIT))
+                 if re.search(rf"(?m)\b{name}\s*$", body)]
+        return "".join(lines)
 
     def _kit_loads(self, name, body):
         """Kit cells that the deck uses as sources or loads and the cell netlist lacks"""

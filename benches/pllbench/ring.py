@@ -207,29 +207,39 @@ def measure(ctx, low=LOCK_LOW, high=LOCK_HIGH):
 
 def lock_fit(ctx, target_ghz, low=LOCK_LOW, high=LOCK_HIGH):
     """Band, vctrl and K = d ln f / d vctrl for one target, from the centre of each band and two refinements"""
-    target = target_ghz * 1e9
+    return lock_fits(ctx, [target_ghz], low, high)[target_ghz]
+
+
+def lock_fits(ctx, targets_ghz, low=LOCK_LOW, high=LOCK_HIGH, stages=("guess", "refine")):
+    """lock_fit for several targets, which share the runs at each band's centre"""
     centre = (low + high) / 2
 
-    # pick the band whose centre lies nearest the target
+    # pick the band whose centre lies nearest each target
     groups = [[(band, centre, 1.0) for band in BANDS[half::2]] for half in (0, 1)]
     tuning = _run(ctx, groups, "point")
-    distance, band = min((abs(math.log(tuning[(band, centre, 1.0)]["frequency"] / target)), band) for band in BANDS)
-    if distance > GUESS_GAIN * (high - centre):
-        raise SimulationError(f"no band centre lies within reach of {target_ghz:g} GHz inside {low} to {high} V")
+    fits = {}
+    for target_ghz in targets_ghz:
+        target = target_ghz * 1e9
+        distance, band = min((abs(math.log(tuning[(band, centre, 1.0)]["frequency"] / target)), band)
+                             for band in BANDS)
+        if distance > GUESS_GAIN * (high - centre):
+            raise SimulationError(f"no band centre lies within reach of {target_ghz:g} GHz inside {low} to {high} V")
 
-    # measure the gain around a first guess, then once more around the lock voltage it gives
-    voltage = centre + math.log(target / tuning[(band, centre, 1.0)]["frequency"]) / GUESS_GAIN
-    for stage in ("guess", "refine"):
-        pair = [voltage - GAIN_STEP / 2, voltage + GAIN_STEP / 2]
-        found = _run(ctx, [[(band, pair[0], 1.0)], [(band, pair[1], 1.0)]], stage)
-        below, above = found[(band, pair[0], 1.0)]["frequency"], found[(band, pair[1], 1.0)]["frequency"]
-        gain = math.log(above / below) / GAIN_STEP
-        if not gain > 0:
-            raise SimulationError(f"band {band}: frequency does not rise with vctrl near {voltage:.3f} V")
-        voltage = pair[0] + math.log(target / below) / gain
-    if not low <= voltage <= high:
-        raise SimulationError(f"band {band} meets {target_ghz:g} GHz at {voltage:.3f} V, outside {low} to {high} V")
-    return band, voltage, gain
+        # measure the gain around a first guess, then once more around the lock voltage it gives
+        voltage = centre + math.log(target / tuning[(band, centre, 1.0)]["frequency"]) / GUESS_GAIN
+        for stage in stages:
+            pair = [voltage - GAIN_STEP / 2, voltage + GAIN_STEP / 2]
+            tag = stage if len(targets_ghz) == 1 else f"{stage}_{target_ghz:.1f}_".replace(".", "p")
+            found = _run(ctx, [[(band, pair[0], 1.0)], [(band, pair[1], 1.0)]], tag)
+            below, above = found[(band, pair[0], 1.0)]["frequency"], found[(band, pair[1], 1.0)]["frequency"]
+            gain = math.log(above / below) / GAIN_STEP
+            if not gain > 0:
+                raise SimulationError(f"band {band}: frequency does not rise with vctrl near {voltage:.3f} V")
+            voltage = pair[0] + math.log(target / below) / gain
+        if not low <= voltage <= high:
+            raise SimulationError(f"band {band} meets {target_ghz:g} GHz at {voltage:.3f} V, outside {low} to {high} V")
+        fits[target_ghz] = (band, voltage, gain)
+    return fits
 
 
 def lock_point(ctx, target_ghz, low=LOCK_LOW, high=LOCK_HIGH):

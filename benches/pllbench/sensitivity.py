@@ -186,6 +186,8 @@ def _crossing_deck(ctx, max_step):
         "vcode1 code1 0 pwl(0 0 10u 0 10.00002u {vdd})",
         f"vhold hold 0 pwl(0 0 {HOLD_START:.7g} 0 {HOLD_START + 20e-12:.7g} {{vdd}} {HOLD_STOP:.7g} {{vdd}} {HOLD_STOP + 20e-12:.7g} 0)",
         f"xmodulator vctrl code0 code1 {' '.join(['0'] * 13)} slew hold vdd 0 modulator",
+        "* as the glitch bench's modulator steps, which stopped at the fall of slew without it",
+        ".options trtol=1 chgtol=1e-16",
         ".control",
         f"tran 0.2n {CROSS_STOP:g} 0 {max_step}",
         f"meas tran rise_low when v(xmodulator.plate0)={0.1 * ctx.vdd:.4f} rise=1",
