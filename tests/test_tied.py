@@ -82,6 +82,33 @@ def test_top_that_cannot_merge_fails(garbled):
         tied.merged_top(garbled, units=3)
 
 
+def test_split_keeps_unit_0_and_merges_the_rest():
+    print("four units split: unit 0 as it is on code0, units 1 to 3 merged into one on code1")
+    text = tied.split_top(UNIT + top(units=4), units=4)
+    assert ".subckt modulator_split vctrl code0 code1 code2 code3 slew hold vdd vss" in text
+    assert "xunit0 vctrl plate0 code0 slew_p slew_n vbn vbp vdd vss modulator_unit\n" in text
+    assert "xunit1 vctrl plate1 code1 slew_p slew_n vbn vbp vdd vss modulator_unit_rest" in text
+    assert "xunit2" not in text and "xunit3" not in text
+    rest = re.search(r"(?ms)^\.subckt modulator_unit_rest .*?^\.ends", text).group(0)
+    assert fins(rest, "Nup") == 480 and "Cu vctrl plate {3*(0.36p*cap_scale)}" in rest
+
+
+@pytest.mark.parametrize("garbled", [
+    top(units=3), top(units=4).replace("xunit1 vctrl plate1 code1", "xunit1 vctrl plate1 code2"), top(units=4, odd=2),
+])
+def test_split_that_cannot_be_made_fails(garbled):
+    print("a wrong unit count, a second unit off code1 or units on different nets must fail")
+    with pytest.raises(SimulationError):
+        tied.split_top(UNIT + garbled, units=4)
+
+
+def test_deck_gets_the_split_include(ctx):
+    print("a deck that calls modulator_split gets its include, one that calls neither gets none")
+    ctx.netlist.write_text((ROOT / "spice" / "modulator.sp").read_text())
+    assert "modulator_split.spice" in ctx._merged_loads("xmod vctrl code0 slew hold vdd vss modulator_split")
+    assert ctx._merged_loads("xmod vctrl code0 slew hold vdd vss modulator") == ""
+
+
 def test_loop_decks_use_merged_modulator_on_transistors_only():
     print("the loop decks call the merged modulator, and the stand-in where it is chosen")
     assert "modulator_tied" in loop.top({}, 4, 4, 16)
