@@ -8,7 +8,7 @@ PYTHON := $(VENV)/bin/python3
 # the benches that signoff starts call python3, so the environment's interpreter comes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test venv unit signoff pending blocks loop loop-plot swaps tables logic clean
+.PHONY: all test venv unit signoff pending blocks glitch glitch-direct margins loop loop-plot swaps tables logic clean
 
 all: loop-plot
 
@@ -36,6 +36,19 @@ pending:
 # the block bench at one corner, through signoff
 blocks: venv
 	signoff sim signoff/pll.toml blocks --corner $(CORNER)
+
+# the glitch bench at one corner, through signoff
+glitch: venv
+	signoff sim signoff/pll.toml glitch --corner $(CORNER)
+
+# the modulator step with the ring on transistors, to check the glitch bench's conversion through K
+glitch-direct: venv
+	$(PYTHON) benches/pllbench/glitch.py $(CORNER) $(HAND)/glitch_direct/$(CORNER)
+
+# the margin page of the doubled wire loads, from a finished signoff run
+RUN ?= the signoff run in build/signoff/pll
+margins: venv
+	$(PYTHON) benches/margins.py build/signoff/pll "$(RUN)"
 
 # the loop bench by hand
 loop: venv

@@ -356,3 +356,68 @@ def measure_all(ctx, seeds=SEEDS):
         figures |= walk.result()
         figures |= switch.result()
     return figures
+
+
+DIRECT_STOP = SLEW_RISE + CODE_LAG + WINDOW + 10e-9
+
+
+def direct_deck(ctx, band, vctrl):
+    """The up step of walk_deck with the ring on vco_bias, for the period itself over the first 100 ns"""
+    code_edge = SLEW_RISE + CODE_LAG
+    codes = ["code_step"] + ["0"] * (UNITS - 1)
+    vdd = ctx.vdd
+    lines = [
+        "vdd vdd 0 {vdd}",
+        "vss vss 0 0",
+        _pwl("vcode", "code_step", 0, [(code_edge, 1)]),
+        _pwl("vslew", "slew", 0, [(SLEW_RISE, 1)]),
+        "vhold hold vss 0",
+        "vprecharge precharge vss 0",
+        *[f"vband{bit} band{bit} vss {{{(band >> bit) & 1}*vdd}}" for bit in range(3)],
+        "xfilter vctrl precharge vdd vss filter",
+        f"xmod vctrl {' '.join(codes)} slew hold vdd vss {tied.SPLIT}",
+        "xvbias vctrl vbn vbp vdd vss vco_bias",
+        "xring vbn vbp band0 band1 band2 vco vdd vss ring",
+        "xload vss vdd vco load_out INVx2_ASAP7_75t_R",
+        "cw_load_out load_out vss 0.15f",
+        f".ic v(vctrl)={vctrl:.6g} v(xfilter.top)={vctrl:.6g} v(xring.n1)=0 v(xring.n2)={vdd} v(xring.n3)=0 "
+        f"v(xring.n4)={vdd}",
+        ".option klu",
+        ".options trtol=1 chgtol=1e-16",
+        ".control",
+        f"tran 1p {DIRECT_STOP:g} 0 1p",
+        "wrdata glitch_direct.dat v(vco) v(vctrl)",
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def direct_check(ctx, band, vctrl, gain):
+    """The period change after the code step, from the ring's edges and through K from vctrl, in one run"""
+    ctx.simulate("glitch_direct", direct_deck(ctx, band, vctrl))
+    data = ctx.table("glitch_direct.dat", ["vco", "vctrl"])
+    code_edge = SLEW_RISE + CODE_LAG
+    ends, periods = measure.periods(data["time"], data["vco"], ctx.vdd / 2)
+    before = periods[(ends > code_edge - 20e-9) & (ends <= code_edge)]
+    after = periods[(ends > code_edge) & (ends <= code_edge + WINDOW)]
+    if len(before) < 10 or len(after) < 10:
+        raise SimulationError(f"glitch_direct: {len(before)} periods before the step and {len(after)} after")
+
+    # average over 8 cycles, because the step is a few tenths of a percent
+    smooth = np.convolve(after, np.ones(8) / 8, mode="valid")
+    direct = float(100 * np.abs(smooth / before.mean() - 1).max())
+    converted = measure.period_step_pct(data["time"], data["vctrl"], code_edge, WINDOW, gain)
+    return {"direct_pct": direct, "converted_pct": converted}
+
+
+if __name__ == "__main__":
+    from pllbench.common import Context
+
+    corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
+    folder = Path(sys.argv[2] if len(sys.argv) > 2 else f"build/hand/glitch_direct/{corner}")
+    context = Context.by_hand(corner, folder)
+    fits = ring.lock_fits(context, [TARGET_GHZ], stages=("guess",))
+    fit_band, fit_vctrl, fit_gain = fits[TARGET_GHZ]
+    print(f"direct check at {corner}: band {fit_band}, vctrl {fit_vctrl:.4f} V, K {fit_gain:.3f} /V", flush=True)
+    for key, value in direct_check(context, fit_band, fit_vctrl, fit_gain).items():
+        print(f"{key} = {value:.6g}", flush=True)
