@@ -20,6 +20,12 @@ MODEL_INPUTS = [
     ("vctrl_lock_{point}", "lock voltage at {label}", "V"),
 ]
 POINTS = {"3p0": "3.0 GHz", "4p0": "4.0 GHz", "4p5": "4.5 GHz"}
+NOISE_INPUTS = [
+    ("ring_phase_noise_dbc_1mhz", "ring phase noise at 1 MHz offset (estimate)", "dBc/Hz"),
+    ("ring_isf_rms", "ring impulse sensitivity, rms", ""),
+    ("vco_bias_noise_nv_1mhz", "vco_bias input noise at 1 MHz", "nV/rtHz"),
+    ("pump_on_noise_pa_1mhz", "pump output noise at 1 MHz", "pA/rtHz"),
+]
 VALUE = re.compile(r"(?m)^([A-Za-z_]\w*) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
@@ -110,6 +116,10 @@ def page(folder, run, limits_text):
             low, high = (figures[corner].get(key) for corner in CORNERS)
             change = f"{high - low:+.3g}" if low is not None and high is not None else ""
             inputs.append([label.format(label=words), unit, number(low), number(high), change])
+    for key, label, unit in NOISE_INPUTS:
+        low, high = (figures[corner].get(key) for corner in CORNERS)
+        change = f"{high - low:+.3g}" if low is not None and high is not None else ""
+        inputs.append([label, unit, number(low), number(high), change])
     inputs_table = table(["Model input (bench blocks)", "Unit", "ss", "ss_wire2x", "Change"], inputs)
 
     title = "Doubled wire loads"
@@ -131,8 +141,8 @@ def page(folder, run, limits_text):
         "",
         *rows_table,
         "",
-        "Ring figures behind the model rows",
-        "----------------------------------",
+        "Figures behind the model rows",
+        "-----------------------------",
         "",
         *inputs_table,
         "",
