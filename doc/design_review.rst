@@ -19,7 +19,7 @@ Findings on the architecture
      - A modulator unit switched in one step puts about 0.28 pC on the control node, a 42 mV jump. The output runs 17 to 24% fast for tens of cycles, fb leads by over 1 ns, the replica errs after every up step so calibration runs to code 15, and an override from 0 to 15 moves vctrl by 0.64 V.
      - fatal
      - One unit moves at a time. Its bottom plate crosses through a current-limited driver over at least 1 us, and the strong driver is enabled only after the crossing. Overrides are walked one unit at a time, and error windows are blanked while a plate moves.
-     - Model case of a one-unit crossing in lock in bench blocks at every corner (0.083% period change at tt, model). Logic bench case override_walk_0_to_15 (one unit a step, slew held). Row code_step (pending, glitch bench).
+     - Model case of a one-unit crossing in lock in bench blocks at every corner (0.083% period change at tt, model). Logic bench case override_walk_0_to_15 (one unit a step, slew held). Row code_step (bench glitch at every corner: one unit up and one down with the code a reference cycle after slew, the pump held, through the ring's K).
    * - R2
      - In lock the fb and reference edges coincide. With 5% supply noise at 125 MHz and code 6, fb moves 64 ps either way, so a one-bit reference toggle sampled on fb can look unchanged for four cycles and ref_monitor freezes a healthy loop.
      - fatal
@@ -54,7 +54,7 @@ Findings on the architecture
      - A reference lost during band search at ff with N = 12 forced the output onto a free-running ring of up to 7.2 GHz.
      - serious
      - The switch is forced onto the ring only when the reference is lost from steady lock. Otherwise the output parks low and band search restarts after 256 reference cycles.
-     - Logic bench cases dead_reference_in_search and reference_lost_in_* in every sequencer state. Glitch bench case with a dead reference during search (pending, glitch bench).
+     - Logic bench cases dead_reference_in_search and reference_lost_in_* in every sequencer state. Switch runs of bench glitch at every corner and seed: the reference stops high on bypass, the park selection takes the output low at once and it stays low until the reference side is enabled again (case G2 below).
    * - R9
      - The precharge switch, sized for leakage, charged C1 through R with a 0.5 us time constant, so the first band count saw vctrl 0.14 V low and the search ended two to four bands fast.
      - serious
@@ -87,7 +87,7 @@ Cases from the second design review
      - The crossing of a modulator plate had a minimum time but no maximum. If slew ends before a slow plate arrives, the strong driver jumps it and the output frequency steps by about 4.5% outside the 100 ns that code_step measures.
      - serious
      - The modulator's crossing time has a stated maximum over corners, and slew is held for longer than that maximum before the strong driver is enabled. The glitch bench must also hold the period change within 1% through the handover.
-     - Crossing time per corner in the modulator's bench by hand, and the handover case in the glitch bench (pending, glitch bench).
+     - Modulator steps of bench glitch at every corner: each plate's crossing time, its share of the swing when slew falls, and the period change in the 100 ns after slew falls, within row code_step. Slew is now held 5 us (case G3 below).
    * - S4
      - A reference lost while a plate is crossing leaves the current-limited driver moving charge onto the held node, 0.87% of frequency at ff and 105 C, which with the budgeted leakage exceeds the 1% holdover limit.
      - serious
@@ -141,3 +141,32 @@ Findings on the first loop on transistors
      - minor
      - The Makefile builds a virtual environment from requirements.txt (pinned), on which every target depends.
      - ``.ci/run``, which calls ``make test`` on a fresh clone.
+
+Findings of the glitch bench
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - sens_cal moved the modulator code and raised slew on the same reference edge, so a unit's latch could still be open when its new code arrived, and its strong driver would drive the plate over at once (the 42 mV step of R1).
+     - fatal
+     - pll_ctrl registers the thermometer code, so it moves a reference cycle after slew rises, and holds slew a cycle longer, so each plate keeps its whole crossing time.
+     - Logic bench case override_walk_0_to_15 (slew asserted at every step and for the whole crossing). The glitch bench's modulator steps drive the code a reference cycle after slew.
+   * - G2
+     - A reference stopped high during band search held the switch's reference side enabled, because its flops are clocked by the reference, so the output stayed high in place of parking low.
+     - serious
+     - The park selection clears the reference side at once, as force_pll does. Both come only after the reference has been quiet for 4 fb cycles, so no pulse of a running reference is cut.
+     - Switch runs of bench glitch at every corner and seed (reference stopped high, park, return, stopped low, force_pll).
+   * - G3
+     - At ss and 105 C a plate fell in 4.0 us (10 to 90%), beyond the 3 us of slew, because the strong driver's rvt pull-up stack leaked about 29 nA against the limited pull-down, and a held plate rose 50 mV/us.
+     - serious
+     - The pull-up stack is the kit's sram pmos (a third of the leakage a fin), and slew is held 5 us (1,250 reference cycles).
+     - Modulator steps of bench glitch at every corner (crossing time and the plate's share of its swing when slew falls). Hand runs at ss_wire2x gave 3.17 and 3.80 us crossings and 98.9% of the swing at the fall of slew.
+
