@@ -8,7 +8,7 @@ PYTHON := $(VENV)/bin/python3
 # the benches that signoff starts call python3, so the environment's interpreter comes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test venv unit signoff pending blocks loop loop-plot swaps tables logic clean
+.PHONY: all test venv unit signoff pending blocks loop loop-plot swaps tables logic crossings clean
 
 all: loop-plot
 
@@ -56,6 +56,10 @@ loop-plot: venv
 VCTRL ?= 0.359
 swaps: venv
 	for step in 0 1 2 3 4 5 6; do $(PYTHON) benches/pllbench/loop.py $(CORNER) $(VCTRL) $$step || exit 1; done
+
+# each block's shortest bench at the corner crossings, outside signoff; the record is committed
+crossings: venv
+	$(PYTHON) benches/crossings.py --folder build/crossings --results doc/crossings_results.toml
 
 # gm/ID and delay tables (committed; rerun after a kit change)
 tables: venv

@@ -54,12 +54,15 @@ class Context:
                    os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"])
 
     @classmethod
-    def by_hand(cls, corner, folder, temp=None, vdd=None):
-        """A corner of the locked limits, with the project's own subcircuits, for work outside signoff"""
+    def by_hand(cls, corner, folder, temp=None, vdd=None, params=None):
+        """A corner of the locked limits, with the project's own subcircuits, for work outside signoff.
+
+        temp, vdd and params (any of res_scale, cap_scale and wire_scale) replace the corner's own."""
         table = tomllib.loads(LIMITS.read_text())
         entry = next((item for item in table["corner"] if item["name"] == corner), None)
         if entry is None:
             raise SimulationError(f"no corner {corner} in {LIMITS.name}")
+        entry = dict(entry, params=_params_override(entry["params"], params or {}))
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
         vdd = entry["vdd"] if vdd is None else vdd
@@ -154,6 +157,23 @@ def slot_count():
     if not value.isdigit() or int(value) < 1:
         raise SimulationError(f"NGSPICE_SLOTS is '{value}', not a positive count")
     return int(value)
+
+
+def _params_override(params, override):
+    """The corner's passive and wire scales with some replaced; an unknown name or a non-positive scale raises"""
+    unknown = sorted(set(override) - set(params))
+    if unknown:
+        raise SimulationError(f"no corner parameter {', '.join(unknown)}")
+    merged = dict(params)
+    for name, value in override.items():
+        try:
+            value = float(value)
+        except (TypeError, ValueError):
+            raise SimulationError(f"{name} is '{value}', not a number") from None
+        if not (np.isfinite(value) and value > 0):
+            raise SimulationError(f"{name} is {value}, not a positive scale")
+        merged[name] = value
+    return merged
 
 
 class Slot:

@@ -1,0 +1,411 @@
+#!/usr/bin/env python3
+"""Corner crossings"""
+
+import argparse
+import datetime
+import json
+import math
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+sys.path[:0] = [str(Path(__file__).resolve().parents[1]), str(Path(__file__).resolve().parent)]
+
+from pllbench import divider, noise, pfd, pump, ring, sensitivity  # noqa: E402
+from pllbench.common import ROOT, Context, LineOutput, SimulationError  # noqa: E402
+from nowdroop.measure import MeasurementError, band_overlap_pct  # noqa: E402
+
+SCRIPT = "benches/crossings.py"
+SOURCE = "schematic"
+
+
+@dataclass(frozen=True)
+class Crossing:
+    name: str
+    corner: str
+    temp: float
+    vdd: float
+    passives: float
+    about: str
+
+    @property
+    def params(self):
+        return {"res_scale": self.passives, "cap_scale": self.passives, "wire_scale": 1.0}
+
+
+# transistors from the named corner of the locked limits, with temperature, supply and passives moved
+CROSSINGS = {crossing.name: crossing for crossing in (
+    Crossing("ss_cold", "ss", 0, 0.665, 1.2, "slow and cold"),
+    Crossing("ff_hot_low_supply", "ff", 105, 0.665, 0.8, "fast and hot at low supply"),
+    Crossing("ss_small_passives", "ss", 105, 0.665, 0.8, "slow transistors, passives 20% low"),
+    Crossing("ff_large_passives", "ff", 0, 0.735, 1.2, "fast transistors, passives 20% high"),
+)}
+
+# Budgets of each block as (figure, "min" or "max", limit, what the limit is). A "min" limit is
+# met at or above it, a "max" limit at or below it.
+BUDGETS = {
+    "pump": [
+        ("pump_window_low_v", "max", 0.20, "compliance window reaches down to 0.20 V"),
+        ("pump_window_high_v", "min", 0.50, "compliance window reaches up to 0.50 V"),
+        ("pump_leak_abs_na", "max", 3.0, "held leakage below 3 nA"),
+        ("bias_settle_us", "max", 0.5, "bias settles within 0.5 us"),
+        ("filter_switch_ohm", "max", 1500.0, "precharge switch below 1.5 kohm"),
+        ("filter_leak_abs_na", "max", 1.0, "precharge switch leakage below 1 nA"),
+        ("filter_precharge_us", "max", 1.0, "C1 precharged within the sequencer's 1 us wait"),
+    ],
+    "pfd": [
+        ("pfd_diff_p5_ps", "min", 0.0, "no dead zone: fb 5 ps late gives more up than dn"),
+        ("pfd_diff_m5_neg_ps", "min", 0.0, "no dead zone: fb 5 ps early gives more dn than up"),
+    ],
+    "ring": [
+        ("range_low_ghz", "max", 3.0, "3.0 GHz covered (range_low)"),
+        ("range_high_ghz", "min", 4.5, "4.5 GHz covered (range_high)"),
+        ("band_overlap_pct", "min", 10.0, "bands overlap by at least 10% (band_overlap)"),
+    ],
+    "vco_bias": [
+        ("vco_bias_leakage_na", "max", 1.0, "input leakage below 1 nA"),
+        ("vco_bias_bandwidth_ghz", "min", 1.0, "bandwidth above 1 GHz"),
+        ("vco_bias_noise_nv_1mhz", "max", 2.9, "input noise below 2.9 nV/rtHz at 1 MHz"),
+        ("vco_bias_noise_nv_10mhz", "max", 2.9, "input noise below 2.9 nV/rtHz at 10 MHz"),
+    ],
+    "divider": [
+        ("divider_headroom_pct", "min", 0.0, "divides above the ring's highest frequency (divider_headroom)"),
+    ],
+    "clock_switch": [
+        ("switch_min_pulse_pct", "min", 40.0, "no high or low time below 40% of the shorter period"),
+    ],
+    "modulator": [
+        ("modulator_cross_min_us", "min", 1.0, "plate crosses in at least 1 us"),
+        ("modulator_cross_max_us", "max", 3.0, "plate settles within the 3 us slew time"),
+        ("modulator_drive_ohm", "max", 200.0, "settled driver below 200 ohm"),
+    ],
+}
+
+# what each block's run is, for the record
+RUNS = {
+    "pump": "pump.measure: pump currents over vctrl, held leakage, bias settling, precharge switch and precharge",
+    "pfd": "pfd.measure: PFD gain over phase offsets, then the guard sequence with pfd.guard_budget",
+    "ring": "ring band ends: every band at both ends of the pump window, and band 7 with vctrl at the supply",
+    "vco_bias": "noise.measure_bias at the 4.0 GHz lock point interpolated between the band ends",
+    "divider": "divider.highest_ghz at every ratio from 12 to 18, against the ring's band 7 at vctrl = vdd",
+    "clock_switch": "divider.switch_min_pulse: ref through ref_buffer, then vco, ref and parked",
+    "modulator": "sensitivity.measure_modulator: the crossing deck with 15 units, then the drive deck",
+}
+BLOCKS = list(RUNS)
+
+TARGET_HZ = 4.0e9
+
+
+class CrossingError(ValueError):
+    pass
+
+
+def judge(figures, budgets):
+    """Names of the budgets that figures miss; a missing or non-finite figure raises"""
+    missed = []
+    for name, kind, limit, label in budgets:
+        if name not in figures:
+            raise CrossingError(f"no figure {name} to judge '{label}'")
+        try:
+            value = float(figures[name])
+        except (TypeError, ValueError):
+            raise CrossingError(f"{name} is '{figures[name]}', not a number") from None
+        if not math.isfinite(value):
+            raise CrossingError(f"{name} is {value}, not a finite number")
+        if kind == "min":
+            met = value >= limit - 1e-9 * abs(limit)
+        elif kind == "max":
+            met = value <= limit + 1e-9 * abs(limit)
+        else:
+            raise CrossingError(f"budget kind '{kind}' of {name} is neither min nor max")
+        if not met:
+            missed.append(label)
+    return missed
+
+
+def pump_figures(figures):
+    """pump.measure's figures with the sign-free leakages that the budgets take"""
+    return figures | {"pump_leak_abs_na": abs(figures["pump_leak_na"]),
+                      "filter_leak_abs_na": abs(figures["filter_leak_na"])}
+
+
+def pfd_figures(figures):
+    """pfd.measure's figures with the early offset's difference turned to a positive margin"""
+    return figures | {"pfd_diff_m5_neg_ps": -figures["pfd_diff_m5_ps"]}
+
+
+def ring_figures(low, high, ends, fastest_hz):
+    """Range, overlap, top frequency and the 4.0 GHz lock point from the band ends.
+
+    ends maps every band to its frequencies (Hz) at vctrl = low and high. The lock point lies
+    on the straight line in log f between a band's ends, in the band whose lock voltage is
+    nearest the window's centre."""
+    if not (math.isfinite(low) and math.isfinite(high) and low < high):
+        raise CrossingError(f"window {low} to {high} V has no width")
+    missing = [band for band in ring.BANDS if band not in ends]
+    if missing:
+        raise CrossingError(f"no band ends for band {', '.join(map(str, missing))}")
+    if not (math.isfinite(fastest_hz) and fastest_hz > 0):
+        raise CrossingError(f"the ring's top frequency is {fastest_hz}")
+    try:
+        overlap = band_overlap_pct([ends[band] for band in ring.BANDS])
+    except MeasurementError as error:
+        raise CrossingError(str(error)) from None
+    figures = {"window_low_v": low, "window_high_v": high,
+               "range_low_ghz": ends[0][0] / 1e9, "range_high_ghz": ends[7][1] / 1e9,
+               "band_overlap_pct": overlap, "ring_fmax_ghz": fastest_hz / 1e9}
+    for band in ring.BANDS:
+        figures[f"band{band}_low_ghz"] = ends[band][0] / 1e9
+        figures[f"band{band}_high_ghz"] = ends[band][1] / 1e9
+
+    centre = (low + high) / 2
+    choices = []
+    for band in ring.BANDS:
+        try:
+            voltage = ring._lock_voltage([low, high], ends[band], TARGET_HZ)
+        except SimulationError as error:
+            raise CrossingError(f"band {band}: {error}") from None
+        if voltage is not None:
+            choices.append((abs(voltage - centre), band, voltage))
+    if choices:
+        _, band, voltage = min(choices)
+        figures |= {"band_4p0": band, "vctrl_lock_4p0": voltage}
+    return figures
+
+
+def headroom_pct(divider_ghz, ring_ghz):
+    """How far the divider's highest input frequency lies above the ring's, in percent"""
+    if not (math.isfinite(divider_ghz) and divider_ghz >= 0):
+        raise CrossingError(f"the divider's highest frequency is {divider_ghz}")
+    if not (math.isfinite(ring_ghz) and ring_ghz > 0):
+        raise CrossingError(f"the ring's highest frequency is {ring_ghz}")
+    return 100.0 * (divider_ghz / ring_ghz - 1.0)
+
+
+def outcome(error):
+    """Verdict of a block whose run raised"""
+    text = str(error)
+    if "ngspice failed" in text or "ngspice had not finished" in text:
+        return "stops ngspice"
+    return "misses"
+
+
+class Record:
+    """One block at one crossing: what ran, its figures, verdict and CPU"""
+
+    def __init__(self, block):
+        self.block = block
+        self.ran = RUNS[block]
+        self.verdict = "not run"
+        self.misses = []
+        self.note = ""
+        self.figures = {}
+        self.cpu = 0.0
+
+    def judge(self, figures):
+        self.figures |= figures
+        self.misses = judge(self.figures, BUDGETS[self.block])
+        self.verdict = "misses" if self.misses else "works"
+
+    def failed(self, error):
+        self.verdict = outcome(error)
+        self.note = str(error)
+        if self.verdict == "misses":
+            self.misses = [str(error)]
+
+
+def run_block(record, ctx, work):
+    """Run one block's work and judge it; a failed run becomes the block's verdict"""
+    print(f"# crossing {ctx.dir.parent.name}: {record.block} starts", flush=True)
+    try:
+        work(record, ctx)
+    except (SimulationError, MeasurementError, CrossingError) as error:
+        record.failed(error)
+    record.cpu = ctx.cpu_since(0)
+    verdict = "measured, judged once the ring has run" if record.verdict == "not run" else record.verdict
+    print(f"# crossing {ctx.dir.parent.name}: {record.block} {verdict}"
+          f"{': ' + '; '.join(record.misses) if record.misses else ''} ({record.cpu:.0f} s of ngspice CPU)", flush=True)
+    return record
+
+
+def pump_work(record, ctx):
+    record.judge(pump_figures(pump.measure(ctx)))
+
+
+def pfd_work(record, ctx):
+    figures = pfd_figures(pfd.measure(ctx))
+    record.judge(figures)
+    record.misses += [f"guard budget: {name}" for name in pfd.guard_budget(figures)]
+    record.verdict = "misses" if record.misses else "works"
+
+
+def ring_work(record, ctx, window):
+    low, high = window
+    groups = [[(band, low, 1.0), (band, high, 1.0)] for band in ring.BANDS]
+    groups[-1].append((7, ctx.vdd, 1.0))
+    points = ring._run(ctx, groups, "ends")
+    ends = {band: (points[(band, low, 1.0)]["frequency"], points[(band, high, 1.0)]["frequency"]) for band in ring.BANDS}
+    record.judge(ring_figures(low, high, ends, points[(7, ctx.vdd, 1.0)]["frequency"]))
+
+
+def vco_bias_work(record, ctx, lock):
+    band, vctrl = lock
+    figures, _, _ = noise.measure_bias(ctx, band, vctrl)
+    record.judge(figures | {"band_4p0": band, "vctrl_lock_4p0": vctrl})
+
+
+def divider_work(record, ctx):
+    highest = {ratio: divider.highest_ghz(ctx, ratio) for ratio in divider.RATIOS}
+    record.figures = {f"divider_fmax_n{ratio}_ghz": value for ratio, value in highest.items()}
+    record.figures["divider_fmax_ghz"] = min(highest.values())
+
+
+def switch_work(record, ctx):
+    pulse, power = divider.switch_min_pulse(ctx)
+    record.judge({"switch_min_pulse_pct": pulse, "switch_power_uw": power * 1e6})
+    if pulse == 0:
+        record.misses = ["out did not follow ref, vco, ref and parked"]
+
+
+def modulator_work(record, ctx):
+    record.judge(sensitivity.measure_modulator(ctx))
+
+
+def run_crossing(crossing, folder):
+    """Every block at one crossing; returns the records in block order"""
+    records = {block: Record(block) for block in BLOCKS}
+
+    def context(block):
+        return Context.by_hand(crossing.corner, Path(folder) / crossing.name / block, temp=crossing.temp,
+                               vdd=crossing.vdd, params=crossing.params)
+
+    print(f"# crossing {crossing.name} ({crossing.about}): {crossing.corner} transistors, {crossing.temp:g} C, "
+          f"{crossing.vdd} V, passives x{crossing.passives}", flush=True)
+
+    # The PFD, divider, switch and modulator need nothing from the others, so they run beside the
+    # pump, ring and vco_bias chain.
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        side = [pool.submit(run_block, records[block], context(block), work)
+                for block, work in (("pfd", pfd_work), ("divider", divider_work), ("clock_switch", switch_work),
+                                    ("modulator", modulator_work))]
+
+        # chain the ring on the pump's window
+        run_block(records["pump"], context("pump"), pump_work)
+        window = (pump.LOCK_LOW, pump.LOCK_HIGH)
+        figures = records["pump"].figures
+        if "pump_window_low_v" in figures and figures["pump_window_high_v"] > figures["pump_window_low_v"]:
+            window = (figures["pump_window_low_v"], figures["pump_window_high_v"])
+        else:
+            records["ring"].note = "no pump window was measured, so the ring ran over 0.20 to 0.50 V"
+        run_block(records["ring"], context("ring"), lambda record, ctx: ring_work(record, ctx, window))
+
+        # take vco_bias to the lock point that the band ends give
+        ring_figures_found = records["ring"].figures
+        if "vctrl_lock_4p0" in ring_figures_found:
+            lock = (int(ring_figures_found["band_4p0"]), ring_figures_found["vctrl_lock_4p0"])
+            run_block(records["vco_bias"], context("vco_bias"), lambda record, ctx: vco_bias_work(record, ctx, lock))
+        else:
+            records["vco_bias"].note = "no band reached 4.0 GHz in the ring run, so vco_bias had no lock point"
+
+        for job in side:
+            job.result()
+
+    # judge the divider against the ring's top frequency
+    divided = records["divider"]
+    if divided.verdict == "not run" and "divider_fmax_ghz" in divided.figures:
+        if "ring_fmax_ghz" in ring_figures_found:
+            divided.judge({"ring_fmax_ghz": ring_figures_found["ring_fmax_ghz"],
+                           "divider_headroom_pct": headroom_pct(divided.figures["divider_fmax_ghz"],
+                                                                ring_figures_found["ring_fmax_ghz"])})
+        else:
+            divided.verdict = "not judged"
+            divided.note = "the ring run gave no top frequency to judge the headroom against"
+    return list(records.values())
+
+
+def run_identity():
+    """Commit and date of this run, for the record"""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                                check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
+                               text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        commit, dirty = "unknown", ""
+    date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    return {"commit": commit, "tree": "with uncommitted changes" if dirty else "clean", "date": date}
+
+
+def toml_value(value):
+    if isinstance(value, str):
+        return json.dumps(value)
+    if isinstance(value, (list, tuple)):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
+    value = float(value)
+    return f"{value:.6g}" if math.isfinite(value) else json.dumps(str(value))
+
+
+def results_text(identity, crossings, done, cpu, wall):
+    """The results file: the run, then every crossing with its blocks, verdicts and figures"""
+    lines = [f"# Generated by `make crossings` ({SCRIPT}); every figure is {SOURCE}, from the run below.", "",
+             "[run]", f"script = {toml_value(SCRIPT)}", f"commit = {toml_value(identity['commit'])}",
+             f"tree = {toml_value(identity['tree'])}", f"date = {toml_value(identity['date'])}",
+             f"source = {toml_value(SOURCE)}", f"cpu_s = {cpu:.1f}", f"wall_s = {wall:.1f}"]
+    for crossing in crossings:
+        records = done[crossing.name]
+        lines += ["", "[[crossing]]", f"name = {toml_value(crossing.name)}", f"about = {toml_value(crossing.about)}",
+                  f"process = {toml_value(crossing.corner)}", f"temp = {crossing.temp:g}", f"vdd = {crossing.vdd}"]
+        lines += [f"{key} = {value}" for key, value in crossing.params.items()]
+        lines.append(f"cpu_s = {sum(record.cpu for record in records):.1f}")
+        for record in records:
+            lines += ["", "[[crossing.block]]", f"name = {toml_value(record.block)}", f"ran = {toml_value(record.ran)}",
+                      f"verdict = {toml_value(record.verdict)}", f"misses = {toml_value(record.misses)}",
+                      f"note = {toml_value(record.note)}", f"cpu_s = {record.cpu:.1f}", "",
+                      "[crossing.block.figures]"]
+            lines += [f"{name} = {toml_value(value)}" for name, value in record.figures.items()]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("crossings", nargs="*", metavar="CROSSING",
+                        help=f"any of {', '.join(CROSSINGS)}; every one when none is named")
+    parser.add_argument("--folder", default="build/crossings")
+    parser.add_argument("--results", help="results file, by default results.toml in the folder")
+    arguments = parser.parse_args()
+    sys.stdout = LineOutput(sys.stdout)
+
+    unknown = [name for name in arguments.crossings if name not in CROSSINGS]
+    if unknown:
+        parser.error(f"no crossing {', '.join(unknown)}; choose from {', '.join(CROSSINGS)}")
+    chosen = [CROSSINGS[name] for name in arguments.crossings] or list(CROSSINGS.values())
+    results = Path(arguments.results or Path(arguments.folder) / "results.toml")
+    identity = run_identity()
+    print(f"# crossings {', '.join(crossing.name for crossing in chosen)} on {identity['commit']} "
+          f"({identity['tree']}), {identity['date']}", flush=True)
+
+    # run the crossings one after another
+    started = time.time()
+    done = {}
+    for crossing in chosen:
+        done[crossing.name] = run_crossing(crossing, arguments.folder)
+    cpu = sum(record.cpu for records in done.values() for record in records)
+    wall = time.time() - started
+
+    # write the record and print the verdicts
+    results.parent.mkdir(parents=True, exist_ok=True)
+    results.write_text(results_text(identity, chosen, done, cpu, wall))
+    print(f"# results in {results}")
+    print(f"# {'crossing':<20} {'block':<14} verdict")
+    for name, records in done.items():
+        for record in records:
+            print(f"# {name:<20} {record.block:<14} {record.verdict}{': ' + '; '.join(record.misses) if record.misses else ''}")
+    print(f"# crossings took {cpu:.0f} s of ngspice CPU ({cpu / 60:.1f} min), {wall:.0f} s of wall time", flush=True)
+    return 0 if all(record.verdict == "works" for records in done.values() for record in records) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

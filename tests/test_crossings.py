@@ -1,0 +1,254 @@
+"""Corner crossings: budgets, ring ends, headroom, verdicts and the record"""
+
+import math
+import tomllib
+
+import pytest
+
+import crossings
+from pllbench import divider, noise, pfd, pump, ring, sensitivity
+from pllbench.common import Context, SimulationError, _params_override
+
+BUDGETS = [("low_v", "max", 0.20, "low end"), ("high_v", "min", 0.50, "high end")]
+
+
+# budgets
+
+def test_judge_passes_figures_inside_their_limits():
+    print("window 0.15 to 0.55 V against 0.20 and 0.50")
+    assert crossings.judge({"low_v": 0.15, "high_v": 0.55}, BUDGETS) == []
+
+
+@pytest.mark.parametrize("figures, missed", [
+    ({"low_v": 0.25, "high_v": 0.55}, ["low end"]),
+    ({"low_v": 0.15, "high_v": 0.45}, ["high end"]),
+    ({"low_v": 0.45, "high_v": 0.15}, ["low end", "high end"]),
+])
+def test_judge_names_each_missed_budget(figures, missed):
+    assert crossings.judge(figures, BUDGETS) == missed
+
+
+def test_judge_meets_a_limit_exactly_at_the_limit():
+    assert crossings.judge({"low_v": 0.2, "high_v": 0.5}, BUDGETS) == []
+
+
+@pytest.mark.parametrize("figures", [{"low_v": 0.15}, {"low_v": math.nan, "high_v": 0.55},
+                                     {"low_v": "low", "high_v": 0.55}])
+def test_judge_with_a_missing_or_garbled_figure_raises(figures):
+    with pytest.raises(crossings.CrossingError):
+        crossings.judge(figures, BUDGETS)
+
+
+def test_judge_with_an_unknown_budget_kind_raises():
+    with pytest.raises(crossings.CrossingError):
+        crossings.judge({"low_v": 0.1}, [("low_v", "below", 0.2, "low end")])
+
+
+def test_every_block_has_budgets_and_a_run():
+    assert set(crossings.BUDGETS) == set(crossings.RUNS)
+
+
+def test_leakage_and_dead_zone_figures_lose_their_sign():
+    found = crossings.pump_figures({"pump_leak_na": -4.0, "filter_leak_na": 0.5})
+    assert found["pump_leak_abs_na"] == 4.0 and found["filter_leak_abs_na"] == 0.5
+    assert crossings.judge(found | {"pump_window_low_v": 0.2, "pump_window_high_v": 0.5, "bias_settle_us": 0.3,
+                                    "filter_switch_ohm": 900, "filter_precharge_us": 0.6},
+                           crossings.BUDGETS["pump"]) == ["held leakage below 3 nA"]
+    assert crossings.pfd_figures({"pfd_diff_m5_ps": -4.6})["pfd_diff_m5_neg_ps"] == 4.6
+    dead = crossings.pfd_figures({"pfd_diff_p5_ps": 4.8, "pfd_diff_m5_ps": 0.3})
+    assert crossings.judge(dead, crossings.BUDGETS["pfd"]) == ["no dead zone: fb 5 ps early gives more dn than up"]
+
+
+# ring band ends
+
+def exponential_ends(low, high, gain=4.0, first=2.0e9, step=1.25):
+    """Bands of f = f0 exp(gain (v - low)), each f0 a factor step above the last"""
+    return {band: (first * step ** band, first * step ** band * math.exp(gain * (high - low))) for band in ring.BANDS}
+
+
+def test_ring_figures_of_known_band_ends():
+    ends = exponential_ends(0.2, 0.5)
+    figures = crossings.ring_figures(0.2, 0.5, ends, 12e9)
+    span = math.exp(4.0 * 0.3)
+    assert figures["range_low_ghz"] == pytest.approx(2.0)
+    assert figures["range_high_ghz"] == pytest.approx(2.0 * 1.25 ** 7 * span)
+    assert figures["ring_fmax_ghz"] == pytest.approx(12.0)
+
+    # adjacent bands a factor 1.25 apart overlap by (span - 1.25) / (span - 1) of a band
+    assert figures["band_overlap_pct"] == pytest.approx(100 * (span - 1.25) / (span - 1))
+
+    # 4.0 GHz lies in band 0 at 0.2 + ln(2)/4 = 0.373 V, nearer the centre than band 1 at 0.318 V
+    assert figures["band_4p0"] == 0
+    assert figures["vctrl_lock_4p0"] == pytest.approx(0.2 + math.log(2.0) / 4.0)
+
+
+@pytest.mark.parametrize("first, band", [(2.0e9, 0), (1.9e9, 1)])
+def test_ring_lock_band_is_the_one_nearest_the_centre(first, band):
+    figures = crossings.ring_figures(0.2, 0.5, exponential_ends(0.2, 0.5, first=first), 12e9)
+    voltages = {candidate: ring._lock_voltage([0.2, 0.5], end, 4e9)
+                for candidate, end in exponential_ends(0.2, 0.5, first=first).items()}
+    nearest = min((abs(voltage - 0.35), candidate) for candidate, voltage in voltages.items() if voltage)[1]
+    assert figures["band_4p0"] == nearest == band
+
+
+def test_ring_figures_without_a_band_at_4_ghz_give_no_lock_point():
+    ends = exponential_ends(0.2, 0.5, first=4.5e9)
+    figures = crossings.ring_figures(0.2, 0.5, ends, 30e9)
+    assert "vctrl_lock_4p0" not in figures
+    assert crossings.judge(figures, crossings.BUDGETS["ring"]) == ["3.0 GHz covered (range_low)"]
+
+
+def test_ring_figures_show_a_gap_between_bands():
+    ends = exponential_ends(0.2, 0.5, step=math.exp(4.0 * 0.3) * 1.1)
+    figures = crossings.ring_figures(0.2, 0.5, ends, 1e12)
+    assert figures["band_overlap_pct"] < 0
+    assert "bands overlap by at least 10% (band_overlap)" in crossings.judge(figures, crossings.BUDGETS["ring"])
+
+
+@pytest.mark.parametrize("garble", ["missing band", "falling band", "no window", "no top"])
+def test_ring_figures_with_garbled_ends_raise(garble):
+    ends = exponential_ends(0.2, 0.5)
+    low, high, top = 0.2, 0.5, 12e9
+    if garble == "missing band":
+        del ends[5]
+    elif garble == "falling band":
+        ends[2] = ends[2][::-1]
+    elif garble == "no window":
+        high = low
+    else:
+        top = math.nan
+    with pytest.raises(crossings.CrossingError):
+        crossings.ring_figures(low, high, ends, top)
+
+
+# divider headroom
+
+def test_headroom_of_known_frequencies():
+    assert crossings.headroom_pct(12.0, 10.0) == pytest.approx(20.0)
+    assert crossings.headroom_pct(10.0, 12.0) == pytest.approx(-100 / 6)
+    assert crossings.headroom_pct(0.0, 10.0) == pytest.approx(-100.0)
+
+
+@pytest.mark.parametrize("divided, top", [(math.nan, 10.0), (12.0, 0.0), (-1.0, 10.0), (12.0, math.inf)])
+def test_headroom_with_a_garbled_frequency_raises(divided, top):
+    with pytest.raises(crossings.CrossingError):
+        crossings.headroom_pct(divided, top)
+
+
+# verdicts of failed runs
+
+def test_an_ngspice_failure_stops_the_block_and_a_bench_check_misses():
+    stopped = SimulationError("modulator_crossing: ngspice failed (timestep too small); see x.log")
+    assert crossings.outcome(stopped) == "stops ngspice"
+    assert crossings.outcome(SimulationError("ref_guard dropped hold while the reference was still missing")) == "misses"
+
+
+# a whole crossing on stand-ins for the benches
+
+def fake_benches(monkeypatch, tmp_path, modulator_error=None, ring_top=10e9, divider_ghz=12.0):
+    def by_hand(cls, corner, folder, temp=None, vdd=None, params=None):
+        context = cls(corner, vdd, temp, params, tmp_path / "header.spice", tmp_path / "cells.spice", folder)
+        context.cpu.append(("deck", 10.0))
+        return context
+
+    def modulator(ctx):
+        if modulator_error:
+            raise SimulationError(modulator_error)
+        return {"modulator_cross_min_us": 1.2, "modulator_cross_max_us": 2.8, "modulator_drive_ohm": 120.0}
+
+    ends = exponential_ends(0.18, 0.52)
+
+    def ring_run(ctx, groups, stage):
+        points = {}
+        for group in groups:
+            for band, vctrl, scale in group:
+                low, high = ends[band]
+                frequency = ring_top if vctrl == ctx.vdd else (low if vctrl == 0.18 else high)
+                points[(band, vctrl, scale)] = {"frequency": frequency}
+        return points
+
+    pump_found = {"pump_window_low_v": 0.18, "pump_window_high_v": 0.52, "pump_leak_na": -0.5, "bias_settle_us": 0.3,
+                  "filter_switch_ohm": 900.0, "filter_leak_na": 0.2, "filter_precharge_us": 0.6}
+    guard_found = {"pfd_diff_p5_ps": 4.9, "pfd_diff_m5_ps": -5.1, "guard_hold_ns": 0.5, "guard_late_ns": 1.5,
+                   "guard_return_error_pct": 2.0, "guard_reset_ps": 60.0}
+    bias_found = {"vco_bias_leakage_na": 0.1, "vco_bias_bandwidth_ghz": 3.0, "vco_bias_noise_nv_1mhz": 2.0,
+                  "vco_bias_noise_nv_10mhz": 1.5}
+    monkeypatch.setattr(Context, "by_hand", classmethod(by_hand))
+    monkeypatch.setattr(pump, "measure", lambda ctx: dict(pump_found))
+    monkeypatch.setattr(pfd, "measure", lambda ctx: dict(guard_found))
+    monkeypatch.setattr(ring, "_run", ring_run)
+    monkeypatch.setattr(noise, "measure_bias", lambda ctx, band, vctrl: (dict(bias_found), {}, None))
+    monkeypatch.setattr(divider, "highest_ghz", lambda ctx, ratio: divider_ghz + 0.25 * (ratio - 12))
+    monkeypatch.setattr(divider, "switch_min_pulse", lambda ctx: (48.0, 30e-6))
+    monkeypatch.setattr(sensitivity, "measure_modulator", modulator)
+
+
+def test_a_crossing_where_every_block_works(monkeypatch, tmp_path):
+    fake_benches(monkeypatch, tmp_path)
+    records = {record.block: record for record in crossings.run_crossing(crossings.CROSSINGS["ss_cold"], tmp_path)}
+    assert {block: record.verdict for block, record in records.items()} == dict.fromkeys(crossings.BLOCKS, "works")
+    assert records["ring"].figures["window_low_v"] == 0.18
+    assert records["divider"].figures["divider_headroom_pct"] == pytest.approx(20.0)
+    assert records["pump"].cpu == 10.0
+
+
+def test_a_crossing_with_a_stalled_modulator_and_a_slow_divider(monkeypatch, tmp_path):
+    fake_benches(monkeypatch, tmp_path, modulator_error="modulator_crossing: ngspice failed (timestep too small)",
+                 divider_ghz=9.5)
+    records = {record.block: record for record in crossings.run_crossing(crossings.CROSSINGS["ff_hot_low_supply"],
+                                                                         tmp_path)}
+    assert records["modulator"].verdict == "stops ngspice"
+    assert "timestep too small" in records["modulator"].note
+    assert records["divider"].verdict == "misses"
+    assert records["divider"].figures["divider_headroom_pct"] == pytest.approx(-5.0)
+    assert records["ring"].verdict == "works"
+
+
+def test_a_crossing_whose_ring_stops_leaves_vco_bias_unrun_and_the_divider_unjudged(monkeypatch, tmp_path):
+    fake_benches(monkeypatch, tmp_path)
+
+    def stopped(ctx, groups, stage):
+        raise SimulationError("ring_ends0_0.dat: no whole cycle after start-up")
+
+    monkeypatch.setattr(ring, "_run", stopped)
+    records = {record.block: record for record in crossings.run_crossing(crossings.CROSSINGS["ss_cold"], tmp_path)}
+    assert records["ring"].verdict == "misses"
+    assert records["vco_bias"].verdict == "not run"
+    assert records["divider"].verdict == "not judged"
+
+
+# the record
+
+def test_results_read_back_with_every_verdict_and_figure(monkeypatch, tmp_path):
+    fake_benches(monkeypatch, tmp_path, modulator_error="modulator_crossing: ngspice failed (timestep too small)")
+    chosen = [crossings.CROSSINGS["ss_cold"]]
+    done = {"ss_cold": crossings.run_crossing(chosen[0], tmp_path)}
+    identity = {"commit": "abc1234", "tree": "clean", "date": "2026-01-01 00:00 UTC"}
+    text = crossings.results_text(identity, chosen, done, 70.0, 30.0)
+    assert text.startswith("# Generated by `make crossings` (benches/crossings.py)")
+    record = tomllib.loads(text)
+    assert record["run"]["commit"] == "abc1234" and record["run"]["source"] == "schematic"
+    crossing = record["crossing"][0]
+    assert crossing["name"] == "ss_cold" and crossing["temp"] == 0 and crossing["res_scale"] == 1.2
+    blocks = {block["name"]: block for block in crossing["block"]}
+    assert blocks["modulator"]["verdict"] == "stops ngspice"
+    assert blocks["ring"]["figures"]["range_low_ghz"] == pytest.approx(2.0)
+    assert crossing["cpu_s"] == pytest.approx(70.0)
+
+
+# corner overrides of a hand run
+
+def test_by_hand_takes_passives_temperature_and_supply(tmp_path):
+    ctx = Context.by_hand("ss", tmp_path, temp=0, vdd=0.665, params={"res_scale": 0.8, "cap_scale": 0.8})
+    header = (tmp_path / "header.spice").read_text()
+    print(header)
+    assert ".temp 0" in header and ".param vdd=0.665" in header and "7nm_SS.pm" in header
+    assert ".param res_scale=0.8" in header and ".param cap_scale=0.8" in header and ".param wire_scale=1.0" in header
+    assert ctx.params == {"res_scale": 0.8, "cap_scale": 0.8, "wire_scale": 1.0}
+
+
+@pytest.mark.parametrize("override", [{"resistor_scale": 1.2}, {"res_scale": 0.0}, {"cap_scale": "big"},
+                                      {"cap_scale": math.nan}])
+def test_a_garbled_parameter_override_raises(override):
+    with pytest.raises(SimulationError):
+        _params_override({"res_scale": 1.2, "cap_scale": 1.2, "wire_scale": 1.0}, override)
