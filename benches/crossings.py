@@ -89,7 +89,7 @@ RUNS = {
     "pump": "pump.measure: pump currents over vctrl, held leakage, bias settling, precharge switch and precharge",
     "pfd": "pfd.measure: PFD gain over phase offsets, then the guard sequence with pfd.guard_budget",
     "ring": "ring band ends: every band at both ends of the pump window, and band 7 with vctrl at the supply",
-    "vco_bias": "noise.measure_bias at the 4.0 GHz lock point interpolated between the band ends",
+    "vco_bias": "noise bench's leakage deck, then noise.measure_bias, at the 4.0 GHz lock point between the band ends",
     "divider": "divider.highest_ghz at every ratio from 12 to 18, against the ring's band 7 at vctrl = vdd",
     "clock_switch": "divider.switch_min_pulse: ref through ref_buffer, then vco, ref and parked",
     "modulator": "sensitivity.measure_modulator: the crossing deck with 15 units, then the drive deck",
@@ -253,8 +253,15 @@ def ring_work(record, ctx, window):
 
 def vco_bias_work(record, ctx, lock):
     band, vctrl = lock
+    record.figures = {"band_4p0": band, "vctrl_lock_4p0": vctrl}
+
+    # Take the input leakage from vco_bias alone first, because the noise deck needs an operating
+    # point of the ring as well and may find none.
+    text = ctx.simulate("vco_bias_leakage", noise._leakage_deck(vctrl))
+    record.figures["vco_bias_leakage_na"] = 1e9 * ctx.measures(text, ["leakage"])["leakage"]
+
     figures, _, _ = noise.measure_bias(ctx, band, vctrl)
-    record.judge(figures | {"band_4p0": band, "vctrl_lock_4p0": vctrl})
+    record.judge(figures)
 
 
 def divider_work(record, ctx):

@@ -149,6 +149,12 @@ def fake_benches(monkeypatch, tmp_path, modulator_error=None, ring_top=10e9, div
     def by_hand(cls, corner, folder, temp=None, vdd=None, params=None):
         context = cls(corner, vdd, temp, params, tmp_path / "header.spice", tmp_path / "cells.spice", folder)
         context.cpu.append(("deck", 10.0))
+
+        def leakage_only(name, body, timeout=3600):
+            assert name == "vco_bias_leakage", f"{name}: a test must not run ngspice"
+            return "leakage = 1.5e-10\n"
+
+        context.simulate = leakage_only
         return context
 
     def modulator(ctx):
@@ -171,7 +177,7 @@ def fake_benches(monkeypatch, tmp_path, modulator_error=None, ring_top=10e9, div
                   "filter_switch_ohm": 900.0, "filter_leak_na": 0.2, "filter_precharge_us": 0.6}
     guard_found = {"pfd_diff_p5_ps": 4.9, "pfd_diff_m5_ps": -5.1, "guard_hold_ns": 0.5, "guard_late_ns": 1.5,
                    "guard_return_error_pct": 2.0, "guard_reset_ps": 60.0}
-    bias_found = {"vco_bias_leakage_na": 0.1, "vco_bias_bandwidth_ghz": 3.0, "vco_bias_noise_nv_1mhz": 2.0,
+    bias_found = {"vco_bias_leakage_na": 0.15, "vco_bias_bandwidth_ghz": 3.0, "vco_bias_noise_nv_1mhz": 2.0,
                   "vco_bias_noise_nv_10mhz": 1.5}
     monkeypatch.setattr(Context, "by_hand", classmethod(by_hand))
     monkeypatch.setattr(pump, "measure", lambda ctx: dict(pump_found))
@@ -190,6 +196,7 @@ def test_a_crossing_where_every_block_works(monkeypatch, tmp_path):
     assert records["ring"].figures["window_low_v"] == 0.18
     assert records["divider"].figures["divider_headroom_pct"] == pytest.approx(20.0)
     assert records["pump"].cpu == 10.0
+    assert records["vco_bias"].figures["vco_bias_leakage_na"] == pytest.approx(0.15)
 
 
 def test_a_crossing_with_a_stalled_modulator_and_a_slow_divider(monkeypatch, tmp_path):
@@ -215,6 +222,18 @@ def test_a_crossing_whose_ring_stops_leaves_vco_bias_unrun_and_the_divider_unjud
     assert records["ring"].verdict == "misses"
     assert records["vco_bias"].verdict == "not run"
     assert records["divider"].verdict == "not judged"
+
+
+def test_a_vco_bias_without_an_operating_point_keeps_its_leakage(monkeypatch, tmp_path):
+    fake_benches(monkeypatch, tmp_path)
+
+    def no_operating_point(ctx, band, vctrl):
+        raise SimulationError("noise_bias: ngspice failed (Error); see noise_bias.log")
+
+    monkeypatch.setattr(noise, "measure_bias", no_operating_point)
+    records = {record.block: record for record in crossings.run_crossing(crossings.CROSSINGS["ss_cold"], tmp_path)}
+    assert records["vco_bias"].verdict == "stops ngspice"
+    assert records["vco_bias"].figures["vco_bias_leakage_na"] == pytest.approx(0.15)
 
 
 # the record
