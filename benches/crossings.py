@@ -5,6 +5,8 @@ import argparse
 import datetime
 import json
 import math
+import re
+import shutil
 import subprocess
 import sys
 import time
@@ -98,6 +100,11 @@ BLOCKS = list(RUNS)
 
 TARGET_HZ = 4.0e9
 
+# how a failed ngspice run ended, read from its log
+STALL = re.compile(r"(?i)timestep too small|simulation\(s\) aborted|interrupted due to error|"
+                   r"operating point could not be simulated")
+FAILED_MEASURE = re.compile(r"(?m)^\s*meas\w*\s+\w+\s+(\w+)\b[^\n]*\bfailed!")
+
 
 class CrossingError(ValueError):
     pass
@@ -185,12 +192,28 @@ def headroom_pct(divider_ghz, ring_ghz):
     return 100.0 * (divider_ghz / ring_ghz - 1.0)
 
 
+def log_outcome(text):
+    """Verdict and reason of a failed ngspice run from its log: a stalled or aborted run stops
+    ngspice, and a run that ended with measures that found no value misses"""
+    stall = STALL.search(text)
+    if stall:
+        return "stops ngspice", stall.group(0)
+    measures = FAILED_MEASURE.findall(text)
+    if measures:
+        return "misses", f"no value for {', '.join(dict.fromkeys(measures))}"
+    first = re.search(r"(?im)^\s*(error\b.*|fatal\b.*)$", text)
+    return "stops ngspice", first.group(1).strip() if first else "ngspice failed with nothing in its log"
+
+
 def outcome(error):
-    """Verdict of a block whose run raised"""
+    """Verdict and reason of a block whose run raised"""
+    found = getattr(error, "crossing_outcome", None)
+    if found:
+        return found
     text = str(error)
-    if "ngspice failed" in text or "ngspice had not finished" in text:
-        return "stops ngspice"
-    return "misses"
+    if "had not finished" in text or "exit code" in text:
+        return "stops ngspice", text
+    return "misses", text
 
 
 class Record:
@@ -204,6 +227,7 @@ class Record:
         self.note = ""
         self.figures = {}
         self.cpu = 0.0
+        self.attempts = []
 
     def judge(self, figures):
         self.figures |= figures
@@ -211,15 +235,38 @@ class Record:
         self.verdict = "misses" if self.misses else "works"
 
     def failed(self, error):
-        self.verdict = outcome(error)
-        self.note = str(error)
-        if self.verdict == "misses":
-            self.misses = [str(error)]
+        self.verdict, reason = outcome(error)
+        self.misses = [reason] if self.verdict == "misses" else []
+        if not self.attempts:
+            self.note = reason
+
+    def watch(self, ctx):
+        """Record every failed ngspice run of ctx, and keep its log, because a bench may repeat the run"""
+        simulate = ctx.simulate
+
+        def watched(name, body, timeout=3600):
+            try:
+                return simulate(name, body, timeout)
+            except SimulationError as error:
+                log = ctx.dir / f"{name}.log"
+                text = log.read_text(errors="replace") if log.exists() else ""
+                error.crossing_outcome = log_outcome(text) if text else outcome(error)
+                kept = ctx.dir / f"{name}.attempt{len(self.attempts) + 1}.log"
+                if log.exists():
+                    shutil.copyfile(log, kept)
+                cpu = next((spent for run, spent in reversed(ctx.cpu) if run == name), 0.0)
+                self.attempts.append(f"{name} ({cpu:.0f} s): {error.crossing_outcome[1]}, log {kept.name}")
+                self.note = "; ".join(self.attempts)
+                raise
+
+        ctx.simulate = watched
+        return ctx
 
 
 def run_block(record, ctx, work):
     """Run one block's work and judge it; a failed run becomes the block's verdict"""
     print(f"# crossing {ctx.dir.parent.name}: {record.block} starts", flush=True)
+    record.watch(ctx)
     try:
         work(record, ctx)
     except (SimulationError, MeasurementError, CrossingError) as error:

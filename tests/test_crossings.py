@@ -137,20 +137,75 @@ def test_headroom_with_a_garbled_frequency_raises(divided, top):
 
 # verdicts of failed runs
 
-def test_an_ngspice_failure_stops_the_block_and_a_bench_check_misses():
-    stopped = SimulationError("modulator_crossing: ngspice failed (timestep too small); see x.log")
-    assert crossings.outcome(stopped) == "stops ngspice"
-    assert crossings.outcome(SimulationError("ref_guard dropped hold while the reference was still missing")) == "misses"
+STALLED = """Warning: singular matrix
+doAnalyses: TRAN:  Timestep too small; time = 5.00127e-06, timestep = 1.25e-22: trouble with node "xmodulator.plate0"
+tran simulation(s) aborted
+"""
+NO_OPERATING_POINT = """Note: Starting source stepping
+Warning: source stepping failed
+Error: Transient op failed, timestep too small
+Error: The operating point could not be simulated successfully.
+ meas ac bandwidth when gain=vexprint1 fall=1 failed!
+"""
+MEASURE_FAILED = """fall_low            =  7.812029e-06
+
+Error: measure  fall_end  when(WHEN) : out of interval
+ meas tran fall_end when v(xmodulator.plate0)=0.0133 fall=1 failed!
+
+held_first          =  4.721710e-01
+"""
+
+
+@pytest.mark.parametrize("text, verdict, reason", [
+    (STALLED, "stops ngspice", "Timestep too small"),
+    (NO_OPERATING_POINT, "stops ngspice", "timestep too small"),
+    (MEASURE_FAILED, "misses", "no value for fall_end"),
+    ("Error: unknown subckt: xpump\n", "stops ngspice", "Error: unknown subckt: xpump"),
+    ("", "stops ngspice", "ngspice failed with nothing in its log"),
+])
+def test_a_failed_run_is_judged_from_its_log(text, verdict, reason):
+    assert crossings.log_outcome(text) == (verdict, reason)
+
+
+def test_a_bench_check_misses_and_a_timeout_stops_ngspice():
+    assert crossings.outcome(SimulationError("ref_guard dropped hold"))[0] == "misses"
+    assert crossings.outcome(SimulationError("x: ngspice had not finished after 3600 s"))[0] == "stops ngspice"
+
+
+def test_a_watched_context_keeps_each_failed_log(ctx):
+    logs = iter([STALLED, MEASURE_FAILED])
+
+    def fails(name, body, timeout=3600):
+        ctx.dir.joinpath(f"{name}.log").write_text(next(logs))
+        ctx.cpu.append((name, 60.0))
+        raise SimulationError(f"{name}: ngspice failed (Error)")
+
+    ctx.simulate = fails
+    record = crossings.Record("modulator")
+    record.watch(ctx)
+    for attempt in range(2):
+        with pytest.raises(SimulationError) as raised:
+            ctx.simulate("modulator_crossing", "")
+    record.failed(raised.value)
+    assert record.verdict == "misses" and record.misses == ["no value for fall_end"]
+    assert "Timestep too small" in record.note and "attempt2.log" in record.note
+    assert (ctx.dir / "modulator_crossing.attempt1.log").read_text() == STALLED
 
 
 # a whole crossing on stand-ins for the benches
 
-def fake_benches(monkeypatch, tmp_path, modulator_error=None, ring_top=10e9, divider_ghz=12.0):
+FAILING = {"modulator_crossing": STALLED, "noise_bias": NO_OPERATING_POINT}
+
+
+def fake_benches(monkeypatch, tmp_path, modulator_stalls=False, ring_top=10e9, divider_ghz=12.0):
     def by_hand(cls, corner, folder, temp=None, vdd=None, params=None):
         context = cls(corner, vdd, temp, params, tmp_path / "header.spice", tmp_path / "cells.spice", folder)
         context.cpu.append(("deck", 10.0))
 
         def leakage_only(name, body, timeout=3600):
+            if name in FAILING:
+                context.dir.joinpath(f"{name}.log").write_text(FAILING[name])
+                raise SimulationError(f"{name}: ngspice failed (Error); see {name}.log")
             assert name == "vco_bias_leakage", f"{name}: a test must not run ngspice"
             return "leakage = 1.5e-10\n"
 
@@ -158,8 +213,8 @@ def fake_benches(monkeypatch, tmp_path, modulator_error=None, ring_top=10e9, div
         return context
 
     def modulator(ctx):
-        if modulator_error:
-            raise SimulationError(modulator_error)
+        if modulator_stalls:
+            ctx.simulate("modulator_crossing", "")
         return {"modulator_cross_min_us": 1.2, "modulator_cross_max_us": 2.8, "modulator_drive_ohm": 120.0}
 
     ends = exponential_ends(0.18, 0.52)
@@ -200,12 +255,11 @@ def test_a_crossing_where_every_block_works(monkeypatch, tmp_path):
 
 
 def test_a_crossing_with_a_stalled_modulator_and_a_slow_divider(monkeypatch, tmp_path):
-    fake_benches(monkeypatch, tmp_path, modulator_error="modulator_crossing: ngspice failed (timestep too small)",
-                 divider_ghz=9.5)
+    fake_benches(monkeypatch, tmp_path, modulator_stalls=True, divider_ghz=9.5)
     records = {record.block: record for record in crossings.run_crossing(crossings.CROSSINGS["ff_hot_low_supply"],
                                                                          tmp_path)}
     assert records["modulator"].verdict == "stops ngspice"
-    assert "timestep too small" in records["modulator"].note
+    assert "Timestep too small" in records["modulator"].note
     assert records["divider"].verdict == "misses"
     assert records["divider"].figures["divider_headroom_pct"] == pytest.approx(-5.0)
     assert records["ring"].verdict == "works"
@@ -228,7 +282,7 @@ def test_a_vco_bias_without_an_operating_point_keeps_its_leakage(monkeypatch, tm
     fake_benches(monkeypatch, tmp_path)
 
     def no_operating_point(ctx, band, vctrl):
-        raise SimulationError("noise_bias: ngspice failed (Error); see noise_bias.log")
+        ctx.simulate("noise_bias", "")
 
     monkeypatch.setattr(noise, "measure_bias", no_operating_point)
     records = {record.block: record for record in crossings.run_crossing(crossings.CROSSINGS["ss_cold"], tmp_path)}
@@ -239,7 +293,7 @@ def test_a_vco_bias_without_an_operating_point_keeps_its_leakage(monkeypatch, tm
 # the record
 
 def test_results_read_back_with_every_verdict_and_figure(monkeypatch, tmp_path):
-    fake_benches(monkeypatch, tmp_path, modulator_error="modulator_crossing: ngspice failed (timestep too small)")
+    fake_benches(monkeypatch, tmp_path, modulator_stalls=True)
     chosen = [crossings.CROSSINGS["ss_cold"]]
     done = {"ss_cold": crossings.run_crossing(chosen[0], tmp_path)}
     identity = {"commit": "abc1234", "tree": "clean", "date": "2026-01-01 00:00 UTC"}
