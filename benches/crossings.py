@@ -17,7 +17,7 @@ from pathlib import Path
 sys.path[:0] = [str(Path(__file__).resolve().parents[1]), str(Path(__file__).resolve().parent)]
 
 from pllbench import divider, noise, pfd, pump, ring, sensitivity  # noqa: E402
-from pllbench.common import ROOT, Context, LineOutput, SimulationError  # noqa: E402
+from pllbench.common import ROOT, Context, LineOutput, SimulationError, slew_cycles  # noqa: E402
 from nowdroop.measure import MeasurementError, band_overlap_pct  # noqa: E402
 
 SCRIPT = "benches/crossings.py"
@@ -81,7 +81,7 @@ BUDGETS = {
     ],
     "modulator": [
         ("modulator_cross_min_us", "min", 1.0, "plate crosses in at least 1 us"),
-        ("modulator_cross_max_us", "max", 3.0, "plate settles within the 3 us slew time"),
+        ("modulator_cross_max_us", "max", slew_cycles() * 4e-3, "plate settles within the slew time"),
         ("modulator_drive_ohm", "max", 200.0, "settled driver below 200 ohm"),
     ],
 }

@@ -198,3 +198,17 @@ def test_flop_presets_match_the_states():
 def test_band_step_flips_the_most_bits(band, stepped):
     print(f"band {band} steps to {stepped}")
     assert glitch.stepped_band(band) == stepped
+
+
+def test_slew_cycles_read_from_the_package(tmp_path):
+    print("SlewCycles from a package text; missing or twice must raise")
+    from pllbench.common import slew_cycles
+    package = tmp_path / "pkg.sv"
+    package.write_text("package p;\n  localparam int unsigned SlewCycles = 1250;\nendpackage\n")
+    assert slew_cycles(package) == 1250
+    package.write_text("package p;\nendpackage\n")
+    with pytest.raises(SimulationError):
+        slew_cycles(package)
+    package.write_text("  localparam int unsigned SlewCycles = 1;\n  localparam int unsigned SlewCycles = 2;\n")
+    with pytest.raises(SimulationError):
+        slew_cycles(package)

@@ -146,6 +146,14 @@ class Context:
         return columns
 
 
+def slew_cycles(package=ROOT / "rtl" / "pll_ctrl_pkg.sv"):
+    """SlewCycles of the controller's package: reference cycles that slew is held after a code step"""
+    found = re.findall(r"(?m)^\s*localparam\s+int\s+unsigned\s+SlewCycles\s*=\s*(\d+)\s*;", Path(package).read_text())
+    if len(found) != 1:
+        raise SimulationError(f"{Path(package).name} gives SlewCycles {len(found)} times, not once")
+    return int(found[0])
+
+
 # signoff starts every corner's benches together, and each bench starts several runs, so
 # without a limit about three runs share each core. That stretched each run's own CPU by up
 # to 1.7 times (settling run at tt: 682 s in CI against 411 s on a machine with 10 runs), so

@@ -2,7 +2,6 @@
 
 import math
 import os
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -13,7 +12,7 @@ sys.path[:0] = [str(Path(__file__).resolve().parents[2]), str(Path(__file__).res
 
 from nowdroop import measure  # noqa: E402
 from pllbench import mismatch, ring, tied  # noqa: E402
-from pllbench.common import ROOT, SimulationError  # noqa: E402
+from pllbench.common import SimulationError, slew_cycles  # noqa: E402
 
 # Three fixed seeds of 15 mV delvtrand, every device its own draw (mismatch.py)
 SEEDS = (1, 2, 3)
@@ -229,14 +228,6 @@ def measure_switch(ctx, band, vctrl, seeds=SEEDS):
     return figures
 
 
-
-
-def slew_cycles(package=ROOT / "rtl" / "pll_ctrl_pkg.sv"):
-    """SlewCycles of the controller's package"""
-    found = re.findall(r"(?m)^\s*localparam\s+int\s+unsigned\s+SlewCycles\s*=\s*(\d+)\s*;", Path(package).read_text())
-    if len(found) != 1:
-        raise SimulationError(f"{Path(package).name} gives SlewCycles {len(found)} times, not once")
-    return int(found[0])
 
 
 # Modulator step as the controller makes it: slew rises, the unit's code follows a reference

@@ -8,10 +8,10 @@ from pathlib import Path
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
     from pllbench import ring, tied
-    from pllbench.common import ROOT, Context, SimulationError
+    from pllbench.common import ROOT, Context, SimulationError, slew_cycles
 else:
     from . import ring, tied
-    from .common import ROOT, Context, SimulationError
+    from .common import ROOT, Context, SimulationError, slew_cycles
 
 import numpy as np
 
@@ -41,6 +41,9 @@ MAX_STEPS = ("2p", "1p")
 ICODE = 4
 GRID = 5e-12
 CROSS_STOP = 13e-6
+
+# slew falls as long after the code as the controller holds it
+SLEW_END = 0.2e-6 + slew_cycles() * 4e-9
 HOLD_START = 10.8e-6
 HOLD_STOP = 12.8e-6
 PROBE_A = 10e-6
@@ -182,7 +185,8 @@ def _crossing_deck(ctx, max_step):
         ".ic v(vctrl)=0.35 v(xfilter.top)=0.35",
         "* logic edges of 20 ps, as from the controller's flops",
         "vcode code0 0 pwl(0 0 0.2u 0 0.20002u {vdd} 6u {vdd} 6.00002u 0)",
-        "vslew slew 0 pwl(0 0 0.1u 0 0.10002u {vdd} 5u {vdd} 5.00002u 0 5.9u 0 5.90002u {vdd})",
+        f"vslew slew 0 pwl(0 0 0.1u 0 0.10002u {{vdd}} {SLEW_END:.7g} {{vdd}} {SLEW_END + 20e-12:.7g} 0 5.9u 0 "
+        "5.90002u {vdd})",
         "vcode1 code1 0 pwl(0 0 10u 0 10.00002u {vdd})",
         f"vhold hold 0 pwl(0 0 {HOLD_START:.7g} 0 {HOLD_START + 20e-12:.7g} {{vdd}} {HOLD_STOP:.7g} {{vdd}} {HOLD_STOP + 20e-12:.7g} 0)",
         f"xmodulator vctrl code0 code1 {' '.join(['0'] * 13)} slew hold vdd 0 modulator",
