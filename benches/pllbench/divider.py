@@ -122,7 +122,8 @@ def selection_source(name, net, steps, bit):
 
 def switch_deck(ctx):
     # Select changes fall away from both clock edges, so the handshake is timed by the clocks alone.
-    # The operating point at ff needs more than the default 100 Newton iterations.
+    # The operating point at ff needs more than the default 100 Newton iterations, and at ss and 0 C,
+    # since the park clear, it is found only with KLU.
     steps = SWITCH_STEPS
     stop = SWITCH_STOP
     return f"""
@@ -145,6 +146,7 @@ xswitch ref vco sel0 sel1 force_pll rst out vdd vss clock_switch
 cspine out vss 2f
 
 .options method=trap itl1=2000 itl6=500
+.option klu
 .tran 2p {stop} 0 2p
 .control
 run
