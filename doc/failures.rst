@@ -296,3 +296,23 @@ Modulator: steps stopped at the fall of slew
 
 The modulator's crossing deck, and the glitch bench's modulator steps built from it, stopped with "timestep too small" at vctrl about 40 ps after slew fell, when the moved unit's strong driver turns on, at tt and ff (at ss they ran). A 0.2 ns maximum step, a slower slew edge, slew through two kit inverters, gear integration, KLU, and vco_bias removed from vctrl all stopped at the same point. A 1 Tohm shunt on every node (rshunt) let two runs of six through. The truncation tolerances did: with trtol=1 and chgtol=1e-16 every run at tt and ff, up and down, went through, at about 17 s in place of 13 s. Both decks now set them. Shown by hand runs of the glitch bench's modulator steps at tt and ff.
 
+Clock switch: no operating point at ss and 0 C after the park clear
+-------------------------------------------------------------------
+
+With the park clear added to the switch, the block bench's switch deck found no operating point at ss, 0 C and 0.665 V with passives +20% (timestep too small after gmin and source stepping, at the receiver's inner node). The previous switch converged there, and with KLU the new one does too, so the deck now runs on KLU. Shown by ``make crossings`` on b8afbe7 (the stop) and 5690f56 (works), and a hand run of the stopped deck with KLU.
+
+Guard: timing with the passives against the transistors
+-------------------------------------------------------
+
+The guard's delay cells time an ideal resistor against a gate capacitance, which tracks over the signoff corners because the resistor is high where the transistors are slow. With the passives spread the other way it does not: t_guard was 0.395 ns at ss with passives -20% and 0.782 ns at ff with passives +20% against the budget of 0.4 to 0.6 ns, and t_late 1.027 and 2.249 ns against 1.2 to 1.8 ns. The returned charge stays within 10%, because the same cells time it. Not mended; the case is on ``signoff/pending``. Shown by ``make crossings`` on 6c3878c and 5690f56.
+
+Noise bench: no operating point of vco_bias into the ring at ss and 0 C
+-----------------------------------------------------------------------
+
+The vco_bias noise deck, which holds the ring at its DC point as vco_bias's load, found no operating point at ss, 0 C and 0.665 V (timestep too small at vbp), with the default solver, with KLU and with a nodeset of the ring's nodes at mid-rail. vco_bias alone converges there, and it biases the ring at every ring point of the same crossing. Not mended; the case is on ``signoff/pending``. Shown by ``make crossings`` on 6c3878c and 5690f56, and hand runs of the deck.
+
+Modulator: crossings beyond slew at the corner crossings
+--------------------------------------------------------
+
+On the rvt pull-up stack and 3 us of slew, the crossing deck settled in 4.02 us at ss, 0 C with passives +20% and took longer at ss with passives -20%, and at ff, 105 C and 0.665 V a plate rose in 0.95 us. With the sram pull-up stack and 5 us of slew (entry above) the modulator works at every crossing. Shown by ``make crossings`` on 6c3878c (before) and 5690f56 (after).
+

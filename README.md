@@ -14,7 +14,7 @@ nowdroop-tracking-pll is the core clock generator of a many-core processor on AS
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/pll.toml` on a clean clone through `.ci/run` (commit 4dcb878; the run on edcf735, before the wire load on vco_bias's outputs took wire_scale, gave the same figures to the digits shown), unless its row names another run. Block rows are from the schematic (ASAP7 BSIM-CMG models in ngspice 45, every net with its estimated wire load), model rows from the phase-domain model run in the same bench on the figures measured at that corner. Nothing is from an extracted layout. Jitter and phase noise are estimates.
+Every figure below comes from one `signoff run signoff/pll.toml` on a clean clone through `.ci/run` (commit 20e7831), unless its row names another run. Block rows are from the schematic (ASAP7 BSIM-CMG models in ngspice 45, every net with its estimated wire load), model rows from the phase-domain model run in the same bench on the figures measured at that corner. Nothing is from an extracted layout. Jitter and phase noise are estimates.
 
 | row (limit) | tt | ss | ff | ss_wire2x | source |
 |---|---|---|---|---|---|
@@ -32,12 +32,13 @@ Every figure below comes from one `signoff run signoff/pll.toml` on a clean clon
 | cold_start (at most 10 us) | 3.43 | 3.69 | 3.43 | 3.69 | bench blocks, model |
 | power at 4.0 GHz (at most 20 mW, tt only) | 4.14 | | | | bench blocks, whole PLL on transistors in lock for two reference cycles (the sum of the block supplies is 4.20) |
 | reference_spur (stretch, at most -35 dBc) | -106 | -117 | -105 | -117 | bench blocks, model estimate from the pump's mismatch |
-| lock_typical and lock_corners, settled error (at most 25 ps) | 13.8 | 16.7 | 9.0 | 16.8 | bench loop, settling run, schematic |
-| lock_start, start error (at least 200 ps) | 235.8 | 232.4 | 228.3 | 232.4 | bench loop, settling run, schematic |
-| model_agreement (at most 20%) | 2.6 | 2.2 | 2.9 | 2.2 | bench loop, settling run against the model |
+| lock_typical and lock_corners, settled error (at most 25 ps) | 13.8 | 16.1 | 9.0 | 16.2 | bench loop, settling run, schematic |
+| lock_start, start error (at least 200 ps) | 235.8 | 222.4 | 228.3 | 222.4 | bench loop, settling run, schematic |
+| model_agreement (at most 20%) | 2.6 | 2.3 | 2.9 | 2.3 | bench loop, settling run against the model |
 | logic_bench, failed checks (0) | 0 | | | | bench logic, RTL |
 | logic_reset, unknown outputs after reset (0) | 0 | | | | bench logic, RTL in Icarus |
-| pulse_width, code_step | not built | | | | glitch bench |
+| pulse_width, shortest high or low time over three mismatch seeds (at least 40%) | 45.3 | 44.8 | 45.2 | 44.7 | bench glitch, schematic |
+| code_step, period change in 100 ns after a unit step or slew's fall (at most 1%) | 0.18 | 0.19 | 0.21 | 0.19 | bench glitch, schematic through the ring's K |
 | logic_routing, setup and hold slack | not built | | | | OpenROAD flow |
 | calibration | not built | | | | spine and replica |
 
@@ -58,22 +59,54 @@ Every modulator unit holds code 0 in both runs, so the decks call a merged modul
 
 | corner | stand-in: band, lock voltage, K | settling: start, settled (ps) | model error (%) | ten cycles: count errors, start, end (ps), vctrl step (mV) | static phase offset (ps) | ripple p-p, at 250 MHz (mV) |
 |---|---|---|---|---|---|---|
-| tt | 2, 0.3520 V, 4.41 /V | 235.8, 13.8 | 2.6 | 0, +70.1, -0.2, +0.145 | +8.7 | 0.58, 0.026 |
-| ss | 7, 0.3697 V, 3.93 /V | 232.4, 16.7 | 2.2 | 0, +74.2, +5.4, +0.200 | +16.4 | 0.55, 0.028 |
-| ff | 0, 0.3279 V, 4.54 /V | 228.3, 9.0 | 2.9 | 0, +73.0, +1.7, +0.196 | +9.8 | 0.71, 0.047 |
-| ss_wire2x | 7, 0.3712 V, 3.91 /V | 232.4, 16.8 | 2.2 | 0, +76.6, +5.7, +0.208 | +17.0 | 0.56, 0.029 |
+| tt | 2, 0.3520 V, 4.41 /V | 235.8, 13.8 | 2.6 | 0, +70.2, -0.2, +0.145 | +8.7 | 0.58, 0.026 |
+| ss | 7, 0.3697 V, 3.93 /V | 222.4, 16.1 | 2.3 | 0, +74.2, +5.5, +0.200 | +16.4 | 0.55, 0.028 |
+| ff | 0, 0.3279 V, 4.54 /V | 228.3, 9.0 | 2.9 | 0, +73.0, +1.7, +0.196 | +9.8 | 0.70, 0.047 |
+| ss_wire2x | 7, 0.3712 V, 3.91 /V | 222.4, 16.2 | 2.3 | 0, +76.6, +5.8, +0.207 | +17.0 | 0.56, 0.029 |
 
-Every figure of the table is from the `signoff run` above (4dcb878). The ten cycles release the divider's reset at 5 ns. The first time step under uic kicks vctrl by about 48 mV through vco_bias's large input device, so the deck holds vctrl at its preset through 1 ohm for the first nanosecond (a bench element, not part of the PLL), which leaves it within a few microvolts of C1 (design failure note "Loop: ten cycles started fast"). The power run at tt starts the same way. The static phase offset is the mean signed error of the last five of the ten cycles, which are still correcting, so it is indicative only.
+Every figure of the table is from the `signoff run` above (20e7831). The ten cycles release the divider's reset at 5 ns. The first time step under uic kicks vctrl by about 48 mV through vco_bias's large input device, so the deck holds vctrl at its preset through 1 ohm for the first nanosecond (a bench element, not part of the PLL), which leaves it within a few microvolts of C1 (design failure note "Loop: ten cycles started fast"). The power run at tt starts the same way. The static phase offset is the mean signed error of the last five of the ten cycles, which are still correcting, so it is indicative only.
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
-The lock transients of every corner are in `doc/plots/` (settling runs by hand with the loop bench, before the guard's stand-down, the quieter vco_bias and the ring's present tuning; the settling run's figures above are the later ones). The settling run follows the phase-domain model from the first cycle: the largest difference is 2.2 to 2.9% of the start error, at cycles 13 to 17.
+The lock transients of every corner are in `doc/plots/` (settling runs by hand with the loop bench, before the guard's stand-down, the quieter vco_bias and the ring's present tuning; the settling run's figures above are the later ones). The settling run follows the phase-domain model from the first cycle: the largest difference is 2.3 to 2.9% of the start error.
+
+## Glitch bench
+
+The glitch bench (`benches/pllbench/glitch.py`, mode `glitch` of the command bench) holds the two transistor rows of the output clock at every corner, in two sets of runs side by side.
+
+Three switch runs, one a mismatch seed, simulate the ring with vco_bias, the divider at N = 16, the reference receiver behind a kit inverter and the clock switch driving a kit inverter as the spine's first stage, all on transistors, for 23 ns. Every transistor gets its own threshold offset (delvtrand) from a Gaussian of 15 mV sigma drawn by NumPy's `default_rng` with seeds 1, 2 and 3, and every instance of a subcircuit is a copy with its own draws (`benches/pllbench/mismatch.py`). The ring is set to the 4.5 GHz lock point of the nominal ring at the same corner, and the offsets move it to 4.0 to 4.3 GHz. Each run starts with the output on the reference and its side of the switch enabled, and goes through:
+
+- the switch to the ring, a band step to the neighbouring band that flips the most bits and back with the ring selected, and the switch back to the reference,
+- the reference stopped high as in band search, then the park selection, which must take the output low at once and hold it there,
+- the reference's return and the way out of park,
+- the reference stopped low, then force_pll onto the ring.
+
+The controller's waits (4 fb cycles before a loss, 256 reference cycles before leaving park) are cut short, and each selection changes just ahead of a reference edge, the shortest wait the synchronisers allow. min_pulse_pct is the shortest whole high or low time at the switch output over the three runs, as a share of the shorter of the reference period and the ring's period in that run. It is set to 0 when the output fails to show the selected clock in a window where it must, or rises while parked.
+
+Two modulator runs move one unit up from code 0 and one down from code 1, with the other fourteen units merged into one, into the filter and vco_bias with the pump held, so that the loop corrects nothing. Slew rises a reference cycle before the code, as the controller drives them, and falls 1,250 cycles after it. code_step_period_pct is the largest change of the period over the 100 ns after the code moves and over the 100 ns after slew falls, against the period just before. It is taken from vctrl through the ring's K (the larger of the K fitted at 3.0 and 4.5 GHz at the same corner), not from a run of the ring. A direct run of the same up step with the ring on vco_bias at tt (`make glitch-direct`, by hand) gave 0.106% from the ring's own periods (a mean over 8 cycles) against 0.134% through K from its vctrl, so the conversion reads high. An override from 0 to 15 is walked one unit at a time, so its first 100 ns are those of the up step. The same runs give each plate's crossing time and its share of the swing when slew falls, which close the handover case of the design review (S3).
+
+| corner | shortest pulse, seeds 1, 2, 3 (%) | ring in the switch runs (GHz) | period change after the code, up and down (%) | after slew falls, up and down (%) | crossing, up and down (us) | plate at slew's fall (% of swing) |
+|---|---|---|---|---|---|---|
+| tt | 45.3, 47.7, 47.0 | 4.04 to 4.24 | 0.149, 0.177 | 0.127, 0.079 | 2.40, 2.53 | 99.9 |
+| ss | 44.8, 48.2, 46.4 | 4.10 to 4.29 | 0.118, 0.137 | 0.108, 0.188 | 3.17, 3.80 | 98.9 |
+| ff | 45.2, 47.1, 46.8 | 4.01 to 4.22 | 0.167, 0.205 | 0.153, 0.097 | 1.52, 1.60 | 100.0 |
+| ss_wire2x | 44.7, 48.2, 46.3 | 4.10 to 4.29 | 0.112, 0.135 | 0.108, 0.187 | 3.17, 3.80 | 98.9 |
+
+The figures are from the CI run on 20e7831 (schematic). The shortest pulse is a high time of the ring's clock through the switch's gating, about 45% of the period against the ring's own duty of 49%. The crossing is the 10 to 90% time stretched to the whole swing.
+
+## Doubled wire loads
+
+The corner ss_wire2x doubles every wire load on the ring and the modulator, which stands in for the layout parasitics that the kit does not give for analog blocks. `doc/wire_doubling.rst` (generated by `make margins` from the CI run on 20e7831) gives every row's margin at ss and at ss_wire2x and the ring's K, S0 and noise at both. Every binding row holds at ss_wire2x. The largest moves are in bandwidth_low (6.46 to 6.24 MHz), band_overlap, pulse_width (44.8 to 44.7%) and sensitivity_high (2.10 to 2.09 %/%). K falls by about 0.03 /V at each lock point, so phase margin and jitter move by less than 0.01 degrees and 0.001 ps. Each wire load is 0.15 fF, small beside the device capacitance of a ring stage whose inverter alone has 270 fins, which is why doubling them moves so little.
+
+## Corner crossings
+
+Outside CI, `make crossings` runs each block's shortest bench at four crossings of the corners: ss transistors at 0 C with passives +20%, ff transistors at 105 C and 0.665 V with passives -20%, and each transistor corner with the passives spread the other way. `doc/crossings.rst` explains the runs and `doc/crossings_results.toml` holds every figure and verdict of the last run. The pump, ring, divider and modulator work at every crossing. The reference guard misses its timing budgets where the passives go against the transistors, because its delay is an ideal resistor against a gate capacitance, and the vco_bias noise deck finds no operating point at ss and 0 C. Both are listed on `signoff/pending`.
 
 ## The phase-domain model
 
 The model in `nowdroop/` is built from the loop's named transfer functions (PFD and pump, filter impedance, oscillator, divider and the PFD's half-period sampling delay) in python-control, a cycle-by-cycle sampled loop with the guard's hold, returned charge and stand-down, and the noise of each source through its transfer function. The block bench runs it on the figures it has just measured at the corner, with the sequencer's timing read from the RTL's own constants package. Besides its rows it prints its own cases: one modulator unit crossing in lock (0.083% period change at tt, model), a 5% supply step at code 15 (no hold longer than a hundredth of a reference period, no slipped cycle), and the step from 0.665 to 0.735 V at code 15 with and without the guard's stand-down (no slipped cycle either way).
 
-Random jitter is an estimate. The ring's phase noise comes from its impulse sensitivity function (24 small charge kicks in one transient at the lock point) and the device noise from .noise at the kicks' bias points, vco_bias's input noise and the pump's output noise from .noise, and the filter resistor's 4kTR. The block bench draws the phase noise by source at every corner (`benches/pllbench/model_rows.py`); the plots below, at tt and at the worst corner, are copied from the CI run on edcf735 (the same figures as on 4dcb878).
+Random jitter is an estimate. The ring's phase noise comes from its impulse sensitivity function (24 small charge kicks in one transient at the lock point) and the device noise from .noise at the kicks' bias points, vco_bias's input noise and the pump's output noise from .noise, and the filter resistor's 4kTR. The block bench draws the phase noise by source at every corner (`benches/pllbench/model_rows.py`); the plots below, at tt and at the worst corner, are copied from the CI run on edcf735 (the run on 20e7831 gave the same jitter figures to the digits of the results table).
 
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
@@ -81,11 +114,11 @@ Random jitter is an estimate. The ring's phase noise comes from its impulse sens
 
 ## Controller
 
-The controller `pll_ctrl` (sequencer, lock detection, loss-of-reference monitor, sensitivity calibration and registers) is described in `doc/controller.rst`. Its logic bench closes the controller's loops around a behavioural PLL stepped once a reference cycle with the model's typical parameters, in Verilator, through 36 cases (cold start at every N, the reference lost in every sequencer state and for 10 ms with fb stopped, fb alternating 100 ps either side of the reference, N rewritten in lock, an override walked from 0 to 15, calibration that never or always errs, reset in every state, bad register writes). An Icarus run checks that no output is unknown after reset, and Yosys synthesises the top to ASAP7 cells (231 um2 before placement) without a latch or a multiply driven net. The OpenROAD flow is not run yet.
+The controller `pll_ctrl` (sequencer, lock detection, loss-of-reference monitor, sensitivity calibration and registers) is described in `doc/controller.rst`. Its logic bench closes the controller's loops around a behavioural PLL stepped once a reference cycle with the model's typical parameters, in Verilator, through 36 cases (cold start at every N, the reference lost in every sequencer state and for 10 ms with fb stopped, fb alternating 100 ps either side of the reference, N rewritten in lock, an override walked from 0 to 15, calibration that never or always errs, reset in every state, bad register writes). An Icarus run checks that no output is unknown after reset, and Yosys synthesises the top to ASAP7 cells (240 um2 before placement) without a latch or a multiply driven net. The modulator code leaves the controller a reference cycle after slew rises, and slew is held 1,250 cycles (5 us) after it (design review G1 and G3). The OpenROAD flow is not run yet.
 
 ## Faults
 
-Three planted faults, each a patch that signoff applies to a copy of the project, must be caught: the pump's dn driver ignoring hold (row holdover), the guard delay cell's resistor a decade low (the guard mode of the command bench at tt, about 100 CPU-seconds), and the loss-of-lock comparison off by one (row logic_bench).
+Three planted faults, each a patch that signoff applies to a copy of the project, must be caught: the pump's dn driver ignoring hold (row holdover), the guard delay cell's resistor a decade low (the guard mode of the command bench at tt, about 100 CPU-seconds), and the loss-of-lock comparison off by one (row logic_bench). No fault is planted on the glitch bench, because the two circuit faults already sit on transistor benches (guard and pump) and a fault there would rerun about 30 CPU-minutes of the glitch bench at every corner.
 
 ## CI time
 
@@ -107,6 +140,10 @@ You need ngspice 45, Python 3.11 and the ASAP7 kit under `$PDK_ROOT`. You also n
 | `make` | runs the loop bench at tt by hand (about 20 minutes) and writes the lock-transient plot to `doc/plots/` |
 | `make test` | everything that CI runs: the unit tests, `signoff run signoff/pll.toml` and the open-items list |
 | `make blocks CORNER=ss` | the block bench at one corner, through `signoff sim` |
+| `make glitch CORNER=ss` | the glitch bench at one corner, through `signoff sim` (about 8 CPU-minutes) |
+| `make glitch-direct CORNER=tt` | the modulator's up step with the ring on transistors, to check the glitch bench's conversion through K (about 12 CPU-minutes) |
+| `make margins RUN="..."` | rewrites `doc/wire_doubling.rst` from the signoff run in `build/signoff/pll`, naming it as given |
+| `make crossings` | each block's shortest bench at the four corner crossings, outside signoff (about 46 CPU-minutes); writes `doc/crossings_results.toml` |
 | `make loop CORNER=ss` | the loop bench at one corner by hand |
 | `make logic` | the controller's logic bench by hand (Verilator, Icarus and Yosys, about half a CPU-minute) |
 | `make swaps` | the swap sequence: the loop on the fitted stand-ins, with blocks swapped for transistors one at a time |
@@ -119,10 +156,10 @@ Every target first builds a virtual environment in `.venv` from the pinned `requ
 | folder | contents |
 |---|---|
 | `spice/` | one subcircuit a block, with the reasons for its sizes beside the devices |
-| `benches/` | the command bench (`pll_bench.py`) and its parts in `pllbench/`, the logic bench (`logic_bench.py`, `logic/`), behavioural stand-ins, plots |
+| `benches/` | the command bench (`pll_bench.py`) and its parts in `pllbench/`, the logic bench (`logic_bench.py`, `logic/`), the corner crossings (`crossings.py`), the margin page (`margins.py`), behavioural stand-ins, plots |
 | `nowdroop/` | waveform measurements and the phase-domain model (`plant`, `loop`, `sampled`, `noise`, `cases`) |
 | `rtl/` | the controller `pll_ctrl`, one module a file, and the constants package that the model reads too |
 | `sizing/` | the gm/ID and delay table generator and its committed tables |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `doc/` | controller guide, design review table, design failures, plots |
+| `doc/` | controller guide, design review table, design failures, doubled wire loads, corner crossings, plots |
 | `tests/` | unit tests of the measurements and the model; `tests/cases/` holds inputs the project writes, `tests/faults/` the planted faults |
