@@ -80,7 +80,7 @@ What runs
      - no high or low time at out below 40% of the shorter period, and out following each selection
    * - modulator
      - ``sensitivity.measure_modulator``: the crossing deck with its fifteen units, then the drive deck
-     - plate crossing (10% to 90%) at least 1 us, plate settled (to 2% of the supply from the rail) within the 3 us slew time, settled driver below 200 ohm
+     - plate crossing (10% to 90%) at least 1 us, plate settled (to 2% of the supply from the rail) within the slew time (1,250 reference cycles, 5 us, read from the controller's package), settled driver below 200 ohm
 
 The ring run gives range_low, range_high and band_overlap as the block bench defines them, because those come from the ends of the pump window there too. It skips the block bench's five-point tuning curves and its lock points, so K and S0 are not measured at the crossings. The 4.0 GHz lock point for vco_bias lies on a straight line in log f between the two ends of the band whose lock voltage is nearest the window's centre, which places it within a few millivolts of the block bench's. The divider's grid stops at 12 GHz, so a divider that clears every grid point is given 12 GHz and its headroom is a lower bound. ref_buffer has no run of its own. It is covered by the clock switch run, in which the switch's output must show the reference before and after the vco.
 
@@ -105,9 +105,9 @@ A stall, a failed measure and a missing figure are never counted as a pass.
 Results
 -------
 
-Every figure below is from one run of ``make crossings`` (``benches/crossings.py``) on commit 6c3878c, started 2026-12-21 07:18 UTC, with ``NGSPICE_SLOTS=3``. All figures are from the schematic (ASAP7 BSIM-CMG models in ngspice, every net with its estimated wire load). The record of the run, with every figure, is ``doc/crossings_results.toml``. Figures that the tables take from a failed run's kept log say so.
+Every figure below is from one run of ``make crossings`` (``benches/crossings.py``) on commit 5690f56, started 2026-12-21 08:21 UTC, with ``NGSPICE_SLOTS=6``. All figures are from the schematic (ASAP7 BSIM-CMG models in ngspice, every net with its estimated wire load). The record of the run, with every figure, is ``doc/crossings_results.toml``.
 
-.. list-table:: Verdicts (make crossings, commit 6c3878c, 2026-12-21, schematic)
+.. list-table:: Verdicts (make crossings, commit 5690f56, 2026-12-21, schematic)
    :header-rows: 1
 
    * - block
@@ -146,12 +146,12 @@ Every figure below is from one run of ``make crossings`` (``benches/crossings.py
      - works
      - works
    * - modulator
-     - misses settling
-     - misses (no fall_end value)
-     - misses settling
-     - stops ngspice
+     - works
+     - works
+     - works
+     - works
 
-.. list-table:: ss_cold (make crossings, commit 6c3878c, 2026-12-21, schematic)
+.. list-table:: ss_cold (make crossings, commit 5690f56, 2026-12-21, schematic)
    :header-rows: 1
    :widths: 16 14 58 12
 
@@ -162,33 +162,33 @@ Every figure below is from one run of ``make crossings`` (``benches/crossings.py
    * - pump, bias, filter
      - works
      - window 0.14 to 0.59 V, up 29.2 uA, mismatch -0.21%, held leakage -0.016 nA, bias settles in 0.058 us, switch 527 ohm, its leakage -0.027 nA, precharge 0.69 us
-     - 26 s
+     - 17 s
    * - pfd, ref_guard
      - works
-     - +5.15 and -5.15 ps at +5 and -5 ps, gain error 1.1%, reset 64.6 ps, t_guard 0.554 ns, t_late 1.497 ns, returned charge -0.13%
-     - 169 s
+     - +5.15 and -5.15 ps at +5 and -5 ps, gain error 1.1%, reset 64.5 ps, t_guard 0.554 ns, t_late 1.498 ns, returned charge -0.13%
+     - 101 s
    * - ring
      - works
      - range_low 1.604 GHz, range_high 7.485 GHz, band_overlap 99.1%, band 7 at the supply 8.107 GHz, 4.0 GHz in band 7 at 0.387 V
-     - 187 s
+     - 128 s
    * - vco_bias
      - stops ngspice
      - leakage 0.015 nA (vco_bias alone). The noise deck found no operating point (timestep too small at node vbp), so noise and bandwidth were not measured.
-     - 93 s
+     - 62 s
    * - divider
      - works
      - every ratio clears the 12 GHz grid top, headroom at least 48.0%
-     - 161 s
+     - 96 s
    * - clock_switch, ref_buffer
      - works
      - shortest high or low time 48.4%
-     - 60 s
+     - 40 s
    * - modulator
-     - misses settling
-     - crossing 3.00 us up and 3.13 us down, settled 3.85 us up and 4.02 us down, driver 127 ohm, held plate drift 0.3 mV
-     - 233 s
+     - works
+     - crossing 3.00 us up and 3.13 us down, settled 3.86 us up and 4.02 us down, driver 127 ohm, held plate drift -0.1 mV
+     - 161 s
 
-.. list-table:: ff_hot_low_supply (make crossings, commit 6c3878c, 2026-12-21, schematic)
+.. list-table:: ff_hot_low_supply (make crossings, commit 5690f56, 2026-12-21, schematic)
    :header-rows: 1
    :widths: 16 14 58 12
 
@@ -199,33 +199,33 @@ Every figure below is from one run of ``make crossings`` (``benches/crossings.py
    * - pump, bias, filter
      - works
      - window 0.155 to 0.575 V, up 45.8 uA, mismatch -0.17%, held leakage 0.37 nA, bias settles in 0.014 us, switch 301 ohm, its leakage -0.71 nA, precharge 0.30 us
-     - 13 s
+     - 16 s
    * - pfd, ref_guard
      - works
-     - +5.18 and -5.18 ps at +5 and -5 ps, gain error 1.2%, reset 52.1 ps, t_guard 0.519 ns, t_late 1.447 ns, returned charge 4.3%
-     - 91 s
+     - +5.18 and -5.18 ps at +5 and -5 ps, gain error 1.2%, reset 51.9 ps, t_guard 0.519 ns, t_late 1.447 ns, returned charge 4.3%
+     - 106 s
    * - ring
      - works
      - range_low 2.057 GHz, range_high 8.234 GHz, band_overlap 99.3%, band 7 at the supply 8.998 GHz, 4.0 GHz in band 1 at 0.364 V
-     - 145 s
+     - 128 s
    * - vco_bias
      - works
      - leakage 0.029 nA, bandwidth 20.0 GHz, input noise 1.76 nV/rtHz at 1 MHz and 1.57 at 10 MHz
-     - 13 s
+     - 9 s
    * - divider
      - works
      - every ratio clears the 12 GHz grid top, headroom at least 33.4%
-     - 107 s
+     - 101 s
    * - clock_switch, ref_buffer
      - works
      - shortest high or low time 48.8%
-     - 32 s
+     - 39 s
    * - modulator
-     - misses
-     - At the 0.5 ns step ngspice stopped at 5.00004 us, as slew fell (timestep too small at node vctrl). At 0.2 ns the run ended, but the falling plate never came within 2% of ground. From that run's kept log: crossing 0.95 us up (under 1 us) and 1.65 us down, settled 1.27 us up, held plate drift 138 mV. The drive deck did not run.
-     - 442 s
+     - works
+     - crossing 1.15 us up and 1.26 us down, settled 1.55 us up and 1.69 us down, driver 100 ohm, held plate drift -1.4 mV
+     - 170 s
 
-.. list-table:: ss_small_passives (make crossings, commit 6c3878c, 2026-12-21, schematic)
+.. list-table:: ss_small_passives (make crossings, commit 5690f56, 2026-12-21, schematic)
    :header-rows: 1
    :widths: 16 14 58 12
 
@@ -236,33 +236,33 @@ Every figure below is from one run of ``make crossings`` (``benches/crossings.py
    * - pump, bias, filter
      - works
      - window 0.165 to 0.565 V, up 42.1 uA, mismatch -0.44%, held leakage 0.47 nA, bias settles in 0.025 us, switch 509 ohm, its leakage -0.46 nA, precharge 0.42 us
-     - 14 s
+     - 15 s
    * - pfd, ref_guard
      - misses t_guard and t_late
      - +5.17 and -5.17 ps at +5 and -5 ps, gain error 1.4%, reset 70.9 ps, t_guard 0.395 ns, t_late 1.027 ns, returned charge 4.5%, no fault in the guard sequence
-     - 89 s
+     - 113 s
    * - ring
      - works
      - range_low 1.871 GHz, range_high 6.822 GHz, band_overlap 99.1%, band 7 at the supply 7.602 GHz, 4.0 GHz in band 7 at 0.384 V
-     - 109 s
+     - 140 s
    * - vco_bias
      - works
      - leakage 0.035 nA, bandwidth 16.8 GHz, input noise 2.31 nV/rtHz at 1 MHz and 1.92 at 10 MHz
-     - 7 s
+     - 11 s
    * - divider
      - works
      - every ratio clears the 12 GHz grid top, headroom at least 57.8%
-     - 87 s
+     - 103 s
    * - clock_switch, ref_buffer
      - works
      - shortest high or low time 48.2%
-     - 35 s
+     - 41 s
    * - modulator
-     - misses settling
-     - crossing 1.05 us up and 1.64 us down, settled 1.40 us up and 4.00 us down, driver 155 ohm, held plate drift 128 mV. The falling plate reached 2% of ground only when unit 1 stepped at 10 us, so 4.00 us is a lower bound.
-     - 136 s
+     - works
+     - crossing 1.20 us up and 1.37 us down, settled 1.60 us up and 1.83 us down, driver 149 ohm, held plate drift 24.4 mV
+     - 168 s
 
-.. list-table:: ff_large_passives (make crossings, commit 6c3878c, 2026-12-21, schematic)
+.. list-table:: ff_large_passives (make crossings, commit 5690f56, 2026-12-21, schematic)
    :header-rows: 1
    :widths: 16 14 58 12
 
@@ -273,15 +273,15 @@ Every figure below is from one run of ``make crossings`` (``benches/crossings.py
    * - pump, bias, filter
      - works
      - window 0.14 to 0.66 V, up 34.2 uA, mismatch -0.17%, held leakage -0.031 nA, bias settles in 0.020 us, switch 236 ohm, its leakage -0.052 nA, precharge 0.49 us
-     - 13 s
+     - 15 s
    * - pfd, ref_guard
      - misses t_guard and t_late
-     - +5.14 and -5.14 ps at +5 and -5 ps, gain error 0.9%, reset 43.6 ps, t_guard 0.782 ns, t_late 2.249 ns, returned charge 1.4%, no fault in the guard sequence
-     - 85 s
+     - +5.14 and -5.14 ps at +5 and -5 ps, gain error 0.9%, reset 43.2 ps, t_guard 0.782 ns, t_late 2.249 ns, returned charge 1.4%, no fault in the guard sequence
+     - 103 s
    * - ring
      - works
-     - range_low 2.052 GHz, range_high 9.954 GHz, band_overlap 99.3%, band 7 at the supply 10.50 GHz, 4.0 GHz in band 0 at 0.375 V
-     - 121 s
+     - range_low 2.053 GHz, range_high 9.954 GHz, band_overlap 99.3%, band 7 at the supply 10.50 GHz, 4.0 GHz in band 0 at 0.375 V
+     - 145 s
    * - vco_bias
      - works
      - leakage 0.013 nA, bandwidth 25.5 GHz, input noise 1.48 nV/rtHz at 1 MHz and 1.26 at 10 MHz
@@ -289,32 +289,31 @@ Every figure below is from one run of ``make crossings`` (``benches/crossings.py
    * - divider
      - works
      - every ratio clears the 12 GHz grid top, headroom at least 14.3%
-     - 89 s
+     - 105 s
    * - clock_switch, ref_buffer
      - works
-     - shortest high or low time 49.0%
-     - 33 s
+     - shortest high or low time 48.9%
+     - 36 s
    * - modulator
-     - stops ngspice
-     - At both the 0.5 and the 0.2 ns step ngspice stopped at 5.00004 us, as slew fell (timestep too small at node vctrl). Before the stop the rising plate crossed in 2.64 us and settled in 3.37 us (kept log of the first attempt). The falling plate, the held plate and the drive deck were not measured.
-     - 201 s
+     - works
+     - crossing 2.64 us up and 2.80 us down, settled 3.37 us up and 3.57 us down, driver 81 ohm, held plate drift -0.4 mV
+     - 179 s
 
-The run took 2,790 s of ngspice CPU (46.5 minutes) and 21.5 minutes of wall time on a shared machine. The crossings took 929, 844, 475 and 543 s in the order above, and the modulator's crossing deck alone took 1,013 s of the total. The same crossings run one at a time earlier on the same day took 635 to 1,086 s each, because the other runs on the machine changed how fast each ngspice run went.
+The run took 2,347 s of ngspice CPU (39.1 minutes) and 11.3 minutes of wall time, 604, 569, 591 and 583 s for the crossings in the order above, on a machine that ran nothing else of the project's.
+
+An earlier run on commit 6c3878c, before the modulator's sram pull-up stack, its 5 us of slew, the truncation tolerances of its crossing deck and the clock switch's park clear, found the modulator missing at three crossings and stopping ngspice at the fourth (settled in 4.02 us at ss_cold against the 3 us of slew then, a rise of 0.95 us at ff_hot_low_supply, and held plates drifting 128 and 138 mV in 1.9 us at 105 C). Those cases are in the design failures and are mended. A run on b8afbe7, with the park clear but before its deck was put on KLU, stopped the clock switch's deck at ss_cold.
 
 Open items
 ----------
 
-These stay open until the circuits are mended and the crossings are run again.
+These stay open until the circuits are mended and the crossings are run again. Both are on ``signoff/pending``.
 
 - ref_guard at ss_small_passives and ff_large_passives: t_guard is 0.395 and 0.782 ns against 0.4 to 0.6 ns, and t_late 1.027 and 2.249 ns against 1.2 to 1.8 ns. The delay cell discharges a MOS gate capacitance through an ideal resistor, and it relies on the resistor being high where the gate capacitance is low (at ss). When the passives are spread against the transistors, both move the same way. The returned charge stays within 10% (4.5% and 1.4%), because the return is timed by the same cells, and the guard sequence shows no fault.
-- modulator at ss_cold and ss_small_passives: a plate does not settle within the 3 us slew time (4.02 and at least 4.00 us). At ss_cold the limited driver is slow in both directions (3.00 and 3.13 us from 10% to 90%). At ss_small_passives the fall is quick, but its last 10% does not reach 2% of ground before 10 us.
-- modulator at ff_hot_low_supply: the crossing deck stops at the 0.5 ns step, and at 0.2 ns the falling plate never settles within 2% of ground. The rising plate also crosses in 0.95 us, under the 1 us minimum.
-- modulator at ff_large_passives: the crossing deck stops at both steps as slew falls, so the crossing is not measured. The rising plate settled in 3.37 us before the stop, over the 3 us slew time.
 - vco_bias at ss_cold: the noise deck (vco_bias into the ring at its DC point) finds no operating point, so its input noise and bandwidth are not measured at this crossing.
 
-Note that the held plate of the modulator drifts by 128 and 138 mV in 1.9 us at 105 C (ss_small_passives, ff_hot_low_supply), against 0.3 mV at ss_cold. No budget is set for that drift.
+Note that a held plate of the modulator drifts by 24.4 mV in 1.9 us at ss_small_passives, and by at most 1.4 mV at the other crossings. No budget is set for that drift.
 
 What is not run
 ---------------
 
-The crossings run the block budgets listed above and nothing else. The ring's K and S0 at the lock points, the supply sensitivity at 150 MHz, the noise sources other than vco_bias, the power, the phase-domain model (bandwidth, phase margin, jitter, holdover and cold start), the closed loop and the glitch bench are not run at the crossings. The glitch bench is not built yet.
+The crossings run the block budgets listed above and nothing else. The ring's K and S0 at the lock points, the supply sensitivity at 150 MHz, the noise sources other than vco_bias, the power, the phase-domain model (bandwidth, phase margin, jitter, holdover and cold start), the closed loop and the glitch bench are not run at the crossings.

@@ -100,7 +100,7 @@ The corner ss_wire2x doubles every wire load on the ring and the modulator, whic
 
 ## Corner crossings
 
-Outside CI, `make crossings` runs each block's shortest bench at four crossings of the corners: ss transistors at 0 C with passives +20%, ff transistors at 105 C and 0.665 V with passives -20%, and each transistor corner with the passives spread the other way. `doc/crossings.rst` explains the runs and `doc/crossings_results.toml` holds every figure and verdict of the last run. The pump, ring, divider and modulator work at every crossing. The reference guard misses its timing budgets where the passives go against the transistors, because its delay is an ideal resistor against a gate capacitance, and the vco_bias noise deck finds no operating point at ss and 0 C. Both are listed on `signoff/pending`.
+Outside CI, `make crossings` runs each block's shortest bench at four crossings of the corners: ss transistors at 0 C with passives +20%, ff transistors at 105 C and 0.665 V with passives -20%, and each transistor corner with the passives spread the other way. `doc/crossings.rst` explains the runs and `doc/crossings_results.toml` holds every figure and verdict of the last run. The pump, ring, divider, clock switch and modulator work at every crossing (run on 5690f56). The reference guard misses its timing budgets where the passives go against the transistors, because its delay is an ideal resistor against a gate capacitance, and the vco_bias noise deck finds no operating point at ss and 0 C. Both are listed on `signoff/pending`.
 
 ## The phase-domain model
 
