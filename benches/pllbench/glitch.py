@@ -102,7 +102,7 @@ def band_sources(band, stepped):
 
 
 def stepped_band(band):
-    """The neighbouring band that flips the most bits, as band search does at its widest step"""
+    """The neighbouring band that flips the most band bits at once"""
     options = [neighbour for neighbour in (band - 1, band + 1) if 0 <= neighbour <= 7]
     return max(options, key=lambda neighbour: bin(band ^ neighbour).count("1"))
 

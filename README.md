@@ -74,7 +74,7 @@ The lock transients of every corner are in `doc/plots/` (settling runs by hand w
 
 The glitch bench (`benches/pllbench/glitch.py`, mode `glitch` of the command bench) holds the two transistor rows of the output clock at every corner, in two sets of runs side by side.
 
-Three switch runs, one a mismatch seed, simulate the ring with vco_bias, the divider at N = 16, the reference receiver behind a kit inverter and the clock switch driving a kit inverter as the spine's first stage, all on transistors, for 23 ns. Every transistor gets its own threshold offset (delvtrand) from a Gaussian of 15 mV sigma drawn by NumPy's `default_rng` with seeds 1, 2 and 3, and every instance of a subcircuit is a copy with its own draws (`benches/pllbench/mismatch.py`). The ring is set to the 4.5 GHz lock point of the nominal ring at the same corner, and the offsets move it to 4.0 to 4.3 GHz. Each run starts with the output on the reference and its side of the switch enabled, and goes through:
+Three switch runs, one a mismatch seed, simulate the ring with vco_bias, the divider at N = 16, the reference receiver behind a kit inverter and the clock switch driving a kit inverter as the spine's first stage, all on transistors, for 23 ns. Every transistor gets its own threshold offset (delvtrand) from a Gaussian of 15 mV sigma drawn by NumPy's `default_rng` with seeds 1, 2 and 3, and every instance of a subcircuit is a copy with its own draws (`benches/pllbench/mismatch.py`). The ring is set near the 4.5 GHz lock point of the nominal ring at the same corner (a first guess from two runs), and the offsets move it to 4.0 to 4.3 GHz. Each run starts with the output on the reference and its side of the switch enabled, and goes through:
 
 - the switch to the ring, a band step to the neighbouring band that flips the most bits and back with the ring selected, and the switch back to the reference,
 - the reference stopped high as in band search, then the park selection, which must take the output low at once and hold it there,
