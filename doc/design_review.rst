@@ -19,7 +19,7 @@ Findings on the architecture
      - A modulator unit switched in one step puts about 0.28 pC on the control node, a 42 mV jump. The output runs 17 to 24% fast for tens of cycles, fb leads by over 1 ns, the replica errs after every up step so calibration runs to code 15, and an override from 0 to 15 moves vctrl by 0.64 V.
      - fatal
      - One unit moves at a time. Its bottom plate crosses through a current-limited driver over at least 1 us, and the strong driver is enabled only after the crossing. Overrides are walked one unit at a time, and error windows are blanked while a plate moves.
-     - Model case of a one-unit crossing in lock in bench blocks at every corner (0.083% period change at tt, model). Logic bench case override_walk_0_to_15 (one unit a step, slew held). Row code_step (bench glitch at every corner: one unit up and one down with the code a reference cycle after slew, the pump held, through the ring's K; 0.18 to 0.21% in the CI run on 20e7831).
+     - Model case of a one-unit crossing in lock in bench blocks at every corner (0.083% period change at tt, model). Logic bench case override_walk_0_to_15 (one unit a step, slew held). Row code_step (bench glitch at every corner: one unit up and one down with the code a reference cycle after slew, the pump held, through the ring's K; 0.18 to 0.21% in the CI run on 2f351b2).
    * - R2
      - In lock the fb and reference edges coincide. With 5% supply noise at 125 MHz and code 6, fb moves 64 ps either way, so a one-bit reference toggle sampled on fb can look unchanged for four cycles and ref_monitor freezes a healthy loop.
      - fatal
@@ -110,7 +110,7 @@ Findings on the first loop on transistors
      - CI used 4 to 5 hours of CPU with the loop at tt alone, and the loop at every corner would take it past its 120 minutes on a machine of 2 cores.
      - serious
      - Each run's ngspice CPU is printed, and CI prints its whole CPU. Op-run presets, narrower pace windows, a lock fit on 12 points and sensitivity over 7 ns and 3 ripple cycles came first. Then the decks whose modulator units all hold one code take a merged unit of fifteen times the fins (a third of the CPU), the ten cycles start behind a 1 ns clamp on vctrl in place of a 20 ns reset, the block bench runs its independent steps side by side, and every bench takes one of as many ngspice slots as there are cores. A leaner modulator unit failed its crossing and was not taken.
-     - CI's last line: 28.0 minutes of wall time on 8 cores and 190.0 CPU-minutes on edcf735, and 31.2 minutes and 207.0 CPU-minutes on 4dcb878 (clean-clone ``.ci/run`` each). The aim of 200 CPU-minutes is met in one run and missed by 3.5% in the other (``ci_cpu`` on the open items).
+     - CI's last line: 28.0 minutes of wall time on 8 cores and 190.0 CPU-minutes on edcf735, and 31.2 minutes and 207.0 CPU-minutes on 4dcb878, before the glitch bench; 36.2 minutes and 240.2 CPU-minutes on 2f351b2, with it (clean-clone ``.ci/run`` each). The aim of 200 CPU-minutes is missed (``ci_cpu`` on the open items).
    * - L2
      - The power row was a sum of six separate block benches.
      - minor
@@ -163,10 +163,10 @@ Findings of the glitch bench
      - A reference stopped high during band search held the switch's reference side enabled, because its flops are clocked by the reference, so the output stayed high in place of parking low.
      - serious
      - The park selection clears the reference side at once, as force_pll does. Both come only after the reference has been quiet for 4 fb cycles, so no pulse of a running reference is cut.
-     - Switch runs of bench glitch at every corner and seed (reference stopped high, park, return, stopped low, force_pll): 44.7 to 48.2% shortest pulse in the CI run on 20e7831, the output low through every park.
+     - Switch runs of bench glitch at every corner and seed (reference stopped high, park, return, stopped low, force_pll): 44.7 to 48.2% shortest pulse in the CI run on 2f351b2, the output low through every park.
    * - G3
      - At ss and 105 C a plate fell in 4.0 us (10 to 90%), beyond the 3 us of slew, because the strong driver's rvt pull-up stack leaked about 29 nA against the limited pull-down, and a held plate rose 50 mV/us.
      - serious
      - The pull-up stack is the kit's sram pmos (a third of the leakage a fin), and slew is held 5 us (1,250 reference cycles).
-     - Modulator steps of bench glitch at every corner (crossing time and the plate's share of its swing when slew falls). In the CI run on 20e7831 the plates crossed in 1.52 to 3.80 us and stood at 98.9 to 100% of their swing when slew fell, and ``make crossings`` on 5690f56 found the modulator working at every corner crossing.
+     - Modulator steps of bench glitch at every corner (crossing time and the plate's share of its swing when slew falls). In the CI run on 2f351b2 the plates crossed in 1.52 to 3.80 us and stood at 98.9 to 100% of their swing when slew fell, and ``make crossings`` on 5690f56 found the modulator working at every corner crossing.
 
