@@ -121,7 +121,7 @@ The first strong driver used lvt enables of 160 fins, which leak about 0.5 uA at
 Modulator: charge dump at the end of slew
 -----------------------------------------
 
-With enable and data devices in series, the floating node between them dumped charge onto every plate when slew fell, a 2.8 mV step on vctrl (about 1% of frequency) at tt. The latch in each unit stops idle units from toggling. The kick has not been measured again on the final modulator.
+With enable and data devices in series, the floating node between them dumped charge onto every plate when slew fell, a 2.8 mV step on vctrl (about 1% of frequency) at tt. The latch in each unit stops idle units from toggling. The glitch bench's modulator steps now measure what is left: in the 100 ns after slew falls the period moves 0.08 to 0.19% (CI run on 2f351b2, through the ring's K), within code_step.
 
 Loop: several hours on the default solver
 -----------------------------------------

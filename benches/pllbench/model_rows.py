@@ -203,9 +203,8 @@ def modulator_cases(ctx, figures, table, crossing):
 def crossing_time(figures):
     """The fastest plate crossing, 10% to 90% stretched to the whole swing, or the shortest crossing allowed.
 
-    The modulator's crossing deck is not part of the block bench, and it stops with 'timestep too
-    small' at tt and at ff and 105 C, so without its figures the cases take the 1 us minimum, the
-    fastest and worst crossing.
+    The plate crossings are measured by the glitch bench, which shares no results with this one, so
+    without their figures the cases take the 1 us minimum, the fastest and worst crossing.
     """
     if "modulator_rise_us" not in figures and "modulator_fall_us" not in figures:
         say(f"plate crossing not measured in this bench: the cases take the {SHORTEST_CROSSING * 1e6:g} us minimum")
