@@ -170,3 +170,36 @@ Findings of the glitch bench
      - The pull-up stack is the kit's sram pmos (a third of the leakage a fin), and slew is held 5 us (1,250 reference cycles).
      - Modulator steps of bench glitch at every corner (crossing time and the plate's share of its swing when slew falls). In the CI run on 2f351b2 the plates crossed in 1.52 to 3.80 us and stood at 98.9 to 100% of their swing when slew fell, and ``make crossings`` on 5690f56 found the modulator working at every corner crossing.
 
+Cases of the corner crossings
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - With the passives spread against the transistors the guard's timing leaves its budget: t_guard 0.395 ns at ss with passives -20% and 0.782 ns at ff with passives +20% (0.4 to 0.6 ns), t_late 1.027 and 2.249 ns (1.2 to 1.8 ns), because its delay cells time an ideal resistor against a gate capacitance.
+     - minor
+     - None yet. The returned charge stays within 10% there and the guard sequence shows no fault, and the holdover row's corner (ff, 105 C, passives -20%) keeps the budget. Open on ``signoff/pending`` (crossing_guard).
+     - ``make crossings`` on 5690f56.
+   * - C2
+     - The vco_bias noise deck finds no operating point at ss, 0 C and 0.665 V, so vco_bias noise is not known at that crossing.
+     - minor
+     - None yet (the default solver, KLU and a mid-rail nodeset all fail). Open on ``signoff/pending`` (crossing_noise_deck).
+     - ``make crossings`` on 5690f56.
+   * - C3
+     - On the rvt pull-up stack and 3 us of slew a plate settled in 4.02 us at ss and 0 C, and rose in 0.95 us at ff, 105 C and 0.665 V.
+     - serious
+     - The sram pull-up stack and 5 us of slew (G3).
+     - ``make crossings`` on 5690f56: the modulator works at every crossing (1.15 to 4.02 us to settle).
+   * - C4
+     - With the park clear the clock switch's block deck found no operating point at ss and 0 C.
+     - minor
+     - The deck runs on KLU.
+     - ``make crossings`` on 5690f56.
+
