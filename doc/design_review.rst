@@ -185,7 +185,7 @@ Cases of the corner crossings
    * - C1
      - With the passives spread against the transistors the guard's timing leaves its budget: t_guard 0.395 ns at ss with passives -20% and 0.782 ns at ff with passives +20% (0.4 to 0.6 ns), t_late 1.027 and 2.249 ns (1.2 to 1.8 ns), because its delay cells time an ideal resistor against a gate capacitance.
      - minor
-     - None yet. The returned charge stays within 10% there and the guard sequence shows no fault, and the holdover row's corner (ff, 105 C, passives -20%) keeps the budget. Open on ``signoff/pending`` (crossing_guard).
+     - None yet. The returned charge stays within 10% there and the guard sequence shows no fault, and at the holdover row's corner (ff, 105 C) the guard keeps its budget (t_guard 0.521 ns, t_late 1.475 ns in the CI run on 2f351b2). Open on ``signoff/pending`` (crossing_guard).
      - ``make crossings`` on 5690f56.
    * - C2
      - The vco_bias noise deck finds no operating point at ss, 0 C and 0.665 V, so vco_bias noise is not known at that crossing.
