@@ -118,7 +118,7 @@ The controller `pll_ctrl` (sequencer, lock detection, loss-of-reference monitor,
 
 ## Faults
 
-Three planted faults, each a patch that signoff applies to a copy of the project, must be caught: the pump's dn driver ignoring hold (row holdover), the guard delay cell's resistor a decade low (the guard mode of the command bench at tt, about 100 CPU-seconds), and the loss-of-lock comparison off by one (row logic_bench). No fault is planted on the glitch bench, because the two circuit faults already sit on transistor benches (guard and pump) and a fault there would rerun about 30 CPU-minutes of the glitch bench at every corner.
+Three planted faults, each a patch that signoff applies to a copy of the project, must be caught: the pump's dn driver ignoring hold (row holdover), the guard delay cell's resistor a decade low (the guard mode of the command bench at tt, about 100 CPU-seconds), and the loss-of-lock comparison off by one (row logic_bench). No fault is planted on the glitch bench, because the two circuit faults already sit on transistor benches (guard and pump) and a fault there would rerun the glitch bench at every corner, about 40 CPU-minutes.
 
 ## CI time
 
