@@ -122,7 +122,7 @@ Three planted faults, each a patch that signoff applies to a copy of the project
 
 ## CI time
 
-The clean-clone `.ci/run` on commit 2f351b2 ended SIGNOFF OPEN with every failing item on `signoff/pending`, and printed 36.2 minutes of wall time on 8 cores and 240.2 CPU-minutes, against an aim of 200. The glitch bench added about 40 CPU-minutes. Before it, three runs of the same benches on 4dcb878 and its neighbours gave 190.0, 207.0 and 229.5 CPU-minutes, so the run varies by about 20% on this machine, and the aim stays on `signoff/pending`. The benches' own figures of ngspice CPU in the run on 2f351b2:
+The clean-clone `.ci/run` on commit 2f351b2 ended SIGNOFF OPEN with every failing item on `signoff/pending`, and printed 36.2 minutes of wall time on 8 cores and 240.2 CPU-minutes, against an aim of 200. The same run on 917e456, whose changes since are in documents and comments only, gave every figure to the last digit and printed 33.3 minutes and 225.1 CPU-minutes. The glitch bench added about 40 CPU-minutes. Before it, three runs of the same benches on 4dcb878 and its neighbours gave 190.0, 207.0 and 229.5 CPU-minutes, so the run varies by about 20% on this machine, and the aim stays on `signoff/pending`. The benches' own figures of ngspice CPU in the run on 2f351b2:
 
 | bench | tt | ss | ff | ss_wire2x | ff, 105 C |
 |---|---|---|---|---|---|
