@@ -201,14 +201,34 @@ def test_band_step_flips_the_most_bits(band, stepped):
 
 
 def test_slew_cycles_read_from_the_package(tmp_path):
-    print("SlewCycles from a package text; missing or twice must raise")
+    print("SlewCycles from a package text; missing or garbled must raise")
     from pllbench.common import slew_cycles
     package = tmp_path / "pkg.sv"
     package.write_text("package p;\n  localparam int unsigned SlewCycles = 1250;\nendpackage\n")
     assert slew_cycles(package) == 1250
-    package.write_text("package p;\nendpackage\n")
+    package.write_text("package p;\n  localparam int unsigned Other = 3;\nendpackage\n")
     with pytest.raises(SimulationError):
         slew_cycles(package)
-    package.write_text("  localparam int unsigned SlewCycles = 1;\n  localparam int unsigned SlewCycles = 2;\n")
+    package.write_text("  localparam int Beta = 3;\n")
     with pytest.raises(SimulationError):
         slew_cycles(package)
+    assert slew_cycles() == 1250
+
+
+@pytest.mark.parametrize("moved", [True, False])
+def test_walk_step_and_a_plate_that_does_not_move(ctx, moved):
+    print(f"a plate that {'crosses in 2 us' if moved else 'never moves'}: figures, or the bench stops")
+    time = np.linspace(0, glitch.WALK_STOP, 20001)
+    code_edge = glitch.SLEW_RISE + glitch.CODE_LAG
+    ramp = np.clip((time - code_edge) / 2e-6, 0, 1) if moved else np.zeros_like(time)
+    control = 0.4 + 1e-3 * ramp
+    ctx.simulate = lambda name, body, timeout=3600: ""
+    ctx.table = lambda file, names: {"time": time, "vctrl": control, "plate": ramp * ctx.vdd}
+    if not moved:
+        with pytest.raises(SimulationError):
+            glitch.walk_run(ctx, "up", 0.4, 4.0)
+        return
+    result = glitch.walk_run(ctx, "up", 0.4, 4.0)
+    assert result["crossing_us"] == pytest.approx(2.0, rel=1e-3)
+    assert result["plate_at_handover_pct"] == pytest.approx(100.0)
+    assert result["start_pct"] == pytest.approx(100 * (1 - np.exp(-4.0 * 1e-3 * 100e-9 / 2e-6)), rel=0.02)

@@ -146,12 +146,16 @@ class Context:
         return columns
 
 
-def slew_cycles(package=ROOT / "rtl" / "pll_ctrl_pkg.sv"):
+def slew_cycles(package=None):
     """SlewCycles of the controller's package: reference cycles that slew is held after a code step"""
-    found = re.findall(r"(?m)^\s*localparam\s+int\s+unsigned\s+SlewCycles\s*=\s*(\d+)\s*;", Path(package).read_text())
-    if len(found) != 1:
-        raise SimulationError(f"{Path(package).name} gives SlewCycles {len(found)} times, not once")
-    return int(found[0])
+    from nowdroop.controller import PACKAGE, ConstantsError, constants
+    try:
+        value = constants(package or PACKAGE).get("SlewCycles")
+    except ConstantsError as error:
+        raise SimulationError(f"controller package: {error}") from None
+    if not isinstance(value, int) or value < 1:
+        raise SimulationError(f"the controller package gives SlewCycles as {value}, not a positive count")
+    return value
 
 
 # signoff starts every corner's benches together, and each bench starts several runs, so

@@ -195,7 +195,7 @@ def switch_run(ctx, seed, band, vctrl):
         vco_edges = measure.crossings(time, data["vco"], ctx.vdd / 2)
         vco_edges = vco_edges[vco_edges > 1e-9]
         if len(vco_edges) < 10:
-            raise measure.MeasurementError(f"{len(vco_edges)} vco edges after 3 ns")
+            raise measure.MeasurementError(f"{len(vco_edges)} vco edges after 1 ns")
         vco_period = float(np.median(np.diff(vco_edges)))
         shortest = min(vco_period, REFERENCE_PERIOD)
         pulse = measure.min_pulse_pct(time, data["out"], ctx.vdd / 2, shortest)
@@ -226,8 +226,6 @@ def measure_switch(ctx, band, vctrl, seeds=SEEDS):
     figures["min_pulse_pct"] = 0.0 if failed else worst
     figures["selection_missed_seeds"] = float(len(failed))
     return figures
-
-
 
 
 # Modulator step as the controller makes it: slew rises, the unit's code follows a reference
@@ -295,14 +293,17 @@ def walk_run(ctx, direction, vctrl, gain):
     # plate's share of its swing when slew falls, and its 10 to 90% crossing time
     moved = plate if direction == "up" else 1 - plate
     at_handover = float(np.interp(slew_fall - 1e-9, time, moved))
+    # A plate that never crosses would leave vctrl still and code_step small, so it stops the bench.
     edge = "rise" if direction == "up" else "fall"
     try:
         low = measure.crossings(time, plate, 0.1, edge)
         high = measure.crossings(time, plate, 0.9, edge)
-        first, last = (low, high) if direction == "up" else (high, low)
-        crossing = float(last[0] - first[0]) / 0.8 if len(first) and len(last) else math.inf
-    except measure.MeasurementError:
-        crossing = math.inf
+    except measure.MeasurementError as error:
+        raise SimulationError(f"glitch_walk_{direction}: {error}") from None
+    first, last = (low, high) if direction == "up" else (high, low)
+    if not (len(first) and len(last) and last[0] > first[0]):
+        raise SimulationError(f"glitch_walk_{direction}: the plate did not cross from 10 to 90% of its swing")
+    crossing = float(last[0] - first[0]) / 0.8
     return {"start_pct": start, "handover_pct": handover, "plate_at_handover_pct": 100 * at_handover,
             "crossing_us": crossing * 1e6}
 

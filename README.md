@@ -83,7 +83,7 @@ Three switch runs, one a mismatch seed, simulate the ring with vco_bias, the div
 
 The controller's waits (4 fb cycles before a loss, 256 reference cycles before leaving park) are cut short, and each selection changes just ahead of a reference edge, the shortest wait the synchronisers allow. min_pulse_pct is the shortest whole high or low time at the switch output over the three runs, as a share of the shorter of the reference period and the ring's period in that run. It is set to 0 when the output fails to show the selected clock in a window where it must, or rises while parked.
 
-Two modulator runs move one unit up from code 0 and one down from code 1, with the other fourteen units merged into one, into the filter and vco_bias with the pump held, so that the loop corrects nothing. Slew rises a reference cycle before the code, as the controller drives them, and falls 1,250 cycles after it. code_step_period_pct is the largest change of the period over the 100 ns after the code moves and over the 100 ns after slew falls, against the period just before. It is taken from vctrl through the ring's K (the larger of the K fitted at 3.0 and 4.5 GHz at the same corner), not from a run of the ring. A direct run of the same up step with the ring on vco_bias at tt (`make glitch-direct`, by hand) gave 0.106% from the ring's own periods (a mean over 8 cycles) against 0.134% through K from its vctrl, so the conversion reads high. An override from 0 to 15 is walked one unit at a time, so its first 100 ns are those of the up step. The same runs give each plate's crossing time and its share of the swing when slew falls, which close the handover case of the design review (S3).
+Two modulator runs move one unit up from code 0 and one down from code 1, with the other fourteen units merged into one, into the filter and vco_bias with the pump held, so that the loop corrects nothing. Slew rises a reference cycle before the code, as the controller drives them, and falls 1,250 cycles after it. code_step_period_pct is the largest change of the period over the 100 ns after the code moves and over the 100 ns after slew falls, against the period just before. It is taken from vctrl through the ring's K (the larger of the K fitted at 3.0 and 4.5 GHz at the same corner), not from a run of the ring. A direct run of the same up step with the ring on vco_bias at tt (`make glitch-direct`, by hand, schematic) gave 0.106% from the ring's own periods (a mean over 8 cycles) against 0.134% through K from its vctrl, so the conversion reads high. An override from 0 to 15 is walked one unit at a time, so its first 100 ns are those of the up step. The same runs give each plate's crossing time and its share of the swing when slew falls, which close the handover case of the design review (S3).
 
 | corner | shortest pulse, seeds 1, 2, 3 (%) | ring in the switch runs (GHz) | period change after the code, up and down (%) | after slew falls, up and down (%) | crossing, up and down (us) | plate at slew's fall (% of swing) |
 |---|---|---|---|---|---|---|
