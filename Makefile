@@ -1,6 +1,7 @@
 # nowdroop-tracking-pll
 
 CORNER ?= tt
+COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null || echo 'an unknown commit')
 HAND := build/hand
 VENV := .venv
 PYTHON := $(VENV)/bin/python3
@@ -61,7 +62,7 @@ logic: venv
 # closed loop at a corner outside signoff, with its lock transient
 loop-plot: venv
 	$(PYTHON) benches/pll_bench.py loop --hand $(CORNER) --folder $(HAND)
-	$(PYTHON) benches/plot_lock.py $(HAND)/loop/$(CORNER) doc/plots/lock_transient_$(CORNER).png "Settling run, $(CORNER), schematic (bench loop by hand)"
+	$(PYTHON) benches/plot_lock.py $(HAND)/loop/$(CORNER) doc/plots/lock_transient_$(CORNER).png "Settling run, $(CORNER), schematic (bench loop by hand on $(COMMIT))"
 
 # the swap sequence: the loop on the oscillator stand-in fitted to the plan, with the other
 # blocks swapped for transistors one at a time (step 0 behavioural but for the kit inverters of the
