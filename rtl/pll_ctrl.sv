@@ -68,6 +68,8 @@ module pll_ctrl
   logic        park;
   logic        lost_ref;
   logic        park_ref;
+  logic        hold_ref;
+  logic        holdover_ref;
 
   logic [3:0]  sens_code;
   logic        sens_slew;
@@ -96,6 +98,14 @@ module pll_ctrl
     .rst_ni (rst_ni),
     .d_i    (replica_err_i),
     .q_o    (replica_err)
+  );
+
+  // The hold and holdover flags are made on fb_clk, and the register port is read on ref_clk.
+  sync_2ff #(.Width(2)) u_status_sync (
+    .clk_i  (ref_clk_i),
+    .rst_ni (rst_ni),
+    .d_i    ({force_pll_o, monitor_hold}),
+    .q_o    ({holdover_ref, hold_ref})
   );
 
   fb_window u_fb_window (
@@ -127,8 +137,8 @@ module pll_ctrl
     .sens_override_o  (sens_override),
     .sens_value_o     (sens_value),
     .lock_i           (lock_o),
-    .hold_i           (monitor_hold),
-    .holdover_i       (force_pll_o),
+    .hold_i           (hold_ref),
+    .holdover_i       (holdover_ref),
     .cal_done_i       (cal_done),
     .cal_fail_i       (cal_fail_o),
     .state_i          (state),
