@@ -8,7 +8,7 @@ PYTHON := $(VENV)/bin/python3
 # the benches that signoff starts call python3, so the environment's interpreter comes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test venv unit signoff pending blocks glitch glitch-direct margins loop loop-plot swaps tables logic crossings clean
+.PHONY: all test venv unit signoff pending blocks glitch glitch-direct margins loop loop-plot swaps tables logic flow flow-plot crossings clean
 
 all: loop-plot
 
@@ -57,6 +57,13 @@ loop: venv
 # the controller's logic bench by hand
 logic: venv
 	$(PYTHON) benches/logic_bench.py --folder build/logic
+
+# the controller through the stock OpenROAD flow by hand, and the picture of its routed layout
+flow: venv
+	$(PYTHON) benches/flow_bench.py --folder build/flow/bench
+
+flow-plot:
+	$(PYTHON_EXE) flow/plot_layout.py build/flow/bench/results/asap7/pll_ctrl/base/6_final.gds doc/plots/routed_logic.png
 
 # closed loop at a corner outside signoff, with its lock transient
 loop-plot: venv
