@@ -62,8 +62,9 @@ logic: venv
 flow: venv
 	$(PYTHON) benches/flow_bench.py --folder build/flow/bench
 
+FLOW_RUN ?= build/flow/bench
 flow-plot:
-	$(PYTHON_EXE) flow/plot_layout.py build/flow/bench/results/asap7/pll_ctrl/base/6_final.gds doc/plots/routed_logic.png
+	$(PYTHON_EXE) flow/plot_layout.py $(FLOW_RUN)/results/asap7/pll_ctrl/base/6_final.gds doc/plots/routed_logic.png
 
 # closed loop at a corner outside signoff, with its lock transient
 loop-plot: venv

@@ -4,6 +4,7 @@
 import argparse
 import os
 import shutil
+import signal
 import subprocess
 import sys
 import time
@@ -42,19 +43,25 @@ def flow_environment():
 
 
 def run(command, folder, log, seconds, environment=None):
-    """One tool run with its log, stopped by a time-out"""
+    """One tool run, its output written to its log as it goes, stopped by a time-out"""
     started = time.time()
-    try:
-        result = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                                timeout=seconds, env=environment)
-    except subprocess.TimeoutExpired as error:
-        raise BenchError(f"{command[0]} timed out after {seconds} s") from error
-    (folder / log).write_text(result.stdout)
+    path = folder / log
+    with path.open("w") as output:
+        # own process group, so that a time-out also stops the flow's tools under make
+        process = subprocess.Popen(command, cwd=folder, stdout=output, stderr=subprocess.STDOUT,
+                                   env=environment, start_new_session=True)
+        try:
+            code = process.wait(timeout=seconds)
+        except subprocess.TimeoutExpired as error:
+            os.killpg(process.pid, signal.SIGTERM)
+            process.wait()
+            raise BenchError(f"{command[0]} timed out after {seconds} s, log in {log}") from error
+    text = path.read_text()
     print(f"# {command[0]} took {time.time() - started:.0f} s of wall time, log in {log}", flush=True)
-    if result.returncode != 0:
-        tail = "\n".join(result.stdout.splitlines()[-15:])
-        raise BenchError(f"{command[0]} exited with {result.returncode}:\n{tail}")
-    return result.stdout
+    if code != 0:
+        tail = "\n".join(text.splitlines()[-15:])
+        raise BenchError(f"{command[0]} exited with {code}:\n{tail}")
+    return text
 
 
 def make(folder, targets, log, seconds):

@@ -1,7 +1,7 @@
 Controller logic
 ================
 
-The controller ``pll_ctrl`` starts the loop, watches its lock and its reference, and calibrates the supply-sensitivity modulator against the critical-path replica. It is synthesisable SystemVerilog in ``rtl/``, one module a file. Everything runs on ``ref_clk`` (250 MHz) except the loss-of-reference detector, which runs on ``fb_clk`` from the divider (up to 600 MHz during band search), so that it keeps working when the reference stops. The constants are kept once, in ``rtl/pll_ctrl_pkg.sv``, which the phase-domain model reads too. If you add a constant, write it as ``localparam int unsigned Name = N;`` or as a table ``localparam logic [2:0] Name [8] = '{...};`` and run ``make unit``, because the model's reader takes no other form.
+The controller ``pll_ctrl`` starts the loop, watches its lock and its reference, and calibrates the supply-sensitivity modulator against the critical-path replica. It is synthesisable SystemVerilog in ``rtl/``, one module a file. Everything runs on ``ref_clk`` (250 MHz) except the loss-of-reference detector, which runs on ``fb_clk`` from the divider, so that it keeps working when the reference stops. ``fb_clk`` is timed at 1 GHz. The fastest band with the control node at the supply runs at 10.62 GHz at ff, which gives 885 MHz of fb at N = 12, so a clock of 1 GHz covers every band and ratio the ring can reach with some margin. The constants are kept once, in ``rtl/pll_ctrl_pkg.sv``, which the phase-domain model reads too. If you add a constant, write it as ``localparam int unsigned Name = N;`` or as a table ``localparam logic [2:0] Name [8] = '{...};`` and run ``make unit``, because the model's reader takes no other form.
 
 .. list-table:: Modules
    :header-rows: 1
@@ -168,6 +168,11 @@ Every crossing is one instance, so that the flow's constraints can name it.
      - fb_clk
      - two flops
      - ``u_fb_reset_sync``
+   * - reference lost, holdover (STATUS bits 1 and 2)
+     - fb_clk
+     - ref_clk
+     - two flops
+     - ``u_status_sync``
 
 ``pump_hold_o``, ``mod_hold_o``, ``force_pll_o`` and ``clk_sel_o`` combine flops of both clocks. Each term changes only in the direction that keeps the output monotonic, so they cannot glitch.
 
@@ -237,7 +242,7 @@ Ports
 Registers
 ---------
 
-A write is accepted only as a whole. A bad write leaves the register at its last good value and sets its bit in ERROR, which you clear by writing ones to it. STATUS bit 5 is set while any ERROR bit is.
+STATUS bits 1 and 2 are made on ``fb_clk`` and pass ``u_status_sync``, so they follow ``ref_lost_o`` and ``force_pll_o`` by two reference cycles. A write is accepted only as a whole. A bad write leaves the register at its last good value and sets its bit in ERROR, which you clear by writing ones to it. STATUS bit 5 is set while any ERROR bit is.
 
 .. list-table:: Registers
    :header-rows: 1
@@ -365,3 +370,72 @@ Limits of the bench
 -------------------
 
 A simulated flop samples every bit of a bus at the same instant, so the bench cannot tell the Gray count from a binary one. What it does show is that a single toggle in place of the count declares a false loss in ``fb_alternating_100ps``. The plant has no leakage and no noise, and its holdover frequency is not the holdover row's figure, which comes from the phase-domain model.
+
+Physical flow
+-------------
+
+The flow script in ``flow/`` takes ``pll_ctrl`` from its SystemVerilog through the stock OpenROAD flow for the asap7 platform: synthesis in Yosys with read_slang, floorplan, placement, clock tree, routing and extraction. ``flow/config.mk`` holds the flow's settings and ``flow/constraint.sdc`` the constraints, in ps and fF as the platform expects. Every work folder of the flow lies under the run folder, never in the source tree.
+
+.. list-table:: Flow settings
+   :header-rows: 1
+
+   * - setting
+     - value
+   * - synthesis library
+     - slow corner (``CORNER = WC``)
+   * - repair corners
+     - slow (SS libraries) and fast (FF libraries), ``CORNERS = slow fast``
+   * - core utilisation, placement density
+     - 40%, 0.60
+   * - hold margin
+     - 20 ps
+   * - timing repair
+     - after the clock tree, with the SDC read again on the built tree (``SKIP_CTS_REPAIR_TIMING = 1``, ``flow/post_cts.tcl``)
+
+``ref_clk`` is constrained at 250 MHz and ``fb_clk`` at 1 GHz, in two asynchronous clock groups, so no path between them is timed. Every crossing is left to its synchroniser in the Crossings table. A 5% derate applies early and late. The register port and the reset have a quarter of the ``ref_clk`` period outside the block, and so does every output. The outputs that ``fb_clk`` registers drive also have a quarter of the ``fb_clk`` period. ``replica_err_i`` is bounded by one ``ref_clk`` period to ``u_replica_sync`` and has no hold check. Note that the flow reads ``fb_clk``'s period as the target for ABC, because it comes first in the SDC.
+
+Run the flow with ``make flow`` (run folder ``build/flow/bench``), or through sign-off with ``signoff sim signoff/pll.toml flow``. The bench runs the flow from source on two cores, then OpenSTA on the routed netlist (``6_final.v``) with the flow's extracted parasitics (``6_final.spef``) and the committed SDC, once with the slow libraries alone and once with the fast ones. A flow that fails, a missing report or a line the bench cannot read stops it with a non-zero exit. ``make flow-plot`` draws the routing layers of the flow's GDS.
+
+.. list-table:: Figures of the flow bench
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``route_violations``
+     - violations in the detailed router's DRC report, which must agree with the router's own last count
+   * - ``setup_slack_slow_ps``, ``hold_slack_slow_ps``
+     - worst setup and hold slack at the slow corner, with the derate
+   * - ``setup_slack_fast_ps``, ``hold_slack_fast_ps``
+     - the same at the fast corner
+   * - ``unconstrained_endpoints``
+     - endpoints that ``check_setup -unconstrained_endpoints`` lists, at the worse corner
+   * - ``unsynchronised_crossings``
+     - endpoints of paths between the two clocks, timed with the clock groups lifted, that lie outside every instance named ``u_*_sync``, counting the register read port but not the analog controls, which combine registers of both clocks by design
+
+.. list-table:: Results (``signoff sim signoff/pll.toml flow`` on 9dfc2e1, routed layout with extracted parasitics)
+   :header-rows: 1
+
+   * - item
+     - result
+   * - cells, area
+     - 267 um2 of cells at 45% utilisation, die 28.6 um square
+   * - detailed router
+     - 0 violations
+   * - slow corner
+     - setup slack 309.5 ps, hold slack 54.2 ps
+   * - fast corner
+     - setup slack 538.3 ps, hold slack 21.9 ps
+   * - unconstrained endpoints
+     - 0 at both corners
+   * - crossings
+     - 36 endpoints between the clocks, none outside a named synchroniser
+   * - run time
+     - 849 s of wall time and 1,280 s of CPU, of which the detailed router took 510 s
+
+.. figure:: plots/routed_logic.png
+
+   Routing layers M1 to M7 of the routed controller, drawn from the flow's GDS of the same run.
+
+The flow's ``make lvs`` fails as installed, so the routed block has no LVS. Neither does it get a DRC run beyond the detailed router's own checks, nor a gate-level simulation.
+
+The planted fault ``tests/faults/fb_clock_port_misnamed.patch`` creates ``fb_clk`` on a port name without its suffix. OpenSTA then makes ``fb_clk`` a virtual clock with only a warning, every ``fb_clk`` register goes untimed, and ``unconstrained_endpoints`` catches it.

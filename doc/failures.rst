@@ -316,3 +316,8 @@ Modulator: crossings beyond slew at the corner crossings
 
 On the rvt pull-up stack and 3 us of slew, the crossing deck settled in 4.02 us at ss, 0 C with passives +20% and took longer at ss with passives -20%, and at ff, 105 C and 0.665 V a plate rose in 0.95 us. With the sram pull-up stack and 5 us of slew (entry above) the modulator works at every crossing. Shown by ``make crossings`` on 6c3878c (before) and 5690f56 (after).
 
+
+Controller: status flags read across the clocks
+-----------------------------------------------
+
+The first routed controller had two paths from ``fb_clk`` registers to the register read port. STATUS bits 1 and 2 were taken straight from the reference-loss hold and the holdover force, which are made on ``fb_clk``, while the port is read on ``ref_clk``. The two flags now pass a two-flop synchroniser on ``ref_clk`` (``u_status_sync``) before the read multiplexer, and the logic bench still passes. Shown by the crossing report of ``flow/timing.tcl`` on the first hand run of the flow (before 869ae0b), which listed ``reg_rdata_o[1]`` and ``reg_rdata_o[2]``.
