@@ -113,6 +113,7 @@ def timing(folder, corner, files):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", help="run folder (default $SIGNOFF_DIR, else build/flow/bench)")
+    parser.add_argument("--reuse", action="store_true", help="time the flow results already in the run folder")
     args = parser.parse_args()
     folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow" / "bench").resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -123,12 +124,14 @@ def main():
         if missing:
             raise BenchError(f"tools missing: {', '.join(missing)}")
 
-        # start from source every time
-        for name in WORK:
-            shutil.rmtree(folder / name, ignore_errors=True)
-
-        print(f"# stock flow on {CORES} cores, synthesis to routing and extraction", flush=True)
-        make(folder, [], "flow.log", 5400)
+        # start from source unless told otherwise
+        if args.reuse:
+            print(f"# flow results of {folder} reused", flush=True)
+        else:
+            for name in WORK:
+                shutil.rmtree(folder / name, ignore_errors=True)
+            print(f"# stock flow on {CORES} cores, synthesis to routing and extraction", flush=True)
+            make(folder, [], "flow.log", 5400)
         violations = route_violations(read(folder / "reports" / STAGE / "5_route_drc.rpt"),
                                       read(folder / "logs" / STAGE / "5_2_route.log"))
         print(f"# detailed router: {violations} violations", flush=True)

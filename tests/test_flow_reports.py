@@ -135,11 +135,17 @@ def test_crossings_flag_flops_outside_synchronisers():
     assert crossings(CLEAN_TIMING, set())["unsynchronised"] == ["u_regs.ratio_q[0]$_DFF_PN0_/D"]
 
 
+def test_crossings_one_way_without_paths():
+    text = CLEAN_TIMING.replace("timing: end\n", "No paths found.\n\ntiming: end\n")
+    assert crossings(text, {"reg_rdata_o"})["crossing_endpoints"] == 4
+
+
 @pytest.mark.parametrize("garble", [
     lambda text: text.replace("timing: crossings\n", ""),
     lambda text: text.replace("(MET)", "(met)"),
     lambda text: text.replace("max_delay/setup group fb_clk\n", ""),
     lambda text: text.split("max_delay/setup")[0] + "timing: end\n",
+    lambda text: text.split("max_delay/setup")[0] + "No paths found.\ntiming: end\n",
 ])
 def test_crossings_missing_or_garbled(garble):
     with pytest.raises(FlowReportError):

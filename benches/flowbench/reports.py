@@ -115,7 +115,8 @@ def crossings(text, clocked_outputs):
         if match:
             found.append(match.group(1))
             continue
-        if line.strip() and not re.match(r"^\s*(Required|Endpoint|-+)\b|^-+$", line):
+        if line.strip() and line.strip() != "No paths found." \
+                and not re.match(r"^\s*(Required|Endpoint|-+)\b|^-+$", line):
             raise FlowReportError(f"unread line in the crossing section '{line}'")
     if groups == 0 or not found:
         raise FlowReportError("the crossing section lists no path between the clocks")
