@@ -392,9 +392,9 @@ The flow script in ``flow/`` takes ``pll_ctrl`` from its SystemVerilog through t
    * - timing repair
      - after the clock tree, with the SDC read again on the built tree (``SKIP_CTS_REPAIR_TIMING = 1``, ``flow/post_cts.tcl``)
 
-``ref_clk`` is constrained at 250 MHz and ``fb_clk`` at 1 GHz, in two asynchronous clock groups, so no path between them is timed. Every crossing is left to its synchroniser in the Crossings table. A 5% derate applies early and late. The register port and the reset have a quarter of the ``ref_clk`` period outside the block, and so does every output. The outputs that ``fb_clk`` registers drive also have a quarter of the ``fb_clk`` period. ``replica_err_i`` is bounded by one ``ref_clk`` period to ``u_replica_sync`` and has no hold check. Note that the flow reads ``fb_clk``'s period as the target for ABC, because it comes first in the SDC.
+``ref_clk`` is constrained at 250 MHz and ``fb_clk`` at 1 GHz, in two asynchronous clock groups, so no path between them is timed. Every crossing is left to its synchroniser in the Crossings table. A 5% derate applies early and late. The register port and the reset have a quarter of the ``ref_clk`` period outside the block, and so does every output. The outputs that ``fb_clk`` registers drive also have a quarter of the ``fb_clk`` period. ``replica_err_i`` is bounded by one ``ref_clk`` period to ``u_replica_sync`` and has no hold check. Note that the flow reads ``fb_clk``'s period as the target for ABC, because it comes first in the SDC. The flow writes each stage's SDC without the derate, so only the repair after the clock tree and the bench's own timing see it.
 
-Run the flow with ``make flow`` (run folder ``build/flow/bench``), or through sign-off with ``signoff sim signoff/pll.toml flow``. The bench runs the flow from source on two cores, then OpenSTA on the routed netlist (``6_final.v``) with the flow's extracted parasitics (``6_final.spef``) and the committed SDC, once with the slow libraries alone and once with the fast ones. A flow that fails, a missing report or a line the bench cannot read stops it with a non-zero exit. ``make flow-plot`` draws the routing layers of the flow's GDS.
+Run the flow with ``make flow`` (run folder ``build/flow/bench``), or through sign-off with ``signoff sim signoff/pll.toml flow``. The bench runs the flow from source on two cores, then OpenSTA on the routed netlist (``6_final.v``) with the flow's extracted parasitics (``6_final.spef``) and the committed SDC, once with the slow libraries alone and once with the fast ones. A flow that fails, a missing report or a line the bench cannot read stops it with a non-zero exit. To time a finished run again, for example after a change to the SDC, add ``--reuse`` to the bench's command line (``python3 benches/flow_bench.py --folder build/flow/bench --reuse``). ``make flow-plot`` draws the routing layers of the flow's GDS.
 
 .. list-table:: Figures of the flow bench
    :header-rows: 1
@@ -412,7 +412,7 @@ Run the flow with ``make flow`` (run folder ``build/flow/bench``), or through si
    * - ``unsynchronised_crossings``
      - endpoints of paths between the two clocks, timed with the clock groups lifted, that lie outside every instance named ``u_*_sync``, counting the register read port but not the analog controls, which combine registers of both clocks by design
 
-.. list-table:: Results (``signoff sim signoff/pll.toml flow`` on 9dfc2e1, routed layout with extracted parasitics)
+.. list-table:: Results (``signoff sim signoff/pll.toml flow`` on 4f89628, routed layout with extracted parasitics)
    :header-rows: 1
 
    * - item
@@ -430,12 +430,12 @@ Run the flow with ``make flow`` (run folder ``build/flow/bench``), or through si
    * - crossings
      - 36 endpoints between the clocks, none outside a named synchroniser
    * - run time
-     - 849 s of wall time and 1,280 s of CPU, of which the detailed router took 510 s
+     - 839 s of wall time and 1,255 s of CPU (peak 1.7 GB), of which the detailed router took 471 s of wall time and 713 s of CPU
 
 .. figure:: plots/routed_logic.png
 
-   Routing layers M1 to M7 of the routed controller, drawn from the flow's GDS of the same run.
+   Routing layers M1 to M7 of the routed controller, drawn by ``flow/plot_layout.py`` from the flow's GDS of the same run (the run on 9dfc2e1 gave the same routed database and picture).
 
 The flow's ``make lvs`` fails as installed, so the routed block has no LVS. Neither does it get a DRC run beyond the detailed router's own checks, nor a gate-level simulation.
 
-The planted fault ``tests/faults/fb_clock_port_misnamed.patch`` creates ``fb_clk`` on a port name without its suffix. OpenSTA then makes ``fb_clk`` a virtual clock with only a warning, every ``fb_clk`` register goes untimed, and ``unconstrained_endpoints`` catches it.
+The planted fault ``tests/faults/fb_clock_port_misnamed.patch`` creates ``fb_clk`` on a port name without its suffix. OpenSTA then makes ``fb_clk`` a virtual clock with only a warning, every ``fb_clk`` register goes untimed, and ``unconstrained_endpoints`` catches it. In a hand run of the flow on a patched copy of 9dfc2e1, timed again with the bench of 4f89628 (``--reuse``), 49 endpoints were unconstrained while every slack row still passed, with 1,576.8 ps of setup slack at the slow corner.
