@@ -21,7 +21,9 @@ TIMING = ROOT / "flow" / "timing.tcl"
 TOOLS = ["make", "yosys", "openroad", "sta", "klayout"]
 WORK = ["logs", "objects", "reports", "results"]
 STAGE = Path("asap7") / "pll_ctrl" / "base"
-CORES = 2
+# The detailed router is most of the run and the planted flow fault reruns it after every other
+# check, so it gets four threads; the other steps are serial.
+CORES = 4
 CORNERS = {"slow": "SLOW_LIB_FILES", "fast": "FAST_LIB_FILES"}
 
 # the register port is read on ref_clk, so nothing of fb_clk may reach it unsynchronised

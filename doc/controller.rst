@@ -394,7 +394,7 @@ The flow script in ``flow/`` takes ``pll_ctrl`` from its SystemVerilog through t
 
 ``ref_clk`` is constrained at 250 MHz and ``fb_clk`` at 1 GHz, in two asynchronous clock groups, so no path between them is timed. Every crossing is left to its synchroniser in the Crossings table. A 5% derate applies early and late. The register port and the reset have a quarter of the ``ref_clk`` period outside the block, and so does every output. The outputs that ``fb_clk`` registers drive also have a quarter of the ``fb_clk`` period. ``replica_err_i`` is bounded by one ``ref_clk`` period to ``u_replica_sync`` and has no hold check. Note that the flow reads ``fb_clk``'s period as the target for ABC, because it comes first in the SDC. The flow writes each stage's SDC without the derate, so only the repair after the clock tree and the bench's own timing see it.
 
-Run the flow with ``make flow`` (run folder ``build/flow/bench``), or through sign-off with ``signoff sim signoff/pll.toml flow``. The bench runs the flow from source on two cores, then OpenSTA on the routed netlist (``6_final.v``) with the flow's extracted parasitics (``6_final.spef``) and the committed SDC, once with the slow libraries alone and once with the fast ones. A flow that fails, a missing report or a line the bench cannot read stops it with a non-zero exit. To time a finished run again, for example after a change to the SDC, add ``--reuse`` to the bench's command line (``python3 benches/flow_bench.py --folder build/flow/bench --reuse``). ``make flow-plot`` draws the routing layers of the flow's GDS.
+Run the flow with ``make flow`` (run folder ``build/flow/bench``), or through sign-off with ``signoff sim signoff/pll.toml flow``. The bench runs the flow from source with four threads, then OpenSTA on the routed netlist (``6_final.v``) with the flow's extracted parasitics (``6_final.spef``) and the committed SDC, once with the slow libraries alone and once with the fast ones. A flow that fails, a missing report or a line the bench cannot read stops it with a non-zero exit. To time a finished run again, for example after a change to the SDC, add ``--reuse`` to the bench's command line (``python3 benches/flow_bench.py --folder build/flow/bench --reuse``). ``make flow-plot`` draws the routing layers of the flow's GDS.
 
 .. list-table:: Figures of the flow bench
    :header-rows: 1
