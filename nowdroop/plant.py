@@ -1,21 +1,27 @@
 """Loop plant: oscillator, pump and filter"""
 
 import math
+import re
 from dataclasses import dataclass, fields
 from functools import cached_property
+from pathlib import Path
 
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
 REF_HZ = 250e6
 ICP_UNIT_A = 7.5e-6
-R_OHM = 1.0e3
-C1_F = 140e-12
-C2_F = 0.2e-12
-UNIT_F = 0.36e-12
 UNITS = 15
-VMID_V = 0.35
+TYPICAL_VDD = 0.7
 BOLTZMANN = 1.380649e-23
+
+# the project's own subcircuits, read at scale 1 where no corner's cell netlist is at hand
+SCHEMATIC = [Path(__file__).resolve().parents[1] / "spice" / name for name in ("filter.sp", "modulator.sp")]
+
+# devices of the cell netlist that the model takes its passives from
+FILTER = "filter"
+UNIT = "modulator_unit"
+TOP = "modulator"
 
 
 class ModelError(ValueError):
@@ -51,12 +57,88 @@ def pump_current(icode, icode4_a):
     return number("pump current at icode 4", icode4_a, positive=True) * (icode + 1) / 5
 
 
-def passives(res_scale=1.0, cap_scale=1.0):
-    """Filter and modulator values at a corner's spread"""
-    res_scale = number("res_scale", res_scale, positive=True)
-    cap_scale = number("cap_scale", cap_scale, positive=True)
-    return {"r_ohm": R_OHM * res_scale, "c1_f": C1_F * cap_scale, "c2_f": C2_F * cap_scale,
-            "cs_f": UNITS * UNIT_F * cap_scale, "cu_f": UNIT_F * cap_scale}
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?"
+VALUE = re.compile(rf"(?i)^(?:(?P<bare>{NUMBER})(?P<bare_suffix>meg|[tgkmunpf])?"
+                   rf"|\{{\s*(?P<number>{NUMBER})(?P<suffix>meg|[tgkmunpf])?\s*(?:\*\s*(?P<scale>\w+)\s*)?\}})$")
+
+
+def netlist_text(netlist):
+    """The text of a netlist file, or of several files in turn"""
+    paths = [netlist] if isinstance(netlist, (str, Path)) else list(netlist)
+    if not paths:
+        raise ModelError("no netlist given")
+    try:
+        return "\n".join(Path(path).read_text() for path in paths)
+    except OSError as error:
+        raise ModelError(f"cannot read the netlist: {error}") from None
+
+
+def subcircuit(text, name):
+    """The device lines of one subcircuit, continuation lines joined and comments dropped"""
+    joined = re.sub(r"\n[ \t]*\+", " ", text)
+    found = re.findall(rf"(?ims)^\.subckt\s+{re.escape(name)}\s[^\n]*\n(.*?)^\.ends\b", joined)
+    if len(found) != 1:
+        raise ModelError(f"the netlist defines subcircuit {name} {len(found)} times, not once")
+    lines = [line.split("$")[0].strip() for line in found[0].splitlines()]
+    return [line for line in lines if line and not line.startswith("*")]
+
+
+def device_value(text, cell, device, scales):
+    """The value of a two-terminal device of a subcircuit at the corner's scales.
+
+    A value is a number with an optional SPICE suffix, or {number*scale} with the scale that the
+    device's kind carries (res_scale for R, cap_scale for C); anything else raises.
+    """
+    lines = [line.split() for line in subcircuit(text, cell)]
+    found = [fields for fields in lines if fields[0].lower() == device.lower()]
+    if len(found) != 1:
+        raise ModelError(f"{cell} holds {len(found)} devices named {device}, not one")
+    fields = found[0]
+    if len(fields) != 4:
+        raise ModelError(f"{cell}.{device}: '{' '.join(fields)}' is not two nodes and a value")
+    wanted = {"r": "res_scale", "c": "cap_scale"}.get(device[0].lower())
+    if wanted is None:
+        raise ModelError(f"{cell}.{device} is not a resistor or capacitor")
+    parsed = VALUE.match(fields[3])
+    if not parsed:
+        raise ModelError(f"{cell}.{device}: value '{fields[3]}' is not a number or {{number*{wanted}}}")
+    digits = parsed["bare"] or parsed["number"]
+    suffix = (parsed["bare_suffix"] or parsed["suffix"] or "").lower()
+    value = float(digits) * SUFFIX.get(suffix, 1.0)
+    scale = parsed["scale"]
+    if scale is not None and scale.lower() != wanted:
+        raise ModelError(f"{cell}.{device}: scaled by {scale}, not {wanted}")
+    if scale is not None:
+        value *= number(wanted, scales[wanted], positive=True)
+    return number(f"{cell}.{device}", value, positive=True)
+
+
+def unit_count(text):
+    """How many modulator units the modulator calls"""
+    calls = [line for line in subcircuit(text, TOP) if line.lower().startswith("x") and line.split()[-1].lower() == UNIT]
+    if not calls:
+        raise ModelError(f"{TOP} calls no {UNIT}")
+    return len(calls)
+
+
+def passives(netlist, res_scale, cap_scale):
+    """Filter and modulator values of a cell netlist at a corner's spread"""
+    text = netlist_text(netlist)
+    scales = {"res_scale": res_scale, "cap_scale": cap_scale}
+    unit = device_value(text, UNIT, "Cu", scales)
+    return {"r_ohm": device_value(text, FILTER, "Rzero", scales), "c1_f": device_value(text, FILTER, "C1", scales),
+            "c2_f": device_value(text, FILTER, "C2", scales), "cs_f": unit_count(text) * unit, "cu_f": unit}
+
+
+def precharge_divider(netlist, res_scale, vdd):
+    """vmid and the divider's source resistance; the header and footer drop alike, so they cancel"""
+    text = netlist_text(netlist)
+    scales = {"res_scale": res_scale, "cap_scale": 1.0}
+    upper = device_value(text, FILTER, "Rupper", scales)
+    lower = device_value(text, FILTER, "Rlower", scales)
+    return {"vmid_v": number("vdd", vdd, positive=True) * lower / (upper + lower),
+            "divider_ohm": upper * lower / (upper + lower)}
 
 
 class Exponential:
@@ -161,8 +243,8 @@ class Plant:
     c1_f: float
     c2_f: float
     cs_f: float
+    cu_f: float
     ref_hz: float = REF_HZ
-    cu_f: float = UNIT_F
     vdd: float = 0.7
     code: int = 0
     reset_s: float = 0.0
@@ -213,21 +295,23 @@ class Plant:
         return Plant(**(values | changes))
 
 
-def typical_parameters():
-    """Typical plant for the behavioural PLL of the logic bench.
+def typical_parameters(netlist=SCHEMATIC):
+    """Typical plant for the behavioural PLL of the logic bench, with the passives of the project's
+    own subcircuits at scale 1.
 
     Band centres are at vmid from the ring bench at tt (schematic, hand run of ring.measure over the
     pump window 0.145 to 0.62 V); K is the mean of its gains at the 3.0, 4.0 and 4.5 GHz lock points.
     """
+    values = passives(netlist, 1.0, 1.0)
     return {
         "ref_hz": REF_HZ,
         "gain_per_v": TYPICAL_GAIN_PER_V,
         "icp_unit_a": ICP_UNIT_A,
-        "r_ohm": R_OHM,
-        "c1_f": C1_F,
-        "c2_f": C2_F,
-        "cs_f": UNITS * UNIT_F,
-        "vmid_v": VMID_V,
+        "r_ohm": values["r_ohm"],
+        "c1_f": values["c1_f"],
+        "c2_f": values["c2_f"],
+        "cs_f": values["cs_f"],
+        "vmid_v": precharge_divider(netlist, 1.0, TYPICAL_VDD)["vmid_v"],
         "band_centre_hz": list(TYPICAL_BAND_CENTRE_HZ),
     }
 

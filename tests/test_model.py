@@ -7,8 +7,8 @@ import pytest
 
 from nowdroop import cases, loop, noise
 from nowdroop.controller import constants
-from nowdroop.plant import (BOLTZMANN, Curve, Exponential, ModelError, Plant, figure, passives, pump_current,
-                            ring_curves, typical_parameters)
+from nowdroop.plant import (BOLTZMANN, SCHEMATIC, Curve, Exponential, ModelError, Plant, figure, passives,
+                            pump_current, ring_curves, typical_parameters)
 from nowdroop.sampled import Guard, SampledLoop, errors_by_reference, reference_edges
 
 QUIET = {"ring_phase_white_rad2hz": 0.0, "ring_flicker_corner_hz": 0.0, "vco_bias_noise_white_v2hz": 0.0,
@@ -16,8 +16,7 @@ QUIET = {"ring_phase_white_rad2hz": 0.0, "ring_flicker_corner_hz": 0.0, "vco_bia
 
 
 def plant(icp=37.5e-6, gain=4.0, ratio=16, ref_hz=250e6, c2=0.2e-12, cs=5.4e-12, **changes):
-    values = passives() | {"c2_f": c2, "cs_f": cs}
-    values.pop("cu_f")
+    values = passives(SCHEMATIC, 1.0, 1.0) | {"c2_f": c2, "cs_f": cs}
     return Plant(Exponential(ratio * ref_hz, 0.35, gain), ratio, icp, icp, ref_hz=ref_hz, **values, **changes)
 
 
@@ -79,7 +78,7 @@ def test_worst_point_over_ratios_and_bands_in_either_order():
     currents = {0: (37.5e-6, 37.5e-6), 1: (15e-6, 15e-6)}
 
     def build(curve, ratio, icp):
-        return Plant(curve, ratio, icp[0], icp[1], **{k: v for k, v in passives().items() if k != "cu_f"})
+        return Plant(curve, ratio, icp[0], icp[1], **passives(SCHEMATIC, 1.0, 1.0))
 
     for order in ([0, 1], [1, 0]):
         ordered = {band: curves[band] for band in order}
@@ -309,7 +308,7 @@ def test_cold_start_locks_after_four_windows():
     volts = (0.2, 0.35, 0.5)
     centres = [2.0e9 * 1.25 ** band for band in range(8)]
     curves = {band: Curve(volts, [centre * math.exp(4 * (v - 0.35)) for v in volts]) for band, centre in enumerate(centres)}
-    values = {k: v for k, v in passives().items() if k != "cu_f"}
+    values = passives(SCHEMATIC, 1.0, 1.0)
 
     def build(curve, band):
         return Plant(curve, 16, 37.5e-6, 37.5e-6, **values)

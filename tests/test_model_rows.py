@@ -5,8 +5,8 @@ import math
 import numpy as np
 import pytest
 
-from nowdroop import cases
-from nowdroop.plant import Exponential, ModelError, Plant, passives, ring_curves
+from nowdroop import cases, loop
+from nowdroop.plant import SCHEMATIC, Exponential, ModelError, Plant, passives, ring_curves
 from nowdroop.sampled import errors_by_reference
 from pllbench import model_rows
 from pllbench.common import Context
@@ -36,7 +36,9 @@ def synthetic_figures(gain=4.0):
 @pytest.fixture
 def ctx(tmp_path):
     params = {"res_scale": 1.0, "cap_scale": 1.0, "wire_scale": 1.0}
-    context = Context("tt", 0.7, 25, params, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "run")
+    cells = tmp_path / "cells.spice"
+    cells.write_text("".join(path.read_text() for path in SCHEMATIC))
+    context = Context("tt", 0.7, 25, params, tmp_path / "header.spice", cells, tmp_path / "run")
 
     def refuse(name, body, timeout=3600):
         raise AssertionError(f"{name}: a test must not run ngspice")
@@ -110,8 +112,7 @@ def test_holdover_row_and_leak_of_either_sign(ctx):
 def test_agreement_row(ctx, monkeypatch):
     print("loop bench comparison: the model's own trajectory, and one from twice the pump current")
     monkeypatch.setattr(model_rows.pump, "pump_currents", lambda context: {"pump_up_ua": 38.0, "pump_dn_ua": 38.0})
-    values = passives()
-    values.pop("cu_f")
+    values = passives(SCHEMATIC, 1.0, 1.0)
     model = Plant(Exponential(4e9, 0.36, 4.07), 16, 38e-6, 38e-6, **values)
     same = errors_by_reference(cases.settle_run(model, None, 40, lead_s=227e-12))[:40]
     assert model_rows.agreement(ctx, {"errors": same}, 4, 0.36, 4.07)["model_error_pct"] < 1.0
@@ -121,3 +122,75 @@ def test_agreement_row(ctx, monkeypatch):
     assert found["model_error_pct"] > 20
     with pytest.raises(ModelError):
         model_rows.agreement(ctx, {"errors": np.array([227e-12])}, 4, 0.36, 4.07)
+
+
+def corner_context(tmp_path, text, scale=1.0):
+    """A context at tt whose cell netlist is the given text"""
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    cells = tmp_path / "cells.spice"
+    cells.write_text(text)
+    params = {"res_scale": scale, "cap_scale": scale, "wire_scale": 1.0}
+    return Context("tt", 0.7, 25, params, tmp_path / "header.spice", cells, tmp_path / "run")
+
+
+def schematic_text():
+    return "".join(path.read_text() for path in SCHEMATIC)
+
+
+def test_passives_follow_the_netlist_and_its_scales(tmp_path):
+    print("passives of the project's netlist at res_scale and cap_scale 1.2")
+    values = model_rows.corner_passives(corner_context(tmp_path, schematic_text(), 1.2))
+    assert values["r_ohm"] == pytest.approx(1200.0)
+    assert values["c1_f"] == pytest.approx(168e-12)
+    assert values["c2_f"] == pytest.approx(0.24e-12)
+    assert values["cu_f"] == pytest.approx(0.432e-12)
+    assert values["cs_f"] == pytest.approx(15 * 0.432e-12)
+
+    print("the precharge divider: vmid at half supply, 300 ohm at scale 1")
+    divider = model_rows.precharge_divider(SCHEMATIC, 1.0, 0.7)
+    assert divider == pytest.approx({"vmid_v": 0.35, "divider_ohm": 300.0})
+
+    print("a continuation line and a bare value with a suffix read as the same capacitor")
+    text = schematic_text().replace("C1 top vss {140p*cap_scale}", "C1 top vss\n+ 140p $ fixed")
+    assert model_rows.corner_passives(corner_context(tmp_path, text))["c1_f"] == pytest.approx(140e-12)
+
+
+def test_bandwidth_moves_with_c1_in_the_netlist(tmp_path):
+    print("C1 cut from 140 to 14 pF in a copy of the netlist: more impedance at crossover, so more bandwidth")
+    figures = synthetic_figures()
+    table = [4] * 8
+    nominal = model_rows.lock_plant(corner_context(tmp_path / "nominal", schematic_text()), figures, table)
+    text = schematic_text()
+    assert text.count("{140p*cap_scale}") == 1
+    cut = model_rows.lock_plant(corner_context(tmp_path / "cut", text.replace("{140p*cap_scale}", "{14p*cap_scale}")),
+                                figures, table)
+    assert cut.c1_f == pytest.approx(14e-12) and nominal.c1_f == pytest.approx(140e-12)
+    before, after = loop.figures(nominal)["bandwidth_hz"], loop.figures(cut)["bandwidth_hz"]
+    print(f"bandwidth {before / 1e6:.2f} MHz with 140 pF, {after / 1e6:.2f} MHz with 14 pF")
+    assert after > 1.2 * before
+    assert after == pytest.approx(loop.figures(nominal.replace(c1_f=14e-12))["bandwidth_hz"], rel=1e-9)
+
+
+@pytest.mark.parametrize("change", [
+    ("C1 top vss {140p*cap_scale}\n", ""),
+    ("{140p*cap_scale}", "{140p*res_scale}"),
+    ("{140p*cap_scale}", "{140p*cap_scale+1f}"),
+    ("{140p*cap_scale}", "140x"),
+    ("{140p*cap_scale}", "{c1_value}"),
+    ("Cu vctrl plate {0.36p*cap_scale}", "Cu vctrl plate {0.36p*cap_scale} m=2"),
+    (".subckt filter ", ".subckt filter_old "),
+])
+def test_netlist_without_the_device_or_with_an_unread_value_fails(tmp_path, change):
+    print(f"netlist with '{change[0].strip()}' made '{change[1]}' must fail")
+    text = schematic_text()
+    assert change[0] in text
+    with pytest.raises(ModelError):
+        model_rows.corner_passives(corner_context(tmp_path, text.replace(change[0], change[1])))
+
+
+def test_missing_netlist_fails(tmp_path):
+    print("a netlist that does not exist fails, and so does an empty list of them")
+    with pytest.raises(ModelError):
+        passives(tmp_path / "absent.spice", 1.0, 1.0)
+    with pytest.raises(ModelError):
+        passives([], 1.0, 1.0)

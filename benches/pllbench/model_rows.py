@@ -17,7 +17,7 @@ else:
 sys.path.insert(0, str(ROOT))
 from nowdroop import cases, noise  # noqa: E402
 from nowdroop.controller import constants  # noqa: E402
-from nowdroop.plant import Exponential, Plant, figure, passives, pump_current, ring_curves  # noqa: E402
+from nowdroop.plant import Exponential, Plant, figure, passives, precharge_divider, pump_current, ring_curves  # noqa: E402
 from nowdroop.sampled import Guard  # noqa: E402
 
 TARGETS = {"3p0": 3.0e9, "4p0": 4.0e9, "4p5": 4.5e9}
@@ -25,16 +25,18 @@ SUPPLY_STEP_SHARE = 0.05
 STANDDOWN_STEP_V = 0.07
 SHORTEST_CROSSING = 1e-6
 
-# The precharge divider's two 600 ohm resistors drive vmid through 300 ohm in series with the switch.
-DIVIDER_OHM = 300.0
-
 
 def say(text):
     print(f"# model: {text}", flush=True)
 
 
+def corner_passives(ctx):
+    """R, C1, C2 and the modulator's units from the corner's cell netlist"""
+    return passives(ctx.netlist, ctx.param("res_scale"), ctx.param("cap_scale"))
+
+
 def corner_plant(ctx, oscillator, ratio, icp_up, icp_dn, **changes):
-    values = passives(ctx.param("res_scale"), ctx.param("cap_scale"))
+    values = corner_passives(ctx)
     return Plant(oscillator=oscillator, ratio=ratio, icp_up_a=icp_up, icp_dn_a=icp_dn, vdd=ctx.vdd, temp_c=ctx.temp,
                  **values, **changes)
 
@@ -116,7 +118,8 @@ def lock_plant(ctx, figures, table, name="4p0", **changes):
 def cold_start_row(ctx, figures, curves, table):
     package = constants()
     vmid = figure(figures, "filter_vmid_v", positive=True)
-    resistance = figure(figures, "filter_switch_ohm", positive=True) + DIVIDER_OHM * ctx.param("res_scale")
+    divider = precharge_divider(ctx.netlist, ctx.param("res_scale"), ctx.vdd)["divider_ohm"]
+    resistance = figure(figures, "filter_switch_ohm", positive=True) + divider
     reset = figure(figures, "pfd_reset_ps", low=0.0) * 1e-12
 
     def build(curve, band):
@@ -124,7 +127,7 @@ def cold_start_row(ctx, figures, curves, table):
         return corner_plant(ctx, curve, ratio, up, dn, reset_s=reset)
 
     # compare the model's precharge with the filter bench's 5 mV settling time
-    tau = resistance * (passives(ctx.param("res_scale"), ctx.param("cap_scale"))["c1_f"])
+    tau = resistance * corner_passives(ctx)["c1_f"]
     say(f"precharge through {resistance:.0f} ohm: within 5 mV of vmid after {tau * math.log(vmid / 5e-3) * 1e6:.2f} us "
         f"(filter bench {figure(figures, 'filter_precharge_us'):.2f} us)")
 
@@ -217,6 +220,10 @@ def blocks(ctx, figures):
     """Every model row of the block bench at a corner, from the figures measured earlier in the same run"""
     table = constants()["IcodeTable"]
     curves = ring_curves(figures, figure(figures, "pump_window_low_v"), figure(figures, "pump_window_high_v"))
+    values = corner_passives(ctx)
+    say(f"passives from {ctx.netlist.name}: R {values['r_ohm']:.4g} ohm, C1 {values['c1_f'] * 1e12:.4g} pF, "
+        f"C2 {values['c2_f'] * 1e12:.4g} pF, modulator {values['cs_f'] * 1e12:.4g} pF in units of "
+        f"{values['cu_f'] * 1e12:.4g} pF")
     found = {}
     found |= loop_rows(ctx, figures, curves, table)
     found |= gain_check(figures, curves)
