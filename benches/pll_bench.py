@@ -10,7 +10,7 @@ from pathlib import Path
 
 sys.path[:0] = [str(Path(__file__).resolve().parents[1]), str(Path(__file__).resolve().parent)]
 
-from pllbench import divider, glitch, loop, model_rows, noise, pfd, pump, ring, sensitivity  # noqa: E402
+from pllbench import divider, glitch, loop, model_rows, noise, pfd, pump, ring, sensitivity, spur  # noqa: E402
 from pllbench.common import Context, LineOutput, SimulationError  # noqa: E402
 from nowdroop.measure import MeasurementError  # noqa: E402
 from nowdroop import cases  # noqa: E402
@@ -68,8 +68,8 @@ def blocks(ctx):
     low, high = figures["pump_window_low_v"], figures["pump_window_high_v"]
 
     # The divider, switch, PFD and guard do not depend on the ring, so they run beside it, and
-    # the noise, sensitivity and power runs start together once the lock points are known.
-    with ThreadPoolExecutor(max_workers=4) as pool:
+    # the noise, sensitivity, spur and power runs start together once the lock points are known.
+    with ThreadPoolExecutor(max_workers=5) as pool:
         side = pool.submit(divider_and_pfd, ctx)
         found = step("ring over bands and lock points", ring.measure, ctx, low, high, prefix="ring_")
         report(found)
@@ -81,6 +81,8 @@ def blocks(ctx):
             pool.submit(step, "noise sources at the 4.0 GHz lock point", noise.measure, ctx, band, vctrl,
                         prefix="noise_"),
             pool.submit(step, "supply sensitivity at 150 MHz", sensitivity.measure, ctx, locks, prefix="sensitivity_"),
+            pool.submit(step, "reference spur in steady lock at the 4.0 GHz lock point", spur.measure_spur, ctx, band,
+                        vctrl, figures["k_per_v_4p0"], prefix="spur_"),
         ]
         if ctx.corner == "tt":
             jobs.append(pool.submit(step, "PLL power in lock on transistors", whole_power, ctx, band, vctrl,

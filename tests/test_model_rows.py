@@ -54,7 +54,7 @@ def test_blocks_rows_on_an_exponential_ring(ctx):
     assert found["phase_margin_min_deg"] > 60
     assert found["model_gain_curve_error_pct"] < 0.5
     assert 0 < found["lock_time_us"] < 10
-    assert found["reference_spur_dbc"] < -60
+    assert "reference_spur_dbc" not in found
     assert "jitter_rms_ps" not in found
     assert found["model_supply_step_hold_periods"] <= 1.0
 

@@ -145,12 +145,14 @@ def cold_start_row(ctx, figures, curves, table):
     return {"lock_time_us": results[ratio]["lock_s"] * 1e6}
 
 
-def spur_row(ctx, figures, table):
+def mismatch_spur(ctx, figures, table):
+    """The spur that the pump's DC mismatch alone would give, for the log; the row comes from the spur run"""
     plant = lock_plant(ctx, figures, table)
     ripple = cases.ripple_from_mismatch(plant, plant.icp_up_a, plant.icp_dn_a, plant.reset_s)
-    say(f"ripple at 250 MHz from {abs(plant.icp_up_a - plant.icp_dn_a) * 1e9:.1f} nA of mismatch over a "
-        f"{plant.reset_s * 1e12:.1f} ps reset pulse: {ripple * 1e6:.3f} uV (upper bound, impulse charge)")
-    return {"reference_spur_dbc": cases.spur_dbc(ripple, plant.gain_per_v, plant.f_out_hz, plant.ref_hz)}
+    spur = cases.spur_dbc(ripple, plant.gain_per_v, plant.f_out_hz, plant.ref_hz)
+    say(f"ripple at 250 MHz from {abs(plant.icp_up_a - plant.icp_dn_a) * 1e9:.1f} nA of DC mismatch over a "
+        f"{plant.reset_s * 1e12:.1f} ps reset pulse: {ripple * 1e6:.3f} uV, {spur:.1f} dBc (impulse charge, "
+        f"not a steady-lock figure)")
 
 
 def noise_sources(figures):
@@ -228,7 +230,7 @@ def blocks(ctx, figures):
     found |= loop_rows(ctx, figures, curves, table)
     found |= gain_check(figures, curves)
     found |= cold_start_row(ctx, figures, curves, table)
-    found |= spur_row(ctx, figures, table)
+    mismatch_spur(ctx, figures, table)
     found |= jitter_row(ctx, figures, table)
     found |= modulator_cases(ctx, figures, table, crossing_time(figures))
     return found
