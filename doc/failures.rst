@@ -316,3 +316,8 @@ Modulator: crossings beyond slew at the corner crossings
 
 On the rvt pull-up stack and 3 us of slew, the crossing deck settled in 4.02 us at ss, 0 C with passives +20% and took longer at ss with passives -20%, and at ff, 105 C and 0.665 V a plate rose in 0.95 us. With the sram pull-up stack and 5 us of slew (entry above) the modulator works at every crossing. Shown by ``make crossings`` on 6c3878c (before) and 5690f56 (after).
 
+
+Spur deck: the start kick in the measured cycles
+------------------------------------------------
+
+The first spur runs at tt started the control node from the op run's presets under uic, without the loop decks' start clamp. vco_bias's input device kicked vctrl at the first step, and the 0.1 mV left between vctrl and the top of C1 relaxed through R (about 5.4 ns) across the measured cycles. That put 0.79 uV at 250 MHz, against 1.01 uV with the clamp (-91.1 against -88.9 dBc). The deck now holds vctrl through the 1 ns start clamp and places the first edge 0.5 ns after it, which leaves about 1 uV between vctrl and C1 at the first measured cycle. A 10 ps maximum step in place of 2 ps stopped with "timestep too small" at the first reference edge, and so did reltol 1e-4 with vntol 1e-8, abstol 1e-14 and chgtol 1e-17. reltol 1e-4 with vntol 1e-7 gave the default tolerances' ripple to 0.1% (unclamped run). Shown by hand runs of ``benches/pllbench/spur.py`` at tt.

@@ -10,6 +10,7 @@ sys.path[:0] = [str(Path(__file__).resolve().parents[2]), str(Path(__file__).res
 
 from nowdroop import cases, measure  # noqa: E402
 from nowdroop.controller import constants  # noqa: E402
+from nowdroop.plant import ICP_UNIT_A  # noqa: E402
 from pllbench import loop, pfd, tied  # noqa: E402
 from pllbench.common import Context, SimulationError  # noqa: E402
 
@@ -31,7 +32,7 @@ CHARGE_LIMIT = 3e-9 * PERIOD
 RUNS = 5
 START_OFFSET = 0.0
 
-# The first offset step assumes the pump's current at icode 4; later steps are secants.
+# The first offset step takes the pump's nominal current for its code; later steps are secants.
 SLOPE = 37.5e-6
 
 # The guard is armed in lock, but starts disarmed as on the chip (see the guard sequence).
@@ -94,6 +95,8 @@ def cycle_charges(time, current, edges, count):
         edges = measure._last_cycles(time, np.asarray(edges, dtype=float) - PERIOD / 4, count)
     except measure.MeasurementError as error:
         raise SimulationError(f"spur run: {error}") from None
+    # The meter's current rings from step to step under trap (about 2.7 uA either way at tt), so
+    # the charge is the trapezoidal sum over the simulator's own points, which is what trap moved.
     charges = []
     for start, stop in zip(edges, edges[1:]):
         inside = (time > start) & (time < stop)
@@ -159,7 +162,8 @@ def measure_spur(ctx, band, vctrl, gain):
     preset = loop.preset_nodes(text, {})
     idle = idle_current(text)
     names = iter(f"spur_run{index}" for index in range(RUNS))
-    offset, found = find_offset(lambda value: run(ctx, icode, vctrl, value, preset, gain, next(names)))
+    offset, found = find_offset(lambda value: run(ctx, icode, vctrl, value, preset, gain, next(names)),
+                                slope=ICP_UNIT_A * (icode + 1))
     print(f"# reference_spur_dbc from the 250 MHz ripple of the control node through K {gain:.3f} /V at band {band}, "
           f"{vctrl:.4f} V (schematic: pfd, ref_guard, bias, pump, filter, merged modulator, vco_bias)", flush=True)
     return {"reference_spur_dbc": found["spur"], "spur_ripple_uv": found["ripple"] * 1e6,
