@@ -321,3 +321,8 @@ Controller: status flags read across the clocks
 -----------------------------------------------
 
 The first routed controller had two paths from ``fb_clk`` registers to the register read port. STATUS bits 1 and 2 were taken straight from the reference-loss hold and the holdover force, which are made on ``fb_clk``, while the port is read on ``ref_clk``. The two flags now pass a two-flop synchroniser on ``ref_clk`` (``u_status_sync``) before the read multiplexer, and the logic bench still passes. Shown by the crossing report of ``flow/timing.tcl`` on the first hand run of the flow (before 869ae0b), which listed ``reg_rdata_o[1]`` and ``reg_rdata_o[2]``.
+
+Spur deck: the start kick in the measured cycles
+------------------------------------------------
+
+The first spur runs at tt started the control node from the op run's presets under uic, without the loop decks' start clamp. vco_bias's input device kicked vctrl at the first step, and the 0.1 mV left between vctrl and the top of C1 relaxed through R (about 5.4 ns) across the measured cycles. That put 0.79 uV at 250 MHz, against 1.01 uV with the clamp (-91.1 against -88.9 dBc). The deck now holds vctrl through the 1 ns start clamp and places the first edge 0.5 ns after it, which leaves about 1 uV between vctrl and C1 at the first measured cycle. A 10 ps maximum step in place of 2 ps stopped with "timestep too small" at the first reference edge, and so did reltol 1e-4 with vntol 1e-8, abstol 1e-14 and chgtol 1e-17. reltol 1e-4 with vntol 1e-7 gave the default tolerances' ripple to 0.1% (unclamped run). Shown by hand runs of ``benches/pllbench/spur.py`` at tt.
