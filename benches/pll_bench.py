@@ -165,8 +165,9 @@ def closed_loop(ctx):
         # wrong way stops the bench, and with it every figure of the loop.
         found = cycles.result()
 
-    # reference spur from the ripple of the transistor run, through the fitted gain (model estimate)
-    found["reference_spur_dbc"] = cases.spur_dbc(found["ripple_fundamental_mv"] * 1e-3, gain, 16 * 250e6, 250e6)
+    # The ten cycles are still correcting their preset error, so their ripple overstates the spur.
+    # The row's spur comes from the steady-lock deck of the block bench.
+    found["cycles_spur_dbc"] = cases.spur_dbc(found["ripple_fundamental_mv"] * 1e-3, gain, 16 * 250e6, 250e6)
     report(found)
     total = {"bench_cpu_s": ctx.cpu_since(0)}
     report(total)
