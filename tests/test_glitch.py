@@ -232,3 +232,40 @@ def test_walk_step_and_a_plate_that_does_not_move(ctx, moved):
     assert result["crossing_us"] == pytest.approx(2.0, rel=1e-3)
     assert result["plate_at_handover_pct"] == pytest.approx(100.0)
     assert result["start_pct"] == pytest.approx(100 * (1 - np.exp(-4.0 * 1e-3 * 100e-9 / 2e-6)), rel=0.02)
+
+
+def control_trace(moves, stop=5e-9, step=1e-12):
+    """vctrl at 0.35 V with a step of each (time, volts) in moves"""
+    time = np.arange(0.0, stop, step)
+    control = np.full_like(time, 0.35)
+    for start, size in moves:
+        control = control + size * (time >= start)
+    return time, control
+
+
+@pytest.mark.parametrize("size", [3e-3, -2e-3])
+def test_band_kick_is_the_move_from_the_step(size):
+    print(f"vctrl moves by {size * 1e3:+.0f} mV 0.1 ns after the band step: the kick is {abs(size) * 1e3:.0f} mV")
+    time, control = control_trace([(glitch.BAND_STEP - 1e-9, 5e-3), (glitch.BAND_STEP + 0.1e-9, size)])
+    assert glitch.band_kick(time, control) == pytest.approx(abs(size), rel=1e-6)
+
+
+def test_band_kick_ignores_moves_outside_its_window():
+    print("a 1 mV kick in the window beside 5 mV moves before the step and after the switch back: 1 mV")
+    time, control = control_trace([(glitch.BAND_STEP - 0.5e-9, 5e-3), (glitch.BAND_STEP + 0.2e-9, -1e-3),
+                                   (glitch.TO_REFERENCE + 0.1e-9, 5e-3)])
+    assert glitch.band_kick(time, control) == pytest.approx(1e-3, rel=1e-6)
+
+
+@pytest.mark.parametrize("bad", ["nan", "late", "short"])
+def test_band_kick_refuses_bad_input(bad):
+    print(f"garbled vctrl ({bad}) must raise")
+    time, control = control_trace([])
+    if bad == "nan":
+        control[len(control) // 2] = np.nan
+    elif bad == "late":
+        time = time + glitch.BAND_STEP + 1e-12
+    else:
+        time, control = time[time < glitch.BAND_STEP], control[time < glitch.BAND_STEP]
+    with pytest.raises(measure.MeasurementError):
+        glitch.band_kick(time, control)

@@ -301,3 +301,18 @@ class LineOutput:
     def flush(self):
         with self.lock:
             self.stream.flush()
+
+
+# The OpenROAD flow buffers every output port of the synthesised controller with the platform's
+# smallest buffer, BUFx2 (the xp cells are on the ASAP7 dont-use list), so a bench drives each
+# switching control input through one, from the bench supply.
+CONTROL_DRIVER = "BUFx2_ASAP7_75t_R"
+
+
+def control_input(net, wave):
+    """Lines that drive net as the controller's port buffer does, with wave at the buffer's input"""
+    return [
+        f"v{net}_port {net}_port vss {wave}",
+        f"x{net}_port vss vdd_drive {net}_port {net} {CONTROL_DRIVER}",
+        f"cw_{net} {net} vss 0.15f",
+    ]

@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from pllbench.common import Context, SimulationError  # noqa: E402
+from pllbench.common import Context, SimulationError, control_input  # noqa: E402
 
 RATIOS = range(12, 19)
 GRID_GHZ = [4.0 + 0.25 * step for step in range(33)]
@@ -111,13 +111,13 @@ def highest_ghz(ctx, ratio):
     return GRID_GHZ[low] if low >= 0 else 0.0
 
 
-def selection_source(name, net, steps, bit):
-    """PWL for one select line, each change a 20 ps ramp"""
+def selection_wave(steps, bit):
+    """PWL for one select line ahead of its port buffer, each change a 20 ps ramp"""
     points = [f"0 {{{steps[0][1][bit]}*vdd}}"]
     for (start, code), (_, previous) in zip(steps[1:], steps[:-1]):
         if code[bit] != previous[bit]:
             points.append(f"{start} {{{previous[bit]}*vdd}} {start + 20e-12} {{{code[bit]}*vdd}}")
-    return f"{name} {net} vss pwl({' '.join(points)})"
+    return f"pwl({' '.join(points)})"
 
 
 def switch_deck(ctx):
@@ -126,14 +126,17 @@ def switch_deck(ctx):
     # since the park clear, it is found only with KLU.
     steps = SWITCH_STEPS
     stop = SWITCH_STOP
+    controls = "\n".join(control_input("rst", "pwl(0 {vdd} 0.5n {vdd} 0.52n 0)")
+                         + control_input("sel1", selection_wave(steps, 0))
+                         + control_input("sel0", selection_wave(steps, 1))
+                         + control_input("force_pll", "0"))
     return f"""
 vdd vdd 0 {{vdd}}
 vdrive vdd_drive 0 {{vdd}}
 vss vss 0 0
-vrst rst vss pwl(0 {{vdd}} 0.5n {{vdd}} 0.52n 0)
-{selection_source("vsel1", "sel1", steps, 0)}
-{selection_source("vsel0", "sel0", steps, 1)}
-vforce force_pll vss 0
+
+* controller outputs through its port buffers
+{controls}
 
 * reference through its receiver, vco as the ring's buffer gives it
 vref ref_source vss pulse(0 {{vdd}} {REFERENCE_DELAY} 30p 30p {REFERENCE_PERIOD / 2 - 30e-12} {REFERENCE_PERIOD})

@@ -12,7 +12,7 @@ sys.path[:0] = [str(Path(__file__).resolve().parents[2]), str(Path(__file__).res
 
 from nowdroop import measure  # noqa: E402
 from pllbench import mismatch, ring, tied  # noqa: E402
-from pllbench.common import SimulationError, slew_cycles  # noqa: E402
+from pllbench.common import SimulationError, control_input, slew_cycles  # noqa: E402
 
 # Three fixed seeds of 15 mV delvtrand, every device its own draw (mismatch.py)
 SEEDS = (1, 2, 3)
@@ -70,10 +70,10 @@ def reference_edges():
 
 def reference_source():
     """The source ahead of the kit inverter, which inverts it, and the receiver, which does not"""
-    return _pwl("vref", "ref_source", 1, [(time, 1 - level) for time, level in reference_edges()])
+    return f"vref ref_source vss {_wave(1, [(time, 1 - level) for time, level in reference_edges()])}"
 
 
-def _pwl(name, net, initial, edges):
+def _wave(initial, edges):
     points = [f"0 {{{initial}*vdd}}"]
     level = initial
     for time, value in edges:
@@ -81,7 +81,11 @@ def _pwl(name, net, initial, edges):
             continue
         points.append(f"{time:.6g} {{{level}*vdd}} {time + EDGE:.6g} {{{value}*vdd}}")
         level = value
-    return f"{name} {net} vss pwl({' '.join(points)})"
+    return f"pwl({' '.join(points)})"
+
+
+def _control(net, initial, edges):
+    return control_input(net, _wave(initial, edges))
 
 
 def flop_presets(vdd):
@@ -97,7 +101,7 @@ def band_sources(band, stepped):
     lines = []
     for bit in range(3):
         first, second = (band >> bit) & 1, (stepped >> bit) & 1
-        lines.append(_pwl(f"vband{bit}", f"band{bit}", first, [(BAND_STEP, second), (BAND_BACK, first)]))
+        lines += _control(f"band{bit}", first, [(BAND_STEP, second), (BAND_BACK, first)])
     return lines
 
 
@@ -105,6 +109,37 @@ def stepped_band(band):
     """The neighbouring band that flips the most band bits at once"""
     options = [neighbour for neighbour in (band - 1, band + 1) if 0 <= neighbour <= 7]
     return max(options, key=lambda neighbour: bin(band ^ neighbour).count("1"))
+
+
+def control_node(vctrl, vdd):
+    """Filter and merged modulator on vctrl, every unit at code 0 with its strong driver on, and no pump.
+
+    The modulator's 5.4 pF sits on vctrl in lock beside the filter's 0.2 pF, so it is kept, to avoid
+    overstating the band step's kick by about 28 times. Both are nominal, outside the mismatch sample.
+    """
+    codes = " ".join(["code"] * UNITS)
+    return [
+        "vprecharge precharge vss 0",
+        "vcode code vss 0",
+        "vslew slew vss 0",
+        "vhold hold vss 0",
+        "xfilter vctrl precharge vdd vss filter",
+        f"xmod vctrl {codes} slew hold vdd vss {tied.TIED}",
+
+        # The operating point failed at seeds 2 and 3 at tt (singular at the plate) until the
+        # idle unit's latch and plate were preset with vctrl.
+        f".ic v(vctrl)={vctrl:.6g} v(xfilter.top)={vctrl:.6g} v(xmod.plate0)=0 v(xmod.xunit0.state)=0 "
+        f"v(xmod.xunit0.stateb)={vdd:g}",
+    ]
+
+
+def band_kick(time, control):
+    """Largest move of vctrl from its value at the band step until the switch back to the reference"""
+    inside = (time >= BAND_STEP) & (time <= TO_REFERENCE)
+    if inside.sum() < 2 or time[0] > BAND_STEP or not np.all(np.isfinite(control)):
+        raise measure.MeasurementError("no finite vctrl trace over the band step")
+    before = float(np.interp(BAND_STEP, time, control))
+    return float(np.abs(control[inside] - before).max())
 
 
 def switch_deck(ctx, seed, band, vctrl, max_step):
@@ -126,13 +161,17 @@ def switch_deck(ctx, seed, band, vctrl, max_step):
         "vdd vdd 0 {vdd}",
         "vss vss 0 0",
         "vdrive vdd_drive 0 {vdd}",
-        f"vctrl vctrl vss {vctrl:.6g}",
-        _pwl("vdivider_rst", "divider_rst", 1, [(0.2e-9, 0)]),
         *[f"vn{bit} n{bit} vss {{{level}*vdd}}" for bit, level in enumerate(ratio_bits)],
+        "",
+        "* controller outputs through its port buffers",
+        *_control("divider_rst", 1, [(0.2e-9, 0)]),
         *band_sources(band, stepped_band(band)),
-        _pwl("vsel0", "sel0", 1, [(TO_VCO, 0), (TO_REFERENCE, 1), (PARK, 0), (LEAVE_PARK, 1)]),
-        _pwl("vsel1", "sel1", 0, [(TO_VCO, 1), (TO_REFERENCE, 0)]),
-        _pwl("vforce", "force_pll", 0, [(FORCE, 1)]),
+        *_control("sel0", 1, [(TO_VCO, 0), (TO_REFERENCE, 1), (PARK, 0), (LEAVE_PARK, 1)]),
+        *_control("sel1", 0, [(TO_VCO, 1), (TO_REFERENCE, 0)]),
+        *_control("force_pll", 0, [(FORCE, 1)]),
+        "",
+        "* control node held by the filter and the idle modulator, preset to the lock voltage",
+        *control_node(vctrl, vdd),
         "",
         "* reference from a kit inverter into its receiver",
         reference_source(),
@@ -151,7 +190,7 @@ def switch_deck(ctx, seed, band, vctrl, max_step):
         ".options method=trap itl1=2000 itl6=500",
         ".control",
         f"tran 1p {STOP:g} 0 {max_step}",
-        f"wrdata glitch_switch_{seed}.dat v(out) v(vco) v(ref) v(fb)",
+        f"wrdata glitch_switch_{seed}.dat v(out) v(vco) v(ref) v(fb) v(vctrl)",
         ".endc",
     ]
     return "\n".join(lines), offsets
@@ -189,7 +228,7 @@ def switch_run(ctx, seed, band, vctrl):
             failure = error
     else:
         raise failure
-    data = ctx.table(f"glitch_switch_{seed}.dat", ["out", "vco", "ref", "fb"])
+    data = ctx.table(f"glitch_switch_{seed}.dat", ["out", "vco", "ref", "fb", "vctrl"])
     time = data["time"]
     try:
         vco_edges = measure.crossings(time, data["vco"], ctx.vdd / 2)
@@ -199,10 +238,11 @@ def switch_run(ctx, seed, band, vctrl):
         vco_period = float(np.median(np.diff(vco_edges)))
         shortest = min(vco_period, REFERENCE_PERIOD)
         pulse = measure.min_pulse_pct(time, data["out"], ctx.vdd / 2, shortest)
+        kick = band_kick(time, data["vctrl"])
     except measure.MeasurementError as error:
         raise SimulationError(f"glitch_switch_{seed}: {error}") from None
     missed = followed(time, data["out"], ctx.vdd, vco_period)
-    return {"pulse_pct": pulse, "vco_ghz": 1e-9 / vco_period, "missed": missed,
+    return {"pulse_pct": pulse, "vco_ghz": 1e-9 / vco_period, "missed": missed, "kick_mv": 1e3 * kick,
             "offset_rms_mv": 1e3 * float(np.sqrt(np.mean(offsets ** 2))), "devices": len(offsets)}
 
 
@@ -213,8 +253,8 @@ def measure_switch(ctx, band, vctrl, seeds=SEEDS):
     figures = {}
     for seed, result in results.items():
         print(f"# seed {seed}: {result['devices']} devices, offsets {result['offset_rms_mv']:.1f} mV rms, "
-              f"vco {result['vco_ghz']:.3f} GHz, shortest pulse {result['pulse_pct']:.1f}% of the shorter period",
-              flush=True)
+              f"vco {result['vco_ghz']:.3f} GHz, shortest pulse {result['pulse_pct']:.1f}% of the shorter period, "
+              f"band step moves vctrl by {result['kick_mv']:.3f} mV", flush=True)
         for missed in result["missed"]:
             print(f"# seed {seed}: out did not follow the selection: {missed}", flush=True)
         figures[f"min_pulse_pct_seed{seed}"] = result["pulse_pct"]
@@ -225,6 +265,7 @@ def measure_switch(ctx, band, vctrl, seeds=SEEDS):
     worst = min(result["pulse_pct"] for result in results.values())
     figures["min_pulse_pct"] = 0.0 if failed else worst
     figures["selection_missed_seeds"] = float(len(failed))
+    figures["band_kick_max_mv"] = max(result["kick_mv"] for result in results.values())
     return figures
 
 
@@ -246,12 +287,12 @@ def walk_deck(ctx, direction, vctrl, max_step):
     # unit 0 moves and the other fourteen, merged into one, hold code 0
     codes = ["code_step"] + ["0"] * (UNITS - 1)
     first = 0 if direction == "up" else 1
-    step = _pwl("vcode", "code_step", first, [(code_edge, 1 - first)])
     lines = [
         "vdd vdd 0 {vdd}",
         "vss vss 0 0",
-        step,
-        _pwl("vslew", "slew", 0, [(SLEW_RISE, 1), (slew_fall, 0)]),
+        "vdrive vdd_drive 0 {vdd}",
+        *_control("code_step", first, [(code_edge, 1 - first)]),
+        *_control("slew", 0, [(SLEW_RISE, 1), (slew_fall, 0)]),
         "vhold hold vss 0",
         "vprecharge precharge vss 0",
         "xfilter vctrl precharge vdd vss filter",
@@ -361,8 +402,9 @@ def direct_deck(ctx, band, vctrl):
     lines = [
         "vdd vdd 0 {vdd}",
         "vss vss 0 0",
-        _pwl("vcode", "code_step", 0, [(code_edge, 1)]),
-        _pwl("vslew", "slew", 0, [(SLEW_RISE, 1)]),
+        "vdrive vdd_drive 0 {vdd}",
+        *_control("code_step", 0, [(code_edge, 1)]),
+        *_control("slew", 0, [(SLEW_RISE, 1)]),
         "vhold hold vss 0",
         "vprecharge precharge vss 0",
         *[f"vband{bit} band{bit} vss {{{(band >> bit) & 1}*vdd}}" for bit in range(3)],
