@@ -316,3 +316,8 @@ Modulator: crossings beyond slew at the corner crossings
 
 On the rvt pull-up stack and 3 us of slew, the crossing deck settled in 4.02 us at ss, 0 C with passives +20% and took longer at ss with passives -20%, and at ff, 105 C and 0.665 V a plate rose in 0.95 us. With the sram pull-up stack and 5 us of slew (entry above) the modulator works at every crossing. Shown by ``make crossings`` on 6c3878c (before) and 5690f56 (after).
 
+
+Glitch bench: no operating point with the control node on its own passives
+--------------------------------------------------------------------------
+
+When the switch runs first held vctrl with the filter and the merged modulator in place of an ideal source, with every control input behind a kit buffer, seeds 2 and 3 found no operating point at tt (singular matrix at the modulator's plate, after gmin and source stepping), while seed 1 ran. The deck now presets the idle unit's plate to ground and its code latch to code 0 together with vctrl, and all three seeds converge. Shown by a ``signoff sim`` run of the glitch bench at tt on the change before the preset, and by operating-point runs of the three seeds' decks by hand with and without it.

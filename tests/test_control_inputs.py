@@ -81,6 +81,14 @@ def test_modulator_steps_drive_code_and_slew_through_buffers(ctx):
         assert "vdd_drive" in drivers(deck)
 
 
+def test_direct_check_drives_code_and_slew_through_buffers(ctx):
+    print("the direct check's up step: code and slew from 0, each behind a BUFx2")
+    deck = glitch.direct_deck(ctx, 7, 0.36)
+    assert_buffered(deck, "code_step", 0)
+    assert_buffered(deck, "slew", 0)
+    assert "vdd_drive" in drivers(deck)
+
+
 def test_clock_switch_deck_drives_every_control_through_a_buffer(ctx):
     print("the block bench's clock switch deck: rst high, sel 01 on the reference, force_pll low, each behind a BUFx2")
     deck = divider.switch_deck(ctx)

@@ -126,8 +126,8 @@ def control_node(vctrl, vdd):
         "xfilter vctrl precharge vdd vss filter",
         f"xmod vctrl {codes} slew hold vdd vss {tied.TIED}",
 
-        # The operating point failed at seeds 2 and 3 at tt (singular at the plate) until the
-        # idle unit's latch and plate were preset with vctrl.
+        # The idle unit's latch and plate are preset with vctrl, because without them the
+        # operating point failed at seeds 2 and 3 at tt (singular matrix at the plate).
         f".ic v(vctrl)={vctrl:.6g} v(xfilter.top)={vctrl:.6g} v(xmod.plate0)=0 v(xmod.xunit0.state)=0 "
         f"v(xmod.xunit0.stateb)={vdd:g}",
     ]
