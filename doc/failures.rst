@@ -317,7 +317,7 @@ Modulator: crossings beyond slew at the corner crossings
 On the rvt pull-up stack and 3 us of slew, the crossing deck settled in 4.02 us at ss, 0 C with passives +20% and took longer at ss with passives -20%, and at ff, 105 C and 0.665 V a plate rose in 0.95 us. With the sram pull-up stack and 5 us of slew (entry above) the modulator works at every crossing. Shown by ``make crossings`` on 6c3878c (before) and 5690f56 (after).
 
 
-Glitch bench: no operating point with the control node on its own passives
---------------------------------------------------------------------------
+Glitch bench: no operating point with the modulator on the control node
+------------------------------------------------------------------------
 
-When the switch runs first held vctrl with the filter and the merged modulator in place of an ideal source, with every control input behind a kit buffer, seeds 2 and 3 found no operating point at tt (singular matrix at the modulator's plate, after gmin and source stepping), while seed 1 ran. The deck now presets the idle unit's plate to ground and its code latch to code 0 together with vctrl, and all three seeds converge. Shown by a ``signoff sim`` run of the glitch bench at tt on the change before the preset, and by operating-point runs of the three seeds' decks by hand with and without it.
+When the switch runs first held vctrl with the filter and the merged modulator at code 0 in place of an ideal source, with every control input behind a kit buffer, seeds 2 and 3 found no operating point at tt (singular matrix at the modulator's plate, after gmin and source stepping), while seed 1 ran. Presetting the idle unit's plate and code latch together with vctrl let all three seeds converge. The modulator then cost a tenth of each switch run's CPU and cut the band step's kick on vctrl only from 11 to 2.5 uV at tt (largest over the seeds), so the runs now hold vctrl on the filter alone, which converges at every seed at tt and ss. Shown by a ``signoff sim`` run of the glitch bench at tt on the change before the preset, and by operating-point and switch runs of the seeds' decks by hand.

@@ -60,15 +60,14 @@ def cells(ctx):
 
 def test_switch_run_drives_every_control_through_a_buffer(cells):
     print("band 3 steps to 4: sel0, sel1, force_pll, three band bits and the divider's reset each behind a "
-          "BUFx2 at their start levels, vctrl on the filter and the idle modulator")
+          "BUFx2 at their start levels, vctrl on the filter preset to the lock voltage")
     deck, _ = glitch.switch_deck(cells, 1, 3, 0.352, "2p")
     starts = {"sel0": 1, "sel1": 0, "force_pll": 0, "divider_rst": 1, "band0": 1, "band1": 1, "band2": 0}
     for net, level in starts.items():
         assert_buffered(deck, net, level)
     assert "vctrl" not in drivers(deck)
     assert re.search(r"(?m)^xfilter vctrl precharge vdd vss filter$", deck)
-    assert re.search(rf"(?m)^xmod vctrl( code){{15}} slew hold vdd vss modulator_tied$", deck)
-    assert ".ic v(vctrl)=0.352 v(xfilter.top)=0.352 v(xmod.plate0)=0 " in deck
+    assert re.search(r"(?m)^\.ic v\(vctrl\)=0\.352 v\(xfilter\.top\)=0\.352$", deck)
     assert "v(vctrl)" in deck.split("wrdata")[1]
 
 

@@ -111,25 +111,16 @@ def stepped_band(band):
     return max(options, key=lambda neighbour: bin(band ^ neighbour).count("1"))
 
 
-def control_node(vctrl, vdd):
-    """Filter and merged modulator on vctrl, every unit at code 0 with its strong driver on, and no pump.
+def control_node(vctrl):
+    """The filter on vctrl, preset to the lock voltage, with no pump.
 
-    The modulator's 5.4 pF sits on vctrl in lock beside the filter's 0.2 pF, so it is kept, to avoid
-    overstating the band step's kick by about 28 times. Both are nominal, outside the mismatch sample.
+    The modulator's 5.4 pF is left off vctrl. That raises the band step's kick from 2.5 to 11 uV at
+    tt (largest over the seeds) and saves about a tenth of each run's CPU.
     """
-    codes = " ".join(["code"] * UNITS)
     return [
         "vprecharge precharge vss 0",
-        "vcode code vss 0",
-        "vslew slew vss 0",
-        "vhold hold vss 0",
         "xfilter vctrl precharge vdd vss filter",
-        f"xmod vctrl {codes} slew hold vdd vss {tied.TIED}",
-
-        # The idle unit's latch and plate are preset with vctrl, because without them the
-        # operating point failed at seeds 2 and 3 at tt (singular matrix at the plate).
-        f".ic v(vctrl)={vctrl:.6g} v(xfilter.top)={vctrl:.6g} v(xmod.plate0)=0 v(xmod.xunit0.state)=0 "
-        f"v(xmod.xunit0.stateb)={vdd:g}",
+        f".ic v(vctrl)={vctrl:.6g} v(xfilter.top)={vctrl:.6g}",
     ]
 
 
@@ -170,8 +161,8 @@ def switch_deck(ctx, seed, band, vctrl, max_step):
         *_control("sel1", 0, [(TO_VCO, 1), (TO_REFERENCE, 0)]),
         *_control("force_pll", 0, [(FORCE, 1)]),
         "",
-        "* control node held by the filter and the idle modulator, preset to the lock voltage",
-        *control_node(vctrl, vdd),
+        "* control node on the filter alone",
+        *control_node(vctrl),
         "",
         "* reference from a kit inverter into its receiver",
         reference_source(),
