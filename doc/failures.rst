@@ -326,3 +326,8 @@ Spur deck: the start kick in the measured cycles
 ------------------------------------------------
 
 The first spur runs at tt started the control node from the op run's presets under uic, without the loop decks' start clamp. vco_bias's input device kicked vctrl at the first step, and the 0.1 mV left between vctrl and the top of C1 relaxed through R (about 5.4 ns) across the measured cycles. That put 0.79 uV at 250 MHz, against 1.01 uV with the clamp (-91.1 against -88.9 dBc). The deck now holds vctrl through the 1 ns start clamp and places the first edge 0.5 ns after it, which leaves about 1 uV between vctrl and C1 at the first measured cycle. A 10 ps maximum step in place of 2 ps stopped with "timestep too small" at the first reference edge, and so did reltol 1e-4 with vntol 1e-8, abstol 1e-14 and chgtol 1e-17. reltol 1e-4 with vntol 1e-7 gave the default tolerances' ripple to 0.1% (unclamped run). Shown by hand runs of ``benches/pllbench/spur.py`` at tt.
+
+Glitch bench: no operating point with the modulator on the control node
+------------------------------------------------------------------------
+
+When the switch runs first held vctrl with the filter and the merged modulator at code 0 in place of an ideal source, with every control input behind a kit buffer, seeds 2 and 3 found no operating point at tt (singular matrix at the modulator's plate, after gmin and source stepping), while seed 1 ran. Presetting the idle unit's plate and code latch together with vctrl let all three seeds converge. The modulator then cost a tenth of each switch run's CPU and cut the band step's kick on vctrl only from 11 to 2.5 uV at tt (largest over the seeds), so the runs now hold vctrl on the filter alone, which converges at every seed at tt and ss. Shown by a ``signoff sim`` run of the glitch bench at tt on the change before the preset, and by operating-point and switch runs of the seeds' decks by hand.
