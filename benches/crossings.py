@@ -10,15 +10,19 @@ import shutil
 import subprocess
 import sys
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 sys.path[:0] = [str(Path(__file__).resolve().parents[1]), str(Path(__file__).resolve().parent)]
 
-from pllbench import divider, noise, pfd, pump, ring, sensitivity  # noqa: E402
+from pllbench import divider, model_rows, noise, pfd, pump, ring, sensitivity  # noqa: E402
 from pllbench.common import ROOT, Context, LineOutput, SimulationError, slew_cycles  # noqa: E402
+from nowdroop import cases  # noqa: E402
+from nowdroop.controller import constants  # noqa: E402
 from nowdroop.measure import MeasurementError, band_overlap_pct  # noqa: E402
+from nowdroop.plant import ModelError  # noqa: E402
 
 SCRIPT = "benches/crossings.py"
 SOURCE = "schematic"
@@ -84,6 +88,14 @@ BUDGETS = {
         ("modulator_cross_max_us", "max", slew_cycles() * 4e-3, "plate settles within the slew time"),
         ("modulator_drive_ohm", "max", 200.0, "settled driver below 200 ohm"),
     ],
+    "model": [
+        ("holdover_drift_pct", "max", 1.0, "holdover at most 1%"),
+        ("model_supply_step_hold_periods", "max", 1.0, "5% supply step: no hold longer than one reference period"),
+        ("model_supply_step_slips", "max", 0.0, "5% supply step: no slipped cycle"),
+        ("model_step70_hold_periods", "max", 1.0, "0.07 V supply step: no hold longer than one reference period"),
+        ("model_step70_slips", "max", 0.0, "0.07 V supply step: no slipped cycle"),
+        ("jitter_rms_ps", "max", 4.0, "jitter at most 4 ps (model estimate)"),
+    ],
 }
 
 # what each block's run is, for the record
@@ -95,8 +107,18 @@ RUNS = {
     "divider": "divider.highest_ghz at every ratio from 12 to 18, against the ring's band 7 at vctrl = vdd",
     "clock_switch": "divider.switch_min_pulse: ref through ref_buffer, then vco, ref and parked",
     "modulator": "sensitivity.measure_modulator: the crossing deck with 15 units, then the drive deck",
+    "model": "lock run near the band ends' 4.0 GHz point (K, S0 and the lock voltage), noise.measure at the lock "
+             "voltage, then the phase-domain model: holdover, the 5% supply step at code 15, the 0.07 V step at code 15 "
+             "with stand-down, and jitter",
 }
 BLOCKS = list(RUNS)
+
+# blocks whose figures another block takes
+NEEDS = {"ring": ["pump"], "vco_bias": ["ring"], "divider": ["ring"], "model": ["pump", "pfd", "ring"]}
+
+# figures of the other blocks that the model block takes
+MODEL_INPUTS = ("pump_up_ua", "pump_dn_ua", "pump_ret_ua", "pump_leak_na", "filter_leak_na", "pfd_reset_ps",
+                "guard_hold_ns", "guard_pumped_ns", "guard_late_ns", "guard_ret_ns", "band_4p0", "vctrl_lock_4p0")
 
 TARGET_HZ = 4.0e9
 
@@ -183,6 +205,61 @@ def ring_figures(low, high, ends, fastest_hz):
     return figures
 
 
+def with_needs(blocks):
+    """The named blocks and every block that they take figures from, in run order"""
+    unknown = [block for block in blocks if block not in RUNS]
+    if unknown:
+        raise CrossingError(f"no block {', '.join(unknown)}; choose from {', '.join(BLOCKS)}")
+    chosen = set()
+    waiting = list(blocks)
+    while waiting:
+        block = waiting.pop()
+        if block not in chosen:
+            chosen.add(block)
+            waiting += NEEDS.get(block, [])
+    return [block for block in BLOCKS if block in chosen]
+
+
+def lock_points(band, voltage):
+    """Points of the lock run: vctrl a step either side, and the supply a step either side"""
+    return [(band, voltage - ring.GAIN_STEP, 1.0), (band, voltage, 1.0), (band, voltage + ring.GAIN_STEP, 1.0),
+            (band, voltage, 1 - ring.SUPPLY_STEP), (band, voltage, 1 + ring.SUPPLY_STEP)]
+
+
+def lock_figures(band, voltage, frequencies):
+    """K, S0 and the 4.0 GHz lock voltage from the lock run, taken as the block bench's ring run takes them.
+
+    frequencies maps each of lock_points(band, voltage) to the ring's frequency (Hz)."""
+    points = lock_points(band, voltage)
+    missing = [point for point in points if point not in frequencies]
+    if missing:
+        raise CrossingError(f"the lock run gave no frequency at {missing}")
+    below, at, above, low_supply, high_supply = (float(frequencies[point]) for point in points)
+    if not all(math.isfinite(value) and value > 0 for value in (below, at, above, low_supply, high_supply)):
+        raise CrossingError("a frequency of the lock run is not a positive number")
+    gain = math.log(above / below) / (2 * ring.GAIN_STEP)
+    if not gain > 0:
+        raise CrossingError(f"band {band}: frequency does not rise with vctrl near {voltage:.3f} V")
+    return {"band_4p0": band, "vctrl_lock_4p0": voltage + math.log(TARGET_HZ / at) / gain, "k_per_v_4p0": gain,
+            "s0_pct_4p0": -(1 / high_supply - 1 / low_supply) * at / (2 * ring.SUPPLY_STEP)}
+
+
+def model_cases(ctx, figures):
+    """Holdover, the two supply steps at code 15 and jitter, from one crossing's figures"""
+    table = constants()["IcodeTable"]
+    found = model_rows.holdover(ctx, figures)
+    coded = model_rows.lock_plant(ctx, figures, table).replace(code=15, s0=figures["s0_pct_4p0"] / 100)
+    for name, step, stand_down in (("supply_step", model_rows.SUPPLY_STEP_SHARE * ctx.vdd, False),
+                                   ("step70", model_rows.STANDDOWN_STEP_V, True)):
+        result = cases.supply_step(coded, model_rows.guard_of(figures, stand_down), step)
+        model_rows.say(f"{step * 1e3:.1f} mV supply step at code 15, guard {'with' if stand_down else 'without'} "
+                       f"stand-down: phase error peaks at {result['error_ps']:.0f} ps, {result['holds']} holds, longest "
+                       f"{result['hold_periods']:.3f} reference periods, {result['slips']} slipped cycles")
+        found |= {f"model_{name}_error_ps": result["error_ps"], f"model_{name}_holds": result["holds"],
+                  f"model_{name}_hold_periods": result["hold_periods"], f"model_{name}_slips": result["slips"]}
+    return found | model_rows.jitter_row(ctx, figures, table)
+
+
 def headroom_pct(divider_ghz, ring_ghz):
     """How far the divider's highest input frequency lies above the ring's, in percent"""
     if not (math.isfinite(divider_ghz) and divider_ghz >= 0):
@@ -228,6 +305,7 @@ class Record:
         self.figures = {}
         self.cpu = 0.0
         self.attempts = []
+        self.made = {}
 
     def judge(self, figures):
         self.figures |= figures
@@ -269,7 +347,7 @@ def run_block(record, ctx, work):
     record.watch(ctx)
     try:
         work(record, ctx)
-    except (SimulationError, MeasurementError, CrossingError) as error:
+    except (SimulationError, MeasurementError, CrossingError, ModelError) as error:
         record.failed(error)
     record.cpu = ctx.cpu_since(0)
     verdict = "measured, judged once the ring has run" if record.verdict == "not run" else record.verdict
@@ -328,52 +406,82 @@ def modulator_work(record, ctx):
     record.judge(sensitivity.measure_modulator(ctx))
 
 
-def run_crossing(crossing, folder):
-    """Every block at one crossing; returns the records in block order"""
-    records = {block: Record(block) for block in BLOCKS}
+def model_work(record, ctx, found):
+    """The lock run, every noise source at the lock voltage it gives, then the model cases"""
+    band, voltage = int(found["band_4p0"]), found["vctrl_lock_4p0"]
+    points = ring._run(ctx, [lock_points(band, voltage)], "lock")
+    lock = lock_figures(band, voltage, {point: value["frequency"] for point, value in points.items()})
+    record.figures = dict(lock)
+    print(f"# crossing {ctx.dir.parent.name}: band {band} meets 4.0 GHz at {lock['vctrl_lock_4p0']:.4f} V "
+          f"({voltage:.4f} V from the band ends), K {lock['k_per_v_4p0']:.3f} /V, S0 {lock['s0_pct_4p0']:+.3f} %/%",
+          flush=True)
+
+    sources = noise.measure(ctx, band, lock["vctrl_lock_4p0"])
+    record.figures |= sources
+    record.judge(model_cases(ctx, found | lock | sources))
+
+
+def run_crossing(crossing, folder, blocks=None):
+    """The chosen blocks (every one by default) and those they need at one crossing; records in block order"""
+    records = {block: Record(block) for block in with_needs(blocks or BLOCKS)}
 
     def context(block):
         return Context.by_hand(crossing.corner, Path(folder) / crossing.name / block, temp=crossing.temp,
                                vdd=crossing.vdd, params=crossing.params)
 
     print(f"# crossing {crossing.name} ({crossing.about}): {crossing.corner} transistors, {crossing.temp:g} C, "
-          f"{crossing.vdd} V, passives x{crossing.passives}", flush=True)
+          f"{crossing.vdd} V, passives x{crossing.passives}; blocks {', '.join(records)}", flush=True)
 
     # The PFD, divider, switch and modulator need nothing from the others, so they run beside the
     # pump, ring and vco_bias chain.
+    ring_found = {}
     with ThreadPoolExecutor(max_workers=4) as pool:
         side = [pool.submit(run_block, records[block], context(block), work)
                 for block, work in (("pfd", pfd_work), ("divider", divider_work), ("clock_switch", switch_work),
-                                    ("modulator", modulator_work))]
+                                    ("modulator", modulator_work)) if block in records]
 
         # chain the ring on the pump's window
-        run_block(records["pump"], context("pump"), pump_work)
-        window = (pump.LOCK_LOW, pump.LOCK_HIGH)
-        figures = records["pump"].figures
-        if "pump_window_low_v" in figures and figures["pump_window_high_v"] > figures["pump_window_low_v"]:
-            window = (figures["pump_window_low_v"], figures["pump_window_high_v"])
-        else:
-            records["ring"].note = "no pump window was measured, so the ring ran over 0.20 to 0.50 V"
-        run_block(records["ring"], context("ring"), lambda record, ctx: ring_work(record, ctx, window))
+        if "pump" in records:
+            run_block(records["pump"], context("pump"), pump_work)
+        if "ring" in records:
+            window = (pump.LOCK_LOW, pump.LOCK_HIGH)
+            figures = records["pump"].figures
+            if "pump_window_low_v" in figures and figures["pump_window_high_v"] > figures["pump_window_low_v"]:
+                window = (figures["pump_window_low_v"], figures["pump_window_high_v"])
+            else:
+                records["ring"].note = "no pump window was measured, so the ring ran over 0.20 to 0.50 V"
+            run_block(records["ring"], context("ring"), lambda record, ctx: ring_work(record, ctx, window))
+            ring_found = records["ring"].figures
 
         # take vco_bias to the lock point that the band ends give
-        ring_figures_found = records["ring"].figures
-        if "vctrl_lock_4p0" in ring_figures_found:
-            lock = (int(ring_figures_found["band_4p0"]), ring_figures_found["vctrl_lock_4p0"])
-            run_block(records["vco_bias"], context("vco_bias"), lambda record, ctx: vco_bias_work(record, ctx, lock))
-        else:
-            records["vco_bias"].note = "no band reached 4.0 GHz in the ring run, so vco_bias had no lock point"
+        if "vco_bias" in records:
+            if "vctrl_lock_4p0" in ring_found:
+                lock = (int(ring_found["band_4p0"]), ring_found["vctrl_lock_4p0"])
+                run_block(records["vco_bias"], context("vco_bias"), lambda record, ctx: vco_bias_work(record, ctx, lock))
+            else:
+                records["vco_bias"].note = "no band reached 4.0 GHz in the ring run, so vco_bias had no lock point"
 
         for job in side:
             job.result()
 
+    # run the model on what the pump, guard and ring gave
+    if "model" in records:
+        found = {}
+        for block in ("pump", "pfd", "ring"):
+            found |= records[block].figures
+        missing = [name for name in MODEL_INPUTS if name not in found]
+        if missing:
+            records["model"].note = f"the blocks it takes figures from gave no {', '.join(missing)}"
+        else:
+            run_block(records["model"], context("model"), lambda record, ctx: model_work(record, ctx, found))
+
     # judge the divider against the ring's top frequency
-    divided = records["divider"]
-    if divided.verdict == "not run" and "divider_fmax_ghz" in divided.figures:
-        if "ring_fmax_ghz" in ring_figures_found:
-            divided.judge({"ring_fmax_ghz": ring_figures_found["ring_fmax_ghz"],
+    divided = records.get("divider")
+    if divided and divided.verdict == "not run" and "divider_fmax_ghz" in divided.figures:
+        if "ring_fmax_ghz" in ring_found:
+            divided.judge({"ring_fmax_ghz": ring_found["ring_fmax_ghz"],
                            "divider_headroom_pct": headroom_pct(divided.figures["divider_fmax_ghz"],
-                                                                ring_figures_found["ring_fmax_ghz"])})
+                                                                ring_found["ring_fmax_ghz"])})
         else:
             divided.verdict = "not judged"
             divided.note = "the ring run gave no top frequency to judge the headroom against"
@@ -402,20 +510,59 @@ def toml_value(value):
     return f"{value:.6g}" if math.isfinite(value) else json.dumps(str(value))
 
 
-def results_text(identity, crossings, done, cpu, wall):
-    """The results file: the run, then every crossing with its blocks, verdicts and figures"""
-    lines = [f"# Generated by `make crossings` ({SCRIPT}); every figure is {SOURCE}, from the run below.", "",
+def earlier_records(text):
+    """Every block of an earlier results file by crossing, each with the commit and date of its run"""
+    try:
+        record = tomllib.loads(text)
+        run = record["run"]
+        found = {}
+        for crossing in record["crossing"]:
+            blocks = {}
+            for entry in crossing["block"]:
+                kept = Record(entry["name"])
+                kept.ran, kept.verdict, kept.note = str(entry["ran"]), str(entry["verdict"]), str(entry["note"])
+                kept.misses = [str(miss) for miss in entry["misses"]]
+                kept.cpu = float(entry["cpu_s"])
+                kept.figures = dict(entry["figures"])
+                kept.made = {"commit": str(entry.get("commit", run["commit"])), "date": str(entry.get("date", run["date"]))}
+                blocks[kept.block] = kept
+            found[str(crossing["name"])] = blocks
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise CrossingError(f"the earlier results cannot be read ({type(error).__name__}: {error})") from None
+    if not found or set(found) - set(CROSSINGS):
+        raise CrossingError(f"the earlier results name crossings {', '.join(found) or 'none'}")
+    return found
+
+
+def merged(done, earlier):
+    """This run's blocks, with every other block of the earlier results kept, in crossing and block order"""
+    crossings = [name for name in CROSSINGS if name in done or name in earlier]
+    result = {}
+    for name in crossings:
+        fresh = {record.block: record for record in done.get(name, [])}
+        kept = {block: record for block, record in earlier.get(name, {}).items() if block not in fresh}
+        result[name] = [(fresh | kept)[block] for block in BLOCKS if block in fresh or block in kept]
+    return result
+
+
+def results_text(identity, blocks, done, cpu, wall):
+    """The results file: this run, then every crossing with its blocks, verdicts, figures and the run of each"""
+    lines = [f"# Generated by `make crossings` ({SCRIPT}); every figure is {SOURCE}.",
+             "# A run of chosen blocks keeps every other block of the file; each block names the run that made it.", "",
              "[run]", f"script = {toml_value(SCRIPT)}", f"commit = {toml_value(identity['commit'])}",
              f"tree = {toml_value(identity['tree'])}", f"date = {toml_value(identity['date'])}",
-             f"source = {toml_value(SOURCE)}", f"cpu_s = {cpu:.1f}", f"wall_s = {wall:.1f}"]
-    for crossing in crossings:
-        records = done[crossing.name]
+             f"blocks = {toml_value(blocks)}", f"source = {toml_value(SOURCE)}", f"cpu_s = {cpu:.1f}",
+             f"wall_s = {wall:.1f}"]
+    for name, records in done.items():
+        crossing = CROSSINGS[name]
         lines += ["", "[[crossing]]", f"name = {toml_value(crossing.name)}", f"about = {toml_value(crossing.about)}",
                   f"process = {toml_value(crossing.corner)}", f"temp = {crossing.temp:g}", f"vdd = {crossing.vdd}"]
         lines += [f"{key} = {value}" for key, value in crossing.params.items()]
         lines.append(f"cpu_s = {sum(record.cpu for record in records):.1f}")
         for record in records:
+            made = record.made or identity
             lines += ["", "[[crossing.block]]", f"name = {toml_value(record.block)}", f"ran = {toml_value(record.ran)}",
+                      f"commit = {toml_value(made['commit'])}", f"date = {toml_value(made['date'])}",
                       f"verdict = {toml_value(record.verdict)}", f"misses = {toml_value(record.misses)}",
                       f"note = {toml_value(record.note)}", f"cpu_s = {record.cpu:.1f}", "",
                       "[crossing.block.figures]"]
@@ -427,6 +574,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("crossings", nargs="*", metavar="CROSSING",
                         help=f"any of {', '.join(CROSSINGS)}; every one when none is named")
+    parser.add_argument("--blocks", nargs="+", choices=BLOCKS, metavar="BLOCK",
+                        help=f"any of {', '.join(BLOCKS)}, with the blocks they take figures from; every one by default")
     parser.add_argument("--folder", default="build/crossings")
     parser.add_argument("--results", help="results file, by default results.toml in the folder")
     arguments = parser.parse_args()
@@ -437,6 +586,12 @@ def main():
         parser.error(f"no crossing {', '.join(unknown)}; choose from {', '.join(CROSSINGS)}")
     chosen = [CROSSINGS[name] for name in arguments.crossings] or list(CROSSINGS.values())
     results = Path(arguments.results or Path(arguments.folder) / "results.toml")
+    earlier = {}
+    if arguments.blocks and results.exists():
+        try:
+            earlier = earlier_records(results.read_text())
+        except CrossingError as error:
+            parser.error(f"{results}: {error}")
     identity = run_identity()
     print(f"# crossings {', '.join(crossing.name for crossing in chosen)} on {identity['commit']} "
           f"({identity['tree']}), {identity['date']}", flush=True)
@@ -445,13 +600,14 @@ def main():
     started = time.time()
     done = {}
     for crossing in chosen:
-        done[crossing.name] = run_crossing(crossing, arguments.folder)
+        done[crossing.name] = run_crossing(crossing, arguments.folder, arguments.blocks)
     cpu = sum(record.cpu for records in done.values() for record in records)
     wall = time.time() - started
 
     # write the record and print the verdicts
     results.parent.mkdir(parents=True, exist_ok=True)
-    results.write_text(results_text(identity, chosen, done, cpu, wall))
+    blocks = with_needs(arguments.blocks or BLOCKS)
+    results.write_text(results_text(identity, blocks, merged(done, earlier), cpu, wall))
     print(f"# results in {results}")
     print(f"# {'crossing':<20} {'block':<14} verdict")
     for name, records in done.items():

@@ -27,6 +27,9 @@ NEGLIGIBLE = 0.01
 PUMP_FIT_LOW = 10e3
 PUMP_FIT_HIGH = 100e6
 
+# shunt on every node of the bias deck
+SHUNT_OHM = 1e9
+
 # impulse sensitivity run
 KICKS = 24
 KICK_GAP_CYCLES = 3
@@ -99,8 +102,9 @@ def density_at(white, corner, frequency):
 
 # vco_bias input noise, gain, bandwidth and leakage
 
-def _band_levels(band, level="{vdd}"):
-    return [level if (band >> bit) & 1 else "0" for bit in range(3)]
+def _band_sources(band):
+    """DC sources on band0 to band2; a bit given as a node name would float"""
+    return [f"vband{bit} band{bit} 0 dc {'{vdd}' if (band >> bit) & 1 else 0}" for bit in range(3)]
 
 
 def _bias_deck(ctx, band, vctrl, tag):
@@ -113,9 +117,15 @@ def _bias_deck(ctx, band, vctrl, tag):
         "vsupply vdd 0 {vdd}",
         "vbias_supply vdd_bias 0 {vdd}",
         f"vctrl vctrl 0 dc {vctrl:.6f} ac 1",
+        *_band_sources(band),
         "xbias vctrl vbn vbp vdd_bias 0 vco_bias",
-        f"xring vbn vbp {' '.join(_band_levels(band))} vco vdd 0 ring",
+        "xring vbn vbp band0 band1 band2 vco vdd 0 ring",
         "cload vco 0 {1f*cap_scale}",
+        "",
+        "* The capacitors of a band that is switched out sit behind off switches, and at ss and 0 C",
+        "* their leakage is too small for Newton to settle the ring's DC point. A 1 Gohm shunt on every",
+        "* node lets it converge, and moves vbn and vbp by microvolts.",
+        f".option rshunt={SHUNT_OHM:g}",
         ".control",
         "op",
         "let bias_current = -i(vbias_supply)",
@@ -185,12 +195,12 @@ def measure_bias(ctx, band, vctrl):
 def _ring_pair(ctx, band, vctrl, kicks, stop):
     """Two identical rings on the same time steps, the second with charge kicks into n1"""
     vdd = ctx.vdd
-    lines = [f"vctrl vctrl 0 dc {vctrl:.6f}"]
+    lines = [f"vctrl vctrl 0 dc {vctrl:.6f}", *_band_sources(band)]
     for copy in ("ref", "kick"):
         lines += [
             f"vsupply_{copy} vdd_{copy} 0 {{vdd}}",
             f"xbias_{copy} vctrl vbn_{copy} vbp_{copy} vdd_{copy} 0 vco_bias",
-            f"xring_{copy} vbn_{copy} vbp_{copy} {' '.join(_band_levels(band))} vco_{copy} vdd_{copy} 0 ring",
+            f"xring_{copy} vbn_{copy} vbp_{copy} band0 band1 band2 vco_{copy} vdd_{copy} 0 ring",
             f"cload_{copy} vco_{copy} 0 {{1f*cap_scale}}",
             f"xload_{copy} 0 vdd_{copy} vco_{copy} load_{copy} INVx2_ASAP7_75t_R",
             f"cw_load_{copy} load_{copy} 0 0.15f",
