@@ -46,7 +46,11 @@ Running the crossings
 
    NGSPICE_SLOTS=3 .venv/bin/python benches/crossings.py ss_cold
 
-Its record is then written to ``build/crossings/results.toml``. ``NGSPICE_SLOTS`` sets how many ngspice runs go at once (one a core when it is unset). The decks, logs and waveforms of each block are kept in ``build/crossings/CROSSING/BLOCK``. When a bench repeats a failed run at a finer step, the log of every failed attempt is kept beside it as ``NAME.attemptN.log``.
+Its record is then written to ``build/crossings/results.toml``. To run some blocks only, name them with ``--blocks``. The blocks they take figures from run as well (the ring takes the pump's window, vco_bias and the divider take the ring's figures, and the model block takes the pump's, the guard's and the ring's). A run of chosen blocks that writes into an existing results file keeps every other block of that file, and each block in the file names the commit and date of the run that made it. For example, this reruns the pump, guard, ring, vco_bias and model blocks at every crossing and keeps the divider, clock switch and modulator of the earlier run::
+
+   NGSPICE_SLOTS=2 .venv/bin/python benches/crossings.py --blocks vco_bias model --results doc/crossings_results.toml
+
+``NGSPICE_SLOTS`` sets how many ngspice runs go at once (one a core when it is unset). The decks, logs and waveforms of each block are kept in ``build/crossings/CROSSING/BLOCK``. When a bench repeats a failed run at a finer step, the log of every failed attempt is kept beside it as ``NAME.attemptN.log``.
 
 The script builds each block's corner with ``Context.by_hand`` from the transistor corner of the locked limits, with the temperature, supply and ``res_scale`` and ``cap_scale`` of the crossing in place of the corner's own. Every run calls the existing benches, so the decks are the same as in the block bench.
 
@@ -81,8 +85,20 @@ What runs
    * - modulator
      - ``sensitivity.measure_modulator``: the crossing deck with its fifteen units, then the drive deck
      - plate crossing (10% to 90%) at least 1 us, plate settled (to 2% of the supply from the rail) within the slew time (1,250 reference cycles, 5 us, read from the controller's package), settled driver below 200 ohm
+   * - model
+     - a lock run of the ring near the 4.0 GHz point of the band ends, ``noise.measure`` at the lock voltage it gives, then the phase-domain model on the pump, guard, ring and noise figures of the same crossing
+     - holdover at most 1%, the 5% supply step at code 15 and the 0.07 V supply step at code 15 with the guard's stand-down each with no hold longer than one reference period and no slipped cycle, jitter at most 4 ps (model estimate)
 
-The ring run gives range_low, range_high and band_overlap as the block bench defines them, because those come from the ends of the pump window there too. It skips the block bench's five-point tuning curves and its lock points, so K and S0 are not measured at the crossings. The 4.0 GHz lock point for vco_bias lies on a straight line in log f between the two ends of the band whose lock voltage is nearest the window's centre, which places it within a few millivolts of the block bench's. The divider's grid stops at 12 GHz, so a divider that clears every grid point is given 12 GHz and its headroom is a lower bound. ref_buffer has no run of its own. It is covered by the clock switch run, in which the switch's output must show the reference before and after the vco.
+The ring run gives range_low, range_high and band_overlap as the block bench defines them, because those come from the ends of the pump window there too. It skips the block bench's five-point tuning curves. The 4.0 GHz point for vco_bias lies on a straight line in log f between the two ends of the band whose lock voltage is nearest the window's centre. The tuning curve bends over the window, so this point can lie some tens of millivolts from the true lock voltage.
+
+The model block measures what the block bench's model rows take at the 4.0 GHz lock point. Its lock run simulates the ring in that band with vctrl 20 mV either side of the band ends' point and with the supply 1% either side, which gives K, S0 and the lock voltage as the block bench's ring run does. Every noise source (vco_bias, the ring's impulse sensitivity and device noise, and the pump) is then measured at the lock voltage. The model runs the block bench's cases with these figures:
+
+- holdover, the reference lost in steady lock and at the start of a plate crossing, with the held leakage of the pump and the precharge switch (``model_rows.holdover``, the 1 us fastest crossing),
+- the 5% supply step in lock at code 15, with the guard as it is in lock,
+- the 0.07 V supply step at code 15 (0.665 to 0.735 V) with the guard's stand-down,
+- jitter from 10 kHz to 100 MHz at 4.0 GHz (``model_rows.jitter_row``, an estimate).
+
+The guard's timing in the model is the guard sequence's own at the same crossing, so a t_guard or t_late outside its budget is carried into the cases. The divider's grid stops at 12 GHz, so a divider that clears every grid point is given 12 GHz and its headroom is a lower bound. ref_buffer has no run of its own. It is covered by the clock switch run, in which the switch's output must show the reference before and after the vco.
 
 .. list-table:: Verdicts
    :header-rows: 1
@@ -316,4 +332,4 @@ Note that a held plate of the modulator drifts by 24.4 mV in 1.9 us at ss_small_
 What is not run
 ---------------
 
-The crossings run the block budgets listed above and nothing else. The ring's K and S0 at the lock points, the supply sensitivity at 150 MHz, the noise sources other than vco_bias, the power, the phase-domain model (bandwidth, phase margin, jitter, holdover and cold start), the closed loop and the glitch bench are not run at the crossings.
+The crossings run the block budgets listed above and nothing else. K and S0 at the 3.0 and 4.5 GHz lock points, the supply sensitivity at 150 MHz, the power, the model's bandwidth, phase margin, cold start, reference spur and modulator step, the closed loop and the glitch bench are not run at the crossings.

@@ -316,3 +316,8 @@ Modulator: crossings beyond slew at the corner crossings
 
 On the rvt pull-up stack and 3 us of slew, the crossing deck settled in 4.02 us at ss, 0 C with passives +20% and took longer at ss with passives -20%, and at ff, 105 C and 0.665 V a plate rose in 0.95 us. With the sram pull-up stack and 5 us of slew (entry above) the modulator works at every crossing. Shown by ``make crossings`` on 6c3878c (before) and 5690f56 (after).
 
+
+Noise bench: band bits on a node named {vdd}, and the ring's DC point at ss and 0 C
+-----------------------------------------------------------------------------------
+
+The vco_bias noise deck and the impulse sensitivity deck connected every set band bit of the ring to a node written ``{vdd}``. ngspice takes that as the name of a node and not as the supply, so the set bits floated on gate leakage (band 2 at tt, band 7 at ss). With the bits driven from sources the noise deck still found no operating point at ss, 0 C and 0.665 V, and a nodeset of every ring node at the DC point of one stage with its input tied to its output did not help. The capacitors of the bands that are switched out sit behind off switches, and at 0 C their leakage is too small for Newton to settle the ring's DC point. The transient operating point that ngspice falls back on is no help either, because it ends on a running ring (with 10 ps steps the ring nodes stood anywhere from 0.004 to 0.670 V). The band bits are now driven by DC sources in both decks, and the noise deck puts a 1 Gohm shunt on every node (``rshunt``). The deck then converges by gmin stepping to the true DC point, with every ring node at 0.3264 V at the ss and 0 C crossing. With 10 Gohm it still converges and with 100 Gohm it does not. The old deck also failed at tt in band 2 with vctrl at 0.352 and 0.360 V and converged at 0.345 V. At 0.345 V the fix moves vco_bias's input noise from 1.66125 to 1.66153 nV/rtHz at 1 MHz, its bandwidth from 18.912 to 18.918 GHz and the ring's white phase noise by -1.5% (376.5 to 370.9 rad^2 Hz), with the ring's frequency in the impulse sensitivity run at 3.879 GHz both times. Shown by hand runs of ``noise.measure`` at tt on f569678 and a89ab10 (schematic), hand runs of the deck at ss and 0 C, and the crossings run on a89ab10.

@@ -115,12 +115,13 @@ Cw_ret ret vss 0.15f
 .ends ref_guard
 
 * delay cell, slow to start and fast to clear
-* a gate capacitor discharges through a resistor, and their spreads cancel in part over corners
-* (the resistor is 20% high at ss, where the gate capacitance is about 25% low)
+* A long device that is always on discharges a gate capacitance. Both follow the transistor
+* corner, so the delay holds within about 20% over corners and crossings, and no passive sets it.
+* An ideal resistor here tracked the corners only while the passives moved against the transistors.
 .subckt ref_guard_cell in out vdd vss
 Np c in vdd vdd pmos_lvt l=20n nfin=2 $ restores the cell quickly
-Nn c in m vss nmos_lvt l=20n nfin=2 $ switch, small beside the resistor
-Rd m vss {140k*res_scale} $ with Nc sets the 0.5 ns unit
+Nn c in m vss nmos_lvt l=20n nfin=2 $ switch, small beside the long device
+Nd m vdd vss vss nmos_lvt l=900n nfin=1 $ long and always on, with Nc sets the 0.45 ns unit; gated by in it left the guard deck without an operating point at ss and 0 C
 Nc vss c vss vss nmos_lvt l=150n nfin=10 $ about 3 fF, inverted over the whole ramp
 Nop out c vdd vdd pmos_lvt l=20n nfin=1 $ senses the ramp, minimum load
 Non out c vss vss nmos_lvt l=20n nfin=1 $ senses the ramp, minimum load
