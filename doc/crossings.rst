@@ -121,9 +121,15 @@ A stall, a failed measure and a missing figure are never counted as a pass.
 Results
 -------
 
-Every figure below is from one run of ``make crossings`` (``benches/crossings.py``) on commit 5690f56, started 2026-12-21 08:21 UTC, with ``NGSPICE_SLOTS=6``. All figures are from the schematic (ASAP7 BSIM-CMG models in ngspice, every net with its estimated wire load). The record of the run, with every figure, is ``doc/crossings_results.toml``.
+Every figure below is from the schematic (ASAP7 BSIM-CMG models in ngspice, every net with its estimated wire load), and jitter is a model estimate. The figures come from three runs of ``benches/crossings.py``, and ``doc/crossings_results.toml`` names the run of every block:
 
-.. list-table:: Verdicts (make crossings, commit 5690f56, 2026-12-21, schematic)
+- ``make crossings`` on commit 5690f56, started 2026-12-21 08:21 UTC with ``NGSPICE_SLOTS=6``, for the divider, the clock switch and the modulator,
+- ``--blocks vco_bias model`` on a89ab10, started 2026-12-21 12:42 UTC with ``NGSPICE_SLOTS=2``, for vco_bias, once its noise deck drove the band bits and shunted every node,
+- ``--blocks pfd model`` on 245ada7, started 2026-12-21 13:35 UTC with ``NGSPICE_SLOTS=2``, for the pump, the guard, the ring and the model, once the guard had its new delay cell.
+
+Nothing that the divider, clock switch and modulator simulate changed between these commits, and the pump, ring and vco_bias decks did not change between the last two.
+
+.. list-table:: Verdicts (schematic)
    :header-rows: 1
 
    * - block
@@ -139,15 +145,15 @@ Every figure below is from one run of ``make crossings`` (``benches/crossings.py
    * - pfd, ref_guard
      - works
      - works
-     - misses t_guard and t_late
-     - misses t_guard and t_late
+     - works
+     - works
    * - ring
      - works
      - works
      - works
      - works
    * - vco_bias
-     - stops ngspice (noise deck)
+     - works
      - works
      - works
      - works
@@ -166,166 +172,264 @@ Every figure below is from one run of ``make crossings`` (``benches/crossings.py
      - works
      - works
      - works
+   * - model
+     - misses jitter at most 4 ps (model estimate)
+     - works
+     - works
+     - works
 
-.. list-table:: ss_cold (make crossings, commit 5690f56, 2026-12-21, schematic)
+.. list-table:: ss_cold (schematic)
    :header-rows: 1
-   :widths: 16 14 58 12
+   :widths: 16 14 50 8 12
 
    * - block
      - verdict
      - figures
+     - run
      - ngspice CPU
    * - pump, bias, filter
      - works
      - window 0.14 to 0.59 V, up 29.2 uA, mismatch -0.21%, held leakage -0.016 nA, bias settles in 0.058 us, switch 527 ohm, its leakage -0.027 nA, precharge 0.69 us
-     - 17 s
+     - 245ada7
+     - 24 s
    * - pfd, ref_guard
      - works
-     - +5.15 and -5.15 ps at +5 and -5 ps, gain error 1.1%, reset 64.5 ps, t_guard 0.554 ns, t_late 1.498 ns, returned charge -0.13%
-     - 101 s
+     - +5.15 and -5.15 ps at +5 and -5 ps, gain error 1.1%, reset 64.6 ps, t_guard 0.515 ns, t_late 1.373 ns, returned charge -0.6%
+     - 245ada7
+     - 163 s
    * - ring
      - works
      - range_low 1.604 GHz, range_high 7.485 GHz, band_overlap 99.1%, band 7 at the supply 8.107 GHz, 4.0 GHz in band 7 at 0.387 V
-     - 128 s
+     - 245ada7
+     - 197 s
    * - vco_bias
-     - stops ngspice
-     - leakage 0.015 nA (vco_bias alone). The noise deck found no operating point (timestep too small at node vbp), so noise and bandwidth were not measured.
-     - 62 s
+     - works
+     - leakage 0.015 nA, bandwidth 20.6 GHz, input noise 1.99 nV/rtHz at 1 MHz and 1.58 at 10 MHz
+     - a89ab10
+     - 1 s
    * - divider
      - works
      - every ratio clears the 12 GHz grid top, headroom at least 48.0%
+     - 5690f56
      - 96 s
    * - clock_switch, ref_buffer
      - works
      - shortest high or low time 48.4%
+     - 5690f56
      - 40 s
    * - modulator
      - works
      - crossing 3.00 us up and 3.13 us down, settled 3.86 us up and 4.02 us down, driver 127 ohm, held plate drift -0.1 mV
+     - 5690f56
      - 161 s
+   * - model
+     - misses jitter at most 4 ps (model estimate)
+     - lock at 0.361 V in band 7, K 4.15 /V, S0 +0.18 %/%; holdover 0.332% in steady lock and 0.258% at a plate crossing; 5% step: longest hold 0.094 periods, 0 slipped cycles; 0.07 V step with stand-down: longest hold 0.077 periods, 0 slipped cycles; jitter 4.40 ps (estimate)
+     - 245ada7
+     - 192 s
 
-.. list-table:: ff_hot_low_supply (make crossings, commit 5690f56, 2026-12-21, schematic)
+.. list-table:: ff_hot_low_supply (schematic)
    :header-rows: 1
-   :widths: 16 14 58 12
+   :widths: 16 14 50 8 12
 
    * - block
      - verdict
      - figures
+     - run
      - ngspice CPU
    * - pump, bias, filter
      - works
      - window 0.155 to 0.575 V, up 45.8 uA, mismatch -0.17%, held leakage 0.37 nA, bias settles in 0.014 us, switch 301 ohm, its leakage -0.71 nA, precharge 0.30 us
-     - 16 s
+     - 245ada7
+     - 24 s
    * - pfd, ref_guard
      - works
-     - +5.18 and -5.18 ps at +5 and -5 ps, gain error 1.2%, reset 51.9 ps, t_guard 0.519 ns, t_late 1.447 ns, returned charge 4.3%
-     - 106 s
+     - +5.18 and -5.18 ps at +5 and -5 ps, gain error 1.2%, reset 52.1 ps, t_guard 0.509 ns, t_late 1.420 ns, returned charge +4.4%
+     - 245ada7
+     - 162 s
    * - ring
      - works
      - range_low 2.057 GHz, range_high 8.234 GHz, band_overlap 99.3%, band 7 at the supply 8.998 GHz, 4.0 GHz in band 1 at 0.364 V
-     - 128 s
+     - 245ada7
+     - 197 s
    * - vco_bias
      - works
      - leakage 0.029 nA, bandwidth 20.0 GHz, input noise 1.76 nV/rtHz at 1 MHz and 1.57 at 10 MHz
-     - 9 s
+     - a89ab10
+     - 1 s
    * - divider
      - works
      - every ratio clears the 12 GHz grid top, headroom at least 33.4%
+     - 5690f56
      - 101 s
    * - clock_switch, ref_buffer
      - works
      - shortest high or low time 48.8%
+     - 5690f56
      - 39 s
    * - modulator
      - works
      - crossing 1.15 us up and 1.26 us down, settled 1.55 us up and 1.69 us down, driver 100 ohm, held plate drift -1.4 mV
+     - 5690f56
      - 170 s
+   * - model
+     - works
+     - lock at 0.328 V in band 1, K 3.82 /V, S0 -0.18 %/%; holdover 0.490% in steady lock and 0.442% at a plate crossing; 5% step: longest hold 0.000 periods, 0 slipped cycles; 0.07 V step with stand-down: longest hold 0.028 periods, 0 slipped cycles; jitter 2.60 ps (estimate)
+     - 245ada7
+     - 166 s
 
-.. list-table:: ss_small_passives (make crossings, commit 5690f56, 2026-12-21, schematic)
+.. list-table:: ss_small_passives (schematic)
    :header-rows: 1
-   :widths: 16 14 58 12
+   :widths: 16 14 50 8 12
 
    * - block
      - verdict
      - figures
+     - run
      - ngspice CPU
    * - pump, bias, filter
      - works
      - window 0.165 to 0.565 V, up 42.1 uA, mismatch -0.44%, held leakage 0.47 nA, bias settles in 0.025 us, switch 509 ohm, its leakage -0.46 nA, precharge 0.42 us
-     - 15 s
+     - 245ada7
+     - 19 s
    * - pfd, ref_guard
-     - misses t_guard and t_late
-     - +5.17 and -5.17 ps at +5 and -5 ps, gain error 1.4%, reset 70.9 ps, t_guard 0.395 ns, t_late 1.027 ns, returned charge 4.5%, no fault in the guard sequence
-     - 113 s
+     - works
+     - +5.17 and -5.17 ps at +5 and -5 ps, gain error 1.4%, reset 70.8 ps, t_guard 0.558 ns, t_late 1.515 ns, returned charge +2.8%
+     - 245ada7
+     - 155 s
    * - ring
      - works
      - range_low 1.871 GHz, range_high 6.822 GHz, band_overlap 99.1%, band 7 at the supply 7.602 GHz, 4.0 GHz in band 7 at 0.384 V
-     - 140 s
+     - 245ada7
+     - 167 s
    * - vco_bias
      - works
      - leakage 0.035 nA, bandwidth 16.8 GHz, input noise 2.31 nV/rtHz at 1 MHz and 1.92 at 10 MHz
-     - 11 s
+     - a89ab10
+     - 1 s
    * - divider
      - works
      - every ratio clears the 12 GHz grid top, headroom at least 57.8%
+     - 5690f56
      - 103 s
    * - clock_switch, ref_buffer
      - works
      - shortest high or low time 48.2%
+     - 5690f56
      - 41 s
    * - modulator
      - works
      - crossing 1.20 us up and 1.37 us down, settled 1.60 us up and 1.83 us down, driver 149 ohm, held plate drift 24.4 mV
+     - 5690f56
      - 168 s
+   * - model
+     - works
+     - lock at 0.353 V in band 7, K 3.45 /V, S0 -0.02 %/%; holdover 0.497% in steady lock and 0.454% at a plate crossing; 5% step: longest hold 0.000 periods, 0 slipped cycles; 0.07 V step with stand-down: longest hold 0.004 periods, 0 slipped cycles; jitter 3.00 ps (estimate)
+     - 245ada7
+     - 164 s
 
-.. list-table:: ff_large_passives (make crossings, commit 5690f56, 2026-12-21, schematic)
+.. list-table:: ff_large_passives (schematic)
    :header-rows: 1
-   :widths: 16 14 58 12
+   :widths: 16 14 50 8 12
 
    * - block
      - verdict
      - figures
+     - run
      - ngspice CPU
    * - pump, bias, filter
      - works
      - window 0.14 to 0.66 V, up 34.2 uA, mismatch -0.17%, held leakage -0.031 nA, bias settles in 0.020 us, switch 236 ohm, its leakage -0.052 nA, precharge 0.49 us
-     - 15 s
+     - 245ada7
+     - 20 s
    * - pfd, ref_guard
-     - misses t_guard and t_late
-     - +5.14 and -5.14 ps at +5 and -5 ps, gain error 0.9%, reset 43.2 ps, t_guard 0.782 ns, t_late 2.249 ns, returned charge 1.4%, no fault in the guard sequence
-     - 103 s
+     - works
+     - +5.14 and -5.14 ps at +5 and -5 ps, gain error 0.9%, reset 43.6 ps, t_guard 0.440 ns, t_late 1.217 ns, returned charge +1.6%
+     - 245ada7
+     - 139 s
    * - ring
      - works
-     - range_low 2.053 GHz, range_high 9.954 GHz, band_overlap 99.3%, band 7 at the supply 10.50 GHz, 4.0 GHz in band 0 at 0.375 V
-     - 145 s
+     - range_low 2.052 GHz, range_high 9.954 GHz, band_overlap 99.3%, band 7 at the supply 10.5 GHz, 4.0 GHz in band 0 at 0.375 V
+     - 245ada7
+     - 190 s
    * - vco_bias
      - works
      - leakage 0.013 nA, bandwidth 25.5 GHz, input noise 1.48 nV/rtHz at 1 MHz and 1.26 at 10 MHz
+     - a89ab10
      - 1 s
    * - divider
      - works
      - every ratio clears the 12 GHz grid top, headroom at least 14.3%
+     - 5690f56
      - 105 s
    * - clock_switch, ref_buffer
      - works
      - shortest high or low time 48.9%
+     - 5690f56
      - 36 s
    * - modulator
      - works
      - crossing 2.64 us up and 2.80 us down, settled 3.37 us up and 3.57 us down, driver 81 ohm, held plate drift -0.4 mV
+     - 5690f56
      - 179 s
+   * - model
+     - works
+     - lock at 0.340 V in band 0, K 4.27 /V, S0 -0.17 %/%; holdover 0.294% in steady lock and 0.240% at a plate crossing; 5% step: longest hold 0.140 periods, 0 slipped cycles; 0.07 V step with stand-down: longest hold 0.098 periods, 0 slipped cycles; jitter 2.48 ps (estimate)
+     - 245ada7
+     - 173 s
 
-The run took 2,347 s of ngspice CPU (39.1 minutes) and 11.3 minutes of wall time, 604, 569, 591 and 583 s for the crossings in the order above, on a machine that ran nothing else of the project's.
+
+In the model rows the lock voltage, K and S0 are those of the lock run, and the holdover, supply steps and jitter come from the phase-domain model on the figures of the same crossing. The 4.0 GHz point of the band ends lies 26 to 36 mV above the lock run's lock voltage, so vco_bias's own row is taken some tens of millivolts from lock (1.99 nV/rtHz at 1 MHz at ss_cold against 1.85 at the lock voltage in the model row's noise run).
+
+The run on 245ada7 took 2,150 s of ngspice CPU (35.8 minutes) and 24.8 minutes of wall time, and the run on a89ab10 2,474 s (41.2 minutes) and 31.9 minutes, on a machine shared with other work. The run on 5690f56 took 2,347 s of ngspice CPU (39.1 minutes) and 11.3 minutes of wall time, 604, 569, 591 and 583 s for the crossings in the order above, on a machine that ran nothing else of the project's.
+
+The guard's timing
+~~~~~~~~~~~~~~~~~~
+
+In the run on a89ab10 the guard still had its resistor-timed delay cells. t_guard was 0.395 ns at ss_small_passives and 0.782 ns at ff_large_passives, and t_late 1.027 and 2.249 ns. The supply steps held at every crossing, but the holdover reached 1.008% at ff_large_passives, where 0.764 ns of full pump current passed before hold. The cells are now timed by a long device against the gate capacitance, so no passive sets the delay (design failure "Guard: holdover over 1% at ff with passives +20%").
+
+.. list-table:: Guard and model cases before and after the new delay cell (crossings runs on a89ab10 and 245ada7, schematic and model)
+   :header-rows: 1
+
+   * - crossing
+     - t_guard (ns)
+     - t_late (ns)
+     - returned charge (%)
+     - holdover (%)
+     - longest hold, 5% and 0.07 V steps (periods)
+   * - ss_cold
+     - 0.554, 0.515
+     - 1.497, 1.373
+     - -0.1, -0.6
+     - 0.395, 0.332
+     - 0.081 and 0.067, 0.094 and 0.077
+   * - ff_hot_low_supply
+     - 0.519, 0.509
+     - 1.447, 1.420
+     - +4.3, +4.4
+     - 0.516, 0.490
+     - 0 and 0.026, 0 and 0.028
+   * - ss_small_passives
+     - 0.395, 0.558
+     - 1.027, 1.515
+     - +4.5, +2.8
+     - 0.202, 0.497
+     - 0 and 0.045, 0 and 0.004
+   * - ff_large_passives
+     - 0.782, 0.440
+     - 2.249, 1.217
+     - +1.4, +1.6
+     - 1.008, 0.294
+     - 0.035 and 0.012, 0.140 and 0.098
+
+No case slipped a cycle in either run. With the new cell the guard at ss_small_passives and ff_large_passives is the guard at the signoff corners ss and ff, because nothing in it scales with the passives. Hand runs of the guard sequence on 245ada7 gave t_guard 0.473 and 0.482 ns, t_late 1.291 and 1.362 ns and returned charge +1.2 and +5.6% at tt and at ff and 105 C.
 
 An earlier run on commit 6c3878c, before the modulator's sram pull-up stack, its 5 us of slew, the truncation tolerances of its crossing deck and the clock switch's park clear, found the modulator missing at three crossings and stopping ngspice at the fourth (settled in 4.02 us at ss_cold against the 3 us of slew then, a rise of 0.95 us at ff_hot_low_supply, and held plates drifting 128 and 138 mV in 1.9 us at 105 C). Those cases are in the design failures and are mended. A run on b8afbe7, with the park clear but before its deck was put on KLU, stopped the clock switch's deck at ss_cold.
 
 Open items
 ----------
 
-These stay open until the circuits are mended and the crossings are run again. Both are on ``signoff/pending``.
-
-- ref_guard at ss_small_passives and ff_large_passives: t_guard is 0.395 and 0.782 ns against 0.4 to 0.6 ns, and t_late 1.027 and 2.249 ns against 1.2 to 1.8 ns. The delay cell discharges a MOS gate capacitance through an ideal resistor, and it relies on the resistor being high where the gate capacitance is low (at ss). When the passives are spread against the transistors, both move the same way. The returned charge stays within 10% (4.5% and 1.4%), because the return is timed by the same cells, and the guard sequence shows no fault.
-- vco_bias at ss_cold: the noise deck (vco_bias into the ring at its DC point) finds no operating point, so its input noise and bandwidth are not measured at this crossing.
+One case stays open. At ss_cold the model gives 4.40 ps of jitter (estimate) against the 4 ps of the specification, 3.49 ps of it from the pump, whose noise with up and dn on is 107 pA/rtHz at 1 MHz there against 27 to 35 pA/rtHz at the other crossings (design failure "Jitter at ss and 0 C above 4 ps"). The guard's own budgets now hold at every crossing, with t_late 1.217 ns at ff_large_passives closest to its limit of 1.2 ns.
 
 Note that a held plate of the modulator drifts by 24.4 mV in 1.9 us at ss_small_passives, and by at most 1.4 mV at the other crossings. No budget is set for that drift.
 

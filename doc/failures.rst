@@ -321,3 +321,13 @@ Noise bench: band bits on a node named {vdd}, and the ring's DC point at ss and 
 -----------------------------------------------------------------------------------
 
 The vco_bias noise deck and the impulse sensitivity deck connected every set band bit of the ring to a node written ``{vdd}``. ngspice takes that as the name of a node and not as the supply, so the set bits floated on gate leakage (band 2 at tt, band 7 at ss). With the bits driven from sources the noise deck still found no operating point at ss, 0 C and 0.665 V, and a nodeset of every ring node at the DC point of one stage with its input tied to its output did not help. The capacitors of the bands that are switched out sit behind off switches, and at 0 C their leakage is too small for Newton to settle the ring's DC point. The transient operating point that ngspice falls back on is no help either, because it ends on a running ring (with 10 ps steps the ring nodes stood anywhere from 0.004 to 0.670 V). The band bits are now driven by DC sources in both decks, and the noise deck puts a 1 Gohm shunt on every node (``rshunt``). The deck then converges by gmin stepping to the true DC point, with every ring node at 0.3264 V at the ss and 0 C crossing. With 10 Gohm it still converges and with 100 Gohm it does not. The old deck also failed at tt in band 2 with vctrl at 0.352 and 0.360 V and converged at 0.345 V. At 0.345 V the fix moves vco_bias's input noise from 1.66125 to 1.66153 nV/rtHz at 1 MHz, its bandwidth from 18.912 to 18.918 GHz and the ring's white phase noise by -1.5% (376.5 to 370.9 rad^2 Hz), with the ring's frequency in the impulse sensitivity run at 3.879 GHz both times. Shown by hand runs of ``noise.measure`` at tt on f569678 and a89ab10 (schematic), hand runs of the deck at ss and 0 C, and the crossings run on a89ab10.
+
+Guard: holdover over 1% at ff with passives +20%
+------------------------------------------------
+
+With the guard's timing measured at each crossing, the phase-domain model's holdover reached 1.008% at ff, 0 C and 0.735 V with passives +20%, where the resistor-timed delay cells gave t_guard 0.782 ns and t_late 2.249 ns (0.764 ns of full pump current before hold). The pump current falls and the filter resistor rises with res_scale, so the first period's error follows t_guard alone, and a resistor in the delay cell spreads it. Each cell now discharges its gate capacitance through a long device (900 nm, one fin) that is always on, behind the old switch, and no passive sets the delay. Both follow the transistor corner, so t_guard now spans 0.440 to 0.558 ns and t_late 1.217 to 1.515 ns over the crossings, against 0.395 to 0.782 ns and 1.027 to 2.249 ns before, and the holdover is at most 0.497%. Two other forms failed first. The long device gated by the cell's input gave t_guard 0.443 to 0.555 ns at the signoff corners, but the guard deck then found no operating point at ss and 0 C. With the device always on, 880 nm gave t_late 1.197 ns at ff (budget 1.2 ns), and 920 nm again left the guard deck at ss and 0 C without an operating point, so the guard deck's operating point there is marginal and 900 nm was taken. Shown by hand runs of the guard sequence at tt, ss, ff, ff at 105 C and the four crossings (schematic), and by the crossings runs on a89ab10 (before) and 245ada7 (after).
+
+Jitter at ss and 0 C above 4 ps
+-------------------------------
+
+At the crossing of ss, 0 C, 0.665 V and passives +20% the model gives 4.40 ps of jitter (estimate) against the 4 ps of the specification, 3.49 ps of it from the pump. The pump's noise with up and dn on is 107 pA/rtHz at 1 MHz there, against 27 to 35 pA/rtHz at the other three crossings, at 29.2 uA of pump current against 34 to 46 uA. Not mended. Shown by the crossings runs on a89ab10 and 245ada7 (model estimate from schematic noise sources).
