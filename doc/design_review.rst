@@ -135,7 +135,7 @@ Findings on the first loop on transistors
      - The transistor guard had no stand-down state.
      - serious
      - A flop clocked by up samples the guard's first tap, so a late reference edge stands the guard down and an edge within t_guard re-arms it.
-     - Guard sequence of bench blocks (pfd module), the guard mode of the command bench and fault guard_resistor_mistyped; model case of the 0.665 to 0.735 V step at code 15.
+     - Guard sequence of bench blocks (pfd module), the guard mode of the command bench and fault guard_device_mistyped; model case of the 0.665 to 0.735 V step at code 15.
    * - L7
      - On a fresh clone ``make test`` and ``make`` stopped for want of pytest and matplotlib.
      - minor
@@ -184,14 +184,14 @@ Cases of the corner crossings
      - Covered by
    * - C1
      - With the passives spread against the transistors the guard's timing leaves its budget: t_guard 0.395 ns at ss with passives -20% and 0.782 ns at ff with passives +20% (0.4 to 0.6 ns), t_late 1.027 and 2.249 ns (1.2 to 1.8 ns), because its delay cells time an ideal resistor against a gate capacitance.
-     - minor
-     - None yet. The returned charge stays within 10% there and the guard sequence shows no fault, and at the holdover row's corner (ff, 105 C) the guard keeps its budget (t_guard 0.521 ns, t_late 1.475 ns in the CI run on 2f351b2). Open on ``signoff/pending`` (crossing_guard).
-     - ``make crossings`` on 5690f56.
+     - serious
+     - With the resistor cell the model's holdover at ff with passives +20% was 1.008%, over the row's 1%. The delay cells now discharge through a long always-on device, so the passives no longer set the delay (T4).
+     - ``make crossings --blocks pfd model`` on 245ada7: t_guard 0.440 to 0.558 ns, t_late 1.217 to 1.515 ns, holdover at most 0.497% at every crossing (model on the crossing's own guard timing and leakage).
    * - C2
      - The vco_bias noise deck finds no operating point at ss, 0 C and 0.665 V, so vco_bias noise is not known at that crossing.
      - minor
-     - None yet (the default solver, KLU and a mid-rail nodeset all fail). Open on ``signoff/pending`` (crossing_noise_deck).
-     - ``make crossings`` on 5690f56.
+     - The band bits are driven from sources (they had floated on a node named ``{vdd}``), and every node of the deck has a 1 Gohm shunt, so gmin stepping reaches the ring's DC point (T4).
+     - ``make crossings --blocks vco_bias model`` on a89ab10: vco_bias 1.99 nV/rtHz at 1 MHz at ss and 0 C.
    * - C3
      - On the rvt pull-up stack and 3 us of slew a plate settled in 4.02 us at ss and 0 C, and rose in 0.95 us at ff, 105 C and 0.665 V.
      - serious
@@ -202,4 +202,71 @@ Cases of the corner crossings
      - minor
      - The deck runs on KLU.
      - ``make crossings`` on 5690f56.
+   * - C5
+     - At ss, 0 C and 0.665 V with passives +20% the jitter estimate is 4.40 ps against 4 ps, 3.49 ps of it from the pump, whose noise with up and dn both on is 107 pA/rtHz at 1 MHz there against 27 to 35 at the other crossings.
+     - serious
+     - None yet. Holdover and both supply steps hold at that crossing. Open on ``signoff/pending`` (crossing_jitter).
+     - ``make crossings --blocks pfd model`` on 245ada7 (model estimate; 4.40 ps on a89ab10 too).
 
+Findings on the corners, model, logic and glitch work
+-----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The controller's fb domain was to be timed at 600 MHz, but the fastest band with the control node at the supply runs at 10.62 GHz at ff, so fb reaches 885 MHz at N = 12. A flow that created only the 250 MHz clock would leave the fb domain untimed while its slack rows pass.
+     - serious
+     - ``fb_clk`` is constrained at 1 GHz in ``flow/constraint.sdc``, asynchronous to ``ref_clk``, and every crossing lands in an instance named ``u_*_sync``. The routed flow found STATUS bits 1 and 2 read across the clocks, and they now pass ``u_status_sync`` on ``ref_clk``. The controller guide says 1 GHz.
+     - Row logic_constrained and the other flow rows (bench flow: 0 unconstrained endpoints, 0 unsynchronised crossings of 36, ``signoff sim`` on 4f89628). Fault ``layout_fb_clock_misnamed``, which leaves the fb domain untimed (49 unconstrained endpoints, hand run).
+   * - T2
+     - The spur row took the pump's DC mismatch (-105 to -117 dBc), while the ten transistor cycles, still correcting their preset error, gave -55 to -61 dBc from their 250 MHz ripple. Neither was a steady-lock figure.
+     - serious (figure)
+     - The block bench simulates PFD, armed guard, bias, pump, filter, merged modulator and vco_bias on transistors at the 4.0 GHz lock voltage, with fb at the offset where the net pump charge a cycle is within 0.012 fC (a secant of at most five runs, else the bench stops). reference_spur_dbc comes from the control node's 250 MHz ripple through K, with the net charge, the offset and the idle control-node current printed beside it. The mismatch estimate is a log line, and the ten cycles' figure is printed as cycles_spur_dbc.
+     - ``tests/test_spur.py``. Stretch row reference_spur (bench blocks at every corner): -89.1 dBc at tt with 1.02 uV of ripple, -0.0018 fC a cycle, fb 0.41 ps ahead and -0.029 nA idle (``signoff sim`` at tt on 1caf3a9, schematic).
+   * - T3
+     - The model typed R, C1, C2, the modulator unit and the precharge divider apart from their netlists, so a netlist change would leave the model on the old loop.
+     - minor
+     - ``nowdroop.plant.passives`` and ``precharge_divider`` read the named devices from the cell netlist that signoff hands the bench, at the corner's res_scale and cap_scale. A value that is not a number or ``{number*scale}`` of its own kind, or a missing device, stops the bench.
+     - ``tests/test_model_rows.py``: C1 cut to 14 pF in a copy of the netlist moves the model's bandwidth from 9.03 to 12.59 MHz, and a missing device, a wrong scale, an expression and a missing file each fail.
+   * - T4
+     - The crossings left the guard's timing with the passives against the transistors, and the vco_bias noise deck at ss and 0 C, open without an attempt.
+     - minor
+     - The guard's delay cells discharge their gate capacitance through a long always-on device (900 nm, one fin) in place of an ideal resistor, so no passive sets the delay. The vco_bias noise deck drives its band bits from sources (they had floated on a node named ``{vdd}``) and shunts every node with 1 Gohm, which lets it converge to the ring's DC point at ss and 0 C. The crossings gain a model block that runs holdover, both supply steps and jitter with the pump, guard, ring and noise figures of each crossing.
+     - ``make crossings`` with ``--blocks pfd model`` on 245ada7 and ``--blocks vco_bias model`` on a89ab10 (``doc/crossings.rst``, schematic and model): t_guard 0.440 to 0.558 ns, t_late 1.217 to 1.515 ns, holdover at most 0.497% (1.008% with the resistor cell at ff with passives +20%), no hold over 0.14 reference periods and no slipped cycle in either supply step, vco_bias 1.99 nV/rtHz at 1 MHz at ss and 0 C. Jitter there is 4.40 ps (model estimate), open as ``crossing_jitter``. Fault ``guard_device_mistyped``.
+   * - T5
+     - The ring's S0 and K aims (0 to 0.4 %/%, 3.4 /V) stood apart from the rows they protected.
+     - minor
+     - The budget states what the two sensitivity rows need: S0 from -0.2 %/%, K from 3.3 /V, 1.87 %/% at worst at code 15 (R3).
+     - Rows sensitivity_low and sensitivity_high (bench blocks at every corner), with S0 and K printed at the same lock points.
+   * - T6
+     - A replica of 16 to 31 stages cannot reach the edge of error at both N = 12 at ff and N = 18 at ss under noise, so cal_fail would rise at the ends of the range while 4.0 GHz passes.
+     - serious
+     - The path is 12 + 2 tap stages (12 to 42), the trim spans more than a tap step, and calibration runs at 3.0, 4.0 and 4.5 GHz at every corner.
+     - Pending: comes with the spine and replica (``spine``, ``replica`` and ``pll:spec:calibration`` on the open items).
+   * - T7
+     - The spine bench needs the ring's sensitivity per code, which only the block bench measures, and benches share no results.
+     - serious (cost)
+     - The spine bench measures codes 0 and 15 at its output frequencies and interpolates, since c(k) is exactly linear at constant total capacitance. A mid code is checked once outside CI.
+     - Pending: comes with the spine bench.
+   * - T8
+     - The period that reaches the replica's flops was made by the ring a spine delay earlier. A model that takes the supply at the launch time overstates the gain by 10 to 17%.
+     - minor
+     - The calibration model takes the supply at the time the ring made the edge.
+     - Pending: comes with the calibration model.
+   * - T9
+     - The plan's modulator row still said 2.8 us and a 3 us slew, while the design measures 1.5 to 3.8 us and holds slew 5 us.
+     - minor
+     - The plan states the measured crossing and the 5 us slew. The design and its documents already hold slew 1,250 reference cycles (G3). The 3 us of slew appears only in records of the design before that fix.
+     - Modulator steps of bench glitch at every corner (crossing time and the plate's share of its swing when slew falls).
+   * - T10
+     - The glitch bench's switch runs and modulator steps, and the block bench's clock switch deck, drove sel, force_pll, band, code, slew and rst from ideal PWL sources, and the switch runs held the control node with an ideal source.
+     - minor
+     - Every switching control input (sel0, sel1, force_pll, band0 to band2, the divider's reset, code and slew in bench glitch, and sel0, sel1, force_pll and rst in the block bench's switch deck) is driven through the kit's BUFx2_ASAP7_75t_R, the port buffer that the flow places on the controller's outputs. The switch runs hold vctrl with the filter subcircuit preset to the lock voltage, with no pump and the modulator off (the lighter node), so the band step's kick shows (at most 11 uV at tt).
+     - ``tests/test_control_inputs.py`` (one BUFx2 driver on each such net, no ideal source on vctrl). Rows pulse_width and code_step (bench glitch at every corner): 45.32 and 44.75%, 0.177 and 0.188% at tt and ss (``signoff sim`` on d5295d1, schematic); the switch deck alone by hand at tt and ss gave its old figures.
