@@ -8,6 +8,7 @@ import pytest
 import crossings
 from pllbench import divider, noise, pfd, pump, ring, sensitivity
 from pllbench.common import Context, SimulationError, _params_override
+from nowdroop import plant
 
 BUDGETS = [("low_v", "max", 0.20, "low end"), ("high_v", "min", 0.50, "high end")]
 
@@ -448,6 +449,8 @@ def test_model_cases_on_known_figures_hold_and_a_slow_return_misses(ctx):
     figures = {"pump_up_ua": 40.0, "pump_dn_ua": 40.2, "pump_ret_ua": 10.0, "pump_leak_na": 0.3, "filter_leak_na": 0.1,
                "band_4p0": 2, "vctrl_lock_4p0": 0.35, "k_per_v_4p0": 4.4, "s0_pct_4p0": 0.1, "guard_hold_ns": 0.5,
                **GUARD, **NOISE}
+    # the model reads its passives from the corner's cell netlist
+    ctx.netlist.write_text("".join(path.read_text() for path in plant.SCHEMATIC))
     found = crossings.model_cases(ctx, figures)
     print({key: found[key] for key in MODEL_FOUND})
     assert crossings.judge(found, crossings.BUDGETS["model"]) == []
