@@ -1,6 +1,6 @@
 # nowdroop-tracking-pll
 
-nowdroop-tracking-pll is the core clock generator of a many-core processor on ASAP7 at 0.7 V. It is an integer-N charge-pump PLL that multiplies a 250 MHz reference by 12 to 18, giving 3.0 to 4.5 GHz, and whose output period follows first-droop supply resonance (100 to 300 MHz) by a programmable amount. A capacitive modulator of 15 unit capacitors couples a chosen share of the supply onto the control node, above the loop bandwidth, so that the clock period stretches with the datapath when the supply droops. The IP is a pre-layout design on the kit's predictive 0.7 V FinFET models, with every analog block hand-written as a SPICE subcircuit in `spice/`, a controller in SystemVerilog in `rtl/`, and a phase-domain model in `nowdroop/`.
+nowdroop-tracking-pll is the core clock generator of a many-core processor on ASAP7 at 0.7 V. It is an integer-N charge-pump PLL that multiplies a 250 MHz reference by 12 to 18, giving 3.0 to 4.5 GHz, and whose output period follows first-droop supply resonance (100 to 300 MHz) by a programmable amount. A capacitive modulator of 15 unit capacitors couples a chosen share of the supply onto the control node, above the loop bandwidth, so that the clock period stretches with the datapath when the supply droops. The IP is a pre-layout design on the kit's predictive 0.7 V FinFET models, with every analog block hand-written as a SPICE subcircuit in `spice/`, a controller in SystemVerilog in `rtl/` that is placed and routed through the stock OpenROAD flow (`flow/`), and a phase-domain model in `nowdroop/`.
 
 ```
             +-----+   up/dn   +------+ icp  +--------+  vctrl  +----------+  vbn,vbp  +------+  vco
@@ -46,7 +46,7 @@ Every row that is built meets its limit; the stretch jitter row (3 ps) is missed
 
 The bandwidth and phase margin rows take every band that can lock each N from 12 to 18 inside the pump's compliance window, with K from the ring bench's five-point tuning curve at each lock point. vco_bias's diodes run at a low current density, so its input stays saturated to near the top of the window, and the ring's inverters carry most of each stage's load, so that every band reaches 4.5 GHz below 0.45 V at ss_wire2x, where K is still near 3 /V. On the bands that band search picks, the same runs give 10.5 to 12.0 MHz at tt, 7.4 to 10.7 MHz at ss, 7.4 to 12.1 MHz at ff and 7.4 to 10.6 MHz at ss_wire2x, with at least 60.5 degrees everywhere. The attempts that led to this design are recorded in `doc/failures.rst`.
 
-At the lock points of 3.0, 4.0 and 4.5 GHz (same run) the ring's gain K is 4.00 to 4.72 /V at tt, 3.40 to 4.43 /V at ss, 3.89 to 4.51 /V at ff and 3.37 to 4.41 /V at ss_wire2x. Its own supply sensitivity S0 from a 1% DC step is -0.11 to +0.30 %/%, and it is slightly negative at every lock point at ss and ss_wire2x, below the architecture's aim of 0 to 0.4 %/% (the sensitivity rows still hold). vco_bias's input noise at the 4.0 GHz lock point is 1.35 to 2.24 nV/rtHz at 1 MHz and 1.22 to 1.89 nV/rtHz at 10 MHz over the corners, against the 2.9 of the jitter budget.
+At the lock points of 3.0, 4.0 and 4.5 GHz (same run) the ring's gain K is 4.00 to 4.72 /V at tt, 3.40 to 4.43 /V at ss, 3.89 to 4.51 /V at ff and 3.37 to 4.41 /V at ss_wire2x. Its own supply sensitivity S0 from a 1% DC step is -0.11 to +0.30 %/%, slightly negative at every lock point at ss and ss_wire2x. The sensitivity budget allows S0 from -0.2 %/% and K from 3.3 /V, which gives 1.87 %/% at worst at code 15, so both sensitivity rows hold with these figures. vco_bias's input noise at the 4.0 GHz lock point is 1.35 to 2.24 nV/rtHz at 1 MHz and 1.22 to 1.89 nV/rtHz at 10 MHz over the corners, against the 2.9 of the jitter budget.
 
 ## The closed loop
 
@@ -81,9 +81,9 @@ Three switch runs, one a mismatch seed, simulate the ring with vco_bias, the div
 - the reference's return and the way out of park,
 - the reference stopped low, then force_pll onto the ring.
 
-The controller's waits (4 fb cycles before a loss, 256 reference cycles before leaving park) are cut short, and each selection changes just ahead of a reference edge, the shortest wait the synchronisers allow. min_pulse_pct is the shortest whole high or low time at the switch output over the three runs, as a share of the shorter of the reference period and the ring's period in that run. It is set to 0 when the output fails to show the selected clock in a window where it must, or rises while parked.
+Every control input that switches (sel0, sel1, force_pll, the band bits and the divider's reset) comes from the kit's BUFx2_ASAP7_75t_R, the buffer that the OpenROAD flow places on each output of the controller, and vctrl is held by the filter preset to the lock voltage, so that the band step's kick onto it shows (at most 11 uV at tt, by hand). The controller's waits (4 fb cycles before a loss, 256 reference cycles before leaving park) are cut short, and each selection changes just ahead of a reference edge, the shortest wait the synchronisers allow. min_pulse_pct is the shortest whole high or low time at the switch output over the three runs, as a share of the shorter of the reference period and the ring's period in that run. It is set to 0 when the output fails to show the selected clock in a window where it must, or rises while parked.
 
-Two modulator runs move one unit up from code 0 and one down from code 1, with the other fourteen units merged into one, into the filter and vco_bias with the pump held, so that the loop corrects nothing. Slew rises a reference cycle before the code, as the controller drives them, and falls 1,250 cycles after it. code_step_period_pct is the largest change of the period over the 100 ns after the code moves and over the 100 ns after slew falls, against the period just before. It is taken from vctrl through the ring's K (the larger of the K fitted at 3.0 and 4.5 GHz at the same corner), not from a run of the ring. A direct run of the same up step with the ring on vco_bias at tt (`make glitch-direct`, by hand, schematic) gave 0.106% from the ring's own periods (a mean over 8 cycles) against 0.134% through K from its vctrl, so the conversion reads high. An override from 0 to 15 is walked one unit at a time, so its first 100 ns are those of the up step. The same runs give each plate's crossing time and its share of the swing when slew falls, which close the handover case of the design review (S3).
+Two modulator runs move one unit up from code 0 and one down from code 1, with code and slew through the same buffer, with the other fourteen units merged into one, into the filter and vco_bias with the pump held, so that the loop corrects nothing. Slew rises a reference cycle before the code, as the controller drives them, and falls 1,250 cycles after it. code_step_period_pct is the largest change of the period over the 100 ns after the code moves and over the 100 ns after slew falls, against the period just before. It is taken from vctrl through the ring's K (the larger of the K fitted at 3.0 and 4.5 GHz at the same corner), not from a run of the ring. A direct run of the same up step with the ring on vco_bias at tt (`make glitch-direct`, by hand, schematic) gave 0.106% from the ring's own periods (a mean over 8 cycles) against 0.134% through K from its vctrl, so the conversion reads high. An override from 0 to 15 is walked one unit at a time, so its first 100 ns are those of the up step. The same runs give each plate's crossing time and its share of the swing when slew falls, which close the handover case of the design review (S3).
 
 | corner | shortest pulse, seeds 1, 2, 3 (%) | ring in the switch runs (GHz) | period change after the code, up and down (%) | after slew falls, up and down (%) | crossing, up and down (us) | plate at slew's fall (% of swing) |
 |---|---|---|---|---|---|---|
@@ -100,11 +100,11 @@ The corner ss_wire2x doubles every wire load on the ring and the modulator, whic
 
 ## Corner crossings
 
-Outside CI, `make crossings` runs each block's shortest bench at four crossings of the corners: ss transistors at 0 C with passives +20%, ff transistors at 105 C and 0.665 V with passives -20%, and each transistor corner with the passives spread the other way. `doc/crossings.rst` explains the runs and `doc/crossings_results.toml` holds every figure and verdict of the last run. The pump, ring, divider, clock switch and modulator work at every crossing (run on 5690f56). The reference guard misses its timing budgets where the passives go against the transistors, because its delay is an ideal resistor against a gate capacitance, and the vco_bias noise deck finds no operating point at ss and 0 C. Both are listed on `signoff/pending`.
+Outside CI, `make crossings` runs each block's shortest bench at four crossings of the corners: ss transistors at 0 C with passives +20%, ff transistors at 105 C and 0.665 V with passives -20%, and each transistor corner with the passives spread the other way. Its model block then runs holdover, both supply steps and jitter on the pump, guard, ring and noise figures of the same crossing. `doc/crossings.rst` explains the runs and `doc/crossings_results.toml` holds every figure and verdict. Every block works at every crossing (divider, clock switch and modulator on 5690f56; pump, guard, ring, vco_bias and model on 245ada7 and a89ab10). The guard's delay cells once timed an ideal resistor against a gate capacitance, which gave 1.008% of holdover at ff with passives +20%. They now discharge through a long always-on device, and holdover is at most 0.497% at every crossing, with no hold longer than 0.14 reference periods and no slipped cycle in either supply step. The jitter estimate at ss, 0 C and 0.665 V with passives +20% is 4.40 ps against 4 ps, 3.49 ps of it from the pump, whose noise with up and dn both on rises to 107 pA/rtHz at 1 MHz there. That case is open on `signoff/pending` (crossing_jitter).
 
 ## The phase-domain model
 
-The model in `nowdroop/` is built from the loop's named transfer functions (PFD and pump, filter impedance, oscillator, divider and the PFD's half-period sampling delay) in python-control, a cycle-by-cycle sampled loop with the guard's hold, returned charge and stand-down, and the noise of each source through its transfer function. The block bench runs it on the figures it has just measured at the corner, with the sequencer's timing read from the RTL's own constants package. Besides its rows it prints its own cases: one modulator unit crossing in lock (0.083% period change at tt, model), a 5% supply step at code 15 (no hold longer than a hundredth of a reference period, no slipped cycle), and the step from 0.665 to 0.735 V at code 15 with and without the guard's stand-down (no slipped cycle either way).
+The model in `nowdroop/` takes R, C1, C2, the modulator's unit capacitor and unit count, and the precharge divider from the cell netlist that signoff hands the bench, at the corner's res_scale and cap_scale, so that it always runs on the loop that was simulated. A value that is not a number or `{number*scale}` of its own kind, or a missing device, stops the bench. It is built from the loop's named transfer functions (PFD and pump, filter impedance, oscillator, divider and the PFD's half-period sampling delay) in python-control, a cycle-by-cycle sampled loop with the guard's hold, returned charge and stand-down, and the noise of each source through its transfer function. The block bench runs it on the figures it has just measured at the corner, with the sequencer's timing read from the RTL's own constants package. Besides its rows it prints its own cases: one modulator unit crossing in lock (0.083% period change at tt, model), a 5% supply step at code 15 (no hold longer than a hundredth of a reference period, no slipped cycle), and the step from 0.665 to 0.735 V at code 15 with and without the guard's stand-down (no slipped cycle either way).
 
 Random jitter is an estimate. The ring's phase noise comes from its impulse sensitivity function (24 small charge kicks in one transient at the lock point) and the device noise from .noise at the kicks' bias points, vco_bias's input noise and the pump's output noise from .noise, and the filter resistor's 4kTR. The block bench draws the phase noise by source at every corner (`benches/pllbench/model_rows.py`); the plots below, at tt and at the worst corner, are copied from the CI run on edcf735 (the run on 2f351b2 gave the same jitter figures to the digits of the results table).
 
@@ -114,11 +114,17 @@ Random jitter is an estimate. The ring's phase noise comes from its impulse sens
 
 ## Controller
 
-The controller `pll_ctrl` (sequencer, lock detection, loss-of-reference monitor, sensitivity calibration and registers) is described in `doc/controller.rst`. Its logic bench closes the controller's loops around a behavioural PLL stepped once a reference cycle with the model's typical parameters, in Verilator, through 36 cases (cold start at every N, the reference lost in every sequencer state and for 10 ms with fb stopped, fb alternating 100 ps either side of the reference, N rewritten in lock, an override walked from 0 to 15, calibration that never or always errs, reset in every state, bad register writes). An Icarus run checks that no output is unknown after reset, and Yosys synthesises the top to ASAP7 cells (240 um2 before placement) without a latch or a multiply driven net. The modulator code leaves the controller a reference cycle after slew rises, and slew is held 1,250 cycles (5 us) after it (design review G1 and G3). The OpenROAD flow is not run yet.
+The controller `pll_ctrl` (sequencer, lock detection, loss-of-reference monitor, sensitivity calibration and registers) is described in `doc/controller.rst`. Its logic bench closes the controller's loops around a behavioural PLL stepped once a reference cycle with the model's typical parameters, in Verilator, through 36 cases (cold start at every N, the reference lost in every sequencer state and for 10 ms with fb stopped, fb alternating 100 ps either side of the reference, N rewritten in lock, an override walked from 0 to 15, calibration that never or always errs, reset in every state, bad register writes). An Icarus run checks that no output is unknown after reset, and Yosys synthesises the top to ASAP7 cells (240 um2 before placement) without a latch or a multiply driven net. The modulator code leaves the controller a reference cycle after slew rises, and slew is held 1,250 cycles (5 us) after it (design review G1 and G3).
+
+The flow bench (`benches/flow_bench.py`) takes the controller from its SystemVerilog through the stock OpenROAD flow for the asap7 platform, from synthesis to routing and extraction, and then times the routed netlist with its extracted parasitics in OpenSTA, once with the slow libraries alone and once with the fast ones, with a 5% derate. ref_clk is constrained at 250 MHz and fb_clk at 1 GHz, because the fastest band with the control node at the supply runs at 10.62 GHz at ff, 885 MHz of fb at N = 12. The two clocks are asynchronous, and every crossing between them lands in a synchroniser named `u_*_sync`. The routed block holds 267 um2 of cells on a die 28.6 um square. The flow's `make lvs` fails as installed, so the routed block has no LVS, and it gets no DRC beyond the detailed router's own checks.
+
+![Routed controller](doc/plots/routed_logic.png)
+
+The picture shows routing layers M1 to M7, drawn by `flow/plot_layout.py` from the GDS of the flow bench run on 4f89628 (layout of the logic).
 
 ## Faults
 
-Three planted faults, each a patch that signoff applies to a copy of the project, must be caught: the pump's dn driver ignoring hold (row holdover), the guard delay cell's resistor a decade low (the guard mode of the command bench at tt, about 100 CPU-seconds), and the loss-of-lock comparison off by one (row logic_bench). No fault is planted on the glitch bench, because the two circuit faults already sit on transistor benches (guard and pump) and a fault there would rerun the glitch bench at every corner, about 40 CPU-minutes.
+Four planted faults, each a patch that signoff applies to a copy of the project, must be caught: the pump's dn driver ignoring hold (row holdover), the guard delay cell's long device typed a decade short (the guard mode of the command bench at tt, about 100 CPU-seconds), the loss-of-lock comparison off by one (row logic_bench), and fb_clk created on a misspelt port in the flow's constraints, which leaves every fb_clk register untimed while every slack row still passes (row logic_constrained, a whole flow run). No fault is planted on the glitch bench, because the two circuit faults already sit on transistor benches (guard and pump) and a fault there would rerun the glitch bench at every corner, about 40 CPU-minutes.
 
 ## CI time
 
@@ -144,9 +150,11 @@ You need ngspice 45, Python 3.11 and the ASAP7 kit under `$PDK_ROOT`. You also n
 | `make glitch CORNER=ss` | the glitch bench at one corner, through `signoff sim` (about 8 CPU-minutes) |
 | `make glitch-direct CORNER=tt` | the modulator's up step with the ring on transistors, to check the glitch bench's conversion through K (about 12 CPU-minutes) |
 | `make margins RUN="..."` | rewrites `doc/wire_doubling.rst` from the signoff run in `build/signoff/pll`, naming it as given |
-| `make crossings` | each block's shortest bench at the four corner crossings, outside signoff (about 46 CPU-minutes); writes `doc/crossings_results.toml` |
+| `make crossings` | each block's shortest bench and the model block at the four corner crossings, outside signoff; writes `doc/crossings_results.toml` (`--blocks` reruns chosen blocks) |
 | `make loop CORNER=ss` | the loop bench at one corner by hand |
 | `make logic` | the controller's logic bench by hand (Verilator, Icarus and Yosys, about half a CPU-minute) |
+| `make flow` | the controller through the stock OpenROAD flow and OpenSTA at both library corners, by hand (about 20 CPU-minutes) |
+| `make flow-plot` | draws `doc/plots/routed_logic.png` from the GDS of the last `make flow` (with the klayout module of `$PYTHON_EXE`) |
 | `make swaps` | the swap sequence: the loop on the fitted stand-ins, with blocks swapped for transistors one at a time |
 | `make tables` | regenerates the gm/ID and delay tables in `sizing/tables/` |
 
@@ -157,9 +165,10 @@ Every target first builds a virtual environment in `.venv` from the pinned `requ
 | folder | contents |
 |---|---|
 | `spice/` | one subcircuit a block, with the reasons for its sizes beside the devices |
-| `benches/` | the command bench (`pll_bench.py`) and its parts in `pllbench/`, the logic bench (`logic_bench.py`, `logic/`), the corner crossings (`crossings.py`), the margin page (`margins.py`), behavioural stand-ins, plots |
+| `benches/` | the command bench (`pll_bench.py`) and its parts in `pllbench/`, the logic bench (`logic_bench.py`, `logic/`), the flow bench (`flow_bench.py`, `flowbench/`), the corner crossings (`crossings.py`), the margin page (`margins.py`), behavioural stand-ins, plots |
 | `nowdroop/` | waveform measurements and the phase-domain model (`plant`, `loop`, `sampled`, `noise`, `cases`) |
 | `rtl/` | the controller `pll_ctrl`, one module a file, and the constants package that the model reads too |
+| `flow/` | the controller's flow settings and constraints for the stock OpenROAD flow, its OpenSTA script and the layout picture's generator |
 | `sizing/` | the gm/ID and delay table generator and its committed tables |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `doc/` | controller guide, design review table, design failures, doubled wire loads, corner crossings, plots |
