@@ -99,17 +99,25 @@ def read(path):
     return path.read_text() if path.is_file() else None
 
 
-def timing(folder, corner, files):
-    """OpenSTA on the routed netlist with its extracted parasitics and one corner's libraries"""
+def timing(folder, corner, files, netlist="6_final.v", parasitics="6_final.spef", log=None):
+    """OpenSTA on a netlist of the flow, with its extracted parasitics where given, and one corner's libraries"""
     results = folder / "results" / STAGE
-    for name in ("6_final.v", "6_final.spef"):
+    for name in filter(None, (netlist, parasitics)):
         if not (results / name).is_file():
             raise BenchError(f"the flow left no {name}")
     environment = os.environ | {"TIMING_CORNER": corner, "TIMING_LIBRARIES": " ".join(files),
-                                "TIMING_NETLIST": str(results / "6_final.v"), "TIMING_SPEF": str(results / "6_final.spef"),
+                                "TIMING_NETLIST": str(results / netlist),
+                                "TIMING_SPEF": str(results / parasitics) if parasitics else "",
                                 "TIMING_SDC": str(SDC)}
-    return run(["sta", "-no_init", "-no_splash", "-exit", str(TIMING)], folder, f"timing_{corner}.log", 900,
+    return run(["sta", "-no_init", "-no_splash", "-exit", str(TIMING)], folder, log or f"timing_{corner}.log", 900,
                environment)
+
+
+def synthesis_constrained(folder):
+    """Endpoints of the synthesised netlist that the committed constraints leave untimed, at the slow corner"""
+    text = timing(folder, "slow", libraries(folder)["slow"], netlist="1_2_yosys.v", parasitics=None,
+                  log="timing_synthesis.log")
+    return timing_results(text, "slow")["unconstrained"]
 
 
 def main():
@@ -133,6 +141,19 @@ def main():
             for name in WORK:
                 shutil.rmtree(folder / name, ignore_errors=True)
             print(f"# stock flow on {CORES} cores, synthesis to routing and extraction", flush=True)
+            make(folder, ["synth"], "synthesis.log", 1800)
+
+            # A layout placed and repaired against constraints that leave registers untimed is of no
+            # use, so the flow stops here and the routing and slack figures are left unprinted.
+            untimed = synthesis_constrained(folder)
+            if untimed:
+                for name in untimed:
+                    print(f"# unconstrained after synthesis: {name}")
+                print(f"# flow stopped after synthesis: {len(untimed)} endpoints that no clock reaches, "
+                      f"so unconstrained_endpoints is the synthesised netlist's and no routed figure follows",
+                      flush=True)
+                print(f"unconstrained_endpoints = {len(untimed)}", flush=True)
+                return 0
             make(folder, [], "flow.log", 5400)
         violations = route_violations(read(folder / "reports" / STAGE / "5_route_drc.rpt"),
                                       read(folder / "logs" / STAGE / "5_2_route.log"))

@@ -9,7 +9,9 @@ link_design pll_ctrl
 # the committed constraints, with the tree built
 set ::clock_tree_built 1
 read_sdc $::env(TIMING_SDC)
-read_spef $::env(TIMING_SPEF)
+if {$::env(TIMING_SPEF) ne ""} {
+  read_spef $::env(TIMING_SPEF)
+}
 
 puts "timing: corner $::env(TIMING_CORNER)"
 report_units

@@ -123,7 +123,8 @@ def selection_wave(steps, bit):
 def switch_deck(ctx):
     # Select changes fall away from both clock edges, so the handshake is timed by the clocks alone.
     # The operating point at ff needs more than the default 100 Newton iterations, and at ss and 0 C,
-    # since the park clear, it is found only with KLU.
+    # since the park clear, it is found only with KLU. With the port buffers on the controls KLU
+    # alone left the reference receiver's inner node singular at ff, so every node gets 1 Gohm.
     steps = SWITCH_STEPS
     stop = SWITCH_STOP
     controls = "\n".join(control_input("rst", "pwl(0 {vdd} 0.5n {vdd} 0.52n 0)")
@@ -150,6 +151,7 @@ cspine out vss 2f
 
 .options method=trap itl1=2000 itl6=500
 .option klu
+.option rshunt=1e9
 .tran 2p {stop} 0 2p
 .control
 run
