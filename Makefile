@@ -27,8 +27,12 @@ test: unit signoff pending
 unit: venv
 	$(PYTHON) -m pytest tests -q
 
+# signoff starts no more bench commands than it has cores, and the benches already wait for an
+# ngspice slot a core before each run (the loop's runs first), so it is given twice the cores and
+# every bench command, the flow's among them, starts at once
+SIGNOFF_JOBS ?= $(shell echo $$((2 * $$(nproc))))
 signoff: venv
-	signoff run signoff/pll.toml
+	signoff run signoff/pll.toml -j $(SIGNOFF_JOBS)
 
 pending:
 	@echo "open items (signoff/pending):"
