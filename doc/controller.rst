@@ -394,7 +394,7 @@ The flow script in ``flow/`` takes ``pll_ctrl`` from its SystemVerilog through t
 
 ``ref_clk`` is constrained at 250 MHz and ``fb_clk`` at 1 GHz, in two asynchronous clock groups, so no path between them is timed. Every crossing is left to its synchroniser in the Crossings table. A 5% derate applies early and late. The register port and the reset have a quarter of the ``ref_clk`` period outside the block, and so does every output. The outputs that ``fb_clk`` registers drive also have a quarter of the ``fb_clk`` period. ``replica_err_i`` is bounded by one ``ref_clk`` period to ``u_replica_sync`` and has no hold check. Note that the flow reads ``fb_clk``'s period as the target for ABC, because it comes first in the SDC. The flow writes each stage's SDC without the derate, so only the repair after the clock tree and the bench's own timing see it.
 
-Run the flow with ``make flow`` (run folder ``build/flow/bench``), or through sign-off with ``signoff sim signoff/pll.toml flow``. The bench runs the flow from source with four threads, then OpenSTA on the routed netlist (``6_final.v``) with the flow's extracted parasitics (``6_final.spef``) and the committed SDC, once with the slow libraries alone and once with the fast ones. A flow that fails, a missing report or a line the bench cannot read stops it with a non-zero exit. To time a finished run again, for example after a change to the SDC, add ``--reuse`` to the bench's command line (``python3 benches/flow_bench.py --folder build/flow/bench --reuse``). ``make flow-plot`` draws the routing layers of the flow's GDS.
+Run the flow with ``make flow`` (run folder ``build/flow/bench``), or through sign-off with ``signoff sim signoff/pll.toml flow``. The bench runs the flow from source with four threads, then OpenSTA on the routed netlist (``6_final.v``) with the flow's extracted parasitics (``6_final.spef``) and the committed SDC, once with the slow libraries alone and once with the fast ones. A flow that fails, a missing report or a line the bench cannot read stops it with a non-zero exit. Before placement the bench times the synthesised netlist (``1_2_yosys.v``) against the same SDC at the slow corner. If any endpoint is untimed there, it prints their names and their count as ``unconstrained_endpoints`` and stops, so no routing or slack figure is printed and those rows fail, because a layout repaired against such constraints is of no use. To time a finished run again, for example after a change to the SDC, add ``--reuse`` to the bench's command line (``python3 benches/flow_bench.py --folder build/flow/bench --reuse``). ``make flow-plot`` draws the routing layers of the flow's GDS.
 
 .. list-table:: Figures of the flow bench
    :header-rows: 1
@@ -438,4 +438,4 @@ Run the flow with ``make flow`` (run folder ``build/flow/bench``), or through si
 
 The flow's ``make lvs`` fails as installed, so the routed block has no LVS. Neither does it get a DRC run beyond the detailed router's own checks, nor a gate-level simulation.
 
-The planted fault ``tests/faults/fb_clock_port_misnamed.patch`` creates ``fb_clk`` on a port name without its suffix. OpenSTA then makes ``fb_clk`` a virtual clock with only a warning, every ``fb_clk`` register goes untimed, and ``unconstrained_endpoints`` catches it. In a hand run of the flow on a patched copy of 9dfc2e1, timed again with the bench of 4f89628 (``--reuse``), 49 endpoints were unconstrained while every slack row still passed, with 1,576.8 ps of setup slack at the slow corner.
+The planted fault ``tests/faults/fb_clock_port_misnamed.patch`` creates ``fb_clk`` on a port name without its suffix. OpenSTA then makes ``fb_clk`` a virtual clock with only a warning, every ``fb_clk`` register goes untimed, and ``unconstrained_endpoints`` catches it. The bench now stops after synthesis on this fault, with 49 endpoints untimed in the synthesised netlist (a hand run on d2ba7b8's bench with the patch applied), in about a minute in place of a whole flow. In a hand run of the flow on a patched copy of 9dfc2e1, timed again with the bench of 4f89628 (``--reuse``), 49 endpoints were unconstrained while every slack row still passed, with 1,576.8 ps of setup slack at the slow corner.

@@ -224,7 +224,7 @@ Findings on the corners, model, logic and glitch work
      - The controller's fb domain was to be timed at 600 MHz, but the fastest band with the control node at the supply runs at 10.62 GHz at ff, so fb reaches 885 MHz at N = 12. A flow that created only the 250 MHz clock would leave the fb domain untimed while its slack rows pass.
      - serious
      - ``fb_clk`` is constrained at 1 GHz in ``flow/constraint.sdc``, asynchronous to ``ref_clk``, and every crossing lands in an instance named ``u_*_sync``. The routed flow found STATUS bits 1 and 2 read across the clocks, and they now pass ``u_status_sync`` on ``ref_clk``. The controller guide says 1 GHz.
-     - Row logic_constrained and the other flow rows (bench flow: 0 unconstrained endpoints, 0 unsynchronised crossings of 36, ``signoff sim`` on 4f89628). Fault ``layout_fb_clock_misnamed``, which leaves the fb domain untimed (49 unconstrained endpoints, hand run).
+     - Row logic_constrained and the other flow rows (bench flow: 0 unconstrained endpoints, 0 unsynchronised crossings of 36, ``signoff sim`` on 4f89628). Fault ``layout_fb_clock_misnamed``, which leaves the fb domain untimed: 49 unconstrained endpoints after routing (hand run on 4f89628) and after synthesis, where the bench now stops (hand run on d2ba7b8).
    * - T2
      - The spur row took the pump's DC mismatch (-105 to -117 dBc), while the ten transistor cycles, still correcting their preset error, gave -55 to -61 dBc from their 250 MHz ripple. Neither was a steady-lock figure.
      - serious (figure)

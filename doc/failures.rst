@@ -346,3 +346,13 @@ Jitter at ss and 0 C above 4 ps
 -------------------------------
 
 At the crossing of ss, 0 C, 0.665 V and passives +20% the model gives 4.40 ps of jitter (estimate) against the 4 ps of the specification, 3.49 ps of it from the pump. The pump's noise with up and dn on is 107 pA/rtHz at 1 MHz there, against 27 to 35 pA/rtHz at the other three crossings, at 29.2 uA of pump current against 34 to 46 uA. Not mended. Shown by the crossings runs on a89ab10 and 245ada7 (model estimate from schematic noise sources).
+
+Clock switch deck: no operating point at ff with the port buffers
+-----------------------------------------------------------------
+
+With sel0, sel1, force_pll and rst driven through the controller's port buffers, the block bench's clock switch deck found no operating point at ff (0 C, 0.735 V) on KLU: the reference receiver's inner node was singular, gmin and source stepping failed and the transient op stopped with "timestep too small" at rst. The runs at tt and ss had converged, so the miss showed first in a clean-clone CI run on a1a8c4b, where it stopped the block bench at ff. The deck now adds 1 Gohm from every node to ground (``rshunt``), which draws about 20 nW against the switch's 7 uW. It converged at tt, ss, ff and ss at 0 C with passives +20% in hand runs of the deck, and the deck without KLU converged at ff too.
+
+CI: the flow bench started last and the flow fault ran it again
+---------------------------------------------------------------
+
+The clean-clone CI run on a1a8c4b spent 42 minutes in signoff's spec check alone, which left too little of CI's 45 minutes for the faults that follow it. signoff starts no more bench commands than it has cores and takes them in the order of the locked rows, so the flow bench, whose rows come last, started 25 minutes in, and the flow fault then ran the whole flow again after every other check. signoff is now given twice the cores, so every bench command starts at once and the ngspice slots of the benches keep the simulator runs at the core count. The flow bench times the synthesised netlist against the committed constraints before placement and stops there when any endpoint is untimed, printing that count as unconstrained_endpoints and no routed figure, so the fault is caught in about a minute.
