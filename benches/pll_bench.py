@@ -2,7 +2,6 @@
 """PLL command bench"""
 
 import argparse
-import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -42,17 +41,16 @@ def lock_points(figures):
 def blocks(ctx):
     figures = {}
 
-    # The block bench's many short runs yield the CPU to the loop bench, whose two long serial
-    # runs are the longest chain of a CI run.
-    os.nice(10)
+    # Every bench command starts at once, and the block bench's chain of steps (pump, ring over
+    # bands, then noise, sensitivity, spur and power) is the longest of a CI run, so it asks for a
+    # free ngspice slot as often as the loop bench does.
+    ctx.poll = 0.05
 
     # The fast corner at 105 C exists for the holdover row alone, so it measures only what the
     # phase-domain model's holdover run takes: leakage, pump and guard, and K at 4.0 GHz.
     if ctx.corner == "ff" and ctx.temp == 105:
         print("# ff at 105 C serves the holdover row: held leakage, guard timing and K for the model")
 
-        # signoff holds a loop corner back until a bench command ends, and this one is short
-        ctx.poll = 0.05
         figures |= step("pump held, leakage", pump.pump_hold, ctx)
         report(figures)
         found = step("pump, guard and lock point for holdover", model_rows.holdover_measure, ctx)
@@ -133,7 +131,7 @@ def whole_power(ctx, band, vctrl):
 
 
 def closed_loop(ctx):
-    # the loop's two long runs are the longest chain of a CI run, so they take the next free core
+    # the loop's two long runs are the second longest chain of a CI run
     ctx.poll = 0.05
 
     band, vctrl, gain = step("lock point and gain at 4.0 GHz", ring.lock_fit, ctx, 4.0)
