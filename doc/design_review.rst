@@ -110,7 +110,7 @@ Findings on the first loop on transistors
      - CI used 4 to 5 hours of CPU with the loop at tt alone, and the loop at every corner would take it past its 120 minutes on a machine of 2 cores.
      - serious
      - Each run's ngspice CPU is printed, and CI prints its whole CPU. Op-run presets, narrower pace windows, a lock fit on 12 points and sensitivity over 7 ns and 3 ripple cycles came first. Then the decks whose modulator units all hold one code take a merged unit of fifteen times the fins (a third of the CPU), the ten cycles start behind a 1 ns clamp on vctrl in place of a 20 ns reset, the block bench runs its independent steps side by side, and every bench takes one of as many ngspice slots as there are cores. A leaner modulator unit failed its crossing and was not taken.
-     - CI's last line: 28.0 minutes of wall time on 8 cores and 190.0 CPU-minutes on edcf735, and 31.2 minutes and 207.0 CPU-minutes on 4dcb878, before the glitch bench; 36.2 minutes and 240.2 CPU-minutes on 2f351b2 and 33.3 minutes and 225.1 CPU-minutes on 917e456, with it (clean-clone ``.ci/run`` each). The aim of 200 CPU-minutes is missed (``ci_cpu`` on the open items).
+     - CI's last line: 28.0 minutes of wall time on 8 cores and 190.0 CPU-minutes on edcf735, and 31.2 minutes and 207.0 CPU-minutes on 4dcb878, before the glitch bench; 36.2 minutes and 240.2 CPU-minutes on 2f351b2 and 33.3 minutes and 225.1 CPU-minutes on 917e456, with it (clean-clone ``.ci/run`` each). With the flow bench and the steady-lock spur, every bench started at once and the flow fault stopped after synthesis, 42.2 minutes and 298.9 CPU-minutes on e0aa821. The aim of 200 CPU-minutes is missed (``ci_cpu`` on the open items).
    * - L2
      - The power row was a sum of six separate block benches.
      - minor

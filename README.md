@@ -14,7 +14,7 @@ nowdroop-tracking-pll is the core clock generator of a many-core processor on AS
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/pll.toml` on a clean clone through `.ci/run` (commit 2f351b2), unless its row names another run. Block rows are from the schematic (ASAP7 BSIM-CMG models in ngspice 45, every net with its estimated wire load), model rows from the phase-domain model run in the same bench on the figures measured at that corner. Nothing is from an extracted layout. Jitter and phase noise are estimates.
+Every figure below comes from one `signoff run signoff/pll.toml` on a clean clone through `.ci/run` (commit e0aa821), unless its row names another run. Block rows are from the schematic (ASAP7 BSIM-CMG models in ngspice 45, every net with its estimated wire load), model rows from the phase-domain model run in the same bench on the figures measured at that corner. The flow rows are from the routed layout of the controller with its extracted parasitics. No analog block is from an extracted layout. Jitter and phase noise are estimates.
 
 | row (limit) | tt | ss | ff | ss_wire2x | source |
 |---|---|---|---|---|---|
@@ -26,23 +26,26 @@ Every figure below comes from one `signoff run signoff/pll.toml` on a clean clon
 | phase_margin (at least 50 deg) | 62.1 | 61.1 | 59.3 | 61.1 | bench blocks, model |
 | jitter, 10 kHz to 100 MHz at 4.0 GHz (at most 4 ps; stretch 3 ps) | 2.75 | 3.16 | 2.32 | 3.16 | bench blocks, model estimate |
 | sensitivity_low, code 0 at 150 MHz (at most 0.5 %/%) | 0.20 | -0.01 | 0.28 | -0.02 | bench blocks, schematic |
-| sensitivity_high, code 15 at 150 MHz (at least 1.8 %/%) | 2.53 | 2.10 | 2.68 | 2.09 | bench blocks, schematic |
+| sensitivity_high, code 15 at 150 MHz (at least 1.8 %/%) | 2.54 | 2.10 | 2.69 | 2.09 | bench blocks, schematic |
 | divider_headroom (at least 0%) | 29.8 | 60.9 | 13.0 | 61.9 | bench blocks, schematic |
-| holdover at ff and 105 C (at most 1%) | | | 0.63 | | bench blocks, model with the held leakage from the schematic |
+| holdover at ff and 105 C (at most 1%) | | | 0.51 | | bench blocks, model with the held leakage and guard timing from the schematic |
 | cold_start (at most 10 us) | 3.43 | 3.69 | 3.43 | 3.69 | bench blocks, model |
 | power at 4.0 GHz (at most 20 mW, tt only) | 4.14 | | | | bench blocks, whole PLL on transistors in lock for two reference cycles (the sum of the block supplies is 4.20) |
-| reference_spur (stretch, at most -35 dBc) | -106 | -117 | -105 | -117 | bench blocks, model estimate from the pump's mismatch |
+| reference_spur, steady lock (stretch, at most -35 dBc) | -89.1 | -90.4 | -94.5 | -90.5 | bench blocks, schematic ripple in steady lock through the ring's K (estimate) |
 | lock_typical and lock_corners, settled error (at most 25 ps) | 13.8 | 16.1 | 9.0 | 16.2 | bench loop, settling run, schematic |
 | lock_start, start error (at least 200 ps) | 235.8 | 222.4 | 228.3 | 222.4 | bench loop, settling run, schematic |
 | model_agreement (at most 20%) | 2.6 | 2.3 | 2.9 | 2.3 | bench loop, settling run against the model |
 | logic_bench, failed checks (0) | 0 | | | | bench logic, RTL |
 | logic_reset, unknown outputs after reset (0) | 0 | | | | bench logic, RTL in Icarus |
-| pulse_width, shortest high or low time over three mismatch seeds (at least 40%) | 45.3 | 44.8 | 45.2 | 44.7 | bench glitch, schematic |
+| pulse_width, shortest high or low time over three mismatch seeds (at least 40%) | 45.3 | 44.8 | 45.1 | 44.7 | bench glitch, schematic |
 | code_step, period change in 100 ns after a unit step or slew's fall (at most 1%) | 0.18 | 0.19 | 0.21 | 0.19 | bench glitch, schematic through the ring's K |
-| logic_routing, setup and hold slack | not built | | | | OpenROAD flow |
+| logic_routing, detailed router violations (0) | 0 | | | | bench flow, layout of the logic |
+| logic_setup_slow and logic_hold_slow, slack at the slow library corner with a 5% derate (at least 0 ps) | 309.5, 54.2 | | | | bench flow, layout of the logic with extracted parasitics |
+| logic_setup_fast and logic_hold_fast, slack at the fast library corner (at least 0 ps) | 538.3, 21.9 | | | | bench flow, layout of the logic with extracted parasitics |
+| logic_constrained, unconstrained endpoints (0) | 0 | | | | bench flow, layout of the logic |
 | calibration | not built | | | | spine and replica |
 
-Every row that is built meets its limit; the stretch jitter row (3 ps) is missed at ss and ss_wire2x. Every part not built yet stands on `signoff/pending` with its reason.
+Every row that is built meets its limit, and signoff's spec check passed 27 of its 28 items, the calibration row being the one not built. The stretch jitter row (3 ps) is missed at ss and ss_wire2x, and the stretch spur row is met everywhere. Every part not built yet stands on `signoff/pending` with its reason.
 
 The bandwidth and phase margin rows take every band that can lock each N from 12 to 18 inside the pump's compliance window, with K from the ring bench's five-point tuning curve at each lock point. vco_bias's diodes run at a low current density, so its input stays saturated to near the top of the window, and the ring's inverters carry most of each stage's load, so that every band reaches 4.5 GHz below 0.45 V at ss_wire2x, where K is still near 3 /V. On the bands that band search picks, the same runs give 10.5 to 12.0 MHz at tt, 7.4 to 10.7 MHz at ss, 7.4 to 12.1 MHz at ff and 7.4 to 10.6 MHz at ss_wire2x, with at least 60.5 degrees everywhere. The attempts that led to this design are recorded in `doc/failures.rst`.
 
@@ -64,11 +67,11 @@ Every modulator unit holds code 0 in both runs, so the decks call a merged modul
 | ff | 0, 0.3279 V, 4.54 /V | 228.3, 9.0 | 2.9 | 0, +73.0, +1.7, +0.196 | +9.8 | 0.70, 0.047 |
 | ss_wire2x | 7, 0.3712 V, 3.91 /V | 222.4, 16.2 | 2.3 | 0, +76.6, +5.8, +0.207 | +17.0 | 0.56, 0.029 |
 
-Every figure of the table is from the `signoff run` above (2f351b2). The ten cycles release the divider's reset at 5 ns. The first time step under uic kicks vctrl by about 48 mV through vco_bias's large input device, so the deck holds vctrl at its preset through 1 ohm for the first nanosecond (a bench element, not part of the PLL), which leaves it within a few microvolts of C1 (design failure note "Loop: ten cycles started fast"). The power run at tt starts the same way. The static phase offset is the mean signed error of the last five of the ten cycles, which are still correcting, so it is indicative only.
+Every figure of the table is from the `signoff run` above (e0aa821), and each is the same to the digits shown as in the run on 2f351b2, before the guard's long-device delay cell. The ten cycles release the divider's reset at 5 ns. The first time step under uic kicks vctrl by about 48 mV through vco_bias's large input device, so the deck holds vctrl at its preset through 1 ohm for the first nanosecond (a bench element, not part of the PLL), which leaves it within a few microvolts of C1 (design failure note "Loop: ten cycles started fast"). The power run at tt starts the same way. The static phase offset is the mean signed error of the last five of the ten cycles, which are still correcting, so it is indicative only.
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
-The lock transients of every corner are in `doc/plots/` (settling runs by hand with the loop bench, before the guard's stand-down, the quieter vco_bias and the ring's present tuning; the settling run's figures above are the later ones). The settling run follows the phase-domain model from the first cycle: the largest difference is 2.3 to 2.9% of the start error.
+The lock transients of every corner are in `doc/plots/`, drawn by `make loop-plot` from settling runs by hand with the loop bench on f569678 (tt), 88809fa (ss_wire2x) and 84980e8 (ss and ff), schematic. Those commits predate the guard's long-device delay cell, which moved no figure of the CI's settling runs (the table above). The settling run follows the phase-domain model from the first cycle: the largest difference is 2.3 to 2.9% of the start error.
 
 ## Glitch bench
 
@@ -87,12 +90,12 @@ Two modulator runs move one unit up from code 0 and one down from code 1, with c
 
 | corner | shortest pulse, seeds 1, 2, 3 (%) | ring in the switch runs (GHz) | period change after the code, up and down (%) | after slew falls, up and down (%) | crossing, up and down (us) | plate at slew's fall (% of swing) |
 |---|---|---|---|---|---|---|
-| tt | 45.3, 47.7, 47.0 | 4.04 to 4.24 | 0.149, 0.177 | 0.127, 0.079 | 2.40, 2.53 | 99.9 |
+| tt | 45.3, 47.6, 47.0 | 4.03 to 4.24 | 0.149, 0.177 | 0.127, 0.080 | 2.40, 2.53 | 99.9 |
 | ss | 44.8, 48.2, 46.4 | 4.10 to 4.29 | 0.118, 0.137 | 0.108, 0.188 | 3.17, 3.80 | 98.9 |
-| ff | 45.2, 47.1, 46.8 | 4.01 to 4.22 | 0.167, 0.205 | 0.153, 0.097 | 1.52, 1.60 | 100.0 |
-| ss_wire2x | 44.7, 48.2, 46.3 | 4.10 to 4.29 | 0.112, 0.135 | 0.108, 0.187 | 3.17, 3.80 | 98.9 |
+| ff | 45.1, 47.0, 46.8 | 4.01 to 4.22 | 0.166, 0.205 | 0.153, 0.096 | 1.52, 1.60 | 100.0 |
+| ss_wire2x | 44.7, 48.2, 46.3 | 4.10 to 4.29 | 0.112, 0.135 | 0.108, 0.186 | 3.17, 3.80 | 98.9 |
 
-The figures are from the CI run on 2f351b2 (schematic). The shortest pulse is a high time of the ring's clock through the switch's gating, about 45% of the period against the ring's own duty of 49%. The crossing is the 10 to 90% time stretched to the whole swing.
+The figures are from the CI run on e0aa821 (schematic). The band step moved vctrl by at most 8.0 to 12.6 uV over the corners. The shortest pulse is a high time of the ring's clock through the switch's gating, about 45% of the period against the ring's own duty of 49%. The crossing is the 10 to 90% time stretched to the whole swing.
 
 ## Doubled wire loads
 
@@ -106,11 +109,13 @@ Outside CI, `make crossings` runs each block's shortest bench at four crossings 
 
 The model in `nowdroop/` takes R, C1, C2, the modulator's unit capacitor and unit count, and the precharge divider from the cell netlist that signoff hands the bench, at the corner's res_scale and cap_scale, so that it always runs on the loop that was simulated. A value that is not a number or `{number*scale}` of its own kind, or a missing device, stops the bench. It is built from the loop's named transfer functions (PFD and pump, filter impedance, oscillator, divider and the PFD's half-period sampling delay) in python-control, a cycle-by-cycle sampled loop with the guard's hold, returned charge and stand-down, and the noise of each source through its transfer function. The block bench runs it on the figures it has just measured at the corner, with the sequencer's timing read from the RTL's own constants package. Besides its rows it prints its own cases: one modulator unit crossing in lock (0.083% period change at tt, model), a 5% supply step at code 15 (no hold longer than a hundredth of a reference period, no slipped cycle), and the step from 0.665 to 0.735 V at code 15 with and without the guard's stand-down (no slipped cycle either way).
 
-Random jitter is an estimate. The ring's phase noise comes from its impulse sensitivity function (24 small charge kicks in one transient at the lock point) and the device noise from .noise at the kicks' bias points, vco_bias's input noise and the pump's output noise from .noise, and the filter resistor's 4kTR. The block bench draws the phase noise by source at every corner (`benches/pllbench/model_rows.py`); the plots below, at tt and at the worst corner, are copied from the CI run on edcf735 (the run on 2f351b2 gave the same jitter figures to the digits of the results table).
+Random jitter is an estimate. The ring's phase noise comes from its impulse sensitivity function (24 small charge kicks in one transient at the lock point) and the device noise from .noise at the kicks' bias points, vco_bias's input noise and the pump's output noise from .noise, and the filter resistor's 4kTR. The block bench draws the phase noise by source at every corner (`benches/pllbench/model_rows.py`); the plots below, at tt and at the worst corner, are copied from the CI run on e0aa821.
 
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
 ![Phase noise by source at ss_wire2x](doc/plots/phase_noise_ss_wire2x.png)
+
+The reference spur is taken in steady lock. The block bench simulates the PFD (ref and fb through kit inverters), the armed guard, bias, pump, filter, merged modulator and vco_bias on transistors at the 4.0 GHz lock voltage for seven reference cycles, with fb offset from ref so that the pump's net charge over a cycle is within 0.012 fC (3 nA over a period). The offset is found by a secant in at most five runs, and a run outside the bound stops the bench. The control node's 250 MHz ripple over the last four cycles is converted through K at the same lock point. In the CI run on e0aa821 the spur is -89.1, -90.4, -94.5 and -90.5 dBc at tt, ss, ff and ss_wire2x, from 1.02, 0.96, 0.52 and 0.96 uV of ripple, with at most 0.0018 fC of net charge a cycle, fb within 0.74 ps of ref and 21 to 31 pA into the control node with the pump idle. The pump's DC mismatch alone would give -106 dBc (a log line). The loop bench's ten cycles print -55 to -61 dBc as cycles_spur_dbc, because they are still correcting their preset error. The spur is an estimate (schematic ripple through K).
 
 ## Controller
 
@@ -128,15 +133,18 @@ Four planted faults, each a patch that signoff applies to a copy of the project,
 
 ## CI time
 
-The clean-clone `.ci/run` on commit 2f351b2 ended SIGNOFF OPEN with every failing item on `signoff/pending`, and printed 36.2 minutes of wall time on 8 cores and 240.2 CPU-minutes, against an aim of 200. The same run on 917e456, whose changes since are in documents and comments only, gave every figure to the last digit and printed 33.3 minutes and 225.1 CPU-minutes. The glitch bench added about 40 CPU-minutes. Before it, three runs of the same benches on 4dcb878 and its neighbours gave 190.0, 207.0 and 229.5 CPU-minutes, so the run varies by about 20% on this machine, and the aim stays on `signoff/pending`. The benches' own figures of ngspice CPU in the run on 2f351b2:
+The clean-clone `.ci/run` on commit e0aa821 ended SIGNOFF OPEN with every failing item on `signoff/pending` (534 tests passed, spec 27 of 28 items, faults 4 of 4), and printed 42.2 minutes of wall time on 8 cores and 298.9 CPU-minutes, against the limit of 45 minutes and an aim of 200 CPU-minutes. signoff's spec check took 2,259 s and its faults 148 s. The flow bench and the steady-lock spur added about 21 and 12 CPU-minutes to the run on 2f351b2 (36.2 minutes, 240.2 CPU-minutes).
+
+signoff starts no more bench commands at once than it has cores, and takes them in the order of the locked rows, which put the flow bench last. The Makefile therefore gives signoff twice the machine's cores, so every bench command starts at once, and each bench waits for one of as many ngspice slots as there are cores before each run (`benches/pllbench/common.py`). The block and loop benches ask for a free slot ten times as often as the glitch bench, because their chains of steps are the longest. The flow bench runs the OpenROAD flow with four threads outside the slots. The benches' own figures of ngspice CPU in the run on e0aa821:
 
 | bench | tt | ss | ff | ss_wire2x | ff, 105 C |
 |---|---|---|---|---|---|
-| loop (settling run, ten cycles) | 1,210 s (436, 545) | 1,221 s (460, 533) | 1,253 s (510, 528) | 1,128 s (410, 543) | |
-| blocks | 1,808 s | 1,399 s | 1,516 s | 1,382 s | 308 s |
-| glitch | 630 s | 554 s | 607 s | 614 s | |
+| blocks | 1,982 s | 1,675 s | 1,947 s | 1,652 s | |
+| loop (settling run and ten cycles) | 1,426 s | 1,318 s | 1,629 s | 1,364 s | |
+| glitch | 615 s | 603 s | 597 s | 617 s | |
+| flow (the whole flow, CPU of its tools) | 1,297 s | | | | |
 
-In the block bench the ring over bands takes about 540 s a corner, the supply sensitivity about 445 s, the divider and clock switch about 220 s, the PFD and guard about 125 s, the noise sources about 115 s and the whole-PLL power run at tt 271 s. In the glitch bench the three switch runs take about 150 s each, the lock points about 95 s and the two modulator steps about 12 s each. The unit tests, the logic bench and the three faults take the rest. Each bench takes one of as many ngspice slots as there are cores before each run (`benches/pllbench/common.py`), the loop's runs first, because signoff starts eight bench commands at once and each bench starts several runs. On a fully loaded machine without the slots each run's own CPU grew by up to 1.7 times.
+In the block bench the ring over bands takes about 570 s a corner, the supply sensitivity about 470 s, the divider and clock switch about 240 s, the spur about 180 s, the PFD and guard about 130 s, the noise sources about 110 s and the whole-PLL power run at tt 257 s (tt figures). The planted flow fault stops the flow bench after synthesis, so the faults take about 2.5 minutes.
 
 ## Using it
 
