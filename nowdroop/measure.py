@@ -125,6 +125,13 @@ def sine_fit(time, values, frequency):
 
 def period_sensitivity(edge_times, period_values, supply_time, supply, frequency):
     """-(dT/T)/(dV/V) at frequency, in %/%: positive when the period lengthens as the supply falls"""
+    return period_phasor(edge_times, period_values, supply_time, supply, frequency).real
+
+
+def period_phasor(edge_times, period_values, supply_time, supply, frequency):
+    """-(dT/T)/(dV/V) at frequency as a complex ratio S, each period placed at edge_times.
+
+    With the supply at V (1 + e sin(w t)), the periods follow T0 (1 - |S| e sin(w t + angle(S)))."""
     period_values = np.asarray(period_values, dtype=float)
     supply = np.asarray(supply, dtype=float)
     if len(period_values) < 4:
@@ -134,7 +141,7 @@ def period_sensitivity(edge_times, period_values, supply_time, supply, frequency
     # A still supply fits to rounding noise, which would give a huge ratio rather than an error
     if abs(relative_supply) < 1e-6:
         raise MeasurementError("the supply does not move at that frequency")
-    return float(-(relative_period / relative_supply).real)
+    return complex(-(relative_period / relative_supply))
 
 
 def average_power(time, current, vdd, start, stop):

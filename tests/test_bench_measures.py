@@ -1,5 +1,6 @@
 """Tests of the benches' own measurement code"""
 
+import cmath
 import math
 import re
 
@@ -383,13 +384,15 @@ def test_ring_lock_fit_out_of_reach_raises(ctx, monkeypatch, target_ghz):
 
 # period sensitivity to the supply
 
-def modulated_ring(sensitivity_value, period=0.25e-9, depth=0.01):
-    """A ring whose period moves by -sensitivity_value times the relative supply at the middle of each cycle"""
+def modulated_ring(sensitivity_value, period=0.25e-9, depth=0.01, phase_deg=0.0, at_middle=True):
+    """A ring whose period moves by -sensitivity_value times the relative supply, shifted by phase_deg,
+    at the middle of each cycle or at the edge that starts it"""
     stop = sensitivity.SETTLE + sensitivity.CYCLES / sensitivity.RIPPLE_HZ
     omega = 2 * math.pi * sensitivity.RIPPLE_HZ
     edges = [0.05e-9]
     while edges[-1] < stop - 2 * period:
-        relative = depth * math.sin(omega * (edges[-1] + period / 2))
+        instant = edges[-1] + period / 2 if at_middle else edges[-1]
+        relative = depth * math.sin(omega * instant + math.radians(phase_deg))
         edges.append(edges[-1] + period * (1 - sensitivity_value * relative))
     edges = np.array(edges[:-1])
     clock_time, clock_value = clock_trace(edges, np.diff(np.append(edges, edges[-1] + period)) / 2, stop)
@@ -405,6 +408,29 @@ def test_period_sensitivity_of_a_known_ring(value):
     assert ripple == pytest.approx(0.01, rel=0.01)
     assert frequency == pytest.approx(4e9, rel=0.001)
 
+
+
+@pytest.mark.parametrize("value, phase_deg", [(2.5, 12.0), (0.3, -30.0)])
+def test_period_phasor_of_a_known_ring(value, phase_deg):
+    time, vco, supply = modulated_ring(value, phase_deg=phase_deg, at_middle=False)
+    found, frequency = sensitivity.period_phasor(time, vco, supply, VDD / 2, sensitivity.SETTLE)
+    assert abs(found) == pytest.approx(value, rel=0.03)
+    assert math.degrees(cmath.phase(found)) == pytest.approx(phase_deg, abs=1.0)
+    assert frequency == pytest.approx(4e9, rel=0.001)
+
+
+def test_period_phasor_places_each_period_at_its_first_edge():
+    # a ring that follows the supply at the middle of each cycle leads by half a period at its first edge
+    time, vco, supply = modulated_ring(2.0, at_middle=True)
+    found, _ = sensitivity.period_phasor(time, vco, supply, VDD / 2, sensitivity.SETTLE)
+    half_period_deg = 360 * sensitivity.RIPPLE_HZ * 0.25e-9 / 2
+    assert math.degrees(cmath.phase(found)) == pytest.approx(half_period_deg, abs=1.0)
+
+
+def test_period_phasor_rejects_a_still_supply():
+    time, vco, supply = modulated_ring(1.0)
+    with pytest.raises(SimulationError):
+        sensitivity.period_phasor(time, vco, np.full_like(supply, VDD), VDD / 2, sensitivity.SETTLE)
 
 def test_period_sensitivity_needs_cycles_after_the_start():
     time, vco, supply = modulated_ring(1.0)

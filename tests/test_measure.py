@@ -227,6 +227,42 @@ def test_period_sensitivity_known_answer(sensitivity):
     assert found == pytest.approx(sensitivity, rel=0.02)
 
 
+
+# period_phasor
+
+def phased_periods(period, magnitude, phase_deg, depth, modulation, count):
+    """Periods T0 (1 - |S| e sin(w t_n + phase)), each starting at its own edge t_n"""
+    starts, values, time = [], [], 0.0
+    for _ in range(count):
+        value = period * (1 - magnitude * depth * np.sin(2 * np.pi * modulation * time + np.radians(phase_deg)))
+        starts.append(time)
+        values.append(value)
+        time += value
+    return np.array(starts), np.array(values)
+
+
+@pytest.mark.parametrize("magnitude, phase_deg", [(2.5, 10.0), (0.3, -40.0), (1.0, 170.0)])
+def test_period_phasor_known_magnitude_and_phase(magnitude, phase_deg):
+    depth, modulation = 0.01, 150e6
+    starts, values = phased_periods(0.25e-9, magnitude, phase_deg, depth, modulation, 320)
+    supply_time = np.linspace(0, starts[-1], 40001)
+    supply = 0.7 * (1 + depth * np.sin(2 * np.pi * modulation * supply_time))
+    found = measure.period_phasor(starts, values, supply_time, supply, modulation)
+    assert abs(found) == pytest.approx(magnitude, rel=0.01)
+    assert np.degrees(np.angle(found)) == pytest.approx(phase_deg, abs=0.5)
+    assert measure.period_sensitivity(starts, values, supply_time, supply, modulation) == pytest.approx(found.real)
+
+
+def test_period_phasor_lead_and_lag_differ_in_sign():
+    depth, modulation = 0.01, 150e6
+    supply_time = np.linspace(0, 80e-9, 40001)
+    supply = 0.7 * (1 + depth * np.sin(2 * np.pi * modulation * supply_time))
+    lead = measure.period_phasor(*phased_periods(0.25e-9, 2.0, 20.0, depth, modulation, 300), supply_time, supply,
+                                 modulation)
+    lag = measure.period_phasor(*phased_periods(0.25e-9, 2.0, -20.0, depth, modulation, 300), supply_time, supply,
+                                modulation)
+    assert np.angle(lead) > 0 > np.angle(lag)
+
 def test_period_sensitivity_still_supply_raises():
     edges = oscillator_edges(0.25e-9, 2.0, 0.01, 150e6, 80e-9)
     supply_time = np.linspace(0, edges[-1], 80001)

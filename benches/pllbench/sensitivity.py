@@ -27,13 +27,13 @@ RIPPLE_SHARE = 0.01
 # the lock point while the ripple still comes through a real impedance.
 SOURCE_OHM = 1.0
 DECAP = "20p"
-# 7 ns of settling from the preset and three ripple cycles, for three quarters of the CPU of
-# 10 ns and four cycles. Hand run at tt, band 5 at 0.359 V, code 15, fitted over windows of one
-# run: 2.9093 %/% against 2.9109 (10 ns, four cycles) and 2.9106 (10 ns, three cycles). The
-# block bench at tt then gave worst figures of 0.2869 and 2.4774 %/% against 0.287 and 2.475
-# with 10 ns and four cycles, which had matched 15 ns and six (0.29 and 2.47).
-SETTLE = 7e-9
-CYCLES = 3
+# 3 ns of settling from the preset and two ripple cycles. Hand runs at tt, band 2 at 0.352 V,
+# 4.0 GHz: 0.0142 and 2.854 %/% at codes 0 and 15, against 0.0135 and 2.850 with 7 ns and three
+# cycles, at 42 s of ngspice CPU a run against about 100 s. Earlier, 7 ns and three cycles had
+# matched 10 ns and four (2.9093 against 2.9109 %/%, band 5 at 0.359 V) and 15 ns and six.
+# A 4 ps maximum step stalled ("timestep too small").
+SETTLE = 3e-9
+CYCLES = 2
 
 # ASAP7 on ngspice can stall on the ring at the coarser step, so a failed run is
 # repeated once at the finer one.
@@ -49,14 +49,24 @@ HOLD_STOP = 12.8e-6
 PROBE_A = 10e-6
 
 
+def _modulator_call(code):
+    """The merged modulator where every unit holds one code, the fifteen units with code k up otherwise"""
+    if code in (0, tied.UNITS):
+        level = "vdd_chip" if code else "0"
+        return f"xmodulator vctrl {' '.join([level] * tied.UNITS)} 0 0 vdd_chip 0 {tied.TIED}"
+    if not 0 < code < tied.UNITS:
+        raise SimulationError(f"modulator code {code} outside 0 to {tied.UNITS}")
+    levels = ["vdd_chip"] * code + ["0"] * (tied.UNITS - code)
+    return f"xmodulator vctrl {' '.join(levels)} 0 0 vdd_chip 0 modulator"
+
+
 def _deck(ctx, band, vctrl, code, tag, max_step):
     """vco_bias, ring, filter, modulator and a held pump on one supply fed through a real source impedance.
 
-    Every unit holds the same code here, so the merged modulator (pllbench/tied.py) stands for the fifteen.
+    Where every unit holds the same code, the merged modulator (pllbench/tied.py) stands for the fifteen.
     """
     vdd = ctx.vdd
     stop = SETTLE + CYCLES / RIPPLE_HZ
-    level = "vdd_chip" if code else "0"
     lines = [
         "* supply with its ripple, through the source impedance",
         f"vsource vdd_source 0 sin({vdd} {RIPPLE_SHARE * vdd} {RIPPLE_HZ:g})",
@@ -68,7 +78,7 @@ def _deck(ctx, band, vctrl, code, tag, max_step):
         f"xpump 0 vdd_chip 0 vdd_chip vdd_chip 0 {' '.join('vdd_chip' if (ICODE >> bit) & 1 else '0' for bit in range(3))} "
         "iref vctrl vdd_chip 0 pump",
         "xfilter vctrl 0 vdd_chip 0 filter",
-        f"xmodulator vctrl {' '.join([level] * 15)} 0 0 vdd_chip 0 {tied.TIED}",
+        _modulator_call(code),
         "",
         "* oscillator",
         "xvco_bias vctrl vbn vbp vdd_chip 0 vco_bias",
@@ -91,8 +101,8 @@ def _deck(ctx, band, vctrl, code, tag, max_step):
     return "\n".join(lines)
 
 
-def period_sensitivity(time, vco, supply, level, start):
-    """S = -(dT/T)/(dV/V) at the ripple frequency, in %/%, from the ring cycles after start"""
+def _records(time, vco, supply, level, start):
+    """Ring periods after start with their start and middle times, and the supply on an even grid"""
     time = np.asarray(time, dtype=float)
     if np.shape(supply) != time.shape:
         raise SimulationError(f"{np.size(supply)} supply points for {time.size} times")
@@ -103,20 +113,65 @@ def period_sensitivity(time, vco, supply, level, start):
     keep = ends - periods / 2 >= start
     if keep.sum() < 4 * (time[-1] - start) * RIPPLE_HZ:
         raise SimulationError(f"only {keep.sum()} ring cycles after {start * 1e9:.0f} ns")
-
-    # each period belongs to the middle of its own cycle
-    middles = (ends - periods / 2)[keep]
     periods = periods[keep]
+    starts = ends[keep] - periods
 
     # put the supply on an even grid so that the fit weights every instant alike
     grid = np.arange(start, time[-1], GRID)
-    supply = np.interp(grid, time, supply)
+    return starts, periods, grid, np.interp(grid, time, supply)
+
+
+def period_sensitivity(time, vco, supply, level, start):
+    """S = -(dT/T)/(dV/V) at the ripple frequency, in %/%, from the ring cycles after start"""
+    starts, periods, grid, supply = _records(time, vco, supply, level, start)
     try:
-        value = waveform.period_sensitivity(middles, periods, grid, supply, RIPPLE_HZ)
+        # each period belongs to the middle of its own cycle
+        value = waveform.period_sensitivity(starts + periods / 2, periods, grid, supply, RIPPLE_HZ)
         ripple = abs(waveform.sine_fit(grid, supply / np.mean(supply) - 1, RIPPLE_HZ))
     except waveform.MeasurementError as error:
         raise SimulationError(str(error)) from None
     return value, ripple, 1 / float(np.mean(periods))
+
+
+def period_phasor(time, vco, supply, level, start):
+    """Complex S at the ripple frequency, each period placed at the ring edge that starts it.
+
+    The spine's flops see each period a spine delay after the ring made its first edge, so the
+    calibration model takes the supply at that edge."""
+    starts, periods, grid, supply = _records(time, vco, supply, level, start)
+    try:
+        value = waveform.period_phasor(starts, periods, grid, supply, RIPPLE_HZ)
+    except waveform.MeasurementError as error:
+        raise SimulationError(str(error)) from None
+    return value, 1 / float(np.mean(periods))
+
+
+def run_point(ctx, tag, band, vctrl, code):
+    """One sensitivity deck, repeated once at the finer step if ngspice stalls; returns its table"""
+    for max_step in MAX_STEPS:
+        try:
+            ctx.simulate(tag, _deck(ctx, band, vctrl, code, tag, max_step))
+            break
+        except SimulationError as error:
+            failure = error
+    else:
+        raise failure
+    return ctx.table(f"{tag}.dat", ["vco", "supply"])
+
+
+def phasor_point(ctx, name, band, vctrl, code):
+    """Magnitude (%/%) and phase (degrees) of S at one lock point and code, and the ring's frequency"""
+    tag = f"phasor_{name}_code{code}"
+    data = run_point(ctx, tag, band, vctrl, code)
+    try:
+        value, frequency = period_phasor(data["time"], data["vco"], data["supply"], ctx.vdd / 2, SETTLE)
+    except SimulationError as error:
+        raise SimulationError(f"{tag}: {error}") from None
+    print(f"sensitivity {ctx.corner}: {name} code {code}: {abs(value):.3f} %/% at {np.degrees(np.angle(value)):+.1f} deg, "
+          f"{frequency / 1e9:.3f} GHz", flush=True)
+    return {f"sensitivity_pct_{name}_code{code}": abs(value),
+            f"sensitivity_deg_{name}_code{code}": float(np.degrees(np.angle(value))),
+            f"sensitivity_ghz_{name}_code{code}": frequency / 1e9}
 
 
 def _locks_from_ring(ctx):
@@ -143,15 +198,7 @@ def measure_sensitivity(ctx, locks=None):
         name, code = point
         band, vctrl = locks[name]
         tag = f"sensitivity_{name}_code{code}"
-        for max_step in MAX_STEPS:
-            try:
-                ctx.simulate(tag, _deck(ctx, band, vctrl, code, tag, max_step))
-                break
-            except SimulationError as error:
-                failure = error
-        else:
-            raise failure
-        data = ctx.table(f"{tag}.dat", ["vco", "supply"])
+        data = run_point(ctx, tag, band, vctrl, code)
         try:
             result = period_sensitivity(data["time"], data["vco"], data["supply"], ctx.vdd / 2, SETTLE)
         except SimulationError as error:
