@@ -1,0 +1,149 @@
+// sens_cal against a replica error table
+
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <map>
+#include <memory>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "Vsens_cal.h"
+#include "verilated.h"
+
+namespace {
+
+[[noreturn]] void quit(const std::string& message) {
+  std::fprintf(stderr, "sens_cal bench: %s\n", message.c_str());
+  std::exit(2);
+}
+
+// name = value lines
+std::map<std::string, long> read_constants(const char* path) {
+  std::ifstream file(path);
+  if (!file) quit(std::string("cannot open ") + path);
+  std::map<std::string, long> values;
+  std::string line;
+  while (std::getline(file, line)) {
+    std::istringstream words(line);
+    std::string name, equals;
+    long value;
+    if (!(words >> name >> equals >> value) || equals != "=") quit("unreadable line '" + line + "' in " + path);
+    values[name] = value;
+  }
+  return values;
+}
+
+long take(const std::map<std::string, long>& values, const std::string& name) {
+  auto found = values.find(name);
+  if (found == values.end()) quit(name + " is missing from the constants");
+  return found->second;
+}
+
+// one line of '0' and '1' a code, '1' where the replica errs at that trim
+std::vector<std::string> read_table(const char* path, size_t codes, size_t trims) {
+  std::ifstream file(path);
+  if (!file) quit(std::string("cannot open ") + path);
+  std::vector<std::string> rows;
+  std::string line;
+  while (std::getline(file, line)) {
+    if (line.size() != trims || line.find_first_not_of("01") != std::string::npos) {
+      quit("table row '" + line + "' is not " + std::to_string(trims) + " digits of 0 and 1");
+    }
+    rows.push_back(line);
+  }
+  if (rows.size() != codes) quit("table has " + std::to_string(rows.size()) + " rows, not " + std::to_string(codes));
+  return rows;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  if (argc != 4) {
+    std::fprintf(stderr, "usage: %s TABLE CONSTANTS CYCLE_LIMIT\n", argv[0]);
+    return 2;
+  }
+  auto constants = read_constants(argv[2]);
+  const size_t codes = take(constants, "SensCodes") + 1;
+  const size_t trims = 1UL << take(constants, "TrimBits");
+  auto table = read_table(argv[1], codes, trims);
+  char* end = nullptr;
+  const long limit = std::strtol(argv[3], &end, 10);
+  if (*end != '\0' || limit <= 0) quit(std::string("bad cycle limit '") + argv[3] + "'");
+
+  auto context = std::make_unique<VerilatedContext>();
+  auto dut = std::make_unique<Vsens_cal>(context.get());
+  dut->clk_i = 0;
+  dut->rst_ni = 0;
+  dut->enable_i = 1;
+  dut->active_i = 1;
+  dut->frozen_i = 0;
+  dut->override_i = 0;
+  dut->override_value_i = 0;
+  dut->error_i = 0;
+  dut->eval();
+
+  // replica error flop, its two-flop synchroniser, and the code before the plate crossing
+  bool sticky = false, sync1 = false, sync2 = false;
+  int previous = dut->code_o;
+  long cycle = 0;
+  long crossings = 0;
+
+  auto errs = [&](int code, int trim) { return table.at(code).at(trim) == '1'; };
+  auto tick = [&] {
+    dut->error_i = sync2;
+    dut->clk_i = 1;
+    dut->eval();
+    sync2 = sync1;
+    sync1 = sticky;
+
+    // a cycle within a plate crossing errs where either code errs
+    int code = dut->code_o;
+    bool late = errs(code, dut->trim_o);
+    if (dut->slew_o) {
+      late = late || errs(previous, dut->trim_o);
+    } else {
+      previous = code;
+    }
+    if (dut->clear_o) sticky = false;
+    if (late) sticky = true;
+
+    dut->clk_i = 0;
+    dut->eval();
+    ++cycle;
+  };
+
+  // hold reset for a few cycles
+  for (int i = 0; i < 4; ++i) tick();
+  dut->rst_ni = 1;
+  dut->eval();
+  previous = dut->code_o;
+
+  int last_code = dut->code_o;
+  while (cycle < limit && !dut->done_o && !dut->fail_o) {
+    tick();
+    if (dut->code_o != last_code) {
+      ++crossings;
+      last_code = dut->code_o;
+    }
+  }
+
+  long finished = cycle;
+
+  // let the walk back to the chosen code end, then check that it holds
+  const long slew = take(constants, "SlewCycles");
+  for (long i = 0; i < 3 * (slew + 1); ++i) tick();
+  int code = dut->code_o;
+  bool moved = false;
+  for (long i = 0; i < slew + 1; ++i) {
+    tick();
+    moved = moved || dut->code_o != code || dut->slew_o;
+  }
+
+  std::printf("code = %d\ndone = %d\nfail = %d\nmoved = %d\ncycles = %ld\ncrossings = %ld\n", code,
+              static_cast<int>(dut->done_o), static_cast<int>(dut->fail_o), static_cast<int>(moved), finished,
+              crossings);
+  dut->final();
+  return 0;
+}

@@ -1,0 +1,95 @@
+"""sens_cal in Verilator against a replica error table"""
+
+import re
+import shutil
+import subprocess
+import time
+from pathlib import Path
+
+import numpy as np
+
+from .controller import PACKAGE, constants
+
+ROOT = Path(__file__).resolve().parents[1]
+MODULE = ROOT / "rtl" / "sens_cal.sv"
+HARNESS = ROOT / "benches" / "spine" / "sens_cal_bench.cpp"
+EXECUTABLE = "sens_cal_bench"
+KEYS = ("code", "done", "fail", "moved", "cycles", "crossings")
+
+# one calibration visits each code about three times at about 26,000 cycles a visit
+CYCLE_LIMIT = 3_000_000
+
+
+class HarnessError(RuntimeError):
+    pass
+
+
+def run_tool(command, folder, log):
+    started = time.time()
+    result = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder / log).write_text(result.stdout)
+    if result.returncode != 0:
+        tail = "\n".join(result.stdout.splitlines()[-15:])
+        raise HarnessError(f"{Path(command[0]).name} exited with {result.returncode}:\n{tail}")
+    return result.stdout, time.time() - started
+
+
+def write_constants(folder):
+    """The package's constants as name = value lines, as the harness reads them"""
+    lines = []
+    for name, value in constants(PACKAGE).items():
+        entries = value if isinstance(value, list) else [value]
+        names = [f"{name}_{index}" for index in range(len(entries))] if isinstance(value, list) else [name]
+        lines += [f"{key} = {entry}" for key, entry in zip(names, entries)]
+    path = folder / "controller_constants.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def build(folder):
+    """Build the harness into folder/verilator and return the executable"""
+    if shutil.which("verilator") is None:
+        raise HarnessError("verilator is not on the PATH")
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    write_constants(folder)
+
+    # compile at -O1, which costs a quarter less CPU than -O2 and still runs a calibration in half a second
+    command = ["verilator", "--cc", "--exe", "--build", "-j", "2", "-Wall", "-Wno-UNUSEDPARAM",
+               "--top-module", "sens_cal", "--Mdir", str(folder / "verilator"), "-CFLAGS", "-O1 -std=c++17",
+               "-o", EXECUTABLE, str(PACKAGE), str(MODULE), str(HARNESS)]
+    _, seconds = run_tool(command, folder, "sens_cal_build.log")
+    print(f"# sens_cal harness built in {seconds:.1f} s", flush=True)
+    executable = folder / "verilator" / EXECUTABLE
+    if not executable.exists():
+        raise HarnessError(f"{executable} was not built")
+    return executable
+
+
+def parse(text):
+    """The harness's result lines as integers"""
+    found = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"(\w+) = (-?\d+)", line.strip())
+        if not match or match.group(1) not in KEYS:
+            raise HarnessError(f"unparsed harness line '{line}'")
+        found[match.group(1)] = int(match.group(2))
+    missing = [key for key in KEYS if key not in found]
+    if missing:
+        raise HarnessError(f"harness printed no {', '.join(missing)}")
+    return found
+
+
+def run(executable, table, folder, name, limit=CYCLE_LIMIT):
+    """Run sens_cal from code 0 on table ([code][trim], True where the replica errs)"""
+    package = constants(PACKAGE)
+    table = np.asarray(table, dtype=bool)
+    shape = (package["SensCodes"] + 1, 2 ** package["TrimBits"])
+    if table.shape != shape:
+        raise HarnessError(f"error table is {table.shape}, not {shape}")
+    folder = Path(folder).resolve()
+    path = folder / f"{name}.table"
+    path.write_text("\n".join("".join("1" if bit else "0" for bit in row) for row in table) + "\n")
+    text, _ = run_tool([str(executable), str(path), str(folder / "controller_constants.txt"), str(int(limit))],
+                       folder, f"{name}.log")
+    return parse(text)
