@@ -6,6 +6,7 @@ from math import gcd
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import brentq
 
 from . import sens_cal
 from .controller import constants
@@ -22,7 +23,8 @@ END_CODES = (0, 15)
 
 # fmax runs over this many noise periods, so the edges sample every phase of the noise
 FMAX_PERIODS = 8
-BISECTIONS = 24
+ITERATIONS = 60
+RESOLUTION = 1e-9
 
 TAP_COUNT = 16
 
@@ -135,41 +137,37 @@ def slack(replica, path, name, code, hz, span_ps, noise=NOISE_SHARE, ring_at_lau
     return period - replica.overhead(launch) - path(launch)
 
 
-def bisect(passes, low, high, steps=BISECTIONS):
-    """The boundary between low (passes) and high (fails), by a fixed count of halvings"""
-    if not passes(low) or passes(high):
+def boundary(function, low, high):
+    """The root of function between low (positive) and high (negative), by Brent's method with a fixed
+    iteration limit"""
+    if not (function(low) > 0 > function(high)):
         raise ModelError(f"no pass-fail boundary between {low:.6g} and {high:.6g}")
-    for _ in range(steps):
-        middle = 0.5 * (low + high)
-        if passes(middle):
-            low = middle
-        else:
-            high = middle
-    return low
+    try:
+        return brentq(function, low, high, xtol=RESOLUTION * low, rtol=RESOLUTION, maxiter=ITERATIONS)
+    except RuntimeError as error:
+        raise ModelError(f"no boundary within {ITERATIONS} iterations: {error}") from None
+
+
+def worst_slack(replica, path, name, code, hz, noise=NOISE_SHARE, ring_at_launch=False):
+    span = FMAX_PERIODS * 1e12 / NOISE_HZ
+    return float(np.min(slack(replica, path, name, code, hz, span, noise, ring_at_launch)))
 
 
 def fmax(replica, path, name, code, noise=NOISE_SHARE, ring_at_launch=False):
     """Highest clock frequency (Hz) at which no cycle over FMAX_PERIODS noise periods fails"""
-    span = FMAX_PERIODS * 1e12 / NOISE_HZ
     required = float(replica.overhead(1.0) + path(1.0))
     if not required > 0:
         raise ModelError(f"the path needs {required:.3g} ps")
-
-    def passes(hz):
-        return bool(np.all(slack(replica, path, name, code, hz, span, noise, ring_at_launch) >= 0))
-
-    return bisect(passes, 0.5e12 / required, 2e12 / required)
+    return boundary(lambda hz: worst_slack(replica, path, name, code, hz, noise, ring_at_launch),
+                    0.5e12 / required, 2e12 / required)
 
 
 def core_delay(replica, hz, name=None, noise=NOISE_SHARE, ring_at_launch=False):
     """Nominal delay (ps) of the core path whose fmax at code 0 is hz"""
     name = name or nearest(hz)
-
-    def passes(delay):
-        return fmax(replica, replica.core_path(delay), name, 0, noise, ring_at_launch) >= hz
-
     period = 1e12 / hz
-    return bisect(passes, 0.05 * period, 1.5 * period)
+    return boundary(lambda delay: fmax(replica, replica.core_path(delay), name, 0, noise, ring_at_launch) / hz - 1,
+                    0.05 * period, 1.5 * period)
 
 
 def sweep(replica, hz, name=None, noise=NOISE_SHARE, ring_at_launch=False):

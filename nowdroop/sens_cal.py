@@ -90,6 +90,6 @@ def run(executable, table, folder, name, limit=CYCLE_LIMIT):
     folder = Path(folder).resolve()
     path = folder / f"{name}.table"
     path.write_text("\n".join("".join("1" if bit else "0" for bit in row) for row in table) + "\n")
-    text, _ = run_tool([str(executable), str(path), str(folder / "controller_constants.txt"), str(int(limit))],
-                       folder, f"{name}.log")
+    text, _ = run_tool([str(executable), str(path), str(write_constants(folder)), str(int(limit))], folder,
+                       f"{name}.log")
     return parse(text)

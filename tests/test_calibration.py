@@ -1,0 +1,193 @@
+"""Calibration model and sens_cal in Verilator"""
+
+import math
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from nowdroop import calibration, sens_cal
+from nowdroop.plant import ModelError
+
+CASES = Path(__file__).resolve().parent / "cases"
+SUFFIXES = {"v095": 0.95, "v100": 1.00, "v105": 1.05}
+NAMES = {"3p0": 3.0, "4p0": 4.0, "4p5": 4.5}
+
+
+def development():
+    with open(CASES / "calibration_figures.toml", "rb") as file:
+        return tomllib.load(file)
+
+
+def linear(sensitivity=1.7, stage_ps=8.5, spine_ps=0.0, degrees=(0.0, 0.0), low=0.25, high=2.5):
+    """Figures whose delays fall linearly with the supply at sensitivity %/%, the spine's flat"""
+    values = {}
+    for suffix, supply in SUFFIXES.items():
+        scale = 1 - sensitivity * (supply - 1)
+        values[f"spine_delay_ps_{suffix}"] = spine_ps
+        values[f"clk_q_ps_{suffix}"] = 18.0 * scale
+        values[f"setup_ps_{suffix}"] = 6.0 * scale
+        for tap in (0, 7, 15):
+            for trim in (0, 32, 63):
+                values[f"path_ps_tap{tap}_trim{trim}_{suffix}"] = (stage_ps * (12 + 2 * tap) + 0.8 * trim) * scale
+    for name, ghz in NAMES.items():
+        for code, magnitude, phase in ((0, low, degrees[0]), (15, high, degrees[1])):
+            values[f"sensitivity_pct_{name}_code{code}"] = magnitude
+            values[f"sensitivity_deg_{name}_code{code}"] = phase
+            values[f"sensitivity_ghz_{name}_code{code}"] = ghz
+    return values
+
+
+def gain(swept):
+    return swept["fmax_hz"][swept["best"]] / swept["fmax_hz"][0] - 1
+
+
+@pytest.fixture(scope="session")
+def harness(tmp_path_factory):
+    """The sens_cal harness, built once; a missing verilator fails here"""
+    folder = tmp_path_factory.mktemp("sens_cal")
+    return sens_cal.build(folder), folder
+
+
+# model
+
+@pytest.mark.parametrize("code", [6, 12])
+def test_best_code_is_the_one_matching_the_path(code):
+    sensitivity = 0.25 + (2.5 - 0.25) * code / 15
+    print(f"path sensitivity {sensitivity:.3f} %/%, S(k) equal at code {code}")
+    replica = calibration.Replica(linear(sensitivity))
+    swept = calibration.sweep(replica, 4.0e9)
+    assert swept["best"] == code
+    assert swept["fmax_hz"][0] == pytest.approx(4.0e9, rel=1e-5)
+    assert swept["fmax_hz"][code] > swept["fmax_hz"][code - 1] and swept["fmax_hz"][code] > swept["fmax_hz"][code + 1]
+
+
+def test_noise_loss_at_code_0_has_the_known_value_and_doubles():
+    print("fmax at code 0 against the worst phase: (1 + a) f0 sqrt((1 - a) / (1 + a)) / (1 + p e) ... by hand")
+    replica = calibration.Replica(linear(1.7))
+    path = replica.core_path(200.0)
+    quiet = calibration.fmax(replica, path, "4p0", 0, noise=0.0)
+    assert quiet == pytest.approx(1e12 / 224.0, rel=1e-6)
+    losses = []
+    for noise in (0.05, 0.10):
+        a = 0.25 * noise
+
+        # the long period at the supply's lowest point must cover the path there
+        expected = quiet * math.sqrt((1 + a) / (1 - a)) / (1 + 1.7 * noise)
+        found = calibration.fmax(replica, path, "4p0", 0, noise=noise)
+        print(f"noise {noise:.2f}: fmax {found / 1e9:.4f} GHz against {expected / 1e9:.4f}")
+        assert found == pytest.approx(expected, rel=1e-3)
+        losses.append(1 - found / quiet)
+    assert 1.7 < losses[1] / losses[0] < 2.0
+
+
+def test_spine_lag_changes_the_gain_by_the_phase_of_s():
+    print("spine of 75 ps: the lag costs gain with S in phase, and gains where S leads by the lag")
+    lag = math.degrees(2 * math.pi * 150e6 * 75e-12)
+    for degrees, smaller in ((0.0, True), (lag, False)):
+        replica = calibration.Replica(linear(1.7, spine_ps=75.0, degrees=(degrees, degrees)))
+        edge = gain(calibration.sweep(replica, 4.0e9))
+        launch = gain(calibration.sweep(replica, 4.0e9, ring_at_launch=True))
+        print(f"phase {degrees:.2f} deg: gain {100 * edge:.3f}% with the ring at its edge, {100 * launch:.3f}% at launch")
+        assert (edge < launch - 1e-4) if smaller else (edge > launch + 1e-4)
+
+
+def test_window_without_noise_errs_past_the_period():
+    replica = calibration.Replica(linear(1.7))
+    assert calibration.pattern(4.0e9) == (5, 3, 80)
+    assert calibration.pattern(3.0e9) == (5, 3, 60)
+    with pytest.raises(ModelError):
+        calibration.pattern(4.1e9)
+    table = calibration.window_table(replica, 4.0e9, 7, noise=0.0)
+
+    # tap 7 is 221 ps, so 250 ps less 24 ps of flops leaves 5 ps, six trim steps
+    assert table.shape == (16, 64)
+    assert not table[:, :7].any() and table[:, 7:].all()
+
+
+def test_window_with_noise_favours_the_matching_code():
+    replica = calibration.Replica(linear(1.7))
+    table = calibration.window_table(replica, 4.0e9, 5)
+    edges = np.argmax(table, axis=1)
+    print("first erring trim by code:", edges.tolist())
+    assert edges[0] < edges[5] < edges[10] and edges[15] < edges[10]
+
+
+def test_missing_and_garbled_figures_raise():
+    figures = development()
+    calibration.Replica(figures)
+    for name, value in (("path_ps_tap7_trim32_v100", None), ("setup_ps_v095", "6 ps"),
+                        ("sensitivity_deg_4p5_code15", float("nan")), ("clk_q_ps_v105", -1.0),
+                        ("path_ps_tap0_trim0_v100", 0.0), ("sensitivity_ghz_3p0_code0", 0.0)):
+        broken = dict(figures)
+        if value is None:
+            del broken[name]
+        else:
+            broken[name] = value
+        with pytest.raises(ModelError):
+            calibration.Replica(broken)
+    with pytest.raises(ModelError):
+        calibration.Replica(list(figures.items()))
+
+
+# harness
+
+def edge_table(best, top=40, slope=3):
+    """Errors past a longest tolerated trim that falls by slope per code away from best"""
+    trims = np.arange(64)
+    return np.array([trims > top - slope * abs(code - best) for code in range(16)])
+
+
+@pytest.mark.parametrize("best", [3, 11])
+def test_harness_settles_on_the_known_edge(harness, best):
+    executable, folder = harness
+    result = sens_cal.run(executable, edge_table(best), folder, f"edge_{best}")
+    print(result)
+    assert result["code"] == best
+    assert result["done"] == 1 and result["fail"] == 0 and result["moved"] == 0
+
+
+@pytest.mark.parametrize("name, errs", [("always", True), ("never", False)])
+def test_harness_raises_cal_fail(harness, name, errs):
+    executable, folder = harness
+    result = sens_cal.run(executable, np.full((16, 64), errs), folder, name)
+    print(result)
+    assert result["fail"] == 1 and result["done"] == 0
+
+
+def test_harness_rejects_bad_tables_and_output(harness, tmp_path):
+    executable, folder = harness
+    with pytest.raises(sens_cal.HarnessError):
+        sens_cal.run(executable, np.zeros((15, 64)), folder, "short")
+    table = tmp_path / "garbled.table"
+    table.write_text("2" * 64 + "\n" + ("0" * 64 + "\n") * 15)
+    with pytest.raises(sens_cal.HarnessError):
+        sens_cal.run_tool([str(executable), str(table), str(folder / "controller_constants.txt"), "1000"], tmp_path,
+                          "garbled.log")
+    with pytest.raises(sens_cal.HarnessError):
+        sens_cal.parse("code = 3\ndone = 1\nfail = 0\nmoved = 0\ncycles = 10\n")
+    with pytest.raises(sens_cal.HarnessError):
+        sens_cal.parse("code = 3\ndone = yes\nfail = 0\nmoved = 0\ncycles = 10\ncrossings = 2\n")
+
+
+# calibration run
+
+def test_calibrate_on_the_development_figures(harness, tmp_path):
+    executable, _ = harness
+    result = calibration.calibrate(development(), tmp_path, executable)
+    print(result)
+    assert result["code_error"] <= 1
+    assert result["cal_fail_missed"] == 0 and result["cal_fail_unformed"] == 0
+    assert 5.0 < result["fmax_gain_pct"] < 9.0
+
+
+def test_calibrate_counts_a_failed_normal_case_and_unformed_cases(harness, tmp_path, capsys):
+    print("stages of 2 ps: no tap errs at trim 0 at every code, and the edge lies past trim 63")
+    executable, _ = harness
+    result = calibration.calibrate(linear(1.7, stage_ps=2.0), tmp_path, executable)
+    log = capsys.readouterr().out
+    assert result["code_error"] == 16
+    assert result["cal_fail_unformed"] == 3 and result["cal_fail_missed"] == 0
+    assert log.count("counted as a code error of 16") == 3
+    assert log.count("not run") == 3
