@@ -356,3 +356,8 @@ CI: the flow bench started last and the flow fault ran it again
 ---------------------------------------------------------------
 
 The clean-clone CI run on a1a8c4b spent 42 minutes in signoff's spec check alone, which left too little of CI's 45 minutes for the faults that follow it. signoff starts no more bench commands than it has cores and takes them in the order of the locked rows, so the flow bench, whose rows come last, started 25 minutes in, and the flow fault then ran the whole flow again after every other check. signoff is now given twice the cores, so every bench command starts at once and the ngspice slots of the benches keep the simulator runs at the core count. The flow bench times the synthesised netlist against the committed constraints before placement and stops there when any endpoint is untimed, printing that count as unconstrained_endpoints and no routed figure, so the fault is caught in about a minute.
+
+Calibration harness: code read before the walk back
+----------------------------------------------------
+
+The first sens_cal harness stopped at done and printed code 11 on a table whose best code was 10. sens_cal enters Done while it stands on the high neighbour it measured last, and only then walks back to the centre code. The harness now runs three slew times past done or fail before it reads the code, and for one more slew time checks that the code holds. Shown by the harness (``benches/spine/sens_cal_bench.cpp``) on the development figures at 4.0 GHz, tap 6.

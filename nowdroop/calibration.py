@@ -196,33 +196,40 @@ def pattern(hz):
     return reference_mhz // common, noise_mhz // common, round(ratio) * reference_mhz // common
 
 
-def window_table(replica, hz, tap, name=None, noise=NOISE_SHARE, ring_at_launch=False):
-    """Whether any cycle of one calibration window errs, by code and trim ([code][trim] booleans).
+def window_row(replica, hz, code, tap, trims, name=None, noise=NOISE_SHARE, ring_at_launch=False):
+    """Whether any cycle of one calibration window errs at code and tap, for each of trims.
 
     A window of 4096 reference cycles holds 819 whole repeats of the 5-reference-cycle pattern,
     so every cycle of one repeat occurs in it, and one repeat (5 N cycles) decides the window.
+    The first edge of the repeat is placed at phase 0 of the noise.
     """
     name = name or nearest(hz)
-    package = constants()
+    window = constants()["CalWindowCycles"]
     references, periods, count = pattern(hz)
-    if package["CalWindowCycles"] < references:
-        raise ModelError(f"a window of {package['CalWindowCycles']} cycles is shorter than the error pattern")
-    trims = np.arange(2 ** package["TrimBits"])
-    table = np.zeros((package["SensCodes"] + 1, len(trims)), dtype=bool)
+    if window < references:
+        raise ModelError(f"a window of {window} cycles is shorter than the error pattern")
+
     # run half a cycle past the pattern, so rounding never drops its last cycle
     span = periods * 1e12 / NOISE_HZ + 0.5e12 / hz
-    for code in range(table.shape[0]):
-        launch, period = cycles(replica, name, code, hz, span, noise, ring_at_launch)
-        launch, period = launch[:count], period[:count]
-        if len(launch) != count:
-            raise ModelError(f"{len(launch)} cycles in the pattern, not {count}")
-        delay = replica.path_delay(tap, trims[:, None], launch[None, :])
-        table[code] = np.any(period - replica.overhead(launch) - delay < 0, axis=1)
-    return table
+    launch, period = cycles(replica, name, code, hz, span, noise, ring_at_launch)
+    launch, period = launch[:count], period[:count]
+    if len(launch) != count:
+        raise ModelError(f"{len(launch)} cycles in the pattern, not {count}")
+    trims = np.atleast_1d(np.asarray(trims, dtype=float))
+    delay = replica.path_delay(tap, trims[:, None], launch[None, :])
+    return np.any(period - replica.overhead(launch) - delay < 0, axis=1)
+
+
+def window_table(replica, hz, tap, name=None, noise=NOISE_SHARE, ring_at_launch=False):
+    """Window results at one tap as [code][trim] booleans, True where the replica errs"""
+    package = constants()
+    trims = np.arange(2 ** package["TrimBits"])
+    return np.array([window_row(replica, hz, code, tap, trims, name, noise, ring_at_launch)
+                     for code in range(package["SensCodes"] + 1)])
 
 
 def window_errs(replica, hz, code, tap, trim, name=None, noise=NOISE_SHARE):
-    return bool(window_table(replica, hz, tap, name, noise)[code, trim])
+    return bool(window_row(replica, hz, code, tap, [trim], name, noise)[0])
 
 
 def calibrate(figures, folder, executable=None):

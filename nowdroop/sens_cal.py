@@ -16,7 +16,7 @@ HARNESS = ROOT / "benches" / "spine" / "sens_cal_bench.cpp"
 EXECUTABLE = "sens_cal_bench"
 KEYS = ("code", "done", "fail", "moved", "cycles", "crossings")
 
-# one calibration visits each code about three times at about 26,000 cycles a visit
+# a walk from code 0 to code 15 ends after about 1.7 million cycles
 CYCLE_LIMIT = 3_000_000
 
 
@@ -26,7 +26,10 @@ class HarnessError(RuntimeError):
 
 def run_tool(command, folder, log):
     started = time.time()
-    result = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    try:
+        result = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    except OSError as error:
+        raise HarnessError(f"cannot run {command[0]}: {error}") from None
     (folder / log).write_text(result.stdout)
     if result.returncode != 0:
         tail = "\n".join(result.stdout.splitlines()[-15:])
@@ -90,6 +93,6 @@ def run(executable, table, folder, name, limit=CYCLE_LIMIT):
     folder = Path(folder).resolve()
     path = folder / f"{name}.table"
     path.write_text("\n".join("".join("1" if bit else "0" for bit in row) for row in table) + "\n")
-    text, _ = run_tool([str(executable), str(path), str(write_constants(folder)), str(int(limit))], folder,
+    text, _ = run_tool([str(Path(executable).resolve()), str(path), str(write_constants(folder)), str(int(limit))], folder,
                        f"{name}.log")
     return parse(text)

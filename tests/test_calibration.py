@@ -64,7 +64,7 @@ def test_best_code_is_the_one_matching_the_path(code):
 
 
 def test_noise_loss_at_code_0_has_the_known_value_and_doubles():
-    print("fmax at code 0 against the worst phase: (1 + a) f0 sqrt((1 - a) / (1 + a)) / (1 + p e) ... by hand")
+    print("fmax at code 0 set by the lowest supply, at noise 0.05 and 0.10")
     replica = calibration.Replica(linear(1.7))
     path = replica.core_path(200.0)
     quiet = calibration.fmax(replica, path, "4p0", 0, noise=0.0)
@@ -104,6 +104,8 @@ def test_window_without_noise_errs_past_the_period():
     # tap 7 is 221 ps, so 250 ps less 24 ps of flops leaves 5 ps, six trim steps
     assert table.shape == (16, 64)
     assert not table[:, :7].any() and table[:, 7:].all()
+    assert not calibration.window_errs(replica, 4.0e9, 3, 7, 6, noise=0.0)
+    assert calibration.window_errs(replica, 4.0e9, 3, 7, 7, noise=0.0)
 
 
 def test_window_with_noise_favours_the_matching_code():
@@ -160,6 +162,8 @@ def test_harness_rejects_bad_tables_and_output(harness, tmp_path):
     executable, folder = harness
     with pytest.raises(sens_cal.HarnessError):
         sens_cal.run(executable, np.zeros((15, 64)), folder, "short")
+    with pytest.raises(sens_cal.HarnessError):
+        sens_cal.run(tmp_path / "missing", np.zeros((16, 64)), tmp_path, "missing")
     table = tmp_path / "garbled.table"
     table.write_text("2" * 64 + "\n" + ("0" * 64 + "\n") * 15)
     with pytest.raises(sens_cal.HarnessError):
