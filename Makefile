@@ -9,7 +9,7 @@ PYTHON := $(VENV)/bin/python3
 # the benches that signoff starts call python3, so the environment's interpreter comes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test venv unit signoff pending blocks glitch glitch-direct margins loop loop-plot swaps tables logic flow flow-plot crossings clean
+.PHONY: all test venv unit signoff pending blocks glitch glitch-direct spine midcode margins loop loop-plot swaps tables logic flow flow-plot crossings clean
 
 all: loop-plot
 
@@ -45,6 +45,14 @@ blocks: venv
 # the glitch bench at one corner, through signoff
 glitch: venv
 	signoff sim signoff/pll.toml glitch --corner $(CORNER)
+
+# the spine, replica and calibration bench at one corner, through signoff
+spine: venv
+	signoff sim signoff/pll.toml spine --corner $(CORNER)
+
+# a mid code's supply sensitivity against the line between codes 0 and 15, with the fifteen units apart
+midcode: venv
+	$(PYTHON) benches/midcode_check.py --corner $(CORNER) --folder $(HAND)/midcode
 
 # the modulator step with the ring on transistors, to check the glitch bench's conversion through K
 glitch-direct: venv

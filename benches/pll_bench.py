@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path[:0] = [str(Path(__file__).resolve().parents[1]), str(Path(__file__).resolve().parent)]
 
-from pllbench import divider, glitch, loop, model_rows, noise, pfd, pump, ring, sensitivity, spur  # noqa: E402
+from pllbench import divider, glitch, loop, model_rows, noise, pfd, pump, ring, sensitivity, spine, spur  # noqa: E402
 from pllbench.common import Context, LineOutput, SimulationError  # noqa: E402
 from nowdroop.measure import MeasurementError  # noqa: E402
 from nowdroop import cases  # noqa: E402
@@ -182,6 +182,20 @@ def glitches(ctx):
     return figures
 
 
+def spine_bench(ctx):
+    print("# spine, replica and flop figures come from transistor runs of the spine and replica cells;")
+    print("# sensitivity_* from vco_bias, ring, filter, merged modulator and held pump on transistors at each lock point;")
+    print("# code_error, fmax_gain_pct and cal_fail_missed from the calibration model on those figures, with the RTL")
+    print("# sens_cal built by Verilator")
+    figures = step("spine, replica and ring sensitivity on transistors", spine.measure, ctx)
+    report(figures)
+    found = step("calibration on the replica, model with sens_cal", spine.calibrate, ctx, figures)
+    report(found)
+    total = {"bench_cpu_s": ctx.cpu_since(0)}
+    report(total)
+    return figures | found | total
+
+
 def guard(ctx):
     figures, faults = step("reference guard sequence", pfd.guard, ctx)
     report(figures)
@@ -197,7 +211,7 @@ def guard(ctx):
 
 def main():
     parser = argparse.ArgumentParser()
-    modes = {"blocks": blocks, "loop": closed_loop, "glitch": glitches, "guard": guard}
+    modes = {"blocks": blocks, "loop": closed_loop, "glitch": glitches, "guard": guard, "spine": spine_bench}
     parser.add_argument("mode", choices=list(modes))
     parser.add_argument("--hand", metavar="CORNER", help="run outside signoff at a corner of the locked limits")
     parser.add_argument("--folder", default="build/hand")
