@@ -9,7 +9,7 @@ PYTHON := $(VENV)/bin/python3
 # the benches that signoff starts call python3, so the environment's interpreter comes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test venv unit signoff pending blocks glitch glitch-direct margins loop loop-plot swaps tables logic flow flow-plot crossings clean
+.PHONY: all test venv unit signoff pending blocks glitch glitch-direct margins loop loop-plot tuning-plot power-sweep datasheet-rows swaps tables logic flow flow-plot crossings clean
 
 all: loop-plot
 
@@ -50,10 +50,23 @@ glitch: venv
 glitch-direct: venv
 	$(PYTHON) benches/pllbench/glitch.py $(CORNER) $(HAND)/glitch_direct/$(CORNER)
 
+# ring tuning by band over the pump's window, by hand
+tuning-plot: venv
+	$(PYTHON) benches/plot_tuning.py $(CORNER) doc/plots/tuning_$(CORNER).png "Ring tuning by band, $(CORNER), schematic (benches/plot_tuning.py by hand on $(COMMIT))" --folder $(HAND)/tuning/$(CORNER)
+
+# supply power of ring and vco_bias over the whole control range, by hand
+POWER_CORNER ?= ff
+power-sweep: venv
+	$(PYTHON) benches/power_sweep.py $(POWER_CORNER) --folder $(HAND)/power_sweep/$(POWER_CORNER)
+
 # the margin page of the doubled wire loads, from a finished signoff run
 RUN ?= the signoff run in build/signoff/pll
 margins: venv
 	$(PYTHON) benches/margins.py build/signoff/pll "$(RUN)"
+
+# the datasheet's table of rows and its power plot, from a finished signoff run
+datasheet-rows: venv
+	$(PYTHON) benches/datasheet_rows.py build/signoff/pll "$(RUN)"
 
 # the loop bench by hand
 loop: venv

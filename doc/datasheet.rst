@@ -1,0 +1,603 @@
+nowdroop-tracking-pll datasheet
+===============================
+
+nowdroop-tracking-pll is the core clock generator of a many-core processor on ASAP7 at 0.7 V. It is an integer-N charge-pump PLL that multiplies a 250 MHz reference by 12 to 18, giving 3.0 to 4.5 GHz. Its output period follows first-droop supply resonance (100 to 300 MHz) by a programmable amount, so that the clock period stretches together with the datapath when the supply droops. A modulator of 15 unit capacitors couples a chosen share of the supply onto the control node, above the loop bandwidth, and a calibration loop on a critical-path replica at the end of the clock spine picks the share that works best.
+
+The analog blocks are hand-written SPICE subcircuits on the kit's predictive 0.7 V FinFET models, and no analog block has a layout yet. The controller ``pll_ctrl`` is SystemVerilog, placed and routed through the stock OpenROAD flow.
+
+::
+
+                +-----+   up/dn   +------+ icp  +--------+  vctrl  +----------+  vbn,vbp  +------+  vco
+     ref_in --->| pfd |---------->| pump |----->| filter |-------->| vco_bias |---------->| ring |--+---> clock_switch ---> spine ---> replica
+                +-----+           +------+      +--------+         +----------+           +------+  |        ^ ref_in  (6 stages)  (tap, trim, err)
+                 ^  |  ref_guard ---^ hold           | modulator (15 units, k to vdd, 15-k to vss)    |
+                 |  +-> ref_guard                    |                                                  |
+                 +-------------------- fb ---------- divider (12..18) <---------------------------------+
+                             pll_ctrl (ref_clk, fb_clk): sequencer, lock_detect, ref_monitor, sens_cal, regs
+
+.. list-table:: Operating conditions
+   :header-rows: 1
+
+   * - quantity
+     - value
+   * - supply
+     - 0.7 V within 5% either way
+   * - temperature
+     - 0 to 105 C
+   * - reference
+     - 250 MHz
+   * - division ratio N
+     - 12 to 18
+   * - output
+     - 3.0 to 4.5 GHz
+   * - loop bandwidth
+     - 4 to 16 MHz, phase margin at least 50 degrees
+   * - modulator code
+     - 0 to 15 units to the supply
+   * - period sensitivity at 150 MHz, before calibration
+     - at most 0.5 %/% at code 0, at least 1.8 %/% at code 15
+   * - corners of sign-off
+     - tt (0.70 V, 25 C), ss (0.665 V, 105 C, passives +20%), ff (0.735 V, 0 C, passives -20%), ss_wire2x (ss with the ring's and modulator's wire loads doubled)
+
+Ports
+-----
+
+The analog part is assembled by the testbenches from the blocks in ``spice/`` and has no top-level subcircuit of its own yet. The table gives the nets that cross its boundary, under the names that the blocks and benches use. Every control input is driven from a controller output through the buffer that the flow places on it (``BUFx2_ASAP7_75t_R``).
+
+.. list-table:: Analog top
+   :header-rows: 1
+
+   * - name
+     - direction
+     - width
+     - domain
+     - function
+   * - ``ref_in``
+     - in
+     - 1
+     - reference
+     - 250 MHz reference, into ``ref_buffer``
+   * - ``out``
+     - out
+     - 1
+     - output clock
+     - clock switch output, the input of the spine
+   * - ``fb``
+     - out
+     - 1
+     - fb
+     - divider output, to the PFD and to ``fb_clk_i`` of ``pll_ctrl``
+   * - ``en``
+     - in
+     - 1
+     - static after reset
+     - bias enable (``bias_en_o``)
+   * - ``precharge``
+     - in
+     - 1
+     - ref_clk
+     - connects the top of C1 to vmid (``precharge_o``)
+   * - ``hold``
+     - in
+     - 1
+     - ref_clk and fb_clk
+     - pump hold (``pump_hold_o``). ``ref_guard`` drives the pump's hold input too, so the two must be combined there.
+   * - ``arm``
+     - in
+     - 1
+     - fb_clk
+     - arms ``ref_guard`` in steady lock (``guard_arm_o``)
+   * - ``icode[2:0]``
+     - in
+     - 3
+     - ref_clk
+     - pump current, (icode + 1) x 7.5 uA (``icode_o``)
+   * - ``band[2:0]``
+     - in
+     - 3
+     - ref_clk
+     - ring capacitor band (``band_o``)
+   * - ``n[4:0]``
+     - in
+     - 5
+     - ref_clk
+     - division ratio (``ratio_o``)
+   * - ``rst``
+     - in
+     - 1
+     - asynchronous
+     - resets the divider and the clock switch, active high
+   * - ``code[14:0]``
+     - in
+     - 15
+     - ref_clk
+     - modulator thermometer code, one bit a unit (``mod_code_o``)
+   * - ``slew``
+     - in
+     - 1
+     - ref_clk
+     - moving plates cross through their current-limited drivers (``mod_slew_o``)
+   * - ``mod_hold``
+     - in
+     - 1
+     - fb_clk
+     - stops a moving plate where it is (``mod_hold_o``)
+   * - ``sel[1:0]``
+     - in
+     - 2
+     - ref_clk and fb_clk
+     - clock switch selection, 0 parked low, 1 reference, 2 vco (``clk_sel_o``)
+   * - ``force_pll``
+     - in
+     - 1
+     - fb_clk
+     - holds the switch on the vco in holdover (``force_pll_o``)
+   * - ``vdd``, ``vss``
+     - supply
+     - 1, 1
+     -
+     - 0.7 V supply and ground
+
+The spine and the replica follow the clock switch. Their ports are those of the architecture, and their circuits and figures will be added to this datasheet when they are built.
+
+.. list-table:: Spine and replica
+   :header-rows: 1
+
+   * - name
+     - direction
+     - width
+     - domain
+     - function
+   * - spine ``in``, ``out``
+     - in, out
+     - 1, 1
+     - output clock
+     - six buffer stages from ``out`` of the clock switch to the replica's flops and the core's clock load
+   * - replica ``clk``
+     - in
+     - 1
+     - output clock
+     - the spine's output, clocking the launch, capture and error flops
+   * - replica ``tap[3:0]``
+     - in
+     - 4
+     - static
+     - path length, 12 + 2 x tap stages (12 to 42), set at integration (see Calibration)
+   * - replica ``trim[5:0]``
+     - in
+     - 6
+     - ref_clk
+     - fine trim of 64 steps of at most 1 ps (``replica_trim_o``)
+   * - replica ``clear``
+     - in
+     - 1
+     - ref_clk
+     - clears the sticky error (``replica_clear_o``)
+   * - replica ``err``
+     - out
+     - 1
+     - output clock
+     - sticky error, set on the first late capture (``replica_err_i``)
+
+.. list-table:: Controller pll_ctrl
+   :header-rows: 1
+
+   * - name
+     - direction
+     - width
+     - domain
+     - function
+   * - ``ref_clk_i``
+     - in
+     - 1
+     - ref_clk
+     - reference clock, 250 MHz
+   * - ``fb_clk_i``
+     - in
+     - 1
+     - fb_clk
+     - divider output, timed at 1 GHz
+   * - ``rst_ni``
+     - in
+     - 1
+     - asynchronous
+     - asynchronous reset, active low, released synchronously to ``ref_clk_i``
+   * - ``reg_we_i``, ``reg_addr_i``, ``reg_wdata_i``
+     - in
+     - 1, 3, 16
+     - ref_clk
+     - register write, taken on a rising edge of ``ref_clk_i``
+   * - ``reg_rdata_o``
+     - out
+     - 16
+     - ref_clk
+     - read data of the register at ``reg_addr_i``, combinational
+   * - ``replica_err_i``
+     - in
+     - 1
+     - asynchronous
+     - replica's sticky error, through a two-flop synchroniser
+   * - ``replica_trim_o``, ``replica_clear_o``
+     - out
+     - 6, 1
+     - ref_clk
+     - replica trim and error clear
+   * - ``bias_en_o``
+     - out
+     - 1
+     - asynchronous
+     - bias enable, high from the release of reset
+   * - ``precharge_o``
+     - out
+     - 1
+     - ref_clk
+     - vctrl precharge to vmid
+   * - ``pump_hold_o``
+     - out
+     - 1
+     - ref_clk and fb_clk
+     - pump hold, from the sequencer or a loss of the reference
+   * - ``guard_arm_o``
+     - out
+     - 1
+     - fb_clk
+     - ``ref_guard`` arm
+   * - ``icode_o``, ``band_o``, ``ratio_o``
+     - out
+     - 3, 3, 5
+     - ref_clk
+     - pump current code, ring band, division ratio
+   * - ``mod_code_o``, ``mod_slew_o``
+     - out
+     - 15, 1
+     - ref_clk
+     - modulator thermometer code and current-limited crossing
+   * - ``mod_hold_o``
+     - out
+     - 1
+     - fb_clk
+     - modulator plate hold
+   * - ``clk_sel_o``
+     - out
+     - 2
+     - ref_clk and fb_clk
+     - clock switch selection
+   * - ``force_pll_o``
+     - out
+     - 1
+     - fb_clk
+     - holdover force
+   * - ``lock_o``, ``cal_fail_o``
+     - out
+     - 1, 1
+     - ref_clk
+     - lock in the Locked state, calibration failed
+   * - ``ref_lost_o``
+     - out
+     - 1
+     - fb_clk
+     - reference lost, pump and plates held
+
+Outputs marked with both clocks combine flops of both domains. Each term changes only in the direction that keeps the output monotonic, so they cannot glitch.
+
+Registers
+---------
+
+Registers are 16 bits wide and are written and read on ``ref_clk``. A write is accepted only as a whole. A refused write leaves the register at its last good value and sets its bit in ERROR. Unlisted bits read as 0 and must be written as 0.
+
+.. list-table:: Registers
+   :header-rows: 1
+
+   * - address
+     - name
+     - field
+     - bits
+     - reset
+     - access
+     - function
+   * - 0
+     - RATIO
+     - N
+     - [4:0]
+     - 16
+     - read and write
+     - division ratio. A value outside 12 to 18 is refused (ERROR bit 0). A new N restarts the start-up sequence.
+   * - 1
+     - MODE
+     - bypass
+     - [0]
+     - 0
+     - read and write
+     - selects the reference at the output while the loop keeps running
+   * - 1
+     - MODE
+     - calibration enable
+     - [1]
+     - 0
+     - read and write
+     - runs calibration in lock. Refused while any override is set (ERROR bit 4).
+   * - 2
+     - BAND
+     - band
+     - [2:0]
+     - 0
+     - read and write
+     - ring band used when the override is set
+   * - 2
+     - BAND
+     - override
+     - [4]
+     - 0
+     - read and write
+     - skips band search. A change restarts the start-up sequence. Refused with a value above 7, bits [15:5] set (ERROR bit 1) or calibration enabled (ERROR bit 4).
+   * - 3
+     - ICODE
+     - icode
+     - [2:0]
+     - 4
+     - read and write
+     - pump current code used when the override is set
+   * - 3
+     - ICODE
+     - override
+     - [4]
+     - 0
+     - read and write
+     - replaces the band table's code at once, with no restart. Refused as BAND is (ERROR bits 2 and 4).
+   * - 4
+     - SENS
+     - code
+     - [3:0]
+     - 0
+     - read and write
+     - modulator code used when the override is set
+   * - 4
+     - SENS
+     - override
+     - [5]
+     - 0
+     - read and write
+     - walks the modulator to the code one unit at a time. Refused with a code above 15, bits [15:6] set (ERROR bit 3) or calibration enabled (ERROR bit 4).
+   * - 5
+     - STATUS
+     - lock
+     - [0]
+     - 0
+     - read only
+     - lock in the Locked state
+   * - 5
+     - STATUS
+     - reference lost
+     - [1]
+     - 0
+     - read only
+     - pump and plates held after a loss of the reference, two ``ref_clk`` cycles after ``ref_lost_o``
+   * - 5
+     - STATUS
+     - holdover
+     - [2]
+     - 0
+     - read only
+     - output forced onto the vco, two ``ref_clk`` cycles after ``force_pll_o``
+   * - 5
+     - STATUS
+     - calibration done, calibration failed
+     - [3], [4]
+     - 0
+     - read only
+     - end of calibration. Both clear when the calibration enable is cleared.
+   * - 5
+     - STATUS
+     - error
+     - [5]
+     - 0
+     - read only
+     - set while any ERROR bit is set
+   * - 5
+     - STATUS
+     - state
+     - [8:6]
+     - 0
+     - read only
+     - sequencer state (see Start-up)
+   * - 6
+     - CODES
+     - band, icode, modulator code, trim
+     - [2:0], [5:3], [9:6], [15:10]
+     - live
+     - read only
+     - the codes in use
+   * - 7
+     - ERROR
+     - ratio, band, icode, sensitivity, override during calibration, read-only register written
+     - [0] to [5]
+     - 0
+     - write ones to clear
+     - refused writes. A write to STATUS or CODES sets bit 5.
+
+Modes
+-----
+
+.. list-table:: Modes
+   :header-rows: 1
+
+   * - mode
+     - entered when
+     - output
+     - loop
+     - left when
+   * - PLL
+     - lock is declared after start-up
+     - vco
+     - pump running, codes from the band table and the modulator code
+     - lock is lost (back to acquisition on the reference), or the reference is lost
+   * - bypass
+     - MODE bit 0 is set
+     - reference
+     - keeps running and keeps its lock
+     - MODE bit 0 is cleared
+   * - holdover
+     - the reference stops in the Locked state (4 fb cycles without a reference edge)
+     - vco, forced
+     - pump and plates held, every code frozen, output within 1% for 10 us at ff and 105 C
+     - the reference has run 256 cycles, then the loop carries on in Locked
+   * - park
+     - the reference stops in any other state
+     - low
+     - pump and plates held, vctrl precharged
+     - the reference has run 256 cycles, then start-up begins again from Precharge
+   * - calibration
+     - MODE bit 1 is set, no override is set and the loop is in Locked
+     - vco
+     - the modulator code walks and the replica trim is servoed
+     - done, failed, or MODE bit 1 is cleared
+   * - overrides
+     - bit 4 of BAND or ICODE, or bit 5 of SENS is set
+     - as in PLL
+     - the band skips band search, the icode replaces the table's at once, the modulator code is walked one unit at a time
+     - the override bit is cleared
+
+Start-up
+--------
+
+Release ``rst_ni`` with the reference running, N in RATIO and no override set, and wait for STATUS bit 0. While reset is asserted, vctrl is precharged to vmid and the pump is held. The bias is enabled with the release of reset, so the ring and the divider run from then on and the reference monitor can see a missing reference. The output stays on the reference until lock. The sequencer then steps through these states, with the timing set by the constants of the controller's package.
+
+.. list-table:: Sequencer states
+   :header-rows: 1
+
+   * - state (STATUS [8:6])
+     - precharge
+     - pump
+     - output
+     - duration
+   * - Precharge (0)
+     - on
+     - held
+     - reference
+     - 250 reference cycles (1.0 us) for bias and precharge
+   * - Settle (1)
+     - on
+     - held
+     - reference
+     - 32 cycles with the trial band
+   * - Count (2)
+     - on
+     - held
+     - reference
+     - fb edges counted over 64 cycles
+   * - Load (3)
+     - off
+     - held
+     - reference
+     - one cycle, loads the pump current of the band
+   * - Acquire (4)
+     - off
+     - running
+     - reference
+     - until lock, or 4096 cycles (16.4 us), after which the search starts again
+   * - Locked (5)
+     - off
+     - running
+     - vco
+     - until lock is lost
+   * - Parked (6)
+     - on
+     - held
+     - low
+     - until the reference has run 256 cycles after a loss
+
+Band search is binary over the three band bits, starting from band 4. Each of its three steps takes 32 cycles of settling and a 64-cycle count with vctrl held at vmid, 96 cycles (0.38 us) in all. A count above 64 means that the band runs fast, so its bit is cleared. The search ends on the fastest band that does not run above N x 250 MHz at vmid. Lock is declared after 4 consecutive windows of 64 reference cycles whose fb count is within 1 of 64, and lost at a difference of 2 or more. The phase-domain model, which reads the same constants, gives 3.43 us from reset to lock at tt and 3.69 us at ss (the clean-clone CI run on e0aa821, model). The specification's limit is 10 us.
+
+A new N or a change of the band override restarts the sequence from Precharge with the output on the reference. The output is on the reference for the few microseconds that this takes.
+
+Calibration
+-----------
+
+Calibration finds the modulator code at which the replica of the core's critical path tolerates the longest path under supply noise. At each code it servoes the replica trim to the edge of first error. For each trim bit from the top it clears the sticky error, counts errors over a window of 4096 reference cycles (16.4 us), and keeps the bit if the window saw none. Windows start only after a plate has crossed. It measures the trim at the codes either side, and a filter counter moves one step toward the side that tolerates the longer path. When the counter reaches 2, the code moves one unit, with ``slew`` asserted a cycle before the code moves and held for 1,250 cycles (5 us) after it. Calibration ends when the counter turns back toward the code it came from, or after two ties in a row.
+
+To calibrate:
+
+1. Wait for lock (STATUS bit 0), with no override set.
+2. Set MODE bit 1.
+3. Wait for STATUS bit 3 (done) or bit 4 (failed). The code is in CODES [9:6] and the trim in CODES [15:10].
+4. Clear MODE bit 1 before you run calibration again. This clears both status bits.
+
+Calibration fails, and holds the code, when the longest trim never errs, the shortest trim always errs, or the counter reaches its limit pointing past code 0 or code 15. In the controller's logic bench, with a behavioural replica whose best code is 5, calibration ended at code 5 after 2.48 ms (RTL, plant at typical values).
+
+The replica's ``tap[3:0]`` is a static input, not driven by ``pll_ctrl``. Set it at integration so that, at code 0, the replica's error edge lies low in the trim range. The trim then has room to follow the edge as the code raises the sensitivity, and calibration servoes the trim and walks the code from there.
+
+The spine and the replica are not built yet, so no calibration figure can be given. The calibration row of the specification stands open until they are.
+
+Tuning
+------
+
+The ring has eight capacitor bands, and the pump keeps its up and dn currents within 5% of each other and within 10% of their value at 0.35 V only over its compliance window, which bounds the usable range of vctrl. Together the bands cover 3.0 to 4.5 GHz inside the window at each corner of sign-off, and adjacent bands overlap by far more than the specification's 10%.
+
+.. figure:: plots/tuning_tt.png
+
+   Ring frequency against vctrl by band at tt, with the pump's compliance window shaded. Generated by ``make tuning-plot CORNER=tt`` (``benches/plot_tuning.py``) by hand on de3aa1b, schematic.
+
+.. figure:: plots/tuning_ss_wire2x.png
+
+   The same at ss_wire2x. Generated by ``make tuning-plot CORNER=ss_wire2x`` by hand on de3aa1b, schematic.
+
+Lock
+----
+
+The closed loop settles from a phase error of more than 200 ps to a mean error below 25 ps in its last 20 reference cycles at every corner. The settling run keeps the reference receiver, PFD, guard, bias, pump, filter and modulator on transistors, with vco_bias, ring and divider replaced by a stand-in fitted at the same corner. Ten further reference cycles with every block on transistors show the right count and a correction of the right sign.
+
+.. figure:: plots/lock_transient_tt.png
+
+   Settling run at tt, drawn by ``make loop-plot`` from the loop bench by hand on f569678, schematic.
+
+.. figure:: plots/lock_transient_ss.png
+
+   Settling run at ss, by hand on 84980e8, schematic.
+
+.. figure:: plots/lock_transient_ff.png
+
+   Settling run at ff, by hand on 84980e8, schematic.
+
+.. figure:: plots/lock_transient_ss_wire2x.png
+
+   Settling run at ss_wire2x, by hand on 88809fa, schematic.
+
+Noise
+-----
+
+Random jitter and phase noise are estimates. ngspice has no periodic noise analysis, so the phase-domain model combines the ring's impulse sensitivity, the device noise from .noise at the ring's bias points, the input noise of vco_bias, the output noise of the pump and the filter resistor's thermal noise, each through its own transfer function.
+
+.. figure:: plots/phase_noise_tt.png
+
+   Phase noise by source at tt and 4.0 GHz, from the block bench of the clean-clone CI run on e0aa821 (model estimate on schematic figures).
+
+.. figure:: plots/phase_noise_ss_wire2x.png
+
+   Phase noise by source at ss_wire2x, the worst corner, from the same run (model estimate on schematic figures).
+
+Power
+-----
+
+The whole PLL draws 4.14 mW at tt in lock at 4.0 GHz with every block on transistors, spine excluded (clean-clone CI run on e0aa821, schematic), against the specification's 20 mW. The block bench also measures each block's supply power on its own.
+
+.. figure:: plots/power_by_block.png
+
+   Supply power by block at 4.0 GHz at tt, with their sum and the whole PLL in lock. Generated by ``make datasheet-rows`` (``benches/datasheet_rows.py``) from the block bench's figures of the signoff run named in the table of specification rows, schematic.
+
+The ring and vco_bias draw far more when vctrl is high. ``make power-sweep`` sweeps vctrl from 0 V to the supply at ff on the fastest and the slowest band, by hand on transistors, and prints the largest supply power of ring and vco_bias together.
+
+Specification rows
+------------------
+
+The table below is generated by ``make datasheet-rows RUN="..."`` (``benches/datasheet_rows.py``) from a finished signoff run in ``build/signoff/pll``.
+
+.. include:: datasheet_rows.rst
+
+Routed logic
+------------
+
+.. figure:: plots/routed_logic.png
+
+   Routing layers M1 to M7 of the routed controller, drawn by ``flow/plot_layout.py`` from the GDS of the flow bench run on 4f89628 (layout of the logic). The block holds 267 um2 of cells on a die 28.6 um square.
+
+The routed controller has no LVS, because the flow's ``make lvs`` fails as installed, and no DRC beyond the detailed router's own checks.
