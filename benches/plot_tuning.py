@@ -73,7 +73,7 @@ def check(record):
 def draw(record, target, title):
     grid, (low, high), curves = check(record)
     figure, axes = plt.subplots(figsize=(5.6, 3.8))
-    axes.axvspan(low, high, color="tab:green", alpha=0.12, label=f"pump window {low:.2f} to {high:.2f} V")
+    axes.axvspan(low, high, color="tab:green", alpha=0.12, label=f"pump window {low:.3f} to {high:.3f} V")
     colours = plt.cm.viridis(np.linspace(0, 0.9, len(curves)))
     for (band, values), colour in zip(curves.items(), colours):
         axes.plot(grid, values, "o-", color=colour, markersize=2.5, linewidth=1, label=f"band {band}")

@@ -158,6 +158,9 @@ You need ngspice 45, Python 3.11 and the ASAP7 kit under `$PDK_ROOT`. You also n
 | `make glitch CORNER=ss` | the glitch bench at one corner, through `signoff sim` (about 8 CPU-minutes) |
 | `make glitch-direct CORNER=tt` | the modulator's up step with the ring on transistors, to check the glitch bench's conversion through K (about 12 CPU-minutes) |
 | `make margins RUN="..."` | rewrites `doc/wire_doubling.rst` from the signoff run in `build/signoff/pll`, naming it as given |
+| `make tuning-plot CORNER=tt` | the pump's window and the ring's tuning by band at one corner by hand, drawn to `doc/plots/tuning_CORNER.png` (about 20 CPU-minutes) |
+| `make power-sweep` | the supply power of ring and vco_bias from 0 V to the supply on vctrl at ff, on the fastest and slowest band, by hand |
+| `make datasheet-rows RUN="..."` | writes `doc/datasheet_rows.rst` and `doc/plots/power_by_block.png` for the datasheet from the signoff run in `build/signoff/pll`, naming it as given |
 | `make crossings` | each block's shortest bench and the model block at the four corner crossings, outside signoff; writes `doc/crossings_results.toml` (`--blocks` reruns chosen blocks) |
 | `make loop CORNER=ss` | the loop bench at one corner by hand |
 | `make logic` | the controller's logic bench by hand (Verilator, Icarus and Yosys, about half a CPU-minute) |
@@ -179,5 +182,5 @@ Every target first builds a virtual environment in `.venv` from the pinned `requ
 | `flow/` | the controller's flow settings and constraints for the stock OpenROAD flow, its OpenSTA script and the layout picture's generator |
 | `sizing/` | the gm/ID and delay table generator and its committed tables |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `doc/` | controller guide, design review table, design failures, doubled wire loads, corner crossings, plots |
+| `doc/` | datasheet, controller guide, design review table, design failures, doubled wire loads, corner crossings, plots |
 | `tests/` | unit tests of the measurements and the model; `tests/cases/` holds inputs the project writes, `tests/faults/` the planted faults |
