@@ -82,7 +82,7 @@ def draw(record, target, title):
         axes.text(grid[0], mark, f" {mark:g} GHz", fontsize=7, va="bottom", color="grey")
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("ring frequency (GHz)")
-    axes.set_title(title, fontsize=7.5)
+    axes.set_title(title.replace(" (", "\n(", 1), fontsize=7.5)
     axes.grid(alpha=0.3, linewidth=0.5)
     axes.legend(fontsize=6.5, ncol=2, loc="upper left")
     figure.tight_layout()

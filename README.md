@@ -158,8 +158,8 @@ You need ngspice 45, Python 3.11 and the ASAP7 kit under `$PDK_ROOT`. You also n
 | `make glitch CORNER=ss` | the glitch bench at one corner, through `signoff sim` (about 8 CPU-minutes) |
 | `make glitch-direct CORNER=tt` | the modulator's up step with the ring on transistors, to check the glitch bench's conversion through K (about 12 CPU-minutes) |
 | `make margins RUN="..."` | rewrites `doc/wire_doubling.rst` from the signoff run in `build/signoff/pll`, naming it as given |
-| `make tuning-plot CORNER=tt` | the pump's window and the ring's tuning by band at one corner by hand, drawn to `doc/plots/tuning_CORNER.png` (about 20 CPU-minutes) |
-| `make power-sweep` | the supply power of ring and vco_bias from 0 V to the supply on vctrl at ff, on the fastest and slowest band, by hand |
+| `make tuning-plot CORNER=tt` | the pump's window and the ring's tuning by band at one corner by hand, drawn to `doc/plots/tuning_CORNER.png` (about 16 CPU-minutes) |
+| `make power-sweep` | the supply power of ring and vco_bias from 0 V to the supply on vctrl at ff, on the fastest and slowest band, by hand (about 5 CPU-minutes) |
 | `make datasheet-rows RUN="..."` | writes `doc/datasheet_rows.rst` and `doc/plots/power_by_block.png` for the datasheet from the signoff run in `build/signoff/pll`, naming it as given |
 | `make crossings` | each block's shortest bench and the model block at the four corner crossings, outside signoff; writes `doc/crossings_results.toml` (`--blocks` reruns chosen blocks) |
 | `make loop CORNER=ss` | the loop bench at one corner by hand |
