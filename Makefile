@@ -9,7 +9,7 @@ PYTHON := $(VENV)/bin/python3
 # the benches that signoff starts call python3, so the environment's interpreter comes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test venv unit signoff pending blocks glitch glitch-direct spine midcode margins loop loop-plot tuning-plot power-sweep datasheet-rows swaps tables logic flow flow-plot crossings clean
+.PHONY: all test venv unit unit-log signoff pending blocks glitch glitch-direct spine midcode margins loop loop-plot tuning-plot power-sweep datasheet-rows swaps tables logic flow flow-plot crossings clean
 
 all: loop-plot
 
@@ -22,10 +22,20 @@ $(VENV)/installed: requirements.txt
 	touch $@
 
 # everything that CI runs
-test: unit signoff pending
+# The unit tests run beside signoff, on one core during its first minutes, with their log printed
+# when they end (whole if any test fails), so that signoff's own lines stay whole.
+test: venv
+	$(MAKE) --no-print-directory -j2 unit-log signoff
+	$(MAKE) --no-print-directory pending
 
 unit: venv
 	$(PYTHON) -m pytest tests -q
+
+unit-log: venv
+	@mkdir -p build
+	@echo "unit tests: running, log in build/unit.log"
+	@$(PYTHON) -m pytest tests -q > build/unit.log 2>&1 || { cat build/unit.log; echo "unit tests: FAILED"; exit 1; }
+	@echo "unit tests: $$(tail -n 1 build/unit.log)"
 
 # signoff starts no more bench commands than it has cores, and the benches already wait for an
 # ngspice slot a core before each run (the loop's runs first), so it is given twice the cores and

@@ -296,7 +296,7 @@ class RingModel:
     def lock(self, band, target):
         return 0.35 + math.log(target / (2.4e9 * 1.25 ** band)) / self.gains[band]
 
-    def run(self, ctx, groups, stage):
+    def run(self, ctx, groups, stage, steps=None):
         return {point: {"frequency": self.frequency(*point), "duty": 40.0 + point[0], "ring": 1e-3 * (point[0] + 1),
                         "bias": 1e-4 * (point[0] + 1)} for points in groups for point in points}
 
@@ -304,6 +304,34 @@ class RingModel:
 RISING_GAIN = RingModel([3.0 + 0.2 * band for band in range(8)], [0.1 * band - 0.15 for band in range(8)])
 FALLING_GAIN = RingModel([4.6 - 0.2 * band for band in range(8)], [0.15 - 0.1 * band for band in range(8)])
 
+
+
+@pytest.mark.parametrize("temp, expected", [(25.0, ["2p", "1p"]), (105.0, ["2p", "1p"]), (0.0, ["1p"])])
+def test_ring_tuning_repeats_a_stalled_deck_at_1ps_and_stays_at_1ps_when_cold(ctx, monkeypatch, temp, expected):
+    steps = []
+
+    def simulate(name, body):
+        step = re.search(r"(?m)^tran (\S+) ", body).group(1)
+        steps.append(step)
+        if step == "2p":
+            raise SimulationError(f"{name}: ngspice failed (timestep too small)")
+        return ""
+
+    monkeypatch.setattr(ctx, "temp", temp)
+    monkeypatch.setattr(ctx, "simulate", simulate)
+    monkeypatch.setattr(ring, "_point", lambda context, file, supply: {"frequency": 4e9})
+    found = ring._run(ctx, [[(3, 0.35, 1.0)]], "tune", ring.tuning_steps(ctx))
+    assert steps == expected
+    assert found[(3, 0.35, 1.0)]["frequency"] == 4e9
+
+
+def test_ring_tuning_stops_when_every_step_stalls(ctx, monkeypatch):
+    def simulate(name, body):
+        raise SimulationError(f"{name}: ngspice failed (timestep too small)")
+
+    monkeypatch.setattr(ctx, "simulate", simulate)
+    with pytest.raises(SimulationError):
+        ring._run(ctx, [[(3, 0.35, 1.0)]], "tune", ring.TUNE_STEPS)
 
 @pytest.mark.parametrize("model", [RISING_GAIN, FALLING_GAIN])
 def test_ring_figures_from_a_known_tuning_model(ctx, monkeypatch, model):

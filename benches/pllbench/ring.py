@@ -43,11 +43,18 @@ SUPPLY_SANE_A = 50e-3
 JOBS = 2
 
 # ASAP7 at ff and 0 C aborts with "timestep too small" on this ring at a 2 ps
-# maximum step, so every point runs at 1 ps.
+# maximum step, so every lock and gain point runs at 1 ps.
 MAX_STEP = "1p"
 
+# The tuning grid over bands sets the range, overlap and band choice, not K or S0, so it runs at
+# 2 ps where the corner is not cold, and a deck that stalls is repeated at 1 ps. Hand runs at tt
+# over 0.20 to 0.50 V: range 2.0745 to 7.0727 GHz and fmax 9.2252 GHz against 2.0748, 7.0828 and
+# 9.2478 at 1 ps, at 320 s of ngspice CPU for the whole ring bench against 544 s.
+TUNE_STEPS = ("2p", "1p")
+COLD_C = 0
 
-def _deck(ctx, points, tag):
+
+def _deck(ctx, points, tag, max_step=MAX_STEP):
     """One ngspice run over a list of (band, vctrl, supply scale) points"""
     vdd = ctx.vdd
     lines = [
@@ -78,7 +85,7 @@ def _deck(ctx, points, tag):
         lines += [f"alter vsupply dc={supply}", f"alter vbias_supply dc={supply}", f"alter vload_supply dc={supply}",
                   f"alter vctrl dc={vctrl}"]
         lines += [f"alter vband{bit} dc={supply if (band >> bit) & 1 else 0}" for bit in range(3)]
-        lines += [f"tran {MAX_STEP} {STOP}",
+        lines += [f"tran {max_step} {STOP}",
                   f"wrdata {tag}_{index}.dat v(vco) i(vsupply) i(vbias_supply)"]
     lines.append(".endc")
     return "\n".join(lines)
@@ -105,14 +112,22 @@ def _point(ctx, file, supply):
     return {"frequency": frequency, "duty": duty, "ring": ring, "bias": bias}
 
 
-def _run(ctx, groups, stage):
-    """Simulate each group of points as its own deck, several at once"""
+def _run(ctx, groups, stage, steps=(MAX_STEP,)):
+    """Simulate each group of points as its own deck, several at once, each deck repeated at the next
+    of steps if ngspice stalls"""
     jobs = int(os.environ.get("RING_JOBS", min(JOBS, os.cpu_count() or 1)))
 
     def one(item):
         index, points = item
         tag = f"ring_{stage}{index}"
-        ctx.simulate(tag, _deck(ctx, points, tag))
+        for max_step in steps:
+            try:
+                ctx.simulate(tag, _deck(ctx, points, tag, max_step))
+                break
+            except SimulationError as error:
+                failure = error
+        else:
+            raise failure
         return [_point(ctx, f"{tag}_{number}.dat", ctx.vdd * point[2]) for number, point in enumerate(points)]
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -136,6 +151,11 @@ def _lock_voltage(grid, frequencies, target):
     return float(np.interp(math.log(target), logs, grid))
 
 
+def tuning_steps(ctx):
+    """Maximum steps of the tuning grid, in the order tried"""
+    return (MAX_STEP,) if ctx.temp <= COLD_C else TUNE_STEPS
+
+
 def measure_ring(ctx, low=LOCK_LOW, high=LOCK_HIGH):
     mark = len(ctx.cpu)
     grid = np.linspace(low, high, GRID_POINTS)
@@ -144,8 +164,10 @@ def measure_ring(ctx, low=LOCK_LOW, high=LOCK_HIGH):
     # tune every band over the window
     print(f"ring {ctx.corner}: tuning 8 bands over {low:.2f} to {high:.2f} V", flush=True)
     groups = [[(band, float(vctrl), 1.0) for vctrl in grid] for band in BANDS]
-    groups[-1].append((7, ctx.vdd, 1.0))
-    tuning = _run(ctx, groups, "tune")
+    tuning = _run(ctx, groups, "tune", tuning_steps(ctx))
+
+    # the divider's headroom is taken against this point, so it keeps the 1 ps step
+    tuning |= _run(ctx, [[(7, ctx.vdd, 1.0)]], "fmax")
     curves = {band: np.array([tuning[(band, float(vctrl), 1.0)]["frequency"] for vctrl in grid]) for band in BANDS}
 
     figures = {
