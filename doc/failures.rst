@@ -356,3 +356,23 @@ CI: the flow bench started last and the flow fault ran it again
 ---------------------------------------------------------------
 
 The clean-clone CI run on a1a8c4b spent 42 minutes in signoff's spec check alone, which left too little of CI's 45 minutes for the faults that follow it. signoff starts no more bench commands than it has cores and takes them in the order of the locked rows, so the flow bench, whose rows come last, started 25 minutes in, and the flow fault then ran the whole flow again after every other check. signoff is now given twice the cores, so every bench command starts at once and the ngspice slots of the benches keep the simulator runs at the core count. The flow bench times the synthesised netlist against the committed constraints before placement and stops there when any endpoint is untimed, printing that count as unconstrained_endpoints and no routed figure, so the fault is caught in about a minute.
+
+Replica: trim span short of a tap step plus the path's rise
+-----------------------------------------------------------
+
+With a trim unit of one fin on each gate of the switched load, the span at tt was 23 ps at 0.37 ps a step, which does not cover a tap step plus the 23 ps that the tolerated path rises at 3.0 GHz. Every trim load now has twice the fins (bit 5 is 8 fins on each of stages 3 to 10), keeping the binary weights and the fan-out-two stages. The off loads alone slowed the first 12 stages from about 118 to 129.6 ps, and the span at tt became 49.4 ps. Shown by hand runs of the replica deck at tt, trims 0 and 63.
+
+Replica bench: operating point in gmin stepping
+-----------------------------------------------
+
+Each replica run spent 770 to 1,200 iterations (30 to 40% of its CPU) in the operating point, with singular-matrix warnings at the flops' internal nodes, so the whole measure would have cost 25 to 30 CPU-minutes a corner. Every latch, chain, decode, trim and spine node now has an initial condition that the operating point holds, and 1 Gohm on every node removes the singular first Newton step at the error logic's node between two off devices. The operating point then takes about 80 iterations. Shown by the first hand run of the replica bench at tt.
+
+Replica bench: start without an operating point glitched
+--------------------------------------------------------
+
+Starting the runs from the initial conditions alone (``uic``) saved the operating point, but the kit cells' and flops' device charges started from zero. The spine's input and the tapped node crossed mid-rail in the first 13 ps, so the first-crossing measures took the glitch for the launch edges. The runs now solve the operating point with the initial conditions held. Shown by a hand run of the full replica deck at tt, trim 0.
+
+Replica bench: setup fine run lost its bracket
+----------------------------------------------
+
+The fine run of the setup search first had fewer flop copies than the coarse run, which moved the clock buffer's edge by 2.5 ps, so no fine copy failed. With the same 16 copies per data edge in both runs the clock edge matched to 0.02 ps, yet at tt every falling-data copy still failed in the fine run, including one with the same source edge (3.0 ps lead) that captured in the coarse run. The cause is not found yet, and the setup figures are open. Shown by hand runs of the setup search at tt, nominal supply.

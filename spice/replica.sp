@@ -159,37 +159,39 @@ xtrim_inv5 trim5 trim_b5 vdd vss replica_inv fins=1
 xtrim_buf5 trim_b5 trim_on5 vdd vss replica_inv fins=1
 
 * trim loads on eight fixed stages
-xtrim5_s3 s3 trim_on5 trim_b5 vdd vss replica_varactor fins=4
-xtrim5_s4 s4 trim_on5 trim_b5 vdd vss replica_varactor fins=4
-xtrim5_s5 s5 trim_on5 trim_b5 vdd vss replica_varactor fins=4
-xtrim5_s6 s6 trim_on5 trim_b5 vdd vss replica_varactor fins=4
-xtrim5_s7 s7 trim_on5 trim_b5 vdd vss replica_varactor fins=4
-xtrim5_s8 s8 trim_on5 trim_b5 vdd vss replica_varactor fins=4
-xtrim5_s9 s9 trim_on5 trim_b5 vdd vss replica_varactor fins=4
-xtrim5_s10 s10 trim_on5 trim_b5 vdd vss replica_varactor fins=4
-xtrim4_s3 s3 trim_on4 trim_b4 vdd vss replica_varactor fins=2
-xtrim4_s4 s4 trim_on4 trim_b4 vdd vss replica_varactor fins=2
-xtrim4_s5 s5 trim_on4 trim_b4 vdd vss replica_varactor fins=2
-xtrim4_s6 s6 trim_on4 trim_b4 vdd vss replica_varactor fins=2
-xtrim4_s7 s7 trim_on4 trim_b4 vdd vss replica_varactor fins=2
-xtrim4_s8 s8 trim_on4 trim_b4 vdd vss replica_varactor fins=2
-xtrim4_s9 s9 trim_on4 trim_b4 vdd vss replica_varactor fins=2
-xtrim4_s10 s10 trim_on4 trim_b4 vdd vss replica_varactor fins=2
-xtrim3_s3 s3 trim_on3 trim_b3 vdd vss replica_varactor fins=1
-xtrim3_s4 s4 trim_on3 trim_b3 vdd vss replica_varactor fins=1
-xtrim3_s5 s5 trim_on3 trim_b3 vdd vss replica_varactor fins=1
-xtrim3_s6 s6 trim_on3 trim_b3 vdd vss replica_varactor fins=1
-xtrim3_s7 s7 trim_on3 trim_b3 vdd vss replica_varactor fins=1
-xtrim3_s8 s8 trim_on3 trim_b3 vdd vss replica_varactor fins=1
-xtrim3_s9 s9 trim_on3 trim_b3 vdd vss replica_varactor fins=1
-xtrim3_s10 s10 trim_on3 trim_b3 vdd vss replica_varactor fins=1
-xtrim2_s4 s4 trim_on2 trim_b2 vdd vss replica_varactor fins=1
-xtrim2_s5 s5 trim_on2 trim_b2 vdd vss replica_varactor fins=1
-xtrim2_s8 s8 trim_on2 trim_b2 vdd vss replica_varactor fins=1
-xtrim2_s9 s9 trim_on2 trim_b2 vdd vss replica_varactor fins=1
-xtrim1_s6 s6 trim_on1 trim_b1 vdd vss replica_varactor fins=1
-xtrim1_s7 s7 trim_on1 trim_b1 vdd vss replica_varactor fins=1
-xtrim0_s6 s6 trim_on0 trim_b0 vdd vss replica_varactor fins=1
+* The unit is two fins, so that the span at ff covers a tap step and the rise
+* of the tolerated path at 3.0 GHz while the step at ss stays near 1 ps.
+xtrim5_s3 s3 trim_on5 trim_b5 vdd vss replica_varactor fins=8
+xtrim5_s4 s4 trim_on5 trim_b5 vdd vss replica_varactor fins=8
+xtrim5_s5 s5 trim_on5 trim_b5 vdd vss replica_varactor fins=8
+xtrim5_s6 s6 trim_on5 trim_b5 vdd vss replica_varactor fins=8
+xtrim5_s7 s7 trim_on5 trim_b5 vdd vss replica_varactor fins=8
+xtrim5_s8 s8 trim_on5 trim_b5 vdd vss replica_varactor fins=8
+xtrim5_s9 s9 trim_on5 trim_b5 vdd vss replica_varactor fins=8
+xtrim5_s10 s10 trim_on5 trim_b5 vdd vss replica_varactor fins=8
+xtrim4_s3 s3 trim_on4 trim_b4 vdd vss replica_varactor fins=4
+xtrim4_s4 s4 trim_on4 trim_b4 vdd vss replica_varactor fins=4
+xtrim4_s5 s5 trim_on4 trim_b4 vdd vss replica_varactor fins=4
+xtrim4_s6 s6 trim_on4 trim_b4 vdd vss replica_varactor fins=4
+xtrim4_s7 s7 trim_on4 trim_b4 vdd vss replica_varactor fins=4
+xtrim4_s8 s8 trim_on4 trim_b4 vdd vss replica_varactor fins=4
+xtrim4_s9 s9 trim_on4 trim_b4 vdd vss replica_varactor fins=4
+xtrim4_s10 s10 trim_on4 trim_b4 vdd vss replica_varactor fins=4
+xtrim3_s3 s3 trim_on3 trim_b3 vdd vss replica_varactor fins=2
+xtrim3_s4 s4 trim_on3 trim_b3 vdd vss replica_varactor fins=2
+xtrim3_s5 s5 trim_on3 trim_b3 vdd vss replica_varactor fins=2
+xtrim3_s6 s6 trim_on3 trim_b3 vdd vss replica_varactor fins=2
+xtrim3_s7 s7 trim_on3 trim_b3 vdd vss replica_varactor fins=2
+xtrim3_s8 s8 trim_on3 trim_b3 vdd vss replica_varactor fins=2
+xtrim3_s9 s9 trim_on3 trim_b3 vdd vss replica_varactor fins=2
+xtrim3_s10 s10 trim_on3 trim_b3 vdd vss replica_varactor fins=2
+xtrim2_s4 s4 trim_on2 trim_b2 vdd vss replica_varactor fins=2
+xtrim2_s5 s5 trim_on2 trim_b2 vdd vss replica_varactor fins=2
+xtrim2_s8 s8 trim_on2 trim_b2 vdd vss replica_varactor fins=2
+xtrim2_s9 s9 trim_on2 trim_b2 vdd vss replica_varactor fins=2
+xtrim1_s6 s6 trim_on1 trim_b1 vdd vss replica_varactor fins=2
+xtrim1_s7 s7 trim_on1 trim_b1 vdd vss replica_varactor fins=2
+xtrim0_s6 s6 trim_on0 trim_b0 vdd vss replica_varactor fins=2
 
 * capture and compare
 xcapture tapped clk vss vdd capture vdd vss replica_flop
@@ -303,9 +305,9 @@ Cw_bottom bottom vss 0.15f
 * switched gate load of the trim
 * With on high and on_b low, both gates form a channel over part of the swing.
 * With on low and on_b high, neither does, and only the overlap remains.
-.subckt replica_varactor node on on_b vdd vss fins=1
-Nn on_b node on_b vss nmos_lvt l=20n nfin={fins} $ one fin a trim unit
-Np on node on vdd pmos_lvt l=20n nfin={fins} $ one fin a trim unit
+.subckt replica_varactor node on on_b vdd vss fins=2
+Nn on_b node on_b vss nmos_lvt l=20n nfin={fins} $ two fins a trim unit
+Np on node on vdd pmos_lvt l=20n nfin={fins} $ two fins a trim unit
 .ends replica_varactor
 
 * static flop, cleared to q low by clear

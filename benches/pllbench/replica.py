@@ -16,25 +16,34 @@ SUPPLIES = {"v095": 0.95, "v100": 1.00, "v105": 1.05}
 GRID_TAPS = (0, 7, 15)
 GRID_TRIMS = (0, 32, 63)
 TAPS = range(16)
-TRIMS = range(64)
+TAP_NODES = tuple(12 + 2 * tap for tap in TAPS)
+TRIM_BITS = 6
 
-# The launch flop toggles on two clock edges this far apart, so each run
+# Every run selects tap 15 and times every tap node on the way to it.
+SELECTED_TAP = 15
+
+# The launch flop toggles on two clock edges this far apart, so a full run
 # times one rising and one falling launch.
-PERIOD = 150e-12
+PERIOD = 100e-12
 EDGE = 10e-12
 START = 10e-12
-
-# longest stage delay over the corners, for the end of each run
-STAGE_MAX = 16e-12
 MAX_STEP = "1p"
-JOBS = 2
-RUNS_A_DECK = 8
 
-# setup search: flops a run for each data edge, runs, and the first bracket
-SETUP_FLOPS = 8
-SETUP_RUNS = 3
-SETUP_BRACKET = (-40e-12, 20e-12)
+# Each run ends at a breakpoint on its last edge. This end is reached only
+# when that edge never comes, and the run then fails on its missing measures.
+LIMIT = 3e-9
+JOBS = 2
+
+# setup search: the lead range of the coarse run at the sources and the
+# copies a data edge in each run. The clock buffer is about 25 ps slower than
+# the data inverter, so the range is about -20 to 25 ps at the flop's pins.
+# The fine run spreads as many copies over one coarse interval, 0.2 ps apart,
+# so the clock buffer carries the same load in both runs.
+SETUP_RANGE = (-45e-12, 0.0)
+SETUP_COPIES = 16
 SETUP_TOLERANCE = 0.25e-12
+SETUP_CLOCK = 60e-12
+SETUP_SETTLE = 60e-12
 
 SPINE_DRIVE = ["xsource vss vdd source source_b INVx1_ASAP7_75t_L",
                "cw_source_b source_b vss 0.15f",
@@ -59,6 +68,14 @@ def worst_delay(rising, falling):
     return max(edge_delay(*rising), edge_delay(*falling))
 
 
+def tap_path(launch, tap_node, last_node, tapped):
+    """Path delay through one tap: launch to the tap node, then one tap driver.
+
+    The tap drivers are identical circuits on one output node, so the driver
+    delay of the selected last tap (last_node to tapped) stands for every tap's."""
+    return edge_delay(launch, tap_node) + edge_delay(last_node, tapped)
+
+
 def largest_step(delays):
     """Largest rise of delay between adjacent codes; the delays must rise with the code"""
     values = [float(value) for value in delays]
@@ -68,6 +85,30 @@ def largest_step(delays):
     if min(steps) <= 0:
         code = steps.index(min(steps))
         raise SimulationError(f"delay falls from code {code} to {code + 1}, so the codes are not monotonic")
+    return max(steps)
+
+
+def carry_codes(bits=TRIM_BITS):
+    """Codes that hold the first step and every carry (2^k - 1 to 2^k), and the last code"""
+    codes = {0, 1, 2 ** bits - 1}
+    for bit in range(1, bits):
+        codes |= {2 ** bit - 1, 2 ** bit}
+    return tuple(sorted(codes))
+
+
+def largest_code_step(delays):
+    """Largest step between adjacent codes among those measured, from a {code: delay} map.
+
+    Delays must rise with the code over every measured code, adjacent or not."""
+    if not delays or not all(math.isfinite(float(value)) for value in delays.values()):
+        raise SimulationError("a step needs finite delays")
+    codes = sorted(delays)
+    for earlier, later in zip(codes, codes[1:]):
+        if delays[later] <= delays[earlier]:
+            raise SimulationError(f"delay falls from code {earlier} to {later}, so the codes are not monotonic")
+    steps = [delays[code + 1] - delays[code] for code in codes if code + 1 in delays]
+    if not steps:
+        raise SimulationError("no two adjacent codes were measured")
     return max(steps)
 
 
@@ -99,24 +140,66 @@ def setup_bracket(lead_times, captured):
     return max(fails), min(passes)
 
 
+def spread(low, high, count):
+    """count points from low to high, both ends included"""
+    if count < 2 or not high > low:
+        raise SimulationError(f"cannot spread {count} points over {low:.4g} to {high:.4g}")
+    return [low + (high - low) * index / (count - 1) for index in range(count)]
+
+
 # decks
 
 def _volts(ctx, scale):
     return ctx.vdd * scale
 
 
-def _stop(tap, trim_code):
-    stages = 12 + 2 * tap
-    return START + 0.15e-9 + PERIOD + (stages + 4) * STAGE_MAX + 3e-12 * trim_code / 4
+def _initial_state(volts, trim):
+    """Node voltages of the bench before the first clock edge: launch low, the chain settled behind it.
+
+    The operating point holds these, which cut it from 500 or more iterations of
+    gmin stepping over the flops' stored states to a few dozen."""
+    high = volts
+    tap = [(SELECTED_TAP >> bit) & 1 for bit in range(4)]
+    state = {"source_b": high, "in": 0, "clk": 0, "err": 0, "sync": high,
+             "xspine.n1": high, "xspine.n2": 0, "xspine.n3": high, "xspine.n4": 0, "xspine.n5": high}
+    replica = {"launch": 0, "launch_b": high, "tapped": high,
+               "capture": 0, "capture_b": high, "miss_b": high, "sticky": 0, "err_b": high, "clear_b": high,
+               "xmiss.upper_ab": high, "xmiss.upper_cd": high, "xmiss.lower": 0}
+
+    # chain, odd stages high
+    replica.update({f"s{stage}": high if stage % 2 else 0 for stage in range(1, 43)})
+
+    # flops, each holding q low with its data at the master
+    for flop, data in {"xlaunch": high, "xcapture": high, "xerror": 0}.items():
+        replica.update({f"{flop}.master": data, f"{flop}.master_b": high - data, f"{flop}.slave": high,
+                        f"{flop}.clock_b": high})
+
+    # tap decode, one enable high
+    replica.update({f"tap_b{bit}": high * (1 - tap[bit]) for bit in range(4)})
+    for index in range(4):
+        pattern = [index & 1, index >> 1]
+        replica[f"low{index}"] = high * (tap[0:2] == pattern)
+        replica[f"high{index}"] = high * (tap[2:4] == pattern)
+    for index in range(16):
+        replica[f"enable{index}"] = high * (index == SELECTED_TAP)
+        replica[f"enable_b{index}"] = high * (index != SELECTED_TAP)
+
+    # trim buffers
+    for bit in range(TRIM_BITS):
+        on = (trim >> bit) & 1
+        replica[f"trim_b{bit}"] = high * (1 - on)
+        replica[f"trim_on{bit}"] = high * on
+
+    state.update({f"xreplica.{node}": value for node, value in replica.items()})
+    return [f".ic v({node})={value}" for node, value in state.items()]
 
 
-def _replica_deck(points):
-    """One run per (supply scale, tap, trim) point, looped in one deck"""
-    lines = ["vsupply vdd 0 {vdd}", "vss vss 0 0",
-             f"vclock source vss pulse(0 {{vdd}} {START} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})"]
+def _replica_lines(volts, trim):
+    lines = [f"vsupply vdd 0 {volts}", "vss vss 0 0",
+             f"vclock source vss pulse(0 {volts} {START} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})"]
     lines += SPINE_DRIVE
-    lines += [f"vtap{bit} tap{bit} vss 0" for bit in range(4)]
-    lines += [f"vtrim{bit} trim{bit} vss 0" for bit in range(6)]
+    lines += [f"vtap{bit} tap{bit} vss {volts if (SELECTED_TAP >> bit) & 1 else 0}" for bit in range(4)]
+    lines += [f"vtrim{bit} trim{bit} vss {volts if (trim >> bit) & 1 else 0}" for bit in range(TRIM_BITS)]
     lines += ["vclear clear vss 0",
               "xreplica clk tap0 tap1 tap2 tap3 trim0 trim1 trim2 trim3 trim4 trim5 clear err vdd vss replica",
               "",
@@ -124,151 +207,187 @@ def _replica_deck(points):
               "xsync vss vdd err sync INVx1_ASAP7_75t_R",
               "cw_sync sync vss 0.15f",
               "",
-              "* start with the launch flop low, the chain settled behind it",
-              ".ic v(xreplica.launch)=0",
-              ".options method=trap klu",
-              ".control"]
-    for index, (supply, tap, trim, volts) in enumerate(points):
-        half = volts / 2
-        lines += [f"alter vsupply dc={volts}",
-                  f"alter @vclock[pulse] = [ 0 {volts} {START} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD} ]"]
-        lines += [f"alter vtap{bit} dc={volts if (tap >> bit) & 1 else 0}" for bit in range(4)]
-        lines += [f"alter vtrim{bit} dc={volts if (trim >> bit) & 1 else 0}" for bit in range(6)]
-        lines += [f"tran {MAX_STEP} {_stop(tap, trim)} 0 {MAX_STEP}"]
-        probes = [("in_rise", "in", "rise", 1), ("in_fall", "in", "fall", 1),
-                  ("clk_rise", "clk", "rise", 1), ("clk_fall", "clk", "fall", 1), ("clk_next", "clk", "rise", 2),
-                  ("q_rise", "xreplica.launch", "rise", 1), ("q_fall", "xreplica.launch", "fall", 1),
-                  ("d_fall", "xreplica.tapped", "fall", 1), ("d_rise", "xreplica.tapped", "rise", 1)]
-        lines += [f"meas tran {name}_{index} when v({node})={half} {edge}={count}" for name, node, edge, count in probes]
-    lines.append(".endc")
+              "* start from the settled state"]
+    lines += _initial_state(volts, trim)
+
+    # 1 Gohm on every node, because the error logic's inner node between two
+    # off devices left the first Newton step singular
+    lines += [".options method=trap klu rshunt=1e9", ".control"]
+    return lines
+
+
+GRID_PROBES = [("in_rise", "in", "rise"), ("in_fall", "in", "fall"),
+               ("clk_rise", "clk", "rise"), ("clk_fall", "clk", "fall"),
+               ("q_rise", "xreplica.launch", "rise"), ("q_fall", "xreplica.launch", "fall"),
+               ("d_fall", "xreplica.tapped", "fall"), ("d_rise", "xreplica.tapped", "rise")]
+GRID_PROBES += [(f"s{node}_{edge}", f"xreplica.s{node}", edge) for node in TAP_NODES for edge in ("rise", "fall")]
+GRID_NAMES = [name for name, _, _ in GRID_PROBES] + ["clk_next"]
+
+
+def _full_deck(volts, trim):
+    """Both launch edges through to the tapped node"""
+    lines = _replica_lines(volts, trim)
+
+    # stop once the tapped node has fallen and risen again
+    lines += [f"stop when v(xreplica.tapped) < {0.1 * volts}",
+              f"tran {MAX_STEP} {LIMIT} 0 {MAX_STEP}",
+              "delete all", f"stop when v(xreplica.tapped) > {0.9 * volts}", "resume"]
+    lines += [f"meas tran {name} when v({node})={volts / 2} {edge}=1" for name, node, edge in GRID_PROBES]
+    lines += [f"meas tran clk_next when v(clk)={volts / 2} rise=2", ".endc"]
     return "\n".join(lines)
 
 
-def _replica_points(ctx, points, stage):
-    """Edge times of each point, several decks at once"""
-    groups = [points[start:start + RUNS_A_DECK] for start in range(0, len(points), RUNS_A_DECK)]
-    names = ["in_rise", "in_fall", "clk_rise", "clk_fall", "clk_next", "q_rise", "q_fall", "d_fall", "d_rise"]
+SHORT_NAMES = ["clk_rise", "q_rise", "s12_rise"]
 
-    def one(item):
-        number, group = item
-        tag = f"replica_{stage}{number}"
-        text = ctx.simulate(tag, _replica_deck(group))
-        wanted = [f"{name}_{index}" for index in range(len(group)) for name in names]
-        values = ctx.measures(text, wanted)
-        return [{name: values[f"{name}_{index}"] for name in names} for index in range(len(group))]
 
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        results = list(pool.map(one, enumerate(groups)))
-    return {point[:3]: times for group, found in zip(groups, results) for point, times in zip(group, found)}
+def _short_deck(volts, trim):
+    """The rising launch up to the first tap node"""
+    lines = _replica_lines(volts, trim)
+    lines += [f"stop when v(xreplica.s12) > {0.9 * volts}",
+              f"tran {MAX_STEP} {LIMIT} 0 {MAX_STEP}",
+              f"meas tran clk_rise when v(clk)={volts / 2} rise=1",
+              f"meas tran q_rise when v(xreplica.launch)={volts / 2} rise=1",
+              f"meas tran s12_rise when v(xreplica.s12)={volts / 2} rise=1",
+              ".endc"]
+    return "\n".join(lines)
+
+
+def _run_replica(ctx, tag, deck, names):
+    return ctx.measures(ctx.simulate(tag, deck), names)
 
 
 def _figures_of(times):
-    """Spine delay, clock-to-q and path delay of one run, in ps"""
-    return {
+    """Spine delay, clock-to-q and the path at every tap of one full run, in ps"""
+    figures = {
         "spine": 1e12 * worst_delay((times["in_rise"], times["clk_rise"]), (times["in_fall"], times["clk_fall"])),
         "clk_q": 1e12 * worst_delay((times["clk_rise"], times["q_rise"]), (times["clk_next"], times["q_fall"])),
-        "path": 1e12 * worst_delay((times["q_rise"], times["d_fall"]), (times["q_fall"], times["d_rise"])),
     }
+    last = TAP_NODES[SELECTED_TAP]
+    for tap, node in zip(TAPS, TAP_NODES):
+        rising = tap_path(times["q_rise"], times[f"s{node}_rise"], times[f"s{last}_rise"], times["d_fall"])
+        falling = tap_path(times["q_fall"], times[f"s{node}_fall"], times[f"s{last}_fall"], times["d_rise"])
+        figures[f"path{tap}"] = 1e12 * max(rising, falling)
+    return figures
 
 
-def _setup_deck(ctx, volts, leads):
-    """Flops clocked by the spine, each with its data edge a lead time before the clock edge.
+def _setup_deck(volts, points):
+    """Flop copies on one clock, each with its own data edge, and the state of each q after the clock.
 
-    leads holds (lead, rising) pairs, with the lead taken at the data source from the
-    clock's crossing found by the first run."""
+    points holds (lead, rising) pairs, the lead taken between the sources' edges."""
     half = volts / 2
-    lines = ["vsupply vdd 0 {vdd}", "vss vss 0 0",
-             f"vclock source vss pulse(0 {volts} {START} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})"]
-    lines += SPINE_DRIVE
-    clock_at = leads["clock_at"]
-    for index, (lead, rising) in enumerate(leads["points"]):
-        edge = clock_at - lead - 5e-12
+    lines = [f"vsupply vdd 0 {volts}", "vss vss 0 0",
+             f"vclock clock_source vss pwl(0 0 {SETUP_CLOCK} 0 {SETUP_CLOCK + EDGE} {volts})",
+             "xclock vss vdd clock_source clk BUFx4_ASAP7_75t_R",
+             "cw_clk clk vss 0.15f",
+             f".ic v(clk)=0 v(xclock.an)={volts}"]
+    for index, (lead, rising) in enumerate(points):
+        edge = SETUP_CLOCK - lead
         low, high = (0, volts) if rising else (volts, 0)
-        # the source is inverted by the kit cell that gives the data its edge
+
+        # the kit inverter that gives the data its edge inverts the source
         lines += [f"vdata{index} data_source{index} vss pwl(0 {high} {edge} {high} {edge + EDGE} {low})",
                   f"xdata{index} vss vdd data_source{index} d{index} INVx1_ASAP7_75t_L",
                   f"cw_d{index} d{index} vss 0.15f",
                   f"xflop{index} d{index} clk vss vdd q{index} vdd vss replica_flop",
-                  f".ic v(q{index})={0 if rising else volts}"]
-    lines += [".options method=trap klu", ".control",
-              f"alter vsupply dc={volts}",
-              f"tran {MAX_STEP} {clock_at + 80e-12} 0 {MAX_STEP}",
+                  f"xload{index} q{index} vdd vss replica_load",
+                  f".ic v(d{index})={low} v(q{index})={low} v(xflop{index}.master)={low}",
+                  f".ic v(xflop{index}.master_b)={high} v(xflop{index}.slave)={high} v(xflop{index}.clock_b)={volts}"]
+    last = SETUP_CLOCK - SETUP_RANGE[0]
+    lines += [".options method=trap klu rshunt=1e9", ".control",
+              f"tran {MAX_STEP} {last + EDGE + SETUP_SETTLE} 0 {MAX_STEP}",
               f"meas tran clock_edge when v(clk)={half} rise=1"]
-    for index, (lead, rising) in enumerate(leads["points"]):
+    for index, (lead, rising) in enumerate(points):
         lines += [f"meas tran data_edge{index} when v(d{index})={half} {'rise' if rising else 'fall'}=1",
-                  f"meas tran q_end{index} find v(q{index}) at={clock_at + 75e-12}"]
+                  f"meas tran q_end{index} find v(q{index}) at={last + EDGE + SETUP_SETTLE}"]
     lines.append(".endc")
     return "\n".join(lines)
 
 
-def measure_setup(ctx, scale, clock_at):
-    """Setup time at one supply: data-before-clock at which the capture just fails, the larger of both edges"""
-    volts = _volts(ctx, scale)
-    results = {}
+def _setup_run(ctx, tag, volts, points):
+    """Brackets (fails, passes) of each data edge, in measured leads and in source leads"""
+    text = ctx.simulate(tag, _setup_deck(volts, points))
+    names = ["clock_edge"] + [f"data_edge{index}" for index in range(len(points))] + \
+            [f"q_end{index}" for index in range(len(points))]
+    values = ctx.measures(text, names)
+    brackets = {}
     for rising in (True, False):
-        low, high = SETUP_BRACKET
-        for run in range(SETUP_RUNS):
-            spread = [low + (high - low) * (index + 1) / (SETUP_FLOPS + 1) for index in range(SETUP_FLOPS)]
-            if run == 0:
-                spread = [low] + spread + [high]
-            points = [(-lead, rising) for lead in spread]
-            tag = f"replica_setup_{'rise' if rising else 'fall'}_{int(round(scale * 100)):03d}_{run}"
-            text = ctx.simulate(tag, _setup_deck(ctx, volts, {"clock_at": clock_at, "points": points}))
-            names = ["clock_edge"] + [f"data_edge{index}" for index in range(len(points))] + \
-                    [f"q_end{index}" for index in range(len(points))]
-            values = ctx.measures(text, names)
-            leads = [values["clock_edge"] - values[f"data_edge{index}"] for index in range(len(points))]
-            captured = [(values[f"q_end{index}"] > volts / 2) == rising for index in range(len(points))]
-            fails, passes = setup_bracket(leads, captured)
+        chosen = [index for index, (_, edge) in enumerate(points) if edge == rising]
+        leads = [values["clock_edge"] - values[f"data_edge{index}"] for index in chosen]
+        captured = [(values[f"q_end{index}"] > volts / 2) == rising for index in chosen]
+        fails, passes = setup_bracket(leads, captured)
+        source = dict(zip(leads, (points[index][0] for index in chosen)))
+        brackets[rising] = (fails, passes, source[fails], source[passes])
+    return brackets
 
-            # move the next run's spread to the source times around the bracket
-            source = dict(zip(leads, spread))
-            low, high = sorted((source[fails], source[passes]))
-            if passes - fails <= SETUP_TOLERANCE:
-                break
+
+def measure_setup(ctx, scale):
+    """Setup time at one supply: the shortest passing lead within 0.25 ps of a failing one, larger of both edges"""
+    volts = _volts(ctx, scale)
+    name = f"{int(round(scale * 100)):03d}"
+
+    # coarse run over the whole range, both data edges
+    coarse = spread(*SETUP_RANGE, SETUP_COPIES)
+    points = [(lead, rising) for rising in (True, False) for lead in coarse]
+    brackets = _setup_run(ctx, f"replica_setup_{name}_coarse", volts, points)
+
+    # fine run inside each edge's bracket
+    points = []
+    for rising, (_, _, source_fails, source_passes) in brackets.items():
+        points += [(lead, rising) for lead in spread(source_fails, source_passes, SETUP_COPIES)]
+    brackets = _setup_run(ctx, f"replica_setup_{name}_fine", volts, points)
+
+    for rising, (fails, passes, _, _) in brackets.items():
         if passes - fails > SETUP_TOLERANCE:
-            raise SimulationError(f"setup search ended with a bracket of {1e12 * (passes - fails):.2f} ps")
-        results[rising] = passes
-    return 1e12 * max(results.values())
+            raise SimulationError(f"setup search at {scale} x vdd ended with a bracket of {1e12 * (passes - fails):.2f} ps")
+    return 1e12 * max(passes for _, passes, _, _ in brackets.values())
 
 
 def measure(ctx):
     mark = len(ctx.cpu)
     figures = {}
+    volts = _volts(ctx, 1.0)
+    short_codes = [code for code in carry_codes() if code not in GRID_TRIMS]
+    print(f"replica {ctx.corner}: full runs at trims {GRID_TRIMS} and three supplies, tap {SELECTED_TAP} "
+          f"selected, every tap node timed", flush=True)
+    print(f"replica {ctx.corner}: short runs at trims {tuple(short_codes)}, nominal supply; "
+          f"the trim step is the largest of the first step and the carries", flush=True)
+    print(f"replica {ctx.corner}: setup search at three supplies", flush=True)
 
-    # path grid at every supply, with the spine and the launch flop
-    print(f"replica {ctx.corner}: path grid at taps {GRID_TAPS}, trims {GRID_TRIMS}, three supplies", flush=True)
-    points = [(name, tap, trim, _volts(ctx, scale)) for name, scale in SUPPLIES.items()
-              for tap in GRID_TAPS for trim in GRID_TRIMS]
-    grid = _replica_points(ctx, points, "grid")
+    # full runs, short runs and setup searches side by side
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        full = {(name, trim): pool.submit(_run_replica, ctx, f"replica_full_{name}_trim{trim}",
+                                          _full_deck(_volts(ctx, scale), trim), GRID_NAMES)
+                for name, scale in SUPPLIES.items() for trim in GRID_TRIMS}
+        short = {trim: pool.submit(_run_replica, ctx, f"replica_short_trim{trim}", _short_deck(volts, trim),
+                                   SHORT_NAMES)
+                 for trim in short_codes}
+        setup = {name: pool.submit(measure_setup, ctx, scale) for name, scale in SUPPLIES.items()}
+        full = {key: job.result() for key, job in full.items()}
+        short = {trim: job.result() for trim, job in short.items()}
+        setup = {name: job.result() for name, job in setup.items()}
+
+    # spine, clock-to-q and path grid
     for name in SUPPLIES:
-        runs = [_figures_of(grid[(name, tap, trim)]) for tap in GRID_TAPS for trim in GRID_TRIMS]
-        figures[f"spine_delay_ps_{name}"] = max(run["spine"] for run in runs)
-        figures[f"clk_q_ps_{name}"] = max(run["clk_q"] for run in runs)
+        runs = {trim: _figures_of(full[(name, trim)]) for trim in GRID_TRIMS}
+        figures[f"spine_delay_ps_{name}"] = max(run["spine"] for run in runs.values())
+        figures[f"clk_q_ps_{name}"] = max(run["clk_q"] for run in runs.values())
+        figures[f"setup_ps_{name}"] = setup[name]
         for tap in GRID_TAPS:
             for trim in GRID_TRIMS:
-                figures[f"path_ps_tap{tap}_trim{trim}_{name}"] = _figures_of(grid[(name, tap, trim)])["path"]
+                figures[f"path_ps_tap{tap}_trim{trim}_{name}"] = runs[trim][f"path{tap}"]
 
-    # every trim code at tap 0 and every tap at trim 0, nominal supply
-    print(f"replica {ctx.corner}: 64 trim codes at tap 0 and 16 taps at trim 0", flush=True)
-    volts = _volts(ctx, 1.0)
-    sweep = [("v100", 0, trim, volts) for trim in TRIMS if trim not in GRID_TRIMS]
-    sweep += [("v100", tap, 0, volts) for tap in TAPS if tap not in GRID_TAPS]
-    found = dict(grid)
-    found.update(_replica_points(ctx, sweep, "sweep"))
-    trims = [_figures_of(found[("v100", 0, trim)])["path"] for trim in TRIMS]
-    taps = [_figures_of(found[("v100", tap, 0)])["path"] for tap in TAPS]
-    figures["trim_step_max_ps"] = largest_step(trims)
-    figures["trim_span_ps"] = span(trims)
+    # trim step and span at tap 0, tap step at trim 0, nominal supply
+    nominal = {trim: _figures_of(full[("v100", trim)]) for trim in GRID_TRIMS}
+    short.update({trim: full[("v100", trim)] for trim in GRID_TRIMS})
+    first_tap = {code: 1e12 * edge_delay(times["q_rise"], times["s12_rise"]) for code, times in short.items()}
+    taps = [nominal[0][f"path{tap}"] for tap in TAPS]
+    figures["trim_step_max_ps"] = largest_code_step(first_tap)
+    figures["trim_span_ps"] = span([nominal[0]["path0"], nominal[63]["path0"]])
     figures["tap_step_ps"] = largest_step(taps)
     figures["trim_span_over_tap_step"] = figures["trim_span_ps"] / figures["tap_step_ps"]
-    print(f"# trim delays (ps): {' '.join(f'{value:.2f}' for value in trims)}", flush=True)
-    print(f"# tap delays (ps): {' '.join(f'{value:.2f}' for value in taps)}", flush=True)
-
-    # setup at every supply, the clock edge placed from the grid run
-    print(f"replica {ctx.corner}: setup search at three supplies", flush=True)
-    for name, scale in SUPPLIES.items():
-        figures[f"setup_ps_{name}"] = measure_setup(ctx, scale, grid[(name, 0, 0)]["clk_rise"])
+    print("# launch to first tap node by trim code (ps): " +
+          " ".join(f"{code}:{first_tap[code]:.2f}" for code in sorted(first_tap)), flush=True)
+    print(f"# path by tap at trim 0 (ps): {' '.join(f'{value:.2f}' for value in taps)}", flush=True)
 
     figures["replica_cpu_s"] = ctx.cpu_since(mark, "replica_")
     print(f"replica {ctx.corner}: {figures['replica_cpu_s']:.0f} s of ngspice CPU", flush=True)
