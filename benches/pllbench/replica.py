@@ -26,7 +26,7 @@ SELECTED_TAP = 15
 # times one rising and one falling launch.
 PERIOD = 100e-12
 EDGE = 10e-12
-START = 10e-12
+START = 0.0
 MAX_STEP = "1p"
 
 # Each run ends at a breakpoint on its last edge. This end is reached only
@@ -35,15 +35,17 @@ LIMIT = 3e-9
 JOBS = 2
 
 # setup search: the lead range of the coarse run at the sources and the
-# copies a data edge in each run. The clock buffer is about 25 ps slower than
-# the data inverter, so the range is about -20 to 25 ps at the flop's pins.
-# The fine run spreads as many copies over one coarse interval, 0.2 ps apart,
-# so the clock buffer carries the same load in both runs.
-SETUP_RANGE = (-45e-12, 0.0)
+# copies a data edge in each run. The clock buffer is 20 to 37 ps slower than
+# the data inverter (ff to ss), so the range is about -20 to 32 ps at the
+# flop's pins. The fine run spreads as many copies over one coarse interval
+# widened by a margin each side, 0.22 ps apart. The flops' states move the clock edge by
+# up to 0.25 ps between the runs, which the margin covers.
+SETUP_RANGE = (-40e-12, -5e-12)
 SETUP_COPIES = 16
+SETUP_MARGIN = 0.5e-12
 SETUP_TOLERANCE = 0.25e-12
-SETUP_CLOCK = 60e-12
-SETUP_SETTLE = 60e-12
+SETUP_CLOCK = 10e-12
+SETUP_SETTLE = 45e-12
 
 SPINE_DRIVE = ["xsource vss vdd source source_b INVx1_ASAP7_75t_L",
                "cw_source_b source_b vss 0.15f",
@@ -153,6 +155,19 @@ def _volts(ctx, scale):
     return ctx.vdd * scale
 
 
+def _flop_state(volts, data, q):
+    """Nodes of a replica_flop with clk low, data at the open master and q held by the slave.
+
+    The master's feedback node on the off side floats and is left to the
+    operating point, because a held value there is dumped onto the master as
+    clk rises and moved the setup time by 1.4 ps."""
+    slave = volts - q
+    state = {"clock_b": volts, "master": data, "master_b": volts - data, "master_n": 0,
+             "slave": slave, "slave_p": slave, "slave_k": slave, "q_p": volts if q else 0}
+    state.update({"master_p": volts} if data else {"master_k": 0})
+    return state
+
+
 def _initial_state(volts, trim):
     """Node voltages of the bench before the first clock edge: launch low, the chain settled behind it.
 
@@ -164,15 +179,19 @@ def _initial_state(volts, trim):
              "xspine.n1": high, "xspine.n2": 0, "xspine.n3": high, "xspine.n4": 0, "xspine.n5": high}
     replica = {"launch": 0, "launch_b": high, "tapped": high,
                "capture": 0, "capture_b": high, "miss_b": high, "sticky": 0, "err_b": high, "clear_b": high,
-               "xmiss.upper_ab": high, "xmiss.upper_cd": high, "xmiss.lower": 0}
+               "xmiss.upper_ab": high, "xmiss.lower": 0}
 
     # chain, odd stages high
     replica.update({f"s{stage}": high if stage % 2 else 0 for stage in range(1, 43)})
+    replica.update({f"xs{stage}.stack": 0 for stage in range(1, 43)})
 
-    # flops, each holding q low with its data at the master
+    # flops, each holding q low
     for flop, data in {"xlaunch": high, "xcapture": high, "xerror": 0}.items():
-        replica.update({f"{flop}.master": data, f"{flop}.master_b": high - data, f"{flop}.slave": high,
-                        f"{flop}.clock_b": high})
+        replica.update({f"{flop}.{node}": value for node, value in _flop_state(high, data, 0).items()})
+
+    # tap drivers, every tap node low
+    replica.update({f"xtap{index}.top": high for index in range(16)})
+    replica[f"xtap{SELECTED_TAP}.bottom"] = high
 
     # tap decode, one enable high
     replica.update({f"tap_b{bit}": high * (1 - tap[bit]) for bit in range(4)})
@@ -210,8 +229,8 @@ def _replica_lines(volts, trim):
               "* start from the settled state"]
     lines += _initial_state(volts, trim)
 
-    # 1 Gohm on every node, because the error logic's inner node between two
-    # off devices left the first Newton step singular
+    # 1 Gohm on every node, because the nodes between two off devices left
+    # the first Newton step singular
     lines += [".options method=trap klu rshunt=1e9", ".control"]
     return lines
 
@@ -231,7 +250,7 @@ def _full_deck(volts, trim):
     # stop once the tapped node has fallen and risen again
     lines += [f"stop when v(xreplica.tapped) < {0.1 * volts}",
               f"tran {MAX_STEP} {LIMIT} 0 {MAX_STEP}",
-              "delete all", f"stop when v(xreplica.tapped) > {0.9 * volts}", "resume"]
+              "delete all", f"stop when v(xreplica.tapped) > {0.6 * volts}", "resume"]
     lines += [f"meas tran {name} when v({node})={volts / 2} {edge}=1" for name, node, edge in GRID_PROBES]
     lines += [f"meas tran clk_next when v(clk)={volts / 2} rise=2", ".endc"]
     return "\n".join(lines)
@@ -243,7 +262,7 @@ SHORT_NAMES = ["clk_rise", "q_rise", "s12_rise"]
 def _short_deck(volts, trim):
     """The rising launch up to the first tap node"""
     lines = _replica_lines(volts, trim)
-    lines += [f"stop when v(xreplica.s12) > {0.9 * volts}",
+    lines += [f"stop when v(xreplica.s12) > {0.6 * volts}",
               f"tran {MAX_STEP} {LIMIT} 0 {MAX_STEP}",
               f"meas tran clk_rise when v(clk)={volts / 2} rise=1",
               f"meas tran q_rise when v(xreplica.launch)={volts / 2} rise=1",
@@ -290,8 +309,8 @@ def _setup_deck(volts, points):
                   f"cw_d{index} d{index} vss 0.15f",
                   f"xflop{index} d{index} clk vss vdd q{index} vdd vss replica_flop",
                   f"xload{index} q{index} vdd vss replica_load",
-                  f".ic v(d{index})={low} v(q{index})={low} v(xflop{index}.master)={low}",
-                  f".ic v(xflop{index}.master_b)={high} v(xflop{index}.slave)={high} v(xflop{index}.clock_b)={volts}"]
+                  f".ic v(d{index})={low} v(q{index})={low} v(xload{index}.y)={high}"]
+        lines += [f".ic v(xflop{index}.{node})={value}" for node, value in _flop_state(volts, low, low).items()]
     last = SETUP_CLOCK - SETUP_RANGE[0]
     lines += [".options method=trap klu rshunt=1e9", ".control",
               f"tran {MAX_STEP} {last + EDGE + SETUP_SETTLE} 0 {MAX_STEP}",
@@ -333,7 +352,8 @@ def measure_setup(ctx, scale):
     # fine run inside each edge's bracket
     points = []
     for rising, (_, _, source_fails, source_passes) in brackets.items():
-        points += [(lead, rising) for lead in spread(source_fails, source_passes, SETUP_COPIES)]
+        window = (source_fails - SETUP_MARGIN, source_passes + SETUP_MARGIN)
+        points += [(lead, rising) for lead in spread(*window, SETUP_COPIES)]
     brackets = _setup_run(ctx, f"replica_setup_{name}_fine", volts, points)
 
     for rising, (fails, passes, _, _) in brackets.items():
