@@ -375,4 +375,4 @@ Starting the runs from the initial conditions alone (``uic``) saved the operatin
 Replica bench: setup fine run lost its bracket
 ----------------------------------------------
 
-The fine run of the setup search first had fewer flop copies than the coarse run, which moved the clock buffer's edge by 2.5 ps, so no fine copy failed. With the same 16 copies per data edge in both runs the clock edge matched to 0.02 ps, yet at tt every falling-data copy still failed in the fine run, including one with the same source edge (3.0 ps lead) that captured in the coarse run. The cause is not found yet, and the setup figures are open. Shown by hand runs of the setup search at tt, nominal supply.
+The fine run of the setup search first had fewer flop copies than the coarse run, which moved the clock buffer's edge by 2.5 ps, so no fine copy failed. With 16 copies a data edge in both runs, the fine run still found every falling-data copy failing at tt and nominal supply, including one with the same source edge (3.0 ps lead) that had captured in the coarse run. That copy sat on the edge of failure, and with every copy near metastability the clock edge moved by up to 0.25 ps, one fine spacing. The fine run now spans the coarse bracket widened by 0.5 ps each side. A held initial value on the master's floating feedback node was also dumped onto the master as the clock rose, which cut the setup time by 1.4 ps, so that node is now left to the operating point. Shown by hand runs of the setup search at tt, all three supplies.

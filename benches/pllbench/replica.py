@@ -38,8 +38,8 @@ JOBS = 2
 # copies a data edge in each run. The clock buffer is 20 to 37 ps slower than
 # the data inverter (ff to ss), so the range is about -20 to 32 ps at the
 # flop's pins. The fine run spreads as many copies over one coarse interval
-# widened by a margin each side, 0.22 ps apart. The flops' states move the clock edge by
-# up to 0.25 ps between the runs, which the margin covers.
+# widened by a margin each side, 0.22 ps apart. The flops' states move the
+# clock edge by up to 0.25 ps between the runs, which the margin covers.
 SETUP_RANGE = (-40e-12, -5e-12)
 SETUP_COPIES = 16
 SETUP_MARGIN = 0.5e-12
@@ -172,7 +172,7 @@ def _initial_state(volts, trim):
     """Node voltages of the bench before the first clock edge: launch low, the chain settled behind it.
 
     The operating point holds these, which cut it from 500 or more iterations of
-    gmin stepping over the flops' stored states to a few dozen."""
+    gmin stepping over the flops' stored states to under a hundred."""
     high = volts
     tap = [(SELECTED_TAP >> bit) & 1 for bit in range(4)]
     state = {"source_b": high, "in": 0, "clk": 0, "err": 0, "sync": high,
@@ -311,13 +311,13 @@ def _setup_deck(volts, points):
                   f"xload{index} q{index} vdd vss replica_load",
                   f".ic v(d{index})={low} v(q{index})={low} v(xload{index}.y)={high}"]
         lines += [f".ic v(xflop{index}.{node})={value}" for node, value in _flop_state(volts, low, low).items()]
-    last = SETUP_CLOCK - SETUP_RANGE[0]
+    judge = SETUP_CLOCK - SETUP_RANGE[0] + EDGE + SETUP_SETTLE
     lines += [".options method=trap klu rshunt=1e9", ".control",
-              f"tran {MAX_STEP} {last + EDGE + SETUP_SETTLE} 0 {MAX_STEP}",
+              f"tran {MAX_STEP} {judge + 2e-12} 0 {MAX_STEP}",
               f"meas tran clock_edge when v(clk)={half} rise=1"]
     for index, (lead, rising) in enumerate(points):
         lines += [f"meas tran data_edge{index} when v(d{index})={half} {'rise' if rising else 'fall'}=1",
-                  f"meas tran q_end{index} find v(q{index}) at={last + EDGE + SETUP_SETTLE}"]
+                  f"meas tran q_end{index} find v(q{index}) at={judge}"]
     lines.append(".endc")
     return "\n".join(lines)
 
@@ -366,11 +366,14 @@ def measure(ctx):
     mark = len(ctx.cpu)
     figures = {}
     volts = _volts(ctx, 1.0)
+
+    # A short run costs 6 to 10 s of CPU, far above the 1.5 s that would allow
+    # all 64 codes, so the trim step is taken over the first step and every carry.
     short_codes = [code for code in carry_codes() if code not in GRID_TRIMS]
     print(f"replica {ctx.corner}: full runs at trims {GRID_TRIMS} and three supplies, tap {SELECTED_TAP} "
           f"selected, every tap node timed", flush=True)
     print(f"replica {ctx.corner}: short runs at trims {tuple(short_codes)}, nominal supply; "
-          f"the trim step is the largest of the first step and the carries", flush=True)
+          f"trim step over the first step and the carries, not all 64 codes", flush=True)
     print(f"replica {ctx.corner}: setup search at three supplies", flush=True)
 
     # full runs, short runs and setup searches side by side
