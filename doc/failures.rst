@@ -376,3 +376,13 @@ Replica bench: setup fine run lost its bracket
 ----------------------------------------------
 
 The fine run of the setup search first had fewer flop copies than the coarse run, which moved the clock buffer's edge by 2.5 ps, so no fine copy failed. With 16 copies a data edge in both runs, the fine run still found every falling-data copy failing at tt and nominal supply, including one with the same source edge (3.0 ps lead) that had captured in the coarse run. That copy sat on the edge of failure, and with every copy near metastability the clock edge moved by up to 0.25 ps, one fine spacing. The fine run now spans the coarse bracket widened by 0.5 ps each side. A held initial value on the master's floating feedback node was also dumped onto the master as the clock rose, which cut the setup time by 1.4 ps, so that node is now left to the operating point. Shown by hand runs of the setup search at tt, all three supplies.
+
+Replica: reach at ss
+--------------------
+
+At ss the shortest path (tap 0, trim 0) with clock-to-q and setup is 198.7 + 31.6 + 14.0 = 244.3 ps at nominal supply, against at most 188.7 ps (0.85 of 222 ps), so it misses by 55.6 ps. The 12 fixed stages take 170.5 ps at ss, about 14.2 ps a stage against 8.7 ps for a tapped stage, because the off trim loads on stages 3 to 10 stay heavy, and doubling them added about 11 ps at tt. The reach at ff passes (360.4 ps against at least 349.7 ps at nominal supply), so the stage is kept and the miss is open. Shown by hand runs of the replica bench at ss and ff.
+
+Replica bench: CPU over its budget
+----------------------------------
+
+The measure costs 301 s of ngspice CPU at tt, 281 s at ss and 253 s at ff, against about 180 s. Device evaluation takes most of it, about 7 ms a Newton iteration for the deck's 650 or so devices, with about 3.3 iterations a 1 ps step. The nine full runs take about 150 s, the nine short trim runs about 80 s and the six setup runs about 65 s. A short run costs 8 to 10 s, so the trim step is taken over the first step and the carries. The miss is open. Shown by hand runs of the replica bench at tt, ss and ff with two ngspice slots.
