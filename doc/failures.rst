@@ -365,7 +365,7 @@ With a trim unit of one fin on each gate of the switched load, the span at tt wa
 Replica bench: operating point in gmin stepping
 -----------------------------------------------
 
-Each replica run spent 770 to 1,200 iterations (30 to 40% of its CPU) in the operating point, with singular-matrix warnings at the flops' internal nodes, so the whole measure would have cost 25 to 30 CPU-minutes a corner. Every latch, chain, decode, trim and spine node now has an initial condition that the operating point holds, and 1 Gohm on every node removes the singular first Newton step at the error logic's node between two off devices. The operating point then takes about 80 iterations. Shown by the first hand run of the replica bench at tt.
+Each replica run spent 770 to 1,200 iterations (30 to 40% of its CPU) in the operating point, with singular-matrix warnings at the flops' internal nodes, so the whole measure would have cost 25 to 30 CPU-minutes a corner. Every latch, chain, decode, trim and spine node now has an initial condition that the operating point holds, and 1 Gohm on every node removes the singular first Newton step at the error logic's node between two off devices. The operating point then takes about 140 iterations, still with a short gmin stepping, because the nodes between two off devices are left free. Shown by the first hand run of the replica bench at tt and a probe of the short run at tt, trim 0.
 
 Replica bench: start without an operating point glitched
 --------------------------------------------------------

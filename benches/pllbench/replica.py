@@ -172,7 +172,7 @@ def _initial_state(volts, trim):
     """Node voltages of the bench before the first clock edge: launch low, the chain settled behind it.
 
     The operating point holds these, which cut it from 500 or more iterations of
-    gmin stepping over the flops' stored states to under a hundred."""
+    gmin stepping over the flops' stored states to about 140."""
     high = volts
     tap = [(SELECTED_TAP >> bit) & 1 for bit in range(4)]
     state = {"source_b": high, "in": 0, "clk": 0, "err": 0, "sync": high,
