@@ -361,3 +361,33 @@ Calibration harness: code read before the walk back
 ----------------------------------------------------
 
 The first sens_cal harness stopped at done and printed code 11 on a table whose best code was 10. sens_cal enters Done while it stands on the high neighbour it measured last, and only then walks back to the centre code. The harness now runs three slew times past done or fail before it reads the code, and for one more slew time checks that the code holds. Shown by the harness (``benches/spine/sens_cal_bench.cpp``) on the development figures at 4.0 GHz, tap 6.
+
+Replica: trim span short of a tap step plus the path's rise
+-----------------------------------------------------------
+
+With a trim unit of one fin on each gate of the switched load, the span at tt was 23 ps at 0.37 ps a step, which does not cover a tap step plus the 23 ps that the tolerated path rises at 3.0 GHz. Every trim load now has twice the fins (bit 5 is 8 fins on each of stages 3 to 10), keeping the binary weights and the fan-out-two stages. The off loads alone slowed the first 12 stages from about 118 to 129.6 ps, and the span at tt became 49.4 ps. Shown by hand runs of the replica deck at tt, trims 0 and 63.
+
+Replica bench: operating point in gmin stepping
+-----------------------------------------------
+
+Each replica run spent 770 to 1,200 iterations (30 to 40% of its CPU) in the operating point, with singular-matrix warnings at the flops' internal nodes, so the whole measure would have cost 25 to 30 CPU-minutes a corner. Every latch, chain, decode, trim and spine node now has an initial condition that the operating point holds, and 1 Gohm on every node removes the singular first Newton step at the error logic's node between two off devices. The operating point then takes about 140 iterations, still with a short gmin stepping, because the nodes between two off devices are left free. Shown by the first hand run of the replica bench at tt and a probe of the short run at tt, trim 0.
+
+Replica bench: start without an operating point glitched
+--------------------------------------------------------
+
+Starting the runs from the initial conditions alone (``uic``) saved the operating point, but the kit cells' and flops' device charges started from zero. The spine's input and the tapped node crossed mid-rail in the first 13 ps, so the first-crossing measures took the glitch for the launch edges. The runs now solve the operating point with the initial conditions held. Shown by a hand run of the full replica deck at tt, trim 0.
+
+Replica bench: setup fine run lost its bracket
+----------------------------------------------
+
+The fine run of the setup search first had fewer flop copies than the coarse run, which moved the clock buffer's edge by 2.5 ps, so no fine copy failed. With 16 copies a data edge in both runs, the fine run still found every falling-data copy failing at tt and nominal supply, including one with the same source edge (3.0 ps lead) that had captured in the coarse run. That copy sat on the edge of failure, and with every copy near metastability the clock edge moved by up to 0.25 ps, one fine spacing. The fine run now spans the coarse bracket widened by 0.5 ps each side. A held initial value on the master's floating feedback node was also dumped onto the master as the clock rose, which cut the setup time by 1.4 ps, so that node is now left to the operating point. Shown by hand runs of the setup search at tt, all three supplies.
+
+Replica: reach at ss
+--------------------
+
+At ss the shortest path (tap 0, trim 0) with clock-to-q and setup is 198.7 + 31.6 + 14.0 = 244.3 ps at nominal supply, against at most 188.7 ps (0.85 of 222 ps), so it misses by 55.6 ps. The 12 fixed stages take 170.5 ps at ss, about 14.2 ps a stage against 8.7 ps for a tapped stage, because the off trim loads on stages 3 to 10 stay heavy, and doubling them added about 11 ps at tt. The reach at ff passes (360.4 ps against at least 349.7 ps at nominal supply), so the stage is kept and the miss is open. Shown by hand runs of the replica bench at ss and ff.
+
+Replica bench: CPU over its budget
+----------------------------------
+
+The measure costs 301 s of ngspice CPU at tt, 281 s at ss and 253 s at ff, against about 180 s. Device evaluation takes most of it, about 7 ms a Newton iteration for the deck's 650 or so devices, with about 3.3 iterations a 1 ps step. The nine full runs take about 150 s, the nine short trim runs about 80 s and the six setup runs about 65 s. A short run costs 8 to 10 s, so the trim step is taken over the first step and the carries. The miss is open. Shown by hand runs of the replica bench at tt, ss and ff with two ngspice slots.
