@@ -296,7 +296,7 @@ class RingModel:
     def lock(self, band, target):
         return 0.35 + math.log(target / (2.4e9 * 1.25 ** band)) / self.gains[band]
 
-    def run(self, ctx, groups, stage, steps=None):
+    def run(self, ctx, groups, stage, steps=None, stop=None):
         return {point: {"frequency": self.frequency(*point), "duty": 40.0 + point[0], "ring": 1e-3 * (point[0] + 1),
                         "bias": 1e-4 * (point[0] + 1)} for points in groups for point in points}
 

@@ -54,7 +54,7 @@ TUNE_STEPS = ("2p", "1p")
 COLD_C = 0
 
 
-def _deck(ctx, points, tag, max_step=MAX_STEP):
+def _deck(ctx, points, tag, max_step=MAX_STEP, stop=STOP):
     """One ngspice run over a list of (band, vctrl, supply scale) points"""
     vdd = ctx.vdd
     lines = [
@@ -85,7 +85,7 @@ def _deck(ctx, points, tag, max_step=MAX_STEP):
         lines += [f"alter vsupply dc={supply}", f"alter vbias_supply dc={supply}", f"alter vload_supply dc={supply}",
                   f"alter vctrl dc={vctrl}"]
         lines += [f"alter vband{bit} dc={supply if (band >> bit) & 1 else 0}" for bit in range(3)]
-        lines += [f"tran {max_step} {STOP}",
+        lines += [f"tran {max_step} {stop}",
                   f"wrdata {tag}_{index}.dat v(vco) i(vsupply) i(vbias_supply)"]
     lines.append(".endc")
     return "\n".join(lines)
@@ -112,7 +112,7 @@ def _point(ctx, file, supply):
     return {"frequency": frequency, "duty": duty, "ring": ring, "bias": bias}
 
 
-def _run(ctx, groups, stage, steps=(MAX_STEP,)):
+def _run(ctx, groups, stage, steps=(MAX_STEP,), stop=STOP):
     """Simulate each group of points as its own deck, several at once, each deck repeated at the next
     of steps if ngspice stalls"""
     jobs = int(os.environ.get("RING_JOBS", min(JOBS, os.cpu_count() or 1)))
@@ -122,7 +122,7 @@ def _run(ctx, groups, stage, steps=(MAX_STEP,)):
         tag = f"ring_{stage}{index}"
         for max_step in steps:
             try:
-                ctx.simulate(tag, _deck(ctx, points, tag, max_step))
+                ctx.simulate(tag, _deck(ctx, points, tag, max_step, stop))
                 break
             except SimulationError as error:
                 failure = error
@@ -232,13 +232,14 @@ def lock_fit(ctx, target_ghz, low=LOCK_LOW, high=LOCK_HIGH):
     return lock_fits(ctx, [target_ghz], low, high)[target_ghz]
 
 
-def lock_fits(ctx, targets_ghz, low=LOCK_LOW, high=LOCK_HIGH, stages=("guess", "refine")):
-    """lock_fit for several targets, which share the runs at each band's centre"""
+def lock_fits(ctx, targets_ghz, low=LOCK_LOW, high=LOCK_HIGH, stages=("guess", "refine"), stop=STOP):
+    """lock_fit for several targets, which share the runs at each band's centre; stop shortens each
+    run where no band near the targets runs below about 2 GHz"""
     centre = (low + high) / 2
 
     # pick the band whose centre lies nearest each target
     groups = [[(band, centre, 1.0) for band in BANDS[half::2]] for half in (0, 1)]
-    tuning = _run(ctx, groups, "point")
+    tuning = _run(ctx, groups, "point", stop=stop)
     fits = {}
     for target_ghz in targets_ghz:
         target = target_ghz * 1e9
@@ -252,7 +253,7 @@ def lock_fits(ctx, targets_ghz, low=LOCK_LOW, high=LOCK_HIGH, stages=("guess", "
         for stage in stages:
             pair = [voltage - GAIN_STEP / 2, voltage + GAIN_STEP / 2]
             tag = stage if len(targets_ghz) == 1 else f"{stage}_{target_ghz:.1f}_".replace(".", "p")
-            found = _run(ctx, [[(band, pair[0], 1.0)], [(band, pair[1], 1.0)]], tag)
+            found = _run(ctx, [[(band, pair[0], 1.0)], [(band, pair[1], 1.0)]], tag, stop=stop)
             below, above = found[(band, pair[0], 1.0)]["frequency"], found[(band, pair[1], 1.0)]["frequency"]
             gain = math.log(above / below) / GAIN_STEP
             if not gain > 0:

@@ -22,13 +22,18 @@ CODES = (0, 15)
 # two ngspice runs at a time, as the ring bench keeps
 JOBS = 2
 
+# The lock fit runs the band centres (band 0 at 0.35 V: 3.86 GHz at tt and 3.17 GHz at ss_wire2x in
+# the tuning-plot runs) and points near 3.0 GHz and above, so 2.5 ns holds at least four whole
+# cycles after the ring starts.
+LOCK_STOP = 2.5e-9
+
 
 def lock_points(ctx):
     """Band and lock voltage for each output frequency, from the band centres and one gain fit.
 
     One fit places the lock within about 1% of the target, and S moves far less than that
     across a band, so the second refinement of the loop bench's lock fit is left out."""
-    fits = ring.lock_fits(ctx, list(TARGETS.values()), stages=("guess",))
+    fits = ring.lock_fits(ctx, list(TARGETS.values()), stages=("guess",), stop=LOCK_STOP)
     return {name: fits[target][:2] for name, target in TARGETS.items()}
 
 
