@@ -38,9 +38,10 @@ unit-log: venv
 	@echo "unit tests: $$(tail -n 1 build/unit.log)"
 
 # signoff starts no more bench commands than it has cores, and the benches already wait for an
-# ngspice slot a core before each run (the loop's runs first), so it is given twice the cores and
-# every bench command, the flow's among them, starts at once
-SIGNOFF_JOBS ?= $(shell echo $$((2 * $$(nproc))))
+# ngspice slot a core before each run (the loop's runs first), so it is given three times the
+# cores and every one of the 19 bench commands, the flow's and the spine's among them, starts at
+# once on 8 cores
+SIGNOFF_JOBS ?= $(shell echo $$((3 * $$(nproc))))
 signoff: venv
 	signoff run signoff/pll.toml -j $(SIGNOFF_JOBS)
 
