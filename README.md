@@ -4,8 +4,8 @@ nowdroop-tracking-pll is the core clock generator of a many-core processor on AS
 
 ```
             +-----+   up/dn   +------+ icp  +--------+  vctrl  +----------+  vbn,vbp  +------+  vco
- ref_in --->| pfd |---------->| pump |----->| filter |-------->| vco_bias |---------->| ring |--+---> clock_switch ---> spine
-            +-----+           +------+      +--------+         +----------+           +------+  |        ^ ref_in
+ ref_in --->| pfd |---------->| pump |----->| filter |-------->| vco_bias |---------->| ring |--+---> clock_switch ---> spine ---> replica
+            +-----+           +------+      +--------+         +----------+           +------+  |        ^ ref_in       (6 stages) (tap, trim, err)
              ^  |  ref_guard ---^ hold           | modulator (15 units, k to vdd, 15-k to vss)    |
              |  +-> ref_guard                    |                                                  |
              +-------------------- fb ---------- divider (12..18) <---------------------------------+
