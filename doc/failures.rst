@@ -386,3 +386,13 @@ Replica bench: CPU over its budget
 ----------------------------------
 
 The measure costs 301 s of ngspice CPU at tt, 281 s at ss and 253 s at ff, against about 180 s. Device evaluation takes most of it, about 7 ms a Newton iteration for the deck's 650 or so devices, with about 3.3 iterations a 1 ps step. The nine full runs take about 150 s, the nine short trim runs about 80 s and the six setup runs about 65 s. A short run costs 8 to 10 s, so the trim step is taken over the first step and the carries. The miss is open. Shown by hand runs of the replica bench at tt, ss and ff with two ngspice slots.
+
+Replica: switched trim loads shrink the span at ff
+--------------------------------------------------
+
+To cut the cost of the off trim loads, each load was tried as a one-fin nmos switch, gated by the trim bit, to a MOS capacitor (a pmos gate with its source and drain at vdd, an nmos gate with its source and drain at vss, or both). Off, such loads on stages 3 to 10 added only 7 ps to ten stages at ss, against 53 ps for the gate loads. On, their delay follows the driving stage, so the span at ff was only 0.61 of that at ss, against 0.80 for the gate loads, whose channel forms over a larger part of the swing at ff. The switch and its internal node alone came to about 1 ps a unit at ss. With the step at ss held to 1.0 ps, the span at ff then falls short of a tap step plus 23 ps once the taps reach 1.05 x 333 ps at ff. Bits of different load types would also step backwards at one corner or the other. The gate loads were kept. Shown by hand runs of a chain of twelve fan-out-one stages with 56 units of each load type on stages 3 to 10, at ss and ff (schematic).
+
+Replica: reach at ss with fan-out-one fixed stages
+-------------------------------------------------
+
+With the 12 fixed stages at fan-out one and the 30 tapped stages at fan-out three, the shortest path at ss is 163.3 ps. With clock-to-q and setup it comes to 163.3 + 31.6 + 14.0 = 208.9 ps at nominal supply, so it misses the 200 ps needed for 4.5 GHz at the supply noise's trough by 8.9 ps. The fixed stages still take 137.3 ps at ss, of which about 53 ps is the off gate trim loads. The tap driver takes 26.0 ps. Gate loads of slvt devices give 16% more span per fin at the same off cost, which would save about 7 ps, and a faster flop has not been tried. The miss is open. Shown by a hand run of the replica bench at ss (schematic).

@@ -6,79 +6,103 @@ xlaunch launch_b clk vss vdd launch vdd vss replica_flop
 xlaunch_inv launch launch_b vdd vss replica_inv
 
 * fixed stages
-* Every stage drives the next one and one more NAND2 input, so fan-out two.
+* They drive the next stage alone, so that at ss the shortest path with
+* clock-to-q and setup fits in 200 ps, the 4.5 GHz period less the supply
+* noise's stretch. The off trim loads on stages 3 to 10 weigh about as much as
+* one more fan-out.
 xs1 launch s1 vdd vss replica_stage
-xload1 s1 vdd vss replica_load
 xs2 s1 s2 vdd vss replica_stage
-xload2 s2 vdd vss replica_load
 xs3 s2 s3 vdd vss replica_stage
-xload3 s3 vdd vss replica_load
 xs4 s3 s4 vdd vss replica_stage
-xload4 s4 vdd vss replica_load
 xs5 s4 s5 vdd vss replica_stage
-xload5 s5 vdd vss replica_load
 xs6 s5 s6 vdd vss replica_stage
-xload6 s6 vdd vss replica_load
 xs7 s6 s7 vdd vss replica_stage
-xload7 s7 vdd vss replica_load
 xs8 s7 s8 vdd vss replica_stage
-xload8 s8 vdd vss replica_load
 xs9 s8 s9 vdd vss replica_stage
-xload9 s9 vdd vss replica_load
 xs10 s9 s10 vdd vss replica_stage
-xload10 s10 vdd vss replica_load
 xs11 s10 s11 vdd vss replica_stage
-xload11 s11 vdd vss replica_load
 xs12 s11 s12 vdd vss replica_stage
 
 * tapped stages
-* A tap node drives the next stage and its tap driver.
+* Fan-out three, so that a tap step and the taps' range at ff reach 1.05 x 333
+* ps. Odd stages carry two loads, tap nodes one load and their tap driver, and
+* the last node two loads in place of a next stage.
 xs13 s12 s13 vdd vss replica_stage
-xload13 s13 vdd vss replica_load
+xload13a s13 vdd vss replica_load
+xload13b s13 vdd vss replica_load
 xs14 s13 s14 vdd vss replica_stage
+xload14 s14 vdd vss replica_load
 xs15 s14 s15 vdd vss replica_stage
-xload15 s15 vdd vss replica_load
+xload15a s15 vdd vss replica_load
+xload15b s15 vdd vss replica_load
 xs16 s15 s16 vdd vss replica_stage
+xload16 s16 vdd vss replica_load
 xs17 s16 s17 vdd vss replica_stage
-xload17 s17 vdd vss replica_load
+xload17a s17 vdd vss replica_load
+xload17b s17 vdd vss replica_load
 xs18 s17 s18 vdd vss replica_stage
+xload18 s18 vdd vss replica_load
 xs19 s18 s19 vdd vss replica_stage
-xload19 s19 vdd vss replica_load
+xload19a s19 vdd vss replica_load
+xload19b s19 vdd vss replica_load
 xs20 s19 s20 vdd vss replica_stage
+xload20 s20 vdd vss replica_load
 xs21 s20 s21 vdd vss replica_stage
-xload21 s21 vdd vss replica_load
+xload21a s21 vdd vss replica_load
+xload21b s21 vdd vss replica_load
 xs22 s21 s22 vdd vss replica_stage
+xload22 s22 vdd vss replica_load
 xs23 s22 s23 vdd vss replica_stage
-xload23 s23 vdd vss replica_load
+xload23a s23 vdd vss replica_load
+xload23b s23 vdd vss replica_load
 xs24 s23 s24 vdd vss replica_stage
+xload24 s24 vdd vss replica_load
 xs25 s24 s25 vdd vss replica_stage
-xload25 s25 vdd vss replica_load
+xload25a s25 vdd vss replica_load
+xload25b s25 vdd vss replica_load
 xs26 s25 s26 vdd vss replica_stage
+xload26 s26 vdd vss replica_load
 xs27 s26 s27 vdd vss replica_stage
-xload27 s27 vdd vss replica_load
+xload27a s27 vdd vss replica_load
+xload27b s27 vdd vss replica_load
 xs28 s27 s28 vdd vss replica_stage
+xload28 s28 vdd vss replica_load
 xs29 s28 s29 vdd vss replica_stage
-xload29 s29 vdd vss replica_load
+xload29a s29 vdd vss replica_load
+xload29b s29 vdd vss replica_load
 xs30 s29 s30 vdd vss replica_stage
+xload30 s30 vdd vss replica_load
 xs31 s30 s31 vdd vss replica_stage
-xload31 s31 vdd vss replica_load
+xload31a s31 vdd vss replica_load
+xload31b s31 vdd vss replica_load
 xs32 s31 s32 vdd vss replica_stage
+xload32 s32 vdd vss replica_load
 xs33 s32 s33 vdd vss replica_stage
-xload33 s33 vdd vss replica_load
+xload33a s33 vdd vss replica_load
+xload33b s33 vdd vss replica_load
 xs34 s33 s34 vdd vss replica_stage
+xload34 s34 vdd vss replica_load
 xs35 s34 s35 vdd vss replica_stage
-xload35 s35 vdd vss replica_load
+xload35a s35 vdd vss replica_load
+xload35b s35 vdd vss replica_load
 xs36 s35 s36 vdd vss replica_stage
+xload36 s36 vdd vss replica_load
 xs37 s36 s37 vdd vss replica_stage
-xload37 s37 vdd vss replica_load
+xload37a s37 vdd vss replica_load
+xload37b s37 vdd vss replica_load
 xs38 s37 s38 vdd vss replica_stage
+xload38 s38 vdd vss replica_load
 xs39 s38 s39 vdd vss replica_stage
-xload39 s39 vdd vss replica_load
+xload39a s39 vdd vss replica_load
+xload39b s39 vdd vss replica_load
 xs40 s39 s40 vdd vss replica_stage
+xload40 s40 vdd vss replica_load
 xs41 s40 s41 vdd vss replica_stage
-xload41 s41 vdd vss replica_load
+xload41a s41 vdd vss replica_load
+xload41b s41 vdd vss replica_load
 xs42 s41 s42 vdd vss replica_stage
-xload42 s42 vdd vss replica_load
+xload42a s42 vdd vss replica_load
+xload42b s42 vdd vss replica_load
 
 * drive the tapped node from one tap
 xtap0 s12 enable0 enable_b0 tapped vdd vss replica_tap
@@ -271,9 +295,9 @@ Cw_clear_b clear_b vss 0.15f
 .ends replica
 
 * path stage, a NAND2 with its other input high
-* With a fan-out of two it is a typical step of a core's critical path, about a
-* fan-out-of-four inverter, and its stacked pull-down weighs the nmos as the
-* core's logic does.
+* At a fan-out of three it is a typical step of a core's critical path, and its
+* stacked pull-down weighs the nmos as the core's logic does. The fixed stages
+* run at fan-out one and carry the trim loads instead.
 .subckt replica_stage a y vdd vss
 Npa y a vdd vdd pmos_lvt l=20n nfin=2 $ rises about as fast as the stack falls
 Npb y vdd vdd vdd pmos_lvt l=20n nfin=2 $ other input, held off
