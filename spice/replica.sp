@@ -8,8 +8,8 @@ xlaunch_inv launch launch_b vdd vss replica_inv
 * fixed stages
 * They drive the next stage alone, so that at ss the shortest path with
 * clock-to-q and setup fits in 200 ps, the 4.5 GHz period less the supply
-* noise's stretch. The off trim loads on stages 3 to 10 weigh about as much as
-* one more fan-out.
+* noise's stretch. The off trim loads on stages 3 to 10 weigh almost as much as
+* two more fan-outs.
 xs1 launch s1 vdd vss replica_stage
 xs2 s1 s2 vdd vss replica_stage
 xs3 s2 s3 vdd vss replica_stage
