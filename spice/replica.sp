@@ -7,9 +7,8 @@ xlaunch_inv launch launch_b vdd vss replica_inv
 
 * fixed stages
 * They drive the next stage alone, so that at ss the shortest path with
-* clock-to-q and setup fits in 200 ps, the 4.5 GHz period less the supply
-* noise's stretch. The off trim loads on stages 3 to 10 weigh almost as much as
-* two more fan-outs.
+* clock-to-q and setup fits in 198 ps, the 4.5 GHz period less the supply
+* noise's stretch. The off trim loads on stages 3 to 10 add about 38 ps there.
 xs1 launch s1 vdd vss replica_stage
 xs2 s1 s2 vdd vss replica_stage
 xs3 s2 s3 vdd vss replica_stage
@@ -183,39 +182,40 @@ xtrim_inv5 trim5 trim_b5 vdd vss replica_inv fins=1
 xtrim_buf5 trim_b5 trim_on5 vdd vss replica_inv fins=1
 
 * trim loads on eight fixed stages
-* The unit is two fins, so that the span at ff covers a tap step and the rise
-* of the tolerated path at 3.0 GHz while the step at ss stays near 1 ps.
-xtrim5_s3 s3 trim_on5 trim_b5 vdd vss replica_varactor fins=8
-xtrim5_s4 s4 trim_on5 trim_b5 vdd vss replica_varactor fins=8
-xtrim5_s5 s5 trim_on5 trim_b5 vdd vss replica_varactor fins=8
-xtrim5_s6 s6 trim_on5 trim_b5 vdd vss replica_varactor fins=8
-xtrim5_s7 s7 trim_on5 trim_b5 vdd vss replica_varactor fins=8
-xtrim5_s8 s8 trim_on5 trim_b5 vdd vss replica_varactor fins=8
-xtrim5_s9 s9 trim_on5 trim_b5 vdd vss replica_varactor fins=8
-xtrim5_s10 s10 trim_on5 trim_b5 vdd vss replica_varactor fins=8
-xtrim4_s3 s3 trim_on4 trim_b4 vdd vss replica_varactor fins=4
-xtrim4_s4 s4 trim_on4 trim_b4 vdd vss replica_varactor fins=4
-xtrim4_s5 s5 trim_on4 trim_b4 vdd vss replica_varactor fins=4
-xtrim4_s6 s6 trim_on4 trim_b4 vdd vss replica_varactor fins=4
-xtrim4_s7 s7 trim_on4 trim_b4 vdd vss replica_varactor fins=4
-xtrim4_s8 s8 trim_on4 trim_b4 vdd vss replica_varactor fins=4
-xtrim4_s9 s9 trim_on4 trim_b4 vdd vss replica_varactor fins=4
-xtrim4_s10 s10 trim_on4 trim_b4 vdd vss replica_varactor fins=4
-xtrim3_s3 s3 trim_on3 trim_b3 vdd vss replica_varactor fins=2
-xtrim3_s4 s4 trim_on3 trim_b3 vdd vss replica_varactor fins=2
-xtrim3_s5 s5 trim_on3 trim_b3 vdd vss replica_varactor fins=2
-xtrim3_s6 s6 trim_on3 trim_b3 vdd vss replica_varactor fins=2
-xtrim3_s7 s7 trim_on3 trim_b3 vdd vss replica_varactor fins=2
-xtrim3_s8 s8 trim_on3 trim_b3 vdd vss replica_varactor fins=2
-xtrim3_s9 s9 trim_on3 trim_b3 vdd vss replica_varactor fins=2
-xtrim3_s10 s10 trim_on3 trim_b3 vdd vss replica_varactor fins=2
-xtrim2_s4 s4 trim_on2 trim_b2 vdd vss replica_varactor fins=2
-xtrim2_s5 s5 trim_on2 trim_b2 vdd vss replica_varactor fins=2
-xtrim2_s8 s8 trim_on2 trim_b2 vdd vss replica_varactor fins=2
-xtrim2_s9 s9 trim_on2 trim_b2 vdd vss replica_varactor fins=2
-xtrim1_s6 s6 trim_on1 trim_b1 vdd vss replica_varactor fins=2
-xtrim1_s7 s7 trim_on1 trim_b1 vdd vss replica_varactor fins=2
-xtrim0_s6 s6 trim_on0 trim_b0 vdd vss replica_varactor fins=2
+* The unit is three slvt fins. Two left the span at ff 2 ps short of a tap
+* step plus 15 ps, and each fin added to the unit costs about 13.5 ps of the
+* shortest path at ss while the loads are off.
+xtrim5_s3 s3 trim_on5 vdd vss replica_varactor fins=12
+xtrim5_s4 s4 trim_on5 vdd vss replica_varactor fins=12
+xtrim5_s5 s5 trim_on5 vdd vss replica_varactor fins=12
+xtrim5_s6 s6 trim_on5 vdd vss replica_varactor fins=12
+xtrim5_s7 s7 trim_on5 vdd vss replica_varactor fins=12
+xtrim5_s8 s8 trim_on5 vdd vss replica_varactor fins=12
+xtrim5_s9 s9 trim_on5 vdd vss replica_varactor fins=12
+xtrim5_s10 s10 trim_on5 vdd vss replica_varactor fins=12
+xtrim4_s3 s3 trim_on4 vdd vss replica_varactor fins=6
+xtrim4_s4 s4 trim_on4 vdd vss replica_varactor fins=6
+xtrim4_s5 s5 trim_on4 vdd vss replica_varactor fins=6
+xtrim4_s6 s6 trim_on4 vdd vss replica_varactor fins=6
+xtrim4_s7 s7 trim_on4 vdd vss replica_varactor fins=6
+xtrim4_s8 s8 trim_on4 vdd vss replica_varactor fins=6
+xtrim4_s9 s9 trim_on4 vdd vss replica_varactor fins=6
+xtrim4_s10 s10 trim_on4 vdd vss replica_varactor fins=6
+xtrim3_s3 s3 trim_on3 vdd vss replica_varactor fins=3
+xtrim3_s4 s4 trim_on3 vdd vss replica_varactor fins=3
+xtrim3_s5 s5 trim_on3 vdd vss replica_varactor fins=3
+xtrim3_s6 s6 trim_on3 vdd vss replica_varactor fins=3
+xtrim3_s7 s7 trim_on3 vdd vss replica_varactor fins=3
+xtrim3_s8 s8 trim_on3 vdd vss replica_varactor fins=3
+xtrim3_s9 s9 trim_on3 vdd vss replica_varactor fins=3
+xtrim3_s10 s10 trim_on3 vdd vss replica_varactor fins=3
+xtrim2_s4 s4 trim_on2 vdd vss replica_varactor fins=3
+xtrim2_s5 s5 trim_on2 vdd vss replica_varactor fins=3
+xtrim2_s8 s8 trim_on2 vdd vss replica_varactor fins=3
+xtrim2_s9 s9 trim_on2 vdd vss replica_varactor fins=3
+xtrim1_s6 s6 trim_on1 vdd vss replica_varactor fins=3
+xtrim1_s7 s7 trim_on1 vdd vss replica_varactor fins=3
+xtrim0_s6 s6 trim_on0 vdd vss replica_varactor fins=3
 
 * capture and compare
 xcapture tapped clk vss vdd capture vdd vss replica_flop
@@ -327,11 +327,11 @@ Cw_bottom bottom vss 0.15f
 .ends replica_tap
 
 * switched gate load of the trim
-* With on high and on_b low, both gates form a channel over part of the swing.
-* With on low and on_b high, neither does, and only the overlap remains.
-.subckt replica_varactor node on on_b vdd vss fins=2
-Nn on_b node on_b vss nmos_lvt l=20n nfin={fins} $ two fins a trim unit
-Np on node on vdd pmos_lvt l=20n nfin={fins} $ two fins a trim unit
+* With on high the gate forms a channel while the node is low, and with on low
+* only the overlap remains. An slvt pmos alone gives about 1.2 times the span of
+* an lvt nmos and pmos pair for the same off load, at ss and at ff.
+.subckt replica_varactor node on vdd vss fins=3
+Np on node on vdd pmos_slvt l=20n nfin={fins} $ three fins a trim unit
 .ends replica_varactor
 
 * static flop, cleared to q low by clear
