@@ -396,3 +396,13 @@ Replica: reach at ss with fan-out-one fixed stages
 -------------------------------------------------
 
 With the 12 fixed stages at fan-out one and the 30 tapped stages at fan-out three, the shortest path at ss is 163.3 ps. With clock-to-q and setup it comes to 163.3 + 31.6 + 14.0 = 208.9 ps at nominal supply, so it misses the 200 ps needed for 4.5 GHz at the supply noise's trough by 8.9 ps. The fixed stages still take 137.3 ps at ss, of which about 53 ps is the off gate trim loads. The tap driver takes 26.0 ps. Gate loads of slvt devices give 16% more span per fin at the same off cost, which would save about 7 ps, and a faster flop has not been tried. The miss is open. Shown by a hand run of the replica bench at ss (schematic).
+
+Replica: two-fin slvt trim unit short of span at ff
+---------------------------------------------------
+
+To cut the off trim loads further, the trim unit was tried as a two-fin slvt pmos gate, with no nmos gate. The shortest path at ss fell from 163.3 to 135.0 ps, but the span at ff was 28.2 ps against the tap step plus 15 ps (30.2 ps) that the calibration needs there. A three-fin unit gives 148.5 ps at ss and 44.3 ps of span at ff, so the unit is three fins. An slvt nmos and pmos pair of one and two fins gave 148.6 ps and 43.8 ps, no better than the pmos alone. Shown by hand runs of the full replica deck at ff (trims 0 and 63) and at ss (trim 0), schematic, and by a chain of twelve fan-out-one stages with seven units of each load type on stages 3 to 10 at ss and ff.
+
+Replica: trim carry step over 1 ps at ss with slvt loads
+--------------------------------------------------------
+
+With the three-fin slvt pmos unit and bits 0 to 2 placed as before (four units on even nodes, three on odd ones, like bit 3), the largest trim step at ss was 1.021 ps, at the carry from 7 to 8, against at most 1.0 ps. The pmos gate loads the even nodes, which rise with the rising launch, about 0.94 ps a unit, and the odd nodes about 0.6 ps, so the carries follow the balance of even and odd units. Bits 0 to 2 now hold five even and two odd units (bit 0 on s6, bit 1 on s7 and s8, bit 2 on s4, s5, s8 and s10). Short runs at ss then gave steps of 0.949 ps (0 to 1), 0.651, 0.944, 0.886, 0.740 (7 to 8), 0.530 (15 to 16) and 0.220 ps (31 to 32). Moving the seven units to distinct nodes with the old balance gave 1.076 ps, and bit 0 on an odd node 1.408 ps. Shown by the replica bench's hand run at ss and short runs of the replica deck at ss for each placement (schematic).

@@ -209,12 +209,17 @@ xtrim3_s7 s7 trim_on3 vdd vss replica_varactor fins=3
 xtrim3_s8 s8 trim_on3 vdd vss replica_varactor fins=3
 xtrim3_s9 s9 trim_on3 vdd vss replica_varactor fins=3
 xtrim3_s10 s10 trim_on3 vdd vss replica_varactor fins=3
+
+* Bits 0 to 2 sit on five even nodes and two odd ones. At ss a unit on an
+* even node adds about 0.94 ps to the rising launch that times the trim step,
+* and one on an odd node about 0.6 ps. With four even and three odd, as bit 3
+* has, the carry from 7 to 8 was 1.02 ps.
 xtrim2_s4 s4 trim_on2 vdd vss replica_varactor fins=3
 xtrim2_s5 s5 trim_on2 vdd vss replica_varactor fins=3
 xtrim2_s8 s8 trim_on2 vdd vss replica_varactor fins=3
-xtrim2_s9 s9 trim_on2 vdd vss replica_varactor fins=3
-xtrim1_s6 s6 trim_on1 vdd vss replica_varactor fins=3
+xtrim2_s10 s10 trim_on2 vdd vss replica_varactor fins=3
 xtrim1_s7 s7 trim_on1 vdd vss replica_varactor fins=3
+xtrim1_s8 s8 trim_on1 vdd vss replica_varactor fins=3
 xtrim0_s6 s6 trim_on0 vdd vss replica_varactor fins=3
 
 * capture and compare
