@@ -406,3 +406,8 @@ Replica: trim carry step over 1 ps at ss with slvt loads
 --------------------------------------------------------
 
 With the three-fin slvt pmos unit and bits 0 to 2 placed as before (four units on even nodes, three on odd ones, like bit 3), the largest trim step at ss was 1.021 ps, at the carry from 7 to 8, against at most 1.0 ps. The pmos gate loads the even nodes, which rise with the rising launch, about 0.94 ps a unit, and the odd nodes about 0.6 ps, so the carries follow the balance of even and odd units. Bits 0 to 2 now hold five even and two odd units (bit 0 on s6, bit 1 on s7 and s8, bit 2 on s4, s5, s8 and s10). Short runs at ss then gave steps of 0.949 ps (0 to 1), 0.651, 0.944, 0.886, 0.740 (7 to 8), 0.530 (15 to 16) and 0.220 ps (31 to 32). Moving the seven units to distinct nodes with the old balance gave 1.076 ps, and bit 0 on an odd node 1.408 ps. Shown by the replica bench's hand run at ss and short runs of the replica deck at ss for each placement (schematic).
+
+Replica: off trim loads in the shortest path at ss
+--------------------------------------------------
+
+The shortest path at ss (entry above on fan-out-one fixed stages) missed by 8.9 ps, and about 53 ps of its 163.3 ps was the off lvt nmos and pmos gate loads of the trim. The calibration needs a span of only the tap step plus about 15 ps at ff, where the old loads gave 49.5 ps. The trim unit is now a three-fin slvt pmos gate, which cut the off loads to about 38 ps at ss and the span at ff to 43.8 ps. At ss the shortest path with clock-to-q and setup is now 148.4 + 31.6 + 14.0 = 194.0 ps at nominal supply (at most 198) and 161.1 + 34.0 + 15.5 = 210.7 ps at 0.95 of it (at most 216). At ff the longest is 358.8 + 17.4 + 8.7 = 384.9 ps at nominal supply and 368.9 ps at 1.05 of it (at least 350). The tap driver and the flop were left as they were. Shown by hand runs of the replica bench at ss and ff (schematic).
