@@ -400,7 +400,7 @@ With the 12 fixed stages at fan-out one and the 30 tapped stages at fan-out thre
 Replica: two-fin slvt trim unit short of span at ff
 ---------------------------------------------------
 
-To cut the off trim loads further, the trim unit was tried as a two-fin slvt pmos gate, with no nmos gate. The shortest path at ss fell from 163.3 to 135.0 ps, but the span at ff was 28.2 ps against the tap step plus 15 ps (30.2 ps) that the calibration needs there. A three-fin unit gives 148.5 ps at ss and 44.3 ps of span at ff, so the unit is three fins. An slvt nmos and pmos pair of one and two fins gave 148.6 ps and 43.8 ps, no better than the pmos alone. Shown by hand runs of the full replica deck at ff (trims 0 and 63) and at ss (trim 0), schematic, and by a chain of twelve fan-out-one stages with seven units of each load type on stages 3 to 10 at ss and ff.
+To cut the off trim loads further, the trim unit was tried as a two-fin slvt pmos gate, with no nmos gate. The shortest path at ss fell from 163.3 to 135.0 ps, but the span at ff was 28.2 ps against the tap step plus 15 ps (30.2 ps) that the calibration needs there. A three-fin unit gives 148.5 ps at ss and 44.3 ps of span at ff, so the unit is three fins. An slvt nmos and pmos pair of one and two fins gave 148.6 ps and 43.8 ps, no better than the pmos alone. Shown by hand runs of the full replica deck at ff (trims 0 and 63) and at ss (trim 0), schematic, and by a chain of fan-out-one stages with seven units of each load type on stages 3 to 10, timed over ten stages at ss and ff.
 
 Replica: trim carry step over 1 ps at ss with slvt loads
 --------------------------------------------------------
