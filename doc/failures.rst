@@ -391,3 +391,28 @@ Replica bench: CPU over its budget
 ----------------------------------
 
 The measure costs 301 s of ngspice CPU at tt, 281 s at ss and 253 s at ff, against about 180 s. Device evaluation takes most of it, about 7 ms a Newton iteration for the deck's 650 or so devices, with about 3.3 iterations a 1 ps step. The nine full runs take about 150 s, the nine short trim runs about 80 s and the six setup runs about 65 s. A short run costs 8 to 10 s, so the trim step is taken over the first step and the carries. The miss is open. Shown by hand runs of the replica bench at tt, ss and ff with two ngspice slots.
+
+Replica: switched trim loads shrink the span at ff
+--------------------------------------------------
+
+To cut the cost of the off trim loads, each load was tried as a one-fin nmos switch, gated by the trim bit, to a MOS capacitor (a pmos gate with its source and drain at vdd, an nmos gate with its source and drain at vss, or both). Off, such loads on stages 3 to 10 added only 7 ps to ten stages at ss, against 53 ps for the gate loads. On, their delay follows the driving stage, so the span at ff was only 0.61 of that at ss, against 0.80 for the gate loads, whose channel forms over a larger part of the swing at ff. The switch and its internal node alone came to about 1 ps a unit at ss. With the step at ss held to 1.0 ps, the span at ff then falls short of a tap step plus 23 ps once the taps reach 1.05 x 333 ps at ff. Bits of different load types would also step backwards at one corner or the other. The gate loads were kept. Shown by hand runs of a chain of twelve fan-out-one stages with 56 units of each load type on stages 3 to 10, at ss and ff (schematic).
+
+Replica: reach at ss with fan-out-one fixed stages
+-------------------------------------------------
+
+With the 12 fixed stages at fan-out one and the 30 tapped stages at fan-out three, the shortest path at ss is 163.3 ps. With clock-to-q and setup it comes to 163.3 + 31.6 + 14.0 = 208.9 ps at nominal supply, so it misses the 200 ps needed for 4.5 GHz at the supply noise's trough by 8.9 ps. The fixed stages still take 137.3 ps at ss, of which about 53 ps is the off gate trim loads. The tap driver takes 26.0 ps. Gate loads of slvt devices give 16% more span per fin at the same off cost, which would save about 7 ps, and a faster flop has not been tried. The miss is open. Shown by a hand run of the replica bench at ss (schematic).
+
+Replica: two-fin slvt trim unit short of span at ff
+---------------------------------------------------
+
+To cut the off trim loads further, the trim unit was tried as a two-fin slvt pmos gate, with no nmos gate. The shortest path at ss fell from 163.3 to 135.0 ps, but the span at ff was 28.2 ps against the tap step plus 15 ps (30.2 ps) that the calibration needs there. A three-fin unit gives 148.5 ps at ss and 44.3 ps of span at ff, so the unit is three fins. An slvt nmos and pmos pair of one and two fins gave 148.6 ps and 43.8 ps, no better than the pmos alone. Shown by hand runs of the full replica deck at ff (trims 0 and 63) and at ss (trim 0), schematic, and by a chain of fan-out-one stages with seven units of each load type on stages 3 to 10, timed over ten stages at ss and ff.
+
+Replica: trim carry step over 1 ps at ss with slvt loads
+--------------------------------------------------------
+
+With the three-fin slvt pmos unit and bits 0 to 2 placed as before (four units on even nodes, three on odd ones, like bit 3), the largest trim step at ss was 1.021 ps, at the carry from 7 to 8, against at most 1.0 ps. The pmos gate loads the even nodes, which rise with the rising launch, about 0.94 ps a unit, and the odd nodes about 0.6 ps, so the carries follow the balance of even and odd units. Bits 0 to 2 now hold five even and two odd units (bit 0 on s6, bit 1 on s7 and s8, bit 2 on s4, s5, s8 and s10). Short runs at ss then gave steps of 0.949 ps (0 to 1), 0.651, 0.944, 0.886, 0.740 (7 to 8), 0.530 (15 to 16) and 0.220 ps (31 to 32). Moving the seven units to distinct nodes with the old balance gave 1.076 ps, and bit 0 on an odd node 1.408 ps. Shown by the replica bench's hand run at ss and short runs of the replica deck at ss for each placement (schematic).
+
+Replica: off trim loads in the shortest path at ss
+--------------------------------------------------
+
+The shortest path at ss (entry above on fan-out-one fixed stages) missed by 8.9 ps, and about 53 ps of its 163.3 ps was the off lvt nmos and pmos gate loads of the trim. The calibration needs a span of only the tap step plus about 15 ps at ff, where the old loads gave 49.5 ps. The trim unit is now a three-fin slvt pmos gate, which cut the off loads to about 38 ps at ss and the span at ff to 43.8 ps. At ss the shortest path with clock-to-q and setup is now 148.4 + 31.6 + 14.0 = 194.0 ps at nominal supply (at most 198) and 161.1 + 34.0 + 15.5 = 210.7 ps at 0.95 of it (at most 216). At ff the longest is 358.8 + 17.4 + 8.7 = 384.9 ps at nominal supply and 368.9 ps at 1.05 of it (at least 350). The tap driver and the flop were left as they were. Shown by hand runs of the replica bench at ss and ff (schematic).
