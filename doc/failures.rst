@@ -385,7 +385,7 @@ The fine run of the setup search first had fewer flop copies than the coarse run
 Replica: reach at ss
 --------------------
 
-At ss the shortest path (tap 0, trim 0) with clock-to-q and setup is 198.7 + 31.6 + 14.0 = 244.3 ps at nominal supply, against at most 188.7 ps (0.85 of 222 ps), so it misses by 55.6 ps. The 12 fixed stages take 170.5 ps at ss, about 14.2 ps a stage against 8.7 ps for a tapped stage, because the off trim loads on stages 3 to 10 stay heavy, and doubling them added about 11 ps at tt. The reach at ff passes (360.4 ps against at least 349.7 ps at nominal supply), so the stage is kept and the miss is open. Shown by hand runs of the replica bench at ss and ff.
+At ss the shortest path (tap 0, trim 0) with clock-to-q and setup is 198.7 + 31.6 + 14.0 = 244.3 ps at nominal supply, against at most 188.7 ps (0.85 of 222 ps), so it misses by 55.6 ps. The 12 fixed stages take 170.5 ps at ss, about 14.2 ps a stage against 8.7 ps for a tapped stage, because the off trim loads on stages 3 to 10 stay heavy, and doubling them added about 11 ps at tt. The reach at ff passed (360.4 ps against at least 349.7 ps at nominal supply). The two entries below on fan-out-one fixed stages and on the off trim loads close the miss. Shown by hand runs of the replica bench at ss and ff.
 
 Replica bench: CPU over its budget
 ----------------------------------
@@ -400,7 +400,7 @@ To cut the cost of the off trim loads, each load was tried as a one-fin nmos swi
 Replica: reach at ss with fan-out-one fixed stages
 -------------------------------------------------
 
-With the 12 fixed stages at fan-out one and the 30 tapped stages at fan-out three, the shortest path at ss is 163.3 ps. With clock-to-q and setup it comes to 163.3 + 31.6 + 14.0 = 208.9 ps at nominal supply, so it misses the 200 ps needed for 4.5 GHz at the supply noise's trough by 8.9 ps. The fixed stages still take 137.3 ps at ss, of which about 53 ps is the off gate trim loads. The tap driver takes 26.0 ps. Gate loads of slvt devices give 16% more span per fin at the same off cost, which would save about 7 ps, and a faster flop has not been tried. The miss is open. Shown by a hand run of the replica bench at ss (schematic).
+With the 12 fixed stages at fan-out one and the 30 tapped stages at fan-out three, the shortest path at ss is 163.3 ps. With clock-to-q and setup it comes to 163.3 + 31.6 + 14.0 = 208.9 ps at nominal supply, so it misses the 200 ps needed for 4.5 GHz at the supply noise's trough by 8.9 ps. The fixed stages still take 137.3 ps at ss, of which about 53 ps is the off gate trim loads. The tap driver takes 26.0 ps. Gate loads of slvt devices give 16% more span per fin at the same off cost, which would save about 7 ps. The slvt trim loads below closed the miss, and a faster flop was not needed. Shown by a hand run of the replica bench at ss (schematic).
 
 Replica: two-fin slvt trim unit short of span at ff
 ---------------------------------------------------
