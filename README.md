@@ -153,9 +153,11 @@ You need ngspice 45, Python 3.11 and the ASAP7 kit under `$PDK_ROOT`. You also n
 | command | what it does |
 |---|---|
 | `make` | runs the loop bench at tt by hand (about 20 minutes) and writes the lock-transient plot to `doc/plots/` |
-| `make test` | everything that CI runs: the unit tests, `signoff run signoff/pll.toml` and the open-items list |
+| `make test` | everything that CI runs: the unit tests beside `signoff run signoff/pll.toml`, then the open-items list |
 | `make blocks CORNER=ss` | the block bench at one corner, through `signoff sim` |
 | `make glitch CORNER=ss` | the glitch bench at one corner, through `signoff sim` (about 8 CPU-minutes) |
+| `make spine CORNER=ss` | the spine bench at one corner, through `signoff sim`: spine, flops, replica and the ring's sensitivity on transistors, then calibration with sens_cal in Verilator (about 10 CPU-minutes) |
+| `make midcode CORNER=tt` | a mid code's sensitivity (code 7 at 4.0 GHz, fifteen modulator units apart) against the line between codes 0 and 15 (about 8 CPU-minutes) |
 | `make glitch-direct CORNER=tt` | the modulator's up step with the ring on transistors, to check the glitch bench's conversion through K (about 12 CPU-minutes) |
 | `make margins RUN="..."` | rewrites `doc/wire_doubling.rst` from the signoff run in `build/signoff/pll`, naming it as given |
 | `make tuning-plot CORNER=tt` | the pump's window and the ring's tuning by band at one corner by hand, drawn to `doc/plots/tuning_CORNER.png` (about 16 CPU-minutes) |
@@ -176,8 +178,8 @@ Every target first builds a virtual environment in `.venv` from the pinned `requ
 | folder | contents |
 |---|---|
 | `spice/` | one subcircuit a block, with the reasons for its sizes beside the devices |
-| `benches/` | the command bench (`pll_bench.py`) and its parts in `pllbench/`, the logic bench (`logic_bench.py`, `logic/`), the flow bench (`flow_bench.py`, `flowbench/`), the corner crossings (`crossings.py`), the margin page (`margins.py`), behavioural stand-ins, plots |
-| `nowdroop/` | waveform measurements and the phase-domain model (`plant`, `loop`, `sampled`, `noise`, `cases`) |
+| `benches/` | the command bench (`pll_bench.py`) and its parts in `pllbench/`, the sens_cal harness (`spine/`), the logic bench (`logic_bench.py`, `logic/`), the flow bench (`flow_bench.py`, `flowbench/`), the corner crossings (`crossings.py`), the margin page (`margins.py`), behavioural stand-ins, plots |
+| `nowdroop/` | waveform measurements, the phase-domain model (`plant`, `loop`, `sampled`, `noise`, `cases`) and the calibration model with its Verilator build of sens_cal (`calibration`, `sens_cal`) |
 | `rtl/` | the controller `pll_ctrl`, one module a file, and the constants package that the model reads too |
 | `flow/` | the controller's flow settings and constraints for the stock OpenROAD flow, its OpenSTA script and the layout picture's generator |
 | `sizing/` | the gm/ID and delay table generator and its committed tables |
