@@ -138,7 +138,7 @@ The analog part is assembled by the testbenches from the blocks in ``spice/`` an
      -
      - 0.7 V supply and ground
 
-The spine and the replica follow the clock switch. Their ports are those of the architecture, and their circuits and figures will be added to this datasheet when they are built.
+The spine and the replica follow the clock switch. The spine (``spice/spine.sp``) is six inverters tapered by three, from 2 to 480 fins at 40 nm, which drive the replica's flops and a lumped 250 fF that stands for about 1.2 mm of the core's clock wiring. The replica (``spice/replica.sp``) is a launch flop that toggles every cycle, 12 fixed NAND2 stages at fan-out one, 30 tapped stages at fan-out three, one tristate driver a tap onto a shared node, a capture flop and a sticky error flop. Its trim is a 6-bit binary set of three-fin slvt gate loads on stages 3 to 10. The same flop serves launch, capture and error.
 
 .. list-table:: Spine and replica
    :header-rows: 1
