@@ -14,18 +14,18 @@ nowdroop-tracking-pll is the core clock generator of a many-core processor on AS
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/pll.toml` on a clean clone through `.ci/run` (commit e0aa821), unless its row names another run. Block rows are from the schematic (ASAP7 BSIM-CMG models in ngspice 45, every net with its estimated wire load), model rows from the phase-domain model run in the same bench on the figures measured at that corner. The flow rows are from the routed layout of the controller with its extracted parasitics. No analog block is from an extracted layout. Jitter and phase noise are estimates.
+Every figure below comes from one `signoff run signoff/pll.toml` on a clean clone through `.ci/run` (commit 39ed06c), unless its row names another run. Block rows are from the schematic (ASAP7 BSIM-CMG models in ngspice 45, every net with its estimated wire load), model rows from the phase-domain model run in the same bench on the figures measured at that corner. The flow rows are from the routed layout of the controller with its extracted parasitics. No analog block is from an extracted layout. Jitter and phase noise are estimates.
 
 | row (limit) | tt | ss | ff | ss_wire2x | source |
 |---|---|---|---|---|---|
 | range_low, lowest band at the pump window's bottom (at most 3.0 GHz) | 1.92 | 1.56 | 2.29 | 1.52 | bench blocks, schematic |
-| range_high, highest band at the window's top (at least 4.5 GHz) | 8.61 | 6.80 | 10.03 | 6.76 | bench blocks, schematic |
+| range_high, highest band at the window's top (at least 4.5 GHz) | 8.60 | 6.80 | 10.03 | 6.75 | bench blocks, schematic |
 | band_overlap (at least 10%) | 99.3 | 99.1 | 99.3 | 98.9 | bench blocks, schematic |
-| bandwidth_low (at least 4 MHz) | 8.29 | 6.46 | 6.57 | 6.24 | bench blocks, model |
-| bandwidth_high (at most 16 MHz) | 11.99 | 10.70 | 12.11 | 10.71 | bench blocks, model |
+| bandwidth_low (at least 4 MHz) | 8.29 | 6.45 | 6.57 | 6.23 | bench blocks, model |
+| bandwidth_high (at most 16 MHz) | 11.98 | 10.70 | 12.11 | 10.70 | bench blocks, model |
 | phase_margin (at least 50 deg) | 62.1 | 61.1 | 59.3 | 61.1 | bench blocks, model |
 | jitter, 10 kHz to 100 MHz at 4.0 GHz (at most 4 ps; stretch 3 ps) | 2.75 | 3.16 | 2.32 | 3.16 | bench blocks, model estimate |
-| sensitivity_low, code 0 at 150 MHz (at most 0.5 %/%) | 0.20 | -0.01 | 0.28 | -0.02 | bench blocks, schematic |
+| sensitivity_low, code 0 at 150 MHz (at most 0.5 %/%) | 0.20 | -0.01 | 0.27 | -0.02 | bench blocks, schematic |
 | sensitivity_high, code 15 at 150 MHz (at least 1.8 %/%) | 2.54 | 2.10 | 2.69 | 2.09 | bench blocks, schematic |
 | divider_headroom (at least 0%) | 29.8 | 60.9 | 13.0 | 61.9 | bench blocks, schematic |
 | holdover at ff and 105 C (at most 1%) | | | 0.51 | | bench blocks, model with the held leakage and guard timing from the schematic |
@@ -43,13 +43,14 @@ Every figure below comes from one `signoff run signoff/pll.toml` on a clean clon
 | logic_setup_slow and logic_hold_slow, slack at the slow library corner with a 5% derate (at least 0 ps) | 309.5, 54.2 | | | | bench flow, layout of the logic with extracted parasitics |
 | logic_setup_fast and logic_hold_fast, slack at the fast library corner (at least 0 ps) | 538.3, 21.9 | | | | bench flow, layout of the logic with extracted parasitics |
 | logic_constrained, unconstrained endpoints (0) | 0 | | | | bench flow, layout of the logic |
-| calibration | not built | | | | spine and replica |
+| calibration, distance of the calibrated code from the best (at most 1 code) | 0 | 1 | 1 | 1 | bench spine, model with sens_cal (Verilator) on the schematic's spine, replica and ring |
+| fmax_gain, fmax at the calibrated code over code 0 at 4.0 GHz (stretch, at least 10%) | 4.40 | 5.37 | 3.38 | 5.38 | bench spine, model on the schematic's figures |
 
-Every row that is built meets its limit, and signoff's spec check passed 27 of its 28 items, the calibration row being the one not built. The stretch jitter row (3 ps) is missed at ss and ss_wire2x, and the stretch spur row is met everywhere. Every part not built yet stands on `signoff/pending` with its reason.
+Every binding row meets its limit at every corner, signoff's spec check passed all 28 items and its faults check all 4, and the run ended `SIGNOFF PASS`. The stretch jitter row (3 ps) is missed at ss and ss_wire2x, the stretch fmax_gain row (10%) is missed at every corner, and the stretch spur row is met everywhere. `signoff/pending` holds three items of the project's own, none a row of the specification: the analog top-level netlist, the jitter at one corner crossing, and the CI time's CPU aim.
 
-The bandwidth and phase margin rows take every band that can lock each N from 12 to 18 inside the pump's compliance window, with K from the ring bench's five-point tuning curve at each lock point. vco_bias's diodes run at a low current density, so its input stays saturated to near the top of the window, and the ring's inverters carry most of each stage's load, so that every band reaches 4.5 GHz below 0.45 V at ss_wire2x, where K is still near 3 /V. On the bands that band search picks, the same runs give 10.5 to 12.0 MHz at tt, 7.4 to 10.7 MHz at ss, 7.4 to 12.1 MHz at ff and 7.4 to 10.6 MHz at ss_wire2x, with at least 60.5 degrees everywhere. The attempts that led to this design are recorded in `doc/failures.rst`.
+The bandwidth and phase margin rows take every band that can lock each N from 12 to 18 inside the pump's compliance window, with K from the ring bench's five-point tuning curve at each lock point. vco_bias's diodes run at a low current density, so its input stays saturated to near the top of the window, and the ring's inverters carry most of each stage's load, so that every band reaches 4.5 GHz below 0.45 V at ss_wire2x, where K is still near 3 /V. On the bands that band search picks, the CI run on e0aa821 gave 10.5 to 12.0 MHz at tt, 7.4 to 10.7 MHz at ss, 7.4 to 12.1 MHz at ff and 7.4 to 10.6 MHz at ss_wire2x, with at least 60.5 degrees everywhere. The attempts that led to this design are recorded in `doc/failures.rst`.
 
-At the lock points of 3.0, 4.0 and 4.5 GHz (same run) the ring's gain K is 4.00 to 4.72 /V at tt, 3.40 to 4.43 /V at ss, 3.89 to 4.51 /V at ff and 3.37 to 4.41 /V at ss_wire2x. Its own supply sensitivity S0 from a 1% DC step is -0.11 to +0.30 %/%, slightly negative at every lock point at ss and ss_wire2x. The sensitivity budget allows S0 from -0.2 %/% and K from 3.3 /V, which gives 1.87 %/% at worst at code 15, so both sensitivity rows hold with these figures. vco_bias's input noise at the 4.0 GHz lock point is 1.35 to 2.24 nV/rtHz at 1 MHz and 1.22 to 1.89 nV/rtHz at 10 MHz over the corners, against the 2.9 of the jitter budget.
+At the lock points of 3.0, 4.0 and 4.5 GHz (same run) the ring's gain K is 4.00 to 4.72 /V at tt, 3.39 to 4.43 /V at ss, 3.89 to 4.51 /V at ff and 3.36 to 4.41 /V at ss_wire2x. Its own supply sensitivity S0 from a 1% DC step is -0.11 to +0.30 %/%, slightly negative at every lock point at ss and ss_wire2x. The sensitivity budget allows S0 from -0.2 %/% and K from 3.3 /V, which gives 1.87 %/% at worst at code 15, so both sensitivity rows hold with these figures. vco_bias's input noise at the 4.0 GHz lock point is 1.35 to 2.24 nV/rtHz at 1 MHz and 1.22 to 1.89 nV/rtHz at 10 MHz over the corners, against the 2.9 of the jitter budget.
 
 ## The closed loop
 
@@ -97,6 +98,29 @@ Two modulator runs move one unit up from code 0 and one down from code 1, with c
 
 The figures are from the CI run on e0aa821 (schematic). The band step moved vctrl by at most 8.0 to 12.6 uV over the corners. The shortest pulse is a high time of the ring's clock through the switch's gating, about 45% of the period against the ring's own duty of 49%. The crossing is the 10 to 90% time stretched to the whole swing.
 
+## Spine, replica and calibration
+
+The spine (`spice/spine.sp`) is six inverters from the clock switch's output, tapered by three from 2 to 480 fins at 40 nm, driving the replica's flops and a lumped 250 fF (times cap_scale) that stands for about 1.2 mm of the core's clock wiring. The replica (`spice/replica.sp`) is a launch flop that toggles every cycle, 12 fixed NAND2 stages at fan-out one and 30 tapped stages at fan-out three, a one-hot tap select of 16 tristate drivers onto one node decoded from `tap[3:0]`, a 6-bit binary trim of switched gate loads on stages 3 to 10, a capture flop, and a sticky error flop set when the capture misses the launched value and cleared by `clear`. One flop subcircuit serves launch, capture and error.
+
+The spine bench (`benches/pllbench/spine.py`, mode `spine` of the command bench) runs at every corner. On transistors it measures the spine's delay, the flops' clock-to-q and setup, and the replica's path at taps 0, 7 and 15 and trims 0, 32 and 63, each at 0.95, 1.00 and 1.05 of the corner's supply (`benches/pllbench/replica.py`). The path at a tap is the launch flop's output to that tap's node plus the tap driver's delay to the capture flop, all 16 tap nodes being timed in the run at tap 15. The trim's largest step is taken over its first step and its five carry steps (codes 1, 2, 3, 4, 7, 8, 15, 16, 31 and 32, and 63), because in a binary trim the other steps repeat the first. The bench also measures the ring's period sensitivity at 150 MHz in magnitude and phase, at codes 0 and 15 at the lock points of 3.0, 4.0 and 4.5 GHz, with vco_bias, ring, filter, merged modulator and a held pump on transistors, each period placed at the ring edge that starts it. Codes between are interpolated as complex values, because c(k) is exactly linear in k at constant total capacitance. A mid code was checked once by hand (`make midcode`, code 7 at 4.0 GHz at tt on 1a7a288, fifteen units apart): 1.3656 %/% at +18.40 degrees against 1.3673 %/% at +18.38 degrees interpolated, a difference of 0.13%.
+
+The calibration model (`nowdroop/calibration.py`) runs on those figures at the bench's corner. The supply is VDD (1 + 0.05 sin 2 pi 150 MHz t). The ring makes edge n at t_n with the period T0 (1 - 0.05 |S(k)| sin(w t_n + phase of S(k))), the loop holding the mean frequency, and the edge reaches the flops a spine delay later, taken at the supply halfway down the spine (design review T8). Cycle n fails when clock-to-q, the path and setup at the supply of its launch exceed the period at the flops, which is the ring's period plus the spine's change of delay over the cycle. fmax of a code is the highest frequency at which no cycle fails over eight noise periods. At 3.0, 4.0 and 4.5 GHz the core's path is the replica's tap-7, trim-32 path scaled so that its fmax at code 0 is that frequency, and the best code is the one of highest fmax for it. The RTL sens_cal, built by Verilator with the harness `benches/spine/sens_cal_bench.cpp`, then runs from code 0 on the replica's sticky error through a two-flop synchroniser. A window of 4,096 reference cycles errs when any cycle of one 20 ns repeat of the reference and the noise (5 reference cycles, 3 noise periods) errs at the window's code, tap and trim, and a cycle in which a plate crosses errs when either code errs. The tap is the largest at which trim 0 passes at code 0, so the error edge starts low in the trim's range. code_error is the largest distance between the code that sens_cal settles on and the best code, and a calibration that ends in cal_fail would count as 16. At each frequency two more runs must raise cal_fail, one on a tap at which even trim 0 always errs and one on a tap at which trim 63 never errs. Where no tap from 0 to 15 forms a case, it is printed and counted in cal_fail_unformed.
+
+| spine bench, CI run on 39ed06c (schematic, and model with sens_cal) | tt | ss | ff | ss_wire2x |
+|---|---|---|---|---|
+| spine delay at the corner's supply (ps) | 63.6 | 86.4 | 52.4 | 86.4 |
+| clock-to-q and setup (ps) | 22.5, 10.9 | 31.6, 14.0 | 17.4, 8.7 | 31.6, 14.0 |
+| path at tap 0 trim 0 and at tap 15 trim 63 (ps) | 113.4, 425.9 | 148.4, 552.9 | 88.6, 358.8 | 148.4, 552.9 |
+| largest trim step, trim span, tap step (ps) | 0.82, 42.5, 18.1 | 0.95, 55.5, 23.4 | 0.78, 43.8, 15.2 | 0.95, 55.5, 23.4 |
+| S at code 15, 4.0 GHz (%/%, phase at the ring edge) | 2.90, +17.2 deg | 2.41, +14.0 deg | 3.04, +23.4 deg | 2.39, +14.0 deg |
+| best and calibrated code at 3.0, 4.0 and 4.5 GHz | 4/4, 6/6, 6/6 | 7/7, 8/9, 9/10 | 4/4, 5/6, 6/6 | 7/7, 8/9, 9/10 |
+| code_error (at most 1) | 0 | 1 | 1 | 1 |
+| fmax_gain at 4.0 GHz (stretch, at least 10%) | 4.40 | 5.37 | 3.38 | 5.38 |
+| cal_fail_missed, cal_fail_unformed | 0, 0 | 0, 2 | 0, 0 | 0, 2 |
+| ngspice CPU of the bench (s) | 612 | 607 | 575 | 594 |
+
+The shortest path with clock-to-q and setup is 194.0 ps at ss (210.7 ps at 0.95 of its supply), inside the 222 ps of 4.5 GHz under the noise, and the longest is 384.9 ps at ff, beyond the 333 ps of 3.0 GHz, so the replica reaches the edge of error at both ends of the output range (design review T6, hand runs of the replica bench on the final cell). At ss and ss_wire2x the replica at tap 0 with trim 63 still errs at 4.0 and 4.5 GHz, so no tap forms the case in which the longest path never errs there; those two cases are the unformed ones. The stretch fmax_gain row is missed at every corner. The gain is bounded by the path's own supply sensitivity: the NAND2 path at trim 32 slows by 1.0 to 1.35% per 1% of supply over taps and corners (1.02 at tt, 1.18 to 1.35 at ss, 0.97 to 1.20 at ff, same run), so with 5% of noise following the supply can win only about 3.5 to 6%. The calibrated codes come within 0.25% of the best code's gain.
+
 ## Doubled wire loads
 
 The corner ss_wire2x doubles every wire load on the ring and the modulator, which stands in for the layout parasitics that the kit does not give for analog blocks. `doc/wire_doubling.rst` (generated by `make margins` from the CI run on e0aa821) gives every row's margin at ss and at ss_wire2x and the ring's K, S0 and noise at both. Every binding row holds at ss_wire2x. The largest moves are in bandwidth_low (6.46 to 6.24 MHz), band_overlap, pulse_width (44.8 to 44.7%) and sensitivity_high (2.10 to 2.09 %/%). K falls by about 0.03 /V at each lock point, so phase margin and jitter move by less than 0.01 degrees and 0.001 ps. Each wire load is 0.15 fF, small beside the device capacitance of a ring stage whose inverter alone has 270 fins, which is why doubling them moves so little.
@@ -133,18 +157,19 @@ Four planted faults, each a patch that signoff applies to a copy of the project,
 
 ## CI time
 
-The clean-clone `.ci/run` on commit e0aa821 ended SIGNOFF OPEN with every failing item on `signoff/pending` (534 tests passed, spec 27 of 28 items, faults 4 of 4), and printed 42.2 minutes of wall time on 8 cores and 298.9 CPU-minutes, against the limit of 45 minutes and an aim of 200 CPU-minutes. signoff's spec check took 2,259 s and its faults 148 s. The flow bench and the steady-lock spur added about 21 and 12 CPU-minutes to the run on 2f351b2 (36.2 minutes, 240.2 CPU-minutes).
+The clean-clone `.ci/run` on commit 39ed06c (in a fresh clone with an empty HOME, on this 8-core machine with nothing else running) ended `SIGNOFF PASS`: 622 unit tests passed, the spec check passed 28 of 28 items in 2,410 s and the faults check 4 of 4 in 232 s. It printed 44.6 minutes of wall time and 319.8 CPU-minutes, against the limit of 45 minutes and an aim of 200 CPU-minutes. The margin to the limit is 0.4 minutes, and the CPU aim is missed (`ci_cpu` on `signoff/pending`). The commits after 39ed06c change only documents, generated tables and plots.
 
-signoff starts no more bench commands at once than it has cores, and takes them in the order of the locked rows, which put the flow bench last. The Makefile therefore gives signoff twice the machine's cores, so every bench command starts at once, and each bench waits for one of as many ngspice slots as there are cores before each run (`benches/pllbench/common.py`). The block and loop benches ask for a free slot ten times as often as the glitch bench, because their chains of steps are the longest. The flow bench runs the OpenROAD flow with four threads outside the slots. The benches' own figures of ngspice CPU in the run on e0aa821:
+signoff starts no more bench commands at once than it has cores, and takes them in the order of the locked rows, which put the flow and spine benches last. The Makefile therefore gives signoff three times the machine's cores, so all 19 bench commands start at once, and each bench waits for one of as many ngspice slots as there are cores before each run (`benches/pllbench/common.py`). The block and loop benches ask for a free slot ten times as often as the glitch and spine benches, because their chains of steps are the longest, so the spine benches run mostly in the last ten minutes. The flow bench runs the OpenROAD flow with four threads outside the slots, and the unit tests run beside signoff on one core. The benches' own figures of ngspice CPU in the run on 39ed06c:
 
 | bench | tt | ss | ff | ss_wire2x |
 |---|---|---|---|---|
-| blocks | 1,982 s | 1,675 s | 1,947 s | 1,652 s |
-| loop (settling run and ten cycles) | 1,426 s | 1,318 s | 1,629 s | 1,364 s |
-| glitch | 615 s | 603 s | 597 s | 617 s |
-| flow (the whole flow, CPU of its tools) | 1,297 s | | | |
+| blocks | 1,591 s | 1,208 s | 1,612 s | 1,213 s |
+| loop (settling run and ten cycles) | 1,400 s | 1,431 s | 1,579 s | 1,368 s |
+| glitch | 689 s | 649 s | 650 s | 645 s |
+| spine | 612 s | 607 s | 575 s | 594 s |
+| flow (the whole flow, CPU of its tools) | 1,200 s | | | |
 
-In the block bench the ring over bands takes about 570 s a corner, the supply sensitivity about 470 s, the divider and clock switch about 240 s, the spur about 180 s, the PFD and guard about 130 s, the noise sources about 110 s and the whole-PLL power run at tt 257 s (tt figures). The planted flow fault stops the flow bench after synthesis, so the faults take about 2.5 minutes.
+The spine bench added about 40 CPU-minutes. To make room, the sensitivity decks (block and spine benches) now settle for 2 ns and fit one and a half ripple cycles (7 ns and three cycles before, the same figures within 0.3%, hand runs in `benches/pllbench/sensitivity.py`), the ring's tuning grid over bands runs at a 2 ps step where the corner is not cold (1 ps for the lock points, the fastest point and every cold run), and the spine bench's lock fit uses one gain fit on 2.5 ns ring runs. In the block bench at tt the ring over bands now takes 387 s, the supply sensitivity 228 s, the divider and clock switch 228 s, the spur 201 s, the PFD and guard 151 s, the noise sources 113 s and the whole-PLL power run 264 s. In the spine bench the replica's measurements take 241 to 287 s a corner and the ring's sensitivity with its lock fit about 330 s.
 
 ## Using it
 
