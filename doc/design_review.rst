@@ -249,7 +249,7 @@ Findings on the corners, model, logic and glitch work
      - A replica of 16 to 31 stages cannot reach the edge of error at both N = 12 at ff and N = 18 at ss under noise, so cal_fail would rise at the ends of the range while 4.0 GHz passes.
      - serious
      - The path is 12 + 2 tap stages (12 to 42), the trim spans more than a tap step, and calibration runs at 3.0, 4.0 and 4.5 GHz at every corner.
-     - Row calibration at every corner (bench spine, the clean-clone CI run on 39ed06c): code error 0, 1, 1 and 1 at tt, ss, ff and ss_wire2x, with calibration run at 3.0, 4.0 and 4.5 GHz and ending done at each. Reach by hand runs of the replica bench on the final cell (schematic): the shortest path with clock-to-q and setup is 194.0 ps at ss (210.7 ps at 0.95 of the supply) against 222 ps at 4.5 GHz, and the longest 384.9 ps at ff against 333 ps at 3.0 GHz. Trim: largest step 0.95 ps at ss, span 2.35 to 2.88 tap steps (same CI run). Three cells missed first (``doc/failures.rst``).
+     - Row calibration at every corner (bench spine, the clean-clone CI run on 39ed06c): code error 0, 1, 1 and 1 at tt, ss, ff and ss_wire2x, with calibration run at 3.0, 4.0 and 4.5 GHz and ending done at each. Reach by hand runs of the replica bench on the final cell (schematic): the shortest path with clock-to-q and setup is 194.0 ps at ss (210.7 ps at 0.95 of the supply) against 222 ps at 4.5 GHz, and the longest 384.9 ps at ff against 333 ps at 3.0 GHz. Trim: largest step 0.95 ps at ss, span 2.35 to 2.88 tap steps (same CI run). The earlier cells that missed are in ``doc/failures.rst``.
    * - T7
      - The spine bench needs the ring's sensitivity per code, which only the block bench measures, and benches share no results.
      - serious (cost)
@@ -259,7 +259,7 @@ Findings on the corners, model, logic and glitch work
      - The period that reaches the replica's flops was made by the ring a spine delay earlier. A model that takes the supply at the launch time overstates the gain by 10 to 17%.
      - minor
      - The calibration model takes the supply at the time the ring made the edge.
-     - ``nowdroop.calibration`` steps the ring's edges with the period taken at the edge's own time, and adds the spine's delay at the supply halfway down it. ``tests/test_calibration.py`` (test_spine_lag_changes_the_gain_by_the_phase_of_s) shows that the sign of the change depends on the phase of S: with S in phase with the supply the lag lowers the gain, while with the 10 to 25 degree lead that the ring shows on transistors (spine bench) taking the period at launch would understate it (6.25% against 6.82% on the test figures). The overstatement of 10 to 17% in the finding holds only where the lead is smaller than the spine's lag.
+     - ``nowdroop.calibration`` steps the ring's edges with the period taken at the edge's own time, and adds the spine's delay at the supply halfway down it. ``tests/test_calibration.py`` (test_spine_lag_changes_the_gain_by_the_phase_of_s) shows that the sign of the change depends on the phase of S: with S in phase with the supply the lag lowers the gain, while with the 13 to 24 degree lead that the ring shows at code 15 on transistors (spine bench, CI run on 39ed06c) taking the period at launch would understate it (6.25% against 6.82% on the test figures). The overstatement of 10 to 17% in the finding holds only where the lead is smaller than the spine's lag.
    * - T9
      - The plan's modulator row still said 2.8 us and a 3 us slew, while the design measures 1.5 to 3.8 us and holds slew 5 us.
      - minor
