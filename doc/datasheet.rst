@@ -506,7 +506,7 @@ Release ``rst_ni`` with the reference running, N in RATIO and no override set, a
      - low
      - until the reference has run 256 cycles after a loss
 
-Band search is binary over the three band bits, starting from band 4. Each of its three steps takes 32 cycles of settling and a 64-cycle count with vctrl held at vmid, so the search takes 288 cycles (1.15 us) and the few cycles that each count needs to cross from ``fb_clk``. A count above 64 means that the band runs fast, so its bit is cleared. The search ends on the fastest band that does not run above N x 250 MHz at vmid. Lock is declared after 4 consecutive windows of 64 reference cycles whose fb count is within 1 of 64, and lost at a difference of 2 or more. The phase-domain model, which reads the same constants, gives 3.43 us from reset to lock at tt and 3.69 us at ss (the clean-clone CI run on e0aa821, model). The specification's limit is 10 us.
+Band search is binary over the three band bits, starting from band 4. Each of its three steps takes 32 cycles of settling and a 64-cycle count with vctrl held at vmid, so the search takes 288 cycles (1.15 us) and the few cycles that each count needs to cross from ``fb_clk``. A count above 64 means that the band runs fast, so its bit is cleared. The search ends on the fastest band that does not run above N x 250 MHz at vmid. Lock is declared after 4 consecutive windows of 64 reference cycles whose fb count is within 1 of 64, and lost at a difference of 2 or more. The phase-domain model, which reads the same constants, gives 3.43 us from reset to lock at tt and 3.69 us at ss (the clean-clone CI run on 39ed06c, model). The specification's limit is 10 us.
 
 A new N or a change of the band override restarts the sequence from Precharge with the output on the reference. The output is on the reference for the few microseconds that this takes.
 
@@ -526,7 +526,40 @@ Calibration fails, and holds the code, when the longest trim never errs, the sho
 
 The replica's ``tap[3:0]`` is a static input, not driven by ``pll_ctrl``. Set it at integration so that, at code 0, the replica's error edge lies low in the trim range. The trim then has room to follow the edge as the code raises the sensitivity, and calibration servoes the trim and walks the code from there.
 
-The spine and the replica are not built yet, so no calibration figure can be given. The calibration row of the specification stands open until they are.
+In the clean-clone CI run on 39ed06c (bench spine, the calibration model with sens_cal built by Verilator, on transistor figures of the spine, replica and ring at each corner), calibration from code 0 settled within one code of the best code of a 16-code sweep at every corner and at 3.0, 4.0 and 4.5 GHz:
+
+.. list-table:: Calibration on the replica, CI run on 39ed06c
+   :header-rows: 1
+
+   * - corner
+     - tap at 3.0, 4.0, 4.5 GHz
+     - best / calibrated code at 3.0, 4.0, 4.5 GHz
+     - code error
+     - fmax gain at 4.0 GHz
+   * - tt
+     - 9, 5, 3
+     - 4/4, 6/6, 6/6
+     - 0
+     - 4.40%
+   * - ss
+     - 4, 1, 0
+     - 7/7, 8/9, 9/10
+     - 1
+     - 5.37%
+   * - ff
+     - 13, 8, 6
+     - 4/4, 5/6, 6/6
+     - 1
+     - 3.38%
+   * - ss_wire2x
+     - 4, 1, 0
+     - 7/7, 8/9, 9/10
+     - 1
+     - 5.38%
+
+The gain is the replica's fmax at the calibrated code over its fmax at code 0 with 5% of supply noise at 150 MHz (model). It stays below the specification's stretch of 10%, because the NAND2 path slows by only 1.0 to 1.35% per 1% of supply, which bounds what following the supply can win at about 5% of noise times that. The taps above are the model's choice, the largest at which trim 0 passes at code 0. At each frequency the model also ran sens_cal on a tap at which trim 0 always errs, and on one at which trim 63 never errs, and cal_fail rose in every case that a tap could form. At ss and ss_wire2x no tap forms the second case at 4.0 and 4.5 GHz, because even tap 0 with trim 63 errs there.
+
+The spine's delay is 63.6, 86.4 and 52.4 ps at tt, ss and ff, changing by 0.8 to 1.1% per 1% of supply. The replica's path runs from 113.4 ps (tap 0, trim 0) to 425.9 ps (tap 15, trim 63) at tt, its trim steps by at most 0.95 ps (ss) and spans 2.35 to 2.88 tap steps, and its flops take 22.5 ps from clock to q and 10.9 ps of setup at tt (same run, schematic).
 
 Tuning
 ------
@@ -604,7 +637,7 @@ Random jitter and phase noise are estimates. ngspice has no periodic noise analy
 Power
 -----
 
-The whole PLL draws 4.14 mW at tt in lock at 4.0 GHz with every block on transistors, spine excluded (clean-clone CI run on e0aa821, schematic), against the specification's 20 mW. The block bench also measures each block's supply power on its own.
+The whole PLL draws 4.14 mW at tt in lock at 4.0 GHz with every block on transistors, spine excluded (clean-clone CI run on 39ed06c, schematic), against the specification's 20 mW. The block bench also measures each block's supply power on its own.
 
 .. figure:: plots/power_by_block.png
 
@@ -672,7 +705,6 @@ The routed controller has no LVS, because the flow's ``make lvs`` fails as insta
 Open items
 ----------
 
-* The spine, the replica and the calibration row are not built yet.
 * ``ref_guard`` and ``pump_hold_o`` both hold the pump, and the analog top that combines them at the pump's hold input does not exist yet.
 * No analog block has a layout, so every analog figure is from the schematic with estimated wire loads. The corner ss_wire2x doubles the wire loads of the ring and the modulator to show the margin that remains.
 * At ss, 0 C and 0.665 V with passives +20%, a crossing of the corners outside sign-off, the jitter estimate is 4.40 ps against the specification's 4 ps, 3.49 ps of it from the pump (model estimate, ``make crossings`` on 245ada7).

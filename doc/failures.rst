@@ -328,7 +328,7 @@ Spur deck: the start kick in the measured cycles
 The first spur runs at tt started the control node from the op run's presets under uic, without the loop decks' start clamp. vco_bias's input device kicked vctrl at the first step, and the 0.1 mV left between vctrl and the top of C1 relaxed through R (about 5.4 ns) across the measured cycles. That put 0.79 uV at 250 MHz, against 1.01 uV with the clamp (-91.1 against -88.9 dBc). The deck now holds vctrl through the 1 ns start clamp and places the first edge 0.5 ns after it, which leaves about 1 uV between vctrl and C1 at the first measured cycle. A 10 ps maximum step in place of 2 ps stopped with "timestep too small" at the first reference edge, and so did reltol 1e-4 with vntol 1e-8, abstol 1e-14 and chgtol 1e-17. reltol 1e-4 with vntol 1e-7 gave the default tolerances' ripple to 0.1% (unclamped run). Shown by hand runs of ``benches/pllbench/spur.py`` at tt.
 
 Glitch bench: no operating point with the modulator on the control node
-------------------------------------------------------------------------
+-----------------------------------------------------------------------
 
 When the switch runs first held vctrl with the filter and the merged modulator at code 0 in place of an ideal source, with every control input behind a kit buffer, seeds 2 and 3 found no operating point at tt (singular matrix at the modulator's plate, after gmin and source stepping), while seed 1 ran. Presetting the idle unit's plate and code latch together with vctrl let all three seeds converge. The modulator then cost a tenth of each switch run's CPU and cut the band step's kick on vctrl only from 11 to 2.5 uV at tt (largest over the seeds), so the runs now hold vctrl on the filter alone, which converges at every seed at tt and ss. Shown by a ``signoff sim`` run of the glitch bench at tt on the change before the preset, and by operating-point and switch runs of the seeds' decks by hand.
 
@@ -358,7 +358,7 @@ CI: the flow bench started last and the flow fault ran it again
 The clean-clone CI run on a1a8c4b spent 42 minutes in signoff's spec check alone, which left too little of CI's 45 minutes for the faults that follow it. signoff starts no more bench commands than it has cores and takes them in the order of the locked rows, so the flow bench, whose rows come last, started 25 minutes in, and the flow fault then ran the whole flow again after every other check. signoff is now given twice the cores, so every bench command starts at once and the ngspice slots of the benches keep the simulator runs at the core count. The flow bench times the synthesised netlist against the committed constraints before placement and stops there when any endpoint is untimed, printing that count as unconstrained_endpoints and no routed figure, so the fault is caught in about a minute.
 
 Calibration harness: code read before the walk back
-----------------------------------------------------
+---------------------------------------------------
 
 The first sens_cal harness stopped at done and printed code 11 on a table whose best code was 10. sens_cal enters Done while it stands on the high neighbour it measured last, and only then walks back to the centre code. The harness now runs three slew times past done or fail before it reads the code, and for one more slew time checks that the code holds. Shown by the harness (``benches/spine/sens_cal_bench.cpp``) on the development figures at 4.0 GHz, tap 6.
 
@@ -398,7 +398,7 @@ Replica: switched trim loads shrink the span at ff
 To cut the cost of the off trim loads, each load was tried as a one-fin nmos switch, gated by the trim bit, to a MOS capacitor (a pmos gate with its source and drain at vdd, an nmos gate with its source and drain at vss, or both). Off, such loads on stages 3 to 10 added only 7 ps to ten stages at ss, against 53 ps for the gate loads. On, their delay follows the driving stage, so the span at ff was only 0.61 of that at ss, against 0.80 for the gate loads, whose channel forms over a larger part of the swing at ff. The switch and its internal node alone came to about 1 ps a unit at ss. With the step at ss held to 1.0 ps, the span at ff then falls short of a tap step plus 23 ps once the taps reach 1.05 x 333 ps at ff. Bits of different load types would also step backwards at one corner or the other. The gate loads were kept. Shown by hand runs of a chain of twelve fan-out-one stages with 56 units of each load type on stages 3 to 10, at ss and ff (schematic).
 
 Replica: reach at ss with fan-out-one fixed stages
--------------------------------------------------
+--------------------------------------------------
 
 With the 12 fixed stages at fan-out one and the 30 tapped stages at fan-out three, the shortest path at ss is 163.3 ps. With clock-to-q and setup it comes to 163.3 + 31.6 + 14.0 = 208.9 ps at nominal supply, so it misses the 200 ps needed for 4.5 GHz at the supply noise's trough by 8.9 ps. The fixed stages still take 137.3 ps at ss, of which about 53 ps is the off gate trim loads. The tap driver takes 26.0 ps. Gate loads of slvt devices give 16% more span per fin at the same off cost, which would save about 7 ps. The slvt trim loads below closed the miss, and a faster flop was not needed. Shown by a hand run of the replica bench at ss (schematic).
 
