@@ -153,7 +153,7 @@ The picture shows routing layers M1 to M7, drawn by `flow/plot_layout.py` from t
 
 ## Faults
 
-Four planted faults, each a patch that signoff applies to a copy of the project, must be caught: the pump's dn driver ignoring hold (row holdover), the guard delay cell's long device typed a decade short (the guard mode of the command bench at tt, about 100 CPU-seconds), the loss-of-lock comparison off by one (row logic_bench), and fb_clk created on a misspelt port in the flow's constraints, which leaves every fb_clk register untimed while every slack row still passes (row logic_constrained, a whole flow run). No fault is planted on the glitch bench, because the two circuit faults already sit on transistor benches (guard and pump) and a fault there would rerun the glitch bench at every corner, about 40 CPU-minutes.
+Four planted faults, each a patch that signoff applies to a copy of the project, must be caught: the pump's dn driver ignoring hold (row holdover), the guard delay cell's long device typed a decade short (the guard mode of the command bench at tt, about 100 CPU-seconds), the loss-of-lock comparison off by one (row logic_bench), and fb_clk created on a misspelt port in the flow's constraints, which leaves every fb_clk register untimed while every slack row still passes (row logic_constrained, with the flow bench stopping after synthesis on the untimed endpoints). No fault is planted on the glitch bench, because the two circuit faults already sit on transistor benches (guard and pump) and a fault there would rerun the glitch bench at every corner, about 40 CPU-minutes.
 
 ## CI time
 
