@@ -108,7 +108,7 @@ loop-plot: venv
 	$(PYTHON) benches/pll_bench.py loop --hand $(CORNER) --folder $(HAND)
 	$(PYTHON) benches/plot_lock.py $(HAND)/loop/$(CORNER) doc/plots/lock_transient_$(CORNER).png "Settling run, $(CORNER), schematic (bench loop by hand on $(COMMIT))"
 
-# the swap sequence: the loop on the oscillator stand-in fitted to the plan, with the other
+# the swap sequence: the loop on the oscillator stand-in fitted to the architecture's budget, with the other
 # blocks swapped for transistors one at a time (step 0 behavioural but for the kit inverters of the
 # receiver's stand-in, step 6 the settling run's set)
 VCTRL ?= 0.359

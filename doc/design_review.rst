@@ -261,9 +261,9 @@ Findings on the corners, model, logic and glitch work
      - The calibration model takes the supply at the time the ring made the edge.
      - ``nowdroop.calibration`` steps the ring's edges with the period taken at the edge's own time, and adds the spine's delay at the supply halfway down it. ``tests/test_calibration.py`` (test_spine_lag_changes_the_gain_by_the_phase_of_s) shows that the sign of the change depends on the phase of S: with S in phase with the supply the lag lowers the gain, while with the 13 to 24 degree lead that the ring shows at code 15 on transistors (spine bench, CI run on 39ed06c) taking the period at launch would understate it (6.25% against 6.82% on the test figures). The overstatement of 10 to 17% in the finding holds only where the lead is smaller than the spine's lag.
    * - T9
-     - The plan's modulator row still said 2.8 us and a 3 us slew, while the design measures 1.5 to 3.8 us and holds slew 5 us.
+     - The architecture's modulator row still said 2.8 us and a 3 us slew, while the design measures 1.5 to 3.8 us and holds slew 5 us.
      - minor
-     - The plan states the measured crossing and the 5 us slew. The design and its documents already hold slew 1,250 reference cycles (G3). The 3 us of slew appears only in records of the design before that fix.
+     - The architecture states the measured crossing and the 5 us slew. The design and its documents already hold slew 1,250 reference cycles (G3). The 3 us of slew appears only in records of the design before that fix.
      - Modulator steps of bench glitch at every corner (crossing time and the plate's share of its swing when slew falls).
    * - T10
      - The glitch bench's switch runs and modulator steps, and the block bench's clock switch deck, drove sel, force_pll, band, code, slew and rst from ideal PWL sources, and the switch runs held the control node with an ideal source.
