@@ -171,6 +171,8 @@ signoff starts no more bench commands at once than it has cores, and takes them 
 
 The spine bench added about 40 CPU-minutes. To make room, the sensitivity decks (block and spine benches) now settle for 2 ns and fit one and a half ripple cycles (7 ns and three cycles before, the same figures within 0.3%, hand runs in `benches/pllbench/sensitivity.py`), the ring's tuning grid over bands runs at a 2 ps step where the corner is not cold (1 ps for the lock points, the fastest point and every cold run), and the spine bench's lock fit uses one gain fit on 2.5 ns ring runs. In the block bench at tt the ring over bands now takes 387 s, the supply sensitivity 228 s, the divider and clock switch 228 s, the spur 201 s, the PFD and guard 151 s, the noise sources 113 s and the whole-PLL power run 264 s. In the spine bench the replica's measurements take 241 to 287 s a corner and the ring's sensitivity with its lock fit about 330 s.
 
+`signoff run signoff/pll.toml --release` was tried once, on 39ed06c in the same clean clone after its CI run, with the environment's Python first on the path and three times the cores. Its spec check passed 28 of 28 items and its faults check 4 of 4, and its last line was `SIGNOFF PASS pll: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. The three open items on `signoff/pending` are the project's own rows and bar no release.
+
 ## Using it
 
 You need ngspice 45, Python 3.11 and the ASAP7 kit under `$PDK_ROOT`. You also need `signoff`, the sign-off command installed on the design machines. It is the project's sign-off: it runs the benches at every corner and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that fails is on `signoff/pending`.
