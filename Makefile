@@ -9,7 +9,7 @@ PYTHON := $(VENV)/bin/python3
 # the benches that signoff starts call python3, so the environment's interpreter comes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test venv unit unit-log signoff pending blocks glitch glitch-direct spine midcode margins loop loop-plot tuning-plot power-sweep datasheet-rows swaps tables logic flow flow-plot crossings clean
+.PHONY: all test venv unit unit-log signoff pending blocks glitch glitch-direct spine replica-error midcode margins loop loop-plot tuning-plot power-sweep datasheet-rows swaps tables logic flow flow-plot crossings clean
 
 all: loop-plot
 
@@ -60,6 +60,10 @@ glitch: venv
 # the spine, replica and calibration bench at one corner, through signoff
 spine: venv
 	signoff sim signoff/pll.toml spine --corner $(CORNER)
+
+# the replica's sticky error: low through cycles its path meets, set by fast cycles, held, cleared by clear
+replica-error: venv
+	$(PYTHON) benches/replica_error_check.py $(CORNER) --folder $(HAND)/replica_error
 
 # a mid code's supply sensitivity against the line between codes 0 and 15, with the fifteen units apart
 midcode: venv

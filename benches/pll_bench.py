@@ -14,6 +14,7 @@ from pllbench.common import Context, LineOutput, SimulationError  # noqa: E402
 from nowdroop.measure import MeasurementError  # noqa: E402
 from nowdroop import cases  # noqa: E402
 from nowdroop.plant import ModelError  # noqa: E402
+from nowdroop.sens_cal import HarnessError  # noqa: E402
 
 TARGETS = {"3p0": 3.0, "4p0": 4.0, "4p5": 4.5}
 
@@ -224,7 +225,7 @@ def main():
             ctx = Context.from_signoff()
         print(f"# bench {arguments.mode} at {ctx.corner}: {ctx.vdd} V, {ctx.temp} C, {ctx.params}", flush=True)
         modes[arguments.mode](ctx)
-    except (SimulationError, MeasurementError, ModelError) as failure:
+    except (SimulationError, MeasurementError, ModelError, HarnessError) as failure:
         print(f"# bench {arguments.mode} stopped: {failure}", flush=True)
         return 1
     return 0

@@ -559,7 +559,7 @@ In the clean-clone CI run on 39ed06c (bench spine, the calibration model with se
 
 The gain is the replica's fmax at the calibrated code over its fmax at code 0 with 5% of supply noise at 150 MHz (model). It stays below the specification's stretch of 10%, because the NAND2 path slows by only 1.0 to 1.35% per 1% of supply, which bounds what following the supply can win at about 5% of noise times that. The taps above are the model's choice, the largest at which trim 0 passes at code 0. At each frequency the model also ran sens_cal on a tap at which trim 0 always errs, and on one at which trim 63 never errs, and cal_fail rose in every case that a tap could form. At ss and ss_wire2x no tap forms the second case at 4.0 and 4.5 GHz, because even tap 0 with trim 63 errs there.
 
-The spine's delay is 63.6, 86.4 and 52.4 ps at tt, ss and ff, changing by 0.8 to 1.1% per 1% of supply. The replica's path runs from 113.4 ps (tap 0, trim 0) to 425.9 ps (tap 15, trim 63) at tt, its trim steps by at most 0.95 ps (ss) and spans 2.35 to 2.88 tap steps, and its flops take 22.5 ps from clock to q and 10.9 ps of setup at tt (same run, schematic).
+The spine's delay is 63.6, 86.4 and 52.4 ps at tt, ss and ff, changing by 0.8 to 1.1% per 1% of supply. The replica's path runs from 113.4 ps (tap 0, trim 0) to 425.9 ps (tap 15, trim 63) at tt, its trim steps by at most 0.95 ps (ss) and spans 2.35 to 2.88 tap steps, and its flops take 22.5 ps from clock to q and 10.9 ps of setup at tt (same run, schematic). The sticky error was checked once by hand at tt, ss and ff (``make replica-error`` on the cells of 39ed06c, schematic): at tap 15 it stays low through 600 ps cycles, is set by 300 ps cycles that the path misses, holds through later 600 ps cycles, and is reset by ``clear``.
 
 Tuning
 ------

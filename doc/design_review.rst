@@ -249,7 +249,7 @@ Findings on the corners, model, logic and glitch work
      - A replica of 16 to 31 stages cannot reach the edge of error at both N = 12 at ff and N = 18 at ss under noise, so cal_fail would rise at the ends of the range while 4.0 GHz passes.
      - serious
      - The path is 12 + 2 tap stages (12 to 42), the trim spans more than a tap step, and calibration runs at 3.0, 4.0 and 4.5 GHz at every corner.
-     - Row calibration at every corner (bench spine, the clean-clone CI run on 39ed06c): code error 0, 1, 1 and 1 at tt, ss, ff and ss_wire2x, with calibration run at 3.0, 4.0 and 4.5 GHz and ending done at each. Reach by hand runs of the replica bench on the final cell (schematic): the shortest path with clock-to-q and setup is 194.0 ps at ss (210.7 ps at 0.95 of the supply) against 222 ps at 4.5 GHz, and the longest 384.9 ps at ff against 333 ps at 3.0 GHz. Trim: largest step 0.95 ps at ss, span 2.35 to 2.88 tap steps (same CI run). The earlier cells that missed are in ``doc/failures.rst``.
+     - Row calibration at every corner (bench spine, the clean-clone CI run on 39ed06c): code error 0, 1, 1 and 1 at tt, ss, ff and ss_wire2x, with calibration run at 3.0, 4.0 and 4.5 GHz and ending done at each. Reach by hand runs of the replica bench on the final cell (schematic): the shortest path with clock-to-q and setup is 194.0 ps at ss (210.7 ps at 0.95 of the supply) against 222 ps at 4.5 GHz, and the longest 384.9 ps at ff against 333 ps at 3.0 GHz. Trim: largest step 0.95 ps at ss, span 2.35 to 2.88 tap steps (same CI run). The sticky error rises on missed captures, holds, and clears at tt, ss and ff (``make replica-error``, hand runs on the cells of 39ed06c). The earlier cells that missed are in ``doc/failures.rst``.
    * - T7
      - The spine bench needs the ring's sensitivity per code, which only the block bench measures, and benches share no results.
      - serious (cost)

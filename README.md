@@ -119,7 +119,7 @@ The calibration model (`nowdroop/calibration.py`) runs on those figures at the b
 | cal_fail_missed, cal_fail_unformed | 0, 0 | 0, 2 | 0, 0 | 0, 2 |
 | ngspice CPU of the bench (s) | 612 | 607 | 575 | 594 |
 
-The shortest path with clock-to-q and setup is 194.0 ps at ss (210.7 ps at 0.95 of its supply), inside the 222 ps of 4.5 GHz under the noise, and the longest is 384.9 ps at ff, beyond the 333 ps of 3.0 GHz, so the replica reaches the edge of error at both ends of the output range (design review T6, hand runs of the replica bench on the final cell). At ss and ss_wire2x the replica at tap 0 with trim 63 still errs at 4.0 and 4.5 GHz, so no tap forms the case in which the longest path never errs there; those two cases are the unformed ones. The stretch fmax_gain row is missed at every corner. The gain is bounded by the path's own supply sensitivity: the NAND2 path at trim 32 slows by 1.0 to 1.35% per 1% of supply over taps and corners (1.02 at tt, 1.18 to 1.35 at ss, 0.97 to 1.20 at ff, same run), so with 5% of noise following the supply can win only about 3.5 to 6%. The calibrated codes come within 0.25% of the best code's gain.
+The sticky error was run once by hand at tt, ss and ff (`make replica-error` on the cells of 39ed06c, schematic, about 200 s of ngspice CPU a corner): at tap 15, err stayed low through seven 600 ps cycles, was set by six 300 ps cycles that the path misses, held through three more 600 ps cycles, and went low on clear and stayed low through four more, at every corner. The spine bench itself does not exercise err, whose calibration use is in the model. The shortest path with clock-to-q and setup is 194.0 ps at ss (210.7 ps at 0.95 of its supply), inside the 222 ps of 4.5 GHz under the noise, and the longest is 384.9 ps at ff, beyond the 333 ps of 3.0 GHz, so the replica reaches the edge of error at both ends of the output range (design review T6, hand runs of the replica bench on the final cell). At ss and ss_wire2x the replica at tap 0 with trim 63 still errs at 4.0 and 4.5 GHz, so no tap forms the case in which the longest path never errs there; those two cases are the unformed ones. The stretch fmax_gain row is missed at every corner. The gain is bounded by the path's own supply sensitivity: the NAND2 path at trim 32 slows by 1.0 to 1.35% per 1% of supply over taps and corners (1.02 at tt, 1.18 to 1.35 at ss, 0.97 to 1.20 at ff, same run), so with 5% of noise following the supply can win only about 3.5 to 6%. The calibrated codes come within 0.25% of the best code's gain.
 
 ## Doubled wire loads
 
@@ -184,6 +184,7 @@ You need ngspice 45, Python 3.11 and the ASAP7 kit under `$PDK_ROOT`. You also n
 | `make blocks CORNER=ss` | the block bench at one corner, through `signoff sim` |
 | `make glitch CORNER=ss` | the glitch bench at one corner, through `signoff sim` (about 8 CPU-minutes) |
 | `make spine CORNER=ss` | the spine bench at one corner, through `signoff sim`: spine, flops, replica and the ring's sensitivity on transistors, then calibration with sens_cal in Verilator (about 10 CPU-minutes) |
+| `make replica-error CORNER=ss` | the replica at tap 15 clocked at 600 ps, then 300 ps, then 600 ps, with clear pulsed: err must stay low, rise, hold and clear (about 3 CPU-minutes) |
 | `make midcode CORNER=tt` | a mid code's sensitivity (code 7 at 4.0 GHz, fifteen modulator units apart) against the line between codes 0 and 15 (about 8 CPU-minutes) |
 | `make glitch-direct CORNER=tt` | the modulator's up step with the ring on transistors, to check the glitch bench's conversion through K (about 12 CPU-minutes) |
 | `make margins RUN="..."` | rewrites `doc/wire_doubling.rst` from the signoff run in `build/signoff/pll`, naming it as given |
