@@ -157,7 +157,7 @@ Four planted faults, each a patch that signoff applies to a copy of the project,
 
 ## CI time
 
-The clean-clone `.ci/run` on commit 39ed06c (in a fresh clone with an empty HOME, on this 8-core machine with nothing else running) ended `SIGNOFF PASS`: 622 unit tests passed, the spec check passed 28 of 28 items in 2,410 s and the faults check 4 of 4 in 232 s. It printed 44.6 minutes of wall time and 319.8 CPU-minutes, against the limit of 45 minutes and an aim of 200 CPU-minutes. The margin to the limit is 0.4 minutes, and the CPU aim is missed (`ci_cpu` on `signoff/pending`). The commits after 39ed06c change only documents, generated tables and plots, and one comment in the Makefile.
+The clean-clone `.ci/run` on commit 39ed06c (in a fresh clone with an empty HOME, on this 8-core machine with nothing else running) ended `SIGNOFF PASS`: 622 unit tests passed, the spec check passed 28 of 28 items in 2,410 s and the faults check 4 of 4 in 232 s. It printed 44.6 minutes of wall time and 319.8 CPU-minutes, against the limit of 45 minutes and an aim of 200 CPU-minutes. A second clean-clone `.ci/run` on a36d633 (the by-hand replica error check, its tests and a cleaner stop of the spine bench on a harness failure added) also ended `SIGNOFF PASS`, with 629 unit tests, the spec check's 28 items in 2,119 s and the faults' 4 in 199 s, every figure of values.csv the same as on 39ed06c, and printed 39.3 minutes and 285.5 CPU-minutes. The two runs show how much the same work varies here: the margin to the limit was 0.4 and 5.7 minutes, and the CPU aim is missed (`ci_cpu` on `signoff/pending`). The commits after a36d633 change only documents.
 
 signoff starts no more bench commands at once than it has cores, and takes them in the order of the locked rows, which put the flow and spine benches last. The Makefile therefore gives signoff three times the machine's cores, so all 19 bench commands start at once, and each bench waits for one of as many ngspice slots as there are cores before each run (`benches/pllbench/common.py`). The block and loop benches ask for a free slot ten times as often as the glitch and spine benches, because their chains of steps are the longest, so the spine benches run mostly in the last ten minutes. The flow bench runs the OpenROAD flow with four threads outside the slots, and the unit tests run beside signoff on one core. The benches' own figures of ngspice CPU in the run on 39ed06c:
 
