@@ -270,3 +270,48 @@ Findings on the corners, model, logic and glitch work
      - minor
      - Every switching control input (sel0, sel1, force_pll, band0 to band2, the divider's reset, code and slew in bench glitch, and sel0, sel1, force_pll and rst in the block bench's switch deck) is driven through the kit's BUFx2_ASAP7_75t_R, the port buffer that the flow places on the controller's outputs. The switch runs hold vctrl with the filter subcircuit preset to the lock voltage, with no pump and the modulator off (the lighter node), so the band step's kick shows (at most 11 uV at tt).
      - ``tests/test_control_inputs.py`` (one BUFx2 driver on each such net, no ideal source on vctrl). Rows pulse_width and code_step (bench glitch at every corner): 45.32 and 44.75%, 0.177 and 0.188% at tt and ss (``signoff sim`` on d5295d1, schematic); the switch deck alone by hand at tt and ss gave its old figures.
+
+Findings on the phase shift
+---------------------------
+
+The programmable phase shift alongside the sensitivity (a 2-bit phase code that lags the supply coupled by each modulator unit) was reviewed before it was built. It is not built yet, so every finding below is open and covered by nothing yet. The rows phase_range and phase_calibration and the stretch row tracking_share are on ``signoff/pending`` as not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - With 300 ohm and 2 pF the largest phase code gives only 20 to 23 degrees of lag at ff (passives -20%), against the 25 degrees needed and the 23 degree lead to be removed there.
+     - serious
+     - Phase code 3 is sized at ff: about 400 ohm with 2 pF a unit, 26 to 29 degrees at ff, 37 to 41 at tt and 47 to 51 at ss.
+     - Open (phase shift not built). Row phase_range at every corner, from a transistor run at phase code 3.
+   * - P2
+     - The best pair often has the phase code at an end. With the end rule of the sensitivity code inherited, votes past phase code 3 or below 0 would raise cal_fail where calibration succeeded.
+     - serious
+     - A vote past either end of either code keeps the end code as done. cal_fail stays for the trim cases and for an end sensitivity code that still errs. The model also calibrates at 100 and 300 MHz.
+     - Open (phase shift not built). Logic bench cases whose best phase code is 0 and 3, row phase_calibration.
+   * - P3
+     - A walk that settles the sensitivity code afresh after each phase step can alternate between two codes, so the result depends on the parity of the round bound.
+     - serious
+     - After the first settle the centre is compared with both neighbours, for each code, and kept when it is best. The walk stops when both are kept, and a bound ends it as done with a status bit.
+     - Open (phase shift not built). Logic bench plant with unequal neighbours that must finish before the bound.
+   * - P4
+     - The top level had no phase port and the controller no output for it, so the shipped pll would tie the phase code while only the model calibrated it.
+     - serious
+     - ``phase[1:0]`` on pll and ``mod_phase_o`` on the controller through the flow's output buffer, driven at phase code 0 in the ten-cycle and power decks.
+     - Open (phase shift not built). The top-level netlist, its decks and the datasheet's port tables.
+   * - P5
+     - Measuring S at code 15 for every phase code at three frequencies adds 9 sensitivity runs a corner, about 23 CPU-minutes a CI run.
+     - serious (cost)
+     - One transistor run a corner at phase code 3 and 4.0 GHz. S(15, p) elsewhere comes from S(15, 0) and the local filter computed from the netlist, and the bench prints the computed figure's distance from the transistor run.
+     - Open (phase shift not built). The spine bench's printed distance at every corner.
+   * - P6
+     - The merged modulator's generator refuses any resistor in the unit, so every merged deck would stop once the phase resistances are in the unit.
+     - minor
+     - The resistances, their switches and the capacitor stay inside the unit, and the merge divides resistances by 15.
+     - Open (phase shift not built). The loop, spur, glitch and sensitivity decks at every corner.
