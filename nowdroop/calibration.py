@@ -28,6 +28,12 @@ RESOLUTION = 1e-9
 
 TAP_COUNT = 16
 
+# A cal_fail case that no tap forms is formed on the path shortened below tap 0 or lengthened past
+# tap 15, two stages a tap. Six taps below tap 0 remove all 12 fixed stages.
+EXTRA_TAPS = 6
+ALWAYS = "always errs"
+NEVER = "never errs"
+
 # the core path's shape is the replica's at mid tap and mid trim
 CORE_TAP = 7
 CORE_TRIM = 32
@@ -232,6 +238,57 @@ def window_errs(replica, hz, code, tap, trim, name=None, noise=NOISE_SHARE):
     return bool(window_row(replica, hz, code, tap, [trim], name, noise)[0])
 
 
+def forms(table, case):
+    """Whether a window table ([code][trim]) is the case: trim 0 errs at every code, or trim 63 at none"""
+    table = np.asarray(table, dtype=bool)
+    if table.ndim != 2 or table.size == 0:
+        raise ModelError(f"a window table of shape {table.shape}")
+    if case == ALWAYS:
+        return bool(table[:, 0].all())
+    if case == NEVER:
+        return not table[:, -1].any()
+    raise ModelError(f"no cal_fail case '{case}'")
+
+
+def case_table(replica, hz, case, tables, name=None, noise=NOISE_SHARE):
+    """Tap and window table that form a cal_fail case, or (None, None).
+
+    Within taps 0 to 15 the tap nearest the middle of the range that forms the case is taken: the
+    shortest that always errs, the longest that never errs. Where none does, the path is lengthened
+    past tap 15 (always errs) or shortened below tap 0 (never errs) one tap at a time, up to
+    EXTRA_TAPS, with its delay from the model's quadratic through the taps measured. A shortened
+    path that reaches zero delay at any trim or supply ends the search.
+    """
+    if len(tables) != TAP_COUNT:
+        raise ModelError(f"{len(tables)} window tables, not {TAP_COUNT}")
+    inside = [tap for tap in range(TAP_COUNT) if forms(tables[tap], case)]
+    if inside:
+        tap = min(inside) if case == ALWAYS else max(inside)
+        return tap, tables[tap]
+    if case == ALWAYS:
+        outside = range(TAP_COUNT, TAP_COUNT + EXTRA_TAPS)
+    else:
+        outside = range(-1, -EXTRA_TAPS - 1, -1)
+    trims = np.array([0, 2 ** constants()["TrimBits"] - 1])
+    for tap in outside:
+        delays = replica.path_delay(tap, trims[:, None], np.array(SUPPLIES)[None, :])
+        if not np.all(delays > 0):
+            break
+        table = window_table(replica, hz, tap, name, noise)
+        if forms(table, case):
+            return tap, table
+    return None, None
+
+
+def describe(tap):
+    """Where a tap lies, in words for the log"""
+    if tap < 0:
+        return f"the path shortened to {-tap} taps below tap 0 ({12 + 2 * tap} stages)"
+    if tap >= TAP_COUNT:
+        return f"the path lengthened to {tap - TAP_COUNT + 1} taps past tap {TAP_COUNT - 1} ({12 + 2 * tap} stages)"
+    return f"tap {tap}"
+
+
 def calibrate(figures, folder, executable=None):
     """sens_cal in the loop at each lock point: the code it settles on against the sweep's best code,
     and the cases in which it must raise cal_fail"""
@@ -241,8 +298,11 @@ def calibrate(figures, folder, executable=None):
     executable = executable or sens_cal.build(folder)
     errors = {}
     gains = {}
+    codes = {}
     missed = 0
     unformed = 0
+    shortened = 0
+    lengthened = 0
 
     for name, hz in POINTS.items():
         tables = [window_table(replica, hz, tap, name) for tap in range(TAP_COUNT)]
@@ -261,6 +321,8 @@ def calibrate(figures, folder, executable=None):
         settled = result["done"] and not result["fail"] and not result["moved"]
         errors[name] = abs(code - best) if settled else TAP_COUNT
         gains[name] = 100 * (swept["fmax_hz"][code] / swept["fmax_hz"][0] - 1)
+        codes[f"best_code_{name}"] = float(best)
+        codes[f"calibrated_code_{name}"] = float(code)
         best_gain = 100 * (swept["fmax_hz"][best] / swept["fmax_hz"][0] - 1)
         print(f"# {name}: tap {tap}, best code {best}, calibrated code {code}, done {result['done']}, "
               f"fail {result['fail']}, fmax gain {gains[name]:.2f}% at the calibrated code and {best_gain:.2f}% "
@@ -270,20 +332,27 @@ def calibrate(figures, folder, executable=None):
                   f"moved {result['moved']}), counted as a code error of {TAP_COUNT}", flush=True)
 
         # the shortest path always errs, and the longest never errs
-        always = [tap for tap in range(TAP_COUNT) if tables[tap][:, 0].all()]
-        never = [tap for tap in range(TAP_COUNT) if not tables[tap][:, -1].any()]
-        cases = {"always errs": min(always, default=None), "never errs": max(never, default=None)}
-        for case, tap in cases.items():
+        for case in (ALWAYS, NEVER):
+            tap, table = case_table(replica, hz, case, tables, name)
             if tap is None:
                 unformed += 1
-                print(f"# {name}: no tap from 0 to {TAP_COUNT - 1} forms the case in which the replica {case}, "
-                      f"so it is not run", flush=True)
+                missed += 1
+                print(f"# {name}: no tap from 0 to {TAP_COUNT - 1}, nor a path {EXTRA_TAPS} taps beyond them, "
+                      f"forms the case in which the replica {case}, so it is not run and counts as missed",
+                      flush=True)
                 continue
-            result = sens_cal.run(executable, tables[tap], folder, f"cal_fail_{name}_{case.replace(' ', '_')}")
+            if not 0 <= tap < TAP_COUNT:
+                shortened += tap < 0
+                lengthened += tap >= TAP_COUNT
+                print(f"# {name}: no tap from 0 to {TAP_COUNT - 1} forms the case in which the replica {case}, "
+                      f"so the model forms it with {describe(tap)}, extrapolated from the path measured at "
+                      f"taps {TAPS[0]}, {TAPS[1]} and {TAPS[2]}", flush=True)
+            result = sens_cal.run(executable, table, folder, f"cal_fail_{name}_{case.replace(' ', '_')}")
             raised = bool(result["fail"]) and not result["done"]
             missed += not raised
-            print(f"# {name}: replica {case} at tap {tap}: fail {result['fail']}, done {result['done']}, "
+            print(f"# {name}: replica {case} at {describe(tap)}: fail {result['fail']}, done {result['done']}, "
                   f"code {result['code']}" + ("" if raised else ", cal_fail MISSED"), flush=True)
 
     return {"code_error": float(max(errors.values())), "fmax_gain_pct": float(gains["4p0"]),
-            "cal_fail_missed": float(missed), "cal_fail_unformed": float(unformed)}
+            "cal_fail_missed": float(missed), "cal_fail_unformed": float(unformed),
+            "cal_fail_shortened": float(shortened), "cal_fail_lengthened": float(lengthened)} | codes

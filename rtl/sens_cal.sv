@@ -57,12 +57,18 @@ module sens_cal
   logic                  high_q, high_d;
   logic [TrimBits-1:0]   edge_low_q, edge_low_d;
   logic [TrimBits-1:0]   edge_high_q, edge_high_d;
+  logic                  low_errs_q, low_errs_d;
+  logic                  high_errs_q, high_errs_d;
+  logic                  short_errs;
+  logic                  low_better;
+  logic                  high_better;
   logic signed [2:0]     filter_q, filter_d;
   logic [1:0]            ties_q, ties_d;
   logic [12:0]           timer_q, timer_d;
   logic [12:0]           errors_q, errors_d;
   logic                  erred;
   logic                  found;
+  logic                  no_edge;
   logic [TrimBits-1:0]   result;
 
   // step toward the goal one unit per crossing
@@ -101,6 +107,8 @@ module sens_cal
     high_d       = high_q;
     edge_low_d   = edge_low_q;
     edge_high_d  = edge_high_q;
+    low_errs_d   = low_errs_q;
+    high_errs_d  = high_errs_q;
     filter_d     = filter_q;
     ties_d       = ties_q;
     timer_d      = timer_q;
@@ -108,7 +116,11 @@ module sens_cal
     clear_o      = 1'b0;
     trial        = trim_q;
     found        = 1'b0;
+    no_edge      = 1'b0;
     result       = trim_q;
+    low_better   = 1'b0;
+    high_better  = 1'b0;
+    short_errs   = 1'b0;
 
     erred = (errors_q != '0) || error_i;
 
@@ -156,12 +168,10 @@ module sens_cal
         if (timer_q != '0) begin
           timer_d = timer_q - 1'b1;
         end else if (zero_check_q) begin
-          if (erred) begin
-            state_d = Fail;
-          end else begin
-            found  = 1'b1;
-            result = '0;
-          end
+          // a code that errs at trim 0 has no edge and loses every vote
+          found   = 1'b1;
+          no_edge = erred;
+          result  = '0;
         end else begin
           trial = trim_q;
           if (erred) begin
@@ -192,11 +202,13 @@ module sens_cal
         if (found) begin
           if (!high_q) begin
             edge_low_d = result;
+            low_errs_d = no_edge;
             high_d     = 1'b1;
             target_d   = (center_q == CodeMax) ? center_q : center_q + 1'b1;
             state_d    = Move;
           end else begin
             edge_high_d = result;
+            high_errs_d = no_edge;
             state_d     = Decide;
           end
         end
@@ -204,10 +216,13 @@ module sens_cal
 
       // vote toward the neighbour with the longer tolerated path
       Decide: begin
-        if (edge_high_q > edge_low_q) begin
+        short_errs  = low_errs_q && high_errs_q;
+        high_better = !high_errs_q && (low_errs_q || edge_high_q > edge_low_q);
+        low_better  = !low_errs_q && (high_errs_q || edge_low_q > edge_high_q);
+        if (high_better) begin
           filter_d = filter_q + 1'b1;
           ties_d   = '0;
-        end else if (edge_low_q > edge_high_q) begin
+        end else if (low_better) begin
           filter_d = filter_q - 1'b1;
           ties_d   = '0;
         end else begin
@@ -219,12 +234,12 @@ module sens_cal
           end
         end
 
+        // A vote past an end code keeps that code as done. The end code won the vote, so it passes
+        // at some trim, and an end code that still errs at trim 0 never wins one.
         state_d = Move;
         if (filter_d == FilterUp) begin
           filter_d = '0;
-          if (center_q == CodeMax) begin
-            state_d = Fail;
-          end else if (last_q == Down) begin
+          if (center_q == CodeMax || last_q == Down) begin
             state_d = Done;
           end else begin
             center_d = center_q + 1'b1;
@@ -232,9 +247,7 @@ module sens_cal
           end
         end else if (filter_d == FilterDown) begin
           filter_d = '0;
-          if (center_q == '0) begin
-            state_d = Fail;
-          end else if (last_q == Up) begin
+          if (center_q == '0 || last_q == Up) begin
             state_d = Done;
           end else begin
             center_d = center_q - 1'b1;
@@ -242,6 +255,11 @@ module sens_cal
           end
         end else if (ties_d == 2'(CalFilterLimit)) begin
           state_d = Done;
+        end
+
+        // the shortest path errs at both codes of the round
+        if (short_errs) begin
+          state_d = Fail;
         end
 
         high_d = 1'b0;
@@ -282,6 +300,8 @@ module sens_cal
       bit_d    = bit_q;
       edge_low_d   = edge_low_q;
       edge_high_d  = edge_high_q;
+      low_errs_d   = low_errs_q;
+      high_errs_d  = high_errs_q;
       zero_check_d = zero_check_q;
       clear_o  = 1'b0;
     end
@@ -301,6 +321,8 @@ module sens_cal
       high_q       <= 1'b0;
       edge_low_q   <= '0;
       edge_high_q  <= '0;
+      low_errs_q   <= 1'b0;
+      high_errs_q  <= 1'b0;
       filter_q     <= '0;
       ties_q       <= '0;
       timer_q      <= '0;
@@ -318,6 +340,8 @@ module sens_cal
       high_q       <= high_d;
       edge_low_q   <= edge_low_d;
       edge_high_q  <= edge_high_d;
+      low_errs_q   <= low_errs_d;
+      high_errs_q  <= high_errs_d;
       filter_q     <= filter_d;
       ties_q       <= ties_d;
       timer_q      <= timer_d;

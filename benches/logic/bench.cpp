@@ -149,6 +149,7 @@ class Plant {
   double alternate_ps = 0.0;
   Replica replica = Replica::kNormal;
   int best_code = 5;
+  int erring_code = -1;
   double limit_trim = 40.0;
   double slope_trim = 3.0;
   bool err = false;
@@ -263,6 +264,7 @@ class Plant {
     bool late = false;
     if (replica == Replica::kAlways) late = true;
     if (replica == Replica::kNormal) late = d.trim > limit_trim - slope_trim * std::abs(d.code - best_code);
+    if (d.code == erring_code) late = true;
     if (d.slew && replica_cycle_ % 97 == 0) late = true;
     if (late) err = true;
   }
@@ -710,16 +712,20 @@ void override_walk(const Params& p) {
   c.check(!unlocked, "lock dropped during the walk");
 }
 
-// calibration on the replica (R7)
-void calibration(const Params& p, const std::string& name, Replica replica, int best, bool expect_fail) {
+// calibration on the replica (R7); expected is the code it must settle on, or -1 where cal_fail must rise
+void calibration(const Params& p, const std::string& name, Replica replica, int best, int expected,
+                 double slope = 3.0, int erring_code = -1) {
+  bool expect_fail = expected < 0;
   Case c(name);
   Harness h(p);
   h.plant.replica = replica;
   h.plant.best_code = best;
+  h.plant.slope_trim = slope;
+  h.plant.erring_code = erring_code;
   if (!c.check(start_and_lock(h, 16) >= 0, "no lock before the case")) return;
   h.write(kAddrMode, kModeCal);
   auto finished = [&] { return (h.dut->reg_rdata_o & 0x18) != 0; };
-  long cycles = h.run_until(2000000, finished);
+  long cycles = h.run_until(3000000, finished);
   c.check(cycles >= 0, "calibration did not finish");
   int status = h.read(kAddrStatus);
 
@@ -732,7 +738,7 @@ void calibration(const Params& p, const std::string& name, Replica replica, int 
     c.check(h.dut->cal_fail_o && (status & 0x10), "cal_fail not raised");
   } else {
     c.check(!h.dut->cal_fail_o && (status & 0x08), "calibration did not converge");
-    c.check(std::abs(code - best) <= 1, format("code %.0f against best %.0f", code, best));
+    c.check(code == expected, format("code %.0f against %.0f", code, expected));
   }
   c.check(h.locked(), "lock dropped during calibration");
   c.note(format("(code %.0f after %.2f ms)", code, cycles * h.period * 1e-9));
@@ -909,10 +915,17 @@ int main(int argc, char** argv) {
   ratio_rewritten(p);
   band_override_restarts(p);
   override_walk(p);
-  calibration(p, "calibration_converges", Replica::kNormal, 5, false);
-  calibration(p, "calibration_never_errs", Replica::kNever, 5, true);
-  calibration(p, "calibration_always_errs", Replica::kAlways, 5, true);
-  calibration(p, "calibration_best_below_code_0", Replica::kNormal, -3, true);
+  calibration(p, "calibration_converges", Replica::kNormal, 5, 5);
+  calibration(p, "calibration_never_errs", Replica::kNever, 5, -1);
+  calibration(p, "calibration_always_errs", Replica::kAlways, 5, -1);
+  calibration(p, "calibration_best_below_code_0", Replica::kNormal, -3, 0);
+  calibration(p, "calibration_best_at_code_0", Replica::kNormal, 0, 0);
+
+  // A gentler slope keeps code 0 passing at trim 0 where the best code lies at 15 or above.
+  calibration(p, "calibration_best_at_code_15", Replica::kNormal, 15, 15, 2.0);
+  calibration(p, "calibration_best_above_code_15", Replica::kNormal, 18, 15, 2.0);
+  calibration(p, "calibration_code_15_errs_at_trim_0", Replica::kNormal, 18, 14, 2.0, 15);
+  calibration(p, "calibration_code_0_errs_at_trim_0", Replica::kNormal, 5, 5, 3.0, 0);
   calibration_interrupted(p);
   dead_reference_in_search(p);
   for (int state = kPrecharge; state <= kParked; ++state) reset_in(p, state);
