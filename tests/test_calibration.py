@@ -116,6 +116,66 @@ def test_window_with_noise_favours_the_matching_code():
     assert edges[0] < edges[5] < edges[10] and edges[15] < edges[10]
 
 
+def hand_tables(forming, case):
+    """Sixteen window tables, forming case at the taps listed and neither case elsewhere"""
+    middle = np.zeros((16, 64), dtype=bool)
+    middle[:, 40:] = True
+    formed = np.full((16, 64), case == calibration.ALWAYS)
+    return [formed if tap in forming else middle for tap in range(16)]
+
+
+def test_forms_knows_both_cases():
+    table = np.zeros((16, 64), dtype=bool)
+    assert calibration.forms(table, calibration.NEVER) and not calibration.forms(table, calibration.ALWAYS)
+    table[:, :] = True
+    assert calibration.forms(table, calibration.ALWAYS) and not calibration.forms(table, calibration.NEVER)
+    table[3, :40] = False
+    assert not calibration.forms(table, calibration.ALWAYS) and not calibration.forms(table, calibration.NEVER)
+    table = np.zeros((16, 64), dtype=bool)
+    table[15, 63] = True
+    assert not calibration.forms(table, calibration.NEVER)
+    with pytest.raises(ModelError):
+        calibration.forms(np.zeros(64, dtype=bool), calibration.NEVER)
+    with pytest.raises(ModelError):
+        calibration.forms(table, "sometimes errs")
+
+
+@pytest.mark.parametrize("forming", [(4, 11), (11, 4)])
+def test_case_table_takes_the_tap_nearest_the_range(forming):
+    print(f"both cases formed at taps {forming}: the shortest that always errs, the longest that never errs")
+    for case, expected in ((calibration.ALWAYS, 4), (calibration.NEVER, 11)):
+        tap, table = calibration.case_table(None, 4.0e9, case, hand_tables(forming, case))
+        assert tap == expected and calibration.forms(table, case)
+    with pytest.raises(ModelError):
+        calibration.case_table(None, 4.0e9, calibration.NEVER, hand_tables((4,), calibration.NEVER)[:15])
+
+
+@pytest.mark.parametrize("stage, name, case, tap", [(5.0, "4p0", "always errs", 17), (14.0, "4p5", "never errs", -2)])
+def test_case_table_goes_past_the_taps(stage, name, case, tap):
+    print(f"stages of {stage} ps at {name}: the replica {case} only at tap {tap}")
+    replica = calibration.Replica(linear(1.7, stage_ps=stage))
+    hz = calibration.POINTS[name]
+    tables = [calibration.window_table(replica, hz, index, name) for index in range(16)]
+    assert not any(calibration.forms(table, case) for table in tables)
+    found, table = calibration.case_table(replica, hz, case, tables, name)
+    assert found == tap and calibration.forms(table, case)
+    step = 1 if tap > 0 else -1
+    assert not calibration.forms(calibration.window_table(replica, hz, tap - step, name), case)
+
+
+def test_case_table_stops_where_none_forms():
+    print("stages of 2 ps: even 6 taps past tap 15 never err at trim 0 at 3.0 GHz")
+    replica = calibration.Replica(linear(1.7, stage_ps=2.0))
+    tables = [calibration.window_table(replica, 3.0e9, index, "3p0") for index in range(16)]
+    assert calibration.case_table(replica, 3.0e9, calibration.ALWAYS, tables, "3p0") == (None, None)
+
+
+def test_describe_names_the_stages():
+    assert calibration.describe(7) == "tap 7"
+    assert "2 taps below tap 0 (8 stages)" in calibration.describe(-2)
+    assert "1 taps past tap 15 (44 stages)" in calibration.describe(16)
+
+
 def test_missing_and_garbled_figures_raise():
     figures = development()
     calibration.Replica(figures)
@@ -148,6 +208,38 @@ def test_harness_settles_on_the_known_edge(harness, best):
     print(result)
     assert result["code"] == best
     assert result["done"] == 1 and result["fail"] == 0 and result["moved"] == 0
+
+
+@pytest.mark.parametrize("best, slope, code", [(0, 3, 0), (-3, 3, 0), (15, 2, 15), (18, 2, 15)])
+def test_harness_keeps_an_end_code(harness, best, slope, code):
+    print(f"edge falling {slope} trims a code from code {best}: sens_cal must end done at code {code}")
+    executable, folder = harness
+    result = sens_cal.run(executable, edge_table(best, slope=slope), folder, f"end_{best}")
+    print(result)
+    assert result["code"] == code
+    assert result["done"] == 1 and result["fail"] == 0 and result["moved"] == 0
+
+
+@pytest.mark.parametrize("erring, best, slope, code", [(15, 18, 2, 14), (0, 5, 3, 5)])
+def test_harness_passes_over_a_code_that_errs_at_trim_0(harness, erring, best, slope, code):
+    print(f"code {erring} errs at every trim, best {best}: sens_cal must end done at code {code}")
+    executable, folder = harness
+    table = edge_table(best, slope=slope)
+    table[erring, :] = True
+    result = sens_cal.run(executable, table, folder, f"erring_{erring}")
+    print(result)
+    assert result["code"] == code
+    assert result["done"] == 1 and result["fail"] == 0
+
+
+def test_harness_fails_where_both_codes_of_a_round_err_at_trim_0(harness):
+    print("codes 0 and 1 err at every trim, codes above pass: the first round fails")
+    executable, folder = harness
+    table = edge_table(5)
+    table[:2, :] = True
+    result = sens_cal.run(executable, table, folder, "both_err")
+    print(result)
+    assert result["fail"] == 1 and result["done"] == 0
 
 
 @pytest.mark.parametrize("name, errs", [("always", True), ("never", False)])
@@ -186,12 +278,34 @@ def test_calibrate_on_the_development_figures(harness, tmp_path):
     assert 5.0 < result["fmax_gain_pct"] < 9.0
 
 
+@pytest.mark.parametrize("sensitivity, code", [(0.1, 0), (3.0, 15)])
+def test_calibrate_settles_on_an_end_code(harness, tmp_path, sensitivity, code):
+    print(f"path sensitivity {sensitivity} %/%, outside S(k) from 0.25 to 2.5: best code {code} everywhere")
+    executable, _ = harness
+    result = calibration.calibrate(linear(sensitivity), tmp_path, executable)
+    print(result)
+    for name in NAMES:
+        assert result[f"best_code_{name}"] == code and result[f"calibrated_code_{name}"] == code
+    assert result["code_error"] == 0 and result["cal_fail_missed"] == 0
+
+
+def test_calibrate_forms_a_case_with_a_shortened_path(harness, tmp_path, capsys):
+    print("stages of 12 ps: trim 63 errs at tap 0 at 4.5 GHz, so the never-errs case needs tap -1")
+    executable, _ = harness
+    result = calibration.calibrate(linear(1.7, stage_ps=12.0), tmp_path, executable)
+    log = capsys.readouterr().out
+    assert result["cal_fail_shortened"] == 1 and result["cal_fail_lengthened"] == 0
+    assert result["cal_fail_missed"] == 0 and result["cal_fail_unformed"] == 0
+    assert "4p5: replica never errs at the path shortened to 1 taps below tap 0 (10 stages): fail 1" in log
+
+
 def test_calibrate_counts_a_failed_normal_case_and_unformed_cases(harness, tmp_path, capsys):
-    print("stages of 2 ps: no tap errs at trim 0 at every code, and the edge lies past trim 63")
+    print("stages of 2 ps: no tap errs at trim 0 at every code, even 6 taps past tap 15, "
+          "and the edge lies past trim 63")
     executable, _ = harness
     result = calibration.calibrate(linear(1.7, stage_ps=2.0), tmp_path, executable)
     log = capsys.readouterr().out
     assert result["code_error"] == 16
-    assert result["cal_fail_unformed"] == 3 and result["cal_fail_missed"] == 0
+    assert result["cal_fail_unformed"] == 3 and result["cal_fail_missed"] == 3
     assert log.count("counted as a code error of 16") == 3
-    assert log.count("not run") == 3
+    assert log.count("so it is not run and counts as missed") == 3
