@@ -169,3 +169,24 @@ def test_spread_rejects_an_empty_range(low, high, count):
 def test_setup_bracket_rejects_no_leads():
     with pytest.raises(SimulationError):
         replica.setup_bracket([], [])
+
+
+def test_narrow_judges_every_edge():
+    wide = {True: (5.0e-12, 5.2e-12, 0, 0), False: (4.0e-12, 4.3e-12, 0, 0)}
+    assert not replica.narrow(wide)
+    assert not replica.narrow(dict(zip(wide, reversed(list(wide.values())))))
+    assert replica.narrow({True: (5.0e-12, 5.2e-12, 0, 0), False: (4.0e-12, 4.25e-12, 0, 0)})
+
+
+def test_setup_deck_clocks_from_the_spine_or_the_buffer():
+    points = [(-60e-12, True), (-50e-12, False)]
+    spine = replica._setup_deck(0.7, points, spine=True)
+    buffer = replica._setup_deck(0.7, points)
+    assert "xspine in clk vdd vss spine" in spine and "BUFx4" not in spine
+    assert "BUFx4_ASAP7_75t_R" in buffer and "xspine" not in buffer
+    for deck in (spine, buffer):
+        assert deck.count("replica_flop") == 2 and deck.count("clk vss vdd q") == 2
+
+    # the spine's deck runs as much longer as its range starts earlier
+    stop = {deck: float(deck.split("tran 1p ")[1].split()[0]) for deck in (spine, buffer)}
+    assert stop[spine] - stop[buffer] == pytest.approx(replica.SETUP_RANGE[0] - replica.SPINE_SETUP_RANGE[0])

@@ -47,6 +47,13 @@ SETUP_TOLERANCE = 0.25e-12
 SETUP_CLOCK = 10e-12
 SETUP_SETTLE = 45e-12
 
+# The spine and its driver put the clock at the flops 60 to 100 ps after its source, so a deck
+# clocked from the spine starts its leads that much earlier over a wider range, and refines twice.
+SPINE_SETUP_RANGE = (-125e-12, -30e-12)
+SETUP_REFINES = 2
+SPINE_STATE = {"source_b": 1, "in": 0, "xspine.n1": 1, "xspine.n2": 0, "xspine.n3": 1, "xspine.n4": 0,
+               "xspine.n5": 1, "clk": 0}
+
 SPINE_DRIVE = ["xsource vss vdd source source_b INVx1_ASAP7_75t_L",
                "cw_source_b source_b vss 0.15f",
                "xswitch vss vdd source_b vdd in NAND2x1_ASAP7_75t_L",
@@ -289,16 +296,23 @@ def _figures_of(times):
     return figures
 
 
-def _setup_deck(volts, points):
+def _setup_deck(volts, points, spine=False):
     """Flop copies on one clock, each with its own data edge, and the state of each q after the clock.
 
-    points holds (lead, rising) pairs, the lead taken between the sources' edges."""
+    points holds (lead, rising) pairs, the lead taken between the sources' edges. The clock comes from
+    a kit buffer, or with spine set from the spine as the replica's flops see it."""
     half = volts / 2
-    lines = [f"vsupply vdd 0 {volts}", "vss vss 0 0",
-             f"vclock clock_source vss pwl(0 0 {SETUP_CLOCK} 0 {SETUP_CLOCK + EDGE} {volts})",
-             "xclock vss vdd clock_source clk BUFx4_ASAP7_75t_R",
-             "cw_clk clk vss 0.15f",
-             f".ic v(clk)=0 v(xclock.an)={volts}"]
+    lines = [f"vsupply vdd 0 {volts}", "vss vss 0 0"]
+    if spine:
+        lines += [f"vclock source vss pwl(0 0 {SETUP_CLOCK} 0 {SETUP_CLOCK + EDGE} {volts})"] + SPINE_DRIVE
+        lines += [f".ic v({node})={volts * high}" for node, high in SPINE_STATE.items()]
+        start = SPINE_SETUP_RANGE[0]
+    else:
+        lines += [f"vclock clock_source vss pwl(0 0 {SETUP_CLOCK} 0 {SETUP_CLOCK + EDGE} {volts})",
+                  "xclock vss vdd clock_source clk BUFx4_ASAP7_75t_R",
+                  "cw_clk clk vss 0.15f",
+                  f".ic v(clk)=0 v(xclock.an)={volts}"]
+        start = SETUP_RANGE[0]
     for index, (lead, rising) in enumerate(points):
         edge = SETUP_CLOCK - lead
         low, high = (0, volts) if rising else (volts, 0)
@@ -311,7 +325,7 @@ def _setup_deck(volts, points):
                   f"xload{index} q{index} vdd vss replica_load",
                   f".ic v(d{index})={low} v(q{index})={low} v(xload{index}.y)={high}"]
         lines += [f".ic v(xflop{index}.{node})={value}" for node, value in _flop_state(volts, low, low).items()]
-    judge = SETUP_CLOCK - SETUP_RANGE[0] + EDGE + SETUP_SETTLE
+    judge = SETUP_CLOCK - start + EDGE + SETUP_SETTLE
     lines += [".options method=trap klu rshunt=1e9", ".control",
               f"tran {MAX_STEP} {judge + 2e-12} 0 {MAX_STEP}",
               f"meas tran clock_edge when v(clk)={half} rise=1"]
@@ -322,9 +336,9 @@ def _setup_deck(volts, points):
     return "\n".join(lines)
 
 
-def _setup_run(ctx, tag, volts, points):
+def _setup_run(ctx, tag, volts, points, spine=False):
     """Brackets (fails, passes) of each data edge, in measured leads and in source leads"""
-    text = ctx.simulate(tag, _setup_deck(volts, points))
+    text = ctx.simulate(tag, _setup_deck(volts, points, spine))
     names = ["clock_edge"] + [f"data_edge{index}" for index in range(len(points))] + \
             [f"q_end{index}" for index in range(len(points))]
     values = ctx.measures(text, names)
@@ -339,27 +353,54 @@ def _setup_run(ctx, tag, volts, points):
     return brackets
 
 
-def measure_setup(ctx, scale):
-    """Setup time at one supply: the shortest passing lead within 0.25 ps of a failing one, larger of both edges"""
+def narrow(brackets):
+    """Whether every edge's bracket, in measured leads, is within the setup tolerance"""
+    return all(passes - fails <= SETUP_TOLERANCE for fails, passes, _, _ in brackets.values())
+
+
+def measure_setup(ctx, scale, spine=False):
+    """Setup time at one supply: the shortest passing lead within 0.25 ps of a failing one, larger of both edges.
+
+    The bench clocks the flops from the spine. The kit buffer's clock remains for the setup_clock mode."""
     volts = _volts(ctx, scale)
-    name = f"{int(round(scale * 100)):03d}"
+    name = f"{int(round(scale * 100)):03d}" + ("_spine" if spine else "")
 
     # coarse run over the whole range, both data edges
-    coarse = spread(*SETUP_RANGE, SETUP_COPIES)
+    coarse = spread(*(SPINE_SETUP_RANGE if spine else SETUP_RANGE), SETUP_COPIES)
     points = [(lead, rising) for rising in (True, False) for lead in coarse]
-    brackets = _setup_run(ctx, f"replica_setup_{name}_coarse", volts, points)
+    brackets = _setup_run(ctx, f"replica_setup_{name}_coarse", volts, points, spine)
 
-    # fine run inside each edge's bracket
-    points = []
-    for rising, (_, _, source_fails, source_passes) in brackets.items():
-        window = (source_fails - SETUP_MARGIN, source_passes + SETUP_MARGIN)
-        points += [(lead, rising) for lead in spread(*window, SETUP_COPIES)]
-    brackets = _setup_run(ctx, f"replica_setup_{name}_fine", volts, points)
+    # fine runs inside each edge's bracket, until it is narrow enough
+    for refine in range(SETUP_REFINES if spine else 1):
+        points = []
+        for rising, (_, _, source_fails, source_passes) in brackets.items():
+            window = (source_fails - SETUP_MARGIN, source_passes + SETUP_MARGIN)
+            points += [(lead, rising) for lead in spread(*window, SETUP_COPIES)]
+        brackets = _setup_run(ctx, f"replica_setup_{name}_fine" + (f"{refine + 1}" if spine else ""), volts, points,
+                              spine)
+        if narrow(brackets):
+            break
 
     for rising, (fails, passes, _, _) in brackets.items():
         if passes - fails > SETUP_TOLERANCE:
             raise SimulationError(f"setup search at {scale} x vdd ended with a bracket of {1e12 * (passes - fails):.2f} ps")
     return 1e12 * max(passes for _, passes, _, _ in brackets.values())
+
+
+def setup_clock(ctx, scales=(1.0,)):
+    """Setup with the flops clocked from the kit buffer, as the spine bench measures it, and from the spine"""
+    figures = {}
+    for scale in scales:
+        suffix = f"v{int(round(scale * 100)):03d}"
+        with ThreadPoolExecutor(max_workers=JOBS) as pool:
+            buffer = pool.submit(measure_setup, ctx, scale)
+            spine = pool.submit(measure_setup, ctx, scale, True)
+            figures[f"setup_buffer_ps_{suffix}"] = buffer.result()
+            figures[f"setup_spine_ps_{suffix}"] = spine.result()
+        figures[f"setup_difference_ps_{suffix}"] = figures[f"setup_spine_ps_{suffix}"] - figures[f"setup_buffer_ps_{suffix}"]
+    figures["buffer_cpu_s"] = sum(cpu for name, cpu in ctx.cpu if "_spine" not in name)
+    figures["spine_cpu_s"] = sum(cpu for name, cpu in ctx.cpu if "_spine" in name)
+    return figures
 
 
 def measure(ctx):
@@ -374,7 +415,7 @@ def measure(ctx):
           f"selected, every tap node timed", flush=True)
     print(f"replica {ctx.corner}: short runs at trims {tuple(short_codes)}, nominal supply; "
           f"trim step over the first step and the carries, not all 64 codes", flush=True)
-    print(f"replica {ctx.corner}: setup search at three supplies", flush=True)
+    print(f"replica {ctx.corner}: setup search at three supplies, flops clocked from the spine", flush=True)
 
     # full runs, short runs and setup searches side by side
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
@@ -384,7 +425,7 @@ def measure(ctx):
         short = {trim: pool.submit(_run_replica, ctx, f"replica_short_trim{trim}", _short_deck(volts, trim),
                                    SHORT_NAMES)
                  for trim in short_codes}
-        setup = {name: pool.submit(measure_setup, ctx, scale) for name, scale in SUPPLIES.items()}
+        setup = {name: pool.submit(measure_setup, ctx, scale, True) for name, scale in SUPPLIES.items()}
         full = {key: job.result() for key, job in full.items()}
         short = {trim: job.result() for trim, job in short.items()}
         setup = {name: job.result() for name, job in setup.items()}
@@ -418,7 +459,12 @@ def measure(ctx):
 
 
 if __name__ == "__main__":
-    corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
-    folder = Path(sys.argv[2]) if len(sys.argv) > 2 else Path(tempfile.gettempdir()) / "pllbench" / f"replica_{corner}"
-    for key, value in measure(Context.by_hand(corner, folder)).items():
+    arguments = sys.argv[1:]
+    mode = measure
+    if arguments and arguments[0] == "setup_clock":
+        mode = setup_clock
+        arguments = arguments[1:]
+    corner = arguments[0] if arguments else "tt"
+    folder = Path(arguments[1]) if len(arguments) > 1 else Path(tempfile.gettempdir()) / "pllbench" / f"replica_{corner}"
+    for key, value in mode(Context.by_hand(corner, folder)).items():
         print(f"{key} = {value:.6g}")
