@@ -108,13 +108,20 @@ Sensitivity calibration
 
 The modulator code moves one unit at a time. ``mod_slew_o`` is asserted one reference cycle before ``mod_code_o`` moves and stays asserted for 1,250 cycles (5 us) after it, while the plate crosses through its current-limited driver, and the next step waits for it. The lead keeps every unit's latch closed when the new code arrives, because a unit whose latch is still open drives its plate over at once. Between the steps of a walk ``mod_slew_o`` stays asserted, so the strong drivers take over once the walk ends. An override of the code is walked the same way.
 
-Calibration runs in Locked when it is enabled and no override is set. At a code, the replica trim is found by successive approximation: for each trim bit from the top, the sticky error is cleared and errors are counted over a window of 4096 cycles, and the bit is kept if the window saw none. The result is the longest trim that never errs at that code. Windows only start once the plate has crossed, so they never see a crossing. The trim is measured at the codes either side of the current one, and the filter counter moves one step toward the side that tolerates the longer path. When it reaches 2 the code moves one unit. Calibration ends (``cal_done``) when the counter turns back toward the code it came from, or after two ties in a row.
+Calibration runs in Locked when it is enabled and no override is set. At a code, the replica trim is found by successive approximation: for each trim bit from the top, the sticky error is cleared and errors are counted over a window of 4096 cycles, and the bit is kept if the window saw none. The result is the longest trim that never errs at that code, its edge. An approximation that ends at trim 0 is followed by one more window at trim 0, which decides whether the code has an edge at all. Windows only start once the plate has crossed, so they never see a crossing.
+
+Each round measures the two codes either side of the current one. At code 0 the round measures codes 0 and 1, and at code 15 codes 14 and 15. The filter counter moves one step toward the code with the longer edge, and a code without an edge loses to any code that has one. When the counter reaches 2 the code moves one unit. Calibration ends (``cal_done``) in three ways:
+
+* the counter turns back toward the code it came from,
+* two rounds in a row tie,
+* the counter reaches 2 pointing past code 0 or code 15, which keeps that end code.
+
+An end code still errs when its own window at trim 0 sees an error, which is where the trim's servo ends in the always-errs case. Such a code has no edge, so it never wins a vote and calibration never ends on it. The walk turns away from it when the other code of the round has an edge, and ``cal_fail`` rises when that code has none either.
 
 ``cal_fail`` is raised and the code is held when one of these occurs:
 
-* the longest trim never errs,
-* the shortest trim always errs,
-* the counter reaches its limit pointing past code 0 or code 15.
+* the longest trim never errs at a measured code (trim 63 passes its window),
+* neither code of a round has an edge, which is the case of the shortest trim always erring and of an end code that still errs beside a code that errs too.
 
 Clear the calibration enable to reset ``cal_done`` and ``cal_fail``.
 
@@ -333,8 +340,12 @@ Run it by hand with ``make logic`` (run folder ``build/logic``), or through sign
      - 15 steps of one unit, each at least 1,250 cycles apart with slew asserted, thermometer code, lock kept
    * - ``calibration_converges``
      - code within one of the replica's best code, then held
-   * - ``calibration_never_errs``, ``calibration_always_errs``, ``calibration_best_below_code_0``
+   * - ``calibration_never_errs``, ``calibration_always_errs``
      - ``cal_fail`` raised and the code held
+   * - ``calibration_best_below_code_0``, ``calibration_best_at_code_0``, ``calibration_best_at_code_15``, ``calibration_best_above_code_15``
+     - done at the end code (0, 0, 15 and 15), no ``cal_fail``, then held
+   * - ``calibration_code_15_errs_at_trim_0``, ``calibration_code_0_errs_at_trim_0``
+     - with one end code erring at every trim, done at the best of the other codes (14 against a best of 18, 5 against a best of 5), no ``cal_fail``
    * - ``calibration_interrupted_by_unlock``
      - no code step or replica clear while out of lock, then calibration ends within one of the best code once locked again
    * - ``dead_reference_in_search``
@@ -350,21 +361,23 @@ Run it by hand with ``make logic`` (run folder ``build/logic``), or through sign
 
 The planted fault ``tests/faults/unlock_off_by_one.patch`` makes the loss-of-lock comparison need a difference of 3, and ``unlock_at_difference_2`` catches it.
 
-.. list-table:: Results (``make logic``, RTL simulation and Yosys synthesis, plant at typical values)
+.. list-table:: Results (``make logic`` on ddbe27a, RTL simulation and Yosys synthesis, plant at typical values)
    :header-rows: 1
 
    * - item
      - result
    * - Verilator cases
-     - 36 cases, 243 checks, 0 failed
+     - 41 cases, 274 checks, 0 failed
    * - cold start to lock, N = 12 to 18
-     - 3.29 to 3.31 us
+     - 3.30 us
    * - calibration with the best code at 5
-     - ends at code 5 after 2.48 ms
+     - ends at code 5 after 2.55 ms
+   * - calibration with the best code at 15, walked from code 0
+     - ends at code 15 after 6.82 ms
    * - Icarus reset test
      - 0 outputs unknown
    * - Yosys on ASAP7 RVT TT
-     - 0 latches, 0 multiply driven nets, 256 flops, 231 um2 of cells before placement
+     - 0 latches, 0 multiply driven nets, 280 flops, 237.7 um2 of cells before placement
 
 Limits of the bench
 -------------------
@@ -412,29 +425,29 @@ Run the flow with ``make flow`` (run folder ``build/flow/bench``), or through si
    * - ``unsynchronised_crossings``
      - endpoints of paths between the two clocks, timed with the clock groups lifted, that lie outside every instance named ``u_*_sync``, counting the register read port but not the analog controls, which combine registers of both clocks by design
 
-.. list-table:: Results (``signoff sim signoff/pll.toml flow`` on 4f89628, routed layout with extracted parasitics)
+.. list-table:: Results (``make flow`` on ddbe27a, routed layout with extracted parasitics)
    :header-rows: 1
 
    * - item
      - result
    * - cells, area
-     - 267 um2 of cells at 45% utilisation, die 28.6 um square
+     - 265 um2 of cells at 45% utilisation, die 28.5 um square
    * - detailed router
      - 0 violations
    * - slow corner
-     - setup slack 309.5 ps, hold slack 54.2 ps
+     - setup slack 326.6 ps, hold slack 54.1 ps
    * - fast corner
-     - setup slack 538.3 ps, hold slack 21.9 ps
+     - setup slack 546.0 ps, hold slack 25.2 ps
    * - unconstrained endpoints
      - 0 at both corners
    * - crossings
      - 36 endpoints between the clocks, none outside a named synchroniser
    * - run time
-     - 839 s of wall time and 1,255 s of CPU (peak 1.7 GB), of which the detailed router took 471 s of wall time and 713 s of CPU
+     - 709 s of wall time and 993 s of CPU on four threads, on a machine shared with other runs
 
 .. figure:: plots/routed_logic.png
 
-   Routing layers M1 to M7 of the routed controller, drawn by ``flow/plot_layout.py`` from the flow's GDS of the same run (the run on 9dfc2e1 gave the same routed database and picture).
+   Routing layers M1 to M7 of the routed controller, drawn by ``flow/plot_layout.py`` from the flow's GDS of the run on 4f89628, before the calibration's end rule (the run on 9dfc2e1 gave the same routed database and picture).
 
 The flow's ``make lvs`` fails as installed, so the routed block has no LVS. Neither does it get a DRC run beyond the detailed router's own checks, nor a gate-level simulation.
 

@@ -513,7 +513,7 @@ A new N or a change of the band override restarts the sequence from Precharge wi
 Calibration
 -----------
 
-Calibration finds the modulator code at which the replica of the core's critical path tolerates the longest path under supply noise. At each code it servoes the replica trim to the edge of first error. For each trim bit from the top it clears the sticky error, counts errors over a window of 4096 reference cycles (16.4 us), and keeps the bit if the window saw none. Windows start only after a plate has crossed. It measures the trim at the codes either side, and a filter counter moves one step toward the side that tolerates the longer path. When the counter reaches 2, the code moves one unit, with ``slew`` asserted a cycle before the code moves and held for 1,250 cycles (5 us) after it. Calibration ends when the counter turns back toward the code it came from, or after two ties in a row.
+Calibration finds the modulator code at which the replica of the core's critical path tolerates the longest path under supply noise. At each code it servoes the replica trim to the edge of first error. For each trim bit from the top it clears the sticky error, counts errors over a window of 4096 reference cycles (16.4 us), and keeps the bit if the window saw none. Windows start only after a plate has crossed. It measures the trim at the codes either side (codes 0 and 1 at code 0, codes 14 and 15 at code 15), and a filter counter moves one step toward the side that tolerates the longer path. When the counter reaches 2, the code moves one unit, with ``slew`` asserted a cycle before the code moves and held for 1,250 cycles (5 us) after it. Calibration ends when the counter turns back toward the code it came from, after two ties in a row, or when the counter reaches 2 pointing past code 0 or code 15, which keeps that end code.
 
 To calibrate:
 
@@ -522,7 +522,7 @@ To calibrate:
 3. Wait for STATUS bit 3 (done) or bit 4 (failed). The code is in CODES [9:6] and the trim in CODES [15:10].
 4. Clear MODE bit 1 before you run calibration again. This clears both status bits.
 
-Calibration fails, and holds the code, when the longest trim never errs, the shortest trim always errs, or the counter reaches its limit pointing past code 0 or code 15. In the controller's logic bench, with a behavioural replica whose best code is 5, calibration ended at code 5 after 2.48 ms (RTL, plant at typical values).
+A code errs at the shortest path when its window at trim 0 sees an error. Such a code has no edge and loses the vote against any code that has one, so an end code that still errs in this sense is never kept. Calibration fails, and holds the code, when trim 63 never errs at a measured code (the longest path never errs), or when neither code of a round has an edge (the shortest path always errs, or an end code still errs beside a code that errs too). In the controller's logic bench (``make logic``, RTL, plant at typical values), calibration ended at code 5 after 2.55 ms with a behavioural replica whose best code is 5, and at code 0 and code 15, without ``cal_fail``, with best codes of -3, 0, 15 and 18.
 
 The replica's ``tap[3:0]`` is a static input, not driven by ``pll_ctrl``. Set it at integration so that, at code 0, the replica's error edge lies low in the trim range. The trim then has room to follow the edge as the code raises the sensitivity, and calibration servoes the trim and walks the code from there.
 

@@ -416,3 +416,13 @@ Replica: off trim loads in the shortest path at ss
 --------------------------------------------------
 
 The shortest path at ss (entry above on fan-out-one fixed stages) missed by 8.9 ps, and about 53 ps of its 163.3 ps was the off lvt nmos and pmos gate loads of the trim. The calibration needs a span of only the tap step plus about 15 ps at ff, where the old loads gave 49.5 ps. The trim unit is now a three-fin slvt pmos gate, which cut the off loads to about 38 ps at ss and the span at ff to 43.8 ps. At ss the shortest path with clock-to-q and setup is now 148.4 + 31.6 + 14.0 = 194.0 ps at nominal supply (at most 198) and 161.1 + 34.0 + 15.5 = 210.7 ps at 0.95 of it (at most 216). At ff the longest is 358.8 + 17.4 + 8.7 = 384.9 ps at nominal supply and 368.9 ps at 1.05 of it (at least 350). The tap driver and the flop were left as they were. Shown by hand runs of the replica bench at ss and ff (schematic).
+
+sens_cal: cal_fail on a vote past an end code
+---------------------------------------------
+
+sens_cal raised ``cal_fail`` whenever its filter counter reached its limit pointing past code 0 or code 15, so a replica whose best code is an end code failed calibration although that code passes. No bench had such a replica, because the spine bench's best codes lay between 4 and 10. A vote past an end code now keeps that code as done. The old sens_cal failed the four new logic bench cases whose best code is below 0, at 0, at 15 and above 15 (``make logic`` on a copy with the old ``rtl/sens_cal.sv``, 4 of 40 cases failed).
+
+sens_cal: a worse neighbour erring at trim 0 failed calibration
+---------------------------------------------------------------
+
+With the end code kept, the calibration model still ended in ``cal_fail`` at 3.0 GHz for a replica whose path slows by 0.1 %/% of supply, below the ring's sensitivity at code 0, so that its best code is 0. The model takes the largest tap at which trim 0 passes at code 0, so the edge at code 0 lies near trim 0, and code 1, which tolerates less, erred even at trim 0. sens_cal took any code that erred at trim 0 as the always-errs case and failed. A code that errs at trim 0 now has no edge and loses the round's vote, and ``cal_fail`` rises when neither code of a round has an edge. The model then settles on code 0 at 3.0, 4.0 and 4.5 GHz with those figures, and on code 15 with a path of 3.0 %/%. Shown by a hand run of ``nowdroop.calibration.calibrate`` on the unit tests' linear figures (path sensitivity 0.1 %/%), model with sens_cal in Verilator.

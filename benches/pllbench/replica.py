@@ -387,7 +387,7 @@ def measure_setup(ctx, scale, spine=False):
     return 1e12 * max(passes for _, passes, _, _ in brackets.values())
 
 
-def setup_clock(ctx, scales=(1.0,)):
+def setup_clock(ctx, scales=tuple(SUPPLIES.values())):
     """Setup with the flops clocked from the kit buffer, as the spine bench measures it, and from the spine"""
     figures = {}
     for scale in scales:
