@@ -426,3 +426,8 @@ sens_cal: a worse neighbour erring at trim 0 failed calibration
 ---------------------------------------------------------------
 
 With the end code kept, the calibration model still ended in ``cal_fail`` at 3.0 GHz for a replica whose path slows by 0.1 %/% of supply, below the ring's sensitivity at code 0, so that its best code is 0. The model takes the largest tap at which trim 0 passes at code 0, so the edge at code 0 lies near trim 0, and code 1, which tolerates less, erred even at trim 0. sens_cal took any code that erred at trim 0 as the always-errs case and failed. A code that errs at trim 0 now has no edge and loses the round's vote, and ``cal_fail`` rises when neither code of a round has an edge. The model then settles on code 0 at 3.0, 4.0 and 4.5 GHz with those figures, and on code 15 with a path of 3.0 %/%. Shown by a hand run of ``nowdroop.calibration.calibrate`` on the unit tests' linear figures (path sensitivity 0.1 %/%), model with sens_cal in Verilator.
+
+Replica bench: setup on a kit buffer's clock
+--------------------------------------------
+
+The setup search clocked its 32 flop copies from a kit BUFx4, while the replica's flops take their clock from the spine's last stage, which also drives 250 fF of core clock wiring. Clocked from the spine, the setup time is 1.09 to 1.69 ps shorter at tt and 1.06 to 1.65 ps shorter at ss over 0.95, 1.00 and 1.05 of the supply, beyond the 1 ps that would have let the buffer stand. It also changes less with the supply, which lowers the calibration model's fmax gain at 4.0 GHz from 4.40 to 4.20% at tt and from 5.37 to 5.15% at ss, and moves the best code at tt and 4.0 GHz from 6 to 5. The setup decks now clock the flops from the spine, starting their leads 85 ps earlier and refining twice, for about 100 s of ngspice CPU a corner against 50 s. An added 17 fF on the spine's output, an estimate of what the 29 clock pins beyond the replica's three present in those decks, moved the setup time by 0.06 ps at tt. Shown by ``python3 benches/pllbench/replica.py setup_clock tt`` and ``ss`` on e54aeef (schematic), by the spine bench at tt and ss on afd32dc, and by the calibration model on those runs' figures with the buffer's setup times.
