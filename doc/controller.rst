@@ -361,7 +361,7 @@ Run it by hand with ``make logic`` (run folder ``build/logic``), or through sign
 
 The planted fault ``tests/faults/unlock_off_by_one.patch`` makes the loss-of-lock comparison need a difference of 3, and ``unlock_at_difference_2`` catches it.
 
-.. list-table:: Results (``make logic`` on ddbe27a, RTL simulation and Yosys synthesis, plant at typical values)
+.. list-table:: Results (``make logic`` on a393f3c, RTL simulation and Yosys synthesis, plant at typical values)
    :header-rows: 1
 
    * - item
