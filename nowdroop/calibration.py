@@ -253,8 +253,8 @@ def forms(table, case):
 def case_table(replica, hz, case, tables, name=None, noise=NOISE_SHARE):
     """Tap and window table that form a cal_fail case, or (None, None).
 
-    Within taps 0 to 15 the tap nearest the middle of the range that forms the case is taken: the
-    shortest that always errs, the longest that never errs. Where none does, the path is lengthened
+    Within taps 0 to 15 the tap that forms the case nearest the edge of error is taken: the shortest
+    that always errs, the longest that never errs. Where none does, the path is lengthened
     past tap 15 (always errs) or shortened below tap 0 (never errs) one tap at a time, up to
     EXTRA_TAPS, with its delay from the model's quadratic through the taps measured. A shortened
     path that reaches zero delay at any trim or supply ends the search.
@@ -282,10 +282,12 @@ def case_table(replica, hz, case, tables, name=None, noise=NOISE_SHARE):
 
 def describe(tap):
     """Where a tap lies, in words for the log"""
+    beyond = -tap if tap < 0 else tap - TAP_COUNT + 1
+    taps = f"{beyond} tap" + ("" if beyond == 1 else "s")
     if tap < 0:
-        return f"the path shortened to {-tap} taps below tap 0 ({12 + 2 * tap} stages)"
+        return f"the path shortened {taps} below tap 0 ({12 + 2 * tap} stages)"
     if tap >= TAP_COUNT:
-        return f"the path lengthened to {tap - TAP_COUNT + 1} taps past tap {TAP_COUNT - 1} ({12 + 2 * tap} stages)"
+        return f"the path lengthened {taps} past tap {TAP_COUNT - 1} ({12 + 2 * tap} stages)"
     return f"tap {tap}"
 
 

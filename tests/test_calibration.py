@@ -172,8 +172,10 @@ def test_case_table_stops_where_none_forms():
 
 def test_describe_names_the_stages():
     assert calibration.describe(7) == "tap 7"
-    assert "2 taps below tap 0 (8 stages)" in calibration.describe(-2)
-    assert "1 taps past tap 15 (44 stages)" in calibration.describe(16)
+    assert calibration.describe(-2) == "the path shortened 2 taps below tap 0 (8 stages)"
+    assert calibration.describe(-1) == "the path shortened 1 tap below tap 0 (10 stages)"
+    assert calibration.describe(16) == "the path lengthened 1 tap past tap 15 (44 stages)"
+    assert calibration.describe(18) == "the path lengthened 3 taps past tap 15 (48 stages)"
 
 
 def test_missing_and_garbled_figures_raise():
@@ -296,7 +298,7 @@ def test_calibrate_forms_a_case_with_a_shortened_path(harness, tmp_path, capsys)
     log = capsys.readouterr().out
     assert result["cal_fail_shortened"] == 1 and result["cal_fail_lengthened"] == 0
     assert result["cal_fail_missed"] == 0 and result["cal_fail_unformed"] == 0
-    assert "4p5: replica never errs at the path shortened to 1 taps below tap 0 (10 stages): fail 1" in log
+    assert "4p5: replica never errs at the path shortened 1 tap below tap 0 (10 stages): fail 1" in log
 
 
 def test_calibrate_counts_a_failed_normal_case_and_unformed_cases(harness, tmp_path, capsys):
