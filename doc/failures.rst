@@ -430,4 +430,4 @@ With the end code kept, the calibration model still ended in ``cal_fail`` at 3.0
 Replica bench: setup on a kit buffer's clock
 --------------------------------------------
 
-The setup search clocked its 32 flop copies from a kit BUFx4, while the replica's flops take their clock from the spine's last stage, which also drives 250 fF of core clock wiring. Clocked from the spine, the setup time is 1.09 to 1.69 ps shorter at tt and 1.06 to 1.65 ps shorter at ss over 0.95, 1.00 and 1.05 of the supply, beyond the 1 ps that would have let the buffer stand. It also changes less with the supply, which lowers the calibration model's fmax gain at 4.0 GHz from 4.40 to 4.20% at tt and from 5.37 to 5.15% at ss, and moves the best code at tt and 4.0 GHz from 6 to 5. The setup decks now clock the flops from the spine, starting their leads 85 ps earlier and refining twice, for about 100 s of ngspice CPU a corner against 50 s. An added 17 fF on the spine's output, an estimate of what the 29 clock pins beyond the replica's three present in those decks, moved the setup time by 0.06 ps at tt. Shown by ``python3 benches/pllbench/replica.py setup_clock tt`` and ``ss`` on e54aeef (schematic), by the spine bench at tt and ss on afd32dc, and by the calibration model on those runs' figures with the buffer's setup times.
+The setup search clocked its 32 flop copies from a kit BUFx4, while the replica's flops take their clock from the spine's last stage, which also drives 250 fF of core clock wiring. Clocked from the spine, the setup time is 1.09 to 1.69 ps shorter at tt, 1.06 to 1.65 ps at ss and 0.89 to 1.46 ps at ff over 0.95, 1.00 and 1.05 of the supply, beyond the 1 ps that would have let the buffer stand. It also changes less with the supply. The calibration model's fmax gain at 4.0 GHz falls from 4.40 to 4.20% at tt and from 5.37 to 5.15% at ss, and the best code at tt and 4.0 GHz moves from 6 to 5. At ff calibration at 4.0 GHz now ends on the best code, 5, in place of 6, and the gain rises from 3.38 to 3.52%. The setup decks now clock the flops from the spine, starting their leads 85 ps earlier and refining twice, for about 100 s of ngspice CPU a corner against 50 s. An added 17 fF on the spine's output, an estimate of what the 29 clock pins beyond the replica's three present in those decks, moved the setup time by 0.06 ps at tt. Shown by ``python3 benches/pllbench/replica.py setup_clock CORNER`` (tt and ss on e54aeef, ff on b893307, schematic), by the spine bench at tt and ss on afd32dc and at ff on b893307, and by the calibration model on those runs' figures with the buffer's setup times, which gives back the CI run's codes and gains.
