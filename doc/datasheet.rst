@@ -597,7 +597,7 @@ The spine bench was run again by hand at every corner (``signoff sim signoff/pll
 
 At ss and ss_wire2x even tap 0 with trim 63 errs at 4.0 and 4.5 GHz, so the never-errs case is formed there on a path of 10 and 8 stages (one and two taps below tap 0). ``cal_fail`` rose in all six cases at every corner. These differ from the CI run because the setup time of flops clocked from the spine changes less with the supply. The gains at tt, ss and ss_wire2x are about 0.2% lower, and the best code at tt and 4.0 GHz moved from 6 to 5 (4.21% at code 5 against 4.20% at code 6). At ff and 4.0 GHz calibration now ends on the best code, 5, in place of 6, so the gain there rose from 3.38 to 3.52%. The calibration model on the figures of the tt, ss and ff runs, with the setup times of the kit buffer's clock put back, gives the CI run's codes and gains at those corners (4.40%, 5.37% and 3.38%).
 
-The spine's delay is 63.6, 86.4 and 52.4 ps at tt, ss and ff, changing by 0.8 to 1.1% per 1% of supply. The replica's path runs from 113.4 ps (tap 0, trim 0) to 425.9 ps (tap 15, trim 63) at tt, its trim steps by at most 0.95 ps (ss) and spans 2.35 to 2.88 tap steps, and its flops take 22.5 ps from clock to q at tt (same run, schematic). Clock-to-q is timed on the replica's own flops behind the spine. The setup search clocks its flop copies from the spine's output too, as the replica's flops are clocked, and gives 9.70 ps at tt, 12.89 ps at ss and 7.60 ps at ff (hand runs above). Clocked from the kit's BUFx4, as the search was before, the setup time was 0.89 to 1.69 ps longer at 0.95, 1.00 and 1.05 of the supply at tt, ss and ff (``python3 benches/pllbench/replica.py setup_clock CORNER`` on e54aeef for tt and ss and on b893307 for ff, schematic). The sticky error was checked once by hand at tt, ss and ff (``make replica-error`` on the cells of 39ed06c, schematic): at tap 15 it stays low through 600 ps cycles, is set by 300 ps cycles that the path misses, holds through later 600 ps cycles, and is reset by ``clear``.
+The spine's delay is 63.6, 86.4 and 52.4 ps at tt, ss and ff, changing by 0.8 to 1.1% per 1% of supply. The replica's path runs from 113.4 ps (tap 0, trim 0) to 425.9 ps (tap 15, trim 63) at tt, its trim steps by at most 0.95 ps (ss) and spans 2.35 to 2.88 tap steps, and its flops take 22.5 ps from clock to q at tt (CI run on 39ed06c, schematic, the same in the hand run at tt). Clock-to-q is timed on the replica's own flops behind the spine. The setup search clocks its flop copies from the spine's output too, as the replica's flops are clocked, and gives 9.70 ps at tt, 12.89 ps at ss and 7.60 ps at ff (hand runs above). Clocked from the kit's BUFx4, as the search was before, the setup time was 0.89 to 1.69 ps longer at 0.95, 1.00 and 1.05 of the supply at tt, ss and ff (``python3 benches/pllbench/replica.py setup_clock CORNER`` on e54aeef for tt and ss and on b893307 for ff, schematic). The sticky error was checked once by hand at tt, ss and ff (``make replica-error`` on the cells of 39ed06c, schematic): at tap 15 it stays low through 600 ps cycles, is set by 300 ps cycles that the path misses, holds through later 600 ps cycles, and is reset by ``clear``.
 
 Tuning
 ------
