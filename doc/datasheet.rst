@@ -513,7 +513,7 @@ A new N or a change of the band override restarts the sequence from Precharge wi
 Calibration
 -----------
 
-Calibration finds the modulator code at which the replica of the core's critical path tolerates the longest path under supply noise. At each code it servoes the replica trim to the edge of first error. For each trim bit from the top it clears the sticky error, counts errors over a window of 4096 reference cycles (16.4 us), and keeps the bit if the window saw none. Windows start only after a plate has crossed. It measures the trim at the codes either side, and a filter counter moves one step toward the side that tolerates the longer path. When the counter reaches 2, the code moves one unit, with ``slew`` asserted a cycle before the code moves and held for 1,250 cycles (5 us) after it. Calibration ends when the counter turns back toward the code it came from, or after two ties in a row.
+Calibration finds the modulator code at which the replica of the core's critical path tolerates the longest path under supply noise. At each code it servoes the replica trim to the edge of first error. For each trim bit from the top it clears the sticky error, counts errors over a window of 4096 reference cycles (16.4 us), and keeps the bit if the window saw none. Windows start only after a plate has crossed. It measures the trim at the codes either side (codes 0 and 1 at code 0, codes 14 and 15 at code 15), and a filter counter moves one step toward the side that tolerates the longer path. When the counter reaches 2, the code moves one unit, with ``slew`` asserted a cycle before the code moves and held for 1,250 cycles (5 us) after it. Calibration ends when the counter turns back toward the code it came from, after two ties in a row, or when the counter reaches 2 pointing past code 0 or code 15, which keeps that end code.
 
 To calibrate:
 
@@ -522,7 +522,7 @@ To calibrate:
 3. Wait for STATUS bit 3 (done) or bit 4 (failed). The code is in CODES [9:6] and the trim in CODES [15:10].
 4. Clear MODE bit 1 before you run calibration again. This clears both status bits.
 
-Calibration fails, and holds the code, when the longest trim never errs, the shortest trim always errs, or the counter reaches its limit pointing past code 0 or code 15. In the controller's logic bench, with a behavioural replica whose best code is 5, calibration ended at code 5 after 2.48 ms (RTL, plant at typical values).
+A code errs at the shortest path when its window at trim 0 sees an error. Such a code has no edge and loses the vote against any code that has one, so an end code that still errs in this sense is never kept. Calibration fails, and holds the code, when trim 63 never errs at a measured code (the longest path never errs), or when neither code of a round has an edge (the shortest path always errs, or an end code still errs beside a code that errs too). In the controller's logic bench (``make logic``, RTL, plant at typical values), calibration ended at code 5 after 2.55 ms with a behavioural replica whose best code is 5, and at code 0 and code 15, without ``cal_fail``, with best codes of -3, 0, 15 and 18.
 
 The replica's ``tap[3:0]`` is a static input, not driven by ``pll_ctrl``. Set it at integration so that, at code 0, the replica's error edge lies low in the trim range. The trim then has room to follow the edge as the code raises the sensitivity, and calibration servoes the trim and walks the code from there.
 
@@ -557,9 +557,47 @@ In the clean-clone CI run on 39ed06c (bench spine, the calibration model with se
      - 1
      - 5.38%
 
-The gain is the replica's fmax at the calibrated code over its fmax at code 0 with 5% of supply noise at 150 MHz (model). It stays below the specification's stretch of 10%, because the NAND2 path slows by only 1.0 to 1.35% per 1% of supply, which bounds what following the supply can win at about 5% of noise times that. The taps above are the model's choice, the largest at which trim 0 passes at code 0. At each frequency the model also ran sens_cal on a tap at which trim 0 always errs, and on one at which trim 63 never errs, and cal_fail rose in every case that a tap could form. At ss and ss_wire2x no tap forms the second case at 4.0 and 4.5 GHz, because even tap 0 with trim 63 errs there.
+The gain is the replica's fmax at the calibrated code over its fmax at code 0 with 5% of supply noise at 150 MHz (model). It stays below the specification's stretch of 10%, because the NAND2 path slows by only 1.0 to 1.35% per 1% of supply, which bounds what following the supply can win at about 5% of noise times that. The taps above are the model's choice, the largest at which trim 0 passes at code 0. At each frequency the model also runs sens_cal on a tap at which trim 0 always errs, and on one at which trim 63 never errs, and ``cal_fail`` must rise in both. Where no tap forms a case, the model forms it on the replica's path shortened below tap 0 or lengthened past tap 15, two stages a tap and at most six taps, with its delay extrapolated from the taps measured. A case that even this cannot form counts as missed in the cal_fail row.
 
-The spine's delay is 63.6, 86.4 and 52.4 ps at tt, ss and ff, changing by 0.8 to 1.1% per 1% of supply. The replica's path runs from 113.4 ps (tap 0, trim 0) to 425.9 ps (tap 15, trim 63) at tt, its trim steps by at most 0.95 ps (ss) and spans 2.35 to 2.88 tap steps, and its flops take 22.5 ps from clock to q and 10.9 ps of setup at tt (same run, schematic). The sticky error was checked once by hand at tt, ss and ff (``make replica-error`` on the cells of 39ed06c, schematic): at tap 15 it stays low through 600 ps cycles, is set by 300 ps cycles that the path misses, holds through later 600 ps cycles, and is reset by ``clear``.
+The spine bench was run again by hand at every corner (``signoff sim signoff/pll.toml spine --corner CORNER``: tt and ss on afd32dc, ss_wire2x on 4c72215, ff on b893307, the same bench and RTL), with the end rule above and the setup decks clocked from the spine:
+
+.. list-table:: Calibration on the replica, hand runs of the spine bench
+   :header-rows: 1
+
+   * - corner
+     - tap at 3.0, 4.0, 4.5 GHz
+     - best / calibrated code at 3.0, 4.0, 4.5 GHz
+     - code error
+     - fmax gain at 4.0 GHz
+     - cal_fail cases missed, formed past the taps
+   * - tt
+     - 9, 5, 3
+     - 4/4, 5/6, 6/6
+     - 1
+     - 4.20%
+     - 0, 0
+   * - ss
+     - 5, 1, 0
+     - 7/7, 8/9, 9/10
+     - 1
+     - 5.15%
+     - 0, 2
+   * - ff
+     - 13, 8, 6
+     - 4/4, 5/5, 6/6
+     - 0
+     - 3.52%
+     - 0, 0
+   * - ss_wire2x
+     - 5, 1, 0
+     - 7/7, 8/9, 9/10
+     - 1
+     - 5.16%
+     - 0, 2
+
+At ss and ss_wire2x even tap 0 with trim 63 errs at 4.0 and 4.5 GHz, so the never-errs case is formed there on a path of 10 and 8 stages (one and two taps below tap 0). ``cal_fail`` rose in all six cases at every corner. These differ from the CI run because the setup time of flops clocked from the spine changes less with the supply. The gains at tt, ss and ss_wire2x are about 0.2% lower, and the best code at tt and 4.0 GHz moved from 6 to 5 (4.21% at code 5 against 4.20% at code 6). At ff and 4.0 GHz calibration now ends on the best code, 5, in place of 6, so the gain there rose from 3.38 to 3.52%. The calibration model on the figures of the tt, ss and ff runs, with the setup times of the kit buffer's clock put back, gives the CI run's codes and gains at those corners (4.40%, 5.37% and 3.38%).
+
+The spine's delay is 63.6, 86.4 and 52.4 ps at tt, ss and ff, changing by 0.8 to 1.1% per 1% of supply. The replica's path runs from 113.4 ps (tap 0, trim 0) to 425.9 ps (tap 15, trim 63) at tt, its trim steps by at most 0.95 ps (ss) and spans 2.35 to 2.88 tap steps, and its flops take 22.5 ps from clock to q at tt (CI run on 39ed06c, schematic, the same in the hand run at tt). Clock-to-q is timed on the replica's own flops behind the spine. The setup search clocks its flop copies from the spine's output too, as the replica's flops are clocked, and gives 9.70 ps at tt, 12.89 ps at ss and 7.60 ps at ff (hand runs above). Clocked from the kit's BUFx4, as the search was before, the setup time was 0.89 to 1.69 ps longer at 0.95, 1.00 and 1.05 of the supply at tt, ss and ff (``python3 benches/pllbench/replica.py setup_clock CORNER`` on e54aeef for tt and ss and on b893307 for ff, schematic). The sticky error was checked once by hand at tt, ss and ff (``make replica-error`` on the cells of 39ed06c, schematic): at tap 15 it stays low through 600 ps cycles, is set by 300 ps cycles that the path misses, holds through later 600 ps cycles, and is reset by ``clear``.
 
 Tuning
 ------
