@@ -35,6 +35,11 @@ def step(title, function, ctx, *args, prefix="", **kwargs):
     return figures
 
 
+def cpu_summary(ctx, bench):
+    for line in ctx.cpu_lines(bench):
+        print(line, flush=True)
+
+
 def lock_points(figures):
     return {key: (int(figures[f"band_{key}"]), figures[f"vctrl_lock_{key}"]) for key in TARGETS}
 
@@ -59,6 +64,7 @@ def blocks(ctx):
         figures |= found
         found = step("phase-domain model, holdover", model_rows.holdover, ctx, figures)
         report(found)
+        cpu_summary(ctx, "blocks")
         return figures | found
 
     # pump first, because its window bounds the ring's tuning
@@ -116,6 +122,7 @@ def blocks(ctx):
 
     figures["bench_cpu_s"] = ctx.cpu_since(0)
     report({"bench_cpu_s": figures["bench_cpu_s"]})
+    cpu_summary(ctx, "blocks")
     return figures
 
 
@@ -170,6 +177,7 @@ def closed_loop(ctx):
     report(found)
     total = {"bench_cpu_s": ctx.cpu_since(0)}
     report(total)
+    cpu_summary(ctx, "loop")
     return figures | found | total
 
 
@@ -180,6 +188,7 @@ def glitches(ctx):
     figures = step("clock switch, band and modulator steps", glitch.measure_all, ctx)
     figures["bench_cpu_s"] = ctx.cpu_since(0)
     report(figures)
+    cpu_summary(ctx, "glitch")
     return figures
 
 
@@ -194,6 +203,7 @@ def spine_bench(ctx):
     report(found)
     total = {"bench_cpu_s": ctx.cpu_since(0)}
     report(total)
+    cpu_summary(ctx, "spine")
     return figures | found | total
 
 
@@ -205,6 +215,7 @@ def guard(ctx):
         print(f"# guard budget missed: {name}", flush=True)
     for fault in faults:
         print(f"# {fault}", flush=True)
+    cpu_summary(ctx, "guard")
     if missed or faults:
         raise SimulationError(f"{len(missed)} budgets missed and {len(faults)} faults in the guard sequence")
     return figures

@@ -103,6 +103,10 @@ class Context:
         """CPU seconds of the runs recorded after mark whose deck names start with prefix"""
         return sum(cpu for name, cpu in self.cpu[mark:] if name.startswith(prefix))
 
+    def cpu_lines(self, bench):
+        """Comment lines for a bench's log: its whole ngspice CPU and run count, then each deck family's"""
+        return cpu_lines(bench, self.corner, self.cpu)
+
     def _merged_loads(self, body):
         """The merged or split modulator, generated from this run's cell netlist, where the deck calls it"""
         from . import tied
@@ -144,6 +148,31 @@ class Context:
         columns = {"time": data[:, 0]}
         columns.update({name: data[:, 2 * index + 1] for index, name in enumerate(names)})
         return columns
+
+
+# a deck's family is its first word and a second word that is not a number or a label
+FAMILY = re.compile(r"[A-Za-z]+(?:_[A-Za-z]{2,}(?![A-Za-z]))?")
+
+
+def deck_family(name):
+    """ring_tune3 and ring_tune4 are ring_tune, sensitivity_3p0_code0 is sensitivity"""
+    found = FAMILY.match(name)
+    if not found:
+        raise SimulationError(f"deck name '{name}' does not start with a word")
+    return found.group(0)
+
+
+def cpu_lines(bench, corner, runs):
+    """The whole ngspice CPU of a bench's runs, then each deck family's, largest first"""
+    families = {}
+    for name, cpu in runs:
+        count, total = families.get(deck_family(name), (0, 0.0))
+        families[deck_family(name)] = (count + 1, total + cpu)
+    total = sum(cpu for _, cpu in runs)
+    lines = [f"# bench {bench} at {corner}: {total:.0f} s of ngspice CPU in {len(runs)} runs"]
+    for family, (count, cpu) in sorted(families.items(), key=lambda item: (-item[1][1], item[0])):
+        lines.append(f"# bench {bench} at {corner}: {family} {cpu:.0f} s in {count} runs")
+    return lines
 
 
 def slew_cycles(package=None):
