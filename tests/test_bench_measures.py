@@ -306,6 +306,51 @@ FALLING_GAIN = RingModel([4.6 - 0.2 * band for band in range(8)], [0.15 - 0.1 * 
 
 
 
+class RecordingRing(RingModel):
+    """RingModel that keeps the stage, steps and stop of every run"""
+
+    def __init__(self, model):
+        super().__init__(model.gains, model.sensitivities)
+        self.calls = []
+
+    def run(self, ctx, groups, stage, steps=None, stop=None):
+        self.calls.append((stage, steps, stop))
+        return super().run(ctx, groups, stage, steps, stop)
+
+
+@pytest.mark.parametrize("temp, tuning", [(25.0, ("2p", "1p")), (0.0, ("1p",))])
+def test_ring_bench_runs_stop_short_and_keep_1ps_for_the_lock_points(ctx, monkeypatch, temp, tuning):
+    model = RecordingRing(RISING_GAIN)
+    monkeypatch.setattr(ctx, "temp", temp)
+    monkeypatch.setattr(ring, "_run", model.run)
+    ring.measure_ring(ctx)
+    print(model.calls)
+    assert model.calls == [("tune", tuning, ring.SHORT_STOP), ("fmax", None, ring.SHORT_STOP),
+                           ("lock", None, ring.SHORT_STOP)]
+
+
+@pytest.mark.parametrize("temp, tuning", [(25.0, ("2p", "1p")), (0.0, ("1p",))])
+def test_ring_lock_fit_takes_the_band_centres_at_the_tuning_step_and_the_gain_pairs_at_1ps(ctx, monkeypatch, temp,
+                                                                                          tuning):
+    model = RecordingRing(FALLING_GAIN)
+    monkeypatch.setattr(ctx, "temp", temp)
+    monkeypatch.setattr(ring, "_run", model.run)
+    ring.lock_fit(ctx, 4.0)
+    assert model.calls == [("point", tuning, ring.SHORT_STOP), ("guess", None, ring.SHORT_STOP),
+                           ("refine", None, ring.SHORT_STOP)]
+    model.calls.clear()
+    ring.lock_fits(ctx, [3.0, 4.5], stages=("guess",), stop=3e-9)
+    assert [stop for _, _, stop in model.calls] == [3e-9] * 3
+
+
+def test_ring_point_with_one_edge_after_the_first_raises(ctx):
+    time = np.linspace(0, 2.5e-9, 2501)
+    vco = np.where((time % 1.2e-9) < 0.6e-9, 0.0, VDD)
+    write_wrdata(ctx.dir / "slow.dat", time, [vco, np.full_like(time, -1e-4), np.full_like(time, -1e-4)])
+    with pytest.raises(SimulationError, match="too slow"):
+        ring._point(ctx, "slow.dat", VDD)
+
+
 @pytest.mark.parametrize("temp, expected", [(25.0, ["2p", "1p"]), (105.0, ["2p", "1p"]), (0.0, ["1p"])])
 def test_ring_tuning_repeats_a_stalled_deck_at_1ps_and_stays_at_1ps_when_cold(ctx, monkeypatch, temp, expected):
     steps = []
