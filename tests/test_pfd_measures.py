@@ -1,5 +1,7 @@
 """PFD and reference guard measurements"""
 
+import re
+
 import numpy as np
 import pytest
 
@@ -273,3 +275,43 @@ def test_pfd_with_a_failed_measure_raises(ctx):
     del gain["dnw3"]
     with pytest.raises(SimulationError):
         pfd_run(ctx, gain)
+
+
+def pace_gate_windows(text):
+    """(start, stop) of each window in which the deck's pace gate is high"""
+    gate = next(line for line in text.splitlines() if line.startswith("vpace_gate"))
+    values = re.search(r"pwl\(([^)]*)\)", gate).group(1).split()
+    points = [(float(time.rstrip("p")) * (1e-12 if time.endswith("p") else 1), float(level))
+              for time, level in zip(values[::2], values[1::2])]
+    windows, start = [], None
+    for time, level in points:
+        if level == 1 and start is None:
+            start = time
+        elif level == 0 and start is not None:
+            windows.append((start, time))
+            start = None
+    return windows
+
+
+def test_gain_deck_paces_every_clock_edge_and_its_start(ctx):
+    decks = []
+
+    def simulate(name, body, timeout=3600):
+        decks.append(body)
+        raise SimulationError("stop after the deck")
+
+    ctx.simulate = simulate
+    with pytest.raises(SimulationError):
+        pfd._run_gain(ctx)
+    text = decks[0]
+    windows = pace_gate_windows(text)
+    print(windows)
+    assert re.search(r"(?m)^tran 0.5p \S+ 0 20p$", text)
+    assert windows[0][0] == 0.0 and windows[0][1] >= 1e-9 + 250e-12
+    offsets = [0] + pfd.OFFSETS_PS
+    for index, offset in enumerate(offsets):
+        for edge in (1e-9 + index * pfd.PERIOD, 1e-9 + index * pfd.PERIOD + offset * 1e-12):
+            for moment in (edge, edge + pfd.PERIOD / 2):
+                assert any(start <= moment - 40e-12 and moment + 250e-12 <= stop for start, stop in windows), moment
+    print("the step may grow between edges: windows cover less than a third of the run")
+    assert sum(stop - start for start, stop in windows) < 0.35 * (len(offsets) + 1) * pfd.PERIOD

@@ -1,6 +1,7 @@
 """Reference spur in steady lock, on synthetic traces"""
 
 import math
+import re
 
 import numpy as np
 import pytest
@@ -139,3 +140,19 @@ def test_deck_holds_the_control_node_with_nothing_ideal():
     ref, fb = ([line for line in text.splitlines() if line.startswith(f"v{name}_in")][0] for name in ("ref", "fb"))
     assert "1492.000p" in ref and "1508.000p" in ref
     assert "1493.500p" in fb and "1509.500p" in fb
+
+
+def test_deck_paces_every_clock_edge_and_the_start():
+    from test_pfd_measures import pace_gate_windows
+
+    offset = 0.8e-12
+    text = spur.deck(4, 0.352, offset, "")
+    windows = pace_gate_windows(text)
+    print(windows)
+    assert re.search(r"(?m)^tran 0.5p \S+ 0 20p uic$", text)
+    assert windows[0][0] == 0.0 and windows[0][1] >= spur.FIRST_EDGE + 250e-12
+    for edge in EDGES:
+        for moment in (edge, edge + offset, edge + PERIOD / 2, edge + offset + PERIOD / 2):
+            assert any(start <= moment - 40e-12 and moment + 250e-12 <= stop for start, stop in windows), moment
+    print("the step may grow between edges: windows cover less than a third of each cycle after the first edge")
+    assert sum(stop - start for start, stop in windows[1:]) < 0.35 * (spur.CYCLES - 1) * PERIOD

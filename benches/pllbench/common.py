@@ -332,6 +332,53 @@ class LineOutput:
             self.stream.flush()
 
 
+# A step of more than a few picoseconds that lands on a switching gate can stall ngspice on these
+# models, so decks whose gates switch only near known edges hold the step fine in a window around
+# each edge and let it grow between. A sine on an isolated capacitor sets the step there through
+# its own truncation error: a 12 ps sine gives about 1.6 ps steps and an 8 ps sine about 1.1 ps.
+PACE_RAMP = 10e-12
+
+
+def pace_windows(edges, lead, length, spans=()):
+    """Windows from lead before each edge to length after it, with any further (start, stop) spans,
+    overlapping ones merged, in time order"""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not len(edges) or not np.all(np.isfinite(edges)):
+        raise SimulationError("pacing needs at least one finite edge time")
+    if not (lead >= 0 and length > 0):
+        raise SimulationError(f"a pace window of {lead:g} s lead and {length:g} s length is empty")
+    if any(not (np.isfinite(start) and np.isfinite(stop) and stop > start) for start, stop in spans):
+        raise SimulationError("a pace span does not end after it starts")
+    windows = []
+    for start, stop in sorted([(max(0.0, edge - lead), edge + length) for edge in edges] + list(spans)):
+        if windows and start <= windows[-1][1] + 2 * PACE_RAMP:
+            windows[-1][1] = max(windows[-1][1], stop)
+        else:
+            windows.append([max(0.0, start), stop])
+    return [tuple(window) for window in windows]
+
+
+def pacing(windows, period):
+    """Deck lines of a sine burst of the given period inside each window, on a node of its own.
+
+    The node is connected to nothing else, so it changes no figure of the deck."""
+    if not windows or period <= 0:
+        raise SimulationError("pacing needs at least one window and a positive period")
+    if any(stop - start <= PACE_RAMP for start, stop in windows):
+        raise SimulationError(f"a pace window is no longer than its {PACE_RAMP * 1e12:g} ps ramp")
+    points = ["0 1" if windows[0][0] <= 0 else "0 0"]
+    for start, stop in windows:
+        if start > 0:
+            points.append(f"{start * 1e12:.3f}p 0 {(start + PACE_RAMP) * 1e12:.3f}p 1")
+        points.append(f"{stop * 1e12:.3f}p 1 {(stop + PACE_RAMP) * 1e12:.3f}p 0")
+    return [
+        "* time-step pacing (not part of the circuit): a sine burst around each edge",
+        f"vpace_gate pace_gate 0 pwl({' '.join(points)})",
+        f"bpace pace 0 v = v(pace_gate) * sin(6.2831853 * time / {period * 1e12:.3f}p)",
+        "cpace pace 0 1p",
+    ]
+
+
 # The OpenROAD flow buffers every output port of the synthesised controller with the platform's
 # smallest buffer, BUFx2 (the xp cells are on the ASAP7 dont-use list), so a bench drives each
 # switching control input through one, from the bench supply.

@@ -7,9 +7,11 @@ from pathlib import Path
 
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-    from pllbench.common import Context, SimulationError
+    from pllbench import pfd
+    from pllbench.common import Context, SimulationError, pace_windows, pacing
 else:
-    from .common import Context, SimulationError
+    from . import pfd
+    from .common import Context, SimulationError, pace_windows, pacing
 
 import numpy as np
 
@@ -38,7 +40,7 @@ KICK_WIDTH = 1e-12
 SETTLE = 2e-9
 MAX_STEP = "1p"
 
-# reset pulse run
+# reset pulse run, paced as the PFD bench's gain deck
 PULSE_EDGE = 16e-12
 
 
@@ -438,7 +440,10 @@ def _pulse_deck(ctx):
     lines += [f"cload_{net} {net} 0 0.5f" for net in ("up", "upb", "dn", "dnb")]
     window = edges[1] - 1e-9
     half = ctx.vdd / 2
-    lines += ["xpfd ref fb up upb dn dnb vdd 0 pfd", ".control", f"tran 0.5p {stop * 1e9:.3f}n 0 1p"]
+    paced = pace_windows([edge + shift for edge in edges for shift in (0, REFERENCE_PERIOD / 2)], pfd.PACE_LEAD,
+                         pfd.PACE_LENGTH, spans=[(0, edges[0])])
+    lines += pacing(paced, pfd.PACE_PERIOD)
+    lines += ["xpfd ref fb up upb dn dnb vdd 0 pfd", ".control", f"tran 0.5p {stop * 1e9:.3f}n 0 {pfd.PACED_STEP}"]
     lines += [f"meas tran {net}_width trig v({net}) val={half} td={window:.4e} rise=1 "
               f"targ v({net}) val={half} td={window:.4e} fall=1" for net in ("up", "dn")]
     lines += ["print up_width dn_width", ".endc"]

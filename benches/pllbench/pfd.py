@@ -8,13 +8,21 @@ import numpy as np
 
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from pllbench.common import Context, SimulationError  # noqa: E402
+from pllbench.common import Context, SimulationError, pace_windows, pacing  # noqa: E402
 
 PERIOD = 4e-9
 EDGE = 16e-12
 CLOCK_LOAD = "3f"
 OFFSETS_PS = [-100, -20, -5, 0, 5, 20, 100]
 LINEAR_FROM_PS = 20
+
+# The gain deck's gates switch only near the clock edges and at the start, where the PFD's operating
+# point has up and dn high and resets, so its step is held near 1.1 ps up to the first edge and
+# from 50 ps before each edge of ref and fb to 300 ps after it, and grows to 20 ps between.
+PACE_PERIOD = 8e-12
+PACE_LEAD = 50e-12
+PACE_LENGTH = 300e-12
+PACED_STEP = "20p"
 
 
 def _clock(name, edges, stop):
@@ -47,8 +55,10 @@ def _run_gain(ctx):
     ref_edges = [start + index * PERIOD for index in range(len(offsets))]
     fb_edges = [edge + offset * 1e-12 for edge, offset in zip(ref_edges, offsets)]
     stop = ref_edges[-1] + PERIOD
-    body = _supply() + _clock("ref", ref_edges, stop) + _clock("fb", fb_edges, stop) + _pump_loads()
-    body += ["xpfd ref fb up upb dn dnb vdd vss pfd", ".control", f"tran 0.5p {stop * 1e9:.3f}n 0 1p"]
+    edges = [edge + shift for edge in ref_edges + fb_edges for shift in (0, PERIOD / 2)]
+    body = pacing(pace_windows(edges, PACE_LEAD, PACE_LENGTH, spans=[(0, start)]), PACE_PERIOD)
+    body += _supply() + _clock("ref", ref_edges, stop) + _clock("fb", fb_edges, stop) + _pump_loads()
+    body += ["xpfd ref fb up upb dn dnb vdd vss pfd", ".control", f"tran 0.5p {stop * 1e9:.3f}n 0 {PACED_STEP}"]
 
     # measure pulse widths at half supply, one window per cycle
     for index in range(1, len(offsets)):

@@ -27,14 +27,16 @@ RIPPLE_SHARE = 0.01
 # the lock point while the ripple still comes through a real impedance.
 SOURCE_OHM = 1.0
 DECAP = "20p"
-# 2 ns of settling from the preset and one and a half ripple cycles. Hand runs at tt, band 2 at
-# 0.352 V, 4.0 GHz, codes 0 and 15: 0.0150 and 2.8535 %/% against 0.0142 and 2.854 with 3 ns and
-# two cycles and 0.0135 and 2.850 with 7 ns and three, and at code 15 2.903 %/% at +17.2 degrees
-# from the first edge against 2.902 at +17.2, at about 32 s of ngspice CPU a run against 42 and
-# 100. Earlier, 7 ns and three cycles had matched 10 ns and four (2.9093 against 2.9109 %/%, band
-# 5 at 0.359 V) and 15 ns and six. A 4 ps maximum step stalled ("timestep too small").
-SETTLE = 2e-9
-CYCLES = 1.5
+# 1 ns of settling from the preset and one and a quarter ripple cycles, so that the periods' middles
+# span more than a ripple cycle down to 3 GHz. The 12 ns traces of the decks at tt (codes 0 and 15
+# at 3.0, 4.0 and 4.5 GHz, 2 ns and one and a half cycles), cut there, gave every S within
+# 0.001 %/% at code 0 and 0.5% at code 15, and its phase within 0.2 degrees. Earlier hand runs at tt,
+# band 2 at 0.352 V, 4.0 GHz: 2 ns and one and a half cycles gave 0.0150 and 2.8535 %/% at codes 0
+# and 15 against 0.0142 and 2.854 with 3 ns and two cycles and 0.0135 and 2.850 with 7 ns and
+# three, and 7 ns and three cycles had matched 10 ns and four (2.9093 against 2.9109 %/%, band 5 at
+# 0.359 V) and 15 ns and six. A 4 ps maximum step stalled ("timestep too small").
+SETTLE = 1e-9
+CYCLES = 1.25
 
 # ASAP7 on ngspice can stall on the ring at the coarser step, so a failed run is
 # repeated once at the finer one.

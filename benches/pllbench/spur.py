@@ -12,7 +12,7 @@ from nowdroop import cases, measure  # noqa: E402
 from nowdroop.controller import constants  # noqa: E402
 from nowdroop.plant import ICP_UNIT_A  # noqa: E402
 from pllbench import loop, pfd, tied  # noqa: E402
-from pllbench.common import Context, SimulationError  # noqa: E402
+from pllbench.common import Context, SimulationError, pace_windows, pacing  # noqa: E402
 
 PERIOD = 4e-9
 
@@ -38,6 +38,14 @@ SLOPE = 37.5e-6
 # The guard is armed in lock, but starts disarmed as on the chip (see the guard sequence).
 ARM_RISE = pfd.ARM_RISE
 
+# The gates switch only near the clock edges and at the start, so the step is held near 1.6 ps
+# from 50 ps before each edge of ref and fb to 300 ps after it, and through the start clamp and
+# the first edge, and grows to 20 ps between, as in the loop's settling run.
+PACE_PERIOD = 12e-12
+PACE_LEAD = 50e-12
+PACE_LENGTH = 300e-12
+PACED_STEP = "20p"
+
 BRANCH = re.compile(r"(?im)^\s*vcontrol#branch\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -54,7 +62,9 @@ def deck(icode, vctrl, offset, preset):
     fb_edges = [edge + offset for edge in ref_edges]
     stop = ref_edges[-1] + PERIOD / 2
     codes = " ".join(["code"] * 15)
-    lines = pfd._supply() + pfd._clock("ref", ref_edges, stop) + pfd._clock("fb", fb_edges, stop) + [
+    edges = [edge + shift for edge in ref_edges + fb_edges for shift in (0, PERIOD / 2)]
+    windows = pace_windows(edges, PACE_LEAD, PACE_LENGTH, spans=[(0, FIRST_EDGE)])
+    lines = pacing(windows, PACE_PERIOD) + pfd._supply() + pfd._clock("ref", ref_edges, stop) + pfd._clock("fb", fb_edges, stop) + [
         *static_logic(icode),
         f"varm_in arm_in vss pwl(0 {{vdd}} {ARM_RISE * 1e12:.0f}p {{vdd}} {(ARM_RISE + pfd.EDGE) * 1e12:.0f}p 0)",
         "xarm_drive vss vdrive arm_in arm INVx1_ASAP7_75t_R",
@@ -72,7 +82,7 @@ def deck(icode, vctrl, offset, preset):
         loop.start_clamp(vctrl),
         ".option method=trap itl1=2000 itl6=500 klu",
         ".control",
-        f"tran 0.5p {stop * 1e9:.4f}n 0 2p uic",
+        f"tran 0.5p {stop * 1e9:.4f}n 0 {PACED_STEP} uic",
         "wrdata spur.dat v(ref) v(vctrl) i(vmeter)",
         ".endc",
     ]
