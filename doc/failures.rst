@@ -416,3 +416,18 @@ Replica: off trim loads in the shortest path at ss
 --------------------------------------------------
 
 The shortest path at ss (entry above on fan-out-one fixed stages) missed by 8.9 ps, and about 53 ps of its 163.3 ps was the off lvt nmos and pmos gate loads of the trim. The calibration needs a span of only the tap step plus about 15 ps at ff, where the old loads gave 49.5 ps. The trim unit is now a three-fin slvt pmos gate, which cut the off loads to about 38 ps at ss and the span at ff to 43.8 ps. At ss the shortest path with clock-to-q and setup is now 148.4 + 31.6 + 14.0 = 194.0 ps at nominal supply (at most 198) and 161.1 + 34.0 + 15.5 = 210.7 ps at 0.95 of it (at most 216). At ff the longest is 358.8 + 17.4 + 8.7 = 384.9 ps at nominal supply and 368.9 ps at 1.05 of it (at least 350). The tap driver and the flop were left as they were. Shown by hand runs of the replica bench at ss and ff (schematic).
+
+PFD bench: paced gain deck stopped at the start
+-----------------------------------------------
+
+The PFD gain deck was paced with windows around the clock edges only, so that its step could grow to 20 ps everywhere else. It stopped with "timestep too small" at node ref 0.34 ns into the run, because the PFD's operating point has up and dn high and the reset under way, so gates switch from the first step. The pace window now also covers the start up to the first edge, as in the spur deck, and the run goes through in 10.7 s of ngspice CPU against 35.5 s at a 1 ps step, with every pulse width within 0.005 ps. Shown by hand runs of the PFD bench at tt.
+
+Noise bench: impulse sensitivity at a 2 ps step
+-----------------------------------------------
+
+The impulse sensitivity run was tried at a 2 ps maximum step in place of 1 ps. It took 58.7 s of ngspice CPU against 127.9 s at tt, but the ring's white phase noise rose by 5.3%, its flicker corner by 6.5%, the rms of the impulse sensitivity by 8.8% and its mean by 45%, so the run keeps 1 ps. Shown by hand runs of the noise step at tt on the ring bench's 4.0 GHz lock point (band 0, 0.3587 V).
+
+Sensitivity: one ripple cycle and a tenth too short at 3 GHz
+------------------------------------------------------------
+
+The supply sensitivity decks were cut from 2 ns of settling and one and a half ripple cycles to 2 ns and 1.1 cycles. The middles of the ring's periods, which start half a period after the settling time and end before the last whole period, then span barely more than a ripple cycle at 3 GHz, and the measurement refused the synthetic 4 GHz ring of its own unit test as shorter than a cycle. The decks now settle for 1 ns and run one and a quarter cycles (9.33 ns against 12 ns). Shown by the unit tests of the sensitivity measurement and by the 12 ns traces of the decks at tt cut at each length.

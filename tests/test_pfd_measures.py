@@ -315,3 +315,33 @@ def test_gain_deck_paces_every_clock_edge_and_its_start(ctx):
                 assert any(start <= moment - 40e-12 and moment + 250e-12 <= stop for start, stop in windows), moment
     print("the step may grow between edges: windows cover less than a third of the run")
     assert sum(stop - start for start, stop in windows) < 0.35 * (len(offsets) + 1) * pfd.PERIOD
+
+
+def test_gain_deck_that_stops_paced_is_repeated_at_1ps_and_a_second_stop_fails(ctx):
+    steps = []
+
+    def simulate(name, body, timeout=3600):
+        steps.append((re.search(r"(?m)^tran 0.5p \S+ 0 (\S+)$", body).group(1), "vpace_gate" in body))
+        raise SimulationError(f"{name}: ngspice failed (timestep too small)")
+
+    ctx.simulate = simulate
+    with pytest.raises(SimulationError, match="timestep too small"):
+        pfd._run_gain(ctx)
+    assert steps == [("20p", True), ("1p", False)]
+
+
+def test_gain_deck_repeated_at_1ps_gives_its_widths(ctx):
+    names = [f"{net}w{index}" for index in range(1, len(pfd.OFFSETS_PS) + 1) for net in ("up", "dn")]
+    values = {name: 60e-12 for name in names} | {"refrise": 10e-12, "upskew": 1e-12, "supply": -3e-6}
+    bodies = []
+
+    def simulate(name, body, timeout=3600):
+        bodies.append(body)
+        if "vpace_gate" in body:
+            raise SimulationError(f"{name}: ngspice failed (timestep too small)")
+        return "".join(f"{key} = {value:.6e}\n" for key, value in values.items())
+
+    ctx.simulate = simulate
+    offsets, widths = pfd._run_gain(ctx)
+    assert offsets == pfd.OFFSETS_PS and widths["upw1"] == pytest.approx(60e-12)
+    assert len(bodies) == 2 and re.search(r"(?m)^tran 0.5p \S+ 0 1p$", bodies[1])

@@ -156,3 +156,33 @@ def test_deck_paces_every_clock_edge_and_the_start():
             assert any(start <= moment - 40e-12 and moment + 250e-12 <= stop for start, stop in windows), moment
     print("the step may grow between edges: windows cover less than a third of each cycle after the first edge")
     assert sum(stop - start for start, stop in windows[1:]) < 0.35 * (spur.CYCLES - 1) * PERIOD
+
+
+def test_run_that_stops_paced_is_repeated_at_2ps(ctx):
+    from test_pfd_measures import pace_gate_windows
+
+    decks = []
+
+    def simulate(name, body, timeout=3600):
+        decks.append(body)
+        if "vpace_gate" in body:
+            raise SimulationError(f"{name}: ngspice failed (timestep too small)")
+        time, vctrl, current = record()
+        ref = np.where(((time - spur.FIRST_EDGE) % PERIOD) < PERIOD / 2, 0.7, 0.0) * (time >= spur.FIRST_EDGE)
+        np.savetxt(ctx.dir / "spur.dat", np.column_stack([time, ref, time, vctrl, time, current]))
+        return ""
+
+    ctx.simulate = simulate
+    found = spur.run(ctx, 4, 0.35, 0.0, "", 4.0, "spur_run0")
+    assert len(decks) == 2 and pace_gate_windows(decks[0])
+    assert re.search(r"(?m)^tran 0.5p \S+ 0 2p uic$", decks[1]) and "vpace_gate" not in decks[1]
+    assert found["ripple"] == pytest.approx(20e-6, rel=2e-3)
+
+
+def test_run_that_stops_at_2ps_too_fails(ctx):
+    def simulate(name, body, timeout=3600):
+        raise SimulationError(f"{name}: ngspice failed (timestep too small)")
+
+    ctx.simulate = simulate
+    with pytest.raises(SimulationError, match="timestep too small"):
+        spur.run(ctx, 4, 0.35, 0.0, "", 4.0, "spur_run0")

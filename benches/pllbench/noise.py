@@ -8,10 +8,10 @@ from pathlib import Path
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
     from pllbench import pfd
-    from pllbench.common import Context, SimulationError, pace_windows, pacing
+    from pllbench.common import Context, SimulationError
 else:
     from . import pfd
-    from .common import Context, SimulationError, pace_windows, pacing
+    from .common import Context, SimulationError
 
 import numpy as np
 
@@ -424,7 +424,7 @@ def measure_ring(ctx, band, vctrl, bias):
 
 # pump noise in lock
 
-def _pulse_deck(ctx):
+def _pulse_deck(ctx, pace=pfd.PACE_PERIODS[0]):
     """Coincident ref and fb edges through kit inverters; the PFD's reset pulse on up and dn"""
     edges = [1e-9, 1e-9 + REFERENCE_PERIOD]
     stop = edges[-1] + REFERENCE_PERIOD / 2
@@ -440,10 +440,10 @@ def _pulse_deck(ctx):
     lines += [f"cload_{net} {net} 0 0.5f" for net in ("up", "upb", "dn", "dnb")]
     window = edges[1] - 1e-9
     half = ctx.vdd / 2
-    paced = pace_windows([edge + shift for edge in edges for shift in (0, REFERENCE_PERIOD / 2)], pfd.PACE_LEAD,
-                         pfd.PACE_LENGTH, spans=[(0, edges[0])])
-    lines += pacing(paced, pfd.PACE_PERIOD)
-    lines += ["xpfd ref fb up upb dn dnb vdd 0 pfd", ".control", f"tran 0.5p {stop * 1e9:.3f}n 0 {pfd.PACED_STEP}"]
+    paced, step = pfd.paced_lines([edge + shift for edge in edges for shift in (0, REFERENCE_PERIOD / 2)], edges[0],
+                                  pace)
+    lines += paced
+    lines += ["xpfd ref fb up upb dn dnb vdd 0 pfd", ".control", f"tran 0.5p {stop * 1e9:.3f}n 0 {step}"]
     lines += [f"meas tran {net}_width trig v({net}) val={half} td={window:.4e} rise=1 "
               f"targ v({net}) val={half} td={window:.4e} fall=1" for net in ("up", "dn")]
     lines += ["print up_width dn_width", ".endc"]
@@ -482,7 +482,8 @@ def pump_average(white, corner, pulse, period=REFERENCE_PERIOD):
 
 def measure_pump(ctx, vctrl):
     print(f"noise {ctx.corner}: reset pulse, then the pump with up and dn on at {vctrl:.3f} V", flush=True)
-    widths = ctx.measures(ctx.simulate("noise_pulse", _pulse_deck(ctx)), ["up_width", "dn_width"])
+    widths = ctx.measures(pfd.simulate_paced(ctx, "noise_pulse", lambda pace: _pulse_deck(ctx, pace)),
+                          ["up_width", "dn_width"])
     pulse = 0.5 * (widths["up_width"] + widths["dn_width"])
     tag = "noise_pump"
     ctx.simulate(tag, _pump_deck(ctx, vctrl, tag))

@@ -18,11 +18,31 @@ LINEAR_FROM_PS = 20
 
 # The gain deck's gates switch only near the clock edges and at the start, where the PFD's operating
 # point has up and dn high and resets, so its step is held near 1.1 ps up to the first edge and
-# from 50 ps before each edge of ref and fb to 300 ps after it, and grows to 20 ps between.
-PACE_PERIOD = 8e-12
+# from 50 ps before each edge of ref and fb to 300 ps after it, and grows to 20 ps between. A paced
+# run that stops is repeated at the 1 ps step throughout (None).
+PACE_PERIODS = (8e-12, None)
 PACE_LEAD = 50e-12
 PACE_LENGTH = 300e-12
 PACED_STEP = "20p"
+STEP = "1p"
+
+
+def paced_lines(edges, start, pace):
+    """Pacing around every edge and up to start, and the step to give tran, for pace None or a sine period"""
+    if not pace:
+        return [], STEP
+    return pacing(pace_windows(edges, PACE_LEAD, PACE_LENGTH, spans=[(0, start)]), pace), PACED_STEP
+
+
+def simulate_paced(ctx, name, deck):
+    """Run deck(pace) at each of PACE_PERIODS in turn until one goes through; returns its log"""
+    for pace in PACE_PERIODS:
+        try:
+            return ctx.simulate(name, deck(pace))
+        except SimulationError as error:
+            print(f"# {name} {'paced' if pace else 'at ' + STEP}: {error}", flush=True)
+            failure = error
+    raise failure
 
 
 def _clock(name, edges, stop):
@@ -56,9 +76,9 @@ def _run_gain(ctx):
     fb_edges = [edge + offset * 1e-12 for edge, offset in zip(ref_edges, offsets)]
     stop = ref_edges[-1] + PERIOD
     edges = [edge + shift for edge in ref_edges + fb_edges for shift in (0, PERIOD / 2)]
-    body = pacing(pace_windows(edges, PACE_LEAD, PACE_LENGTH, spans=[(0, start)]), PACE_PERIOD)
-    body += _supply() + _clock("ref", ref_edges, stop) + _clock("fb", fb_edges, stop) + _pump_loads()
-    body += ["xpfd ref fb up upb dn dnb vdd vss pfd", ".control", f"tran 0.5p {stop * 1e9:.3f}n 0 {PACED_STEP}"]
+    body = _supply() + _clock("ref", ref_edges, stop) + _clock("fb", fb_edges, stop) + _pump_loads()
+    body += ["xpfd ref fb up upb dn dnb vdd vss pfd", ".control"]
+    tran = len(body)
 
     # measure pulse widths at half supply, one window per cycle
     for index in range(1, len(offsets)):
@@ -77,7 +97,12 @@ def _run_gain(ctx):
              "meas tran supply avg i(vsupply)"]
     names = [f"{net}w{index}" for index in range(1, len(offsets)) for net in ("up", "dn")] + ["refrise", "upskew", "supply"]
     body += [f"print {name}" for name in names] + [".endc"]
-    values = ctx.measures(ctx.simulate("pfd_gain", "\n".join(body)), names)
+
+    def deck(pace):
+        lines, step = paced_lines(edges, start, pace)
+        return "\n".join(lines + body[:tran] + [f"tran 0.5p {stop * 1e9:.3f}n 0 {step}"] + body[tran:])
+
+    values = ctx.measures(simulate_paced(ctx, "pfd_gain", deck), names)
     return offsets[1:], values
 
 

@@ -40,11 +40,13 @@ ARM_RISE = pfd.ARM_RISE
 
 # The gates switch only near the clock edges and at the start, so the step is held near 1.6 ps
 # from 50 ps before each edge of ref and fb to 300 ps after it, and through the start clamp and
-# the first edge, and grows to 20 ps between, as in the loop's settling run.
-PACE_PERIOD = 12e-12
+# the first edge, and grows to 20 ps between, as in the loop's settling run. A paced run that
+# stops is repeated at the 2 ps step throughout (None), which has run at every corner.
+PACE_PERIODS = (12e-12, None)
 PACE_LEAD = 50e-12
 PACE_LENGTH = 300e-12
 PACED_STEP = "20p"
+STEP = "2p"
 
 BRANCH = re.compile(r"(?im)^\s*vcontrol#branch\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -56,15 +58,15 @@ def static_logic(icode):
     return [f"vl_{net} {net} vss {{{level}*vdd}}" for net, level in levels.items()]
 
 
-def deck(icode, vctrl, offset, preset):
+def deck(icode, vctrl, offset, preset, pace=PACE_PERIODS[0]):
     """PFD, guard, bias, pump, filter, merged modulator and vco_bias at the lock voltage, fb offset behind ref"""
     ref_edges = [FIRST_EDGE + index * PERIOD for index in range(CYCLES)]
     fb_edges = [edge + offset for edge in ref_edges]
     stop = ref_edges[-1] + PERIOD / 2
     codes = " ".join(["code"] * 15)
     edges = [edge + shift for edge in ref_edges + fb_edges for shift in (0, PERIOD / 2)]
-    windows = pace_windows(edges, PACE_LEAD, PACE_LENGTH, spans=[(0, FIRST_EDGE)])
-    lines = pacing(windows, PACE_PERIOD) + pfd._supply() + pfd._clock("ref", ref_edges, stop) + pfd._clock("fb", fb_edges, stop) + [
+    lines = pacing(pace_windows(edges, PACE_LEAD, PACE_LENGTH, spans=[(0, FIRST_EDGE)]), pace) if pace else []
+    lines += pfd._supply() + pfd._clock("ref", ref_edges, stop) + pfd._clock("fb", fb_edges, stop) + [
         *static_logic(icode),
         f"varm_in arm_in vss pwl(0 {{vdd}} {ARM_RISE * 1e12:.0f}p {{vdd}} {(ARM_RISE + pfd.EDGE) * 1e12:.0f}p 0)",
         "xarm_drive vss vdrive arm_in arm INVx1_ASAP7_75t_R",
@@ -82,7 +84,7 @@ def deck(icode, vctrl, offset, preset):
         loop.start_clamp(vctrl),
         ".option method=trap itl1=2000 itl6=500 klu",
         ".control",
-        f"tran 0.5p {stop * 1e9:.4f}n 0 {PACED_STEP} uic",
+        f"tran 0.5p {stop * 1e9:.4f}n 0 {PACED_STEP if pace else STEP} uic",
         "wrdata spur.dat v(ref) v(vctrl) i(vmeter)",
         ".endc",
     ]
@@ -154,8 +156,16 @@ def find_offset(charge_at, runs=RUNS, start=START_OFFSET, slope=SLOPE):
 
 
 def run(ctx, icode, vctrl, offset, preset, gain, name):
-    (ctx.dir / "spur.dat").unlink(missing_ok=True)
-    ctx.simulate(name, deck(icode, vctrl, offset, preset))
+    for pace in PACE_PERIODS:
+        (ctx.dir / "spur.dat").unlink(missing_ok=True)
+        try:
+            ctx.simulate(name, deck(icode, vctrl, offset, preset, pace))
+            break
+        except SimulationError as error:
+            print(f"# spur run {name} {'paced' if pace else 'at ' + STEP}: {error}", flush=True)
+            failure = error
+    else:
+        raise failure
     data = ctx.table("spur.dat", ["ref", "vctrl", "current"])
     edges = measure.crossings(data["time"], data["ref"], ctx.vdd / 2)
     found = spur_figures(data["time"], data["vctrl"], data["current"], edges, gain)
