@@ -9,7 +9,7 @@ PYTHON := $(VENV)/bin/python3
 # the benches that signoff starts call python3, so the environment's interpreter comes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test venv unit unit-log signoff pending blocks glitch glitch-direct spine replica-error midcode margins loop loop-plot tuning-plot power-sweep datasheet-rows swaps tables logic flow flow-plot crossings clean
+.PHONY: all test venv unit unit-log signoff bench-cpu pending blocks glitch glitch-direct spine replica-error midcode margins loop loop-plot tuning-plot power-sweep datasheet-rows swaps tables logic flow flow-plot crossings clean
 
 all: loop-plot
 
@@ -26,7 +26,7 @@ $(VENV)/installed: requirements.txt
 # when they end (whole if any test fails), so that signoff's own lines stay whole.
 test: venv
 	$(MAKE) --no-print-directory -j2 unit-log signoff
-	$(MAKE) --no-print-directory pending
+	$(MAKE) --no-print-directory bench-cpu pending
 
 unit: venv
 	$(PYTHON) -m pytest tests -q
@@ -44,6 +44,12 @@ unit-log: venv
 SIGNOFF_JOBS ?= $(shell echo $$((3 * $$(nproc))))
 signoff: venv
 	signoff run signoff/pll.toml -j $(SIGNOFF_JOBS)
+
+# each bench command's whole ngspice CPU, from the logs of the last signoff run
+bench-cpu:
+	@echo "ngspice CPU by bench command (build/signoff/pll):"
+	@lines="$$(find build/signoff/pll -name command.log 2>/dev/null | sort | xargs -r grep -h 's of ngspice CPU in')"; \
+	if [ -n "$$lines" ]; then echo "$$lines"; else echo "no bench command printed its CPU"; fi
 
 pending:
 	@echo "open items (signoff/pending):"
