@@ -1,5 +1,7 @@
 """Tests of the glitch bench's measurements and mismatch copies"""
 
+import re
+
 import numpy as np
 import pytest
 
@@ -269,3 +271,25 @@ def test_band_kick_refuses_bad_input(bad):
         time, control = time[time < glitch.BAND_STEP], control[time < glitch.BAND_STEP]
     with pytest.raises(measure.MeasurementError):
         glitch.band_kick(time, control)
+
+
+@pytest.mark.parametrize("temp, expected", [(25.0, ["3p", "2p"]), (105.0, ["3p", "2p"]), (0.0, ["2p"])])
+def test_switch_run_repeats_a_stalled_run_at_the_next_step_and_starts_at_2ps_when_cold(ctx, monkeypatch, temp,
+                                                                                       expected):
+    steps = []
+
+    def simulate(name, body, timeout=3600):
+        step = re.search(r"(?m)^tran 1p \S+ 0 (\S+)$", body).group(1)
+        steps.append(step)
+        if step == "3p":
+            raise SimulationError(f"{name}: ngspice failed (timestep too small)")
+        raise RuntimeError("stop after the deck")
+
+    monkeypatch.setattr(ctx, "temp", temp)
+    monkeypatch.setattr(ctx, "simulate", simulate)
+    ctx.netlist.parent.mkdir(parents=True, exist_ok=True)
+    ctx.netlist.write_text(".subckt ring vbn vbp b0 b1 b2 out vdd vss\nNa out vbn vss vss nmos_lvt l=20n nfin=1\n.ends ring\n")
+    monkeypatch.setattr(mismatch, "sample", lambda netlist, calls, seed: (calls, "", np.zeros(3)))
+    with pytest.raises(RuntimeError, match="stop after the deck"):
+        glitch.switch_run(ctx, 1, 7, 0.36)
+    assert steps == expected

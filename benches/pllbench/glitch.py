@@ -47,9 +47,13 @@ ON_REFERENCE = [(0.4e-9, 2.6e-9, 1), (8.4e-9, 8.7e-9, 1), (17.9e-9, 20.1e-9, 1)]
 ON_VCO = [(3.0e-9, 3.8e-9), (22.0e-9, STOP)]
 PARKED = [(PARK + 1e-9, 17.9e-9)]
 
-# The ring stops ngspice at ff and 0 C at a 2 ps step now and then (ring bench), so a run that
-# stops is repeated at 1 ps.
-MAX_STEPS = ("2p", "1p")
+# The switch runs take a 3 ps step where the corner is not cold. Seed 1 at tt took 103 s of
+# ngspice CPU against 150 s at 2 ps, and the shortest pulse of seeds 1, 2 and 3 at tt and ss stayed
+# within 0.08 points of the 2 ps runs (hand runs). The ring stops ngspice at ff and 0 C at a 2 ps
+# step now and then (ring bench), so there the runs start at 2 ps. A run that stops is repeated
+# at the next step.
+MAX_STEPS = ("3p", "2p", "1p")
+COLD_STEPS = ("2p", "1p")
 
 # switch state at the start: the reference side enabled, the vco side idle
 FLOP_STATES = {"xref_first": 1, "xref_second": 1, "xvco_first": 0, "xvco_second": 0}
@@ -208,8 +212,13 @@ def followed(time, out, vdd, vco_period):
     return missed
 
 
+def switch_steps(ctx):
+    """Maximum steps of the switch runs, in the order tried"""
+    return COLD_STEPS if ctx.temp <= ring.COLD_C else MAX_STEPS
+
+
 def switch_run(ctx, seed, band, vctrl):
-    for max_step in MAX_STEPS:
+    for max_step in switch_steps(ctx):
         deck, offsets = switch_deck(ctx, seed, band, vctrl, max_step)
         try:
             ctx.simulate(f"glitch_switch_{seed}", deck)
