@@ -48,8 +48,9 @@ ON_VCO = [(3.0e-9, 3.8e-9), (22.0e-9, STOP)]
 PARKED = [(PARK + 1e-9, 17.9e-9)]
 
 # The switch runs take a 3 ps step where the corner is not cold. Seed 1 at tt took 103 s of
-# ngspice CPU against 150 s at 2 ps, and the shortest pulse of seeds 1, 2 and 3 at tt and ss stayed
-# within 0.08 points of the 2 ps runs (hand runs). The ring stops ngspice at ff and 0 C at a 2 ps
+# ngspice CPU against 150 s at 2 ps, with its shortest pulse 45.38% against 45.32%, and seeds 2 and
+# 3 at tt and every seed at ss stayed within 0.1 points of the CI run's 2 ps figures (hand runs
+# against the run on e0aa821). The ring stops ngspice at ff and 0 C at a 2 ps
 # step now and then (ring bench), so there the runs start at 2 ps. A run that stops is repeated
 # at the next step.
 MAX_STEPS = ("3p", "2p", "1p")
