@@ -431,3 +431,8 @@ Sensitivity: one ripple cycle and a tenth too short at 3 GHz
 ------------------------------------------------------------
 
 The supply sensitivity decks were cut from 2 ns of settling and one and a half ripple cycles to 2 ns and 1.1 cycles. The middles of the ring's periods, which start half a period after the settling time and end before the last whole period, then span barely more than a ripple cycle at 3 GHz, and the measurement refused the synthetic 4 GHz ring of its own unit test as shorter than a cycle. The decks now settle for 1 ns and run one and a quarter cycles (9.33 ns against 12 ns). Shown by the unit tests of the sensitivity measurement and by the 12 ns traces of the decks at tt cut at each length.
+
+Spur: the loop's pace at ff
+---------------------------
+
+The spur deck was first paced as the loop's settling run is at tt, with about 1.6 ps steps around each clock edge and up to 20 ps between. At tt and ss its ripple came within 0.5% and 1.6% of the 2 ps runs, but at ff and 0 C the net charge of the measured cycles wandered by up to 0.015 fC from cycle to cycle, against none at 2 ps, the secant settled on fb 0.854 ps behind ref against 0.742 ps, and the ripple was 0.431 uV against 0.519 uV (-96.1 against -94.5 dBc). With about 1.1 ps steps in the windows the charge held within 0.0009 fC, fb settled at 0.868 ps and the ripple was 0.485 uV (-95.1 dBc), so a cold corner takes the finer pace, as the settling run does at ff. Shown by hand runs of the spur step at ff on the 4.0 GHz lock point of the loop bench's fit (band 0, 0.3279 V, 4.54 /V).

@@ -186,3 +186,18 @@ def test_run_that_stops_at_2ps_too_fails(ctx):
     ctx.simulate = simulate
     with pytest.raises(SimulationError, match="timestep too small"):
         spur.run(ctx, 4, 0.35, 0.0, "", 4.0, "spur_run0")
+
+
+@pytest.mark.parametrize("temp, first", [(25.0, "12.000p"), (105.0, "12.000p"), (0.0, "8.000p")])
+def test_cold_corner_takes_the_finer_pace(ctx, monkeypatch, temp, first):
+    decks = []
+
+    def simulate(name, body, timeout=3600):
+        decks.append(body)
+        raise SimulationError(f"{name}: ngspice failed (timestep too small)")
+
+    monkeypatch.setattr(ctx, "temp", temp)
+    ctx.simulate = simulate
+    with pytest.raises(SimulationError):
+        spur.run(ctx, 4, 0.35, 0.0, "", 4.0, "spur_run0")
+    assert f"time / {first})" in decks[0] and "vpace_gate" not in decks[1]

@@ -11,7 +11,7 @@ sys.path[:0] = [str(Path(__file__).resolve().parents[2]), str(Path(__file__).res
 from nowdroop import cases, measure  # noqa: E402
 from nowdroop.controller import constants  # noqa: E402
 from nowdroop.plant import ICP_UNIT_A  # noqa: E402
-from pllbench import loop, pfd, tied  # noqa: E402
+from pllbench import loop, pfd, ring, tied  # noqa: E402
 from pllbench.common import Context, SimulationError, pace_windows, pacing  # noqa: E402
 
 PERIOD = 4e-9
@@ -41,8 +41,12 @@ ARM_RISE = pfd.ARM_RISE
 # The gates switch only near the clock edges and at the start, so the step is held near 1.6 ps
 # from 50 ps before each edge of ref and fb to 300 ps after it, and through the start clamp and
 # the first edge, and grows to 20 ps between, as in the loop's settling run. A paced run that
-# stops is repeated at the 2 ps step throughout (None), which has run at every corner.
+# stops is repeated at the 2 ps step throughout (None), which has run at every corner. At ff
+# and 0 C the 1.6 ps pace left a net charge that wandered by up to 0.015 fC from cycle to cycle and
+# 17% less ripple than the 2 ps runs, and the 1.1 ps pace 7% less (hand runs), so a cold corner
+# takes the finer pace.
 PACE_PERIODS = (12e-12, None)
+COLD_PACE_PERIODS = (8e-12, None)
 PACE_LEAD = 50e-12
 PACE_LENGTH = 300e-12
 PACED_STEP = "20p"
@@ -155,8 +159,13 @@ def find_offset(charge_at, runs=RUNS, start=START_OFFSET, slope=SLOPE):
                           f"{CHARGE_LIMIT * 1e15:.3f} fC a cycle ({history})")
 
 
+def pace_periods(ctx):
+    """Pace periods of the spur runs, in the order tried"""
+    return COLD_PACE_PERIODS if ctx.temp <= ring.COLD_C else PACE_PERIODS
+
+
 def run(ctx, icode, vctrl, offset, preset, gain, name):
-    for pace in PACE_PERIODS:
+    for pace in pace_periods(ctx):
         (ctx.dir / "spur.dat").unlink(missing_ok=True)
         try:
             ctx.simulate(name, deck(icode, vctrl, offset, preset, pace))
