@@ -431,3 +431,23 @@ Replica bench: setup on a kit buffer's clock
 --------------------------------------------
 
 The setup search clocked its 32 flop copies from a kit BUFx4, while the replica's flops take their clock from the spine's last stage, which also drives 250 fF of core clock wiring. Clocked from the spine, the setup time is 1.09 to 1.69 ps shorter at tt, 1.06 to 1.65 ps at ss and 0.89 to 1.46 ps at ff over 0.95, 1.00 and 1.05 of the supply, beyond the 1 ps that would have let the buffer stand. It also changes less with the supply. The calibration model's fmax gain at 4.0 GHz falls from 4.40 to 4.20% at tt and from 5.37 to 5.15% at ss, and the best code at tt and 4.0 GHz moves from 6 to 5. At ff calibration at 4.0 GHz now ends on the best code, 5, in place of 6, and the gain rises from 3.38 to 3.52%. The setup decks now clock the flops from the spine, starting their leads 85 ps earlier and refining twice, for about 100 s of ngspice CPU a corner against 50 s. An added 17 fF on the spine's output, an estimate of what the 29 clock pins beyond the replica's three present in those decks, moved the setup time by 0.06 ps at tt. Shown by ``python3 benches/pllbench/replica.py setup_clock CORNER`` (tt and ss on e54aeef, ff on b893307, schematic), by the spine bench at tt and ss on afd32dc and at ff on b893307, and by the calibration model on those runs' figures with the buffer's setup times, which gives back the CI run's codes and gains.
+
+PFD bench: paced gain deck stopped at the start
+-----------------------------------------------
+
+The PFD gain deck was paced with windows around the clock edges only, so that its step could grow to 20 ps everywhere else. It stopped with "timestep too small" at node ref 0.34 ns into the run, because the PFD's operating point has up and dn high and the reset under way, so gates switch from the first step. The pace window now also covers the start up to the first edge, as in the spur deck, and the run goes through in 10.7 s of ngspice CPU against 35.5 s at a 1 ps step, with every pulse width within 0.005 ps. Shown by hand runs of the PFD bench at tt.
+
+Noise bench: impulse sensitivity at a 2 ps step
+-----------------------------------------------
+
+The impulse sensitivity run was tried at a 2 ps maximum step in place of 1 ps. It took 58.7 s of ngspice CPU against 127.9 s at tt, but the ring's white phase noise rose by 5.3%, its flicker corner by 6.5%, the rms of the impulse sensitivity by 8.8% and its mean by 45%, so the run keeps 1 ps. Shown by hand runs of the noise step at tt on the ring bench's 4.0 GHz lock point (band 0, 0.3587 V).
+
+Sensitivity: one ripple cycle and a tenth too short at 3 GHz
+------------------------------------------------------------
+
+The supply sensitivity decks were cut from 2 ns of settling and one and a half ripple cycles to 2 ns and 1.1 cycles. The middles of the ring's periods, which start half a period after the settling time and end before the last whole period, then span barely more than a ripple cycle at 3 GHz, and the measurement refused the synthetic 4 GHz ring of its own unit test as shorter than a cycle. The decks now settle for 1 ns and run one and a quarter cycles (9.33 ns against 12 ns). Shown by the unit tests of the sensitivity measurement and by the 12 ns traces of the decks at tt cut at each length.
+
+Spur: the loop's pace at ff
+---------------------------
+
+The spur deck was first paced as the loop's settling run is at tt, with about 1.6 ps steps around each clock edge and up to 20 ps between. At tt and ss its ripple came within 0.5% and 1.6% of the 2 ps runs, but at ff and 0 C the net charge of the measured cycles wandered by up to 0.015 fC from cycle to cycle, against none at 2 ps, the secant settled on fb 0.854 ps behind ref against 0.742 ps, and the ripple was 0.431 uV against 0.519 uV (-96.1 against -94.5 dBc). With about 1.1 ps steps in the windows the charge held within 0.0009 fC, fb settled at 0.868 ps and the ripple was 0.485 uV (-95.1 dBc), so a cold corner takes the finer pace, as the settling run does at ff. Shown by hand runs of the spur step at ff on the 4.0 GHz lock point of the loop bench's fit (band 0, 0.3279 V, 4.54 /V).

@@ -1,6 +1,7 @@
 """Reference spur in steady lock, on synthetic traces"""
 
 import math
+import re
 
 import numpy as np
 import pytest
@@ -139,3 +140,64 @@ def test_deck_holds_the_control_node_with_nothing_ideal():
     ref, fb = ([line for line in text.splitlines() if line.startswith(f"v{name}_in")][0] for name in ("ref", "fb"))
     assert "1492.000p" in ref and "1508.000p" in ref
     assert "1493.500p" in fb and "1509.500p" in fb
+
+
+def test_deck_paces_every_clock_edge_and_the_start():
+    from test_pfd_measures import pace_gate_windows
+
+    offset = 0.8e-12
+    text = spur.deck(4, 0.352, offset, "")
+    windows = pace_gate_windows(text)
+    print(windows)
+    assert re.search(r"(?m)^tran 0.5p \S+ 0 20p uic$", text)
+    assert windows[0][0] == 0.0 and windows[0][1] >= spur.FIRST_EDGE + 250e-12
+    for edge in EDGES:
+        for moment in (edge, edge + offset, edge + PERIOD / 2, edge + offset + PERIOD / 2):
+            assert any(start <= moment - 40e-12 and moment + 250e-12 <= stop for start, stop in windows), moment
+    print("the step may grow between edges: windows cover less than a third of each cycle after the first edge")
+    assert sum(stop - start for start, stop in windows[1:]) < 0.35 * (spur.CYCLES - 1) * PERIOD
+
+
+def test_run_that_stops_paced_is_repeated_at_2ps(ctx):
+    from test_pfd_measures import pace_gate_windows
+
+    decks = []
+
+    def simulate(name, body, timeout=3600):
+        decks.append(body)
+        if "vpace_gate" in body:
+            raise SimulationError(f"{name}: ngspice failed (timestep too small)")
+        time, vctrl, current = record()
+        ref = np.where(((time - spur.FIRST_EDGE) % PERIOD) < PERIOD / 2, 0.7, 0.0) * (time >= spur.FIRST_EDGE)
+        np.savetxt(ctx.dir / "spur.dat", np.column_stack([time, ref, time, vctrl, time, current]))
+        return ""
+
+    ctx.simulate = simulate
+    found = spur.run(ctx, 4, 0.35, 0.0, "", 4.0, "spur_run0")
+    assert len(decks) == 2 and pace_gate_windows(decks[0])
+    assert re.search(r"(?m)^tran 0.5p \S+ 0 2p uic$", decks[1]) and "vpace_gate" not in decks[1]
+    assert found["ripple"] == pytest.approx(20e-6, rel=2e-3)
+
+
+def test_run_that_stops_at_2ps_too_fails(ctx):
+    def simulate(name, body, timeout=3600):
+        raise SimulationError(f"{name}: ngspice failed (timestep too small)")
+
+    ctx.simulate = simulate
+    with pytest.raises(SimulationError, match="timestep too small"):
+        spur.run(ctx, 4, 0.35, 0.0, "", 4.0, "spur_run0")
+
+
+@pytest.mark.parametrize("temp, first", [(25.0, "12.000p"), (105.0, "12.000p"), (0.0, "8.000p")])
+def test_cold_corner_takes_the_finer_pace(ctx, monkeypatch, temp, first):
+    decks = []
+
+    def simulate(name, body, timeout=3600):
+        decks.append(body)
+        raise SimulationError(f"{name}: ngspice failed (timestep too small)")
+
+    monkeypatch.setattr(ctx, "temp", temp)
+    ctx.simulate = simulate
+    with pytest.raises(SimulationError):
+        spur.run(ctx, 4, 0.35, 0.0, "", 4.0, "spur_run0")
+    assert f"time / {first})" in decks[0] and "vpace_gate" not in decks[1]
