@@ -53,11 +53,14 @@ def blocks(ctx):
         print("# ff at 105 C serves the holdover row: held leakage, guard timing and K for the model")
 
         figures |= step("pump held, leakage", pump.pump_hold, ctx)
+        figures |= step("pump held by pll's hold input, guard disarmed", pump.controller_hold, ctx)
+        print("# pump_leak_controller_na: the controller's hold through its port buffer and pll's own gate, "
+              "guard, bias and pump from pll's netlist, arm low", flush=True)
         report(figures)
         found = step("pump, guard and lock point for holdover", model_rows.holdover_measure, ctx)
         report(found)
         figures |= found
-        found = step("phase-domain model, holdover", model_rows.holdover, ctx, figures)
+        found = step("phase-domain model, holdover", model_rows.holdover, ctx, figures, tuple(model_rows.HELD_PATHS))
         report(found)
         return figures | found
 
@@ -126,8 +129,10 @@ def divider_and_pfd(ctx):
 
 def whole_power(ctx, band, vctrl):
     figures = {"power_mw": loop.power(ctx, band, vctrl)}
-    print(f"# power_mw is the supply power of the whole PLL on transistors in lock at 4.0 GHz (band {band}, "
-          f"vctrl {vctrl:.3f} V), over the last of {loop.POWER_CYCLES} reference cycles", flush=True)
+    print(f"# power_mw is the supply power of pll (spice/pll.sp) on transistors in lock at 4.0 GHz (band {band}, "
+          f"vctrl {vctrl:.3f} V), over the last of {loop.POWER_CYCLES} reference cycles, with the port buffers, "
+          "the reference driver and the spine's first stage on supplies of their own", flush=True)
+    print(f"# power run: {loop.MERGED_NOTE}", flush=True)
     return figures
 
 
@@ -144,7 +149,9 @@ def closed_loop(ctx):
     # the ring bench, and ten reference cycles with every block on transistors.
     print("# phase_error_ps and start_error_ps come from the settling run: pfd, ref_guard, bias, pump, filter,")
     print("# modulator, ref_buffer and a kit inverter on transistors; vco_bias, ring and divider behavioural, fitted here")
-    print("# transistor_* figures come from ten reference cycles with every block on transistors, started at the lock voltage;")
+    print("# transistor_* figures come from ten reference cycles of pll (spice/pll.sp) on transistors, every controller")
+    print("# output through its port buffer, started at the lock voltage;")
+    print(f"# ten cycles: {loop.MERGED_NOTE}")
     print(f"# static_phase_offset_ps, ripple_mv and ripple_fundamental_mv from their last {loop.LAST_CYCLES} cycles")
     with ThreadPoolExecutor(max_workers=2) as pool:
         settling = pool.submit(step, "settling run from a phase error", loop.settling, ctx, band, vctrl, gain,

@@ -42,9 +42,9 @@ The analog blocks are hand-written SPICE subcircuits on the kit's predictive 0.7
 Ports
 -----
 
-The analog part is assembled by the testbenches from the blocks in ``spice/`` and has no top-level subcircuit of its own yet. The table gives the nets that cross its boundary, under the names that the blocks and benches use. Every control input is driven from a controller output through the buffer that the flow places on it (``BUFx2_ASAP7_75t_R``).
+The analog blocks are joined in one subcircuit, ``pll`` in ``spice/pll.sp``, whose ports are listed below in their order, with buses as flat bit names (``icode0`` to ``icode2``, ``code0`` to ``code14``). The spine and the replica are separate subcircuits placed at the core, so ``out`` leaves ``pll`` for the spine's first stage. Every control input is driven from a controller output through the buffer that the flow places on it (``BUFx2_ASAP7_75t_R``).
 
-.. list-table:: Analog top
+.. list-table:: Analog top (``pll``)
    :header-rows: 1
 
    * - name
@@ -81,7 +81,7 @@ The analog part is assembled by the testbenches from the blocks in ``spice/`` an
      - in
      - 1
      - ref_clk and fb_clk
-     - pump hold (``pump_hold_o``). ``ref_guard`` drives the pump's hold input too, so the two must be combined there.
+     - pump hold (``pump_hold_o``). ``pll`` ORs it with ``ref_guard``'s hold in a gate of its own, so it holds the pump while the guard is idle.
    * - ``arm``
      - in
      - 1
@@ -705,6 +705,5 @@ The routed controller has no LVS, because the flow's ``make lvs`` fails as insta
 Open items
 ----------
 
-* ``ref_guard`` and ``pump_hold_o`` both hold the pump, and the analog top that combines them at the pump's hold input does not exist yet.
 * No analog block has a layout, so every analog figure is from the schematic with estimated wire loads. The corner ss_wire2x doubles the wire loads of the ring and the modulator to show the margin that remains.
 * At ss, 0 C and 0.665 V with passives +20%, a crossing of the corners outside sign-off, the jitter estimate is 4.40 ps against the specification's 4 ps, 3.49 ps of it from the pump (model estimate, ``make crossings`` on 245ada7).

@@ -261,7 +261,7 @@ def _extracted_ports(pdk, name):
 
 def _own_cells(pdk):
     """Every subcircuit of spice/, with any kit cell it calls copied in from the kit's schematic netlist"""
-    text = "\n".join(path.read_text() for path in sorted((ROOT / "spice").glob("*.sp")))
+    text = "\n".join(path.read_text() for path in sorted((ROOT / "spice").glob("*.sp")) if path.name != "pll.sp")
     for name in sorted(set(KIT_NAME.findall(text))):
         text += "\n" + _kit_cell(pdk, name)
     return text + "\n"

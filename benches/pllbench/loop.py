@@ -10,8 +10,8 @@ import numpy as np
 sys.path[:0] = [str(Path(__file__).resolve().parents[2]), str(Path(__file__).resolve().parents[1])]
 
 from nowdroop import measure  # noqa: E402
-from pllbench import tied  # noqa: E402
-from pllbench.common import Context, SimulationError  # noqa: E402
+from pllbench import analog_top, tied  # noqa: E402
+from pllbench.common import Context, SimulationError, control_input  # noqa: E402
 
 BLOCKS = ["ref_buffer", "pfd", "ref_guard", "bias", "pump", "filter", "modulator", "vco_bias", "ring", "divider", "clock_switch"]
 BEHAVIOURAL = Path(__file__).resolve().parents[1] / "behavioural" / "models.sp"
@@ -95,16 +95,34 @@ def cells(choice, blocks):
     return name
 
 
-def logic_sources(band, icode, ratio, reset=RESET_RELEASE):
-    """Static codes from the controller, and the divider's reset release"""
+def logic_levels(band, icode, ratio):
+    """Static codes from the controller, as logic levels; code stands for every bit of the modulator code"""
     logic = {f"band{index}": bit for index, bit in enumerate(bits(band, 3))}
     logic |= {f"icode{index}": bit for index, bit in enumerate(bits(icode, 3))}
     logic |= {f"n{index}": bit for index, bit in enumerate(bits(ratio, 5))}
     logic |= {"code": 0}
-    logic |= {"en": 1, "arm": 0, "precharge": 0, "slew": 0, "mod_hold": 0, "sel0": 0, "sel1": 1, "force_pll": 0}
-    lines = [f"vl_{net} {net} vss {{{level}*vdd}}" for net, level in logic.items()]
-    lines.append(f"vl_rst rst vss pwl(0 {{vdd}} {reset} {{vdd}} {reset + 20e-12} 0)")
+    return logic | {"en": 1, "arm": 0, "precharge": 0, "slew": 0, "mod_hold": 0, "sel0": 0, "sel1": 1, "force_pll": 0}
+
+
+def reset_wave(reset):
+    return f"pwl(0 {{vdd}} {reset} {{vdd}} {reset + 20e-12} 0)"
+
+
+def logic_sources(band, icode, ratio, reset=RESET_RELEASE):
+    """Static codes from the controller, and the divider's reset release"""
+    lines = [f"vl_{net} {net} vss {{{level}*vdd}}" for net, level in logic_levels(band, icode, ratio).items()]
+    lines.append(f"vl_rst rst vss {reset_wave(reset)}")
     return lines
+
+
+def control_inputs(band, icode, ratio, reset=RESET_RELEASE, nets=None):
+    """The controller's outputs through their port buffers, on the bench supply; nets picks some of them"""
+    levels = logic_levels(band, icode, ratio) | {"hold": 0}
+    waves = {net: f"{{{level}*vdd}}" for net, level in levels.items()} | {"rst": reset_wave(reset)}
+    unknown = sorted(set(nets or ()) - set(waves))
+    if unknown:
+        raise SimulationError(f"no control input {', '.join(unknown)}")
+    return [line for net, wave in waves.items() if nets is None or net in nets for line in control_input(net, wave)]
 
 
 def top(choice, band, icode, ratio, fit=None, reset=RESET_RELEASE):
@@ -151,13 +169,13 @@ def top(choice, band, icode, ratio, fit=None, reset=RESET_RELEASE):
     return "\n".join(lines)
 
 
-def ring_start(choice, vdd):
+def ring_start(choice, vdd, ring="xring"):
     """A definite start state for the ring; the stand-in's phase integrator starts at zero"""
     if choice.get("oscillator") == "model":
         return "v(xosc.phase)=0"
     if choice.get("ring") == "model":
         return "v(xring.phase)=0"
-    return f"v(xring.n1)=0 v(xring.n2)={vdd} v(xring.n3)=0 v(xring.n4)={vdd}"
+    return f"v({ring}.n1)=0 v({ring}.n2)={vdd} v({ring}.n3)=0 v({ring}.n4)={vdd}"
 
 
 def pacing(first_edge, period, ratio):
@@ -260,11 +278,11 @@ def presets(ctx, choice, icode, vctrl, name="loop_preset"):
     return preset_nodes(ctx.simulate(name, preset_deck(choice, icode, vctrl)), choice)
 
 
-def start_clamp(vctrl):
+def start_clamp(vctrl, node="vctrl"):
     """A current that holds vctrl at its preset through the start, and nothing after it"""
     return "\n".join([
         "* start clamp (not part of the PLL): 1 ohm to the preset for the first nanosecond",
-        f"bstart vctrl vss i = time < {START_CLAMP:g} ? (v(vctrl) - {vctrl}) : 0",
+        f"bstart {node} vss i = time < {START_CLAMP:g} ? (v({node}) - {vctrl}) : 0",
     ])
 
 
@@ -293,14 +311,117 @@ wrdata {data} v(ref) v(fb) v(vctrl) i(vsupply) v({"fb" if choice.get("oscillator
 """
 
 
+# Every code bit of the whole-PLL decks is tied to one net at code 0, so the merged modulator of
+# pll_tied (pllbench/tied.py) stands in for the fifteen units there, as in the settling run.
+WHOLE = tied.TOP_TIED
+CONNECTIONS = {"ref_in": "ref_source"} | {f"code{index}": "code" for index in range(15)}
+MERGED_NOTE = ("every code bit is tied to code 0, so the merged modulator (one unit of fifteen times the fins and "
+               "capacitance) stands in for the fifteen units")
+
+
+def whole_top(band, icode, ratio, reset=RESET_RELEASE):
+    """pll on transistors with each controller output through its port buffer, and the spine's first stage"""
+    return "\n".join([
+        "* controller outputs through their port buffers, on the bench supply",
+        *control_inputs(band, icode, ratio, reset),
+        "",
+        f"* the whole PLL: {MERGED_NOTE}",
+        analog_top.call("xpll", WHOLE, CONNECTIONS),
+        "",
+        "* spine input, on its own supply so that PLL power excludes it",
+        "xspine vss vdd_spine out spine_in INVx4_ASAP7_75t_R",
+        "cspine spine_in vss 2f",
+    ])
+
+
+def whole_deck(ctx, band, icode, ratio, vctrl, first_edge, stop, step, data, preset="", clamp=True):
+    """The whole PLL from its own netlist, vctrl and the top of C1 preset to the lock voltage"""
+    return f"""
+{tied.include_pll(ctx)}
+vsupply vdd 0 {ctx.vdd}
+vdrive vdd_drive 0 {ctx.vdd}
+vspine vdd_spine 0 {ctx.vdd}
+vground vss 0 0
+vreference ref_pulse vss pulse({ctx.vdd} 0 {first_edge * 1e12:.0f}p {EDGE * 1e12:.0f}p {EDGE * 1e12:.0f}p {(REFERENCE_PERIOD / 2 - EDGE) * 1e12:.0f}p {REFERENCE_PERIOD * 1e12:.0f}p)
+xreference vss vdd_drive ref_pulse ref_source INVx2_ASAP7_75t_R
+cw_ref_pulse ref_pulse vss 0.15f
+cw_ref_source ref_source vss 0.15f
+{whole_top(band, icode, ratio)}
+.ic v(xpll.vctrl)={vctrl} v(xpll.xfilter.top)={vctrl} {ring_start({}, ctx.vdd, "xpll.xring")}
+{preset}
+{start_clamp(vctrl, "xpll.vctrl") if clamp else ""}
+.option method=trap itl1=2000 itl6=500 klu
+.control
+tran {step} {stop} 0 2p uic
+rusage time
+wrdata {data} v(xpll.ref) v(fb) v(xpll.vctrl) i(vsupply) v(xpll.vco)
+.endc
+"""
+
+
+# The op run of the whole-PLL decks keeps the blocks that have an operating point, from pll's own
+# lines, with the nets that the PFD and reference drive in the loop brought out as ports.
+WHOLE_PRESET = "pll_preset"
+WHOLE_PRESET_CALLS = ["xguard", "xbias", "xpump", "xfilter", "xmod", "xvbias"]
+WHOLE_DRIVEN = ["up", "upb", "dn", "dnb", "ref", "vctrl"]
+WHOLE_WANTED = ["vdd", "xpll.iref", "xpll.guard_hold", "xpll.pump_hold", "xpll.ret", "xpll.vbn", "xpll.vbp",
+                "xpll.xguard.", "xpll.xbias.", "xpll.xpump.", "xpll.xfilter.", "xpll.xmod.", "xhold_port."]
+
+
+def whole_preset_deck(ctx, band, icode, ratio, vctrl):
+    """Blocks of pll with a unique operating point and every port buffer, idle at the lock voltage, for one op run"""
+    text = analog_top.variant(analog_top.NETLIST.read_text(), WHOLE_PRESET, keep=WHOLE_PRESET_CALLS,
+                              swap={tied.TOP: tied.TIED}, expose=WHOLE_DRIVEN)
+    return "\n".join([
+        tied.include(ctx),
+        analog_top.write(ctx, WHOLE_PRESET, text),
+        f"vsupply vdd 0 {ctx.vdd}",
+        f"vdrive vdd_drive 0 {ctx.vdd}",
+        "vground vss 0 0",
+        f"vcontrol vctrl vss {vctrl}",
+        *control_inputs(band, icode, ratio),
+        "vl_up up vss 0",
+        "vl_upb upb vss {vdd}",
+        "vl_dn dn vss 0",
+        "vl_dnb dnb vss {vdd}",
+        "vl_ref ref vss 0",
+        analog_top.call("xpll", WHOLE_PRESET, CONNECTIONS, analog_top.ports(text, WHOLE_PRESET)),
+        ".option klu",
+        ".control",
+        "op",
+        "print all",
+        ".endc",
+    ])
+
+
+def whole_preset_nodes(text):
+    """.ic lines for every net of the whole-PLL op run, but those the PFD and reference drive"""
+    found = [(node, float(value)) for node, value in NODE_VOLTAGE.findall(text)
+             if node not in WHOLE_DRIVEN and node != "vss"]
+    missing = [name for name in WHOLE_WANTED
+               if not any(node == name or name.endswith(".") and node.startswith(name) for node, _ in found)]
+    if missing:
+        raise SimulationError(f"the preset op run printed no voltage for {', '.join(missing)}")
+    return "\n".join(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in found[index:index + 8])
+                     for index in range(0, len(found), 8))
+
+
+def whole_presets(ctx, band, icode, ratio, vctrl, name):
+    return whole_preset_nodes(ctx.simulate(name, whole_preset_deck(ctx, band, icode, ratio, vctrl)))
+
+
 def oscillator_deck(band, ratio, vctrl, vdd, stop, step, data="oscillator.dat", reset=RESET_RELEASE):
-    """vco_bias, ring, divider and clock switch alone, with vctrl held, to time the first fb edge"""
+    """vco_bias, ring, divider and clock switch alone, with vctrl held, to time the first fb edge.
+
+    Their inputs come through the same port buffers as in the whole PLL, so that the reset's release
+    reaches the divider as late as it does there."""
     return f"""
 vsupply vdd 0 {vdd}
+vdrive vdd_drive 0 {vdd}
 vground vss 0 0
 vcontrol vctrl vss {vctrl}
 vreference ref vss 0
-{chr(10).join(logic_sources(band, 4, ratio, reset))}
+{chr(10).join(control_inputs(band, 4, ratio, reset, OSCILLATOR_INPUTS))}
 xvbias vctrl vbn vbp vdd vss vco_bias
 xring vbn vbp band0 band1 band2 vco vdd vss ring
 xdiv vco n0 n1 n2 n3 n4 rst fb vdd vss divider
@@ -314,6 +435,9 @@ tran {step} {stop} 0 {step} uic
 wrdata {data} v(ref) v(fb) v(vctrl) i(vsupply) v(vco)
 .endc
 """
+
+
+OSCILLATOR_INPUTS = ["band0", "band1", "band2", "n0", "n1", "n2", "n3", "n4", "rst", "sel0", "sel1", "force_pll"]
 
 
 def edges(ctx, vdd, file="loop.dat"):
@@ -424,15 +548,15 @@ def transistor_cycles(ctx, band, vctrl, ratio=16, lead=60e-12, cycles=TRANSISTOR
 
     A run that ngspice stops is repeated once at the finer step; a wrong count or sign raises.
     """
-    preset = presets(ctx, {}, 4, vctrl, "cycles_preset")
+    preset = whole_presets(ctx, band, 4, ratio, vctrl, "cycles_preset")
     for attempt, step in enumerate(steps):
         try:
             ctx.simulate("cycles_oscillator", oscillator_deck(band, ratio, vctrl, ctx.vdd, PROBE_STOP, step))
             first_edge = on_grid(first_fb_edge(ctx, "cycles_oscillator", "oscillator.dat") - lead - REFERENCE_DELAY)
             stop = first_edge + cycles * REFERENCE_PERIOD + 0.5e-9
             text = ctx.simulate("cycles_transistors",
-                                deck({}, band, 4, ratio, vctrl, ctx.vdd, first_edge, stop, step, data="transistors.dat",
-                                     preset=preset, clamp=True))
+                                whole_deck(ctx, band, 4, ratio, vctrl, first_edge, stop, step, "transistors.dat",
+                                           preset))
             break
         except SimulationError as failure:
             if attempt == len(steps) - 1:
@@ -488,13 +612,12 @@ def transistor_figures(data, reference, feedback, ratio, vdd, cpu):
 
 
 def power(ctx, band, vctrl, icode=4, ratio=16):
-    """Supply power of the whole PLL on transistors in lock, over the second of two reference periods"""
-    preset = presets(ctx, {}, icode, vctrl, "power_preset")
+    """Supply power of pll on transistors in lock, over the second of two reference periods"""
+    preset = whole_presets(ctx, band, icode, ratio, vctrl, "power_preset")
     ctx.simulate("power_oscillator", oscillator_deck(band, ratio, vctrl, ctx.vdd, PROBE_STOP, "2p"))
     first_edge = on_grid(first_fb_edge(ctx, "power_oscillator", "oscillator.dat") - REFERENCE_DELAY)
     stop = first_edge + POWER_CYCLES * REFERENCE_PERIOD
-    ctx.simulate("power", deck({}, band, icode, ratio, vctrl, ctx.vdd, first_edge, stop, "2p", data="power.dat",
-                               preset=preset, clamp=True))
+    ctx.simulate("power", whole_deck(ctx, band, icode, ratio, vctrl, first_edge, stop, "2p", "power.dat", preset))
     data = ctx.table("power.dat", ["ref", "fb", "vctrl", "isupply", "vco"])
 
     # end the window on the last point written, which rounding can put a hair before stop

@@ -17,7 +17,7 @@ else:
 sys.path.insert(0, str(ROOT))
 from nowdroop import cases, noise  # noqa: E402
 from nowdroop.controller import constants  # noqa: E402
-from nowdroop.plant import Exponential, Plant, figure, passives, precharge_divider, pump_current, ring_curves  # noqa: E402
+from nowdroop.plant import Exponential, ModelError, Plant, figure, passives, precharge_divider, pump_current, ring_curves  # noqa: E402
 from nowdroop.sampled import Guard  # noqa: E402
 
 TARGETS = {"3p0": 3.0e9, "4p0": 4.0e9, "4p5": 4.5e9}
@@ -247,11 +247,28 @@ def holdover_measure(ctx):
     return figures
 
 
-def holdover(ctx, figures):
+# Held leakage by path: the pump held at its own hold input, as the guard holds it, and the pump held
+# from pll's hold port with the guard disarmed. The block bench measures both.
+HELD_PATHS = {"pump_leak_na": "hold at the pump's input", "pump_leak_controller_na": "controller's hold through pll"}
+
+
+def held_pump(figures, paths=("pump_leak_na",)):
+    """The held pump leakage of largest magnitude over the paths, in nA, with each path's figure"""
+    if not paths:
+        raise ModelError("no held path named")
+    found = {name: figure(figures, name) for name in paths}
+    worst = max(found, key=lambda name: abs(found[name]))
+    return found[worst], found
+
+
+def holdover(ctx, figures, paths=("pump_leak_na",)):
     """Holdover at ff and 105 C: a reference lost in steady lock, and lost at the start of a plate crossing"""
     table = constants()["IcodeTable"]
-    leak = (figure(figures, "pump_leak_na") + figure(figures, "filter_leak_na")) * 1e-9
-    say(f"held leakage into vctrl: pump {figure(figures, 'pump_leak_na'):.3f} nA, precharge switch "
+    pump_leak, found = held_pump(figures, paths)
+    for name, value in found.items():
+        say(f"held pump leakage, {HELD_PATHS.get(name, name)}: {value:.4f} nA")
+    leak = (pump_leak + figure(figures, "filter_leak_na")) * 1e-9
+    say(f"held leakage into vctrl: pump {pump_leak:.4f} nA (the larger path), precharge switch "
         f"{figure(figures, 'filter_leak_na'):.3f} nA (vco_bias gate leakage is not measured and is left out)")
     plant = lock_plant(ctx, figures, table, held_leak_a=leak)
     guard = guard_of(figures)

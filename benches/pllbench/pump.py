@@ -8,9 +8,11 @@ import numpy as np
 
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-    from pllbench.common import Context, SimulationError
+    from pllbench import analog_top
+    from pllbench.common import Context, SimulationError, control_input
 else:
-    from .common import Context, SimulationError
+    from . import analog_top
+    from .common import Context, SimulationError, control_input
 
 LOCK_LOW = 0.20
 LOCK_HIGH = 0.50
@@ -129,12 +131,15 @@ def pump_figures(sweep, up, dn):
             "pump_window_low_v": window[0], "pump_window_high_v": window[1]}
 
 
-def pump_hold(ctx):
-    """Held leakage into vctrl, worst sign over the window and the up/dn states, and the return current"""
+HELD_STATES = [(0, 0), (1, 0), (0, 1)]
+
+
+def _held_sweeps(ctx, result, probes=()):
+    """Control lines that sweep vctrl over the window in each up/dn state and print as result the
+    held leakage of largest magnitude, in nA; each probe node's lowest and highest voltage is printed too"""
     sweep = f"dc vctrl {LOCK_LOW} {LOCK_HIGH} 0.05"
-    states = [(0, 0), (1, 0), (0, 1)]
     lines = []
-    for index, (up, dn) in enumerate(states):
+    for index, (up, dn) in enumerate(HELD_STATES):
         lines += [_set_input(ctx, "up", up), _set_input(ctx, "dn", dn), sweep,
                   "let leak = i(vctrl)*1e9",
                   f"meas dc leak_high{index} max leak",
@@ -142,18 +147,27 @@ def pump_hold(ctx):
                   "let supply_abs = abs(i(vsupply))",
                   f"meas dc hold_supply{index} max supply_abs",
                   f"print hold_supply{index}"]
-    extremes = " ".join(f"dc{index + 1}.leak_high{index} dc{index + 1}.leak_low{index}" for index in range(len(states)))
+        for label, node in probes:
+            lines += [f"let probe = v({node})", f"meas dc {label}_high{index} max probe",
+                      f"meas dc {label}_low{index} min probe", f"print {label}_high{index} {label}_low{index}"]
+    extremes = " ".join(f"dc{index + 1}.leak_high{index} dc{index + 1}.leak_low{index}"
+                        for index in range(len(HELD_STATES)))
+    lines += [f"let {result} = 0",
+              f"foreach name {extremes}",
+              "  let value = $name",
+              f"  if abs(value) gt abs({result})",
+              f"    let {result} = value",
+              "  end",
+              "end",
+              f"print {result}"]
+    return "\n".join(lines)
+
+
+def pump_hold(ctx):
+    """Held leakage into vctrl, worst sign over the window and the up/dn states, and the return current"""
     body = _pump_deck(0, 0, 1, 0) + f"""
 .control
-{chr(10).join(lines)}
-let pump_leak_na = 0
-foreach name {extremes}
-  let value = $name
-  if abs(value) gt abs(pump_leak_na)
-    let pump_leak_na = value
-  end
-end
-print pump_leak_na
+{_held_sweeps(ctx, "pump_leak_na")}
 
 * supply while idle, at the centre
 alter vhold dc=0
@@ -173,10 +187,67 @@ print pump_ret_ua ret_supply
 .endc
 """
     text = _simulate(ctx, "pump_hold", body)
-    for index in range(len(states)):
+    for index in range(len(HELD_STATES)):
         _check_supply(ctx, text, f"hold_supply{index}")
     _check_supply(ctx, text, "ret_supply")
     return ctx.measures(text, ["pump_leak_na", "pump_ret_ua", "pump_supply_uw"])
+
+
+# The controller's hold reaches the pump through pll's own gate, beside the guard's. The run keeps
+# pll's guard, bias, pump and that gate, from pll's own lines, with the guard disarmed.
+HELD = "pll_held"
+HELD_CALLS = ["xguard", "xbias", "xpump"]
+HELD_DRIVEN = ["up", "upb", "dn", "dnb", "ref", "vctrl"]
+HELD_PROBES = [("guard_hold", "xpll.guard_hold"), ("pump_hold", "xpll.pump_hold")]
+LOGIC_MARGIN = 0.1
+
+
+def controller_hold_deck(ctx, code=4):
+    text = analog_top.variant(analog_top.NETLIST.read_text(), HELD, keep=HELD_CALLS, expose=HELD_DRIVEN)
+    levels = {"en": 1, "arm": 0, "hold": 1} | {f"icode{bit}": (code >> bit) & 1 for bit in range(3)}
+    buffered = [line for net, level in levels.items() for line in control_input(net, f"{{{level}*vdd}}")]
+    pfd = {"up": 0, "upb": 1, "dn": 0, "dnb": 1, "ref": 0}
+    return "\n".join([
+        analog_top.write(ctx, HELD, text),
+        "vsupply vdd 0 {vdd}",
+        "vdrive vdd_drive 0 {vdd}",
+        "vground vss 0 0",
+        *buffered,
+        *(f"v{net} {net} 0 {{{level}*vdd}}" for net, level in pfd.items()),
+        f"vctrl vctrl 0 {CENTRE}",
+        analog_top.call("xpll", HELD, {}, analog_top.ports(text, HELD)),
+        ".control",
+        _held_sweeps(ctx, "pump_leak_controller_na", HELD_PROBES),
+        ".endc",
+    ])
+
+
+def controller_hold(ctx):
+    """Held leakage into vctrl with the pump held by pll's hold input alone, the guard idle"""
+    text = _simulate(ctx, "pump_hold_controller", controller_hold_deck(ctx))
+    for index in range(len(HELD_STATES)):
+        _check_supply(ctx, text, f"hold_supply{index}")
+    names = [f"{label}_{side}{index}" for label, _ in HELD_PROBES for side in ("high", "low")
+             for index in range(len(HELD_STATES))]
+    levels = ctx.measures(text, names)
+    return controller_hold_figures(ctx.measures(text, ["pump_leak_controller_na"])["pump_leak_controller_na"],
+                                   levels, ctx.vdd)
+
+
+def controller_hold_figures(leak, levels, vdd):
+    """The held leakage, once the guard's hold is seen low and the pump's hold high through every sweep"""
+    for label, _ in HELD_PROBES:
+        if not any(name.startswith(label) for name in levels):
+            raise SimulationError(f"no level of {label} was printed")
+    guard = max(value for name, value in levels.items() if name.startswith("guard_hold_high"))
+    held = min(value for name, value in levels.items() if name.startswith("pump_hold_low"))
+    if not guard < LOGIC_MARGIN * vdd:
+        raise SimulationError(f"the guard's hold rose to {guard:.3f} V with the guard disarmed")
+    if not held > (1 - LOGIC_MARGIN) * vdd:
+        raise SimulationError(f"the pump's hold fell to {held:.3f} V with the controller's hold high")
+    if not np.isfinite(leak):
+        raise SimulationError("the held leakage is not a number")
+    return {"pump_leak_controller_na": leak, "guard_hold_high_v": guard, "pump_hold_low_v": held}
 
 
 def bias_settling(ctx):

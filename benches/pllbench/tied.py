@@ -2,6 +2,7 @@
 
 import re
 
+from . import analog_top
 from .common import SimulationError
 
 # Where every unit holds the same code (the sensitivity decks at code 0 and 15, and the loop decks
@@ -15,6 +16,7 @@ UNIT = "modulator_unit"
 TOP = "modulator"
 TIED = "modulator_tied"
 SPLIT = "modulator_split"
+TOP_TIED = "pll_tied"
 
 SUBCKT = r"(?ims)^\.subckt\s+{name}\s+([^\n]*)\n(.*?)^\.ends\b[^\n]*\n?"
 FINS = re.compile(r"(?i)\bnfin=(\d+)\b")
@@ -118,3 +120,15 @@ def include(ctx, units=UNITS, split=False):
         scratch.write_text(text)
         scratch.replace(path)
     return f".include {path}"
+
+
+def merged_pll(text):
+    """pll with the merged modulator in place of its fifteen units, for decks that tie every code bit to one net"""
+    return analog_top.variant(text, TOP_TIED, swap={TOP: TIED})
+
+
+def include_pll(ctx, source=None):
+    """.include lines for pll itself, the merged modulator and pll_tied, which calls it"""
+    source = analog_top.NETLIST.read_text() if source is None else source
+    return "\n".join([f".include {analog_top.NETLIST}", include(ctx),
+                      analog_top.write(ctx, TOP_TIED, merged_pll(source))])

@@ -3,13 +3,17 @@
 nowdroop-tracking-pll is the core clock generator of a many-core processor on ASAP7 at 0.7 V. It is an integer-N charge-pump PLL that multiplies a 250 MHz reference by 12 to 18, giving 3.0 to 4.5 GHz, and whose output period follows first-droop supply resonance (100 to 300 MHz) by a programmable amount. A capacitive modulator of 15 unit capacitors couples a chosen share of the supply onto the control node, above the loop bandwidth, so that the clock period stretches with the datapath when the supply droops. The IP is a pre-layout design on the kit's predictive 0.7 V FinFET models, with every analog block hand-written as a SPICE subcircuit in `spice/`, a controller in SystemVerilog in `rtl/` that is placed and routed through the stock OpenROAD flow (`flow/`), and a phase-domain model in `nowdroop/`.
 
 ```
-            +-----+   up/dn   +------+ icp  +--------+  vctrl  +----------+  vbn,vbp  +------+  vco
- ref_in --->| pfd |---------->| pump |----->| filter |-------->| vco_bias |---------->| ring |--+---> clock_switch ---> spine ---> replica
-            +-----+           +------+      +--------+         +----------+           +------+  |        ^ ref_in       (6 stages) (tap, trim, err)
-             ^  |  ref_guard ---^ hold           | modulator (15 units, k to vdd, 15-k to vss)    |
-             |  +-> ref_guard                    |                                                  |
-             +-------------------- fb ---------- divider (12..18) <---------------------------------+
-                         pll_ctrl (ref_clk, fb_clk): sequencer, lock_detect, ref_monitor, sens_cal, regs
+         pll (spice/pll.sp)
+        +-------------------------------------------------------------------------------------------------------------------------------+
+        |                   +-----+   up/dn   +------+ icp  +--------+  vctrl  +----------+  vbn,vbp  +------+  vco                     |
+ ref_in |--> ref_buffer --->| pfd |---------->| pump |----->| filter |-------->| vco_bias |---------->| ring |--+---> clock_switch -----|--> out ---> spine ---> replica
+        |                   +-----+           +------+      +--------+         +----------+           +------+  |        ^ ref          |    (6 stages) (tap, trim, err)
+        |                   ^  |  ref_guard --> OR --^ hold      | modulator (15 units, k to vdd, 15-k to vss)  |                       |
+        |                   |  +-> ref_guard     ^ port hold     |                                              |                       |
+        |                   +------------------ fb ------------- divider (12..18) <-----------------------------+                       |
+        +-------------------------------------------------------------------------------------------------------------------------------+
+   pll_ctrl (ref_clk, fb_clk): sequencer, lock_detect, ref_monitor, sens_cal, regs. It takes fb and drives en, precharge,
+   hold, arm, icode[2:0], band[2:0], n[4:0], rst, code[14:0], slew, mod_hold, sel[1:0] and force_pll through port buffers.
 ```
 
 ## Results
