@@ -416,3 +416,8 @@ Replica: off trim loads in the shortest path at ss
 --------------------------------------------------
 
 The shortest path at ss (entry above on fan-out-one fixed stages) missed by 8.9 ps, and about 53 ps of its 163.3 ps was the off lvt nmos and pmos gate loads of the trim. The calibration needs a span of only the tap step plus about 15 ps at ff, where the old loads gave 49.5 ps. The trim unit is now a three-fin slvt pmos gate, which cut the off loads to about 38 ps at ss and the span at ff to 43.8 ps. At ss the shortest path with clock-to-q and setup is now 148.4 + 31.6 + 14.0 = 194.0 ps at nominal supply (at most 198) and 161.1 + 34.0 + 15.5 = 210.7 ps at 0.95 of it (at most 216). At ff the longest is 358.8 + 17.4 + 8.7 = 384.9 ps at nominal supply and 368.9 ps at 1.05 of it (at least 350). The tap driver and the flop were left as they were. Shown by hand runs of the replica bench at ss and ff (schematic).
+
+Top level: one port buffer on the merged modulator's code net
+--------------------------------------------------------------
+
+The ten cycles first ran ``pll`` with every code bit tied to one net behind a single ``BUFx2_ASAP7_75t_R``. Each unit's latch is transparent while slew is low, and the merged unit's keepers, fifteen times one fin behind a 30-fin pass gate, overpower the buffer's 6-fin output stage. The op run settled at a false point with code at 0.30 V, and the merged plate rose to 0.70 V in the first nanosecond of the transient, which lifted vctrl to 0.61 V once the start clamp let go. The ten cycles then started 1.03 ns out of phase and vctrl fell by 80 mV. Fifteen units each have a buffer of their own, so the merged unit's code net is now driven by one buffer of fifteen times the fins, generated from the kit's cell in the same way as the merged unit. Shown by a hand run of the ten cycles at tt on a13b407 (band 2, 0.3520 V, schematic) and a 1.6 ns rerun of its deck with the plate, code and latch nodes written out.

@@ -174,7 +174,10 @@ def test_whole_deck_instantiates_pll_with_every_control_buffered(ctx):
     starts = {"band0": 0, "band1": 1, "band2": 0, "icode2": 1, "n4": 1, "n0": 0, "en": 1, "hold": 0, "arm": 0,
               "precharge": 0, "slew": 0, "mod_hold": 0, "sel0": 0, "sel1": 1, "force_pll": 0, "code": 0, "rst": 1}
     for net, level in starts.items():
-        assert_buffered(deck, net, level)
+        if net != "code":
+            assert_buffered(deck, net, level)
+    assert "xcode_port vss vdd_drive code_port code BUFx2_ASAP7_75t_R_tied" in deck
+    assert "cw_code code vss {15*0.15f}" in deck and "vcode_port code_port vss {0*vdd}" in deck
     assert "merged modulator" in deck
     assert re.search(r"(?m)^bstart xpll\.vctrl vss i = time < 1e-09 \? \(v\(xpll\.vctrl\) - 0\.352\) : 0$", deck)
     assert "wrdata transistors.dat v(xpll.ref) v(fb) v(xpll.vctrl) i(vsupply) v(xpll.vco)" in deck
@@ -295,3 +298,28 @@ def test_controller_hold_deck_holds_from_the_port_with_the_guard_disarmed(ctx):
     assert re.search(r"(?m)^xpll en hold arm icode0 icode1 icode2 vdd vss up upb dn dnb ref vctrl pll_held$", deck)
     assert "let probe = v(xpll.guard_hold)" in deck and "let probe = v(xpll.pump_hold)" in deck
     assert deck.count("dc vctrl 0.2 0.5 0.05") == 3 and "print pump_leak_controller_na" in deck
+
+
+KIT_BUFFER = """\
+.subckt BUFx2_ASAP7_75t_R VSS VDD A Y
+NMM3 Y AN VSS VSS nmos_rvt l=20n nfin=6
+NMM2 AN A VSS VSS nmos_rvt l=20n nfin=2
+NMM0 Y AN VDD VDD pmos_rvt l=20n nfin=6
+NMM1 AN A VDD VDD pmos_rvt l=20n nfin=2
+.ends BUFx2_ASAP7_75t_R
+"""
+
+
+def test_merged_driver_is_fifteen_buffers_in_one():
+    print("the code net's buffer: the kit's ports in order, every device of fifteen times the fins")
+    text = tied.merged_driver(KIT_BUFFER)
+    assert text.startswith(".subckt BUFx2_ASAP7_75t_R_tied VSS VDD A Y\n")
+    assert "NMM3 Y AN VSS VSS nmos_rvt l=20n nfin=90" in text and "NMM1 AN A VDD VDD pmos_rvt l=20n nfin=30" in text
+
+
+@pytest.mark.parametrize("garbled", [KIT_BUFFER.replace(" nfin=2\nNMM0", "\nNMM0"),
+                                     KIT_BUFFER.replace("BUFx2_ASAP7_75t_R", "BUFx4_ASAP7_75t_R")])
+def test_merged_driver_that_cannot_be_made_fails(garbled):
+    print("a device without nfin or a kit text without the buffer must fail")
+    with pytest.raises(SimulationError):
+        tied.merged_driver(garbled)

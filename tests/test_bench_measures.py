@@ -9,7 +9,7 @@ import pytest
 
 from nowdroop.measure import MeasurementError
 from pllbench import divider, loop, pfd, pump, ring, sensitivity
-from pllbench.common import SimulationError
+from pllbench.common import ROOT, SimulationError
 
 VDD = 0.7
 
@@ -676,15 +676,19 @@ def test_pump_currents_reject_a_failed_measure(ctx):
 
 def fake_loop(ctx, errors, vctrl_final=0.36, probe_edges=True, power_up=()):
     """Reference edges from the deck and fb edges a set error after each"""
-    feedback_start = loop.RESET_RELEASE + 5e-9
+    ctx.netlist.write_text((ROOT / "spice" / "modulator.sp").read_text())
 
     def simulate(name, body, timeout=3600):
         ctx.cpu.append((name, DECK_CPU))
         if name.endswith("_preset"):
+            if "pll_preset" in body:
+                return WHOLE_PRESET_TEXT
             return PRESET_TEXT + ("vbn = 3.49e-01\nvbp = 3.34e-01\n" if "xvbias" in body else "")
         pulse = re.search(r"pulse\(\S+ \S+ (\d+)p ", body)
         first = float(pulse.group(1)) * 1e-12 if pulse else 0.0
         stop = float(re.search(r"(?m)^tran \S+ (\S+)", body).group(1))
+        whole = name.startswith(("cycles", "power"))
+        feedback_start = (loop.WHOLE_RESET if whole else loop.RESET_RELEASE) + 5e-9
         if name in ("loop_probe", "cycles_oscillator", "power_oscillator"):
             count = int((stop - feedback_start) / loop.REFERENCE_PERIOD) + 1 if probe_edges else 0
             feedback = feedback_start + loop.REFERENCE_PERIOD * np.arange(count)
@@ -727,6 +731,10 @@ up = 0.0e+00
 vctrl = 3.5e-01
 vsupply#branch = -1.586e-04
 """
+WHOLE_PRESET_TEXT = "\n".join(["vdd = 7.0e-01", "up = 0.0e+00", "vctrl = 3.5e-01", "xhold_port.an = 7.0e-01"]
+                              + [f"xpll.{line}" for line in PRESET_TEXT.splitlines()[:8]]
+                              + ["xpll.guard_hold = 0.0", "xpll.pump_hold = 0.0", "xpll.vbn = 3.49e-01",
+                                 "xpll.vbp = 3.34e-01"]) + "\n"
 
 
 def loop_run(ctx, errors, **options):

@@ -11,7 +11,7 @@ sys.path[:0] = [str(Path(__file__).resolve().parents[2]), str(Path(__file__).res
 
 from nowdroop import measure  # noqa: E402
 from pllbench import analog_top, tied  # noqa: E402
-from pllbench.common import Context, SimulationError, control_input  # noqa: E402
+from pllbench.common import CONTROL_DRIVER, Context, SimulationError, control_input  # noqa: E402
 
 BLOCKS = ["ref_buffer", "pfd", "ref_guard", "bias", "pump", "filter", "modulator", "vco_bias", "ring", "divider", "clock_switch"]
 BEHAVIOURAL = Path(__file__).resolve().parents[1] / "behavioural" / "models.sp"
@@ -33,6 +33,13 @@ RESET_RELEASE = 5e-9
 # The first fb edge after the reset comes 16 vco cycles (about 4 ns) after it on transistors and
 # a quarter of a division after it on the stand-in, so the probes stop 6 ns after the reset.
 PROBE_STOP = RESET_RELEASE + 1.5 * REFERENCE_PERIOD
+
+# The whole-PLL decks release the reset at 2 ns, a nanosecond after the start clamp lets go, because
+# their port buffers cost about a tenth more CPU a step and the 3 ns saved pays for them. Every node
+# of those decks but the ring's and the divider's is preset from an op run, and the ring runs from
+# the first step, so nothing is left to settle by then.
+WHOLE_RESET = 2e-9
+WHOLE_PROBE_STOP = WHOLE_RESET + 1.5 * REFERENCE_PERIOD
 PRESET_BLOCKS = {"bias": "xbias", "pump": "xpump", "filter": "xfilter", "modulator": "xmod", "ref_guard": "xguard"}
 
 # Every corner of the reference's pulse lies on a 10 ps grid, because ngspice stopped
@@ -115,14 +122,23 @@ def logic_sources(band, icode, ratio, reset=RESET_RELEASE):
     return lines
 
 
-def control_inputs(band, icode, ratio, reset=RESET_RELEASE, nets=None):
-    """The controller's outputs through their port buffers, on the bench supply; nets picks some of them"""
+def control_inputs(band, icode, ratio, reset=RESET_RELEASE, nets=None, merged=()):
+    """The controller's outputs through their port buffers, on the bench supply; nets picks some of them,
+    and a net in merged has the buffer of fifteen times the fins"""
     levels = logic_levels(band, icode, ratio) | {"hold": 0}
     waves = {net: f"{{{level}*vdd}}" for net, level in levels.items()} | {"rst": reset_wave(reset)}
     unknown = sorted(set(nets or ()) - set(waves))
     if unknown:
         raise SimulationError(f"no control input {', '.join(unknown)}")
-    return [line for net, wave in waves.items() if nets is None or net in nets for line in control_input(net, wave)]
+    lines = []
+    for net, wave in waves.items():
+        if nets is None or net in nets:
+            driven = control_input(net, wave)
+            if net in merged:
+                driven[1] = driven[1].removesuffix(CONTROL_DRIVER) + tied.DRIVER_TIED
+                driven[2] = driven[2].removesuffix("0.15f") + f"{{{tied.UNITS}*0.15f}}"
+            lines += driven
+    return lines
 
 
 def top(choice, band, icode, ratio, fit=None, reset=RESET_RELEASE):
@@ -316,14 +332,14 @@ wrdata {data} v(ref) v(fb) v(vctrl) i(vsupply) v({"fb" if choice.get("oscillator
 WHOLE = tied.TOP_TIED
 CONNECTIONS = {"ref_in": "ref_source"} | {f"code{index}": "code" for index in range(15)}
 MERGED_NOTE = ("every code bit is tied to code 0, so the merged modulator (one unit of fifteen times the fins and "
-               "capacitance) stands in for the fifteen units")
+               "capacitance) stands in for the fifteen units, driven by one port buffer of fifteen times the fins")
 
 
-def whole_top(band, icode, ratio, reset=RESET_RELEASE):
+def whole_top(band, icode, ratio, reset=WHOLE_RESET):
     """pll on transistors with each controller output through its port buffer, and the spine's first stage"""
     return "\n".join([
-        "* controller outputs through their port buffers, on the bench supply",
-        *control_inputs(band, icode, ratio, reset),
+        "* controller outputs through their port buffers, on the bench supply; code's buffer is fifteen in one",
+        *control_inputs(band, icode, ratio, reset, merged=["code"]),
         "",
         f"* the whole PLL: {MERGED_NOTE}",
         analog_top.call("xpll", WHOLE, CONNECTIONS),
@@ -334,7 +350,8 @@ def whole_top(band, icode, ratio, reset=RESET_RELEASE):
     ])
 
 
-def whole_deck(ctx, band, icode, ratio, vctrl, first_edge, stop, step, data, preset="", clamp=True):
+def whole_deck(ctx, band, icode, ratio, vctrl, first_edge, stop, step, data, preset="", clamp=True,
+               reset=WHOLE_RESET):
     """The whole PLL from its own netlist, vctrl and the top of C1 preset to the lock voltage"""
     return f"""
 {tied.include_pll(ctx)}
@@ -346,7 +363,7 @@ vreference ref_pulse vss pulse({ctx.vdd} 0 {first_edge * 1e12:.0f}p {EDGE * 1e12
 xreference vss vdd_drive ref_pulse ref_source INVx2_ASAP7_75t_R
 cw_ref_pulse ref_pulse vss 0.15f
 cw_ref_source ref_source vss 0.15f
-{whole_top(band, icode, ratio)}
+{whole_top(band, icode, ratio, reset)}
 .ic v(xpll.vctrl)={vctrl} v(xpll.xfilter.top)={vctrl} {ring_start({}, ctx.vdd, "xpll.xring")}
 {preset}
 {start_clamp(vctrl, "xpll.vctrl") if clamp else ""}
@@ -374,12 +391,13 @@ def whole_preset_deck(ctx, band, icode, ratio, vctrl):
                               swap={tied.TOP: tied.TIED}, expose=WHOLE_DRIVEN)
     return "\n".join([
         tied.include(ctx),
+        tied.include_driver(ctx),
         analog_top.write(ctx, WHOLE_PRESET, text),
         f"vsupply vdd 0 {ctx.vdd}",
         f"vdrive vdd_drive 0 {ctx.vdd}",
         "vground vss 0 0",
         f"vcontrol vctrl vss {vctrl}",
-        *control_inputs(band, icode, ratio),
+        *control_inputs(band, icode, ratio, merged=["code"]),
         "vl_up up vss 0",
         "vl_upb upb vss {vdd}",
         "vl_dn dn vss 0",
@@ -413,15 +431,17 @@ def whole_presets(ctx, band, icode, ratio, vctrl, name):
 def oscillator_deck(band, ratio, vctrl, vdd, stop, step, data="oscillator.dat", reset=RESET_RELEASE):
     """vco_bias, ring, divider and clock switch alone, with vctrl held, to time the first fb edge.
 
-    Their inputs come through the same port buffers as in the whole PLL, so that the reset's release
-    reaches the divider as late as it does there."""
+    The reset comes through a port buffer as in the whole PLL, so that its release reaches the divider
+    as late as it does there. The static codes need no buffer to time the edge."""
+    static = [line for line in logic_sources(band, 4, ratio, reset)
+              if line.split()[1] in OSCILLATOR_INPUTS and line.split()[1] != "rst"]
     return f"""
 vsupply vdd 0 {vdd}
 vdrive vdd_drive 0 {vdd}
 vground vss 0 0
 vcontrol vctrl vss {vctrl}
 vreference ref vss 0
-{chr(10).join(control_inputs(band, 4, ratio, reset, OSCILLATOR_INPUTS))}
+{chr(10).join(static + control_inputs(band, 4, ratio, reset, ["rst"]))}
 xvbias vctrl vbn vbp vdd vss vco_bias
 xring vbn vbp band0 band1 band2 vco vdd vss ring
 xdiv vco n0 n1 n2 n3 n4 rst fb vdd vss divider
@@ -440,13 +460,13 @@ wrdata {data} v(ref) v(fb) v(vctrl) i(vsupply) v(vco)
 OSCILLATOR_INPUTS = ["band0", "band1", "band2", "n0", "n1", "n2", "n3", "n4", "rst", "sel0", "sel1", "force_pll"]
 
 
-def edges(ctx, vdd, file="loop.dat"):
+def edges(ctx, vdd, file="loop.dat", reset=RESET_RELEASE):
     data = ctx.table(file, ["ref", "fb", "vctrl", "isupply", "vco"])
     level = vdd / 2
 
     # drop the edges of the power-up from uic, long before the reset is released
     reference, feedback = (measure.crossings(data["time"], data[name], level) for name in ("ref", "fb"))
-    return data, reference[reference > RESET_RELEASE / 2], feedback[feedback > RESET_RELEASE / 2]
+    return data, reference[reference > reset / 2], feedback[feedback > reset / 2]
 
 
 def on_grid(time):
@@ -472,9 +492,9 @@ def deck_cpu(ctx, name):
     return found[-1]
 
 
-def first_fb_edge(ctx, name, file="loop.dat"):
-    _, _, feedback = edges(ctx, ctx.vdd, file)
-    feedback = feedback[feedback > RESET_RELEASE]
+def first_fb_edge(ctx, name, file="loop.dat", reset=RESET_RELEASE):
+    _, _, feedback = edges(ctx, ctx.vdd, file, reset)
+    feedback = feedback[feedback > reset]
     if len(feedback) < 1:
         raise SimulationError(f"{name}: no fb edge after the reset")
     return feedback[0]
@@ -551,8 +571,10 @@ def transistor_cycles(ctx, band, vctrl, ratio=16, lead=60e-12, cycles=TRANSISTOR
     preset = whole_presets(ctx, band, 4, ratio, vctrl, "cycles_preset")
     for attempt, step in enumerate(steps):
         try:
-            ctx.simulate("cycles_oscillator", oscillator_deck(band, ratio, vctrl, ctx.vdd, PROBE_STOP, step))
-            first_edge = on_grid(first_fb_edge(ctx, "cycles_oscillator", "oscillator.dat") - lead - REFERENCE_DELAY)
+            ctx.simulate("cycles_oscillator", oscillator_deck(band, ratio, vctrl, ctx.vdd, WHOLE_PROBE_STOP, step,
+                                                              reset=WHOLE_RESET))
+            first_edge = on_grid(first_fb_edge(ctx, "cycles_oscillator", "oscillator.dat", WHOLE_RESET)
+                                 - lead - REFERENCE_DELAY)
             stop = first_edge + cycles * REFERENCE_PERIOD + 0.5e-9
             text = ctx.simulate("cycles_transistors",
                                 whole_deck(ctx, band, 4, ratio, vctrl, first_edge, stop, step, "transistors.dat",
@@ -566,8 +588,8 @@ def transistor_cycles(ctx, band, vctrl, ratio=16, lead=60e-12, cycles=TRANSISTOR
                   f"repeated at {steps[attempt + 1]}", flush=True)
     analysis_seconds(text, "cycles_transistors")
     cpu = deck_cpu(ctx, "cycles_transistors")
-    data, reference, feedback = edges(ctx, ctx.vdd, "transistors.dat")
-    return transistor_verdict(transistor_figures(data, reference, feedback, ratio, ctx.vdd, cpu))
+    data, reference, feedback = edges(ctx, ctx.vdd, "transistors.dat", WHOLE_RESET)
+    return transistor_verdict(transistor_figures(data, reference, feedback, ratio, ctx.vdd, cpu, WHOLE_RESET))
 
 
 def transistor_verdict(figures):
@@ -581,10 +603,10 @@ def transistor_verdict(figures):
     return figures
 
 
-def transistor_figures(data, reference, feedback, ratio, vdd, cpu):
+def transistor_figures(data, reference, feedback, ratio, vdd, cpu, reset=RESET_RELEASE):
     """Count of vco cycles in each fb period, and the sign of the correction"""
-    reference = reference[reference > RESET_RELEASE]
-    feedback = feedback[feedback > RESET_RELEASE]
+    reference = reference[reference > reset]
+    feedback = feedback[feedback > reset]
     if len(reference) < 3 or len(feedback) < 3:
         raise SimulationError("too few reference or fb edges in the transistor run")
     errors = measure.phase_errors(reference, feedback)
@@ -614,8 +636,9 @@ def transistor_figures(data, reference, feedback, ratio, vdd, cpu):
 def power(ctx, band, vctrl, icode=4, ratio=16):
     """Supply power of pll on transistors in lock, over the second of two reference periods"""
     preset = whole_presets(ctx, band, icode, ratio, vctrl, "power_preset")
-    ctx.simulate("power_oscillator", oscillator_deck(band, ratio, vctrl, ctx.vdd, PROBE_STOP, "2p"))
-    first_edge = on_grid(first_fb_edge(ctx, "power_oscillator", "oscillator.dat") - REFERENCE_DELAY)
+    ctx.simulate("power_oscillator", oscillator_deck(band, ratio, vctrl, ctx.vdd, WHOLE_PROBE_STOP, "2p",
+                                                     reset=WHOLE_RESET))
+    first_edge = on_grid(first_fb_edge(ctx, "power_oscillator", "oscillator.dat", WHOLE_RESET) - REFERENCE_DELAY)
     stop = first_edge + POWER_CYCLES * REFERENCE_PERIOD
     ctx.simulate("power", whole_deck(ctx, band, icode, ratio, vctrl, first_edge, stop, "2p", "power.dat", preset))
     data = ctx.table("power.dat", ["ref", "fb", "vctrl", "isupply", "vco"])

@@ -1,9 +1,10 @@
 """Modulator with its units merged"""
 
+import os
 import re
 
 from . import analog_top
-from .common import SimulationError
+from .common import CONTROL_DRIVER, SimulationError, _kit_cell
 
 # Where every unit holds the same code (the sensitivity decks at code 0 and 15, and the loop decks
 # at code 0), the fifteen units are one circuit in parallel fifteen times over. ngspice's m on a
@@ -35,7 +36,13 @@ def _scaled(value, factor):
 
 def merged_unit(text, units=UNITS):
     """modulator_unit with every device's fins and every capacitor multiplied by units"""
-    ports, body = _subckt(text, UNIT)
+    return merged_cell(text, UNIT, f"{UNIT}_tied", units)
+
+
+def merged_cell(text, cell, name, units=UNITS):
+    """A subcircuit of transistors and capacitors under a new name, with every device's fins and
+    every capacitor multiplied by units"""
+    ports, body = _subckt(text, cell)
     lines = []
     for line in body.splitlines():
         fields = line.split()
@@ -47,13 +54,13 @@ def merged_unit(text, units=UNITS):
         if kind == "N":
             fins = FINS.findall(device)
             if len(fins) != 1:
-                raise SimulationError(f"{UNIT}: no single nfin in '{device}'")
+                raise SimulationError(f"{cell}: no single nfin in '{device}'")
             lines.append(FINS.sub(f"nfin={int(fins[0]) * units}", device))
         elif kind == "C" and len(fields) >= 4:
             lines.append(" ".join(fields[:3] + [_scaled(fields[3], units)]))
         else:
-            raise SimulationError(f"{UNIT}: cannot merge '{device}'")
-    return f".subckt {UNIT}_tied {' '.join(ports)}\n" + "\n".join(lines) + f"\n.ends {UNIT}_tied\n"
+            raise SimulationError(f"{cell}: cannot merge '{device}'")
+    return f".subckt {name} {' '.join(ports)}\n" + "\n".join(lines) + f"\n.ends {name}\n"
 
 
 def merged_top(text, units=UNITS):
@@ -122,6 +129,17 @@ def include(ctx, units=UNITS, split=False):
     return f".include {path}"
 
 
+# One port buffer must drive the code net of the merged unit as fifteen drive the fifteen units.
+# A single BUFx2 lost to the fifteen units' latch keepers through their open pass gates, and the
+# op run settled with code at 0.30 V and the merged plate then rose onto vctrl.
+DRIVER_TIED = f"{CONTROL_DRIVER}_tied"
+
+
+def merged_driver(kit_text, units=UNITS):
+    """The controller's port buffer with fifteen times the fins of each device, as fifteen in parallel"""
+    return merged_cell(kit_text, CONTROL_DRIVER, DRIVER_TIED, units)
+
+
 def merged_pll(text):
     """pll with the merged modulator in place of its fifteen units, for decks that tie every code bit to one net"""
     return analog_top.variant(text, TOP_TIED, swap={TOP: TIED})
@@ -131,4 +149,10 @@ def include_pll(ctx, source=None):
     """.include lines for pll itself, the merged modulator and pll_tied, which calls it"""
     source = analog_top.NETLIST.read_text() if source is None else source
     return "\n".join([f".include {analog_top.NETLIST}", include(ctx),
-                      analog_top.write(ctx, TOP_TIED, merged_pll(source))])
+                      analog_top.write(ctx, TOP_TIED, merged_pll(source)), include_driver(ctx)])
+
+
+def include_driver(ctx):
+    """An .include line for the merged port buffer, from the kit's own cell"""
+    kit = _kit_cell(os.environ.get("PDK_ROOT", "/opt/pdk"), CONTROL_DRIVER)
+    return analog_top.write(ctx, DRIVER_TIED, merged_driver(kit), f"the kit's {CONTROL_DRIVER}")
