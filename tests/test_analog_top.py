@@ -273,6 +273,14 @@ def test_held_pump_takes_the_larger_magnitude_in_either_order(first, second):
     assert worst == -0.3 and found == figures
 
 
+@pytest.mark.parametrize("first, second", [(0.2, -0.15), (-0.15, 0.2)])
+def test_held_pump_takes_the_larger_total_with_the_other_leakage(first, second):
+    print(f"paths at {first} and {second} nA beside -0.13 nA: -0.15 gives -0.28 nA in all, more than 0.07")
+    figures = {"pump_leak_na": first, "pump_leak_controller_na": second}
+    worst, _ = held_pump(figures, ("pump_leak_na", "pump_leak_controller_na"), beside=-0.13)
+    assert worst == -0.15
+
+
 def test_held_pump_without_the_controller_path_fails():
     print("a bench that asks for both paths but measured one must fail")
     with pytest.raises(ModelError):

@@ -252,23 +252,24 @@ def holdover_measure(ctx):
 HELD_PATHS = {"pump_leak_na": "hold at the pump's input", "pump_leak_controller_na": "controller's hold through pll"}
 
 
-def held_pump(figures, paths=("pump_leak_na",)):
-    """The held pump leakage of largest magnitude over the paths, in nA, with each path's figure"""
+def held_pump(figures, paths=("pump_leak_na",), beside=0.0):
+    """The held pump leakage, in nA, of the path whose current into vctrl with beside (the other leakage
+    there) is largest in magnitude, with each path's figure"""
     if not paths:
         raise ModelError("no held path named")
     found = {name: figure(figures, name) for name in paths}
-    worst = max(found, key=lambda name: abs(found[name]))
+    worst = max(found, key=lambda name: abs(found[name] + beside))
     return found[worst], found
 
 
 def holdover(ctx, figures, paths=("pump_leak_na",)):
     """Holdover at ff and 105 C: a reference lost in steady lock, and lost at the start of a plate crossing"""
     table = constants()["IcodeTable"]
-    pump_leak, found = held_pump(figures, paths)
+    pump_leak, found = held_pump(figures, paths, figure(figures, "filter_leak_na"))
     for name, value in found.items():
         say(f"held pump leakage, {HELD_PATHS.get(name, name)}: {value:.4f} nA")
     leak = (pump_leak + figure(figures, "filter_leak_na")) * 1e-9
-    say(f"held leakage into vctrl: pump {pump_leak:.4f} nA (the larger path), precharge switch "
+    say(f"held leakage into vctrl: pump {pump_leak:.4f} nA (the path of larger total), precharge switch "
         f"{figure(figures, 'filter_leak_na'):.3f} nA (vco_bias gate leakage is not measured and is left out)")
     plant = lock_plant(ctx, figures, table, held_leak_a=leak)
     guard = guard_of(figures)
