@@ -57,10 +57,11 @@ def blocks(ctx):
         print("# pump_leak_controller_na: the controller's hold through its port buffer and pll's own gate, "
               "guard, bias and pump from pll's netlist, arm low", flush=True)
         report(figures)
-        found = step("pump, guard and lock point for holdover", model_rows.holdover_measure, ctx)
+        found = step("pump, guard, pll's hold gate and lock point for holdover", model_rows.holdover_measure, ctx)
         report(found)
         figures |= found
-        found = step("phase-domain model, holdover", model_rows.holdover, ctx, figures, tuple(model_rows.HELD_PATHS))
+        found = step("phase-domain model, holdover", model_rows.holdover, ctx, figures, tuple(model_rows.HELD_PATHS),
+                     gate=True)
         report(found)
         return figures | found
 

@@ -8,7 +8,7 @@ import pytest
 from pllbench import analog_top, loop, pump, tied
 from pllbench.common import ROOT, SimulationError, _own_cells
 from nowdroop.plant import ModelError
-from pllbench.model_rows import held_pump
+from pllbench.model_rows import held_pump, through_gate
 from test_control_inputs import assert_buffered
 
 PORTS = (["ref_in", "out", "fb", "en", "precharge", "hold", "arm", "icode0", "icode1", "icode2", "band0", "band1",
@@ -331,3 +331,43 @@ def test_merged_driver_that_cannot_be_made_fails(garbled):
     print("a device without nfin or a kit text without the buffer must fail")
     with pytest.raises(SimulationError):
         tied.merged_driver(garbled)
+
+
+def test_through_gate_adds_the_gate_rise_to_the_guard_hold():
+    print("a 10 ps gate turns 0.463 ns of dn before hold into 0.473, and the guard's hold time alike")
+    figures = {"guard_hold_ns": 0.5, "guard_pumped_ns": 0.463, "guard_late_ns": 1.4, "hold_gate_rise_ps": 10.0}
+    found = through_gate(figures)
+    assert found["guard_pumped_ns"] == pytest.approx(0.473) and found["guard_hold_ns"] == pytest.approx(0.51)
+    assert found["guard_late_ns"] == 1.4 and figures["guard_pumped_ns"] == 0.463
+
+
+@pytest.mark.parametrize("garbled", [{}, {"hold_gate_rise_ps": -10.0}, {"hold_gate_rise_ps": "ten"}])
+def test_through_gate_without_a_gate_delay_fails(garbled):
+    print("no gate delay, a negative one or one that is not a number must fail")
+    with pytest.raises(ModelError):
+        through_gate({"guard_hold_ns": 0.5, "guard_pumped_ns": 0.463} | garbled)
+
+
+def test_hold_gate_figures_in_picoseconds():
+    print("9.9 ps and 10.2 ps of rise and fall, from seconds")
+    found = pump.hold_gate_figures(9.9e-12, 10.2e-12)
+    assert found == {"hold_gate_rise_ps": pytest.approx(9.9), "hold_gate_fall_ps": pytest.approx(10.2)}
+
+
+@pytest.mark.parametrize("rise, fall", [(-5e-12, 10e-12), (10e-12, math.nan), (2e-9, 10e-12)])
+def test_hold_gate_figures_refuse_a_delay_that_is_not_one(rise, fall):
+    print("a negative delay, a NaN or one of 2 ns must fail")
+    with pytest.raises(SimulationError):
+        pump.hold_gate_figures(rise, fall)
+
+
+def test_hold_gate_deck_drives_the_guard_hold_into_pll_gate(ctx):
+    print("the gate deck: guard_hold brought out and pulsed, controller's hold low, both edges timed to pump_hold")
+    deck = pump.hold_gate_deck(ctx)
+    text = (ctx.dir / "pll_gate.spice").read_text()
+    ports, body = analog_top.subcircuit(text, pump.GATE)
+    assert "guard_hold" in ports and sorted(line.split()[0] for line in body if line[:1] == "x") == ["xbias", "xpump"]
+    assert "vhold hold 0 {0*vdd}" in deck
+    assert "vguard guard_hold 0 pulse(0 {vdd} 100p 20p 20p 480p 1n)" in deck
+    assert "trig v(guard_hold) val=0.35 rise=1 targ v(xpll.pump_hold) val=0.35 rise=1" in deck
+    assert "trig v(guard_hold) val=0.35 fall=1 targ v(xpll.pump_hold) val=0.35 fall=1" in deck

@@ -242,6 +242,7 @@ def holdover_measure(ctx):
     figures |= pump.pump_currents(ctx)
     figures |= pump.filter_switch(ctx)
     figures |= pfd.measure(ctx)
+    figures |= pump.hold_gate_delay(ctx)
     band, volts, gain = ring.lock_fit(ctx, 4.0)
     figures |= {"band_4p0": band, "vctrl_lock_4p0": volts, "k_per_v_4p0": gain}
     return figures
@@ -262,9 +263,20 @@ def held_pump(figures, paths=("pump_leak_na",), beside=0.0):
     return found[worst], found
 
 
-def holdover(ctx, figures, paths=("pump_leak_na",)):
-    """Holdover at ff and 105 C: a reference lost in steady lock, and lost at the start of a plate crossing"""
+def through_gate(figures):
+    """Guard timing with the rise of pll's hold gate added to the time that dn pumps before hold"""
+    delay = figure(figures, "hold_gate_rise_ps", positive=True) * 1e-3
+    return figures | {name: figure(figures, name, positive=True) + delay for name in ("guard_hold_ns", "guard_pumped_ns")}
+
+
+def holdover(ctx, figures, paths=("pump_leak_na",), gate=False):
+    """Holdover at ff and 105 C: a reference lost in steady lock, and lost at the start of a plate crossing.
+
+    With gate, the guard's hold reaches the pump through pll's hold gate, whose measured rise is added."""
     table = constants()["IcodeTable"]
+    if gate:
+        say(f"pll's hold gate adds {figure(figures, 'hold_gate_rise_ps', positive=True):.1f} ps to the guard's hold")
+        figures = through_gate(figures)
     pump_leak, found = held_pump(figures, paths, figure(figures, "filter_leak_na"))
     for name, value in found.items():
         say(f"held pump leakage, {HELD_PATHS.get(name, name)}: {value:.4f} nA")

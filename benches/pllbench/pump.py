@@ -234,6 +234,50 @@ def controller_hold(ctx):
                                    levels, ctx.vdd)
 
 
+# The guard's hold reaches the pump a gate later than the guard bench times it. The gate is driven
+# by an edge of 20 ps, about the guard's own output edge, with the pump's hold gates as its load.
+GATE = "pll_gate"
+GATE_CALLS = ["xbias", "xpump"]
+GATE_DRIVEN = ["up", "upb", "dn", "dnb", "ret", "guard_hold", "vctrl"]
+GATE_EDGE = 20e-12
+
+
+def hold_gate_deck(ctx):
+    text = analog_top.variant(analog_top.NETLIST.read_text(), GATE, keep=GATE_CALLS, expose=GATE_DRIVEN)
+    half = ctx.vdd / 2
+    levels = {"en": 1, "hold": 0, "icode0": 0, "icode1": 0, "icode2": 1, "up": 0, "upb": 1, "dn": 0, "dnb": 1,
+              "ret": 0}
+    return "\n".join([
+        analog_top.write(ctx, GATE, text),
+        "vsupply vdd 0 {vdd}",
+        "vground vss 0 0",
+        *(f"v{net} {net} 0 {{{level}*vdd}}" for net, level in levels.items()),
+        f"vctrl vctrl 0 {CENTRE}",
+        f"vguard guard_hold 0 pulse(0 {{vdd}} 100p {GATE_EDGE * 1e12:.0f}p {GATE_EDGE * 1e12:.0f}p 480p 1n)",
+        analog_top.call("xpll", GATE, {}, analog_top.ports(text, GATE)),
+        ".control",
+        "tran 0.1p 1n",
+        f"meas tran hold_gate_rise trig v(guard_hold) val={half} rise=1 targ v(xpll.pump_hold) val={half} rise=1",
+        f"meas tran hold_gate_fall trig v(guard_hold) val={half} fall=1 targ v(xpll.pump_hold) val={half} fall=1",
+        "print hold_gate_rise hold_gate_fall",
+        ".endc",
+    ])
+
+
+def hold_gate_delay(ctx):
+    """Delay of pll's gate from the guard's hold to the pump's hold input, each edge, in ps"""
+    values = ctx.measures(_simulate(ctx, "hold_gate", hold_gate_deck(ctx)), ["hold_gate_rise", "hold_gate_fall"])
+    return hold_gate_figures(values["hold_gate_rise"], values["hold_gate_fall"])
+
+
+def hold_gate_figures(rise, fall):
+    figures = {"hold_gate_rise_ps": rise * 1e12, "hold_gate_fall_ps": fall * 1e12}
+    for name, value in figures.items():
+        if not (np.isfinite(value) and 0 < value < 1e3):
+            raise SimulationError(f"{name} is {value:g}, not a gate delay")
+    return figures
+
+
 def controller_hold_figures(leak, levels, vdd):
     """The held leakage, once the guard's hold is seen low and the pump's hold high through every sweep"""
     for label, _ in HELD_PROBES:
