@@ -425,4 +425,4 @@ The ten cycles first ran ``pll`` with every code bit tied to one net behind a si
 Top level: the ten cycles at ff cost more with the port buffers
 ----------------------------------------------------------------
 
-The whole-PLL decks drive every controller output through its own ``BUFx2_ASAP7_75t_R``, which adds 88 devices to the 676 of the former ten-cycle deck, and the reset is released at 2 ns instead of 5 ns to pay for them. At tt the two decks, run side by side by hand at band 2 and 0.3520 V, took 522.2 s (former) and 523.1 s (pll on 4454096) of ngspice CPU for the transient, and 593.6 s and 581.2 s with the op run and the oscillator probe. At ff, side by side at band 0 and 0.3279 V, they took 585.7 s and 819.6 s, and 653 s and 886 s with the op run and probe. The machine was shared with other work, so those CPU figures are loose, but 8 ns of each ff deck with ``rusage all`` gave 14,917 and 15,344 Newton iterations over 4,025 and 4,059 time points, so the ff deck costs about 9% more on its device count and length alone. The op run of the ff deck also needs source stepping and takes 14 s against 3.5 s. The miss at ff is open. Shown by hand runs of ``transistor_cycles`` at tt and ff on b5e32fb and 4454096 (schematic).
+The whole-PLL decks drive every controller output through its own ``BUFx2_ASAP7_75t_R``, which with pll's hold gate adds 94 devices to the 676 of the former ten-cycle deck, and the reset is released at 2 ns instead of 5 ns to pay for them. At tt the two decks, run side by side by hand at band 2 and 0.3520 V, took 522.2 s (former) and 523.1 s (pll on 4454096) of ngspice CPU for the transient, and 593.6 s and 581.2 s with the op run and the oscillator probe. At ff, side by side at band 0 and 0.3279 V, they took 585.7 s and 819.6 s, and 653 s and 886 s with the op run and probe. The machine was shared with other work, so those CPU figures are loose, but 8 ns of each ff deck with ``rusage all`` gave 14,917 and 15,344 Newton iterations over 4,025 and 4,059 time points, so the ff deck costs about 9% more on its device count and length alone. The op run of the ff deck also needs source stepping and takes 14 s against 3.5 s. The miss at ff is open. Shown by hand runs of ``transistor_cycles`` at tt and ff on b5e32fb and 4454096 (schematic).
