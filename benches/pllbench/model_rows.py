@@ -17,7 +17,7 @@ else:
 sys.path.insert(0, str(ROOT))
 from nowdroop import cases, noise  # noqa: E402
 from nowdroop.controller import constants  # noqa: E402
-from nowdroop.plant import Exponential, Plant, figure, passives, precharge_divider, pump_current, ring_curves  # noqa: E402
+from nowdroop.plant import Exponential, ModelError, Plant, figure, passives, precharge_divider, pump_current, ring_curves  # noqa: E402
 from nowdroop.sampled import Guard  # noqa: E402
 
 TARGETS = {"3p0": 3.0e9, "4p0": 4.0e9, "4p5": 4.5e9}
@@ -242,16 +242,46 @@ def holdover_measure(ctx):
     figures |= pump.pump_currents(ctx)
     figures |= pump.filter_switch(ctx)
     figures |= pfd.measure(ctx)
+    figures |= pump.hold_gate_delay(ctx)
     band, volts, gain = ring.lock_fit(ctx, 4.0)
     figures |= {"band_4p0": band, "vctrl_lock_4p0": volts, "k_per_v_4p0": gain}
     return figures
 
 
-def holdover(ctx, figures):
-    """Holdover at ff and 105 C: a reference lost in steady lock, and lost at the start of a plate crossing"""
+# Held leakage by path: the pump held at its own hold input, as the guard holds it, and the pump held
+# from pll's hold port with the guard disarmed. The block bench measures both.
+HELD_PATHS = {"pump_leak_na": "hold at the pump's input", "pump_leak_controller_na": "controller's hold through pll"}
+
+
+def held_pump(figures, paths=("pump_leak_na",), beside=0.0):
+    """The held pump leakage, in nA, of the path whose current into vctrl with beside (the other leakage
+    there) is largest in magnitude, with each path's figure"""
+    if not paths:
+        raise ModelError("no held path named")
+    found = {name: figure(figures, name) for name in paths}
+    worst = max(found, key=lambda name: abs(found[name] + beside))
+    return found[worst], found
+
+
+def through_gate(figures):
+    """Guard timing with the rise of pll's hold gate added to the time that dn pumps before hold"""
+    delay = figure(figures, "hold_gate_rise_ps", positive=True) * 1e-3
+    return figures | {name: figure(figures, name, positive=True) + delay for name in ("guard_hold_ns", "guard_pumped_ns")}
+
+
+def holdover(ctx, figures, paths=("pump_leak_na",), gate=False):
+    """Holdover at ff and 105 C: a reference lost in steady lock, and lost at the start of a plate crossing.
+
+    With gate, the guard's hold reaches the pump through pll's hold gate, whose measured rise is added."""
     table = constants()["IcodeTable"]
-    leak = (figure(figures, "pump_leak_na") + figure(figures, "filter_leak_na")) * 1e-9
-    say(f"held leakage into vctrl: pump {figure(figures, 'pump_leak_na'):.3f} nA, precharge switch "
+    if gate:
+        say(f"pll's hold gate adds {figure(figures, 'hold_gate_rise_ps', positive=True):.1f} ps to the guard's hold")
+        figures = through_gate(figures)
+    pump_leak, found = held_pump(figures, paths, figure(figures, "filter_leak_na"))
+    for name, value in found.items():
+        say(f"held pump leakage, {HELD_PATHS.get(name, name)}: {value:.4f} nA")
+    leak = (pump_leak + figure(figures, "filter_leak_na")) * 1e-9
+    say(f"held leakage into vctrl: pump {pump_leak:.4f} nA (the path of larger total), precharge switch "
         f"{figure(figures, 'filter_leak_na'):.3f} nA (vco_bias gate leakage is not measured and is left out)")
     plant = lock_plant(ctx, figures, table, held_leak_a=leak)
     guard = guard_of(figures)
