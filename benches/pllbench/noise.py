@@ -447,7 +447,9 @@ def _pulse_deck(ctx):
 
 def _pump_deck(ctx, vctrl, tag):
     """Pump and its bias with up and dn both on and vctrl held; the noise current into vctrl"""
-    codes = ["{vdd}" if (ICODE >> bit) & 1 else "0" for bit in range(3)]
+    # Tie the code bits to the vdd net itself. A {vdd} in a node's place would name a new net
+    # that nothing drives, and its gates would float.
+    codes = ["vdd" if (ICODE >> bit) & 1 else "0" for bit in range(3)]
     lines = [
         "vsupply vdd 0 {vdd}",
         f"vhold vctrl 0 dc {vctrl:.6f} ac 1",
