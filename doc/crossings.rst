@@ -125,9 +125,9 @@ Every figure below is from the schematic (ASAP7 BSIM-CMG models in ngspice, ever
 
 - ``make crossings`` on commit 5690f56, started 2026-12-21 08:21 UTC with ``NGSPICE_SLOTS=6``, for the divider, the clock switch and the modulator,
 - ``--blocks vco_bias model`` on a89ab10, started 2026-12-21 12:42 UTC with ``NGSPICE_SLOTS=2``, for vco_bias, once its noise deck drove the band bits and shunted every node,
-- ``--blocks pfd model`` on 245ada7, started 2026-12-21 13:35 UTC with ``NGSPICE_SLOTS=2``, for the pump, the guard, the ring and the model, once the guard had its new delay cell.
+- ``--blocks pump model`` on 0ae762b, started 2026-12-21 23:29 UTC with ``NGSPICE_SLOTS=2``, for the pump, the guard, the ring and the model, once the pump's noise deck drove its code bits.
 
-Nothing that the divider, clock switch and modulator simulate changed between these commits, and the pump, ring and vco_bias decks did not change between the last two.
+Nothing that the divider, clock switch and modulator simulate changed between these commits, and the pump, ring and vco_bias decks did not change between the last two. The run on 0ae762b gave every figure of the run on 245ada7 (after the guard's new delay cell) to the digits recorded, except the pump's noise and the jitter.
 
 .. list-table:: Verdicts (schematic)
    :header-rows: 1
@@ -173,7 +173,7 @@ Nothing that the divider, clock switch and modulator simulate changed between th
      - works
      - works
    * - model
-     - misses jitter at most 4 ps (model estimate)
+     - works
      - works
      - works
      - works
@@ -190,18 +190,18 @@ Nothing that the divider, clock switch and modulator simulate changed between th
    * - pump, bias, filter
      - works
      - window 0.14 to 0.59 V, up 29.2 uA, mismatch -0.21%, held leakage -0.016 nA, bias settles in 0.058 us, switch 527 ohm, its leakage -0.027 nA, precharge 0.69 us
-     - 245ada7
-     - 24 s
+     - 0ae762b
+     - 19 s
    * - pfd, ref_guard
      - works
      - +5.15 and -5.15 ps at +5 and -5 ps, gain error 1.1%, reset 64.6 ps, t_guard 0.515 ns, t_late 1.373 ns, returned charge -0.6%
-     - 245ada7
-     - 163 s
+     - 0ae762b
+     - 124 s
    * - ring
      - works
      - range_low 1.604 GHz, range_high 7.485 GHz, band_overlap 99.1%, band 7 at the supply 8.107 GHz, 4.0 GHz in band 7 at 0.387 V
-     - 245ada7
-     - 197 s
+     - 0ae762b
+     - 154 s
    * - vco_bias
      - works
      - leakage 0.015 nA, bandwidth 20.6 GHz, input noise 1.99 nV/rtHz at 1 MHz and 1.58 at 10 MHz
@@ -223,10 +223,10 @@ Nothing that the divider, clock switch and modulator simulate changed between th
      - 5690f56
      - 161 s
    * - model
-     - misses jitter at most 4 ps (model estimate)
-     - lock at 0.361 V in band 7, K 4.15 /V, S0 +0.18 %/%; holdover 0.332% in steady lock and 0.258% at a plate crossing; 5% step: longest hold 0.094 periods, 0 slipped cycles; 0.07 V step with stand-down: longest hold 0.077 periods, 0 slipped cycles; jitter 4.40 ps (estimate)
-     - 245ada7
-     - 192 s
+     - works
+     - lock at 0.361 V in band 7, K 4.15 /V, S0 +0.18 %/%; holdover 0.332% in steady lock and 0.258% at a plate crossing; 5% step: longest hold 0.094 periods, 0 slipped cycles; 0.07 V step with stand-down: longest hold 0.077 periods, 0 slipped cycles; pump noise 13.2 pA/rtHz at 1 MHz with up and dn on; jitter 2.79 ps (estimate)
+     - 0ae762b
+     - 167 s
 
 .. list-table:: ff_hot_low_supply (schematic)
    :header-rows: 1
@@ -240,18 +240,18 @@ Nothing that the divider, clock switch and modulator simulate changed between th
    * - pump, bias, filter
      - works
      - window 0.155 to 0.575 V, up 45.8 uA, mismatch -0.17%, held leakage 0.37 nA, bias settles in 0.014 us, switch 301 ohm, its leakage -0.71 nA, precharge 0.30 us
-     - 245ada7
-     - 24 s
+     - 0ae762b
+     - 16 s
    * - pfd, ref_guard
      - works
      - +5.18 and -5.18 ps at +5 and -5 ps, gain error 1.2%, reset 52.1 ps, t_guard 0.509 ns, t_late 1.420 ns, returned charge +4.4%
-     - 245ada7
-     - 162 s
+     - 0ae762b
+     - 92 s
    * - ring
      - works
      - range_low 2.057 GHz, range_high 8.234 GHz, band_overlap 99.3%, band 7 at the supply 8.998 GHz, 4.0 GHz in band 1 at 0.364 V
-     - 245ada7
-     - 197 s
+     - 0ae762b
+     - 114 s
    * - vco_bias
      - works
      - leakage 0.029 nA, bandwidth 20.0 GHz, input noise 1.76 nV/rtHz at 1 MHz and 1.57 at 10 MHz
@@ -274,9 +274,9 @@ Nothing that the divider, clock switch and modulator simulate changed between th
      - 170 s
    * - model
      - works
-     - lock at 0.328 V in band 1, K 3.82 /V, S0 -0.18 %/%; holdover 0.490% in steady lock and 0.442% at a plate crossing; 5% step: longest hold 0.000 periods, 0 slipped cycles; 0.07 V step with stand-down: longest hold 0.028 periods, 0 slipped cycles; jitter 2.60 ps (estimate)
-     - 245ada7
-     - 166 s
+     - lock at 0.328 V in band 1, K 3.82 /V, S0 -0.18 %/%; holdover 0.490% in steady lock and 0.442% at a plate crossing; 5% step: longest hold 0.000 periods, 0 slipped cycles; 0.07 V step with stand-down: longest hold 0.028 periods, 0 slipped cycles; pump noise 15.8 pA/rtHz at 1 MHz with up and dn on; jitter 2.57 ps (estimate)
+     - 0ae762b
+     - 153 s
 
 .. list-table:: ss_small_passives (schematic)
    :header-rows: 1
@@ -290,17 +290,17 @@ Nothing that the divider, clock switch and modulator simulate changed between th
    * - pump, bias, filter
      - works
      - window 0.165 to 0.565 V, up 42.1 uA, mismatch -0.44%, held leakage 0.47 nA, bias settles in 0.025 us, switch 509 ohm, its leakage -0.46 nA, precharge 0.42 us
-     - 245ada7
-     - 19 s
+     - 0ae762b
+     - 20 s
    * - pfd, ref_guard
      - works
      - +5.17 and -5.17 ps at +5 and -5 ps, gain error 1.4%, reset 70.8 ps, t_guard 0.558 ns, t_late 1.515 ns, returned charge +2.8%
-     - 245ada7
-     - 155 s
+     - 0ae762b
+     - 136 s
    * - ring
      - works
      - range_low 1.871 GHz, range_high 6.822 GHz, band_overlap 99.1%, band 7 at the supply 7.602 GHz, 4.0 GHz in band 7 at 0.384 V
-     - 245ada7
+     - 0ae762b
      - 167 s
    * - vco_bias
      - works
@@ -324,9 +324,9 @@ Nothing that the divider, clock switch and modulator simulate changed between th
      - 168 s
    * - model
      - works
-     - lock at 0.353 V in band 7, K 3.45 /V, S0 -0.02 %/%; holdover 0.497% in steady lock and 0.454% at a plate crossing; 5% step: longest hold 0.000 periods, 0 slipped cycles; 0.07 V step with stand-down: longest hold 0.004 periods, 0 slipped cycles; jitter 3.00 ps (estimate)
-     - 245ada7
-     - 164 s
+     - lock at 0.353 V in band 7, K 3.45 /V, S0 -0.02 %/%; holdover 0.497% in steady lock and 0.454% at a plate crossing; 5% step: longest hold 0.000 periods, 0 slipped cycles; 0.07 V step with stand-down: longest hold 0.004 periods, 0 slipped cycles; pump noise 15.5 pA/rtHz at 1 MHz with up and dn on; jitter 2.88 ps (estimate)
+     - 0ae762b
+     - 142 s
 
 .. list-table:: ff_large_passives (schematic)
    :header-rows: 1
@@ -340,18 +340,18 @@ Nothing that the divider, clock switch and modulator simulate changed between th
    * - pump, bias, filter
      - works
      - window 0.14 to 0.66 V, up 34.2 uA, mismatch -0.17%, held leakage -0.031 nA, bias settles in 0.020 us, switch 236 ohm, its leakage -0.052 nA, precharge 0.49 us
-     - 245ada7
-     - 20 s
+     - 0ae762b
+     - 16 s
    * - pfd, ref_guard
      - works
      - +5.14 and -5.14 ps at +5 and -5 ps, gain error 0.9%, reset 43.6 ps, t_guard 0.440 ns, t_late 1.217 ns, returned charge +1.6%
-     - 245ada7
-     - 139 s
+     - 0ae762b
+     - 129 s
    * - ring
      - works
      - range_low 2.052 GHz, range_high 9.954 GHz, band_overlap 99.3%, band 7 at the supply 10.5 GHz, 4.0 GHz in band 0 at 0.375 V
-     - 245ada7
-     - 190 s
+     - 0ae762b
+     - 161 s
    * - vco_bias
      - works
      - leakage 0.013 nA, bandwidth 25.5 GHz, input noise 1.48 nV/rtHz at 1 MHz and 1.26 at 10 MHz
@@ -374,14 +374,14 @@ Nothing that the divider, clock switch and modulator simulate changed between th
      - 179 s
    * - model
      - works
-     - lock at 0.340 V in band 0, K 4.27 /V, S0 -0.17 %/%; holdover 0.294% in steady lock and 0.240% at a plate crossing; 5% step: longest hold 0.140 periods, 0 slipped cycles; 0.07 V step with stand-down: longest hold 0.098 periods, 0 slipped cycles; jitter 2.48 ps (estimate)
-     - 245ada7
-     - 173 s
+     - lock at 0.340 V in band 0, K 4.27 /V, S0 -0.17 %/%; holdover 0.294% in steady lock and 0.240% at a plate crossing; 5% step: longest hold 0.140 periods, 0 slipped cycles; 0.07 V step with stand-down: longest hold 0.098 periods, 0 slipped cycles; pump noise 13.0 pA/rtHz at 1 MHz with up and dn on; jitter 2.33 ps (estimate)
+     - 0ae762b
+     - 153 s
 
 
 In the model rows the lock voltage, K and S0 are those of the lock run, and the holdover, supply steps and jitter come from the phase-domain model on the figures of the same crossing. The 4.0 GHz point of the band ends lies 26 to 36 mV above the lock run's lock voltage, so vco_bias's own row is taken some tens of millivolts from lock (1.99 nV/rtHz at 1 MHz at ss_cold against 1.85 at the lock voltage in the model row's noise run).
 
-The run on 245ada7 took 2,150 s of ngspice CPU (35.8 minutes) and 24.8 minutes of wall time, and the run on a89ab10 2,474 s (41.2 minutes) and 31.9 minutes, on a machine shared with other work. The run on 5690f56 took 2,347 s of ngspice CPU (39.1 minutes) and 11.3 minutes of wall time, 604, 569, 591 and 583 s for the crossings in the order above, on a machine that ran nothing else of the project's.
+The run on 0ae762b took 1,760 s of ngspice CPU (29.3 minutes) and 29.1 minutes of wall time, beside hand runs that shared its two ngspice slots, the run on 245ada7 2,150 s (35.8 minutes) and 24.8 minutes, and the run on a89ab10 2,474 s (41.2 minutes) and 31.9 minutes, on a machine shared with other work. The run on 5690f56 took 2,347 s of ngspice CPU (39.1 minutes) and 11.3 minutes of wall time, 604, 569, 591 and 583 s for the crossings in the order above, on a machine that ran nothing else of the project's.
 
 The guard's timing
 ~~~~~~~~~~~~~~~~~~
@@ -426,10 +426,41 @@ No case slipped a cycle in either run. With the new cell the guard at ss_small_p
 
 An earlier run on commit 6c3878c, before the modulator's sram pull-up stack, its 5 us of slew, the truncation tolerances of its crossing deck and the clock switch's park clear, found the modulator missing at three crossings and stopping ngspice at the fourth (settled in 4.02 us at ss_cold against the 3 us of slew then, a rise of 0.95 us at ff_hot_low_supply, and held plates drifting 128 and 138 mV in 1.9 us at 105 C). Those cases are in the design failures and are mended. A run on b8afbe7, with the park clear but before its deck was put on KLU, stopped the clock switch's deck at ss_cold.
 
+The pump's noise
+~~~~~~~~~~~~~~~~
+
+Up to 245ada7 the pump's noise deck tied the set bit of the current code (icode 4) to a net named ``{vdd}``, which ngspice takes as a new net that nothing drives. The bit floated at 0.44 to 0.49 V, so the pass switch of the four-unit sink leg was nearly off and its channel noise reached the 32-fin sink's gate. At ss_cold the net sat at 0.439 V, 0.148 V above the sink bias, and the switch conducted 0.5 uS. It gave 106 of the 107 pA/rtHz there. No device of the pump's current path leaves saturation at ss_cold: at the lock voltage with up and dn on, the sources keep 0.266 V across them against a saturation voltage of 0.097 V and the sinks 0.310 V against 0.093 V (design failure "Noise bench: pump code bit on a floating net"). The deck now ties the bit to vdd, and the pump's netlist is unchanged.
+
+.. list-table:: Pump noise with up and dn on and jitter before and after the code bit was driven (crossings runs on 245ada7 and 0ae762b, schematic and model estimate)
+   :header-rows: 1
+
+   * - crossing
+     - at 1 MHz (pA/rtHz)
+     - at 10 kHz (pA/rtHz)
+     - jitter (ps)
+   * - ss_cold
+     - 106.9, 13.2
+     - 856, 27.4
+     - 4.40, 2.79
+   * - ff_hot_low_supply
+     - 27.4, 15.8
+     - 1,591, 25.9
+     - 2.60, 2.57
+   * - ss_small_passives
+     - 35.0, 15.5
+     - 1,730, 34.1
+     - 3.00, 2.88
+   * - ff_large_passives
+     - 28.3, 13.0
+     - 1,188, 21.9
+     - 2.48, 2.33
+
+At ss_cold the pump now gives 0.75 ps of the 2.79 ps, against 2.11 ps from the ring, 1.53 ps from the filter resistor and 0.66 ps from vco_bias. With the bit driven, about half of the pump's noise at 1 MHz comes from the pass switches of the four-unit leg (about 7 pA/rtHz each for the nmos and the pmos) and most of the rest from the replica's source and sink (about 6 pA/rtHz each), by the per-device contributions of the deck at ss_cold.
+
 Open items
 ----------
 
-One case stays open. At ss_cold the model gives 4.40 ps of jitter (estimate) against the 4 ps of the specification, 3.49 ps of it from the pump, whose noise with up and dn on is 107 pA/rtHz at 1 MHz there against 27 to 35 pA/rtHz at the other crossings (design failure "Jitter at ss and 0 C above 4 ps"). The guard's own budgets now hold at every crossing, with t_late 1.217 ns at ff_large_passives closest to its limit of 1.2 ns.
+No block misses a budget at any crossing. The guard's own budgets hold at every crossing, with t_late 1.217 ns at ff_large_passives closest to its limit of 1.2 ns.
 
 Note that a held plate of the modulator drifts by 24.4 mV in 1.9 us at ss_small_passives, and by at most 1.4 mV at the other crossings. No budget is set for that drift.
 

@@ -345,7 +345,7 @@ With the guard's timing measured at each crossing, the phase-domain model's hold
 Jitter at ss and 0 C above 4 ps
 -------------------------------
 
-At the crossing of ss, 0 C, 0.665 V and passives +20% the model gives 4.40 ps of jitter (estimate) against the 4 ps of the specification, 3.49 ps of it from the pump. The pump's noise with up and dn on is 107 pA/rtHz at 1 MHz there, against 27 to 35 pA/rtHz at the other three crossings, at 29.2 uA of pump current against 34 to 46 uA. Not mended. Shown by the crossings runs on a89ab10 and 245ada7 (model estimate from schematic noise sources).
+At the crossing of ss, 0 C, 0.665 V and passives +20% the model gives 4.40 ps of jitter (estimate) against the 4 ps of the specification, 3.49 ps of it from the pump. The pump's noise with up and dn on is 107 pA/rtHz at 1 MHz there, against 27 to 35 pA/rtHz at the other three crossings, at 29.2 uA of pump current against 34 to 46 uA. Shown by the crossings runs on a89ab10 and 245ada7 (model estimate from schematic noise sources). The cause was a floating code bit in the noise deck, not the pump (entry "Noise bench: pump code bit on a floating net").
 
 Clock switch deck: no operating point at ff with the port buffers
 -----------------------------------------------------------------
@@ -416,3 +416,8 @@ Replica: off trim loads in the shortest path at ss
 --------------------------------------------------
 
 The shortest path at ss (entry above on fan-out-one fixed stages) missed by 8.9 ps, and about 53 ps of its 163.3 ps was the off lvt nmos and pmos gate loads of the trim. The calibration needs a span of only the tap step plus about 15 ps at ff, where the old loads gave 49.5 ps. The trim unit is now a three-fin slvt pmos gate, which cut the off loads to about 38 ps at ss and the span at ff to 43.8 ps. At ss the shortest path with clock-to-q and setup is now 148.4 + 31.6 + 14.0 = 194.0 ps at nominal supply (at most 198) and 161.1 + 34.0 + 15.5 = 210.7 ps at 0.95 of it (at most 216). At ff the longest is 358.8 + 17.4 + 8.7 = 384.9 ps at nominal supply and 368.9 ps at 1.05 of it (at least 350). The tap driver and the flop were left as they were. Shown by hand runs of the replica bench at ss and ff (schematic).
+
+Noise bench: pump code bit on a floating net
+--------------------------------------------
+
+The pump's noise deck tied each set bit of the current code to a node written as ``{vdd}``. In a node's place ngspice does not evaluate the parameter, so the bit sat on a new net that nothing drove, and its voltage was set by gate leakage and the solver's gmin. In the deck at the lock voltage that net settled at 0.44 to 0.49 V over the corners and crossings. At ss, 0 C and 0.665 V with passives +20% it sat at 0.439 V, only 0.148 V above the sink bias, against a threshold of 0.298 V. The pass switch of the four-unit sink leg (2 fins of nmos_lvt) then conducted only 0.5 uS. Its channel noise, about 174 nV/rtHz on the gate of the 32-fin sink, gave 106 of the 107 pA/rtHz at 1 MHz, and 3.49 ps of the 4.40 ps jitter estimate at that crossing. No device in the pump's current path leaves saturation there: the sources keep 0.266 V across them against a saturation voltage of 0.097 V, and the sinks 0.310 V against 0.093 V. The deck now ties the code bits to the vdd net, and a unit test checks that every pin of the pump reaches a source, ground or the bias. The pump's netlist is unchanged. With the bit driven, the pump's noise with up and dn on is 12.6 to 16.3 pA/rtHz at 1 MHz at every corner and crossing (24.3 to 106.9 before), and the jitter estimate at that crossing is 2.79 ps. Shown by the operating point and per-device ``.noise`` contributions of the deck at each corner and crossing, and by ``benches/crossings.py --blocks pump model`` on 0ae762b.
