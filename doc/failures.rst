@@ -345,7 +345,7 @@ With the guard's timing measured at each crossing, the phase-domain model's hold
 Jitter at ss and 0 C above 4 ps
 -------------------------------
 
-At the crossing of ss, 0 C, 0.665 V and passives +20% the model gives 4.40 ps of jitter (estimate) against the 4 ps of the specification, 3.49 ps of it from the pump. The pump's noise with up and dn on is 107 pA/rtHz at 1 MHz there, against 27 to 35 pA/rtHz at the other three crossings, at 29.2 uA of pump current against 34 to 46 uA. Not mended. Shown by the crossings runs on a89ab10 and 245ada7 (model estimate from schematic noise sources).
+At the crossing of ss, 0 C, 0.665 V and passives +20% the model gives 4.40 ps of jitter (estimate) against the 4 ps of the specification, 3.49 ps of it from the pump. The pump's noise with up and dn on is 107 pA/rtHz at 1 MHz there, against 27 to 35 pA/rtHz at the other three crossings, at 29.2 uA of pump current against 34 to 46 uA. Shown by the crossings runs on a89ab10 and 245ada7 (model estimate from schematic noise sources). The cause was a floating code bit in the noise deck, not the pump (entry "Noise bench: pump code bit on a floating net").
 
 Clock switch deck: no operating point at ff with the port buffers
 -----------------------------------------------------------------
@@ -461,3 +461,8 @@ Top level: the ten cycles at ff cost more with the port buffers
 ----------------------------------------------------------------
 
 The whole-PLL decks drive every controller output through its own ``BUFx2_ASAP7_75t_R``, which with pll's hold gate adds 94 devices to the 676 of the former ten-cycle deck, and the reset is released at 2 ns instead of 5 ns to pay for them. At tt the two decks, run side by side by hand at band 2 and 0.3520 V, took 522.2 s (former) and 523.1 s (pll on 4454096) of ngspice CPU for the transient, and 593.6 s and 581.2 s with the op run and the oscillator probe. At ff, side by side at band 0 and 0.3279 V, they took 585.7 s and 819.6 s, and 653 s and 886 s with the op run and probe. The machine was shared with other work, so those CPU figures are loose, but 8 ns of each ff deck with ``rusage all`` gave 14,917 and 15,344 Newton iterations over 4,025 and 4,059 time points, so the ff deck costs about 9% more on its device count and length alone. The op run of the ff deck also needs source stepping and takes 14 s against 3.5 s. The miss at ff is open. Shown by hand runs of ``transistor_cycles`` at tt and ff on b5e32fb and 4454096 (schematic).
+
+Noise bench: pump code bit on a floating net
+--------------------------------------------
+
+The pump's noise deck tied each set bit of the current code to a node written as ``{vdd}``. In a node's place ngspice does not evaluate the parameter, so the bit sat on a new net that nothing drove, and its voltage was set by gate leakage and the solver's gmin. In the deck at the lock voltage that net settled at 0.44 to 0.49 V over the corners and crossings. At ss, 0 C and 0.665 V with passives +20% it sat at 0.439 V, only 0.148 V above the sink bias, against a threshold of 0.298 V. The pass switch of the four-unit sink leg (2 fins of nmos_lvt) then conducted only 0.5 uS. Its channel noise, about 174 nV/rtHz on the gate of the 32-fin sink, gave 106 of the 107 pA/rtHz at 1 MHz, and 3.49 ps of the 4.40 ps jitter estimate at that crossing. No device in the pump's current path leaves saturation there: the sources keep 0.266 V across them against a saturation voltage of 0.097 V, and the sinks 0.310 V against 0.093 V. The deck now ties the code bits to the vdd net, and a unit test checks that every pin of the pump reaches a source, ground or the bias. The pump's netlist is unchanged. With the bit driven, the pump's noise with up and dn on is 12.6 to 16.3 pA/rtHz at 1 MHz at every corner and crossing (24.3 to 106.9 before), and the jitter estimate at that crossing is 2.79 ps. Shown by the operating point and per-device ``.noise`` contributions of the deck at each corner and crossing, and by ``benches/crossings.py --blocks pump model`` on 0ae762b.
