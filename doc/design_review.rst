@@ -271,6 +271,49 @@ Findings on the corners, model, logic and glitch work
      - Every switching control input (sel0, sel1, force_pll, band0 to band2, the divider's reset, code and slew in bench glitch, and sel0, sel1, force_pll and rst in the block bench's switch deck) is driven through the kit's BUFx2_ASAP7_75t_R, the port buffer that the flow places on the controller's outputs. The switch runs hold vctrl with the filter subcircuit preset to the lock voltage, with no pump and the modulator off (the lighter node), so the band step's kick shows (at most 11 uV at tt).
      - ``tests/test_control_inputs.py`` (one BUFx2 driver on each such net, no ideal source on vctrl). Rows pulse_width and code_step (bench glitch at every corner): 45.32 and 44.75%, 0.177 and 0.188% at tt and ss (``signoff sim`` on d5295d1, schematic); the switch deck alone by hand at tt and ss gave its old figures.
 
+Findings on the spine, replica, calibration and flow
+----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - At ss and ss_wire2x no tap formed the case in which the replica never errs at 4.0 and 4.5 GHz, so two of the six cal_fail cases were not run, and the count of missed cases had no row.
+     - serious
+     - Where no tap forms a case, the calibration model forms it on the replica's path shortened below tap 0 or lengthened past tap 15, two stages a tap and at most six taps, with the delay extrapolated from the measured taps, and the log says so. A case that is still not formed counts as missed.
+     - Row cal_fail at every corner (bench spine). By hand with ``signoff sim`` on the bench spine: no missed or unformed case at any corner, with the never-errs case at ss and ss_wire2x formed on a path one and two taps shorter than tap 0. ``tests/test_calibration.py`` (cases formed past the taps, and a case that cannot be formed counted as missed).
+   * - U2
+     - sens_cal raised cal_fail whenever its filter voted past code 0 or 15, even where that end code does not err, so a replica whose best code is an end code failed calibration.
+     - serious
+     - A vote past an end code keeps that code as done. A code that errs at trim 0 has no edge and loses every vote, and cal_fail rises when trim 63 never errs, or when neither code of a round has an edge. The rule is stated in the controller guide.
+     - Logic bench cases ``calibration_best_at_code_0``, ``calibration_best_at_code_15``, ``calibration_best_above_code_15`` and ``calibration_best_below_code_0`` (each ends done on its end code), ``calibration_code_15_errs_at_trim_0`` and ``calibration_code_0_errs_at_trim_0`` (``make logic``: 41 cases, 0 failed checks; the former sens_cal fails four of them). ``tests/test_calibration.py``: a model case whose best code is an end code settles there.
+   * - U3
+     - No netlist joined the analog blocks, and the controller's pump hold reached no pump, so a loss of reference seen by the controller held nothing in the shipped circuit.
+     - serious
+     - ``spice/pll.sp`` joins every analog block in the subcircuit ``pll``, whose NOR gate and inverter OR the controller's ``hold`` with ``ref_guard``'s hold into the pump's one hold input. The ten reference cycles at every corner and the power run instantiate ``pll`` with every control input through ``BUFx2_ASAP7_75t_R``, the merged modulator standing for the fifteen units (said in the deck and the log).
+     - Bench blocks in its holdover mode at ff and 105 C: the pump held from ``hold`` alone with the guard disarmed leaks 0.043 nA into vctrl, as when held at its own input, and the holdover row takes the larger of the two currents and the gate's delay. Fault ``pump_dn_unheld`` fails both held paths. Bench loop (ten cycles on ``pll``) and bench blocks (power on ``pll``) at every corner. ``tests/test_analog_top.py``.
+   * - U4
+     - At ss, 0 C, 0.665 V with passives +20% the jitter estimate was 4.40 ps against 4 ps, 3.49 ps of it from the pump, whose noise with up and dn both on was three times that of the other crossings.
+     - serious
+     - No pump device left saturation. The pump's noise deck tied each set bit of the current code to a node written ``{vdd}``, which ngspice reads as a new net that nothing drives, so the bits' gates floated and the figure depended on where they settled. The deck now ties them to the supply net. The pump netlist is unchanged.
+     - ``make crossings --blocks pump model`` on 0ae762b (``doc/crossings.rst``): pump noise 13.0 to 15.8 pA/rtHz at 1 MHz at the four crossings, jitter at most 2.88 ps (model estimate), every case of the crossings working. ``tests/test_noise_pump_deck.py`` (every pin of the pump in its noise deck is driven). Row jitter at every corner (bench blocks).
+   * - U5
+     - CI printed 285 to 320 CPU-minutes against the aim of 200, with about 220 s a corner of measurements repeated across benches.
+     - serious (cost)
+     - The architecture's shape of one bench that also runs the glitch cases and the spine cannot carry the locked figure names, because signoff takes a figure BENCH.NAME only from the bench of that name (shown with a scratch configuration), so the four benches stay. Inside them the ring's runs stop at 2.5 ns, the lock fit's band centres run at the tuning grid's step, the sensitivity decks settle for 1 ns and fit 1.25 ripple cycles, the spur, PFD gain and reset pulse decks are paced at the clock edges, and the glitch bench's switch runs take a 3 ps step where the corner is not cold. Every bench prints its ngspice CPU by deck family at its end, and ``make test`` prints each bench command's total.
+     - Open as ``ci_cpu`` on ``signoff/pending`` (see the README, CI time).
+   * - U6
+     - Clock-to-q and setup were measured with the flops clocked from a kit buffer, not from the spine, whose last stage drives 250 fF and the flops' clock pins.
+     - minor
+     - Clocked from the kit buffer, setup was 0.89 to 1.69 ps longer than clocked from the spine, above 1 ps, so the setup decks now clock the flops from the spine. Clock-to-q was already measured behind the spine. The buffer-clocked decks remain a by-hand mode (``python3 benches/pllbench/replica.py setup_clock CORNER``).
+     - Bench spine at every corner (setup from the spine). Hand runs of the buffer-clocked mode at tt, ss and ff, recorded in ``doc/failures.rst`` (Replica bench: setup on a kit buffer's clock).
+
 Findings on the phase shift
 ---------------------------
 
