@@ -466,3 +466,8 @@ Noise bench: pump code bit on a floating net
 --------------------------------------------
 
 The pump's noise deck tied each set bit of the current code to a node written as ``{vdd}``. In a node's place ngspice does not evaluate the parameter, so the bit sat on a new net that nothing drove, and its voltage was set by gate leakage and the solver's gmin. In the deck at the lock voltage that net settled at 0.44 to 0.49 V over the corners and crossings. At ss, 0 C and 0.665 V with passives +20% it sat at 0.439 V, only 0.148 V above the sink bias, against a threshold of 0.298 V. The pass switch of the four-unit sink leg (2 fins of nmos_lvt) then conducted only 0.5 uS. Its channel noise, about 174 nV/rtHz on the gate of the 32-fin sink, gave 106 of the 107 pA/rtHz at 1 MHz, and 3.49 ps of the 4.40 ps jitter estimate at that crossing. No device in the pump's current path leaves saturation there: the sources keep 0.266 V across them against a saturation voltage of 0.097 V, and the sinks 0.310 V against 0.093 V. The deck now ties the code bits to the vdd net, and a unit test checks that every pin of the pump reaches a source, ground or the bias. The pump's netlist is unchanged. With the bit driven, the pump's noise with up and dn on is 12.6 to 16.3 pA/rtHz at 1 MHz at every corner and crossing (24.3 to 106.9 before), and the jitter estimate at that crossing is 2.79 ps. Shown by the operating point and per-device ``.noise`` contributions of the deck at each corner and crossing, and by ``benches/crossings.py --blocks pump model`` on 0ae762b.
+
+Loop: ten cycles at ff stalled under KLU
+----------------------------------------
+
+In the clean-clone CI run on f0c6346 the ten transistor cycles of ``pll`` at ff stopped with "timestep too small" 29.55 ns into the run, on a rising reference edge, and the repeat at a 1 ps print step stopped at the same point, because the deck's largest step stays 2 ps whatever the print step. The loop bench at ff then exited without its figures, and the rows lock_corners, lock_start and model_agreement had no value there. The same deck run by hand stopped at the same time under KLU, ran through with ngspice's own sparse solver, whose fb edges matched the KLU run's to the femtosecond up to the stall, and ran through under Gear integration, whose numerical damping moved the first fb edge by 10 ps and is not used. A stopped run is now repeated with the sparse solver. Shown by hand runs of the CI's deck at ff (schematic): 0 count errors, start error +82.1 ps, end error +0.9 ps and a vctrl step of +0.21 mV with the sparse solver.

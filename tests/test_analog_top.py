@@ -371,3 +371,17 @@ def test_hold_gate_deck_drives_the_guard_hold_into_pll_gate(ctx):
     assert "vguard guard_hold 0 pulse(0 {vdd} 100p 20p 20p 480p 1n)" in deck
     assert "trig v(guard_hold) val=0.35 rise=1 targ v(xpll.pump_hold) val=0.35 rise=1" in deck
     assert "trig v(guard_hold) val=0.35 fall=1 targ v(xpll.pump_hold) val=0.35 fall=1" in deck
+
+
+def test_whole_deck_chooses_its_linear_solver(ctx):
+    print("the ten-cycle deck: KLU by default, ngspice's own sparse solver on request, an unknown name refused")
+    ctx.netlist.write_text((ROOT / "spice" / "modulator.sp").read_text())
+    options = {}
+    for solver in ("klu", "sparse"):
+        deck = loop.whole_deck(ctx, 2, 4, 16, 0.352, 5e-9, 45e-9, "2p", "transistors.dat", "", solver=solver)
+        options[solver] = re.search(r"(?m)^\.option .*$", deck).group(0)
+    assert options["klu"] == ".option method=trap itl1=2000 itl6=500 klu"
+    assert options["sparse"] == ".option method=trap itl1=2000 itl6=500"
+    assert loop.TRANSISTOR_SOLVERS[0] == "klu" and "sparse" in loop.TRANSISTOR_SOLVERS
+    with pytest.raises(SimulationError, match="no linear solver"):
+        loop.whole_deck(ctx, 2, 4, 16, 0.352, 5e-9, 45e-9, "2p", "transistors.dat", "", solver="KLU ")

@@ -57,7 +57,11 @@ TRANSISTOR_CYCLES = 10
 # 1 ohm to the preset over the first nanosecond takes the kick, and leaves vctrl within 2 uV of C1
 # (hand run at tt), where a reset released at 20 ns had left 15 uV.
 START_CLAMP = 1e-9
-TRANSISTOR_STEPS = ("2p", "1p")
+# Linear solvers of the ten transistor cycles, in the order tried. At ff the KLU run stalled
+# ("timestep too small") on a reference edge 29.55 ns in, at any print step, while ngspice's own
+# sparse solver ran through with the same edges to the femtosecond (design failure note "Loop: ten
+# cycles at ff stalled under KLU").
+TRANSISTOR_SOLVERS = ("klu", "sparse")
 POWER_CYCLES = 2
 
 # static phase offset and ripple from the last half of the ten transistor cycles
@@ -351,7 +355,7 @@ def whole_top(band, icode, ratio, reset=WHOLE_RESET):
 
 
 def whole_deck(ctx, band, icode, ratio, vctrl, first_edge, stop, step, data, preset="", clamp=True,
-               reset=WHOLE_RESET):
+               reset=WHOLE_RESET, solver="klu"):
     """The whole PLL from its own netlist, vctrl and the top of C1 preset to the lock voltage"""
     return f"""
 {tied.include_pll(ctx)}
@@ -367,7 +371,7 @@ cw_ref_source ref_source vss 0.15f
 .ic v(xpll.vctrl)={vctrl} v(xpll.xfilter.top)={vctrl} {ring_start({}, ctx.vdd, "xpll.xring")}
 {preset}
 {start_clamp(vctrl, "xpll.vctrl") if clamp else ""}
-.option method=trap itl1=2000 itl6=500 klu
+.option method=trap itl1=2000 itl6=500{solver_option(solver)}
 .control
 tran {step} {stop} 0 2p uic
 rusage time
@@ -563,29 +567,36 @@ def settling(ctx, band, vctrl, gain, ratio=16, **options):
                   f"repeated with {periods[attempt + 1] * 1e12:.0f} ps", flush=True)
 
 
-def transistor_cycles(ctx, band, vctrl, ratio=16, lead=60e-12, cycles=TRANSISTOR_CYCLES, steps=TRANSISTOR_STEPS):
+def solver_option(solver):
+    """The .option words that choose ngspice's linear solver"""
+    options = {"klu": " klu", "sparse": ""}
+    if solver not in options:
+        raise SimulationError(f"no linear solver named {solver}")
+    return options[solver]
+
+
+def transistor_cycles(ctx, band, vctrl, ratio=16, lead=60e-12, cycles=TRANSISTOR_CYCLES, solvers=TRANSISTOR_SOLVERS):
     """Ten reference cycles with every block on transistors, started at the lock voltage with fb lagging by lead.
 
-    A run that ngspice stops is repeated once at the finer step; a wrong count or sign raises.
+    A run that ngspice stops is repeated once with the other linear solver; a wrong count or sign raises.
     """
     preset = whole_presets(ctx, band, 4, ratio, vctrl, "cycles_preset")
-    for attempt, step in enumerate(steps):
+    ctx.simulate("cycles_oscillator", oscillator_deck(band, ratio, vctrl, ctx.vdd, WHOLE_PROBE_STOP, "2p",
+                                                      reset=WHOLE_RESET))
+    first_edge = on_grid(first_fb_edge(ctx, "cycles_oscillator", "oscillator.dat", WHOLE_RESET) - lead - REFERENCE_DELAY)
+    stop = first_edge + cycles * REFERENCE_PERIOD + 0.5e-9
+    for attempt, solver in enumerate(solvers):
         try:
-            ctx.simulate("cycles_oscillator", oscillator_deck(band, ratio, vctrl, ctx.vdd, WHOLE_PROBE_STOP, step,
-                                                              reset=WHOLE_RESET))
-            first_edge = on_grid(first_fb_edge(ctx, "cycles_oscillator", "oscillator.dat", WHOLE_RESET)
-                                 - lead - REFERENCE_DELAY)
-            stop = first_edge + cycles * REFERENCE_PERIOD + 0.5e-9
             text = ctx.simulate("cycles_transistors",
-                                whole_deck(ctx, band, 4, ratio, vctrl, first_edge, stop, step, "transistors.dat",
-                                           preset))
+                                whole_deck(ctx, band, 4, ratio, vctrl, first_edge, stop, "2p", "transistors.dat",
+                                           preset, solver=solver))
             break
         except SimulationError as failure:
-            if attempt == len(steps) - 1:
+            if attempt == len(solvers) - 1:
                 raise
-            kept = keep_log(ctx, "cycles_transistors", f"step{step}")
-            print(f"# ten transistor cycles stopped at a {step} step ({failure}; log kept as {kept}); "
-                  f"repeated at {steps[attempt + 1]}", flush=True)
+            kept = keep_log(ctx, "cycles_transistors", solver)
+            print(f"# ten transistor cycles stopped with the {solver} solver ({failure}; log kept as {kept}); "
+                  f"repeated with the {solvers[attempt + 1]} solver", flush=True)
     analysis_seconds(text, "cycles_transistors")
     cpu = deck_cpu(ctx, "cycles_transistors")
     data, reference, feedback = edges(ctx, ctx.vdd, "transistors.dat", WHOLE_RESET)
