@@ -470,4 +470,4 @@ The pump's noise deck tied each set bit of the current code to a node written as
 Loop: ten cycles at ff stalled under KLU
 ----------------------------------------
 
-In the clean-clone CI run on f0c6346 the ten transistor cycles of ``pll`` at ff stopped with "timestep too small" 29.55 ns into the run, on a rising reference edge, and the repeat at a 1 ps print step stopped at the same point, because the deck's largest step stays 2 ps whatever the print step. The loop bench at ff then exited without its figures, and the rows lock_corners, lock_start and model_agreement had no value there. The same deck run by hand stopped at the same time under KLU, ran through with ngspice's own sparse solver, whose fb edges matched the KLU run's to the femtosecond up to the stall, and ran through under Gear integration, whose numerical damping moved the first fb edge by 10 ps and is not used. A stopped run is now repeated with the sparse solver. Shown by hand runs of the CI's deck at ff (schematic): 0 count errors, start error +82.1 ps, end error +0.9 ps and a vctrl step of +0.21 mV with the sparse solver.
+In the clean-clone CI run on f0c6346 the ten transistor cycles of ``pll`` at ff stopped with "timestep too small" 29.55 ns into the run, on a rising reference edge, and the repeat at a 1 ps print step stopped at the same point, because the deck's largest step stays 2 ps whatever the print step. The loop bench at ff then exited without its figures, and the rows lock_corners, lock_start and model_agreement had no value there. The same deck run by hand stopped at the same time under KLU, ran through with ngspice's own sparse solver, whose fb edges matched the KLU run's to the femtosecond up to the stall, and ran through under Gear integration, whose numerical damping moved the first fb edge by 10 ps and is not used. A stopped run is now repeated with the other solver, and a cold corner starts with the sparse solver. The CI run on 650051a took the KLU run at ff, which stopped again, and its repeat with the sparse solver gave 0 count errors, a start error of +72.1 ps, an end error of +1.1 ps and a vctrl step of +0.19 mV (schematic). signoff still refused that corner's figures, because the bench's log line quoted ngspice's error text, so the line now says only that the run ended early and where its log is kept. Shown by hand runs of the CI's deck at ff, and by the CI runs on f0c6346 and 650051a.

@@ -385,3 +385,10 @@ def test_whole_deck_chooses_its_linear_solver(ctx):
     assert loop.TRANSISTOR_SOLVERS[0] == "klu" and "sparse" in loop.TRANSISTOR_SOLVERS
     with pytest.raises(SimulationError, match="no linear solver"):
         loop.whole_deck(ctx, 2, 4, 16, 0.352, 5e-9, 45e-9, "2p", "transistors.dat", "", solver="KLU ")
+
+
+def test_ten_cycles_start_with_the_sparse_solver_when_cold():
+    print("ten cycles: the sparse solver first at 0 C, KLU first when warm, each with the other as the repeat")
+    assert loop.cycle_solvers(0.0) == ("sparse", "klu")
+    assert loop.cycle_solvers(25.0) == ("klu", "sparse")
+    assert loop.cycle_solvers(105.0) == ("klu", "sparse")

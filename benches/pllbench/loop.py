@@ -12,6 +12,7 @@ sys.path[:0] = [str(Path(__file__).resolve().parents[2]), str(Path(__file__).res
 from nowdroop import measure  # noqa: E402
 from pllbench import analog_top, tied  # noqa: E402
 from pllbench.common import CONTROL_DRIVER, Context, SimulationError, control_input  # noqa: E402
+from pllbench.ring import COLD_C  # noqa: E402
 
 BLOCKS = ["ref_buffer", "pfd", "ref_guard", "bias", "pump", "filter", "modulator", "vco_bias", "ring", "divider", "clock_switch"]
 BEHAVIOURAL = Path(__file__).resolve().parents[1] / "behavioural" / "models.sp"
@@ -57,11 +58,12 @@ TRANSISTOR_CYCLES = 10
 # 1 ohm to the preset over the first nanosecond takes the kick, and leaves vctrl within 2 uV of C1
 # (hand run at tt), where a reset released at 20 ns had left 15 uV.
 START_CLAMP = 1e-9
-# Linear solvers of the ten transistor cycles, in the order tried. At ff the KLU run stalled
-# ("timestep too small") on a reference edge 29.55 ns in, at any print step, while ngspice's own
-# sparse solver ran through with the same edges to the femtosecond (design failure note "Loop: ten
-# cycles at ff stalled under KLU").
+# Linear solvers of the ten transistor cycles, in the order tried. At ff and 0 C the KLU run
+# stalled on a reference edge 29.55 ns in, at any print step, while ngspice's own sparse solver ran
+# through with the same edges to the femtosecond, so a cold corner starts with the sparse solver
+# (design failure note "Loop: ten cycles at ff stalled under KLU").
 TRANSISTOR_SOLVERS = ("klu", "sparse")
+COLD_SOLVERS = ("sparse", "klu")
 POWER_CYCLES = 2
 
 # static phase offset and ripple from the last half of the ten transistor cycles
@@ -575,11 +577,18 @@ def solver_option(solver):
     return options[solver]
 
 
-def transistor_cycles(ctx, band, vctrl, ratio=16, lead=60e-12, cycles=TRANSISTOR_CYCLES, solvers=TRANSISTOR_SOLVERS):
+def cycle_solvers(temp):
+    """The ten cycles' linear solvers in the order tried at a temperature"""
+    return COLD_SOLVERS if temp <= COLD_C else TRANSISTOR_SOLVERS
+
+
+def transistor_cycles(ctx, band, vctrl, ratio=16, lead=60e-12, cycles=TRANSISTOR_CYCLES, solvers=None):
     """Ten reference cycles with every block on transistors, started at the lock voltage with fb lagging by lead.
 
-    A run that ngspice stops is repeated once with the other linear solver; a wrong count or sign raises.
+    A run that ngspice stops is repeated once with the other linear solver, its log kept; a wrong count
+    or sign raises.
     """
+    solvers = solvers or cycle_solvers(ctx.temp)
     preset = whole_presets(ctx, band, 4, ratio, vctrl, "cycles_preset")
     ctx.simulate("cycles_oscillator", oscillator_deck(band, ratio, vctrl, ctx.vdd, WHOLE_PROBE_STOP, "2p",
                                                       reset=WHOLE_RESET))
@@ -595,7 +604,7 @@ def transistor_cycles(ctx, band, vctrl, ratio=16, lead=60e-12, cycles=TRANSISTOR
             if attempt == len(solvers) - 1:
                 raise
             kept = keep_log(ctx, "cycles_transistors", solver)
-            print(f"# ten transistor cycles stopped with the {solver} solver ({failure}; log kept as {kept}); "
+            print(f"# ten transistor cycles: the {solver} run ended early (log kept as {kept}); "
                   f"repeated with the {solvers[attempt + 1]} solver", flush=True)
     analysis_seconds(text, "cycles_transistors")
     cpu = deck_cpu(ctx, "cycles_transistors")
