@@ -508,7 +508,7 @@ Release ``rst_ni`` with the reference running, N in RATIO and no override set, a
      - low
      - until the reference has run 256 cycles after a loss
 
-Band search is binary over the three band bits, starting from band 4. Each of its three steps takes 32 cycles of settling and a 64-cycle count with vctrl held at vmid, so the search takes 288 cycles (1.15 us) and the few cycles that each count needs to cross from ``fb_clk``. A count above 64 means that the band runs fast, so its bit is cleared. The search ends on the fastest band that does not run above N x 250 MHz at vmid. Lock is declared after 4 consecutive windows of 64 reference cycles whose fb count is within 1 of 64, and lost at a difference of 2 or more. The phase-domain model, which reads the same constants, gives 3.43 us from reset to lock at tt and 3.69 us at ss (the clean-clone CI run on 39ed06c, model). The specification's limit is 10 us.
+Band search is binary over the three band bits, starting from band 4. Each of its three steps takes 32 cycles of settling and a 64-cycle count with vctrl held at vmid, so the search takes 288 cycles (1.15 us) and the few cycles that each count needs to cross from ``fb_clk``. A count above 64 means that the band runs fast, so its bit is cleared. The search ends on the fastest band that does not run above N x 250 MHz at vmid. Lock is declared after 4 consecutive windows of 64 reference cycles whose fb count is within 1 of 64, and lost at a difference of 2 or more. The phase-domain model, which reads the same constants, gives 3.43 us from reset to lock at tt and 3.69 us at ss (the clean-clone CI run on ce496cc, model). The specification's limit is 10 us.
 
 A new N or a change of the band override restarts the sequence from Precharge with the output on the reference. The output is on the reference for the few microseconds that this takes.
 
@@ -528,42 +528,9 @@ A code errs at the shortest path when its window at trim 0 sees an error. Such a
 
 The replica's ``tap[3:0]`` is a static input, not driven by ``pll_ctrl``. Set it at integration so that, at code 0, the replica's error edge lies low in the trim range. The trim then has room to follow the edge as the code raises the sensitivity, and calibration servoes the trim and walks the code from there.
 
-In the clean-clone CI run on 39ed06c (bench spine, the calibration model with sens_cal built by Verilator, on transistor figures of the spine, replica and ring at each corner), calibration from code 0 settled within one code of the best code of a 16-code sweep at every corner and at 3.0, 4.0 and 4.5 GHz:
+In the clean-clone CI run on ce496cc (bench spine, the calibration model with sens_cal built by Verilator, on transistor figures of the spine, replica and ring at each corner, with the setup decks clocked from the spine), calibration from code 0 settled within one code of the best code of a 16-code sweep at every corner and at 3.0, 4.0 and 4.5 GHz, and ``cal_fail`` rose in all six cases that must raise it at every corner:
 
-.. list-table:: Calibration on the replica, CI run on 39ed06c
-   :header-rows: 1
-
-   * - corner
-     - tap at 3.0, 4.0, 4.5 GHz
-     - best / calibrated code at 3.0, 4.0, 4.5 GHz
-     - code error
-     - fmax gain at 4.0 GHz
-   * - tt
-     - 9, 5, 3
-     - 4/4, 6/6, 6/6
-     - 0
-     - 4.40%
-   * - ss
-     - 4, 1, 0
-     - 7/7, 8/9, 9/10
-     - 1
-     - 5.37%
-   * - ff
-     - 13, 8, 6
-     - 4/4, 5/6, 6/6
-     - 1
-     - 3.38%
-   * - ss_wire2x
-     - 4, 1, 0
-     - 7/7, 8/9, 9/10
-     - 1
-     - 5.38%
-
-The gain is the replica's fmax at the calibrated code over its fmax at code 0 with 5% of supply noise at 150 MHz (model). It stays below the specification's stretch of 10%, because the NAND2 path slows by only 1.0 to 1.35% per 1% of supply, which bounds what following the supply can win at about 5% of noise times that. The taps above are the model's choice, the largest at which trim 0 passes at code 0. At each frequency the model also runs sens_cal on a tap at which trim 0 always errs, and on one at which trim 63 never errs, and ``cal_fail`` must rise in both. Where no tap forms a case, the model forms it on the replica's path shortened below tap 0 or lengthened past tap 15, two stages a tap and at most six taps, with its delay extrapolated from the taps measured. A case that even this cannot form counts as missed in the cal_fail row.
-
-The spine bench was run again by hand at every corner (``signoff sim signoff/pll.toml spine --corner CORNER``: tt and ss on afd32dc, ss_wire2x on 4c72215, ff on b893307, the same bench and RTL), with the end rule above and the setup decks clocked from the spine:
-
-.. list-table:: Calibration on the replica, hand runs of the spine bench
+.. list-table:: Calibration on the replica, CI run on ce496cc
    :header-rows: 1
 
    * - corner
@@ -574,32 +541,34 @@ The spine bench was run again by hand at every corner (``signoff sim signoff/pll
      - cal_fail cases missed, formed past the taps
    * - tt
      - 9, 5, 3
-     - 4/4, 5/6, 6/6
-     - 1
-     - 4.20%
+     - 4/4, 6/6, 6/6
+     - 0
+     - 4.24%
      - 0, 0
    * - ss
      - 5, 1, 0
      - 7/7, 8/9, 9/10
      - 1
-     - 5.15%
+     - 5.17%
      - 0, 2
    * - ff
      - 13, 8, 6
      - 4/4, 5/5, 6/6
      - 0
-     - 3.52%
+     - 3.56%
      - 0, 0
    * - ss_wire2x
      - 5, 1, 0
      - 7/7, 8/9, 9/10
      - 1
-     - 5.16%
+     - 5.17%
      - 0, 2
 
-At ss and ss_wire2x even tap 0 with trim 63 errs at 4.0 and 4.5 GHz, so the never-errs case is formed there on a path of 10 and 8 stages (one and two taps below tap 0). ``cal_fail`` rose in all six cases at every corner. These differ from the CI run because the setup time of flops clocked from the spine changes less with the supply. The gains at tt, ss and ss_wire2x are about 0.2% lower, and the best code at tt and 4.0 GHz moved from 6 to 5 (4.21% at code 5 against 4.20% at code 6). At ff and 4.0 GHz calibration now ends on the best code, 5, in place of 6, so the gain there rose from 3.38 to 3.52%. The calibration model on the figures of the tt, ss and ff runs, with the setup times of the kit buffer's clock put back, gives the CI run's codes and gains at those corners (4.40%, 5.37% and 3.38%).
+The gain is the replica's fmax at the calibrated code over its fmax at code 0 with 5% of supply noise at 150 MHz (model). It stays below the specification's stretch of 10%, because the NAND2 path slows by only 1.0 to 1.35% per 1% of supply, which bounds what following the supply can win at about 5% of noise times that. The taps above are the model's choice, the largest at which trim 0 passes at code 0. At each frequency the model also runs sens_cal on a tap at which trim 0 always errs, and on one at which trim 63 never errs, and ``cal_fail`` must rise in both. Where no tap forms a case, the model forms it on the replica's path shortened below tap 0 or lengthened past tap 15, two stages a tap and at most six taps, with its delay extrapolated from the taps measured. A case that even this cannot form counts as missed in the cal_fail row. At ss and ss_wire2x even tap 0 with trim 63 errs at 4.0 and 4.5 GHz, so the never-errs case is formed there on a path of 10 and 8 stages (one and two taps below tap 0).
 
-The spine's delay is 63.6, 86.4 and 52.4 ps at tt, ss and ff, changing by 0.8 to 1.1% per 1% of supply. The replica's path runs from 113.4 ps (tap 0, trim 0) to 425.9 ps (tap 15, trim 63) at tt, its trim steps by at most 0.95 ps (ss) and spans 2.35 to 2.88 tap steps, and its flops take 22.5 ps from clock to q at tt (CI run on 39ed06c, schematic, the same in the hand run at tt). Clock-to-q is timed on the replica's own flops behind the spine. The setup search clocks its flop copies from the spine's output too, as the replica's flops are clocked, and gives 9.70 ps at tt, 12.89 ps at ss and 7.60 ps at ff (hand runs above). Clocked from the kit's BUFx4, as the search was before, the setup time was 0.89 to 1.69 ps longer at 0.95, 1.00 and 1.05 of the supply at tt, ss and ff (``python3 benches/pllbench/replica.py setup_clock CORNER`` on e54aeef for tt and ss and on b893307 for ff, schematic). The sticky error was checked once by hand at tt, ss and ff (``make replica-error`` on the cells of 39ed06c, schematic): at tap 15 it stays low through 600 ps cycles, is set by 300 ps cycles that the path misses, holds through later 600 ps cycles, and is reset by ``clear``.
+The figures differ from the CI run on 39ed06c because the setup time of flops clocked from the spine changes less with the supply. The calibration model on the figures of that run's tt, ss and ff corners, with the setup times of the kit buffer's clock, gives its codes and gains (4.40%, 5.37% and 3.38%).
+
+The spine's delay is 63.6, 86.4 and 52.4 ps at tt, ss and ff, changing by 0.8 to 1.1% per 1% of supply. The replica's path runs from 113.4 ps (tap 0, trim 0) to 425.9 ps (tap 15, trim 63) at tt, its trim steps by at most 0.95 ps (ss) and spans 2.35 to 2.88 tap steps, and its flops take 22.5 ps from clock to q at tt (CI run on ce496cc, schematic). Clock-to-q is timed on the replica's own flops behind the spine. The setup search clocks its flop copies from the spine's output too, as the replica's flops are clocked, and gives 9.70 ps at tt, 12.89 ps at ss and 7.60 ps at ff (same run). Clocked from the kit's BUFx4, as the search was before, the setup time was 0.89 to 1.69 ps longer at 0.95, 1.00 and 1.05 of the supply at tt, ss and ff (``python3 benches/pllbench/replica.py setup_clock CORNER`` on e54aeef for tt and ss and on b893307 for ff, schematic). The sticky error was checked once by hand at tt, ss and ff (``make replica-error`` on the cells of 39ed06c, schematic): at tap 15 it stays low through 600 ps cycles, is set by 300 ps cycles that the path misses, holds through later 600 ps cycles, and is reset by ``clear``.
 
 Tuning
 ------
@@ -668,7 +637,7 @@ Random jitter and phase noise are estimates. ngspice has no periodic noise analy
 
 .. figure:: plots/phase_noise_tt.png
 
-   Phase noise by source at tt and 4.0 GHz, from the block bench of the clean-clone CI run on e0aa821 (model estimate on schematic figures).
+   Phase noise by source at tt and 4.0 GHz, from the block bench of the clean-clone CI run on ce496cc (model estimate on schematic figures).
 
 .. figure:: plots/phase_noise_ss_wire2x.png
 
@@ -677,7 +646,7 @@ Random jitter and phase noise are estimates. ngspice has no periodic noise analy
 Power
 -----
 
-The whole PLL draws 4.14 mW at tt in lock at 4.0 GHz with every block on transistors, spine excluded (clean-clone CI run on 39ed06c, schematic), against the specification's 20 mW. The block bench also measures each block's supply power on its own.
+The analog top level ``pll`` draws 4.14 mW at tt in lock at 4.0 GHz with every block on transistors, its control inputs driven by port buffers on a supply of their own and the spine excluded (clean-clone CI run on ce496cc, schematic), against the specification's 20 mW. The block bench also measures each block's supply power on its own.
 
 .. figure:: plots/power_by_block.png
 
@@ -738,7 +707,7 @@ Routed logic
 
 .. figure:: plots/routed_logic.png
 
-   Routing layers M1 to M7 of the routed controller, drawn by ``flow/plot_layout.py`` from the GDS of the flow bench run on 4f89628 (layout of the logic). The block holds 267 um2 of cells on a die 28.6 um square.
+   Routing layers M1 to M7 of the routed controller, drawn by ``flow/plot_layout.py`` from the GDS of the flow bench run on 4f89628 (layout of the logic). The block then held 267 um2 of cells on a die 28.6 um square, and 265 um2 on a die 28.5 um square in the flow run by hand on ddbe27a with the present RTL.
 
 The routed controller has no LVS, because the flow's ``make lvs`` fails as installed, and no DRC beyond the detailed router's own checks.
 
@@ -746,4 +715,4 @@ Open items
 ----------
 
 * No analog block has a layout, so every analog figure is from the schematic with estimated wire loads. The corner ss_wire2x doubles the wire loads of the ring and the modulator to show the margin that remains.
-* At ss, 0 C and 0.665 V with passives +20%, a crossing of the corners outside sign-off, the jitter estimate is 4.40 ps against the specification's 4 ps, 3.49 ps of it from the pump (model estimate, ``make crossings`` on 245ada7).
+* The programmable phase shift (phase code, its calibration and the rows phase_range, phase_calibration and tracking_share) is not built yet.

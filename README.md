@@ -18,7 +18,7 @@ nowdroop-tracking-pll is the core clock generator of a many-core processor on AS
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/pll.toml` on a clean clone through `.ci/run` (commit 39ed06c), unless its row names another run. Block rows are from the schematic (ASAP7 BSIM-CMG models in ngspice 45, every net with its estimated wire load), model rows from the phase-domain model run in the same bench on the figures measured at that corner. The flow rows are from the routed layout of the controller with its extracted parasitics. No analog block is from an extracted layout. Jitter and phase noise are estimates.
+Every figure below comes from one `signoff run signoff/pll.toml` on a clean clone through `.ci/run` (commit ce496cc), unless its row names another run. Block rows are from the schematic (ASAP7 BSIM-CMG models in ngspice 45, every net with its estimated wire load), model rows from the phase-domain model run in the same bench on the figures measured at that corner. The flow rows are from the routed layout of the controller with its extracted parasitics. No analog block is from an extracted layout. Jitter and phase noise are estimates.
 
 | row (limit) | tt | ss | ff | ss_wire2x | source |
 |---|---|---|---|---|---|
@@ -28,29 +28,32 @@ Every figure below comes from one `signoff run signoff/pll.toml` on a clean clon
 | bandwidth_low (at least 4 MHz) | 8.29 | 6.45 | 6.57 | 6.23 | bench blocks, model |
 | bandwidth_high (at most 16 MHz) | 11.98 | 10.70 | 12.11 | 10.70 | bench blocks, model |
 | phase_margin (at least 50 deg) | 62.1 | 61.1 | 59.3 | 61.1 | bench blocks, model |
-| jitter, 10 kHz to 100 MHz at 4.0 GHz (at most 4 ps; stretch 3 ps) | 2.75 | 3.16 | 2.32 | 3.16 | bench blocks, model estimate |
+| jitter, 10 kHz to 100 MHz at 4.0 GHz (at most 4 ps; stretch 3 ps) | 2.40 | 3.09 | 2.03 | 3.08 | bench blocks, model estimate |
 | sensitivity_low, code 0 at 150 MHz (at most 0.5 %/%) | 0.20 | -0.01 | 0.27 | -0.02 | bench blocks, schematic |
-| sensitivity_high, code 15 at 150 MHz (at least 1.8 %/%) | 2.54 | 2.10 | 2.69 | 2.09 | bench blocks, schematic |
+| sensitivity_high, code 15 at 150 MHz (at least 1.8 %/%) | 2.53 | 2.10 | 2.65 | 2.09 | bench blocks, schematic |
 | divider_headroom (at least 0%) | 29.8 | 60.9 | 13.0 | 61.9 | bench blocks, schematic |
-| holdover at ff and 105 C (at most 1%) | | | 0.51 | | bench blocks, model with the held leakage and guard timing from the schematic |
+| holdover at ff and 105 C (at most 1%) | | | 0.54 | | bench blocks, model with the larger held leakage of the two hold paths, the guard timing and the hold gate's delay from the schematic |
 | cold_start (at most 10 us) | 3.43 | 3.69 | 3.43 | 3.69 | bench blocks, model |
-| power at 4.0 GHz (at most 20 mW, tt only) | 4.14 | | | | bench blocks, whole PLL on transistors in lock for two reference cycles (the sum of the block supplies is 4.20) |
-| reference_spur, steady lock (stretch, at most -35 dBc) | -89.1 | -90.4 | -94.5 | -90.5 | bench blocks, schematic ripple in steady lock through the ring's K (estimate) |
+| power at 4.0 GHz (at most 20 mW, tt only) | 4.14 | | | | bench blocks, `pll` on transistors in lock for two reference cycles (the sum of the block supplies is 4.20) |
+| reference_spur, steady lock (stretch, at most -35 dBc) | -89.1 | -90.3 | -95.3 | -90.3 | bench blocks, schematic ripple in steady lock through the ring's K (estimate) |
 | lock_typical and lock_corners, settled error (at most 25 ps) | 13.8 | 16.1 | 9.0 | 16.2 | bench loop, settling run, schematic |
 | lock_start, start error (at least 200 ps) | 235.8 | 222.4 | 228.3 | 222.4 | bench loop, settling run, schematic |
 | model_agreement (at most 20%) | 2.6 | 2.3 | 2.9 | 2.3 | bench loop, settling run against the model |
 | logic_bench, failed checks (0) | 0 | | | | bench logic, RTL |
 | logic_reset, unknown outputs after reset (0) | 0 | | | | bench logic, RTL in Icarus |
-| pulse_width, shortest high or low time over three mismatch seeds (at least 40%) | 45.3 | 44.8 | 45.1 | 44.7 | bench glitch, schematic |
+| pulse_width, shortest high or low time over three mismatch seeds (at least 40%) | 45.4 | 44.8 | 45.1 | 44.7 | bench glitch, schematic |
 | code_step, period change in 100 ns after a unit step or slew's fall (at most 1%) | 0.18 | 0.19 | 0.21 | 0.19 | bench glitch, schematic through the ring's K |
 | logic_routing, detailed router violations (0) | 0 | | | | bench flow, layout of the logic |
-| logic_setup_slow and logic_hold_slow, slack at the slow library corner with a 5% derate (at least 0 ps) | 309.5, 54.2 | | | | bench flow, layout of the logic with extracted parasitics |
-| logic_setup_fast and logic_hold_fast, slack at the fast library corner (at least 0 ps) | 538.3, 21.9 | | | | bench flow, layout of the logic with extracted parasitics |
+| logic_setup_slow and logic_hold_slow, slack at the slow library corner with a 5% derate (at least 0 ps) | 326.6, 54.1 | | | | bench flow, layout of the logic with extracted parasitics |
+| logic_setup_fast and logic_hold_fast, slack at the fast library corner (at least 0 ps) | 546.0, 25.2 | | | | bench flow, layout of the logic with extracted parasitics |
 | logic_constrained, unconstrained endpoints (0) | 0 | | | | bench flow, layout of the logic |
-| calibration, distance of the calibrated code from the best (at most 1 code) | 0 | 1 | 1 | 1 | bench spine, model with sens_cal (Verilator) on the schematic's spine, replica and ring |
-| fmax_gain, fmax at the calibrated code over code 0 at 4.0 GHz (stretch, at least 10%) | 4.40 | 5.37 | 3.38 | 5.38 | bench spine, model on the schematic's figures |
+| calibration, distance of the calibrated code from the best (at most 1 code) | 0 | 1 | 0 | 1 | bench spine, model with sens_cal (Verilator) on the schematic's spine, replica and ring |
+| cal_fail, cases where cal_fail must rise and did not, or that could not be formed (at most 0) | 0 | 0 | 0 | 0 | bench spine, model with sens_cal (Verilator) on the schematic's figures |
+| fmax_gain, fmax at the calibrated code over code 0 at 4.0 GHz (stretch, at least 10%) | 4.24 | 5.17 | 3.56 | 5.17 | bench spine, model on the schematic's figures |
 
-Every binding row meets its limit at every corner, signoff's spec check passed all 28 items and its faults check all 4, and the run ended `SIGNOFF PASS`. The stretch jitter row (3 ps) is missed at ss and ss_wire2x, the stretch fmax_gain row (10%) is missed at every corner, and the stretch spur row is met everywhere. `signoff/pending` holds three items of the project's own, none a row of the specification: the analog top-level netlist, the jitter at one corner crossing, and the CI time's CPU aim.
+Every binding row that is built meets its limit at every corner. signoff's spec check passed 29 of 31 items in 2,178 s, the two that it did not pass being the phase shift's rows below, and its faults check passed 4 of 4 items in 241 s. With every failing item on `signoff/pending`, the run ended `SIGNOFF OPEN`. The stretch jitter row (3 ps) is met at tt and ff and missed at ss and ss_wire2x (3.09 and 3.08 ps), the stretch fmax_gain row (10%) is missed at every corner, and the stretch spur row is met everywhere. The rows phase_range and phase_calibration and the stretch row tracking_share belong to the programmable phase shift, which is not built yet, so they print no figure and stand on `signoff/pending` with that reason. The only other open item is the project's own CPU aim for CI (`ci_cpu`).
+
+The jitter estimates fell by 0.08 to 0.35 ps from the run on 39ed06c, because the pump's noise deck had left a set bit of the pump's current code on a net that nothing drove (a node written `{vdd}`), so that the pump's noise was taken with one leg nearly off (design failure note "Noise bench: pump code bit on a floating net").
 
 The bandwidth and phase margin rows take every band that can lock each N from 12 to 18 inside the pump's compliance window, with K from the ring bench's five-point tuning curve at each lock point. vco_bias's diodes run at a low current density, so its input stays saturated to near the top of the window, and the ring's inverters carry most of each stage's load, so that every band reaches 4.5 GHz below 0.45 V at ss_wire2x, where K is still near 3 /V. On the bands that band search picks, the CI run on e0aa821 gave 10.5 to 12.0 MHz at tt, 7.4 to 10.7 MHz at ss, 7.4 to 12.1 MHz at ff and 7.4 to 10.6 MHz at ss_wire2x, with at least 60.5 degrees everywhere. The attempts that led to this design are recorded in `doc/failures.rst`.
 
@@ -61,18 +64,18 @@ At the lock points of 3.0, 4.0 and 4.5 GHz (same run) the ring's gain K is 4.00 
 On transistors the whole PLL is about 1,000 devices, and the 300 ns that the loop needs to settle from a 230 ps phase error would take well over an hour a corner. The loop bench therefore makes the two runs that the specification allows, side by side, at every corner, and both must pass:
 
 - The settling run keeps the reference receiver (driven by a kit inverter with 20 ps edges), PFD, guard, bias, pump, filter and modulator on transistors, with vco_bias, ring and divider replaced by one stand-in fitted at the same corner to the ring bench's lock point and gain. The bias, pump, filter, guard and modulator start from their own operating point at the lock voltage (an op run), the divider's reset is released at 5 ns, and the reference leads the first fb edge by about 230 ps. It runs 72 reference cycles, with its time step paced near 1.6 ps around each reference and fb edge.
-- Ten reference cycles with every block on transistors, started at the lock voltage with fb lagging by about 60 ps, must show 16 vco cycles in every fb period and vctrl moving the way that cuts the error.
+- Ten reference cycles of the analog top level `pll` (`spice/pll.sp`) on transistors, started at the lock voltage with fb lagging by about 60 ps, must show 16 vco cycles in every fb period and vctrl moving the way that cuts the error. Every control input comes from its own `BUFx2_ASAP7_75t_R` on a bench supply, as from the controller's port buffers, and the reference comes through a kit inverter on the same bench supply, so that the supply current is that of `pll` alone. A run that ngspice stops is repeated with ngspice's own sparse solver in place of KLU (design failure note "Loop: ten cycles at ff stalled under KLU").
 
-Every modulator unit holds code 0 in both runs, so the decks call a merged modulator: one unit with fifteen times the fins of every device and fifteen times every capacitor, generated from the cell netlist by `benches/pllbench/tied.py`. It is the same circuit as the fifteen units on one code net, at about a third of their CPU. The sensitivity decks of the block bench, where every unit holds code 0 or code 15, use it too (2.479323 against 2.479330 %/% for the fifteen units at tt and 4.0 GHz, hand runs). The modulator's own crossing deck keeps its fifteen units.
+Every modulator unit holds code 0 in both runs, so the decks call a merged modulator: one unit with fifteen times the fins of every device and fifteen times every capacitor, generated from the cell netlist by `benches/pllbench/tied.py`. It is the same circuit as the fifteen units on one code net, at about a third of their CPU. For the ten cycles and the power run, `tied.py` also generates `pll_tied` from `pll.sp`, the same top level with the merged unit in place of the fifteen, and its code net is driven by one port buffer of fifteen times the fins, as fifteen buffers drive the fifteen units. The decks and the bench's log say so. The sensitivity decks of the block bench, where every unit holds code 0 or code 15, use it too (2.479323 against 2.479330 %/% for the fifteen units at tt and 4.0 GHz, hand runs). The modulator's own crossing deck keeps its fifteen units.
 
 | corner | stand-in: band, lock voltage, K | settling: start, settled (ps) | model error (%) | ten cycles: count errors, start, end (ps), vctrl step (mV) | static phase offset (ps) | ripple p-p, at 250 MHz (mV) |
 |---|---|---|---|---|---|---|
-| tt | 2, 0.3520 V, 4.41 /V | 235.8, 13.8 | 2.6 | 0, +70.2, -0.2, +0.145 | +8.7 | 0.58, 0.026 |
-| ss | 7, 0.3697 V, 3.93 /V | 222.4, 16.1 | 2.3 | 0, +74.2, +5.5, +0.200 | +16.4 | 0.55, 0.028 |
-| ff | 0, 0.3279 V, 4.54 /V | 228.3, 9.0 | 2.9 | 0, +73.0, +1.7, +0.196 | +9.8 | 0.70, 0.047 |
-| ss_wire2x | 7, 0.3712 V, 3.91 /V | 222.4, 16.2 | 2.3 | 0, +76.6, +5.8, +0.207 | +17.0 | 0.56, 0.029 |
+| tt | 2, 0.3520 V, 4.41 /V | 235.8, 13.7 | 2.6 | 0, +70.6, -0.4, +0.144 | +8.5 | 0.56, 0.026 |
+| ss | 7, 0.3697 V, 3.93 /V | 222.4, 16.1 | 2.3 | 0, +75.0, +5.2, +0.201 | +16.3 | 0.54, 0.028 |
+| ff | 0, 0.3279 V, 4.54 /V | 228.3, 9.0 | 2.9 | 0, +72.1, +1.1, +0.191 | +9.2 | 0.69, 0.046 |
+| ss_wire2x | 7, 0.3712 V, 3.91 /V | 222.4, 16.2 | 2.3 | 0, +77.9, +5.6, +0.210 | +17.2 | 0.55, 0.029 |
 
-Every figure of the table is from the `signoff run` above (e0aa821), and each is the same to the digits shown as in the run on 2f351b2, before the guard's long-device delay cell. The ten cycles release the divider's reset at 5 ns. The first time step under uic kicks vctrl by about 48 mV through vco_bias's large input device, so the deck holds vctrl at its preset through 1 ohm for the first nanosecond (a bench element, not part of the PLL), which leaves it within a few microvolts of C1 (design failure note "Loop: ten cycles started fast"). The power run at tt starts the same way. The static phase offset is the mean signed error of the last five of the ten cycles, which are still correcting, so it is indicative only.
+Every figure of the table is from the `signoff run` above (ce496cc, schematic). The settling runs give the figures of the run on e0aa821 to within 0.1 ps. The ten cycles, now on `pll` with the port buffers, release the divider's reset at 2 ns and move by at most 1.3 ps from the flat deck of e0aa821 at tt, ss and ss_wire2x. At ff the ten cycles run with ngspice's own sparse solver, because under KLU they stop on a reference edge there. The first time step under uic kicks vctrl by about 48 mV through vco_bias's large input device, so the deck holds vctrl at its preset through 1 ohm for the first nanosecond (a bench element, not part of the PLL), which leaves it within a few microvolts of C1 (design failure note "Loop: ten cycles started fast"). The power run at tt starts the same way. The static phase offset is the mean signed error of the last five of the ten cycles, which are still correcting, so it is indicative only.
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
@@ -95,61 +98,61 @@ Two modulator runs move one unit up from code 0 and one down from code 1, with c
 
 | corner | shortest pulse, seeds 1, 2, 3 (%) | ring in the switch runs (GHz) | period change after the code, up and down (%) | after slew falls, up and down (%) | crossing, up and down (us) | plate at slew's fall (% of swing) |
 |---|---|---|---|---|---|---|
-| tt | 45.3, 47.6, 47.0 | 4.03 to 4.24 | 0.149, 0.177 | 0.127, 0.080 | 2.40, 2.53 | 99.9 |
-| ss | 44.8, 48.2, 46.4 | 4.10 to 4.29 | 0.118, 0.137 | 0.108, 0.188 | 3.17, 3.80 | 98.9 |
+| tt | 45.4, 47.7, 47.0 | 4.03 to 4.23 | 0.149, 0.177 | 0.127, 0.080 | 2.40, 2.53 | 99.9 |
+| ss | 44.8, 48.2, 46.4 | 4.10 to 4.28 | 0.118, 0.137 | 0.109, 0.188 | 3.17, 3.80 | 98.9 |
 | ff | 45.1, 47.0, 46.8 | 4.01 to 4.22 | 0.166, 0.205 | 0.153, 0.096 | 1.52, 1.60 | 100.0 |
-| ss_wire2x | 44.7, 48.2, 46.3 | 4.10 to 4.29 | 0.112, 0.135 | 0.108, 0.186 | 3.17, 3.80 | 98.9 |
+| ss_wire2x | 44.7, 48.2, 46.4 | 4.10 to 4.28 | 0.112, 0.135 | 0.107, 0.186 | 3.17, 3.80 | 98.9 |
 
-The figures are from the CI run on e0aa821 (schematic). The band step moved vctrl by at most 8.0 to 12.6 uV over the corners. The shortest pulse is a high time of the ring's clock through the switch's gating, about 45% of the period against the ring's own duty of 49%. The crossing is the 10 to 90% time stretched to the whole swing.
+The figures are from the CI run on ce496cc (schematic). The switch runs take a 3 ps step where the corner is not cold (ff, at 0 C, keeps 2 ps), and a run that stops is repeated at the next finer step down to 1 ps. The 3 ps step moved the shortest pulse by at most 0.1 point from the 2 ps runs of e0aa821 (design failure notes and `benches/pllbench/glitch.py`). The band step moved vctrl by at most 8.0 to 12.6 uV over the corners. The shortest pulse is a high time of the ring's clock through the switch's gating, about 45% of the period against the ring's own duty of 49%. The crossing is the 10 to 90% time stretched to the whole swing.
 
 ## Spine, replica and calibration
 
 The spine (`spice/spine.sp`) is six inverters from the clock switch's output, tapered by three from 2 to 480 fins at 40 nm, driving the replica's flops and a lumped 250 fF (times cap_scale) that stands for about 1.2 mm of the core's clock wiring. The replica (`spice/replica.sp`) is a launch flop that toggles every cycle, 12 fixed NAND2 stages at fan-out one and 30 tapped stages at fan-out three, a one-hot tap select of 16 tristate drivers onto one node decoded from `tap[3:0]`, a 6-bit binary trim of switched gate loads on stages 3 to 10, a capture flop, and a sticky error flop set when the capture misses the launched value and cleared by `clear`. One flop subcircuit serves launch, capture and error.
 
-The spine bench (`benches/pllbench/spine.py`, mode `spine` of the command bench) runs at every corner. On transistors it measures the spine's delay, the flops' clock-to-q and setup, and the replica's path at taps 0, 7 and 15 and trims 0, 32 and 63, each at 0.95, 1.00 and 1.05 of the corner's supply (`benches/pllbench/replica.py`). The path at a tap is the launch flop's output to that tap's node plus the tap driver's delay to the capture flop, all 16 tap nodes being timed in the run at tap 15. The trim's largest step is taken over its first step and its five carry steps (codes 1, 2, 3, 4, 7, 8, 15, 16, 31 and 32, and 63), because in a binary trim the other steps repeat the first. The bench also measures the ring's period sensitivity at 150 MHz in magnitude and phase, at codes 0 and 15 at the lock points of 3.0, 4.0 and 4.5 GHz, with vco_bias, ring, filter, merged modulator and a held pump on transistors, each period placed at the ring edge that starts it. Codes between are interpolated as complex values, because c(k) is exactly linear in k at constant total capacitance. A mid code was checked once by hand (`make midcode`, code 7 at 4.0 GHz at tt on 1a7a288, fifteen units apart): 1.3656 %/% at +18.40 degrees against 1.3673 %/% at +18.38 degrees interpolated, a difference of 0.13%.
+The spine bench (`benches/pllbench/spine.py`, mode `spine` of the command bench) runs at every corner. On transistors it measures the spine's delay, the flops' clock-to-q and setup with the flops clocked from the spine's output (design review U6), and the replica's path at taps 0, 7 and 15 and trims 0, 32 and 63, each at 0.95, 1.00 and 1.05 of the corner's supply (`benches/pllbench/replica.py`). The path at a tap is the launch flop's output to that tap's node plus the tap driver's delay to the capture flop, all 16 tap nodes being timed in the run at tap 15. The trim's largest step is taken over its first step and its five carry steps (codes 1, 2, 3, 4, 7, 8, 15, 16, 31 and 32, and 63), because in a binary trim the other steps repeat the first. The bench also measures the ring's period sensitivity at 150 MHz in magnitude and phase, at codes 0 and 15 at the lock points of 3.0, 4.0 and 4.5 GHz, with vco_bias, ring, filter, merged modulator and a held pump on transistors, each period placed at the ring edge that starts it. Codes between are interpolated as complex values, because c(k) is exactly linear in k at constant total capacitance. A mid code was checked once by hand (`make midcode`, code 7 at 4.0 GHz at tt on 1a7a288, fifteen units apart): 1.3656 %/% at +18.40 degrees against 1.3673 %/% at +18.38 degrees interpolated, a difference of 0.13%.
 
-The calibration model (`nowdroop/calibration.py`) runs on those figures at the bench's corner. The supply is VDD (1 + 0.05 sin 2 pi 150 MHz t). The ring makes edge n at t_n with the period T0 (1 - 0.05 |S(k)| sin(w t_n + phase of S(k))), the loop holding the mean frequency, and the edge reaches the flops a spine delay later, taken at the supply halfway down the spine (design review T8). Cycle n fails when clock-to-q, the path and setup at the supply of its launch exceed the period at the flops, which is the ring's period plus the spine's change of delay over the cycle. fmax of a code is the highest frequency at which no cycle fails over eight noise periods. At 3.0, 4.0 and 4.5 GHz the core's path is the replica's tap-7, trim-32 path scaled so that its fmax at code 0 is that frequency, and the best code is the one of highest fmax for it. The RTL sens_cal, built by Verilator with the harness `benches/spine/sens_cal_bench.cpp`, then runs from code 0 on the replica's sticky error through a two-flop synchroniser. A window of 4,096 reference cycles errs when any cycle of one 20 ns repeat of the reference and the noise (5 reference cycles, 3 noise periods) errs at the window's code, tap and trim, and a cycle in which a plate crosses errs when either code errs. The tap is the largest at which trim 0 passes at code 0, so the error edge starts low in the trim's range. code_error is the largest distance between the code that sens_cal settles on and the best code, and a calibration that ends in cal_fail would count as 16. At each frequency two more runs must raise cal_fail, one on a tap at which even trim 0 always errs and one on a tap at which trim 63 never errs. Where no tap from 0 to 15 forms a case, it is printed and counted in cal_fail_unformed.
+The calibration model (`nowdroop/calibration.py`) runs on those figures at the bench's corner. The supply is VDD (1 + 0.05 sin 2 pi 150 MHz t). The ring makes edge n at t_n with the period T0 (1 - 0.05 |S(k)| sin(w t_n + phase of S(k))), the loop holding the mean frequency, and the edge reaches the flops a spine delay later, taken at the supply halfway down the spine (design review T8). Cycle n fails when clock-to-q, the path and setup at the supply of its launch exceed the period at the flops, which is the ring's period plus the spine's change of delay over the cycle. fmax of a code is the highest frequency at which no cycle fails over eight noise periods. At 3.0, 4.0 and 4.5 GHz the core's path is the replica's tap-7, trim-32 path scaled so that its fmax at code 0 is that frequency, and the best code is the one of highest fmax for it. The RTL sens_cal, built by Verilator with the harness `benches/spine/sens_cal_bench.cpp`, then runs from code 0 on the replica's sticky error through a two-flop synchroniser. A window of 4,096 reference cycles errs when any cycle of one 20 ns repeat of the reference and the noise (5 reference cycles, 3 noise periods) errs at the window's code, tap and trim, and a cycle in which a plate crosses errs when either code errs. The tap is the largest at which trim 0 passes at code 0, so the error edge starts low in the trim's range. code_error is the largest distance between the code that sens_cal settles on and the best code, and a calibration that ends in cal_fail would count as 16. At each frequency two more runs must raise cal_fail, one on a tap at which even trim 0 always errs and one on a tap at which trim 63 never errs. Where no tap from 0 to 15 forms a case, the model forms it on the replica's path shortened below tap 0 or lengthened past tap 15, two stages a tap and at most six taps, with the delay extrapolated through the measured taps, and the log says so. A case that is still not formed counts as missed, and cal_fail_missed is the locked row cal_fail. sens_cal keeps an end code as done when its filter votes past it, because a code that errs at trim 0 has no edge and never wins a vote (design review U2, `doc/controller.rst`).
 
-| spine bench, CI run on 39ed06c (schematic, and model with sens_cal) | tt | ss | ff | ss_wire2x |
+| spine bench, CI run on ce496cc (schematic, and model with sens_cal) | tt | ss | ff | ss_wire2x |
 |---|---|---|---|---|
 | spine delay at the corner's supply (ps) | 63.6 | 86.4 | 52.4 | 86.4 |
-| clock-to-q and setup (ps) | 22.5, 10.9 | 31.6, 14.0 | 17.4, 8.7 | 31.6, 14.0 |
+| clock-to-q and setup, clocked from the spine (ps) | 22.5, 9.7 | 31.6, 12.9 | 17.4, 7.6 | 31.6, 12.9 |
 | path at tap 0 trim 0 and at tap 15 trim 63 (ps) | 113.4, 425.9 | 148.4, 552.9 | 88.6, 358.8 | 148.4, 552.9 |
 | largest trim step, trim span, tap step (ps) | 0.82, 42.5, 18.1 | 0.95, 55.5, 23.4 | 0.78, 43.8, 15.2 | 0.95, 55.5, 23.4 |
-| S at code 15, 4.0 GHz (%/%, phase at the ring edge) | 2.90, +17.2 deg | 2.41, +14.0 deg | 3.04, +23.4 deg | 2.39, +14.0 deg |
-| best and calibrated code at 3.0, 4.0 and 4.5 GHz | 4/4, 6/6, 6/6 | 7/7, 8/9, 9/10 | 4/4, 5/6, 6/6 | 7/7, 8/9, 9/10 |
-| code_error (at most 1) | 0 | 1 | 1 | 1 |
-| fmax_gain at 4.0 GHz (stretch, at least 10%) | 4.40 | 5.37 | 3.38 | 5.38 |
-| cal_fail_missed, cal_fail_unformed | 0, 0 | 0, 2 | 0, 0 | 0, 2 |
-| ngspice CPU of the bench (s) | 612 | 607 | 575 | 594 |
+| S at code 15, 4.0 GHz (%/%, phase at the ring edge) | 2.89, +17.1 deg | 2.40, +14.0 deg | 2.99, +23.0 deg | 2.39, +14.0 deg |
+| best and calibrated code at 3.0, 4.0 and 4.5 GHz | 4/4, 6/6, 6/6 | 7/7, 8/9, 9/10 | 4/4, 5/5, 6/6 | 7/7, 8/9, 9/10 |
+| code_error (at most 1) | 0 | 1 | 0 | 1 |
+| fmax_gain at 4.0 GHz (stretch, at least 10%) | 4.24 | 5.17 | 3.56 | 5.17 |
+| cal_fail_missed, cases formed past the taps (shortened, lengthened) | 0, 0, 0 | 0, 2, 0 | 0, 0, 0 | 0, 2, 0 |
+| ngspice CPU of the bench (s) | 538 | 570 | 564 | 545 |
 
-The sticky error was run once by hand at tt, ss and ff (`make replica-error` on the cells of 39ed06c, schematic, about 200 s of ngspice CPU a corner): at tap 15, err stayed low through seven 600 ps cycles, was set by six 300 ps cycles that the path misses, held through three more 600 ps cycles, and went low on clear and stayed low through four more, at every corner. The spine bench itself does not exercise err, whose calibration use is in the model. The shortest path with clock-to-q and setup is 194.0 ps at ss (210.7 ps at 0.95 of its supply), inside the 222 ps of 4.5 GHz under the noise, and the longest is 384.9 ps at ff, beyond the 333 ps of 3.0 GHz, so the replica reaches the edge of error at both ends of the output range (design review T6, hand runs of the replica bench on the final cell). At ss and ss_wire2x the replica at tap 0 with trim 63 still errs at 4.0 and 4.5 GHz, so no tap forms the case in which the longest path never errs there; those two cases are the unformed ones. The stretch fmax_gain row is missed at every corner. The gain is bounded by the path's own supply sensitivity: the NAND2 path at trim 32 slows by 1.0 to 1.35% per 1% of supply over taps and corners (1.02 at tt, 1.18 to 1.35 at ss, 0.97 to 1.20 at ff, same run), so with 5% of noise following the supply can win only about 3.5 to 6%. The calibrated codes come within 0.25% of the best code's gain.
+The sticky error was run once by hand at tt, ss and ff (`make replica-error` on the cells of 39ed06c, schematic, about 200 s of ngspice CPU a corner): at tap 15, err stayed low through seven 600 ps cycles, was set by six 300 ps cycles that the path misses, held through three more 600 ps cycles, and went low on clear and stayed low through four more, at every corner. The spine bench itself does not exercise err, whose calibration use is in the model. The shortest path with clock-to-q and setup is 194.0 ps at ss (210.7 ps at 0.95 of its supply), inside the 222 ps of 4.5 GHz under the noise, and the longest is 384.9 ps at ff, beyond the 333 ps of 3.0 GHz, so the replica reaches the edge of error at both ends of the output range (design review T6, hand runs of the replica bench on the final cell). At ss and ss_wire2x the replica at tap 0 with trim 63 still errs at 4.0 and 4.5 GHz, so no tap forms the case in which the longest path never errs there, and the model forms those two cases on a path one and two taps shorter than tap 0. The calibration figures moved from the run on 39ed06c because setup is now taken with the flops clocked from the spine, which changes less with the supply. The model on the figures of 39ed06c with its buffer-clocked setup gives the old codes and gains exactly. The stretch fmax_gain row is missed at every corner. The gain is bounded by the path's own supply sensitivity: the NAND2 path at trim 32 slows by 1.0 to 1.35% per 1% of supply over taps and corners (1.02 at tt, 1.18 to 1.35 at ss, 0.97 to 1.20 at ff, same run), so with 5% of noise following the supply can win only about 3.5 to 6%. The calibrated codes come within 0.25% of the best code's gain.
 
 ## Doubled wire loads
 
-The corner ss_wire2x doubles every wire load on the ring and the modulator, which stands in for the layout parasitics that the kit does not give for analog blocks. `doc/wire_doubling.rst` (generated by `make margins` from the CI run on e0aa821) gives every row's margin at ss and at ss_wire2x and the ring's K, S0 and noise at both. Every binding row holds at ss_wire2x. The largest moves are in bandwidth_low (6.46 to 6.24 MHz), band_overlap, pulse_width (44.8 to 44.7%) and sensitivity_high (2.10 to 2.09 %/%). K falls by about 0.03 /V at each lock point, so phase margin and jitter move by less than 0.01 degrees and 0.001 ps. Each wire load is 0.15 fF, small beside the device capacitance of a ring stage whose inverter alone has 270 fins, which is why doubling them moves so little.
+The corner ss_wire2x doubles every wire load on the ring and the modulator, which stands in for the layout parasitics that the kit does not give for analog blocks. `doc/wire_doubling.rst` (generated by `make margins` from the clean-clone CI run on ce496cc) gives every row's margin at ss and at ss_wire2x and the ring's K, S0 and noise at both. Every binding row holds at ss_wire2x. The largest moves are in bandwidth_low (6.45 to 6.23 MHz), band_overlap, pulse_width (44.8 to 44.7%) and sensitivity_high (2.10 to 2.09 %/%). K falls by about 0.03 /V at each lock point, so phase margin and jitter move by less than 0.01 degrees and 0.001 ps. Each wire load is 0.15 fF, small beside the device capacitance of a ring stage whose inverter alone has 270 fins, which is why doubling them moves so little.
 
 ## Corner crossings
 
-Outside CI, `make crossings` runs each block's shortest bench at four crossings of the corners: ss transistors at 0 C with passives +20%, ff transistors at 105 C and 0.665 V with passives -20%, and each transistor corner with the passives spread the other way. Its model block then runs holdover, both supply steps and jitter on the pump, guard, ring and noise figures of the same crossing. `doc/crossings.rst` explains the runs and `doc/crossings_results.toml` holds every figure and verdict. Every block works at every crossing (divider, clock switch and modulator on 5690f56; pump, guard, ring, vco_bias and model on 245ada7 and a89ab10). The guard's delay cells once timed an ideal resistor against a gate capacitance, which gave 1.008% of holdover at ff with passives +20%. They now discharge through a long always-on device, and holdover is at most 0.497% at every crossing, with no hold longer than 0.14 reference periods and no slipped cycle in either supply step. The jitter estimate at ss, 0 C and 0.665 V with passives +20% is 4.40 ps against 4 ps, 3.49 ps of it from the pump, whose noise with up and dn both on rises to 107 pA/rtHz at 1 MHz there. That case is open on `signoff/pending` (crossing_jitter).
+Outside CI, `make crossings` runs each block's shortest bench at four crossings of the corners: ss transistors at 0 C with passives +20%, ff transistors at 105 C and 0.665 V with passives -20%, and each transistor corner with the passives spread the other way. Its model block then runs holdover, both supply steps and jitter on the pump, guard, ring and noise figures of the same crossing. `doc/crossings.rst` explains the runs and `doc/crossings_results.toml` holds every figure and verdict. Every block works at every crossing (divider, clock switch and modulator on 5690f56; vco_bias on a89ab10; pump, guard, ring and model on 0ae762b). The guard's delay cells once timed an ideal resistor against a gate capacitance, which gave 1.008% of holdover at ff with passives +20%. They now discharge through a long always-on device, and holdover is at most 0.497% at every crossing, with no hold longer than 0.14 reference periods and no slipped cycle in either supply step. The jitter estimate is at most 2.88 ps at the crossings (2.79 ps at ss, 0 C and 0.665 V with passives +20%). That crossing once gave 4.40 ps, with the pump's noise at 107 pA/rtHz at 1 MHz, because the pump's noise deck left a set bit of its current code on a net that nothing drove. No pump device leaves saturation there, and with the bit driven the pump's noise is 12.6 to 16.3 pA/rtHz at every corner and crossing (design review U4).
 
 ## The phase-domain model
 
 The model in `nowdroop/` takes R, C1, C2, the modulator's unit capacitor and unit count, and the precharge divider from the cell netlist that signoff hands the bench, at the corner's res_scale and cap_scale, so that it always runs on the loop that was simulated. A value that is not a number or `{number*scale}` of its own kind, or a missing device, stops the bench. It is built from the loop's named transfer functions (PFD and pump, filter impedance, oscillator, divider and the PFD's half-period sampling delay) in python-control, a cycle-by-cycle sampled loop with the guard's hold, returned charge and stand-down, and the noise of each source through its transfer function. The block bench runs it on the figures it has just measured at the corner, with the sequencer's timing read from the RTL's own constants package. Besides its rows it prints its own cases: one modulator unit crossing in lock (0.083% period change at tt, model), a 5% supply step at code 15 (no hold longer than a hundredth of a reference period, no slipped cycle), and the step from 0.665 to 0.735 V at code 15 with and without the guard's stand-down (no slipped cycle either way).
 
-Random jitter is an estimate. The ring's phase noise comes from its impulse sensitivity function (24 small charge kicks in one transient at the lock point) and the device noise from .noise at the kicks' bias points, vco_bias's input noise and the pump's output noise from .noise, and the filter resistor's 4kTR. The block bench draws the phase noise by source at every corner (`benches/pllbench/model_rows.py`); the plots below, at tt and at the worst corner, are copied from the CI run on e0aa821.
+Random jitter is an estimate. The ring's phase noise comes from its impulse sensitivity function (24 small charge kicks in one transient at the lock point) and the device noise from .noise at the kicks' bias points, vco_bias's input noise and the pump's output noise from .noise, and the filter resistor's 4kTR. The block bench draws the phase noise by source at every corner (`benches/pllbench/model_rows.py`); the plots below, at tt and at the worst corner, are copied from the CI run on ce496cc.
 
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
 ![Phase noise by source at ss_wire2x](doc/plots/phase_noise_ss_wire2x.png)
 
-The reference spur is taken in steady lock. The block bench simulates the PFD (ref and fb through kit inverters), the armed guard, bias, pump, filter, merged modulator and vco_bias on transistors at the 4.0 GHz lock voltage for seven reference cycles, with fb offset from ref so that the pump's net charge over a cycle is within 0.012 fC (3 nA over a period). The offset is found by a secant in at most five runs, and a run outside the bound stops the bench. The control node's 250 MHz ripple over the last four cycles is converted through K at the same lock point. In the CI run on e0aa821 the spur is -89.1, -90.4, -94.5 and -90.5 dBc at tt, ss, ff and ss_wire2x, from 1.02, 0.96, 0.52 and 0.96 uV of ripple, with at most 0.0018 fC of net charge a cycle, fb within 0.74 ps of ref and 21 to 31 pA into the control node with the pump idle. The pump's DC mismatch alone would give -106 dBc (a log line). The loop bench's ten cycles print -55 to -61 dBc as cycles_spur_dbc, because they are still correcting their preset error. The spur is an estimate (schematic ripple through K).
+The reference spur is taken in steady lock. Its deck takes fine steps near the clock edges and longer ones between (`benches/pllbench/spur.py`). The block bench simulates the PFD (ref and fb through kit inverters), the armed guard, bias, pump, filter, merged modulator and vco_bias on transistors at the 4.0 GHz lock voltage for seven reference cycles, with fb offset from ref so that the pump's net charge over a cycle is within 0.012 fC (3 nA over a period). The offset is found by a secant in at most five runs, and a run outside the bound stops the bench. The control node's 250 MHz ripple over the last four cycles is converted through K at the same lock point. In the CI run on ce496cc the spur is -89.1, -90.3, -95.3 and -90.3 dBc at tt, ss, ff and ss_wire2x, from 1.01, 0.97, 0.48 and 0.98 uV of ripple, with at most 0.0018 fC of net charge a cycle, fb within 0.87 ps of ref and 21 to 31 pA into the control node with the pump idle. The pump's DC mismatch alone would give -106 dBc (a log line). The loop bench's ten cycles print -55 to -61 dBc as cycles_spur_dbc, because they are still correcting their preset error. The spur is an estimate (schematic ripple through K).
 
 ## Controller
 
-The controller `pll_ctrl` (sequencer, lock detection, loss-of-reference monitor, sensitivity calibration and registers) is described in `doc/controller.rst`. Its logic bench closes the controller's loops around a behavioural PLL stepped once a reference cycle with the model's typical parameters, in Verilator, through 36 cases (cold start at every N, the reference lost in every sequencer state and for 10 ms with fb stopped, fb alternating 100 ps either side of the reference, N rewritten in lock, an override walked from 0 to 15, calibration that never or always errs, reset in every state, bad register writes). An Icarus run checks that no output is unknown after reset, and Yosys synthesises the top to ASAP7 cells (240 um2 before placement) without a latch or a multiply driven net. The modulator code leaves the controller a reference cycle after slew rises, and slew is held 1,250 cycles (5 us) after it (design review G1 and G3).
+The controller `pll_ctrl` (sequencer, lock detection, loss-of-reference monitor, sensitivity calibration and registers) is described in `doc/controller.rst`. Its logic bench closes the controller's loops around a behavioural PLL stepped once a reference cycle with the model's typical parameters, in Verilator, through 41 cases (cold start at every N, the reference lost in every sequencer state and for 10 ms with fb stopped, fb alternating 100 ps either side of the reference, N rewritten in lock, an override walked from 0 to 15, calibration that never or always errs, whose best code is 0 or 15 or beyond, or whose end code errs at trim 0, reset in every state, bad register writes). An Icarus run checks that no output is unknown after reset, and Yosys synthesises the top to ASAP7 cells (238 um2 before placement) without a latch or a multiply driven net. The modulator code leaves the controller a reference cycle after slew rises, and slew is held 1,250 cycles (5 us) after it (design review G1 and G3).
 
-The flow bench (`benches/flow_bench.py`) takes the controller from its SystemVerilog through the stock OpenROAD flow for the asap7 platform, from synthesis to routing and extraction, and then times the routed netlist with its extracted parasitics in OpenSTA, once with the slow libraries alone and once with the fast ones, with a 5% derate. ref_clk is constrained at 250 MHz and fb_clk at 1 GHz, because the fastest band with the control node at the supply runs at 10.62 GHz at ff, 885 MHz of fb at N = 12. The two clocks are asynchronous, and every crossing between them lands in a synchroniser named `u_*_sync`. The routed block holds 267 um2 of cells on a die 28.6 um square. The flow's `make lvs` fails as installed, so the routed block has no LVS, and it gets no DRC beyond the detailed router's own checks.
+The flow bench (`benches/flow_bench.py`) takes the controller from its SystemVerilog through the stock OpenROAD flow for the asap7 platform, from synthesis to routing and extraction, and then times the routed netlist with its extracted parasitics in OpenSTA, once with the slow libraries alone and once with the fast ones, with a 5% derate. ref_clk is constrained at 250 MHz and fb_clk at 1 GHz, because the fastest band with the control node at the supply runs at 10.62 GHz at ff, 885 MHz of fb at N = 12. The two clocks are asynchronous, and every crossing between them lands in a synchroniser named `u_*_sync`. The routed block holds 265 um2 of cells on a die 28.5 um square (`make flow` by hand on ddbe27a). The flow's `make lvs` fails as installed, so the routed block has no LVS, and it gets no DRC beyond the detailed router's own checks.
 
 ![Routed controller](doc/plots/routed_logic.png)
 
@@ -157,25 +160,32 @@ The picture shows routing layers M1 to M7, drawn by `flow/plot_layout.py` from t
 
 ## Faults
 
-Four planted faults, each a patch that signoff applies to a copy of the project, must be caught: the pump's dn driver ignoring hold (row holdover), the guard delay cell's long device typed a decade short (the guard mode of the command bench at tt, about 100 CPU-seconds), the loss-of-lock comparison off by one (row logic_bench), and fb_clk created on a misspelt port in the flow's constraints, which leaves every fb_clk register untimed while every slack row still passes (row logic_constrained, with the flow bench stopping after synthesis on the untimed endpoints). No fault is planted on the glitch bench, because the two circuit faults already sit on transistor benches (guard and pump) and a fault there would rerun the glitch bench at every corner, about 40 CPU-minutes.
+Four planted faults, each a patch that signoff applies to a copy of the project, must be caught: the pump's dn driver ignoring hold (row holdover, through both hold paths: the pump's own input and `pll`'s hold port), the guard delay cell's long device typed a decade short (the guard mode of the command bench at tt, about 100 CPU-seconds), the loss-of-lock comparison off by one (row logic_bench), and fb_clk created on a misspelt port in the flow's constraints, which leaves every fb_clk register untimed while every slack row still passes (row logic_constrained, with the flow bench stopping after synthesis on the untimed endpoints). No fault is planted on the glitch bench, because the two circuit faults already sit on transistor benches (guard and pump) and a fault there would rerun the glitch bench at every corner, about 40 CPU-minutes.
 
 ## CI time
 
-The clean-clone `.ci/run` on commit 39ed06c (in a fresh clone with an empty HOME, on this 8-core machine with nothing else running) ended `SIGNOFF PASS`: 622 unit tests passed, the spec check passed 28 of 28 items in 2,410 s and the faults check 4 of 4 in 232 s. It printed 44.6 minutes of wall time and 319.8 CPU-minutes, against the limit of 45 minutes and an aim of 200 CPU-minutes. A second clean-clone `.ci/run` on a36d633 (the by-hand replica error check, its tests and a cleaner stop of the spine bench on a harness failure added) also ended `SIGNOFF PASS`, with 629 unit tests, the spec check's 28 items in 2,119 s and the faults' 4 in 199 s, every figure of values.csv the same as on 39ed06c, and printed 39.3 minutes and 285.5 CPU-minutes. The two runs show how much the same work varies here: the margin to the limit was 0.4 and 5.7 minutes, and the CPU aim is missed (`ci_cpu` on `signoff/pending`). The commits after a36d633 change only documents.
+The clean-clone `.ci/run` on commit ce496cc (in a fresh clone with an empty HOME, on this 8-core machine with nothing else running) ended `SIGNOFF OPEN`: 745 unit tests passed, the spec check passed 29 of 31 items in 2,178 s and the faults check 4 of 4 in 241 s. It printed **41.0 minutes of wall time and 283.8 CPU-minutes**, against the limit of 45 minutes and the aim of 200 CPU-minutes, so the CPU aim is still missed (`ci_cpu` on `signoff/pending`). Two clean-clone runs before it, on f0c6346 and 650051a, gave every figure of the table above but the loop bench's at ff, where the ten cycles stopped under KLU (design failure note "Loop: ten cycles at ff stalled under KLU"). They printed 40.6 minutes and 273.5 CPU-minutes, and 43.9 minutes and 307.1 CPU-minutes, which shows how much the same work varies on this machine.
 
-signoff starts no more bench commands at once than it has cores, and takes them in the order of the locked rows, which put the flow and spine benches last. The Makefile therefore gives signoff three times the machine's cores, so all 19 bench commands start at once, and each bench waits for one of as many ngspice slots as there are cores before each run (`benches/pllbench/common.py`). The block and loop benches ask for a free slot ten times as often as the glitch and spine benches, because their chains of steps are the longest, so the spine benches run mostly in the last ten minutes. The flow bench runs the OpenROAD flow with four threads outside the slots, and the unit tests run beside signoff on one core. The benches' own figures of ngspice CPU in the run on 39ed06c:
+The architecture's shape for CI time, one bench that also runs the glitch cases and the spine, and a loop bench that goes on to the whole transistor deck, cannot carry the locked rows' figure names. Those name figures of the benches glitch and spine (glitch.min_pulse_pct, spine.code_error and others), and signoff takes a figure BENCH.NAME only from the bench named BENCH (shown with a scratch configuration outside the project, in which a line `spine.y = 2` printed by a bench named blocks did not give the figure spine.y). The four benches therefore stay, each measuring what its rows need, and the CPU was cut inside them:
+
+- The ring's runs over bands and its lock points stop at 2.5 ns in place of 4 ns, and the lock fit's band centres run at the tuning grid's step. At tt the ring over bands fell from 314 to 190 s, the loop bench's lock fit from 94 to 38 s and the glitch bench's from 122 to 55 s, with every range, overlap, K and S0 within 0.01% of its old value (hand runs).
+- The supply sensitivity decks (block and spine benches) settle for 1 ns and fit 1.25 ripple cycles, in place of 2 ns and 1.5, which moved the worst code 15 by 0.4% at tt (174 to 153 s at tt).
+- The spur, PFD gain and reset-pulse decks take fine steps near the clock edges and longer ones between (spur at tt 131 to 86 s, PFD gain deck 36 to 11 s), with a run that stops repeated at the old step.
+- The glitch bench's switch runs take a 3 ps step where the corner is not cold (150 to 103 s a run at tt, shortest pulse within 0.1 point).
+- Every bench ends with its whole ngspice CPU and the CPU of each family of decks, and `make test` prints each bench command's total from the logs before the open items.
+
+The ten cycles now run on `pll` with 94 more devices (port buffers and the hold gate), about 9% more Newton iterations at ff. The setup search clocks its flops from the spine (about 50 s a corner more). On this machine the CPU of the same ngspice run grows with the number of busy cores: a ring deck took 18 s with three cores busy, 22 to 24 s with six to eight and 25 to 27 s with ten or more. Fewer ngspice slots would save perhaps 10 to 20% of CPU, but would take the wall time past its limit, so the slots stay at one a core. The benches' own figures of ngspice CPU in the run on ce496cc:
 
 | bench | tt | ss | ff | ss_wire2x |
 |---|---|---|---|---|
-| blocks | 1,591 s | 1,208 s | 1,612 s | 1,213 s |
-| loop (settling run and ten cycles) | 1,400 s | 1,431 s | 1,579 s | 1,368 s |
-| glitch | 689 s | 649 s | 650 s | 645 s |
-| spine | 612 s | 607 s | 575 s | 594 s |
-| flow (the whole flow, CPU of its tools) | 1,200 s | | | |
+| blocks | 1,203 s | 929 s | 1,270 s | 915 s |
+| loop (settling run and ten cycles) | 1,400 s | 1,379 s | 1,684 s | 1,393 s |
+| glitch | 445 s | 420 s | 578 s | 413 s |
+| spine | 538 s | 570 s | 564 s | 545 s |
 
-The spine bench added about 40 CPU-minutes. To make room, the sensitivity decks (block and spine benches) now settle for 2 ns and fit one and a half ripple cycles (7 ns and three cycles before, the same figures within 0.3%, hand runs in `benches/pllbench/sensitivity.py`), the ring's tuning grid over bands runs at a 2 ps step where the corner is not cold (1 ps for the lock points, the fastest point and every cold run), and the spine bench's lock fit uses one gain fit on 2.5 ns ring runs. In the block bench at tt the ring over bands now takes 387 s, the supply sensitivity 228 s, the divider and clock switch 228 s, the spur 201 s, the PFD and guard 151 s, the noise sources 113 s and the whole-PLL power run 264 s. In the spine bench the replica's measurements take 241 to 287 s a corner and the ring's sensitivity with its lock fit about 330 s.
+signoff starts no more bench commands at once than it has cores, and takes them in the order of the locked rows, which put the flow and spine benches last. The Makefile therefore gives signoff three times the machine's cores, so all 19 bench commands start at once, and each bench waits for one of as many ngspice slots as there are cores before each run (`benches/pllbench/common.py`). The block and loop benches ask for a free slot ten times as often as the glitch and spine benches, because their chains of steps are the longest. The flow bench runs the OpenROAD flow with four threads outside the slots, and the unit tests run beside signoff on one core.
 
-`signoff run signoff/pll.toml --release` was tried once, on 39ed06c in the same clean clone after its CI run, with the environment's Python first on the path and three times the cores. Its spec check passed 28 of 28 items and its faults check 4 of 4, and its last line was `SIGNOFF PASS pll: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`. The three open items on `signoff/pending` are the project's own rows and bar no release.
+`signoff run signoff/pll.toml --release` was last tried on 39ed06c (`SIGNOFF PASS`); it was not run on ce496cc.
 
 ## Using it
 
@@ -184,7 +194,8 @@ You need ngspice 45, Python 3.11 and the ASAP7 kit under `$PDK_ROOT`. You also n
 | command | what it does |
 |---|---|
 | `make` | runs the loop bench at tt by hand (about 20 minutes) and writes the lock-transient plot to `doc/plots/` |
-| `make test` | everything that CI runs: the unit tests beside `signoff run signoff/pll.toml`, then the open-items list |
+| `make test` | everything that CI runs: the unit tests beside `signoff run signoff/pll.toml`, then each bench command's ngspice CPU and the open-items list |
+| `make bench-cpu` | prints each bench command's whole ngspice CPU from the logs of the last signoff run in `build/signoff/pll` |
 | `make blocks CORNER=ss` | the block bench at one corner, through `signoff sim` |
 | `make glitch CORNER=ss` | the glitch bench at one corner, through `signoff sim` (about 8 CPU-minutes) |
 | `make spine CORNER=ss` | the spine bench at one corner, through `signoff sim`: spine, flops, replica and the ring's sensitivity on transistors, then calibration with sens_cal in Verilator (about 10 CPU-minutes) |
