@@ -14,10 +14,11 @@ ROOT = Path(__file__).resolve().parents[1]
 MODULE = ROOT / "rtl" / "sens_cal.sv"
 HARNESS = ROOT / "benches" / "spine" / "sens_cal_bench.cpp"
 EXECUTABLE = "sens_cal_bench"
-KEYS = ("code", "done", "fail", "moved", "cycles", "crossings")
+KEYS = ("code", "phase", "done", "fail", "bound", "moved", "cycles", "crossings")
 
-# a walk from code 0 to code 15 ends after about 1.7 million cycles
-CYCLE_LIMIT = 3_000_000
+# A walk from code 0 to code 15 ends after about 1.7 million cycles, and the phase mode's walk adds
+# up to about 1.3 million on its bound of rounds.
+CYCLE_LIMIT = 4_000_000
 
 
 class HarnessError(RuntimeError):
@@ -83,16 +84,21 @@ def parse(text):
     return found
 
 
-def run(executable, table, folder, name, limit=CYCLE_LIMIT):
-    """Run sens_cal from code 0 on table ([code][trim], True where the replica errs)"""
+def run(executable, table, folder, name, limit=CYCLE_LIMIT, phase_mode=False):
+    """Run sens_cal from code 0 and phase 0 on table, True where the replica errs: [code][trim] with the
+    phase mode off, [phase][code][trim] with it on"""
     package = constants(PACKAGE)
     table = np.asarray(table, dtype=bool)
     shape = (package["SensCodes"] + 1, 2 ** package["TrimBits"])
+    if phase_mode:
+        shape = (2 ** package["PhaseBits"],) + shape
     if table.shape != shape:
         raise HarnessError(f"error table is {table.shape}, not {shape}")
     folder = Path(folder).resolve()
     path = folder / f"{name}.table"
-    path.write_text("\n".join("".join("1" if bit else "0" for bit in row) for row in table) + "\n")
-    text, _ = run_tool([str(Path(executable).resolve()), str(path), str(write_constants(folder)), str(int(limit))], folder,
-                       f"{name}.log")
+    rows = table.reshape(-1, shape[-1])
+    path.write_text("\n".join("".join("1" if bit else "0" for bit in row) for row in rows) + "\n")
+    command = [str(Path(executable).resolve()), str(path), str(write_constants(folder)), str(int(limit)),
+               "1" if phase_mode else "0"]
+    text, _ = run_tool(command, folder, f"{name}.log")
     return parse(text)

@@ -27,6 +27,7 @@ module pll_ctrl
   output logic [2:0]          band_o,
   output logic [4:0]          ratio_o,
   output logic [14:0]         mod_code_o,
+  output logic [1:0]          mod_phase_o,
   output logic                mod_slew_o,
   output logic                mod_hold_o,
   output logic [1:0]          clk_sel_o,
@@ -51,6 +52,9 @@ module pll_ctrl
   logic [2:0]  icode_value;
   logic        sens_override;
   logic [3:0]  sens_value;
+  logic        phase_mode;
+  logic        phase_override;
+  logic [1:0]  phase_value;
 
   logic        window_start;
   logic [7:0]  window_length;
@@ -73,9 +77,12 @@ module pll_ctrl
 
   logic [3:0]  sens_code;
   logic        sens_slew;
+  logic [1:0]  sens_phase;
   logic        cal_done;
+  logic        cal_bound;
 
   logic [14:0] mod_code_q;
+  logic [1:0]  mod_phase_q;
   logic        slew_tail_q;
 
   // release the fb_clk reset on fb edges
@@ -136,15 +143,20 @@ module pll_ctrl
     .icode_value_o    (icode_value),
     .sens_override_o  (sens_override),
     .sens_value_o     (sens_value),
+    .phase_mode_o     (phase_mode),
+    .phase_override_o (phase_override),
+    .phase_value_o    (phase_value),
     .lock_i           (lock_o),
     .hold_i           (hold_ref),
     .holdover_i       (holdover_ref),
     .cal_done_i       (cal_done),
     .cal_fail_i       (cal_fail_o),
+    .cal_bound_i      (cal_bound),
     .state_i          (state),
     .band_i           (band_o),
     .icode_i          (icode_o),
     .sens_code_i      (sens_code),
+    .phase_code_i     (sens_phase),
     .trim_i           (replica_trim_o)
   );
 
@@ -208,30 +220,40 @@ module pll_ctrl
     .frozen_i         (lost_ref),
     .override_i       (sens_override),
     .override_value_i (sens_value),
+    .phase_mode_i     (phase_mode),
+    .phase_override_i (phase_override),
+    .phase_override_value_i (phase_value),
     .error_i          (replica_err),
     .code_o           (sens_code),
     .slew_o           (sens_slew),
+    .phase_o          (sens_phase),
     .trim_o           (replica_trim_o),
     .clear_o          (replica_clear_o),
     .done_o           (cal_done),
-    .fail_o           (cal_fail_o)
+    .fail_o           (cal_fail_o),
+    .bound_o          (cal_bound)
   );
 
   // thermometer code for the modulator
   // sens_cal moves its code and raises slew on one edge, and a unit whose latch is still open
   // as its code arrives snaps its plate over at once. The code therefore leaves a reference
   // cycle after slew rises, and slew falls a cycle late to keep the whole crossing time.
+  // sens_cal moves the phase code only with slew low and holds any code step for a cycle after,
+  // so the registered phase code never changes while slew is asserted.
   always_ff @(posedge ref_clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       mod_code_q  <= 15'((16'd1 << SensCodeReset) - 16'd1);
+      mod_phase_q <= '0;
       slew_tail_q <= 1'b0;
     end else begin
       mod_code_q  <= 15'((16'd1 << sens_code) - 16'd1);
+      mod_phase_q <= sens_phase;
       slew_tail_q <= sens_slew;
     end
   end
 
-  assign mod_code_o = mod_code_q;
+  assign mod_code_o  = mod_code_q;
+  assign mod_phase_o = mod_phase_q;
   assign mod_slew_o = sens_slew | slew_tail_q;
 
   // The monitor's hold and park come from fb_clk, so they act with the reference gone.

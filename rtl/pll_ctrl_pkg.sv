@@ -38,6 +38,12 @@ package pll_ctrl_pkg;
   localparam int unsigned TrimBits = 6;
   localparam int unsigned CalFilterLimit = 2;
 
+  // phase code of the modulator's local supply filters, calibrated with the sensitivity code
+  // A walk from the settled code moves at most one code and one phase a round, so 12 rounds
+  // cover the few codes that the best code drifts over the phase range, twice over.
+  localparam int unsigned PhaseBits = 2;
+  localparam int unsigned PhaseRoundLimit = 12;
+
   // pump current code for each band, (icode + 1) x 7.5 uA
   localparam int unsigned IcodeReset = 4;
   localparam logic [2:0] IcodeTable [8] = '{3'd4, 3'd4, 3'd4, 3'd4, 3'd4, 3'd4, 3'd4, 3'd4};

@@ -22,6 +22,9 @@ module regs
   output logic [2:0]  icode_value_o,
   output logic        sens_override_o,
   output logic [3:0]  sens_value_o,
+  output logic        phase_mode_o,
+  output logic        phase_override_o,
+  output logic [1:0]  phase_value_o,
 
   // status
   input  logic        lock_i,
@@ -29,10 +32,12 @@ module regs
   input  logic        holdover_i,
   input  logic        cal_done_i,
   input  logic        cal_fail_i,
+  input  logic        cal_bound_i,
   input  logic [2:0]  state_i,
   input  logic [2:0]  band_i,
   input  logic [2:0]  icode_i,
   input  logic [3:0]  sens_code_i,
+  input  logic [1:0]  phase_code_i,
   input  logic [5:0]  trim_i
 );
 
@@ -63,6 +68,9 @@ module regs
   logic [2:0] icode_q, icode_d;
   logic       sens_en_q, sens_en_d;
   logic [3:0] sens_q, sens_d;
+  logic       phase_mode_q, phase_mode_d;
+  logic       phase_en_q, phase_en_d;
+  logic [1:0] phase_q, phase_d;
   logic [5:0] error_q, error_d;
 
   logic       any_override;
@@ -72,16 +80,18 @@ module regs
   logic       mode_cal;
   logic       field_enable;
   logic       sens_enable;
+  logic       phase_enable;
 
-  assign any_override = band_en_q | icode_en_q | sens_en_q;
+  assign any_override = band_en_q | icode_en_q | sens_en_q | phase_en_q;
 
   // check the fields of the write data
   assign ratio_bad   = (wdata_i < 16'(RatioMin)) || (wdata_i > 16'(RatioMax));
   assign small_bad   = (wdata_i[3:0] > 4'd7) || (wdata_i[15:5] != '0);
-  assign sens_bad    = (wdata_i[4:0] > 5'(SensCodes)) || (wdata_i[15:6] != '0);
+  assign sens_bad    = (wdata_i[4:0] > 5'(SensCodes)) || (wdata_i[15:9] != '0);
   assign mode_cal    = wdata_i[1];
   assign field_enable = wdata_i[4];
   assign sens_enable = wdata_i[5];
+  assign phase_enable = wdata_i[8];
 
   // Check each write and keep the last good value of a field that fails.
   always_comb begin
@@ -94,6 +104,9 @@ module regs
     icode_d    = icode_q;
     sens_en_d  = sens_en_q;
     sens_d     = sens_q;
+    phase_mode_d = phase_mode_q;
+    phase_en_d = phase_en_q;
+    phase_d    = phase_q;
     error_d    = error_q;
 
     if (we_i) begin
@@ -111,8 +124,9 @@ module regs
           if (mode_cal && any_override) begin
             error_d[ErrOverride] = 1'b1;
           end else begin
-            bypass_d = wdata_i[0];
-            cal_d    = mode_cal;
+            bypass_d     = wdata_i[0];
+            cal_d        = mode_cal;
+            phase_mode_d = wdata_i[2];
           end
         end
 
@@ -141,11 +155,13 @@ module regs
         AddrSens: begin
           if (sens_bad) begin
             error_d[ErrSens] = 1'b1;
-          end else if (sens_enable && cal_q) begin
+          end else if ((sens_enable || phase_enable) && cal_q) begin
             error_d[ErrOverride] = 1'b1;
           end else begin
-            sens_d    = wdata_i[3:0];
-            sens_en_d = sens_enable;
+            sens_d     = wdata_i[3:0];
+            sens_en_d  = sens_enable;
+            phase_d    = wdata_i[7:6];
+            phase_en_d = phase_enable;
           end
         end
 
@@ -172,6 +188,9 @@ module regs
       icode_q    <= 3'(IcodeReset);
       sens_en_q  <= 1'b0;
       sens_q     <= 4'(SensCodeReset);
+      phase_mode_q <= 1'b0;
+      phase_en_q <= 1'b0;
+      phase_q    <= '0;
       error_q    <= '0;
     end else begin
       ratio_q    <= ratio_d;
@@ -183,6 +202,9 @@ module regs
       icode_q    <= icode_d;
       sens_en_q  <= sens_en_d;
       sens_q     <= sens_d;
+      phase_mode_q <= phase_mode_d;
+      phase_en_q <= phase_en_d;
+      phase_q    <= phase_d;
       error_q    <= error_d;
     end
   end
@@ -192,11 +214,12 @@ module regs
     rdata_o = '0;
     unique case (addr_i)
       AddrRatio:  rdata_o = {11'd0, ratio_q};
-      AddrMode:   rdata_o = {14'd0, cal_q, bypass_q};
+      AddrMode:   rdata_o = {13'd0, phase_mode_q, cal_q, bypass_q};
       AddrBand:   rdata_o = {11'd0, band_en_q, 1'b0, band_q};
       AddrIcode:  rdata_o = {11'd0, icode_en_q, 1'b0, icode_q};
-      AddrSens:   rdata_o = {10'd0, sens_en_q, 1'b0, sens_q};
-      AddrStatus: rdata_o = {7'd0, state_i, (error_q != '0), cal_fail_i, cal_done_i, holdover_i, hold_i, lock_i};
+      AddrSens:   rdata_o = {7'd0, phase_en_q, phase_q, sens_en_q, 1'b0, sens_q};
+      AddrStatus: rdata_o = {4'd0, phase_code_i, cal_bound_i, state_i, (error_q != '0), cal_fail_i, cal_done_i,
+                             holdover_i, hold_i, lock_i};
       AddrCodes:  rdata_o = {trim_i, sens_code_i, icode_i, band_i};
       AddrError:  rdata_o = {10'd0, error_q};
       default:    rdata_o = '0;
@@ -212,5 +235,8 @@ module regs
   assign icode_value_o    = icode_q;
   assign sens_override_o  = sens_en_q;
   assign sens_value_o     = sens_q;
+  assign phase_mode_o     = phase_mode_q;
+  assign phase_override_o = phase_en_q;
+  assign phase_value_o    = phase_q;
 
 endmodule

@@ -11,14 +11,19 @@ module sens_cal
   input  logic                frozen_i,
   input  logic                override_i,
   input  logic [3:0]          override_value_i,
+  input  logic                phase_mode_i,
+  input  logic                phase_override_i,
+  input  logic [PhaseBits-1:0] phase_override_value_i,
   input  logic                error_i,
 
   output logic [3:0]          code_o,
   output logic                slew_o,
+  output logic [PhaseBits-1:0] phase_o,
   output logic [TrimBits-1:0] trim_o,
   output logic                clear_o,
   output logic                done_o,
-  output logic                fail_o
+  output logic                fail_o,
+  output logic                bound_o
 );
 
   typedef enum logic [2:0] {
@@ -37,11 +42,20 @@ module sens_cal
     Down = 2'd2
   } direction_e;
 
+  typedef enum logic [1:0] {
+    Centre = 2'd0,
+    Low    = 2'd1,
+    High   = 2'd2,
+    Last   = 2'd3
+  } side_e;
+
   localparam logic [3:0]          CodeMax   = 4'(SensCodes);
   localparam logic [TrimBits-1:0] TrimMax   = '1;
   localparam int unsigned         SlewWidth = $clog2(SlewCycles + 1);
   localparam logic signed [2:0]   FilterUp  = 3'(CalFilterLimit);
   localparam logic signed [2:0]   FilterDown = -3'(CalFilterLimit);
+  localparam logic [PhaseBits-1:0] PhaseMax = '1;
+  localparam logic [3:0]          RoundLimit = 4'(PhaseRoundLimit);
 
   state_e                state_q, state_d;
   direction_e            last_q, last_d;
@@ -71,6 +85,31 @@ module sens_cal
   logic                  no_edge;
   logic [TrimBits-1:0]   result;
 
+  // phase walk
+  logic                  mode_q, mode_d;
+  logic                  walk_q, walk_d;
+  logic                  axis_q, axis_d;
+  side_e                 side_q, side_d;
+  side_e                 side;
+  logic                  launch;
+  side_e                 launch_side;
+  logic [PhaseBits-1:0]  phase_q, phase_d;
+  logic [PhaseBits-1:0]  phase_goal;
+  logic                  phase_step_q, phase_step_d;
+  logic [PhaseBits-1:0]  phase_target_q, phase_target_d;
+  logic [PhaseBits-1:0]  phase_center_q, phase_center_d;
+  logic [TrimBits:0]     score_center_q, score_center_d;
+  logic [TrimBits:0]     score_low_q, score_low_d;
+  logic [TrimBits:0]     score_high_q, score_high_d;
+  logic [TrimBits:0]     score;
+  logic [TrimBits:0]     score_best;
+  logic                  pick_low;
+  logic                  moved_q, moved_d;
+  logic [3:0]            rounds_q, rounds_d;
+  logic                  bound_q, bound_d;
+  logic                  low_end;
+  logic                  high_end;
+
   // step toward the goal one unit per crossing
   always_comb begin
     unique case (state_q)
@@ -81,17 +120,35 @@ module sens_cal
       goal = override_value_i;
     end
 
-    code_d = code_q;
-    slew_d = slew_q;
+    if (phase_override_i) begin
+      phase_goal = phase_override_value_i;
+    end else if (mode_q) begin
+      phase_goal = phase_target_q;
+    end else begin
+      phase_goal = '0;
+    end
+
+    code_d       = code_q;
+    slew_d       = slew_q;
+    phase_d      = phase_q;
+    phase_step_d = 1'b0;
     if (!frozen_i) begin
       if (slew_q != '0) begin
         slew_d = slew_q - 1'b1;
+      end else if (phase_step_q) begin
+        // The phase output register follows a cycle late, so a code step waits a cycle to keep
+        // the phase from changing as slew rises.
+        slew_d = '0;
       end else if (goal > code_q) begin
         code_d = code_q + 1'b1;
         slew_d = SlewWidth'(SlewCycles);
       end else if (goal < code_q) begin
         code_d = code_q - 1'b1;
         slew_d = SlewWidth'(SlewCycles);
+      end else if (phase_goal != phase_q) begin
+        // The phase moves no plate, so it takes its new code at once, but never while one crosses.
+        phase_d      = phase_goal;
+        phase_step_d = 1'b1;
       end
     end
   end
@@ -113,6 +170,26 @@ module sens_cal
     ties_d       = ties_q;
     timer_d      = timer_q;
     errors_d     = errors_q;
+    mode_d       = mode_q;
+    walk_d       = walk_q;
+    axis_d       = axis_q;
+    side_d       = side_q;
+    phase_target_d = phase_target_q;
+    phase_center_d = phase_center_q;
+    score_center_d = score_center_q;
+    score_low_d    = score_low_q;
+    score_high_d   = score_high_q;
+    moved_d      = moved_q;
+    rounds_d     = rounds_q;
+    bound_d      = bound_q;
+    launch       = 1'b0;
+    launch_side  = Low;
+    side         = Low;
+    score        = '0;
+    score_best   = '0;
+    pick_low     = 1'b0;
+    low_end      = 1'b0;
+    high_end     = 1'b0;
     clear_o      = 1'b0;
     trial        = trim_q;
     found        = 1'b0;
@@ -125,21 +202,28 @@ module sens_cal
     erred = (errors_q != '0) || error_i;
 
     unique case (state_q)
+      // The phase mode is taken when a calibration starts, and the walk settles k at p = 0 first.
       Idle: begin
-        if (enable_i && active_i && !override_i) begin
-          center_d = code_q;
-          target_d = (code_q == '0) ? code_q : code_q - 1'b1;
-          high_d   = 1'b0;
-          filter_d = '0;
-          ties_d   = '0;
-          last_d   = None;
-          state_d  = Move;
+        mode_d = phase_mode_i;
+        if (enable_i && active_i && !override_i && !phase_override_i) begin
+          center_d       = code_q;
+          target_d       = (code_q == '0) ? code_q : code_q - 1'b1;
+          high_d         = 1'b0;
+          filter_d       = '0;
+          ties_d         = '0;
+          last_d         = None;
+          walk_d         = 1'b0;
+          phase_target_d = '0;
+          phase_center_d = '0;
+          rounds_d       = '0;
+          bound_d        = 1'b0;
+          state_d        = Move;
         end
       end
 
-      // wait for the plate to finish crossing
+      // wait for the plate to finish crossing and the phase to arrive
       Move: begin
-        if (code_q == target_q && slew_q == '0) begin
+        if (code_q == target_q && slew_q == '0 && phase_q == phase_target_q && !phase_step_q) begin
           trim_d       = {1'b1, {(TrimBits - 1){1'b0}}};
           bit_d        = 3'(TrimBits - 1);
           zero_check_d = 1'b0;
@@ -199,7 +283,22 @@ module sens_cal
         end
 
         // measure the low neighbour first, then the high one
-        if (found) begin
+        if (found && walk_q) begin
+          score = no_edge ? '0 : {1'b0, result} + 1'b1;
+          unique case (side_q)
+            Centre:  score_center_d = score;
+            Low:     score_low_d    = score;
+            default: score_high_d   = score;
+          endcase
+          launch = 1'b1;
+          if (side_q == Centre) begin
+            launch_side = Low;
+          end else if (side_q == Low) begin
+            launch_side = High;
+          end else begin
+            launch_side = Last;
+          end
+        end else if (found) begin
           if (!high_q) begin
             edge_low_d = result;
             low_errs_d = no_edge;
@@ -214,8 +313,53 @@ module sens_cal
         end
       end
 
-      // vote toward the neighbour with the longer tolerated path
-      Decide: begin
+      // Keep the centre unless a neighbour tolerates a longer path, first for k and then for p.
+      // Every move lengthens the centre's path, so the walk cannot return to a pair it left.
+      Decide: if (walk_q) begin
+        pick_low   = score_low_q >= score_high_q;
+        score_best = pick_low ? score_low_q : score_high_q;
+        if (!axis_q) begin
+          moved_d = score_best > score_center_q;
+          if (moved_d) begin
+            center_d       = pick_low ? center_q - 1'b1 : center_q + 1'b1;
+            score_center_d = score_best;
+          end
+          axis_d      = 1'b1;
+          launch      = 1'b1;
+          launch_side = Low;
+        end else begin
+          if (score_best > score_center_q) begin
+            phase_center_d = pick_low ? phase_center_q - 1'b1 : phase_center_q + 1'b1;
+            score_center_d = score_best;
+            rounds_d       = rounds_q + 1'b1;
+            if (rounds_d == RoundLimit) begin
+              bound_d = 1'b1;
+              state_d = Done;
+            end else begin
+              axis_d      = 1'b0;
+              launch      = 1'b1;
+              launch_side = Low;
+            end
+          end else if (moved_q) begin
+            rounds_d = rounds_q + 1'b1;
+            if (rounds_d == RoundLimit) begin
+              bound_d = 1'b1;
+              state_d = Done;
+            end else begin
+              axis_d      = 1'b0;
+              launch      = 1'b1;
+              launch_side = Low;
+            end
+          end else begin
+            // a centre without an edge is an end code of k that still errs
+            if (score_center_q == '0) begin
+              state_d = Fail;
+            end else begin
+              state_d = Done;
+            end
+          end
+        end
+      end else begin
         short_errs  = low_errs_q && high_errs_q;
         high_better = !high_errs_q && (low_errs_q || edge_high_q > edge_low_q);
         low_better  = !low_errs_q && (high_errs_q || edge_low_q > edge_high_q);
@@ -263,7 +407,14 @@ module sens_cal
         end
 
         high_d = 1'b0;
-        if (state_d == Done) begin
+        if (state_d == Done && mode_q) begin
+          // go on from the settled code with the walk, which measures the centre first
+          walk_d      = 1'b1;
+          axis_d      = 1'b0;
+          moved_d     = 1'b0;
+          launch      = 1'b1;
+          launch_side = Centre;
+        end else if (state_d == Done) begin
           target_d = center_d;
         end else if (state_d == Move) begin
           target_d = (center_d == '0) ? center_d : center_d - 1'b1;
@@ -275,13 +426,46 @@ module sens_cal
       default: state_d = Idle;
     endcase
 
-    // a failed calibration returns to the code it stands on and holds it
+    // Set up the next measurement of the walk, passing over a neighbour beyond an end code, which
+    // then never wins.
+    if (launch) begin
+      low_end  = axis_d ? (phase_center_d == '0) : (center_d == '0);
+      high_end = axis_d ? (phase_center_d == PhaseMax) : (center_d == CodeMax);
+      side     = launch_side;
+      if (side == Low && low_end) begin
+        score_low_d = '0;
+        side        = High;
+      end
+      if (side == High && high_end) begin
+        score_high_d = '0;
+        side         = Last;
+      end
+      side_d         = side;
+      target_d       = center_d;
+      phase_target_d = phase_center_d;
+      if (side == Last) begin
+        state_d = Decide;
+      end else begin
+        state_d = Move;
+        if (side == Low && !axis_d) target_d = center_d - 1'b1;
+        if (side == High && !axis_d) target_d = center_d + 1'b1;
+        if (side == Low && axis_d) phase_target_d = phase_center_d - 1'b1;
+        if (side == High && axis_d) phase_target_d = phase_center_d + 1'b1;
+      end
+    end
+
+    // a finished walk returns to its pair, and a failed calibration to the pair it stands on
+    if (state_d == Done && walk_d) begin
+      target_d       = center_d;
+      phase_target_d = phase_center_d;
+    end
     if (state_d == Fail) begin
-      target_d = center_d;
+      target_d       = center_d;
+      phase_target_d = phase_center_d;
     end
 
     // drop back when disabled or out of lock, and hold while the reference is gone
-    if (!enable_i || override_i) begin
+    if (!enable_i || override_i || phase_override_i) begin
       state_d = Idle;
     end else if (!active_i && state_q != Done && state_q != Fail) begin
       state_d = Idle;
@@ -303,6 +487,18 @@ module sens_cal
       low_errs_d   = low_errs_q;
       high_errs_d  = high_errs_q;
       zero_check_d = zero_check_q;
+      mode_d       = mode_q;
+      walk_d       = walk_q;
+      axis_d       = axis_q;
+      side_d       = side_q;
+      phase_target_d = phase_target_q;
+      phase_center_d = phase_center_q;
+      score_center_d = score_center_q;
+      score_low_d    = score_low_q;
+      score_high_d   = score_high_q;
+      moved_d      = moved_q;
+      rounds_d     = rounds_q;
+      bound_d      = bound_q;
       clear_o  = 1'b0;
     end
   end
@@ -327,6 +523,20 @@ module sens_cal
       ties_q       <= '0;
       timer_q      <= '0;
       errors_q     <= '0;
+      mode_q       <= 1'b0;
+      walk_q       <= 1'b0;
+      axis_q       <= 1'b0;
+      side_q       <= Centre;
+      phase_q      <= '0;
+      phase_step_q <= 1'b0;
+      phase_target_q <= '0;
+      phase_center_q <= '0;
+      score_center_q <= '0;
+      score_low_q    <= '0;
+      score_high_q   <= '0;
+      moved_q      <= 1'b0;
+      rounds_q     <= '0;
+      bound_q      <= 1'b0;
     end else begin
       state_q      <= state_d;
       last_q       <= last_d;
@@ -346,6 +556,20 @@ module sens_cal
       ties_q       <= ties_d;
       timer_q      <= timer_d;
       errors_q     <= errors_d;
+      mode_q       <= mode_d;
+      walk_q       <= walk_d;
+      axis_q       <= axis_d;
+      side_q       <= side_d;
+      phase_q      <= phase_d;
+      phase_step_q <= phase_step_d;
+      phase_target_q <= phase_target_d;
+      phase_center_q <= phase_center_d;
+      score_center_q <= score_center_d;
+      score_low_q    <= score_low_d;
+      score_high_q   <= score_high_d;
+      moved_q      <= moved_d;
+      rounds_q     <= rounds_d;
+      bound_q      <= bound_d;
     end
   end
 
@@ -354,5 +578,7 @@ module sens_cal
   assign trim_o  = trim_q;
   assign done_o  = (state_q == Done);
   assign fail_o  = (state_q == Fail);
+  assign phase_o = phase_q;
+  assign bound_o = bound_q;
 
 endmodule

@@ -261,12 +261,125 @@ def test_harness_rejects_bad_tables_and_output(harness, tmp_path):
     table = tmp_path / "garbled.table"
     table.write_text("2" * 64 + "\n" + ("0" * 64 + "\n") * 15)
     with pytest.raises(sens_cal.HarnessError):
-        sens_cal.run_tool([str(executable), str(table), str(folder / "controller_constants.txt"), "1000"], tmp_path,
-                          "garbled.log")
+        sens_cal.run_tool([str(executable), str(table), str(folder / "controller_constants.txt"), "1000", "0"],
+                          tmp_path, "garbled.log")
     with pytest.raises(sens_cal.HarnessError):
         sens_cal.parse("code = 3\ndone = 1\nfail = 0\nmoved = 0\ncycles = 10\n")
     with pytest.raises(sens_cal.HarnessError):
         sens_cal.parse("code = 3\ndone = yes\nfail = 0\nmoved = 0\ncycles = 10\ncrossings = 2\n")
+
+
+# harness in the phase mode
+
+def pair_table(edges):
+    """[phase][code][trim] errors past each pair's longest tolerated trim (-1: errs at every trim)"""
+    trims = np.arange(64)
+    return np.array([[trims > edge for edge in row] for row in edges])
+
+
+def peak_edges(best_code, best_phase, top=40, code_slope=2, phase_slope=2):
+    return [[top - code_slope * abs(code - best_code) - phase_slope * abs(phase - best_phase) for code in range(16)]
+            for phase in range(4)]
+
+
+def test_harness_phase_mode_refuses_a_table_of_the_other_shape(harness):
+    executable, folder = harness
+    print("a [code][trim] table in the phase mode and a [phase][code][trim] table without it must be refused")
+    with pytest.raises(sens_cal.HarnessError):
+        sens_cal.run(executable, np.zeros((16, 64)), folder, "flat_in_phase_mode", phase_mode=True)
+    with pytest.raises(sens_cal.HarnessError):
+        sens_cal.run(executable, np.zeros((4, 16, 64)), folder, "pairs_without_phase_mode")
+    with pytest.raises(sens_cal.HarnessError):
+        sens_cal.run(executable, np.zeros((3, 16, 64)), folder, "three_phases", phase_mode=True)
+
+
+def test_harness_refuses_a_bad_phase_mode_argument(harness, tmp_path):
+    executable, folder = harness
+    table = tmp_path / "flat.table"
+    table.write_text(("0" * 64 + "\n") * 16)
+    with pytest.raises(sens_cal.HarnessError):
+        sens_cal.run_tool([str(executable), str(table), str(folder / "controller_constants.txt"), "1000", "2"],
+                          tmp_path, "bad_mode.log")
+    with pytest.raises(sens_cal.HarnessError):
+        sens_cal.run_tool([str(executable), str(table), str(folder / "controller_constants.txt"), "1000"],
+                          tmp_path, "no_mode.log")
+
+
+@pytest.mark.parametrize("best_code, best_phase", [(5, 0), (5, 3), (0, 2), (15, 1), (9, 3)])
+def test_harness_phase_mode_ends_on_the_best_pair(harness, best_code, best_phase):
+    print(f"peak at code {best_code} and phase {best_phase}: the walk must end done there, inside its bound")
+    executable, folder = harness
+    table = pair_table(peak_edges(best_code, best_phase))
+    result = sens_cal.run(executable, table, folder, f"pair_{best_code}_{best_phase}", phase_mode=True)
+    print(result)
+    assert (result["code"], result["phase"]) == (best_code, best_phase)
+    assert result["done"] == 1 and result["fail"] == 0 and result["bound"] == 0 and result["moved"] == 0
+
+
+def test_harness_phase_mode_off_stays_at_phase_0(harness):
+    executable, folder = harness
+    result = sens_cal.run(executable, edge_table(7), folder, "phase_off_7")
+    print(result)
+    assert result["phase"] == 0 and result["bound"] == 0 and result["code"] == 7
+
+
+def uneven_peak():
+    """Tolerated trims that fall faster below the best code 5 than above it"""
+    edges = [40 - 3 * abs(code - 5) for code in range(16)]
+    edges[3], edges[4], edges[6], edges[7] = 34, 37, 39, 36
+    return edges
+
+
+def test_harness_uneven_peak(harness):
+    print("peak at code 5 with codes 4 and 6 at 37 and 39: the k walk ends on 6, the phase mode's walk on 5")
+    executable, folder = harness
+    edges = uneven_peak()
+    alone = sens_cal.run(executable, pair_table([edges])[0], folder, "uneven_alone")
+    print(alone)
+    assert alone["code"] == 6 and alone["done"] == 1
+    table = pair_table([edges] + [[edge - 5 for edge in edges]] * 3)
+    walked = sens_cal.run(executable, table, folder, "uneven_walked", phase_mode=True)
+    print(walked)
+    assert (walked["code"], walked["phase"]) == (5, 0)
+    assert walked["done"] == 1 and walked["fail"] == 0 and walked["bound"] == 0
+
+
+def test_harness_phase_mode_does_not_alternate(harness):
+    print("phase 3 with tolerated trims 15, 18, 20, 17 at codes 3 to 6: the walk must end at (5, 3) before its bound")
+    executable, folder = harness
+    edges = [[12 + phase - abs(code - 4) for code in range(16)] for phase in range(3)]
+    edges.append([5] * 16)
+    edges[3][3:7] = [15, 18, 20, 17]
+    result = sens_cal.run(executable, pair_table(edges), folder, "alternating", phase_mode=True)
+    print(result)
+    assert (result["code"], result["phase"]) == (5, 3)
+    assert result["done"] == 1 and result["bound"] == 0
+
+
+def test_harness_phase_mode_ends_on_its_bound(harness):
+    print("a path that lengthens with every code at phase 1: the walk ends done on its bound of 12 rounds at (11, 1)")
+    executable, folder = harness
+    edges = [[10 - 3 * code for code in range(16)], [11 + 2 * code for code in range(16)], [5] * 16, [5] * 16]
+    result = sens_cal.run(executable, pair_table(edges), folder, "bound", phase_mode=True)
+    print(result)
+    assert (result["code"], result["phase"]) == (11, 1)
+    assert result["done"] == 1 and result["fail"] == 0 and result["bound"] == 1
+
+
+@pytest.mark.parametrize("name, errs", [("always", True), ("never", False)])
+def test_harness_phase_mode_raises_cal_fail(harness, name, errs):
+    executable, folder = harness
+    result = sens_cal.run(executable, np.full((4, 16, 64), errs), folder, f"phase_{name}", phase_mode=True)
+    print(result)
+    assert result["fail"] == 1 and result["done"] == 0 and result["bound"] == 0
+
+
+def test_harness_parse_needs_phase_and_bound():
+    text = "code = 3\nphase = 1\ndone = 1\nfail = 0\nbound = 0\nmoved = 0\ncycles = 10\ncrossings = 2\n"
+    assert sens_cal.parse(text)["phase"] == 1
+    for key in ("phase", "bound"):
+        with pytest.raises(sens_cal.HarnessError):
+            sens_cal.parse("\n".join(line for line in text.splitlines() if not line.startswith(key)))
 
 
 # calibration run

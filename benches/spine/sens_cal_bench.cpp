@@ -41,7 +41,8 @@ long take(const std::map<std::string, long>& values, const std::string& name) {
   return found->second;
 }
 
-// one line of '0' and '1' a code, '1' where the replica errs at that trim
+// one line of '0' and '1' a code, '1' where the replica errs at that trim, the codes of each phase
+// code in turn in the phase mode
 std::vector<std::string> read_table(const char* path, size_t codes, size_t trims) {
   std::ifstream file(path);
   if (!file) quit(std::string("cannot open ") + path);
@@ -60,14 +61,18 @@ std::vector<std::string> read_table(const char* path, size_t codes, size_t trims
 }  // namespace
 
 int main(int argc, char** argv) {
-  if (argc != 4) {
-    std::fprintf(stderr, "usage: %s TABLE CONSTANTS CYCLE_LIMIT\n", argv[0]);
+  if (argc != 5) {
+    std::fprintf(stderr, "usage: %s TABLE CONSTANTS CYCLE_LIMIT PHASE_MODE\n", argv[0]);
     return 2;
   }
   auto constants = read_constants(argv[2]);
+  const std::string mode = argv[4];
+  if (mode != "0" && mode != "1") quit("bad phase mode '" + mode + "'");
+  const bool phase_mode = mode == "1";
   const size_t codes = take(constants, "SensCodes") + 1;
+  const size_t phases = phase_mode ? 1UL << take(constants, "PhaseBits") : 1;
   const size_t trims = 1UL << take(constants, "TrimBits");
-  auto table = read_table(argv[1], codes, trims);
+  auto table = read_table(argv[1], phases * codes, trims);
   char* end = nullptr;
   const long limit = std::strtol(argv[3], &end, 10);
   if (*end != '\0' || limit <= 0) quit(std::string("bad cycle limit '") + argv[3] + "'");
@@ -81,6 +86,9 @@ int main(int argc, char** argv) {
   dut->frozen_i = 0;
   dut->override_i = 0;
   dut->override_value_i = 0;
+  dut->phase_mode_i = phase_mode;
+  dut->phase_override_i = 0;
+  dut->phase_override_value_i = 0;
   dut->error_i = 0;
   dut->eval();
 
@@ -90,7 +98,12 @@ int main(int argc, char** argv) {
   long cycle = 0;
   long crossings = 0;
 
-  auto errs = [&](int code, int trim) { return table.at(code).at(trim) == '1'; };
+  // a phase code outside the table's is a harness failure, never a pass
+  auto errs = [&](int code, int trim) {
+    size_t phase = dut->phase_o;
+    if (phase >= phases) quit("phase code " + std::to_string(phase) + " with the phase mode off");
+    return table.at(phase * codes + code).at(trim) == '1';
+  };
   auto tick = [&] {
     dut->error_i = sync2;
     dut->clk_i = 1;
@@ -131,19 +144,20 @@ int main(int argc, char** argv) {
 
   long finished = cycle;
 
-  // let the walk back to the chosen code end, then check that it holds
+  // let the walk back to the chosen pair end, then check that it holds
   const long slew = take(constants, "SlewCycles");
   for (long i = 0; i < 3 * (slew + 1); ++i) tick();
   int code = dut->code_o;
+  int phase = dut->phase_o;
   bool moved = false;
   for (long i = 0; i < slew + 1; ++i) {
     tick();
-    moved = moved || dut->code_o != code || dut->slew_o;
+    moved = moved || dut->code_o != code || dut->phase_o != phase || dut->slew_o;
   }
 
-  std::printf("code = %d\ndone = %d\nfail = %d\nmoved = %d\ncycles = %ld\ncrossings = %ld\n", code,
-              static_cast<int>(dut->done_o), static_cast<int>(dut->fail_o), static_cast<int>(moved), finished,
-              crossings);
+  std::printf("code = %d\nphase = %d\ndone = %d\nfail = %d\nbound = %d\nmoved = %d\ncycles = %ld\ncrossings = %ld\n",
+              code, phase, static_cast<int>(dut->done_o), static_cast<int>(dut->fail_o),
+              static_cast<int>(dut->bound_o), static_cast<int>(moved), finished, crossings);
   dut->final();
   return 0;
 }
