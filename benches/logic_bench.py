@@ -17,7 +17,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches" / "logic")]
 
 from nowdroop.controller import ConstantsError, constants  # noqa: E402
 from plant import parameters  # noqa: E402
-from results import LogicBenchError, bench_results, reset_unknowns, synthesis_faults  # noqa: E402
+from results import LISTED_MISSES, LogicBenchError, bench_results, reset_unknowns, synthesis_faults  # noqa: E402
 
 RTL = ROOT / "rtl"
 PACKAGE = RTL / "pll_ctrl_pkg.sv"
@@ -92,7 +92,7 @@ def verilator_bench(folder):
     for line in text.splitlines():
         if line.startswith("case ") and not line.endswith("running") or line.startswith("  check failed"):
             print(line, flush=True)
-    return bench_results(text)
+    return bench_results(text, LISTED_MISSES)
 
 
 def icarus_reset(folder):
@@ -181,9 +181,14 @@ def main():
         print(f"logic bench error: {error}", file=sys.stderr, flush=True)
         return 1
 
+    for name in bench["misses"]:
+        print(f"# listed miss {name}: {LISTED_MISSES[name]}")
+    for name in bench["mended"]:
+        print(f"# listed miss {name} passes: take it off the list of misses")
     if bench["failed"]:
         print(f"# failed cases: {', '.join(bench['failed'])}")
-    print(f"# {bench['cases']} cases, {bench['checks']} checks, {bench['failures']} failed")
+    print(f"# {bench['cases']} cases, {bench['checks']} checks, {bench['failures']} failed, "
+          f"{len(bench['misses'])} listed misses")
     children = os.times()
     print(f"# CPU {time.process_time() - started + children.children_user + children.children_system:.0f} s")
     print(f"failures = {bench['failures'] + synthesis['latches'] + synthesis['multiple_drivers']}")

@@ -39,7 +39,35 @@ CLEAN_STATISTICS = """12. Printing statistics.
 def test_bench_known_answer():
     print("reading a bench log with one failed case of two checks")
     found = bench_results(BENCH)
-    assert found == {"cases": 3, "checks": 44, "failures": 2, "failed": ["reference_lost_in_count"]}
+    assert found == {"cases": 3, "checks": 44, "failures": 2, "failed": ["reference_lost_in_count"], "misses": [],
+                     "mended": []}
+
+
+def test_bench_listed_miss():
+    print("the failed case listed as a miss: its 2 failures are set apart")
+    found = bench_results(BENCH, {"reference_lost_in_count": "known"})
+    assert found["failures"] == 0 and found["failed"] == [] and found["misses"] == ["reference_lost_in_count"]
+
+
+def test_bench_listed_miss_among_failures():
+    print("one listed miss of 2 failures and one unlisted case of 3")
+    text = BENCH.replace("pass (30 checks)", "FAIL (3 of 30 checks)").replace("failures = 2", "failures = 5")
+    found = bench_results(text, {"reference_lost_in_count": "known"})
+    assert found["failures"] == 3 and found["failed"] == ["bad_register_writes"]
+    found = bench_results(text, {"bad_register_writes": "known"})
+    assert found["failures"] == 2 and found["failed"] == ["reference_lost_in_count"]
+
+
+def test_bench_listed_miss_that_passes_fails():
+    print("a listed case that passes counts as one failure")
+    found = bench_results(BENCH, {"cold_start_n12": "known"})
+    assert found["failures"] == 3 and found["failed"] == ["reference_lost_in_count", "cold_start_n12"]
+    assert found["mended"] == ["cold_start_n12"]
+
+
+def test_bench_listed_miss_that_never_ran():
+    with pytest.raises(LogicBenchError):
+        bench_results(BENCH, {"calibration_uneven_peak": "known"})
 
 
 def test_bench_passing_log():

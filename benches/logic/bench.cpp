@@ -10,6 +10,7 @@
 #include <memory>
 #include <sstream>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "Vpll_ctrl.h"
@@ -39,9 +40,15 @@ constexpr int kAddrCodes = 6;
 constexpr int kAddrError = 7;
 
 constexpr int kModeCal = 2;
+constexpr int kModePhase = 4;
 constexpr int kBandOverride = 0x10;
 constexpr int kIcodeOverride = 0x10;
 constexpr int kSensOverride = 0x20;
+constexpr int kPhaseShift = 6;
+constexpr int kPhaseOverride = 0x100;
+
+constexpr int kStatusBound = 0x200;
+constexpr int kStatusPhaseShift = 10;
 
 constexpr int kErrRatio = 1;
 constexpr int kErrBand = 2;
@@ -126,8 +133,11 @@ Constants read_constants(const char* path) {
 // controller outputs that the plant reads at the start of each reference cycle
 struct Drive {
   bool bias = false, precharge = true, hold = true, slew = false, mod_hold = false, clear = false, guard = false;
-  int band = 0, icode = 0, ratio = constants.ratio_reset, code = 0, trim = 0;
+  int band = 0, icode = 0, ratio = constants.ratio_reset, code = 0, phase = 0, trim = 0;
 };
+
+// longest tolerated trim of each phase and code, -1 where every trim errs
+using Edges = std::vector<std::vector<int>>;
 
 struct Edge {
   double time;
@@ -152,6 +162,7 @@ class Plant {
   int erring_code = -1;
   double limit_trim = 40.0;
   double slope_trim = 3.0;
+  Edges tolerated;
   bool err = false;
   bool fb_level = false;
 
@@ -263,7 +274,10 @@ class Plant {
     if (d.clear) err = false;
     bool late = false;
     if (replica == Replica::kAlways) late = true;
-    if (replica == Replica::kNormal) late = d.trim > limit_trim - slope_trim * std::abs(d.code - best_code);
+    if (replica == Replica::kNormal && tolerated.empty()) {
+      late = d.trim > limit_trim - slope_trim * std::abs(d.code - best_code);
+    }
+    if (replica == Replica::kNormal && !tolerated.empty()) late = d.trim > tolerated.at(d.phase).at(d.code);
     if (d.code == erring_code) late = true;
     if (d.slew && replica_cycle_ % 97 == 0) late = true;
     if (late) err = true;
@@ -329,6 +343,7 @@ class Harness {
     d.code = popcount15(dut->mod_code_o);
     d.slew = dut->mod_slew_o;
     d.mod_hold = dut->mod_hold_o;
+    d.phase = dut->mod_phase_o;
     d.trim = dut->replica_trim_o;
     d.clear = dut->replica_clear_o;
     d.guard = dut->guard_arm_o;
@@ -744,6 +759,178 @@ void calibration(const Params& p, const std::string& name, Replica replica, int 
   c.note(format("(code %.0f after %.2f ms)", code, cycles * h.period * 1e-9));
 }
 
+// tolerated trims that peak at a pair and fall by a slope a code and a phase step
+Edges peak_edges(int best_code, int best_phase, int top = 40, int code_slope = 2, int phase_slope = 2) {
+  Edges edges(4, std::vector<int>(16));
+  for (int phase = 0; phase < 4; ++phase) {
+    for (int code = 0; code < 16; ++code) {
+      edges[phase][code] = top - code_slope * std::abs(code - best_code) - phase_slope * std::abs(phase - best_phase);
+    }
+  }
+  return edges;
+}
+
+// a peak at code 5 that falls faster below than above, the shape that ends the k walk on code 6
+std::vector<int> uneven_peak() {
+  std::vector<int> edges(16);
+  for (int code = 0; code < 16; ++code) edges[code] = 40 - 3 * std::abs(code - 5);
+  edges[3] = 34;
+  edges[4] = 37;
+  edges[6] = 39;
+  edges[7] = 36;
+  return edges;
+}
+
+std::string pair_text(int code, int phase) { return "(" + std::to_string(code) + ", " + std::to_string(phase) + ")"; }
+
+// The phase code may change only while slew is low, before and after the change.
+struct PhaseWatch {
+  int last = 0;
+  bool slew_before = false, in_crossing = false;
+
+  void operator()(const Vpll_ctrl& dut) {
+    if (dut.mod_phase_o != last && (dut.mod_slew_o || slew_before)) in_crossing = true;
+    last = dut.mod_phase_o;
+    slew_before = dut.mod_slew_o;
+  }
+};
+
+// a walk from code 0 and phase 0 ends in about 3 million cycles on its bound
+constexpr long kPhaseCalCycles = 4000000;
+
+// calibration on a table of edges, with the phase mode on or off, which must end done at a pair
+void pair_calibration(const Params& p, const std::string& name, const Edges& edges, bool phase_mode, int expected_code,
+                      int expected_phase, bool expected_bound = false) {
+  Case c(name);
+  Harness h(p);
+  h.plant.tolerated = edges;
+  if (!c.check(start_and_lock(h, 16) >= 0, "no lock before the case")) return;
+  PhaseWatch watch;
+  bool unlocked = false;
+  h.monitor = [&] {
+    watch(*h.dut);
+    unlocked |= !h.dut->lock_o;
+  };
+  int mode = kModeCal | (phase_mode ? kModePhase : 0);
+  h.write(kAddrMode, mode);
+  c.check((h.read(kAddrMode) & 7) == mode, "mode read back wrong");
+  long cycles = h.run_until(kPhaseCalCycles, [&] { return (h.dut->reg_rdata_o & 0x18) != 0; });
+  c.check(cycles >= 0, "calibration did not finish");
+  int status = h.read(kAddrStatus);
+
+  // let the walk back to the chosen pair end, then hold it
+  h.run(3 * (constants.slew_cycles + 1));
+  int code = popcount15(h.dut->mod_code_o);
+  int phase = h.dut->mod_phase_o;
+  h.run(10 * constants.slew_cycles);
+  c.check(popcount15(h.dut->mod_code_o) == code && h.dut->mod_phase_o == phase && !h.dut->mod_slew_o,
+          "pair moved after calibration ended");
+  c.check(!h.dut->cal_fail_o && (status & 0x08), "calibration did not end done");
+  c.check(code == expected_code && phase == expected_phase,
+          "pair " + pair_text(code, phase) + " against " + pair_text(expected_code, expected_phase));
+  c.check(((status & kStatusBound) != 0) == expected_bound,
+          expected_bound ? "bound bit not set" : "walk ended on its bound");
+  c.check(((h.read(kAddrStatus) >> kStatusPhaseShift) & 3) == phase, "live phase code read back wrong");
+  c.check(!watch.in_crossing, "phase code changed while slew was asserted");
+  c.check(!unlocked, "lock dropped during calibration");
+  c.note("(pair " + pair_text(code, phase) + format(" after %.2f ms)", cycles * h.period * 1e-9));
+}
+
+// a loss of reference while the walk measures at phase code 3 freezes every code, and the walk
+// ends at the best pair once the reference is back
+void phase_calibration_reference_lost(const Params& p) {
+  Case c("phase_calibration_reference_lost");
+  Harness h(p);
+  h.plant.tolerated = peak_edges(5, 3);
+  if (!c.check(start_and_lock(h, 16) >= 0, "no lock before the case")) return;
+  h.write(kAddrMode, kModeCal | kModePhase);
+  if (!c.check(h.run_until(kPhaseCalCycles, [&] { return h.dut->mod_phase_o == 3; }) >= 0, "phase code 3 never tried")) {
+    return;
+  }
+  h.run(1000);
+  int code = h.dut->mod_code_o, phase = h.dut->mod_phase_o, trim = h.dut->replica_trim_o;
+  bool moved = false, cleared = false, released = false;
+  h.monitor = [&] {
+    if (!h.dut->ref_lost_o) return;
+    moved |= h.dut->mod_code_o != code || h.dut->mod_phase_o != phase || h.dut->replica_trim_o != trim;
+    cleared |= h.dut->replica_clear_o;
+    released |= !h.dut->pump_hold_o || !h.dut->mod_hold_o || !h.dut->force_pll_o;
+  };
+  h.ref_on = false;
+  h.run(500);
+  c.check(h.dut->ref_lost_o, "loss not declared");
+  c.check(!moved && !cleared, "a code, the phase or the trim moved, or the replica was cleared, with the reference lost");
+  c.check(!released, "pump, plates or holdover released with the reference lost");
+  h.ref_on = true;
+  c.check(h.run_until(constants.ref_return_cycles + 20, [&] { return !h.dut->ref_lost_o; }) >= 0, "loss not cleared");
+  h.monitor = nullptr;
+  long cycles = h.run_until(kPhaseCalCycles, [&] { return (h.dut->reg_rdata_o & 0x18) != 0; });
+  c.check(cycles >= 0, "calibration did not finish after the return");
+  h.run(3 * (constants.slew_cycles + 1));
+  int final_code = popcount15(h.dut->mod_code_o);
+  int final_phase = h.dut->mod_phase_o;
+  c.check(!h.dut->cal_fail_o && final_code == 5 && final_phase == 3,
+          "pair " + pair_text(final_code, final_phase) + " against (5, 3)");
+  c.check(h.locked(), "lock dropped");
+}
+
+// the phase override drives the phase code with the mode off, waits for a walking code, and is
+// refused while calibration runs
+void phase_override(const Params& p) {
+  Case c("phase_override");
+  Harness h(p);
+  h.plant.tolerated = peak_edges(5, 3);
+  if (!c.check(start_and_lock(h, 16) >= 0, "no lock before the case")) return;
+  PhaseWatch watch;
+  h.monitor = [&] { watch(*h.dut); };
+  c.check(h.dut->mod_phase_o == 0, "phase code not 0 with the mode off and no override");
+
+  // the code walks 0 to 3 first, and the phase follows once no plate crosses
+  h.write(kAddrSens, kPhaseOverride | (2 << kPhaseShift) | kSensOverride | 3);
+  h.run(2);
+  c.check(h.dut->mod_phase_o == 0 && h.dut->mod_slew_o, "phase code moved as the code walk began");
+  h.run_until(6 * (constants.slew_cycles + 2), [&] { return h.dut->mod_phase_o == 2; });
+  c.check(h.dut->mod_phase_o == 2 && popcount15(h.dut->mod_code_o) == 3, "override pair (3, 2) not reached");
+  c.check(((h.read(kAddrStatus) >> kStatusPhaseShift) & 3) == 2, "live phase code read back wrong");
+  c.check(h.read(kAddrSens) == (kPhaseOverride | (2 << kPhaseShift) | kSensOverride | 3), "SENS read back wrong");
+
+  // calibration is refused while the phase override is set
+  h.write(kAddrSens, kPhaseOverride | (1 << kPhaseShift));
+  h.run(4);
+  c.check(h.dut->mod_phase_o == 1, "phase override 1 not taken");
+  h.write(kAddrMode, kModeCal | kModePhase);
+  c.check(h.read(kAddrError) == kErrOverride && (h.read(kAddrMode) & 2) == 0, "calibration enabled over a phase override");
+  h.write(kAddrError, 0x3f);
+
+  // a phase field beyond its bits is refused
+  h.write(kAddrSens, 0x200);
+  c.check(h.read(kAddrError) == kErrSens && h.dut->mod_phase_o == 1, "SENS bit 9 accepted");
+  h.write(kAddrError, 0x3f);
+
+  // without the override the phase code returns to 0 with the mode off
+  h.write(kAddrSens, 0);
+  h.run(4);
+  c.check(h.dut->mod_phase_o == 0, "phase code not 0 once the override is cleared");
+
+  // the phase override is refused while the phase mode calibrates
+  h.run_until(6 * (constants.slew_cycles + 2), [&] { return popcount15(h.dut->mod_code_o) == 0 && !h.dut->mod_slew_o; });
+  h.write(kAddrMode, kModeCal | kModePhase);
+  h.run(100000);
+  int before = h.read(kAddrSens);
+  int phase = h.dut->mod_phase_o;
+  h.write(kAddrSens, kPhaseOverride | (3 << kPhaseShift));
+  c.check(h.read(kAddrSens) == before && h.read(kAddrError) == kErrOverride, "phase override taken during calibration");
+  h.write(kAddrError, 0x3f);
+  h.run(4);
+  c.check(h.dut->mod_phase_o == phase, "a refused override moved the phase code");
+  long cycles = h.run_until(kPhaseCalCycles, [&] { return (h.dut->reg_rdata_o & 0x18) != 0; });
+  h.run(3 * (constants.slew_cycles + 1));
+  c.check(cycles >= 0 && !h.dut->cal_fail_o && popcount15(h.dut->mod_code_o) == 5 && h.dut->mod_phase_o == 3,
+          "calibration after the refused override did not end at (5, 3)");
+  c.check(!watch.in_crossing, "phase code changed while slew was asserted");
+  c.check(h.locked(), "lock dropped");
+}
+
 // calibration stops while the loop is out of lock and starts again after it
 void calibration_interrupted(const Params& p) {
   Case c("calibration_interrupted_by_unlock");
@@ -927,6 +1114,39 @@ int main(int argc, char** argv) {
   calibration(p, "calibration_code_15_errs_at_trim_0", Replica::kNormal, 18, 14, 2.0, 15);
   calibration(p, "calibration_code_0_errs_at_trim_0", Replica::kNormal, 5, 5, 3.0, 0);
   calibration_interrupted(p);
+
+  // phase mode
+  pair_calibration(p, "phase_calibration_best_phase_0", peak_edges(5, 0), true, 5, 0);
+  pair_calibration(p, "phase_calibration_best_phase_3", peak_edges(5, 3), true, 5, 3);
+  pair_calibration(p, "phase_calibration_best_code_0", peak_edges(0, 2), true, 0, 2);
+  pair_calibration(p, "phase_calibration_best_code_15", peak_edges(15, 1), true, 15, 1);
+
+  // P3: a walk that settled k afresh at phase 3 would step between codes 4 and 5 every round
+  Edges uneven(3);
+  for (int phase = 0; phase < 3; ++phase) {
+    for (int code = 0; code < 16; ++code) uneven[phase].push_back(12 + phase - std::abs(code - 4));
+  }
+  uneven.push_back({5, 5, 5, 15, 18, 20, 17, 5, 5, 5, 5, 5, 5, 5, 5, 5});
+  pair_calibration(p, "phase_calibration_uneven_neighbours", uneven, true, 5, 3);
+
+  // a path that lengthens with every code at phase 1 outlasts the bound of rounds
+  Edges lengthening(4, std::vector<int>(16, 5));
+  for (int code = 0; code < 16; ++code) {
+    lengthening[0][code] = 10 - 3 * code;
+    lengthening[1][code] = 11 + 2 * code;
+  }
+  pair_calibration(p, "phase_calibration_bound", lengthening, true, 11, 1, true);
+
+  // The k walk compares the neighbours of its code but never the code itself, so on this peak it
+  // steps past code 5 and its reversal rule ends on code 6. The phase mode's walk ends on 5.
+  pair_calibration(p, "calibration_uneven_peak", Edges{uneven_peak()}, false, 5, 0);
+  Edges uneven_pairs(4, uneven_peak());
+  for (int phase = 1; phase < 4; ++phase) {
+    for (int& edge : uneven_pairs[phase]) edge -= 5;
+  }
+  pair_calibration(p, "phase_calibration_uneven_peak", uneven_pairs, true, 5, 0);
+  phase_calibration_reference_lost(p);
+  phase_override(p);
   dead_reference_in_search(p);
   for (int state = kPrecharge; state <= kParked; ++state) reset_in(p, state);
   bypass_in_lock(p);

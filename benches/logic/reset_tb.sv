@@ -8,6 +8,8 @@ module reset_tb;
   logic        fb_clk = 1'b0;
   logic        rst_n = 1'b1;
   logic        checking = 1'b0;
+  logic        sweeping = 1'b1;
+  logic [2:0]  reg_addr = 3'd0;
 
   logic [15:0] reg_rdata;
   logic [5:0]  replica_trim;
@@ -17,6 +19,7 @@ module reset_tb;
   logic [2:0]  icode, band;
   logic [4:0]  ratio;
   logic [14:0] mod_code;
+  logic [1:0]  mod_phase;
   logic [1:0]  clk_sel;
 
   integer      unknown [0:19];
@@ -27,7 +30,7 @@ module reset_tb;
     .fb_clk_i        (fb_clk),
     .rst_ni          (rst_n),
     .reg_we_i        (1'b0),
-    .reg_addr_i      (3'd5),
+    .reg_addr_i      (reg_addr),
     .reg_wdata_i     (16'd0),
     .reg_rdata_o     (reg_rdata),
     .replica_err_i   (1'b0),
@@ -41,6 +44,7 @@ module reset_tb;
     .band_o          (band),
     .ratio_o         (ratio),
     .mod_code_o      (mod_code),
+    .mod_phase_o     (mod_phase),
     .mod_slew_o      (mod_slew),
     .mod_hold_o      (mod_hold),
     .clk_sel_o       (clk_sel),
@@ -53,6 +57,9 @@ module reset_tb;
   // reference at 250 MHz, fb near it
   always #2.0 ref_clk = ~ref_clk;
   always #1.9 fb_clk = ~fb_clk;
+
+  // read every register in turn, so that each bit of the map is checked
+  always @(posedge ref_clk) if (sweeping) reg_addr <= reg_addr + 3'd1;
 
   // note each output that is unknown while checking
   task automatic note(input integer index, input string name, input logic unknown_now);
@@ -82,6 +89,7 @@ module reset_tb;
     note(15, "lock_o", $isunknown(lock));
     note(16, "ref_lost_o", $isunknown(ref_lost));
     note(17, "cal_fail_o", $isunknown(cal_fail));
+    note(18, "mod_phase_o", $isunknown(mod_phase));
   end
 
   initial begin
@@ -97,6 +105,9 @@ module reset_tb;
     // run through band search into acquisition
     #4000;
     checking = 1'b0;
+    sweeping = 1'b0;
+    reg_addr = 3'd5;
+    #0.1;
     failures = 0;
     for (int i = 0; i < 20; i++) if (unknown[i] != 0) failures = failures + 1;
     $display("reset test: %0d outputs unknown after reset (sequencer state %0d)", failures, reg_rdata[8:6]);
