@@ -282,7 +282,8 @@ module sens_cal
           end
         end
 
-        // measure the low neighbour first, then the high one
+        // Measure the low neighbour first, then the high one. The walk measures its centre once, on
+        // leaving the settled code, and keeps each edge as a score with 0 for none.
         if (found && walk_q) begin
           score = no_edge ? '0 : {1'b0, result} + 1'b1;
           unique case (side_q)
@@ -331,16 +332,10 @@ module sens_cal
           if (score_best > score_center_q) begin
             phase_center_d = pick_low ? phase_center_q - 1'b1 : phase_center_q + 1'b1;
             score_center_d = score_best;
-            rounds_d       = rounds_q + 1'b1;
-            if (rounds_d == RoundLimit) begin
-              bound_d = 1'b1;
-              state_d = Done;
-            end else begin
-              axis_d      = 1'b0;
-              launch      = 1'b1;
-              launch_side = Low;
-            end
-          end else if (moved_q) begin
+          end
+
+          // count the round, and end when it kept the centre in both codes
+          if (moved_q || score_best > score_center_q) begin
             rounds_d = rounds_q + 1'b1;
             if (rounds_d == RoundLimit) begin
               bound_d = 1'b1;
@@ -350,13 +345,11 @@ module sens_cal
               launch      = 1'b1;
               launch_side = Low;
             end
-          end else begin
+          end else if (score_center_q == '0) begin
             // a centre without an edge is an end code of k that still errs
-            if (score_center_q == '0) begin
-              state_d = Fail;
-            end else begin
-              state_d = Done;
-            end
+            state_d = Fail;
+          end else begin
+            state_d = Done;
           end
         end
       end else begin
