@@ -1,7 +1,7 @@
 Controller logic
 ================
 
-The controller ``pll_ctrl`` starts the loop, watches its lock and its reference, and calibrates the supply-sensitivity modulator against the critical-path replica. It is synthesisable SystemVerilog in ``rtl/``, one module a file. Everything runs on ``ref_clk`` (250 MHz) except the loss-of-reference detector, which runs on ``fb_clk`` from the divider, so that it keeps working when the reference stops. ``fb_clk`` is timed at 1 GHz. The fastest band with the control node at the supply runs at 10.62 GHz at ff, which gives 885 MHz of fb at N = 12, so a clock of 1 GHz covers every band and ratio the ring can reach with some margin. The constants are kept once, in ``rtl/pll_ctrl_pkg.sv``, which the phase-domain model reads too. If you add a constant, write it as ``localparam int unsigned Name = N;`` or as a table ``localparam logic [2:0] Name [8] = '{...};`` and run ``make unit``, because the model's reader takes no other form.
+The controller ``pll_ctrl`` starts the loop, watches its lock and its reference, and calibrates the supply-sensitivity modulator's code and phase code against the critical-path replica. It is synthesisable SystemVerilog in ``rtl/``, one module a file. Everything runs on ``ref_clk`` (250 MHz) except the loss-of-reference detector, which runs on ``fb_clk`` from the divider, so that it keeps working when the reference stops. ``fb_clk`` is timed at 1 GHz. The fastest band with the control node at the supply runs at 10.62 GHz at ff, which gives 885 MHz of fb at N = 12, so a clock of 1 GHz covers every band and ratio the ring can reach with some margin. The constants are kept once, in ``rtl/pll_ctrl_pkg.sv``, which the phase-domain model reads too. If you add a constant, write it as ``localparam int unsigned Name = N;`` or as a table ``localparam logic [2:0] Name [8] = '{...};`` and run ``make unit``, because the model's reader takes no other form.
 
 .. list-table:: Modules
    :header-rows: 1
@@ -20,7 +20,7 @@ The controller ``pll_ctrl`` starts the loop, watches its lock and its reference,
      - loss and return of the reference, pump and modulator hold, holdover or park
    * - ``sens_cal``
      - ref_clk
-     - modulator code walk, trim servo on the replica, code calibration
+     - modulator code walk, phase code, trim servo on the replica, calibration of the code and the phase code
    * - ``regs``
      - ref_clk
      - register block
@@ -124,6 +124,24 @@ An end code still errs when its own window at trim 0 sees an error, which is whe
 * neither code of a round has an edge, which is the case of the shortest trim always erring and of an end code that still errs beside a code that errs too.
 
 Clear the calibration enable to reset ``cal_done`` and ``cal_fail``.
+
+This walk can end one code from the best. A round compares the two neighbours of the current code but never the code itself, so on a peak that falls faster on one side the walk moves one code past the best (on a peak at 5 with codes 4, 5 and 6 tolerating 37, 40 and 39 trim steps, code 6 wins its round against 4). At the next code the votes turn back, and the reversal rule ends calibration there, one code beyond the peak. This is how the spine bench's calibration ends one code off at ss and ss_wire2x. The logic bench's ``calibration_uneven_peak`` has this shape and is a listed miss. The phase mode's walk, below, compares the code with both neighbours and ends on the peak.
+
+Phase mode
+----------
+
+Each modulator unit takes its pull-up supply through a local low-pass whose resistance is set by the phase code p (``mod_phase_o``, 0 to 3), so p sets how far the coupled supply lags. A step of p moves no plate, so it is taken at once, but only while ``mod_slew_o`` is low. sens_cal never changes p while a plate crosses, and it holds any code step for one cycle after p changes, because ``mod_phase_o`` is registered beside ``mod_code_o`` and follows a cycle late. With the phase mode off, p is the phase override, or 0 without one.
+
+With the phase mode on (MODE bit 2), calibration first settles k at p = 0 exactly as the walk above does. It then walks the pair (k, p) from there, in rounds of two halves:
+
+#. The edges of k - 1 and k + 1 at the current p are measured, and k moves to the neighbour with the longer edge if that edge is longer than the centre's.
+#. The edges of p - 1 and p + 1 at the (possibly new) k are measured, and p moves in the same way.
+
+A neighbour beyond an end code is passed over, so an end code is kept unless a neighbour tolerates more. When both neighbours tie, the lower one is taken. The centre's edge is measured once, when the walk leaves the settled code, and is carried over from the neighbour that the walk moves to. Each move therefore lengthens the tolerated path, and the walk can never return to a pair that it has left. Calibration ends done when a round keeps the centre in both halves. A bound of 12 rounds that moved (``PhaseRoundLimit``) ends it as done with STATUS bit 9 set, for a plant whose measured edges drift. The code and the phase code then walk back to the last centre and hold it.
+
+``cal_fail`` rises as in the k walk (the longest trim never errs, or both codes of a settling round have no edge), and also when the walk ends on a centre without an edge, which is an end code of k that still errs.
+
+The phase mode is taken when calibration starts. A new value written to MODE bit 2 during a calibration acts at the next start. With the mode on and calibration disabled, the pair stays where the last calibration left it. A walk from (0, 0) that ends inside its bound takes 1.3 to 7.4 ms in the logic bench, and about 5.4 ms on the bound.
 
 Loss of the reference
 ---------------------
@@ -237,6 +255,10 @@ Ports
      - out
      - 15, 1, 1
      - modulator thermometer code, current-limited crossing, plate hold
+   * - ``mod_phase_o``
+     - out
+     - 2
+     - phase code of the modulator's local supply filters, changed only while ``mod_slew_o`` is low
    * - ``clk_sel_o``, ``force_pll_o``
      - out
      - 2, 1
@@ -266,9 +288,9 @@ STATUS bits 1 and 2 are made on ``fb_clk`` and pass ``u_status_sync``, so they f
      - N is outside 12 to 18 (ERROR bit 0)
    * - 1
      - MODE
-     - [0] bypass, [1] calibration enable
+     - [0] bypass, [1] calibration enable, [2] phase mode
      - 0
-     - calibration is enabled while an override is set (bit 4)
+     - calibration is enabled while an override is set, the phase override included (bit 4)
    * - 2
      - BAND
      - [2:0] band, [4] override
@@ -281,12 +303,12 @@ STATUS bits 1 and 2 are made on ``fb_clk`` and pass ``u_status_sync``, so they f
      - [3:0] is above 7 or bits [15:5] are set (bit 2), or an override is set while calibration is enabled (bit 4)
    * - 4
      - SENS
-     - [3:0] code, [5] override
-     - 0, off
-     - [4:0] is above 15 or bits [15:6] are set (bit 3), or an override is set while calibration is enabled (bit 4)
+     - [3:0] code, [5] override, [7:6] phase code, [8] phase override
+     - 0, off, 0, off
+     - [4:0] is above 15 or bits [15:9] are set (bit 3), or either override is set while calibration is enabled (bit 4)
    * - 5
      - STATUS (read only)
-     - [0] lock, [1] reference lost, [2] holdover, [3] calibration done, [4] calibration failed, [5] error, [8:6] sequencer state
+     - [0] lock, [1] reference lost, [2] holdover, [3] calibration done, [4] calibration failed, [5] error, [8:6] sequencer state, [9] phase walk ended on its bound, [11:10] live phase code
      - 0
      - written at all (bit 5)
    * - 6
@@ -305,7 +327,7 @@ Logic bench
 
 The logic bench builds the controller with Verilator and closes its loops around a behavioural PLL in C++ (``benches/logic/bench.cpp``). The plant is stepped once a reference period. The PFD's pulses pump ``(icode + 1) x icp_unit_a`` into R, C1 and C2 plus the modulator's 5.4 pF, and an armed guard books a down pulse only up to 0.5 ns and returns it when no reference edge comes by 1.5 ns. The oscillator runs at ``band_centre_hz[band] x exp(gain_per_v x (vctrl - vmid_v))``, the divider gives the fb edges, and a modulator step moves its charge over the crossing. The replica errs when the trim exceeds a tolerated length that peaks at one code, and at random while a plate crosses. The plant's parameters come from ``parameters()`` in ``benches/logic/plant.py`` and are written to ``parameters.json`` in the run folder. The harness takes the controller's constants from the package through the model's reader, so they are never copied.
 
-The same command then runs the reset test in Icarus, which fails on any output that is x or z after reset is asserted, and synthesises ``pll_ctrl`` with Yosys to the ASAP7 RVT TT cells. Icarus 13 takes no unpacked array parameter, so its copy of the package holds the band table as a package variable with the same values. ABC maps with a plain ``map`` script, because the stock flow's ABC scripts abort on these libraries during their sizing steps.
+The same command then runs the reset test in Icarus, which reads every register address in turn and fails on any output that is x or z after reset is asserted, and synthesises ``pll_ctrl`` with Yosys to the ASAP7 RVT TT cells. Icarus 13 takes no unpacked array parameter, so its copy of the package holds the band table as a package variable with the same values. ABC maps with a plain ``map`` script, because the stock flow's ABC scripts abort on these libraries during their sizing steps.
 
 Run it by hand with ``make logic`` (run folder ``build/logic``), or through sign-off with ``signoff sim signoff/pll.toml logic``. It takes about half a CPU-minute. The last two lines are the figures:
 
@@ -348,6 +370,18 @@ Run it by hand with ``make logic`` (run folder ``build/logic``), or through sign
      - with one end code erring at every trim, done at the best of the other codes (14 against a best of 18, 5 against a best of 5), no ``cal_fail``
    * - ``calibration_interrupted_by_unlock``
      - no code step or replica clear while out of lock, then calibration ends within one of the best code once locked again
+   * - ``phase_calibration_best_phase_0``, ``phase_calibration_best_phase_3``, ``phase_calibration_best_code_0``, ``phase_calibration_best_code_15``
+     - with the phase mode on and a peak at (5, 0), (5, 3), (0, 2) and (15, 1), done at that pair without the bound bit, the pair then held, the live phase code read back, the phase code never changed with slew asserted, lock kept
+   * - ``phase_calibration_uneven_neighbours``
+     - at phase code 3 the codes 3 to 6 tolerate 15, 18, 20 and 17 trim steps, on which a walk that settles k afresh at each phase would alternate between codes 4 and 5; done at (5, 3) before the bound
+   * - ``phase_calibration_bound``
+     - a tolerated path that lengthens with every code at phase code 1 ends done on the bound of 12 rounds at (11, 1), with STATUS bit 9 set
+   * - ``calibration_uneven_peak``, ``phase_calibration_uneven_peak``
+     - on a peak at code 5 with codes 4 and 6 at 37 and 39 trim steps, done at code 5 with the phase mode off and at (5, 0) with it on
+   * - ``phase_calibration_reference_lost``
+     - a loss of the reference while the walk measures at phase code 3 holds pump and plates and freezes the code, the phase code and the trim, and the walk ends at (5, 3) after the return
+   * - ``phase_override``
+     - with the mode off the phase override drives ``mod_phase_o`` only once a code override's walk has crossed, and 0 without it; calibration refused over a phase override; SENS bit 9 refused; the phase override refused while calibrating, with the phase code unmoved and calibration then ending at (5, 3)
    * - ``dead_reference_in_search``
      - a dead reference during the count of band 4 at N = 12 parks the output low and never forces it onto the ring
    * - ``reset_in_STATE``
@@ -359,25 +393,41 @@ Run it by hand with ``make logic`` (run folder ``build/logic``), or through sign
    * - ``unlock_at_difference_2``
      - lock kept at fb counts of 64 and 65, lost at 66
 
+A case that fails for a known fault of the design stays in the bench and is listed in ``LISTED_MISSES`` in ``benches/logic/results.py`` with its reason. Its failed checks are printed and set apart from ``failures``, and a listed case that passes counts as a failure until it is taken off the list.
+
+.. list-table:: Listed misses
+   :header-rows: 1
+
+   * - case
+     - reason
+   * - ``calibration_uneven_peak``
+     - with the phase mode off the walk ends on code 6, one past the peak (see Sensitivity calibration)
+
 The planted fault ``tests/faults/unlock_off_by_one.patch`` makes the loss-of-lock comparison need a difference of 3, and ``unlock_at_difference_2`` catches it.
 
-.. list-table:: Results (``make logic`` on a393f3c, RTL simulation and Yosys synthesis, plant at typical values)
+.. list-table:: Results (``make logic`` on 5d21081, RTL simulation and Yosys synthesis, plant at typical values)
    :header-rows: 1
 
    * - item
      - result
    * - Verilator cases
-     - 41 cases, 274 checks, 0 failed
+     - 51 cases, 378 checks, 0 failed, 1 listed miss (``calibration_uneven_peak``, code 6 against 5)
    * - cold start to lock, N = 12 to 18
      - 3.30 us
    * - calibration with the best code at 5
      - ends at code 5 after 2.55 ms
    * - calibration with the best code at 15, walked from code 0
      - ends at code 15 after 6.82 ms
+   * - phase mode with the best pair at (5, 3), walked from (0, 0)
+     - ends at (5, 3) after 4.11 ms
+   * - phase mode on the bound of rounds
+     - ends at (11, 1) after 5.35 ms, STATUS bit 9 set
    * - Icarus reset test
      - 0 outputs unknown
    * - Yosys on ASAP7 RVT TT
-     - 0 latches, 0 multiply driven nets, 280 flops, 237.7 um2 of cells before placement
+     - 0 latches, 0 multiply driven nets, 325 flops, 298.0 um2 of cells before placement
+
+The Verilator run took 21 s of wall time, and the whole bench 57 s of CPU on a machine shared with a flow run.
 
 Limits of the bench
 -------------------

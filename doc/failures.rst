@@ -471,3 +471,13 @@ Loop: ten cycles at ff stalled under KLU
 ----------------------------------------
 
 In the clean-clone CI run on f0c6346 the ten transistor cycles of ``pll`` at ff stopped with "timestep too small" 29.55 ns into the run, on a rising reference edge, and the repeat at a 1 ps print step stopped at the same point, because the deck's largest step stays 2 ps whatever the print step. The loop bench at ff then exited without its figures, and the rows lock_corners, lock_start and model_agreement had no value there. The same deck run by hand stopped at the same time under KLU, ran through with ngspice's own sparse solver, whose fb edges matched the KLU run's to the femtosecond up to the stall, and ran through under Gear integration, whose numerical damping moved the first fb edge by 10 ps and is not used. A stopped run is now repeated with the other solver, and a cold corner starts with the sparse solver. The CI run on 650051a took the KLU run at ff, which stopped again, and its repeat with the sparse solver gave 0 count errors, a start error of +72.1 ps, an end error of +1.1 ps and a vctrl step of +0.19 mV (schematic). signoff still refused that corner's figures, because the bench's log line quoted ngspice's error text, so the line now says only that the run ended early and where its log is kept. Shown by hand runs of the CI's deck at ff, and by the CI runs on f0c6346 and 650051a.
+
+Calibration: the k walk ends one code past an uneven peak
+---------------------------------------------------------
+
+Each round of the k walk measures the two neighbours of its code and never the code itself. On a peak at code 5 whose codes 4, 5 and 6 tolerate 37, 40 and 39 trim steps, code 6 beats code 4, so the walk moves from 5 to 6. There code 5 beats code 7, the votes turn back, and the reversal rule ends calibration on code 6, one code from the best. This is the shape of the code error of 1 at ss and ss_wire2x. The walk with the phase mode off is kept as it was, and the logic bench's ``calibration_uneven_peak`` is listed as a miss. The phase mode's walk keeps the centre's own edge and moves only to a neighbour that tolerates more, so on the same peak it ends on code 5 (``phase_calibration_uneven_peak``). Shown by ``make logic`` on 5d21081 and by the sens_cal harness's unit tests.
+
+Phase walk: Icarus refuses an enum from a conditional expression
+----------------------------------------------------------------
+
+The first phase walk chose its next measurement with a nested ``? :`` on the side enum, and an end state with ``? Fail : Done``. Verilator and Yosys took both, but Icarus 13 stopped the reset test with "This assignment requires an explicit cast", because the conditional of two enum values has the base type in Icarus. Both choices are now written as ``if`` and ``else``. Shown by the Icarus build in ``make logic``.
