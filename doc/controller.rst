@@ -125,7 +125,7 @@ An end code still errs when its own window at trim 0 sees an error, which is whe
 
 Clear the calibration enable to reset ``cal_done`` and ``cal_fail``.
 
-This walk can end one code from the best. A round compares the two neighbours of the current code but never the code itself, so on a peak that falls faster on one side the walk moves one code past the best (on a peak at 5 with codes 4, 5 and 6 tolerating 37, 40 and 39 trim steps, code 6 wins its round against 4). At the next code the votes turn back, and the reversal rule ends calibration there, one code beyond the peak. This is how the spine bench's calibration ends one code off at ss and ss_wire2x. The logic bench's ``calibration_uneven_peak`` has this shape and is a listed miss. The phase mode's walk, below, compares the code with both neighbours and ends on the peak.
+This walk can end one code from the best. A round compares the two neighbours of the current code but never the code itself, so on a peak that falls faster on one side the walk moves one code past the best (on a peak at 5 with codes 4, 5 and 6 tolerating 37, 40 and 39 trim steps, code 6 wins its round against 4). At the next code the votes turn back, and the reversal rule ends calibration there, one code beyond the peak. The code error of 1 that the spine bench prints at ss and ss_wire2x is put down to this rule, although the error tables of those corners have not been examined for it. The logic bench's ``calibration_uneven_peak`` has this shape and is a listed miss. The phase mode's walk, below, compares the code with both neighbours and ends on the peak.
 
 Phase mode
 ----------
