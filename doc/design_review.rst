@@ -337,12 +337,12 @@ The programmable phase shift alongside the sensitivity (a 2-bit phase code that 
      - The best pair often has the phase code at an end. With the end rule of the sensitivity code inherited, votes past phase code 3 or below 0 would raise cal_fail where calibration succeeded.
      - serious
      - A vote past either end of either code keeps the end code as done. cal_fail stays for the trim cases and for an end sensitivity code that still errs. The model also calibrates at 100 and 300 MHz.
-     - Open (phase shift not built). Logic bench cases whose best phase code is 0 and 3, row phase_calibration.
+     - Logic bench cases ``phase_calibration_best_phase_0``, ``_best_phase_3``, ``_best_code_0`` and ``_best_code_15``, each ending done at its pair (``make logic`` on 5d21081), and the sens_cal harness's unit tests. Row phase_calibration open until the calibration model runs the phase mode.
    * - P3
      - A walk that settles the sensitivity code afresh after each phase step can alternate between two codes, so the result depends on the parity of the round bound.
      - serious
      - After the first settle the centre is compared with both neighbours, for each code, and kept when it is best. The walk stops when both are kept, and a bound ends it as done with a status bit.
-     - Open (phase shift not built). Logic bench plant with unequal neighbours that must finish before the bound.
+     - Logic bench cases ``phase_calibration_uneven_neighbours`` (done at (5, 3) before the bound) and ``phase_calibration_bound`` (done on the bound of 12 rounds with STATUS bit 9), ``make logic`` on 5d21081.
    * - P4
      - The top level had no phase port and the controller no output for it, so the shipped pll would tie the phase code while only the model calibrated it.
      - serious
