@@ -475,29 +475,31 @@ Run the flow with ``make flow`` (run folder ``build/flow/bench``), or through si
    * - ``unsynchronised_crossings``
      - endpoints of paths between the two clocks, timed with the clock groups lifted, that lie outside every instance named ``u_*_sync``, counting the register read port but not the analog controls, which combine registers of both clocks by design
 
-.. list-table:: Results (``make flow`` on ddbe27a, routed layout with extracted parasitics)
+.. list-table:: Results (flow bench by hand on 5d21081 with two threads, routed layout with extracted parasitics)
    :header-rows: 1
 
    * - item
      - result
    * - cells, area
-     - 265 um2 of cells at 45% utilisation, die 28.5 um square
+     - 335 um2 of cells at 45% utilisation, die 31.7 um square (306 um2 after synthesis)
    * - detailed router
      - 0 violations
    * - slow corner
-     - setup slack 326.6 ps, hold slack 54.1 ps
+     - setup slack 346.2 ps, hold slack 50.2 ps
    * - fast corner
-     - setup slack 546.0 ps, hold slack 25.2 ps
+     - setup slack 555.7 ps, hold slack 21.3 ps
    * - unconstrained endpoints
      - 0 at both corners
    * - crossings
      - 36 endpoints between the clocks, none outside a named synchroniser
    * - run time
-     - 709 s of wall time and 993 s of CPU on four threads, on a machine shared with other runs
+     - 823 s of wall time and 1,324 s of CPU on two threads, on a machine shared with other runs
+
+``mod_phase_o`` needs no line of its own in the SDC, because every output takes the ``ref_clk`` budget through ``all_outputs``, as ``mod_code_o`` and ``mod_slew_o`` do.
 
 .. figure:: plots/routed_logic.png
 
-   Routing layers M1 to M7 of the routed controller, drawn by ``flow/plot_layout.py`` from the flow's GDS of the run on 4f89628, before the calibration's end rule (the run on 9dfc2e1 gave the same routed database and picture).
+   Routing layers M1 to M7 of the routed controller, drawn by ``flow/plot_layout.py`` from the GDS of the flow run above on 5d21081, with the phase mode.
 
 The flow's ``make lvs`` fails as installed, so the routed block has no LVS. Neither does it get a DRC run beyond the detailed router's own checks, nor a gate-level simulation.
 
