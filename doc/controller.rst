@@ -137,7 +137,7 @@ With the phase mode on (MODE bit 2), calibration first settles k at p = 0 exactl
 #. The edges of k - 1 and k + 1 at the current p are measured, and k moves to the neighbour with the longer edge if that edge is longer than the centre's.
 #. The edges of p - 1 and p + 1 at the (possibly new) k are measured, and p moves in the same way.
 
-A neighbour beyond an end code is passed over, so an end code is kept unless a neighbour tolerates more. When both neighbours tie, the lower one is taken. The centre's edge is measured once, when the walk leaves the settled code, and is carried over from the neighbour that the walk moves to. Each move therefore lengthens the tolerated path, and the walk can never return to a pair that it has left. Calibration ends done when a round keeps the centre in both halves. A bound of 12 rounds that moved (``PhaseRoundLimit``) ends it as done with STATUS bit 9 set, for a plant whose measured edges drift. The code and the phase code then walk back to the last centre and hold it.
+A neighbour beyond an end code is passed over, so an end code is kept unless a neighbour tolerates more. When both neighbours tie, the lower one is taken. The centre's edge is measured once, when the walk leaves the settled code, and is carried over from the neighbour that the walk moves to. As long as a pair's edge repeats from one measurement to the next, each move lengthens the tolerated path, so the walk never returns to a pair that it has left. Calibration ends done when a round keeps the centre in both halves. Edges that drift between measurements could keep the walk moving, so a bound of 12 rounds that moved (``PhaseRoundLimit``) ends it as done with STATUS bit 9 set. The code and the phase code then walk back to the last centre and hold it.
 
 ``cal_fail`` rises as in the k walk (the longest trim never errs, or both codes of a settling round have no edge), and also when the walk ends on a centre without an edge, which is an end code of k that still errs.
 
@@ -329,7 +329,7 @@ The logic bench builds the controller with Verilator and closes its loops around
 
 The same command then runs the reset test in Icarus, which reads every register address in turn and fails on any output that is x or z after reset is asserted, and synthesises ``pll_ctrl`` with Yosys to the ASAP7 RVT TT cells. Icarus 13 takes no unpacked array parameter, so its copy of the package holds the band table as a package variable with the same values. ABC maps with a plain ``map`` script, because the stock flow's ABC scripts abort on these libraries during their sizing steps.
 
-Run it by hand with ``make logic`` (run folder ``build/logic``), or through sign-off with ``signoff sim signoff/pll.toml logic``. It takes about half a CPU-minute. The last two lines are the figures:
+Run it by hand with ``make logic`` (run folder ``build/logic``), or through sign-off with ``signoff sim signoff/pll.toml logic``. It takes under a CPU-minute, of which the Verilator cases take about half (27 s of wall time against 12 s before the phase mode, on a shared machine). The last two lines are the figures:
 
 .. list-table:: Figures
    :header-rows: 1
