@@ -475,7 +475,7 @@ In the clean-clone CI run on f0c6346 the ten transistor cycles of ``pll`` at ff 
 Calibration: the k walk ends one code past an uneven peak
 ---------------------------------------------------------
 
-Each round of the k walk measures the two neighbours of its code and never the code itself. On a peak at code 5 whose codes 4, 5 and 6 tolerate 37, 40 and 39 trim steps, code 6 beats code 4, so the walk moves from 5 to 6. There code 5 beats code 7, the votes turn back, and the reversal rule ends calibration on code 6, one code from the best. The code error of 1 that the spine bench prints at ss and ss_wire2x is put down to this rule, but the error tables of those corners were not examined here. The walk with the phase mode off is kept as it was, and the logic bench's ``calibration_uneven_peak`` is listed as a miss. The phase mode's walk keeps the centre's own edge and moves only to a neighbour that tolerates more, so on the same peak it ends on code 5 (``phase_calibration_uneven_peak``). Shown by ``make logic`` on 5d21081 and by the sens_cal harness's unit tests.
+Each round of the k walk measures the two neighbours of its code and never the code itself. On a peak at code 5 whose codes 4, 5 and 6 tolerate 37, 40 and 39 trim steps, code 6 beats code 4, so the walk moves from 5 to 6. There code 5 beats code 7, the votes turn back, and the reversal rule ends calibration on code 6, one code from the best. The code error of 1 that the spine bench prints at ss and ss_wire2x is put down to this rule, but the error tables of those corners were not examined here. The walk with the phase mode off is kept as it was, and the logic bench's ``calibration_uneven_peak`` is listed as a miss. In a copy of c1aca9a whose mode-off calibration went on from the settled code with the k half of the phase walk, every one of the 51 logic bench cases passed, the uneven peak ended on code 5, a calibration took about 0.3 ms longer, and of the calibration unit tests only the one that expects code 6 failed, so that walk would also serve the mode off. The phase mode's walk keeps the centre's own edge and moves only to a neighbour that tolerates more, so on the same peak it ends on code 5 (``phase_calibration_uneven_peak``). Shown by ``make logic`` on 5d21081 and by the sens_cal harness's unit tests.
 
 Phase walk: Icarus refuses an enum from a conditional expression
 ----------------------------------------------------------------
