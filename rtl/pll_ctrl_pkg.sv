@@ -39,8 +39,9 @@ package pll_ctrl_pkg;
   localparam int unsigned CalFilterLimit = 2;
 
   // phase code of the modulator's local supply filters, calibrated with the sensitivity code
-  // A walk from the settled code moves at most one code and one phase a round, so 12 rounds
-  // cover the few codes that the best code drifts over the phase range, twice over.
+  // A round of the walk from the settled code steps at most once along the code, the phase code
+  // and the ridge, so 12 rounds cover the few codes that the best code drifts over the phase
+  // range, twice over.
   localparam int unsigned PhaseBits = 2;
   localparam int unsigned PhaseRoundLimit = 12;
 

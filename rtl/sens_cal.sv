@@ -42,6 +42,14 @@ module sens_cal
     Down = 2'd2
   } direction_e;
 
+  // neighbours of a round in the order measured: along the code, the phase code, then the ridge
+  // where both rise or fall together
+  typedef enum logic [1:0] {
+    AlongCode  = 2'd0,
+    AlongPhase = 2'd1,
+    AlongRidge = 2'd2
+  } axis_e;
+
   typedef enum logic [1:0] {
     Centre = 2'd0,
     Low    = 2'd1,
@@ -88,7 +96,8 @@ module sens_cal
   // phase walk
   logic                  mode_q, mode_d;
   logic                  walk_q, walk_d;
-  logic                  axis_q, axis_d;
+  axis_e                 axis_q, axis_d;
+  logic                  better;
   side_e                 side_q, side_d;
   side_e                 side;
   logic                  launch;
@@ -109,6 +118,14 @@ module sens_cal
   logic                  bound_q, bound_d;
   logic                  low_end;
   logic                  high_end;
+
+  function automatic logic moves_code(axis_e axis);
+    return axis != AlongPhase;
+  endfunction
+
+  function automatic logic moves_phase(axis_e axis);
+    return axis != AlongCode;
+  endfunction
 
   // step toward the goal one unit per crossing
   always_comb begin
@@ -188,6 +205,7 @@ module sens_cal
     score        = '0;
     score_best   = '0;
     pick_low     = 1'b0;
+    better       = 1'b0;
     low_end      = 1'b0;
     high_end     = 1'b0;
     clear_o      = 1'b0;
@@ -314,44 +332,44 @@ module sens_cal
         end
       end
 
-      // Keep the centre unless a neighbour tolerates a longer path, first for k and then for p.
-      // Every move lengthens the centre's path, so the walk cannot return to a pair it left.
+      // Keep the centre unless a neighbour tolerates a strictly longer path, for each axis of the round
+      // in turn. Every move lengthens the centre's path, so the walk cannot return to a pair it left.
       Decide: if (walk_q) begin
         pick_low   = score_low_q >= score_high_q;
         score_best = pick_low ? score_low_q : score_high_q;
-        if (!axis_q) begin
-          moved_d = score_best > score_center_q;
-          if (moved_d) begin
-            center_d       = pick_low ? center_q - 1'b1 : center_q + 1'b1;
-            score_center_d = score_best;
-          end
-          axis_d      = 1'b1;
-          launch      = 1'b1;
-          launch_side = Low;
-        end else begin
-          if (score_best > score_center_q) begin
-            phase_center_d = pick_low ? phase_center_q - 1'b1 : phase_center_q + 1'b1;
-            score_center_d = score_best;
-          end
-
-          // count the round, and end when it kept the centre in both codes
-          if (moved_q || score_best > score_center_q) begin
-            rounds_d = rounds_q + 1'b1;
-            if (rounds_d == RoundLimit) begin
-              bound_d = 1'b1;
-              state_d = Done;
-            end else begin
-              axis_d      = 1'b0;
-              launch      = 1'b1;
-              launch_side = Low;
-            end
-          end else if (score_center_q == '0) begin
-            // a centre without an edge is an end code of k that still errs
-            state_d = Fail;
-          end else begin
-            state_d = Done;
-          end
+        better     = score_best > score_center_q;
+        if (better) begin
+          if (moves_code(axis_q)) center_d = pick_low ? center_q - 1'b1 : center_q + 1'b1;
+          if (moves_phase(axis_q)) phase_center_d = pick_low ? phase_center_q - 1'b1 : phase_center_q + 1'b1;
+          score_center_d = score_best;
         end
+        moved_d     = (axis_q != AlongCode && moved_q) || better;
+        launch      = 1'b1;
+        launch_side = Low;
+
+        // next axis, or count the round and end when it kept the centre on every axis
+        unique case (axis_q)
+          AlongCode:  axis_d = AlongPhase;
+          AlongPhase: axis_d = AlongRidge;
+          default: begin
+            axis_d = AlongCode;
+            if (moved_d) begin
+              rounds_d = rounds_q + 1'b1;
+              if (rounds_d == RoundLimit) begin
+                bound_d = 1'b1;
+                launch  = 1'b0;
+                state_d = Done;
+              end
+            end else if (score_center_q == '0) begin
+              // a centre without an edge is an end code of k that still errs
+              launch  = 1'b0;
+              state_d = Fail;
+            end else begin
+              launch  = 1'b0;
+              state_d = Done;
+            end
+          end
+        endcase
       end else begin
         short_errs  = low_errs_q && high_errs_q;
         high_better = !high_errs_q && (low_errs_q || edge_high_q > edge_low_q);
@@ -403,7 +421,7 @@ module sens_cal
         if (state_d == Done && mode_q) begin
           // go on from the settled code with the walk, which measures the centre first
           walk_d      = 1'b1;
-          axis_d      = 1'b0;
+          axis_d      = AlongCode;
           moved_d     = 1'b0;
           launch      = 1'b1;
           launch_side = Centre;
@@ -422,8 +440,8 @@ module sens_cal
     // Set up the next measurement of the walk, passing over a neighbour beyond an end code, which
     // then never wins.
     if (launch) begin
-      low_end  = axis_d ? (phase_center_d == '0) : (center_d == '0);
-      high_end = axis_d ? (phase_center_d == PhaseMax) : (center_d == CodeMax);
+      low_end  = (moves_code(axis_d) && center_d == '0) || (moves_phase(axis_d) && phase_center_d == '0);
+      high_end = (moves_code(axis_d) && center_d == CodeMax) || (moves_phase(axis_d) && phase_center_d == PhaseMax);
       side     = launch_side;
       if (side == Low && low_end) begin
         score_low_d = '0;
@@ -440,10 +458,13 @@ module sens_cal
         state_d = Decide;
       end else begin
         state_d = Move;
-        if (side == Low && !axis_d) target_d = center_d - 1'b1;
-        if (side == High && !axis_d) target_d = center_d + 1'b1;
-        if (side == Low && axis_d) phase_target_d = phase_center_d - 1'b1;
-        if (side == High && axis_d) phase_target_d = phase_center_d + 1'b1;
+        if (side == Low) begin
+          if (moves_code(axis_d)) target_d = center_d - 1'b1;
+          if (moves_phase(axis_d)) phase_target_d = phase_center_d - 1'b1;
+        end else if (side == High) begin
+          if (moves_code(axis_d)) target_d = center_d + 1'b1;
+          if (moves_phase(axis_d)) phase_target_d = phase_center_d + 1'b1;
+        end
       end
     end
 
@@ -518,7 +539,7 @@ module sens_cal
       errors_q     <= '0;
       mode_q       <= 1'b0;
       walk_q       <= 1'b0;
-      axis_q       <= 1'b0;
+      axis_q       <= AlongCode;
       side_q       <= Centre;
       phase_q      <= '0;
       phase_step_q <= 1'b0;

@@ -366,6 +366,25 @@ def test_harness_phase_mode_ends_on_its_bound(harness):
     assert result["done"] == 1 and result["fail"] == 0 and result["bound"] == 1
 
 
+def ridge_edges():
+    """A ridge whose best code rises with the phase code: (5, 1) tolerates 19 trim steps, its axis
+    neighbours 16 to 18, and the diagonal neighbour (6, 2) 21, the shape of ff at 4.0 GHz"""
+    peaks, codes = [17, 19, 21, 20], [5, 5, 6, 7]
+    return [[peak - 3 * abs(code - best) for code in range(16)] for peak, best in zip(peaks, codes)]
+
+
+def test_harness_phase_mode_follows_a_diagonal_ridge(harness):
+    print("ridge with (5, 1) at 19 and (6, 2) at 21: the walk must pass (5, 1) along the ridge and end at (6, 2)")
+    executable, folder = harness
+    edges = ridge_edges()
+    assert edges[1][5] == 19 and edges[2][6] == 21
+    assert max(edges[1][4], edges[1][6], edges[0][5], edges[2][5]) == 18
+    result = sens_cal.run(executable, pair_table(edges), folder, "ridge", phase_mode=True)
+    print(result)
+    assert (result["code"], result["phase"]) == (6, 2)
+    assert result["done"] == 1 and result["fail"] == 0 and result["bound"] == 0 and result["moved"] == 0
+
+
 @pytest.mark.parametrize("name, errs", [("always", True), ("never", False)])
 def test_harness_phase_mode_raises_cal_fail(harness, name, errs):
     executable, folder = harness

@@ -795,7 +795,7 @@ struct PhaseWatch {
   }
 };
 
-// a walk from code 0 and phase 0 ends in about 3 million cycles on its bound
+// a walk from code 0 and phase 0 ends in about 2 million cycles on its bound
 constexpr long kPhaseCalCycles = 4000000;
 
 // calibration on a table of edges, with the phase mode on or off, which must end done at a pair
@@ -1128,6 +1128,15 @@ int main(int argc, char** argv) {
   }
   uneven.push_back({5, 5, 5, 15, 18, 20, 17, 5, 5, 5, 5, 5, 5, 5, 5, 5});
   pair_calibration(p, "phase_calibration_uneven_neighbours", uneven, true, 5, 3);
+
+  // The best code rises with the phase code, as at ff. (5, 1) tolerates more than its four axis
+  // neighbours, and only the diagonal neighbour (6, 2) tolerates more still.
+  const int ridge_peak[4] = {17, 19, 21, 20}, ridge_code[4] = {5, 5, 6, 7};
+  Edges ridge(4, std::vector<int>(16));
+  for (int phase = 0; phase < 4; ++phase) {
+    for (int code = 0; code < 16; ++code) ridge[phase][code] = ridge_peak[phase] - 3 * std::abs(code - ridge_code[phase]);
+  }
+  pair_calibration(p, "phase_calibration_diagonal_ridge", ridge, true, 6, 2);
 
   // a path that lengthens with every code at phase 1 outlasts the bound of rounds
   Edges lengthening(4, std::vector<int>(16, 5));
