@@ -132,16 +132,19 @@ Phase mode
 
 Each modulator unit takes its pull-up supply through a local low-pass whose resistance is set by the phase code p (``mod_phase_o``, 0 to 3), so p sets how far the coupled supply lags. A step of p moves no plate, so it is taken at once, but only while ``mod_slew_o`` is low. sens_cal never changes p while a plate crosses, and it holds any code step for one cycle after p changes, because ``mod_phase_o`` is registered beside ``mod_code_o`` and follows a cycle late. With the phase mode off, p is the phase override, or 0 without one.
 
-With the phase mode on (MODE bit 2), calibration first settles k at p = 0 exactly as the walk above does. It then walks the pair (k, p) from there, in rounds of two halves:
+With the phase mode on (MODE bit 2), calibration first settles k at p = 0 exactly as the walk above does. It then walks the pair (k, p) from there, in rounds of three steps:
 
-#. The edges of k - 1 and k + 1 at the current p are measured, and k moves to the neighbour with the longer edge if that edge is longer than the centre's.
-#. The edges of p - 1 and p + 1 at the (possibly new) k are measured, and p moves in the same way.
+#. The edges of (k - 1, p) and (k + 1, p) are measured, and k moves to the neighbour with the longer edge if that edge is longer than the centre's.
+#. The edges of (k, p - 1) and (k, p + 1) at the (possibly new) centre are measured, and p moves in the same way.
+#. The edges of the diagonal neighbours (k - 1, p - 1) and (k + 1, p + 1) are measured, and the pair moves in the same way, both codes together.
 
-A neighbour beyond an end code is passed over, so an end code is kept unless a neighbour tolerates more. When both neighbours tie, the lower one is taken. The centre's edge is measured once, when the walk leaves the settled code, and is carried over from the neighbour that the walk moves to. As long as a pair's edge repeats from one measurement to the next, each move lengthens the tolerated path, so the walk never returns to a pair that it has left. Calibration ends done when a round keeps the centre in both halves. Edges that drift between measurements could keep the walk moving, so a bound of 12 rounds that moved (``PhaseRoundLimit``) ends it as done with STATUS bit 9 set. The code and the phase code then walk back to the last centre and hold it.
+The third step follows the ridge of the (k, p) plane. A lag lowers the coupled part of S by about cos(lag), so the code that matches the path rises with p and the longest tolerated paths lie along a diagonal. A centre on that ridge can tolerate more than its four axis neighbours while the next pair along the ridge tolerates more still, and a walk along the axes alone stops there. In the calibration model at ff and 4.0 GHz (spine bench by hand on 88f57e7, schematic figures, model with sens_cal) it stopped at (5, 1), 19 trim steps, beside (6, 2), 21 steps. The other diagonal, (k + 1, p - 1) and (k - 1, p + 1), runs across the ridge and is not measured.
+
+A neighbour beyond an end code is passed over, and a diagonal neighbour is passed over when either of its codes is beyond an end, so an end code is kept unless a neighbour tolerates more. When both neighbours tie, the lower one is taken. The centre's edge is measured once, when the walk leaves the settled code, and is carried over from the neighbour that the walk moves to. As long as a pair's edge repeats from one measurement to the next, each move lengthens the tolerated path, so the walk never returns to a pair that it has left. Calibration ends done when a round keeps the centre in all three steps, that is, against all six measured neighbours. Edges that drift between measurements could keep the walk moving, so a bound of 12 rounds that moved (``PhaseRoundLimit``) ends it as done with STATUS bit 9 set. The code and the phase code then walk back to the last centre and hold it.
 
 ``cal_fail`` rises as in the k walk (the longest trim never errs, or both codes of a settling round have no edge), and also when the walk ends on a centre without an edge, which is an end code of k that still errs.
 
-The phase mode is taken when calibration starts. A new value written to MODE bit 2 during a calibration acts at the next start. With the mode on and calibration disabled, the pair stays where the last calibration left it. A walk from (0, 0) that ends inside its bound takes 1.3 to 7.4 ms in the logic bench, and about 5.4 ms on the bound.
+The phase mode is taken when calibration starts. A new value written to MODE bit 2 during a calibration acts at the next start. With the mode on and calibration disabled, the pair stays where the last calibration left it. A round measures six neighbours, so a walk from (0, 0) that ends inside its bound takes 1.7 to 7.7 ms in the logic bench, and about 8.0 ms on the bound.
 
 Loss of the reference
 ---------------------
@@ -329,7 +332,7 @@ The logic bench builds the controller with Verilator and closes its loops around
 
 The same command then runs the reset test in Icarus, which reads every register address in turn and fails on any output that is x or z after reset is asserted, and synthesises ``pll_ctrl`` with Yosys to the ASAP7 RVT TT cells. Icarus 13 takes no unpacked array parameter, so its copy of the package holds the band table as a package variable with the same values. ABC maps with a plain ``map`` script, because the stock flow's ABC scripts abort on these libraries during their sizing steps.
 
-Run it by hand with ``make logic`` (run folder ``build/logic``), or through sign-off with ``signoff sim signoff/pll.toml logic``. It takes under a CPU-minute, of which the Verilator cases take about half (27 s of wall time against 12 s before the phase mode, on a shared machine). The last two lines are the figures:
+Run it by hand with ``make logic`` (run folder ``build/logic``), or through sign-off with ``signoff sim signoff/pll.toml logic``. It takes about a CPU-minute, of which the Verilator cases take about half (26 s of wall time against 12 s before the phase mode, on a shared machine). The last two lines are the figures:
 
 .. list-table:: Figures
    :header-rows: 1
@@ -374,6 +377,8 @@ Run it by hand with ``make logic`` (run folder ``build/logic``), or through sign
      - with the phase mode on and a peak at (5, 0), (5, 3), (0, 2) and (15, 1), done at that pair without the bound bit, the pair then held, the live phase code read back, the phase code never changed with slew asserted, lock kept
    * - ``phase_calibration_uneven_neighbours``
      - at phase code 3 the codes 3 to 6 tolerate 15, 18, 20 and 17 trim steps, on which a walk that settles k afresh at each phase would alternate between codes 4 and 5; done at (5, 3) before the bound
+   * - ``phase_calibration_diagonal_ridge``
+     - the best code rises with the phase code (peaks of 17, 19, 21 and 20 trim steps at codes 5, 5, 6 and 7 for phase codes 0 to 3, falling by 3 a code), so (5, 1) tolerates more than its four axis neighbours and only the diagonal neighbour (6, 2) more still; done at (6, 2) before the bound
    * - ``phase_calibration_bound``
      - a tolerated path that lengthens with every code at phase code 1 ends done on the bound of 12 rounds at (11, 1), with STATUS bit 9 set
    * - ``calibration_uneven_peak``, ``phase_calibration_uneven_peak``
@@ -405,13 +410,13 @@ A case that fails for a known fault of the design stays in the bench and is list
 
 The planted fault ``tests/faults/unlock_off_by_one.patch`` makes the loss-of-lock comparison need a difference of 3, and ``unlock_at_difference_2`` catches it.
 
-.. list-table:: Results (``make logic`` on 5d21081, RTL simulation and Yosys synthesis, plant at typical values)
+.. list-table:: Results (``make logic`` on ded076c, RTL simulation and Yosys synthesis, plant at typical values)
    :header-rows: 1
 
    * - item
      - result
    * - Verilator cases
-     - 51 cases, 378 checks, 0 failed, 1 listed miss (``calibration_uneven_peak``, code 6 against 5)
+     - 52 cases, 388 checks, 0 failed, 1 listed miss (``calibration_uneven_peak``, code 6 against 5)
    * - cold start to lock, N = 12 to 18
      - 3.30 us
    * - calibration with the best code at 5
@@ -419,15 +424,17 @@ The planted fault ``tests/faults/unlock_off_by_one.patch`` makes the loss-of-loc
    * - calibration with the best code at 15, walked from code 0
      - ends at code 15 after 6.82 ms
    * - phase mode with the best pair at (5, 3), walked from (0, 0)
-     - ends at (5, 3) after 4.11 ms
+     - ends at (5, 3) after 4.76 ms
+   * - phase mode on the diagonal ridge, best pair (6, 2), walked from (0, 0)
+     - ends at (6, 2) after 3.81 ms
    * - phase mode on the bound of rounds
-     - ends at (11, 1) after 5.35 ms, STATUS bit 9 set
+     - ends at (11, 1) after 7.95 ms, STATUS bit 9 set
    * - Icarus reset test
      - 0 outputs unknown
    * - Yosys on ASAP7 RVT TT
-     - 0 latches, 0 multiply driven nets, 325 flops, 298.0 um2 of cells before placement
+     - 0 latches, 0 multiply driven nets, 326 flops, 291.8 um2 of cells before placement
 
-The Verilator run took 21 s of wall time, and the whole bench 57 s of CPU on a machine shared with a flow run.
+The Verilator run took 26 s of wall time, and the whole bench 64 s of CPU on a machine shared with a flow run.
 
 Limits of the bench
 -------------------

@@ -17,7 +17,7 @@ EXECUTABLE = "sens_cal_bench"
 KEYS = ("code", "phase", "done", "fail", "bound", "moved", "cycles", "crossings")
 
 # A walk from code 0 to code 15 ends after about 1.7 million cycles, and the phase mode's walk adds
-# up to about 1.3 million on its bound of rounds.
+# just under 2 million on its bound of rounds.
 CYCLE_LIMIT = 4_000_000
 
 
