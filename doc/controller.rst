@@ -408,7 +408,7 @@ A case that fails for a known fault of the design stays in the bench and is list
    * - ``calibration_uneven_peak``
      - with the phase mode off the walk ends on code 6, one past the peak (see Sensitivity calibration)
 
-The planted fault ``tests/faults/unlock_off_by_one.patch`` makes the loss-of-lock comparison need a difference of 3, and ``unlock_at_difference_2`` catches it.
+The planted fault ``tests/faults/unlock_off_by_one.patch`` makes the loss-of-lock comparison need a difference of 3, and ``unlock_at_difference_2`` catches it. In a hand run of the logic bench on a patched copy of ded076c it gave ``failures = 3``, from ``unlock_at_difference_2`` and ``calibration_interrupted_by_unlock``.
 
 .. list-table:: Results (``make logic`` on ded076c, RTL simulation and Yosys synthesis, plant at typical values)
    :header-rows: 1
@@ -482,31 +482,31 @@ Run the flow with ``make flow`` (run folder ``build/flow/bench``), or through si
    * - ``unsynchronised_crossings``
      - endpoints of paths between the two clocks, timed with the clock groups lifted, that lie outside every instance named ``u_*_sync``, counting the register read port but not the analog controls, which combine registers of both clocks by design
 
-.. list-table:: Results (flow bench by hand on 5d21081 with two threads, routed layout with extracted parasitics)
+.. list-table:: Results (flow bench by hand on ded076c with two threads, routed layout with extracted parasitics)
    :header-rows: 1
 
    * - item
      - result
    * - cells, area
-     - 335 um2 of cells at 45% utilisation, die 31.7 um square (306 um2 after synthesis)
+     - 332 um2 of cells at 44% utilisation, die 31.5 um square (303 um2 after synthesis)
    * - detailed router
      - 0 violations
    * - slow corner
-     - setup slack 346.2 ps, hold slack 50.2 ps
+     - setup slack 338.3 ps, hold slack 53.6 ps
    * - fast corner
-     - setup slack 555.7 ps, hold slack 21.3 ps
+     - setup slack 552.5 ps, hold slack 22.6 ps
    * - unconstrained endpoints
      - 0 at both corners
    * - crossings
      - 36 endpoints between the clocks, none outside a named synchroniser
    * - run time
-     - 823 s of wall time and 1,324 s of CPU on two threads, on a machine shared with other runs
+     - 1,073 s of wall time and 1,769 s of CPU on two threads, on a machine shared with other runs
 
 ``mod_phase_o`` needs no line of its own in the SDC, because every output takes the ``ref_clk`` budget through ``all_outputs``, as ``mod_code_o`` and ``mod_slew_o`` do.
 
 .. figure:: plots/routed_logic.png
 
-   Routing layers M1 to M7 of the routed controller, drawn by ``flow/plot_layout.py`` from the GDS of the flow run above on 5d21081, with the phase mode.
+   Routing layers M1 to M7 of the routed controller, drawn by ``flow/plot_layout.py`` from the GDS of the flow run above on ded076c, with the phase walk's diagonal step.
 
 The flow's ``make lvs`` fails as installed, so the routed block has no LVS. Neither does it get a DRC run beyond the detailed router's own checks, nor a gate-level simulation.
 
