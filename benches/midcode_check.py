@@ -23,7 +23,7 @@ def main():
     ctx = Context.by_hand(arguments.corner, Path(arguments.folder) / arguments.corner)
 
     # lock point as the spine bench finds it
-    band, vctrl = spine.lock_points(ctx)[arguments.target]
+    band, vctrl, _ = spine.lock_points(ctx)[arguments.target]
     print(f"# {arguments.target} at {arguments.corner}: band {band}, {vctrl:.4f} V", flush=True)
 
     # measure both end codes and the mid code, the mid code with its fifteen units apart

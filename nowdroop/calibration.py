@@ -1,7 +1,10 @@
 """Replica calibration model"""
 
 import cmath
+import copy
 import math
+import resource
+import time
 from math import gcd
 from pathlib import Path
 
@@ -10,7 +13,7 @@ from scipy.optimize import brentq
 
 from . import sens_cal
 from .controller import constants
-from .plant import ModelError, figure
+from .plant import ModelError, device_value, figure, netlist_text, passives
 
 NOISE_HZ = 150e6
 NOISE_SHARE = 0.05
@@ -20,6 +23,11 @@ TAPS = (0, 7, 15)
 TRIMS = (0, 32, 63)
 POINTS = {"3p0": 3.0e9, "4p0": 4.0e9, "4p5": 4.5e9}
 END_CODES = (0, 15)
+
+PHASE_CODES = 4
+PHASE_STEPS = ("Rphase0", "Rphase1")
+PHASE_CELL = "modulator_unit"
+DROOPS_HZ = (100e6, 300e6)
 
 # fmax runs over this many noise periods, so the edges sample every phase of the noise
 FMAX_PERIODS = 8
@@ -48,12 +56,77 @@ def quadratic(nodes, x):
                      ((x - a) * (x - b) / ((c - a) * (c - b)))[..., 0]], axis=-1)
 
 
-class Replica:
-    """Spine, flops and replica path on their three supplies, and the ring's sensitivity at the lock points"""
+class PhaseFilter:
+    """Each unit's local low-pass and the coupling of the plates into vctrl, from the cell netlist.
 
-    def __init__(self, figures):
+    Rphase0 (one step) and Rphase1 (two steps) lie in series from vdd to the unit's local node, each
+    bypassed while its bit of the phase code is low, and Cf holds the node to vss. Every unit filters
+    its own pull-up, so at code 15 each sees vctrl through Cu with the filter's R, C1 and C2 shared
+    fifteen ways.
+    """
+
+    def __init__(self, r_ohm, c1_f, c2_f, cu_f, units, cf_f, steps_ohm):
+        self.r_ohm = r_ohm
+        self.c1_f = c1_f
+        self.c2_f = c2_f
+        self.cu_f = cu_f
+        self.units = units
+        self.cf_f = cf_f
+        self.steps_ohm = tuple(steps_ohm)
+
+    @classmethod
+    def from_netlist(cls, netlist, res_scale, cap_scale):
+        text = netlist_text(netlist)
+        scales = {"res_scale": res_scale, "cap_scale": cap_scale}
+        loop = passives(netlist, res_scale, cap_scale)
+        steps = [device_value(text, PHASE_CELL, name, scales) for name in PHASE_STEPS]
+        return cls(loop["r_ohm"], loop["c1_f"], loop["c2_f"], loop["cu_f"], round(loop["cs_f"] / loop["cu_f"]),
+                   device_value(text, PHASE_CELL, "Cf", scales), steps)
+
+    def resistance(self, phase):
+        if int(phase) != phase or not 0 <= phase < PHASE_CODES:
+            raise ModelError(f"phase code {phase} is outside 0 to {PHASE_CODES - 1}")
+        return sum(step for bit, step in enumerate(self.steps_ohm) if (int(phase) >> bit) & 1)
+
+    def _control(self, hz):
+        """Impedance from vctrl to vss of the filter alone, as each of the units sees it"""
+        s = 2j * math.pi * hz
+        return self.units / (s * self.c2_f + 1 / (self.r_ohm + 1 / (s * self.c1_f)))
+
+    def coupling(self, hz):
+        """vctrl over the local node at code 15: the high-pass of the filter resistor with the units"""
+        s = 2j * math.pi * hz
+        return 1 / (1 + 1 / (s * self.cu_f * self._control(hz)))
+
+    def lag(self, hz, phase):
+        """Local node over vdd at code 15; 1 at phase code 0, where the resistors are bypassed"""
+        resistance = self.resistance(phase)
+        if resistance == 0:
+            return 1.0 + 0j
+        s = 2j * math.pi * hz
+        load = 1 / (1 / (s * self.cu_f) + self._control(hz))
+        return (1 / resistance) / (1 / resistance + s * self.cf_f + load)
+
+    def describe(self):
+        steps = ", ".join(f"{name} {value:.1f} ohm" for name, value in zip(PHASE_STEPS, self.steps_ohm))
+        return (f"{steps}, Cf {self.cf_f * 1e12:.3f} pF, Cu {self.cu_f * 1e12:.3f} pF, {self.units} units, "
+                f"R {self.r_ohm:.1f} ohm, C1 {self.c1_f * 1e12:.1f} pF, C2 {self.c2_f * 1e12:.3f} pF")
+
+
+class Replica:
+    """Spine, flops and replica path on their three supplies, and the ring's sensitivity at the lock points.
+
+    S(k, p) is S(0, 0) plus the coupled part S(15, 0) - S(0, 0), times k / 15 and the local filter's
+    response at p. The ring's own sensitivity S(0, 0) comes through vco_bias and the ring's supply,
+    which the local filters do not feed, so it stays at every p. At a droop frequency other than the
+    150 MHz of the measurement the coupled part also follows the computed high-pass of the coupling.
+    """
+
+    def __init__(self, figures, phase_filter=None):
         if not isinstance(figures, dict):
             raise ModelError("calibration figures must be a dict")
+        self.filter = phase_filter
+        self.droop_hz = NOISE_HZ
 
         def row(name, **checks):
             return np.array([figure(figures, f"{name}_{suffix}", **checks) for suffix in SUFFIXES])
@@ -71,6 +144,28 @@ class Replica:
                 figure(figures, f"sensitivity_ghz_{name}_code{code}", positive=True)
                 values.append(magnitude * cmath.exp(1j * math.radians(degrees)))
             self.sensitivity[name] = tuple(values)
+        self.measured_phase = None
+        if phase_filter is not None:
+            magnitude = figure(figures, f"sensitivity_pct_4p0_code15_phase{PHASE_CODES - 1}", low=0.0)
+            degrees = figure(figures, f"sensitivity_deg_4p0_code15_phase{PHASE_CODES - 1}")
+            self.measured_phase = magnitude * cmath.exp(1j * math.radians(degrees))
+
+    def at_droop(self, hz):
+        """The same replica under a droop of hz"""
+        if self.filter is None:
+            raise ModelError("a droop frequency other than the measured one needs the coupling from the netlist")
+        other = copy.copy(self)
+        other.droop_hz = float(hz)
+        return other
+
+    def response(self, phase):
+        """Coupled part at phase code phase and the droop frequency, over the measured one at phase code 0"""
+        if phase == 0 and self.droop_hz == NOISE_HZ:
+            return 1.0
+        if self.filter is None:
+            raise ModelError("a phase code other than 0 needs the phase filter from the netlist")
+        return (self.filter.lag(self.droop_hz, phase) * self.filter.coupling(self.droop_hz)
+                / self.filter.coupling(NOISE_HZ))
 
     def spine_delay(self, supply):
         return quadratic(SUPPLIES, supply) @ self.spine
@@ -86,10 +181,17 @@ class Replica:
         weights_supply = quadratic(SUPPLIES, supply)
         return np.einsum("...i,...j,...k,ijk->...", weights_tap, weights_trim, weights_supply, self.path)
 
-    def ring(self, name, code):
-        """S(k), the complex period sensitivity, linear in the code between the end codes"""
+    def ring(self, name, code, phase=0):
+        """S(k, p), the complex period sensitivity, linear in the code between the end codes"""
         low, high = self.sensitivity[name]
-        return low + (high - low) * code / END_CODES[1]
+        return low + (high - low) * code / END_CODES[1] * self.response(phase)
+
+    def ideal_gain(self, path, noise=NOISE_SHARE):
+        """Worst required time under the noise over its nominal, less one: the gain of a clock whose
+        period follows the path exactly"""
+        supplies = 1 + noise * np.sin(np.linspace(0, 2 * math.pi, 721))
+        required = self.overhead(supplies) + path(supplies)
+        return float(np.max(required) / (self.overhead(1.0) + path(1.0)) - 1)
 
     def core_path(self, delay_ps):
         """A path of delay_ps at nominal supply with the replica's supply dependence"""
@@ -102,12 +204,12 @@ def nearest(hz):
     return min(POINTS, key=lambda name: abs(POINTS[name] - hz))
 
 
-def supply(seconds_ps, noise):
+def supply(seconds_ps, noise, droop_hz=NOISE_HZ):
     """v / VDD at a time in ps"""
-    return 1.0 + noise * np.sin(2 * math.pi * NOISE_HZ * 1e-12 * np.asarray(seconds_ps))
+    return 1.0 + noise * np.sin(2 * math.pi * droop_hz * 1e-12 * np.asarray(seconds_ps))
 
 
-def cycles(replica, name, code, hz, span_ps, noise=NOISE_SHARE, ring_at_launch=False):
+def cycles(replica, name, code, hz, span_ps, noise=NOISE_SHARE, ring_at_launch=False, phase=0):
     """Launch supply and period at the flops of every cycle begun within span_ps.
 
     The ring makes edge n at t_n, its period then is T(k, t_n), and the edge reaches the flops a
@@ -115,13 +217,13 @@ def cycles(replica, name, code, hz, span_ps, noise=NOISE_SHARE, ring_at_launch=F
     T0 (1 - a sin) over time is T0 sqrt(1 - a^2), so T0 is set from that. ring_at_launch takes the
     ring's period at the launch time instead, as a model without the spine's lag would.
     """
-    s = replica.ring(name, code)
+    s = replica.ring(name, code, phase)
     amplitude = abs(s) * noise
     phase = cmath.phase(s)
     if amplitude >= 1:
         raise ModelError(f"period modulation of {amplitude:.2f} at code {code}")
     period = 1e12 / hz / math.sqrt(1 - amplitude * amplitude)
-    omega = 2 * math.pi * NOISE_HZ * 1e-12
+    omega = 2 * math.pi * replica.droop_hz * 1e-12
     nominal = float(replica.spine_delay(1.0))
     lag = nominal if ring_at_launch else 0.0
 
@@ -133,13 +235,13 @@ def cycles(replica, name, code, hz, span_ps, noise=NOISE_SHARE, ring_at_launch=F
     times = np.array(times)
 
     # take each edge through the spine, at the supply halfway down it
-    arrival = times + replica.spine_delay(supply(times + nominal / 2, noise))
-    return supply(arrival[:-1], noise), np.diff(arrival)
+    arrival = times + replica.spine_delay(supply(times + nominal / 2, noise, replica.droop_hz))
+    return supply(arrival[:-1], noise, replica.droop_hz), np.diff(arrival)
 
 
-def slack(replica, path, name, code, hz, span_ps, noise=NOISE_SHARE, ring_at_launch=False):
+def slack(replica, path, name, code, hz, span_ps, noise=NOISE_SHARE, ring_at_launch=False, phase=0):
     """Period at the flops less clock-to-q, path and setup, for each cycle; path maps supply to ps"""
-    launch, period = cycles(replica, name, code, hz, span_ps, noise, ring_at_launch)
+    launch, period = cycles(replica, name, code, hz, span_ps, noise, ring_at_launch, phase)
     return period - replica.overhead(launch) - path(launch)
 
 
@@ -154,17 +256,17 @@ def boundary(function, low, high):
         raise ModelError(f"no boundary within {ITERATIONS} iterations: {error}") from None
 
 
-def worst_slack(replica, path, name, code, hz, noise=NOISE_SHARE, ring_at_launch=False):
-    span = FMAX_PERIODS * 1e12 / NOISE_HZ
-    return float(np.min(slack(replica, path, name, code, hz, span, noise, ring_at_launch)))
+def worst_slack(replica, path, name, code, hz, noise=NOISE_SHARE, ring_at_launch=False, phase=0):
+    span = FMAX_PERIODS * 1e12 / replica.droop_hz
+    return float(np.min(slack(replica, path, name, code, hz, span, noise, ring_at_launch, phase)))
 
 
-def fmax(replica, path, name, code, noise=NOISE_SHARE, ring_at_launch=False):
+def fmax(replica, path, name, code, noise=NOISE_SHARE, ring_at_launch=False, phase=0):
     """Highest clock frequency (Hz) at which no cycle over FMAX_PERIODS noise periods fails"""
     required = float(replica.overhead(1.0) + path(1.0))
     if not required > 0:
         raise ModelError(f"the path needs {required:.3g} ps")
-    return boundary(lambda hz: worst_slack(replica, path, name, code, hz, noise, ring_at_launch),
+    return boundary(lambda hz: worst_slack(replica, path, name, code, hz, noise, ring_at_launch, phase),
                     0.5e12 / required, 2e12 / required)
 
 
@@ -186,7 +288,22 @@ def sweep(replica, hz, name=None, noise=NOISE_SHARE, ring_at_launch=False):
     return {"fmax_hz": found, "best": int(np.argmax(found)), "delay_ps": delay}
 
 
-def pattern(hz):
+def pair_sweep(replica, hz, name=None, noise=NOISE_SHARE):
+    """fmax of every pair of phase and sensitivity code for the core path set at hz at (0, 0).
+
+    fmax_hz is [phase][code]; among equal fmax the lowest phase code and then the lowest code wins.
+    """
+    name = name or nearest(hz)
+    delay = core_delay(replica, hz, name, noise)
+    path = replica.core_path(delay)
+    codes = constants()["SensCodes"] + 1
+    found = np.array([[fmax(replica, path, name, code, noise, phase=phase) for code in range(codes)]
+                      for phase in range(PHASE_CODES)])
+    phase, code = np.unravel_index(int(np.argmax(found)), found.shape)
+    return {"fmax_hz": found, "best": (int(phase), int(code)), "delay_ps": delay, "path": path}
+
+
+def pattern(hz, droop_hz=NOISE_HZ):
     """Reference cycles, noise periods and clock cycles after which the error pattern repeats.
 
     The reference and the noise share a period of lcm(1/fref, 1/fnoise), 20 ns at 250 and 150 MHz
@@ -197,12 +314,14 @@ def pattern(hz):
     ratio = hz / (reference_mhz * 1e6)
     if abs(ratio - round(ratio)) > 1e-9:
         raise ModelError(f"{hz / 1e9:.4g} GHz is not a whole multiple of the {reference_mhz} MHz reference")
-    noise_mhz = round(NOISE_HZ / 1e6)
+    noise_mhz = round(droop_hz / 1e6)
+    if abs(droop_hz - noise_mhz * 1e6) > 1.0:
+        raise ModelError(f"a droop of {droop_hz / 1e6:.4g} MHz is not a whole number of MHz")
     common = gcd(reference_mhz, noise_mhz)
     return reference_mhz // common, noise_mhz // common, round(ratio) * reference_mhz // common
 
 
-def window_row(replica, hz, code, tap, trims, name=None, noise=NOISE_SHARE, ring_at_launch=False):
+def window_row(replica, hz, code, tap, trims, name=None, noise=NOISE_SHARE, ring_at_launch=False, phase=0):
     """Whether any cycle of one calibration window errs at code and tap, for each of trims.
 
     A window of 4096 reference cycles holds 819 whole repeats of the 5-reference-cycle pattern,
@@ -211,13 +330,13 @@ def window_row(replica, hz, code, tap, trims, name=None, noise=NOISE_SHARE, ring
     """
     name = name or nearest(hz)
     window = constants()["CalWindowCycles"]
-    references, periods, count = pattern(hz)
+    references, periods, count = pattern(hz, replica.droop_hz)
     if window < references:
         raise ModelError(f"a window of {window} cycles is shorter than the error pattern")
 
     # run half a cycle past the pattern, so rounding never drops its last cycle
-    span = periods * 1e12 / NOISE_HZ + 0.5e12 / hz
-    launch, period = cycles(replica, name, code, hz, span, noise, ring_at_launch)
+    span = periods * 1e12 / replica.droop_hz + 0.5e12 / hz
+    launch, period = cycles(replica, name, code, hz, span, noise, ring_at_launch, phase)
     launch, period = launch[:count], period[:count]
     if len(launch) != count:
         raise ModelError(f"{len(launch)} cycles in the pattern, not {count}")
@@ -226,12 +345,17 @@ def window_row(replica, hz, code, tap, trims, name=None, noise=NOISE_SHARE, ring
     return np.any(period - replica.overhead(launch) - delay < 0, axis=1)
 
 
-def window_table(replica, hz, tap, name=None, noise=NOISE_SHARE, ring_at_launch=False):
+def window_table(replica, hz, tap, name=None, noise=NOISE_SHARE, ring_at_launch=False, phase=0):
     """Window results at one tap as [code][trim] booleans, True where the replica errs"""
     package = constants()
     trims = np.arange(2 ** package["TrimBits"])
-    return np.array([window_row(replica, hz, code, tap, trims, name, noise, ring_at_launch)
+    return np.array([window_row(replica, hz, code, tap, trims, name, noise, ring_at_launch, phase)
                      for code in range(package["SensCodes"] + 1)])
+
+
+def pair_table(replica, hz, tap, name=None, noise=NOISE_SHARE):
+    """Window results at one tap as [phase][code][trim] booleans, True where the replica errs"""
+    return np.array([window_table(replica, hz, tap, name, noise, phase=phase) for phase in range(PHASE_CODES)])
 
 
 def window_errs(replica, hz, code, tap, trim, name=None, noise=NOISE_SHARE):
@@ -291,16 +415,78 @@ def describe(tap):
     return f"tap {tap}"
 
 
-def calibrate(figures, folder, executable=None):
+def first_tap(replica, hz, name):
+    """The largest tap whose shortest trim passes at (0, 0), or tap 0 where none does"""
+    passing = [tap for tap in range(TAP_COUNT) if not window_errs(replica, hz, 0, tap, 0, name)]
+    return max(passing, default=0)
+
+
+def pair_run(replica, hz, name, tap, executable, folder, label):
+    """sens_cal in the phase mode from (0, 0) against the 64-pair sweep, with every pair in the log"""
+    swept = pair_sweep(replica, hz, name)
+    found = swept["fmax_hz"]
+    best = swept["best"]
+    print(f"# {label}: fmax (GHz) of every pair, core path {swept['delay_ps']:.1f} ps, code 0 to 15 from left",
+          flush=True)
+    for phase in range(PHASE_CODES):
+        print(f"# {label}: phase {phase}: " + " ".join(f"{value / 1e9:.4f}" for value in found[phase]), flush=True)
+
+    result = sens_cal.run(executable, pair_table(replica, hz, tap, name), folder, f"calibrate_pair_{label}",
+                          phase_mode=True)
+    pair = (result["phase"], result["code"])
+    settled = result["done"] and not result["fail"] and not result["moved"] and not result["bound"]
+    error = max(abs(pair[0] - best[0]), abs(pair[1] - best[1])) if settled else TAP_COUNT
+    gain = 100 * (found[pair] / found[0, 0] - 1)
+    best_gain = 100 * (found[best] / found[0, 0] - 1)
+    print(f"# {label}: tap {tap}, best pair (phase {best[0]}, code {best[1]}), calibrated pair (phase {pair[0]}, "
+          f"code {pair[1]}), done {result['done']}, fail {result['fail']}, bound {result['bound']}, fmax gain "
+          f"{gain:.2f}% at the calibrated pair and {best_gain:.2f}% at the best, {result['cycles']} cycles", flush=True)
+    if not settled:
+        print(f"# {label}: the phase mode did not settle (done {result['done']}, fail {result['fail']}, moved "
+              f"{result['moved']}, bound {result['bound']}), counted as a code error of {TAP_COUNT}", flush=True)
+    return {"error": error, "pair": pair, "best": best, "gain_pct": gain, "path": swept["path"]}
+
+
+def phase_check(replica):
+    """S(15, 3) of the model at 4.0 GHz against the transistor run, for the coupled part filtered and
+    for the whole of S(15, 0) filtered"""
+    measured = replica.measured_phase
+    low, high = replica.sensitivity["4p0"]
+    top = PHASE_CODES - 1
+    lag = replica.filter.lag(NOISE_HZ, top)
+    coupled = replica.ring("4p0", END_CODES[1], top)
+    whole = high * lag
+    print(f"# phase filter: {replica.filter.describe()}; at 150 MHz the local node lags vdd by "
+          + ", ".join(f"{-math.degrees(cmath.phase(replica.filter.lag(NOISE_HZ, phase))):.1f}"
+                      for phase in range(PHASE_CODES)) + " deg at phase codes 0 to 3", flush=True)
+    distances = {}
+    for label, value in (("the coupled part S(15, 0) - S(0, 0) filtered", coupled),
+                         ("the whole of S(15, 0) filtered", whole)):
+        magnitude = 100 * (abs(value) / abs(measured) - 1)
+        degrees = math.degrees(cmath.phase(value / measured))
+        distances[label] = (magnitude, degrees)
+        print(f"# S(15, 3) at 4.0 GHz with {label}: {abs(value):.3f} %/% at {math.degrees(cmath.phase(value)):+.1f} deg "
+              f"against {abs(measured):.3f} %/% at {math.degrees(cmath.phase(measured)):+.1f} deg on transistors, "
+              f"{magnitude:+.2f}% and {degrees:+.2f} deg", flush=True)
+    print("# the model takes the coupled part filtered, because the local filters feed only the plates and the "
+          "ring's own S(0, 0) reaches it through vco_bias and its own supply", flush=True)
+    return distances["the coupled part S(15, 0) - S(0, 0) filtered"]
+
+
+def calibrate(figures, folder, executable=None, phase_filter=None):
     """sens_cal in the loop at each lock point: the code it settles on against the sweep's best code,
-    and the cases in which it must raise cal_fail"""
-    replica = Replica(figures)
+    and the cases in which it must raise cal_fail. With the phase filter, also the phase mode against
+    the 64-pair sweep at 150 MHz, and in the log at 100 and 300 MHz"""
+    started = time.process_time()
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    replica = Replica(figures, phase_filter)
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     executable = executable or sens_cal.build(folder)
     errors = {}
     gains = {}
     codes = {}
+    taps = {}
     missed = 0
     unformed = 0
     shortened = 0
@@ -318,6 +504,7 @@ def calibrate(figures, folder, executable=None):
         if not passing:
             print(f"# {name}: trim 0 errs at code 0 at every tap, so the run starts on tap 0", flush=True)
         tap = max(passing, default=0)
+        taps[name] = tap
         result = sens_cal.run(executable, tables[tap], folder, f"calibrate_{name}")
         code = result["code"]
         settled = result["done"] and not result["fail"] and not result["moved"]
@@ -355,6 +542,48 @@ def calibrate(figures, folder, executable=None):
             print(f"# {name}: replica {case} at {describe(tap)}: fail {result['fail']}, done {result['done']}, "
                   f"code {result['code']}" + ("" if raised else ", cal_fail MISSED"), flush=True)
 
-    return {"code_error": float(max(errors.values())), "fmax_gain_pct": float(gains["4p0"]),
-            "cal_fail_missed": float(missed), "cal_fail_unformed": float(unformed),
-            "cal_fail_shortened": float(shortened), "cal_fail_lengthened": float(lengthened)} | codes
+    found = {"code_error": float(max(errors.values())), "fmax_gain_pct": float(gains["4p0"]),
+             "cal_fail_missed": float(missed), "cal_fail_unformed": float(unformed),
+             "cal_fail_shortened": float(shortened), "cal_fail_lengthened": float(lengthened)} | codes
+    if phase_filter is not None:
+        found |= calibrate_pairs(replica, executable, folder, taps)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    found["model_cpu_s"] = time.process_time() - started
+    found["sens_cal_cpu_s"] = after.ru_utime + after.ru_stime - children.ru_utime - children.ru_stime
+    print(f"# calibration model: {found['model_cpu_s']:.1f} s of Python CPU, and {found['sens_cal_cpu_s']:.1f} s "
+          "in the sens_cal harness and its build", flush=True)
+    return found
+
+
+def calibrate_pairs(replica, executable, folder, taps):
+    """The phase mode at each lock point at 150 MHz, and at 4.0 GHz under droops of 100 and 300 MHz"""
+    magnitude, degrees = phase_check(replica)
+    found = {"phase3_model_distance_pct": magnitude, "phase3_model_distance_deg": degrees}
+    errors = {}
+    for name, hz in POINTS.items():
+        run = pair_run(replica, hz, name, taps[name], executable, folder, name)
+        errors[name] = run["error"]
+        found[f"best_phase_{name}"] = float(run["best"][0])
+        found[f"best_code_pair_{name}"] = float(run["best"][1])
+        found[f"calibrated_phase_{name}"] = float(run["pair"][0])
+        found[f"calibrated_code_pair_{name}"] = float(run["pair"][1])
+        if name == "4p0":
+            ideal = 100 * replica.ideal_gain(run["path"])
+            found["fmax_gain_phase_pct"] = run["gain_pct"]
+            found["ideal_gain_pct"] = ideal
+            found["tracking_share_pct"] = 100 * run["gain_pct"] / ideal
+            print(f"# 4p0: ideal gain {ideal:.2f}% for a clock that follows the core path exactly, "
+                  f"fmax gain {run['gain_pct']:.2f}% at the calibrated pair", flush=True)
+    found["phase_code_error"] = float(max(errors.values()))
+
+    # other droop frequencies, log only
+    hz = POINTS["4p0"]
+    for droop in DROOPS_HZ:
+        other = replica.at_droop(droop)
+        label = f"4p0_droop{round(droop / 1e6)}"
+        ratio = other.response(0)
+        print(f"# {label}: estimate with S's coupled part taken from 150 MHz through the computed high-pass of the "
+              f"filter resistor with the units ({abs(ratio):.3f} at {math.degrees(cmath.phase(ratio)):+.1f} deg from "
+              "150 MHz); the model has no pole of vco_bias, so its lag is left out", flush=True)
+        pair_run(other, hz, "4p0", first_tap(other, hz, "4p0"), executable, folder, label)
+    return found

@@ -5,7 +5,7 @@ import math
 import numpy as np
 
 from .loop import response
-from .plant import BOLTZMANN, ModelError, number
+from .plant import BOLTZMANN, UNITS, ModelError, number
 
 BAND_HZ = (10e3, 100e6)
 POINTS = 2001
@@ -78,6 +78,28 @@ def jitter(plant, sources, band=BAND_HZ):
     _, output = phase_noise(plant, sources, hz)
     scale = 2 * math.pi * plant.f_out_hz
     return {name: math.sqrt(np.trapezoid(density, hz)) / scale for name, density in output.items()}
+
+
+def phase_resistors(plant, resistance_ohm, cf_f, units, band=BAND_HZ):
+    """rms jitter (s) from the thermal noise of the phase code's resistors in the pull-ups of units
+    modulator units (an estimate).
+
+    Each resistor's noise current 4kT/Rp into its unit's local node reaches vctrl through Cu, and the
+    loop takes that current as it takes the pump's. Units held at vss take no supply from their node.
+    """
+    resistance = number("phase resistance", resistance_ohm, low=0.0)
+    cf = number("Cf", cf_f, positive=True)
+    if int(units) != units or not 0 <= units <= UNITS:
+        raise ModelError(f"{units} units is outside 0 to {UNITS}")
+    if resistance == 0 or units == 0:
+        return 0.0
+    low, high = (number("band edge", edge, positive=True) for edge in band)
+    hz = np.logspace(math.log10(low), math.log10(high), POINTS)
+    s = 2j * math.pi * hz
+    kelvin = plant.temp_c + 273.15
+    current = 4 * BOLTZMANN * kelvin / resistance * np.abs(s * plant.cu_f / (1 / resistance + s * (cf + plant.cu_f))) ** 2
+    density = units * current * transfers(plant, hz)["pump"]
+    return math.sqrt(np.trapezoid(density, hz)) / (2 * math.pi * plant.f_out_hz)
 
 
 def plot(plant, sources, path, title):

@@ -14,7 +14,9 @@ else:
     from .common import ROOT, Context, SimulationError
 
 sys.path.insert(0, str(ROOT))
-from nowdroop import calibration  # noqa: E402
+from nowdroop import calibration, noise  # noqa: E402
+from nowdroop.controller import constants  # noqa: E402
+from nowdroop.plant import ICP_UNIT_A, Exponential, Plant, passives  # noqa: E402
 
 TARGETS = {"3p0": 3.0, "4p0": 4.0, "4p5": 4.5}
 CODES = (0, 15)
@@ -34,22 +36,23 @@ def lock_points(ctx):
     One fit places the lock within about 1% of the target, and S moves far less than that
     across a band, so the second refinement of the loop bench's lock fit is left out."""
     fits = ring.lock_fits(ctx, list(TARGETS.values()), stages=("guess",), stop=LOCK_STOP)
-    return {name: fits[target][:2] for name, target in TARGETS.items()}
+    return {name: fits[target] for name, target in TARGETS.items()}
 
 
 def ring_phasors(ctx):
     """Complex supply sensitivity of the period at codes 0 and 15 at the three lock points"""
     locks = lock_points(ctx)
     print(f"sensitivity {ctx.corner}: codes 0 and 15 at " +
-          ", ".join(f"{name} (band {band}, {vctrl:.3f} V)" for name, (band, vctrl) in locks.items()), flush=True)
+          ", ".join(f"{name} (band {band}, {vctrl:.3f} V)" for name, (band, vctrl, _) in locks.items()), flush=True)
     points = [(name, code) for name in TARGETS for code in CODES]
     jobs = int(os.environ.get("SENSITIVITY_JOBS", min(JOBS, os.cpu_count() or 1)))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        found = pool.map(lambda point: sensitivity.phasor_point(ctx, point[0], *locks[point[0]], point[1]), points)
+        found = pool.map(lambda point: sensitivity.phasor_point(ctx, point[0], *locks[point[0]][:2], point[1]), points)
         figures = {key: value for result in found for key, value in result.items()}
-    for name, (band, vctrl) in locks.items():
+    for name, (band, vctrl, gain) in locks.items():
         figures[f"band_{name}"] = band
         figures[f"vctrl_lock_{name}"] = vctrl
+        figures[f"k_per_v_{name}"] = gain
     return figures
 
 
@@ -63,9 +66,40 @@ def measure(ctx):
     return figures
 
 
+def phase_filter(ctx):
+    return calibration.PhaseFilter.from_netlist(ctx.netlist, ctx.param("res_scale"), ctx.param("cap_scale"))
+
+
+def resistor_jitter(ctx, figures, local, pairs):
+    """Jitter of the phase resistors' thermal noise at 4.0 GHz for each (phase, code) pair, an estimate.
+
+    The loop is the model's at the spine bench's 4.0 GHz lock point, with the pump at the nominal
+    current of its band's table entry, because this bench does not measure the pump."""
+    band = int(figures["band_4p0"])
+    icp = ICP_UNIT_A * (constants()["IcodeTable"][band] + 1)
+    oscillator = Exponential(TARGETS["4p0"] * 1e9, figures["vctrl_lock_4p0"], figures["k_per_v_4p0"])
+    ratio = round(TARGETS["4p0"] * 1e3 / constants()["RefMhz"])
+    plant = Plant(oscillator, ratio, icp, icp, **passives(ctx.netlist, ctx.param("res_scale"), ctx.param("cap_scale")),
+                  vdd=ctx.vdd, temp_c=ctx.temp)
+    found = {}
+    for label, (phase, code) in pairs.items():
+        seconds = noise.phase_resistors(plant, local.resistance(phase), local.cf_f, code)
+        found[f"phase_resistor_jitter_ps_{label}"] = seconds * 1e12
+        print(f"# phase resistors' noise at {label} (phase {phase}, code {code}): {seconds * 1e12:.3f} ps rms, "
+              f"10 kHz to 100 MHz at 4.0 GHz, {ctx.temp:g} C, estimate from 4kT/Rp through Cu into vctrl; it adds in "
+              "quadrature to the block bench's jitter, which this bench does not have", flush=True)
+    return found
+
+
 def calibrate(ctx, figures):
-    """code_error, fmax_gain_pct and cal_fail_missed from the model with sens_cal built by Verilator"""
-    return calibration.calibrate(figures, ctx.dir / "calibration")
+    """Calibration figures from the model with sens_cal built by Verilator, the phase mode among them,
+    and the phase resistors' noise at the calibrated pair"""
+    local = phase_filter(ctx)
+    found = calibration.calibrate(figures, ctx.dir / "calibration", phase_filter=local)
+    top = calibration.PHASE_CODES - 1
+    pairs = {"calibrated": (int(found["calibrated_phase_4p0"]), int(found["calibrated_code_pair_4p0"])),
+             f"code15_phase{top}": (top, 15)}
+    return found | resistor_jitter(ctx, figures, local, pairs)
 
 
 if __name__ == "__main__":
