@@ -573,7 +573,8 @@ def calibrate_pairs(replica, executable, folder, taps):
             found["ideal_gain_pct"] = ideal
             found["tracking_share_pct"] = 100 * run["gain_pct"] / ideal
             print(f"# 4p0: ideal gain {ideal:.2f}% for a clock that follows the core path exactly, "
-                  f"fmax gain {run['gain_pct']:.2f}% at the calibrated pair", flush=True)
+                  f"fmax gain {run['gain_pct']:.2f}% at the calibrated pair; a share can pass 100% by a few tenths "
+                  "of the ideal, because the loop holds the mean frequency of a modulated period", flush=True)
     found["phase_code_error"] = float(max(errors.values()))
 
     # other droop frequencies, log only
