@@ -436,8 +436,8 @@ def pair_run(replica, hz, name, tap, executable, folder, label):
     pair = (result["phase"], result["code"])
     settled = result["done"] and not result["fail"] and not result["moved"] and not result["bound"]
     error = max(abs(pair[0] - best[0]), abs(pair[1] - best[1])) if settled else TAP_COUNT
-    gain = 100 * (found[pair] / found[0, 0] - 1)
-    best_gain = 100 * (found[best] / found[0, 0] - 1)
+    gain = float(100 * (found[pair] / found[0, 0] - 1))
+    best_gain = float(100 * (found[best] / found[0, 0] - 1))
     print(f"# {label}: tap {tap}, best pair (phase {best[0]}, code {best[1]}), calibrated pair (phase {pair[0]}, "
           f"code {pair[1]}), done {result['done']}, fail {result['fail']}, bound {result['bound']}, fmax gain "
           f"{gain:.2f}% at the calibrated pair and {best_gain:.2f}% at the best, {result['cycles']} cycles", flush=True)
@@ -557,6 +557,8 @@ def calibrate(figures, folder, executable=None, phase_filter=None):
 
 def calibrate_pairs(replica, executable, folder, taps):
     """The phase mode at each lock point at 150 MHz, and at 4.0 GHz under droops of 100 and 300 MHz"""
+    if 2 ** constants()["PhaseBits"] != PHASE_CODES:
+        raise ModelError(f"the controller has {2 ** constants()['PhaseBits']} phase codes, the model {PHASE_CODES}")
     magnitude, degrees = phase_check(replica)
     found = {"phase3_model_distance_pct": magnitude, "phase3_model_distance_deg": degrees}
     errors = {}

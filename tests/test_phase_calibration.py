@@ -286,5 +286,6 @@ def test_calibrate_ends_on_the_known_pair(harness, tmp_path, capsys):
     assert result["phase3_model_distance_pct"] == pytest.approx(0, abs=1e-6)
     assert log.count("phase 3: ") == 5
     for name in NAMES:
-        assert f"# {name}: best pair" in log
-    assert "4p0_droop100: best pair" in log and "4p0_droop300: best pair" in log
+        assert f"# {name}: tap " in log
+    assert log.count("best pair (phase 2, code 10), calibrated pair (phase 2, code 10), done 1") == 3
+    assert "4p0_droop100: tap " in log and "4p0_droop300: tap " in log
