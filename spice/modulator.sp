@@ -1,5 +1,5 @@
 * supply-sensitivity modulator
-.subckt modulator vctrl code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 slew hold vdd vss
+.subckt modulator vctrl code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 phase0 phase1 slew hold vdd vss
 
 * bias for the limited drivers, about 0.8 uA
 Rbias vdd vbn {600k*res_scale}
@@ -22,21 +22,21 @@ Nslew_p_p slew_p slew_n vdd vdd pmos_lvt l=20n nfin=1 $ 15 pass gates
 Nslew_p_n slew_p slew_n vss vss nmos_lvt l=20n nfin=1 $ 15 pass gates
 
 * units
-xunit0 vctrl plate0 code0 slew_p slew_n vbn_unit vbp_unit vdd vss modulator_unit
-xunit1 vctrl plate1 code1 slew_p slew_n vbn_unit vbp_unit vdd vss modulator_unit
-xunit2 vctrl plate2 code2 slew_p slew_n vbn_unit vbp_unit vdd vss modulator_unit
-xunit3 vctrl plate3 code3 slew_p slew_n vbn_unit vbp_unit vdd vss modulator_unit
-xunit4 vctrl plate4 code4 slew_p slew_n vbn_unit vbp_unit vdd vss modulator_unit
-xunit5 vctrl plate5 code5 slew_p slew_n vbn_unit vbp_unit vdd vss modulator_unit
-xunit6 vctrl plate6 code6 slew_p slew_n vbn_unit vbp_unit vdd vss modulator_unit
-xunit7 vctrl plate7 code7 slew_p slew_n vbn_unit vbp_unit vdd vss modulator_unit
-xunit8 vctrl plate8 code8 slew_p slew_n vbn_unit vbp_unit vdd vss modulator_unit
-xunit9 vctrl plate9 code9 slew_p slew_n vbn_unit vbp_unit vdd vss modulator_unit
-xunit10 vctrl plate10 code10 slew_p slew_n vbn_unit vbp_unit vdd vss modulator_unit
-xunit11 vctrl plate11 code11 slew_p slew_n vbn_unit vbp_unit vdd vss modulator_unit
-xunit12 vctrl plate12 code12 slew_p slew_n vbn_unit vbp_unit vdd vss modulator_unit
-xunit13 vctrl plate13 code13 slew_p slew_n vbn_unit vbp_unit vdd vss modulator_unit
-xunit14 vctrl plate14 code14 slew_p slew_n vbn_unit vbp_unit vdd vss modulator_unit
+xunit0 vctrl plate0 code0 slew_p slew_n vbn_unit vbp_unit phase0 phase1 vdd vss modulator_unit
+xunit1 vctrl plate1 code1 slew_p slew_n vbn_unit vbp_unit phase0 phase1 vdd vss modulator_unit
+xunit2 vctrl plate2 code2 slew_p slew_n vbn_unit vbp_unit phase0 phase1 vdd vss modulator_unit
+xunit3 vctrl plate3 code3 slew_p slew_n vbn_unit vbp_unit phase0 phase1 vdd vss modulator_unit
+xunit4 vctrl plate4 code4 slew_p slew_n vbn_unit vbp_unit phase0 phase1 vdd vss modulator_unit
+xunit5 vctrl plate5 code5 slew_p slew_n vbn_unit vbp_unit phase0 phase1 vdd vss modulator_unit
+xunit6 vctrl plate6 code6 slew_p slew_n vbn_unit vbp_unit phase0 phase1 vdd vss modulator_unit
+xunit7 vctrl plate7 code7 slew_p slew_n vbn_unit vbp_unit phase0 phase1 vdd vss modulator_unit
+xunit8 vctrl plate8 code8 slew_p slew_n vbn_unit vbp_unit phase0 phase1 vdd vss modulator_unit
+xunit9 vctrl plate9 code9 slew_p slew_n vbn_unit vbp_unit phase0 phase1 vdd vss modulator_unit
+xunit10 vctrl plate10 code10 slew_p slew_n vbn_unit vbp_unit phase0 phase1 vdd vss modulator_unit
+xunit11 vctrl plate11 code11 slew_p slew_n vbn_unit vbp_unit phase0 phase1 vdd vss modulator_unit
+xunit12 vctrl plate12 code12 slew_p slew_n vbn_unit vbp_unit phase0 phase1 vdd vss modulator_unit
+xunit13 vctrl plate13 code13 slew_p slew_n vbn_unit vbp_unit phase0 phase1 vdd vss modulator_unit
+xunit14 vctrl plate14 code14 slew_p slew_n vbn_unit vbp_unit phase0 phase1 vdd vss modulator_unit
 
 * wire load
 Cw_vbn vbn vss {0.15f*wire_scale}
@@ -51,8 +51,18 @@ Cw_slew_p slew_p vss {0.15f*wire_scale}
 * one unit capacitor with its plate drivers
 * The strong driver of an idle unit stays on while slew is high, so only the
 * moving plate is left to its limited driver.
-.subckt modulator_unit vctrl plate code slew_p slew_n vbn vbp vdd vss
+.subckt modulator_unit vctrl plate code slew_p slew_n vbn vbp phase0 phase1 vdd vss
 Cu vctrl plate {0.36p*cap_scale}
+
+* phase filter on the pull-up supply
+* Both pull-ups take their supply from supply_p, which lags vdd by about atan(w Rp (Cf + Cu)) with
+* Rp = Rphase1 + Rphase0 at phase code 3. Each bypass is a pmos driven by its phase bit directly,
+* so it conducts while the bit is low. At the loop's frequencies supply_p sits on vdd through Rp.
+Rphase1 vdd phase_mid {360*res_scale} $ two steps; with Rphase0, 432 ohm at ff, sized there for at least 30 deg of lag at 150 MHz
+Nbypass1 phase_mid phase1 vdd vdd pmos_lvt l=20n nfin=800 $ 10.8 kohm a fin at ss and 105 C over 800 fins: 13.5 ohm
+Rphase0 phase_mid supply_p {180*res_scale} $ one step, a third of Rp
+Nbypass0 supply_p phase0 phase_mid vdd pmos_lvt l=20n nfin=800 $ as Nbypass1, so phase code 0 adds 27 ohm to the 158 ohm pull-up at ss
+Cf supply_p vss {2p*cap_scale} $ five and a half Cu, so the lag is nearly the same at every code
 
 * settled code, latched while slew is high
 Nlatch_n state slew_n code vss nmos_lvt l=20n nfin=2 $ pass gate, overrides the keeper
@@ -80,7 +90,7 @@ Nnor_nb enable_n state vss vss nmos_lvt l=40n nfin=1 $ as Nnor_pa
 * nA a fin there against 0.40 for rvt, for 14% less drive.
 * 2 x 15.2 kohm (pmos) and 2 x 8.4 kohm (nmos) a fin at ss give 158 and 150 ohm.
 Npstrong1 plate enable_p strong_p vdd pmos_sram l=20n nfin=192 $ 2 x 15.2 kohm a fin at ss over 192 fins: 158 ohm
-Npstrong2 strong_p enable_p vdd vdd pmos_sram l=20n nfin=192 $ the other half of the 158 ohm stack
+Npstrong2 strong_p enable_p supply_p vdd pmos_sram l=20n nfin=192 $ the other half of the 158 ohm stack
 Nnstrong1 plate enable_n strong_n vss nmos_rvt l=20n nfin=112 $ 2 x 8.4 kohm a fin at ss over 112 fins: 150 ohm
 Nnstrong2 strong_n enable_n vss vss nmos_rvt l=20n nfin=112 $ the other half of the 150 ohm stack
 
@@ -88,7 +98,7 @@ Nnstrong2 strong_n enable_n vss vss nmos_rvt l=20n nfin=112 $ the other half of 
 Npcode codeb code vdd vdd pmos_lvt l=20n nfin=1 $ two switch gates
 Nncode codeb code vss vss nmos_lvt l=20n nfin=1 $ two switch gates
 Npswitch plate codeb source_p vdd pmos_lvt l=20n nfin=1 $ switch only
-Npsource source_p vbp vdd vdd pmos_lvt l=100n nfin=1 $ one eighth of the bias diode
+Npsource source_p vbp supply_p vdd pmos_lvt l=100n nfin=1 $ one eighth of the bias diode
 Nnswitch plate codeb source_n vss nmos_lvt l=20n nfin=1 $ switch only
 Nnsource source_n vbn vss vss nmos_lvt l=100n nfin=1 $ one eighth of the bias diode
 
@@ -105,4 +115,6 @@ Cw_codeb codeb vss {0.15f*wire_scale}
 Cw_plate plate vss {0.15f*wire_scale}
 Cw_source_p source_p vss {0.15f*wire_scale}
 Cw_source_n source_n vss {0.15f*wire_scale}
+Cw_phase_mid phase_mid vss {0.15f*wire_scale}
+Cw_supply_p supply_p vss {0.15f*wire_scale}
 .ends modulator_unit

@@ -1,7 +1,7 @@
 * analog top level
 .subckt pll ref_in out fb en precharge hold arm icode0 icode1 icode2 band0 band1 band2 n0 n1 n2 n3 n4 rst
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14
-+ slew mod_hold sel0 sel1 force_pll vdd vss
++ phase0 phase1 slew mod_hold sel0 sel1 force_pll vdd vss
 
 * reference path
 xref ref_in ref vdd vss ref_buffer
@@ -24,7 +24,7 @@ xbias en iref vdd vss bias
 xpump up upb dn dnb pump_hold ret icode0 icode1 icode2 iref vctrl vdd vss pump
 xfilter vctrl precharge vdd vss filter
 xmod vctrl code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14
-+ slew mod_hold vdd vss modulator
++ phase0 phase1 slew mod_hold vdd vss modulator
 
 * oscillator and divider
 xvbias vctrl vbn vbp vdd vss vco_bias

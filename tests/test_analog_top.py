@@ -13,7 +13,7 @@ from test_control_inputs import assert_buffered
 
 PORTS = (["ref_in", "out", "fb", "en", "precharge", "hold", "arm", "icode0", "icode1", "icode2", "band0", "band1",
           "band2", "n0", "n1", "n2", "n3", "n4", "rst"] + [f"code{index}" for index in range(15)]
-         + ["slew", "mod_hold", "sel0", "sel1", "force_pll", "vdd", "vss"])
+         + ["phase0", "phase1", "slew", "mod_hold", "sel0", "sel1", "force_pll", "vdd", "vss"])
 BLOCKS = ["ref_buffer", "pfd", "ref_guard", "bias", "pump", "filter", "modulator", "vco_bias", "ring", "divider",
           "clock_switch"]
 
@@ -157,7 +157,7 @@ def test_tied_pll_calls_the_merged_modulator_and_keeps_everything_else():
     assert ports == PORTS
     elements = [line for line in original if line.strip() and not line.startswith("*")]
     assert len(body) == len(elements)
-    assert re.search(r"(?m)^xmod vctrl( code\d+){15} slew mod_hold vdd vss modulator_tied$", text)
+    assert re.search(r"(?m)^xmod vctrl( code\d+){15} phase0 phase1 slew mod_hold vdd vss modulator_tied$", text)
     assert not re.search(r"(?m) modulator$", text)
 
 
@@ -172,7 +172,8 @@ def test_whole_deck_instantiates_pll_with_every_control_buffered(ctx):
     expected = {"ref_in": "ref_source"} | {f"code{index}": "code" for index in range(15)}
     assert nets == [expected.get(port, port) for port in PORTS]
     starts = {"band0": 0, "band1": 1, "band2": 0, "icode2": 1, "n4": 1, "n0": 0, "en": 1, "hold": 0, "arm": 0,
-              "precharge": 0, "slew": 0, "mod_hold": 0, "sel0": 0, "sel1": 1, "force_pll": 0, "code": 0, "rst": 1}
+              "precharge": 0, "slew": 0, "mod_hold": 0, "sel0": 0, "sel1": 1, "force_pll": 0, "code": 0, "rst": 1,
+              "phase0": 0, "phase1": 0}
     for net, level in starts.items():
         if net != "code":
             assert_buffered(deck, net, level)
@@ -233,7 +234,7 @@ def test_whole_preset_nodes_without_a_block_fail():
 def test_control_inputs_refuse_an_unknown_net():
     print("asking for a control input that the controller has not must fail")
     with pytest.raises(SimulationError):
-        loop.control_inputs(2, 4, 16, nets=["band0", "phase0"])
+        loop.control_inputs(2, 4, 16, nets=["band0", "phase2"])
 
 
 LEVELS = {f"{label}_{side}{index}": value for index in range(3)

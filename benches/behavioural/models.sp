@@ -57,7 +57,7 @@ c2 vctrl vss {0.2p*cap_scale}
 .ends
 
 * code 0: every unit's bottom plate at vss
-.subckt modulator_model vctrl code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 slew hold vdd vss
+.subckt modulator_model vctrl code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 phase0 phase1 slew hold vdd vss
 cunits vctrl vss {15*0.36p*cap_scale}
 .ends
 

@@ -109,11 +109,12 @@ def cells(choice, blocks):
 
 
 def logic_levels(band, icode, ratio):
-    """Static codes from the controller, as logic levels; code stands for every bit of the modulator code"""
+    """Static codes from the controller, as logic levels; code stands for every bit of the modulator code,
+    and the phase code is 0"""
     logic = {f"band{index}": bit for index, bit in enumerate(bits(band, 3))}
     logic |= {f"icode{index}": bit for index, bit in enumerate(bits(icode, 3))}
     logic |= {f"n{index}": bit for index, bit in enumerate(bits(ratio, 5))}
-    logic |= {"code": 0}
+    logic |= {"code": 0, "phase0": 0, "phase1": 0}
     return logic | {"en": 1, "arm": 0, "precharge": 0, "slew": 0, "mod_hold": 0, "sel0": 0, "sel1": 1, "force_pll": 0}
 
 
@@ -182,7 +183,7 @@ def top(choice, band, icode, ratio, fit=None, reset=RESET_RELEASE):
         f"xbias en iref vdd vss {name['bias']}",
         f"xpump up upb dn dnb hold ret icode0 icode1 icode2 iref vctrl vdd vss {name['pump']}",
         f"xfilter vctrl precharge vdd vss {name['filter']}",
-        f"xmod vctrl {codes} slew mod_hold vdd vss {name['modulator']}",
+        f"xmod vctrl {codes} phase0 phase1 slew mod_hold vdd vss {name['modulator']}",
         *oscillator,
         *output,
     ]
@@ -257,7 +258,7 @@ def preset_deck(choice, icode, vctrl):
         f"xbias en iref vdd vss {name['bias']}",
         f"xpump up upb dn dnb hold ret icode0 icode1 icode2 iref vctrl vdd vss {name['pump']}",
         f"xfilter vctrl precharge vdd vss {name['filter']}",
-        f"xmod vctrl {codes} slew mod_hold vdd vss {name['modulator']}",
+        f"xmod vctrl {codes} phase0 phase1 slew mod_hold vdd vss {name['modulator']}",
         *oscillator_bias(choice),
         ".option klu",
         ".control",
@@ -274,7 +275,7 @@ def preset_deck(choice, icode, vctrl):
 # Under uic a capacitor starts from the preset voltages of its two nodes, so the supply and
 # the logic levels are preset too: a node preset against a supply that starts at 0 is thrown
 # by the supply's own step.
-PRESET_LOGIC = {"en", "arm", "precharge", "slew", "mod_hold", "icode0", "icode1", "icode2", "code"}
+PRESET_LOGIC = {"en", "arm", "precharge", "slew", "mod_hold", "icode0", "icode1", "icode2", "code", "phase0", "phase1"}
 PRESET_SKIPPED = {"up", "upb", "dn", "dnb", "ref", "vctrl", "vss"}
 NODE_VOLTAGE = re.compile(r"(?m)^\s*([a-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
 

@@ -20,6 +20,7 @@ from nowdroop import measure as waveform  # noqa: E402
 
 TARGETS = ring.TARGETS
 CODES = (0, 15)
+PHASES = (0, 1, 2, 3)
 RIPPLE_HZ = 150e6
 RIPPLE_SHARE = 0.01
 
@@ -52,18 +53,22 @@ HOLD_STOP = 12.8e-6
 PROBE_A = 10e-6
 
 
-def _modulator_call(code):
-    """The merged modulator where every unit holds one code, the fifteen units with code k up otherwise"""
+def _modulator_call(code, phase=0):
+    """The merged modulator where every unit holds one code, the fifteen units with code k up otherwise,
+    at phase code phase"""
+    if phase not in PHASES:
+        raise SimulationError(f"phase code {phase} outside 0 to {PHASES[-1]}")
+    bits = " ".join("vdd_chip" if (phase >> bit) & 1 else "0" for bit in range(2))
     if code in (0, tied.UNITS):
         level = "vdd_chip" if code else "0"
-        return f"xmodulator vctrl {' '.join([level] * tied.UNITS)} 0 0 vdd_chip 0 {tied.TIED}"
+        return f"xmodulator vctrl {' '.join([level] * tied.UNITS)} {bits} 0 0 vdd_chip 0 {tied.TIED}"
     if not 0 < code < tied.UNITS:
         raise SimulationError(f"modulator code {code} outside 0 to {tied.UNITS}")
     levels = ["vdd_chip"] * code + ["0"] * (tied.UNITS - code)
-    return f"xmodulator vctrl {' '.join(levels)} 0 0 vdd_chip 0 modulator"
+    return f"xmodulator vctrl {' '.join(levels)} {bits} 0 0 vdd_chip 0 modulator"
 
 
-def _deck(ctx, band, vctrl, code, tag, max_step):
+def _deck(ctx, band, vctrl, code, tag, max_step, phase=0):
     """vco_bias, ring, filter, modulator and a held pump on one supply fed through a real source impedance.
 
     Where every unit holds the same code, the merged modulator (pllbench/tied.py) stands for the fifteen.
@@ -81,7 +86,7 @@ def _deck(ctx, band, vctrl, code, tag, max_step):
         f"xpump 0 vdd_chip 0 vdd_chip vdd_chip 0 {' '.join('vdd_chip' if (ICODE >> bit) & 1 else '0' for bit in range(3))} "
         "iref vctrl vdd_chip 0 pump",
         "xfilter vctrl 0 vdd_chip 0 filter",
-        _modulator_call(code),
+        _modulator_call(code, phase),
         "",
         "* oscillator",
         "xvco_bias vctrl vbn vbp vdd_chip 0 vco_bias",
@@ -149,11 +154,11 @@ def period_phasor(time, vco, supply, level, start):
     return value, 1 / float(np.mean(periods))
 
 
-def run_point(ctx, tag, band, vctrl, code):
+def run_point(ctx, tag, band, vctrl, code, phase=0):
     """One sensitivity deck, repeated once at the finer step if ngspice stalls; returns its table"""
     for max_step in MAX_STEPS:
         try:
-            ctx.simulate(tag, _deck(ctx, band, vctrl, code, tag, max_step))
+            ctx.simulate(tag, _deck(ctx, band, vctrl, code, tag, max_step, phase))
             break
         except SimulationError as error:
             failure = error
@@ -162,19 +167,23 @@ def run_point(ctx, tag, band, vctrl, code):
     return ctx.table(f"{tag}.dat", ["vco", "supply"])
 
 
-def phasor_point(ctx, name, band, vctrl, code):
-    """Magnitude (%/%) and phase (degrees) of S at one lock point and code, and the ring's frequency"""
-    tag = f"phasor_{name}_code{code}"
-    data = run_point(ctx, tag, band, vctrl, code)
+def phasor_point(ctx, name, band, vctrl, code, phase=0):
+    """Magnitude (%/%) and phase (degrees) of S at one lock point and code, and the ring's frequency.
+
+    At phase code 0 the figures keep their names; another phase code adds _phase{phase} to them and
+    runs as deck family phasor_phase, so that its CPU is printed apart."""
+    suffix = f"_phase{phase}" if phase else ""
+    tag = f"phasor_phase{phase}_{name}_code{code}" if phase else f"phasor_{name}_code{code}"
+    data = run_point(ctx, tag, band, vctrl, code, phase)
     try:
         value, frequency = period_phasor(data["time"], data["vco"], data["supply"], ctx.vdd / 2, SETTLE)
     except SimulationError as error:
         raise SimulationError(f"{tag}: {error}") from None
-    print(f"sensitivity {ctx.corner}: {name} code {code}: {abs(value):.3f} %/% at {np.degrees(np.angle(value)):+.1f} deg, "
-          f"{frequency / 1e9:.3f} GHz", flush=True)
-    return {f"sensitivity_pct_{name}_code{code}": abs(value),
-            f"sensitivity_deg_{name}_code{code}": float(np.degrees(np.angle(value))),
-            f"sensitivity_ghz_{name}_code{code}": frequency / 1e9}
+    print(f"sensitivity {ctx.corner}: {name} code {code} phase {phase}: {abs(value):.3f} %/% at "
+          f"{np.degrees(np.angle(value)):+.1f} deg, {frequency / 1e9:.3f} GHz", flush=True)
+    return {f"sensitivity_pct_{name}_code{code}{suffix}": abs(value),
+            f"sensitivity_deg_{name}_code{code}{suffix}": float(np.degrees(np.angle(value))),
+            f"sensitivity_ghz_{name}_code{code}{suffix}": frequency / 1e9}
 
 
 def _locks_from_ring(ctx):
@@ -239,7 +248,7 @@ def _crossing_deck(ctx, max_step):
         "5.90002u {vdd})",
         "vcode1 code1 0 pwl(0 0 10u 0 10.00002u {vdd})",
         f"vhold hold 0 pwl(0 0 {HOLD_START:.7g} 0 {HOLD_START + 20e-12:.7g} {{vdd}} {HOLD_STOP:.7g} {{vdd}} {HOLD_STOP + 20e-12:.7g} 0)",
-        f"xmodulator vctrl code0 code1 {' '.join(['0'] * 13)} slew hold vdd 0 modulator",
+        f"xmodulator vctrl code0 code1 {' '.join(['0'] * 13)} 0 0 slew hold vdd 0 modulator",
         "* as the glitch bench's modulator steps, which stopped at the fall of slew without it",
         ".options trtol=1 chgtol=1e-16",
         ".control",
@@ -268,7 +277,7 @@ def _drive_deck(ctx):
         "vbn vbn 0 0",
         "vbp vbp 0 {vdd}",
         "iprobe 0 plate dc 0",
-        "xunit vctrl plate code slew_p slew_n vbn vbp vdd 0 modulator_unit",
+        "xunit vctrl plate code slew_p slew_n vbn vbp 0 0 vdd 0 modulator_unit",
         ".control",
         "op",
         f"alter iprobe dc={PROBE_A:g}",

@@ -1,5 +1,6 @@
 """Spine, replica and calibration bench"""
 
+import math
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -19,6 +20,11 @@ from nowdroop import calibration  # noqa: E402
 TARGETS = {"3p0": 3.0, "4p0": 4.0, "4p5": 4.5}
 CODES = (0, 15)
 
+# one run at the largest phase code gives the lag range; every other phase code is computed
+LAG_TARGET = "4p0"
+LAG_CODE = 15
+LAG_PHASE = 3
+
 # two ngspice runs at a time, as the ring bench keeps
 JOBS = 2
 
@@ -37,16 +43,42 @@ def lock_points(ctx):
     return {name: fits[target][:2] for name, target in TARGETS.items()}
 
 
+def phase_lag_deg(reference_deg, shifted_deg):
+    """How far a phasor at shifted_deg lags one at reference_deg, in degrees within (-180, 180].
+
+    S leads the supply at a positive angle, and a low-pass on the coupled supply turns it negative,
+    so a lag comes out positive."""
+    if not (math.isfinite(reference_deg) and math.isfinite(shifted_deg)):
+        raise SimulationError(f"phase lag of {shifted_deg} against {reference_deg} degrees")
+    lag = math.fmod(reference_deg - shifted_deg, 360.0)
+    if lag <= -180.0:
+        lag += 360.0
+    elif lag > 180.0:
+        lag -= 360.0
+    return lag
+
+
 def ring_phasors(ctx):
-    """Complex supply sensitivity of the period at codes 0 and 15 at the three lock points"""
+    """Complex supply sensitivity of the period at codes 0 and 15 at the three lock points, and at
+    code 15 and the largest phase code at 4.0 GHz with its lag against phase code 0"""
     locks = lock_points(ctx)
     print(f"sensitivity {ctx.corner}: codes 0 and 15 at " +
-          ", ".join(f"{name} (band {band}, {vctrl:.3f} V)" for name, (band, vctrl) in locks.items()), flush=True)
-    points = [(name, code) for name in TARGETS for code in CODES]
+          ", ".join(f"{name} (band {band}, {vctrl:.3f} V)" for name, (band, vctrl) in locks.items()) +
+          f", and code {LAG_CODE} at phase code {LAG_PHASE} at {LAG_TARGET}", flush=True)
+    points = [(name, code, 0) for name in TARGETS for code in CODES] + [(LAG_TARGET, LAG_CODE, LAG_PHASE)]
     jobs = int(os.environ.get("SENSITIVITY_JOBS", min(JOBS, os.cpu_count() or 1)))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        found = pool.map(lambda point: sensitivity.phasor_point(ctx, point[0], *locks[point[0]], point[1]), points)
+        found = pool.map(lambda point: sensitivity.phasor_point(ctx, point[0], *locks[point[0]], point[1], point[2]),
+                         points)
         figures = {key: value for result in found for key, value in result.items()}
+
+    # lag of the largest phase code
+    reference = figures[f"sensitivity_deg_{LAG_TARGET}_code{LAG_CODE}"]
+    shifted = figures[f"sensitivity_deg_{LAG_TARGET}_code{LAG_CODE}_phase{LAG_PHASE}"]
+    figures["phase_range_deg"] = phase_lag_deg(reference, shifted)
+    print(f"sensitivity {ctx.corner}: phase code {LAG_PHASE} lags phase code 0 by {figures['phase_range_deg']:.2f} deg "
+          f"at {LAG_TARGET}, code {LAG_CODE}", flush=True)
+
     for name, (band, vctrl) in locks.items():
         figures[f"band_{name}"] = band
         figures[f"vctrl_lock_{name}"] = vctrl
@@ -68,9 +100,31 @@ def calibrate(ctx, figures):
     return calibration.calibrate(figures, ctx.dir / "calibration")
 
 
+def phase_sweep(ctx):
+    """S at code 15 and 4.0 GHz at every phase code, with each one's lag against phase code 0, by hand"""
+    band, vctrl = lock_points(ctx)[LAG_TARGET]
+    jobs = int(os.environ.get("SENSITIVITY_JOBS", min(JOBS, os.cpu_count() or 1)))
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        found = pool.map(lambda phase: sensitivity.phasor_point(ctx, LAG_TARGET, band, vctrl, LAG_CODE, phase),
+                         sensitivity.PHASES)
+        figures = {key: value for result in found for key, value in result.items()}
+    reference = figures[f"sensitivity_deg_{LAG_TARGET}_code{LAG_CODE}"]
+    for phase in sensitivity.PHASES[1:]:
+        shifted = figures[f"sensitivity_deg_{LAG_TARGET}_code{LAG_CODE}_phase{phase}"]
+        figures[f"phase_lag_deg_phase{phase}"] = phase_lag_deg(reference, shifted)
+    figures["phasor_cpu_s"] = ctx.cpu_since(0)
+    return figures
+
+
 if __name__ == "__main__":
     corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
-    context = Context.by_hand(corner, Path(os.environ.get("BENCH_DIR", f"build/hand/spine/{corner}")))
+    sweep = "--phase-sweep" in sys.argv[2:]
+    folder = f"build/hand/{'phase_sweep' if sweep else 'spine'}/{corner}"
+    context = Context.by_hand(corner, Path(os.environ.get("BENCH_DIR", folder)))
+    if sweep:
+        for key, number in phase_sweep(context).items():
+            print(f"{key} = {number:.6g}")
+        sys.exit(0)
     measured = measure(context)
     for key, number in measured.items():
         print(f"{key} = {number:.6g}")

@@ -56,8 +56,9 @@ BRANCH = re.compile(r"(?im)^\s*vcontrol#branch\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 def static_logic(icode):
-    """Levels that the controller holds in lock: bias on, precharge off, every modulator unit at code 0"""
-    levels = {"en": 1, "precharge": 0, "code": 0, "slew": 0, "mod_hold": 0}
+    """Levels that the controller holds in lock: bias on, precharge off, every modulator unit at code 0
+    and phase code 0"""
+    levels = {"en": 1, "precharge": 0, "code": 0, "phase0": 0, "phase1": 0, "slew": 0, "mod_hold": 0}
     levels |= {f"icode{index}": bit for index, bit in enumerate(loop.bits(icode, 3))}
     return [f"vl_{net} {net} vss {{{level}*vdd}}" for net, level in levels.items()]
 
@@ -81,7 +82,7 @@ def deck(icode, vctrl, offset, preset, pace=PACE_PERIODS[0]):
         "* current meter (not part of the PLL): the pump's charge into the control node",
         "vmeter pump_out vctrl 0",
         "xfilter vctrl precharge vdd vss filter",
-        f"xmod vctrl {codes} slew mod_hold vdd vss {tied.TIED}",
+        f"xmod vctrl {codes} phase0 phase1 slew mod_hold vdd vss {tied.TIED}",
         "xvbias vctrl vbn vbp vdd vss vco_bias",
         f".ic v(vctrl)={vctrl} v(pump_out)={vctrl} v(xfilter.top)={vctrl}",
         preset,

@@ -11,8 +11,11 @@ from .common import CONTROL_DRIVER, SimulationError, _kit_cell
 # subcircuit call does not reach the kit's compiled devices (a call with m=15 drew the current of
 # one device), so the merged unit multiplies every device's fins and every capacitor instead. Fifteen
 # nmos_rvt devices of 112 fins and one of 1680 fins gave the same drain current and capacitance
-# within 0.02% at tt (op and ac at 1 GHz).
+# within 0.02% at tt (op and ac at 1 GHz). The phase filter's resistors are the only resistors that
+# merge: fifteen in parallel are one of a fifteenth the resistance.
 UNITS = 15
+RESISTORS = ("Rphase0", "Rphase1")
+MERGED_RESISTORS = {resistor.lower() for resistor in RESISTORS}
 UNIT = "modulator_unit"
 TOP = "modulator"
 TIED = "modulator_tied"
@@ -34,14 +37,19 @@ def _scaled(value, factor):
     return f"{{{factor}*({value.strip('{}')})}}"
 
 
+def _divided(value, factor):
+    return f"{{({value.strip('{}')})/{factor}}}"
+
+
 def merged_unit(text, units=UNITS):
-    """modulator_unit with every device's fins and every capacitor multiplied by units"""
+    """modulator_unit with every device's fins and every capacitor multiplied by units, and the phase
+    filter's resistors divided by it"""
     return merged_cell(text, UNIT, f"{UNIT}_tied", units)
 
 
 def merged_cell(text, cell, name, units=UNITS):
-    """A subcircuit of transistors and capacitors under a new name, with every device's fins and
-    every capacitor multiplied by units"""
+    """A subcircuit of transistors, capacitors and the phase filter's resistors under a new name, with
+    every device's fins and every capacitor multiplied by units and those resistors divided by it"""
     ports, body = _subckt(text, cell)
     lines = []
     for line in body.splitlines():
@@ -58,6 +66,8 @@ def merged_cell(text, cell, name, units=UNITS):
             lines.append(FINS.sub(f"nfin={int(fins[0]) * units}", device))
         elif kind == "C" and len(fields) >= 4:
             lines.append(" ".join(fields[:3] + [_scaled(fields[3], units)]))
+        elif kind == "R" and fields[0].lower() in MERGED_RESISTORS and len(device.split()) == 4:
+            lines.append(" ".join(fields[:3] + [_divided(fields[3], units)]))
         else:
             raise SimulationError(f"{cell}: cannot merge '{device}'")
     return f".subckt {name} {' '.join(ports)}\n" + "\n".join(lines) + f"\n.ends {name}\n"
