@@ -289,3 +289,39 @@ def test_calibrate_ends_on_the_known_pair(harness, tmp_path, capsys):
         assert f"# {name}: tap " in log
     assert log.count("best pair (phase 2, code 10), calibrated pair (phase 2, code 10), done 1") == 3
     assert "4p0_droop100: tap " in log and "4p0_droop300: tap " in log
+
+
+# the spine bench's use
+
+def spine_figures():
+    return {"band_4p0": 2, "vctrl_lock_4p0": 0.352, "k_per_v_4p0": 4.41}
+
+
+def test_spine_bench_reads_the_phase_filter_and_prices_each_pair(ctx):
+    from pllbench import spine
+
+    ctx.netlist.write_text(CASE.read_text())
+    local = spine.phase_filter(ctx)
+    assert local.resistance(3) == pytest.approx(400.0)
+    found = spine.resistor_jitter(ctx, spine_figures(), local, {"calibrated": (0, 9), "code15_phase3": (3, 15),
+                                                                 "code5_phase3": (3, 5)})
+    print(found)
+    assert found["phase_resistor_jitter_ps_calibrated"] == 0
+    assert found["phase_resistor_jitter_ps_code5_phase3"] == pytest.approx(
+        found["phase_resistor_jitter_ps_code15_phase3"] / math.sqrt(3), rel=1e-9)
+    assert 0.02 < found["phase_resistor_jitter_ps_code15_phase3"] < 0.3
+
+
+def test_spine_bench_stops_without_the_phase_devices_or_lock_figures(ctx):
+    from pllbench import spine
+
+    ctx.netlist.write_text(CASE.read_text().replace("Rphase0 ", "Rspare0 "))
+    with pytest.raises(ModelError):
+        spine.phase_filter(ctx)
+    ctx.netlist.write_text(CASE.read_text())
+    local = spine.phase_filter(ctx)
+    for missing in spine_figures():
+        figures = spine_figures()
+        del figures[missing]
+        with pytest.raises(ModelError):
+            spine.resistor_jitter(ctx, figures, local, {"code15_phase3": (3, 15)})

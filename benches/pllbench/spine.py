@@ -17,7 +17,7 @@ else:
 sys.path.insert(0, str(ROOT))
 from nowdroop import calibration, noise  # noqa: E402
 from nowdroop.controller import constants  # noqa: E402
-from nowdroop.plant import ICP_UNIT_A, Exponential, Plant, passives  # noqa: E402
+from nowdroop.plant import ICP_UNIT_A, Exponential, Plant, figure, passives  # noqa: E402
 
 TARGETS = {"3p0": 3.0, "4p0": 4.0, "4p5": 4.5}
 CODES = (0, 15)
@@ -107,9 +107,9 @@ def resistor_jitter(ctx, figures, local, pairs):
 
     The loop is the model's at the spine bench's 4.0 GHz lock point, with the pump at the nominal
     current of its band's table entry, because this bench does not measure the pump."""
-    band = int(figures["band_4p0"])
+    band = int(figure(figures, "band_4p0", low=0))
     icp = ICP_UNIT_A * (constants()["IcodeTable"][band] + 1)
-    oscillator = Exponential(TARGETS["4p0"] * 1e9, figures["vctrl_lock_4p0"], figures["k_per_v_4p0"])
+    oscillator = Exponential(TARGETS["4p0"] * 1e9, figure(figures, "vctrl_lock_4p0"), figure(figures, "k_per_v_4p0"))
     ratio = round(TARGETS["4p0"] * 1e3 / constants()["RefMhz"])
     plant = Plant(oscillator, ratio, icp, icp, **passives(ctx.netlist, ctx.param("res_scale"), ctx.param("cap_scale")),
                   vdd=ctx.vdd, temp_c=ctx.temp)
