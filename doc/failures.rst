@@ -471,3 +471,8 @@ Loop: ten cycles at ff stalled under KLU
 ----------------------------------------
 
 In the clean-clone CI run on f0c6346 the ten transistor cycles of ``pll`` at ff stopped with "timestep too small" 29.55 ns into the run, on a rising reference edge, and the repeat at a 1 ps print step stopped at the same point, because the deck's largest step stays 2 ps whatever the print step. The loop bench at ff then exited without its figures, and the rows lock_corners, lock_start and model_agreement had no value there. The same deck run by hand stopped at the same time under KLU, ran through with ngspice's own sparse solver, whose fb edges matched the KLU run's to the femtosecond up to the stall, and ran through under Gear integration, whose numerical damping moved the first fb edge by 10 ps and is not used. A stopped run is now repeated with the other solver, and a cold corner starts with the sparse solver. The CI run on 650051a took the KLU run at ff, which stopped again, and its repeat with the sparse solver gave 0 count errors, a start error of +72.1 ps, an end error of +1.1 ps and a vctrl step of +0.19 mV (schematic). signoff still refused that corner's figures, because the bench's log line quoted ngspice's error text, so the line now says only that the run ended early and where its log is kept. Shown by hand runs of the CI's deck at ff, and by the CI runs on f0c6346 and 650051a.
+
+Phase mode: the walk stops beside a diagonal ridge
+--------------------------------------------------
+
+A lag lowers the coupled part of S by about cos(lag), so the code that matches the path in magnitude rises with the phase code, and the longest tolerated trim runs along a diagonal of the (phase, code) plane. The phase mode's walk compares the centre with its neighbours in the code and then in the phase code, one axis at a time, and stops where neither improves. At ff and 4.0 GHz it stopped at phase 1, code 5 (19 trim steps before the first error, 4.60% of fmax gain), whose four neighbours tolerate 16 to 18 steps, while phase 2, code 6 tolerates 21 and gives 5.45%. The same happened at 4.5 GHz (phase 1, code 6 against phase 2, code 7). Both stay within the phase_calibration row (one code), but tracking_share at ff fell to 82% against about 97% at the best pair. A walk that also tries the two diagonal neighbours along the ridge (code and phase code both up, or both down) ends on the best pair in both cases when it is run in Python over the same window tables, and changes nothing at tt and ss. That change belongs to sens_cal and is not made yet. At ss the remaining distance of one code has another cause: codes 8 and 9 at 4.0 GHz, and 9 and 10 at 4.5 GHz, first err at the same trim (33 and 28 steps), so the replica cannot tell them apart at a trim step of 0.95 ps and the walk keeps the code it reached first. Shown by the spine bench by hand at tt, ss and ff on 88f57e7 (schematic, and model with sens_cal).
