@@ -352,7 +352,7 @@ The programmable phase shift alongside the sensitivity (a 2-bit phase code that 
      - Measuring S at code 15 for every phase code at three frequencies adds 9 sensitivity runs a corner, about 23 CPU-minutes a CI run.
      - serious (cost)
      - One transistor run a corner at phase code 3 and 4.0 GHz. S(15, p) elsewhere comes from S(15, 0) and the local filter computed from the netlist, and the bench prints the computed figure's distance from the transistor run.
-     - Open (phase shift not built). The spine bench's printed distance at every corner.
+     - The spine bench prints the distance of the computed S(15, 3) at 4.0 GHz from the transistor run (phase3_model_distance_pct and phase3_model_distance_deg) at every corner. By hand on 88f57e7 (schematic, and model): -1.0% and -5.1 degrees at tt, -2.4% and -9.2 degrees at ss, +0.1% and -1.8 degrees at ff. Unit tests of the local filter's lag and coupling against first-order cases.
    * - P6
      - The merged modulator's generator refuses any resistor in the unit, so every merged deck would stop once the phase resistances are in the unit.
      - minor
