@@ -451,7 +451,7 @@ def phase_check(replica):
     """S(15, 3) of the model at 4.0 GHz against the transistor run, for the coupled part filtered and
     for the whole of S(15, 0) filtered"""
     measured = replica.measured_phase
-    low, high = replica.sensitivity["4p0"]
+    high = replica.sensitivity["4p0"][1]
     top = PHASE_CODES - 1
     lag = replica.filter.lag(NOISE_HZ, top)
     coupled = replica.ring("4p0", END_CODES[1], top)

@@ -97,7 +97,8 @@ def phase_resistors(plant, resistance_ohm, cf_f, units, band=BAND_HZ):
     hz = np.logspace(math.log10(low), math.log10(high), POINTS)
     s = 2j * math.pi * hz
     kelvin = plant.temp_c + 273.15
-    current = 4 * BOLTZMANN * kelvin / resistance * np.abs(s * plant.cu_f / (1 / resistance + s * (cf + plant.cu_f))) ** 2
+    through = s * plant.cu_f / (1 / resistance + s * (cf + plant.cu_f))
+    current = 4 * BOLTZMANN * kelvin / resistance * np.abs(through) ** 2
     density = units * current * transfers(plant, hz)["pump"]
     return math.sqrt(np.trapezoid(density, hz)) / (2 * math.pi * plant.f_out_hz)
 

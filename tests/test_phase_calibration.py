@@ -238,7 +238,8 @@ def test_resistor_noise_density_at_one_offset():
     kelvin = 105 + 273.15
 
     # 4kT Rp in series, through Rp and Cf + Cu, as a current through Cu
-    current = 4 * BOLTZMANN * kelvin * resistance * (omega * plant.cu_f) ** 2 / (1 + (omega * resistance * (cf + plant.cu_f)) ** 2)
+    corner = omega * resistance * (cf + plant.cu_f)
+    current = 4 * BOLTZMANN * kelvin * resistance * (omega * plant.cu_f) ** 2 / (1 + corner ** 2)
     expected = math.sqrt(15 * current * noise.transfers(plant, [hz])["pump"][0] * hz * 1e-6) / (2 * math.pi * 4e9)
     found = noise.phase_resistors(plant, resistance, cf, 15, band)
     print(f"{found:.4g} s against {expected:.4g} s")
