@@ -73,9 +73,11 @@ def ring_phasors(ctx):
         figures = {key: value for result in found for key, value in result.items()}
 
     # lag of the largest phase code
-    reference = figures[f"sensitivity_deg_{LAG_TARGET}_code{LAG_CODE}"]
-    shifted = figures[f"sensitivity_deg_{LAG_TARGET}_code{LAG_CODE}_phase{LAG_PHASE}"]
-    figures["phase_range_deg"] = phase_lag_deg(reference, shifted)
+    names = [f"sensitivity_deg_{LAG_TARGET}_code{LAG_CODE}", f"sensitivity_deg_{LAG_TARGET}_code{LAG_CODE}_phase{LAG_PHASE}"]
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise SimulationError(f"no {' or '.join(missing)} for the phase range")
+    figures["phase_range_deg"] = phase_lag_deg(*(figures[name] for name in names))
     print(f"sensitivity {ctx.corner}: phase code {LAG_PHASE} lags phase code 0 by {figures['phase_range_deg']:.2f} deg "
           f"at {LAG_TARGET}, code {LAG_CODE}", flush=True)
 
