@@ -8,7 +8,7 @@ from pllbench import analog_top, sensitivity, spine
 from pllbench.common import ROOT, SimulationError, deck_family
 from test_bench_measures import VDD, modulated_ring
 
-LOCKS = {"3p0": (1, 0.33), "4p0": (3, 0.35), "4p5": (5, 0.37)}
+LOCKS = {"3p0": (1, 0.33, 4.6), "4p0": (3, 0.35, 4.4), "4p5": (5, 0.37, 4.2)}
 
 
 def modulator_nets(call):
@@ -100,7 +100,7 @@ def test_ring_phasors_add_one_run_at_phase_code_3(ctx, monkeypatch, lead, shifte
 
     def point(context, name, band, vctrl, code, phase=0):
         calls.append((name, code, phase))
-        assert (band, vctrl) == LOCKS[name]
+        assert (band, vctrl) == LOCKS[name][:2]
         suffix = f"_phase{phase}" if phase else ""
         degrees = {0: lead, 3: shifted}[phase] if (name, code) == ("4p0", 15) else 0.0
         return {f"sensitivity_pct_{name}_code{code}{suffix}": 1.0, f"sensitivity_deg_{name}_code{code}{suffix}": degrees}
@@ -110,7 +110,7 @@ def test_ring_phasors_add_one_run_at_phase_code_3(ctx, monkeypatch, lead, shifte
     figures = spine.ring_phasors(ctx)
     assert sorted(calls) == sorted([(name, code, 0) for name in LOCKS for code in (0, 15)] + [("4p0", 15, 3)])
     assert figures["phase_range_deg"] == pytest.approx(lag, abs=1e-9)
-    assert figures["band_4p0"] == 3 and figures["vctrl_lock_4p0"] == 0.35
+    assert figures["band_4p0"] == 3 and figures["vctrl_lock_4p0"] == 0.35 and figures["k_per_v_4p0"] == 4.4
 
 
 def test_ring_phasors_without_the_phase_run_fail(ctx, monkeypatch):
