@@ -58,10 +58,12 @@ Cu vctrl plate {0.36p*cap_scale}
 * Both pull-ups take their supply from supply_p, which lags vdd by about atan(w Rp (Cf + Cu)) with
 * Rp = Rphase1 + Rphase0 at phase code 3. Each bypass is a pmos driven by its phase bit directly,
 * so it conducts while the bit is low. At the loop's frequencies supply_p sits on vdd through Rp.
+* Each phase bit drives 15 x 1600 fins of bypass gates from one port buffer. Its edges are slow, which
+* is harmless because the phase code changes only while no plate crosses.
 Rphase1 vdd phase_mid {360*res_scale} $ two steps; with Rphase0, 432 ohm at ff, sized there for at least 30 deg of lag at 150 MHz
-Nbypass1 phase_mid phase1 vdd vdd pmos_lvt l=20n nfin=800 $ 10.8 kohm a fin at ss and 105 C over 800 fins: 13.5 ohm
+Nbypass1 phase_mid phase1 vdd vdd pmos_lvt l=20n nfin=1600 $ 10.8 kohm a fin at ss and 105 C over 1600 fins: 6.8 ohm
 Rphase0 phase_mid supply_p {180*res_scale} $ one step, a third of Rp
-Nbypass0 supply_p phase0 phase_mid vdd pmos_lvt l=20n nfin=800 $ as Nbypass1, so phase code 0 adds 27 ohm to the 158 ohm pull-up at ss
+Nbypass0 supply_p phase0 phase_mid vdd pmos_lvt l=20n nfin=1600 $ as Nbypass1; at phase code 0 both leave the lead within about a degree
 Cf supply_p vss {2p*cap_scale} $ five and a half Cu, so the lag is nearly the same at every code
 
 * settled code, latched while slew is high
