@@ -332,7 +332,7 @@ The programmable phase shift alongside the sensitivity (a 2-bit phase code that 
      - With 300 ohm and 2 pF the largest phase code gives only 20 to 23 degrees of lag at ff (passives -20%), against the 25 degrees needed and the 23 degree lead to be removed there.
      - serious
      - Phase code 3 is sized at ff: about 400 ohm with 2 pF a unit, 26 to 29 degrees at ff, 37 to 41 at tt and 47 to 51 at ss.
-     - Open (phase shift not built). Row phase_range at every corner, from a transistor run at phase code 3.
+     - Built with 540 ohm (steps of 180 ohm) and 2 pF a unit, since 450 ohm gave only 27.1 degrees at ff (design failure note "Phase filter: 450 ohm short of margin at ff"). Row phase_range from the spine bench's run at phase code 3: 40.1 degrees at tt through ``signoff sim``, and 31.5 at ff, 48.5 at ss and 48.4 at ss_wire2x from the same deck by hand (``spine.py CORNER --phase-sweep``, schematic).
    * - P2
      - The best pair often has the phase code at an end. With the end rule of the sensitivity code inherited, votes past phase code 3 or below 0 would raise cal_fail where calibration succeeded.
      - serious
@@ -357,4 +357,4 @@ The programmable phase shift alongside the sensitivity (a 2-bit phase code that 
      - The merged modulator's generator refuses any resistor in the unit, so every merged deck would stop once the phase resistances are in the unit.
      - minor
      - The resistances, their switches and the capacitor stay inside the unit, and the merge divides resistances by 15.
-     - Open (phase shift not built). The loop, spur, glitch and sensitivity decks at every corner.
+     - Built: ``benches/pllbench/tied.py`` divides Rphase0 and Rphase1 by the unit count and refuses every other resistor, with unit tests in ``tests/test_tied.py``. The loop, glitch, block (spur, sensitivity, power) and spine benches ran at tt on the merged decks through ``signoff sim``.

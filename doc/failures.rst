@@ -471,3 +471,13 @@ Loop: ten cycles at ff stalled under KLU
 ----------------------------------------
 
 In the clean-clone CI run on f0c6346 the ten transistor cycles of ``pll`` at ff stopped with "timestep too small" 29.55 ns into the run, on a rising reference edge, and the repeat at a 1 ps print step stopped at the same point, because the deck's largest step stays 2 ps whatever the print step. The loop bench at ff then exited without its figures, and the rows lock_corners, lock_start and model_agreement had no value there. The same deck run by hand stopped at the same time under KLU, ran through with ngspice's own sparse solver, whose fb edges matched the KLU run's to the femtosecond up to the stall, and ran through under Gear integration, whose numerical damping moved the first fb edge by 10 ps and is not used. A stopped run is now repeated with the other solver, and a cold corner starts with the sparse solver. The CI run on 650051a took the KLU run at ff, which stopped again, and its repeat with the sparse solver gave 0 count errors, a start error of +72.1 ps, an end error of +1.1 ps and a vctrl step of +0.19 mV (schematic). signoff still refused that corner's figures, because the bench's log line quoted ngspice's error text, so the line now says only that the run ended early and where its log is kept. Shown by hand runs of the CI's deck at ff, and by the CI runs on f0c6346 and 650051a.
+
+Phase filter: 450 ohm short of margin at ff
+-------------------------------------------
+
+The phase filter was first built with steps of 150 ohm (Rphase0 150 ohm, Rphase1 300 ohm) into 2 pF a unit, a little above the 400 ohm of the design review's fix P1. At ff, where the passives are 20% low and the lag is smallest, phase code 3 lagged phase code 0 by only 27.1 degrees at 150 MHz, code 15 and 4.0 GHz, against the 25 that the row phase_range needs. The lag follows atan(w R C) with an effective C of about 1.65 pF at ff, below Cf + Cu (1.89 pF). The steps are now 180 and 360 ohm (540 ohm in all), which give 31.5 degrees at ff, 40.1 at tt and 48.5 at ss. Shown by ``python3 benches/pllbench/spine.py CORNER --phase-sweep`` at ff on both sizes (schematic).
+
+Phase filter: bypass switches moved calibration at tt
+-----------------------------------------------------
+
+At phase code 0 both bypass pmos devices conduct, and their resistance in series with Cf lags the coupled supply a little. With 800 fins each (13.5 ohm at ss and 105 C) the lead of S at code 15 and 4.0 GHz fell from 17.1 to 15.1 degrees at tt and from 14.0 to 10.5 degrees at ss. The calibration model at tt and 3.0 GHz then settled one code above the best code (code_error 1 against 0 in the CI run on ce496cc). The bypasses are now 1600 fins each, which leave a lead of 16.0 degrees at tt and 12.2 at ss. The calibrated codes at tt are those of the CI run again (4, 6 and 6), and the settled pull-up at phase code 0 is 162 ohm at ss against 149 ohm without the filter (200 allowed). Each phase bit now drives 15 x 1600 fins of gates from one port buffer, with 10 to 90% edges of about 4.5 ns at tt. Shown by the spine bench at tt through ``signoff sim`` on both sizes, and by the modulator's drive deck by hand at ss, tt, ff and the crossings (schematic).
