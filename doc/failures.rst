@@ -486,3 +486,13 @@ Phase mode: the walk stops beside a diagonal ridge
 --------------------------------------------------
 
 A lag lowers the coupled part of S by about cos(lag), so the code that matches the path in magnitude rises with the phase code, and the longest tolerated trim runs along a diagonal of the (phase, code) plane. The phase mode's walk compares the centre with its neighbours in the code and then in the phase code, one axis at a time, and stops where neither improves. At ff and 4.0 GHz it stopped at phase 1, code 5 (19 trim steps before the first error, 4.60% of fmax gain), whose four neighbours tolerate 16 to 18 steps, while phase 2, code 6 tolerates 21 and gives 5.45%. The same happened at 4.5 GHz (phase 1, code 6 against phase 2, code 7). Both stay within the phase_calibration row (one code), but tracking_share at ff fell to 82% against about 97% at the best pair. A walk that also tries the two diagonal neighbours along the ridge (code and phase code both up, or both down) ends on the best pair in both cases when it is run in Python over the same window tables, and changes nothing at tt and ss. That change belongs to sens_cal and is not made yet. At ss the remaining distance of one code has another cause: codes 8 and 9 at 4.0 GHz, and 9 and 10 at 4.5 GHz, first err at the same trim (33 and 28 steps), so the replica cannot tell them apart at a trim step of 0.95 ps and the walk keeps the code it reached first. Shown by the spine bench by hand at tt, ss and ff on 88f57e7 (schematic, and model with sens_cal).
+
+Phase filter: 450 ohm short of margin at ff
+-------------------------------------------
+
+The phase filter was first built with steps of 150 ohm (Rphase0 150 ohm, Rphase1 300 ohm) into 2 pF a unit, a little above the 400 ohm of the design review's fix P1. At ff, where the passives are 20% low and the lag is smallest, phase code 3 lagged phase code 0 by only 27.1 degrees at 150 MHz, code 15 and 4.0 GHz, against the 25 that the row phase_range needs. The lag follows atan(w R C) with an effective C of about 1.65 pF at ff, below Cf + Cu (1.89 pF). The steps are now 180 and 360 ohm (540 ohm in all), which give 31.5 degrees at ff, 40.1 at tt and 48.5 at ss. Shown by ``python3 benches/pllbench/spine.py CORNER --phase-sweep`` at ff on both sizes (schematic).
+
+Phase filter: bypass switches moved calibration at tt
+-----------------------------------------------------
+
+At phase code 0 both bypass pmos devices conduct, and their resistance in series with Cf lags the coupled supply a little. With 800 fins each (13.5 ohm at ss and 105 C) the lead of S at code 15 and 4.0 GHz fell from 17.1 to 15.1 degrees at tt and from 14.0 to 10.5 degrees at ss. The calibration model at tt and 3.0 GHz then settled one code above the best code (code_error 1 against 0 in the CI run on ce496cc). The bypasses are now 1600 fins each, which leave a lead of 16.0 degrees at tt and 12.2 at ss. The calibrated codes at tt are those of the CI run again (4, 6 and 6), and the settled pull-up at phase code 0 is 162 ohm at ss against 149 ohm without the filter (200 allowed). Each phase bit now drives 15 x 1600 fins of gates from one port buffer, with 10 to 90% edges of about 4.5 ns at tt. Shown by the spine bench at tt through ``signoff sim`` on both sizes, and by the modulator's drive deck by hand at ss, tt, ff and the crossings (schematic).
