@@ -114,6 +114,11 @@ The pump has one hold input, which ``pll`` drives from a NOR gate and an inverte
      - 15
      - ref_clk
      - modulator thermometer code, one bit a unit (``mod_code_o``)
+   * - ``phase[1:0]``
+     - in
+     - 2
+     - ref_clk
+     - phase code of every unit's local supply filter, 0 bypasses it (``mod_phase_o``)
    * - ``slew``
      - in
      - 1
@@ -254,6 +259,11 @@ The spine and the replica follow the clock switch. The spine (``spice/spine.sp``
      - 15, 1
      - ref_clk
      - modulator thermometer code and current-limited crossing
+   * - ``mod_phase_o``
+     - out
+     - 2
+     - ref_clk
+     - modulator phase code, changed only while ``mod_slew_o`` is low
    * - ``mod_hold_o``
      - out
      - 1
@@ -317,7 +327,14 @@ Registers are 16 bits wide and are written and read on ``ref_clk``. A write is a
      - [1]
      - 0
      - read and write
-     - runs calibration in lock. Refused while any override is set (ERROR bit 4).
+     - runs calibration in lock. Refused while any override is set, the phase override included (ERROR bit 4).
+   * - 1
+     - MODE
+     - phase mode
+     - [2]
+     - 0
+     - read and write
+     - calibration walks the phase code with the modulator code. Taken when calibration starts.
    * - 2
      - BAND
      - band
@@ -359,7 +376,21 @@ Registers are 16 bits wide and are written and read on ``ref_clk``. A write is a
      - [5]
      - 0
      - read and write
-     - walks the modulator to the code one unit at a time. Refused with a code above 15, bits [15:6] set (ERROR bit 3) or calibration enabled (ERROR bit 4).
+     - walks the modulator to the code one unit at a time. Refused with bit 4 or bits [15:9] set (ERROR bit 3) or calibration enabled (ERROR bit 4).
+   * - 4
+     - SENS
+     - phase code
+     - [7:6]
+     - 0
+     - read and write
+     - modulator phase code used when the phase override is set
+   * - 4
+     - SENS
+     - phase override
+     - [8]
+     - 0
+     - read and write
+     - drives the phase code with the mode off, taken only while no plate crosses. Refused as the code override is.
    * - 5
      - STATUS
      - lock
@@ -402,6 +433,20 @@ Registers are 16 bits wide and are written and read on ``ref_clk``. A write is a
      - 0
      - read only
      - sequencer state (see Start-up)
+   * - 5
+     - STATUS
+     - bound
+     - [9]
+     - 0
+     - read only
+     - the phase walk ended done on its bound of 12 rounds
+   * - 5
+     - STATUS
+     - phase code
+     - [11:10]
+     - 0
+     - read only
+     - the live phase code (``mod_phase_o``)
    * - 6
      - CODES
      - band, icode, modulator code, trim
@@ -453,8 +498,13 @@ Modes
      - vco
      - the modulator code walks and the replica trim is servoed
      - done, failed, or MODE bit 1 is cleared
+   * - phase calibration
+     - MODE bits 1 and 2 are set, no override is set and the loop is in Locked
+     - vco
+     - the modulator code settles as in calibration, then the pair of modulator code and phase code walks and the replica trim is servoed
+     - done (STATUS bit 9 set if it ended on its bound), failed, or MODE bit 1 is cleared
    * - overrides
-     - bit 4 of BAND or ICODE, or bit 5 of SENS is set
+     - bit 4 of BAND or ICODE, or bit 5 or 8 of SENS is set
      - as in PLL
      - the band skips band search, the icode replaces the table's at once, the modulator code is walked one unit at a time
      - the override bit is cleared

@@ -50,6 +50,10 @@ Every figure below comes from one `signoff run signoff/pll.toml` on a clean clon
 | calibration, distance of the calibrated code from the best (at most 1 code) | 0 | 1 | 0 | 1 | bench spine, model with sens_cal (Verilator) on the schematic's spine, replica and ring |
 | cal_fail, cases where cal_fail must rise and did not, or that could not be formed (at most 0) | 0 | 0 | 0 | 0 | bench spine, model with sens_cal (Verilator) on the schematic's figures |
 | fmax_gain, fmax at the calibrated code over code 0 at 4.0 GHz (stretch, at least 10%) | 4.24 | 5.17 | 3.56 | 5.17 | bench spine, model on the schematic's figures |
+| phase_range, lag at phase code 3 against 0 at 150 MHz, code 15, 4.0 GHz (at least 25 deg) | 40.1 | 48.5 | 31.5 | 48.4 | bench spine, schematic, clean-clone CI run on bf9961a |
+| phase_calibration, distance of the calibrated pair from the best of 64 (at most 1 code) | 1 | 1 | 1 | 1 | bench spine, model with sens_cal (Verilator), CI run on bf9961a |
+| fmax_gain_phase, gain at the calibrated pair over (0, 0) at 4.0 GHz (%) | 5.32 | 5.36 | 5.45 | 5.38 | bench spine, model, CI run on bf9961a |
+| tracking_share, that gain over the ideal gain (stretch, at least 90%) | 86.7 | 81.5 | 97.5 | 81.8 | bench spine, model, CI run on bf9961a |
 
 Every binding row that is built meets its limit at every corner. signoff's spec check passed 29 of 31 items in 2,178 s, the two that it did not pass being the phase shift's rows below, and its faults check passed 4 of 4 items in 241 s. With every failing item on `signoff/pending`, the run ended `SIGNOFF OPEN`. The stretch jitter row (3 ps) is met at tt and ff and missed at ss and ss_wire2x (3.09 and 3.08 ps), the stretch fmax_gain row (10%) is missed at every corner, and the stretch spur row is met everywhere. The rows phase_range and phase_calibration and the stretch row tracking_share belong to the programmable phase shift, which is not built yet, so they print no figure and stand on `signoff/pending` with that reason. The only other open item is the project's own CPU aim for CI (`ci_cpu`).
 
@@ -185,7 +189,7 @@ The ten cycles now run on `pll` with 94 more devices (port buffers and the hold 
 
 signoff starts no more bench commands at once than it has cores, and takes them in the order of the locked rows, which put the flow and spine benches last. The Makefile therefore gives signoff three times the machine's cores, so all 19 bench commands start at once, and each bench waits for one of as many ngspice slots as there are cores before each run (`benches/pllbench/common.py`). The block and loop benches ask for a free slot ten times as often as the glitch and spine benches, because their chains of steps are the longest. The flow bench runs the OpenROAD flow with four threads outside the slots, and the unit tests run beside signoff on one core.
 
-`signoff run signoff/pll.toml --release` was last tried on 39ed06c (`SIGNOFF PASS`); it was not run on ce496cc.
+The clean-clone `.ci/run` on bf9961a ended `SIGNOFF PASS pll: 3 passed` (spec 31 of 31 items, faults 4 of 4) in 49.4 minutes of wall time and 324.5 CPU-minutes on this 8-core machine, over the 45-minute limit and the 200 CPU-minute aim (`ci_cpu` on `signoff/pending`). The phase rows above are from that run; the other rows of the table are still those of ce496cc and were not copied again from it. `signoff run signoff/pll.toml --release` was last tried on 39ed06c (`SIGNOFF PASS`); it was not tried on bf9961a, because a release run is a whole second sign-off run of about 50 minutes here.
 
 ## Using it
 
