@@ -317,7 +317,7 @@ Findings on the spine, replica, calibration and flow
 Findings on the phase shift
 ---------------------------
 
-The programmable phase shift alongside the sensitivity (a 2-bit phase code that lags the supply coupled by each modulator unit) was reviewed before it was built. It is not built yet, so every finding below is open and covered by nothing yet. The rows phase_range and phase_calibration and the stretch row tracking_share are on ``signoff/pending`` as not built.
+The programmable phase shift alongside the sensitivity (a 2-bit phase code that lags the supply coupled by each modulator unit) was reviewed before it was built. It is now built. Each unit takes the supply of its pull-ups through 540 ohm in steps of 180 ohm (Rphase0 of one step and Rphase1 of two, each bypassed while its bit of the phase code is low) into 2 pF, and the last column of each row names the run or test that covers the finding. The rows phase_range and phase_calibration are met at every corner in the clean-clone CI run on bf9961a. The stretch row tracking_share is met there only at ff and stays on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -332,27 +332,27 @@ The programmable phase shift alongside the sensitivity (a 2-bit phase code that 
      - With 300 ohm and 2 pF the largest phase code gives only 20 to 23 degrees of lag at ff (passives -20%), against the 25 degrees needed and the 23 degree lead to be removed there.
      - serious
      - Phase code 3 is sized at ff: about 400 ohm with 2 pF a unit, 26 to 29 degrees at ff, 37 to 41 at tt and 47 to 51 at ss.
-     - Built with 540 ohm (steps of 180 ohm) and 2 pF a unit, since 450 ohm gave only 27.1 degrees at ff (design failure note "Phase filter: 450 ohm short of margin at ff"). Row phase_range from the spine bench's run at phase code 3: 40.1 degrees at tt through ``signoff sim``, and 31.5 at ff, 48.5 at ss and 48.4 at ss_wire2x from the same deck by hand (``spine.py CORNER --phase-sweep``, schematic).
+     - Built with 540 ohm (steps of 180 ohm) and 2 pF a unit, since 450 ohm gave only 27.1 degrees at ff (design failure note "Phase filter: 450 ohm short of margin at ff"). Row phase_range (at least 25 degrees) from the spine bench's run at phase code 3 at every corner in the clean-clone CI run on bf9961a: 40.1, 48.5, 31.5 and 48.4 degrees at tt, ss, ff and ss_wire2x (schematic), the same figures as the hand sweeps (``spine.py CORNER --phase-sweep``).
    * - P2
      - The best pair often has the phase code at an end. With the end rule of the sensitivity code inherited, votes past phase code 3 or below 0 would raise cal_fail where calibration succeeded.
      - serious
      - A vote past either end of either code keeps the end code as done. cal_fail stays for the trim cases and for an end sensitivity code that still errs. The model also calibrates at 100 and 300 MHz.
-     - Logic bench cases ``phase_calibration_best_phase_0``, ``_best_phase_3``, ``_best_code_0`` and ``_best_code_15``, each ending done at its pair (``make logic`` on 5d21081), and the sens_cal harness's unit tests. Row phase_calibration open until the calibration model runs the phase mode.
+     - Logic bench cases ``phase_calibration_best_phase_0``, ``_best_phase_3``, ``_best_code_0`` and ``_best_code_15``, each ending done at its pair (``make logic`` on 5d21081), and the sens_cal harness's unit tests. The calibration model now runs the phase mode, and row phase_calibration (at most 1) is met with a distance of 1 at tt, ss, ff and ss_wire2x in the clean-clone CI run on bf9961a (model with sens_cal in Verilator). In that run the logic bench ran 52 cases and 388 checks on the RTL of bf9961a, and row logic_bench printed 0 failed checks.
    * - P3
      - A walk that settles the sensitivity code afresh after each phase step can alternate between two codes, so the result depends on the parity of the round bound.
      - serious
      - After the first settle the centre is compared with both neighbours, for each code, and kept when it is best. The walk stops when both are kept, and a bound ends it as done with a status bit.
-     - Logic bench cases ``phase_calibration_uneven_neighbours`` (done at (5, 3) before the bound) and ``phase_calibration_bound`` (done on the bound of 12 rounds with STATUS bit 9), ``make logic`` on 5d21081.
+     - Logic bench cases ``phase_calibration_uneven_neighbours`` (done at (5, 3) before the bound) and ``phase_calibration_bound`` (done on the bound of 12 rounds with STATUS bit 9), ``make logic`` on 5d21081. Both pass among the logic bench's 52 cases in the clean-clone CI run on bf9961a, where row phase_calibration is 1 at every corner (model with sens_cal in Verilator).
    * - P4
      - The top level had no phase port and the controller no output for it, so the shipped pll would tie the phase code while only the model calibrated it.
      - serious
      - ``phase[1:0]`` on pll and ``mod_phase_o`` on the controller through the flow's output buffer, driven at phase code 0 in the ten-cycle and power decks.
-     - Open (phase shift not built). The top-level netlist, its decks and the datasheet's port tables.
+     - Built. ``pll`` has the ports ``phase0`` and ``phase1`` (``spice/pll.sp``), the ten-cycle and power decks drive phase code 0 through port buffers as they drive every other control input, and ``mod_phase_o`` leaves the controller through the flow's output buffer as ``mod_code_o`` and ``mod_slew_o`` do. The datasheet's port tables list both. Bench loop (ten cycles on ``pll``) at every corner and bench blocks (power on ``pll``) at tt in the clean-clone CI run on bf9961a, which passed every row.
    * - P5
      - Measuring S at code 15 for every phase code at three frequencies adds 9 sensitivity runs a corner, about 23 CPU-minutes a CI run.
      - serious (cost)
      - One transistor run a corner at phase code 3 and 4.0 GHz. S(15, p) elsewhere comes from S(15, 0) and the local filter computed from the netlist, and the bench prints the computed figure's distance from the transistor run.
-     - The spine bench prints the distance of the computed S(15, 3) at 4.0 GHz from the transistor run (phase3_model_distance_pct and phase3_model_distance_deg) at every corner. By hand on 88f57e7 (schematic, and model): -1.0% and -5.1 degrees at tt, -2.4% and -9.2 degrees at ss, +0.1% and -1.8 degrees at ff. Unit tests of the local filter's lag and coupling against first-order cases.
+     - The spine bench prints the distance of the computed S(15, 3) at 4.0 GHz from the transistor run (phase3_model_distance_pct and phase3_model_distance_deg) at every corner. By hand on 88f57e7 (schematic, and model): -1.0% and -5.1 degrees at tt, -2.4% and -9.2 degrees at ss, +0.1% and -1.8 degrees at ff. In the clean-clone CI run on bf9961a the transistor run gave phase_range 40.1, 48.5, 31.5 and 48.4 degrees at tt, ss, ff and ss_wire2x (schematic), and the model on the computed S(15, p) gave phase_calibration 1 at each of them. Unit tests of the local filter's lag and coupling against first-order cases.
    * - P6
      - The merged modulator's generator refuses any resistor in the unit, so every merged deck would stop once the phase resistances are in the unit.
      - minor
