@@ -620,6 +620,81 @@ The figures differ from the CI run on 39ed06c because the setup time of flops cl
 
 The spine's delay is 63.6, 86.4 and 52.4 ps at tt, ss and ff, changing by 0.8 to 1.1% per 1% of supply. The replica's path runs from 113.4 ps (tap 0, trim 0) to 425.9 ps (tap 15, trim 63) at tt, its trim steps by at most 0.95 ps (ss) and spans 2.35 to 2.88 tap steps, and its flops take 22.5 ps from clock to q at tt (CI run on ce496cc, schematic). Clock-to-q is timed on the replica's own flops behind the spine. The setup search clocks its flop copies from the spine's output too, as the replica's flops are clocked, and gives 9.70 ps at tt, 12.89 ps at ss and 7.60 ps at ff (same run). Clocked from the kit's BUFx4, as the search was before, the setup time was 0.89 to 1.69 ps longer at 0.95, 1.00 and 1.05 of the supply at tt, ss and ff (``python3 benches/pllbench/replica.py setup_clock CORNER`` on e54aeef for tt and ss and on b893307 for ff, schematic). The sticky error was checked once by hand at tt, ss and ff (``make replica-error`` on the cells of 39ed06c, schematic): at tap 15 it stays low through 600 ps cycles, is set by 300 ps cycles that the path misses, holds through later 600 ps cycles, and is reset by ``clear``.
 
+Phase calibration
+~~~~~~~~~~~~~~~~~
+
+Each modulator unit takes the supply of its pull-ups through a local low-pass, so that the supply it couples onto vctrl can be made to lag. Rphase0 (180 ohm) and Rphase1 (360 ohm) lie in series from the supply to the unit's local node, which Cf (2 pF) holds to ground, and each is bypassed by a pmos of 1600 fins while its bit of ``phase[1:0]`` is low. Phase code p therefore places 180 p ohm before the node (times the corner's resistor scale). At phase code 0 the bypasses lower the lead of S at code 15 by 1.1 degrees at tt and 1.8 degrees at ss from its value without the filter (design failure note "Phase filter: bypass switches moved calibration at tt"). The phase code moves no plate, and the controller changes it only while no plate crosses.
+
+To calibrate the pair of modulator code and phase code, set MODE bit 2 together with bit 1. The modulator code first settles at phase code 0 as described above. The walk then goes on from that pair in rounds, and in each round it compares the pair at the centre with both neighbours along the modulator code, then along the phase code, then along the diagonal where both codes rise or fall together. The centre moves only to a neighbour that tolerates a strictly longer path, and a neighbour beyond an end code is passed over, so an end code is kept as done. Calibration ends done after a round that keeps the centre on every axis. After 12 rounds that moved the centre it ends done with STATUS bit 9 set. It fails as before when the centre has no edge, which happens only at an end modulator code that still errs at trim 0. The phase code is in STATUS [11:10].
+
+The spine bench measures S at code 15 and phase code 3 at 4.0 GHz on transistors at every corner, and the calibration model computes S(k, p) at every other pair from the measured S at phase code 0 and the local filter read from the netlist.
+
+.. list-table:: Lag of S at code 15 against phase code 0, at 150 MHz and 4.0 GHz (``python3 benches/pllbench/spine.py CORNER --phase-sweep`` by hand, schematic)
+   :header-rows: 1
+
+   * - corner
+     - lead of S at phase code 0 (degrees)
+     - lag at phase code 1 (degrees)
+     - lag at phase code 2 (degrees)
+     - lag at phase code 3 (degrees)
+   * - tt
+     - +16.0
+     - 18.0
+     - 32.7
+     - 40.1
+   * - ss
+     - +12.2
+     - 24.3
+     - 40.2
+     - 48.5
+   * - ff
+     - +22.3
+     - 12.4
+     - 24.8
+     - 31.5
+   * - ss_wire2x
+     - +12.1
+     - 24.2
+     - 40.2
+     - 48.4
+
+The lag at phase code 3 is the row phase_range (at least 25 degrees), which the clean-clone CI run on bf9961a gave with the same figures at every corner. It is smallest at ff, where the passives are 20% low and the lead to be removed is largest, so the filter was sized there.
+
+.. list-table:: Phase calibration, clean-clone CI run on bf9961a (model with sens_cal in Verilator, on schematic figures)
+   :header-rows: 1
+
+   * - corner
+     - phase_code_error
+     - fmax gain at 4.0 GHz, code alone
+     - fmax gain at 4.0 GHz, calibrated pair
+     - tracking_share
+   * - tt
+     - 1
+     - 4.32%
+     - 5.32%
+     - 86.7%
+   * - ss
+     - 1
+     - 5.36%
+     - 5.36%
+     - 81.5%
+   * - ff
+     - 1
+     - 3.40%
+     - 5.45%
+     - 97.5%
+   * - ss_wire2x
+     - 1
+     - 5.38%
+     - 5.38%
+     - 81.8%
+
+phase_code_error is the distance of the calibrated pair from the best of the 64 pairs, taken as the larger of the two codes' distances and the worst of 3.0, 4.0 and 4.5 GHz, and it must be at most 1. A walk that fails or ends on its bound counts as 16. The gains are over the pair (0, 0) with 5% of supply noise at 150 MHz. The code alone is the row fmax_gain of the same run, calibrated with MODE bit 2 clear. It differs a little from the run on ce496cc above, which predates the phase filter. tracking_share is the pair's gain over that of a clock whose period follows the core path exactly. Its stretch limit of 90% is met only at ff, and it remains an open item. At ss the replica cannot tell codes 8 and 9 apart at 4.0 GHz, because both first err at the same trim step, so the calibrated pair stays at phase code 0 there.
+
+.. figure:: plots/phase_pairs_tt.png
+
+   fmax gain over the pair (0, 0) of every pair of modulator code and phase code at 4.0 GHz at tt, with the best pair and the calibrated one. Drawn by ``make phase-pairs-plot`` (``benches/plot_phase_pairs.py``) from the spine bench's log of the clean-clone CI run on bf9961a, model on schematic figures.
+
 Tuning
 ------
 
@@ -693,6 +768,24 @@ Random jitter and phase noise are estimates. ngspice has no periodic noise analy
 
    Phase noise by source at ss_wire2x, the worst corner, from the same run (model estimate on schematic figures).
 
+The phase resistors add thermal noise. It reaches vctrl through each unit's capacitor, where the loop takes it as it takes the pump's noise current, and the jitter it causes adds in quadrature to the jitter row. The spine bench estimates it in the model at the 4.0 GHz lock point, from 10 kHz to 100 MHz. The estimate grows with both codes, so it is largest at code 15 and phase code 3. At ss the calibrated pair has phase code 0, where both resistors are bypassed.
+
+.. list-table:: Jitter of the phase resistors' noise (spine bench at tt, ss and ff, model estimate on schematic lock figures)
+   :header-rows: 1
+
+   * - corner
+     - at the calibrated pair (ps)
+     - at code 15 and phase code 3 (ps)
+   * - tt
+     - 0.042
+     - 0.112
+   * - ss
+     - 0
+     - 0.151
+   * - ff
+     - 0.026
+     - 0.076
+
 Power
 -----
 
@@ -748,7 +841,7 @@ The ring is starved lightly, so it keeps running with vctrl at 0 V, at 2.25 GHz 
 Specification rows
 ------------------
 
-The table below is generated by ``make datasheet-rows RUN="..."`` (``benches/datasheet_rows.py``) from a finished signoff run in ``build/signoff/pll``.
+The table below is generated by ``make datasheet-rows RUN="..."`` (``benches/datasheet_rows.py``) from a finished signoff run in ``build/signoff/pll``. It has not been generated again since the phase shift was built, so its phase rows are missing. Their figures from the clean-clone CI run on bf9961a are under Phase calibration.
 
 .. include:: datasheet_rows.rst
 
@@ -757,7 +850,7 @@ Routed logic
 
 .. figure:: plots/routed_logic.png
 
-   Routing layers M1 to M7 of the routed controller, drawn by ``flow/plot_layout.py`` from the GDS of the flow bench run on 4f89628 (layout of the logic). The block then held 267 um2 of cells on a die 28.6 um square, and 265 um2 on a die 28.5 um square in the flow run by hand on ddbe27a with the present RTL.
+   Routing layers M1 to M7 of the routed controller, drawn by ``flow/plot_layout.py`` from the GDS of the flow bench run by hand on ded076c (layout of the logic), the present RTL. The block holds 332 um2 of cells on a die 31.5 um square.
 
 The routed controller has no LVS, because the flow's ``make lvs`` fails as installed, and no DRC beyond the detailed router's own checks.
 
@@ -765,4 +858,4 @@ Open items
 ----------
 
 * No analog block has a layout, so every analog figure is from the schematic with estimated wire loads. The corner ss_wire2x doubles the wire loads of the ring and the modulator to show the margin that remains.
-* The programmable phase shift (phase code, its calibration and the rows phase_range, phase_calibration and tracking_share) is not built yet.
+* The stretch row tracking_share (at least 90%) is met only at ff (see Phase calibration).

@@ -13,7 +13,7 @@ nowdroop-tracking-pll is the core clock generator of a many-core processor on AS
         |                   +------------------ fb ------------- divider (12..18) <-----------------------------+                       |
         +-------------------------------------------------------------------------------------------------------------------------------+
    pll_ctrl (ref_clk, fb_clk): sequencer, lock_detect, ref_monitor, sens_cal, regs. It takes fb and drives en, precharge,
-   hold, arm, icode[2:0], band[2:0], n[4:0], rst, code[14:0], slew, mod_hold, sel[1:0] and force_pll through port buffers.
+   hold, arm, icode[2:0], band[2:0], n[4:0], rst, code[14:0], phase[1:0], slew, mod_hold, sel[1:0] and force_pll through port buffers.
 ```
 
 ## Results
@@ -44,8 +44,8 @@ Every figure below comes from one `signoff run signoff/pll.toml` on a clean clon
 | pulse_width, shortest high or low time over three mismatch seeds (at least 40%) | 45.4 | 44.8 | 45.1 | 44.7 | bench glitch, schematic |
 | code_step, period change in 100 ns after a unit step or slew's fall (at most 1%) | 0.18 | 0.19 | 0.21 | 0.19 | bench glitch, schematic through the ring's K |
 | logic_routing, detailed router violations (0) | 0 | | | | bench flow, layout of the logic |
-| logic_setup_slow and logic_hold_slow, slack at the slow library corner with a 5% derate (at least 0 ps) | 326.6, 54.1 | | | | bench flow, layout of the logic with extracted parasitics |
-| logic_setup_fast and logic_hold_fast, slack at the fast library corner (at least 0 ps) | 546.0, 25.2 | | | | bench flow, layout of the logic with extracted parasitics |
+| logic_setup_slow and logic_hold_slow, slack at the slow library corner with a 5% derate (at least 0 ps) | 338.3, 53.6 | | | | bench flow by hand on ded076c, layout of the logic with extracted parasitics |
+| logic_setup_fast and logic_hold_fast, slack at the fast library corner (at least 0 ps) | 552.5, 22.6 | | | | bench flow by hand on ded076c, layout of the logic with extracted parasitics |
 | logic_constrained, unconstrained endpoints (0) | 0 | | | | bench flow, layout of the logic |
 | calibration, distance of the calibrated code from the best (at most 1 code) | 0 | 1 | 0 | 1 | bench spine, model with sens_cal (Verilator) on the schematic's spine, replica and ring |
 | cal_fail, cases where cal_fail must rise and did not, or that could not be formed (at most 0) | 0 | 0 | 0 | 0 | bench spine, model with sens_cal (Verilator) on the schematic's figures |
@@ -55,7 +55,7 @@ Every figure below comes from one `signoff run signoff/pll.toml` on a clean clon
 | fmax_gain_phase, gain at the calibrated pair over (0, 0) at 4.0 GHz (%) | 5.32 | 5.36 | 5.45 | 5.38 | bench spine, model, CI run on bf9961a |
 | tracking_share, that gain over the ideal gain (stretch, at least 90%) | 86.7 | 81.5 | 97.5 | 81.8 | bench spine, model, CI run on bf9961a |
 
-Every binding row that is built meets its limit at every corner. signoff's spec check passed 29 of 31 items in 2,178 s, the two that it did not pass being the phase shift's rows below, and its faults check passed 4 of 4 items in 241 s. With every failing item on `signoff/pending`, the run ended `SIGNOFF OPEN`. The stretch jitter row (3 ps) is met at tt and ff and missed at ss and ss_wire2x (3.09 and 3.08 ps), the stretch fmax_gain row (10%) is missed at every corner, and the stretch spur row is met everywhere. The rows phase_range and phase_calibration and the stretch row tracking_share belong to the programmable phase shift, which is not built yet, so they print no figure and stand on `signoff/pending` with that reason. The only other open item is the project's own CPU aim for CI (`ci_cpu`).
+Every binding row meets its limit at every corner. In the clean-clone CI run on bf9961a, the first with the phase shift built, signoff's spec check passed 31 of 31 items and its faults check 4 of 4, and the run ended `SIGNOFF PASS pll`. The run on ce496cc had passed 29 of 31, without the phase rows. The stretch jitter row (3 ps) is met at tt and ff and missed at ss and ss_wire2x (3.09 and 3.08 ps), the stretch fmax_gain row (10%) is missed at every corner, and the stretch spur row is met everywhere. The stretch row tracking_share (90%) is met only at ff, and it stays on `signoff/pending` with the project's own CPU aim for CI (`ci_cpu`).
 
 The jitter estimates fell by 0.08 to 0.35 ps from the run on 39ed06c, because the pump's noise deck had left a set bit of the pump's current code on a net that nothing drove (a node written `{vdd}`), so that the pump's noise was taken with one leg nearly off (design failure note "Noise bench: pump code bit on a floating net").
 
@@ -132,6 +132,18 @@ The calibration model (`nowdroop/calibration.py`) runs on those figures at the b
 
 The sticky error was run once by hand at tt, ss and ff (`make replica-error` on the cells of 39ed06c, schematic, about 200 s of ngspice CPU a corner): at tap 15, err stayed low through seven 600 ps cycles, was set by six 300 ps cycles that the path misses, held through three more 600 ps cycles, and went low on clear and stayed low through four more, at every corner. The spine bench itself does not exercise err, whose calibration use is in the model. The shortest path with clock-to-q and setup is 194.0 ps at ss (210.7 ps at 0.95 of its supply), inside the 222 ps of 4.5 GHz under the noise, and the longest is 384.9 ps at ff, beyond the 333 ps of 3.0 GHz, so the replica reaches the edge of error at both ends of the output range (design review T6, hand runs of the replica bench on the final cell). At ss and ss_wire2x the replica at tap 0 with trim 63 still errs at 4.0 and 4.5 GHz, so no tap forms the case in which the longest path never errs there, and the model forms those two cases on a path one and two taps shorter than tap 0. The calibration figures moved from the run on 39ed06c because setup is now taken with the flops clocked from the spine, which changes less with the supply. The model on the figures of 39ed06c with its buffer-clocked setup gives the old codes and gains exactly. The stretch fmax_gain row is missed at every corner. The gain is bounded by the path's own supply sensitivity: the NAND2 path at trim 32 slows by 1.0 to 1.35% per 1% of supply over taps and corners (1.02 at tt, 1.18 to 1.35 at ss, 0.97 to 1.20 at ff, same run), so with 5% of noise following the supply can win only about 3.5 to 6%. The calibrated codes come within 0.25% of the best code's gain.
 
+## Phase shift
+
+Each modulator unit takes the supply of its pull-ups through a local low-pass, so that the supply it couples onto vctrl lags by a programmable amount. Rphase0 (180 ohm) and Rphase1 (360 ohm) lie in series from vdd to the unit's local node, which Cf (2 pF) holds to vss, and each is bypassed by a pmos of 1600 fins while its bit of the phase code `phase[1:0]` is low, so phase code p places 180 p ohm before the node. The filter is sized at ff, where the passives are 20% low and the lag is smallest. Steps of 150 ohm gave 27.1 degrees at phase code 3 there, too close to the 25 of row phase_range (design failure note "Phase filter: 450 ohm short of margin at ff"), and bypasses of 800 fins took 3.5 degrees off the lead at phase code 0 at ss and moved calibration at tt (design failure note "Phase filter: bypass switches moved calibration at tt").
+
+The spine bench adds one transistor run a corner to its sensitivity runs, S at code 15 and phase code 3 at 4.0 GHz, and prints its lag against phase code 0 as `spine.phase_range_deg`. The calibration model computes S(15, p) at the other phase codes from the measured S(15, 0) and the local filter with the loop filter, read from the netlist at the corner's scales (`nowdroop/calibration.py`), and S(k, p) is S(0, 0) plus k/15 of the coupled part at phase code p. The bench prints how far the computed S(15, 3) lies from the transistor run: -1.0% and -5.1 degrees at tt, -2.4% and -9.2 degrees at ss, and +0.1% and -1.8 degrees at ff (by hand on 88f57e7, schematic and model). The model then sweeps all 64 pairs of modulator code and phase code, and runs sens_cal in its phase mode from (0, 0), at 3.0, 4.0 and 4.5 GHz. The bench prints `spine.phase_code_error`, the distance of the calibrated pair from the best pair (the larger of the two codes' distances, at the worst of the three frequencies), `spine.fmax_gain_phase_pct`, the gain at the calibrated pair over (0, 0) at 4.0 GHz, and `spine.tracking_share_pct`, that gain over the gain of a clock whose period follows the core path exactly.
+
+The four figures of the CI run on bf9961a are in the table of results above. In the same run the code alone, calibrated at phase code 0, gained 4.32, 5.36, 3.40 and 5.38% at tt, ss, ff and ss_wire2x (`spine.fmax_gain_pct`, model), so the phase code adds about one point of gain at tt and two at ff. At ss the replica cannot tell codes 8 and 9 apart at 4.0 GHz, since both first err at the same trim step of 0.95 ps, so the calibrated pair stays at phase code 0. The stretch row is met only at ff and is on `signoff/pending`. The lag of every phase code on transistors (by hand with `python3 benches/pllbench/spine.py CORNER --phase-sweep`), the phase walk and the jitter of the phase resistors' noise are given in the datasheet, in its sections Calibration (Phase calibration) and Noise.
+
+![fmax over the 64 pairs at tt](doc/plots/phase_pairs_tt.png)
+
+The plot shows the model's fmax gain over (0, 0) at 4.0 GHz at tt for every pair, with the best and the calibrated pair, drawn by `make phase-pairs-plot` (`benches/plot_phase_pairs.py`) from the spine bench's log of the CI run on bf9961a.
+
 ## Doubled wire loads
 
 The corner ss_wire2x doubles every wire load on the ring and the modulator, which stands in for the layout parasitics that the kit does not give for analog blocks. `doc/wire_doubling.rst` (generated by `make margins` from the clean-clone CI run on ce496cc) gives every row's margin at ss and at ss_wire2x and the ring's K, S0 and noise at both. Every binding row holds at ss_wire2x. The largest moves are in bandwidth_low (6.45 to 6.23 MHz), band_overlap, pulse_width (44.8 to 44.7%) and sensitivity_high (2.10 to 2.09 %/%). K falls by about 0.03 /V at each lock point, so phase margin and jitter move by less than 0.01 degrees and 0.001 ps. Each wire load is 0.15 fF, small beside the device capacitance of a ring stage whose inverter alone has 270 fins, which is why doubling them moves so little.
@@ -154,13 +166,13 @@ The reference spur is taken in steady lock. Its deck takes fine steps near the c
 
 ## Controller
 
-The controller `pll_ctrl` (sequencer, lock detection, loss-of-reference monitor, sensitivity calibration and registers) is described in `doc/controller.rst`. Its logic bench closes the controller's loops around a behavioural PLL stepped once a reference cycle with the model's typical parameters, in Verilator, through 41 cases (cold start at every N, the reference lost in every sequencer state and for 10 ms with fb stopped, fb alternating 100 ps either side of the reference, N rewritten in lock, an override walked from 0 to 15, calibration that never or always errs, whose best code is 0 or 15 or beyond, or whose end code errs at trim 0, reset in every state, bad register writes). An Icarus run checks that no output is unknown after reset, and Yosys synthesises the top to ASAP7 cells (238 um2 before placement) without a latch or a multiply driven net. The modulator code leaves the controller a reference cycle after slew rises, and slew is held 1,250 cycles (5 us) after it (design review G1 and G3).
+The controller `pll_ctrl` (sequencer, lock detection, loss-of-reference monitor, sensitivity calibration and registers) is described in `doc/controller.rst`. Its logic bench closes the controller's loops around a behavioural PLL stepped once a reference cycle with the model's typical parameters, in Verilator, through 52 cases (cold start at every N, the reference lost in every sequencer state and for 10 ms with fb stopped, fb alternating 100 ps either side of the reference, N rewritten in lock, an override walked from 0 to 15, calibration that never or always errs, whose best code is 0 or 15 or beyond, or whose end code errs at trim 0, the phase mode with its best pair at either end of either code or beside a diagonal ridge, or running to its bound of rounds, a phase override, reset in every state, bad register writes). An Icarus run checks that no output is unknown after reset, and Yosys synthesises the top to ASAP7 cells (291.8 um2 before placement in `make logic` on ded076c) without a latch or a multiply driven net. The modulator code leaves the controller a reference cycle after slew rises, and slew is held 1,250 cycles (5 us) after it (design review G1 and G3).
 
-The flow bench (`benches/flow_bench.py`) takes the controller from its SystemVerilog through the stock OpenROAD flow for the asap7 platform, from synthesis to routing and extraction, and then times the routed netlist with its extracted parasitics in OpenSTA, once with the slow libraries alone and once with the fast ones, with a 5% derate. ref_clk is constrained at 250 MHz and fb_clk at 1 GHz, because the fastest band with the control node at the supply runs at 10.62 GHz at ff, 885 MHz of fb at N = 12. The two clocks are asynchronous, and every crossing between them lands in a synchroniser named `u_*_sync`. The routed block holds 265 um2 of cells on a die 28.5 um square (`make flow` by hand on ddbe27a). The flow's `make lvs` fails as installed, so the routed block has no LVS, and it gets no DRC beyond the detailed router's own checks.
+The flow bench (`benches/flow_bench.py`) takes the controller from its SystemVerilog through the stock OpenROAD flow for the asap7 platform, from synthesis to routing and extraction, and then times the routed netlist with its extracted parasitics in OpenSTA, once with the slow libraries alone and once with the fast ones, with a 5% derate. ref_clk is constrained at 250 MHz and fb_clk at 1 GHz, because the fastest band with the control node at the supply runs at 10.62 GHz at ff, 885 MHz of fb at N = 12. The two clocks are asynchronous, and every crossing between them lands in a synchroniser named `u_*_sync`. The routed block holds 332 um2 of cells on a die 31.5 um square, with a setup slack of 338.3 ps at the slow corner and 552.5 ps at the fast one (flow bench by hand on ded076c, the RTL of bf9961a). The flow's `make lvs` fails as installed, so the routed block has no LVS, and it gets no DRC beyond the detailed router's own checks.
 
 ![Routed controller](doc/plots/routed_logic.png)
 
-The picture shows routing layers M1 to M7, drawn by `flow/plot_layout.py` from the GDS of the flow bench run on 4f89628 (layout of the logic).
+The picture shows routing layers M1 to M7, drawn by `flow/plot_layout.py` from the GDS of the flow bench run by hand on ded076c (layout of the logic).
 
 ## Faults
 
@@ -208,6 +220,7 @@ You need ngspice 45, Python 3.11 and the ASAP7 kit under `$PDK_ROOT`. You also n
 | `make glitch-direct CORNER=tt` | the modulator's up step with the ring on transistors, to check the glitch bench's conversion through K (about 12 CPU-minutes) |
 | `make margins RUN="..."` | rewrites `doc/wire_doubling.rst` from the signoff run in `build/signoff/pll`, naming it as given |
 | `make tuning-plot CORNER=tt` | the pump's window and the ring's tuning by band at one corner by hand, drawn to `doc/plots/tuning_CORNER.png` (about 16 CPU-minutes) |
+| `make phase-pairs-plot` | draws `doc/plots/phase_pairs_tt.png`, the model's fmax over the 64 pairs at 4.0 GHz, from the spine bench's log at tt in `build/signoff/pll` (`SPINE_LOG` names another log) |
 | `make power-sweep` | the supply power of ring and vco_bias from 0 V to the supply on vctrl at ff, on the fastest and slowest band, by hand (about 5 CPU-minutes) |
 | `make datasheet-rows RUN="..."` | writes `doc/datasheet_rows.rst` and `doc/plots/power_by_block.png` for the datasheet from the signoff run in `build/signoff/pll`, naming it as given |
 | `make crossings` | each block's shortest bench and the model block at the four corner crossings, outside signoff; writes `doc/crossings_results.toml` (`--blocks` reruns chosen blocks) |
