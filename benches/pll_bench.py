@@ -57,14 +57,16 @@ def blocks(ctx):
     if ctx.corner == "ff" and ctx.temp == 105:
         print("# ff at 105 C serves the holdover row: held leakage, guard timing and K for the model")
 
-        figures |= step("pump held, leakage", pump.pump_hold, ctx)
-        figures |= step("pump held by pll's hold input, guard disarmed", pump.controller_hold, ctx)
+        # the fault run of the holdover row waits on this chain alone, so its steps run side by side
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            held = pool.submit(step, "pump held at its own input, then by pll's hold input with the guard disarmed",
+                               held_pump, ctx, prefix="pump_hold")
+            found = pool.submit(step, "pump, guard, pll's hold gate and lock point for holdover",
+                                model_rows.holdover_measure, ctx, prefix=model_rows.HOLDOVER_DECKS)
+            figures |= held.result() | found.result()
         print("# pump_leak_controller_na: the controller's hold through its port buffer and pll's own gate, "
               "guard, bias and pump from pll's netlist, arm low", flush=True)
         report(figures)
-        found = step("pump, guard, pll's hold gate and lock point for holdover", model_rows.holdover_measure, ctx)
-        report(found)
-        figures |= found
         found = step("phase-domain model, holdover", model_rows.holdover, ctx, figures, tuple(model_rows.HELD_PATHS),
                      gate=True)
         report(found)
@@ -128,6 +130,10 @@ def blocks(ctx):
     report({"bench_cpu_s": figures["bench_cpu_s"]})
     cpu_summary(ctx, "blocks")
     return figures
+
+
+def held_pump(ctx):
+    return pump.pump_hold(ctx) | pump.controller_hold(ctx)
 
 
 def divider_and_pfd(ctx):

@@ -345,3 +345,50 @@ def test_gain_deck_repeated_at_1ps_gives_its_widths(ctx):
     offsets, widths = pfd._run_gain(ctx)
     assert offsets == pfd.OFFSETS_PS and widths["upw1"] == pytest.approx(60e-12)
     assert len(bodies) == 2 and re.search(r"(?m)^tran 0.5p \S+ 0 1p$", bodies[1])
+
+
+def test_guard_deck_runs_at_4ps_first(ctx):
+    steps = []
+    trace = guard_trace()
+
+    def simulate(name, body, timeout=3600):
+        steps.append(re.search(r"(?m)^tran 0.5p \S+ 0 (\S+)$", body).group(1))
+        columns = [trace["hold"], trace["ret"]]
+        np.savetxt(ctx.dir / "guard.dat", np.column_stack([part for column in columns for part in (trace["time"], column)]))
+        return values_text(GUARD)
+
+    ctx.simulate = simulate
+    figures, faults = pfd.guard(ctx)
+    print(f"guard deck steps: {steps}")
+    assert steps == ["4p"] and faults == []
+    assert figures["guard_hold_ns"] == pytest.approx(0.52)
+
+
+def test_guard_deck_that_stops_is_repeated_at_2ps_without_the_stopped_trace(ctx):
+    steps = []
+    trace = guard_trace()
+
+    def simulate(name, body, timeout=3600):
+        steps.append(re.search(r"(?m)^tran 0.5p \S+ 0 (\S+)$", body).group(1))
+        if len(steps) == 1:
+            # a stopped run that still wrote a trace
+            np.savetxt(ctx.dir / "guard.dat", np.zeros((4, 4)))
+            raise SimulationError(f"{name}: ngspice failed (timestep too small)")
+        assert not (ctx.dir / "guard.dat").exists()
+        columns = [trace["hold"], trace["ret"]]
+        np.savetxt(ctx.dir / "guard.dat", np.column_stack([part for column in columns for part in (trace["time"], column)]))
+        return values_text(GUARD)
+
+    ctx.simulate = simulate
+    figures, _ = pfd.guard(ctx)
+    assert steps == ["4p", "2p"]
+    assert figures["guard_late_ns"] == pytest.approx(1.46)
+
+
+def test_guard_deck_that_stops_at_both_steps_fails(ctx):
+    def simulate(name, body, timeout=3600):
+        raise SimulationError(f"{name}: ngspice failed (timestep too small)")
+
+    ctx.simulate = simulate
+    with pytest.raises(SimulationError, match="timestep too small"):
+        pfd.guard(ctx)

@@ -2,6 +2,7 @@
 
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -236,16 +237,23 @@ def blocks(ctx, figures):
     return found
 
 
+# deck names of holdover_measure, for its step's CPU
+HOLDOVER_DECKS = ("pump_currents", "filter_switch", "pfd_", "hold_gate", "ring_")
+
+
 def holdover_measure(ctx):
     """Figures the holdover model needs at ff and 105 C, beyond the held pump's leakage"""
-    figures = {}
-    figures |= pump.pump_currents(ctx)
-    figures |= pump.filter_switch(ctx)
-    figures |= pfd.measure(ctx)
-    figures |= pump.hold_gate_delay(ctx)
-    band, volts, gain = ring.lock_fit(ctx, 4.0)
-    figures |= {"band_4p0": band, "vctrl_lock_4p0": volts, "k_per_v_4p0": gain}
-    return figures
+
+    # The steps share nothing, and a fault run waits for the longest, so they run side by side.
+    with ThreadPoolExecutor(max_workers=5) as pool:
+        jobs = [pool.submit(pump.pump_currents, ctx), pool.submit(pump.filter_switch, ctx),
+                pool.submit(pfd.measure, ctx), pool.submit(pump.hold_gate_delay, ctx)]
+        fit = pool.submit(ring.lock_fit, ctx, 4.0)
+        figures = {}
+        for job in jobs:
+            figures |= job.result()
+        band, volts, gain = fit.result()
+    return figures | {"band_4p0": band, "vctrl_lock_4p0": volts, "k_per_v_4p0": gain}
 
 
 # Held leakage by path: the pump held at its own hold input, as the guard holds it, and the pump held

@@ -164,6 +164,12 @@ def cycle_high_times(time, signal, level, starts, length):
     return [high_time(time, signal, level, start, start + length) for start in starts]
 
 
+# The guard's timings are hundreds of ps to ns long. A 4 ps largest step moved t_guard, t_late and the
+# returned charge's pulses by at most 0.2% against 2 ps at tt and at ff and 105 C, and the reset
+# pulse, the shortest, by 1.6 ps, for 45% less CPU. A run that stops is repeated at 2 ps.
+GUARD_STEPS = ("4p", "2p")
+
+
 def _guard_edges():
     start = 1e-9
     fb_edges = [start + index * PERIOD for index in range(len(GUARD_SEQUENCE))]
@@ -187,7 +193,8 @@ def _run_guard(ctx):
     body += ["xpfd ref fb up upb dn dnb vdd vss pfd",
              "xguard up dn ref arm hold ret vdd vss ref_guard",
              "Cload_hold hold vss 0.5f", "Cload_ret ret vss 0.5f",
-             ".control", f"tran 0.5p {stop * 1e9:.3f}n 0 2p", "wrdata guard.dat v(hold) v(ret)"]
+             ".control", "wrdata guard.dat v(hold) v(ret)"]
+    analysis = len(body) - 1
     half = ctx.vdd / 2
     late = fb_edges[LATE[0]]
     lock = dead - 0.5e-9
@@ -231,9 +238,19 @@ def _run_guard(ctx):
              "retwidth", "retrepeat", "holdstays", "returned", "holdoff", "retoff"]
     body += [f"print {name}" for name in names] + [".endc"]
 
-    # remove the last run's trace so that a run that writes none cannot pass
-    (ctx.dir / "guard.dat").unlink(missing_ok=True)
-    values = ctx.measures(ctx.simulate("pfd_guard", "\n".join(body)), names)
+    for step in GUARD_STEPS:
+        # remove the last run's trace so that a run that writes none cannot pass
+        (ctx.dir / "guard.dat").unlink(missing_ok=True)
+        try:
+            tran = f"tran 0.5p {stop * 1e9:.3f}n 0 {step}"
+            text = ctx.simulate("pfd_guard", "\n".join(body[:analysis] + [tran] + body[analysis:]))
+            break
+        except SimulationError as error:
+            print(f"# pfd_guard at {step}: {error}", flush=True)
+            failure = error
+    else:
+        raise failure
+    values = ctx.measures(text, names)
     return values, ctx.table("guard.dat", ["hold", "ret"])
 
 
