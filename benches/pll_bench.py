@@ -10,7 +10,7 @@ from pathlib import Path
 sys.path[:0] = [str(Path(__file__).resolve().parents[1]), str(Path(__file__).resolve().parent)]
 
 from pllbench import divider, glitch, loop, model_rows, noise, pfd, pump, ring, sensitivity, spine, spur  # noqa: E402
-from pllbench.common import Context, LineOutput, SimulationError  # noqa: E402
+from pllbench.common import RANKS, Context, LineOutput, SimulationError  # noqa: E402
 from nowdroop.measure import MeasurementError  # noqa: E402
 from nowdroop import cases  # noqa: E402
 from nowdroop.plant import ModelError  # noqa: E402
@@ -48,9 +48,9 @@ def blocks(ctx):
     figures = {}
 
     # Every bench command starts at once, and the block bench's chain of steps (pump, ring over
-    # bands, then noise, sensitivity, spur and power) is the longest of a CI run, so it asks for a
-    # free ngspice slot as often as the loop bench does.
-    ctx.poll = 0.05
+    # bands, then noise, sensitivity, spur and power) is the longest after the loop bench's, so its
+    # runs take a free ngspice slot before the glitch and spine benches' runs.
+    ctx.rank = RANKS["blocks"]
 
     # The fast corner at 105 C exists for the holdover row alone, so it measures only what the
     # phase-domain model's holdover run takes: leakage, pump and guard, and K at 4.0 GHz.
@@ -151,8 +151,8 @@ def whole_power(ctx, band, vctrl):
 
 
 def closed_loop(ctx):
-    # the loop's two long runs are the second longest chain of a CI run
-    ctx.poll = 0.05
+    # the loop's two long runs are the longest of a CI run, so its runs take a free slot first
+    ctx.rank = RANKS["loop"]
 
     band, vctrl, gain = step("lock point and gain at 4.0 GHz", ring.lock_fit, ctx, 4.0)
     print(f"# stand-in fitted at {ctx.corner}: band {band}, lock voltage {vctrl:.4f} V, K {gain:.3f} /V", flush=True)

@@ -1115,6 +1115,49 @@ def test_slots_hold_back_a_third_run(tmp_path):
     assert len(started) == 3
 
 
+def test_slot_goes_to_the_lower_rank_then_to_the_first_asked(tmp_path):
+    import threading
+    import time
+    from pllbench.common import Slot
+
+    print("one slot held; runs of rank 2, 1 and 1 ask in turn; the rank-1 runs take it in the order asked")
+    order, release = [], threading.Event()
+    holder = Slot(tmp_path, 1, 0.01)
+    holder.__enter__()
+
+    def run(name, rank):
+        with Slot(tmp_path, 1, 0.01, rank=rank):
+            order.append(name)
+
+    threads = []
+    for name, rank in (("late rank", 2), ("first", 1), ("second", 1)):
+        threads.append(threading.Thread(target=run, args=(name, rank)))
+        threads[-1].start()
+        time.sleep(0.05)
+    holder.__exit__(None, None, None)
+    for thread in threads:
+        thread.join(5)
+    assert order == ["first", "second", "late rank"]
+    assert not list((tmp_path / "queue").iterdir())
+
+
+def test_first_tickets_skip_dead_processes_and_garbled_names(tmp_path):
+    import os
+    from pllbench.common import first_tickets
+
+    print("a dead process's ticket is removed, a garbled name is passed over, and rank comes before time")
+    queue = tmp_path / "queue"
+    queue.mkdir()
+    live = os.getpid()
+    dead = 2 ** 22 + 12345
+    names = [f"1-{200:020d}-{live}-1", f"0-{300:020d}-{live}-2", f"0-{100:020d}-{dead}-3", "0-garbled", f"2-{50:020d}-{live}-4"]
+    for name in names:
+        (queue / name).touch()
+    assert first_tickets(queue, 2) == [f"0-{300:020d}-{live}-2", f"1-{200:020d}-{live}-1"]
+    assert first_tickets(queue, 5) == [f"0-{300:020d}-{live}-2", f"1-{200:020d}-{live}-1", f"2-{50:020d}-{live}-4"]
+    assert not (queue / f"0-{100:020d}-{dead}-3").exists()
+
+
 @pytest.mark.parametrize("value", ["0", "two", "-1"])
 def test_slot_count_garbled_fails(monkeypatch, value):
     from pllbench.common import slot_count

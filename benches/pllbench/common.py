@@ -39,8 +39,8 @@ class Context:
         self.environment = dict(os.environ)
         self.cpu = []
 
-        # a bench on the critical path asks for a free core more often than the others
-        self.poll = SLOT_POLL
+        # the rank of the bench's runs in the queue for a free core
+        self.rank = LAST_RANK
 
     @classmethod
     def from_signoff(cls):
@@ -88,7 +88,7 @@ class Context:
         log = self.dir / f"{name}.log"
         kit = self._kit_loads(name, body) + self._merged_loads(body)
         deck.write_text(f"{name}\n.include {self.header}\n.include {self.netlist}\n{kit}{body.strip()}\n.end\n")
-        with Slot(SLOT_FOLDER, slot_count(), self.poll):
+        with Slot(SLOT_FOLDER, slot_count(), rank=self.rank):
             returncode, cpu = _run_ngspice(deck.name, log, self.dir, self.environment, timeout, name)
         self.cpu.append((name, cpu))
         print(f"# ngspice {name}: {cpu:.1f} s CPU", flush=True)
@@ -191,8 +191,14 @@ def slew_cycles(package=None):
 # without a limit about three runs share each core. That stretched each run's own CPU by up
 # to 1.7 times (settling run at tt: 682 s in CI against 411 s on a machine with 10 runs), so
 # every bench of one project tree takes a slot, one a core, before it starts ngspice.
+#
+# Slots go to the runs that asked first, a bench of a lower rank before any other. With slots
+# taken by whichever bench polled first, the loop bench's short lock-fit runs waited behind the
+# block bench's many, so its two long runs started 20 minutes into a CI run and ended it.
 SLOT_FOLDER = ROOT / "build" / "ngspice_slots"
-SLOT_POLL = 0.5
+SLOT_POLL = 0.1
+RANKS = {"loop": 0, "blocks": 1}
+LAST_RANK = 2
 
 
 def slot_count():
@@ -220,33 +226,76 @@ def _params_override(params, override):
 
 
 class Slot:
-    """One of count lock files in folder, held for one ngspice run; the kernel frees it if the bench dies"""
+    """One of count lock files in folder, held for one ngspice run; the kernel frees it if the bench dies.
 
-    def __init__(self, folder, count, poll):
+    A run that asks for a slot leaves a ticket in the folder's queue, named by its rank and the time it
+    asked, and only the count first tickets, by rank and then by time, may take a free slot."""
+
+    def __init__(self, folder, count, poll=SLOT_POLL, rank=LAST_RANK):
         self.folder = Path(folder)
         self.count = count
         self.poll = poll
+        self.rank = rank
         self.handle = None
 
     def __enter__(self):
-        self.folder.mkdir(parents=True, exist_ok=True)
-        while True:
-            for index in range(self.count):
-                handle = os.open(self.folder / f"slot{index}.lock", os.O_CREAT | os.O_RDWR)
-                try:
-                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                except BlockingIOError:
-                    os.close(handle)
-                    continue
-                self.handle = handle
-                return index
-            time.sleep(self.poll)
+        queue = self.folder / "queue"
+        queue.mkdir(parents=True, exist_ok=True)
+        ticket = f"{self.rank}-{time.time_ns():020d}-{os.getpid()}-{threading.get_ident()}"
+        (queue / ticket).touch()
+        try:
+            while True:
+                if ticket in first_tickets(queue, self.count):
+                    index = self._take()
+                    if index is not None:
+                        return index
+                time.sleep(self.poll)
+        finally:
+            (queue / ticket).unlink(missing_ok=True)
+
+    def _take(self):
+        for index in range(self.count):
+            handle = os.open(self.folder / f"slot{index}.lock", os.O_CREAT | os.O_RDWR)
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                os.close(handle)
+                continue
+            self.handle = handle
+            return index
+        return None
 
     def __exit__(self, *failure):
         fcntl.flock(self.handle, fcntl.LOCK_UN)
         os.close(self.handle)
         self.handle = None
         return False
+
+
+def first_tickets(queue, count):
+    """The count first tickets of live processes in queue, by rank and then by the time they were taken.
+
+    A ticket whose process has died is removed, so that a killed bench holds no place."""
+    tickets = []
+    for name in os.listdir(queue):
+        parts = name.split("-")
+        if len(parts) != 4 or not all(part.isdigit() for part in parts):
+            continue
+        if not _alive(int(parts[2])):
+            (Path(queue) / name).unlink(missing_ok=True)
+            continue
+        tickets.append((int(parts[0]), int(parts[1]), name))
+    return [name for _, _, name in sorted(tickets)[:count]]
+
+
+def _alive(pid):
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        pass
+    return True
 
 
 def _run_ngspice(deck, log, folder, environment, timeout, name):
