@@ -196,7 +196,7 @@ def slew_cycles(package=None):
 # taken by whichever bench polled first, the loop bench's short lock-fit runs waited behind the
 # block bench's many, so its two long runs started 20 minutes into a CI run and ended it.
 SLOT_FOLDER = ROOT / "build" / "ngspice_slots"
-SLOT_POLL = 0.1
+SLOT_POLL = 0.25
 RANKS = {"loop": 0, "blocks": 1}
 LAST_RANK = 2
 
