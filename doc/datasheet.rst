@@ -770,21 +770,29 @@ Random jitter and phase noise are estimates. ngspice has no periodic noise analy
 
 The phase resistors add thermal noise. It reaches vctrl through each unit's capacitor, where the loop takes it as it takes the pump's noise current, and the jitter it causes adds in quadrature to the jitter row. The spine bench estimates it in the model at the 4.0 GHz lock point, from 10 kHz to 100 MHz. The estimate grows with both codes, so it is largest at code 15 and phase code 3. At ss the calibrated pair has phase code 0, where both resistors are bypassed.
 
-.. list-table:: Jitter of the phase resistors' noise (spine bench at tt, ss and ff, model estimate on schematic lock figures)
+.. list-table:: Jitter of the phase resistors' noise (spine bench in the clean-clone CI run on 6253afd, model estimate on schematic lock figures)
    :header-rows: 1
 
    * - corner
+     - calibrated pair (phase code, code)
      - at the calibrated pair (ps)
      - at code 15 and phase code 3 (ps)
    * - tt
+     - 1, 6
      - 0.042
      - 0.112
    * - ss
+     - 0, 9
      - 0
      - 0.151
    * - ff
-     - 0.026
+     - 2, 6
+     - 0.040
      - 0.076
+   * - ss_wire2x
+     - 0, 9
+     - 0
+     - 0.150
 
 Power
 -----

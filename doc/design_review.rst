@@ -307,7 +307,7 @@ Findings on the spine, replica, calibration and flow
      - CI printed 285 to 320 CPU-minutes against the aim of 200, with about 220 s a corner of measurements repeated across benches.
      - serious (cost)
      - The architecture's shape of one bench that also runs the glitch cases and the spine cannot carry the locked figure names, because signoff takes a figure BENCH.NAME only from the bench of that name (shown with a scratch configuration), so the four benches stay. Inside them the ring's runs stop at 2.5 ns, the lock fit's band centres run at the tuning grid's step, the sensitivity decks settle for 1 ns and fit 1.25 ripple cycles, the spur, PFD gain and reset pulse decks are paced at the clock edges, and the glitch bench's switch runs take a 3 ps step where the corner is not cold. Every bench prints its ngspice CPU by deck family at its end, and ``make test`` prints each bench command's total.
-     - Open as ``ci_cpu`` on ``signoff/pending`` (see the README, CI time).
+     - The clean-clone CI run on 6253afd took 40.4 minutes and 308.1 CPU-minutes, within the 45-minute limit, after the ngspice slots were granted in the order asked with the loop bench's runs first (design failure note "CI: the ten cycles started twenty minutes in"). The CPU aim stays open as ``ci_cpu`` on ``signoff/pending`` (see the README, CI time).
    * - U6
      - Clock-to-q and setup were measured with the flops clocked from a kit buffer, not from the spine, whose last stage drives 250 fF and the flops' clock pins.
      - minor

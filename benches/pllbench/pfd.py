@@ -166,7 +166,7 @@ def cycle_high_times(time, signal, level, starts, length):
 
 # The guard's timings are hundreds of ps to ns long. A 4 ps largest step moved t_guard, t_late and the
 # returned charge's pulses by at most 0.2% against 2 ps at tt and at ff and 105 C, and the reset
-# pulse, the shortest, by 1.6 ps, for 45% less CPU. A run that stops is repeated at 2 ps.
+# pulse, the shortest, by 1.5 ps, for 45% less CPU. A run that stops is repeated at 2 ps.
 GUARD_STEPS = ("4p", "2p")
 
 

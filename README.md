@@ -55,7 +55,7 @@ Every figure below comes from one `signoff run signoff/pll.toml` on a clean clon
 | fmax_gain_phase, gain at the calibrated pair over (0, 0) at 4.0 GHz (%) | 5.32 | 5.36 | 5.45 | 5.38 | bench spine, model, CI run on bf9961a |
 | tracking_share, that gain over the ideal gain (stretch, at least 90%) | 86.7 | 81.5 | 97.5 | 81.8 | bench spine, model, CI run on bf9961a |
 
-Every binding row meets its limit at every corner. In the clean-clone CI run on bf9961a, the first with the phase shift built, signoff's spec check passed 31 of 31 items and its faults check 4 of 4, and the run ended `SIGNOFF PASS pll`. The run on ce496cc had passed 29 of 31, without the phase rows. The stretch jitter row (3 ps) is met at tt and ff and missed at ss and ss_wire2x (3.09 and 3.08 ps), the stretch fmax_gain row (10%) is missed at every corner, and the stretch spur row is met everywhere. The stretch row tracking_share (90%) is met only at ff, and it stays on `signoff/pending` with the project's own CPU aim for CI (`ci_cpu`).
+Every binding row meets its limit at every corner. In the clean-clone CI run on bf9961a, the first with the phase shift built, signoff's spec check passed 31 of 31 items and its faults check 4 of 4, and the run ended `SIGNOFF PASS pll`. The clean-clone CI run on 6253afd gave the same phase figures and again `SIGNOFF PASS pll`. The run on ce496cc had passed 29 of 31, without the phase rows. The stretch jitter row (3 ps) is met at tt and ff and missed at ss and ss_wire2x (3.09 and 3.08 ps), the stretch fmax_gain row (10%) is missed at every corner, and the stretch spur row is met everywhere. The stretch row tracking_share (90%) is met only at ff, and it stays on `signoff/pending` with the project's own CPU aim for CI (`ci_cpu`).
 
 The jitter estimates fell by 0.08 to 0.35 ps from the run on 39ed06c, because the pump's noise deck had left a set bit of the pump's current code on a net that nothing drove (a node written `{vdd}`), so that the pump's noise was taken with one leg nearly off (design failure note "Noise bench: pump code bit on a floating net").
 
@@ -176,11 +176,11 @@ The picture shows routing layers M1 to M7, drawn by `flow/plot_layout.py` from t
 
 ## Faults
 
-Four planted faults, each a patch that signoff applies to a copy of the project, must be caught: the pump's dn driver ignoring hold (row holdover, through both hold paths: the pump's own input and `pll`'s hold port), the guard delay cell's long device typed a decade short (the guard mode of the command bench at tt, about 100 CPU-seconds), the loss-of-lock comparison off by one (row logic_bench), and fb_clk created on a misspelt port in the flow's constraints, which leaves every fb_clk register untimed while every slack row still passes (row logic_constrained, with the flow bench stopping after synthesis on the untimed endpoints). No fault is planted on the glitch bench, because the two circuit faults already sit on transistor benches (guard and pump) and a fault there would rerun the glitch bench at every corner, about 40 CPU-minutes.
+Four planted faults, each a patch that signoff applies to a copy of the project, must be caught: the pump's dn driver ignoring hold (row holdover, through both hold paths: the pump's own input and `pll`'s hold port), the guard delay cell's long device typed a decade short (the guard mode of the command bench at tt, about 40 CPU-seconds), the loss-of-lock comparison off by one (row logic_bench), and fb_clk created on a misspelt port in the flow's constraints, which leaves every fb_clk register untimed while every slack row still passes (row logic_constrained, with the flow bench stopping after synthesis on the untimed endpoints). No fault is planted on the glitch bench, because the two circuit faults already sit on transistor benches (guard and pump) and a fault there would rerun the glitch bench at every corner, about 40 CPU-minutes.
 
 ## CI time
 
-The clean-clone `.ci/run` on commit ce496cc (in a fresh clone with an empty HOME, on this 8-core machine with nothing else running) ended `SIGNOFF OPEN`: 745 unit tests passed, the spec check passed 29 of 31 items in 2,178 s and the faults check 4 of 4 in 241 s. It printed **41.0 minutes of wall time and 283.8 CPU-minutes**, against the limit of 45 minutes and the aim of 200 CPU-minutes, so the CPU aim is still missed (`ci_cpu` on `signoff/pending`). Two clean-clone runs before it, on f0c6346 and 650051a, gave every figure of the table above but the loop bench's at ff, where the ten cycles stopped under KLU (design failure note "Loop: ten cycles at ff stalled under KLU"). They printed 40.6 minutes and 273.5 CPU-minutes, and 43.9 minutes and 307.1 CPU-minutes, which shows how much the same work varies on this machine.
+The clean-clone `.ci/run` on commit 6253afd (in a fresh clone with an empty HOME, on this 8-core machine with nothing else running) ended `SIGNOFF PASS pll: 3 passed`: 824 unit tests passed, the spec check passed 31 of 31 items in 2,296 s and the faults check 4 of 4 in 93 s. It printed **40.4 minutes of wall time and 308.1 CPU-minutes**, within the limit of 45 minutes and over the aim of 200 CPU-minutes (`ci_cpu` on `signoff/pending`). Of the 308.1 CPU-minutes, ngspice took 264.7 and the flow bench 27.8, 19.5 of them in the detailed router. The runs before it printed 49.4 minutes and 324.5 CPU-minutes on bf9961a, 47.9 minutes on b1b9f04, and 41.0 minutes and 283.8 CPU-minutes on ce496cc, which had no phase shift.
 
 The architecture's shape for CI time, one bench that also runs the glitch cases and the spine, and a loop bench that goes on to the whole transistor deck, cannot carry the locked rows' figure names. Those name figures of the benches glitch and spine (glitch.min_pulse_pct, spine.code_error and others), and signoff takes a figure BENCH.NAME only from the bench named BENCH (shown with a scratch configuration outside the project, in which a line `spine.y = 2` printed by a bench named blocks did not give the figure spine.y). The four benches therefore stay, each measuring what its rows need, and the CPU was cut inside them:
 
@@ -188,20 +188,24 @@ The architecture's shape for CI time, one bench that also runs the glitch cases 
 - The supply sensitivity decks (block and spine benches) settle for 1 ns and fit 1.25 ripple cycles, in place of 2 ns and 1.5, which moved the worst code 15 by 0.4% at tt (174 to 153 s at tt).
 - The spur, PFD gain and reset-pulse decks take fine steps near the clock edges and longer ones between (spur at tt 131 to 86 s, PFD gain deck 36 to 11 s), with a run that stops repeated at the old step.
 - The glitch bench's switch runs take a 3 ps step where the corner is not cold (150 to 103 s a run at tt, shortest pulse within 0.1 point).
+- The guard deck takes a 4 ps largest step in place of 2 ps (132 to 72 s at tt by hand), with a run that stops repeated at 2 ps. t_guard, t_late and the returned charge's pulses moved by at most 0.2% at tt and at ff and 105 C, and the reset pulse, the shortest, by 1.5 ps (53.4 to 54.9 ps at tt, against the guard's own budget of 40 to 80 ps).
+- The block bench at ff and 105 C, which serves the holdover row alone and which the holdover fault runs again after every other check, runs its steps side by side, with the same figures as before to six digits (a hand run against the release try on b1b9f04). The faults check fell from 164 to 93 s.
 - Every bench ends with its whole ngspice CPU and the CPU of each family of decks, and `make test` prints each bench command's total from the logs before the open items.
 
-The ten cycles now run on `pll` with 94 more devices (port buffers and the hold gate), about 9% more Newton iterations at ff. The setup search clocks its flops from the spine (about 50 s a corner more). On this machine the CPU of the same ngspice run grows with the number of busy cores: a ring deck took 18 s with three cores busy, 22 to 24 s with six to eight and 25 to 27 s with ten or more. Fewer ngspice slots would save perhaps 10 to 20% of CPU, but would take the wall time past its limit, so the slots stay at one a core. The benches' own figures of ngspice CPU in the run on ce496cc:
+signoff starts no more bench commands at once than it has cores, and takes them in the order of the locked rows, which put the flow and spine benches last. The Makefile therefore gives signoff three times the machine's cores, so all 19 bench commands start at once, and each bench takes one of as many ngspice slots as there are cores before each run (`benches/pllbench/common.py`). Slots are granted in the order asked, the loop bench's runs before any other and the block bench's before the glitch and spine benches'. Before, the benches polled for a free slot, the block and loop benches ten times as often as the others, and in the release try on b1b9f04 the loop bench's ten-cycle runs started 22 to 27 minutes into the spec check, behind the block bench's many short runs, while the glitch and spine benches at some corners began at about 47 minutes (design failure note "CI: the ten cycles started twenty minutes in"). In the run on 6253afd the ten cycles started 4 to 10 minutes in, and at least eight ngspice runs were going from the first minute to the 36th. The flow bench runs the OpenROAD flow with four threads outside the slots, and the unit tests run beside signoff on one core.
+
+On this machine a ring deck at tt (`ring_point0` of the loop bench) took 11.3 s of CPU alone, 14.3 s with two copies running and 17.9 to 18.3 s with four, six or eight, so a run's CPU in CI is about 1.6 times its CPU on an idle machine, and fewer slots would save no CPU. The benches' own figures of ngspice CPU in the run on 6253afd:
 
 | bench | tt | ss | ff | ss_wire2x |
 |---|---|---|---|---|
-| blocks | 1,203 s | 929 s | 1,270 s | 915 s |
-| loop (settling run and ten cycles) | 1,400 s | 1,379 s | 1,684 s | 1,393 s |
-| glitch | 445 s | 420 s | 578 s | 413 s |
-| spine | 538 s | 570 s | 564 s | 545 s |
+| blocks | 1,393 s | 953 s | 1,358 s (and 170 s at 105 C) | 1,006 s |
+| loop (settling run and ten cycles) | 1,497 s | 1,431 s | 1,794 s | 1,496 s |
+| glitch | 461 s | 459 s | 641 s | 467 s |
+| spine | 604 s | 632 s | 677 s | 658 s |
 
-signoff starts no more bench commands at once than it has cores, and takes them in the order of the locked rows, which put the flow and spine benches last. The Makefile therefore gives signoff three times the machine's cores, so all 19 bench commands start at once, and each bench waits for one of as many ngspice slots as there are cores before each run (`benches/pllbench/common.py`). The block and loop benches ask for a free slot ten times as often as the glitch and spine benches, because their chains of steps are the longest. The flow bench runs the OpenROAD flow with four threads outside the slots, and the unit tests run beside signoff on one core.
+The faults check ran the holdover corner again (145 s) and the guard at tt (37 s).
 
-The clean-clone `.ci/run` on bf9961a ended `SIGNOFF PASS pll: 3 passed` (spec 31 of 31 items, faults 4 of 4) in 49.4 minutes of wall time and 324.5 CPU-minutes on this 8-core machine, over the 45-minute limit and the 200 CPU-minute aim (`ci_cpu` on `signoff/pending`). The phase rows above are from that run; the other rows of the table are still those of ce496cc and were not copied again from it. `signoff run signoff/pll.toml --release` was last tried on 39ed06c (`SIGNOFF PASS`); it was not tried on bf9961a, because a release run is a whole second sign-off run of about 50 minutes here.
+`signoff run signoff/pll.toml --release` was tried once, on b1b9f04 in a clean clone, with hand runs of this section's studies sharing the machine. Its last line was `SIGNOFF PASS pll: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` (spec 31 of 31 items in 3,401 s, faults 4 of 4 in 164 s, 59.4 minutes in all). It was not repeated after the slot queue and the guard step, which change no row's figure, because a release run is a whole second sign-off run.
 
 ## Using it
 
