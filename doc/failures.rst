@@ -490,7 +490,7 @@ The first phase walk chose its next measurement with a nested ``? :`` on the sid
 Phase mode: the walk stops beside a diagonal ridge
 --------------------------------------------------
 
-A lag lowers the coupled part of S by about cos(lag), so the code that matches the path in magnitude rises with the phase code, and the longest tolerated trim runs along a diagonal of the (phase, code) plane. The phase mode's walk compares the centre with its neighbours in the code and then in the phase code, one axis at a time, and stops where neither improves. At ff and 4.0 GHz it stopped at phase 1, code 5 (19 trim steps before the first error, 4.60% of fmax gain), whose four neighbours tolerate 16 to 18 steps, while phase 2, code 6 tolerates 21 and gives 5.45%. The same happened at 4.5 GHz (phase 1, code 6 against phase 2, code 7). Both stay within the phase_calibration row (one code), but tracking_share at ff fell to 82% against about 97% at the best pair. A walk that also tries the two diagonal neighbours along the ridge (code and phase code both up, or both down) ends on the best pair in both cases when it is run in Python over the same window tables, and changes nothing at tt and ss. That change belongs to sens_cal and is not made yet. At ss the remaining distance of one code has another cause: codes 8 and 9 at 4.0 GHz, and 9 and 10 at 4.5 GHz, first err at the same trim (33 and 28 steps), so the replica cannot tell them apart at a trim step of 0.95 ps and the walk keeps the code it reached first. Shown by the spine bench by hand at tt, ss and ff on 88f57e7 (schematic, and model with sens_cal).
+A lag lowers the coupled part of S by about cos(lag), so the code that matches the path in magnitude rises with the phase code, and the longest tolerated trim runs along a diagonal of the (phase, code) plane. The phase mode's walk compares the centre with its neighbours in the code and then in the phase code, one axis at a time, and stops where neither improves. At ff and 4.0 GHz it stopped at phase 1, code 5 (19 trim steps before the first error, 4.60% of fmax gain), whose four neighbours tolerate 16 to 18 steps, while phase 2, code 6 tolerates 21 and gives 5.45%. The same happened at 4.5 GHz (phase 1, code 6 against phase 2, code 7). Both stay within the phase_calibration row (one code), but tracking_share at ff fell to 82% against about 97% at the best pair. A walk that also tries the two diagonal neighbours along the ridge (code and phase code both up, or both down) ends on the best pair in both cases when it is run in Python over the same window tables, and changes nothing at tt and ss. That change was then made in sens_cal (ded076c), and in the clean-clone CI run on 6253afd the walk at ff ended on the best pair at 4.0 GHz (phase 2, code 6) and at 4.5 GHz (phase 2, code 7). At ss the remaining distance of one code has another cause: codes 8 and 9 at 4.0 GHz, and 9 and 10 at 4.5 GHz, first err at the same trim (33 and 28 steps), so the replica cannot tell them apart at a trim step of 0.95 ps and the walk keeps the code it reached first. Shown by the spine bench by hand at tt, ss and ff on 88f57e7 (schematic, and model with sens_cal).
 
 Phase filter: 450 ohm short of margin at ff
 -------------------------------------------
