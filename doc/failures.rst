@@ -279,7 +279,7 @@ signoff starts eight bench commands at once, and each bench kept two to four ngs
 CI: the ten cycles started twenty minutes in
 --------------------------------------------
 
-The clean-clone CI runs on bf9961a and b1b9f04 took 49.4 and 47.9 minutes, over the 45-minute limit, although the benches' ngspice CPU over 8 cores came to about 35 minutes. The benches took a free ngspice slot by polling, the block and loop benches ten times as often as the glitch and spine benches. In the release try on b1b9f04 the loop bench's four ten-cycle runs, its longest, waited behind the block bench's many short runs and started 1,343 to 1,629 s into the spec check, so they ended between 2,592 and 2,896 s. The glitch and spine benches at some corners got no slot until then and began their chains of short steps at about 2,830 s, and the spec check took 3,401 s (with hand runs sharing the machine). Slots are now granted in the order asked, the loop bench's runs before any other and the block bench's before the glitch and spine benches' (a queue of tickets beside the slot files). A model of that queue over the runs of the four benches at tt, with their order and each run's CPU from ``signoff sim`` at tt, put the spec check within 1% of the CPU over 8 cores. The guard deck's largest step went from 2 to 4 ps, and the holdover corner's steps, which a fault run waits on, now run side by side. In the clean-clone CI run on 6253afd the ten cycles started 235 to 582 s in, the spec check took 2,296 s and the faults check 93 s, and the whole run 40.4 minutes against 47.9 on b1b9f04. Shown by the file times of the release try on b1b9f04 and of that CI run, and by ``tests/test_bench_measures.py``.
+The clean-clone CI runs on bf9961a and b1b9f04 took 49.4 and 47.9 minutes, over the 45-minute limit, although the benches' ngspice CPU over 8 cores came to about 35 minutes. The benches took a free ngspice slot by polling, the block and loop benches ten times as often as the glitch and spine benches. In the release try on b1b9f04 the loop bench's four ten-cycle runs, its longest, waited behind the block bench's many short runs and started 1,343 to 1,629 s into the spec check, so they ended between 2,592 and 2,896 s. The glitch and spine benches at some corners got no slot until then and began their chains of short steps at about 2,830 s, and the spec check took 3,401 s (with hand runs sharing the machine). Slots are now granted in the order asked, the loop bench's runs before any other and the block bench's before the glitch and spine benches' (a queue of tickets beside the slot files). A scratch model of that queue (not kept in the project) over the runs of the four benches at tt, with their order and each run's CPU from ``signoff sim`` at tt, put the spec check within 1% of the ngspice CPU over 8 cores. The guard deck's largest step went from 2 to 4 ps, and the holdover corner's steps, which a fault run waits on, now run side by side. In the clean-clone CI run on 6253afd the ten cycles started 235 to 582 s in, the spec check took 2,296 s and the faults check 93 s, and the whole run 40.4 minutes against 47.9 on b1b9f04. Shown by the file times of the release try on b1b9f04 and of that CI run, and by ``tests/test_bench_measures.py``.
 
 Clock switch: output held high by a reference stopped high
 ----------------------------------------------------------

@@ -1121,7 +1121,7 @@ def test_slot_goes_to_the_lower_rank_then_to_the_first_asked(tmp_path):
     from pllbench.common import Slot
 
     print("one slot held; runs of rank 2, 1 and 1 ask in turn; the rank-1 runs take it in the order asked")
-    order, release = [], threading.Event()
+    order = []
     holder = Slot(tmp_path, 1, 0.01)
     holder.__enter__()
 

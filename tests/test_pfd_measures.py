@@ -371,8 +371,9 @@ def test_guard_deck_that_stops_is_repeated_at_2ps_without_the_stopped_trace(ctx)
     def simulate(name, body, timeout=3600):
         steps.append(re.search(r"(?m)^tran 0.5p \S+ 0 (\S+)$", body).group(1))
         if len(steps) == 1:
-            # a stopped run that still wrote a trace
+            # a stopped run that still wrote a trace and a log
             np.savetxt(ctx.dir / "guard.dat", np.zeros((4, 4)))
+            (ctx.dir / "pfd_guard.log").write_text("timestep too small\n")
             raise SimulationError(f"{name}: ngspice failed (timestep too small)")
         assert not (ctx.dir / "guard.dat").exists()
         columns = [trace["hold"], trace["ret"]]
@@ -383,6 +384,7 @@ def test_guard_deck_that_stops_is_repeated_at_2ps_without_the_stopped_trace(ctx)
     figures, _ = pfd.guard(ctx)
     assert steps == ["4p", "2p"]
     assert figures["guard_late_ns"] == pytest.approx(1.46)
+    assert (ctx.dir / "pfd_guard_4p.log").read_text() == "timestep too small\n"
 
 
 def test_guard_deck_that_stops_at_both_steps_fails(ctx):

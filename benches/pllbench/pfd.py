@@ -246,7 +246,11 @@ def _run_guard(ctx):
             text = ctx.simulate("pfd_guard", "\n".join(body[:analysis] + [tran] + body[analysis:]))
             break
         except SimulationError as error:
-            print(f"# pfd_guard at {step}: {error}", flush=True)
+            # keep the stopped run's log, which the repeat would overwrite
+            log = ctx.dir / "pfd_guard.log"
+            if log.exists():
+                log.replace(ctx.dir / f"pfd_guard_{step}.log")
+            print(f"# pfd_guard at {step} stopped ({error}); log kept as pfd_guard_{step}.log", flush=True)
             failure = error
     else:
         raise failure

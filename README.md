@@ -44,8 +44,8 @@ Every figure below comes from one `signoff run signoff/pll.toml` on a clean clon
 | pulse_width, shortest high or low time over three mismatch seeds (at least 40%) | 45.4 | 44.8 | 45.1 | 44.7 | bench glitch, schematic |
 | code_step, period change in 100 ns after a unit step or slew's fall (at most 1%) | 0.18 | 0.19 | 0.21 | 0.19 | bench glitch, schematic through the ring's K |
 | logic_routing, detailed router violations (0) | 0 | | | | bench flow, layout of the logic |
-| logic_setup_slow and logic_hold_slow, slack at the slow library corner with a 5% derate (at least 0 ps) | 338.3, 53.6 | | | | bench flow by hand on ded076c, layout of the logic with extracted parasitics |
-| logic_setup_fast and logic_hold_fast, slack at the fast library corner (at least 0 ps) | 552.5, 22.6 | | | | bench flow by hand on ded076c, layout of the logic with extracted parasitics |
+| logic_setup_slow and logic_hold_slow, slack at the slow library corner with a 5% derate (at least 0 ps) | 338.3, 53.6 | | | | bench flow by hand on ded076c and in the clean-clone CI run on 6253afd, layout of the logic with extracted parasitics |
+| logic_setup_fast and logic_hold_fast, slack at the fast library corner (at least 0 ps) | 552.5, 22.6 | | | | bench flow by hand on ded076c and in the clean-clone CI run on 6253afd, layout of the logic with extracted parasitics |
 | logic_constrained, unconstrained endpoints (0) | 0 | | | | bench flow, layout of the logic |
 | calibration, distance of the calibrated code from the best (at most 1 code) | 0 | 1 | 0 | 1 | bench spine, model with sens_cal (Verilator) on the schematic's spine, replica and ring |
 | cal_fail, cases where cal_fail must rise and did not, or that could not be formed (at most 0) | 0 | 0 | 0 | 0 | bench spine, model with sens_cal (Verilator) on the schematic's figures |
