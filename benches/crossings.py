@@ -56,10 +56,10 @@ BUDGETS = {
     "pump": [
         ("pump_window_low_v", "max", 0.20, "compliance window reaches down to 0.20 V"),
         ("pump_window_high_v", "min", 0.50, "compliance window reaches up to 0.50 V"),
-        ("pump_leak_abs_na", "max", 3.0, "held leakage below 3 nA"),
+        ("pump_leak_abs_na", "max", 6.0, "held leakage below 6 nA (3 nA times a = 2)"),
         ("bias_settle_us", "max", 0.5, "bias settles within 0.5 us"),
-        ("filter_switch_ohm", "max", 1500.0, "precharge switch below 1.5 kohm"),
-        ("filter_leak_abs_na", "max", 1.0, "precharge switch leakage below 1 nA"),
+        ("filter_switch_ohm", "max", 750.0, "precharge switch below 0.75 kohm (1.5 kohm over a = 2)"),
+        ("filter_leak_abs_na", "max", 2.0, "precharge switch leakage below 2 nA (1 nA times a = 2)"),
         ("filter_precharge_us", "max", 1.0, "C1 precharged within the sequencer's 1 us wait"),
     ],
     "pfd": [
@@ -74,8 +74,8 @@ BUDGETS = {
     "vco_bias": [
         ("vco_bias_leakage_na", "max", 1.0, "input leakage below 1 nA"),
         ("vco_bias_bandwidth_ghz", "min", 1.0, "bandwidth above 1 GHz"),
-        ("vco_bias_noise_nv_1mhz", "max", 2.9, "input noise below 2.9 nV/rtHz at 1 MHz"),
-        ("vco_bias_noise_nv_10mhz", "max", 2.9, "input noise below 2.9 nV/rtHz at 10 MHz"),
+        ("vco_bias_noise_nv_1mhz", "max", 4.1, "input noise below 4.1 nV/rtHz at 1 MHz (D = 2)"),
+        ("vco_bias_noise_nv_10mhz", "max", 4.1, "input noise below 4.1 nV/rtHz at 10 MHz (D = 2)"),
     ],
     "divider": [
         ("divider_headroom_pct", "min", 0.0, "divides above the ring's highest frequency (divider_headroom)"),
@@ -86,7 +86,7 @@ BUDGETS = {
     "modulator": [
         ("modulator_cross_min_us", "min", 1.0, "plate crosses in at least 1 us"),
         ("modulator_cross_max_us", "max", slew_cycles() * 4e-3, "plate settles within the slew time"),
-        ("modulator_drive_ohm", "max", 200.0, "settled driver below 200 ohm"),
+        ("modulator_drive_ohm", "max", 100.0, "settled driver below 100 ohm (200 ohm over a = 2)"),
     ],
     "model": [
         ("holdover_drift_pct", "max", 1.0, "holdover at most 1%"),

@@ -10,7 +10,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 
 REF_HZ = 250e6
-ICP_UNIT_A = 7.5e-6
+ICP_UNIT_A = 15e-6
 UNITS = 15
 TYPICAL_VDD = 0.7
 BOLTZMANN = 1.380649e-23

@@ -52,19 +52,19 @@ Cw_slew_p slew_p vss {0.15f*wire_scale}
 * The strong driver of an idle unit stays on while slew is high, so only the
 * moving plate is left to its limited driver.
 .subckt modulator_unit vctrl plate code slew_p slew_n vbn vbp phase0 phase1 vdd vss
-Cu vctrl plate {0.36p*cap_scale}
+Cu vctrl plate {0.72p*cap_scale} $ twice 0.36 pF, for the filter's half impedance level
 
 * phase filter on the pull-up supply
 * Both pull-ups take their supply from supply_p, which lags vdd by about atan(w Rp (Cf + Cu)) with
 * Rp = Rphase1 + Rphase0 at phase code 3. Each bypass is a pmos driven by its phase bit directly,
 * so it conducts while the bit is low. At the loop's frequencies supply_p sits on vdd through Rp.
-* Each phase bit drives 15 x 1600 fins of bypass gates from one port buffer. Its edges are slow, which
+* Each phase bit drives 15 x 3200 fins of bypass gates from one port buffer. Its edges are slow, which
 * is harmless because the phase code changes only while no plate crosses.
-Rphase1 vdd phase_mid {360*res_scale} $ two steps; with Rphase0, 432 ohm at ff, sized there for at least 30 deg of lag at 150 MHz
-Nbypass1 phase_mid phase1 vdd vdd pmos_lvt l=20n nfin=1600 $ 10.8 kohm a fin at ss and 105 C over 1600 fins: 6.8 ohm
-Rphase0 phase_mid supply_p {180*res_scale} $ one step, a third of Rp
-Nbypass0 supply_p phase0 phase_mid vdd pmos_lvt l=20n nfin=1600 $ as Nbypass1; at phase code 0 both leave the lead within about a degree
-Cf supply_p vss {2p*cap_scale} $ five and a half Cu, so the lag is nearly the same at every code
+Rphase1 vdd phase_mid {180*res_scale} $ two steps; with Rphase0, 216 ohm at ff, sized there for at least 30 deg of lag at 150 MHz
+Nbypass1 phase_mid phase1 vdd vdd pmos_lvt l=20n nfin=3200 $ 10.8 kohm a fin at ss and 105 C over 3200 fins: 3.4 ohm
+Rphase0 phase_mid supply_p {90*res_scale} $ one step, a third of Rp
+Nbypass0 supply_p phase0 phase_mid vdd pmos_lvt l=20n nfin=3200 $ as Nbypass1; at phase code 0 both leave the lead within about a degree
+Cf supply_p vss {4p*cap_scale} $ five and a half Cu, so the lag is nearly the same at every code
 
 * settled code, latched while slew is high
 Nlatch_n state slew_n code vss nmos_lvt l=20n nfin=2 $ pass gate, overrides the keeper
@@ -75,14 +75,14 @@ Nkeep_p state stateb vdd vdd pmos_lvt l=20n nfin=1 $ half a pass gate, so a new 
 Nkeep_n state stateb vss vss nmos_lvt l=20n nfin=1 $ half a pass gate, so a new code wins
 
 * strong driver enables, on only while the code equals the settled code
-Nnand_pa enable_p code vdd vdd pmos_lvt l=40n nfin=1 $ slow edges into about 8 fF of driver gates
-Nnand_pb enable_p state vdd vdd pmos_lvt l=40n nfin=1 $ as Nnand_pa
-Nnand_na enable_p code nand_mid vss nmos_lvt l=40n nfin=1 $ as Nnand_pa
-Nnand_nb nand_mid state vss vss nmos_lvt l=40n nfin=1 $ as Nnand_pa
-Nnor_pa nor_mid code vdd vdd pmos_lvt l=40n nfin=1 $ slow edges into about 6 fF of driver gates
-Nnor_pb enable_n state nor_mid vdd pmos_lvt l=40n nfin=1 $ as Nnor_pa
-Nnor_na enable_n code vss vss nmos_lvt l=40n nfin=1 $ as Nnor_pa
-Nnor_nb enable_n state vss vss nmos_lvt l=40n nfin=1 $ as Nnor_pa
+Nnand_pa enable_p code vdd vdd pmos_lvt l=40n nfin=2 $ slow edges into about 16 fF of driver gates
+Nnand_pb enable_p state vdd vdd pmos_lvt l=40n nfin=2 $ as Nnand_pa
+Nnand_na enable_p code nand_mid vss nmos_lvt l=40n nfin=2 $ as Nnand_pa
+Nnand_nb nand_mid state vss vss nmos_lvt l=40n nfin=2 $ as Nnand_pa
+Nnor_pa nor_mid code vdd vdd pmos_lvt l=40n nfin=2 $ slow edges into about 12 fF of driver gates
+Nnor_pb enable_n state nor_mid vdd pmos_lvt l=40n nfin=2 $ as Nnor_pa
+Nnor_na enable_n code vss vss nmos_lvt l=40n nfin=2 $ as Nnor_pa
+Nnor_nb enable_n state vss vss nmos_lvt l=40n nfin=2 $ as Nnor_pa
 
 * strong driver
 * Two devices in series on each side, both off while the plate moves, so the
@@ -90,19 +90,20 @@ Nnor_nb enable_n state vss vss nmos_lvt l=40n nfin=1 $ as Nnor_pa
 * leaked 29 nA against the limited pull-down, which stretched the fall to 4 us,
 * past slew, and lifted a held plate by 50 mV/us. The kit's sram pmos leaks 0.12
 * nA a fin there against 0.40 for rvt, for 14% less drive.
-* 2 x 15.2 kohm (pmos) and 2 x 8.4 kohm (nmos) a fin at ss give 158 and 150 ohm.
-Npstrong1 plate enable_p strong_p vdd pmos_sram l=20n nfin=192 $ 2 x 15.2 kohm a fin at ss over 192 fins: 158 ohm
-Npstrong2 strong_p enable_p supply_p vdd pmos_sram l=20n nfin=192 $ the other half of the 158 ohm stack
-Nnstrong1 plate enable_n strong_n vss nmos_rvt l=20n nfin=112 $ 2 x 8.4 kohm a fin at ss over 112 fins: 150 ohm
-Nnstrong2 strong_n enable_n vss vss nmos_rvt l=20n nfin=112 $ the other half of the 150 ohm stack
+* 2 x 15.2 kohm (pmos) and 2 x 8.4 kohm (nmos) a fin at ss give 79 and 75 ohm, below 100 ohm
+* for twice the unit capacitance.
+Npstrong1 plate enable_p strong_p vdd pmos_sram l=20n nfin=384 $ 2 x 15.2 kohm a fin at ss over 384 fins: 79 ohm
+Npstrong2 strong_p enable_p supply_p vdd pmos_sram l=20n nfin=384 $ the other half of the 79 ohm stack
+Nnstrong1 plate enable_n strong_n vss nmos_rvt l=20n nfin=224 $ 2 x 8.4 kohm a fin at ss over 224 fins: 75 ohm
+Nnstrong2 strong_n enable_n vss vss nmos_rvt l=20n nfin=224 $ the other half of the 75 ohm stack
 
 * current-limited driver
-Npcode codeb code vdd vdd pmos_lvt l=20n nfin=1 $ two switch gates
-Nncode codeb code vss vss nmos_lvt l=20n nfin=1 $ two switch gates
-Npswitch plate codeb source_p vdd pmos_lvt l=20n nfin=1 $ switch only
-Npsource source_p vbp supply_p vdd pmos_lvt l=100n nfin=1 $ one eighth of the bias diode
-Nnswitch plate codeb source_n vss nmos_lvt l=20n nfin=1 $ switch only
-Nnsource source_n vbn vss vss nmos_lvt l=100n nfin=1 $ one eighth of the bias diode
+Npcode codeb code vdd vdd pmos_lvt l=20n nfin=2 $ two switch gates
+Nncode codeb code vss vss nmos_lvt l=20n nfin=2 $ two switch gates
+Npswitch plate codeb source_p vdd pmos_lvt l=20n nfin=2 $ switch only
+Npsource source_p vbp supply_p vdd pmos_lvt l=100n nfin=2 $ a quarter of the bias diode, twice the current into twice Cu
+Nnswitch plate codeb source_n vss nmos_lvt l=20n nfin=2 $ switch only
+Nnsource source_n vbn vss vss nmos_lvt l=100n nfin=2 $ a quarter of the bias diode, twice the current into twice Cu
 
 * wire load
 Cw_state state vss {0.15f*wire_scale}

@@ -69,14 +69,14 @@ Nk5 b o vss vss nmos_lvt l=100n nfin=1 $ weak, holds the low level so b never fl
 
 * out and outb
 * an always-on pass gate matches the extra inverter on outb, so the two cross together
-Nop1 o b vdd vdd pmos_lvt l=20n nfin=2 $ drives the pass gate and a pump switch
-Non1 o b vss vss nmos_lvt l=20n nfin=2 $ drives the pass gate and a pump switch
-Nop2 out vss o vdd pmos_lvt l=20n nfin=2 $ pass gate, as strong as the driver
-Non2 out vdd o vss nmos_lvt l=20n nfin=2 $ pass gate, as strong as the driver
-Nop3 c b vdd vdd pmos_lvt l=20n nfin=1 $ first of the inverter pair, minimum load on b
-Non3 c b vss vss nmos_lvt l=20n nfin=1 $ first of the inverter pair, minimum load on b
-Nop4 outb c vdd vdd pmos_lvt l=20n nfin=2 $ drives a pump switch
-Non4 outb c vss vss nmos_lvt l=20n nfin=2 $ drives a pump switch
+Nop1 o b vdd vdd pmos_lvt l=20n nfin=4 $ drives the pass gate and a pump switch driver of twice the first size
+Non1 o b vss vss nmos_lvt l=20n nfin=4 $ drives the pass gate and a pump switch driver of twice the first size
+Nop2 out vss o vdd pmos_lvt l=20n nfin=4 $ pass gate, as strong as the driver
+Non2 out vdd o vss nmos_lvt l=20n nfin=4 $ pass gate, as strong as the driver
+Nop3 c b vdd vdd pmos_lvt l=20n nfin=2 $ first of the inverter pair, minimum load on b
+Non3 c b vss vss nmos_lvt l=20n nfin=2 $ first of the inverter pair, minimum load on b
+Nop4 outb c vdd vdd pmos_lvt l=20n nfin=4 $ drives a pump switch driver
+Non4 outb c vss vss nmos_lvt l=20n nfin=4 $ drives a pump switch driver
 
 * wire loads
 Cw_p1 p1 vss 0.15f

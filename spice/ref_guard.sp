@@ -79,12 +79,12 @@ Nrip o3b o3 vdd vdd pmos_lvt l=20n nfin=1 $ NAND pull-up, minimum
 Nris o3b s1 vdd vdd pmos_lvt l=20n nfin=1 $ NAND pull-up, blocks ret while stood down
 Nrin o3b o3 ri1 vss nmos_lvt l=20n nfin=2 $ NAND stack, same as the hold tap so the two edges track
 Nrit ri1 s1 vss vss nmos_lvt l=20n nfin=2 $ NAND stack, same as the hold tap so the two edges track
-Nrp1 rp1 o3b vdd vdd pmos_lvt l=20n nfin=2 $ series NOR pull-up, doubled
-Nrp2 rp2 o8 rp1 vdd pmos_lvt l=20n nfin=2 $ series NOR pull-up, doubled
-Nrp3 ret up rp2 vdd pmos_lvt l=20n nfin=2 $ series NOR pull-up, doubled
-Nrn1 ret o3b vss vss nmos_lvt l=20n nfin=1 $ NOR pull-down, minimum
-Nrn2 ret o8 vss vss nmos_lvt l=20n nfin=1 $ NOR pull-down, minimum
-Nrn3 ret up vss vss nmos_lvt l=20n nfin=1 $ NOR pull-down, minimum
+Nrp1 rp1 o3b vdd vdd pmos_lvt l=20n nfin=4 $ series NOR pull-up, doubled, then doubled again for the pump's ret inverter
+Nrp2 rp2 o8 rp1 vdd pmos_lvt l=20n nfin=4 $ series NOR pull-up, as Nrp1
+Nrp3 ret up rp2 vdd pmos_lvt l=20n nfin=4 $ series NOR pull-up, as Nrp1
+Nrn1 ret o3b vss vss nmos_lvt l=20n nfin=2 $ NOR pull-down, twice minimum for the pump's ret inverter
+Nrn2 ret o8 vss vss nmos_lvt l=20n nfin=2 $ NOR pull-down, as Nrn1
+Nrn3 ret up vss vss nmos_lvt l=20n nfin=2 $ NOR pull-down, as Nrn1
 
 * wire loads
 Cw_upn upn vss 0.15f

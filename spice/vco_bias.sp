@@ -3,15 +3,17 @@
 
 * input device
 * The bias sits after the loop filter, so its noise reaches the ring unfiltered.
-* The input is twelve times the first cut for its noise.
-Nin vbp vctrl vss vss nmos_slvt l=40n nfin=288 $ input noise at most 2.5 nV/rtHz at 1 MHz at the 4.0 GHz lock points, against 2.9
+* The input runs at half the current of its former 288 fins at the same density (D = 2), which
+* halves the bias power. Its noise is mostly white at the loop's frequencies, so a longer device at
+* this current would lose gm and add noise.
+Nin vbp vctrl vss vss nmos_slvt l=40n nfin=144 $ input noise about 2.4 nV/rtHz at 1 MHz at the 4.0 GHz lock points, against 4.1
 
 * pmos diode for the ring heads, and its mirror into the nmos diode
 * The diodes run at a quarter of their former current density, so vbp stays higher and
 * the input stays in saturation further up the window.
-Npd vbp vbp vdd vdd pmos_lvt l=40n nfin=3072 $ vbp at 0.34 V with vctrl at 0.6 V at tt, against 0.22 V at 768 fins
-Npm vbn vbp vdd vdd pmos_lvt l=40n nfin=3072 $ full input current rather than half, which halves the input noise that the vbn mirror adds
-Nnd vbn vbn vss vss nmos_slvt l=40n nfin=1152 $ a quarter of the input's density, so vbn and with it the feet's saturation voltage stay low
+Npd vbp vbp vdd vdd pmos_lvt l=40n nfin=1536 $ half of 3072 with the input, so vbp stays at 0.34 V with vctrl at 0.6 V at tt
+Npm vbn vbp vdd vdd pmos_lvt l=40n nfin=1536 $ full input current rather than half, which halves the input noise that the vbn mirror adds
+Nnd vbn vbn vss vss nmos_slvt l=40n nfin=576 $ a quarter of the input's density, so vbn and with it the feet's saturation voltage stay low
 
 Cw_vbp vbp vss {0.15f*wire_scale}
 Cw_vbn vbn vss {0.15f*wire_scale}

@@ -50,11 +50,11 @@ def test_every_block_has_budgets_and_a_run():
 
 
 def test_leakage_and_dead_zone_figures_lose_their_sign():
-    found = crossings.pump_figures({"pump_leak_na": -4.0, "filter_leak_na": 0.5})
-    assert found["pump_leak_abs_na"] == 4.0 and found["filter_leak_abs_na"] == 0.5
+    found = crossings.pump_figures({"pump_leak_na": -7.0, "filter_leak_na": 0.5})
+    assert found["pump_leak_abs_na"] == 7.0 and found["filter_leak_abs_na"] == 0.5
     assert crossings.judge(found | {"pump_window_low_v": 0.2, "pump_window_high_v": 0.5, "bias_settle_us": 0.3,
-                                    "filter_switch_ohm": 900, "filter_precharge_us": 0.6},
-                           crossings.BUDGETS["pump"]) == ["held leakage below 3 nA"]
+                                    "filter_switch_ohm": 600, "filter_precharge_us": 0.6},
+                           crossings.BUDGETS["pump"]) == ["held leakage below 6 nA (3 nA times a = 2)"]
     assert crossings.pfd_figures({"pfd_diff_m5_ps": -4.6})["pfd_diff_m5_neg_ps"] == 4.6
     dead = crossings.pfd_figures({"pfd_diff_p5_ps": 4.8, "pfd_diff_m5_ps": 0.3})
     assert crossings.judge(dead, crossings.BUDGETS["pfd"]) == ["no dead zone: fb 5 ps early gives more dn than up"]
@@ -223,7 +223,7 @@ def fake_benches(monkeypatch, tmp_path, modulator_stalls=False, ring_top=10e9, d
     def modulator(ctx):
         if modulator_stalls:
             ctx.simulate("modulator_crossing", "")
-        return {"modulator_cross_min_us": 1.2, "modulator_cross_max_us": 2.8, "modulator_drive_ohm": 120.0}
+        return {"modulator_cross_min_us": 1.2, "modulator_cross_max_us": 2.8, "modulator_drive_ohm": 60.0}
 
     ends = exponential_ends(0.18, 0.52)
 
@@ -240,7 +240,7 @@ def fake_benches(monkeypatch, tmp_path, modulator_stalls=False, ring_top=10e9, d
         return points
 
     pump_found = {"pump_window_low_v": 0.18, "pump_window_high_v": 0.52, "pump_leak_na": -0.5, "bias_settle_us": 0.3,
-                  "filter_switch_ohm": 900.0, "filter_leak_na": 0.2, "filter_precharge_us": 0.6}
+                  "filter_switch_ohm": 450.0, "filter_leak_na": 0.2, "filter_precharge_us": 0.6}
     pump_found |= {"pump_up_ua": 40.0, "pump_dn_ua": 40.2, "pump_ret_ua": 10.0}
     guard_found = {"pfd_diff_p5_ps": 4.9, "pfd_diff_m5_ps": -5.1, "guard_hold_ns": 0.5, "guard_late_ns": 1.5,
                    "guard_return_error_pct": 2.0, "guard_reset_ps": 60.0} | GUARD
@@ -446,7 +446,7 @@ def test_a_guard_that_gave_no_timing_leaves_the_model_unrun(monkeypatch, tmp_pat
 
 
 def test_model_cases_on_known_figures_hold_and_a_slow_return_misses(ctx):
-    figures = {"pump_up_ua": 40.0, "pump_dn_ua": 40.2, "pump_ret_ua": 10.0, "pump_leak_na": 0.3, "filter_leak_na": 0.1,
+    figures = {"pump_up_ua": 80.0, "pump_dn_ua": 80.4, "pump_ret_ua": 20.0, "pump_leak_na": 0.6, "filter_leak_na": 0.2,
                "band_4p0": 2, "vctrl_lock_4p0": 0.35, "k_per_v_4p0": 4.4, "s0_pct_4p0": 0.1, "guard_hold_ns": 0.5,
                **GUARD, **NOISE}
     # the model reads its passives from the corner's cell netlist
@@ -457,7 +457,7 @@ def test_model_cases_on_known_figures_hold_and_a_slow_return_misses(ctx):
     assert 0 < found["holdover_drift_pct"] < 1.0 and found["jitter_rms_ps"] > 0
 
     # Without the returned charge the pumped 0.5 ns of full current is left in the first period
-    # after the reference stops: 0.48 ns x 40.2 uA through K is several percent.
+    # after the reference stops: 0.48 ns x 80.4 uA on 280 pF through K is several percent.
     slow = crossings.model_cases(ctx, figures | {"guard_late_ns": 40.0})
     assert slow["holdover_drift_pct"] > 1.0
     assert "holdover at most 1%" in crossings.judge(slow, crossings.BUDGETS["model"])

@@ -194,3 +194,34 @@ def test_missing_netlist_fails(tmp_path):
         passives(tmp_path / "absent.spice", 1.0, 1.0)
     with pytest.raises(ModelError):
         passives([], 1.0, 1.0)
+
+
+def test_figure_of_merit_known_answer():
+    # 2.4 ps at 4.14 mW: -232.40 dB of jitter and +6.17 dB of power
+    assert model_rows.figure_of_merit_db(2.4, 4.14) == pytest.approx(-226.23, abs=0.01)
+    assert model_rows.figure_of_merit_db(1.0, 1.0) == pytest.approx(-240.0, abs=1e-9)
+
+
+def test_figure_of_merit_weighs_jitter_twice_power():
+    base = model_rows.figure_of_merit_db(2.0, 3.0)
+    assert model_rows.figure_of_merit_db(4.0, 3.0) - base == pytest.approx(6.02, abs=0.01)
+    assert model_rows.figure_of_merit_db(2.0, 6.0) - base == pytest.approx(3.01, abs=0.01)
+
+
+@pytest.mark.parametrize("jitter, power", [(0.0, 4.0), (-2.0, 4.0), (2.0, float("nan")), (2.0, None), ("2", 4.0)])
+def test_figure_of_merit_refuses_garbled_input(jitter, power):
+    with pytest.raises(ModelError):
+        model_rows.figure_of_merit_db(jitter, power)
+
+
+def test_fom_row_takes_the_whole_pll_power_first():
+    figures = {"jitter_rms_ps": 2.0, "power_mw": 3.0, "power_sum_mw": 6.0}
+    assert model_rows.fom_row(figures)["fom_db"] == pytest.approx(model_rows.figure_of_merit_db(2.0, 3.0))
+    del figures["power_mw"]
+    assert model_rows.fom_row(figures)["fom_db"] == pytest.approx(model_rows.figure_of_merit_db(2.0, 6.0))
+
+
+def test_fom_row_needs_a_power():
+    with pytest.raises(ModelError):
+        model_rows.fom_row({"jitter_rms_ps": 2.0})
+    assert model_rows.fom_row({"power_mw": 3.0}) == {}

@@ -174,7 +174,31 @@ def jitter_row(ctx, figures, table):
     path = ctx.dir / f"phase_noise_{ctx.corner}.png"
     noise.plot(plant, sources, path, f"Phase noise at 4.0 GHz, {ctx.corner}, model estimate (bench blocks)")
     say(f"phase noise by source plotted in {path}")
-    return {"jitter_rms_ps": rms["total"] * 1e12}
+    found = {f"jitter_{name}_ps": value * 1e12 for name, value in rms.items() if name != "total"}
+    return found | {"jitter_rms_ps": rms["total"] * 1e12}
+
+
+def figure_of_merit_db(jitter_ps, power_mw):
+    """10 log((jitter / 1 s)^2 (power / 1 mW)) in dB"""
+    for name, value in (("jitter", jitter_ps), ("power", power_mw)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise ModelError(f"figure of merit: {name} {value!r} is not a positive number")
+    return 10.0 * math.log10((jitter_ps * 1e-12) ** 2 * power_mw)
+
+
+def fom_row(figures):
+    """The figure of merit from the jitter estimate and the whole PLL's power where it is run (tt), or
+    else the sum of the block supplies at the corner"""
+    if "jitter_rms_ps" not in figures:
+        return {}
+    if "power_mw" in figures:
+        power, source = figures["power_mw"], "power_mw, pll on transistors in lock at 4.0 GHz"
+    else:
+        power, source = figure(figures, "power_sum_mw", positive=True), "power_sum_mw, the sum of the block supplies"
+    fom = figure_of_merit_db(figures["jitter_rms_ps"], power)
+    say(f"fom_db {fom:.2f} dB from jitter_rms_ps {figures['jitter_rms_ps']:.3f} ps (model estimate) and {power:.3f} mW "
+        f"({source})")
+    return {"fom_db": fom}
 
 
 def modulator_cases(ctx, figures, table, crossing):
@@ -233,6 +257,7 @@ def blocks(ctx, figures):
     found |= cold_start_row(ctx, figures, curves, table)
     mismatch_spur(ctx, figures, table)
     found |= jitter_row(ctx, figures, table)
+    found |= fom_row(figures | found)
     found |= modulator_cases(ctx, figures, table, crossing_time(figures))
     return found
 

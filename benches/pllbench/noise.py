@@ -112,6 +112,9 @@ def _band_sources(band):
 def _bias_deck(ctx, band, vctrl, tag):
     """vco_bias into the ring at its DC point; noise at vbn against vbp, referred to vctrl"""
 
+    # The bias supply carries the input's current and its equal mirror into the nmos diode, so
+    # the input's gm is half the supply current's gain at 1 MHz.
+    #
     # The ring's heads and feet mirror the same current, so its frequency follows vbn - vbp,
     # and that is where the input noise is referred. vbn alone carries every device of
     # vco_bias and is reported beside it.
@@ -142,7 +145,9 @@ def _bias_deck(ctx, band, vctrl, tag):
         "let gain = mag(v(vbn,vbp))",
         "let gain_dc = gain[0]",
         "meas ac bandwidth when gain=0.7071*gain_dc fall=1",
-        "print gain_dc bandwidth",
+        "let supply_gain = mag(i(vbias_supply))",
+        "let input_gm = supply_gain[0] / 2",
+        "print gain_dc bandwidth input_gm",
         ".endc",
     ]
     return "\n".join(lines)
@@ -169,7 +174,7 @@ def measure_bias(ctx, band, vctrl):
     tag = "noise_bias"
     print(f"noise {ctx.corner}: vco_bias at {vctrl:.3f} V into band {band}", flush=True)
     text = ctx.simulate(tag, _bias_deck(ctx, band, vctrl, tag))
-    values = ctx.measures(text, ["bias_current", "vbn_op", "vbp_op", "gain_dc", "bandwidth"])
+    values = ctx.measures(text, ["bias_current", "vbn_op", "vbp_op", "gain_dc", "bandwidth", "input_gm"])
 
     # Take the input current from vco_bias alone. With the ring at its DC point in the same
     # deck, the operating point is only good to about 1 nA at this node.
@@ -188,6 +193,7 @@ def measure_bias(ctx, band, vctrl):
         "vco_bias_power_mw": 1e3 * values["bias_current"] * ctx.vdd,
         "vco_bias_leakage_na": 1e9 * values["leakage"],
         "vco_bias_bandwidth_ghz": values["bandwidth"] / 1e9,
+        "vco_bias_gm_ms": 1e3 * values["input_gm"],
     }
     return figures, values, (frequency, density)
 
@@ -536,12 +542,12 @@ def plot_bias(spectra, path, title):
     figure, axes = plt.subplots(figsize=(6, 4))
     for label, (frequency, density) in spectra.items():
         axes.loglog(frequency, density * 1e9, label=label)
-    axes.axhline(2.9, color="black", linestyle="--", linewidth=1, label="budget 2.9 nV/rtHz")
+    axes.axhline(4.1, color="black", linestyle="--", linewidth=1, label="budget 4.1 nV/rtHz")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("input noise (nV/rtHz)")
     axes.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
     axes.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
-    axes.set_yticks([1, 2, 2.9, 5, 10, 20])
+    axes.set_yticks([1, 2, 4.1, 10, 20])
     axes.set_title(title, fontsize=9)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8)

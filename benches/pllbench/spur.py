@@ -33,7 +33,7 @@ RUNS = 5
 START_OFFSET = 0.0
 
 # The first offset step takes the pump's nominal current for its code; later steps are secants.
-SLOPE = 37.5e-6
+SLOPE = 75e-6
 
 # The guard is armed in lock, but starts disarmed as on the chip (see the guard sequence).
 ARM_RISE = pfd.ARM_RISE
