@@ -2,13 +2,14 @@
 .subckt bias en iref vdd vss
 * iref is sourced into the pump's reference diode. It is a fixed share of vdd
 * over a resistor of the filter's kind, so Icp R does not move with the passive
-* spread. 15 uA at typical, twice the 7.5 uA of the filter at 1 kohm, so the reference's noise
-* current is no larger a share of the pump current.
+* spread. 15 uA at typical, twice the 7.5 uA of the filter at 1 kohm. Every device is twice and
+* every resistor half that bias's, so the reference's noise current is no larger a share of the
+* pump current.
 
 * reference voltage, a quarter of vdd
-Rupper vdd reference {150k*res_scale}
-Rlower reference vss {50k*res_scale}
-Creference reference vss {50f*cap_scale}
+Rupper vdd reference {75k*res_scale} $ half of 150 kohm, so its noise over Rset is no larger a share
+Rlower reference vss {25k*res_scale} $ half of 50 kohm, as Rupper
+Creference reference vss {100f*cap_scale}
 
 * set resistor and pass device
 Rset set vss {11.35k*res_scale} $ half of 22.7 kohm, for 15 uA
@@ -16,11 +17,11 @@ Npass set gate vdd vdd pmos_rvt l=160n nfin=16 $ rvt and long, so the gate sits 
 Ccomp gate vdd {0.2p*cap_scale}
 
 * error amplifier, tail mirrored from the pass device
-Ntail tail gate vdd vdd pmos_rvt l=160n nfin=8 $ half the pass current into the amplifier's tail
-Nplus mirror set tail vdd pmos_lvt l=80n nfin=4 $ lvt lifts the tail, so the output can reach the pass gate
-Nminus gate reference tail vdd pmos_lvt l=80n nfin=4 $ matches Nplus
-Nload_diode mirror mirror vss vss nmos_lvt l=80n nfin=4 $ mirror near the pass gate, for low systematic offset
-Nload gate mirror vss vss nmos_lvt l=80n nfin=4 $ matches Nload_diode
+Ntail tail gate vdd vdd pmos_rvt l=160n nfin=16 $ one unit of tail current
+Nplus mirror set tail vdd pmos_lvt l=80n nfin=8 $ lvt lifts the tail, so the output can reach the pass gate
+Nminus gate reference tail vdd pmos_lvt l=80n nfin=8 $ matches Nplus
+Nload_diode mirror mirror vss vss nmos_lvt l=80n nfin=8 $ mirror near the pass gate, for low systematic offset
+Nload gate mirror vss vss nmos_lvt l=80n nfin=8 $ matches Nload_diode
 
 * output
 Noutput iref gate vdd vdd pmos_rvt l=160n nfin=16 $ one unit to the pump

@@ -16,7 +16,8 @@ QUIET = {"ring_phase_white_rad2hz": 0.0, "ring_flicker_corner_hz": 0.0, "vco_bia
 
 
 def plant(icp=37.5e-6, gain=4.0, ratio=16, ref_hz=250e6, c2=0.2e-12, cs=5.4e-12, **changes):
-    values = passives(SCHEMATIC, 1.0, 1.0) | {"c2_f": c2, "cs_f": cs}
+    # a loop of 1 kohm and 140 pF, whatever the netlist's impedance level, for the textbook answers
+    values = passives(SCHEMATIC, 1.0, 1.0) | {"r_ohm": 1e3, "c1_f": 140e-12, "c2_f": c2, "cs_f": cs}
     return Plant(Exponential(ratio * ref_hz, 0.35, gain), ratio, icp, icp, ref_hz=ref_hz, **values, **changes)
 
 
@@ -133,7 +134,7 @@ def test_typical_parameters():
     centres = values["band_centre_hz"]
     assert len(centres) == 8 and all(low < high for low, high in zip(centres, centres[1:]))
     assert centres[0] < 3.0e9 < 4.5e9 < centres[-1]
-    assert values["cs_f"] == pytest.approx(5.4e-12)
+    assert values["cs_f"] == pytest.approx(10.8e-12)
 
 
 # noise

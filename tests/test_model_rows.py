@@ -17,8 +17,8 @@ CENTRES_GHZ = [2.0 * 1.22 ** band for band in range(8)]
 
 def synthetic_figures(gain=4.0):
     """Block figures of an exponential ring, a matched pump and the guard at its nominal timing"""
-    figures = {"pump_up_ua": 37.6, "pump_dn_ua": 37.4, "pump_window_low_v": WINDOW[0], "pump_window_high_v": WINDOW[1],
-               "pump_ret_ua": 9.375, "pump_leak_na": 0.04, "filter_leak_na": -0.04, "filter_switch_ohm": 350.0,
+    figures = {"pump_up_ua": 75.2, "pump_dn_ua": 74.8, "pump_window_low_v": WINDOW[0], "pump_window_high_v": WINDOW[1],
+               "pump_ret_ua": 18.75, "pump_leak_na": 0.08, "filter_leak_na": -0.04, "filter_switch_ohm": 350.0,
                "filter_vmid_v": 0.35, "filter_precharge_us": 0.45, "pfd_reset_ps": 50.0,
                "guard_hold_ns": 0.52, "guard_pumped_ns": 0.5, "guard_late_ns": 1.52, "guard_ret_ns": 2.0}
     for band, centre in enumerate(CENTRES_GHZ):
@@ -140,44 +140,44 @@ def schematic_text():
 def test_passives_follow_the_netlist_and_its_scales(tmp_path):
     print("passives of the project's netlist at res_scale and cap_scale 1.2")
     values = model_rows.corner_passives(corner_context(tmp_path, schematic_text(), 1.2))
-    assert values["r_ohm"] == pytest.approx(1200.0)
-    assert values["c1_f"] == pytest.approx(168e-12)
-    assert values["c2_f"] == pytest.approx(0.24e-12)
-    assert values["cu_f"] == pytest.approx(0.432e-12)
-    assert values["cs_f"] == pytest.approx(15 * 0.432e-12)
+    assert values["r_ohm"] == pytest.approx(600.0)
+    assert values["c1_f"] == pytest.approx(336e-12)
+    assert values["c2_f"] == pytest.approx(0.48e-12)
+    assert values["cu_f"] == pytest.approx(0.864e-12)
+    assert values["cs_f"] == pytest.approx(15 * 0.864e-12)
 
-    print("the precharge divider: vmid at half supply, 300 ohm at scale 1")
+    print("the precharge divider: vmid at half supply, 150 ohm at scale 1")
     divider = model_rows.precharge_divider(SCHEMATIC, 1.0, 0.7)
-    assert divider == pytest.approx({"vmid_v": 0.35, "divider_ohm": 300.0})
+    assert divider == pytest.approx({"vmid_v": 0.35, "divider_ohm": 150.0})
 
     print("a continuation line and a bare value with a suffix read as the same capacitor")
-    text = schematic_text().replace("C1 top vss {140p*cap_scale}", "C1 top vss\n+ 140p $ fixed")
-    assert model_rows.corner_passives(corner_context(tmp_path, text))["c1_f"] == pytest.approx(140e-12)
+    text = schematic_text().replace("C1 top vss {280p*cap_scale}", "C1 top vss\n+ 280p $ fixed")
+    assert model_rows.corner_passives(corner_context(tmp_path, text))["c1_f"] == pytest.approx(280e-12)
 
 
 def test_bandwidth_moves_with_c1_in_the_netlist(tmp_path):
-    print("C1 cut from 140 to 14 pF in a copy of the netlist: more impedance at crossover, so more bandwidth")
+    print("C1 cut from 280 to 28 pF in a copy of the netlist: more impedance at crossover, so more bandwidth")
     figures = synthetic_figures()
     table = [4] * 8
     nominal = model_rows.lock_plant(corner_context(tmp_path / "nominal", schematic_text()), figures, table)
     text = schematic_text()
-    assert text.count("{140p*cap_scale}") == 1
-    cut = model_rows.lock_plant(corner_context(tmp_path / "cut", text.replace("{140p*cap_scale}", "{14p*cap_scale}")),
+    assert text.count("{280p*cap_scale}") == 1
+    cut = model_rows.lock_plant(corner_context(tmp_path / "cut", text.replace("{280p*cap_scale}", "{28p*cap_scale}")),
                                 figures, table)
-    assert cut.c1_f == pytest.approx(14e-12) and nominal.c1_f == pytest.approx(140e-12)
+    assert cut.c1_f == pytest.approx(28e-12) and nominal.c1_f == pytest.approx(280e-12)
     before, after = loop.figures(nominal)["bandwidth_hz"], loop.figures(cut)["bandwidth_hz"]
-    print(f"bandwidth {before / 1e6:.2f} MHz with 140 pF, {after / 1e6:.2f} MHz with 14 pF")
+    print(f"bandwidth {before / 1e6:.2f} MHz with 280 pF, {after / 1e6:.2f} MHz with 28 pF")
     assert after > 1.2 * before
-    assert after == pytest.approx(loop.figures(nominal.replace(c1_f=14e-12))["bandwidth_hz"], rel=1e-9)
+    assert after == pytest.approx(loop.figures(nominal.replace(c1_f=28e-12))["bandwidth_hz"], rel=1e-9)
 
 
 @pytest.mark.parametrize("change", [
-    ("C1 top vss {140p*cap_scale}\n", ""),
-    ("{140p*cap_scale}", "{140p*res_scale}"),
-    ("{140p*cap_scale}", "{140p*cap_scale+1f}"),
-    ("{140p*cap_scale}", "140x"),
-    ("{140p*cap_scale}", "{c1_value}"),
-    ("Cu vctrl plate {0.36p*cap_scale}", "Cu vctrl plate {0.36p*cap_scale} m=2"),
+    ("C1 top vss {280p*cap_scale}\n", ""),
+    ("{280p*cap_scale}", "{280p*res_scale}"),
+    ("{280p*cap_scale}", "{280p*cap_scale+1f}"),
+    ("{280p*cap_scale}", "280x"),
+    ("{280p*cap_scale}", "{c1_value}"),
+    ("Cu vctrl plate {0.72p*cap_scale}", "Cu vctrl plate {0.72p*cap_scale} m=2"),
     (".subckt filter ", ".subckt filter_old "),
 ])
 def test_netlist_without_the_device_or_with_an_unread_value_fails(tmp_path, change):
