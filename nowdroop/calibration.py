@@ -362,6 +362,28 @@ def window_errs(replica, hz, code, tap, trim, name=None, noise=NOISE_SHARE):
     return bool(window_row(replica, hz, code, tap, [trim], name, noise)[0])
 
 
+def tolerated(table):
+    """Longest trim before the first that errs, for each row of a window table ([...][trim]); -1 where
+    trim 0 errs, and the last trim where none errs. On a row that errs from some trim up, this is the
+    edge that sens_cal's approximation finds."""
+    table = np.asarray(table, dtype=bool)
+    if table.ndim < 1 or table.shape[-1] == 0:
+        raise ModelError(f"a window table of shape {table.shape}")
+    return np.where(table.any(axis=-1), np.argmax(table, axis=-1) - 1, table.shape[-1] - 1)
+
+
+def ranking(found, best, found_edge, best_edge):
+    """Log text on the replica's edges at the calibrated setting and the best one, both named in words"""
+    if found_edge == best_edge:
+        verdict = "so the replica cannot tell them apart at its trim step"
+    elif found_edge > best_edge:
+        verdict = "so the replica ranks the calibrated one first"
+    else:
+        verdict = "so the walk did not end on the longer edge of the two"
+    return (f"the replica tolerates {found_edge} trim steps at the calibrated {found} and {best_edge} at the best "
+            f"{best}, {verdict}")
+
+
 def forms(table, case):
     """Whether a window table ([code][trim]) is the case: trim 0 errs at every code, or trim 63 at none"""
     table = np.asarray(table, dtype=bool)
@@ -431,8 +453,8 @@ def pair_run(replica, hz, name, tap, executable, folder, label):
     for phase in range(PHASE_CODES):
         print(f"# {label}: phase {phase}: " + " ".join(f"{value / 1e9:.4f}" for value in found[phase]), flush=True)
 
-    result = sens_cal.run(executable, pair_table(replica, hz, tap, name), folder, f"calibrate_pair_{label}",
-                          phase_mode=True)
+    table = pair_table(replica, hz, tap, name)
+    result = sens_cal.run(executable, table, folder, f"calibrate_pair_{label}", phase_mode=True)
     pair = (result["phase"], result["code"])
     settled = result["done"] and not result["fail"] and not result["moved"] and not result["bound"]
     error = max(abs(pair[0] - best[0]), abs(pair[1] - best[1])) if settled else TAP_COUNT
@@ -441,6 +463,13 @@ def pair_run(replica, hz, name, tap, executable, folder, label):
     print(f"# {label}: tap {tap}, best pair (phase {best[0]}, code {best[1]}), calibrated pair (phase {pair[0]}, "
           f"code {pair[1]}), done {result['done']}, fail {result['fail']}, bound {result['bound']}, fmax gain "
           f"{gain:.2f}% at the calibrated pair and {best_gain:.2f}% at the best, {result['cycles']} cycles", flush=True)
+    edges = tolerated(table)
+    for phase in range(PHASE_CODES):
+        print(f"# {label}: phase {phase}: replica edges at tap {tap} in trim steps: "
+              + " ".join(str(edge) for edge in edges[phase]), flush=True)
+    if settled and pair != best:
+        print(f"# {label}: " + ranking(f"pair (phase {pair[0]}, code {pair[1]})",
+                                       f"pair (phase {best[0]}, code {best[1]})", edges[pair], edges[best]), flush=True)
     if not settled:
         print(f"# {label}: the phase mode did not settle (done {result['done']}, fail {result['fail']}, moved "
               f"{result['moved']}, bound {result['bound']}), counted as a code error of {TAP_COUNT}", flush=True)
@@ -516,6 +545,11 @@ def calibrate(figures, folder, executable=None, phase_filter=None):
         print(f"# {name}: tap {tap}, best code {best}, calibrated code {code}, done {result['done']}, "
               f"fail {result['fail']}, fmax gain {gains[name]:.2f}% at the calibrated code and {best_gain:.2f}% "
               f"at the best code, core path {swept['delay_ps']:.1f} ps, {result['cycles']} cycles", flush=True)
+        edges = tolerated(tables[tap])
+        print(f"# {name}: replica edges at tap {tap} in trim steps, code 0 to 15: "
+              + " ".join(str(edge) for edge in edges), flush=True)
+        if settled and code != best:
+            print(f"# {name}: " + ranking(f"code {code}", f"code {best}", edges[code], edges[best]), flush=True)
         if not settled:
             print(f"# {name}: calibration did not settle (done {result['done']}, fail {result['fail']}, "
                   f"moved {result['moved']}), counted as a code error of {TAP_COUNT}", flush=True)

@@ -79,6 +79,10 @@ module sens_cal
   logic                  high_q, high_d;
   logic [TrimBits-1:0]   edge_low_q, edge_low_d;
   logic [TrimBits-1:0]   edge_high_q, edge_high_d;
+  logic [TrimBits-1:0]   edge_center_q, edge_center_d;
+  logic [TrimBits:0]     behind_q, behind_d;
+  logic [TrimBits:0]     low_score;
+  logic [TrimBits:0]     high_score;
   logic                  low_errs_q, low_errs_d;
   logic                  high_errs_q, high_errs_d;
   logic                  short_errs;
@@ -181,6 +185,8 @@ module sens_cal
     high_d       = high_q;
     edge_low_d   = edge_low_q;
     edge_high_d  = edge_high_q;
+    edge_center_d = edge_center_q;
+    behind_d     = behind_q;
     low_errs_d   = low_errs_q;
     high_errs_d  = high_errs_q;
     filter_d     = filter_q;
@@ -215,6 +221,8 @@ module sens_cal
     result       = trim_q;
     low_better   = 1'b0;
     high_better  = 1'b0;
+    low_score    = '0;
+    high_score   = '0;
     short_errs   = 1'b0;
 
     erred = (errors_q != '0) || error_i;
@@ -390,23 +398,43 @@ module sens_cal
         end
 
         // A vote past an end code keeps that code as done. The end code won the vote, so it passes
-        // at some trim, and an end code that still errs at trim 0 never wins one.
+        // at some trim, and an end code that still errs at trim 0 never wins one. A move keeps the
+        // edge of the code it moves to and the score of the code it leaves behind.
+        low_score  = low_errs_q ? '0 : {1'b0, edge_low_q} + 1'b1;
+        high_score = high_errs_q ? '0 : {1'b0, edge_high_q} + 1'b1;
         state_d = Move;
         if (filter_d == FilterUp) begin
           filter_d = '0;
-          if (center_q == CodeMax || last_q == Down) begin
+          if (last_q == Down) begin
+            // A reversal ends on the longer edge of the two codes last stepped between. On a tie the
+            // peak lies toward the side that falls more slowly, and the lower code is kept if the
+            // two sides fall alike.
+            state_d = Done;
+            if (edge_high_q > edge_center_q || (edge_high_q == edge_center_q && behind_q > low_score)) begin
+              center_d = center_q + 1'b1;
+            end
+          end else if (center_q == CodeMax) begin
             state_d = Done;
           end else begin
-            center_d = center_q + 1'b1;
-            last_d   = Up;
+            center_d      = center_q + 1'b1;
+            edge_center_d = edge_high_q;
+            behind_d      = low_score;
+            last_d        = Up;
           end
         end else if (filter_d == FilterDown) begin
           filter_d = '0;
-          if (center_q == '0 || last_q == Up) begin
+          if (last_q == Up) begin
+            state_d = Done;
+            if (edge_low_q > edge_center_q || (edge_low_q == edge_center_q && behind_q >= high_score)) begin
+              center_d = center_q - 1'b1;
+            end
+          end else if (center_q == '0) begin
             state_d = Done;
           end else begin
-            center_d = center_q - 1'b1;
-            last_d   = Down;
+            center_d      = center_q - 1'b1;
+            edge_center_d = edge_low_q;
+            behind_d      = high_score;
+            last_d        = Down;
           end
         end else if (ties_d == 2'(CalFilterLimit)) begin
           state_d = Done;
@@ -498,6 +526,8 @@ module sens_cal
       bit_d    = bit_q;
       edge_low_d   = edge_low_q;
       edge_high_d  = edge_high_q;
+      edge_center_d = edge_center_q;
+      behind_d     = behind_q;
       low_errs_d   = low_errs_q;
       high_errs_d  = high_errs_q;
       zero_check_d = zero_check_q;
@@ -531,6 +561,8 @@ module sens_cal
       high_q       <= 1'b0;
       edge_low_q   <= '0;
       edge_high_q  <= '0;
+      edge_center_q <= '0;
+      behind_q     <= '0;
       low_errs_q   <= 1'b0;
       high_errs_q  <= 1'b0;
       filter_q     <= '0;
@@ -564,6 +596,8 @@ module sens_cal
       high_q       <= high_d;
       edge_low_q   <= edge_low_d;
       edge_high_q  <= edge_high_d;
+      edge_center_q <= edge_center_d;
+      behind_q     <= behind_d;
       low_errs_q   <= low_errs_d;
       high_errs_q  <= high_errs_d;
       filter_q     <= filter_d;

@@ -331,12 +331,12 @@ def uneven_peak():
 
 
 def test_harness_uneven_peak(harness):
-    print("peak at code 5 with codes 4 and 6 at 37 and 39: the k walk ends on 6, the phase mode's walk on 5")
+    print("peak at code 5 with codes 4 and 6 at 37 and 39: the k walk steps to 6 and back, and both walks end on 5")
     executable, folder = harness
     edges = uneven_peak()
     alone = sens_cal.run(executable, pair_table([edges])[0], folder, "uneven_alone")
     print(alone)
-    assert alone["code"] == 6 and alone["done"] == 1
+    assert alone["code"] == 5 and alone["done"] == 1 and alone["fail"] == 0
     table = pair_table([edges] + [[edge - 5 for edge in edges]] * 3)
     walked = sens_cal.run(executable, table, folder, "uneven_walked", phase_mode=True)
     print(walked)

@@ -1146,14 +1146,26 @@ int main(int argc, char** argv) {
   }
   pair_calibration(p, "phase_calibration_bound", lengthening, true, 11, 1, true);
 
-  // The k walk compares the neighbours of its code but never the code itself, so on this peak it
-  // steps past code 5 and its reversal rule ends on code 6. The phase mode's walk ends on 5.
+  // The k walk steps past code 5 on this peak, because a round compares the neighbours of its code,
+  // and its reversal takes it back to the longer edge.
   pair_calibration(p, "calibration_uneven_peak", Edges{uneven_peak()}, false, 5, 0);
   Edges uneven_pairs(4, uneven_peak());
   for (int phase = 1; phase < 4; ++phase) {
     for (int& edge : uneven_pairs[phase]) edge -= 5;
   }
   pair_calibration(p, "phase_calibration_uneven_peak", uneven_pairs, true, 5, 0);
+
+  // ties at the trim step, with the edges of the spine bench's calibration model
+  const Edges tie_even = {{15, 17, 19, 22, 24, 26, 28, 30, 31, 31, 30, 28, 26, 24, 21, 19},
+                          {15, 17, 19, 21, 23, 25, 26, 28, 30, 30, 30, 29, 28, 26, 24, 23},
+                          {15, 16, 18, 19, 20, 21, 22, 23, 24, 24, 25, 25, 25, 24, 24, 23},
+                          {15, 16, 17, 18, 18, 19, 20, 20, 21, 21, 22, 22, 22, 22, 22, 21}};
+  pair_calibration(p, "calibration_tie_even", Edges{tie_even[0]}, false, 8, 0);
+  pair_calibration(p, "phase_calibration_tie_even", tie_even, true, 8, 0);
+  pair_calibration(p, "calibration_tie_falling_faster_above",
+                   Edges{{3, 6, 9, 11, 13, 14, 14, 11, 8, 5, 2, -1, -1, -1, -1, -1}}, false, 5, 0);
+  pair_calibration(p, "calibration_tie_falling_faster_below",
+                   Edges{{7, 9, 12, 14, 16, 18, 18, 17, 15, 13, 10, 7, 4, 2, -1, -1}}, false, 6, 0);
   phase_calibration_reference_lost(p);
   phase_override(p);
   dead_reference_in_search(p);

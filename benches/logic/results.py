@@ -12,11 +12,7 @@ MULTIPLE = re.compile(r"multiple conflicting drivers|driver-driver conflict", re
 
 # Cases that fail for a known fault of the design. They still run and print their failed checks, and
 # a listed case that passes counts as a failure, so that the list is cut once the design is mended.
-LISTED_MISSES = {
-    "calibration_uneven_peak": "with the phase mode off, the k walk compares the two neighbours of its code and "
-                               "never the code itself, so on a peak that falls faster on one side it steps one "
-                               "code past the best and its reversal rule ends there",
-}
+LISTED_MISSES = {}
 
 
 class LogicBenchError(ValueError):
