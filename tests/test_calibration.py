@@ -170,6 +170,27 @@ def test_case_table_stops_where_none_forms():
     assert calibration.case_table(replica, 3.0e9, calibration.ALWAYS, tables, "3p0") == (None, None)
 
 
+def test_tolerated_is_the_trim_before_the_first_error():
+    print("rows erring from trim 31, at trim 0, nowhere, and at trim 10 then passing at 20: edges 30, -1, 63 and 9")
+    table = np.zeros((4, 64), dtype=bool)
+    table[0, 31:] = True
+    table[1, :] = True
+    table[3, 10:15] = True
+    assert calibration.tolerated(table).tolist() == [30, -1, 63, 9]
+    assert calibration.tolerated(np.stack([table, table[::-1]])).tolist() == [[30, -1, 63, 9], [9, 63, -1, 30]]
+    for garbled in (np.zeros((4, 0), dtype=bool), np.array(True)):
+        with pytest.raises(ModelError):
+            calibration.tolerated(garbled)
+
+
+def test_ranking_tells_a_tie_from_a_replica_ranking():
+    tie = calibration.ranking("code 5", "code 6", 18, 18)
+    assert tie == ("the replica tolerates 18 trim steps at the calibrated code 5 and 18 at the best code 6, "
+                   "so the replica cannot tell them apart at its trim step")
+    assert calibration.ranking("code 10", "code 9", 27, 26).endswith("so the replica ranks the calibrated one first")
+    assert calibration.ranking("code 9", "code 10", 26, 27).endswith("so the walk did not end on the longer edge of the two")
+
+
 def test_describe_names_the_stages():
     assert calibration.describe(7) == "tap 7"
     assert calibration.describe(-2) == "the path shortened 2 taps below tap 0 (8 stages)"
@@ -342,6 +363,36 @@ def test_harness_uneven_peak(harness):
     print(walked)
     assert (walked["code"], walked["phase"]) == (5, 0)
     assert walked["done"] == 1 and walked["fail"] == 0 and walked["bound"] == 0
+
+
+# edges of the spine bench's calibration model from the CI figures: ss at 4.0 GHz, ff at 4.0 and 4.5 GHz
+TIE_EVEN = [[15, 17, 19, 22, 24, 26, 28, 30, 31, 31, 30, 28, 26, 24, 21, 19],
+            [15, 17, 19, 21, 23, 25, 26, 28, 30, 30, 30, 29, 28, 26, 24, 23],
+            [15, 16, 18, 19, 20, 21, 22, 23, 24, 24, 25, 25, 25, 24, 24, 23],
+            [15, 16, 17, 18, 18, 19, 20, 20, 21, 21, 22, 22, 22, 22, 22, 21]]
+TIE_FASTER_ABOVE = [3, 6, 9, 11, 13, 14, 14, 11, 8, 5, 2, -1, -1, -1, -1, -1]
+TIE_FASTER_BELOW = [7, 9, 12, 14, 16, 18, 18, 17, 15, 13, 10, 7, 4, 2, -1, -1]
+
+
+@pytest.mark.parametrize("label, edges, code", [("even", TIE_EVEN[0], 8), ("falling faster above", TIE_FASTER_ABOVE, 5),
+                                                ("falling faster below", TIE_FASTER_BELOW, 6)])
+def test_harness_tie_at_the_trim_step(harness, label, edges, code):
+    print(f"two codes tie at the top of a peak {label}: the k walk steps past the first, "
+          f"and its reversal ends on {code}")
+    executable, folder = harness
+    result = sens_cal.run(executable, pair_table([edges])[0], folder, f"tie_{label.replace(' ', '_')}")
+    print(result)
+    assert result["code"] == code
+    assert result["done"] == 1 and result["fail"] == 0 and result["moved"] == 0
+
+
+def test_harness_phase_mode_keeps_a_tied_centre(harness):
+    print("codes 8 and 9 tie at phase 0 and no other pair reaches them: the phase mode ends at (8, 0)")
+    executable, folder = harness
+    result = sens_cal.run(executable, pair_table(TIE_EVEN), folder, "tie_pairs", phase_mode=True)
+    print(result)
+    assert (result["code"], result["phase"]) == (8, 0)
+    assert result["done"] == 1 and result["fail"] == 0 and result["bound"] == 0
 
 
 def test_harness_phase_mode_does_not_alternate(harness):

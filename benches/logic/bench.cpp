@@ -836,6 +836,35 @@ void pair_calibration(const Params& p, const std::string& name, const Edges& edg
   c.note("(pair " + pair_text(code, phase) + format(" after %.2f ms)", cycles * h.period * 1e-9));
 }
 
+// calibration again from the code that the first one ended on, so the walk steps down to a tie
+void recalibration_down(const Params& p, const std::string& name, const Edges& edges, int expected_code) {
+  Case c(name);
+  Harness h(p);
+  h.plant.tolerated = peak_edges(12, 0);
+  if (!c.check(start_and_lock(h, 16) >= 0, "no lock before the case")) return;
+  auto finished = [&] { return (h.dut->reg_rdata_o & 0x18) != 0; };
+  h.write(kAddrMode, kModeCal);
+  c.check(h.run_until(kPhaseCalCycles, finished) >= 0, "first calibration did not finish");
+  h.run(3 * (constants.slew_cycles + 1));
+  int first = popcount15(h.dut->mod_code_o);
+  c.check(first == 12, format("first calibration ended at code %.0f against 12", first));
+
+  // clear the enable, then calibrate on the new edges
+  h.write(kAddrMode, 0);
+  h.run(100);
+  h.plant.tolerated = edges;
+  h.write(kAddrMode, kModeCal);
+  long cycles = h.run_until(kPhaseCalCycles, finished);
+  c.check(cycles >= 0, "second calibration did not finish");
+  int status = h.read(kAddrStatus);
+  h.run(3 * (constants.slew_cycles + 1));
+  int code = popcount15(h.dut->mod_code_o);
+  c.check(!h.dut->cal_fail_o && (status & 0x08), "second calibration did not end done");
+  c.check(code == expected_code, format("code %.0f against %.0f", code, expected_code));
+  c.check(h.locked(), "lock dropped during calibration");
+  c.note(format("(code %.0f after %.2f ms)", code, cycles * h.period * 1e-9));
+}
+
 // a loss of reference while the walk measures at phase code 3 freezes every code, and the walk
 // ends at the best pair once the reference is back
 void phase_calibration_reference_lost(const Params& p) {
@@ -1164,8 +1193,10 @@ int main(int argc, char** argv) {
   pair_calibration(p, "phase_calibration_tie_even", tie_even, true, 8, 0);
   pair_calibration(p, "calibration_tie_falling_faster_above",
                    Edges{{3, 6, 9, 11, 13, 14, 14, 11, 8, 5, 2, -1, -1, -1, -1, -1}}, false, 5, 0);
-  pair_calibration(p, "calibration_tie_falling_faster_below",
-                   Edges{{7, 9, 12, 14, 16, 18, 18, 17, 15, 13, 10, 7, 4, 2, -1, -1}}, false, 6, 0);
+  const std::vector<int> tie_faster_below = {7, 9, 12, 14, 16, 18, 18, 17, 15, 13, 10, 7, 4, 2, -1, -1};
+  pair_calibration(p, "calibration_tie_falling_faster_below", Edges{tie_faster_below}, false, 6, 0);
+  recalibration_down(p, "calibration_tie_even_from_above", Edges{tie_even[0]}, 8);
+  recalibration_down(p, "calibration_tie_falling_faster_below_from_above", Edges{tie_faster_below}, 6);
   phase_calibration_reference_lost(p);
   phase_override(p);
   dead_reference_in_search(p);
