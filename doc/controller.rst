@@ -112,9 +112,31 @@ Calibration runs in Locked when it is enabled and no override is set. At a code,
 
 Each round measures the two codes either side of the current one. At code 0 the round measures codes 0 and 1, and at code 15 codes 14 and 15. The filter counter moves one step toward the code with the longer edge, and a code without an edge loses to any code that has one. When the counter reaches 2 the code moves one unit. Calibration ends (``cal_done``) in three ways:
 
-* the counter turns back toward the code it came from,
+* the counter reaches 2 pointing back toward the code it came from, a reversal,
 * two rounds in a row tie,
 * the counter reaches 2 pointing past code 0 or code 15, which keeps that end code.
+
+A round never measures its own code, so on a peak the walk normally steps one code past the best before the votes turn back. A reversal therefore ends on the longer edge of the two codes that the walk last stepped between. Both have been measured, because the walk keeps the edge of the code it moves to, and the edge of the code beyond the one it leaves. Near the peak, neighbouring codes often differ by less than a trim step (0.95 ps at ss), so the two codes can tie. On a tie the walk ends on the side that falls more slowly, judged by the next code out on each side, because a smooth peak through those four codes lies on that side. When the outer codes tie as well, the lower code is kept, which couples less of the supply into the ring.
+
+.. list-table:: Ends of a reversal, from the calibration model with sens_cal of ed5f59c on the figures of the CI run on 582b19e
+   :header-rows: 1
+
+   * - point
+     - codes
+     - edges (trim steps)
+     - calibrated code
+   * - ss, 4.0 GHz
+     - 7 to 10
+     - 30, 31, 31, 30
+     - 8
+   * - ff, 4.0 GHz
+     - 4 to 7
+     - 13, 14, 14, 11
+     - 5
+   * - ff, 4.5 GHz
+     - 4 to 7
+     - 16, 18, 18, 17
+     - 6
 
 An end code still errs when its own window at trim 0 sees an error, which is where the trim's servo ends in the always-errs case. Such a code has no edge, so it never wins a vote and calibration never ends on it. The walk turns away from it when the other code of the round has an edge, and ``cal_fail`` rises when that code has none either.
 
@@ -125,7 +147,7 @@ An end code still errs when its own window at trim 0 sees an error, which is whe
 
 Clear the calibration enable to reset ``cal_done`` and ``cal_fail``.
 
-This walk can end one code from the best. A round compares the two neighbours of the current code but never the code itself, so on a peak that falls faster on one side the walk moves one code past the best (on a peak at 5 with codes 4, 5 and 6 tolerating 37, 40 and 39 trim steps, code 6 wins its round against 4). At the next code the votes turn back, and the reversal rule ends calibration there, one code beyond the peak. The code error of 1 that the spine bench prints at ss and ss_wire2x is put down to this rule, although the error tables of those corners have not been examined for it. The logic bench's ``calibration_uneven_peak`` has this shape and is a listed miss. The phase mode's walk, below, compares the code with both neighbours and ends on the peak.
+The walk ends on the code with the replica's longest edge, not necessarily on the code of highest fmax for the core path. The replica's path at its tap differs in shape from the core path, and where the two rank the codes differently, the calibrated code stays one from the best. The spine bench's log gives the replica's edges at every code and names the case, which occurs at ss and 4.5 GHz (code 10 against 9) and at tt and 4.0 GHz (code 5 against 6) in the calibration model with sens_cal of ed5f59c on the figures of the CI run on 582b19e.
 
 Phase mode
 ----------
@@ -332,7 +354,7 @@ The logic bench builds the controller with Verilator and closes its loops around
 
 The same command then runs the reset test in Icarus, which reads every register address in turn and fails on any output that is x or z after reset is asserted, and synthesises ``pll_ctrl`` with Yosys to the ASAP7 RVT TT cells. Icarus 13 takes no unpacked array parameter, so its copy of the package holds the band table as a package variable with the same values. ABC maps with a plain ``map`` script, because the stock flow's ABC scripts abort on these libraries during their sizing steps.
 
-Run it by hand with ``make logic`` (run folder ``build/logic``), or through sign-off with ``signoff sim signoff/pll.toml logic``. It takes about a CPU-minute, of which the Verilator cases take about half (26 s of wall time against 12 s before the phase mode, on a shared machine). The last two lines are the figures:
+Run it by hand with ``make logic`` (run folder ``build/logic``), or through sign-off with ``signoff sim signoff/pll.toml logic``. It takes about a CPU-minute, most of it in the Verilator cases. The last two lines are the figures:
 
 .. list-table:: Figures
    :header-rows: 1
@@ -383,6 +405,12 @@ Run it by hand with ``make logic`` (run folder ``build/logic``), or through sign
      - a tolerated path that lengthens with every code at phase code 1 ends done on the bound of 12 rounds at (11, 1), with STATUS bit 9 set
    * - ``calibration_uneven_peak``, ``phase_calibration_uneven_peak``
      - on a peak at code 5 with codes 4 and 6 at 37 and 39 trim steps, done at code 5 with the phase mode off and at (5, 0) with it on
+   * - ``calibration_tie_even``, ``phase_calibration_tie_even``
+     - with the edges of ss at 4.0 GHz, where codes 8 and 9 tie at 31 trim steps and codes 7 and 10 at 30, done at code 8 with the phase mode off and at (8, 0) with it on
+   * - ``calibration_tie_falling_faster_above``, ``calibration_tie_falling_faster_below``
+     - with the edges of ff at 4.0 and 4.5 GHz, where codes 5 and 6 tie, done at code 5 when code 7 falls further than code 4, and at code 6 when code 4 falls further
+   * - ``calibration_tie_even_from_above``, ``calibration_tie_falling_faster_below_from_above``
+     - a first calibration ends at code 12 on a peak there, and a second one walks down from code 12 on the edges of ``calibration_tie_even`` and ``calibration_tie_falling_faster_below``, done at code 8 and code 6
    * - ``phase_calibration_reference_lost``
      - a loss of the reference while the walk measures at phase code 3 holds pump and plates and freezes the code, the phase code and the trim, and the walk ends at (5, 3) after the return
    * - ``phase_override``
@@ -400,23 +428,17 @@ Run it by hand with ``make logic`` (run folder ``build/logic``), or through sign
 
 A case that fails for a known fault of the design stays in the bench and is listed in ``LISTED_MISSES`` in ``benches/logic/results.py`` with its reason. Its failed checks are printed and set apart from ``failures``, and a listed case that passes counts as a failure until it is taken off the list.
 
-.. list-table:: Listed misses
-   :header-rows: 1
-
-   * - case
-     - reason
-   * - ``calibration_uneven_peak``
-     - with the phase mode off the walk ends on code 6, one past the peak (see Sensitivity calibration)
+No case is listed at present.
 
 The planted fault ``tests/faults/unlock_off_by_one.patch`` makes the loss-of-lock comparison need a difference of 3, and ``unlock_at_difference_2`` catches it. In a hand run of the logic bench on a patched copy of ded076c it gave ``failures = 3``, from ``unlock_at_difference_2`` and ``calibration_interrupted_by_unlock``.
 
-.. list-table:: Results (``make logic`` on ded076c, RTL simulation and Yosys synthesis, plant at typical values)
+.. list-table:: Results (``make logic`` on 268f587, RTL simulation and Yosys synthesis, plant at typical values)
    :header-rows: 1
 
    * - item
      - result
    * - Verilator cases
-     - 52 cases, 388 checks, 0 failed, 1 listed miss (``calibration_uneven_peak``, code 6 against 5)
+     - 58 cases, 442 checks, 0 failed, no listed miss
    * - cold start to lock, N = 12 to 18
      - 3.30 us
    * - calibration with the best code at 5
@@ -429,12 +451,14 @@ The planted fault ``tests/faults/unlock_off_by_one.patch`` makes the loss-of-loc
      - ends at (6, 2) after 3.81 ms
    * - phase mode on the bound of rounds
      - ends at (11, 1) after 7.95 ms, STATUS bit 9 set
+   * - tie of codes 8 and 9 at ss and 4.0 GHz, walked from code 0
+     - ends at code 8 after 4.27 ms
    * - Icarus reset test
      - 0 outputs unknown
    * - Yosys on ASAP7 RVT TT
-     - 0 latches, 0 multiply driven nets, 326 flops, 291.8 um2 of cells before placement
+     - 0 latches, 0 multiply driven nets, 340 flops, 320.9 um2 of cells before placement
 
-The Verilator run took 26 s of wall time, and the whole bench 64 s of CPU on a machine shared with a flow run.
+The Verilator run took 46 s of wall time, and the whole bench 55 s of CPU on a machine shared with a flow run and a spine bench.
 
 Limits of the bench
 -------------------

@@ -501,3 +501,10 @@ Phase filter: bypass switches moved calibration at tt
 -----------------------------------------------------
 
 At phase code 0 both bypass pmos devices conduct, and their resistance in series with Cf lags the coupled supply a little. With 800 fins each (13.5 ohm at ss and 105 C) the lead of S at code 15 and 4.0 GHz fell from 17.1 to 15.1 degrees at tt and from 14.0 to 10.5 degrees at ss. The calibration model at tt and 3.0 GHz then settled one code above the best code (code_error 1 against 0 in the CI run on ce496cc). The bypasses are now 1600 fins each, which leave a lead of 16.0 degrees at tt and 12.2 at ss. The calibrated codes at tt are those of the CI run again (4, 6 and 6), and the settled pull-up at phase code 0 is 162 ohm at ss against 149 ohm without the filter (200 allowed). Each phase bit now drives 15 x 1600 fins of gates from one port buffer, with 10 to 90% edges of about 4.5 ns at tt. Shown by the spine bench at tt through ``signoff sim`` on both sizes, and by the modulator's drive deck by hand at ss, tt, ff and the crossings (schematic).
+
+Calibration: a reversal kept the code past the replica's peak
+-------------------------------------------------------------
+
+In the CI run on 582b19e the k walk ended on code 9 against a best code of 8 at ss and ss_wire2x at 4.0 GHz, and on code 6 against 5 at ff at 4.0 GHz, and the phase mode then kept (0, 9) at ss. The replica's edges show why. Codes 8 and 9 at ss both tolerate 31 trim steps, and codes 5 and 6 at ff both tolerate 14, so the replica cannot tell them apart at its trim step of 0.95 and 0.78 ps. A round never measures its own code, so at code 8 the walk compared 7 (30 steps) with 9 (31) and moved to 9. There the votes turned back, and the reversal rule ended calibration on code 9 without comparing it with code 8. The same rule ended ``calibration_uneven_peak`` on code 6, and the tie explains the code error of 1 at ss, which an earlier note put down to the uneven peak. A reversal now ends on the longer edge of the two codes last stepped between. On a tie it ends on the side that falls more slowly, judged by the next code out on each side, and on the lower code when those tie too. sens_cal keeps the edge of the code it moves to and the score of the code beyond the one it leaves, so the rule needs no further window.
+
+With that rule the walk ends on the code with the replica's longest edge at every point of the four corners. The code that stays one from the best is then the replica's own ranking, because the replica's path at its tap differs in shape from the core path. At ss and 4.5 GHz code 10 tolerates 27 steps and the best code 9 tolerates 26, and the replica's own path (tap 0, trim 26.5) gains 6.16% at code 10 against 5.98% at code 9, while the core path gains 5.51% and 5.72%. At tt and 4.0 GHz code 5 tolerates 16 steps and the best code 6 tolerates 15. The old walk ended on 6 there only because it stepped past the replica's peak, so code_error at tt goes from 0 to 1. In the phase mode, ff at 3.0 GHz ends on (3, 5) with 30 steps against 29 at the best pair (2, 5), and tt at 3.0 GHz on (1, 4), which ties with (1, 5) and the best pair (2, 5) at 33 steps and lies 0.01% of fmax from it. Shown by the calibration model with sens_cal on the figures printed by the CI run on 582b19e, before and after the change (ed5f59c), and by ``make logic`` on 268f587.
