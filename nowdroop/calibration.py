@@ -465,7 +465,7 @@ def pair_run(replica, hz, name, tap, executable, folder, label):
           f"{gain:.2f}% at the calibrated pair and {best_gain:.2f}% at the best, {result['cycles']} cycles", flush=True)
     edges = tolerated(table)
     for phase in range(PHASE_CODES):
-        print(f"# {label}: phase {phase}: replica edges at tap {tap} in trim steps: "
+        print(f"# {label}: replica edges at phase {phase} and tap {tap} in trim steps, code 0 to 15: "
               + " ".join(str(edge) for edge in edges[phase]), flush=True)
     if settled and pair != best:
         print(f"# {label}: " + ranking(f"pair (phase {pair[0]}, code {pair[1]})",
