@@ -506,31 +506,31 @@ Run the flow with ``make flow`` (run folder ``build/flow/bench``), or through si
    * - ``unsynchronised_crossings``
      - endpoints of paths between the two clocks, timed with the clock groups lifted, that lie outside every instance named ``u_*_sync``, counting the register read port but not the analog controls, which combine registers of both clocks by design
 
-.. list-table:: Results (flow bench by hand on ded076c with two threads, routed layout with extracted parasitics)
+.. list-table:: Results (``make flow`` on ed5f59c with four threads, routed layout with extracted parasitics)
    :header-rows: 1
 
    * - item
      - result
    * - cells, area
-     - 332 um2 of cells at 44% utilisation, die 31.5 um square (303 um2 after synthesis)
+     - 361 um2 of cells at 44% utilisation, die 32.8 um square (331.0 um2 after synthesis)
    * - detailed router
      - 0 violations
    * - slow corner
-     - setup slack 338.3 ps, hold slack 53.6 ps
+     - setup slack 360.5 ps, hold slack 53.2 ps
    * - fast corner
-     - setup slack 552.5 ps, hold slack 22.6 ps
+     - setup slack 562.4 ps, hold slack 20.4 ps
    * - unconstrained endpoints
      - 0 at both corners
    * - crossings
      - 36 endpoints between the clocks, none outside a named synchroniser
    * - run time
-     - 1,073 s of wall time and 1,769 s of CPU on two threads, on a machine shared with other runs
+     - 720 s of wall time and 1,477 s of CPU on four threads, on a machine shared with other runs
 
 ``mod_phase_o`` needs no line of its own in the SDC, because every output takes the ``ref_clk`` budget through ``all_outputs``, as ``mod_code_o`` and ``mod_slew_o`` do.
 
 .. figure:: plots/routed_logic.png
 
-   Routing layers M1 to M7 of the routed controller, drawn by ``flow/plot_layout.py`` from the GDS of the flow run above on ded076c, with the phase walk's diagonal step.
+   Routing layers M1 to M7 of the routed controller, drawn by ``make flow-plot`` from the GDS of the flow run above on ed5f59c, with the reversal rule that settles ties at the trim step.
 
 The flow's ``make lvs`` fails as installed, so the routed block has no LVS. Neither does it get a DRC run beyond the detailed router's own checks, nor a gate-level simulation.
 

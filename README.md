@@ -44,8 +44,8 @@ Every figure below comes from one `signoff run signoff/pll.toml` on a clean clon
 | pulse_width, shortest high or low time over three mismatch seeds (at least 40%) | 45.4 | 44.8 | 45.1 | 44.7 | bench glitch, schematic |
 | code_step, period change in 100 ns after a unit step or slew's fall (at most 1%) | 0.18 | 0.19 | 0.21 | 0.19 | bench glitch, schematic through the ring's K |
 | logic_routing, detailed router violations (0) | 0 | | | | bench flow, layout of the logic |
-| logic_setup_slow and logic_hold_slow, slack at the slow library corner with a 5% derate (at least 0 ps) | 338.3, 53.6 | | | | bench flow by hand on ded076c and in the clean-clone CI run on 6253afd, layout of the logic with extracted parasitics |
-| logic_setup_fast and logic_hold_fast, slack at the fast library corner (at least 0 ps) | 552.5, 22.6 | | | | bench flow by hand on ded076c and in the clean-clone CI run on 6253afd, layout of the logic with extracted parasitics |
+| logic_setup_slow and logic_hold_slow, slack at the slow library corner with a 5% derate (at least 0 ps) | 360.5, 53.2 | | | | bench flow by hand on ed5f59c (`make flow`), layout of the logic with extracted parasitics |
+| logic_setup_fast and logic_hold_fast, slack at the fast library corner (at least 0 ps) | 562.4, 20.4 | | | | bench flow by hand on ed5f59c (`make flow`), layout of the logic with extracted parasitics |
 | logic_constrained, unconstrained endpoints (0) | 0 | | | | bench flow, layout of the logic |
 | calibration, distance of the calibrated code from the best (at most 1 code) | 0 | 1 | 0 | 1 | bench spine, model with sens_cal (Verilator) on the schematic's spine, replica and ring |
 | cal_fail, cases where cal_fail must rise and did not, or that could not be formed (at most 0) | 0 | 0 | 0 | 0 | bench spine, model with sens_cal (Verilator) on the schematic's figures |
@@ -166,13 +166,13 @@ The reference spur is taken in steady lock. Its deck takes fine steps near the c
 
 ## Controller
 
-The controller `pll_ctrl` (sequencer, lock detection, loss-of-reference monitor, sensitivity calibration and registers) is described in `doc/controller.rst`. Its logic bench closes the controller's loops around a behavioural PLL stepped once a reference cycle with the model's typical parameters, in Verilator, through 52 cases (cold start at every N, the reference lost in every sequencer state and for 10 ms with fb stopped, fb alternating 100 ps either side of the reference, N rewritten in lock, an override walked from 0 to 15, calibration that never or always errs, whose best code is 0 or 15 or beyond, or whose end code errs at trim 0, the phase mode with its best pair at either end of either code or beside a diagonal ridge, or running to its bound of rounds, a phase override, reset in every state, bad register writes). An Icarus run checks that no output is unknown after reset, and Yosys synthesises the top to ASAP7 cells (291.8 um2 before placement in `make logic` on ded076c) without a latch or a multiply driven net. The modulator code leaves the controller a reference cycle after slew rises, and slew is held 1,250 cycles (5 us) after it (design review G1 and G3).
+The controller `pll_ctrl` (sequencer, lock detection, loss-of-reference monitor, sensitivity calibration and registers) is described in `doc/controller.rst`. Its logic bench closes the controller's loops around a behavioural PLL stepped once a reference cycle with the model's typical parameters, in Verilator, through 58 cases (cold start at every N, the reference lost in every sequencer state and for 10 ms with fb stopped, fb alternating 100 ps either side of the reference, N rewritten in lock, an override walked from 0 to 15, calibration that never or always errs, whose best code is 0 or 15 or beyond, or whose end code errs at trim 0, or whose best codes tie at the trim step, the phase mode with its best pair at either end of either code or beside a diagonal ridge, or running to its bound of rounds, a phase override, reset in every state, bad register writes). An Icarus run checks that no output is unknown after reset, and Yosys synthesises the top to ASAP7 cells (320.9 um2 before placement in `make logic` on 268f587) without a latch or a multiply driven net. The modulator code leaves the controller a reference cycle after slew rises, and slew is held 1,250 cycles (5 us) after it (design review G1 and G3).
 
-The flow bench (`benches/flow_bench.py`) takes the controller from its SystemVerilog through the stock OpenROAD flow for the asap7 platform, from synthesis to routing and extraction, and then times the routed netlist with its extracted parasitics in OpenSTA, once with the slow libraries alone and once with the fast ones, with a 5% derate. ref_clk is constrained at 250 MHz and fb_clk at 1 GHz, because the fastest band with the control node at the supply runs at 10.62 GHz at ff, 885 MHz of fb at N = 12. The two clocks are asynchronous, and every crossing between them lands in a synchroniser named `u_*_sync`. The routed block holds 332 um2 of cells on a die 31.5 um square, with a setup slack of 338.3 ps at the slow corner and 552.5 ps at the fast one (flow bench by hand on ded076c, the RTL of bf9961a). The flow's `make lvs` fails as installed, so the routed block has no LVS, and it gets no DRC beyond the detailed router's own checks.
+The flow bench (`benches/flow_bench.py`) takes the controller from its SystemVerilog through the stock OpenROAD flow for the asap7 platform, from synthesis to routing and extraction, and then times the routed netlist with its extracted parasitics in OpenSTA, once with the slow libraries alone and once with the fast ones, with a 5% derate. ref_clk is constrained at 250 MHz and fb_clk at 1 GHz, because the fastest band with the control node at the supply runs at 10.62 GHz at ff, 885 MHz of fb at N = 12. The two clocks are asynchronous, and every crossing between them lands in a synchroniser named `u_*_sync`. The routed block holds 361 um2 of cells on a die 32.8 um square, with a setup slack of 360.5 ps at the slow corner and 562.4 ps at the fast one (`make flow` on ed5f59c). The flow's `make lvs` fails as installed, so the routed block has no LVS, and it gets no DRC beyond the detailed router's own checks.
 
 ![Routed controller](doc/plots/routed_logic.png)
 
-The picture shows routing layers M1 to M7, drawn by `flow/plot_layout.py` from the GDS of the flow bench run by hand on ded076c (layout of the logic).
+The picture shows routing layers M1 to M7, drawn by `make flow-plot` from the GDS of `make flow` on ed5f59c (layout of the logic).
 
 ## Faults
 
