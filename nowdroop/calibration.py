@@ -119,7 +119,8 @@ class Replica:
     S(k, p) is S(0, 0) plus the coupled part S(15, 0) - S(0, 0), times k / 15 and the local filter's
     response at p. The ring's own sensitivity S(0, 0) comes through vco_bias and the ring's supply,
     which the local filters do not feed, so it stays at every p. At a droop frequency other than the
-    150 MHz of the measurement the coupled part also follows the computed high-pass of the coupling.
+    150 MHz of the measurement the coupled part also follows the computed high-pass of the coupling
+    and the pole of vco_bias, through which vctrl reaches the ring.
     """
 
     def __init__(self, figures, phase_filter=None):
@@ -145,7 +146,9 @@ class Replica:
                 values.append(magnitude * cmath.exp(1j * math.radians(degrees)))
             self.sensitivity[name] = tuple(values)
         self.measured_phase = None
+        self.bias_pole_hz = None
         if phase_filter is not None:
+            self.bias_pole_hz = figure(figures, "vco_bias_bandwidth_ghz", positive=True) * 1e9
             magnitude = figure(figures, f"sensitivity_pct_4p0_code15_phase{PHASE_CODES - 1}", low=0.0)
             degrees = figure(figures, f"sensitivity_deg_4p0_code15_phase{PHASE_CODES - 1}")
             self.measured_phase = magnitude * cmath.exp(1j * math.radians(degrees))
@@ -165,7 +168,11 @@ class Replica:
         if self.filter is None:
             raise ModelError("a phase code other than 0 needs the phase filter from the netlist")
         return (self.filter.lag(self.droop_hz, phase) * self.filter.coupling(self.droop_hz)
-                / self.filter.coupling(NOISE_HZ))
+                / self.filter.coupling(NOISE_HZ) * self.bias_pole(self.droop_hz) / self.bias_pole(NOISE_HZ))
+
+    def bias_pole(self, hz):
+        """vco_bias's response at hz, a single pole at its measured bandwidth"""
+        return 1 / (1 + 1j * hz / self.bias_pole_hz)
 
     def spine_delay(self, supply):
         return quadratic(SUPPLIES, supply) @ self.spine

@@ -28,8 +28,10 @@ def flat():
     return calibration.PhaseFilter(1e15, 1.0, 1e-30, 0.36e-12, 15, 2e-12, STEPS)
 
 
-def with_phase3(values, magnitude=1.0, degrees=0.0):
-    return values | {"sensitivity_pct_4p0_code15_phase3": magnitude, "sensitivity_deg_4p0_code15_phase3": degrees}
+def with_phase3(values, magnitude=1.0, degrees=0.0, bias_ghz=1e6):
+    # vco_bias's pole far above the droop frequencies unless a test sets it
+    return values | {"sensitivity_pct_4p0_code15_phase3": magnitude, "sensitivity_deg_4p0_code15_phase3": degrees,
+                     "vco_bias_bandwidth_ghz": bias_ghz}
 
 
 def degrees_of(value):
@@ -120,7 +122,8 @@ def test_missing_or_garbled_phase3_figure_fails():
     calibration.Replica(linear())
     for name, value in (("sensitivity_pct_4p0_code15_phase3", None), ("sensitivity_deg_4p0_code15_phase3", None),
                         ("sensitivity_pct_4p0_code15_phase3", "2.3 %"), ("sensitivity_deg_4p0_code15_phase3", math.nan),
-                        ("sensitivity_pct_4p0_code15_phase3", -1.0)):
+                        ("sensitivity_pct_4p0_code15_phase3", -1.0), ("vco_bias_bandwidth_ghz", None),
+                        ("vco_bias_bandwidth_ghz", 0.0)):
         broken = dict(values)
         if value is None:
             del broken[name]
@@ -132,6 +135,20 @@ def test_missing_or_garbled_phase3_figure_fails():
         calibration.Replica(values).ring("4p0", 15, 3)
     with pytest.raises(ModelError):
         calibration.Replica(values).at_droop(100e6)
+
+
+def test_the_coupled_part_follows_the_pole_of_vco_bias_away_from_150_mhz():
+    values = linear(degrees=(5.0, 17.0), low=0.3, high=2.9)
+    far = calibration.Replica(with_phase3(values), flat())
+    near = calibration.Replica(with_phase3(values, bias_ghz=2.0), flat())
+    assert near.response(0) == 1.0
+    for droop_hz in (100e6, 300e6):
+        ratio = near.at_droop(droop_hz).response(0) / far.at_droop(droop_hz).response(0)
+        expected = (1 + 1j * 0.075) / (1 + 1j * droop_hz / 2e9)
+        print(f"{droop_hz / 1e6:.0f} MHz: pole at 2 GHz turns the coupled part by {degrees_of(ratio):+.2f} deg")
+        assert ratio == pytest.approx(expected, rel=1e-6)
+    assert degrees_of(near.at_droop(300e6).response(0) / far.at_droop(300e6).response(0)) < -4.0
+    assert degrees_of(near.at_droop(100e6).response(0) / far.at_droop(100e6).response(0)) > 1.4
 
 
 def test_phase_check_gives_the_distance_from_the_transistor_run():

@@ -105,10 +105,18 @@ def test_ring_phasors_add_one_run_at_phase_code_3(ctx, monkeypatch, lead, shifte
         degrees = {0: lead, 3: shifted}[phase] if (name, code) == ("4p0", 15) else 0.0
         return {f"sensitivity_pct_{name}_code{code}{suffix}": 1.0, f"sensitivity_deg_{name}_code{code}{suffix}": degrees}
 
+    def bias(context, band, vctrl):
+        calls.append(("bias", band, vctrl))
+        return {"vco_bias_bandwidth_ghz": 7.5}, {}, None
+
     monkeypatch.setattr(spine, "lock_points", lambda context: LOCKS)
     monkeypatch.setattr(sensitivity, "phasor_point", point)
+    monkeypatch.setattr(spine.bias_noise, "measure_bias", bias)
     figures = spine.ring_phasors(ctx)
+    assert ("bias", *LOCKS["4p0"][:2]) in calls
+    calls.remove(("bias", *LOCKS["4p0"][:2]))
     assert sorted(calls) == sorted([(name, code, 0) for name in LOCKS for code in (0, 15)] + [("4p0", 15, 3)])
+    assert figures["vco_bias_bandwidth_ghz"] == 7.5
     assert figures["phase_range_deg"] == pytest.approx(lag, abs=1e-9)
     assert figures["band_4p0"] == 3 and figures["vctrl_lock_4p0"] == 0.35 and figures["k_per_v_4p0"] == 4.4
 

@@ -9,9 +9,11 @@ from pathlib import Path
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
     from pllbench import replica, ring, sensitivity
+    from pllbench import noise as bias_noise
     from pllbench.common import ROOT, Context, SimulationError
 else:
     from . import replica, ring, sensitivity
+    from . import noise as bias_noise
     from .common import ROOT, Context, SimulationError
 
 sys.path.insert(0, str(ROOT))
@@ -82,6 +84,13 @@ def ring_phasors(ctx):
     figures["phase_range_deg"] = phase_lag_deg(*(figures[name] for name in names))
     print(f"sensitivity {ctx.corner}: phase code {LAG_PHASE} lags phase code 0 by {figures['phase_range_deg']:.2f} deg "
           f"at {LAG_TARGET}, code {LAG_CODE}", flush=True)
+
+    # vco_bias's bandwidth at 4.0 GHz, for the coupled part's response at other droop frequencies
+    band, vctrl, _ = locks[LAG_TARGET]
+    bias, _, _ = bias_noise.measure_bias(ctx, band, vctrl)
+    figures["vco_bias_bandwidth_ghz"] = bias["vco_bias_bandwidth_ghz"]
+    print(f"sensitivity {ctx.corner}: vco_bias bandwidth {bias['vco_bias_bandwidth_ghz']:.2f} GHz at {LAG_TARGET}",
+          flush=True)
 
     for name, (band, vctrl, gain) in locks.items():
         figures[f"band_{name}"] = band
