@@ -1,11 +1,12 @@
 """Tests of the merged modulator and the loop decks"""
 
+import ast
 import re
 
 import pytest
 
 from nowdroop import plant
-from pllbench import loop, tied
+from pllbench import common, loop, tied
 from pllbench.common import ROOT, SimulationError
 
 UNIT = """\
@@ -178,3 +179,15 @@ def test_start_clamp_only_where_asked():
     clamped = loop.deck({}, 5, 4, 16, 0.36, 0.7, 4e-9, 10e-9, "2p", clamp=True)
     assert re.search(r"(?m)^bstart vctrl vss i = time < 1e-09 \? \(v\(vctrl\) - 0\.36\) : 0$", clamped)
     assert "bstart" not in loop.deck({}, 5, 4, 16, 0.36, 0.7, 4e-9, 10e-9, "2p")
+
+
+
+def test_common_imports_no_other_bench_module():
+    print("pllbench.common imports no bench module, even inside a function: tied and analog_top import it")
+    tree = ast.parse((ROOT / "benches" / "pllbench" / "common.py").read_text())
+    names = set()
+    for node in ast.walk(tree):
+        if isinstance(node, (ast.Import, ast.ImportFrom)):
+            names |= {alias.name for alias in node.names} | {getattr(node, "module", None) or ""}
+    assert not [name for name in names if "tied" in name or "analog_top" in name or name.startswith("pllbench")]
+    assert tied.include in common.GENERATED.values()

@@ -24,6 +24,12 @@ class SimulationError(RuntimeError):
     pass
 
 
+# Subcircuits generated from the cell netlist (the merged and split modulators), by name, each with
+# the function that writes it and gives its .include line. tied.py fills the table when it is
+# imported, which every bench module that names such a cell does.
+GENERATED = {}
+
+
 class Context:
     """One corner of one bench run: header, cell netlist, parameters and a run folder"""
 
@@ -108,10 +114,8 @@ class Context:
         return cpu_lines(bench, self.corner, self.cpu)
 
     def _merged_loads(self, body):
-        """The merged or split modulator, generated from this run's cell netlist, where the deck calls it"""
-        from . import tied
-        lines = [tied.include(self, split=split) + "\n" for split, name in ((False, tied.TIED), (True, tied.SPLIT))
-                 if re.search(rf"(?m)\b{name}\s*$", body)]
+        """An .include line for each generated subcircuit that the deck calls, written from this run's cell netlist"""
+        lines = [include(self) + "\n" for name, include in GENERATED.items() if re.search(rf"(?m)\b{name}\s*$", body)]
         return "".join(lines)
 
     def _kit_loads(self, name, body):

@@ -4,7 +4,7 @@ import os
 import re
 
 from . import analog_top
-from .common import CONTROL_DRIVER, SimulationError, _kit_cell
+from .common import CONTROL_DRIVER, GENERATED, SimulationError, _kit_cell
 
 # Where every unit holds the same code (the sensitivity decks at code 0 and 15, and the loop decks
 # at code 0), the fifteen units are one circuit in parallel fifteen times over. ngspice's m on a
@@ -137,6 +137,11 @@ def include(ctx, units=UNITS, split=False):
         scratch.write_text(text)
         scratch.replace(path)
     return f".include {path}"
+
+
+# register both for decks that call them
+GENERATED[TIED] = include
+GENERATED[SPLIT] = lambda ctx: include(ctx, split=True)
 
 
 # One port buffer must drive the code net of the merged unit as fifteen drive the fifteen units.
