@@ -24,6 +24,72 @@ class SimulationError(RuntimeError):
     pass
 
 
+# Element letters by the number of nodes that lead their line. M, N, Q, J and X lines carry their
+# nodes up to the model or subcircuit name, and E and G lines carry two more as control nodes
+# unless an expression follows the first two.
+NODE_COUNTS = {"R": 2, "C": 2, "L": 2, "V": 2, "I": 2, "B": 2, "D": 2, "F": 2, "H": 2, "W": 2, "S": 4, "T": 4}
+NAMED_MODEL = "MNQJX"
+CONTROLLED = "EG"
+SOURCE_FORMS = ("value", "vol", "cur", "poly", "table", "laplace", "freq")
+
+
+def deck_fields(line):
+    """Fields of one element line, a {...}, (...) or '...' group kept whole with any spaces inside"""
+    fields, current, depth, quoted = [], "", 0, False
+    for character in line:
+        if character == "'":
+            quoted = not quoted
+        elif not quoted and character in "{(":
+            depth += 1
+        elif not quoted and character in "})":
+            depth = max(0, depth - 1)
+        if character.isspace() and depth == 0 and not quoted:
+            if current:
+                fields.append(current)
+            current = ""
+        else:
+            current += character
+    return fields + [current] if current else fields
+
+
+def node_fields(fields):
+    """The fields of an element line that stand where ngspice reads a node"""
+    kind = fields[0][0].upper()
+    if kind in NODE_COUNTS:
+        return fields[1:1 + NODE_COUNTS[kind]]
+    if kind in CONTROLLED:
+        third = fields[3].lower() if len(fields) > 3 else ""
+        return fields[1:3] if third.startswith(SOURCE_FORMS) or "=" in third else fields[1:5]
+    if kind in NAMED_MODEL:
+        end = next((index for index, field in enumerate(fields) if index > 0 and
+                    ("=" in field or field.lower() == "params:")), len(fields))
+        if end < len(fields) and fields[end] == "=":
+            end -= 1
+        return fields[1:end - 1]
+    return []
+
+
+def check_nodes(name, body):
+    """Refuse a deck with a {...} parameter where a node belongs.
+
+    ngspice reads '{vdd}' in a node's place as a new net of that name and says nothing, so a source
+    or gate written that way floats."""
+    text = re.sub(r"\n\s*\+", " ", body)
+    control = False
+    for line in text.splitlines():
+        line = re.split(r"(?:^|\s)[$;]", line, maxsplit=1)[0].strip()
+        lowered = line.lower()
+        if lowered.startswith(".control"):
+            control = True
+        elif lowered.startswith(".endc"):
+            control = False
+        if control or not line or line[0] in ".*":
+            continue
+        stray = [field for field in node_fields(deck_fields(line)) if "{" in field or "}" in field]
+        if stray:
+            raise SimulationError(f"{name}: '{stray[0]}' stands where a node belongs in '{line}'")
+
+
 # Subcircuits generated from the cell netlist (the merged and split modulators), by name, each with
 # the function that writes it and gives its .include line. tied.py fills the table when it is
 # imported, which every bench module that names such a cell does.
@@ -92,6 +158,7 @@ class Context:
         """Run one deck; returns the log text. Any ngspice error raises SimulationError"""
         deck = self.dir / f"{name}.sp"
         log = self.dir / f"{name}.log"
+        check_nodes(name, body)
         kit = self._kit_loads(name, body) + self._merged_loads(body)
         deck.write_text(f"{name}\n.include {self.header}\n.include {self.netlist}\n{kit}{body.strip()}\n.end\n")
         with Slot(SLOT_FOLDER, slot_count(), rank=self.rank):
