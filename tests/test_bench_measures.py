@@ -151,7 +151,7 @@ def divider_text(first, second, high=0.69, low=0.01, supply=-1e-5, ratio=16, ghz
 
 
 def divides_with(ctx, text, ratio=16, ghz=4.0):
-    ctx.simulate = lambda name, body, timeout=3600: text
+    ctx.simulate = lambda name, body, timeout=3600, measures_may_fail=False: text
     return divider.divides(ctx, ratio, ghz)
 
 
@@ -173,38 +173,130 @@ def test_divider_without_full_swing_fails(ctx, levels):
     assert not good
 
 
-def test_divider_with_a_failed_measure_fails(ctx):
-    text = divider_text(16, 16).replace("edge3 = ", "edge3 = failed ")
-    assert divides_with(ctx, text) == (False, None)
+# what ngspice 45 prints for a measure whose edge never comes
+FAILED_EDGE3 = """Error: measure  edge3  when(WHEN) : out of interval
+Error: measure  fb_high  max(TRIG) : bad syntax, cannot evaluate right hand side of to=edge3
+ meas tran edge3 when v(fb)=0.35 rise=3 failed!
+ meas tran fb_high max v(fb) from=edge1 to=edge3 failed!
+ meas tran fb_low min v(fb) from=edge1 to=edge3 failed!
+ meas tran supply avg i(vdd) from=edge2 to=edge3 failed!
+"""
 
 
-@pytest.mark.parametrize("limit, expected", [(99.0, 12.0), (5.3, 5.25), (4.0, 4.0), (3.9, 0.0), (11.9, 11.75)])
-def test_highest_divider_frequency_by_bisection(ctx, monkeypatch, limit, expected):
-    tried = []
+def test_divider_whose_fb_stops_fails(ctx):
+    print("edge3 and the measures after it reported failed: the run does not divide")
+    kept = [line for line in divider_text(16, 16).splitlines() if line.split()[0] in ("edge1", "edge2")]
+    assert divides_with(ctx, "\n".join(kept) + "\n" + FAILED_EDGE3) == (False, None)
 
+
+@pytest.mark.parametrize("text", [
+    "",
+    divider_text(16, 16).replace("edge3 = ", "edge3 = failed "),
+    "\n".join(line for line in divider_text(16, 16).splitlines() if not line.startswith("supply")),
+    divider_text(16, 16).replace("fb_low = ", "fb low = "),
+])
+def test_divider_with_a_garbled_log_raises(ctx, text):
+    print("a measure neither given nor reported failed stops the bench")
+    with pytest.raises(SimulationError, match="no value and no failure"):
+        divides_with(ctx, text)
+
+
+@pytest.mark.parametrize("may_fail, extra, passes", [
+    (True, "", True), (False, "", False), (True, "Error: no such vector fb\n", False),
+    (True, "doAnalyses: TRAN:  Timestep too small\n", False),
+])
+def test_failed_measures_pass_simulate_only_where_allowed(tmp_path, monkeypatch, may_fail, extra, passes):
+    print(f"a log with failed measures{' and ' + extra.strip() if extra else ''}: "
+          f"{'returned' if passes else 'raises'} with measures_may_fail={may_fail}")
+    from pllbench import common
+
+    def run(deck, log, folder, environment, timeout, name):
+        log.write_text("edge1 = 1e-9\n" + FAILED_EDGE3 + extra)
+        return 0, 1.0
+
+    monkeypatch.setattr(common, "_run_ngspice", run)
+    monkeypatch.setattr(common, "SLOT_FOLDER", tmp_path / "slots")
+    monkeypatch.setenv("NGSPICE_SLOTS", "1")
+    (tmp_path / "cells.spice").write_text("")
+    params = {"res_scale": 1.0, "cap_scale": 1.0, "wire_scale": 1.0}
+    context = common.Context("tt", VDD, 25, params, tmp_path / "header.spice", tmp_path / "cells.spice",
+                             tmp_path / "run")
+    if passes:
+        assert "edge1 = 1e-9" in context.simulate("divider", "vdd vdd 0 {vdd}", measures_may_fail=may_fail)
+    else:
+        with pytest.raises(SimulationError):
+            context.simulate("divider", "vdd vdd 0 {vdd}", measures_may_fail=may_fail)
+
+
+def stand_in(monkeypatch, limits, tried=None):
+    """divides() of a divider that divides each ratio up to its limit in GHz, and fails above it"""
     def divides(context, ratio, ghz):
-        tried.append(ghz)
-        return ghz <= limit, 1e-5
+        if tried is not None:
+            tried.append((ratio, ghz))
+        return ghz <= limits[ratio], 3e-5
 
     monkeypatch.setattr(divider, "divides", divides)
-    assert divider.highest_ghz(ctx, 16) == expected
-    assert len(tried) <= 7
 
 
-@pytest.mark.parametrize("limits", [
-    {ratio: 7.0 + 0.25 * (ratio - 12) for ratio in divider.RATIOS},
-    {ratio: 8.5 - 0.25 * (ratio - 12) for ratio in divider.RATIOS},
+@pytest.mark.parametrize("limit, expected", [
+    (99.0, (32.0, None)), (26.0, (25.0, 32.0)), (20.0, (20.0, 25.0)), (19.9, (16.0, 20.0)), (4.0, (4.0, 5.0)),
+    (3.9, (0.0, 4.0)),
 ])
-def test_divider_headroom_is_the_lowest_ratio_limit(ctx, monkeypatch, limits):
-    monkeypatch.setattr(divider, "divides", lambda context, ratio, ghz: (ghz <= limits[ratio], 3e-5))
+def test_search_climbs_and_falls_to_the_known_rung(ctx, monkeypatch, limit, expected):
+    print(f"a divider good to {limit} GHz: highest rung and failed rung {expected}")
+    stand_in(monkeypatch, {16: limit})
+    assert divider.search(ctx, 16, divider.START_GHZ) == expected
+    assert divider.highest_ghz(ctx, 16) == expected[0]
+
+
+def test_search_without_climb_stays_at_a_dividing_start(ctx, monkeypatch):
+    print("a ratio tried at a rung it divides is not tried higher, one that fails there goes lower")
+    tried = []
+    stand_in(monkeypatch, {14: 30.0, 15: 13.0}, tried)
+    assert divider.search(ctx, 14, 20.0, climb=False) == (20.0, None)
+    assert divider.search(ctx, 15, 20.0, climb=False) == (12.5, 16.0)
+    assert tried == [(14, 20.0), (15, 20.0), (15, 16.0), (15, 12.5)]
+
+
+def test_search_counts_a_failing_run_as_failing(ctx, monkeypatch):
+    print("a run that divides by the wrong count stops the climb")
+    texts = {20.0: divider_text(13, 13, ratio=13, ghz=20.0), 25.0: divider_text(14, 14, ratio=13, ghz=25.0)}
+    monkeypatch.setattr(ctx, "simulate", lambda name, body, timeout=3600, measures_may_fail=False:
+                        texts[20.0] if "_20p00ghz" in name else texts[25.0])
+    assert divider.search(ctx, 13, 20.0) == (20.0, 25.0)
+
+
+@pytest.mark.parametrize("limits, fmax, pilot, failed_line", [
+    ({ratio: 22.0 if ratio == divider.PILOT_RATIO else 40.0 for ratio in divider.RATIOS}, 20.0, 20.0,
+     "every ratio divides at 20 GHz, and n = 13 fails at 25 GHz"),
+    ({ratio: 17.0 if ratio == 18 else 22.0 for ratio in divider.RATIOS}, 16.0, 20.0,
+     "every ratio divides at 16 GHz, and n = 18 fails at 20 GHz"),
+    ({ratio: 40.0 for ratio in divider.RATIOS}, 32.0, 32.0,
+     "are lower bounds: every ratio divides at the top rung, 32 GHz"),
+])
+def test_divider_fmax_is_the_lowest_ratio_limit(ctx, monkeypatch, limits, fmax, pilot, failed_line):
+    print(f"pilot and other ratios with limits {sorted(set(limits.values()))}: divider_fmax_ghz {fmax}")
+    tried = []
+    stand_in(monkeypatch, limits, tried)
+    found = divider.limits(ctx)
+    figures, lines = divider.limit_figures(found)
+    assert figures["divider_fmax_ghz"] == fmax
+    assert any(failed_line in line for line in lines)
+    assert figures[f"divider_fmax_n{divider.PILOT_RATIO}_ghz"] == pilot
+    assert all(figures[f"divider_fmax_n{ratio}_ghz"] >= fmax for ratio in divider.RATIOS)
+    assert not [ratio for ratio, ghz in tried if ratio != divider.PILOT_RATIO and ghz > pilot]
+
+
+def test_divider_measure_reports_the_search(ctx, monkeypatch, capsys):
+    print("measure prints where the divider failed and gives the power and switch figures")
+    stand_in(monkeypatch, {ratio: 21.0 for ratio in divider.RATIOS})
     monkeypatch.setattr(divider, "switch_min_pulse", lambda context: (45.0, 4e-5))
     figures = divider.measure(ctx)
-    assert figures["divider_fmax_ghz"] == min(limits.values())
-    assert figures["divider_fmax_n12_ghz"] == limits[12]
-    assert figures["divider_fmax_n18_ghz"] == limits[18]
+    assert figures["divider_fmax_ghz"] == 20.0
     assert figures["divider_power_uw"] == pytest.approx(30.0)
     assert figures["switch_min_pulse_pct"] == 45.0
     assert figures["switch_power_uw"] == pytest.approx(40.0)
+    assert "# divider_fmax_ghz: every ratio divides at 20 GHz, and n = 13 fails at 25 GHz" in capsys.readouterr().out
 
 
 def test_divider_that_fails_at_the_power_point_raises(ctx, monkeypatch):

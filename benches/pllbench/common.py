@@ -17,6 +17,10 @@ LIMITS = ROOT / "signoff" / "pll.limits.toml"
 # ngspice prints these when a run is worthless, whatever its exit code
 FATAL = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
                    r"interrupted due to error|no such command|undefined parameter|unable to open")
+
+# a measure that found no crossing, which a bench may judge itself
+FAILED_MEASURE = re.compile(r"(?im)^\s*error: measure\b.*$")
+
 VALUE = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
@@ -154,8 +158,9 @@ class Context:
     def param(self, name):
         return self.params[name]
 
-    def simulate(self, name, body, timeout=3600):
-        """Run one deck; returns the log text. Any ngspice error raises SimulationError"""
+    def simulate(self, name, body, timeout=3600, measures_may_fail=False):
+        """Run one deck; returns the log text. Any ngspice error raises SimulationError, but for a failed
+        measure where measures_may_fail is set, which the caller must then judge"""
         deck = self.dir / f"{name}.sp"
         log = self.dir / f"{name}.log"
         check_nodes(name, body)
@@ -166,8 +171,9 @@ class Context:
         self.cpu.append((name, cpu))
         print(f"# ngspice {name}: {cpu:.1f} s CPU", flush=True)
         text = log.read_text(errors="replace")
-        if returncode != 0 or FATAL.search(text):
-            found = FATAL.search(text)
+        checked = FAILED_MEASURE.sub("", text) if measures_may_fail else text
+        if returncode != 0 or FATAL.search(checked):
+            found = FATAL.search(checked)
             reason = found.group(0).strip() if found else f"exit code {returncode}"
             raise SimulationError(f"{name}: ngspice failed ({reason}); see {log}")
         return text

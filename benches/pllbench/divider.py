@@ -14,7 +14,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from pllbench.common import Context, SimulationError, control_input  # noqa: E402
 
 RATIOS = range(12, 19)
-GRID_GHZ = [4.0 + 0.25 * step for step in range(33)]
+
+# Input frequencies of the search, about 25% apart. At the top rung the 12 ps input edges leave a
+# flat top of 3.6 ps a half period, and at a rung 25% higher only 0.5 ps.
+RUNGS_GHZ = (4.0, 5.0, 6.3, 8.0, 10.0, 12.5, 16.0, 20.0, 25.0, 32.0)
+START_GHZ = 20.0
+
+# Only the first cell runs at the input frequency, and it divides by 3 once a cycle where n0 is set,
+# so the odd ratios fail first (n = 13 at 18 GHz at ss, where n = 12, 14, 16 and 18 divide at 20 GHz).
+PILOT_RATIO = 13
+
 POWER_GHZ = 4.0
 POWER_RATIO = 16
 RESET_RELEASE = 0.2e-9
@@ -25,6 +34,7 @@ JOBS = 2
 
 # meas lines may carry "at=" or "from= to=" after the value
 MEAS = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
+DIVIDER_MEASURES = ("edge1", "edge2", "edge3", "fb_high", "fb_low", "supply")
 
 REFERENCE_PERIOD = 4e-9
 VCO_PERIOD = 0.25e-9
@@ -81,12 +91,24 @@ meas tran supply avg i(vdd) from=edge2 to=edge3
 """
 
 
+def failed_measures(text):
+    """Names of the measures that ngspice reports as failed"""
+    return {name.lower() for name in re.findall(r"(?im)^\s*meas\s+\w+\s+(\w+)\s.*\bfailed!\s*$", text)}
+
+
 def divides(ctx, ratio, ghz):
-    """True when fb gives two periods of exactly ratio input cycles after reset, at full swing"""
+    """True when fb gives two periods of exactly ratio input cycles after reset, at full swing.
+
+    A run whose fb stops has its edge measures failed and does not divide; a measure that is neither
+    given nor reported failed raises."""
     name = f"divider_n{ratio}_{ghz:.2f}ghz".replace(".", "p")
-    text = ctx.simulate(name, divider_deck(ctx, ratio, ghz))
+    text = ctx.simulate(name, divider_deck(ctx, ratio, ghz), measures_may_fail=True)
     found = {key.lower(): float(value) for key, value in MEAS.findall(text)}
-    if any(key not in found for key in ("edge1", "edge2", "edge3", "fb_high", "fb_low", "supply")):
+    failed = failed_measures(text)
+    missing = [key for key in DIVIDER_MEASURES if key not in found and key not in failed]
+    if missing:
+        raise SimulationError(f"{name}: no value and no failure for {', '.join(missing)}")
+    if any(key not in found for key in DIVIDER_MEASURES):
         return False, None
     period = 1e-9 / ghz
     counts = [(found["edge2"] - found["edge1"]) / period, (found["edge3"] - found["edge2"]) / period]
@@ -95,20 +117,64 @@ def divides(ctx, ratio, ghz):
     return good, -found["supply"] * ctx.vdd
 
 
+def search(ctx, ratio, start, climb=True):
+    """Highest rung that divides and the rung above it where the divider failed, from start.
+
+    The search goes down from start while the divider fails, and up from start while it divides when
+    climb is set. The highest is 0 where no rung divides, and the failed rung None where none above
+    the highest was tried."""
+    index = RUNGS_GHZ.index(start)
+    step = None
+    while 0 <= index < len(RUNGS_GHZ):
+        good, _ = divides(ctx, ratio, RUNGS_GHZ[index])
+        print(f"  n = {ratio} at {RUNGS_GHZ[index]:.2f} GHz: {'divides' if good else 'fails'}", flush=True)
+        if step is None:
+            step = 1 if good else -1
+        if good and (step < 0 or not climb):
+            return RUNGS_GHZ[index], RUNGS_GHZ[index + 1] if step < 0 else None
+        if not good and step > 0:
+            return RUNGS_GHZ[index - 1], RUNGS_GHZ[index]
+        index += step
+    return (RUNGS_GHZ[-1], None) if step > 0 else (0.0, RUNGS_GHZ[0])
+
+
 def highest_ghz(ctx, ratio):
-    """Highest grid frequency that divides correctly, 0 when none does"""
-    # Try the top first, because the divider normally clears the whole grid, then bisect below it.
-    low, high = -1, len(GRID_GHZ)
-    probe = high - 1
-    while high - low > 1:
-        good, _ = divides(ctx, ratio, GRID_GHZ[probe])
-        print(f"  n = {ratio} at {GRID_GHZ[probe]:.2f} GHz: {'divides' if good else 'fails'}", flush=True)
-        if good:
-            low = probe
-        else:
-            high = probe
-        probe = (low + high) // 2
-    return GRID_GHZ[low] if low >= 0 else 0.0
+    """Highest rung that divides correctly at one ratio, searched up and down from START_GHZ"""
+    return search(ctx, ratio, START_GHZ)[0]
+
+
+def limits(ctx, jobs=1):
+    """Each ratio's highest rung that divides and the rung where it failed, or None where none failed.
+
+    The pilot ratio climbs until it fails, and every other ratio is tried at the highest rung that
+    the pilot divided and goes lower only where it fails there."""
+    found = {PILOT_RATIO: search(ctx, PILOT_RATIO, START_GHZ)}
+    start = found[PILOT_RATIO][0] or RUNGS_GHZ[0]
+    others = [ratio for ratio in RATIOS if ratio != PILOT_RATIO]
+    with ThreadPoolExecutor(jobs) as pool:
+        found |= dict(zip(others, pool.map(lambda ratio: search(ctx, ratio, start, climb=False), others)))
+    return {ratio: found[ratio] for ratio in RATIOS}
+
+
+def limit_figures(found):
+    """Figures and comment lines of the search: each ratio's highest rung, and the lowest over the ratios"""
+    fmax = min(highest for highest, _ in found.values())
+    figures = {f"divider_fmax_n{ratio}_ghz": highest for ratio, (highest, _) in found.items()}
+    figures["divider_fmax_ghz"] = fmax
+    bounds = [failed for highest, failed in found.values() if highest == fmax and failed is not None]
+    unfailed = [ratio for ratio, (_, failed) in found.items() if failed is None]
+    lines = []
+    if unfailed:
+        lines.append(f"divider_fmax_nN_ghz of n = {', '.join(map(str, unfailed))} are lower bounds: those ratios "
+                     "divided at the rung they were tried at and were not tried higher")
+    if bounds:
+        ratio = next(ratio for ratio, (highest, failed) in found.items() if highest == fmax and failed == min(bounds))
+        lines.append(f"divider_fmax_ghz: every ratio divides at {fmax:g} GHz, and n = {ratio} fails at "
+                     f"{min(bounds):g} GHz, the next rung")
+    else:
+        lines.append(f"divider_fmax_ghz, and divider_headroom_pct from it, are lower bounds: every ratio divides at "
+                     f"the top rung, {fmax:g} GHz")
+    return figures, lines
 
 
 def selection_wave(steps, bit):
@@ -211,17 +277,17 @@ def measure(ctx):
     if not good:
         raise SimulationError(f"divider does not divide by {POWER_RATIO} at {POWER_GHZ} GHz")
 
-    print("divider: highest input frequency per ratio", flush=True)
+    print(f"divider: highest input frequency, n = {PILOT_RATIO} from {START_GHZ:g} GHz until it fails, then the "
+          "other ratios at the highest rung it divided", flush=True)
     jobs = int(os.environ.get("DIVIDER_JOBS", min(JOBS, os.cpu_count() or 1)))
-    with ThreadPoolExecutor(jobs) as pool:
-        highest = dict(zip(RATIOS, pool.map(lambda ratio: highest_ghz(ctx, ratio), RATIOS)))
+    figures, lines = limit_figures(limits(ctx, jobs))
+    for line in lines:
+        print(f"# {line}", flush=True)
 
     print("clock switch: ref, vco, ref, parked", flush=True)
     pulse_pct, switch_power = switch_min_pulse(ctx)
 
-    figures = {f"divider_fmax_n{ratio}_ghz": value for ratio, value in highest.items()}
     figures |= {
-        "divider_fmax_ghz": min(highest.values()),
         "divider_power_uw": power * 1e6,
         "switch_min_pulse_pct": pulse_pct,
         "switch_power_uw": switch_power * 1e6,
