@@ -501,3 +501,8 @@ Phase filter: bypass switches moved calibration at tt
 -----------------------------------------------------
 
 At phase code 0 both bypass pmos devices conduct, and their resistance in series with Cf lags the coupled supply a little. With 800 fins each (13.5 ohm at ss and 105 C) the lead of S at code 15 and 4.0 GHz fell from 17.1 to 15.1 degrees at tt and from 14.0 to 10.5 degrees at ss. The calibration model at tt and 3.0 GHz then settled one code above the best code (code_error 1 against 0 in the CI run on ce496cc). The bypasses are now 1600 fins each, which leave a lead of 16.0 degrees at tt and 12.2 at ss. The calibrated codes at tt are those of the CI run again (4, 6 and 6), and the settled pull-up at phase code 0 is 162 ohm at ss against 149 ohm without the filter (200 allowed). Each phase bit now drives 15 x 1600 fins of gates from one port buffer, with 10 to 90% edges of about 4.5 ns at tt. Shown by the spine bench at tt through ``signoff sim`` on both sizes, and by the modulator's drive deck by hand at ss, tt, ff and the crossings (schematic).
+
+Divider bench: a search cap reported as the divider's limit
+-----------------------------------------------------------
+
+The divider bench looked for the highest input frequency on a grid from 4 to 12 GHz and tried the top first. The divider divided at 12 GHz at every ratio and corner, so divider_fmax_ghz was 12 everywhere and divider_headroom (29.8% at tt and 13.0% at ff in the CI run on ce496cc) was the grid's top over the ring's highest frequency, not the divider's limit. A faster ring at ff would have failed the row on a divider that still divides. The bench now searches rungs about 25% apart from 4 to 32 GHz. Ratio 13 climbs from 20 GHz until it fails, and every other ratio is tried at the highest rung that ratio 13 divided and goes lower only if it fails there. divider_fmax_ghz is the highest rung that every ratio divides, and the bench prints the rung where the divider failed, or that the figure is a lower bound when every ratio divides at 32 GHz. Ratio 13 leads because the odd ratios fail first: only the first 2/3 cell runs at the input frequency, and it divides by 3 where n0 is set. At ss, n = 13, 15 and 17 failed at 20 GHz while n = 12, 14, 16 and 18 divided. A run whose fb stops now counts as a failure of the divider, where ngspice's failed measures used to stop the bench. Every ratio divides at 20 GHz at tt (n = 13 fails at 25 GHz), at 25 GHz at ff (fails at 32 GHz) and at 16 GHz at ss (fails at 20 GHz). Shown by hand runs of ``benches/pllbench/divider.py`` at tt, ff and ss on 401fa72 and of single ratios at ss and ff (schematic).
