@@ -508,3 +508,8 @@ Calibration: a reversal kept the code past the replica's peak
 In the CI run on 582b19e the k walk ended on code 9 against a best code of 8 at ss and ss_wire2x at 4.0 GHz, and on code 6 against 5 at ff at 4.0 GHz, and the phase mode then kept (0, 9) at ss. The replica's edges show why. Codes 8 and 9 at ss both tolerate 31 trim steps, and codes 5 and 6 at ff both tolerate 14, so the replica cannot tell them apart at its trim step of 0.95 and 0.78 ps. A round never measures its own code, so at code 8 the walk compared 7 (30 steps) with 9 (31) and moved to 9. There the votes turned back, and the reversal rule ended calibration on code 9 without comparing it with code 8. The same rule ended ``calibration_uneven_peak`` on code 6, and the tie explains the code error of 1 at ss, which an earlier note put down to the uneven peak. A reversal now ends on the longer edge of the two codes last stepped between. On a tie it ends on the side that falls more slowly, judged by the next code out on each side, and on the lower code when those tie too. sens_cal keeps the edge of the code it moves to and the score of the code beyond the one it leaves, so the rule needs no further window.
 
 With that rule the walk ends on the code with the replica's longest edge at every point of the four corners. The code that stays one from the best is then the replica's own ranking, because the replica's path at its tap differs in shape from the core path. At ss and 4.5 GHz code 10 tolerates 27 steps and the best code 9 tolerates 26, and the replica's own path (tap 0, trim 26.5) gains 6.16% at code 10 against 5.98% at code 9, while the core path gains 5.51% and 5.72%. At tt and 4.0 GHz code 5 tolerates 16 steps and the best code 6 tolerates 15. The old walk ended on 6 there only because it stepped past the replica's peak, so code_error at tt goes from 0 to 1. In the phase mode, ff at 3.0 GHz ends on (3, 5) with 30 steps against 29 at the best pair (2, 5), and tt at 3.0 GHz on (1, 4), which ties with (1, 5) and the best pair (2, 5) at 33 steps and lies 0.01% of fmax from it. Shown by the calibration model with sens_cal on the figures printed by the CI run on 582b19e, before and after the change (ed5f59c), and by ``make logic`` on 268f587.
+
+Divider bench: a search cap reported as the divider's limit
+-----------------------------------------------------------
+
+The divider bench looked for the highest input frequency on a grid from 4 to 12 GHz and tried the top first. The divider divided at 12 GHz at every ratio and corner, so divider_fmax_ghz was 12 everywhere and divider_headroom (29.8% at tt and 13.0% at ff in the CI run on ce496cc) was the grid's top over the ring's highest frequency, not the divider's limit. A faster ring at ff would have failed the row on a divider that still divides. The bench now searches rungs about 25% apart from 4 to 32 GHz. Ratio 13 climbs from 20 GHz until it fails, and every other ratio is tried at the highest rung that ratio 13 divided and goes lower only if it fails there. divider_fmax_ghz is the highest rung that every ratio divides, and the bench prints the rung where the divider failed, or that the figure is a lower bound when every ratio divides at 32 GHz. Ratio 13 leads because the odd ratios fail first: only the first 2/3 cell runs at the input frequency, and it divides by 3 where n0 is set. At ss, n = 13, 15 and 17 failed at 20 GHz while n = 12, 14, 16 and 18 divided. A run whose fb stops now counts as a failure of the divider, where ngspice's failed measures used to stop the bench. Every ratio divides at 20 GHz at tt (n = 13 fails at 25 GHz), at 25 GHz at ff (fails at 32 GHz) and at 16 GHz at ss (fails at 20 GHz). Shown by hand runs of ``benches/pllbench/divider.py`` at tt, ff and ss on 401fa72 and of single ratios at ss and ff (schematic).
