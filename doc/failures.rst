@@ -513,3 +513,13 @@ Divider bench: a search cap reported as the divider's limit
 -----------------------------------------------------------
 
 The divider bench looked for the highest input frequency on a grid from 4 to 12 GHz and tried the top first. The divider divided at 12 GHz at every ratio and corner, so divider_fmax_ghz was 12 everywhere and divider_headroom (29.8% at tt and 13.0% at ff in the CI run on ce496cc) was the grid's top over the ring's highest frequency, not the divider's limit. A faster ring at ff would have failed the row on a divider that still divides. The bench now searches rungs about 25% apart from 4 to 32 GHz. Ratio 13 climbs from 20 GHz until it fails, and every other ratio is tried at the highest rung that ratio 13 divided and goes lower only if it fails there. divider_fmax_ghz is the highest rung that every ratio divides, and the bench prints the rung where the divider failed, or that the figure is a lower bound when every ratio divides at 32 GHz. Ratio 13 leads because the odd ratios fail first: only the first 2/3 cell runs at the input frequency, and it divides by 3 where n0 is set. At ss, n = 13, 15 and 17 failed at 20 GHz while n = 12, 14, 16 and 18 divided. A run whose fb stops now counts as a failure of the divider, where ngspice's failed measures used to stop the bench. Every ratio divides at 20 GHz at tt (n = 13 fails at 25 GHz), at 25 GHz at ff (fails at 32 GHz) and at 16 GHz at ss (fails at 20 GHz). Shown by hand runs of ``benches/pllbench/divider.py`` at tt, ff and ss on 401fa72 and of single ratios at ss and ff (schematic).
+
+Second cut: the pump's noise grew four times with its current
+--------------------------------------------------------------
+
+The second cut doubles the pump's current at the same current densities, so that its noise current rises by the square root of 2 while the filter's impedance halves. The first build doubled every leg, switch and driver but kept the bias at 7.5 uA and the reference diode at 8 fins, so each leg mirrored the reference with twice the ratio. The reference's noise then reached the legs with four times its power, and the pump's white noise with up and dn on went from 2.63e-24 to 1.07e-23 A^2/Hz at tt, four times instead of two, which left the pump's part of the jitter where it was. The bias now delivers 15 uA with every device doubled and every resistor halved, and the reference diode and the replica are doubled. The pump's white noise fell to 8.3e-24 A^2/Hz, still 3.2 times the first cut's, and its part of the jitter at tt from 0.621 to 0.554 ps, short of the 0.44 ps that an even scaling would give. The pump's noise deck was not broken down by device to find the rest. Shown by the block bench by hand at tt on 582b19e's netlists changed in place, on the first build of the cut and on 064f28f (schematic, model estimate).
+
+Second cut: the sensitivity deck's operating point at tt
+--------------------------------------------------------
+
+With the pump's reference and replica doubled, the block bench's sensitivity deck at tt, 4.0 GHz and code 0 stopped before its first time step: the operating point under .ic failed on a singular matrix at the dump buffer's input device, at both time steps that the bench tries. The same deck at 3.0 and 4.5 GHz, and at ss, ran through. A 1 Tohm shunt on every node (``.option rshunt=1e12``) lets it converge and draws under a picoampere at any node. The deck now carries the option, in both the block and the spine bench. Shown by the deck by hand with and without the option at tt (schematic).
