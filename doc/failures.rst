@@ -517,7 +517,7 @@ The divider bench looked for the highest input frequency on a grid from 4 to 12 
 Second cut: the pump's noise grew four times with its current
 --------------------------------------------------------------
 
-The second cut doubles the pump's current at the same current densities, so that its noise current rises by the square root of 2 while the filter's impedance halves. The first build doubled every leg, switch and driver but kept the bias at 7.5 uA and the reference diode at 8 fins, so each leg mirrored the reference with twice the ratio. The reference's noise then reached the legs with four times its power, and the pump's white noise with up and dn on went from 2.63e-24 to 1.07e-23 A^2/Hz at tt, four times instead of two, which left the pump's part of the jitter where it was. The bias now delivers 15 uA with every device doubled and every resistor halved, and the reference diode and the replica are doubled. The pump's white noise fell to 8.3e-24 A^2/Hz, still 3.2 times the first cut's, and its part of the jitter at tt from 0.621 to 0.554 ps, short of the 0.44 ps that an even scaling would give. The pump's noise deck was not broken down by device to find the rest. Shown by the block bench by hand at tt on 582b19e's netlists changed in place, on the first build of the cut and on 064f28f (schematic, model estimate).
+The second cut doubles the pump's current at the same current densities, so that its noise current rises by the square root of 2 while the filter's impedance halves. The first build doubled every leg, switch and driver but kept the bias at 7.5 uA and the reference diode at 8 fins, so each leg mirrored the reference with twice the ratio. The reference's noise then reached the legs with four times its power, and the pump's white noise with up and dn on went from 2.63e-24 to 1.07e-23 A^2/Hz at tt, four times instead of two, which left the pump's part of the jitter where it was. The bias now delivers 15 uA with every device doubled and every resistor halved, and the reference diode and the replica are doubled. The pump's white noise fell to 8.3e-24 A^2/Hz, still 3.2 times the first cut's, and its part of the jitter at tt from 0.621 to 0.554 ps, short of the 0.44 ps that an even scaling would give. The pump's noise deck was not broken down by device to find the rest. Shown by the block bench at tt on 507d586 (the first build, through ``signoff sim``) and by hand on 064f28f (schematic, model estimate).
 
 Second cut: the sensitivity deck's operating point at tt
 --------------------------------------------------------
