@@ -387,10 +387,38 @@ def test_guard_deck_that_stops_is_repeated_at_2ps_without_the_stopped_trace(ctx)
     assert (ctx.dir / "pfd_guard_4p.log").read_text() == "timestep too small\n"
 
 
-def test_guard_deck_that_stops_at_both_steps_fails(ctx):
+def test_guard_deck_that_stops_at_every_attempt_fails(ctx):
+    bodies = []
+
     def simulate(name, body, timeout=3600):
+        bodies.append(body)
         raise SimulationError(f"{name}: ngspice failed (timestep too small)")
 
     ctx.simulate = simulate
     with pytest.raises(SimulationError, match="timestep too small"):
         pfd.guard(ctx)
+    assert len(bodies) == 3
+
+
+def test_guard_deck_that_stops_at_both_steps_goes_straight_to_gmin_stepping(ctx):
+    bodies = []
+    trace = guard_trace()
+
+    def simulate(name, body, timeout=3600):
+        bodies.append(body)
+        if len(bodies) < 3:
+            (ctx.dir / "pfd_guard.log").write_text(f"operating point failed {len(bodies)}\n")
+            raise SimulationError(f"{name}: ngspice failed (operating point)")
+        columns = [trace["hold"], trace["ret"]]
+        np.savetxt(ctx.dir / "guard.dat", np.column_stack([part for column in columns for part in (trace["time"], column)]))
+        return values_text(GUARD)
+
+    ctx.simulate = simulate
+    figures, faults = pfd.guard(ctx)
+    steps = [re.search(r"(?m)^tran 0.5p \S+ 0 (\S+)$", body).group(1) for body in bodies]
+    assert steps == ["4p", "2p", "4p"] and faults == []
+    assert [".option noopiter" in body for body in bodies] == [False, False, True]
+    last = bodies[-1].splitlines()
+    assert last.index(".option noopiter") == last.index(".control") - 1
+    assert (ctx.dir / "pfd_guard_2p.log").read_text() == "operating point failed 2\n"
+    assert figures["guard_hold_ns"] == pytest.approx(0.52)

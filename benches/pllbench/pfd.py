@@ -64,8 +64,13 @@ def _supply():
     return ["vsupply vdd 0 {vdd}", "vdriver vdrive 0 {vdd}", "vground vss 0 0"]
 
 
+# The pump's switch drivers, the guard's hold gate in pll and the pump's ret inverter load each
+# output with about 12 fins of gate.
+OUTPUT_LOAD = "1f"
+
+
 def _pump_loads():
-    return [f"Cload_{net} {net} vss 0.5f" for net in ("up", "upb", "dn", "dnb")]
+    return [f"Cload_{net} {net} vss {OUTPUT_LOAD}" for net in ("up", "upb", "dn", "dnb")]
 
 
 def _run_gain(ctx):
@@ -167,7 +172,11 @@ def cycle_high_times(time, signal, level, starts, length):
 # The guard's timings are hundreds of ps to ns long. A 4 ps largest step moved t_guard, t_late and the
 # returned charge's pulses by at most 0.2% against 2 ps at tt and at ff and 105 C, and the reset
 # pulse, the shortest, by 1.5 ps, for 45% less CPU. A run that stops is repeated at 2 ps.
-GUARD_STEPS = ("4p", "2p")
+#
+# At ss, 0 C and 0.665 V with passives 20% high the operating point failed at both steps (gmin and
+# source stepping both gave up) once the PFD's output stage was doubled, and it converged when ngspice
+# went straight to gmin stepping. A run that stops at 2 ps is therefore tried once more that way.
+GUARD_STEPS = (("4p", None), ("2p", None), ("4p", "noopiter"))
 
 
 def _guard_edges():
@@ -192,7 +201,7 @@ def _run_guard(ctx):
     body += list(arm)
     body += ["xpfd ref fb up upb dn dnb vdd vss pfd",
              "xguard up dn ref arm hold ret vdd vss ref_guard",
-             "Cload_hold hold vss 0.5f", "Cload_ret ret vss 0.5f",
+             f"Cload_hold hold vss {OUTPUT_LOAD}", f"Cload_ret ret vss {OUTPUT_LOAD}",
              ".control", "wrdata guard.dat v(hold) v(ret)"]
     analysis = len(body) - 1
     half = ctx.vdd / 2
@@ -238,19 +247,23 @@ def _run_guard(ctx):
              "retwidth", "retrepeat", "holdstays", "returned", "holdoff", "retoff"]
     body += [f"print {name}" for name in names] + [".endc"]
 
-    for step in GUARD_STEPS:
+    for step, option in GUARD_STEPS:
         # remove the last run's trace so that a run that writes none cannot pass
         (ctx.dir / "guard.dat").unlink(missing_ok=True)
+        label = f"{step}_{option}" if option else step
         try:
             tran = f"tran 0.5p {stop * 1e9:.3f}n 0 {step}"
-            text = ctx.simulate("pfd_guard", "\n".join(body[:analysis] + [tran] + body[analysis:]))
+            options = [f".option {option}"] if option else []
+            deck = body[:analysis - 1] + options + body[analysis - 1:analysis] + [tran] + body[analysis:]
+            text = ctx.simulate("pfd_guard", "\n".join(deck))
             break
         except SimulationError as error:
             # keep the stopped run's log, which the repeat would overwrite
             log = ctx.dir / "pfd_guard.log"
             if log.exists():
-                log.replace(ctx.dir / f"pfd_guard_{step}.log")
-            print(f"# pfd_guard at {step} stopped ({error}); log kept as pfd_guard_{step}.log", flush=True)
+                log.replace(ctx.dir / f"pfd_guard_{label}.log")
+            print(f"# pfd_guard at {step}{' with ' + option if option else ''} stopped ({error}); log kept as "
+                  f"pfd_guard_{label}.log", flush=True)
             failure = error
     else:
         raise failure
