@@ -358,3 +358,98 @@ The programmable phase shift alongside the sensitivity (a 2-bit phase code that 
      - minor
      - The resistances, their switches and the capacitor stay inside the unit, and the merge divides resistances by 15.
      - Built: ``benches/pllbench/tied.py`` divides Rphase0 and Rphase1 by the unit count and refuses every other resistor, with unit tests in ``tests/test_tied.py``. The loop, glitch, block (spur, sensitivity, power) and spine benches ran at tt on the merged decks through ``signoff sim``.
+
+Findings on the top level and CI's cost
+---------------------------------------
+
+The top level, the held-current run, the calibration cases, the pump's noise deck and the CPU work were rerun on a clean clone of 4cdc0f3 and read as netlists, logs and waveforms. V2 and V3 concern the plan; the others were built as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The divider bench stopped its search at 12 GHz, so divider_fmax was 12 at every ratio and corner, and divider_headroom (13% at ff) was that cap over ring_fmax, not the divider's limit.
+     - minor
+     - The search climbs rungs about 25% apart from 20 GHz with n = 13, whose first cell divides by 3 and fails first, until it fails, and the other ratios are tried at the highest rung that n = 13 divided. The bench prints where the divider failed, or says that the figure is a lower bound where every ratio divides at the top rung (32 GHz).
+     - Unit tests of the search on a stand-in divider (``tests/test_bench_measures.py``: known limits climbing and falling, a stopped fb or a wrong count fails, a garbled log raises). Clean-clone CI run on 5d1e62b: every ratio divides at 20 GHz at tt, 16 at ss and ss_wire2x and 25 at ff, and n = 13 fails at the next rung, so divider_headroom is 114, 113 and 134% (schematic). Design failure note "Divider bench: a search cap reported as the divider's limit".
+   * - V2
+     - vco_bias drew 3.76 of the 4.14 mW at tt, and the ring and the filter resistor gave most of the jitter (3.09 ps at ss). The figure of merit was -226 dB.
+     - serious (performance)
+     - The second cut of jitter and power, J1 to J6 below.
+     - See J1 to J6.
+   * - V3
+     - One script for every block, the glitch cases and the spine cannot carry the locked figure names, because signoff takes BENCH.NAME only from the bench named BENCH.
+     - serious (plan)
+     - The four benches stay apart and their repeats are counted.
+     - The row ci_cpu on ``signoff/pending`` with its attempts and the CPU of each bench a corner.
+   * - V4
+     - A parameter written where a node belongs (``{vdd}``) made a new floating net with no error, which is how the pump's noise deck lost a code bit.
+     - minor
+     - ``Context.simulate``, through which every bench writes its decks, refuses a brace expression in a node's place before ngspice runs, and names the line.
+     - ``tests/test_deck_nodes.py``: the pump and ring lines with ``{vdd}`` and 16 other bad forms are refused, 18 legal forms and the real divider, switch and pump noise decks pass. Every deck of the CI runs on 582b19e and 5d1e62b passed the check.
+   * - V5
+     - Calibration ended one code from the best at ss and ss_wire2x (code_error 1), because the reversal rule ended on the current centre.
+     - minor
+     - A reversal ends on the longer edge of the two codes last stepped between, on a tie on the side that falls more slowly, and on the lower code when those tie too. The codes that still end one from the best are the replica's own ranking, which differs from the core path's (design failure note "Calibration: a reversal kept the code past the replica's peak").
+     - Logic bench cases ``calibration_tie_even``, ``phase_calibration_tie_even``, ``calibration_tie_falling_faster_above`` and ``_below`` and the two ``_from_above`` cases (``make logic`` on 268f587, 58 cases, 0 failed), and the sens_cal harness's unit tests. Rows calibration and phase_calibration in the clean-clone CI run on 5d1e62b (model with sens_cal in Verilator).
+   * - V6
+     - ``benches/pllbench/common.py`` imported ``tied.py``, which imports ``analog_top.py``, which imports ``common.py``.
+     - minor
+     - ``tied.py`` registers its generated modulators with ``common.py``, which imports neither.
+     - ``tests/test_tied.py`` reads ``common.py`` and fails on any import of ``tied``, ``analog_top`` or ``pllbench``.
+   * - V7
+     - The routed-logic picture predated the last RTL change.
+     - minor
+     - Redrawn from the flow run of the present RTL.
+     - ``make flow`` on ed5f59c (361 um2 at 44% utilisation, no route violations, setup and hold slack 360.5 and 53.2 ps slow, 562.4 and 20.4 ps fast) and ``make flow-plot``.
+
+Findings on the second cut of jitter and power
+----------------------------------------------
+
+The second cut scales the ring by M = 4, vco_bias by 1/D with D = 2, and the filter, pump and modulator to 1/a of their impedance level with a = 2. A review of the plan worked its scalings by hand before it was built. The figures below are from the clean-clone CI run on 5d1e62b (schematic, and model estimates for jitter) unless named otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - J1
+     - With the band loads kept, a ring at M = 4 crowds its bands up (band 7 near 4.2 GHz at tt and 5.0 GHz at ff), and 3.0 GHz at ff needs vctrl near the pump's 0.20 V floor.
+     - serious
+     - Every stage device, band capacitor and band switch is four times its former size, and each band bit with its fixed 0.15 fF wire load is 1.2, 2.4 and 4.8 fF, so the bands stay binary. Only the output buffer and the wire loads stay.
+     - Block bench at every corner: range 1.93 to 8.67 GHz at tt, 1.56 to 6.85 at ss_wire2x and 2.32 to 10.11 at ff against 1.92 to 8.60, 1.52 to 6.75 and 2.29 to 10.03 before, band overlap 99.0 to 99.4%, K 3.43 to 4.71 /V, S0 -0.10 to +0.33 %/%, ring_fmax 9.33, 7.51 and 10.70 GHz. Tuning plots by ``make tuning-plot`` on 7b17fd0 (tt) and c8c737f (ss_wire2x).
+   * - J2
+     - With a only as a fallback, M = 4 and D = 2 give -229.1 dB at tt, short of -230 dB.
+     - minor
+     - a = 2 is part of the cut.
+     - Block bench: jitter 1.68 ps at tt, 2.12 ps at ss_wire2x and 1.40 ps at ff (model estimates), 3.31 mW at tt, figure of merit -230.3 dB at tt (fom_db).
+   * - J3
+     - vco_bias's bandwidth falls M D times, adding lag to the coupled supply at 150 to 300 MHz.
+     - minor
+     - The calibration model's coupled part follows a pole at vco_bias's bandwidth at 100 and 300 MHz, measured by the spine bench's own ac run at the 4.0 GHz lock point.
+     - vco_bias's bandwidth is 7.8 GHz at tt, 6.2 at ss_wire2x and 8.3 at ff, against 20.1 GHz at tt before, so it fell 2.6 times rather than 8, and it lags 150 MHz by about 1.1 degrees and 300 MHz by about 2.2. ``tests/test_phase_calibration.py`` (the pole's ratio at 100 and 300 MHz against a first-order answer, a missing bandwidth fails) and ``tests/test_phase_range.py``.
+   * - J4
+     - The block budgets still carried the first cut's figures and would fail a correct second cut.
+     - minor
+     - The crossings' budgets are restated: held pump leakage below 6 nA, precharge switch below 750 ohm with its leakage below 2 nA, vco_bias's input noise below 4.1 nV/rtHz, settled modulator driver below 100 ohm.
+     - ``benches/crossings.py`` and ``tests/test_crossings.py``, and the crossings run on 5d1e62b and f7cee44 (``doc/crossings.rst``).
+   * - J5
+     - At a = 2 the pump's switches double, so the PFD's outputs, the hold gate and the ret driver see twice their load and the reset pulse lengthens.
+     - minor
+     - The PFD's output stage, the guard's ret NOR, pll's hold gate and the pump's switch drivers are doubled, and the guard bench loads the PFD and guard outputs with 1 fF for the doubled gates (f7cee44).
+     - Reset pulse 56.5, 75.3, 45.8 and 75.3 ps at tt, ss, ff and ss_wire2x in the CI run on 5d1e62b (53.3, 71.0, 43.3 and 71.0 before), inside 40 to 80 ps. At ss, 0 C and 0.665 V the guard deck's operating point then failed (design failure note "Second cut: the guard deck's operating point at ss and 0 C").
+   * - J6
+     - The plan took vco_bias's noise as flicker, while 4kT/gm at 2 mS alone gives about the whole measured part.
+     - minor
+     - Split at the 4.0 GHz lock point before choosing. The input's gm is 11.5 mS at tt, its white noise 4.06e-18 V^2/Hz referred to vctrl, and the flicker corner 426 kHz, below the loop's bandwidth of 8 to 12 MHz. The white part gives 0.807 of the 0.841 ps of vco_bias's jitter at tt and 0.664 of 0.677 ps at ff, so a longer input device, with less gm at the same current, would add noise. The input halved its width at the same length.
+     - Block bench figures vco_bias_noise_white_v2hz, vco_bias_flicker_corner_hz and vco_bias_gm_ms at every corner; the split by the model with the flicker corner set to zero on the figures of the block bench by hand on 064f28f (estimate).

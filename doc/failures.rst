@@ -523,3 +523,8 @@ Second cut: the sensitivity deck's operating point at tt
 --------------------------------------------------------
 
 With the pump's reference and replica doubled, the block bench's sensitivity deck at tt, 4.0 GHz and code 0 stopped before its first time step: the operating point under .ic failed on a singular matrix at the dump buffer's input device, at both time steps that the bench tries. The same deck at 3.0 and 4.5 GHz, and at ss, ran through. A 1 Tohm shunt on every node (``.option rshunt=1e12``) lets it converge and draws under a picoampere at any node. The deck now carries the option, in both the block and the spine bench. Shown by the deck by hand with and without the option at tt (schematic).
+
+Second cut: the guard deck's operating point at ss and 0 C
+-----------------------------------------------------------
+
+With the PFD's output stage doubled, the guard deck at the crossing ss_cold (ss, 0 C, 0.665 V, passives 20% high) stopped before its first time step at both of its steps: dynamic and true gmin stepping and source stepping all gave up on the operating point (singular matrix at a node of the guard's delay cell, then "trouble with node ref"). The same deck with the first cut's PFD converged, while three sizes of the output stage between the two cuts (output devices of 2 to 4 fins) failed in the same way, so the cause lies in the path that ngspice takes to the operating point rather than in one size. With ``.option noopiter``, which goes straight to gmin stepping, the operating point converged and the reset pulse came out 69.9 ps, and with a 1 Gohm shunt on every node 70.2 ps. The guard deck now makes a last attempt at 4 ps with noopiter after both steps stop. At the four corners of sign-off the deck runs through at its first step. Shown by the guard deck by hand at ss_cold on 5d1e62b's netlists with the first cut's PFD and three sizes of the output stage, and by the crossing ss_cold on f7cee44 (schematic).
