@@ -66,7 +66,7 @@ What runs
      - budgets judged
    * - pump, bias, filter
      - ``pump.measure``: up and dn currents over vctrl, held leakage, bias settling, precharge switch and precharge time
-     - compliance window (up and dn within 5% of each other and 10% of their centre values) reaching from 0.20 V or lower to 0.50 V or higher, held leakage below 3 nA, bias settled within 0.5 us, precharge switch below 1.5 kohm and its leakage below 1 nA, C1 precharged within the sequencer's 1 us wait
+     - compliance window (up and dn within 5% of each other and 10% of their centre values) reaching from 0.20 V or lower to 0.50 V or higher, held leakage below 6 nA, bias settled within 0.5 us, precharge switch below 750 ohm and its leakage below 2 nA, C1 precharged within the sequencer's 1 us wait
    * - pfd, ref_guard
      - ``pfd.measure``: the PFD over phase offsets, then the guard sequence
      - no dead zone (fb 5 ps late gives more up than dn, and 5 ps early more dn than up), the guard sequence without a fault, and ``pfd.guard_budget``: t_guard 0.4 to 0.6 ns, t_late 1.2 to 1.8 ns, returned charge within 10%, reset pulse 40 to 80 ps
@@ -75,7 +75,7 @@ What runs
      - range_low at most 3.0 GHz, range_high at least 4.5 GHz, band_overlap at least 10%
    * - vco_bias
      - the noise bench's leakage deck, then ``noise.measure_bias``, at the 4.0 GHz lock point
-     - input leakage below 1 nA, bandwidth above 1 GHz, input noise below 2.9 nV/rtHz at 1 MHz and at 10 MHz
+     - input leakage below 1 nA, bandwidth above 1 GHz, input noise below 4.1 nV/rtHz at 1 MHz and at 10 MHz
    * - divider
      - ``divider.highest_ghz`` at every ratio from 12 to 18
      - divider_headroom at least 0% against the ring's band 7 with vctrl at the supply
@@ -84,10 +84,12 @@ What runs
      - no high or low time at out below 40% of the shorter period, and out following each selection
    * - modulator
      - ``sensitivity.measure_modulator``: the crossing deck with its fifteen units, then the drive deck
-     - plate crossing (10% to 90%) at least 1 us, plate settled (to 2% of the supply from the rail) within the slew time (1,250 reference cycles, 5 us, read from the controller's package), settled driver below 200 ohm
+     - plate crossing (10% to 90%) at least 1 us, plate settled (to 2% of the supply from the rail) within the slew time (1,250 reference cycles, 5 us, read from the controller's package), settled driver below 100 ohm
    * - model
      - a lock run of the ring near the 4.0 GHz point of the band ends, ``noise.measure`` at the lock voltage it gives, then the phase-domain model on the pump, guard, ring and noise figures of the same crossing
      - holdover at most 1%, the 5% supply step at code 15 and the 0.07 V supply step at code 15 with the guard's stand-down each with no hold longer than one reference period and no slipped cycle, jitter at most 4 ps (model estimate)
+
+The budgets are those of the second cut, which brought the filter, pump and modulator to half their impedance level (a = 2) and vco_bias to half its current (D = 2). The held leakage is 3 nA times a, the precharge switch 1.5 kohm over a with its leakage 1 nA times a, and the settled driver 200 ohm over a. The vco_bias noise budget is restated for D = 2.
 
 The ring run gives range_low, range_high and band_overlap as the block bench defines them, because those come from the ends of the pump window there too. It skips the block bench's five-point tuning curves. The 4.0 GHz point for vco_bias lies on a straight line in log f between the two ends of the band whose lock voltage is nearest the window's centre. The tuning curve bends over the window, so this point can lie some tens of millivolts from the true lock voltage.
 
@@ -98,7 +100,7 @@ The model block measures what the block bench's model rows take at the 4.0 GHz l
 - the 0.07 V supply step at code 15 (0.665 to 0.735 V) with the guard's stand-down,
 - jitter from 10 kHz to 100 MHz at 4.0 GHz (``model_rows.jitter_row``, an estimate).
 
-The guard's timing in the model is the guard sequence's own at the same crossing, so a t_guard or t_late outside its budget is carried into the cases. The divider's grid stops at 12 GHz, so a divider that clears every grid point is given 12 GHz and its headroom is a lower bound. ref_buffer has no run of its own. It is covered by the clock switch run, in which the switch's output must show the reference before and after the vco.
+The guard's timing in the model is the guard sequence's own at the same crossing, so a t_guard or t_late outside its budget is carried into the cases. In the divider runs on 5690f56, which are the ones recorded, the divider bench's grid stopped at 12 GHz, so a divider that cleared every grid point was given 12 GHz and its headroom is a lower bound. The bench now climbs rungs until the divider fails and gives a lower bound only when every ratio divides at its top rung (design failure "Divider bench: a search cap reported as the divider's limit"). ref_buffer has no run of its own. It is covered by the clock switch run, in which the switch's output must show the reference before and after the vco.
 
 .. list-table:: Verdicts
    :header-rows: 1
@@ -123,11 +125,13 @@ Results
 
 Every figure below is from the schematic (ASAP7 BSIM-CMG models in ngspice, every net with its estimated wire load), and jitter is a model estimate. The figures come from three runs of ``benches/crossings.py``, and ``doc/crossings_results.toml`` names the run of every block:
 
-- ``make crossings`` on commit 5690f56, started 2026-12-21 08:21 UTC with ``NGSPICE_SLOTS=6``, for the divider, the clock switch and the modulator,
-- ``--blocks vco_bias model`` on a89ab10, started 2026-12-21 12:42 UTC with ``NGSPICE_SLOTS=2``, for vco_bias, once its noise deck drove the band bits and shunted every node,
-- ``--blocks pump model`` on 0ae762b, started 2026-12-21 23:29 UTC with ``NGSPICE_SLOTS=2``, for the pump, the guard, the ring and the model, once the pump's noise deck drove its code bits.
+- ``make crossings`` on commit 5690f56, started 2026-12-21 08:21 UTC with ``NGSPICE_SLOTS=6``, for the divider and the clock switch,
+- ``--blocks pump pfd ring vco_bias modulator model --results doc/crossings_results.toml`` on 5d1e62b, started 2026-12-22 21:08 UTC with ``NGSPICE_SLOTS=3``, for vco_bias and the modulator at every crossing and for the pump, the guard, the ring and the model at the other three,
+- ``ss_cold --blocks pfd model --results doc/crossings_results.toml`` on f7cee44, started 2026-12-22 21:49 UTC with ``NGSPICE_SLOTS=3``, for the pump, the guard, the ring and the model at ss_cold.
 
-Nothing that the divider, clock switch and modulator simulate changed between these commits, and the pump, ring and vco_bias decks did not change between the last two. The run on 0ae762b gave every figure of the run on 245ada7 (after the guard's new delay cell) to the digits recorded, except the pump's noise and the jitter.
+The second cut (582b19e to 5d1e62b) scaled the ring by M = 4, vco_bias to half its current (D = 2), and the filter, pump and modulator to half their impedance level (a = 2). It also doubled the PFD's outputs, the guard's ret NOR and pll's hold gate. The divider and the clock switch are not part of it, and their netlists are the same on 5690f56 and 5d1e62b.
+
+Of what the crossings run, f7cee44 changes the PFD bench alone. It loads the PFD's and the guard's outputs with 1 fF each for the doubled pump drivers, a heavier load than on 5d1e62b, and it adds a last attempt of the guard deck (see "The guard deck at ss_cold" below). The pfd row at ss_cold was therefore taken with the heavier load, and the rows at the other crossings with the lighter one. The ring gave the same 4.0 GHz point at ss_cold in both runs (band 7 at 0.384 V), so the vco_bias row of 5d1e62b sits on the point of the present ring row. The record of the run on f7cee44 says "with uncommitted changes", because the results file that the run writes into was not yet committed and the venv link of its worktree was untracked.
 
 .. list-table:: Verdicts (schematic)
    :header-rows: 1
@@ -189,23 +193,23 @@ Nothing that the divider, clock switch and modulator simulate changed between th
      - ngspice CPU
    * - pump, bias, filter
      - works
-     - window 0.14 to 0.59 V, up 29.2 uA, mismatch -0.21%, held leakage -0.016 nA, bias settles in 0.058 us, switch 527 ohm, its leakage -0.027 nA, precharge 0.69 us
-     - 0ae762b
-     - 19 s
+     - window 0.14 to 0.59 V, up 58.4 uA, mismatch -0.21%, held leakage -0.031 nA, bias settles in 0.031 us, switch 263 ohm, its leakage -0.054 nA, precharge 0.69 us
+     - f7cee44
+     - 27 s
    * - pfd, ref_guard
      - works
-     - +5.15 and -5.15 ps at +5 and -5 ps, gain error 1.1%, reset 64.6 ps, t_guard 0.515 ns, t_late 1.373 ns, returned charge -0.6%
-     - 0ae762b
-     - 124 s
+     - +5.11 and -5.11 ps at +5 and -5 ps, gain error 0.7%, reset 69.3 ps, t_guard 0.521 ns, t_late 1.372 ns, returned charge -1.5%
+     - f7cee44
+     - 103 s
    * - ring
      - works
-     - range_low 1.604 GHz, range_high 7.485 GHz, band_overlap 99.1%, band 7 at the supply 8.107 GHz, 4.0 GHz in band 7 at 0.387 V
-     - 0ae762b
-     - 154 s
+     - range_low 1.611 GHz, range_high 7.559 GHz, band_overlap 99.1%, band 7 at the supply 8.186 GHz, 4.0 GHz in band 7 at 0.384 V
+     - f7cee44
+     - 210 s
    * - vco_bias
      - works
-     - leakage 0.015 nA, bandwidth 20.6 GHz, input noise 1.99 nV/rtHz at 1 MHz and 1.58 at 10 MHz
-     - a89ab10
+     - leakage 0.0073 nA, bandwidth 7.84 GHz, input noise 2.78 nV/rtHz at 1 MHz and 2.23 at 10 MHz
+     - 5d1e62b
      - 1 s
    * - divider
      - works
@@ -219,14 +223,14 @@ Nothing that the divider, clock switch and modulator simulate changed between th
      - 40 s
    * - modulator
      - works
-     - crossing 3.00 us up and 3.13 us down, settled 3.86 us up and 4.02 us down, driver 127 ohm, held plate drift -0.1 mV
-     - 5690f56
-     - 161 s
+     - crossing 3.00 us up and 3.13 us down, settled 3.86 us up and 4.02 us down, driver 63 ohm pulling down and 66 ohm pulling up, held plate drift -0.1 mV
+     - 5d1e62b
+     - 203 s
    * - model
      - works
-     - lock at 0.361 V in band 7, K 4.15 /V, S0 +0.18 %/%; holdover 0.332% in steady lock and 0.258% at a plate crossing; 5% step: longest hold 0.094 periods, 0 slipped cycles; 0.07 V step with stand-down: longest hold 0.077 periods, 0 slipped cycles; pump noise 13.2 pA/rtHz at 1 MHz with up and dn on; jitter 2.79 ps (estimate)
-     - 0ae762b
-     - 167 s
+     - lock at 0.359 V in band 7, K 4.20 /V, S0 +0.19 %/%; holdover 0.343% in steady lock and 0.267% at a plate crossing; 5% step: longest hold 0.094 periods, 0 slipped cycles; 0.07 V step with stand-down: longest hold 0.077 periods, 0 slipped cycles; pump noise 23.1 pA/rtHz at 1 MHz with up and dn on; jitter 1.92 ps (estimate)
+     - f7cee44
+     - 206 s
 
 .. list-table:: ff_hot_low_supply (schematic)
    :header-rows: 1
@@ -239,23 +243,23 @@ Nothing that the divider, clock switch and modulator simulate changed between th
      - ngspice CPU
    * - pump, bias, filter
      - works
-     - window 0.155 to 0.575 V, up 45.8 uA, mismatch -0.17%, held leakage 0.37 nA, bias settles in 0.014 us, switch 301 ohm, its leakage -0.71 nA, precharge 0.30 us
-     - 0ae762b
-     - 16 s
+     - window 0.155 to 0.575 V, up 91.7 uA, mismatch -0.17%, held leakage 0.73 nA, bias settles in 0.0068 us, switch 151 ohm, its leakage -1.36 nA, precharge 0.30 us
+     - 5d1e62b
+     - 13 s
    * - pfd, ref_guard
      - works
-     - +5.18 and -5.18 ps at +5 and -5 ps, gain error 1.2%, reset 52.1 ps, t_guard 0.509 ns, t_late 1.420 ns, returned charge +4.4%
-     - 0ae762b
-     - 92 s
+     - +5.09 and -5.10 ps at +5 and -5 ps, gain error 0.6%, reset 56.7 ps, t_guard 0.507 ns, t_late 1.415 ns, returned charge +4.8%
+     - 5d1e62b
+     - 55 s
    * - ring
      - works
-     - range_low 2.057 GHz, range_high 8.234 GHz, band_overlap 99.3%, band 7 at the supply 8.998 GHz, 4.0 GHz in band 1 at 0.364 V
-     - 0ae762b
-     - 114 s
+     - range_low 2.078 GHz, range_high 8.296 GHz, band_overlap 99.3%, band 7 at the supply 9.063 GHz, 4.0 GHz in band 0 at 0.366 V
+     - 5d1e62b
+     - 135 s
    * - vco_bias
      - works
-     - leakage 0.029 nA, bandwidth 20.0 GHz, input noise 1.76 nV/rtHz at 1 MHz and 1.57 at 10 MHz
-     - a89ab10
+     - leakage 0.015 nA, bandwidth 7.80 GHz, input noise 2.49 nV/rtHz at 1 MHz and 2.23 at 10 MHz
+     - 5d1e62b
      - 1 s
    * - divider
      - works
@@ -269,14 +273,14 @@ Nothing that the divider, clock switch and modulator simulate changed between th
      - 39 s
    * - modulator
      - works
-     - crossing 1.15 us up and 1.26 us down, settled 1.55 us up and 1.69 us down, driver 100 ohm, held plate drift -1.4 mV
-     - 5690f56
-     - 170 s
+     - crossing 1.15 us up and 1.26 us down, settled 1.55 us up and 1.69 us down, driver 50 ohm pulling down and 49 ohm pulling up, held plate drift -1.4 mV
+     - 5d1e62b
+     - 167 s
    * - model
      - works
-     - lock at 0.328 V in band 1, K 3.82 /V, S0 -0.18 %/%; holdover 0.490% in steady lock and 0.442% at a plate crossing; 5% step: longest hold 0.000 periods, 0 slipped cycles; 0.07 V step with stand-down: longest hold 0.028 periods, 0 slipped cycles; pump noise 15.8 pA/rtHz at 1 MHz with up and dn on; jitter 2.57 ps (estimate)
-     - 0ae762b
-     - 153 s
+     - lock at 0.329 V in band 0, K 3.79 /V, S0 -0.18 %/%; holdover 0.483% in steady lock and 0.436% at a plate crossing; 5% step: longest hold 0.000 periods, 0 slipped cycles; 0.07 V step with stand-down: longest hold 0.027 periods, 0 slipped cycles; pump noise 26.8 pA/rtHz at 1 MHz with up and dn on; jitter 1.64 ps (estimate)
+     - 5d1e62b
+     - 125 s
 
 .. list-table:: ss_small_passives (schematic)
    :header-rows: 1
@@ -289,23 +293,23 @@ Nothing that the divider, clock switch and modulator simulate changed between th
      - ngspice CPU
    * - pump, bias, filter
      - works
-     - window 0.165 to 0.565 V, up 42.1 uA, mismatch -0.44%, held leakage 0.47 nA, bias settles in 0.025 us, switch 509 ohm, its leakage -0.46 nA, precharge 0.42 us
-     - 0ae762b
-     - 20 s
+     - window 0.165 to 0.565 V, up 84.2 uA, mismatch -0.43%, held leakage 0.95 nA, bias settles in 0.013 us, switch 254 ohm, its leakage -0.89 nA, precharge 0.42 us
+     - 5d1e62b
+     - 17 s
    * - pfd, ref_guard
      - works
-     - +5.17 and -5.17 ps at +5 and -5 ps, gain error 1.4%, reset 70.8 ps, t_guard 0.558 ns, t_late 1.515 ns, returned charge +2.8%
-     - 0ae762b
-     - 136 s
+     - +5.09 and -5.10 ps at +5 and -5 ps, gain error 0.5%, reset 76.5 ps, t_guard 0.554 ns, t_late 1.505 ns, returned charge +3.5%
+     - 5d1e62b
+     - 60 s
    * - ring
      - works
-     - range_low 1.871 GHz, range_high 6.822 GHz, band_overlap 99.1%, band 7 at the supply 7.602 GHz, 4.0 GHz in band 7 at 0.384 V
-     - 0ae762b
-     - 167 s
+     - range_low 1.893 GHz, range_high 6.885 GHz, band_overlap 99.1%, band 7 at the supply 7.670 GHz, 4.0 GHz in band 7 at 0.381 V
+     - 5d1e62b
+     - 130 s
    * - vco_bias
      - works
-     - leakage 0.035 nA, bandwidth 16.8 GHz, input noise 2.31 nV/rtHz at 1 MHz and 1.92 at 10 MHz
-     - a89ab10
+     - leakage 0.017 nA, bandwidth 6.51 GHz, input noise 3.24 nV/rtHz at 1 MHz and 2.71 at 10 MHz
+     - 5d1e62b
      - 1 s
    * - divider
      - works
@@ -319,14 +323,14 @@ Nothing that the divider, clock switch and modulator simulate changed between th
      - 41 s
    * - modulator
      - works
-     - crossing 1.20 us up and 1.37 us down, settled 1.60 us up and 1.83 us down, driver 149 ohm, held plate drift 24.4 mV
-     - 5690f56
-     - 168 s
+     - crossing 1.20 us up and 1.37 us down, settled 1.60 us up and 1.83 us down, driver 74 ohm pulling down and 81 ohm pulling up, held plate drift 24.4 mV
+     - 5d1e62b
+     - 178 s
    * - model
      - works
-     - lock at 0.353 V in band 7, K 3.45 /V, S0 -0.02 %/%; holdover 0.497% in steady lock and 0.454% at a plate crossing; 5% step: longest hold 0.000 periods, 0 slipped cycles; 0.07 V step with stand-down: longest hold 0.004 periods, 0 slipped cycles; pump noise 15.5 pA/rtHz at 1 MHz with up and dn on; jitter 2.88 ps (estimate)
-     - 0ae762b
-     - 142 s
+     - lock at 0.351 V in band 7, K 3.49 /V, S0 -0.02 %/%; holdover 0.497% in steady lock and 0.453% at a plate crossing; 5% step: longest hold 0.000 periods, 0 slipped cycles; 0.07 V step with stand-down: longest hold 0.005 periods, 0 slipped cycles; pump noise 26.9 pA/rtHz at 1 MHz with up and dn on; jitter 1.91 ps (estimate)
+     - 5d1e62b
+     - 163 s
 
 .. list-table:: ff_large_passives (schematic)
    :header-rows: 1
@@ -339,23 +343,23 @@ Nothing that the divider, clock switch and modulator simulate changed between th
      - ngspice CPU
    * - pump, bias, filter
      - works
-     - window 0.14 to 0.66 V, up 34.2 uA, mismatch -0.17%, held leakage -0.031 nA, bias settles in 0.020 us, switch 236 ohm, its leakage -0.052 nA, precharge 0.49 us
-     - 0ae762b
-     - 16 s
+     - window 0.14 to 0.66 V, up 68.5 uA, mismatch -0.17%, held leakage -0.062 nA, bias settles in 0.010 us, switch 118 ohm, its leakage -0.10 nA, precharge 0.49 us
+     - 5d1e62b
+     - 21 s
    * - pfd, ref_guard
      - works
-     - +5.14 and -5.14 ps at +5 and -5 ps, gain error 0.9%, reset 43.6 ps, t_guard 0.440 ns, t_late 1.217 ns, returned charge +1.6%
-     - 0ae762b
-     - 129 s
+     - +5.08 and -5.07 ps at +5 and -5 ps, gain error 0.5%, reset 47.2 ps, t_guard 0.439 ns, t_late 1.213 ns, returned charge +1.9%
+     - 5d1e62b
+     - 81 s
    * - ring
      - works
-     - range_low 2.052 GHz, range_high 9.954 GHz, band_overlap 99.3%, band 7 at the supply 10.5 GHz, 4.0 GHz in band 0 at 0.375 V
-     - 0ae762b
-     - 161 s
+     - range_low 2.062 GHz, range_high 10.03 GHz, band_overlap 99.3%, band 7 at the supply 10.58 GHz, 4.0 GHz in band 0 at 0.373 V
+     - 5d1e62b
+     - 216 s
    * - vco_bias
      - works
-     - leakage 0.013 nA, bandwidth 25.5 GHz, input noise 1.48 nV/rtHz at 1 MHz and 1.26 at 10 MHz
-     - a89ab10
+     - leakage 0.0064 nA, bandwidth 9.78 GHz, input noise 2.09 nV/rtHz at 1 MHz and 1.78 at 10 MHz
+     - 5d1e62b
      - 1 s
    * - divider
      - works
@@ -369,19 +373,20 @@ Nothing that the divider, clock switch and modulator simulate changed between th
      - 36 s
    * - modulator
      - works
-     - crossing 2.64 us up and 2.80 us down, settled 3.37 us up and 3.57 us down, driver 81 ohm, held plate drift -0.4 mV
-     - 5690f56
-     - 179 s
+     - crossing 2.64 us up and 2.80 us down, settled 3.37 us up and 3.57 us down, driver 40 ohm pulling down and 36 ohm pulling up, held plate drift -0.4 mV
+     - 5d1e62b
+     - 282 s
    * - model
      - works
-     - lock at 0.340 V in band 0, K 4.27 /V, S0 -0.17 %/%; holdover 0.294% in steady lock and 0.240% at a plate crossing; 5% step: longest hold 0.140 periods, 0 slipped cycles; 0.07 V step with stand-down: longest hold 0.098 periods, 0 slipped cycles; pump noise 13.0 pA/rtHz at 1 MHz with up and dn on; jitter 2.33 ps (estimate)
-     - 0ae762b
-     - 153 s
+     - lock at 0.338 V in band 0, K 4.29 /V, S0 -0.16 %/%; holdover 0.294% in steady lock and 0.243% at a plate crossing; 5% step: longest hold 0.142 periods, 0 slipped cycles; 0.07 V step with stand-down: longest hold 0.099 periods, 0 slipped cycles; pump noise 21.8 pA/rtHz at 1 MHz with up and dn on; jitter 1.56 ps (estimate)
+     - 5d1e62b
+     - 217 s
 
+The divider's headroom in its rows is taken against the ring of 5690f56, whose band 7 at the supply reached 8.107, 8.998, 7.602 and 10.50 GHz in the order above, a little below the second cut's ring in the ring rows. Every ratio divided at 12 GHz, above both.
 
-In the model rows the lock voltage, K and S0 are those of the lock run, and the holdover, supply steps and jitter come from the phase-domain model on the figures of the same crossing. The 4.0 GHz point of the band ends lies 26 to 36 mV above the lock run's lock voltage, so vco_bias's own row is taken some tens of millivolts from lock (1.99 nV/rtHz at 1 MHz at ss_cold against 1.85 at the lock voltage in the model row's noise run).
+In the model rows the lock voltage, K and S0 are those of the lock run, and the holdover, supply steps and jitter come from the phase-domain model on the figures of the same crossing. At ss_cold the 1.92 ps of jitter takes 1.07 ps from the ring, 1.09 ps from the filter resistor, 0.94 ps from vco_bias and 0.69 ps from the pump. The 4.0 GHz point of the band ends lies 25 to 37 mV above the lock run's lock voltage, so vco_bias's own row is taken some tens of millivolts from lock (2.78 nV/rtHz at 1 MHz at ss_cold against 2.59 at the lock voltage in the model row's noise run).
 
-The run on 0ae762b took 1,760 s of ngspice CPU (29.3 minutes) and 29.1 minutes of wall time, beside hand runs that shared its two ngspice slots, the run on 245ada7 2,150 s (35.8 minutes) and 24.8 minutes, and the run on a89ab10 2,474 s (41.2 minutes) and 31.9 minutes, on a machine shared with other work. The run on 5690f56 took 2,347 s of ngspice CPU (39.1 minutes) and 11.3 minutes of wall time, 604, 569, 591 and 583 s for the crossings in the order above, on a machine that ran nothing else of the project's.
+The run on 5d1e62b took 2,289 s of ngspice CPU (38.2 minutes) and 1,850 s of wall time, beside a clean-clone CI run and hand runs that shared the machine. The run on f7cee44 took 545 s of ngspice CPU and 429 s of wall time. The run on 5690f56, which ran every block, took 2,347 s of ngspice CPU (39.1 minutes) and 11.3 minutes of wall time, 604, 569, 591 and 583 s for the crossings in the order above, on a machine that ran nothing else of the project's.
 
 The guard's timing
 ~~~~~~~~~~~~~~~~~~
@@ -424,7 +429,14 @@ In the run on a89ab10 the guard still had its resistor-timed delay cells. t_guar
 
 No case slipped a cycle in either run. With the new cell the guard at ss_small_passives and ff_large_passives is the guard at the signoff corners ss and ff, because nothing in it scales with the passives. Hand runs of the guard sequence on 245ada7 gave t_guard 0.473 and 0.482 ns, t_late 1.291 and 1.362 ns and returned charge +1.2 and +5.6% at tt and at ff and 105 C.
 
+The second cut keeps these delay cells and doubles the guard's ret NOR. In the runs on 5d1e62b and f7cee44, t_guard spans 0.439 to 0.554 ns, t_late 1.213 to 1.505 ns and the returned charge -1.5 to +4.8% over the crossings, and the holdover is at most 0.497%.
+
 An earlier run on commit 6c3878c, before the modulator's sram pull-up stack, its 5 us of slew, the truncation tolerances of its crossing deck and the clock switch's park clear, found the modulator missing at three crossings and stopping ngspice at the fourth (settled in 4.02 us at ss_cold against the 3 us of slew then, a rise of 0.95 us at ff_hot_low_supply, and held plates drifting 128 and 138 mV in 1.9 us at 105 C). Those cases are in the design failures and are mended. A run on b8afbe7, with the park clear but before its deck was put on KLU, stopped the clock switch's deck at ss_cold.
+
+The guard deck at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the run on 5d1e62b the guard deck at ss_cold stopped at its operating point at both of its steps, so the pfd block stopped ngspice there and the model, which takes the guard's timing, was not run. The doubled output stage of the PFD changed the path that ngspice takes to the operating point (design failure "Second cut: the guard deck's operating point at ss and 0 C"). From f7cee44 on, a guard deck that stops at both steps is tried once more at 4 ps with ``.option noopiter``, which goes straight to gmin stepping. In the run on f7cee44 both steps stopped again at ss_cold (after 6 and 7 s of ngspice CPU, with their logs kept as ``pfd_guard.attempt1.log`` and ``pfd_guard.attempt2.log``), and the last attempt ran through with a reset pulse of 69.3 ps. At the other three crossings the guard deck of 5d1e62b ran through at its first step.
 
 The pump's noise
 ~~~~~~~~~~~~~~~~
@@ -455,12 +467,14 @@ Up to 245ada7 the pump's noise deck tied the set bit of the current code (icode 
      - 1,188, 21.9
      - 2.48, 2.33
 
-At ss_cold the pump now gives 0.75 ps of the 2.79 ps, against 2.11 ps from the ring, 1.53 ps from the filter resistor and 0.66 ps from vco_bias. With the bit driven, about half of the pump's noise at 1 MHz comes from the pass switches of the four-unit leg (about 7 pA/rtHz each for the nmos and the pmos) and most of the rest from the replica's source and sink (about 6 pA/rtHz each), by the per-device contributions of the deck at ss_cold.
+In the run on 0ae762b, with the first cut's pump, the pump gave 0.75 ps of the 2.79 ps at ss_cold, against 2.11 ps from the ring, 1.53 ps from the filter resistor and 0.66 ps from vco_bias. About half of its noise at 1 MHz came from the pass switches of the four-unit leg (about 7 pA/rtHz each for the nmos and the pmos) and most of the rest from the replica's source and sink (about 6 pA/rtHz each), by the per-device contributions of the deck at ss_cold. The second cut's pump, at half the impedance level, gives 21.8 to 26.9 pA/rtHz at 1 MHz with up and dn on over the crossings, and 0.48 to 0.69 ps of the jitter estimate (runs on 5d1e62b and f7cee44).
 
 Open items
 ----------
 
-No block misses a budget at any crossing. The guard's own budgets hold at every crossing, with t_late 1.217 ns at ff_large_passives closest to its limit of 1.2 ns.
+No block misses a budget at any crossing. The guard's own budgets hold at every crossing, with t_late 1.213 ns at ff_large_passives closest to its limit of 1.2 ns. At ss_cold the guard deck reaches its operating point only at its last attempt with ``noopiter``.
+
+The divider and clock switch rows are from 5690f56. Their netlists did not change in the second cut, but the divider's headroom was taken against the first cut's ring and with the old 12 GHz grid. They have not been rerun with the present divider bench, which would take the headroom against the second cut's ring.
 
 Note that a held plate of the modulator drifts by 24.4 mV in 1.9 us at ss_small_passives, and by at most 1.4 mV at the other crossings. No budget is set for that drift.
 
