@@ -258,9 +258,9 @@ class Plant {
     }
     vctrl += charge / shunt;
 
-    // precharge switch on the top of C1, about 1.5 kohm
+    // precharge switch on the top of C1, at its budget of 750 ohm
     double seconds = period * 1e-12;
-    if (d.precharge) vc1 = p_.vmid_v + (vc1 - p_.vmid_v) * std::exp(-seconds / (1.5e3 * p_.c1_f));
+    if (d.precharge) vc1 = p_.vmid_v + (vc1 - p_.vmid_v) * std::exp(-seconds / (0.75e3 * p_.c1_f));
 
     // charge sharing through R
     double total = shunt + p_.c1_f;

@@ -81,12 +81,15 @@ PACED_STEP = "20p"
 WINDOW_LEAD = 50e-12
 WINDOW = 300e-12
 FB_WINDOW = (-0.2, 1.0)
-PACE_PERIODS = (12e-12, 8e-12)
+PACE_PERIODS = (8e-12, 6e-12)
 
-# At ff and 0 C the settling run stopped at the 12 ps pace in three runs out of three, each at
-# a different reference edge and with or without the fb window, and ran through at 8 ps. It
-# starts there at 8 ps, so that CI does not pay for the stopped run first.
-FAST_PACE_PERIODS = (8e-12, 6e-12)
+# At ff and 0 C the settling run of the first cut stopped at the 12 ps pace in three runs out of
+# three, each at a different reference edge and with or without the fb window, and ran through at
+# 8 ps. In the second cut it stopped at 12 ps at tt (at 10 ns) and at 8 ps at ff (at 114 ns), both
+# on the stand-in's phase node, and ran through at 8 and 6 ps. signoff voids a bench whose output
+# reports an ngspice error, even one that a repeat recovers, so each corner starts at the pace that
+# ran through, and the repeat serves runs by hand.
+FAST_PACE_PERIODS = (6e-12, 4e-12)
 PACE_POWER = 1.5e-9
 
 
