@@ -93,7 +93,7 @@ The pump has one hold input, which ``pll`` drives from a NOR gate and an inverte
      - in
      - 3
      - ref_clk
-     - pump current, (icode + 1) x 7.5 uA (``icode_o``)
+     - pump current, (icode + 1) x 15 uA (``icode_o``)
    * - ``band[2:0]``
      - in
      - 3
@@ -558,7 +558,7 @@ Release ``rst_ni`` with the reference running, N in RATIO and no override set, a
      - low
      - until the reference has run 256 cycles after a loss
 
-Band search is binary over the three band bits, starting from band 4. Each of its three steps takes 32 cycles of settling and a 64-cycle count with vctrl held at vmid, so the search takes 288 cycles (1.15 us) and the few cycles that each count needs to cross from ``fb_clk``. A count above 64 means that the band runs fast, so its bit is cleared. The search ends on the fastest band that does not run above N x 250 MHz at vmid. Lock is declared after 4 consecutive windows of 64 reference cycles whose fb count is within 1 of 64, and lost at a difference of 2 or more. The phase-domain model, which reads the same constants, gives 3.43 us from reset to lock at tt and 3.69 us at ss (the clean-clone CI run on ce496cc, model). The specification's limit is 10 us.
+Band search is binary over the three band bits, starting from band 4. Each of its three steps takes 32 cycles of settling and a 64-cycle count with vctrl held at vmid, so the search takes 288 cycles (1.15 us) and the few cycles that each count needs to cross from ``fb_clk``. A count above 64 means that the band runs fast, so its bit is cleared. The search ends on the fastest band that does not run above N x 250 MHz at vmid. Lock is declared after 4 consecutive windows of 64 reference cycles whose fb count is within 1 of 64, and lost at a difference of 2 or more. The phase-domain model, which reads the same constants, gives 3.43 us from reset to lock at tt and 3.69 us at ss (the clean-clone CI run on 5d1e62b, model). The specification's limit is 10 us.
 
 A new N or a change of the band override restarts the sequence from Precharge with the output on the reference. The output is on the reference for the few microseconds that this takes.
 
@@ -578,9 +578,9 @@ A code errs at the shortest path when its window at trim 0 sees an error. Such a
 
 The replica's ``tap[3:0]`` is a static input, not driven by ``pll_ctrl``. Set it at integration so that, at code 0, the replica's error edge lies low in the trim range. The trim then has room to follow the edge as the code raises the sensitivity, and calibration servoes the trim and walks the code from there.
 
-In the clean-clone CI run on ce496cc (bench spine, the calibration model with sens_cal built by Verilator, on transistor figures of the spine, replica and ring at each corner, with the setup decks clocked from the spine), calibration from code 0 settled within one code of the best code of a 16-code sweep at every corner and at 3.0, 4.0 and 4.5 GHz, and ``cal_fail`` rose in all six cases that must raise it at every corner:
+In the clean-clone CI run on 5d1e62b (bench spine, the calibration model with sens_cal built by Verilator, on transistor figures of the spine, replica and ring at each corner, with the setup decks clocked from the spine), calibration from code 0 settled within one code of the best code of a 16-code sweep at every corner and at 3.0, 4.0 and 4.5 GHz, and ``cal_fail`` rose in all six cases that must raise it at every corner:
 
-.. list-table:: Calibration on the replica, CI run on ce496cc
+.. list-table:: Calibration on the replica, clean-clone CI run on 5d1e62b (model with sens_cal on schematic figures)
    :header-rows: 1
 
    * - corner
@@ -591,45 +591,45 @@ In the clean-clone CI run on ce496cc (bench spine, the calibration model with se
      - cal_fail cases missed, formed past the taps
    * - tt
      - 9, 5, 3
-     - 4/4, 6/6, 6/6
+     - 4/4, 5/5, 6/6
      - 0
-     - 4.24%
+     - 4.34%
      - 0, 0
    * - ss
      - 5, 1, 0
-     - 7/7, 8/9, 9/10
+     - 7/7, 8/8, 9/10
      - 1
-     - 5.17%
+     - 5.77%
      - 0, 2
    * - ff
      - 13, 8, 6
      - 4/4, 5/5, 6/6
      - 0
-     - 3.56%
+     - 3.66%
      - 0, 0
    * - ss_wire2x
      - 5, 1, 0
-     - 7/7, 8/9, 9/10
+     - 7/7, 8/8, 9/10
      - 1
-     - 5.17%
+     - 5.76%
      - 0, 2
 
 The gain is the replica's fmax at the calibrated code over its fmax at code 0 with 5% of supply noise at 150 MHz (model). It stays below the specification's stretch of 10%, because the NAND2 path slows by only 1.0 to 1.35% per 1% of supply, which bounds what following the supply can win at about 5% of noise times that. The taps above are the model's choice, the largest at which trim 0 passes at code 0. At each frequency the model also runs sens_cal on a tap at which trim 0 always errs, and on one at which trim 63 never errs, and ``cal_fail`` must rise in both. Where no tap forms a case, the model forms it on the replica's path shortened below tap 0 or lengthened past tap 15, two stages a tap and at most six taps, with its delay extrapolated from the taps measured. A case that even this cannot form counts as missed in the cal_fail row. At ss and ss_wire2x even tap 0 with trim 63 errs at 4.0 and 4.5 GHz, so the never-errs case is formed there on a path of 10 and 8 stages (one and two taps below tap 0).
 
 The figures differ from the CI run on 39ed06c because the setup time of flops clocked from the spine changes less with the supply. The calibration model on the figures of that run's tt, ss and ff corners, with the setup times of the kit buffer's clock, gives its codes and gains (4.40%, 5.37% and 3.38%).
 
-The spine's delay is 63.6, 86.4 and 52.4 ps at tt, ss and ff, changing by 0.8 to 1.1% per 1% of supply. The replica's path runs from 113.4 ps (tap 0, trim 0) to 425.9 ps (tap 15, trim 63) at tt, its trim steps by at most 0.95 ps (ss) and spans 2.35 to 2.88 tap steps, and its flops take 22.5 ps from clock to q at tt (CI run on ce496cc, schematic). Clock-to-q is timed on the replica's own flops behind the spine. The setup search clocks its flop copies from the spine's output too, as the replica's flops are clocked, and gives 9.70 ps at tt, 12.89 ps at ss and 7.60 ps at ff (same run). Clocked from the kit's BUFx4, as the search was before, the setup time was 0.89 to 1.69 ps longer at 0.95, 1.00 and 1.05 of the supply at tt, ss and ff (``python3 benches/pllbench/replica.py setup_clock CORNER`` on e54aeef for tt and ss and on b893307 for ff, schematic). The sticky error was checked once by hand at tt, ss and ff (``make replica-error`` on the cells of 39ed06c, schematic): at tap 15 it stays low through 600 ps cycles, is set by 300 ps cycles that the path misses, holds through later 600 ps cycles, and is reset by ``clear``.
+The spine's delay is 63.6, 86.4 and 52.4 ps at tt, ss and ff, changing by 0.8 to 1.1% per 1% of supply. The replica's path runs from 113.4 ps (tap 0, trim 0) to 425.9 ps (tap 15, trim 63) at tt, its trim steps by at most 0.95 ps and spans 2.35 to 2.88 tap steps, and its flops take 22.5 ps from clock to q at tt (clean-clone CI run on 5d1e62b, schematic). Clock-to-q is timed on the replica's own flops behind the spine. The setup search clocks its flop copies from the spine's output too, as the replica's flops are clocked, and gives 9.70 ps at tt, 12.89 ps at ss and 7.60 ps at ff (same run). Clocked from the kit's BUFx4, as the search was before, the setup time was 0.89 to 1.69 ps longer at 0.95, 1.00 and 1.05 of the supply at tt, ss and ff (``python3 benches/pllbench/replica.py setup_clock CORNER`` on e54aeef for tt and ss and on b893307 for ff, schematic). The sticky error was checked once by hand at tt, ss and ff (``make replica-error`` on the cells of 39ed06c, schematic): at tap 15 it stays low through 600 ps cycles, is set by 300 ps cycles that the path misses, holds through later 600 ps cycles, and is reset by ``clear``.
 
 Phase calibration
 ~~~~~~~~~~~~~~~~~
 
-Each modulator unit takes the supply of its pull-ups through a local low-pass, so that the supply it couples onto vctrl can be made to lag. Rphase0 (180 ohm) and Rphase1 (360 ohm) lie in series from the supply to the unit's local node, which Cf (2 pF) holds to ground, and each is bypassed by a pmos of 1600 fins while its bit of ``phase[1:0]`` is low. Phase code p therefore places 180 p ohm before the node (times the corner's resistor scale). At phase code 0 the bypasses lower the lead of S at code 15 by 1.1 degrees at tt and 1.8 degrees at ss from its value without the filter (design failure note "Phase filter: bypass switches moved calibration at tt"). The phase code moves no plate, and the controller changes it only while no plate crosses.
+Each modulator unit takes the supply of its pull-ups through a local low-pass, so that the supply it couples onto vctrl can be made to lag. Rphase0 (90 ohm) and Rphase1 (180 ohm) lie in series from the supply to the unit's local node, which Cf (4 pF) holds to ground, and each is bypassed by a pmos of 3200 fins while its bit of ``phase[1:0]`` is low. Phase code p therefore places 90 p ohm before the node (times the corner's resistor scale). The second cut halved both resistors and doubled Cf, Cu and the bypasses together with the loop filter's impedance level, which keeps every time constant of the local filter. The calibration model reads the filter from the netlist, and at tt its local node lags the supply at 150 MHz by 18.8, 33.9 and 45.0 degrees at phase codes 1 to 3 (spine bench log of the clean-clone CI run on 5d1e62b, model). On the first cut's filter (180 and 360 ohm, 2 pF, bypasses of 1600 fins) the bypasses at phase code 0 lowered the lead of S at code 15 by 1.1 degrees at tt and 1.8 degrees at ss from its value without the filter (design failure note "Phase filter: bypass switches moved calibration at tt"). The phase code moves no plate, and the controller changes it only while no plate crosses.
 
 To calibrate the pair of modulator code and phase code, set MODE bit 2 together with bit 1. The modulator code first settles at phase code 0 as described above. The walk then goes on from that pair in rounds, and in each round it compares the pair at the centre with both neighbours along the modulator code, then along the phase code, then along the diagonal where both codes rise or fall together. The centre moves only to a neighbour that tolerates a strictly longer path, and a neighbour beyond an end code is passed over, so an end code is kept as done. Calibration ends done after a round that keeps the centre on every axis. After 12 rounds that moved the centre it ends done with STATUS bit 9 set. It fails as before when the centre has no edge, which happens only at an end modulator code that still errs at trim 0. The phase code is in STATUS [11:10].
 
 The spine bench measures S at code 15 and phase code 3 at 4.0 GHz on transistors at every corner, and the calibration model computes S(k, p) at every other pair from the measured S at phase code 0 and the local filter read from the netlist.
 
-.. list-table:: Lag of S at code 15 against phase code 0, at 150 MHz and 4.0 GHz (``python3 benches/pllbench/spine.py CORNER --phase-sweep`` by hand, schematic)
+.. list-table:: Lag of S at code 15 against phase code 0, at 150 MHz and 4.0 GHz, on the first cut's filter (``python3 benches/pllbench/spine.py CORNER --phase-sweep`` by hand before the second cut, schematic)
    :header-rows: 1
 
    * - corner
@@ -658,9 +658,9 @@ The spine bench measures S at code 15 and phase code 3 at 4.0 GHz on transistors
      - 40.2
      - 48.4
 
-The lag at phase code 3 is the row phase_range (at least 25 degrees), which the clean-clone CI run on bf9961a gave with the same figures at every corner. It is smallest at ff, where the passives are 20% low and the lead to be removed is largest, so the filter was sized there.
+The lag at phase code 3 is the row phase_range (at least 25 degrees). With the second cut's filter the clean-clone CI run on 5d1e62b gives 39.7, 48.1, 31.2 and 48.1 degrees at tt, ss, ff and ss_wire2x (schematic), against 40.1, 48.5, 31.5 and 48.4 in the run on 582b19e. It is smallest at ff, where the passives are 20% low and the lead to be removed is largest, so the filter was sized there.
 
-.. list-table:: Phase calibration, clean-clone CI run on bf9961a (model with sens_cal in Verilator, on schematic figures)
+.. list-table:: Phase calibration, clean-clone CI run on 5d1e62b (model with sens_cal in Verilator, on schematic figures)
    :header-rows: 1
 
    * - corner
@@ -669,38 +669,38 @@ The lag at phase code 3 is the row phase_range (at least 25 degrees), which the 
      - fmax gain at 4.0 GHz, calibrated pair
      - tracking_share
    * - tt
-     - 1
-     - 4.32%
-     - 5.32%
-     - 86.7%
+     - 0
+     - 4.34%
+     - 5.26%
+     - 85.7%
    * - ss
      - 1
-     - 5.36%
-     - 5.36%
-     - 81.5%
+     - 5.77%
+     - 5.77%
+     - 87.8%
    * - ff
      - 1
-     - 3.40%
-     - 5.45%
-     - 97.5%
+     - 3.66%
+     - 5.38%
+     - 96.2%
    * - ss_wire2x
      - 1
-     - 5.38%
-     - 5.38%
-     - 81.8%
+     - 5.76%
+     - 5.76%
+     - 87.7%
 
-phase_code_error is the distance of the calibrated pair from the best of the 64 pairs, taken as the larger of the two codes' distances and the worst of 3.0, 4.0 and 4.5 GHz, and it must be at most 1. A walk that fails or ends on its bound counts as 16. The gains are over the pair (0, 0) with 5% of supply noise at 150 MHz. The code alone is the row fmax_gain of the same run, calibrated with MODE bit 2 clear. It differs a little from the run on ce496cc above, which predates the phase filter. tracking_share is the pair's gain over that of a clock whose period follows the core path exactly. Its stretch limit of 90% is met only at ff, and it remains an open item. At ss the replica cannot tell codes 8 and 9 apart at 4.0 GHz, because both first err at the same trim step, so the calibrated pair stays at phase code 0 there.
+phase_code_error is the distance of the calibrated pair from the best of the 64 pairs, taken as the larger of the two codes' distances and the worst of 3.0, 4.0 and 4.5 GHz, and it must be at most 1. A walk that fails or ends on its bound counts as 16. The gains are over the pair (0, 0) with 5% of supply noise at 150 MHz. The code alone is the row fmax_gain of the same run, calibrated with MODE bit 2 clear. tracking_share is the pair's gain over that of a clock whose period follows the core path exactly. Its stretch limit of 90% is met only at ff, and it remains an open item.
 
 .. figure:: plots/phase_pairs_tt.png
 
-   fmax gain over the pair (0, 0) of every pair of modulator code and phase code at 4.0 GHz at tt, with the best pair and the calibrated one. Drawn by ``make phase-pairs-plot`` (``benches/plot_phase_pairs.py``) from the spine bench's log of the clean-clone CI run on bf9961a, model on schematic figures.
+   fmax gain over the pair (0, 0) of every pair of modulator code and phase code at 4.0 GHz at tt, with the best pair and the calibrated one. Drawn by ``make phase-pairs-plot`` (``benches/plot_phase_pairs.py``) from the spine bench's log of the clean-clone CI run on 5d1e62b, model on schematic figures.
 
 Tuning
 ------
 
-The ring has eight capacitor bands. The pump's compliance window is the range of vctrl over which its up and dn currents stay within 5% of each other and within 10% of their value at 0.35 V, and it bounds the usable range of vctrl. Together the bands cover 3.0 to 4.5 GHz inside the window at each corner of sign-off, and adjacent bands overlap by far more than the specification's 10%.
+The ring has eight capacitor bands. The pump's compliance window is the range of vctrl over which its up and dn currents stay within 5% of each other and within 10% of their value at 0.35 V, and it bounds the usable range of vctrl. Together the bands cover 3.0 to 4.5 GHz inside the window at each corner of sign-off, and adjacent bands overlap by far more than the specification's 10%. In the second cut each band bit with its wire load is four times the first cut's (1.2, 2.4 and 4.8 fF), as the stage's devices are.
 
-.. list-table:: Tuning (``make tuning-plot``, by hand, schematic)
+.. list-table:: Tuning (``make tuning-plot``, by hand on 7b17fd0 at tt and on c8c737f at ss_wire2x, the same circuit as 5d1e62b, schematic)
    :header-rows: 1
 
    * - corner
@@ -711,26 +711,26 @@ The ring has eight capacitor bands. The pump's compliance window is the range of
      - vctrl at 4.5 GHz, band 7 to band 0 (V)
    * - tt
      - 0.145 to 0.620
-     - 1.92
-     - 8.61
-     - 0.270 to 0.297
-     - 0.361 to 0.388
+     - 1.93
+     - 8.69
+     - 0.266 to 0.294
+     - 0.357 to 0.385
    * - ss_wire2x
      - 0.155 to 0.580
-     - 1.52
-     - 6.76
-     - 0.304 to 0.337
-     - 0.404 to 0.448
+     - 1.56
+     - 6.86
+     - 0.301 to 0.331
+     - 0.399 to 0.440
 
-Each curve takes 12 or 13 points, at most 50 mV apart over the window and 30 mV beyond each end, and each corner costs about 16 minutes of ngspice CPU (945 s at tt, 926 s at ss_wire2x).
+The vctrl columns are read from the plotted curves by linear interpolation between their points. Each curve takes 12 or 13 points, at most 50 mV apart over the window and 30 mV beyond each end, and each corner costs about 15 minutes of ngspice CPU (864 s at tt, 822 s at ss_wire2x).
 
 .. figure:: plots/tuning_tt.png
 
-   Ring frequency against vctrl by band at tt, with the pump's compliance window shaded. Generated by ``make tuning-plot CORNER=tt`` (``benches/plot_tuning.py``) by hand on de3aa1b, schematic.
+   Ring frequency against vctrl by band at tt, with the pump's compliance window shaded. Generated by ``make tuning-plot CORNER=tt`` (``benches/plot_tuning.py``) by hand on 7b17fd0, schematic.
 
 .. figure:: plots/tuning_ss_wire2x.png
 
-   The same at ss_wire2x. Generated by ``make tuning-plot CORNER=ss_wire2x`` by hand on 53d3daf, schematic.
+   The same at ss_wire2x. Generated by ``make tuning-plot CORNER=ss_wire2x`` by hand on c8c737f, whose circuit is that of 5d1e62b, schematic.
 
 Lock
 ----
@@ -753,24 +753,119 @@ The closed loop settles from a phase error of more than 200 ps to a mean error b
 
    Settling run at ss_wire2x, by hand on 88809fa, schematic.
 
-These commits predate the guard's long-device delay cell, which moved no figure of the settling runs in the clean-clone CI run on e0aa821.
+These commits predate the guard's long-device delay cell, which moved no figure of the settling runs in the clean-clone CI run on e0aa821. They also predate the second cut of jitter and power. In the clean-clone CI run on 5d1e62b the settling runs start from 232.3 to 238.2 ps and settle to 13.4, 16.1, 9.0 and 16.1 ps at tt, ss, ff and ss_wire2x (loop bench logs, schematic). At tt and ff ngspice stopped the settling run at its first pace and the bench repeated it at a finer one, so signoff recorded no lock row from that run.
 
 Noise
 -----
 
-Random jitter and phase noise are estimates. ngspice has no periodic noise analysis, so the phase-domain model combines the ring's impulse sensitivity, the device noise from .noise at the ring's bias points, the input noise of vco_bias, the output noise of the pump and the filter resistor's thermal noise, each through its own transfer function.
+Random jitter and phase noise are estimates. ngspice has no periodic noise analysis, so the phase-domain model combines the ring's impulse sensitivity, the device noise from .noise at the ring's bias points, the input noise of vco_bias, the output noise of the pump and the filter resistor's thermal noise, each through its own transfer function. The block bench prints the jitter of each source from 10 kHz to 100 MHz at the 4.0 GHz lock point (jitter_ring_ps, jitter_vco_bias_ps, jitter_pump_ps and jitter_resistor_ps) and their sum in quadrature (jitter_rms_ps, the row jitter).
+
+The second cut of jitter and power (see Power) aims at a jitter of at most 2.5 ps at every corner, a figure of merit of -230 dB or better at tt, and no more power at tt than the first cut's 4.14 mW. The table sets the first cut, the clean-clone CI run on 582b19e, beside the second, the clean-clone CI run on 5d1e62b. Every jitter figure is a model estimate on schematic figures, and every power figure is from the schematic.
+
+.. list-table:: Jitter by source at 4.0 GHz, 10 kHz to 100 MHz (model estimate), power and figure of merit, clean-clone CI runs on 582b19e and 5d1e62b
+   :header-rows: 1
+
+   * - corner
+     - cut
+     - ring (ps)
+     - vco_bias (ps)
+     - pump (ps)
+     - filter resistor (ps)
+     - total (ps)
+     - power (mW)
+     - figure of merit (dB)
+   * - tt
+     - first (582b19e)
+     - 1.715
+     - 0.594
+     - 0.621
+     - 1.438
+     - 2.398
+     - 4.14 (pll)
+     - -226.2
+   * - tt
+     - second (5d1e62b)
+     - 0.871
+     - 0.841
+     - 0.554
+     - 1.020
+     - 1.677
+     - 3.31 (pll)
+     - -230.3
+   * - ss
+     - first (582b19e)
+     - 2.333
+     - 0.776
+     - 0.729
+     - 1.727
+     - 3.092
+     - 3.36 (sum)
+     - -224.9
+   * - ss
+     - second (5d1e62b)
+     - 1.148
+     - 1.101
+     - 0.645
+     - 1.227
+     - 2.110
+     - 2.57 (sum)
+     - -229.4
+   * - ff
+     - first (582b19e)
+     - 1.454
+     - 0.478
+     - 0.527
+     - 1.232
+     - 2.034
+     - 4.48 (sum)
+     - -227.3
+   * - ff
+     - second (5d1e62b)
+     - 0.720
+     - 0.677
+     - 0.467
+     - 0.872
+     - 1.399
+     - 3.80 (sum)
+     - -231.3
+   * - ss_wire2x
+     - first (582b19e)
+     - 2.318
+     - 0.775
+     - 0.727
+     - 1.721
+     - 3.076
+     - 3.40 (sum)
+     - -224.9
+   * - ss_wire2x
+     - second (5d1e62b)
+     - 1.164
+     - 1.100
+     - 0.645
+     - 1.226
+     - 2.118
+     - 2.58 (sum)
+     - -229.4
+
+The figure of merit is 10 log((jitter / 1 s)^2 (power / 1 mW)). At tt the power is power_mw, the whole ``pll`` on transistors in lock. At the other corners the block bench does not run ``pll`` in lock, so the figure takes power_sum_mw, the sum of the block supplies. The block bench of the second cut prints fom_db at every corner and says in its log which power it used. The first cut's bench did not print it, so its figures above are computed in the same way from that run's jitter_rms_ps and power.
+
+The second cut meets all three aims. Its largest jitter is 2.12 ps (at ss_wire2x), its figure of merit at tt is -230.3 dB, and it draws 3.31 mW at tt. At tt the ring's part fell from 1.715 to 0.871 ps, because each stage carries four times the current into four times the load, and the filter resistor's part fell from 1.438 to 1.020 ps with half the resistance. The pump's part moved from 0.621 to 0.554 ps, and vco_bias's rose from 0.594 to 0.841 ps.
+
+vco_bias's share grew because it runs at half its current. At the 4.0 GHz lock point its input noise is white at 4.06e-18 V^2/Hz (2.01 nV/rtHz) with a flicker corner of 426 kHz at tt, and its input gm is 11.5 mS. At ff the white level is 2.91e-18 V^2/Hz with a corner of 245 kHz and a gm of 14.0 mS (block bench of the clean-clone CI run on 5d1e62b, schematic). Over the corners its input noise is 1.90 to 3.15 nV/rtHz at 1 MHz and 1.73 to 2.67 nV/rtHz at 10 MHz, against the budget of 4.1 nV/rtHz at half the current. The model on the block bench's schematic figures, by hand on 064f28f, gives vco_bias's part of the jitter as 0.841 ps at tt with its flicker noise and 0.807 ps from the white part alone, so flicker adds 8% of its power, and 0.677 and 0.664 ps at ff (4%). The loop's bandwidth of 8 to 12 MHz high-passes this noise, so flicker, with its corner near 0.4 MHz, adds little. A longer input device at half the current would have less gm and more of the white noise that dominates, so the input device kept its length and was halved in width (144 fins).
+
+vco_bias's own bandwidth, from vctrl to the ring's bias, is 6.2 to 8.3 GHz over the corners in the same run (vco_bias_bandwidth_ghz, schematic), against 15.9 to 20.9 GHz in the first cut. This is still far above the loop's bandwidth. The calibration model's coupled part of the supply sensitivity follows this pole at 100 and 300 MHz, from the spine bench's own ac run of vco_bias at 4.0 GHz.
 
 .. figure:: plots/phase_noise_tt.png
 
-   Phase noise by source at tt and 4.0 GHz, from the block bench of the clean-clone CI run on ce496cc (model estimate on schematic figures).
+   Phase noise by source at tt and 4.0 GHz, from the block bench of the clean-clone CI run on 5d1e62b (model estimate on schematic figures).
 
 .. figure:: plots/phase_noise_ss_wire2x.png
 
-   Phase noise by source at ss_wire2x, the worst corner, from the same run (model estimate on schematic figures).
+   Phase noise by source at ss_wire2x, the corner of the largest jitter (2.118 ps), from the same run (model estimate on schematic figures).
 
-The phase resistors add thermal noise. It reaches vctrl through each unit's capacitor, where the loop takes it as it takes the pump's noise current, and the jitter it causes adds in quadrature to the jitter row. The spine bench estimates it in the model at the 4.0 GHz lock point, from 10 kHz to 100 MHz. The estimate grows with both codes, so it is largest at code 15 and phase code 3. At ss the calibrated pair has phase code 0, where both resistors are bypassed.
+The phase resistors add thermal noise. It reaches vctrl through each unit's capacitor, where the loop takes it as it takes the pump's noise current, and the jitter it causes adds in quadrature to the jitter row. The spine bench estimates it in the model at the 4.0 GHz lock point, from 10 kHz to 100 MHz. The estimate grows with both codes, so it is largest at code 15 and phase code 3. At ss and ss_wire2x the calibrated pair has phase code 0, where both resistors are bypassed.
 
-.. list-table:: Jitter of the phase resistors' noise (spine bench in the clean-clone CI run on 6253afd, model estimate on schematic lock figures)
+.. list-table:: Jitter of the phase resistors' noise (spine bench in the clean-clone CI run on 5d1e62b, model estimate on schematic lock figures)
    :header-rows: 1
 
    * - corner
@@ -779,33 +874,137 @@ The phase resistors add thermal noise. It reaches vctrl through each unit's capa
      - at code 15 and phase code 3 (ps)
    * - tt
      - 1, 6
-     - 0.042
-     - 0.112
+     - 0.030
+     - 0.080
    * - ss
-     - 0, 9
+     - 0, 8
      - 0
-     - 0.151
+     - 0.107
    * - ff
      - 2, 6
-     - 0.040
-     - 0.076
+     - 0.028
+     - 0.054
    * - ss_wire2x
-     - 0, 9
+     - 0, 8
      - 0
-     - 0.150
+     - 0.107
 
 Power
 -----
 
-The analog top level ``pll`` draws 4.14 mW at tt in lock at 4.0 GHz with every block on transistors, its control inputs driven by port buffers on a supply of their own and the spine excluded (clean-clone CI run on ce496cc, schematic), against the specification's 20 mW. The block bench also measures each block's supply power on its own.
+The analog top level ``pll`` draws 3.31 mW at tt in lock at 4.0 GHz with every block on transistors, its control inputs driven by port buffers on a supply of their own and the spine excluded (clean-clone CI run on 5d1e62b, schematic). The specification allows 20 mW, and the first cut drew 4.14 mW (clean-clone CI run on 582b19e).
+
+The second cut moved current from vco_bias into the ring and lowered the impedance level of the loop filter:
+
+* Every stage device and band load of the ring is four times the first cut's (inverters of 600 and 480 fins, heads of 900 and feet of 448 fins, fixed-share devices of 28 fins, Rhead and Rfoot of 1.15 kohm, band switches of 8, 8 and 16 fins, and band capacitors of 1.05, 2.25 and 4.65 fF, so that with its 0.15 fF of wire each bit is 1.2, 2.4 and 4.8 fF). The output buffer and the wire loads are unchanged.
+* vco_bias runs at half its current at the same current densities (input of 144 fins, diodes of 1536, 1536 and 576 fins).
+* The filter, pump and modulator are at half their impedance level. R is 500 ohm, C1 280 pF and C2 0.4 pF, and the precharge divider is 300 + 300 ohm with a Cmid of 4 pF. The pump unit is 15 uA and the bias 15 uA (Rset 11.35 kohm), with every leg, switch and driver of both doubled. The modulator's Cu is 0.72 pF with Cf of 4 pF and phase resistors of 90 and 180 ohm, and its bypasses, drivers and enables are doubled, as are the PFD's output stage, the guard's ret NOR and the hold gate of ``pll``.
+
+The block bench measures each block's supply power on its own at every corner. The table sets both cuts side by side (mW, schematic).
+
+.. list-table:: Supply power by block at 4.0 GHz, clean-clone CI runs on 582b19e (first cut) and 5d1e62b (second cut), schematic
+   :header-rows: 1
+
+   * - corner
+     - cut
+     - ring
+     - vco_bias
+     - pump and bias
+     - pfd
+     - divider
+     - clock switch
+     - sum of the blocks
+     - pll in lock
+   * - tt
+     - first (582b19e)
+     - 0.310
+     - 3.762
+     - 0.111
+     - 0.002
+     - 0.011
+     - 0.008
+     - 4.20
+     - 4.14
+   * - tt
+     - second (5d1e62b)
+     - 1.215
+     - 1.846
+     - 0.222
+     - 0.002
+     - 0.011
+     - 0.008
+     - 3.30
+     - 3.31
+   * - ss
+     - first (582b19e)
+     - 0.234
+     - 3.021
+     - 0.084
+     - 0.002
+     - 0.009
+     - 0.007
+     - 3.36
+     - 
+   * - ss
+     - second (5d1e62b)
+     - 0.910
+     - 1.476
+     - 0.167
+     - 0.002
+     - 0.009
+     - 0.007
+     - 2.57
+     - 
+   * - ff
+     - first (582b19e)
+     - 0.403
+     - 3.902
+     - 0.154
+     - 0.003
+     - 0.013
+     - 0.009
+     - 4.48
+     - 
+   * - ff
+     - second (5d1e62b)
+     - 1.574
+     - 1.896
+     - 0.309
+     - 0.003
+     - 0.013
+     - 0.009
+     - 3.80
+     - 
+   * - ss_wire2x
+     - first (582b19e)
+     - 0.236
+     - 3.063
+     - 0.084
+     - 0.002
+     - 0.009
+     - 0.007
+     - 3.40
+     - 
+   * - ss_wire2x
+     - second (5d1e62b)
+     - 0.912
+     - 1.480
+     - 0.167
+     - 0.002
+     - 0.009
+     - 0.007
+     - 2.58
+     - 
+
+The pump and bias column is the pump's supply with its bias. The sum of the blocks is power_sum_mw, and the whole ``pll`` in lock is run at tt only.
 
 .. figure:: plots/power_by_block.png
 
-   Supply power by block at 4.0 GHz at tt, with their sum and the whole PLL in lock. Generated by ``make datasheet-rows`` (``benches/datasheet_rows.py``) from the block bench's figures of the signoff run named in the table of specification rows, schematic.
+   Supply power by block at 4.0 GHz at tt, with their sum and the whole PLL in lock. Generated by ``make datasheet-rows`` (``benches/datasheet_rows.py``) from the block bench's figures of the clean-clone CI run on 5d1e62b, schematic.
 
-The ring and vco_bias draw far more when vctrl is high, and nothing in the analog loop keeps vctrl below the supply. ``make power-sweep`` sweeps vctrl from 0 V to the supply at ff on the fastest band (7) and the slowest (0), and prints the largest supply power of ring and vco_bias together. In the run by hand on de3aa1b (schematic, 15 points a band, 289 s of ngspice CPU) the largest is 20.71 mW, with vctrl at the supply (0.735 V) on band 7 at 10.62 GHz, of which vco_bias draws 19.77 mW. Band 0 gives the same 20.71 mW at 9.77 GHz, because vco_bias's current does not depend on the band. Plan the supply for about 21 mW of ring and vco_bias at ff, beside the other blocks. Note that the specification's power limit of 20 mW applies at tt and 4.0 GHz in lock only.
+The ring and vco_bias draw far more when vctrl is high, and nothing in the analog loop keeps vctrl below the supply. ``make power-sweep`` sweeps vctrl from 0 V to the supply at ff on the fastest band (7) and the slowest (0), and prints the largest supply power of ring and vco_bias together. In the run by hand on 7b17fd0 (schematic, 15 points a band, 253 s of ngspice CPU) the largest is 13.58 mW, with vctrl at the supply (0.735 V) on band 7 at 10.70 GHz, of which vco_bias draws 9.89 mW and the ring 3.69 mW. Band 0 gives the same 13.58 mW at 9.86 GHz, because vco_bias's current does not depend on the band. Plan the supply for about 14 mW of ring and vco_bias at ff, beside the other blocks. The first cut drew 20.71 mW there, 19.77 mW of it in vco_bias (by hand on de3aa1b). Note that the specification's power limit of 20 mW applies at tt and 4.0 GHz in lock only.
 
-.. list-table:: Ring and vco_bias at ff, band 7 (``make power-sweep``, by hand on de3aa1b, schematic)
+.. list-table:: Ring and vco_bias at ff, band 7 (``make power-sweep``, by hand on 7b17fd0, schematic)
    :header-rows: 1
 
    * - vctrl (V)
@@ -814,42 +1013,42 @@ The ring and vco_bias draw far more when vctrl is high, and nothing in the analo
      - vco_bias (mW)
      - sum (mW)
    * - 0
-     - 2.48
-     - 0.23
+     - 2.49
+     - 0.92
      - 0.00
-     - 0.23
+     - 0.92
    * - 0.315
-     - 4.15
-     - 0.38
-     - 3.28
-     - 3.66
+     - 4.19
+     - 1.50
+     - 1.64
+     - 3.14
    * - 0.420
-     - 6.35
-     - 0.57
-     - 8.13
-     - 8.70
+     - 6.41
+     - 2.26
+     - 4.06
+     - 6.33
    * - 0.525
-     - 8.38
-     - 0.75
-     - 13.20
-     - 13.94
+     - 8.45
+     - 2.94
+     - 6.60
+     - 9.54
    * - 0.630
-     - 9.79
-     - 0.87
-     - 17.20
-     - 18.07
+     - 9.87
+     - 3.42
+     - 8.60
+     - 12.02
    * - 0.735
-     - 10.62
-     - 0.94
-     - 19.77
-     - 20.71
+     - 10.70
+     - 3.69
+     - 9.89
+     - 13.58
 
-The ring is starved lightly, so it keeps running with vctrl at 0 V, at 2.25 GHz on band 0 and 2.48 GHz on band 7.
+The ring is starved lightly, so it keeps running with vctrl at 0 V, at 2.26 GHz on band 0 and 2.49 GHz on band 7, where it draws 0.92 mW.
 
 Specification rows
 ------------------
 
-The table below is generated by ``make datasheet-rows RUN="..."`` (``benches/datasheet_rows.py``) from a finished signoff run in ``build/signoff/pll``. It was last generated from the clean-clone CI run on 6253afd, phase rows included.
+The table below is generated by ``make datasheet-rows RUN="..."`` (``benches/datasheet_rows.py``) from a finished signoff run in ``build/signoff/pll``. It was last generated from the clean-clone CI run on 5d1e62b, which ended SIGNOFF FAIL with the lock rows recorded as errors and logic_bench failed.
 
 .. include:: datasheet_rows.rst
 
@@ -858,7 +1057,7 @@ Routed logic
 
 .. figure:: plots/routed_logic.png
 
-   Routing layers M1 to M7 of the routed controller, drawn by ``flow/plot_layout.py`` from the GDS of the flow bench run by hand on ded076c (layout of the logic), the present RTL. The block holds 332 um2 of cells on a die 31.5 um square.
+   Routing layers M1 to M7 of the routed controller, drawn by ``flow/plot_layout.py`` from the GDS of the flow bench run by hand on ed5f59c (``make flow``, layout of the logic), the present RTL. The block holds 361 um2 of cells at 44% utilisation on a die 32.8 um square, from 331.0 um2 after synthesis.
 
 The routed controller has no LVS, because the flow's ``make lvs`` fails as installed, and no DRC beyond the detailed router's own checks.
 
@@ -867,3 +1066,4 @@ Open items
 
 * No analog block has a layout, so every analog figure is from the schematic with estimated wire loads. The corner ss_wire2x doubles the wire loads of the ring and the modulator to show the margin that remains.
 * The stretch row tracking_share (at least 90%) is met only at ff (see Phase calibration).
+* The clean-clone CI run on 5d1e62b ended SIGNOFF FAIL. At tt and ff ngspice stopped the loop bench's settling run at its first pace and the bench repeated it at a finer one, so signoff recorded the lock rows as errors, and the logic bench failed its seven cold starts, each on vctrl standing at 0.325 V at the first band count.

@@ -18,30 +18,30 @@ nowdroop-tracking-pll is the core clock generator of a many-core processor on AS
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/pll.toml` on a clean clone through `.ci/run` (commit ce496cc), unless its row names another run. Block rows are from the schematic (ASAP7 BSIM-CMG models in ngspice 45, every net with its estimated wire load), model rows from the phase-domain model run in the same bench on the figures measured at that corner. The flow rows are from the routed layout of the controller with its extracted parasitics. No analog block is from an extracted layout. Jitter and phase noise are estimates.
+Every figure below comes from one `signoff run signoff/pll.toml` on a clean clone through `.ci/run` (commit 5d1e62b), unless its row names another run. Block rows are from the schematic (ASAP7 BSIM-CMG models in ngspice 45, every net with its estimated wire load), model rows from the phase-domain model run in the same bench on the figures measured at that corner. The flow rows are from the routed layout of the controller with its extracted parasitics. No analog block is from an extracted layout. Jitter and phase noise are estimates.
 
 | row (limit) | tt | ss | ff | ss_wire2x | source |
 |---|---|---|---|---|---|
-| range_low, lowest band at the pump window's bottom (at most 3.0 GHz) | 1.92 | 1.56 | 2.29 | 1.52 | bench blocks, schematic |
-| range_high, highest band at the window's top (at least 4.5 GHz) | 8.60 | 6.80 | 10.03 | 6.75 | bench blocks, schematic |
-| band_overlap (at least 10%) | 99.3 | 99.1 | 99.3 | 98.9 | bench blocks, schematic |
-| bandwidth_low (at least 4 MHz) | 8.29 | 6.45 | 6.57 | 6.23 | bench blocks, model |
-| bandwidth_high (at most 16 MHz) | 11.98 | 10.70 | 12.11 | 10.70 | bench blocks, model |
-| phase_margin (at least 50 deg) | 62.1 | 61.1 | 59.3 | 61.1 | bench blocks, model |
-| jitter, 10 kHz to 100 MHz at 4.0 GHz (at most 4 ps; stretch 3 ps) | 2.40 | 3.09 | 2.03 | 3.08 | bench blocks, model estimate |
-| sensitivity_low, code 0 at 150 MHz (at most 0.5 %/%) | 0.20 | -0.01 | 0.27 | -0.02 | bench blocks, schematic |
-| sensitivity_high, code 15 at 150 MHz (at least 1.8 %/%) | 2.53 | 2.10 | 2.65 | 2.09 | bench blocks, schematic |
-| divider_headroom (at least 0%) | 29.8 | 60.9 | 13.0 | 61.9 | bench blocks, schematic |
-| holdover at ff and 105 C (at most 1%) | | | 0.54 | | bench blocks, model with the larger held leakage of the two hold paths, the guard timing and the hold gate's delay from the schematic |
+| range_low, lowest band at the pump window's bottom (at most 3.0 GHz) | 1.93 | 1.57 | 2.32 | 1.56 | bench blocks, schematic |
+| range_high, highest band at the window's top (at least 4.5 GHz) | 8.67 | 6.86 | 10.11 | 6.85 | bench blocks, schematic |
+| band_overlap (at least 10%) | 99.2 | 99.1 | 99.4 | 99.0 | bench blocks, schematic |
+| bandwidth_low (at least 4 MHz) | 7.95 | 6.53 | 6.51 | 6.48 | bench blocks, model |
+| bandwidth_high (at most 16 MHz) | 11.99 | 10.72 | 12.11 | 10.73 | bench blocks, model |
+| phase_margin (at least 50 deg) | 62.1 | 61.1 | 59.2 | 61.1 | bench blocks, model |
+| jitter, 10 kHz to 100 MHz at 4.0 GHz (at most 4 ps; stretch 3 ps) | 1.68 | 2.11 | 1.40 | 2.12 | bench blocks, model estimate |
+| sensitivity_low, code 0 at 150 MHz (at most 0.5 %/%) | 0.20 | -0.01 | 0.29 | -0.01 | bench blocks, schematic |
+| sensitivity_high, code 15 at 150 MHz (at least 1.8 %/%) | 2.57 | 2.13 | 2.69 | 2.13 | bench blocks, schematic |
+| divider_headroom (at least 0%) | 114.4 | 112.6 | 133.7 | 112.9 | bench blocks, schematic |
+| holdover at ff and 105 C (at most 1%) | | | 0.53 | | bench blocks, model with the larger held leakage of the two hold paths, the guard timing and the hold gate's delay from the schematic |
 | cold_start (at most 10 us) | 3.43 | 3.69 | 3.43 | 3.69 | bench blocks, model |
-| power at 4.0 GHz (at most 20 mW, tt only) | 4.14 | | | | bench blocks, `pll` on transistors in lock for two reference cycles (the sum of the block supplies is 4.20) |
-| reference_spur, steady lock (stretch, at most -35 dBc) | -89.1 | -90.3 | -95.3 | -90.3 | bench blocks, schematic ripple in steady lock through the ring's K (estimate) |
-| lock_typical and lock_corners, settled error (at most 25 ps) | 13.8 | 16.1 | 9.0 | 16.2 | bench loop, settling run, schematic |
-| lock_start, start error (at least 200 ps) | 235.8 | 222.4 | 228.3 | 222.4 | bench loop, settling run, schematic |
-| model_agreement (at most 20%) | 2.6 | 2.3 | 2.9 | 2.3 | bench loop, settling run against the model |
-| logic_bench, failed checks (0) | 0 | | | | bench logic, RTL |
+| power at 4.0 GHz (at most 20 mW, tt only) | 3.31 | | | | bench blocks, `pll` on transistors in lock for two reference cycles (the sum of the block supplies is 3.30) |
+| reference_spur, steady lock (stretch, at most -35 dBc) | -97.1 | -93.6 | -97.2 | -93.6 | bench blocks, schematic ripple in steady lock through the ring's K (estimate) |
+| lock_typical and lock_corners, settled error (at most 25 ps) | no value | no value | no value | no value | bench loop, settling run, schematic |
+| lock_start, start error (at least 200 ps) | no value | no value | no value | no value | bench loop, settling run, schematic |
+| model_agreement (at most 20%) | no value | no value | no value | no value | bench loop, settling run against the model |
+| logic_bench, failed checks (0) | 7 | | | | bench logic, RTL |
 | logic_reset, unknown outputs after reset (0) | 0 | | | | bench logic, RTL in Icarus |
-| pulse_width, shortest high or low time over three mismatch seeds (at least 40%) | 45.4 | 44.8 | 45.1 | 44.7 | bench glitch, schematic |
+| pulse_width, shortest high or low time over three mismatch seeds (at least 40%) | 45.4 | 44.8 | 45.0 | 44.7 | bench glitch, schematic |
 | code_step, period change in 100 ns after a unit step or slew's fall (at most 1%) | 0.18 | 0.19 | 0.21 | 0.19 | bench glitch, schematic through the ring's K |
 | logic_routing, detailed router violations (0) | 0 | | | | bench flow, layout of the logic |
 | logic_setup_slow and logic_hold_slow, slack at the slow library corner with a 5% derate (at least 0 ps) | 360.5, 53.2 | | | | bench flow by hand on ed5f59c (`make flow`), layout of the logic with extracted parasitics |
@@ -49,19 +49,33 @@ Every figure below comes from one `signoff run signoff/pll.toml` on a clean clon
 | logic_constrained, unconstrained endpoints (0) | 0 | | | | bench flow, layout of the logic |
 | calibration, distance of the calibrated code from the best (at most 1 code) | 0 | 1 | 0 | 1 | bench spine, model with sens_cal (Verilator) on the schematic's spine, replica and ring |
 | cal_fail, cases where cal_fail must rise and did not, or that could not be formed (at most 0) | 0 | 0 | 0 | 0 | bench spine, model with sens_cal (Verilator) on the schematic's figures |
-| fmax_gain, fmax at the calibrated code over code 0 at 4.0 GHz (stretch, at least 10%) | 4.24 | 5.17 | 3.56 | 5.17 | bench spine, model on the schematic's figures |
-| phase_range, lag at phase code 3 against 0 at 150 MHz, code 15, 4.0 GHz (at least 25 deg) | 40.1 | 48.5 | 31.5 | 48.4 | bench spine, schematic, clean-clone CI run on bf9961a |
-| phase_calibration, distance of the calibrated pair from the best of 64 (at most 1 code) | 1 | 1 | 1 | 1 | bench spine, model with sens_cal (Verilator), CI run on bf9961a |
-| fmax_gain_phase, gain at the calibrated pair over (0, 0) at 4.0 GHz (%) | 5.32 | 5.36 | 5.45 | 5.38 | bench spine, model, CI run on bf9961a |
-| tracking_share, that gain over the ideal gain (stretch, at least 90%) | 86.7 | 81.5 | 97.5 | 81.8 | bench spine, model, CI run on bf9961a |
+| fmax_gain, fmax at the calibrated code over code 0 at 4.0 GHz (stretch, at least 10%) | 4.34 | 5.77 | 3.66 | 5.76 | bench spine, model on the schematic's figures |
+| phase_range, lag at phase code 3 against 0 at 150 MHz, code 15, 4.0 GHz (at least 25 deg) | 39.7 | 48.1 | 31.2 | 48.1 | bench spine, schematic |
+| phase_calibration, distance of the calibrated pair from the best of 64 (at most 1 code) | 0 | 1 | 1 | 1 | bench spine, model with sens_cal (Verilator) |
+| fmax_gain_phase, gain at the calibrated pair over (0, 0) at 4.0 GHz (%) | 5.26 | 5.77 | 5.38 | 5.76 | bench spine, model |
+| tracking_share, that gain over the ideal gain (stretch, at least 90%) | 85.7 | 87.8 | 96.2 | 87.7 | bench spine, model |
 
-Every binding row meets its limit at every corner. In the clean-clone CI run on bf9961a, the first with the phase shift built, signoff's spec check passed 31 of 31 items and its faults check 4 of 4, and the run ended `SIGNOFF PASS pll`. The clean-clone CI run on 6253afd gave the same phase figures and again `SIGNOFF PASS pll`. The run on ce496cc had passed 29 of 31, without the phase rows. The stretch jitter row (3 ps) is met at tt and ff and missed at ss and ss_wire2x (3.09 and 3.08 ps), the stretch fmax_gain row (10%) is missed at every corner, and the stretch spur row is met everywhere. The stretch row tracking_share (90%) is met only at ff, and it stays on `signoff/pending` with the project's own CPU aim for CI (`ci_cpu`).
+In the clean-clone CI run on 5d1e62b signoff's spec check passed 26 of 31 items and its faults check 3 of 4, and the run ended `SIGNOFF FAIL pll`, so the second cut is not signed off. Two things failed. At tt and ff the loop bench's settling run was stopped by ngspice (timestep too small) at its first pace and repeated at a finer one (8 ps at tt, 6 ps at ff). The repeat printed the figures in the closed-loop table below, but signoff took no value from a bench that reported a stopped run. It marked lock_typical, lock_corners, lock_start and model_agreement as errors and recorded none of their figures. The logic bench failed 7 of its checks, one in each cold start from N = 12 to 18, where vctrl stood at 0.325 V at the first band count, and with logic_bench failing the planted fault on the loss-of-lock comparison cannot be caught. Every other binding row meets its limit at every corner. The stretch jitter row (3 ps) is met at every corner, the stretch fmax_gain row (10%) is missed at every corner, and the stretch spur row is met everywhere. The stretch row tracking_share (90%) is met only at ff, and it stays on `signoff/pending` with the project's own CPU aim for CI (`ci_cpu`).
 
-The jitter estimates fell by 0.08 to 0.35 ps from the run on 39ed06c, because the pump's noise deck had left a set bit of the pump's current code on a net that nothing drove (a node written `{vdd}`), so that the pump's noise was taken with one leg nearly off (design failure note "Noise bench: pump code bit on a floating net").
+The bandwidth and phase margin rows take every band that can lock each N from 12 to 18 inside the pump's compliance window, with K from the ring bench's five-point tuning curve at each lock point. vco_bias's diodes run at a low current density, so its input stays saturated to near the top of the window, and the ring's inverters carry most of each stage's load, so that every band reaches 4.5 GHz below 0.45 V at ss_wire2x, where K is still near 3 /V. On the bands that band search picks, the CI run on 5d1e62b gave 10.6 to 12.0 MHz at tt, 7.5 to 10.7 MHz at ss, 7.3 to 12.1 MHz at ff and 7.5 to 10.7 MHz at ss_wire2x, with at least 60.4 degrees everywhere. The attempts that led to this design are recorded in `doc/failures.rst`.
 
-The bandwidth and phase margin rows take every band that can lock each N from 12 to 18 inside the pump's compliance window, with K from the ring bench's five-point tuning curve at each lock point. vco_bias's diodes run at a low current density, so its input stays saturated to near the top of the window, and the ring's inverters carry most of each stage's load, so that every band reaches 4.5 GHz below 0.45 V at ss_wire2x, where K is still near 3 /V. On the bands that band search picks, the CI run on e0aa821 gave 10.5 to 12.0 MHz at tt, 7.4 to 10.7 MHz at ss, 7.4 to 12.1 MHz at ff and 7.4 to 10.6 MHz at ss_wire2x, with at least 60.5 degrees everywhere. The attempts that led to this design are recorded in `doc/failures.rst`.
+At the lock points of 3.0, 4.0 and 4.5 GHz (same run) the ring's gain K is 4.03 to 4.71 /V at tt, 3.43 to 4.45 /V at ss, 3.77 to 4.52 /V at ff and 3.43 to 4.45 /V at ss_wire2x. Its own supply sensitivity S0 from a 1% DC step is -0.10 to +0.33 %/%, slightly negative at every lock point at ss and ss_wire2x. The sensitivity budget allows S0 from -0.2 %/% and K from 3.3 /V, which gives 1.87 %/% at worst at code 15, so both sensitivity rows hold with these figures. vco_bias's input noise at the 4.0 GHz lock point is 1.90 to 3.15 nV/rtHz at 1 MHz and 1.73 to 2.67 nV/rtHz at 10 MHz over the corners, against the budget of 4.1 nV/rtHz at half the current. divider_headroom takes the divider's own limit, because its bench now raises the input frequency until the divider fails: 20, 16, 25 and 16 GHz at tt, ss, ff and ss_wire2x in the same run, where the search used to stop at 12 GHz.
 
-At the lock points of 3.0, 4.0 and 4.5 GHz (same run) the ring's gain K is 4.00 to 4.72 /V at tt, 3.39 to 4.43 /V at ss, 3.89 to 4.51 /V at ff and 3.36 to 4.41 /V at ss_wire2x. Its own supply sensitivity S0 from a 1% DC step is -0.11 to +0.30 %/%, slightly negative at every lock point at ss and ss_wire2x. The sensitivity budget allows S0 from -0.2 %/% and K from 3.3 /V, which gives 1.87 %/% at worst at code 15, so both sensitivity rows hold with these figures. vco_bias's input noise at the 4.0 GHz lock point is 1.35 to 2.24 nV/rtHz at 1 MHz and 1.22 to 1.89 nV/rtHz at 10 MHz over the corners, against the 2.9 of the jitter budget.
+## Jitter and power
+
+The second cut of jitter and power moved current from vco_bias into the ring, whose phase noise falls as its current grows. Every stage device and band load of the ring is four times the first cut's at the same density, and vco_bias runs at half its current at the same current densities. The filter, pump and modulator are at half their impedance level (R 500 ohm, C1 280 pF, a pump unit of 15 uA and a modulator unit of 0.72 pF), which halves the filter resistor's noise power at the same loop response.
+
+| figure | tt, first cut | tt, second cut | ss, first cut | ss, second cut |
+|---|---|---|---|---|
+| jitter from the ring (ps) | 1.715 | 0.871 | 2.333 | 1.148 |
+| jitter from vco_bias (ps) | 0.594 | 0.841 | 0.776 | 1.101 |
+| jitter from the pump (ps) | 0.621 | 0.554 | 0.729 | 0.645 |
+| jitter from the filter resistor (ps) | 1.438 | 1.020 | 1.727 | 1.227 |
+| jitter, in quadrature (ps) | 2.398 | 1.677 | 3.092 | 2.110 |
+| power of `pll` in lock at tt (mW) | 4.14 | 3.31 | | |
+| figure of merit at tt (dB) | -226.2 | -230.3 | | |
+
+The first cut is the clean-clone CI run on 582b19e and the second the clean-clone CI run on 5d1e62b. Jitter is a model estimate on schematic figures, from 10 kHz to 100 MHz at 4.0 GHz, and power is that of `pll` on transistors in lock (schematic). The figure of merit is 10 log((jitter / 1 s)^2 (power / 1 mW)), which the block bench now prints as fom_db. The first cut's bench did not print it, so its figure is computed from that run's jitter and power in the same way. The cut meets its three aims. Jitter is at most 2.12 ps (at ss_wire2x) against 2.5 ps, the figure of merit at tt is -230.3 dB against -230 dB, and `pll` draws 3.31 mW at tt, less than the first cut's 4.14 mW. vco_bias's part grew at half the current, and its noise is mostly white at the loop's frequencies. The datasheet gives every corner, the power of each block and vco_bias's noise in its sections Noise and Power.
 
 ## The closed loop
 
@@ -74,16 +88,16 @@ Every modulator unit holds code 0 in both runs, so the decks call a merged modul
 
 | corner | stand-in: band, lock voltage, K | settling: start, settled (ps) | model error (%) | ten cycles: count errors, start, end (ps), vctrl step (mV) | static phase offset (ps) | ripple p-p, at 250 MHz (mV) |
 |---|---|---|---|---|---|---|
-| tt | 2, 0.3520 V, 4.41 /V | 235.8, 13.7 | 2.6 | 0, +70.6, -0.4, +0.144 | +8.5 | 0.56, 0.026 |
-| ss | 7, 0.3697 V, 3.93 /V | 222.4, 16.1 | 2.3 | 0, +75.0, +5.2, +0.201 | +16.3 | 0.54, 0.028 |
-| ff | 0, 0.3279 V, 4.54 /V | 228.3, 9.0 | 2.9 | 0, +72.1, +1.1, +0.191 | +9.2 | 0.69, 0.046 |
-| ss_wire2x | 7, 0.3712 V, 3.91 /V | 222.4, 16.2 | 2.3 | 0, +77.9, +5.6, +0.210 | +17.2 | 0.55, 0.029 |
+| tt | 2, 0.3498 V, 4.44 /V | 235.9, 13.4 | 2.4 | 0, +85.0, +1.1, +0.173 | +11.7 | 0.62, 0.031 |
+| ss | 7, 0.3670 V, 3.96 /V | 232.3, 16.1 | 2.0 | 0, +82.9, +6.7, +0.217 | +18.7 | 0.59, 0.030 |
+| ff | 0, 0.3253 V, 4.55 /V | 238.2, 9.0 | 2.7 | 0, +86.0, +2.4, +0.221 | +11.9 | 0.78, 0.054 |
+| ss_wire2x | 7, 0.3674 V, 3.95 /V | 232.3, 16.1 | 2.0 | 0, +85.7, +7.1, +0.226 | +19.6 | 0.59, 0.031 |
 
-Every figure of the table is from the `signoff run` above (ce496cc, schematic). The settling runs give the figures of the run on e0aa821 to within 0.1 ps. The ten cycles, now on `pll` with the port buffers, release the divider's reset at 2 ns and move by at most 1.3 ps from the flat deck of e0aa821 at tt, ss and ss_wire2x. At ff the ten cycles run with ngspice's own sparse solver, because under KLU they stop on a reference edge there. The first time step under uic kicks vctrl by about 48 mV through vco_bias's large input device, so the deck holds vctrl at its preset through 1 ohm for the first nanosecond (a bench element, not part of the PLL), which leaves it within a few microvolts of C1 (design failure note "Loop: ten cycles started fast"). The power run at tt starts the same way. The static phase offset is the mean signed error of the last five of the ten cycles, which are still correcting, so it is indicative only.
+Every figure of the table is from the loop bench's logs of the `signoff run` above (5d1e62b, schematic). At tt and ff ngspice stopped the settling run at its first pace (12 and 8 ps), and the bench repeated it at 8 and 6 ps, so signoff recorded no lock row from that run (see Results). The ten cycles run on `pll` with the port buffers and release the divider's reset at 2 ns. At ff the ten cycles run with ngspice's own sparse solver, because under KLU they stop on a reference edge there. The first time step under uic kicks vctrl by about 48 mV through vco_bias's large input device, so the deck holds vctrl at its preset through 1 ohm for the first nanosecond (a bench element, not part of the PLL), which leaves it within a few microvolts of C1 (design failure note "Loop: ten cycles started fast"). The power run at tt starts the same way. The static phase offset is the mean signed error of the last five of the ten cycles, which are still correcting, so it is indicative only.
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
-The lock transients of every corner are in `doc/plots/`, drawn by `make loop-plot` from settling runs by hand with the loop bench on f569678 (tt), 88809fa (ss_wire2x) and 84980e8 (ss and ff), schematic. Those commits predate the guard's long-device delay cell, which moved no figure of the CI's settling runs (the table above). The settling run follows the phase-domain model from the first cycle: the largest difference is 2.3 to 2.9% of the start error.
+The lock transients of every corner are in `doc/plots/`, drawn by `make loop-plot` from settling runs by hand with the loop bench on f569678 (tt), 88809fa (ss_wire2x) and 84980e8 (ss and ff), schematic. Those commits predate the guard's long-device delay cell and the second cut of jitter and power, so the table above gives the settling runs of the present design. The settling run follows the phase-domain model from the first cycle, with a largest difference of 2.0 to 2.7% of the start error in the CI run on 5d1e62b.
 
 ## Glitch bench
 
@@ -102,12 +116,12 @@ Two modulator runs move one unit up from code 0 and one down from code 1, with c
 
 | corner | shortest pulse, seeds 1, 2, 3 (%) | ring in the switch runs (GHz) | period change after the code, up and down (%) | after slew falls, up and down (%) | crossing, up and down (us) | plate at slew's fall (% of swing) |
 |---|---|---|---|---|---|---|
-| tt | 45.4, 47.7, 47.0 | 4.03 to 4.23 | 0.149, 0.177 | 0.127, 0.080 | 2.40, 2.53 | 99.9 |
-| ss | 44.8, 48.2, 46.4 | 4.10 to 4.28 | 0.118, 0.137 | 0.109, 0.188 | 3.17, 3.80 | 98.9 |
-| ff | 45.1, 47.0, 46.8 | 4.01 to 4.22 | 0.166, 0.205 | 0.153, 0.096 | 1.52, 1.60 | 100.0 |
-| ss_wire2x | 44.7, 48.2, 46.4 | 4.10 to 4.28 | 0.112, 0.135 | 0.107, 0.186 | 3.17, 3.80 | 98.9 |
+| tt | 45.4, 47.6, 47.0 | 4.04 to 4.24 | 0.151, 0.183 | 0.128, 0.080 | 2.40, 2.53 | 99.9 |
+| ss | 44.8, 48.1, 46.4 | 4.10 to 4.29 | 0.122, 0.143 | 0.109, 0.189 | 3.17, 3.80 | 98.9 |
+| ff | 45.0, 46.8, 46.7 | 4.01 to 4.22 | 0.169, 0.212 | 0.154, 0.097 | 1.52, 1.60 | 100.0 |
+| ss_wire2x | 44.7, 48.1, 46.4 | 4.10 to 4.29 | 0.119, 0.142 | 0.108, 0.189 | 3.17, 3.80 | 98.9 |
 
-The figures are from the CI run on ce496cc (schematic). The switch runs take a 3 ps step where the corner is not cold (ff, at 0 C, keeps 2 ps), and a run that stops is repeated at the next finer step down to 1 ps. The 3 ps step moved the shortest pulse by at most 0.1 point from the 2 ps runs of e0aa821 (design failure notes and `benches/pllbench/glitch.py`). The band step moved vctrl by at most 8.0 to 12.6 uV over the corners. The shortest pulse is a high time of the ring's clock through the switch's gating, about 45% of the period against the ring's own duty of 49%. The crossing is the 10 to 90% time stretched to the whole swing.
+The figures are from the CI run on 5d1e62b (schematic). The switch runs take a 3 ps step where the corner is not cold (ff, at 0 C, keeps 2 ps), and a run that stops is repeated at the next finer step down to 1 ps. The 3 ps step moved the shortest pulse by at most 0.1 point from the 2 ps runs of e0aa821 (design failure notes and `benches/pllbench/glitch.py`). The band step moved vctrl by at most 8.9 to 16.7 uV over the corners. The shortest pulse is a high time of the ring's clock through the switch's gating, about 45% of the period against the ring's own duty of 49%. The crossing is the 10 to 90% time stretched to the whole swing.
 
 ## Spine, replica and calibration
 
@@ -117,36 +131,36 @@ The spine bench (`benches/pllbench/spine.py`, mode `spine` of the command bench)
 
 The calibration model (`nowdroop/calibration.py`) runs on those figures at the bench's corner. The supply is VDD (1 + 0.05 sin 2 pi 150 MHz t). The ring makes edge n at t_n with the period T0 (1 - 0.05 |S(k)| sin(w t_n + phase of S(k))), the loop holding the mean frequency, and the edge reaches the flops a spine delay later, taken at the supply halfway down the spine (design review T8). Cycle n fails when clock-to-q, the path and setup at the supply of its launch exceed the period at the flops, which is the ring's period plus the spine's change of delay over the cycle. fmax of a code is the highest frequency at which no cycle fails over eight noise periods. At 3.0, 4.0 and 4.5 GHz the core's path is the replica's tap-7, trim-32 path scaled so that its fmax at code 0 is that frequency, and the best code is the one of highest fmax for it. The RTL sens_cal, built by Verilator with the harness `benches/spine/sens_cal_bench.cpp`, then runs from code 0 on the replica's sticky error through a two-flop synchroniser. A window of 4,096 reference cycles errs when any cycle of one 20 ns repeat of the reference and the noise (5 reference cycles, 3 noise periods) errs at the window's code, tap and trim, and a cycle in which a plate crosses errs when either code errs. The tap is the largest at which trim 0 passes at code 0, so the error edge starts low in the trim's range. code_error is the largest distance between the code that sens_cal settles on and the best code, and a calibration that ends in cal_fail would count as 16. At each frequency two more runs must raise cal_fail, one on a tap at which even trim 0 always errs and one on a tap at which trim 63 never errs. Where no tap from 0 to 15 forms a case, the model forms it on the replica's path shortened below tap 0 or lengthened past tap 15, two stages a tap and at most six taps, with the delay extrapolated through the measured taps, and the log says so. A case that is still not formed counts as missed, and cal_fail_missed is the locked row cal_fail. sens_cal keeps an end code as done when its filter votes past it, because a code that errs at trim 0 has no edge and never wins a vote (design review U2, `doc/controller.rst`).
 
-| spine bench, CI run on ce496cc (schematic, and model with sens_cal) | tt | ss | ff | ss_wire2x |
+| spine bench, clean-clone CI run on 5d1e62b (schematic, and model with sens_cal) | tt | ss | ff | ss_wire2x |
 |---|---|---|---|---|
 | spine delay at the corner's supply (ps) | 63.6 | 86.4 | 52.4 | 86.4 |
 | clock-to-q and setup, clocked from the spine (ps) | 22.5, 9.7 | 31.6, 12.9 | 17.4, 7.6 | 31.6, 12.9 |
 | path at tap 0 trim 0 and at tap 15 trim 63 (ps) | 113.4, 425.9 | 148.4, 552.9 | 88.6, 358.8 | 148.4, 552.9 |
 | largest trim step, trim span, tap step (ps) | 0.82, 42.5, 18.1 | 0.95, 55.5, 23.4 | 0.78, 43.8, 15.2 | 0.95, 55.5, 23.4 |
-| S at code 15, 4.0 GHz (%/%, phase at the ring edge) | 2.89, +17.1 deg | 2.40, +14.0 deg | 2.99, +23.0 deg | 2.39, +14.0 deg |
-| best and calibrated code at 3.0, 4.0 and 4.5 GHz | 4/4, 6/6, 6/6 | 7/7, 8/9, 9/10 | 4/4, 5/5, 6/6 | 7/7, 8/9, 9/10 |
+| S at code 15, 4.0 GHz (%/%, phase at the ring edge) | 2.91, +15.4 deg | 2.43, +11.3 deg | 3.01, +21.7 deg | 2.42, +11.3 deg |
+| best and calibrated code at 3.0, 4.0 and 4.5 GHz | 4/4, 5/5, 6/6 | 7/7, 8/8, 9/10 | 4/4, 5/5, 6/6 | 7/7, 8/8, 9/10 |
 | code_error (at most 1) | 0 | 1 | 0 | 1 |
-| fmax_gain at 4.0 GHz (stretch, at least 10%) | 4.24 | 5.17 | 3.56 | 5.17 |
+| fmax_gain at 4.0 GHz (stretch, at least 10%) | 4.34 | 5.77 | 3.66 | 5.76 |
 | cal_fail_missed, cases formed past the taps (shortened, lengthened) | 0, 0, 0 | 0, 2, 0 | 0, 0, 0 | 0, 2, 0 |
-| ngspice CPU of the bench (s) | 538 | 570 | 564 | 545 |
+| ngspice CPU of the bench (s) | 684 | 649 | 651 | 661 |
 
-The sticky error was run once by hand at tt, ss and ff (`make replica-error` on the cells of 39ed06c, schematic, about 200 s of ngspice CPU a corner): at tap 15, err stayed low through seven 600 ps cycles, was set by six 300 ps cycles that the path misses, held through three more 600 ps cycles, and went low on clear and stayed low through four more, at every corner. The spine bench itself does not exercise err, whose calibration use is in the model. The shortest path with clock-to-q and setup is 194.0 ps at ss (210.7 ps at 0.95 of its supply), inside the 222 ps of 4.5 GHz under the noise, and the longest is 384.9 ps at ff, beyond the 333 ps of 3.0 GHz, so the replica reaches the edge of error at both ends of the output range (design review T6, hand runs of the replica bench on the final cell). At ss and ss_wire2x the replica at tap 0 with trim 63 still errs at 4.0 and 4.5 GHz, so no tap forms the case in which the longest path never errs there, and the model forms those two cases on a path one and two taps shorter than tap 0. The calibration figures moved from the run on 39ed06c because setup is now taken with the flops clocked from the spine, which changes less with the supply. The model on the figures of 39ed06c with its buffer-clocked setup gives the old codes and gains exactly. The stretch fmax_gain row is missed at every corner. The gain is bounded by the path's own supply sensitivity: the NAND2 path at trim 32 slows by 1.0 to 1.35% per 1% of supply over taps and corners (1.02 at tt, 1.18 to 1.35 at ss, 0.97 to 1.20 at ff, same run), so with 5% of noise following the supply can win only about 3.5 to 6%. The calibrated codes come within 0.25% of the best code's gain.
+The sticky error was run once by hand at tt, ss and ff (`make replica-error` on the cells of 39ed06c, schematic, about 200 s of ngspice CPU a corner): at tap 15, err stayed low through seven 600 ps cycles, was set by six 300 ps cycles that the path misses, held through three more 600 ps cycles, and went low on clear and stayed low through four more, at every corner. The spine bench itself does not exercise err, whose calibration use is in the model. The shortest path with clock-to-q and setup is 194.0 ps at ss (210.7 ps at 0.95 of its supply), inside the 222 ps of 4.5 GHz under the noise, and the longest is 384.9 ps at ff, beyond the 333 ps of 3.0 GHz, so the replica reaches the edge of error at both ends of the output range (design review T6, hand runs of the replica bench on the final cell). At ss and ss_wire2x the replica at tap 0 with trim 63 still errs at 4.0 and 4.5 GHz, so no tap forms the case in which the longest path never errs there, and the model forms those two cases on a path one and two taps shorter than tap 0. The calibration figures moved from the run on 39ed06c because setup is now taken with the flops clocked from the spine, which changes less with the supply. The model on the figures of 39ed06c with its buffer-clocked setup gives the old codes and gains exactly. The stretch fmax_gain row is missed at every corner. The gain is bounded by the path's own supply sensitivity: the NAND2 path at trim 32 slows by 1.0 to 1.35% per 1% of supply over taps and corners (1.02 at tt, 1.18 to 1.35 at ss, 0.97 to 1.20 at ff, CI run on ce496cc), so with 5% of noise following the supply can win only about 3.5 to 6%. In the CI run on 5d1e62b the calibrated codes come within 0.30% of the best code's gain.
 
 ## Phase shift
 
-Each modulator unit takes the supply of its pull-ups through a local low-pass, so that the supply it couples onto vctrl lags by a programmable amount. Rphase0 (180 ohm) and Rphase1 (360 ohm) lie in series from vdd to the unit's local node, which Cf (2 pF) holds to vss, and each is bypassed by a pmos of 1600 fins while its bit of the phase code `phase[1:0]` is low, so phase code p places 180 p ohm before the node. The filter is sized at ff, where the passives are 20% low and the lag is smallest. Steps of 150 ohm gave 27.1 degrees at phase code 3 there, too close to the 25 of row phase_range (design failure note "Phase filter: 450 ohm short of margin at ff"), and bypasses of 800 fins took 3.5 degrees off the lead at phase code 0 at ss and moved calibration at tt (design failure note "Phase filter: bypass switches moved calibration at tt").
+Each modulator unit takes the supply of its pull-ups through a local low-pass, so that the supply it couples onto vctrl lags by a programmable amount. Rphase0 (90 ohm) and Rphase1 (180 ohm) lie in series from vdd to the unit's local node, which Cf (4 pF) holds to vss, and each is bypassed by a pmos of 3200 fins while its bit of the phase code `phase[1:0]` is low, so phase code p places 90 p ohm before the node. The second cut halved the resistors and doubled Cf, Cu and the bypasses with the loop filter's impedance level, which keeps the filter's time constants. The filter is sized at ff, where the passives are 20% low and the lag is smallest. On the first cut's filter, steps of 150 ohm gave 27.1 degrees at phase code 3 there, too close to the 25 of row phase_range (design failure note "Phase filter: 450 ohm short of margin at ff"), and bypasses of 800 fins took 3.5 degrees off the lead at phase code 0 at ss and moved calibration at tt (design failure note "Phase filter: bypass switches moved calibration at tt").
 
-The spine bench adds one transistor run a corner to its sensitivity runs, S at code 15 and phase code 3 at 4.0 GHz, and prints its lag against phase code 0 as `spine.phase_range_deg`. The calibration model computes S(15, p) at the other phase codes from the measured S(15, 0) and the local filter with the loop filter, read from the netlist at the corner's scales (`nowdroop/calibration.py`), and S(k, p) is S(0, 0) plus k/15 of the coupled part at phase code p. The bench prints how far the computed S(15, 3) lies from the transistor run: -1.0% and -5.1 degrees at tt, -2.4% and -9.2 degrees at ss, and +0.1% and -1.8 degrees at ff (by hand on 88f57e7, schematic and model). The model then sweeps all 64 pairs of modulator code and phase code, and runs sens_cal in its phase mode from (0, 0), at 3.0, 4.0 and 4.5 GHz. The bench prints `spine.phase_code_error`, the distance of the calibrated pair from the best pair (the larger of the two codes' distances, at the worst of the three frequencies), `spine.fmax_gain_phase_pct`, the gain at the calibrated pair over (0, 0) at 4.0 GHz, and `spine.tracking_share_pct`, that gain over the gain of a clock whose period follows the core path exactly.
+The spine bench adds one transistor run a corner to its sensitivity runs, S at code 15 and phase code 3 at 4.0 GHz, and prints its lag against phase code 0 as `spine.phase_range_deg`. The calibration model computes S(15, p) at the other phase codes from the measured S(15, 0) and the local filter with the loop filter, read from the netlist at the corner's scales (`nowdroop/calibration.py`), and S(k, p) is S(0, 0) plus k/15 of the coupled part at phase code p. The bench prints how far the computed S(15, 3) lies from the transistor run: -0.7% and -4.7 degrees at tt, -3.1% and -8.7 degrees at ss, and +0.4% and -1.6 degrees at ff (CI run on 5d1e62b, schematic and model). The model then sweeps all 64 pairs of modulator code and phase code, and runs sens_cal in its phase mode from (0, 0), at 3.0, 4.0 and 4.5 GHz. The bench prints `spine.phase_code_error`, the distance of the calibrated pair from the best pair (the larger of the two codes' distances, at the worst of the three frequencies), `spine.fmax_gain_phase_pct`, the gain at the calibrated pair over (0, 0) at 4.0 GHz, and `spine.tracking_share_pct`, that gain over the gain of a clock whose period follows the core path exactly.
 
-The four figures of the CI run on bf9961a are in the table of results above. In the same run the code alone, calibrated at phase code 0, gained 4.32, 5.36, 3.40 and 5.38% at tt, ss, ff and ss_wire2x (`spine.fmax_gain_pct`, model), so the phase code adds about one point of gain at tt and two at ff. At ss the replica cannot tell codes 8 and 9 apart at 4.0 GHz, since both first err at the same trim step of 0.95 ps, so the calibrated pair stays at phase code 0. The stretch row is met only at ff and is on `signoff/pending`. The lag of every phase code on transistors (by hand with `python3 benches/pllbench/spine.py CORNER --phase-sweep`), the phase walk and the jitter of the phase resistors' noise are given in the datasheet, in its sections Calibration (Phase calibration) and Noise.
+The four figures of the CI run on 5d1e62b are in the table of results above. In the same run the code alone, calibrated at phase code 0, gained 4.34, 5.77, 3.66 and 5.76% at tt, ss, ff and ss_wire2x (`spine.fmax_gain_pct`, model), against 5.26, 5.77, 5.38 and 5.76% at the calibrated pair. The phase code adds 0.9 points of gain at tt and 1.7 at ff. At ss and ss_wire2x the calibrated pair stays at phase code 0 at 4.0 GHz. The stretch row is met only at ff and is on `signoff/pending`. The lag of every phase code on transistors (by hand with `python3 benches/pllbench/spine.py CORNER --phase-sweep`), the phase walk and the jitter of the phase resistors' noise are given in the datasheet, in its sections Calibration (Phase calibration) and Noise.
 
 ![fmax over the 64 pairs at tt](doc/plots/phase_pairs_tt.png)
 
-The plot shows the model's fmax gain over (0, 0) at 4.0 GHz at tt for every pair, with the best and the calibrated pair, drawn by `make phase-pairs-plot` (`benches/plot_phase_pairs.py`) from the spine bench's log of the CI run on bf9961a.
+The plot shows the model's fmax gain over (0, 0) at 4.0 GHz at tt for every pair, with the best and the calibrated pair, drawn by `make phase-pairs-plot` (`benches/plot_phase_pairs.py`) from the spine bench's log of the CI run on 5d1e62b.
 
 ## Doubled wire loads
 
-The corner ss_wire2x doubles every wire load on the ring and the modulator, which stands in for the layout parasitics that the kit does not give for analog blocks. `doc/wire_doubling.rst` (generated by `make margins` from the clean-clone CI run on ce496cc) gives every row's margin at ss and at ss_wire2x and the ring's K, S0 and noise at both. Every binding row holds at ss_wire2x. The largest moves are in bandwidth_low (6.45 to 6.23 MHz), band_overlap, pulse_width (44.8 to 44.7%) and sensitivity_high (2.10 to 2.09 %/%). K falls by about 0.03 /V at each lock point, so phase margin and jitter move by less than 0.01 degrees and 0.001 ps. Each wire load is 0.15 fF, small beside the device capacitance of a ring stage whose inverter alone has 270 fins, which is why doubling them moves so little.
+The corner ss_wire2x doubles every wire load on the ring and the modulator, which stands in for the layout parasitics that the kit does not give for analog blocks. `doc/wire_doubling.rst` (generated by `make margins` from the clean-clone CI run on ce496cc) gives every row's margin at ss and at ss_wire2x and the ring's K, S0 and noise at both. Every binding row holds at ss_wire2x. The largest moves are in bandwidth_low (6.45 to 6.23 MHz), band_overlap, pulse_width (44.8 to 44.7%) and sensitivity_high (2.10 to 2.09 %/%). K falls by about 0.03 /V at each lock point, so phase margin and jitter move by less than 0.01 degrees and 0.001 ps. Each wire load is 0.15 fF, small beside the device capacitance of a ring stage whose inverter alone had 270 fins in that run, which is why doubling them moves so little. The second cut's inverters have 1,080 fins and unchanged wire loads, and in its CI run on 5d1e62b bandwidth_low is 6.53 MHz at ss and 6.48 MHz at ss_wire2x, and jitter 2.110 and 2.118 ps.
 
 ## Corner crossings
 
@@ -154,21 +168,21 @@ Outside CI, `make crossings` runs each block's shortest bench at four crossings 
 
 ## The phase-domain model
 
-The model in `nowdroop/` takes R, C1, C2, the modulator's unit capacitor and unit count, and the precharge divider from the cell netlist that signoff hands the bench, at the corner's res_scale and cap_scale, so that it always runs on the loop that was simulated. A value that is not a number or `{number*scale}` of its own kind, or a missing device, stops the bench. It is built from the loop's named transfer functions (PFD and pump, filter impedance, oscillator, divider and the PFD's half-period sampling delay) in python-control, a cycle-by-cycle sampled loop with the guard's hold, returned charge and stand-down, and the noise of each source through its transfer function. The block bench runs it on the figures it has just measured at the corner, with the sequencer's timing read from the RTL's own constants package. Besides its rows it prints its own cases: one modulator unit crossing in lock (0.083% period change at tt, model), a 5% supply step at code 15 (no hold longer than a hundredth of a reference period, no slipped cycle), and the step from 0.665 to 0.735 V at code 15 with and without the guard's stand-down (no slipped cycle either way).
+The model in `nowdroop/` takes R, C1, C2, the modulator's unit capacitor and unit count, and the precharge divider from the cell netlist that signoff hands the bench, at the corner's res_scale and cap_scale, so that it always runs on the loop that was simulated. A value that is not a number or `{number*scale}` of its own kind, or a missing device, stops the bench. It is built from the loop's named transfer functions (PFD and pump, filter impedance, oscillator, divider and the PFD's half-period sampling delay) in python-control, a cycle-by-cycle sampled loop with the guard's hold, returned charge and stand-down, and the noise of each source through its transfer function. The block bench runs it on the figures it has just measured at the corner, with the sequencer's timing read from the RTL's own constants package. Besides its rows it prints its own cases: one modulator unit crossing in lock (0.084% period change at tt, model), a 5% supply step at code 15 (no hold longer than 0.07 reference periods, no slipped cycle), and the step from 0.665 to 0.735 V at code 15 with and without the guard's stand-down. With the stand-down no cycle slips at any corner. Without it the model slips 2 cycles at ss and ss_wire2x in the CI run on 5d1e62b, where the first cut (582b19e) slipped none, so the stand-down is what keeps the second cut's lock through that step.
 
-Random jitter is an estimate. The ring's phase noise comes from its impulse sensitivity function (24 small charge kicks in one transient at the lock point) and the device noise from .noise at the kicks' bias points, vco_bias's input noise and the pump's output noise from .noise, and the filter resistor's 4kTR. The block bench draws the phase noise by source at every corner (`benches/pllbench/model_rows.py`); the plots below, at tt and at the worst corner, are copied from the CI run on ce496cc.
+Random jitter is an estimate. The ring's phase noise comes from its impulse sensitivity function (24 small charge kicks in one transient at the lock point) and the device noise from .noise at the kicks' bias points, vco_bias's input noise and the pump's output noise from .noise, and the filter resistor's 4kTR. The block bench draws the phase noise by source at every corner (`benches/pllbench/model_rows.py`). The plots below, at tt and at the corner of the largest jitter (ss_wire2x), are copied from the CI run on 5d1e62b. Each source's jitter and the figure of merit are in the section Jitter and power above.
 
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
 ![Phase noise by source at ss_wire2x](doc/plots/phase_noise_ss_wire2x.png)
 
-The reference spur is taken in steady lock. Its deck takes fine steps near the clock edges and longer ones between (`benches/pllbench/spur.py`). The block bench simulates the PFD (ref and fb through kit inverters), the armed guard, bias, pump, filter, merged modulator and vco_bias on transistors at the 4.0 GHz lock voltage for seven reference cycles, with fb offset from ref so that the pump's net charge over a cycle is within 0.012 fC (3 nA over a period). The offset is found by a secant in at most five runs, and a run outside the bound stops the bench. The control node's 250 MHz ripple over the last four cycles is converted through K at the same lock point. In the CI run on ce496cc the spur is -89.1, -90.3, -95.3 and -90.3 dBc at tt, ss, ff and ss_wire2x, from 1.01, 0.97, 0.48 and 0.98 uV of ripple, with at most 0.0018 fC of net charge a cycle, fb within 0.87 ps of ref and 21 to 31 pA into the control node with the pump idle. The pump's DC mismatch alone would give -106 dBc (a log line). The loop bench's ten cycles print -55 to -61 dBc as cycles_spur_dbc, because they are still correcting their preset error. The spur is an estimate (schematic ripple through K).
+The reference spur is taken in steady lock. Its deck takes fine steps near the clock edges and longer ones between (`benches/pllbench/spur.py`). The block bench simulates the PFD (ref and fb through kit inverters), the armed guard, bias, pump, filter, merged modulator and vco_bias on transistors at the 4.0 GHz lock voltage for seven reference cycles, with fb offset from ref so that the pump's net charge over a cycle is within 0.012 fC (3 nA over a period). The offset is found by a secant in at most five runs, and a run outside the bound stops the bench. The control node's 250 MHz ripple over the last four cycles is converted through K at the same lock point. In the CI run on 5d1e62b the spur is -97.1, -93.6, -97.2 and -93.6 dBc at tt, ss, ff and ss_wire2x, from 0.40, 0.66, 0.38 and 0.66 uV of ripple, with at most 0.0098 fC of net charge a cycle, fb within 0.81 ps of ref and 15 to 38 pA into the control node with the pump idle. The pump's DC mismatch alone would give -106 dBc (a log line). The loop bench's ten cycles print -54 to -60 dBc as cycles_spur_dbc, because they are still correcting their preset error. The spur is an estimate (schematic ripple through K).
 
 ## Controller
 
 The controller `pll_ctrl` (sequencer, lock detection, loss-of-reference monitor, sensitivity calibration and registers) is described in `doc/controller.rst`. Its logic bench closes the controller's loops around a behavioural PLL stepped once a reference cycle with the model's typical parameters, in Verilator, through 58 cases (cold start at every N, the reference lost in every sequencer state and for 10 ms with fb stopped, fb alternating 100 ps either side of the reference, N rewritten in lock, an override walked from 0 to 15, calibration that never or always errs, whose best code is 0 or 15 or beyond, or whose end code errs at trim 0, or whose best codes tie at the trim step, the phase mode with its best pair at either end of either code or beside a diagonal ridge, or running to its bound of rounds, a phase override, reset in every state, bad register writes). An Icarus run checks that no output is unknown after reset, and Yosys synthesises the top to ASAP7 cells (320.9 um2 before placement in `make logic` on 268f587) without a latch or a multiply driven net. The modulator code leaves the controller a reference cycle after slew rises, and slew is held 1,250 cycles (5 us) after it (design review G1 and G3).
 
-The flow bench (`benches/flow_bench.py`) takes the controller from its SystemVerilog through the stock OpenROAD flow for the asap7 platform, from synthesis to routing and extraction, and then times the routed netlist with its extracted parasitics in OpenSTA, once with the slow libraries alone and once with the fast ones, with a 5% derate. ref_clk is constrained at 250 MHz and fb_clk at 1 GHz, because the fastest band with the control node at the supply runs at 10.62 GHz at ff, 885 MHz of fb at N = 12. The two clocks are asynchronous, and every crossing between them lands in a synchroniser named `u_*_sync`. The routed block holds 361 um2 of cells on a die 32.8 um square, with a setup slack of 360.5 ps at the slow corner and 562.4 ps at the fast one (`make flow` on ed5f59c). The flow's `make lvs` fails as installed, so the routed block has no LVS, and it gets no DRC beyond the detailed router's own checks.
+The flow bench (`benches/flow_bench.py`) takes the controller from its SystemVerilog through the stock OpenROAD flow for the asap7 platform, from synthesis to routing and extraction, and then times the routed netlist with its extracted parasitics in OpenSTA, once with the slow libraries alone and once with the fast ones, with a 5% derate. ref_clk is constrained at 250 MHz and fb_clk at 1 GHz, because the fastest band with the control node at the supply runs at 10.70 GHz at ff (`make power-sweep` by hand on 7b17fd0), 891 MHz of fb at N = 12. The two clocks are asynchronous, and every crossing between them lands in a synchroniser named `u_*_sync`. The routed block holds 361 um2 of cells on a die 32.8 um square, with a setup slack of 360.5 ps at the slow corner and 562.4 ps at the fast one (`make flow` on ed5f59c). The flow's `make lvs` fails as installed, so the routed block has no LVS, and it gets no DRC beyond the detailed router's own checks.
 
 ![Routed controller](doc/plots/routed_logic.png)
 
@@ -223,7 +237,7 @@ You need ngspice 45, Python 3.11 and the ASAP7 kit under `$PDK_ROOT`. You also n
 | `make midcode CORNER=tt` | a mid code's sensitivity (code 7 at 4.0 GHz, fifteen modulator units apart) against the line between codes 0 and 15 (about 8 CPU-minutes) |
 | `make glitch-direct CORNER=tt` | the modulator's up step with the ring on transistors, to check the glitch bench's conversion through K (about 12 CPU-minutes) |
 | `make margins RUN="..."` | rewrites `doc/wire_doubling.rst` from the signoff run in `build/signoff/pll`, naming it as given |
-| `make tuning-plot CORNER=tt` | the pump's window and the ring's tuning by band at one corner by hand, drawn to `doc/plots/tuning_CORNER.png` (about 16 CPU-minutes) |
+| `make tuning-plot CORNER=tt` | the pump's window and the ring's tuning by band at one corner by hand, drawn to `doc/plots/tuning_CORNER.png` (about 15 CPU-minutes) |
 | `make phase-pairs-plot` | draws `doc/plots/phase_pairs_tt.png`, the model's fmax over the 64 pairs at 4.0 GHz, from the spine bench's log at tt in `build/signoff/pll` (`SPINE_LOG` names another log) |
 | `make power-sweep` | the supply power of ring and vco_bias from 0 V to the supply on vctrl at ff, on the fastest and slowest band, by hand (about 5 CPU-minutes) |
 | `make datasheet-rows RUN="..."` | writes `doc/datasheet_rows.rst` and `doc/plots/power_by_block.png` for the datasheet from the signoff run in `build/signoff/pll`, naming it as given |
