@@ -1098,7 +1098,7 @@ def test_settling_run_is_repeated_once_with_a_finer_pace(ctx):
 
     ctx.simulate = simulate
     figures, _ = loop.settling(ctx, 4, 0.35, 4.0)
-    assert paces == ["12", "8"]
+    assert paces == ["8", "6"]
     assert figures["phase_error_ps"] == pytest.approx(2.0, abs=0.01)
 
 
@@ -1115,7 +1115,7 @@ def test_settling_run_at_ff_starts_at_the_finer_pace(ctx):
     ctx.simulate = simulate
     ctx.corner = "ff"
     loop.settling(ctx, 4, 0.35, 4.0)
-    assert paces == ["8"]
+    assert paces == ["6"]
 
 
 def test_settling_run_that_stops_at_every_pace_raises(ctx):
