@@ -528,3 +528,8 @@ Second cut: the guard deck's operating point at ss and 0 C
 -----------------------------------------------------------
 
 With the PFD's output stage doubled, the guard deck at the crossing ss_cold (ss, 0 C, 0.665 V, passives 20% high) stopped before its first time step at both of its steps: dynamic and true gmin stepping and source stepping all gave up on the operating point (singular matrix at a node of the guard's delay cell, then "trouble with node ref"). The same deck with the first cut's PFD converged, while three sizes of the output stage between the two cuts (output devices of 2 to 4 fins) failed in the same way, so the cause lies in the path that ngspice takes to the operating point rather than in one size. With ``.option noopiter``, which goes straight to gmin stepping, the operating point converged and the reset pulse came out 69.9 ps, and with a 1 Gohm shunt on every node 70.2 ps. The guard deck now makes a last attempt at 4 ps with noopiter after both steps stop. At the four corners of sign-off the deck runs through at its first step. Shown by the guard deck by hand at ss_cold on 5d1e62b's netlists with the first cut's PFD and three sizes of the output stage, and by the crossing ss_cold on f7cee44 (schematic).
+
+Second cut: CI run on 5d1e62b, the settling run's pace and the logic bench's precharge
+--------------------------------------------------------------------------------------
+
+The clean-clone CI run on 5d1e62b ended SIGNOFF FAIL for two causes. At tt the loop bench's settling run stopped at the 12 ps pace at 10 ns, and at ff at the 8 ps pace at 114 ns, both with ngspice's "timestep too small" on the stand-in oscillator's phase node, and both ran through when the bench repeated them at 8 and 6 ps (settled errors 13.4 and 9.0 ps). signoff voids a bench whose output reports an ngspice error, even one that a repeat recovers, so the lock rows at tt and ff gave no value. The settling run now starts at 8 ps, and at 6 ps at ff, the paces that ran through. In the same run the logic bench failed its seven cold starts: its behavioural precharge still took the first cut's 1.5 kohm switch into C1, which the second cut doubled, so vctrl stood at 0.325 V instead of 0.35 V at the first band count. It now takes the switch at its budget of 750 ohm, and ``make logic`` on c03bdba passes all 58 cases.
