@@ -196,6 +196,17 @@ Four planted faults, each a patch that signoff applies to a copy of the project,
 
 The clean-clone `.ci/run` on commit 6253afd (in a fresh clone with an empty HOME, on this 8-core machine with nothing else running) ended `SIGNOFF PASS pll: 3 passed`: 824 unit tests passed, the spec check passed 31 of 31 items in 2,296 s and the faults check 4 of 4 in 93 s. It printed **40.4 minutes of wall time and 308.1 CPU-minutes**, within the limit of 45 minutes and over the aim of 200 CPU-minutes (`ci_cpu` on `signoff/pending`). Of the 308.1 CPU-minutes, ngspice took 264.7 and the flow bench 27.8, 19.5 of them in the detailed router. The runs before it printed 49.4 minutes and 324.5 CPU-minutes on bf9961a, 47.9 minutes on b1b9f04, and 41.0 minutes and 283.8 CPU-minutes on ce496cc, which had no phase shift.
 
+The first clean-clone `.ci/run` of the second cut, on 5d1e62b, printed 46.8 minutes of wall time and 303.7 CPU-minutes, with the corner crossings and two tuning plots running beside it for part of its time, so its wall time is not CI's alone, and it ended `SIGNOFF FAIL pll` (see Results). Each bench's ngspice CPU a corner in that run, against the run on 582b19e before the second cut (both on this machine):
+
+| bench | tt | ss | ff | ss_wire2x |
+|---|---|---|---|---|
+| blocks (s) | 1,469 to 1,429 | 1,048 to 1,131 | 1,523 to 1,177 | 1,056 to 1,102 |
+| loop (s) | 1,448 to 1,376 | 1,379 to 1,157 | 1,815 to 2,307 | 1,401 to 1,175 |
+| glitch (s) | 580 to 566 | 554 to 535 | 826 to 799 | 550 to 528 |
+| spine (s) | 758 to 684 | 750 to 649 | 775 to 651 | 752 to 661 |
+
+The loop bench at ff and tt includes a settling run that stopped and was repeated at a finer pace (about 242 and 18 s lost). The scalings change values, not device counts or time constants, so the decks' CPU stays within the spread of this machine. The divider's search (V1) adds about 25 to 35 s a corner, inside the block bench's figures.
+
 The architecture's shape for CI time, one bench that also runs the glitch cases and the spine, and a loop bench that goes on to the whole transistor deck, cannot carry the locked rows' figure names. Those name figures of the benches glitch and spine (glitch.min_pulse_pct, spine.code_error and others), and signoff takes a figure BENCH.NAME only from the bench named BENCH (shown with a scratch configuration outside the project, in which a line `spine.y = 2` printed by a bench named blocks did not give the figure spine.y). The four benches therefore stay, each measuring what its rows need, and the CPU was cut inside them:
 
 - The ring's runs over bands and its lock points stop at 2.5 ns in place of 4 ns, and the lock fit's band centres run at the tuning grid's step. At tt the ring over bands fell from 314 to 190 s, the loop bench's lock fit from 94 to 38 s and the glitch bench's from 122 to 55 s, with every range, overlap, K and S0 within 0.01% of its old value (hand runs).
