@@ -18,7 +18,7 @@ nowdroop-tracking-pll is the core clock generator of a many-core processor on AS
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/pll.toml` on a clean clone through `.ci/run` (commit 5d1e62b), unless its row names another run. Block rows are from the schematic (ASAP7 BSIM-CMG models in ngspice 45, every net with its estimated wire load), model rows from the phase-domain model run in the same bench on the figures measured at that corner. The flow rows are from the routed layout of the controller with its extracted parasitics. No analog block is from an extracted layout. Jitter and phase noise are estimates.
+Every figure below comes from one `signoff run signoff/pll.toml` on a clean clone through `.ci/run` (commit 99791f3), unless its row names another run. Apart from the rows that the two mends below changed (lock, model agreement, logic bench and holdover), each figure is also that of the first run of the second cut, on 5d1e62b, to the digits printed, and the sections below quote that run. Block rows are from the schematic (ASAP7 BSIM-CMG models in ngspice 45, every net with its estimated wire load), model rows from the phase-domain model run in the same bench on the figures measured at that corner. The flow rows are from the routed layout of the controller with its extracted parasitics. No analog block is from an extracted layout. Jitter and phase noise are estimates.
 
 | row (limit) | tt | ss | ff | ss_wire2x | source |
 |---|---|---|---|---|---|
@@ -32,14 +32,14 @@ Every figure below comes from one `signoff run signoff/pll.toml` on a clean clon
 | sensitivity_low, code 0 at 150 MHz (at most 0.5 %/%) | 0.20 | -0.01 | 0.29 | -0.01 | bench blocks, schematic |
 | sensitivity_high, code 15 at 150 MHz (at least 1.8 %/%) | 2.57 | 2.13 | 2.69 | 2.13 | bench blocks, schematic |
 | divider_headroom (at least 0%) | 114.4 | 112.6 | 133.7 | 112.9 | bench blocks, schematic |
-| holdover at ff and 105 C (at most 1%) | | | 0.53 | | bench blocks, model with the larger held leakage of the two hold paths, the guard timing and the hold gate's delay from the schematic |
+| holdover at ff and 105 C (at most 1%) | | | 0.55 | | bench blocks, model with the larger held leakage of the two hold paths, the guard timing and the hold gate's delay from the schematic |
 | cold_start (at most 10 us) | 3.43 | 3.69 | 3.43 | 3.69 | bench blocks, model |
 | power at 4.0 GHz (at most 20 mW, tt only) | 3.31 | | | | bench blocks, `pll` on transistors in lock for two reference cycles (the sum of the block supplies is 3.30) |
 | reference_spur, steady lock (stretch, at most -35 dBc) | -97.1 | -93.6 | -97.2 | -93.6 | bench blocks, schematic ripple in steady lock through the ring's K (estimate) |
-| lock_typical and lock_corners, settled error (at most 25 ps) | 13.4 * | 16.1 | 9.0 * | 16.1 | bench loop, settling run, schematic |
-| lock_start, start error (at least 200 ps) | 235.9 * | 232.3 | 238.2 * | 232.3 | bench loop, settling run, schematic |
-| model_agreement (at most 20%) | 2.4 * | 2.0 | 2.7 * | 2.0 | bench loop, settling run against the model |
-| logic_bench, failed checks (0) | 7 (0 by `make logic` on c03bdba) | | | | bench logic, RTL |
+| lock_typical and lock_corners, settled error (at most 25 ps) | 13.4 | 16.1 | 9.0 | 16.1 | bench loop, settling run, schematic |
+| lock_start, start error (at least 200 ps) | 235.9 | 232.4 | 238.2 | 232.4 | bench loop, settling run, schematic |
+| model_agreement (at most 20%) | 2.4 | 2.0 | 2.7 | 2.0 | bench loop, settling run against the model |
+| logic_bench, failed checks (0) | 0 | | | | bench logic, RTL |
 | logic_reset, unknown outputs after reset (0) | 0 | | | | bench logic, RTL in Icarus |
 | pulse_width, shortest high or low time over three mismatch seeds (at least 40%) | 45.4 | 44.8 | 45.0 | 44.7 | bench glitch, schematic |
 | code_step, period change in 100 ns after a unit step or slew's fall (at most 1%) | 0.18 | 0.19 | 0.21 | 0.19 | bench glitch, schematic through the ring's K |
@@ -55,7 +55,7 @@ Every figure below comes from one `signoff run signoff/pll.toml` on a clean clon
 | fmax_gain_phase, gain at the calibrated pair over (0, 0) at 4.0 GHz (%) | 5.26 | 5.77 | 5.38 | 5.76 | bench spine, model |
 | tracking_share, that gain over the ideal gain (stretch, at least 90%) | 85.7 | 87.8 | 96.2 | 87.7 | bench spine, model |
 
-In the clean-clone CI run on 5d1e62b signoff's spec check passed 26 of 31 items and its faults check 3 of 4, and the run ended `SIGNOFF FAIL pll`. Two things failed, and both are mended in c03bdba. At tt and ff ngspice stopped the loop bench's settling run (timestep too small, on the stand-in's phase node) at its first pace, and the bench repeated it at a finer one (8 ps at tt, 6 ps at ff). The figures marked * are those the repeat printed, but signoff voids a bench whose output reports an ngspice error, so it recorded lock_typical, lock_corners, lock_start and model_agreement at tt and ff as errors. The settling run now starts at each corner at the pace that ran through, 8 ps, and 6 ps at ff (design failure note "Second cut: CI run on 5d1e62b, the settling run's pace and the logic bench's precharge"). The logic bench failed its seven cold starts, where vctrl stood at 0.325 V at the first band count, because its behavioural precharge still took the first cut's 1.5 kohm switch into twice the first cut's C1. It now takes the switch at its budget of 750 ohm, and `make logic` on c03bdba passes all 58 cases with 442 checks. With logic_bench failing, the planted fault on the loss-of-lock comparison could not be caught in that run. Every other binding row meets its limit at every corner. The stretch jitter row (3 ps) is met at every corner, the stretch fmax_gain row (10%) is missed at every corner, and the stretch spur row is met everywhere. The stretch row tracking_share (90%) is met only at ff, and it stays on `signoff/pending` with the project's own CPU aim for CI (`ci_cpu`).
+In the clean-clone CI run on 99791f3 signoff's spec check passed 31 of 31 items and its faults check 4 of 4, and the run ended `SIGNOFF PASS pll`. The first run of the second cut, on 5d1e62b, had ended `SIGNOFF FAIL pll` for two causes, both mended in c03bdba. At tt and ff ngspice stopped the loop bench's settling run (timestep too small, on the stand-in's phase node) at its first pace, and the bench repeated it at a finer one (8 ps at tt, 6 ps at ff). signoff voids a bench whose output reports an ngspice error, even one that a repeat recovers, so it recorded the lock rows at tt and ff as errors. The settling run now starts at each corner at the pace that ran through, 8 ps, and 6 ps at ff, and gives the same figures as the repeats did. The logic bench failed its seven cold starts, where vctrl stood at 0.325 V at the first band count, because its behavioural precharge still took the first cut's 1.5 kohm switch into twice the first cut's C1. It now takes the switch at its budget of 750 ohm (design failure note "Second cut: CI run on 5d1e62b, the settling run's pace and the logic bench's precharge"). Every binding row meets its limit at every corner. The stretch jitter row (3 ps) is met at every corner, the stretch fmax_gain row (10%) is missed at every corner, and the stretch spur row is met everywhere. The stretch row tracking_share (90%) is met only at ff. Both missed stretch rows stay on `signoff/pending` with the project's own CPU aim for CI (`ci_cpu`).
 
 The bandwidth and phase margin rows take every band that can lock each N from 12 to 18 inside the pump's compliance window, with K from the ring bench's five-point tuning curve at each lock point. vco_bias's diodes run at a low current density, so its input stays saturated to near the top of the window, and the ring's inverters carry most of each stage's load, so that every band reaches 4.5 GHz below 0.45 V at ss_wire2x, where K is still near 3 /V. On the bands that band search picks, the CI run on 5d1e62b gave 10.6 to 12.0 MHz at tt, 7.5 to 10.7 MHz at ss, 7.3 to 12.1 MHz at ff and 7.5 to 10.7 MHz at ss_wire2x, with at least 60.4 degrees everywhere. The attempts that led to this design are recorded in `doc/failures.rst`.
 
@@ -194,18 +194,18 @@ Four planted faults, each a patch that signoff applies to a copy of the project,
 
 ## CI time
 
-The clean-clone `.ci/run` on commit 6253afd (in a fresh clone with an empty HOME, on this 8-core machine with nothing else running) ended `SIGNOFF PASS pll: 3 passed`: 824 unit tests passed, the spec check passed 31 of 31 items in 2,296 s and the faults check 4 of 4 in 93 s. It printed **40.4 minutes of wall time and 308.1 CPU-minutes**, within the limit of 45 minutes and over the aim of 200 CPU-minutes (`ci_cpu` on `signoff/pending`). Of the 308.1 CPU-minutes, ngspice took 264.7 and the flow bench 27.8, 19.5 of them in the detailed router. The runs before it printed 49.4 minutes and 324.5 CPU-minutes on bf9961a, 47.9 minutes on b1b9f04, and 41.0 minutes and 283.8 CPU-minutes on ce496cc, which had no phase shift.
+The clean-clone `.ci/run` on commit 99791f3 (in a fresh clone with an empty HOME, on this 8-core machine with nothing else running) ended `SIGNOFF PASS pll: 3 passed`: 894 unit tests passed, the spec check passed 31 of 31 items in 2,345 s and the faults check 4 of 4 in 86 s. It printed **41.0 minutes of wall time and 313.5 CPU-minutes**, within the limit of 45 minutes and over the aim of 200 CPU-minutes (`ci_cpu` on `signoff/pending`). Of these, the benches' ngspice runs took 275.7 CPU-minutes (16,539 s). The runs before the second cut printed 42.3 minutes and 321.3 CPU-minutes on 582b19e (ngspice 282.8), 40.4 minutes and 308.1 CPU-minutes on 6253afd, 49.4 minutes and 324.5 CPU-minutes on bf9961a, 47.9 minutes on b1b9f04, and 41.0 minutes and 283.8 CPU-minutes on ce496cc, which had no phase shift.
 
-The first clean-clone `.ci/run` of the second cut, on 5d1e62b, printed 46.8 minutes of wall time and 303.7 CPU-minutes, with the corner crossings and two tuning plots running beside it for part of its time, so its wall time is not CI's alone, and it ended `SIGNOFF FAIL pll` (see Results). Each bench's ngspice CPU a corner in that run, against the run on 582b19e before the second cut (both on this machine):
+Each bench's ngspice CPU a corner, in the clean-clone CI runs on 582b19e (before the second cut) and 99791f3 (after it), both on this machine with nothing else running:
 
 | bench | tt | ss | ff | ss_wire2x |
 |---|---|---|---|---|
-| blocks (s) | 1,469 to 1,429 | 1,048 to 1,131 | 1,523 to 1,177 | 1,056 to 1,102 |
-| loop (s) | 1,448 to 1,376 | 1,379 to 1,157 | 1,815 to 2,307 | 1,401 to 1,175 |
-| glitch (s) | 580 to 566 | 554 to 535 | 826 to 799 | 550 to 528 |
-| spine (s) | 758 to 684 | 750 to 649 | 775 to 651 | 752 to 661 |
+| blocks (s) | 1,469 to 1,510 | 1,048 to 1,231 | 1,523 to 1,246 | 1,056 to 1,182 |
+| loop (s) | 1,448 to 1,517 | 1,379 to 1,407 | 1,815 to 1,788 | 1,401 to 1,444 |
+| glitch (s) | 580 to 497 | 554 to 509 | 826 to 737 | 550 to 485 |
+| spine (s) | 758 to 667 | 750 to 682 | 775 to 697 | 752 to 656 |
 
-The loop bench at ff and tt includes a settling run that stopped and was repeated at a finer pace (about 242 and 18 s lost). The scalings change values, not device counts or time constants, so the decks' CPU stays within the spread of this machine. The divider's search (V1) adds about 25 to 35 s a corner, inside the block bench's figures.
+The block bench at ff and 105 C took 138 and 107 s before and 131 and 119 s after, and the guard fault's bench 36 and 34 s. The scalings change values, not device counts or time constants, and the changes stay within the spread of this machine (5 to 15% from run to run). The divider's search adds about 25 to 35 s a corner to the block bench, and the settling run's finer pace (8 ps, 6 ps at ff) about 70 s at tt. The first clean-clone run of the second cut, on 5d1e62b, printed 46.8 minutes and 303.7 CPU-minutes with the corner crossings and two tuning plots running beside it for part of its time, so its wall time was not CI's alone, and it ended `SIGNOFF FAIL pll` (see Results).
 
 The architecture's shape for CI time, one bench that also runs the glitch cases and the spine, and a loop bench that goes on to the whole transistor deck, cannot carry the locked rows' figure names. Those name figures of the benches glitch and spine (glitch.min_pulse_pct, spine.code_error and others), and signoff takes a figure BENCH.NAME only from the bench named BENCH (shown with a scratch configuration outside the project, in which a line `spine.y = 2` printed by a bench named blocks did not give the figure spine.y). The four benches therefore stay, each measuring what its rows need, and the CPU was cut inside them:
 
