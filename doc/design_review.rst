@@ -397,7 +397,7 @@ The top level, the held-current run, the calibration cases, the pump's noise dec
      - Calibration ended one code from the best at ss and ss_wire2x (code_error 1), because the reversal rule ended on the current centre.
      - minor
      - A reversal ends on the longer edge of the two codes last stepped between, on a tie on the side that falls more slowly, and on the lower code when those tie too. The codes that still end one from the best are the replica's own ranking, which differs from the core path's (design failure note "Calibration: a reversal kept the code past the replica's peak").
-     - Logic bench cases ``calibration_tie_even``, ``phase_calibration_tie_even``, ``calibration_tie_falling_faster_above`` and ``_below`` and the two ``_from_above`` cases (``make logic`` on 268f587, 58 cases, 0 failed), and the sens_cal harness's unit tests. Rows calibration and phase_calibration in the clean-clone CI run on 5d1e62b (model with sens_cal in Verilator).
+     - Logic bench cases ``calibration_tie_even``, ``phase_calibration_tie_even``, ``calibration_tie_falling_faster_above`` and ``_below`` and the two ``_from_above`` cases (``make logic`` on 268f587, 58 cases, 0 failed), and the sens_cal harness's unit tests. Rows calibration and phase_calibration in the clean-clone CI run on 5d1e62b (model with sens_cal in Verilator): code_error 0, 1, 0 and 1 and phase_code_error 0, 1, 1 and 1 at tt, ss, ff and ss_wire2x, with the calibrated pair the best of the 64 at 4.0 GHz at tt, ss, ff and ss_wire2x.
    * - V6
      - ``benches/pllbench/common.py`` imported ``tied.py``, which imports ``analog_top.py``, which imports ``common.py``.
      - minor

@@ -9,7 +9,7 @@
 * reference voltage, a quarter of vdd
 Rupper vdd reference {75k*res_scale} $ half of 150 kohm, so its noise over Rset is no larger a share
 Rlower reference vss {25k*res_scale} $ half of 50 kohm, as Rupper
-Creference reference vss {100f*cap_scale}
+Creference reference vss {100f*cap_scale} $ twice 50 fF with the halved divider, the same corner frequency
 
 * set resistor and pass device
 Rset set vss {11.35k*res_scale} $ half of 22.7 kohm, for 15 uA

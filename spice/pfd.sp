@@ -73,8 +73,8 @@ Nop1 o b vdd vdd pmos_lvt l=20n nfin=4 $ drives the pass gate and a pump switch 
 Non1 o b vss vss nmos_lvt l=20n nfin=4 $ drives the pass gate and a pump switch driver of twice the first size
 Nop2 out vss o vdd pmos_lvt l=20n nfin=4 $ pass gate, as strong as the driver
 Non2 out vdd o vss nmos_lvt l=20n nfin=4 $ pass gate, as strong as the driver
-Nop3 c b vdd vdd pmos_lvt l=20n nfin=2 $ first of the inverter pair, minimum load on b
-Non3 c b vss vss nmos_lvt l=20n nfin=2 $ first of the inverter pair, minimum load on b
+Nop3 c b vdd vdd pmos_lvt l=20n nfin=2 $ first of the inverter pair, half of Nop4 as Nop1 is of the pass gate's load, so the two outputs cross together
+Non3 c b vss vss nmos_lvt l=20n nfin=2 $ matches Nop3
 Nop4 outb c vdd vdd pmos_lvt l=20n nfin=4 $ drives a pump switch driver
 Non4 outb c vss vss nmos_lvt l=20n nfin=4 $ drives a pump switch driver
 

@@ -13,7 +13,7 @@ xguard up dn ref arm guard_hold ret vdd vss ref_guard
 * input, so its devices sit next to the output and its load is lighter than the pump's 32 fins of
 * hold gates that it drove alone.
 Nor_guard_n hold_nor guard_hold vss vss nmos_lvt l=20n nfin=4 $ timed falling edge, into the inverter's 16 fins
-Nor_hold_n hold_nor hold vss vss nmos_lvt l=20n nfin=2 $ controller's hold is static for many cycles, minimum
+Nor_hold_n hold_nor hold vss vss nmos_lvt l=20n nfin=2 $ controller's hold is static for many cycles, twice minimum with the gate it belongs to
 Nor_hold_p hold_stack hold vdd vdd pmos_lvt l=20n nfin=8 $ stacked pull-up, doubled for the release edge
 Nor_guard_p hold_nor guard_hold hold_stack vdd pmos_lvt l=20n nfin=8 $ stacked pull-up, at the output for the guard's release
 Nhold_n pump_hold hold_nor vss vss nmos_lvt l=20n nfin=8 $ releases the pump's 32 fins of hold gates

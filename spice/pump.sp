@@ -59,12 +59,12 @@ Nreplica_up replica vss replica_source vdd pmos_lvt l=20n nfin=6 $ near the curr
 Nreplica_dn replica vdd replica_sink vss nmos_lvt l=20n nfin=4 $ near the current density of Ndn_out at icode 4
 Nreplica_sink replica_sink iref vss vss nmos_lvt l=40n nfin=16 $ one unit
 xreplica_amp replica vctrl vbp iref vdd vss pump_amplifier units=2 $ twice the gates on vbp, so twice the drive
-Cvbp vbp vdd {2p*cap_scale}
+Cvbp vbp vdd {2p*cap_scale} $ twice 1 pF with the amplifier, so the replica loop keeps its bandwidth
 
 * dump buffer
 * The buffer sources or sinks the whole pump current while up or dn is held.
 xdump_amp vctrl dump dump iref vdd vss pump_amplifier units=20
-Cdump dump vss {2p*cap_scale}
+Cdump dump vss {2p*cap_scale} $ twice 1 pF with the buffer's twenty units
 
 * wire loads
 Cw_sink sink vss 0.15f

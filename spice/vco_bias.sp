@@ -6,7 +6,7 @@
 * The input runs at half the current of its former 288 fins at the same density (D = 2), which
 * halves the bias power. Its noise is mostly white at the loop's frequencies, so a longer device at
 * this current would lose gm and add noise.
-Nin vbp vctrl vss vss nmos_slvt l=40n nfin=144 $ input noise about 2.4 nV/rtHz at 1 MHz at the 4.0 GHz lock points, against 4.1
+Nin vbp vctrl vss vss nmos_slvt l=40n nfin=144 $ input noise 1.9 to 3.2 nV/rtHz at 1 MHz at the 4.0 GHz lock points over the corners, against 4.1
 
 * pmos diode for the ring heads, and its mirror into the nmos diode
 * The diodes run at a quarter of their former current density, so vbp stays higher and

@@ -194,7 +194,7 @@ Four planted faults, each a patch that signoff applies to a copy of the project,
 
 ## CI time
 
-The clean-clone `.ci/run` on commit 99791f3 (in a fresh clone with an empty HOME, on this 8-core machine with nothing else running) ended `SIGNOFF PASS pll: 3 passed`: 894 unit tests passed, the spec check passed 31 of 31 items in 2,345 s and the faults check 4 of 4 in 86 s. It printed **41.0 minutes of wall time and 313.5 CPU-minutes**, within the limit of 45 minutes and over the aim of 200 CPU-minutes (`ci_cpu` on `signoff/pending`). Of these, the benches' ngspice runs took 275.7 CPU-minutes (16,539 s). The runs before the second cut printed 42.3 minutes and 321.3 CPU-minutes on 582b19e (ngspice 282.8), 40.4 minutes and 308.1 CPU-minutes on 6253afd, 49.4 minutes and 324.5 CPU-minutes on bf9961a, 47.9 minutes on b1b9f04, and 41.0 minutes and 283.8 CPU-minutes on ce496cc, which had no phase shift.
+The clean-clone `.ci/run` on commit 99791f3 (in a fresh clone with an empty HOME, on this 8-core machine with nothing else running) ended `SIGNOFF PASS pll: 3 passed`: 894 unit tests passed, the spec check passed 31 of 31 items in 2,345 s and the faults check 4 of 4 in 86 s. It printed **41.0 minutes of wall time and 313.5 CPU-minutes**, within the limit of 45 minutes and over the aim of 200 CPU-minutes (`ci_cpu` on `signoff/pending`). Of these, the benches' ngspice runs took 275.7 CPU-minutes (16,539 s). The clean-clone run on 793cbe3, which changed only documents and `signoff/pending` after it, ended `SIGNOFF PASS pll` again (spec 31 of 31 in 2,275 s, faults 4 of 4 in 129 s, 894 unit tests) and printed 40.8 minutes and 306.3 CPU-minutes (ngspice 260.4). The runs before the second cut printed 42.3 minutes and 321.3 CPU-minutes on 582b19e (ngspice 282.8), 40.4 minutes and 308.1 CPU-minutes on 6253afd, 49.4 minutes and 324.5 CPU-minutes on bf9961a, 47.9 minutes on b1b9f04, and 41.0 minutes and 283.8 CPU-minutes on ce496cc, which had no phase shift.
 
 Each bench's ngspice CPU a corner, in the clean-clone CI runs on 582b19e (before the second cut) and 99791f3 (after it), both on this machine with nothing else running:
 
