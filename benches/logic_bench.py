@@ -17,7 +17,8 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches" / "logic")]
 
 from nowdroop.controller import ConstantsError, constants  # noqa: E402
 from plant import parameters  # noqa: E402
-from results import LISTED_MISSES, LogicBenchError, bench_results, reset_unknowns, synthesis_faults  # noqa: E402
+from results import (LISTED_MISSES, LogicBenchError, bench_results, reset_table, reset_unknowns,  # noqa: E402
+                     synthesis_faults)
 
 RTL = ROOT / "rtl"
 PACKAGE = RTL / "pll_ctrl_pkg.sv"
@@ -109,9 +110,9 @@ def icarus_reset(folder):
         "icarus_build.log", 300)
     text = run(["vvp", "-n", "reset.vvp"], folder, "icarus_run.log", 300)
     for line in text.splitlines():
-        if line.startswith(("unknown output", "reset test")):
+        if line.startswith(("unknown output", "reset test", "table read", "table test")):
             print(line, flush=True)
-    return reset_unknowns(text)
+    return reset_unknowns(text), reset_table(text)
 
 
 def yosys_synthesis(folder):
@@ -175,7 +176,7 @@ def main():
             raise BenchError(f"tools missing: {', '.join(missing)}")
         write_parameters(folder)
         bench = verilator_bench(folder)
-        unknowns = icarus_reset(folder)
+        unknowns, table_nonzero = icarus_reset(folder)
         synthesis = yosys_synthesis(folder)
     except (BenchError, LogicBenchError, ConstantsError, OSError) as error:
         print(f"logic bench error: {error}", file=sys.stderr, flush=True)
@@ -191,7 +192,7 @@ def main():
           f"{len(bench['misses'])} listed misses")
     children = os.times()
     print(f"# CPU {time.process_time() - started + children.children_user + children.children_system:.0f} s")
-    print(f"failures = {bench['failures'] + synthesis['latches'] + synthesis['multiple_drivers']}")
+    print(f"failures = {bench['failures'] + table_nonzero + synthesis['latches'] + synthesis['multiple_drivers']}")
     print(f"reset_unknowns = {unknowns}")
     return 0
 

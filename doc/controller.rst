@@ -24,6 +24,9 @@ The controller ``pll_ctrl`` starts the loop, watches its lock and its reference,
    * - ``regs``
      - ref_clk
      - register block
+   * - ``warm_table``
+     - ref_clk
+     - band and calibrated pair of each N for the warm restart
    * - ``fb_window``
      - ref_clk
      - fb edges over a window of reference cycles
@@ -168,6 +171,36 @@ A neighbour beyond an end code is passed over, and a diagonal neighbour is passe
 
 The phase mode is taken when calibration starts. A new value written to MODE bit 2 during a calibration acts at the next start. With the mode on and calibration disabled, the pair stays where the last calibration left it. A round measures six neighbours, so a walk from (0, 0) that ends inside its bound takes 1.7 to 7.7 ms in the logic bench, and about 8.0 ms on the bound.
 
+Warm restart
+------------
+
+A processor changes N for its voltage and frequency states, and each change restarts the loop on the reference. With MODE bit 3 set, the controller keeps what it has learnt at each N in a table of seven entries, one for each N from 12 to 18, so that a change costs about one band trial instead of a search, and the core returns to its calibrated pair within tens of microseconds instead of calibrating from the pair in force.
+
+Each entry holds a band with its valid bit and a pair (k, p) with its valid bit:
+
+* The band is written at every Load that follows the Count trials at that N, that is, at the end of a search or of an accepted trial. A band override is never written.
+* The pair is written when a calibration at that N ends done within its round bound (``cal_done`` without STATUS bit 9). A calibration runs only with no sensitivity or phase override in force, so no override is ever written. In the k mode p is written as 0.
+
+The table is written whether or not the warm mode is on, so setting the mode later uses what the loop has already learnt. It is read through registers 8 to 14 (see Registers).
+
+When a new N is written with the warm mode on, the sequence restarts from Precharge as on the cold path, with the output on the reference and vctrl precharged to vmid for 1 us. If the entry of the new N holds a valid band and no band override is set, that band goes through one Settle and one Count with vctrl still at vmid. It is loaded only if the count is what the search would accept for it:
+
+* it is at most 64, so the band does not run above N x fref at vmid (band 0 is accepted at any higher count, because the search keeps band 0 whenever band 1 runs fast), and
+* it is at least 63 (``BandCountCycles - BandTrialSlack``), so the band runs within one band step of N x fref (band 7 is accepted at any lower count, because nothing runs faster).
+
+Adjacent bands of the second cut sit 1.2 to 2.1% apart at vmid (ring runs by hand at tt on 54ff0ba, schematic), about one count of 64, which is why one count of slack is enough. An accepted band is loaded with its table current, and the loop acquires and locks from vmid. A refused band clears the whole entry of that N, and the search carries on from Settle with band 4, without a second precharge, so a stale band costs one trial (0.38 us) and never a timeout of Acquire. The trial is made once after each new N. A loss of the reference before the trial's count ends, or a timeout of Acquire, sends the sequencer back to Precharge, where the trial is made again if it was not yet decided, and otherwise a full search runs.
+
+Once Locked after a new N, a valid pair of that N is walked to as an override is walked: k one unit a crossing, with ``mod_slew_o`` asserted, and p once no plate crosses. With the phase mode off only k is restored and p goes to 0. If calibration is enabled, it then starts from the stored pair. In the phase mode it goes straight to the pair walk (see Phase mode) from the stored pair, because k was settled when the pair was stored, so a calibration whose best pair has not moved ends after one round. In the k mode it settles k from the stored code. A calibration that is enabled again without a new N also walks to the current N's stored pair first when that entry is valid, and otherwise starts from the pair in force, as it does with the warm mode off. A new N in the warm mode ends the calibration of the last N, so ``cal_done`` and ``cal_fail`` fall until the new N's calibration ends. With the warm mode off a finished calibration is kept across a new N, as before.
+
+Note that a re-calibration puts each neighbour pair on the plates for about 100 us, so until ``cal_done`` the core must keep a margin for the worst neighbour of the stored pair. In the spine bench's 64-pair tables at tt and 4.0 GHz (the clean-clone CI run on 5812cdc, model on the schematic's figures) the worst of the six neighbours that a round measures around the calibrated pair (phase 1, code 6) loses 1.0% of fmax for supply noise at 150 MHz, and 1.8% for noise at 300 MHz.
+
+Overrides in force take precedence over the table:
+
+* a band override skips the trial and the search and loads the override, which is never stored, and an icode override replaces the table's current at once, as on the cold path;
+* a sensitivity or phase override in force when the loop locks cancels the walk to the stored pair, and the override's codes are kept.
+
+The table is cleared by reset and by writing MODE with bit 4 set. Clearing it during the walk to a stored pair stops the walk at the pair reached. An entry's band and pair are both cleared when the trial at that N refuses its band, and its pair alone when a calibration at that N raises ``cal_fail``. A calibration that ends on its round bound leaves the entry as it was. A loss of the reference keeps the table, and so does a new N written during the walk to a stored pair, which ends that walk and walks to the new N's own pair once locked. The warm mode changes no analog block.
+
 Loss of the reference
 ---------------------
 
@@ -250,7 +283,7 @@ Ports
      - asynchronous reset, active low, released synchronously to ``ref_clk``
    * - ``reg_we_i``, ``reg_addr_i``, ``reg_wdata_i``
      - in
-     - 1, 3, 16
+     - 1, 4, 16
      - register write, taken on a ``ref_clk`` rising edge
    * - ``reg_rdata_o``
      - out
@@ -313,9 +346,9 @@ STATUS bits 1 and 2 are made on ``fb_clk`` and pass ``u_status_sync``, so they f
      - N is outside 12 to 18 (ERROR bit 0)
    * - 1
      - MODE
-     - [0] bypass, [1] calibration enable, [2] phase mode
+     - [0] bypass, [1] calibration enable, [2] phase mode, [3] warm restart, [4] table clear (reads 0)
      - 0
-     - calibration is enabled while an override is set, the phase override included (bit 4)
+     - calibration is enabled while an override is set, the phase override included (bit 4), and then the table is not cleared either
    * - 2
      - BAND
      - [2:0] band, [4] override
@@ -346,6 +379,16 @@ STATUS bits 1 and 2 are made on ``fb_clk`` and pass ``u_status_sync``, so they f
      - [0] ratio, [1] band, [2] icode, [3] sensitivity, [4] override during calibration, [5] read-only register
      - 0
      - never (write ones to clear)
+   * - 8 to 14
+     - TABLE (read only), N = 12 to 18
+     - [2:0] band, [3] band valid, [7:4] code k, [9:8] phase code p, [10] pair valid
+     - 0
+     - written at all (bit 5)
+   * - 15
+     - (reads 0)
+     -
+     - 0
+     - written at all (bit 5)
 
 Logic bench
 -----------
@@ -396,13 +439,13 @@ Run it by hand with ``make logic`` (run folder ``build/logic``), or through sign
    * - ``calibration_interrupted_by_unlock``
      - no code step or replica clear while out of lock, then calibration ends within one of the best code once locked again
    * - ``phase_calibration_best_phase_0``, ``phase_calibration_best_phase_3``, ``phase_calibration_best_code_0``, ``phase_calibration_best_code_15``
-     - with the phase mode on and a peak at (5, 0), (5, 3), (0, 2) and (15, 1), done at that pair without the bound bit, the pair then held, the live phase code read back, the phase code never changed with slew asserted, lock kept
+     - with the phase mode on and a peak at (5, 0), (5, 3), (0, 2) and (15, 1), done at that pair without the bound bit, the pair then held, the live phase code read back, the phase code never changed with slew asserted, lock kept. ``phase_calibration_best_phase_3`` runs in the warm mode and also checks that (5, 3) is stored.
    * - ``phase_calibration_uneven_neighbours``
      - at phase code 3 the codes 3 to 6 tolerate 15, 18, 20 and 17 trim steps, on which a walk that settles k afresh at each phase would alternate between codes 4 and 5; done at (5, 3) before the bound
    * - ``phase_calibration_diagonal_ridge``
      - the best code rises with the phase code (peaks of 17, 19, 21 and 20 trim steps at codes 5, 5, 6 and 7 for phase codes 0 to 3, falling by 3 a code), so (5, 1) tolerates more than its four axis neighbours and only the diagonal neighbour (6, 2) more still; done at (6, 2) before the bound
    * - ``phase_calibration_bound``
-     - a tolerated path that lengthens with every code at phase code 1 ends done on the bound of 12 rounds at (11, 1), with STATUS bit 9 set
+     - a tolerated path that lengthens with every code at phase code 1 ends done on the bound of 12 rounds at (11, 1), with STATUS bit 9 set, and in the warm mode stores no pair
    * - ``calibration_uneven_peak``, ``phase_calibration_uneven_peak``
      - on a peak at code 5 with codes 4 and 6 at 37 and 39 trim steps, done at code 5 with the phase mode off and at (5, 0) with it on
    * - ``calibration_tie_even``, ``phase_calibration_tie_even``
@@ -425,6 +468,36 @@ Run it by hand with ``make logic`` (run folder ``build/logic``), or through sign
      - each bad write keeps the last good value and raises its own ERROR bit and the status bit
    * - ``unlock_at_difference_2``
      - lock kept at fb counts of 64 and 65, lost at 66
+   * - ``warm_off_full_search_stores_bands``
+     - with the warm mode off a new N searches in full and still writes the table, and once the mode is set a new N makes one trial of the band learnt with it off
+   * - ``warm_new_ratio_without_entry_searches``, ``warm_new_ratio_with_entry_one_trial``
+     - in the warm mode a new N without an entry searches in full and writes its band, and one with an entry makes one trial after at least 250 cycles of precharge and loads the stored band with its table current, leaving the entry as it was
+   * - ``warm_stored_band_refused``
+     - with every band 4.7% fast, the stored band counts 67 and is refused, the entry of that N is cleared, and the search goes on from Settle without a second precharge and stores the band it finds
+   * - ``warm_stored_band_accepted_after_drift``, ``warm_end_bands_accepted_beyond_a_step``
+     - a stored band that counts 63.5 is accepted, band 7 at N = 18 with every band 5% slow and band 0 at N = 12 with every band 5% fast are each accepted after one trial
+   * - ``warm_lock_within_3us_n12`` to ``n18``
+     - at each N, a warm restart on the band learnt at that N makes one trial and locks within 750 reference cycles (3 us) of the new N, output within 1% of N x fref
+   * - ``warm_calibration_from_stored_code``, ``warm_phase_calibration_from_stored_pair``
+     - with (2, 0) or (2, 1) stored and the best code then moved to 3, calibration after the warm restart starts from the stored pair (no code below 1 measured), ends done within one code of the best, and stores its pair
+   * - ``warm_recalibration_from_stored_pair``
+     - calibration enabled again at the same N with code 0 in force walks to the stored (2, 1) and ends there after one round, at most 7 pairs measured
+   * - ``warm_phase_mode_cleared_restores_k_only``
+     - with (2, 1) stored and the phase mode then cleared, only k is restored, p stays 0, and the k calibration that follows stores (2, 0)
+   * - ``warm_band_override_loaded_not_stored``
+     - a band override at a warm restart loads the override with no trial and is never written into the table
+   * - ``warm_code_overrides_kept``
+     - a code and phase override in force at a warm restart keep their codes, and so does a phase override alone, and releasing the override starts no walk
+   * - ``warm_table_clear_stops_walk``
+     - MODE bit 4 written during the walk to a stored pair stops the walk at the code reached and clears every entry, MODE keeping its other bits
+   * - ``warm_new_ratio_ends_walk``
+     - a new N written during the walk to a stored pair ends that walk, and the new N's own pair is walked to once locked
+   * - ``warm_reference_lost_in_trial``
+     - a loss of the reference during the trial's count parks the output and keeps the table, and after the return the trial is made again and the stored band loaded
+   * - ``warm_table_read_back``, ``warm_table_cleared_by_reset``
+     - entries 8 to 14 read back each band and pair stored, address 15 reads 0, writes to 8 to 15 set ERROR bit 5 and change nothing, a refused MODE write clears nothing, and reset clears the table
+   * - ``warm_cal_fail_clears_pair``
+     - ``cal_fail`` at an N clears the pair of that N and keeps its band
 
 A case that fails for a known fault of the design stays in the bench and is listed in ``LISTED_MISSES`` in ``benches/logic/results.py`` with its reason. Its failed checks are printed and set apart from ``failures``, and a listed case that passes counts as a failure until it is taken off the list.
 
@@ -432,15 +505,23 @@ No case is listed at present.
 
 The planted fault ``tests/faults/unlock_off_by_one.patch`` makes the loss-of-lock comparison need a difference of 3, and ``unlock_at_difference_2`` catches it. In a hand run of the logic bench on a patched copy of ded076c it gave ``failures = 3``, from ``unlock_at_difference_2`` and ``calibration_interrupted_by_unlock``.
 
-.. list-table:: Results (``make logic`` on 268f587, RTL simulation and Yosys synthesis, plant at typical values)
+.. list-table:: Results (``make logic`` on 8f015cc, RTL simulation and Yosys synthesis, plant at typical values with the second cut's bands)
    :header-rows: 1
 
    * - item
      - result
    * - Verilator cases
-     - 58 cases, 442 checks, 0 failed, no listed miss
+     - 83 cases, 656 checks, 0 failed, no listed miss
    * - cold start to lock, N = 12 to 18
-     - 3.30 us
+     - 3.30 to 3.55 us
+   * - warm restart to lock with the stored band accepted, N = 12 to 18
+     - 2.48 to 2.73 us after the new N
+   * - warm restart with no entry, and with the stored band refused
+     - 3.55 us (N = 13), 3.72 us (N = 16, band 2 refused, band 0 loaded)
+   * - calibration after a warm restart, best code one above the stored pair
+     - k mode: ends at (3, 0) 0.86 ms after the new N, 4 pairs measured; phase mode: ends at (3, 1) after 1.36 ms, 8 pairs measured
+   * - calibration enabled again at the same N
+     - ends at the stored (2, 1) after 0.73 ms, 7 pairs measured
    * - calibration with the best code at 5
      - ends at code 5 after 2.55 ms
    * - calibration with the best code at 15, walked from code 0
@@ -454,11 +535,13 @@ The planted fault ``tests/faults/unlock_off_by_one.patch`` makes the loss-of-loc
    * - tie of codes 8 and 9 at ss and 4.0 GHz, walked from code 0
      - ends at code 8 after 4.27 ms
    * - Icarus reset test
-     - 0 outputs unknown
+     - 0 outputs unknown, 0 of 936 table reads not zero
    * - Yosys on ASAP7 RVT TT
-     - 0 latches, 0 multiply driven nets, 340 flops, 320.9 um2 of cells before placement
+     - 0 latches, 0 multiply driven nets, 412.7 um2 of cells before placement
 
-The Verilator run took 46 s of wall time, and the whole bench 55 s of CPU on a machine shared with a flow run and a spine bench.
+The whole bench took 41 s of CPU on a machine shared with a flow run. The calibration times of the table are from the bench's plant, whose replica peaks at one code. The calibration model's figure on the spine bench's transistor figures is ``warm_calibration_us`` (datasheet, Frequency changes).
+
+With this plant a middle band that the search ends on reads 64.08 (N = 16, band 2) and 64.24 (N = 17, band 6) at vmid, so a trial with the count window at a random phase against fb reads 65 and refuses it in about 8% and 24% of warm restarts at those N (an estimate from the counts; the bench is deterministic and reads 64 at both). The search itself keeps or drops such a band in the same way, and a refusal costs one trial, about 0.4 us.
 
 Limits of the bench
 -------------------
@@ -506,31 +589,31 @@ Run the flow with ``make flow`` (run folder ``build/flow/bench``), or through si
    * - ``unsynchronised_crossings``
      - endpoints of paths between the two clocks, timed with the clock groups lifted, that lie outside every instance named ``u_*_sync``, counting the register read port but not the analog controls, which combine registers of both clocks by design
 
-.. list-table:: Results (``make flow`` on ed5f59c with four threads, routed layout with extracted parasitics)
+.. list-table:: Results (``make flow`` on 8f015cc with four threads, routed layout with extracted parasitics)
    :header-rows: 1
 
    * - item
      - result
    * - cells, area
-     - 361 um2 of cells at 44% utilisation, die 32.8 um square (331.0 um2 after synthesis)
+     - 470 um2 of cells at 44% utilisation, die 37.0 um square (435.3 um2 after synthesis), against 361 um2 on a die 32.8 um square before the warm restart's table (ed5f59c)
    * - detailed router
      - 0 violations
    * - slow corner
-     - setup slack 360.5 ps, hold slack 53.2 ps
+     - setup slack 325.9 ps, hold slack 54.5 ps
    * - fast corner
-     - setup slack 562.4 ps, hold slack 20.4 ps
+     - setup slack 546.9 ps, hold slack 25.0 ps
    * - unconstrained endpoints
      - 0 at both corners
    * - crossings
      - 36 endpoints between the clocks, none outside a named synchroniser
    * - run time
-     - 720 s of wall time and 1,477 s of CPU on four threads, on a machine shared with other runs
+     - 338 s of wall time and 843 s of CPU on four threads, on a machine shared with a unit test run
 
 ``mod_phase_o`` needs no line of its own in the SDC, because every output takes the ``ref_clk`` budget through ``all_outputs``, as ``mod_code_o`` and ``mod_slew_o`` do.
 
 .. figure:: plots/routed_logic.png
 
-   Routing layers M1 to M7 of the routed controller, drawn by ``make flow-plot`` from the GDS of the flow run above on ed5f59c, with the reversal rule that settles ties at the trim step.
+   Routing layers M1 to M7 of the routed controller, drawn by ``make flow-plot`` from the GDS of the flow run above on 8f015cc, with the warm restart's table.
 
 The flow's ``make lvs`` fails as installed, so the routed block has no LVS. Neither does it get a DRC run beyond the detailed router's own checks, nor a gate-level simulation.
 

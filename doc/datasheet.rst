@@ -211,7 +211,7 @@ The spine and the replica follow the clock switch. The spine (``spice/spine.sp``
      - asynchronous reset, active low, released synchronously to ``ref_clk_i``
    * - ``reg_we_i``, ``reg_addr_i``, ``reg_wdata_i``
      - in
-     - 1, 3, 16
+     - 1, 4, 16
      - ref_clk
      - register write, taken on a rising edge of ``ref_clk_i``
    * - ``reg_rdata_o``
@@ -335,6 +335,20 @@ Registers are 16 bits wide and are written and read on ``ref_clk``. A write is a
      - 0
      - read and write
      - calibration walks the phase code with the modulator code. Taken when calibration starts.
+   * - 1
+     - MODE
+     - warm restart
+     - [3]
+     - 0
+     - read and write
+     - a new N tries the band stored for it before any search, and walks to the pair stored for it once locked (see Frequency changes)
+   * - 1
+     - MODE
+     - table clear
+     - [4]
+     - 0
+     - write only, reads 0
+     - writing 1 clears every entry of the table. Refused with the rest of a refused MODE write.
    * - 2
      - BAND
      - band
@@ -460,7 +474,21 @@ Registers are 16 bits wide and are written and read on ``ref_clk``. A write is a
      - [0] to [5]
      - 0
      - write ones to clear
-     - refused writes. A write to STATUS or CODES sets bit 5.
+     - refused writes. A write to STATUS, CODES or the table sets bit 5.
+   * - 8 to 14
+     - TABLE
+     - band, band valid, code k, phase code p, pair valid
+     - [2:0], [3], [7:4], [9:8], [10]
+     - 0
+     - read only
+     - entry of N = 12 (address 8) to N = 18 (address 14): the band of the last Count trials at that N and the pair of its last calibration that ended done within its bound
+   * - 15
+     - (none)
+     -
+     -
+     - 0
+     - read only
+     - reads 0
 
 Modes
 -----
@@ -508,6 +536,11 @@ Modes
      - as in PLL
      - the band skips band search, the icode replaces the table's at once, the modulator code is walked one unit at a time
      - the override bit is cleared
+   * - warm restart
+     - MODE bit 3 is set and a new N is written
+     - reference, then vco
+     - one Count trial of the stored band at vmid after the precharge, the search only if the trial refuses it, then the stored pair walked to once locked and calibration, if enabled, from there
+     - lock at the new N and the stored pair reached
 
 Start-up
 --------
@@ -561,6 +594,51 @@ Release ``rst_ni`` with the reference running, N in RATIO and no override set, a
 Band search is binary over the three band bits, starting from band 4. Each of its three steps takes 32 cycles of settling and a 64-cycle count with vctrl held at vmid, so the search takes 288 cycles (1.15 us) and the few cycles that each count needs to cross from ``fb_clk``. A count above 64 means that the band runs fast, so its bit is cleared. The search ends on the fastest band that does not run above N x 250 MHz at vmid. Lock is declared after 4 consecutive windows of 64 reference cycles whose fb count is within 1 of 64, and lost at a difference of 2 or more. The phase-domain model, which reads the same constants, gives 3.43 us from reset to lock at tt and 3.69 us at ss (the clean-clone CI run on 5d1e62b, model). The specification's limit is 10 us.
 
 A new N or a change of the band override restarts the sequence from Precharge with the output on the reference. The output is on the reference for the few microseconds that this takes.
+
+Frequency changes
+-----------------
+
+A new N costs a cold start, band search included, unless you set MODE bit 3, the warm restart. The controller then keeps a table of seven entries, one for each N from 12 to 18, each with the band that the last Count trials at that N chose and the pair (k, p) on which the last calibration at that N ended done within its bound, each with a valid bit. You can read every entry at addresses 8 to 14. At a new N with a valid band, the sequencer precharges vctrl to vmid as usual and then makes one Settle and Count on the stored band. It loads the band only if the count is one that the search would accept for it (at most 64, and at least 63, with band 0 accepted at any higher count and band 7 at any lower one). Otherwise it clears the entry and carries on with the search, without a second precharge. Once locked, the stored pair is walked to (only k, with p at 0, when the phase mode is off), and calibration, if enabled, starts from it. A calibration that you enable again without a new N also starts from the stored pair of the current N.
+
+Overrides in force take precedence. A band override skips the trial, and a sensitivity or phase override in force at lock keeps its codes and cancels the walk. Reset clears the table, and so does a MODE write with bit 4 set. A refused trial clears the entry of its N, and ``cal_fail`` clears the pair of its N. A loss of the reference keeps the table. The controller guide gives the whole rule.
+
+Until ``cal_done``, a re-calibration puts neighbour pairs on the plates for about 100 us each, so keep a margin for the worst neighbour of the stored pair until then. At tt and 4.0 GHz the worst neighbour that a round measures around the calibrated pair (phase 1, code 6) loses 1.0% of fmax for supply noise at 150 MHz, and 1.8% for noise at 300 MHz (the spine bench's 64-pair tables in the clean-clone CI run on 5812cdc, model on the schematic's figures).
+
+.. list-table:: Warm restart (clean-clone CI run on 5812cdc: block bench, model on the schematic's figures, worst over N = 12 to 18; spine bench, calibration model with sens_cal in Verilator)
+   :header-rows: 1
+
+   * - corner
+     - cold start to lock (us)
+     - warm restart to lock, band accepted (us)
+     - warm restart to lock, band refused (us)
+     - new N to the stored pair at 4.0 GHz (us)
+     - new N to ``cal_done`` at 4.0 GHz (us)
+   * - tt
+     - 3.43
+     - 2.66
+     - 3.82
+     - 12.4 (after 3.0 GHz), 2.4 (after 4.5 GHz)
+     - 736.5
+   * - ss
+     - 3.69
+     - 2.92
+     - 4.07
+     - 2.4 (after 3.0 GHz), 12.4 (after 4.5 GHz)
+     - 529.6
+   * - ff
+     - 3.43
+     - 2.66
+     - 3.82
+     - 7.4 (after either)
+     - 731.5
+   * - ss_wire2x
+     - 3.69
+     - 2.92
+     - 4.07
+     - 2.4 (after 3.0 GHz), 12.4 (after 4.5 GHz)
+     - 529.6
+
+The model restarts each N from the lowest and the highest lock voltage of the other N, precharges to vmid for 1 us, and takes the worst of four divider phases at release, as for the cold start (``lock_time_us``). The stored band is the one that the search picks at that N and corner, and the trial accepted it at every N and corner. The refused case stores the nearest band that the trial refuses, which costs one trial and the search of three. The figures are ``warm_start_us`` and ``warm_refused_us`` of the block bench. The spine bench's ``warm_calibration_us`` is the last column, the worse of a new N at 4.0 GHz after 3.0 GHz and after 4.5 GHz, with sens_cal standing on the pair that calibration settled on at the earlier frequency and the 4.0 GHz pair stored. There the relock is taken as the sequence's fixed 603 cycles (2.41 us), so acquisition is left out. Every case ended done on the stored pair, which is the best of the 64 pairs at 4.0 GHz at every corner, after one round of the walk (about 517 us at ss and 724 us at tt and ff). A calibration from (0, 0) takes 1.7 to 7.7 ms in the logic bench.
 
 Calibration
 -----------
@@ -1000,7 +1078,7 @@ The pump and bias column is the pump's supply with its bias. The sum of the bloc
 
 .. figure:: plots/power_by_block.png
 
-   Supply power by block at 4.0 GHz at tt, with their sum and the whole PLL in lock. Generated by ``make datasheet-rows`` (``benches/datasheet_rows.py``) from the block bench's figures of the clean-clone CI run on 99791f3, schematic.
+   Supply power by block at 4.0 GHz at tt, with their sum and the whole PLL in lock. Generated by ``make datasheet-rows`` (``benches/datasheet_rows.py``) from the block bench's figures of the clean-clone CI run on 5812cdc, schematic.
 
 The ring and vco_bias draw far more when vctrl is high, and nothing in the analog loop keeps vctrl below the supply. ``make power-sweep`` sweeps vctrl from 0 V to the supply at ff on the fastest band (7) and the slowest (0), and prints the largest supply power of ring and vco_bias together. In the run by hand on 7b17fd0 (schematic, 15 points a band, 253 s of ngspice CPU) the largest is 13.58 mW, with vctrl at the supply (0.735 V) on band 7 at 10.70 GHz, of which vco_bias draws 9.89 mW and the ring 3.69 mW. Band 0 gives the same 13.58 mW at 9.86 GHz, because vco_bias's current does not depend on the band. Plan the supply for about 14 mW of ring and vco_bias at ff, beside the other blocks. The first cut drew 20.71 mW there, 19.77 mW of it in vco_bias (by hand on de3aa1b). Note that the specification's power limit of 20 mW applies at tt and 4.0 GHz in lock only.
 
@@ -1048,7 +1126,7 @@ The ring is starved lightly, so it keeps running with vctrl at 0 V, at 2.26 GHz 
 Specification rows
 ------------------
 
-The table below is generated by ``make datasheet-rows RUN="..."`` (``benches/datasheet_rows.py``) from a finished signoff run in ``build/signoff/pll``. It was last generated from the clean-clone CI run on 99791f3, which ended SIGNOFF PASS. The first run of the second cut, on 5d1e62b, had ended SIGNOFF FAIL: at tt and ff ngspice stopped the loop bench's settling run at its first pace and the bench repeated it at a finer one, so signoff recorded the lock rows there as errors, and the logic bench failed its seven cold starts, because its behavioural precharge still took the first cut's 1.5 kohm switch into twice C1. In c03bdba the settling run starts at the pace that ran through at each corner (8 ps, 6 ps at ff), and the logic bench takes the switch at its budget of 750 ohm.
+The table below is generated by ``make datasheet-rows RUN="..."`` (``benches/datasheet_rows.py``) from a finished signoff run in ``build/signoff/pll``. It was last generated from the clean-clone CI run on 5812cdc, which ended SIGNOFF PASS with every figure the same as on 99791f3 to the digits printed, but for the flow's slacks after the warm restart's table was added. The first run of the second cut, on 5d1e62b, had ended SIGNOFF FAIL: at tt and ff ngspice stopped the loop bench's settling run at its first pace and the bench repeated it at a finer one, so signoff recorded the lock rows there as errors, and the logic bench failed its seven cold starts, because its behavioural precharge still took the first cut's 1.5 kohm switch into twice C1. In c03bdba the settling run starts at the pace that ran through at each corner (8 ps, 6 ps at ff), and the logic bench takes the switch at its budget of 750 ohm.
 
 .. include:: datasheet_rows.rst
 
@@ -1057,7 +1135,7 @@ Routed logic
 
 .. figure:: plots/routed_logic.png
 
-   Routing layers M1 to M7 of the routed controller, drawn by ``flow/plot_layout.py`` from the GDS of the flow bench run by hand on ed5f59c (``make flow``, layout of the logic), the present RTL. The block holds 361 um2 of cells at 44% utilisation on a die 32.8 um square, from 331.0 um2 after synthesis.
+   Routing layers M1 to M7 of the routed controller, drawn by ``flow/plot_layout.py`` from the GDS of the flow bench run by hand on 8f015cc (``make flow``, layout of the logic), the present RTL with the warm restart's table. The block holds 470 um2 of cells at 44% utilisation on a die 37.0 um square, from 435.3 um2 after synthesis.
 
 The routed controller has no LVS, because the flow's ``make lvs`` fails as installed, and no DRC beyond the detailed router's own checks.
 
@@ -1066,4 +1144,4 @@ Open items
 
 * No analog block has a layout, so every analog figure is from the schematic with estimated wire loads. The corner ss_wire2x doubles the wire loads of the ring and the modulator to show the margin that remains.
 * The stretch row tracking_share (at least 90%) is met only at ff (see Phase calibration).
-* The stretch row fmax_gain (at least 10%) is missed at every corner, with 3.7 to 5.8% in the CI run on 99791f3 (model). A clock that follows the core path exactly would gain 5.6 to 6.6% at 5% of supply noise, so the row is out of reach of tracking at that noise.
+* The stretch row fmax_gain (at least 10%) is missed at every corner, with 3.7 to 5.8% in the CI runs on 99791f3 and 5812cdc (model). A clock that follows the core path exactly would gain 5.6 to 6.6% at 5% of supply noise, so the row is out of reach of tracking at that noise.

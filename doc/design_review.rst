@@ -110,7 +110,7 @@ Findings on the first loop on transistors
      - CI used 4 to 5 hours of CPU with the loop at tt alone, and the loop at every corner would take it past its 120 minutes on a machine of 2 cores.
      - serious
      - Each run's ngspice CPU is printed, and CI prints its whole CPU. Op-run presets, narrower pace windows, a lock fit on 12 points and sensitivity over 7 ns and 3 ripple cycles came first. Then the decks whose modulator units all hold one code take a merged unit of fifteen times the fins (a third of the CPU), the ten cycles start behind a 1 ns clamp on vctrl in place of a 20 ns reset, the block bench runs its independent steps side by side, and every bench takes one of as many ngspice slots as there are cores. A leaner modulator unit failed its crossing and was not taken.
-     - CI's last line: 28.0 minutes of wall time on 8 cores and 190.0 CPU-minutes on edcf735, and 31.2 minutes and 207.0 CPU-minutes on 4dcb878, before the glitch bench; 36.2 minutes and 240.2 CPU-minutes on 2f351b2 and 33.3 minutes and 225.1 CPU-minutes on 917e456, with it (clean-clone ``.ci/run`` each). With the flow bench and the steady-lock spur, every bench started at once and the flow fault stopped after synthesis, 42.2 minutes and 298.9 CPU-minutes on e0aa821. The aim of 200 CPU-minutes is missed (``ci_cpu`` on the open items).
+     - CI's last line: 28.0 minutes of wall time on 8 cores and 190.0 CPU-minutes on edcf735, and 31.2 minutes and 207.0 CPU-minutes on 4dcb878, before the glitch bench; 36.2 minutes and 240.2 CPU-minutes on 2f351b2 and 33.3 minutes and 225.1 CPU-minutes on 917e456, with it (clean-clone ``.ci/run`` each). With the flow bench and the steady-lock spur, every bench started at once and the flow fault stopped after synthesis, 42.2 minutes and 298.9 CPU-minutes on e0aa821. The aim of 200 CPU-minutes was missed on those machines (``ci_cpu`` on the open items until the clean-clone run on 5812cdc, 22.1 minutes and 165.1 CPU-minutes on an 8-core machine with nothing else running).
    * - L2
      - The power row was a sum of six separate block benches.
      - minor
@@ -307,7 +307,7 @@ Findings on the spine, replica, calibration and flow
      - CI printed 285 to 320 CPU-minutes against the aim of 200, with about 220 s a corner of measurements repeated across benches.
      - serious (cost)
      - The architecture's shape of one bench that also runs the glitch cases and the spine cannot carry the locked figure names, because signoff takes a figure BENCH.NAME only from the bench of that name (shown with a scratch configuration), so the four benches stay. Inside them the ring's runs stop at 2.5 ns, the lock fit's band centres run at the tuning grid's step, the sensitivity decks settle for 1 ns and fit 1.25 ripple cycles, the spur, PFD gain and reset pulse decks are paced at the clock edges, and the glitch bench's switch runs take a 3 ps step where the corner is not cold. Every bench prints its ngspice CPU by deck family at its end, and ``make test`` prints each bench command's total.
-     - The clean-clone CI run on 6253afd took 40.4 minutes and 308.1 CPU-minutes, within the 45-minute limit, after the ngspice slots were granted in the order asked with the loop bench's runs first (design failure note "CI: the ten cycles started twenty minutes in"). The CPU aim stays open as ``ci_cpu`` on ``signoff/pending`` (see the README, CI time).
+     - The clean-clone CI run on 6253afd took 40.4 minutes and 308.1 CPU-minutes, within the 45-minute limit, after the ngspice slots were granted in the order asked with the loop bench's runs first (design failure note "CI: the ten cycles started twenty minutes in"). The CPU aim stayed open as ``ci_cpu`` on ``signoff/pending`` until the clean-clone run on 5812cdc printed 165.1 CPU-minutes (see the README, CI time).
    * - U6
      - Clock-to-q and setup were measured with the flops clocked from a kit buffer, not from the spine, whose last stage drives 250 fF and the flops' clock pins.
      - minor
@@ -387,7 +387,7 @@ The top level, the held-current run, the calibration cases, the pump's noise dec
      - One script for every block, the glitch cases and the spine cannot carry the locked figure names, because signoff takes BENCH.NAME only from the bench named BENCH.
      - serious (plan)
      - The four benches stay apart and their repeats are counted.
-     - The row ci_cpu on ``signoff/pending`` with its attempts and the CPU of each bench a corner.
+     - The CPU of each bench a corner in the README (CI time), and the attempts in design failure note "CI: CPU over its aim of 200 CPU-minutes".
    * - V4
      - A parameter written where a node belongs (``{vdd}``) made a new floating net with no error, which is how the pump's noise deck lost a code bit.
      - minor
@@ -453,3 +453,81 @@ The second cut scales the ring by M = 4, vco_bias by 1/D with D = 2, and the fil
      - minor
      - Split at the 4.0 GHz lock point before choosing. The input's gm is 11.5 mS at tt, its white noise 4.06e-18 V^2/Hz referred to vctrl, and the flicker corner 426 kHz, below the loop's bandwidth of 8 to 12 MHz. The white part gives 0.807 of the 0.841 ps of vco_bias's jitter at tt and 0.664 of 0.677 ps at ff, so a longer input device, with less gm at the same current, would add noise. The input halved its width at the same length.
      - Block bench figures vco_bias_noise_white_v2hz, vco_bias_flicker_corner_hz and vco_bias_gm_ms at every corner; the split by the model with the flicker corner set to zero on the figures of the block bench by hand on 064f28f (estimate).
+
+Findings on the warm restart
+----------------------------
+
+The warm restart (MODE bit 3), in which the controller keeps a band and a calibrated pair for each N and starts from them at a new N, was reviewed before it was built. Tracking in lock, in which the walk keeps running after calibration, and a glide of N in lock were weighed beside it and are not built. The logic bench figures below are from ``make logic`` on 8f015cc (RTL simulation on the behavioural plant at typical values).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - A stored band that no longer locks held the loop in Acquire for 4,096 cycles before the search, 20.8 to 21.1 us on the bypass, and a stale band that still locked sat far from vmid.
+     - serious
+     - One Settle and Count on the stored band at vmid after the precharge. The band is loaded only if its count is one that the search would accept for it (at most 64 and at least 63, with band 0 kept at any higher count and band 7 at any lower one). Otherwise the entry is cleared and the search goes on from Settle without a second precharge.
+     - Logic bench cases ``warm_stored_band_refused`` (band 2 refused at a count of 67, band 0 loaded, lock 3.72 us after the new N, no second precharge, entry cleared), ``warm_stored_band_accepted_after_drift``, ``warm_end_bands_accepted_beyond_a_step`` and ``warm_lock_within_3us_n12`` to ``n18`` (2.48 to 2.73 us). Block bench figures ``warm_start_us`` (2.66 to 2.92 us) and ``warm_refused_us`` (3.82 to 4.07 us) against a cold start of 3.43 to 3.69 us over the corners, the stored band accepted at every N and corner (clean-clone CI run on 5812cdc, model on the schematic's figures).
+   * - F2
+     - A calibration enabled again without a new N started from (0, 0) and walked the core through every pair below the stored one, and lowering N as a relief restarts the loop.
+     - serious
+     - A calibration that is enabled again walks to the current N's stored pair first and starts from it. The margin that the core must keep for the worst neighbour until ``cal_done`` is stated in the controller guide and the datasheet.
+     - Logic bench cases ``warm_recalibration_from_stored_pair`` (from code 0 in force to the stored (2, 1), 7 pairs measured in 0.73 ms), ``warm_calibration_from_stored_code`` and ``warm_phase_calibration_from_stored_pair`` (no code below 1 measured, done within one code of the best). Spine bench figure ``warm_calibration_us``, 529.6 to 736.5 us from a new N to ``cal_done`` at every corner, ending on the stored pair after one round (clean-clone CI run on 5812cdc, model with sens_cal in Verilator).
+   * - F3
+     - A warm restart ignored a band, icode or sensitivity override in force, and an override band was written into the table.
+     - minor
+     - Overrides take precedence. A band override skips the trial and is never stored, an icode override replaces the table's current as on the cold path, and a sensitivity or phase override in force at lock cancels the walk to the stored pair. Only bands chosen by the Count trials and pairs of calibrations that ended done within their bound are stored.
+     - Logic bench cases ``warm_band_override_loaded_not_stored``, ``warm_code_overrides_kept`` and ``phase_calibration_bound`` (the bound stores nothing). An icode override at a warm restart has no case of its own, because ``icode_o`` takes the override in every state.
+   * - F4
+     - With the phase mode cleared after storing, the walk restored p and the k calibration then stored a pair at a phase code that it never calibrates.
+     - minor
+     - With the phase mode off only k is restored and p is 0, and a k calibration stores p as 0.
+     - Logic bench case ``warm_phase_mode_cleared_restores_k_only``.
+   * - F5
+     - The case against a glide of N in lock took 5 MHz for the natural frequency and claimed likely slips. The loop gives 2.6 MHz at a damping of 1.15, so the phase error peaks at 0.28 to 0.43 of a reference period, inside the detector's range.
+     - minor
+     - The reason was corrected. The glide is not built, because the 2/3 chain samples its ratio bits at different points of its cycle, so a ratio changed from the reference's domain can give one fb period far from both N, and the ratio must first be retimed in the divider's own cycle.
+     - Not built, so no test.
+
+Tracking in lock
+~~~~~~~~~~~~~~~~
+
+A review of tracking in lock, as in the 32 nm tracking PLL of the reference paper (A 32nm, 0.9V Supply-Noise Sensitivity Tracking PLL for Improved Clock Data Compensation Featuring a Deep Trench Capacitor Based Loop Filter, the tracking loop), gave the findings below. They led to the warm restart in its place, so none is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 48
+
+   * - #
+     - Failing case
+     - Severity
+     - Outcome
+   * - K1
+     - A tracking round puts each neighbour pair on the plates for about 115 us. At ss a phase neighbour is 11 to 21 degrees off and costs 1.2 to 2.2% of fmax, so a core margin that covers it leaves less gain than k alone, and shares printed at the settled pair would hide it.
+     - serious
+     - Tracking in lock is not built. In the spine bench's 64-pair tables at tt and 4.0 GHz (clean-clone CI run on 5812cdc, model) the six neighbours that a round measures around the calibrated pair (phase 1, code 6) lose 0.6 to 1.0% of fmax for noise at 150 MHz, and up to 1.8% for noise at 300 MHz. A re-calibration costs the same margin, but only until ``cal_done``, which from a stored pair came after one round at every corner (``warm_calibration_us``, F2).
+   * - K2
+     - A DC sag of 2% moves the replica's edge past trim 0, no neighbour can show a longer edge, and ``cal_fail`` follows on an ordinary drift, because the tap never moves.
+     - serious
+     - Not built. Calibration never moves the tap, so by the rule of ``cal_fail`` (controller guide, Sensitivity calibration) a re-calibration after such a sag ends in ``cal_fail`` too. That clears only the pair of that N and keeps its band (``warm_cal_fail_clears_pair``).
+   * - K3
+     - CI's CPU on the developers' machines (274 to 321 CPU-minutes) cannot fit 120 minutes on 2 cores, and tracking would add ngspice runs to CI.
+     - serious
+     - The warm restart adds no ngspice run to CI. Its figures come from the model in the block bench, from the calibration model in the spine bench, and from the logic bench. The clean-clone CI run on 5812cdc, with the warm restart, took 22.1 minutes and 165.1 CPU-minutes on 8 cores with nothing else running.
+   * - K4
+     - With a margin of one trim step, an edge on a trim boundary moves the code one round in twenty.
+     - minor
+     - Not built.
+   * - K5
+     - Bypass in lock lets the replica never err, and tracking would end in ``cal_fail``.
+     - minor
+     - Not built.
+   * - K6
+     - A MOS capacitor at one bias cannot price Cu (off with its plate at one rail) or C1 and C2 (near threshold over the window).
+     - minor
+     - Pending: the area estimate is not built yet (``area`` on ``signoff/pending``). Its method takes each capacitor at its lowest capacitance over its voltages, and Cu as a metal finger capacitor.

@@ -533,3 +533,18 @@ Second cut: CI run on 5d1e62b, the settling run's pace and the logic bench's pre
 --------------------------------------------------------------------------------------
 
 The clean-clone CI run on 5d1e62b ended SIGNOFF FAIL for two causes. At tt the loop bench's settling run stopped at the 12 ps pace at 10 ns, and at ff at the 8 ps pace at 114 ns, both with ngspice's "timestep too small" on the stand-in oscillator's phase node, and both ran through when the bench repeated them at 8 and 6 ps (settled errors 13.4 and 9.0 ps). signoff voids a bench whose output reports an ngspice error, even one that a repeat recovers, so the lock rows at tt and ff gave no value. The settling run now starts at 8 ps, and at 6 ps at ff, the paces that ran through. In the same run the logic bench failed its seven cold starts: its behavioural precharge still took the first cut's 1.5 kohm switch into C1, which the second cut doubled, so vctrl stood at 0.325 V instead of 0.35 V at the first band count. It now takes the switch at its budget of 750 ohm, and ``make logic`` on c03bdba passes all 58 cases.
+
+Warm restart: the logic bench's plant kept the first ring's bands
+-----------------------------------------------------------------
+
+The behavioural PLL of the logic bench still took its band centres and K from the first cut's ring (2.50 to 5.21 GHz at vmid, adjacent bands 8 to 16% apart, K 3.47 /V), where the second cut's ring runs 3.89 to 4.36 GHz at vmid with bands 1.2 to 2.1% apart and K 4.29 to 4.74 /V at tt. With those bands the trial of a stored band, which accepts a count of 63 or 64, would have refused the search's own band at N = 15 and 17, so the bench would have tested the warm restart on a ring that no longer exists. The cold-start cases had passed on it because the search itself does not depend on the spacing. The plant now takes the second cut's band centres at vmid and K at the three lock points, from ring runs by hand at tt on 54ff0ba (schematic), and a unit test holds the spacing to one count of 64 or so and 3.0 to 4.5 GHz inside the pump's window. Shown by ``make logic`` on 8f015cc (83 cases, none failed).
+
+CI: CPU over its aim of 200 CPU-minutes
+---------------------------------------
+
+From the first transistor loop to the second cut, every clean-clone ``.ci/run`` on the machines of the design work printed more CPU than the aim of 200 CPU-minutes, which keeps a 2-core machine within CI's 120 minutes: 285.5 to 319.8 CPU-minutes before the phase shift, 273.5 to 324.5 CPU-minutes and 40.4 to 49.4 minutes from f0c6346 to 582b19e, and 303.7 to 313.5 CPU-minutes and 40.8 to 46.8 minutes for the second cut (5d1e62b, 99791f3, 793cbe3). Most of it was ngspice (260 to 283 CPU-minutes), and a ring deck took 1.6 times its CPU with two or more cores busy against alone, so the same decks cost far more on a busy machine. The locked figure names keep the four benches apart, so the merged bench of the architecture could not be used, and the CPU was cut inside the benches instead: operating-point presets, narrower pace windows, a merged modulator where every unit holds one code, a 1 ns start clamp, steps side by side, one ngspice slot a core granted in the order asked with the loop bench first, preset switch flops, a 23 ns switch sequence, every bench command started at once, the flow fault stopped after synthesis, 2 ns sensitivity decks, a 2 ps tuning grid where not cold, a one-fit lock in the spine bench, the unit tests beside signoff, ring runs and lock fits of 2.5 ns, sensitivity decks of 1 ns and 1.25 ripple cycles, spur, PFD gain and reset-pulse decks paced at the clock edges, 3 ps switch runs where not cold, the sparse solver first for the ten cycles at a cold corner, the guard deck at a 4 ps largest step and the holdover corner's steps side by side. Passive OpenMP waiting in the flow changed nothing (1,660 against 1,690 CPU-s), and the ten cycles at a 3 ps largest step stopped at ff on a reference edge, so neither was kept. The clean-clone run on 5812cdc, on an 8-core machine with nothing else running, printed 22.1 minutes and 165.1 CPU-minutes for the same benches, with the warm restart's model, calibration and logic cases added. Shown by those CI runs.
+
+Warm restart: Icarus refused the table's unpacked arrays
+--------------------------------------------------------
+
+The first ``warm_table`` kept its bands, codes and phase codes as unpacked arrays and copied them whole in its next-state logic. Verilator and Yosys took it, but Icarus 13 stopped the reset test at elaboration ("the type of the variable doesn't match the context type"), so the logic bench failed before its Icarus step. The arrays are now packed (``logic [Entries-1:0][2:0]``), which every tool of the bench reads, and the reset test checks every table read. Shown by ``make logic``-style runs of the logic bench by hand before dbbd155, and by ``make logic`` on 8f015cc.

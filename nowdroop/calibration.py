@@ -29,6 +29,10 @@ PHASE_STEPS = ("Rphase0", "Rphase1")
 PHASE_CELL = "modulator_unit"
 DROOPS_HZ = (100e6, 300e6)
 
+# warm restart at 4.0 GHz from the pairs calibrated at the other lock points
+WARM_POINT = "4p0"
+WARM_EARLIER = ("3p0", "4p5")
+
 # fmax runs over this many noise periods, so the edges sample every phase of the noise
 FMAX_PERIODS = 8
 ITERATIONS = 60
@@ -480,7 +484,8 @@ def pair_run(replica, hz, name, tap, executable, folder, label):
     if not settled:
         print(f"# {label}: the phase mode did not settle (done {result['done']}, fail {result['fail']}, moved "
               f"{result['moved']}, bound {result['bound']}), counted as a code error of {TAP_COUNT}", flush=True)
-    return {"error": error, "pair": pair, "best": best, "gain_pct": gain, "path": swept["path"]}
+    return {"error": error, "pair": pair, "best": best, "gain_pct": gain, "path": swept["path"], "settled": settled,
+            "table": table, "fmax_hz": found}
 
 
 def phase_check(replica):
@@ -603,8 +608,10 @@ def calibrate_pairs(replica, executable, folder, taps):
     magnitude, degrees = phase_check(replica)
     found = {"phase3_model_distance_pct": magnitude, "phase3_model_distance_deg": degrees}
     errors = {}
+    runs = {}
     for name, hz in POINTS.items():
         run = pair_run(replica, hz, name, taps[name], executable, folder, name)
+        runs[name] = run
         errors[name] = run["error"]
         found[f"best_phase_{name}"] = float(run["best"][0])
         found[f"best_code_pair_{name}"] = float(run["best"][1])
@@ -630,4 +637,84 @@ def calibrate_pairs(replica, executable, folder, taps):
               f"filter resistor with the units ({abs(ratio):.3f} at {math.degrees(cmath.phase(ratio)):+.1f} deg from "
               "150 MHz); the model has no pole of vco_bias, so its lag is left out", flush=True)
         pair_run(other, hz, "4p0", first_tap(other, hz, "4p0"), executable, folder, label)
+
+    found["warm_calibration_us"] = warm_calibration(runs, executable, folder)
     return found
+
+
+def relock_cycles():
+    """Reference cycles from a new N to Locked with the stored band accepted, acquisition left out:
+    precharge, the band's one Settle and Count, its Load, and the lock windows"""
+    package = constants()
+    return (package["PrechargeCycles"] + package["BandSettleCycles"] + package["BandCountCycles"] + 1
+            + package["LockWindows"] * package["LockWindowCycles"])
+
+
+def pair_distance(one, other):
+    """Codes between two (phase, code) pairs, the larger of the two steps"""
+    return max(abs(one[0] - other[0]), abs(one[1] - other[1]))
+
+
+def longest(times):
+    """The label and value of the longest of times, the first of equal ones"""
+    if not times:
+        raise ModelError("no times to compare")
+    label = max(times, key=lambda key: times[key])
+    return label, times[label]
+
+
+def warm_case(run, earlier, pair, executable, folder, relock):
+    """A new N for 4.0 GHz with sens_cal on pair, calibrated at the lock point earlier: the time in us from
+    the new N to cal_done, or the harness's cycle limit where it does not end done within one code of
+    the stored pair"""
+    megahertz = constants()["RefMhz"]
+    label = f"{WARM_POINT} after {earlier}"
+    stored = run["pair"]
+    limit_us = (relock + sens_cal.CYCLE_LIMIT) / megahertz
+    if not run["settled"]:
+        print(f"# {label}: calibration at {WARM_POINT} did not settle, so there is no stored pair to restart from; "
+              f"counted at the harness's limit of {limit_us:.0f} us", flush=True)
+        return limit_us
+
+    result = sens_cal.warm(executable, run["table"], folder, f"warm_{WARM_POINT}_after_{earlier}", pair, stored, relock,
+                           limit=relock + sens_cal.CYCLE_LIMIT)
+    end = (result["phase"], result["code"])
+    best = run["best"]
+    drift = pair_distance(end, stored)
+    restored = result["restored"] >= 0
+    ended = result["done"] and not result["fail"] and not result["bound"] and not result["moved"]
+    done_us = result["cycles"] / megahertz
+    reached = f"reached {result['restored'] / megahertz:.2f} us" if restored else "never reached"
+    walked = f", {done_us - result['restored'] / megahertz:.2f} us of calibration from it" if restored else ""
+    gain = float(100 * (run["fmax_hz"][end] / run["fmax_hz"][0, 0] - 1))
+    best_gain = float(100 * (run["fmax_hz"][best] / run["fmax_hz"][0, 0] - 1))
+    print(f"# {label}: new N with sens_cal on (phase {pair[0]}, code {pair[1]}), stored pair (phase {stored[0]}, code "
+          f"{stored[1]}) {reached} and cal_done {done_us:.2f} us after the new N{walked}", flush=True)
+    print(f"# {label}: ended on (phase {end[0]}, code {end[1]}), done {result['done']}, fail {result['fail']}, "
+          f"bound {result['bound']}, moved {result['moved']}, {drift} codes from the stored pair and "
+          f"{pair_distance(end, best)} from the sweep's best pair (phase {best[0]}, code {best[1]}), fmax gain "
+          f"{gain:.2f}% against {best_gain:.2f}% at the best", flush=True)
+    if restored and ended and drift <= 1:
+        return done_us
+    reason = ("never reached the stored pair" if not restored else "did not end done" if not ended
+              else f"ended {drift} codes from the stored pair")
+    print(f"# {label}: the warm calibration {reason}, MISSED, counted at the harness's limit of {limit_us:.0f} us",
+          flush=True)
+    return limit_us
+
+
+def warm_calibration(runs, executable, folder):
+    """A new N for 4.0 GHz after 3.0 and after 4.5 GHz in the phase mode, with sens_cal on the pair
+    calibrated there and the pair calibrated at 4.0 GHz stored: the longest time to cal_done in us"""
+    megahertz = constants()["RefMhz"]
+    relock = relock_cycles()
+    print(f"# warm restart: relock taken as the sequence's fixed cycles (precharge, one Settle and Count of the "
+          f"stored band, its Load and the lock windows), {relock} cycles or {relock / megahertz:.3f} us; acquisition "
+          "is left out and is in the block bench's warm_start_us", flush=True)
+    times = {}
+    for earlier in WARM_EARLIER:
+        times[earlier] = warm_case(runs[WARM_POINT], earlier, runs[earlier]["pair"], executable, folder, relock)
+    label, worst = longest(times)
+    print(f"# warm_calibration_us {worst:.2f}: the longer time from a new N to cal_done of the two, {WARM_POINT} after "
+          f"{label}, calibration model with sens_cal in Verilator on this corner's transistor figures", flush=True)
+    return worst

@@ -1,4 +1,4 @@
-"""Model cases: loop over N, holdover, cold start, steps in lock, spur and agreement"""
+"""Model cases: loop over N, holdover, cold and warm restarts, steps in lock, spur and agreement"""
 
 import math
 
@@ -10,7 +10,7 @@ from .sampled import Plate, SampledLoop, errors_by_reference, reference_edges
 
 WINDOW_HOLDOVER = 10e-6
 LOCK_LIMIT = 40e-6
-TRIES = (1.5e-6, 5e-6)
+TRIES = (1.6e-6, 5e-6)
 
 
 def loop_over_ratios(curves, window, icp_of_band, build, ratios, ref_hz):
@@ -123,64 +123,169 @@ def supply_step(plant, guard, step_v, cycles=400):
             "hold_periods": longest / period, "holds": len(record.holds), "slips": record.slips}
 
 
+def constant(constants, name):
+    """A controller constant as a whole number, or ModelError"""
+    if name not in constants:
+        raise ModelError(f"controller constant {name} is missing")
+    value = constants[name]
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or value < 0:
+        raise ModelError(f"controller constant {name} is not a whole number: {value!r}")
+    return int(value)
+
+
+def band_count(curves, ratio, band, constants, vmid, ref_hz):
+    """fb edges of a band over one Count window with vctrl at vmid"""
+    if band not in curves:
+        raise ModelError(f"no tuning curve for band {band!r}")
+    window = constant(constants, "BandCountCycles")
+    target = number("ratio", ratio, positive=True) * number("reference frequency", ref_hz, positive=True)
+    return math.floor(window * float(curves[band].frequency(number("vmid", vmid, positive=True))) / target)
+
+
 def band_search(curves, ratio, constants, vmid, ref_hz):
     """Binary band search at vmid: a bit stays set unless the fb count over the window exceeds the window"""
     band = 0
-    for bit in reversed(range(constants["BandBits"])):
+    for bit in reversed(range(constant(constants, "BandBits"))):
         trial = band | (1 << bit)
-        count = math.floor(constants["BandCountCycles"] * float(curves[trial].frequency(vmid)) / (ratio * ref_hz))
-        if count <= constants["BandCountCycles"]:
+        if band_count(curves, ratio, trial, constants, vmid, ref_hz) <= constant(constants, "BandCountCycles"):
             band = trial
     return band
 
 
-def cold_start(curves, ratio, constants, build, vmid, precharge_ohm, start_phases=4, limit=LOCK_LIMIT):
-    """Reset to lock: precharge, band search, release and lock detection; returns the time (s) and the band.
+def band_trial(curves, ratio, band, constants, vmid, ref_hz):
+    """A stored band's count at vmid, and whether the trial keeps it.
 
-    build(curve, band) gives the plant of the band at its table current. The divider's phase at release
-    is unknown, so the worst of start_phases evenly spread phases is taken. Lock windows run back to back
-    from release, with no wait for acquisition.
+    The band must not run above the window and must run within BandTrialSlack of it, except that the
+    lowest band may run fast and the highest slow, as the search would keep them.
     """
-    period = 1 / build(curves[0], 0).ref_hz
-    search = constants["BandBits"] * (constants["BandSettleCycles"] + constants["BandCountCycles"])
-    release = (constants["PrechargeCycles"] + search) * period
-    band = band_search(curves, ratio, constants, vmid, 1 / period)
+    window = constant(constants, "BandCountCycles")
+    slack = constant(constants, "BandTrialSlack")
+    top = 2 ** constant(constants, "BandBits") - 1
+    count = band_count(curves, ratio, band, constants, vmid, ref_hz)
+    accepted = (band == 0 or count <= window) and (band == top or count >= window - slack)
+    return count, accepted
+
+
+# A start within this of one already run on the same N and band takes that run's time from release.
+# At 4 /V it moves the output by 0.02%, about 12 ps of fb phase over the loop's first 60 ns, against
+# 1 ns between the sampled divider phases.
+SHARED_START_V = 50e-6
+
+
+def _restart(curves, ratio, band, constants, build, vmid, precharge_ohm, trials, sources, start_phases, limit, runs):
+    """Precharge from each source voltage, Count trials, release on band, then lock; the worst source.
+
+    The precharge switch stays on until release, so vctrl relaxes from the source towards vmid
+    through the switch into C1 and Cp for the whole of precharge and trials.
+    """
     plant = build(curves[band], band)
-
-    # precharge from 0 V through the switch into C1 and Cp, which stays on until release
+    period = 1 / plant.ref_hz
+    trial = constant(constants, "BandSettleCycles") + constant(constants, "BandCountCycles")
+    release = (constant(constants, "PrechargeCycles") + trials * trial) * period
     tau = number("precharge resistance", precharge_ohm, positive=True) * (plant.c1_f + plant.cp_f)
-    start = vmid * (1 - math.exp(-release / tau))
+    runs = {} if runs is None else runs
+    known = runs.setdefault((ratio, band, start_phases, limit), [])
 
+    found = {"lock_s": -math.inf, "band": band, "release_s": release}
+    for source in sources:
+        start = vmid + (number("precharge source", source) - vmid) * math.exp(-release / tau)
+        after = next((shared for volts, shared in known if abs(volts - start) <= SHARED_START_V), None)
+        if after is None:
+            after = _lock_after_release(plant, constants, start, start_phases, limit)
+            known.append((start, after))
+        if release + after > found["lock_s"]:
+            found |= {"lock_s": release + after, "start_v": start, "source_v": source}
+    return found
+
+
+def _lock_after_release(plant, constants, start, start_phases, limit):
+    """Worst time from release to lock over start_phases evenly spread divider phases, or inf"""
+    period = 1 / plant.ref_hz
     worst = 0.0
     for index in range(start_phases):
         offset = (index + 0.5) / start_phases
         phase = plant.ratio - float(plant.oscillator.frequency(start)) * (period * offset)
         phase = min(max(phase, 0.0), math.nextafter(plant.ratio, 0))
 
-        # most starts lock within a few microseconds, so try a short run before the whole limit
+        # most starts lock within six windows of release, so try a short run before the whole limit
         locked = None
-        for stop in sorted({min(limit, release + extra) for extra in TRIES} | {limit}):
-            reference = period * (1 + np.arange(int((stop - release) / period)))
-            record = SampledLoop(plant).run(stop - release, reference, start, divider_phase=phase)
-            locked = lock_detect(record.feedback + release, release, stop, period, constants)
+        for stop in sorted({min(limit, extra) for extra in TRIES} | {limit}):
+            reference = period * (1 + np.arange(int(stop / period)))
+            record = SampledLoop(plant).run(stop, reference, start, divider_phase=phase)
+            locked = lock_detect(record.feedback, 0.0, stop, period, constants)
             if locked is not None:
                 break
         if locked is None:
-            return {"lock_s": math.inf, "band": band, "release_s": release, "start_v": start}
+            return math.inf
         worst = max(worst, locked)
-    return {"lock_s": worst, "band": band, "release_s": release, "start_v": start}
+    return worst
+
+
+def lock_voltages(curves, ratios, constants, vmid, ref_hz):
+    """vctrl in lock at each N on the band that the search picks there, or None outside the band's window"""
+    found = {}
+    for ratio in ratios:
+        band = band_search(curves, ratio, constants, vmid, ref_hz)
+        found[ratio] = curves[band].voltage(ratio * ref_hz)
+    return found
+
+
+def precharge_sources(voltages, ratio):
+    """The lowest and highest lock voltages over the other N, each with its N, as starts of the precharge"""
+    others = {other: number(f"lock voltage at N = {other}", volts)
+              for other, volts in voltages.items() if other != ratio and volts is not None}
+    if not others:
+        raise ModelError(f"no other N has a lock voltage to restart N = {ratio} from")
+    low = min(others, key=others.get)
+    high = max(others, key=others.get)
+    return {low: others[low], high: others[high]}
+
+
+def cold_start(curves, ratio, constants, build, vmid, precharge_ohm, start_phases=4, limit=LOCK_LIMIT, runs=None):
+    """Reset to lock: precharge from 0 V, band search, release and lock detection; returns the time (s) and the band.
+
+    build(curve, band) gives the plant of the band at its table current. The divider's phase at release
+    is unknown, so the worst of start_phases evenly spread phases is taken. Lock windows run back to back
+    from release, with no wait for acquisition, for at most limit. runs, a dict kept over calls, lets
+    calls at the same N share lock runs from the same start.
+    """
+    period = 1 / build(curves[0], 0).ref_hz
+    band = band_search(curves, ratio, constants, vmid, 1 / period)
+    return _restart(curves, ratio, band, constants, build, vmid, precharge_ohm, constant(constants, "BandBits"),
+                    (0.0,), start_phases, limit, runs)
+
+
+def warm_start(curves, ratio, stored, constants, build, vmid, precharge_ohm, sources, start_phases=4,
+               limit=LOCK_LIMIT, runs=None):
+    """A new N with a stored band: precharge from the last lock voltage, one trial, and the search if it refuses.
+
+    sources: vctrl at the previous N, each a possible start of the precharge; the worst is taken.
+    Returns the cold start's fields with the trial's count and verdict.
+    """
+    period = 1 / build(curves[0], 0).ref_hz
+    count, accepted = band_trial(curves, ratio, stored, constants, vmid, 1 / period)
+    if accepted:
+        band, trials = stored, 1
+    else:
+        band, trials = band_search(curves, ratio, constants, vmid, 1 / period), 1 + constant(constants, "BandBits")
+    if not sources:
+        raise ModelError("a warm restart needs the lock voltage of a previous N")
+    found = _restart(curves, ratio, band, constants, build, vmid, precharge_ohm, trials, sources, start_phases, limit,
+                     runs)
+    return found | {"stored": stored, "count": count, "accepted": accepted}
 
 
 def lock_detect(feedback, release, stop, period, constants):
     """End of the first run of LockWindows windows whose fb counts are within LockTolerance, or None"""
-    window = constants["LockWindowCycles"] * period
+    cycles = constant(constants, "LockWindowCycles")
+    window = cycles * period
     bounds = release + window * np.arange(int((stop - release) / window) + 1)
     counts = np.histogram(feedback, bins=bounds)[0]
-    good = np.abs(counts - constants["LockWindowCycles"]) <= constants["LockTolerance"]
+    good = np.abs(counts - cycles) <= constant(constants, "LockTolerance")
     run = 0
     for position, ok in enumerate(good):
         run = run + 1 if ok else 0
-        if run == constants["LockWindows"]:
+        if run == constant(constants, "LockWindows"):
             return bounds[position + 1]
     return None
 

@@ -299,8 +299,9 @@ def typical_parameters(netlist=SCHEMATIC):
     """Typical plant for the behavioural PLL of the logic bench, with the passives of the project's
     own subcircuits at scale 1.
 
-    Band centres are at vmid from the ring bench at tt (schematic, hand run of ring.measure over the
-    pump window 0.145 to 0.62 V); K is the mean of its gains at the 3.0, 4.0 and 4.5 GHz lock points.
+    Band centres are the second cut's ring at vmid (0.35 V) at tt, and K is the mean of its gains at
+    the 3.0, 4.0 and 4.5 GHz lock points (4.74, 4.44 and 4.29 /V), from ring runs by hand on 54ff0ba
+    (schematic). Adjacent bands sit 1.2 to 2.1% apart there.
     """
     values = passives(netlist, 1.0, 1.0)
     return {
@@ -316,5 +317,5 @@ def typical_parameters(netlist=SCHEMATIC):
     }
 
 
-TYPICAL_GAIN_PER_V = 3.47
-TYPICAL_BAND_CENTRE_HZ = (2.501e9, 2.712e9, 2.942e9, 3.237e9, 3.540e9, 3.976e9, 4.491e9, 5.212e9)
+TYPICAL_GAIN_PER_V = 4.49
+TYPICAL_BAND_CENTRE_HZ = (3.886e9, 3.959e9, 4.005e9, 4.082e9, 4.131e9, 4.214e9, 4.266e9, 4.355e9)

@@ -15,6 +15,7 @@ MODULE = ROOT / "rtl" / "sens_cal.sv"
 HARNESS = ROOT / "benches" / "spine" / "sens_cal_bench.cpp"
 EXECUTABLE = "sens_cal_bench"
 KEYS = ("code", "phase", "done", "fail", "bound", "moved", "cycles", "crossings")
+WARM_KEYS = KEYS + ("placed", "restored")
 
 # A walk from code 0 to code 15 ends after about 1.7 million cycles, and the phase mode's walk adds
 # just under 2 million on its bound of rounds.
@@ -70,23 +71,22 @@ def build(folder):
     return executable
 
 
-def parse(text):
+def parse(text, keys=KEYS):
     """The harness's result lines as integers"""
     found = {}
     for line in text.splitlines():
         match = re.fullmatch(r"(\w+) = (-?\d+)", line.strip())
-        if not match or match.group(1) not in KEYS:
+        if not match or match.group(1) not in keys:
             raise HarnessError(f"unparsed harness line '{line}'")
         found[match.group(1)] = int(match.group(2))
-    missing = [key for key in KEYS if key not in found]
+    missing = [key for key in keys if key not in found]
     if missing:
         raise HarnessError(f"harness printed no {', '.join(missing)}")
     return found
 
 
-def run(executable, table, folder, name, limit=CYCLE_LIMIT, phase_mode=False):
-    """Run sens_cal from code 0 and phase 0 on table, True where the replica errs: [code][trim] with the
-    phase mode off, [phase][code][trim] with it on"""
+def write_table(table, folder, name, phase_mode):
+    """The error table as the harness reads it, after a check of its shape"""
     package = constants(PACKAGE)
     table = np.asarray(table, dtype=bool)
     shape = (package["SensCodes"] + 1, 2 ** package["TrimBits"])
@@ -94,11 +94,43 @@ def run(executable, table, folder, name, limit=CYCLE_LIMIT, phase_mode=False):
         shape = (2 ** package["PhaseBits"],) + shape
     if table.shape != shape:
         raise HarnessError(f"error table is {table.shape}, not {shape}")
-    folder = Path(folder).resolve()
-    path = folder / f"{name}.table"
+    path = Path(folder) / f"{name}.table"
     rows = table.reshape(-1, shape[-1])
     path.write_text("\n".join("".join("1" if bit else "0" for bit in row) for row in rows) + "\n")
+    return path
+
+
+def run(executable, table, folder, name, limit=CYCLE_LIMIT, phase_mode=False):
+    """Run sens_cal from code 0 and phase 0 on table, True where the replica errs: [code][trim] with the
+    phase mode off, [phase][code][trim] with it on"""
+    folder = Path(folder).resolve()
+    path = write_table(table, folder, name, phase_mode)
     command = [str(Path(executable).resolve()), str(path), str(write_constants(folder)), str(int(limit)),
                "1" if phase_mode else "0"]
     text, _ = run_tool(command, folder, f"{name}.log")
     return parse(text)
+
+
+def check_pair(pair, what):
+    package = constants(PACKAGE)
+    ranges = (2 ** package["PhaseBits"], package["SensCodes"] + 1)
+    if (len(pair) != 2 or any(not isinstance(value, (int, np.integer)) for value in pair)
+            or not all(0 <= value < top for value, top in zip(pair, ranges))):
+        raise HarnessError(f"{what} pair {pair} is not (phase, code) within the controller's codes")
+    return [str(int(value)) for value in pair]
+
+
+def warm(executable, table, folder, name, earlier, stored, relock, limit=CYCLE_LIMIT):
+    """A warm restart in the phase mode on a [phase][code][trim] table. sens_cal is first placed on
+    the pair earlier by a restore with calibration disabled. Then a new N arrives with stored as its
+    seed and calibration enabled, and active rises relock cycles later. Pairs are (phase, code), and
+    cycles and restored count from the new N to cal_done and to the stored pair."""
+    if isinstance(relock, bool) or not isinstance(relock, (int, np.integer)) or relock < 0:
+        raise HarnessError(f"relock of {relock!r} cycles")
+    pairs = check_pair(earlier, "earlier") + check_pair(stored, "stored")
+    folder = Path(folder).resolve()
+    path = write_table(table, folder, name, True)
+    command = [str(Path(executable).resolve()), str(path), str(write_constants(folder)), str(int(limit)), "1",
+               *pairs, str(int(relock))]
+    text, _ = run_tool(command, folder, f"{name}.log")
+    return parse(text, WARM_KEYS)

@@ -9,7 +9,7 @@ module pll_ctrl
 
   // register port, on ref_clk
   input  logic                reg_we_i,
-  input  logic [2:0]          reg_addr_i,
+  input  logic [3:0]          reg_addr_i,
   input  logic [15:0]         reg_wdata_i,
   output logic [15:0]         reg_rdata_o,
 
@@ -55,6 +55,10 @@ module pll_ctrl
   logic        phase_mode;
   logic        phase_override;
   logic [1:0]  phase_value;
+  logic        warm;
+  logic        table_clear;
+  logic [2:0]  table_index;
+  logic [15:0] table_data;
 
   logic        window_start;
   logic [7:0]  window_length;
@@ -80,6 +84,21 @@ module pll_ctrl
   logic [1:0]  sens_phase;
   logic        cal_done;
   logic        cal_bound;
+
+  // warm restart table
+  logic [4:0]  active_ratio;
+  logic        new_ratio;
+  logic        band_store;
+  logic        band_refuse;
+  logic        stored_band_valid;
+  logic [2:0]  stored_band;
+  logic        stored_pair_valid;
+  logic [3:0]  stored_code;
+  logic [1:0]  stored_phase;
+  logic        pair_store;
+  logic        pair_discard;
+  logic [3:0]  pair_code;
+  logic [1:0]  pair_phase;
 
   logic [14:0] mod_code_q;
   logic [1:0]  mod_phase_q;
@@ -146,6 +165,10 @@ module pll_ctrl
     .phase_mode_o     (phase_mode),
     .phase_override_o (phase_override),
     .phase_value_o    (phase_value),
+    .warm_o           (warm),
+    .table_clear_o    (table_clear),
+    .table_index_o    (table_index),
+    .table_data_i     (table_data),
     .lock_i           (lock_o),
     .hold_i           (hold_ref),
     .holdover_i       (holdover_ref),
@@ -169,6 +192,9 @@ module pll_ctrl
     .band_value_i     (band_value),
     .icode_override_i (icode_override),
     .icode_value_i    (icode_value),
+    .warm_i           (warm),
+    .stored_valid_i   (stored_band_valid),
+    .stored_band_i    (stored_band),
     .window_valid_i   (window_valid),
     .window_count_i   (window_count),
     .lock_i           (lock),
@@ -184,7 +210,32 @@ module pll_ctrl
     .window_length_o  (window_length),
     .acquiring_o      (acquiring),
     .steady_lock_o    (steady_lock),
-    .state_o          (state)
+    .state_o          (state),
+    .ratio_o          (active_ratio),
+    .new_ratio_o      (new_ratio),
+    .band_store_o     (band_store),
+    .band_refuse_o    (band_refuse)
+  );
+
+  warm_table u_warm_table (
+    .clk_i         (ref_clk_i),
+    .rst_ni        (rst_ni),
+    .clear_i       (table_clear),
+    .ratio_i       (active_ratio),
+    .band_store_i  (band_store),
+    .band_i        (band_o),
+    .entry_clear_i (band_refuse),
+    .pair_store_i  (pair_store),
+    .pair_code_i   (pair_code),
+    .pair_phase_i  (pair_phase),
+    .pair_clear_i  (pair_discard),
+    .band_valid_o  (stored_band_valid),
+    .band_o        (stored_band),
+    .pair_valid_o  (stored_pair_valid),
+    .pair_code_o   (stored_code),
+    .pair_phase_o  (stored_phase),
+    .read_index_i  (table_index),
+    .read_data_o   (table_data)
   );
 
   lock_detect u_lock_detect (
@@ -224,6 +275,11 @@ module pll_ctrl
     .phase_override_i (phase_override),
     .phase_override_value_i (phase_value),
     .error_i          (replica_err),
+    .warm_i           (warm),
+    .restart_i        (new_ratio),
+    .seed_valid_i     (stored_pair_valid),
+    .seed_code_i      (stored_code),
+    .seed_phase_i     (stored_phase),
     .code_o           (sens_code),
     .slew_o           (sens_slew),
     .phase_o          (sens_phase),
@@ -231,7 +287,11 @@ module pll_ctrl
     .clear_o          (replica_clear_o),
     .done_o           (cal_done),
     .fail_o           (cal_fail_o),
-    .bound_o          (cal_bound)
+    .bound_o          (cal_bound),
+    .store_o          (pair_store),
+    .discard_o        (pair_discard),
+    .pair_code_o      (pair_code),
+    .pair_phase_o     (pair_phase)
   );
 
   // thermometer code for the modulator

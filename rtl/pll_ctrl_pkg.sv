@@ -15,6 +15,10 @@ package pll_ctrl_pkg;
   localparam int unsigned BandSettleCycles = 32;
   localparam int unsigned BandCountCycles = 64;
 
+  // warm restart: a stored band's one count at vmid may read this far below the window, because
+  // adjacent bands sit about 1.6% apart there, one count of 64
+  localparam int unsigned BandTrialSlack = 1;
+
   // lock detection on fb counts over reference windows
   localparam int unsigned LockWindowCycles = 64;
   localparam int unsigned LockWindows = 4;

@@ -8,7 +8,7 @@ module regs
 
   // register port
   input  logic        we_i,
-  input  logic [2:0]  addr_i,
+  input  logic [3:0]  addr_i,
   input  logic [15:0] wdata_i,
   output logic [15:0] rdata_o,
 
@@ -25,6 +25,10 @@ module regs
   output logic        phase_mode_o,
   output logic        phase_override_o,
   output logic [1:0]  phase_value_o,
+  output logic        warm_o,
+  output logic        table_clear_o,
+  output logic [2:0]  table_index_o,
+  input  logic [15:0] table_data_i,
 
   // status
   input  logic        lock_i,
@@ -42,14 +46,17 @@ module regs
 );
 
   // addresses
-  localparam logic [2:0] AddrRatio  = 3'd0;
-  localparam logic [2:0] AddrMode   = 3'd1;
-  localparam logic [2:0] AddrBand   = 3'd2;
-  localparam logic [2:0] AddrIcode  = 3'd3;
-  localparam logic [2:0] AddrSens   = 3'd4;
-  localparam logic [2:0] AddrStatus = 3'd5;
-  localparam logic [2:0] AddrCodes  = 3'd6;
-  localparam logic [2:0] AddrError  = 3'd7;
+  localparam logic [3:0] AddrRatio  = 4'd0;
+  localparam logic [3:0] AddrMode   = 4'd1;
+  localparam logic [3:0] AddrBand   = 4'd2;
+  localparam logic [3:0] AddrIcode  = 4'd3;
+  localparam logic [3:0] AddrSens   = 4'd4;
+  localparam logic [3:0] AddrStatus = 4'd5;
+  localparam logic [3:0] AddrCodes  = 4'd6;
+  localparam logic [3:0] AddrError  = 4'd7;
+
+  // table entries of N = 12 to 18 from here, read-only
+  localparam logic [3:0] AddrTable  = 4'd8;
 
   // error bits
   localparam int unsigned ErrRatio    = 0;
@@ -69,6 +76,7 @@ module regs
   logic       sens_en_q, sens_en_d;
   logic [3:0] sens_q, sens_d;
   logic       phase_mode_q, phase_mode_d;
+  logic       warm_q, warm_d;
   logic       phase_en_q, phase_en_d;
   logic [1:0] phase_q, phase_d;
   logic [5:0] error_q, error_d;
@@ -105,6 +113,8 @@ module regs
     sens_en_d  = sens_en_q;
     sens_d     = sens_q;
     phase_mode_d = phase_mode_q;
+    warm_d     = warm_q;
+    table_clear_o = 1'b0;
     phase_en_d = phase_en_q;
     phase_d    = phase_q;
     error_d    = error_q;
@@ -124,9 +134,11 @@ module regs
           if (mode_cal && any_override) begin
             error_d[ErrOverride] = 1'b1;
           end else begin
-            bypass_d     = wdata_i[0];
-            cal_d        = mode_cal;
-            phase_mode_d = wdata_i[2];
+            bypass_d      = wdata_i[0];
+            cal_d         = mode_cal;
+            phase_mode_d  = wdata_i[2];
+            warm_d        = wdata_i[3];
+            table_clear_o = wdata_i[4];
           end
         end
 
@@ -189,6 +201,7 @@ module regs
       sens_en_q  <= 1'b0;
       sens_q     <= 4'(SensCodeReset);
       phase_mode_q <= 1'b0;
+      warm_q     <= 1'b0;
       phase_en_q <= 1'b0;
       phase_q    <= '0;
       error_q    <= '0;
@@ -203,6 +216,7 @@ module regs
       sens_en_q  <= sens_en_d;
       sens_q     <= sens_d;
       phase_mode_q <= phase_mode_d;
+      warm_q     <= warm_d;
       phase_en_q <= phase_en_d;
       phase_q    <= phase_d;
       error_q    <= error_d;
@@ -214,7 +228,7 @@ module regs
     rdata_o = '0;
     unique case (addr_i)
       AddrRatio:  rdata_o = {11'd0, ratio_q};
-      AddrMode:   rdata_o = {13'd0, phase_mode_q, cal_q, bypass_q};
+      AddrMode:   rdata_o = {12'd0, warm_q, phase_mode_q, cal_q, bypass_q};
       AddrBand:   rdata_o = {11'd0, band_en_q, 1'b0, band_q};
       AddrIcode:  rdata_o = {11'd0, icode_en_q, 1'b0, icode_q};
       AddrSens:   rdata_o = {7'd0, phase_en_q, phase_q, sens_en_q, 1'b0, sens_q};
@@ -222,9 +236,12 @@ module regs
                              holdover_i, hold_i, lock_i};
       AddrCodes:  rdata_o = {trim_i, sens_code_i, icode_i, band_i};
       AddrError:  rdata_o = {10'd0, error_q};
-      default:    rdata_o = '0;
+      default:    rdata_o = table_data_i;
     endcase
   end
+
+  // addresses 8 to 14 read the table, and 15 reads zero from it
+  assign table_index_o = addr_i[3] ? addr_i[2:0] : 3'd7;
 
   assign ratio_o          = ratio_q;
   assign bypass_o         = bypass_q;
@@ -238,5 +255,6 @@ module regs
   assign phase_mode_o     = phase_mode_q;
   assign phase_override_o = phase_en_q;
   assign phase_value_o    = phase_q;
+  assign warm_o           = warm_q;
 
 endmodule

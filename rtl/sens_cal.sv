@@ -16,6 +16,13 @@ module sens_cal
   input  logic [PhaseBits-1:0] phase_override_value_i,
   input  logic                error_i,
 
+  // warm restart: a new N, and the pair stored for the N in force
+  input  logic                warm_i,
+  input  logic                restart_i,
+  input  logic                seed_valid_i,
+  input  logic [3:0]          seed_code_i,
+  input  logic [PhaseBits-1:0] seed_phase_i,
+
   output logic [3:0]          code_o,
   output logic                slew_o,
   output logic [PhaseBits-1:0] phase_o,
@@ -23,7 +30,13 @@ module sens_cal
   output logic                clear_o,
   output logic                done_o,
   output logic                fail_o,
-  output logic                bound_o
+  output logic                bound_o,
+
+  // the pair to store on a calibration that ends done, and cal_fail's drop of it
+  output logic                store_o,
+  output logic                discard_o,
+  output logic [3:0]          pair_code_o,
+  output logic [PhaseBits-1:0] pair_phase_o
 );
 
   typedef enum logic [2:0] {
@@ -32,8 +45,9 @@ module sens_cal
     Clear  = 3'd2,
     Window = 3'd3,
     Decide = 3'd4,
-    Done   = 3'd5,
-    Fail   = 3'd6
+    Done    = 3'd5,
+    Fail    = 3'd6,
+    Restore = 3'd7
   } state_e;
 
   typedef enum logic [1:0] {
@@ -123,6 +137,13 @@ module sens_cal
   logic                  low_end;
   logic                  high_end;
 
+  // warm restart
+  logic                  pending_q, pending_d;
+  logic                  store_q, store_d;
+  logic                  discard_q, discard_d;
+  logic                  settle_start;
+  logic                  arrived;
+
   function automatic logic moves_code(axis_e axis);
     return axis != AlongPhase;
   endfunction
@@ -134,7 +155,7 @@ module sens_cal
   // step toward the goal one unit per crossing
   always_comb begin
     unique case (state_q)
-      Move, Clear, Window, Decide, Done, Fail: goal = target_q;
+      Move, Clear, Window, Decide, Done, Fail, Restore: goal = target_q;
       default:                           goal = code_q;
     endcase
     if (override_i) begin
@@ -205,6 +226,9 @@ module sens_cal
     moved_d      = moved_q;
     rounds_d     = rounds_q;
     bound_d      = bound_q;
+    pending_d    = pending_q;
+    settle_start = 1'b0;
+    arrived      = code_q == target_q && slew_q == '0 && phase_q == phase_goal && !phase_step_q;
     launch       = 1'b0;
     launch_side  = Low;
     side         = Low;
@@ -229,21 +253,48 @@ module sens_cal
 
     unique case (state_q)
       // The phase mode is taken when a calibration starts, and the walk settles k at p = 0 first.
+      // In the warm mode a stored pair is walked to once locked after a new N, and before any
+      // calibration. An override in force cancels the walk.
       Idle: begin
         mode_d = phase_mode_i;
-        if (enable_i && active_i && !override_i && !phase_override_i) begin
+        if (active_i && !override_i && !phase_override_i && warm_i && seed_valid_i && (pending_q || enable_i)) begin
+          target_d       = seed_code_i;
+          phase_target_d = phase_mode_i ? seed_phase_i : '0;
+          state_d        = Restore;
+        end else if (enable_i && active_i && !override_i && !phase_override_i) begin
+          pending_d    = 1'b0;
+          settle_start = 1'b1;
+        end else if (active_i) begin
+          pending_d = 1'b0;
+        end
+      end
+
+      // A cleared table stops the walk at the pair reached. In the phase mode a calibration from a
+      // stored pair walks the pair at once, since k was settled when the pair was stored. A loss of
+      // lock on the way leaves the walk pending.
+      Restore: begin
+        if (arrived || !seed_valid_i) begin
+          pending_d = 1'b0;
+        end
+        if (!seed_valid_i) begin
+          target_d       = code_q;
+          phase_target_d = phase_q;
+          state_d        = Idle;
+        end else if (arrived && !enable_i) begin
+          state_d = Idle;
+        end else if (arrived && mode_q) begin
           center_d       = code_q;
-          target_d       = (code_q == '0) ? code_q : code_q - 1'b1;
+          phase_center_d = phase_q;
           high_d         = 1'b0;
-          filter_d       = '0;
-          ties_d         = '0;
-          last_d         = None;
-          walk_d         = 1'b0;
-          phase_target_d = '0;
-          phase_center_d = '0;
+          walk_d         = 1'b1;
+          axis_d         = AlongCode;
+          moved_d        = 1'b0;
           rounds_d       = '0;
           bound_d        = 1'b0;
-          state_d        = Move;
+          launch         = 1'b1;
+          launch_side    = Centre;
+        end else if (arrived) begin
+          settle_start = 1'b1;
         end
       end
 
@@ -465,6 +516,22 @@ module sens_cal
       default: state_d = Idle;
     endcase
 
+    // settle k from the code in force
+    if (settle_start) begin
+      center_d       = code_q;
+      target_d       = (code_q == '0) ? code_q : code_q - 1'b1;
+      high_d         = 1'b0;
+      filter_d       = '0;
+      ties_d         = '0;
+      last_d         = None;
+      walk_d         = 1'b0;
+      phase_target_d = '0;
+      phase_center_d = '0;
+      rounds_d       = '0;
+      bound_d        = 1'b0;
+      state_d        = Move;
+    end
+
     // Set up the next measurement of the walk, passing over a neighbour beyond an end code, which
     // then never wins.
     if (launch) begin
@@ -507,10 +574,18 @@ module sens_cal
     end
 
     // drop back when disabled or out of lock, and hold while the reference is gone
-    if (!enable_i || override_i || phase_override_i) begin
+    if (override_i || phase_override_i || (!enable_i && state_q != Restore && state_d != Restore)) begin
       state_d = Idle;
     end else if (!active_i && state_q != Done && state_q != Fail) begin
       state_d = Idle;
+    end
+
+    // a new N in the warm mode ends the last N's calibration and restores the new N's pair once locked
+    if (restart_i && warm_i) begin
+      pending_d = 1'b1;
+      if (state_q == Done || state_q == Fail) begin
+        state_d = Idle;
+      end
     end
     if (frozen_i) begin
       state_d  = state_q;
@@ -543,8 +618,13 @@ module sens_cal
       moved_d      = moved_q;
       rounds_d     = rounds_q;
       bound_d      = bound_q;
+      pending_d    = pending_q;
       clear_o  = 1'b0;
     end
+
+    // A pair is stored when a calibration ends done inside its round bound.
+    store_d   = (state_d == Done) && (state_q != Done) && !bound_d;
+    discard_d = (state_d == Fail) && (state_q != Fail);
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
@@ -583,6 +663,9 @@ module sens_cal
       moved_q      <= 1'b0;
       rounds_q     <= '0;
       bound_q      <= 1'b0;
+      pending_q    <= 1'b0;
+      store_q      <= 1'b0;
+      discard_q    <= 1'b0;
     end else begin
       state_q      <= state_d;
       last_q       <= last_d;
@@ -618,6 +701,9 @@ module sens_cal
       moved_q      <= moved_d;
       rounds_q     <= rounds_d;
       bound_q      <= bound_d;
+      pending_q    <= pending_d;
+      store_q      <= store_d;
+      discard_q    <= discard_d;
     end
   end
 
@@ -628,5 +714,9 @@ module sens_cal
   assign fail_o  = (state_q == Fail);
   assign phase_o = phase_q;
   assign bound_o = bound_q;
+  assign store_o      = store_q;
+  assign discard_o    = discard_q;
+  assign pair_code_o  = target_q;
+  assign pair_phase_o = phase_target_q;
 
 endmodule

@@ -13,6 +13,11 @@ module sequencer
   input  logic [2:0] band_value_i,
   input  logic       icode_override_i,
   input  logic [2:0] icode_value_i,
+  input  logic       warm_i,
+
+  // stored band of the ratio in force
+  input  logic       stored_valid_i,
+  input  logic [2:0] stored_band_i,
 
   // fb windows, lock and reference
   input  logic       window_valid_i,
@@ -32,7 +37,13 @@ module sequencer
   output logic [7:0] window_length_o,
   output logic       acquiring_o,
   output logic       steady_lock_o,
-  output logic [2:0] state_o
+  output logic [2:0] state_o,
+
+  // table writes for the ratio in force
+  output logic [4:0] ratio_o,
+  output logic       new_ratio_o,
+  output logic       band_store_o,
+  output logic       band_refuse_o
 );
 
   typedef enum logic [2:0] {
@@ -56,8 +67,18 @@ module sequencer
   logic [2:0]  icode_q, icode_d;
   logic [4:0]  ratio_q, ratio_d;
   logic [3:0]  override_q, override_d;
+  logic        trial_q, trial_d;
+  logic        warm_due_q, warm_due_d;
 
   logic        restart;
+  logic        accept;
+
+  localparam logic [2:0] BandTop = '1;
+
+  // A stored band is loaded only where the search would end on it: not above N x fref at vmid, and
+  // within a band step of it. The end bands have no neighbour on one side.
+  assign accept = ((band_q == '0) || (window_count_i <= 8'(BandCountCycles))) &&
+                  ((band_q == BandTop) || (window_count_i >= 8'(BandCountCycles - BandTrialSlack)));
 
   // a new ratio or band override restarts the search
   assign restart = (ratio_i != ratio_q) || ({band_override_i, band_value_i} != override_q);
@@ -70,6 +91,11 @@ module sequencer
     icode_d         = icode_q;
     ratio_d         = ratio_q;
     override_d      = override_q;
+    trial_d         = trial_q;
+    warm_due_d      = warm_due_q;
+    band_store_o    = 1'b0;
+    band_refuse_o   = 1'b0;
+    new_ratio_o     = 1'b0;
     window_start_o  = 1'b0;
     window_length_o = 8'(LockWindowCycles);
 
@@ -80,6 +106,12 @@ module sequencer
         end else if (band_override_i) begin
           band_d  = band_value_i;
           state_d = Load;
+        end else if (warm_i && warm_due_q && stored_valid_i) begin
+          // one trial of the band stored for this ratio
+          band_d  = stored_band_i;
+          trial_d = 1'b1;
+          timer_d = 13'(BandSettleCycles - 1);
+          state_d = Settle;
         end else begin
           band_d  = 3'b100;
           bit_d   = 2'd2;
@@ -101,7 +133,20 @@ module sequencer
       // search by bits, clearing the bit of a band that counts fast
       Count: begin
         window_length_o = 8'(BandCountCycles);
-        if (window_valid_i) begin
+        if (window_valid_i && trial_q) begin
+          // a refused band drops its entry, and the search goes on without a second precharge
+          trial_d    = 1'b0;
+          warm_due_d = 1'b0;
+          if (accept) begin
+            state_d = Load;
+          end else begin
+            band_refuse_o = 1'b1;
+            band_d        = 3'b100;
+            bit_d         = 2'd2;
+            timer_d       = 13'(BandSettleCycles - 1);
+            state_d       = Settle;
+          end
+        end else if (window_valid_i) begin
           if (window_count_i > 8'(BandCountCycles)) begin
             band_d[bit_q] = 1'b0;
           end
@@ -116,7 +161,10 @@ module sequencer
         end
       end
 
+      // store what the Count trials chose, never an override
       Load: begin
+        band_store_o   = !override_q[3];
+        warm_due_d     = 1'b0;
         icode_d        = IcodeTable[band_q];
         timer_d        = 13'(AcquireTimeoutCycles - 1);
         window_start_o = 1'b1;
@@ -162,14 +210,25 @@ module sequencer
       band_d         = band_q;
       bit_d          = bit_q;
       icode_d        = icode_q;
+      trial_d        = trial_q;
+      warm_due_d     = warm_due_q;
       window_start_o = 1'b0;
+      band_store_o   = 1'b0;
+      band_refuse_o  = 1'b0;
     end
 
+    // A park drops a trial in flight, and the next Precharge tries the stored band again.
     if (park_i) begin
       state_d = Parked;
+      trial_d = 1'b0;
     end else if (restart && !frozen_i) begin
+      new_ratio_o = (ratio_i != ratio_q);
+      if (ratio_i != ratio_q) begin
+        warm_due_d = 1'b1;
+      end
       ratio_d    = ratio_i;
       override_d = {band_override_i, band_value_i};
+      trial_d    = 1'b0;
       timer_d    = 13'(PrechargeCycles - 1);
       state_d    = Precharge;
     end
@@ -184,6 +243,8 @@ module sequencer
       icode_q    <= 3'(IcodeReset);
       ratio_q    <= 5'(RatioReset);
       override_q <= '0;
+      trial_q    <= 1'b0;
+      warm_due_q <= 1'b0;
     end else begin
       state_q    <= state_d;
       timer_q    <= timer_d;
@@ -192,6 +253,8 @@ module sequencer
       icode_q    <= icode_d;
       ratio_q    <= ratio_d;
       override_q <= override_d;
+      trial_q    <= trial_d;
+      warm_due_q <= warm_due_d;
     end
   end
 
@@ -228,5 +291,6 @@ module sequencer
   assign acquiring_o   = (state_q == Acquire) || (state_q == Locked);
   assign steady_lock_o = (state_q == Locked);
   assign state_o       = state_q;
+  assign ratio_o       = ratio_q;
 
 endmodule

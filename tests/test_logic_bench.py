@@ -32,6 +32,7 @@ def test_parameters_written(tmp_path):
     controller = (tmp_path / "controller_constants.txt").read_text().splitlines()
     assert "SlewCycles = 1250" in controller and "RefReturnCycles = 256" in controller
     assert "IcodeTable_0 = 4" in controller and "IcodeTable_7 = 4" in controller
+    assert {"RatioMin = 12", "RatioMax = 18", "PrechargeCycles = 250", "BandCountCycles = 64"} <= set(controller)
 
 
 def test_parameters_missing_key(tmp_path, monkeypatch):

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from logic.results import LogicBenchError, bench_results, reset_unknowns, synthesis_faults
+from logic.results import LogicBenchError, bench_results, reset_table, reset_unknowns, synthesis_faults
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -24,6 +24,7 @@ RESET = """reset asserted at 4000 ps
 unknown output lock_o at 5000 ps
 unknown output band_o at 5100 ps
 reset test: 2 outputs unknown after reset (sequencer state 4)
+table test: 3 of 936 table reads not zero after reset
 """
 
 CLEAN_STATISTICS = """12. Printing statistics.
@@ -110,6 +111,26 @@ def test_reset_known_answer():
 def test_reset_garbled(text):
     with pytest.raises(LogicBenchError):
         reset_unknowns(text)
+
+
+def test_reset_table_known_answer():
+    print("reading 3 table reads of 936 that were not zero after reset")
+    assert reset_table(RESET) == 3
+    assert reset_table(RESET.replace("3 of 936", "0 of 936")) == 0
+
+
+@pytest.mark.parametrize("text", [
+    RESET.replace("table test: 3 of 936 table reads not zero after reset\n", ""),
+    RESET.replace("3 of 936", "0 of 0"),
+    RESET.replace("3 of 936", "937 of 936"),
+    RESET + "table test: 0 of 936 table reads not zero after reset\n",
+    RESET.replace("3 of 936", "three of 936"),
+    "",
+    None,
+])
+def test_reset_table_garbled(text):
+    with pytest.raises(LogicBenchError):
+        reset_table(text)
 
 
 def test_synthesis_latch_and_drivers():

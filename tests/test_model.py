@@ -133,7 +133,12 @@ def test_typical_parameters():
                            "band_centre_hz"}
     centres = values["band_centre_hz"]
     assert len(centres) == 8 and all(low < high for low, high in zip(centres, centres[1:]))
-    assert centres[0] < 3.0e9 < 4.5e9 < centres[-1]
+
+    # bands about one count of 64 apart at vmid, and 3.0 to 4.5 GHz inside the pump window through K
+    assert all(1.005 < high / low < 1.03 for low, high in zip(centres, centres[1:]))
+    lowest = values["vmid_v"] + math.log(3.0e9 / centres[0]) / values["gain_per_v"]
+    highest = values["vmid_v"] + math.log(4.5e9 / centres[-1]) / values["gain_per_v"]
+    assert 0.145 < lowest < values["vmid_v"] < highest < 0.62
     assert values["cs_f"] == pytest.approx(10.8e-12)
 
 

@@ -308,6 +308,12 @@ def test_calibrate_ends_on_the_known_pair(harness, tmp_path, capsys):
     assert log.count("best pair (phase 2, code 10), calibrated pair (phase 2, code 10), done 1") == 3
     assert "4p0_droop100: tap " in log and "4p0_droop300: tap " in log
 
+    # every lock point settles on the same pair, so the warm restart walks no code and calibration keeps it
+    # in one round
+    assert log.count("ended on (phase 2, code 10), done 1, fail 0, bound 0, moved 0, 0 codes from the stored pair") == 2
+    assert "MISSED" not in log and "acquisition is left out" in log
+    assert 700 < result["warm_calibration_us"] < 760
+
 
 # the spine bench's use
 

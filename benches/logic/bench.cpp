@@ -21,6 +21,7 @@ namespace {
 // controller constants, read from the package by the bench script
 struct Constants {
   int ratio_reset = 0, slew_cycles = 0, ref_return_cycles = 0, lock_window_cycles = 0;
+  int ratio_min = 0, ratio_max = 0, precharge_cycles = 0, band_count_cycles = 0;
   int icode_table[8] = {};
 };
 Constants constants;
@@ -38,15 +39,20 @@ constexpr int kAddrSens = 4;
 constexpr int kAddrStatus = 5;
 constexpr int kAddrCodes = 6;
 constexpr int kAddrError = 7;
+constexpr int kAddrTable = 8;
 
 constexpr int kModeCal = 2;
 constexpr int kModePhase = 4;
+constexpr int kModeWarm = 8;
+constexpr int kModeClear = 16;
 constexpr int kBandOverride = 0x10;
 constexpr int kIcodeOverride = 0x10;
 constexpr int kSensOverride = 0x20;
 constexpr int kPhaseShift = 6;
 constexpr int kPhaseOverride = 0x100;
 
+constexpr int kStatusDone = 0x08;
+constexpr int kStatusFail = 0x10;
 constexpr int kStatusBound = 0x200;
 constexpr int kStatusPhaseShift = 10;
 
@@ -55,6 +61,13 @@ constexpr int kErrBand = 2;
 constexpr int kErrIcode = 4;
 constexpr int kErrSens = 8;
 constexpr int kErrOverride = 16;
+constexpr int kErrReadOnly = 32;
+
+// table entry fields
+constexpr int kEntryBandValid = 0x8;
+constexpr int kEntryCodeShift = 4;
+constexpr int kEntryPhaseShift = 8;
+constexpr int kEntryPairValid = 0x400;
 
 // clock switch selections
 constexpr int kSelPark = 0;
@@ -67,6 +80,9 @@ const char* const kStateNames[] = {"precharge", "settle", "count", "load", "acqu
 
 // cold start limit of 10 us in reference cycles
 constexpr long kColdStartCycles = 2500;
+
+// a warm restart on an accepted stored band locks within 3 us of the new N
+constexpr long kWarmLockCycles = 750;
 
 struct Params {
   double ref_hz = 0, gain_per_v = 0, icp_unit_a = 0, r_ohm = 0, c1_f = 0, c2_f = 0, cs_f = 0, vmid_v = 0;
@@ -126,6 +142,10 @@ Constants read_constants(const char* path) {
   c.slew_cycles = static_cast<int>(take(values, "SlewCycles"));
   c.ref_return_cycles = static_cast<int>(take(values, "RefReturnCycles"));
   c.lock_window_cycles = static_cast<int>(take(values, "LockWindowCycles"));
+  c.ratio_min = static_cast<int>(take(values, "RatioMin"));
+  c.ratio_max = static_cast<int>(take(values, "RatioMax"));
+  c.precharge_cycles = static_cast<int>(take(values, "PrechargeCycles"));
+  c.band_count_cycles = static_cast<int>(take(values, "BandCountCycles"));
   for (int band = 0; band < 8; ++band) c.icode_table[band] = static_cast<int>(take(values, "IcodeTable_" + std::to_string(band)));
   return c;
 }
@@ -156,6 +176,7 @@ class Plant {
   double vc1 = 0.0;
   bool fb_enabled = true;
   double forced_ratio = 0.0;
+  double band_scale = 1.0;
   double alternate_ps = 0.0;
   Replica replica = Replica::kNormal;
   int best_code = 5;
@@ -168,7 +189,7 @@ class Plant {
 
   double frequency(const Drive& d) const {
     double v = std::clamp(vctrl, 0.0, 0.7);
-    return p_.band_centre_hz[d.band & 7] * std::exp(p_.gain_per_v * (v - p_.vmid_v));
+    return band_scale * p_.band_centre_hz[d.band & 7] * std::exp(p_.gain_per_v * (v - p_.vmid_v));
   }
 
   double fb_rate(const Drive& d) const {
@@ -475,6 +496,23 @@ class Case {
 std::string format(const char* pattern, double a = 0, double b = 0, double c = 0) {
   char text[256];
   std::snprintf(text, sizeof text, pattern, a, b, c);
+  return text;
+}
+
+// warm restart table
+int table_address(int ratio) { return kAddrTable + ratio - constants.ratio_min; }
+
+int band_entry(int band) { return band | kEntryBandValid; }
+
+int pair_entry(int code, int phase) {
+  return (code << kEntryCodeShift) | (phase << kEntryPhaseShift) | kEntryPairValid;
+}
+
+std::string entry_text(int word) {
+  char text[96];
+  std::snprintf(text, sizeof text, "0x%03x (band %d%s, pair (%d, %d)%s)", word, word & 7,
+                (word & kEntryBandValid) ? " valid" : "", (word >> kEntryCodeShift) & 15, (word >> kEntryPhaseShift) & 3,
+                (word & kEntryPairValid) ? " valid" : "");
   return text;
 }
 
@@ -800,7 +838,7 @@ constexpr long kPhaseCalCycles = 4000000;
 
 // calibration on a table of edges, with the phase mode on or off, which must end done at a pair
 void pair_calibration(const Params& p, const std::string& name, const Edges& edges, bool phase_mode, int expected_code,
-                      int expected_phase, bool expected_bound = false) {
+                      int expected_phase, bool expected_bound = false, int extra_mode = 0) {
   Case c(name);
   Harness h(p);
   h.plant.tolerated = edges;
@@ -811,9 +849,9 @@ void pair_calibration(const Params& p, const std::string& name, const Edges& edg
     watch(*h.dut);
     unlocked |= !h.dut->lock_o;
   };
-  int mode = kModeCal | (phase_mode ? kModePhase : 0);
+  int mode = kModeCal | (phase_mode ? kModePhase : 0) | extra_mode;
   h.write(kAddrMode, mode);
-  c.check((h.read(kAddrMode) & 7) == mode, "mode read back wrong");
+  c.check(h.read(kAddrMode) == mode, "mode read back wrong");
   long cycles = h.run_until(kPhaseCalCycles, [&] { return (h.dut->reg_rdata_o & 0x18) != 0; });
   c.check(cycles >= 0, "calibration did not finish");
   int status = h.read(kAddrStatus);
@@ -833,6 +871,16 @@ void pair_calibration(const Params& p, const std::string& name, const Edges& edg
   c.check(((h.read(kAddrStatus) >> kStatusPhaseShift) & 3) == phase, "live phase code read back wrong");
   c.check(!watch.in_crossing, "phase code changed while slew was asserted");
   c.check(!unlocked, "lock dropped during calibration");
+
+  // in the warm mode the pair is stored unless the walk ended on its bound
+  if (extra_mode & kModeWarm) {
+    int word = h.read(table_address(16));
+    if (expected_bound) {
+      c.check((word & kEntryPairValid) == 0, "entry reads " + entry_text(word) + " after the bound");
+    } else {
+      c.check((word & ~0xf) == pair_entry(code, phase), "entry reads " + entry_text(word) + " after calibration");
+    }
+  }
   c.note("(pair " + pair_text(code, phase) + format(" after %.2f ms)", cycles * h.period * 1e-9));
 }
 
@@ -1110,6 +1158,661 @@ void unlock_difference(const Params& p) {
   h.monitor = nullptr;
 }
 
+// warm restart
+
+std::vector<int> read_table(Harness& h) {
+  std::vector<int> words;
+  for (int ratio = constants.ratio_min; ratio <= constants.ratio_max; ++ratio) words.push_back(h.read(table_address(ratio)));
+  return words;
+}
+
+bool cal_finished(const Harness& h) { return (h.dut->reg_rdata_o & (kStatusDone | kStatusFail)) != 0; }
+
+// Sequencer states in the order entered from the first Precharge on, with the cycles spent in each.
+// The state is read only while the register port rests on STATUS.
+struct StateTrace {
+  std::vector<int> states;
+  std::vector<long> cycles;
+
+  void operator()(const Harness& h) {
+    if (h.dut->reg_addr_i != kAddrStatus) return;
+    int state = h.state();
+    if (states.empty() && state != kPrecharge) return;
+    if (states.empty() || states.back() != state) {
+      states.push_back(state);
+      cycles.push_back(0);
+    }
+    ++cycles.back();
+  }
+
+  std::string text() const {
+    std::string joined;
+    for (int state : states) joined += (joined.empty() ? "" : " ") + std::string(state < 7 ? kStateNames[state] : "?");
+    return "(" + joined + ")";
+  }
+};
+
+const std::vector<int> kTrialPath = {kPrecharge, kSettle, kCount, kLoad, kAcquire, kLocked};
+const std::vector<int> kSearchPath = {kPrecharge, kSettle, kCount, kSettle, kCount, kSettle, kCount, kLoad, kAcquire, kLocked};
+const std::vector<int> kRefusedPath = {kPrecharge, kSettle, kCount, kSettle, kCount, kSettle, kCount, kSettle, kCount,
+                                       kLoad, kAcquire, kLocked};
+const std::vector<int> kOverridePath = {kPrecharge, kLoad, kAcquire, kLocked};
+
+// the precharge output from its first rise: it may fall once, and must never rise again
+struct PrechargeWatch {
+  bool risen = false, fell = false, rose_again = false;
+
+  void operator()(const Vpll_ctrl& dut) {
+    if (dut.precharge_o) {
+      rose_again |= fell;
+      risen = true;
+    } else if (risen) {
+      fell = true;
+    }
+  }
+};
+
+// pairs at which the replica is cleared for a measurement, each once, in order
+struct MeasuredPairs {
+  std::vector<std::pair<int, int>> pairs;
+  int lowest_code = 16;
+
+  void operator()(const Vpll_ctrl& dut) {
+    if (!dut.replica_clear_o) return;
+    std::pair<int, int> pair{popcount15(dut.mod_code_o), dut.mod_phase_o};
+    lowest_code = std::min(lowest_code, pair.first);
+    if (std::find(pairs.begin(), pairs.end(), pair) == pairs.end()) pairs.push_back(pair);
+  }
+};
+
+std::string pair_text(const std::pair<int, int>& pair) { return pair_text(pair.first, pair.second); }
+
+// reset, set the mode, and lock at the reset ratio, whose band is then stored
+bool warm_start(Harness& h, int mode) {
+  h.reset();
+  h.write(kAddrMode, mode);
+  return h.run_until(kColdStartCycles, [&] { return h.locked(); }) >= 0;
+}
+
+// write a new ratio and run to lock, returning the cycles from the write, or -1
+long relock_at(Harness& h, int ratio, long limit = 3 * kColdStartCycles) {
+  long start = h.cycle;
+  h.write(kAddrRatio, ratio);
+  h.run(2);
+  return h.run_until(limit, [&] { return h.locked(); }) < 0 ? -1 : h.cycle - start;
+}
+
+// calibrate at the ratio in force, then turn calibration off, which leaves the pair stored
+bool store_pair(Harness& h, Case& c, int mode, int ratio, int code, int phase) {
+  h.write(kAddrMode, mode | kModeCal);
+  long cycles = h.run_until(kPhaseCalCycles, [&] { return cal_finished(h); });
+  h.run(3 * (constants.slew_cycles + 1));
+  bool done = cycles >= 0 && (h.read(kAddrStatus) & (kStatusDone | kStatusFail)) == kStatusDone;
+  h.write(kAddrMode, mode);
+  int word = h.read(table_address(ratio));
+  return c.check(done && (word & ~0xf) == pair_entry(code, phase),
+                 "calibration at N = " + std::to_string(ratio) + " left entry " + entry_text(word) + " against pair " +
+                     pair_text(code, phase));
+}
+
+// lock in the warm mode with the pair (2, 1) calibrated and stored at N = 16
+bool start_with_pair(Harness& h, Case& c, int mode) {
+  h.plant.tolerated = peak_edges(2, 1);
+  return c.check(warm_start(h, mode), "no lock before the case") && store_pair(h, c, mode, 16, 2, 1);
+}
+
+// walk the code in force through the sensitivity override, then release the override
+void move_code(Harness& h, int code) {
+  h.write(kAddrSens, kSensOverride | code);
+  h.run_until(20 * (constants.slew_cycles + 2),
+              [&] { return popcount15(h.dut->mod_code_o) == code && !h.dut->mod_slew_o; });
+  h.write(kAddrSens, 0);
+  h.run(4);
+}
+
+// fb count of a band at vmid over a band count window, unrounded, with every band scaled
+double vmid_count(const Params& p, double scale, int band, int ratio) {
+  return constants.band_count_cycles * scale * p.band_centre_hz[band] / (ratio * p.ref_hz);
+}
+
+// the band that the search ends on, from unrounded counts
+int searched_band(const Params& p, double scale, int ratio) {
+  int band = 0;
+  for (int bit = 2; bit >= 0; --bit) {
+    if (vmid_count(p, scale, band | (1 << bit), ratio) <= constants.band_count_cycles) band |= 1 << bit;
+  }
+  return band;
+}
+
+bool output_at(const Harness& h, const Params& p, int ratio) {
+  return std::fabs(h.output_hz() / (ratio * p.ref_hz) - 1.0) < 0.01;
+}
+
+// The mode off searches in full at a new N but still writes the table, which the mode then uses.
+void warm_off_full_search(const Params& p) {
+  Case c("warm_off_full_search_stores_bands");
+  Harness h(p);
+  if (!c.check(warm_start(h, 0), "no lock before the case")) return;
+  int band16 = h.dut->band_o;
+  int word = h.read(table_address(16));
+  c.check(word == band_entry(band16), "entry of N = 16 reads " + entry_text(word) + " after a search on band " +
+                                         std::to_string(band16));
+  if (!c.check(relock_at(h, 13) >= 0, "no lock at N = 13")) return;
+  int band13 = h.dut->band_o;
+  word = h.read(table_address(13));
+  c.check(word == band_entry(band13), "entry of N = 13 reads " + entry_text(word) + " after a search on band " +
+                                         std::to_string(band13));
+  StateTrace trace;
+  h.monitor = [&] { trace(h); };
+  c.check(relock_at(h, 16) >= 0, "no lock at N = 16 again");
+  c.check(trace.states == kSearchPath, "path " + trace.text() + " with the mode off, not a full search");
+
+  // turned on, the mode tries the band learnt with it off
+  h.write(kAddrMode, kModeWarm);
+  c.check(h.read(kAddrMode) == kModeWarm, "MODE reads " + std::to_string(h.read(kAddrMode)) + " against 8");
+  trace = StateTrace();
+  c.check(relock_at(h, 13) >= 0, "no lock at N = 13 with the mode on");
+  h.monitor = nullptr;
+  c.check(trace.states == kTrialPath && h.dut->band_o == band13,
+          "path " + trace.text() + format(" on band %.0f against one trial of band %.0f", h.dut->band_o, band13));
+}
+
+void warm_without_entry(const Params& p) {
+  Case c("warm_new_ratio_without_entry_searches");
+  Harness h(p);
+  if (!c.check(warm_start(h, kModeWarm), "no lock before the case")) return;
+  int band16 = h.dut->band_o;
+  c.check(h.read(table_address(13)) == 0, "entry of N = 13 set before any lock there");
+  StateTrace trace;
+  h.monitor = [&] { trace(h); };
+  long cycles = relock_at(h, 13);
+  h.monitor = nullptr;
+  if (!c.check(cycles >= 0, "no lock at N = 13")) return;
+  c.check(trace.states == kSearchPath, "path " + trace.text() + " against a full search");
+  c.check(h.dut->band_o == searched_band(p, 1.0, 13),
+          format("band %.0f against the search's band %.0f", h.dut->band_o, searched_band(p, 1.0, 13)));
+  c.check(output_at(h, p, 13), format("output %.4g GHz against 3.25 GHz", h.output_hz() / 1e9));
+  std::vector<int> words = read_table(h);
+  for (int ratio = constants.ratio_min; ratio <= constants.ratio_max; ++ratio) {
+    int expected = ratio == 13 ? band_entry(h.dut->band_o) : ratio == 16 ? band_entry(band16) : 0;
+    int word = words[ratio - constants.ratio_min];
+    c.check(word == expected, "entry of N = " + std::to_string(ratio) + " reads " + entry_text(word) + " against " +
+                                  entry_text(expected));
+  }
+  c.note(format("(lock %.2f us after the new N, band %.0f)", cycles * h.period * 1e-6, h.dut->band_o));
+}
+
+void warm_with_entry(const Params& p) {
+  Case c("warm_new_ratio_with_entry_one_trial");
+  Harness h(p);
+  if (!c.check(warm_start(h, kModeWarm), "no lock before the case")) return;
+  int stored = h.read(table_address(16));
+  if (!c.check(relock_at(h, 13) >= 0, "no lock at N = 13")) return;
+  StateTrace trace;
+  h.monitor = [&] { trace(h); };
+  long cycles = relock_at(h, 16);
+  h.monitor = nullptr;
+  if (!c.check(cycles >= 0, "no lock at N = 16 again")) return;
+  c.check(trace.states == kTrialPath, "path " + trace.text() + " against one trial");
+  c.check(!trace.cycles.empty() && trace.cycles[0] >= constants.precharge_cycles,
+          format("%.0f cycles of precharge before the trial", trace.cycles.empty() ? 0 : trace.cycles[0]));
+  c.check((stored & kEntryBandValid) && h.dut->band_o == (stored & 7),
+          format("band %.0f loaded from entry ", h.dut->band_o) + entry_text(stored));
+  c.check(h.dut->icode_o == constants.icode_table[h.dut->band_o], "pump current code not the band table's");
+  c.check(h.read(table_address(16)) == stored, "entry changed by an accepted trial");
+  h.run(3 * constants.lock_window_cycles);
+  c.check(h.locked() && output_at(h, p, 16), format("output %.4g GHz against 4.0 GHz", h.output_hz() / 1e9));
+  c.note(format("(lock %.2f us after the new N, band %.0f)", cycles * h.period * 1e-6, h.dut->band_o));
+}
+
+// A stored band that has drifted out of the search's reach is refused after one count, and the
+// search goes on from Settle under the same precharge.
+void warm_refused(const Params& p) {
+  Case c("warm_stored_band_refused");
+  Harness h(p);
+  h.plant.tolerated = peak_edges(2, 1);
+  if (!c.check(warm_start(h, kModeWarm), "no lock before the case")) return;
+  if (!store_pair(h, c, kModeWarm, 16, 2, 0)) return;
+  int stored = h.read(table_address(16));
+  int band = stored & 7;
+  if (!c.check(band != 0, "band 0 stored at N = 16, which no count refuses")) return;
+  if (!c.check(relock_at(h, 13) >= 0, "no lock at N = 13")) return;
+
+  // every band drifts fast, so that the stored band counts 67 of 64 at N = 16
+  h.plant.band_scale = 67.0 / vmid_count(p, 1.0, band, 16);
+  int expected = searched_band(p, h.plant.band_scale, 16);
+  StateTrace trace;
+  PrechargeWatch precharge;
+  int after_refusal = -1;
+  h.monitor = [&] {
+    trace(h);
+    precharge(*h.dut);
+    if (after_refusal < 0 && trace.states.size() == 4) after_refusal = h.read(table_address(16));
+  };
+  long cycles = relock_at(h, 16);
+  h.monitor = nullptr;
+  c.check(cycles >= 0, "no lock after the refusal");
+  c.check(trace.states == kRefusedPath,
+          "path " + trace.text() + " against the trial, then a search without a second precharge");
+  c.check(!precharge.rose_again, "precharge rose again after it fell");
+  c.check(after_refusal >= 0 && (after_refusal & (kEntryBandValid | kEntryPairValid)) == 0,
+          "entry after the refusal reads " + (after_refusal < 0 ? std::string("nothing") : entry_text(after_refusal)) +
+              ", from " + entry_text(stored));
+  int word = h.read(table_address(16));
+  c.check(h.dut->band_o == expected && (word & (kEntryBandValid | kEntryPairValid | 7)) == band_entry(expected),
+          format("band %.0f loaded and entry ", h.dut->band_o) + entry_text(word) +
+              format(" against band %.0f and no pair", expected));
+  if (cycles >= 0) {
+    c.note(format("(band %.0f refused, band %.0f loaded, lock %.2f us after the new N)", band, h.dut->band_o,
+                  cycles * h.period * 1e-6));
+  }
+}
+
+void warm_drift_accepted(const Params& p) {
+  Case c("warm_stored_band_accepted_after_drift");
+  Harness h(p);
+  if (!c.check(warm_start(h, kModeWarm), "no lock before the case")) return;
+  int stored = h.read(table_address(16));
+  if (!c.check(relock_at(h, 13) >= 0, "no lock at N = 13")) return;
+
+  // every band drifts, so that the stored band counts 63.5 of 64 at N = 16
+  h.plant.band_scale = 63.5 / vmid_count(p, 1.0, stored & 7, 16);
+  StateTrace trace;
+  h.monitor = [&] { trace(h); };
+  long cycles = relock_at(h, 16);
+  h.monitor = nullptr;
+  c.check(cycles >= 0, "no lock at N = 16 again");
+  c.check(trace.states == kTrialPath && h.dut->band_o == (stored & 7),
+          "path " + trace.text() + format(" on band %.0f against one trial of ", h.dut->band_o) + entry_text(stored));
+  c.check(h.read(table_address(16)) == stored, "entry changed by an accepted trial");
+  c.note(format("(bands scaled by %.4f)", h.plant.band_scale));
+}
+
+// Band 7 is kept at any lower count and band 0 at any higher one, as the search keeps them.
+void warm_end_bands(const Params& p) {
+  Case c("warm_end_bands_accepted_beyond_a_step");
+  Harness h(p);
+
+  // slow bands put N = 18 in band 7, and fast ones N = 12 in band 0
+  if (!c.check(warm_start(h, kModeWarm), "no lock before the case")) return;
+  if (!c.check(searched_band(p, 1.0, 18) == 7 && searched_band(p, 1.0, 12) == 0,
+               "the plant's bands do not put N = 18 in band 7 and N = 12 in band 0")) {
+    return;
+  }
+  if (!c.check(relock_at(h, 18) >= 0 && h.dut->band_o == 7, "N = 18 not locked on band 7")) return;
+  if (!c.check(relock_at(h, 12) >= 0 && h.dut->band_o == 0, "N = 12 not locked on band 0")) return;
+
+  // every band 5% slow at N = 18 and 5% fast at N = 12, several counts beyond the window
+  const struct {
+    int ratio;
+    double scale;
+    int band;
+  } trials[] = {{18, 0.95, 7}, {12, 1.05, 0}};
+  for (const auto& trial : trials) {
+    h.plant.band_scale = trial.scale;
+    StateTrace trace;
+    h.monitor = [&] { trace(h); };
+    long cycles = relock_at(h, trial.ratio);
+    h.monitor = nullptr;
+    c.check(cycles >= 0 && trace.states == kTrialPath && h.dut->band_o == trial.band,
+            "N = " + std::to_string(trial.ratio) + ": path " + trace.text() +
+                format(" on band %.0f against one trial of band %.0f", h.dut->band_o, trial.band) +
+                format(" counting %.1f", vmid_count(p, trial.scale, trial.band, trial.ratio)));
+  }
+}
+
+// every N: a warm restart on its accepted band locks within 3 us of the new N
+void warm_lock_time(const Params& p, int ratio) {
+  Case c("warm_lock_within_3us_n" + std::to_string(ratio));
+  Harness h(p);
+  if (!c.check(warm_start(h, kModeWarm), "no lock before the case")) return;
+  if (ratio != constants.ratio_reset && !c.check(relock_at(h, ratio) >= 0, "no lock at the first visit")) return;
+  int stored = h.read(table_address(ratio));
+  int learnt = h.dut->band_o;
+  int other = ratio == constants.ratio_reset ? 13 : constants.ratio_reset;
+  if (!c.check(relock_at(h, other) >= 0, "no lock at N = " + std::to_string(other))) return;
+  StateTrace trace;
+  h.monitor = [&] { trace(h); };
+  long cycles = relock_at(h, ratio, kColdStartCycles);
+  h.monitor = nullptr;
+  c.check(stored == band_entry(learnt), "entry after the first visit reads " + entry_text(stored) +
+                                            format(" against band %.0f", learnt));
+  c.check(trace.states == kTrialPath && h.dut->band_o == learnt,
+          "path " + trace.text() + format(" on band %.0f against one trial of band %.0f", h.dut->band_o, learnt));
+  c.check(cycles >= 0 && cycles <= kWarmLockCycles,
+          cycles < 0 ? std::string("no lock within 10 us of the new N")
+                     : format("lock %.0f cycles after the new N, against %.0f", cycles, kWarmLockCycles));
+  if (cycles < 0) return;
+  h.run(3 * constants.lock_window_cycles);
+  c.check(h.locked() && output_at(h, p, ratio), format("output %.4g GHz against %.4g GHz", h.output_hz() / 1e9,
+                                                       ratio * p.ref_hz / 1e9));
+  c.note(format("(lock %.2f us after the new N, band %.0f)", cycles * h.period * 1e-6, h.dut->band_o));
+}
+
+// The best code moves up by one after the pair (2, 1) is stored, and the calibration that follows
+// a warm restart starts from the stored pair.
+void warm_pair_calibration(const Params& p, bool phase_mode) {
+  Case c(phase_mode ? "warm_phase_calibration_from_stored_pair" : "warm_calibration_from_stored_code");
+  Harness h(p);
+  int mode = kModeWarm | (phase_mode ? kModePhase : 0);
+  int phase = phase_mode ? 1 : 0;
+  h.plant.tolerated = peak_edges(2, 1);
+  if (!c.check(warm_start(h, mode), "no lock before the case")) return;
+  if (!store_pair(h, c, mode, 16, 2, phase)) return;
+  if (!c.check(relock_at(h, 13) >= 0, "no lock at N = 13")) return;
+
+  h.plant.tolerated = peak_edges(3, 1);
+  MeasuredPairs measured;
+  h.monitor = [&] { measured(*h.dut); };
+  long start = h.cycle;
+  h.write(kAddrRatio, 16);
+  h.write(kAddrMode, mode | kModeCal);
+  long cycles = h.run_until(kPhaseCalCycles, [&] { return cal_finished(h); });
+  h.monitor = nullptr;
+  long finished = h.cycle - start;
+  h.run(3 * (constants.slew_cycles + 1));
+  int status = h.read(kAddrStatus);
+  std::pair<int, int> pair{popcount15(h.dut->mod_code_o), h.dut->mod_phase_o};
+  c.check(cycles >= 0 && (status & (kStatusDone | kStatusFail)) == kStatusDone, "calibration did not end done");
+  c.check((status & kStatusBound) == 0, "calibration ended on its bound");
+  c.check(std::abs(pair.first - 3) <= 1 && pair.second == phase,
+          "pair " + pair_text(pair) + " against the best " + pair_text(3, phase) + " within one code");
+  c.check(!measured.pairs.empty() && measured.lowest_code >= 1,
+          format("code %.0f measured, below the stored code's neighbour", measured.lowest_code));
+  std::pair<int, int> first = phase_mode ? std::pair<int, int>{2, 1} : std::pair<int, int>{1, 0};
+  c.check(!measured.pairs.empty() && measured.pairs.front() == first,
+          "first pair measured " + (measured.pairs.empty() ? std::string("none") : pair_text(measured.pairs.front())) +
+              " against " + pair_text(first));
+  int word = h.read(table_address(16));
+  c.check((word & ~0xf) == pair_entry(pair.first, pair.second),
+          "entry reads " + entry_text(word) + " after calibration ended on " + pair_text(pair));
+  c.check(h.locked(), "lock dropped");
+  c.note("(pair " + pair_text(pair) + format(", %.0f pairs measured, done %.2f ms after the new N)",
+                                             measured.pairs.size(), finished * h.period * 1e-9));
+}
+
+// Calibration enabled again at the same N walks to the stored pair and ends there in one round.
+void warm_recalibration(const Params& p) {
+  Case c("warm_recalibration_from_stored_pair");
+  Harness h(p);
+  int mode = kModeWarm | kModePhase;
+  if (!start_with_pair(h, c, mode)) return;
+  move_code(h, 0);
+  c.check(popcount15(h.dut->mod_code_o) == 0, "code 0 not in force before the calibration");
+
+  MeasuredPairs measured;
+  h.monitor = [&] { measured(*h.dut); };
+  h.write(kAddrMode, mode | kModeCal);
+  long cycles = h.run_until(kPhaseCalCycles, [&] { return cal_finished(h); });
+  h.monitor = nullptr;
+  h.run(3 * (constants.slew_cycles + 1));
+  int status = h.read(kAddrStatus);
+  std::pair<int, int> pair{popcount15(h.dut->mod_code_o), h.dut->mod_phase_o};
+  c.check(cycles >= 0 && (status & (kStatusDone | kStatusFail)) == kStatusDone && (status & kStatusBound) == 0,
+          "calibration did not end done within its bound");
+  c.check(pair == std::pair<int, int>{2, 1}, "pair " + pair_text(pair) + " against (2, 1)");
+  c.check(!measured.pairs.empty() && measured.pairs.front() == std::pair<int, int>{2, 1},
+          "first pair measured " + (measured.pairs.empty() ? std::string("none") : pair_text(measured.pairs.front())) +
+              " against the stored (2, 1)");
+  c.check(measured.lowest_code >= 1, format("code %.0f measured on the way to the stored pair", measured.lowest_code));
+
+  // one round: the stored pair and its six neighbours
+  c.check(measured.pairs.size() <= 7, format("%.0f pairs measured against at most 7", measured.pairs.size()));
+  c.note(format("(%.0f pairs measured in %.2f ms)", measured.pairs.size(), cycles * h.period * 1e-9));
+}
+
+void warm_phase_cleared(const Params& p) {
+  Case c("warm_phase_mode_cleared_restores_k_only");
+  Harness h(p);
+  h.plant.tolerated = peak_edges(2, 1);
+  if (!c.check(warm_start(h, kModeWarm | kModePhase), "no lock before the case")) return;
+  if (!store_pair(h, c, kModeWarm | kModePhase, 16, 2, 1)) return;
+  h.write(kAddrMode, kModeWarm);
+  if (!c.check(relock_at(h, 13) >= 0, "no lock at N = 13")) return;
+  move_code(h, 0);
+  c.check(popcount15(h.dut->mod_code_o) == 0 && h.dut->mod_phase_o == 0, "pair (0, 0) not in force at N = 13");
+
+  bool phase_moved = false;
+  h.monitor = [&] { phase_moved |= h.dut->mod_phase_o != 0; };
+  if (!c.check(relock_at(h, 16) >= 0, "no lock at N = 16 again")) return;
+  h.run_until(6 * (constants.slew_cycles + 2), [&] { return popcount15(h.dut->mod_code_o) == 2 && !h.dut->mod_slew_o; });
+  c.check(popcount15(h.dut->mod_code_o) == 2, format("code %.0f against the stored 2", popcount15(h.dut->mod_code_o)));
+
+  // a k calibration from the restored code stores phase 0
+  h.write(kAddrMode, kModeWarm | kModeCal);
+  long cycles = h.run_until(kPhaseCalCycles, [&] { return cal_finished(h); });
+  h.run(3 * (constants.slew_cycles + 1));
+  h.monitor = nullptr;
+  int status = h.read(kAddrStatus);
+  c.check(cycles >= 0 && (status & (kStatusDone | kStatusFail)) == kStatusDone && popcount15(h.dut->mod_code_o) == 2,
+          format("k calibration did not end done on code 2 (code %.0f)", popcount15(h.dut->mod_code_o)));
+  c.check(!phase_moved, "phase code left 0 with the phase mode off");
+  int word = h.read(table_address(16));
+  c.check((word & ~0xf) == pair_entry(2, 0), "entry reads " + entry_text(word) + " against pair (2, 0)");
+}
+
+void warm_band_override(const Params& p) {
+  Case c("warm_band_override_loaded_not_stored");
+  Harness h(p);
+  if (!c.check(warm_start(h, kModeWarm), "no lock before the case")) return;
+  int stored16 = h.read(table_address(16));
+  if (!c.check(relock_at(h, 13) >= 0, "no lock at N = 13")) return;
+  int stored13 = h.read(table_address(13));
+  h.write(kAddrBand, kBandOverride | 6);
+  h.run(2);
+  c.check(h.run_until(kColdStartCycles, [&] { return h.state() == kAcquire; }) >= 0 && h.dut->band_o == 6,
+          "override band 6 not loaded at N = 13");
+  h.run(8);
+  c.check(h.read(table_address(13)) == stored13, "entry of N = 13 reads " + entry_text(h.read(table_address(13))) +
+                                                     " after the override, against " + entry_text(stored13));
+  StateTrace trace;
+  h.monitor = [&] { trace(h); };
+  long cycles = relock_at(h, 16);
+  h.monitor = nullptr;
+  c.check(cycles >= 0, "no lock at N = 16 on the override band");
+  c.check(trace.states == kOverridePath && h.dut->band_o == 6,
+          "path " + trace.text() + format(" on band %.0f against the override band 6 with no trial", h.dut->band_o));
+  c.check(h.read(table_address(16)) == stored16, "entry of N = 16 reads " + entry_text(h.read(table_address(16))) +
+                                                     " after the override, against " + entry_text(stored16));
+}
+
+// an override of the code or the phase code in force at a warm restart keeps its codes
+void warm_code_overrides(const Params& p) {
+  Case c("warm_code_overrides_kept");
+  Harness h(p);
+  int mode = kModeWarm | kModePhase;
+  if (!start_with_pair(h, c, mode)) return;
+  if (!c.check(relock_at(h, 13) >= 0, "no lock at N = 13")) return;
+  h.write(kAddrSens, kPhaseOverride | (3 << kPhaseShift) | kSensOverride | 4);
+  h.run_until(8 * (constants.slew_cycles + 2),
+              [&] { return popcount15(h.dut->mod_code_o) == 4 && h.dut->mod_phase_o == 3 && !h.dut->mod_slew_o; });
+  c.check(popcount15(h.dut->mod_code_o) == 4 && h.dut->mod_phase_o == 3, "override pair (4, 3) not reached");
+
+  bool moved = false;
+  h.monitor = [&] {
+    moved |= h.dut->mod_slew_o || popcount15(h.dut->mod_code_o) != 4 || h.dut->mod_phase_o != 3;
+  };
+  c.check(relock_at(h, 16) >= 0, "no lock at N = 16 with both overrides");
+  h.run(3 * (constants.slew_cycles + 2));
+  c.check(!moved, "a code moved at the warm restart with both overrides in force");
+
+  // the phase override alone, with the code left at 4 by the released sensitivity override
+  h.write(kAddrSens, kPhaseOverride | (3 << kPhaseShift));
+  h.run(4);
+  c.check(relock_at(h, 13) >= 0 && relock_at(h, 16) >= 0, "no lock with the phase override alone");
+  h.run(3 * (constants.slew_cycles + 2));
+  h.monitor = nullptr;
+  c.check(!moved, format("a code moved at the warm restart with the phase override in force (pair (%.0f, %.0f))",
+                         popcount15(h.dut->mod_code_o), h.dut->mod_phase_o));
+
+  // the override cancelled the walk to the stored pair, so its release starts none
+  h.write(kAddrSens, 0);
+  h.run(3 * (constants.slew_cycles + 2));
+  c.check(popcount15(h.dut->mod_code_o) == 4, format("code walked to %.0f once the override was released",
+                                                     popcount15(h.dut->mod_code_o)));
+  int word = h.read(table_address(16));
+  c.check((word & ~0xf) == pair_entry(2, 1), "entry reads " + entry_text(word) + " against pair (2, 1)");
+}
+
+void warm_clear_in_walk(const Params& p) {
+  Case c("warm_table_clear_stops_walk");
+  Harness h(p);
+  int mode = kModeWarm | kModePhase;
+  if (!start_with_pair(h, c, mode)) return;
+  if (!c.check(relock_at(h, 13) >= 0, "no lock at N = 13")) return;
+  move_code(h, 12);
+  if (!c.check(relock_at(h, 16) >= 0, "no lock at N = 16 again")) return;
+  if (!c.check(h.run_until(6 * (constants.slew_cycles + 2), [&] { return popcount15(h.dut->mod_code_o) == 8; }) >= 0,
+               "walk from code 12 to the stored 2 never reached code 8")) {
+    return;
+  }
+  h.write(kAddrMode, mode | kModeClear);
+  c.check(h.read(kAddrMode) == mode, format("MODE reads %.0f after the clear", h.read(kAddrMode)));
+
+  // the crossing in flight ends, and no other starts
+  h.run(2 * (constants.slew_cycles + 2));
+  bool moved = false;
+  h.monitor = [&] { moved |= h.dut->mod_slew_o || popcount15(h.dut->mod_code_o) != 8; };
+  h.run(3 * (constants.slew_cycles + 2));
+  h.monitor = nullptr;
+  c.check(!moved, format("walk went on after the clear (code %.0f)", popcount15(h.dut->mod_code_o)));
+  std::vector<int> words = read_table(h);
+  for (int ratio = constants.ratio_min; ratio <= constants.ratio_max; ++ratio) {
+    int word = words[ratio - constants.ratio_min];
+    c.check((word & (kEntryBandValid | kEntryPairValid)) == 0,
+            "entry of N = " + std::to_string(ratio) + " reads " + entry_text(word) + " after the clear");
+  }
+}
+
+void warm_ratio_in_walk(const Params& p) {
+  Case c("warm_new_ratio_ends_walk");
+  Harness h(p);
+  int mode = kModeWarm | kModePhase;
+
+  // pair (2, 1) at N = 16, and (3, 2) at N = 13 from a calibration that starts on (2, 1)
+  if (!start_with_pair(h, c, mode)) return;
+  if (!c.check(relock_at(h, 13) >= 0, "no lock at N = 13")) return;
+  h.plant.tolerated = peak_edges(3, 2);
+  if (!store_pair(h, c, mode, 13, 3, 2)) return;
+
+  move_code(h, 12);
+  if (!c.check(relock_at(h, 16) >= 0, "no lock at N = 16 again")) return;
+  if (!c.check(h.run_until(6 * (constants.slew_cycles + 2), [&] { return popcount15(h.dut->mod_code_o) == 8; }) >= 0,
+               "walk from code 12 to the stored 2 never reached code 8")) {
+    return;
+  }
+  bool moved = false;
+  h.monitor = [&] { moved |= popcount15(h.dut->mod_code_o) != 8; };
+  long cycles = relock_at(h, 13);
+  h.monitor = nullptr;
+  c.check(cycles >= 0, "no lock at N = 13 again");
+  c.check(!moved, format("walk went on after the new N (code %.0f at lock)", popcount15(h.dut->mod_code_o)));
+  h.run_until(8 * (constants.slew_cycles + 2),
+              [&] { return popcount15(h.dut->mod_code_o) == 3 && h.dut->mod_phase_o == 2 && !h.dut->mod_slew_o; });
+  c.check(popcount15(h.dut->mod_code_o) == 3 && h.dut->mod_phase_o == 2,
+          format("pair (%.0f, %.0f) against the pair (3, 2) of N = 13", popcount15(h.dut->mod_code_o), h.dut->mod_phase_o));
+}
+
+// a loss of reference during the trial parks the output, keeps the table, and the trial is tried
+// again once the reference is back
+void warm_loss_in_trial(const Params& p) {
+  Case c("warm_reference_lost_in_trial");
+  Harness h(p);
+  if (!c.check(warm_start(h, kModeWarm), "no lock before the case")) return;
+  int stored = h.read(table_address(16));
+  if (!c.check(relock_at(h, 13) >= 0, "no lock at N = 13")) return;
+  std::vector<int> before = read_table(h);
+  h.write(kAddrRatio, 16);
+  if (!c.check(h.run_until(kColdStartCycles, [&] { return h.state() == kCount; }) >= 0, "trial never counted")) return;
+  h.run(20);
+  h.ref_on = false;
+  h.run(500);
+  c.check(h.dut->ref_lost_o && h.dut->clk_sel_o == kSelPark, "loss not declared, or output not parked");
+  c.check(read_table(h) == before, "table changed by the loss");
+  h.ref_on = true;
+  StateTrace trace;
+  h.monitor = [&] { trace(h); };
+  long relock = h.run_until(3 * kColdStartCycles, [&] { return h.locked(); });
+  h.monitor = nullptr;
+  c.check(relock >= 0, "no lock after the return");
+  c.check(trace.states == kTrialPath && h.dut->band_o == (stored & 7),
+          "path " + trace.text() + format(" on band %.0f after the return against one trial of ", h.dut->band_o) +
+              entry_text(stored));
+  c.check(read_table(h) == before, "table changed by the warm restart after the return");
+  if (relock >= 0) c.note(format("(lock %.2f us after the return)", relock * h.period * 1e-6));
+}
+
+// entries read back the band and pair stored, take no write, and are cleared by reset
+void warm_table_fields(const Params& p) {
+  Harness h(p);
+  int mode = kModeWarm | kModePhase;
+  h.plant.tolerated = peak_edges(2, 1);
+  {
+    Case c("warm_table_read_back");
+    if (!c.check(warm_start(h, mode), "no lock before the case")) return;
+    int band16 = h.dut->band_o;
+    if (!store_pair(h, c, mode, 16, 2, 1)) return;
+    if (!c.check(relock_at(h, 13) >= 0, "no lock at N = 13")) return;
+    int band13 = h.dut->band_o;
+    std::vector<int> words = read_table(h);
+    for (int ratio = constants.ratio_min; ratio <= constants.ratio_max; ++ratio) {
+      int expected = ratio == 16 ? band_entry(band16) | pair_entry(2, 1) : ratio == 13 ? band_entry(band13) : 0;
+      int word = words[ratio - constants.ratio_min];
+      c.check(word == expected, "entry of N = " + std::to_string(ratio) + " reads " + entry_text(word) + " against " +
+                                    entry_text(expected));
+    }
+    c.check(h.read(kAddrTable + 7) == 0, format("address 15 reads %.0f", h.read(kAddrTable + 7)));
+    c.check(h.read(kAddrMode) == mode, format("MODE reads %.0f against %.0f", h.read(kAddrMode), mode));
+
+    // every write to the table sets ERROR bit 5 alone and changes nothing
+    for (int address = kAddrTable; address <= kAddrTable + 7; ++address) {
+      h.write(address, 0x7ff);
+      c.check(h.read(kAddrError) == kErrReadOnly && read_table(h) == words,
+              format("write to address %.0f: ERROR reads %.0f, or the table changed", address, h.read(kAddrError)));
+      h.write(kAddrError, 0x3f);
+    }
+
+    // a MODE write refused for an override in force clears nothing
+    h.write(kAddrSens, kSensOverride | 2);
+    h.write(kAddrMode, mode | kModeCal | kModeClear);
+    c.check(h.read(kAddrError) == kErrOverride && h.read(kAddrMode) == mode && read_table(h) == words,
+            "refused MODE write changed the mode or the table, or did not raise ERROR bit 4 alone");
+    h.write(kAddrError, 0x3f);
+    h.write(kAddrSens, 0);
+  }
+  {
+    Case c("warm_table_cleared_by_reset");
+    std::vector<int> words = read_table(h);
+    c.check(std::count(words.begin(), words.end(), 0) < static_cast<long>(words.size()), "table empty before the reset");
+    std::vector<int> empty(words.size(), 0);
+    h.dut->rst_ni = 0;
+    h.dut->eval();
+    c.check(read_table(h) == empty && h.read(kAddrTable + 7) == 0, "table not zero during reset");
+    h.run(3);
+    h.dut->rst_ni = 1;
+    h.dut->eval();
+    h.run(constants.precharge_cycles / 2);
+    c.check(read_table(h) == empty && h.read(kAddrMode) == 0, "table or MODE not zero after reset");
+  }
+}
+
+void warm_cal_fail(const Params& p) {
+  Case c("warm_cal_fail_clears_pair");
+  Harness h(p);
+  h.plant.tolerated = peak_edges(2, 1);
+  if (!c.check(warm_start(h, kModeWarm), "no lock before the case")) return;
+  if (!store_pair(h, c, kModeWarm, 16, 2, 0)) return;
+  int stored = h.read(table_address(16));
+  h.plant.replica = Replica::kAlways;
+  h.write(kAddrMode, kModeWarm | kModeCal);
+  long cycles = h.run_until(kPhaseCalCycles, [&] { return cal_finished(h); });
+  h.run(4);
+  c.check(cycles >= 0 && h.dut->cal_fail_o, "cal_fail not raised with every trim erring");
+  int word = h.read(table_address(16));
+  c.check((word & (kEntryBandValid | kEntryPairValid | 7)) == (stored & (kEntryBandValid | 7)),
+          "entry reads " + entry_text(word) + " after cal_fail, from " + entry_text(stored));
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -1146,7 +1849,7 @@ int main(int argc, char** argv) {
 
   // phase mode
   pair_calibration(p, "phase_calibration_best_phase_0", peak_edges(5, 0), true, 5, 0);
-  pair_calibration(p, "phase_calibration_best_phase_3", peak_edges(5, 3), true, 5, 3);
+  pair_calibration(p, "phase_calibration_best_phase_3", peak_edges(5, 3), true, 5, 3, false, kModeWarm);
   pair_calibration(p, "phase_calibration_best_code_0", peak_edges(0, 2), true, 0, 2);
   pair_calibration(p, "phase_calibration_best_code_15", peak_edges(15, 1), true, 15, 1);
 
@@ -1173,7 +1876,7 @@ int main(int argc, char** argv) {
     lengthening[0][code] = 10 - 3 * code;
     lengthening[1][code] = 11 + 2 * code;
   }
-  pair_calibration(p, "phase_calibration_bound", lengthening, true, 11, 1, true);
+  pair_calibration(p, "phase_calibration_bound", lengthening, true, 11, 1, true, kModeWarm);
 
   // The k walk steps past code 5 on this peak, because a round compares the neighbours of its code,
   // and its reversal takes it back to the longer edge.
@@ -1204,6 +1907,26 @@ int main(int argc, char** argv) {
   bypass_in_lock(p);
   bad_writes(p);
   unlock_difference(p);
+
+  // warm restart
+  warm_off_full_search(p);
+  warm_without_entry(p);
+  warm_with_entry(p);
+  warm_refused(p);
+  warm_drift_accepted(p);
+  warm_end_bands(p);
+  for (int ratio = constants.ratio_min; ratio <= constants.ratio_max; ++ratio) warm_lock_time(p, ratio);
+  warm_pair_calibration(p, false);
+  warm_pair_calibration(p, true);
+  warm_recalibration(p);
+  warm_phase_cleared(p);
+  warm_band_override(p);
+  warm_code_overrides(p);
+  warm_clear_in_walk(p);
+  warm_ratio_in_walk(p);
+  warm_loss_in_trial(p);
+  warm_table_fields(p);
+  warm_cal_fail(p);
 
   std::printf("summary: cases = %d, checks = %d, failures = %d\n", total_cases, total_checks, total_failures);
   return 0;

@@ -9,7 +9,7 @@ module reset_tb;
   logic        rst_n = 1'b1;
   logic        checking = 1'b0;
   logic        sweeping = 1'b1;
-  logic [2:0]  reg_addr = 3'd0;
+  logic [3:0]  reg_addr = 4'd0;
 
   logic [15:0] reg_rdata;
   logic [5:0]  replica_trim;
@@ -24,6 +24,8 @@ module reset_tb;
 
   integer      unknown [0:19];
   integer      failures;
+  integer      table_reads = 0;
+  integer      table_nonzero = 0;
 
   pll_ctrl u_dut (
     .ref_clk_i       (ref_clk),
@@ -59,7 +61,7 @@ module reset_tb;
   always #1.9 fb_clk = ~fb_clk;
 
   // read every register in turn, so that each bit of the map is checked
-  always @(posedge ref_clk) if (sweeping) reg_addr <= reg_addr + 3'd1;
+  always @(posedge ref_clk) if (sweeping) reg_addr <= reg_addr + 4'd1;
 
   // note each output that is unknown while checking
   task automatic note(input integer index, input string name, input logic unknown_now);
@@ -90,6 +92,19 @@ module reset_tb;
     note(16, "ref_lost_o", $isunknown(ref_lost));
     note(17, "cal_fail_o", $isunknown(cal_fail));
     note(18, "mod_phase_o", $isunknown(mod_phase));
+    note(19, "table_rdata", (reg_addr >= 4'd8) && $isunknown(reg_rdata));
+  end
+
+  // The table must read zero from reset until the sequencer loads its first band, which it stores.
+  always @(ref_clk or fb_clk) begin
+    #0.1;
+    if (checking && (reg_addr >= 4'd8) && (reg_addr <= 4'd14) && (u_dut.state < 3'd3)) begin
+      table_reads = table_reads + 1;
+      if (reg_rdata !== 16'd0) begin
+        if (table_nonzero == 0) $display("table read %h at address %0d at %0t ps", reg_rdata, reg_addr, $time);
+        table_nonzero = table_nonzero + 1;
+      end
+    end
   end
 
   initial begin
@@ -106,11 +121,12 @@ module reset_tb;
     #4000;
     checking = 1'b0;
     sweeping = 1'b0;
-    reg_addr = 3'd5;
+    reg_addr = 4'd5;
     #0.1;
     failures = 0;
     for (int i = 0; i < 20; i++) if (unknown[i] != 0) failures = failures + 1;
     $display("reset test: %0d outputs unknown after reset (sequencer state %0d)", failures, reg_rdata[8:6]);
+    $display("table test: %0d of %0d table reads not zero after reset", table_nonzero, table_reads);
     $finish;
   end
 

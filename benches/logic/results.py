@@ -6,6 +6,7 @@ CASE = re.compile(r"^case (\w+): (pass|FAIL|running)(?: \((\d+)(?: of (\d+))? ch
 SUMMARY = re.compile(r"^summary: cases = (\d+), checks = (\d+), failures = (\d+)\s*$", re.M)
 RESET = re.compile(r"^reset test: (\d+) outputs unknown after reset", re.M)
 UNKNOWN = re.compile(r"^unknown output (\w+) at", re.M)
+TABLE = re.compile(r"^table test: (\d+) of (\d+) table reads not zero after reset\s*$", re.M)
 CELL = re.compile(r"^\s+(\d+)\s+(?:[\d.]+\s+)?(\S+)\s*$")
 LATCH = re.compile(r"(\$_?DLATCH|\$dlatch|\$adlatch|^DHLx|^DLLx)", re.I)
 MULTIPLE = re.compile(r"multiple conflicting drivers|driver-driver conflict", re.I)
@@ -81,6 +82,19 @@ def reset_unknowns(text):
     if len(named) != count:
         raise LogicBenchError(f"reset test counts {count} unknown outputs but names {len(named)}")
     return count
+
+
+def reset_table(text):
+    """Table reads that the Icarus reset test found not zero between reset and the first stored band"""
+    found = TABLE.findall(text or "")
+    if len(found) != 1:
+        raise LogicBenchError("the reset test printed no table result (crash or time-out)")
+    nonzero, reads = (int(value) for value in found[0])
+    if reads == 0:
+        raise LogicBenchError("the reset test read no table entry before the first stored band")
+    if nonzero > reads:
+        raise LogicBenchError(f"the reset test counts {nonzero} table reads not zero of {reads}")
+    return nonzero
 
 
 def synthesis_faults(text):

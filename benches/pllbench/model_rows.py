@@ -2,6 +2,7 @@
 
 import math
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -116,34 +117,125 @@ def lock_plant(ctx, figures, table, name="4p0", **changes):
                         reset_s=figure(figures, "pfd_reset_ps", low=0.0) * 1e-12, **changes)
 
 
-def cold_start_row(ctx, figures, curves, table):
+def restart_inputs(ctx, figures, table):
+    """Constants, vmid, the precharge path and a plant builder by N, shared by the cold and warm restarts"""
     package = constants()
     vmid = figure(figures, "filter_vmid_v", positive=True)
     divider = precharge_divider(ctx.netlist, ctx.param("res_scale"), ctx.vdd)["divider_ohm"]
     resistance = figure(figures, "filter_switch_ohm", positive=True) + divider
     reset = figure(figures, "pfd_reset_ps", low=0.0) * 1e-12
 
-    def build(curve, band):
-        up, dn = band_pump(figures, band, table)
-        return corner_plant(ctx, curve, ratio, up, dn, reset_s=reset)
+    def builder(ratio):
+        def build(curve, band):
+            up, dn = band_pump(figures, band, table)
+            return corner_plant(ctx, curve, ratio, up, dn, reset_s=reset)
+        return build
+
+    return package, vmid, resistance, builder
+
+
+def worst_ratio(times):
+    """N of the longest time (s); a missing, garbled or non-positive time raises, and no lock is inf"""
+    if not times:
+        raise ModelError("no restart times to take the worst of")
+    for ratio, value in times.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or math.isnan(value) or value <= 0:
+            raise ModelError(f"restart time at N = {ratio} is not a positive time: {value!r}")
+    return max(times, key=times.get)
+
+
+def worst_row(name, times, label):
+    """The worst time over N in us, or the lock limit where some N does not lock"""
+    ratio = worst_ratio(times)
+    if not math.isfinite(times[ratio]):
+        say(f"{label}: no lock within {cases.LOCK_LIMIT * 1e6:.0f} us of release at N = {ratio}; {name} takes "
+            f"that bound")
+        return {name: cases.LOCK_LIMIT * 1e6}
+    say(f"{name} is the worst over N, at N = {ratio}")
+    return {name: times[ratio] * 1e6}
+
+
+def cold_start_row(ctx, figures, curves, table, runs):
+    """Cold start at every N; runs keeps each N's lock runs for the warm restart"""
+    package, vmid, resistance, builder = restart_inputs(ctx, figures, table)
 
     # compare the model's precharge with the filter bench's 5 mV settling time
     tau = resistance * corner_passives(ctx)["c1_f"]
     say(f"precharge through {resistance:.0f} ohm: within 5 mV of vmid after {tau * math.log(vmid / 5e-3) * 1e6:.2f} us "
         f"(filter bench {figure(figures, 'filter_precharge_us'):.2f} us)")
 
+    started = time.thread_time()
     results = {}
     for ratio in range(package["RatioMin"], package["RatioMax"] + 1):
-        results[ratio] = cases.cold_start(curves, ratio, package, build, vmid, resistance)
-        found = results[ratio]
+        found = cases.cold_start(curves, ratio, package, builder(ratio), vmid, resistance,
+                                 runs=runs.setdefault(ratio, {}))
+        results[ratio] = found
         say(f"cold start N = {ratio}: band {found['band']}, released at {found['release_s'] * 1e6:.2f} us, "
             f"lock at {found['lock_s'] * 1e6:.2f} us")
-    ratio = max(results, key=lambda key: results[key]["lock_s"])
-    if not math.isfinite(results[ratio]["lock_s"]):
-        say(f"no lock by {cases.LOCK_LIMIT * 1e6:.0f} us at N = {ratio}; the row takes that bound")
-        return {"lock_time_us": cases.LOCK_LIMIT * 1e6}
-    say(f"lock_time_us is the worst over N, at N = {ratio}")
-    return {"lock_time_us": results[ratio]["lock_s"] * 1e6}
+    say(f"cold start model took {time.thread_time() - started:.2f} s of Python CPU")
+    times = {ratio: found["lock_s"] for ratio, found in results.items()}
+    return worst_row("lock_time_us", times, "cold start"), results
+
+
+def stale_band(curves, ratio, band, package, vmid, ref_hz):
+    """The band nearest the searched one, above it first, that the trial refuses at this N"""
+    top = 2 ** cases.constant(package, "BandBits") - 1
+    for step in range(1, top + 1):
+        for other in (band + step, band - step):
+            if 0 <= other <= top and not cases.band_trial(curves, ratio, other, package, vmid, ref_hz)[1]:
+                return other
+    raise ModelError(f"the trial accepts every band at N = {ratio}")
+
+
+def warm_start_row(ctx, figures, curves, table, cold, runs):
+    """Warm restart at every N from the lock voltage of another N, with the stored band accepted and refused.
+
+    The stored band is the one that the search picks at the N and corner. The refused case stores the
+    nearest band that the trial refuses; its time does not depend on which band that is. The precharge
+    starts from the lowest and highest lock voltages over the other N, the worst taken, because the lock
+    voltage rises with N inside a band and drops where the search moves up a band, so neither extreme need
+    lie at the ends of the range of N.
+    """
+    package, vmid, resistance, builder = restart_inputs(ctx, figures, table)
+    ref_hz = package["RefMhz"] * 1e6
+    ratios = range(package["RatioMin"], package["RatioMax"] + 1)
+    voltages = cases.lock_voltages(curves, ratios, package, vmid, ref_hz)
+    for ratio, volts in voltages.items():
+        if volts is None:
+            say(f"warm restart: N = {ratio} does not lock inside the window, so no restart starts from it")
+    say("warm restart: the stored band is the search's own at each N, the refused case stores the nearest band "
+        "(above first) that the trial refuses, and the precharge starts from the lowest or highest lock voltage "
+        "of the other N, whichever locks later")
+
+    # restart at each N with the search's band and with a stale one
+    started = time.thread_time()
+    accepted, refused, searched = {}, {}, []
+    for ratio in ratios:
+        sources = cases.precharge_sources(voltages, ratio)
+        stored = cold[ratio]["band"]
+        stale = stale_band(curves, ratio, stored, package, vmid, ref_hz)
+        warm = cases.warm_start(curves, ratio, stored, package, builder(ratio), vmid, resistance,
+                                tuple(sources.values()), runs=runs.setdefault(ratio, {}))
+        fresh = cases.warm_start(curves, ratio, stale, package, builder(ratio), vmid, resistance,
+                                 tuple(sources.values()), runs=runs[ratio])
+        accepted[ratio], refused[ratio] = warm["lock_s"], fresh["lock_s"]
+        origin = next(other for other, volts in sources.items() if volts == warm["source_v"])
+        if warm["accepted"]:
+            verdict = f"accepted, lock at {warm['lock_s'] * 1e6:.2f} us"
+        else:
+            searched.append(ratio)
+            verdict = (f"refused although the search picks it, so every warm restart at this N searches and "
+                       f"warm_start_us takes its refused time, lock at {warm['lock_s'] * 1e6:.2f} us")
+        say(f"warm restart N = {ratio}: stored band {stored} reads {warm['count']} of {package['BandCountCycles']}, "
+            f"{verdict}; stale band {stale} reads {fresh['count']}, refused, lock at {fresh['lock_s'] * 1e6:.2f} us "
+            f"on band {fresh['band']}; cold start {cold[ratio]['lock_s'] * 1e6:.2f} us; precharge from "
+            f"{warm['source_v']:.3f} V (N = {origin}) leaves {abs(warm['start_v'] - vmid):.2g} V at release")
+    if searched:
+        say(f"the trial refuses the band that the search picks at N = {', '.join(map(str, searched))}")
+    say(f"warm restart model took {time.thread_time() - started:.2f} s of Python CPU, starts within "
+        f"{cases.SHARED_START_V * 1e6:.0f} uV of one already run sharing its lock runs")
+    return (worst_row("warm_start_us", accepted, "warm restart, band accepted")
+            | worst_row("warm_refused_us", refused, "warm restart, band refused"))
 
 
 def mismatch_spur(ctx, figures, table):
@@ -254,7 +346,10 @@ def blocks(ctx, figures):
     found = {}
     found |= loop_rows(ctx, figures, curves, table)
     found |= gain_check(figures, curves)
-    found |= cold_start_row(ctx, figures, curves, table)
+    runs = {}
+    row, cold = cold_start_row(ctx, figures, curves, table, runs)
+    found |= row
+    found |= warm_start_row(ctx, figures, curves, table, cold, runs)
     mismatch_spur(ctx, figures, table)
     found |= jitter_row(ctx, figures, table)
     found |= fom_row(figures | found)

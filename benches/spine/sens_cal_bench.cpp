@@ -58,13 +58,23 @@ std::vector<std::string> read_table(const char* path, size_t codes, size_t trims
   return rows;
 }
 
+// a whole number within [low, high]
+long number(const char* text, long low, long high, const std::string& what) {
+  char* end = nullptr;
+  const long value = std::strtol(text, &end, 10);
+  if (end == text || *end != '\0' || value < low || value > high) quit("bad " + what + " '" + text + "'");
+  return value;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
-  if (argc != 5) {
-    std::fprintf(stderr, "usage: %s TABLE CONSTANTS CYCLE_LIMIT PHASE_MODE\n", argv[0]);
+  if (argc != 5 && argc != 10) {
+    std::fprintf(stderr, "usage: %s TABLE CONSTANTS CYCLE_LIMIT PHASE_MODE "
+                 "[EARLIER_PHASE EARLIER_CODE STORED_PHASE STORED_CODE RELOCK_CYCLES]\n", argv[0]);
     return 2;
   }
+  const bool warm = argc == 10;
   auto constants = read_constants(argv[2]);
   const std::string mode = argv[4];
   if (mode != "0" && mode != "1") quit("bad phase mode '" + mode + "'");
@@ -77,11 +87,23 @@ int main(int argc, char** argv) {
   const long limit = std::strtol(argv[3], &end, 10);
   if (*end != '\0' || limit <= 0) quit(std::string("bad cycle limit '") + argv[3] + "'");
 
+  // pairs of the warm restart, (phase, code)
+  int earlier_phase = 0, earlier_code = 0, stored_phase = 0, stored_code = 0;
+  long relock = 0;
+  if (warm) {
+    const long code_max = static_cast<long>(codes) - 1, phase_max = static_cast<long>(phases) - 1;
+    earlier_phase = static_cast<int>(number(argv[5], 0, phase_max, "earlier phase code"));
+    earlier_code = static_cast<int>(number(argv[6], 0, code_max, "earlier code"));
+    stored_phase = static_cast<int>(number(argv[7], 0, phase_max, "stored phase code"));
+    stored_code = static_cast<int>(number(argv[8], 0, code_max, "stored code"));
+    relock = number(argv[9], 0, limit, "relock cycle count");
+  }
+
   auto context = std::make_unique<VerilatedContext>();
   auto dut = std::make_unique<Vsens_cal>(context.get());
   dut->clk_i = 0;
   dut->rst_ni = 0;
-  dut->enable_i = 1;
+  dut->enable_i = !warm;
   dut->active_i = 1;
   dut->frozen_i = 0;
   dut->override_i = 0;
@@ -90,6 +112,11 @@ int main(int argc, char** argv) {
   dut->phase_override_i = 0;
   dut->phase_override_value_i = 0;
   dut->error_i = 0;
+  dut->warm_i = warm;
+  dut->restart_i = 0;
+  dut->seed_valid_i = 0;
+  dut->seed_code_i = 0;
+  dut->seed_phase_i = 0;
   dut->eval();
 
   // replica error flop, its two-flop synchroniser, and the code before the plate crossing
@@ -133,19 +160,58 @@ int main(int argc, char** argv) {
   dut->eval();
   previous = dut->code_o;
 
+  const long slew = take(constants, "SlewCycles");
+  auto stands_on = [&](int phase, int code) {
+    return dut->code_o == code && dut->phase_o == phase && !dut->slew_o;
+  };
+  auto restart = [&](int phase, int code) {
+    dut->seed_valid_i = 1;
+    dut->seed_code_i = code;
+    dut->seed_phase_i = phase;
+    dut->restart_i = 1;
+    tick();
+    dut->restart_i = 0;
+  };
+
+  // Place sens_cal on the earlier pair by a restore with calibration disabled, and wait a crossing
+  // more, so that the restore has ended before the measured restart.
+  long placed = 0;
+  if (warm) {
+    const long placing = cycle;
+    restart(earlier_phase, earlier_code);
+    while (!stands_on(earlier_phase, earlier_code)) {
+      if (cycle - placing > limit) quit("sens_cal never stood on the earlier pair");
+      tick();
+    }
+    placed = cycle - placing;
+    for (long i = 0; i < slew + 1; ++i) {
+      tick();
+      if (!stands_on(earlier_phase, earlier_code)) quit("sens_cal left the earlier pair with calibration disabled");
+    }
+  }
+
+  // a new N with calibration enabled, locked after the relock's cycles; a cold run counts from reset
+  const long start = warm ? cycle : 0;
+  long restored = -1;
+  if (warm) {
+    dut->enable_i = 1;
+    dut->active_i = relock == 0;
+    restart(stored_phase, stored_code);
+  }
   int last_code = dut->code_o;
-  while (cycle < limit && !dut->done_o && !dut->fail_o) {
+  while (cycle - start < limit && !dut->done_o && !dut->fail_o) {
+    if (warm) dut->active_i = cycle - start >= relock;
     tick();
     if (dut->code_o != last_code) {
       ++crossings;
       last_code = dut->code_o;
     }
+    if (warm && restored < 0 && dut->active_i && stands_on(stored_phase, stored_code)) restored = cycle - start;
   }
 
-  long finished = cycle;
+  long finished = cycle - start;
 
   // let the walk back to the chosen pair end, then check that it holds
-  const long slew = take(constants, "SlewCycles");
   for (long i = 0; i < 3 * (slew + 1); ++i) tick();
   int code = dut->code_o;
   int phase = dut->phase_o;
@@ -158,6 +224,7 @@ int main(int argc, char** argv) {
   std::printf("code = %d\nphase = %d\ndone = %d\nfail = %d\nbound = %d\nmoved = %d\ncycles = %ld\ncrossings = %ld\n",
               code, phase, static_cast<int>(dut->done_o), static_cast<int>(dut->fail_o),
               static_cast<int>(dut->bound_o), static_cast<int>(moved), finished, crossings);
+  if (warm) std::printf("placed = %ld\nrestored = %ld\n", placed, restored);
   dut->final();
   return 0;
 }

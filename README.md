@@ -44,8 +44,8 @@ Every figure below comes from one `signoff run signoff/pll.toml` on a clean clon
 | pulse_width, shortest high or low time over three mismatch seeds (at least 40%) | 45.4 | 44.8 | 45.0 | 44.7 | bench glitch, schematic |
 | code_step, period change in 100 ns after a unit step or slew's fall (at most 1%) | 0.18 | 0.19 | 0.21 | 0.19 | bench glitch, schematic through the ring's K |
 | logic_routing, detailed router violations (0) | 0 | | | | bench flow, layout of the logic |
-| logic_setup_slow and logic_hold_slow, slack at the slow library corner with a 5% derate (at least 0 ps) | 360.5, 53.2 | | | | bench flow by hand on ed5f59c (`make flow`), layout of the logic with extracted parasitics |
-| logic_setup_fast and logic_hold_fast, slack at the fast library corner (at least 0 ps) | 562.4, 20.4 | | | | bench flow by hand on ed5f59c (`make flow`), layout of the logic with extracted parasitics |
+| logic_setup_slow and logic_hold_slow, slack at the slow library corner with a 5% derate (at least 0 ps) | 325.9, 54.5 | | | | bench flow in the CI run on 5812cdc, layout of the logic with the warm restart's table, extracted parasitics |
+| logic_setup_fast and logic_hold_fast, slack at the fast library corner (at least 0 ps) | 546.9, 25.0 | | | | bench flow in the CI run on 5812cdc, layout of the logic with the warm restart's table, extracted parasitics |
 | logic_constrained, unconstrained endpoints (0) | 0 | | | | bench flow, layout of the logic |
 | calibration, distance of the calibrated code from the best (at most 1 code) | 0 | 1 | 0 | 1 | bench spine, model with sens_cal (Verilator) on the schematic's spine, replica and ring |
 | cal_fail, cases where cal_fail must rise and did not, or that could not be formed (at most 0) | 0 | 0 | 0 | 0 | bench spine, model with sens_cal (Verilator) on the schematic's figures |
@@ -55,7 +55,7 @@ Every figure below comes from one `signoff run signoff/pll.toml` on a clean clon
 | fmax_gain_phase, gain at the calibrated pair over (0, 0) at 4.0 GHz (%) | 5.26 | 5.77 | 5.38 | 5.76 | bench spine, model |
 | tracking_share, that gain over the ideal gain (stretch, at least 90%) | 85.7 | 87.8 | 96.2 | 87.7 | bench spine, model |
 
-In the clean-clone CI run on 99791f3 signoff's spec check passed 31 of 31 items and its faults check 4 of 4, and the run ended `SIGNOFF PASS pll`. The first run of the second cut, on 5d1e62b, had ended `SIGNOFF FAIL pll` for two causes, both mended in c03bdba. At tt and ff ngspice stopped the loop bench's settling run (timestep too small, on the stand-in's phase node) at its first pace, and the bench repeated it at a finer one (8 ps at tt, 6 ps at ff). signoff voids a bench whose output reports an ngspice error, even one that a repeat recovers, so it recorded the lock rows at tt and ff as errors. The settling run now starts at each corner at the pace that ran through, 8 ps, and 6 ps at ff, and gives the same figures as the repeats did. The logic bench failed its seven cold starts, where vctrl stood at 0.325 V at the first band count, because its behavioural precharge still took the first cut's 1.5 kohm switch into twice the first cut's C1. It now takes the switch at its budget of 750 ohm (design failure note "Second cut: CI run on 5d1e62b, the settling run's pace and the logic bench's precharge"). Every binding row meets its limit at every corner. The stretch jitter row (3 ps) is met at every corner, the stretch fmax_gain row (10%) is missed at every corner, and the stretch spur row is met everywhere. The stretch row tracking_share (90%) is met only at ff. Both missed stretch rows stay on `signoff/pending` with the project's own CPU aim for CI (`ci_cpu`).
+In the clean-clone CI run on 99791f3 signoff's spec check passed 31 of 31 items and its faults check 4 of 4, and the run ended `SIGNOFF PASS pll`. The first run of the second cut, on 5d1e62b, had ended `SIGNOFF FAIL pll` for two causes, both mended in c03bdba. At tt and ff ngspice stopped the loop bench's settling run (timestep too small, on the stand-in's phase node) at its first pace, and the bench repeated it at a finer one (8 ps at tt, 6 ps at ff). signoff voids a bench whose output reports an ngspice error, even one that a repeat recovers, so it recorded the lock rows at tt and ff as errors. The settling run now starts at each corner at the pace that ran through, 8 ps, and 6 ps at ff, and gives the same figures as the repeats did. The logic bench failed its seven cold starts, where vctrl stood at 0.325 V at the first band count, because its behavioural precharge still took the first cut's 1.5 kohm switch into twice the first cut's C1. It now takes the switch at its budget of 750 ohm (design failure note "Second cut: CI run on 5d1e62b, the settling run's pace and the logic bench's precharge"). Every binding row meets its limit at every corner. The stretch jitter row (3 ps) is met at every corner, the stretch fmax_gain row (10%) is missed at every corner, and the stretch spur row is met everywhere. The stretch row tracking_share (90%) is met only at ff. Both missed stretch rows stay on `signoff/pending`. The clean-clone CI run on 5812cdc, which adds the warm restart, ended `SIGNOFF PASS pll` with every row's figure the same as on 99791f3 to the digits printed, but for the flow's slacks (`doc/datasheet_rows.rst` is generated from it).
 
 The bandwidth and phase margin rows take every band that can lock each N from 12 to 18 inside the pump's compliance window, with K from the ring bench's five-point tuning curve at each lock point. vco_bias's diodes run at a low current density, so its input stays saturated to near the top of the window, and the ring's inverters carry most of each stage's load, so that every band reaches 4.5 GHz below 0.45 V at ss_wire2x, where K is still near 3 /V. On the bands that band search picks, the CI run on 5d1e62b gave 10.6 to 12.0 MHz at tt, 7.5 to 10.7 MHz at ss, 7.3 to 12.1 MHz at ff and 7.5 to 10.7 MHz at ss_wire2x, with at least 60.4 degrees everywhere. The attempts that led to this design are recorded in `doc/failures.rst`.
 
@@ -158,6 +158,12 @@ The four figures of the CI run on 5d1e62b are in the table of results above. In 
 
 The plot shows the model's fmax gain over (0, 0) at 4.0 GHz at tt for every pair, with the best and the calibrated pair, drawn by `make phase-pairs-plot` (`benches/plot_phase_pairs.py`) from the spine bench's log of the CI run on 5d1e62b.
 
+## Frequency changes
+
+A processor changes N for its voltage and frequency states, and each new N restarts the loop with the output on the reference. Set MODE bit 3 (the warm restart) and the controller keeps, for each N from 12 to 18, the band that its last search chose and the pair (k, p) on which its last calibration ended done. At a new N it then makes one band trial at vmid instead of a search of three, loads the stored band if the count is one the search would accept, and once locked walks the modulator to the stored pair, where calibration, if enabled, starts. A stored band that has drifted costs one trial, and the search goes on without a second precharge. Overrides in force take precedence, reset or MODE bit 4 clears the table, and registers 8 to 14 read its entries. The controller guide (`doc/controller.rst`, Warm restart) gives the whole rule, and the datasheet its registers and figures (Frequency changes).
+
+In the clean-clone CI run on 5812cdc the model gives 2.66 to 2.92 us from a new N to lock with the stored band accepted, 3.82 to 4.07 us with it refused, and 3.43 to 3.69 us for a cold start over the corners (block bench figures `warm_start_us`, `warm_refused_us` and `lock_time_us`, worst over N, model on the schematic's figures). The calibration model gives 529.6 to 736.5 us from a new N at 4.0 GHz to `cal_done` from the stored pair, 2.4 to 12.4 us of it to reach the pair (spine bench figure `warm_calibration_us`, model with sens_cal in Verilator, the relock taken as the sequence's fixed 2.41 us), against 1.7 to 7.7 ms for a calibration from (0, 0). The logic bench locks a warm restart within 2.48 to 2.73 us at every N on its behavioural plant (`make logic` on 8f015cc).
+
 ## Doubled wire loads
 
 The corner ss_wire2x doubles every wire load on the ring and the modulator, which stands in for the layout parasitics that the kit does not give for analog blocks. `doc/wire_doubling.rst` (generated by `make margins` from the clean-clone CI run on ce496cc) gives every row's margin at ss and at ss_wire2x and the ring's K, S0 and noise at both. Every binding row holds at ss_wire2x. The largest moves are in bandwidth_low (6.45 to 6.23 MHz), band_overlap, pulse_width (44.8 to 44.7%) and sensitivity_high (2.10 to 2.09 %/%). K falls by about 0.03 /V at each lock point, so phase margin and jitter move by less than 0.01 degrees and 0.001 ps. Each wire load is 0.15 fF, small beside the device capacitance of a ring stage whose inverter alone had 270 fins in that run, which is why doubling them moves so little. The second cut's inverters have 1,080 fins and unchanged wire loads, and in its CI run on 5d1e62b bandwidth_low is 6.53 MHz at ss and 6.48 MHz at ss_wire2x, and jitter 2.110 and 2.118 ps.
@@ -180,13 +186,13 @@ The reference spur is taken in steady lock. Its deck takes fine steps near the c
 
 ## Controller
 
-The controller `pll_ctrl` (sequencer, lock detection, loss-of-reference monitor, sensitivity calibration and registers) is described in `doc/controller.rst`. Its logic bench closes the controller's loops around a behavioural PLL stepped once a reference cycle with the model's typical parameters, in Verilator, through 58 cases (cold start at every N, the reference lost in every sequencer state and for 10 ms with fb stopped, fb alternating 100 ps either side of the reference, N rewritten in lock, an override walked from 0 to 15, calibration that never or always errs, whose best code is 0 or 15 or beyond, or whose end code errs at trim 0, or whose best codes tie at the trim step, the phase mode with its best pair at either end of either code or beside a diagonal ridge, or running to its bound of rounds, a phase override, reset in every state, bad register writes). An Icarus run checks that no output is unknown after reset, and Yosys synthesises the top to ASAP7 cells (320.9 um2 before placement in `make logic` on 268f587) without a latch or a multiply driven net. The modulator code leaves the controller a reference cycle after slew rises, and slew is held 1,250 cycles (5 us) after it (design review G1 and G3).
+The controller `pll_ctrl` (sequencer, lock detection, loss-of-reference monitor, sensitivity calibration, the warm restart's table and registers) is described in `doc/controller.rst`. Its logic bench closes the controller's loops around a behavioural PLL stepped once a reference cycle with the model's typical parameters, in Verilator, through 83 cases (cold start at every N, the warm restart at a new N with its stored band accepted or refused, locking within 3 us at every N, its stored pairs, overrides, table clear and a loss of the reference during its trial, the reference lost in every sequencer state and for 10 ms with fb stopped, fb alternating 100 ps either side of the reference, N rewritten in lock, an override walked from 0 to 15, calibration that never or always errs, whose best code is 0 or 15 or beyond, or whose end code errs at trim 0, or whose best codes tie at the trim step, the phase mode with its best pair at either end of either code or beside a diagonal ridge, or running to its bound of rounds, a phase override, reset in every state, bad register writes). An Icarus run checks that no output is unknown after reset and that every table entry reads zero, and Yosys synthesises the top to ASAP7 cells (412.7 um2 before placement in `make logic` on 8f015cc, 320.9 um2 before the warm restart's table) without a latch or a multiply driven net. The modulator code leaves the controller a reference cycle after slew rises, and slew is held 1,250 cycles (5 us) after it (design review G1 and G3).
 
-The flow bench (`benches/flow_bench.py`) takes the controller from its SystemVerilog through the stock OpenROAD flow for the asap7 platform, from synthesis to routing and extraction, and then times the routed netlist with its extracted parasitics in OpenSTA, once with the slow libraries alone and once with the fast ones, with a 5% derate. ref_clk is constrained at 250 MHz and fb_clk at 1 GHz, because the fastest band with the control node at the supply runs at 10.70 GHz at ff (`make power-sweep` by hand on 7b17fd0), 891 MHz of fb at N = 12. The two clocks are asynchronous, and every crossing between them lands in a synchroniser named `u_*_sync`. The routed block holds 361 um2 of cells on a die 32.8 um square, with a setup slack of 360.5 ps at the slow corner and 562.4 ps at the fast one (`make flow` on ed5f59c). The flow's `make lvs` fails as installed, so the routed block has no LVS, and it gets no DRC beyond the detailed router's own checks.
+The flow bench (`benches/flow_bench.py`) takes the controller from its SystemVerilog through the stock OpenROAD flow for the asap7 platform, from synthesis to routing and extraction, and then times the routed netlist with its extracted parasitics in OpenSTA, once with the slow libraries alone and once with the fast ones, with a 5% derate. ref_clk is constrained at 250 MHz and fb_clk at 1 GHz, because the fastest band with the control node at the supply runs at 10.70 GHz at ff (`make power-sweep` by hand on 7b17fd0), 891 MHz of fb at N = 12. The two clocks are asynchronous, and every crossing between them lands in a synchroniser named `u_*_sync`. The routed block holds 470 um2 of cells on a die 37.0 um square, with a setup slack of 325.9 ps at the slow corner and 546.9 ps at the fast one (`make flow` on 8f015cc, with the warm restart's table). The flow's `make lvs` fails as installed, so the routed block has no LVS, and it gets no DRC beyond the detailed router's own checks.
 
 ![Routed controller](doc/plots/routed_logic.png)
 
-The picture shows routing layers M1 to M7, drawn by `make flow-plot` from the GDS of `make flow` on ed5f59c (layout of the logic).
+The picture shows routing layers M1 to M7, drawn by `make flow-plot` from the GDS of `make flow` on 8f015cc (layout of the logic).
 
 ## Faults
 
@@ -194,7 +200,9 @@ Four planted faults, each a patch that signoff applies to a copy of the project,
 
 ## CI time
 
-The clean-clone `.ci/run` on commit 99791f3 (in a fresh clone with an empty HOME, on this 8-core machine with nothing else running) ended `SIGNOFF PASS pll: 3 passed`: 894 unit tests passed, the spec check passed 31 of 31 items in 2,345 s and the faults check 4 of 4 in 86 s. It printed **41.0 minutes of wall time and 313.5 CPU-minutes**, within the limit of 45 minutes and over the aim of 200 CPU-minutes (`ci_cpu` on `signoff/pending`). Of these, the benches' ngspice runs took 275.7 CPU-minutes (16,539 s). The clean-clone run on 793cbe3, which changed only documents and `signoff/pending` after it, ended `SIGNOFF PASS pll` again (spec 31 of 31 in 2,275 s, faults 4 of 4 in 129 s, 894 unit tests) and printed 40.8 minutes and 306.3 CPU-minutes (ngspice 260.4). The runs before the second cut printed 42.3 minutes and 321.3 CPU-minutes on 582b19e (ngspice 282.8), 40.4 minutes and 308.1 CPU-minutes on 6253afd, 49.4 minutes and 324.5 CPU-minutes on bf9961a, 47.9 minutes on b1b9f04, and 41.0 minutes and 283.8 CPU-minutes on ce496cc, which had no phase shift.
+The clean-clone `.ci/run` on commit 5812cdc, with the warm restart, on this 8-core machine with nothing else running, ended `SIGNOFF PASS pll: 3 passed`: 933 unit tests passed, the spec check passed 31 of 31 items in 1,227 s and the faults check 4 of 4 in 79 s. It printed **22.1 minutes of wall time and 165.1 CPU-minutes**, within the aim of 30 minutes and the aim of 200 CPU-minutes, of which the benches' ngspice runs took 141.4 CPU-minutes (8,483 s). The same benches had printed more than twice that CPU on the busier machines of the earlier runs below (design failure note "CI: CPU over its aim of 200 CPU-minutes").
+
+The clean-clone `.ci/run` on commit 99791f3 (in a fresh clone with an empty HOME, on this 8-core machine with nothing else running) ended `SIGNOFF PASS pll: 3 passed`: 894 unit tests passed, the spec check passed 31 of 31 items in 2,345 s and the faults check 4 of 4 in 86 s. It printed 41.0 minutes of wall time and 313.5 CPU-minutes, within the limit of 45 minutes and over the aim of 200 CPU-minutes. Of these, the benches' ngspice runs took 275.7 CPU-minutes (16,539 s). The clean-clone run on 793cbe3, which changed only documents and `signoff/pending` after it, ended `SIGNOFF PASS pll` again (spec 31 of 31 in 2,275 s, faults 4 of 4 in 129 s, 894 unit tests) and printed 40.8 minutes and 306.3 CPU-minutes (ngspice 260.4). The runs before the second cut printed 42.3 minutes and 321.3 CPU-minutes on 582b19e (ngspice 282.8), 40.4 minutes and 308.1 CPU-minutes on 6253afd, 49.4 minutes and 324.5 CPU-minutes on bf9961a, 47.9 minutes on b1b9f04, and 41.0 minutes and 283.8 CPU-minutes on ce496cc, which had no phase shift.
 
 Each bench's ngspice CPU a corner, in the clean-clone CI runs on 582b19e (before the second cut) and 99791f3 (after it), both on this machine with nothing else running:
 
