@@ -171,8 +171,16 @@ class Replica:
             return 1.0
         if self.filter is None:
             raise ModelError("a phase code other than 0 needs the phase filter from the netlist")
-        return (self.filter.lag(self.droop_hz, phase) * self.filter.coupling(self.droop_hz)
-                / self.filter.coupling(NOISE_HZ) * self.bias_pole(self.droop_hz) / self.bias_pole(NOISE_HZ))
+        return self.filter.lag(self.droop_hz, phase) * self.droop_factors()["product"]
+
+    def droop_factors(self):
+        """The coupled part at the droop frequency over 150 MHz: the filter's high-pass, vco_bias's pole
+        and their product"""
+        if self.filter is None:
+            raise ModelError("a droop frequency other than the measured one needs the coupling from the netlist")
+        high_pass = self.filter.coupling(self.droop_hz) / self.filter.coupling(NOISE_HZ)
+        pole = self.bias_pole(self.droop_hz) / self.bias_pole(NOISE_HZ)
+        return {"high_pass": high_pass, "bias_pole": pole, "product": high_pass * pole}
 
     def bias_pole(self, hz):
         """vco_bias's response at hz, a single pole at its measured bandwidth"""
@@ -514,6 +522,24 @@ def phase_check(replica):
     return distances["the coupled part S(15, 0) - S(0, 0) filtered"]
 
 
+def phasor(value):
+    return f"{abs(value):.4f} at {math.degrees(cmath.phase(value)):+.2f} deg"
+
+
+def droop_log(replica, label):
+    """Print the factors that take S's coupled part from 150 MHz to the replica's droop frequency"""
+    factors = replica.droop_factors()
+    megahertz = f"{replica.droop_hz / 1e6:.0f} MHz"
+    lags = ", ".join(f"{0.0 - math.degrees(cmath.phase(replica.filter.lag(replica.droop_hz, phase))):.1f}"
+                     for phase in range(PHASE_CODES))
+    print(f"# {label}: estimate with S's coupled part taken from 150 MHz to {megahertz} through two factors, the "
+          f"filter's high-pass (its resistor with the {replica.filter.units} units) {phasor(factors['high_pass'])} "
+          f"and vco_bias's pole at {replica.bias_pole_hz / 1e9:.2f} GHz {phasor(factors['bias_pole'])}, product "
+          f"{phasor(factors['product'])}; each phase code adds its local node's lag at {megahertz}, {lags} deg "
+          "at phase codes 0 to 3", flush=True)
+    return factors
+
+
 def calibrate(figures, folder, executable=None, phase_filter=None):
     """sens_cal in the loop at each lock point: the code it settles on against the sweep's best code,
     and the cases in which it must raise cal_fail. With the phase filter, also the phase mode against
@@ -632,10 +658,7 @@ def calibrate_pairs(replica, executable, folder, taps):
     for droop in DROOPS_HZ:
         other = replica.at_droop(droop)
         label = f"4p0_droop{round(droop / 1e6)}"
-        ratio = other.response(0)
-        print(f"# {label}: estimate with S's coupled part taken from 150 MHz through the computed high-pass of the "
-              f"filter resistor with the units ({abs(ratio):.3f} at {math.degrees(cmath.phase(ratio)):+.1f} deg from "
-              "150 MHz); the model has no pole of vco_bias, so its lag is left out", flush=True)
+        droop_log(other, label)
         pair_run(other, hz, "4p0", first_tap(other, hz, "4p0"), executable, folder, label)
 
     found["warm_calibration_us"] = warm_calibration(runs, executable, folder)

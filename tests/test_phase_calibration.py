@@ -2,6 +2,7 @@
 
 import cmath
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -149,6 +150,82 @@ def test_the_coupled_part_follows_the_pole_of_vco_bias_away_from_150_mhz():
         assert ratio == pytest.approx(expected, rel=1e-6)
     assert degrees_of(near.at_droop(300e6).response(0) / far.at_droop(300e6).response(0)) < -4.0
     assert degrees_of(near.at_droop(100e6).response(0) / far.at_droop(100e6).response(0)) > 1.4
+
+
+DROOP_LINE = re.compile(r"^# (?P<label>\S+): estimate .* to (?P<mhz>\d+) MHz through two factors, the filter's "
+                        r"high-pass \(its resistor with the 15 units\) (?P<high_pass>[\d.]+ at [-+][\d.]+) deg and "
+                        r"vco_bias's pole at (?P<pole_ghz>[\d.]+) GHz (?P<bias_pole>[\d.]+ at [-+][\d.]+) deg, "
+                        r"product (?P<product>[\d.]+ at [-+][\d.]+) deg; "
+                        r"each phase code adds its local node's lag at \d+ MHz, (?P<lags>[-\d., ]+) deg", re.M)
+
+
+def printed(text):
+    """The printed phasor "0.9775 at +5.10" as a complex number"""
+    magnitude, degrees = text.split(" at ")
+    return float(magnitude) * cmath.exp(1j * math.radians(float(degrees)))
+
+
+def droop_line(replica, label, capsys):
+    factors = calibration.droop_log(replica, label)
+    log = capsys.readouterr().out
+    print(log)
+    found = DROOP_LINE.search(log)
+    assert found, "the droop line does not read"
+    return found, factors
+
+
+def known_corner_filter(corner_hz=150e6):
+    """R with the 15 units' Cu high-passes vctrl at corner_hz; C1 huge and no C2"""
+    resistance = 1 / (2 * math.pi * corner_hz * 15 * 0.36e-12)
+    return calibration.PhaseFilter(resistance, 1.0, 0.0, 0.36e-12, 15, 2e-12, STEPS)
+
+
+@pytest.mark.parametrize("droop_hz", [100e6, 300e6])
+def test_droop_log_factors_multiply_to_the_printed_product(capsys, droop_hz):
+    values = with_phase3(linear(degrees=(5.0, 17.0), low=0.3, high=2.9), bias_ghz=1.0)
+    local = calibration.PhaseFilter.from_netlist(CASE, 1.0, 1.0)
+    replica = calibration.Replica(values, local).at_droop(droop_hz)
+    found, factors = droop_line(replica, "4p0_droop", capsys)
+    assert found["label"] == "4p0_droop" and int(found["mhz"]) == round(droop_hz / 1e6)
+    assert float(found["pole_ghz"]) == pytest.approx(1.0)
+    high_pass, pole, product = (printed(found[name]) for name in ("high_pass", "bias_pole", "product"))
+    assert abs(high_pass * pole - product) < 2e-4
+    assert abs(product - replica.response(0)) < 2e-4
+    assert factors["product"] == replica.response(0)
+
+    # the pole at 1 GHz turns the product by more than the printed rounding
+    assert abs(degrees_of(pole)) > 2.5 and abs(degrees_of(product) - degrees_of(high_pass)) > 2.5
+
+    # each phase code adds its lag on top of the product
+    lags = [float(word) for word in found["lags"].split(", ")]
+    assert lags[0] == 0.0 and len(lags) == 4
+    for phase in (1, 3):
+        turn = -degrees_of(replica.response(phase) / replica.response(0))
+        assert turn == pytest.approx(lags[phase], abs=0.06)
+
+
+@pytest.mark.parametrize("droop_hz, magnitude, degrees", [(100e6, 0.7845, 11.31), (300e6, 1.2649, -18.43)])
+def test_droop_log_gives_the_known_high_pass(capsys, droop_hz, magnitude, degrees):
+    # A first-order high-pass with its corner at 150 MHz is 0.7071 at +45 deg there, 0.5547 at +56.31
+    # at 100 MHz and 0.8944 at +26.57 at 300 MHz; the log gives each over the 150 MHz one.
+    values = with_phase3(linear(degrees=(5.0, 17.0), low=0.3, high=2.9), bias_ghz=1.0)
+    replica = calibration.Replica(values, known_corner_filter()).at_droop(droop_hz)
+    found, _ = droop_line(replica, "known", capsys)
+    high_pass = printed(found["high_pass"])
+    assert abs(high_pass) == pytest.approx(magnitude, abs=2e-4)
+    assert degrees_of(high_pass) == pytest.approx(degrees, abs=0.011)
+
+    # a single pole at 1 GHz, over its value at 150 MHz
+    pole = printed(found["bias_pole"])
+    ratio = droop_hz / 1e9
+    assert abs(pole) == pytest.approx(math.sqrt((1 + 0.15 ** 2) / (1 + ratio ** 2)), abs=2e-4)
+    assert degrees_of(pole) == pytest.approx(math.degrees(math.atan(0.15) - math.atan(ratio)), abs=0.011)
+
+
+def test_droop_log_needs_the_filter():
+    replica = calibration.Replica(with_phase3(linear()))
+    with pytest.raises(ModelError):
+        replica.droop_factors()
 
 
 def test_phase_check_gives_the_distance_from_the_transistor_run():
@@ -307,6 +384,7 @@ def test_calibrate_ends_on_the_known_pair(harness, tmp_path, capsys):
         assert f"# {name}: tap " in log
     assert log.count("best pair (phase 2, code 10), calibrated pair (phase 2, code 10), done 1") == 3
     assert "4p0_droop100: tap " in log and "4p0_droop300: tap " in log
+    assert [found["label"] for found in DROOP_LINE.finditer(log)] == ["4p0_droop100", "4p0_droop300"]
 
     # every lock point settles on the same pair, so the warm restart walks no code and calibration keeps it
     # in one round
