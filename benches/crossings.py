@@ -322,9 +322,9 @@ class Record:
         """Record every failed ngspice run of ctx, and keep its log, because a bench may repeat the run"""
         simulate = ctx.simulate
 
-        def watched(name, body, timeout=3600):
+        def watched(name, body, timeout=3600, **options):
             try:
-                return simulate(name, body, timeout)
+                return simulate(name, body, timeout, **options)
             except SimulationError as error:
                 log = ctx.dir / f"{name}.log"
                 text = log.read_text(errors="replace") if log.exists() else ""

@@ -193,6 +193,22 @@ def test_a_watched_context_keeps_each_failed_log(ctx):
     assert (ctx.dir / "modulator_crossing.attempt1.log").read_text() == STALLED
 
 
+
+def test_a_watched_context_hands_on_the_divider_bench_options(ctx):
+    print("the divider bench judges its own failed measures, so the watched run must pass that option on")
+    calls = []
+
+    def runs(name, body, timeout=3600, measures_may_fail=False):
+        calls.append((name, timeout, measures_may_fail))
+        return "done\n"
+
+    ctx.simulate = runs
+    crossings.Record("divider").watch(ctx)
+    assert ctx.simulate("divider_n13", "", measures_may_fail=True) == "done\n"
+    assert ctx.simulate("divider_n14", "", 60) == "done\n"
+    assert calls == [("divider_n13", 3600, True), ("divider_n14", 60, False)]
+
+
 # a whole crossing on stand-ins for the benches
 
 FAILING = {"modulator_crossing": STALLED, "noise_bias": NO_OPERATING_POINT}
