@@ -94,3 +94,45 @@ def sample(text, calls, seed, sigma=SIGMA_V):
         unique = sampler.copy(called, fields[0].lower())
         lines.append(" ".join(unique if field == called else field for field in fields))
     return lines, sampler.netlist(), np.array(sampler.offsets)
+
+
+def instance_copies(text, calls, seed, sigma=SIGMA_V):
+    """Mismatched copies for one seed, as a map from each call's instance to its (subcircuit, copy), with
+    the netlist of the copies and the offsets.
+
+    A deck that runs twice on one sample (an op run for its presets, then the transient) swaps its calls
+    by instance with swapped(), so that both runs see the same offsets."""
+    placed, netlist, offsets = sample(text, calls, seed, sigma)
+    names = {}
+    for call, line in zip(calls, placed):
+        instance = call.split()[0].lower()
+        if instance in names:
+            raise SimulationError(f"instance {instance} is called twice")
+        names[instance] = (_called(call.split()), _called(line.split()))
+    return names, netlist, offsets
+
+
+def swapped(body, names, expected=None):
+    """body with every X line of an instance in names calling that instance's copy.
+
+    Every instance of expected (all of names by default) must be found, calling the subcircuit that
+    its copy was made from."""
+    found = set()
+    lines = []
+    for line in body.splitlines():
+        fields = line.split()
+        instance = fields[0].lower() if fields else ""
+        if instance in names:
+            original, copy = names[instance]
+            called = _called(fields)
+            if called.lower() != original.lower():
+                raise SimulationError(f"{instance} calls {called}, but its copy is of {original}")
+            if instance in found:
+                raise SimulationError(f"{instance} stands twice in the deck")
+            found.add(instance)
+            line = " ".join(copy if field == called else field for field in fields)
+        lines.append(line)
+    missing = sorted(set(names if expected is None else expected) - found)
+    if missing:
+        raise SimulationError(f"the deck has no call of {', '.join(missing)}")
+    return "\n".join(lines)

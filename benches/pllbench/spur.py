@@ -3,6 +3,7 @@
 import re
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -11,7 +12,7 @@ sys.path[:0] = [str(Path(__file__).resolve().parents[2]), str(Path(__file__).res
 from nowdroop import cases, measure  # noqa: E402
 from nowdroop.controller import constants  # noqa: E402
 from nowdroop.plant import ICP_UNIT_A  # noqa: E402
-from pllbench import loop, pfd, ring, tied  # noqa: E402
+from pllbench import loop, mismatch, pfd, ring, tied  # noqa: E402
 from pllbench.common import Context, SimulationError, pace_windows, pacing  # noqa: E402
 
 PERIOD = 4e-9
@@ -52,6 +53,23 @@ PACE_LENGTH = 300e-12
 PACED_STEP = "20p"
 STEP = "2p"
 
+# Blocks of the deck that take a mismatch seed, in the order of their draws. The merged modulator
+# takes one draw a device for its fifteen units, so every unit carries the same offsets. The clock
+# and arm drivers are kit cells of the bench and keep none.
+MISMATCHED = ("xpfd", "xguard", "xbias", "xpump", "xfilter", "xmod", "xvbias")
+
+# the op run for the presets has no PFD
+PRESET_MISMATCHED = tuple(name for name in MISMATCHED if name != "xpfd")
+
+
+class Sample(NamedTuple):
+    """Mismatched copies of the deck's blocks for one seed"""
+    seed: int
+    include: str
+    names: dict
+    offsets: np.ndarray
+
+
 BRANCH = re.compile(r"(?im)^\s*vcontrol#branch\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -63,8 +81,9 @@ def static_logic(icode):
     return [f"vl_{net} {net} vss {{{level}*vdd}}" for net, level in levels.items()]
 
 
-def deck(icode, vctrl, offset, preset, pace=PACE_PERIODS[0]):
-    """PFD, guard, bias, pump, filter, merged modulator and vco_bias at the lock voltage, fb offset behind ref"""
+def deck(icode, vctrl, offset, preset, pace=PACE_PERIODS[0], sample=None):
+    """PFD, guard, bias, pump, filter, merged modulator and vco_bias at the lock voltage, fb offset behind ref,
+    with the blocks' mismatched copies where a sample is given"""
     ref_edges = [FIRST_EDGE + index * PERIOD for index in range(CYCLES)]
     fb_edges = [edge + offset for edge in ref_edges]
     stop = ref_edges[-1] + PERIOD / 2
@@ -93,7 +112,28 @@ def deck(icode, vctrl, offset, preset, pace=PACE_PERIODS[0]):
         "wrdata spur.dat v(ref) v(vctrl) i(vmeter)",
         ".endc",
     ]
-    return "\n".join(lines)
+    if sample is None:
+        return "\n".join(lines)
+    return sample.include + "\n" + mismatch.swapped("\n".join(lines), sample.names)
+
+
+def mismatched(ctx, seed):
+    """Copies of the deck's blocks with the threshold offsets of seed, written into the run folder"""
+    text = ctx.netlist.read_text()
+    calls = [line for line in deck(0, 0.0, 0.0, "", pace=None).splitlines()
+             if line.split()[:1] and line.split()[0].lower() in MISMATCHED]
+    names, copies, offsets = mismatch.instance_copies(text + tied.netlist(text), calls, seed)
+    path = ctx.dir / f"spur_mismatch_{seed}.spice"
+    path.write_text(copies)
+    return Sample(seed, f".include {path}", names, offsets)
+
+
+def preset_deck(icode, vctrl, sample=None):
+    """The loop's op run for the presets, on the sample's copies where one is given"""
+    text = loop.preset_deck({}, icode, vctrl)
+    if sample is None:
+        return text
+    return sample.include + "\n" + mismatch.swapped(text, sample.names, PRESET_MISMATCHED)
 
 
 def idle_current(text):
@@ -165,11 +205,11 @@ def pace_periods(ctx):
     return COLD_PACE_PERIODS if ctx.temp <= ring.COLD_C else PACE_PERIODS
 
 
-def run(ctx, icode, vctrl, offset, preset, gain, name):
+def run(ctx, icode, vctrl, offset, preset, gain, name, sample=None):
     for pace in pace_periods(ctx):
         (ctx.dir / "spur.dat").unlink(missing_ok=True)
         try:
-            ctx.simulate(name, deck(icode, vctrl, offset, preset, pace))
+            ctx.simulate(name, deck(icode, vctrl, offset, preset, pace, sample))
             break
         except SimulationError as error:
             print(f"# spur run {name} {'paced' if pace else 'at ' + STEP}: {error}", flush=True)
@@ -185,19 +225,29 @@ def run(ctx, icode, vctrl, offset, preset, gain, name):
     return found
 
 
-def measure_spur(ctx, band, vctrl, gain):
-    """The reference spur in steady lock at the lock voltage, with its net charge, offset and idle current"""
+def measure_spur(ctx, band, vctrl, gain, seed=None):
+    """The reference spur in steady lock at the lock voltage, with its net charge, offset and idle current.
+
+    A seed gives every device of the deck's blocks its own threshold offset (mismatch.py); with none
+    the blocks are as drawn."""
     icode = constants()["IcodeTable"][band]
-    text = ctx.simulate("spur_preset", loop.preset_deck({}, icode, vctrl))
+    sample = None if seed is None else mismatched(ctx, seed)
+    text = ctx.simulate("spur_preset", preset_deck(icode, vctrl, sample))
     preset = loop.preset_nodes(text, {})
     idle = idle_current(text)
     names = iter(f"spur_run{index}" for index in range(RUNS))
-    offset, found = find_offset(lambda value: run(ctx, icode, vctrl, value, preset, gain, next(names)),
+    offset, found = find_offset(lambda value: run(ctx, icode, vctrl, value, preset, gain, next(names), sample),
                                 slope=ICP_UNIT_A * (icode + 1))
+    drawn = "" if sample is None else (f", seed {seed}: {len(sample.offsets)} devices of "
+                                       f"{mismatch.SIGMA_V * 1e3:g} mV delvtrand")
     print(f"# reference_spur_dbc from the 250 MHz ripple of the control node through K {gain:.3f} /V at band {band}, "
-          f"{vctrl:.4f} V (schematic: pfd, ref_guard, bias, pump, filter, merged modulator, vco_bias)", flush=True)
-    return {"reference_spur_dbc": found["spur"], "spur_ripple_uv": found["ripple"] * 1e6,
-            "spur_charge_fc": found["charge"] * 1e15, "spur_offset_ps": offset * 1e12, "spur_idle_na": idle * 1e9}
+          f"{vctrl:.4f} V (schematic: pfd, ref_guard, bias, pump, filter, merged modulator, vco_bias{drawn})", flush=True)
+    figures = {"reference_spur_dbc": found["spur"], "spur_ripple_uv": found["ripple"] * 1e6,
+               "spur_charge_fc": found["charge"] * 1e15, "spur_offset_ps": offset * 1e12, "spur_idle_na": idle * 1e9}
+    if sample is not None:
+        figures |= {"spur_devices": len(sample.offsets),
+                    "spur_offset_rms_mv": 1e3 * float(np.sqrt(np.mean(sample.offsets ** 2)))}
+    return figures
 
 
 if __name__ == "__main__":
