@@ -1,0 +1,4 @@
+* a capacitor with no value
+.subckt leaf a b vdd vss
+Cbig b vss
+.ends leaf
