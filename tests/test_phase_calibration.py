@@ -386,6 +386,13 @@ def test_calibrate_ends_on_the_known_pair(harness, tmp_path, capsys):
     assert "4p0_droop100: tap " in log and "4p0_droop300: tap " in log
     assert [found["label"] for found in DROOP_LINE.finditer(log)] == ["4p0_droop100", "4p0_droop300"]
 
+    # the plot of the 64 pairs still reads the spine bench's log, at 4.0 GHz and under each droop
+    from plot_phase_pairs import read_pairs
+    for point in ("4p0", "4p0_droop100", "4p0_droop300"):
+        fmax, pairs = read_pairs(log, point)
+        assert fmax.shape == (4, 16) and pairs["best"] == pairs["calibrated"]
+    assert read_pairs(log, "4p0")[1]["calibrated"] == (2, 10)
+
     # every lock point settles on the same pair, so the warm restart walks no code and calibration keeps it
     # in one round
     assert log.count("ended on (phase 2, code 10), done 1, fail 0, bound 0, moved 0, 0 codes from the stored pair") == 2
