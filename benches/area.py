@@ -339,12 +339,15 @@ def report(result, kit, kit_path):
     run = kit["run"]
 
     # state the basis
-    print(f"area: kit figures from {kit_path} ({run['command']} on {run['commit']}, {run.get('tree', 'tree unknown')})")
+    shown = Path(kit_path).resolve()
+    shown = shown.relative_to(ROOT) if shown.is_relative_to(ROOT) else shown
+    print(f"area: kit figures from {shown} ({run['command']} on {run['commit']}, {run.get('tree', 'tree unknown')})")
     print(f"area: fin pitch {kit['fin_pitch_nm']:g} nm, gate pitch {kit['gate_pitch_nm']:g} nm, overhead {OVERHEAD:g}, "
           f"{fin_gate_um2(kit) * 1e6:.0f} nm2 a fin under a gate")
-    library = kit["library"].get("ratio")
-    if library:
-        print(f"area: the kit library's {len(library)} largest cells come to {min(library):.2f} to {max(library):.2f} "
+    library = kit["library"]
+    if library.get("ratio") and library.get("fins"):
+        print(f"area: the kit library's {len(library['ratio'])} inverters and buffers of {min(library['fins'])} to "
+              f"{max(library['fins'])} fins come to {min(library['ratio']):.2f} to {max(library['ratio']):.2f} "
               "times fins and pitches")
     print(f"area: metal finger capacitors at {kit['finger_ff_per_um2']:.2f} fF/um2")
 
