@@ -100,7 +100,7 @@ The model block measures what the block bench's model rows take at the 4.0 GHz l
 - the 0.07 V supply step at code 15 (0.665 to 0.735 V) with the guard's stand-down,
 - jitter from 10 kHz to 100 MHz at 4.0 GHz (``model_rows.jitter_row``, an estimate).
 
-The guard's timing in the model is the guard sequence's own at the same crossing, so a t_guard or t_late outside its budget is carried into the cases. In the divider runs on 5690f56, which are the ones recorded, the divider bench's grid stopped at 12 GHz, so a divider that cleared every grid point was given 12 GHz and its headroom is a lower bound. The bench now climbs rungs until the divider fails and gives a lower bound only when every ratio divides at its top rung (design failure "Divider bench: a search cap reported as the divider's limit"). ref_buffer has no run of its own. It is covered by the clock switch run, in which the switch's output must show the reference before and after the vco.
+The guard's timing in the model is the guard sequence's own at the same crossing, so a t_guard or t_late outside its budget is carried into the cases. The divider bench climbs rungs about 25% apart from 20 GHz until the divider fails, and it gives a lower bound only when every ratio divides at its top rung of 32 GHz (design failure "Divider bench: a search cap reported as the divider's limit"). The earlier divider runs on 5690f56 stopped at a grid top of 12 GHz. ref_buffer has no run of its own. It is covered by the clock switch run, in which the switch's output must show the reference before and after the vco.
 
 .. list-table:: Verdicts
    :header-rows: 1
@@ -125,13 +125,13 @@ Results
 
 Every figure below is from the schematic (ASAP7 BSIM-CMG models in ngspice, every net with its estimated wire load), and jitter is a model estimate. The figures come from three runs of ``benches/crossings.py``, and ``doc/crossings_results.toml`` names the run of every block:
 
-- ``make crossings`` on commit 5690f56, started 2026-12-21 08:21 UTC with ``NGSPICE_SLOTS=6``, for the divider and the clock switch,
-- ``--blocks pump pfd ring vco_bias modulator model --results doc/crossings_results.toml`` on 5d1e62b, started 2026-12-22 21:08 UTC with ``NGSPICE_SLOTS=3``, for vco_bias and the modulator at every crossing and for the pump, the guard, the ring and the model at the other three,
-- ``ss_cold --blocks pfd model --results doc/crossings_results.toml`` on f7cee44, started 2026-12-22 21:49 UTC with ``NGSPICE_SLOTS=3``, for the pump, the guard, the ring and the model at ss_cold.
+- ``--folder build/crossings_w3 --results doc/crossings_results.toml --blocks divider clock_switch`` on 762153e, started 2026-12-23 05:23 UTC with ``NGSPICE_SLOTS=4``, for the divider and the clock switch and for the pump and the ring that the divider takes figures from, at every crossing,
+- ``--blocks pump pfd ring vco_bias modulator model --results doc/crossings_results.toml`` on 5d1e62b, started 2026-12-22 21:08 UTC with ``NGSPICE_SLOTS=3``, for vco_bias and the modulator at every crossing and for the guard and the model at the other three,
+- ``ss_cold --blocks pfd model --results doc/crossings_results.toml`` on f7cee44, started 2026-12-22 21:49 UTC with ``NGSPICE_SLOTS=3``, for the guard and the model at ss_cold.
 
-The second cut (582b19e to 5d1e62b) scaled the ring by M = 4, vco_bias to half its current (D = 2), and the filter, pump and modulator to half their impedance level (a = 2). It also doubled the PFD's outputs, the guard's ret NOR and pll's hold gate. The divider and the clock switch are not part of it, and their netlists are the same on 5690f56 and 5d1e62b.
+The second cut (582b19e to 5d1e62b) scaled the ring by M = 4, vco_bias to half its current (D = 2), and the filter, pump and modulator to half their impedance level (a = 2). It also doubled the PFD's outputs, the guard's ret NOR and pll's hold gate. The divider and the clock switch are not part of it. Their rows are from the run on 762153e, whose netlists differ from those of 5d1e62b only in the comments beside the devices, so the divider's headroom is taken against the second cut's ring. That run repeats every pump and ring figure of the runs on 5d1e62b and f7cee44 to the digits recorded, so the vco_bias and model rows sit on the present pump and ring rows.
 
-Of what the crossings run, f7cee44 changes the PFD bench alone. It loads the PFD's and the guard's outputs with 1 fF each for the doubled pump drivers, a heavier load than on 5d1e62b, and it adds a last attempt of the guard deck (see "The guard deck at ss_cold" below). The pfd row at ss_cold was therefore taken with the heavier load, and the rows at the other crossings with the lighter one. The ring gave the same 4.0 GHz point at ss_cold in both runs (band 7 at 0.384 V), so the vco_bias row of 5d1e62b sits on the point of the present ring row. The record of the run on f7cee44 says "with uncommitted changes", because the results file that the run writes into was not yet committed and the venv link of its worktree was untracked.
+Of what the crossings run, f7cee44 changes the PFD bench alone. It loads the PFD's and the guard's outputs with 1 fF each for the doubled pump drivers, a heavier load than on 5d1e62b, and it adds a last attempt of the guard deck (see "The guard deck at ss_cold" below). The pfd row at ss_cold was therefore taken with the heavier load, and the rows at the other crossings with the lighter one. The ring gave the same 4.0 GHz point at ss_cold in every run (band 7 at 0.384 V). The record of the run on f7cee44 says "with uncommitted changes", because the results file that the run writes into was not yet committed and the venv link of its worktree was untracked.
 
 .. list-table:: Verdicts (schematic)
    :header-rows: 1
@@ -194,8 +194,8 @@ Of what the crossings run, f7cee44 changes the PFD bench alone. It loads the PFD
    * - pump, bias, filter
      - works
      - window 0.14 to 0.59 V, up 58.4 uA, mismatch -0.21%, held leakage -0.031 nA, bias settles in 0.031 us, switch 263 ohm, its leakage -0.054 nA, precharge 0.69 us
-     - f7cee44
-     - 27 s
+     - 762153e
+     - 9 s
    * - pfd, ref_guard
      - works
      - +5.11 and -5.11 ps at +5 and -5 ps, gain error 0.7%, reset 69.3 ps, t_guard 0.521 ns, t_late 1.372 ns, returned charge -1.5%
@@ -204,8 +204,8 @@ Of what the crossings run, f7cee44 changes the PFD bench alone. It loads the PFD
    * - ring
      - works
      - range_low 1.611 GHz, range_high 7.559 GHz, band_overlap 99.1%, band 7 at the supply 8.186 GHz, 4.0 GHz in band 7 at 0.384 V
-     - f7cee44
-     - 210 s
+     - 762153e
+     - 71 s
    * - vco_bias
      - works
      - leakage 0.0073 nA, bandwidth 7.84 GHz, input noise 2.78 nV/rtHz at 1 MHz and 2.23 at 10 MHz
@@ -213,14 +213,14 @@ Of what the crossings run, f7cee44 changes the PFD bench alone. It loads the PFD
      - 1 s
    * - divider
      - works
-     - every ratio clears the 12 GHz grid top, headroom at least 48.0%
-     - 5690f56
-     - 96 s
+     - odd ratios divide at 16 GHz and fail at 20 GHz, even ratios divide at 25 GHz, headroom 95.5% against the ring row
+     - 762153e
+     - 487 s
    * - clock_switch, ref_buffer
      - works
      - shortest high or low time 48.4%
-     - 5690f56
-     - 40 s
+     - 762153e
+     - 22 s
    * - modulator
      - works
      - crossing 3.00 us up and 3.13 us down, settled 3.86 us up and 4.02 us down, driver 63 ohm pulling down and 66 ohm pulling up, held plate drift -0.1 mV
@@ -244,8 +244,8 @@ Of what the crossings run, f7cee44 changes the PFD bench alone. It loads the PFD
    * - pump, bias, filter
      - works
      - window 0.155 to 0.575 V, up 91.7 uA, mismatch -0.17%, held leakage 0.73 nA, bias settles in 0.0068 us, switch 151 ohm, its leakage -1.36 nA, precharge 0.30 us
-     - 5d1e62b
-     - 13 s
+     - 762153e
+     - 8 s
    * - pfd, ref_guard
      - works
      - +5.09 and -5.10 ps at +5 and -5 ps, gain error 0.6%, reset 56.7 ps, t_guard 0.507 ns, t_late 1.415 ns, returned charge +4.8%
@@ -254,8 +254,8 @@ Of what the crossings run, f7cee44 changes the PFD bench alone. It loads the PFD
    * - ring
      - works
      - range_low 2.078 GHz, range_high 8.296 GHz, band_overlap 99.3%, band 7 at the supply 9.063 GHz, 4.0 GHz in band 0 at 0.366 V
-     - 5d1e62b
-     - 135 s
+     - 762153e
+     - 73 s
    * - vco_bias
      - works
      - leakage 0.015 nA, bandwidth 7.80 GHz, input noise 2.49 nV/rtHz at 1 MHz and 2.23 at 10 MHz
@@ -263,14 +263,14 @@ Of what the crossings run, f7cee44 changes the PFD bench alone. It loads the PFD
      - 1 s
    * - divider
      - works
-     - every ratio clears the 12 GHz grid top, headroom at least 33.4%
-     - 5690f56
-     - 101 s
+     - odd ratios divide at 20 GHz and fail at 25 GHz, even ratios divide at 32 GHz (the search's top rung), headroom 120.7% against the ring row
+     - 762153e
+     - 138 s
    * - clock_switch, ref_buffer
      - works
      - shortest high or low time 48.8%
-     - 5690f56
-     - 39 s
+     - 762153e
+     - 22 s
    * - modulator
      - works
      - crossing 1.15 us up and 1.26 us down, settled 1.55 us up and 1.69 us down, driver 50 ohm pulling down and 49 ohm pulling up, held plate drift -1.4 mV
@@ -294,8 +294,8 @@ Of what the crossings run, f7cee44 changes the PFD bench alone. It loads the PFD
    * - pump, bias, filter
      - works
      - window 0.165 to 0.565 V, up 84.2 uA, mismatch -0.43%, held leakage 0.95 nA, bias settles in 0.013 us, switch 254 ohm, its leakage -0.89 nA, precharge 0.42 us
-     - 5d1e62b
-     - 17 s
+     - 762153e
+     - 10 s
    * - pfd, ref_guard
      - works
      - +5.09 and -5.10 ps at +5 and -5 ps, gain error 0.5%, reset 76.5 ps, t_guard 0.554 ns, t_late 1.505 ns, returned charge +3.5%
@@ -304,8 +304,8 @@ Of what the crossings run, f7cee44 changes the PFD bench alone. It loads the PFD
    * - ring
      - works
      - range_low 1.893 GHz, range_high 6.885 GHz, band_overlap 99.1%, band 7 at the supply 7.670 GHz, 4.0 GHz in band 7 at 0.381 V
-     - 5d1e62b
-     - 130 s
+     - 762153e
+     - 70 s
    * - vco_bias
      - works
      - leakage 0.017 nA, bandwidth 6.51 GHz, input noise 3.24 nV/rtHz at 1 MHz and 2.71 at 10 MHz
@@ -313,14 +313,14 @@ Of what the crossings run, f7cee44 changes the PFD bench alone. It loads the PFD
      - 1 s
    * - divider
      - works
-     - every ratio clears the 12 GHz grid top, headroom at least 57.8%
-     - 5690f56
-     - 103 s
+     - odd ratios divide at 16 GHz and fail at 20 GHz, even ratios divide at 25 GHz, headroom 108.6% against the ring row
+     - 762153e
+     - 131 s
    * - clock_switch, ref_buffer
      - works
      - shortest high or low time 48.2%
-     - 5690f56
-     - 41 s
+     - 762153e
+     - 23 s
    * - modulator
      - works
      - crossing 1.20 us up and 1.37 us down, settled 1.60 us up and 1.83 us down, driver 74 ohm pulling down and 81 ohm pulling up, held plate drift 24.4 mV
@@ -344,8 +344,8 @@ Of what the crossings run, f7cee44 changes the PFD bench alone. It loads the PFD
    * - pump, bias, filter
      - works
      - window 0.14 to 0.66 V, up 68.5 uA, mismatch -0.17%, held leakage -0.062 nA, bias settles in 0.010 us, switch 118 ohm, its leakage -0.10 nA, precharge 0.49 us
-     - 5d1e62b
-     - 21 s
+     - 762153e
+     - 11 s
    * - pfd, ref_guard
      - works
      - +5.08 and -5.07 ps at +5 and -5 ps, gain error 0.5%, reset 47.2 ps, t_guard 0.439 ns, t_late 1.213 ns, returned charge +1.9%
@@ -354,8 +354,8 @@ Of what the crossings run, f7cee44 changes the PFD bench alone. It loads the PFD
    * - ring
      - works
      - range_low 2.062 GHz, range_high 10.03 GHz, band_overlap 99.3%, band 7 at the supply 10.58 GHz, 4.0 GHz in band 0 at 0.373 V
-     - 5d1e62b
-     - 216 s
+     - 762153e
+     - 93 s
    * - vco_bias
      - works
      - leakage 0.0064 nA, bandwidth 9.78 GHz, input noise 2.09 nV/rtHz at 1 MHz and 1.78 at 10 MHz
@@ -363,14 +363,14 @@ Of what the crossings run, f7cee44 changes the PFD bench alone. It loads the PFD
      - 1 s
    * - divider
      - works
-     - every ratio clears the 12 GHz grid top, headroom at least 14.3%
-     - 5690f56
-     - 105 s
+     - odd ratios divide at 25 GHz and fail at 32 GHz, even ratios divide at 32 GHz (the search's top rung), headroom 136.3% against the ring row
+     - 762153e
+     - 189 s
    * - clock_switch, ref_buffer
      - works
      - shortest high or low time 48.9%
-     - 5690f56
-     - 36 s
+     - 762153e
+     - 28 s
    * - modulator
      - works
      - crossing 2.64 us up and 2.80 us down, settled 3.37 us up and 3.57 us down, driver 40 ohm pulling down and 36 ohm pulling up, held plate drift -0.4 mV
@@ -382,11 +382,11 @@ Of what the crossings run, f7cee44 changes the PFD bench alone. It loads the PFD
      - 5d1e62b
      - 217 s
 
-The divider's headroom in its rows is taken against the ring of 5690f56, whose band 7 at the supply reached 8.107, 8.998, 7.602 and 10.50 GHz in the order above, a little below the second cut's ring in the ring rows. Every ratio divided at 12 GHz, above both.
+The divider's headroom is taken against band 7 at the supply in the ring row of the same crossing. Each ratio's figure is the highest rung that divides, and the next rung fails, so the divider's own limit lies between the two and the headroom is a lower bound within one rung (about 25%). The odd ratios fail first at every crossing, because the first cell divides by 3 once a cycle for them. The narrowest headroom is 95.5% at ss_cold. The runs on 5690f56, with the first cut's ring and the 12 GHz grid top, gave lower bounds of 14.3 to 57.8%.
 
 In the model rows the lock voltage, K and S0 are those of the lock run, and the holdover, supply steps and jitter come from the phase-domain model on the figures of the same crossing. At ss_cold the 1.92 ps of jitter takes 1.07 ps from the ring, 1.09 ps from the filter resistor, 0.94 ps from vco_bias and 0.69 ps from the pump. The 4.0 GHz point of the band ends lies 25 to 37 mV above the lock run's lock voltage, so vco_bias's own row is taken some tens of millivolts from lock (2.78 nV/rtHz at 1 MHz at ss_cold against 2.59 at the lock voltage in the model row's noise run).
 
-The run on 5d1e62b took 2,289 s of ngspice CPU (38.2 minutes) and 1,850 s of wall time, beside a clean-clone CI run and hand runs that shared the machine. The run on f7cee44 took 545 s of ngspice CPU and 429 s of wall time. The run on 5690f56, which ran every block, took 2,347 s of ngspice CPU (39.1 minutes) and 11.3 minutes of wall time, 604, 569, 591 and 583 s for the crossings in the order above, on a machine that ran nothing else of the project's.
+The run on 762153e took 1,385 s of ngspice CPU (23.1 minutes) and 972 s of wall time, beside hand runs that shared the machine. The divider took 945 s of it, 487 s at ss_cold, where one run at 32 GHz, at which n = 14 fails, took 291 s. The run on 5d1e62b took 2,289 s of ngspice CPU (38.2 minutes) and 1,850 s of wall time, beside a clean-clone CI run and hand runs that shared the machine. The run on f7cee44 took 545 s of ngspice CPU and 429 s of wall time. A run of every block, on 5690f56 before the second cut, took 2,347 s of ngspice CPU (39.1 minutes) and 11.3 minutes of wall time on a machine that ran nothing else of the project's.
 
 The guard's timing
 ~~~~~~~~~~~~~~~~~~
@@ -473,8 +473,6 @@ Open items
 ----------
 
 No block misses a budget at any crossing. The guard's own budgets hold at every crossing, with t_late 1.213 ns at ff_large_passives closest to its limit of 1.2 ns. At ss_cold the guard deck reaches its operating point only at its last attempt with ``noopiter``.
-
-The divider and clock switch rows are from 5690f56. Their netlists did not change in the second cut, but the divider's headroom was taken against the first cut's ring and with the old 12 GHz grid. They have not been rerun with the present divider bench, which would take the headroom against the second cut's ring.
 
 Note that a held plate of the modulator drifts by 24.4 mV in 1.9 us at ss_small_passives, and by at most 1.4 mV at the other crossings. No budget is set for that drift.
 
