@@ -9,7 +9,7 @@ PYTHON := $(VENV)/bin/python3
 # the benches that signoff starts call python3, so the environment's interpreter comes first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test venv unit unit-log signoff bench-cpu pending blocks glitch glitch-direct spine replica-error midcode margins loop loop-plot tuning-plot phase-pairs-plot power-sweep datasheet-rows swaps tables logic flow flow-plot crossings clean
+.PHONY: all test venv unit unit-log signoff bench-cpu pending blocks glitch glitch-direct spine replica-error midcode margins loop loop-plot tuning-plot phase-pairs-plot power-sweep datasheet-rows swaps tables logic flow flow-plot crossings spur-mismatch pump-noise area moscap clean
 
 all: loop-plot
 
@@ -133,6 +133,23 @@ swaps: venv
 # each block's shortest bench at the corner crossings, outside signoff; the record is committed
 crossings: venv
 	$(PYTHON) benches/crossings.py --folder build/crossings --results doc/crossings_results.toml
+
+# reference spur and static phase offset at tt and ss, unmatched and with the glitch bench's three
+# mismatch seeds, by hand
+spur-mismatch: venv
+	$(PYTHON) benches/spur_mismatch.py --folder $(HAND)/spur_mismatch
+
+# the pump's output noise by device at the 4.0 GHz lock point, the second cut against the first cut's netlist, by hand
+pump-noise: venv
+	$(PYTHON) benches/pump_noise.py --corner $(CORNER) --folder build/pump_noise
+
+# area by block from the cell netlists, priced with the kit figures of sizing/moscap.toml
+area: venv
+	$(PYTHON) benches/area.py
+
+# MOS capacitance per fin at tt and the kit's pitches and finger density (committed; rerun after a kit change)
+moscap: venv
+	$(PYTHON) benches/moscap.py --folder build/moscap --results sizing/moscap.toml
 
 # gm/ID and delay tables (committed; rerun after a kit change)
 tables: venv

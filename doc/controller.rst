@@ -1,7 +1,7 @@
 Controller logic
 ================
 
-The controller ``pll_ctrl`` starts the loop, watches its lock and its reference, and calibrates the supply-sensitivity modulator's code and phase code against the critical-path replica. It is synthesisable SystemVerilog in ``rtl/``, one module a file. Everything runs on ``ref_clk`` (250 MHz) except the loss-of-reference detector, which runs on ``fb_clk`` from the divider, so that it keeps working when the reference stops. ``fb_clk`` is timed at 1 GHz. The fastest band with the control node at the supply runs at 10.62 GHz at ff, which gives 885 MHz of fb at N = 12, so a clock of 1 GHz covers every band and ratio the ring can reach with some margin. The constants are kept once, in ``rtl/pll_ctrl_pkg.sv``, which the phase-domain model reads too. If you add a constant, write it as ``localparam int unsigned Name = N;`` or as a table ``localparam logic [2:0] Name [8] = '{...};`` and run ``make unit``, because the model's reader takes no other form.
+The controller ``pll_ctrl`` starts the loop, watches its lock and its reference, and calibrates the supply-sensitivity modulator's code and phase code against the critical-path replica. It is synthesisable SystemVerilog in ``rtl/``, one module a file. Everything runs on ``ref_clk`` (250 MHz) except the loss-of-reference detector, which runs on ``fb_clk`` from the divider, so that it keeps working when the reference stops. ``fb_clk`` is timed at 1 GHz. The fastest band with the control node at the supply runs at 10.70 GHz at ff (``make power-sweep`` by hand on 7b17fd0, schematic), which gives 891 MHz of fb at N = 12, so a clock of 1 GHz covers every band and ratio the ring can reach with some margin. The constants are kept once, in ``rtl/pll_ctrl_pkg.sv``, which the phase-domain model reads too. If you add a constant, write it as ``localparam int unsigned Name = N;`` or as a table ``localparam logic [2:0] Name [8] = '{...};`` and run ``make unit``, because the model's reader takes no other form.
 
 .. list-table:: Modules
    :header-rows: 1
