@@ -106,9 +106,9 @@ Cw_mirror mirror vss 0.15f
 .subckt pump_leg_switch code vbn vbp vbn_leg vbp_leg vdd vss
 Ncode_inv codeb code vss vss nmos_lvt l=20n nfin=1 $ static control
 Ncode_inv_p codeb code vdd vdd pmos_lvt l=20n nfin=1 $ static control
-Npass_n vbn_leg code vbn vss nmos_lvt l=20n nfin=2 $ passes the sink bias
+Npass_n vbn_leg code vbn vss nmos_lvt l=20n nfin=4 $ passes the sink bias, twice the first cut's with its legs, so its noise at the leg's gate scales with them
 Noff_n vbn_leg codeb vss vss nmos_lvt l=20n nfin=1 $ turns the sink leg off
-Npass_p vbp_leg codeb vbp vdd pmos_lvt l=20n nfin=2 $ passes the source bias
+Npass_p vbp_leg codeb vbp vdd pmos_lvt l=20n nfin=4 $ passes the source bias, as Npass_n
 Noff_p vbp_leg code vdd vdd pmos_lvt l=20n nfin=1 $ turns the source leg off
 Cw_codeb codeb vss 0.15f
 .ends pump_leg_switch
