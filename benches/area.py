@@ -29,7 +29,7 @@ DEVICE_PARAMETERS = {"nfin", "l", "nf", "m"}
 OVERHEAD = 2.0
 
 # the controller through the stock flow (make flow, layout of the logic)
-CONTROLLER = {"die_um": 37.0, "cells_um2": 470.0, "run": "make flow on 8f015cc"}
+CONTROLLER = {"die_um": 37.0, "cells_um2": 470.0, "run": "make flow on b1277b2"}
 
 
 class AreaError(RuntimeError):

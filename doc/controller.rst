@@ -188,7 +188,7 @@ When a new N is written with the warm mode on, the sequence restarts from Precha
 * it is at most 64, so the band does not run above N x fref at vmid (band 0 is accepted at any higher count, because the search keeps band 0 whenever band 1 runs fast), and
 * it is at least 63 (``BandCountCycles - BandTrialSlack``), so the band runs within one band step of N x fref (band 7 is accepted at any lower count, because nothing runs faster).
 
-Adjacent bands of the second cut sit 1.2 to 2.1% apart at vmid (ring runs by hand at tt on 54ff0ba, schematic), about one count of 64, which is why one count of slack is enough. An accepted band is loaded with its table current, and the loop acquires and locks from vmid. A refused band clears the whole entry of that N, and the search carries on from Settle with band 4, without a second precharge, so a stale band costs one trial (0.38 us) and never a timeout of Acquire. The trial is made once after each new N. A loss of the reference before the trial's count ends, or a timeout of Acquire, sends the sequencer back to Precharge, where the trial is made again if it was not yet decided, and otherwise a full search runs.
+Adjacent bands of the second cut sit 1.2 to 2.1% apart at vmid (ring runs by hand at tt on the ring netlist of 507d586, unchanged since, schematic), about one count of 64, which is why one count of slack is enough. An accepted band is loaded with its table current, and the loop acquires and locks from vmid. A refused band clears the whole entry of that N, and the search carries on from Settle with band 4, without a second precharge, so a stale band costs one trial (0.38 us) and never a timeout of Acquire. The trial is made once after each new N. A loss of the reference before the trial's count ends, or a timeout of Acquire, sends the sequencer back to Precharge, where the trial is made again if it was not yet decided, and otherwise a full search runs.
 
 Once Locked after a new N, a valid pair of that N is walked to as an override is walked: k one unit a crossing, with ``mod_slew_o`` asserted, and p once no plate crosses. With the phase mode off only k is restored and p goes to 0. If calibration is enabled, it then starts from the stored pair. In the phase mode it goes straight to the pair walk (see Phase mode) from the stored pair, because k was settled when the pair was stored, so a calibration whose best pair has not moved ends after one round. In the k mode it settles k from the stored code. A calibration that is enabled again without a new N also walks to the current N's stored pair first when that entry is valid, and otherwise starts from the pair in force, as it does with the warm mode off. A new N in the warm mode ends the calibration of the last N, so ``cal_done`` and ``cal_fail`` fall until the new N's calibration ends. With the warm mode off a finished calibration is kept across a new N, as before.
 
@@ -505,7 +505,7 @@ No case is listed at present.
 
 The planted fault ``tests/faults/unlock_off_by_one.patch`` makes the loss-of-lock comparison need a difference of 3, and ``unlock_at_difference_2`` catches it. In a hand run of the logic bench on a patched copy of ded076c it gave ``failures = 3``, from ``unlock_at_difference_2`` and ``calibration_interrupted_by_unlock``.
 
-.. list-table:: Results (``make logic`` on 8f015cc, RTL simulation and Yosys synthesis, plant at typical values with the second cut's bands)
+.. list-table:: Results (``make logic`` on b1277b2, RTL simulation and Yosys synthesis, plant at typical values with the second cut's bands)
    :header-rows: 1
 
    * - item
@@ -589,7 +589,7 @@ Run the flow with ``make flow`` (run folder ``build/flow/bench``), or through si
    * - ``unsynchronised_crossings``
      - endpoints of paths between the two clocks, timed with the clock groups lifted, that lie outside every instance named ``u_*_sync``, counting the register read port but not the analog controls, which combine registers of both clocks by design
 
-.. list-table:: Results (``make flow`` on 8f015cc with four threads, routed layout with extracted parasitics)
+.. list-table:: Results (``make flow`` on b1277b2 with four threads, routed layout with extracted parasitics)
    :header-rows: 1
 
    * - item
@@ -613,7 +613,7 @@ Run the flow with ``make flow`` (run folder ``build/flow/bench``), or through si
 
 .. figure:: plots/routed_logic.png
 
-   Routing layers M1 to M7 of the routed controller, drawn by ``make flow-plot`` from the GDS of the flow run above on 8f015cc, with the warm restart's table.
+   Routing layers M1 to M7 of the routed controller, drawn by ``make flow-plot`` from the GDS of the flow run above on b1277b2, with the warm restart's table.
 
 The flow's ``make lvs`` fails as installed, so the routed block has no LVS. Neither does it get a DRC run beyond the detailed router's own checks, nor a gate-level simulation.
 

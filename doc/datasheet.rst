@@ -542,6 +542,56 @@ Modes
      - one Count trial of the stored band at vmid after the precharge, the search only if the trial refuses it, then the stored pair walked to once locked and calibration, if enabled, from there
      - lock at the new N and the stored pair reached
 
+The output changes its source, and the modulator code steps, without a short pulse or a jump of the period. The glitch bench (``make glitch CORNER=...``) checks both at every corner. Three switch runs, one for each mismatch seed (a threshold offset of 15 mV sigma on every transistor, seeds 1, 2 and 3), simulate the ring, vco_bias, the divider at N = 16, the reference receiver and the clock switch on transistors for 23 ns, with every control input behind the controller's port buffer. Each run goes through:
+
+* the switch to the ring, a band step to the neighbouring band that flips the most bits and back, and the switch back to the reference,
+* the reference stopped high as in band search, then park, which must take the output low at once and hold it there,
+* the reference's return and the way out of park,
+* the reference stopped low, then ``force_pll`` onto the ring.
+
+The shortest whole high or low time at the switch output over the three runs, as a share of the shorter of the two periods, is the row pulse_width. It is set to 0 when the output fails to show the selected clock where it must, or rises while parked. Two modulator runs step one unit up from code 0 and one down from code 1 into the filter and vco_bias with the pump held, with ``slew`` rising a reference cycle before the code and falling 1,250 cycles after it. The largest change of the period over the 100 ns after the code moves, or after ``slew`` falls, is the row code_step. It is taken from vctrl through the ring's K, which reads high, because the same up step with the ring on transistors (``make glitch-direct`` at tt, by hand, schematic) gave 0.106% from the ring's own periods against 0.134% through K.
+
+.. list-table:: Glitch bench, clean-clone CI run on 5d1e62b (schematic, the period change through the ring's K)
+   :header-rows: 1
+
+   * - corner
+     - shortest pulse, seeds 1, 2, 3 (%)
+     - ring in the switch runs (GHz)
+     - period change after the code, up and down (%)
+     - period change after ``slew`` falls, up and down (%)
+     - plate crossing, up and down (us)
+     - plate at the fall of ``slew`` (% of swing)
+   * - tt
+     - 45.4, 47.6, 47.0
+     - 4.04 to 4.24
+     - 0.151, 0.183
+     - 0.128, 0.080
+     - 2.40, 2.53
+     - 99.9
+   * - ss
+     - 44.8, 48.1, 46.4
+     - 4.10 to 4.29
+     - 0.122, 0.143
+     - 0.109, 0.189
+     - 3.17, 3.80
+     - 98.9
+   * - ff
+     - 45.0, 46.8, 46.7
+     - 4.01 to 4.22
+     - 0.169, 0.212
+     - 0.154, 0.097
+     - 1.52, 1.60
+     - 100.0
+   * - ss_wire2x
+     - 44.7, 48.1, 46.4
+     - 4.10 to 4.29
+     - 0.119, 0.142
+     - 0.108, 0.189
+     - 3.17, 3.80
+     - 98.9
+
+The shortest pulse is a high time of the ring's clock through the switch's gating, about 45% of the period against the ring's own duty of 49%. The ring is set near its nominal 4.5 GHz lock point, and the offsets move it to the frequencies above. The band step moved vctrl by at most 8.9 to 16.7 uV over the corners. The crossing is the 10 to 90% time stretched to the whole swing.
+
 Start-up
 --------
 
@@ -698,16 +748,56 @@ The figures differ from the CI run on 39ed06c because the setup time of flops cl
 
 The spine's delay is 63.6, 86.4 and 52.4 ps at tt, ss and ff, changing by 0.8 to 1.1% per 1% of supply. The replica's path runs from 113.4 ps (tap 0, trim 0) to 425.9 ps (tap 15, trim 63) at tt, its trim steps by at most 0.95 ps and spans 2.35 to 2.88 tap steps, and its flops take 22.5 ps from clock to q at tt (clean-clone CI run on 5d1e62b, schematic). Clock-to-q is timed on the replica's own flops behind the spine. The setup search clocks its flop copies from the spine's output too, as the replica's flops are clocked, and gives 9.70 ps at tt, 12.89 ps at ss and 7.60 ps at ff (same run). Clocked from the kit's BUFx4, as the search was before, the setup time was 0.89 to 1.69 ps longer at 0.95, 1.00 and 1.05 of the supply at tt, ss and ff (``python3 benches/pllbench/replica.py setup_clock CORNER`` on e54aeef for tt and ss and on b893307 for ff, schematic). The sticky error was checked once by hand at tt, ss and ff (``make replica-error`` on the cells of 39ed06c, schematic): at tap 15 it stays low through 600 ps cycles, is set by 300 ps cycles that the path misses, holds through later 600 ps cycles, and is reset by ``clear``.
 
+The spine bench (``make spine CORNER=...``) measures on transistors, at 0.95, 1.00 and 1.05 of the corner's supply, the spine's delay, the flops' clock-to-q and setup with the flops clocked from the spine, and the replica's path at taps 0, 7 and 15 and trims 0, 32 and 63. The trim's largest step is taken over its first step and its five carry steps, because the other steps of a binary trim repeat the first. The bench also measures the ring's period sensitivity S at 150 MHz, in magnitude and phase, at codes 0 and 15 at the lock points of 3.0, 4.0 and 4.5 GHz, with vco_bias, ring, filter, merged modulator and a held pump on transistors. Codes between are interpolated as complex values, because the coupling is linear in k at constant total capacitance. Code 7 at 4.0 GHz with its fifteen units apart (``make midcode`` at tt on 1a7a288, by hand, schematic) gave 1.3656 %/% at +18.40 degrees against 1.3673 %/% at +18.38 degrees interpolated.
+
+.. list-table:: Spine and replica by corner, clean-clone CI run on 5d1e62b (schematic)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+     - ss_wire2x
+   * - spine delay at the corner's supply (ps)
+     - 63.6
+     - 86.4
+     - 52.4
+     - 86.4
+   * - clock-to-q and setup, clocked from the spine (ps)
+     - 22.5, 9.7
+     - 31.6, 12.9
+     - 17.4, 7.6
+     - 31.6, 12.9
+   * - path at tap 0 and trim 0, and at tap 15 and trim 63 (ps)
+     - 113.4, 425.9
+     - 148.4, 552.9
+     - 88.6, 358.8
+     - 148.4, 552.9
+   * - largest trim step, trim span, tap step (ps)
+     - 0.82, 42.5, 18.1
+     - 0.95, 55.5, 23.4
+     - 0.78, 43.8, 15.2
+     - 0.95, 55.5, 23.4
+   * - S at code 15 and 4.0 GHz (%/%, phase at the ring edge)
+     - 2.91, +15.4 deg
+     - 2.43, +11.3 deg
+     - 3.01, +21.7 deg
+     - 2.42, +11.3 deg
+
+The calibration model runs on these figures at the bench's corner, with the supply at VDD (1 + 0.05 sin 2 pi 150 MHz t). The ring makes edge n at t_n with the period T0 (1 - 0.05 m sin(w t_n + phi)), where m and phi are the magnitude and phase of S(k), the loop holding the mean frequency. Each edge reaches the flops a spine delay later, taken at the supply halfway down the spine. A cycle fails when clock-to-q, the path and setup at the supply of its launch exceed the period at the flops, and fmax of a code is the highest frequency at which no cycle fails over eight noise periods. At each of 3.0, 4.0 and 4.5 GHz the core path is the replica's path at tap 7 and trim 32, scaled so that its fmax at code 0 is that frequency, and the best code is the one of highest fmax for it. sens_cal, built by Verilator, then runs from code 0 on the replica's sticky error through a two-flop synchroniser. A window errs when any cycle of one 20 ns repeat of the reference and the noise (5 reference cycles, 3 noise periods) errs at the window's code, tap and trim, and a cycle in which a plate crosses errs when either code errs. In the run on 5d1e62b the calibrated codes come within 0.30% of the best code's gain.
+
+The replica reaches the edge of error at both ends of the output range. Its shortest path with clock-to-q and setup is 194.0 ps at ss (210.7 ps at 0.95 of the supply), inside the 222 ps of 4.5 GHz under the noise, and its longest is 384.9 ps at ff, beyond the 333 ps of 3.0 GHz (hand runs of the replica bench on the final cell, schematic).
+
 Phase calibration
 ~~~~~~~~~~~~~~~~~
 
-Each modulator unit takes the supply of its pull-ups through a local low-pass, so that the supply it couples onto vctrl can be made to lag. Rphase0 (90 ohm) and Rphase1 (180 ohm) lie in series from the supply to the unit's local node, which Cf (4 pF) holds to ground, and each is bypassed by a pmos of 3200 fins while its bit of ``phase[1:0]`` is low. Phase code p therefore places 90 p ohm before the node (times the corner's resistor scale). The second cut halved both resistors and doubled Cf, Cu and the bypasses together with the loop filter's impedance level, which keeps every time constant of the local filter. The calibration model reads the filter from the netlist, and at tt its local node lags the supply at 150 MHz by 18.8, 33.9 and 45.0 degrees at phase codes 1 to 3 (spine bench log of the clean-clone CI run on 5d1e62b, model). On the first cut's filter (180 and 360 ohm, 2 pF, bypasses of 1600 fins) the bypasses at phase code 0 lowered the lead of S at code 15 by 1.1 degrees at tt and 1.8 degrees at ss from its value without the filter (design failure note "Phase filter: bypass switches moved calibration at tt"). The phase code moves no plate, and the controller changes it only while no plate crosses.
+Each modulator unit takes the supply of its pull-ups through a local low-pass, so that the supply it couples onto vctrl can be made to lag. Rphase0 (90 ohm) and Rphase1 (180 ohm) lie in series from the supply to the unit's local node, which Cf (4 pF) holds to ground, and each is bypassed by a pmos of 3200 fins while its bit of ``phase[1:0]`` is low. Phase code p therefore places 90 p ohm before the node (times the corner's resistor scale). The second cut halved both resistors and doubled Cf, Cu and the bypasses together with the loop filter's impedance level, which keeps every time constant of the local filter. The calibration model reads the filter from the netlist, and at tt its local node lags the supply at 150 MHz by 18.8, 33.9 and 45.0 degrees at phase codes 1 to 3 (spine bench log of the clean-clone CI run on 5d1e62b, model). At phase code 0 the lead of S at code 15 is 15.4 degrees at tt and 11.3 degrees at ss (table below), against 16.0 and 12.2 degrees on the first cut's filter (180 and 360 ohm, 2 pF, bypasses of 1600 fins), whose bypasses had lowered it by 1.1 and 1.8 degrees from its value without the filter (design failure note "Phase filter: bypass switches moved calibration at tt"). The phase code moves no plate, and the controller changes it only while no plate crosses.
 
 To calibrate the pair of modulator code and phase code, set MODE bit 2 together with bit 1. The modulator code first settles at phase code 0 as described above. The walk then goes on from that pair in rounds, and in each round it compares the pair at the centre with both neighbours along the modulator code, then along the phase code, then along the diagonal where both codes rise or fall together. The centre moves only to a neighbour that tolerates a strictly longer path, and a neighbour beyond an end code is passed over, so an end code is kept as done. Calibration ends done after a round that keeps the centre on every axis. After 12 rounds that moved the centre it ends done with STATUS bit 9 set. It fails as before when the centre has no edge, which happens only at an end modulator code that still errs at trim 0. The phase code is in STATUS [11:10].
 
 The spine bench measures S at code 15 and phase code 3 at 4.0 GHz on transistors at every corner, and the calibration model computes S(k, p) at every other pair from the measured S at phase code 0 and the local filter read from the netlist.
 
-.. list-table:: Lag of S at code 15 against phase code 0, at 150 MHz and 4.0 GHz, on the first cut's filter (``python3 benches/pllbench/spine.py CORNER --phase-sweep`` by hand before the second cut, schematic)
+.. list-table:: Lag of S at code 15 against phase code 0, at 150 MHz and 4.0 GHz (``.venv/bin/python3 benches/pllbench/spine.py CORNER --phase-sweep`` by hand on b1277b2, schematic)
    :header-rows: 1
 
    * - corner
@@ -716,27 +806,27 @@ The spine bench measures S at code 15 and phase code 3 at 4.0 GHz on transistors
      - lag at phase code 2 (degrees)
      - lag at phase code 3 (degrees)
    * - tt
-     - +16.0
-     - 18.0
-     - 32.7
-     - 40.1
+     - +15.4
+     - 17.9
+     - 32.4
+     - 39.7
    * - ss
-     - +12.2
-     - 24.3
-     - 40.2
-     - 48.5
+     - +11.3
+     - 24.0
+     - 39.8
+     - 48.1
    * - ff
-     - +22.3
-     - 12.4
-     - 24.8
-     - 31.5
+     - +21.7
+     - 12.5
+     - 24.7
+     - 31.2
    * - ss_wire2x
-     - +12.1
-     - 24.2
-     - 40.2
-     - 48.4
+     - +11.3
+     - 24.0
+     - 39.8
+     - 48.1
 
-The lag at phase code 3 is the row phase_range (at least 25 degrees). With the second cut's filter the clean-clone CI run on 5d1e62b gives 39.7, 48.1, 31.2 and 48.1 degrees at tt, ss, ff and ss_wire2x (schematic), against 40.1, 48.5, 31.5 and 48.4 in the run on 582b19e. It is smallest at ff, where the passives are 20% low and the lead to be removed is largest, so the filter was sized there.
+The lag at phase code 3 is the row phase_range (at least 25 degrees). The spine bench of the clean-clone CI run on 5d1e62b gives the same 39.7, 48.1, 31.2 and 48.1 degrees at tt, ss, ff and ss_wire2x (schematic), against 40.1, 48.5, 31.5 and 48.4 degrees on the first cut's filter in the run on 582b19e. Each lag at phase codes 1 and 2 lies within 0.4 degrees of the first cut's. It is smallest at ff, where the passives are 20% low and the lead to be removed is largest, so the filter was sized there.
 
 .. list-table:: Phase calibration, clean-clone CI run on 5d1e62b (model with sens_cal in Verilator, on schematic figures)
    :header-rows: 1
@@ -810,10 +900,88 @@ The vctrl columns are read from the plotted curves by linear interpolation betwe
 
    The same at ss_wire2x. Generated by ``make tuning-plot CORNER=ss_wire2x`` by hand on c8c737f, whose circuit is that of 5d1e62b, schematic.
 
+The rows bandwidth_low, bandwidth_high and phase_margin take every band that can lock each N from 12 to 18 inside the pump's window, with K from the ring bench's five-point tuning curve at each lock point, so they hold whichever of those bands the search picks. vco_bias's diodes run at a low current density, so its input stays saturated to near the top of the window, and the ring's inverters carry most of each stage's load, so every band reaches 4.5 GHz below 0.45 V at ss_wire2x, where K is still near 3 /V. On the bands that band search picks, the phase margin is at least 60.4 degrees at every corner.
+
+.. list-table:: Ring gain, loop bandwidth on the searched bands and the divider's limit, clean-clone CI run on 5d1e62b (block bench, schematic, and model on its figures)
+   :header-rows: 1
+
+   * - corner
+     - K at the 3.0, 4.0 and 4.5 GHz lock points (/V)
+     - bandwidth on the bands that band search picks (MHz)
+     - highest input at which every ratio divides (GHz)
+   * - tt
+     - 4.03 to 4.71
+     - 10.6 to 12.0
+     - 20
+   * - ss
+     - 3.43 to 4.45
+     - 7.5 to 10.7
+     - 16
+   * - ff
+     - 3.77 to 4.52
+     - 7.3 to 12.1
+     - 25
+   * - ss_wire2x
+     - 3.43 to 4.45
+     - 7.5 to 10.7
+     - 16
+
+The ring's own supply sensitivity S0, from a 1% DC step, is -0.10 to +0.33 %/% at those lock points, slightly negative at every lock point at ss and ss_wire2x. The sensitivity budget allows S0 from -0.2 %/% and K from 3.3 /V, which gives at worst 1.87 %/% at code 15, so both sensitivity rows hold with these figures. The divider bench raises the input frequency in steps of about 25% until a ratio fails to divide, and divider_headroom is how far the highest frequency at which every ratio divides lies above the ring's highest frequency.
+
 Lock
 ----
 
 The closed loop settles from a phase error of more than 200 ps to a mean error below 25 ps in its last 20 reference cycles at every corner. The settling run keeps the reference receiver, PFD, guard, bias, pump, filter and modulator on transistors, with vco_bias, ring and divider replaced by a stand-in fitted at the same corner. A second run of ten reference cycles with every block on transistors, started at the lock voltage, shows the right count and a correction of the right sign.
+
+These are the two runs that the specification allows in place of a whole closed loop on transistors, which for the PLL's 1,000 or so devices and the 300 ns of settling would take well over an hour a corner. The loop bench (``make loop CORNER=...``) makes both at every corner, and both must pass.
+
+* The settling run drives the reference receiver from a kit inverter with 20 ps edges. The bias, pump, filter, guard and modulator start from their own operating point at the lock voltage, the divider's reset is released at 5 ns, and the reference leads the first fb edge by about 230 ps. The run lasts 72 reference cycles. Its time step is held short around each reference and fb edge by a pacing burst of 8 ps (6 ps at ff) on a node connected to nothing in the PLL, and may grow to 20 ps between. The model error is the largest difference between the settling run and the phase-domain model, as a share of the start error.
+* The ten cycles run the analog top level ``pll`` from the lock voltage with fb lagging by about 60 ps, and must show 16 vco cycles in every fb period and vctrl moving the way that cuts the error. Every control input comes through its own port buffer on a bench supply, and the reference through a kit inverter on the same supply, so the supply current is that of ``pll`` alone. The divider's reset is released at 2 ns. The deck holds vctrl at its preset through 1 ohm for the first nanosecond, a bench element that takes the kick of the first time step under uic. A run that ngspice stops is repeated with its own sparse solver in place of KLU, and at ff the ten cycles start on the sparse solver.
+
+Every modulator unit holds code 0 in both runs, so the decks use a merged modulator, one unit with fifteen times the fins of every device and fifteen times every capacitor, generated from the cell netlist by ``benches/pllbench/tied.py``. It is the same circuit as fifteen units on one code net at about a third of their CPU. The ten cycles and the power run use ``pll_tied``, the same top level with the merged unit, whose code net is driven by one port buffer of fifteen times the fins.
+
+.. list-table:: Loop bench, clean-clone CI run on 5d1e62b (schematic, and the model error against the phase-domain model)
+   :header-rows: 1
+
+   * - corner
+     - stand-in: band, lock voltage, K
+     - settling run: start, settled (ps)
+     - model error (%)
+     - ten cycles: count errors
+     - ten cycles: start, end (ps)
+     - ten cycles: vctrl step (mV)
+   * - tt
+     - 2, 0.3498 V, 4.44 /V
+     - 235.9, 13.4
+     - 2.4
+     - 0
+     - +85.0, +1.1
+     - +0.173
+   * - ss
+     - 7, 0.3670 V, 3.96 /V
+     - 232.3, 16.1
+     - 2.0
+     - 0
+     - +82.9, +6.7
+     - +0.217
+   * - ff
+     - 0, 0.3253 V, 4.55 /V
+     - 238.2, 9.0
+     - 2.7
+     - 0
+     - +86.0, +2.4
+     - +0.221
+   * - ss_wire2x
+     - 7, 0.3674 V, 3.95 /V
+     - 232.3, 16.1
+     - 2.0
+     - 0
+     - +85.7, +7.1
+     - +0.226
+
+The phase-domain model in ``nowdroop/`` gives the rows bandwidth, phase margin, jitter, holdover and cold start. It reads R, C1, C2, the modulator's unit capacitor and unit count, and the precharge divider from the cell netlist that signoff hands the bench, at the corner's res_scale and cap_scale, so it always runs on the loop that was simulated. A value that is not a number or ``{number*scale}`` of its own kind, or a missing device, stops the bench. The model is built from the loop's transfer functions (PFD and pump, filter impedance, oscillator, divider and the PFD's half-period sampling delay) in python-control, a cycle-by-cycle sampled loop with the guard's hold, returned charge and stand-down, and the noise of each source through its own transfer function (see Noise). The block bench runs it on the figures it has just measured at the corner, with the sequencer's timing read from the controller's constants package.
+
+The block bench also prints the model's own cases. In the clean-clone CI run on 5d1e62b one modulator unit crossing in lock moves the period by 0.084% at tt, and a 5% supply step at code 15 holds the pump for no longer than 0.07 reference periods and slips no cycle. With the guard's stand-down, the step from 0.665 to 0.735 V at code 15 slips no cycle at any corner. Without it the model slips 2 cycles at ss and ss_wire2x, where the first cut (582b19e) slipped none, so the stand-down is what keeps the second cut in lock through that step.
 
 .. figure:: plots/lock_transient_tt.png
 
@@ -832,6 +1000,37 @@ The closed loop settles from a phase error of more than 200 ps to a mean error b
    Settling run at ss_wire2x, by hand on 88809fa, schematic.
 
 These commits predate the guard's long-device delay cell, which moved no figure of the settling runs in the clean-clone CI run on e0aa821. They also predate the second cut of jitter and power. In the clean-clone CI run on 5d1e62b the settling runs start from 232.3 to 238.2 ps and settle to 13.4, 16.1, 9.0 and 16.1 ps at tt, ss, ff and ss_wire2x (loop bench logs, schematic). At tt and ff ngspice stopped the settling run at its first pace and the bench repeated it at a finer one, so signoff recorded no lock row from that run.
+
+Reference spur and static phase offset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In steady lock the block bench's spur deck places fb at the offset behind ref where the pump's net charge a cycle is within 0.012 fC, and that offset is the static phase offset. The reference spur is the control node's 250 MHz ripple through the ring's K, an estimate. ``make spur-mismatch`` (``benches/spur_mismatch.py``) runs the same deck at tt and ss with no offsets and with each of the glitch bench's three seeds, which give every device of the PFD, guard, bias, pump, filter, merged modulator and vco_bias its own threshold offset of 15 mV sigma. The lock point and K at 4.0 GHz come from the ring's lock fit with no offsets (band 2, 0.350 V and 4.44 /V at tt, band 7, 0.367 V and 3.96 /V at ss).
+
+.. list-table:: Reference spur and static phase offset at 4.0 GHz over mismatch (``make spur-mismatch`` by hand on f7d6e2f, schematic, the spur through K)
+   :header-rows: 1
+
+   * - corner
+     - seed
+     - reference spur (dBc)
+     - static phase offset, fb behind ref (ps)
+   * - tt
+     - none
+     - -95.2
+     - +0.43
+   * - tt
+     - 1, 2, 3
+     - -98.6, -89.7, -81.5
+     - +9.29, +8.38, -28.10
+   * - ss
+     - none
+     - -93.0
+     - +0.75
+   * - ss
+     - 1, 2, 3
+     - -105.9, -111.0, -81.0
+     - +11.23, +11.51, -29.15
+
+The worst spur is -81.0 dBc and the worst static phase offset is 29.2 ps with fb ahead of ref, both at ss with seed 3. The spur stays 46 dB inside the stretch row reference_spur (at most -35 dBc), and the specification sets no limit on the static phase offset. At seed 3 the offsets unbalance the pump, 79.9 uA up against 60.2 uA down at tt where both are 75.8 uA with no offsets, which sets the offset. At seed 2 the bias's own offsets raise both currents to about 124 uA, which the loop's bandwidth follows (design review case M1, on the open items). These operating points are from op runs by hand at tt on 94ec2b8, before the pump's pass switches went to 4 fins, which carry no current. With no offsets the deck comes within 0.3 dB of the block bench's spur at tt (-95.50 dBc in ``make blocks CORNER=tt`` on f7d6e2f). The run takes 891 s of ngspice CPU, with at most eight ngspice runs at once.
 
 Noise
 -----
@@ -928,6 +1127,8 @@ The second cut of jitter and power (see Power) aims at a jitter of at most 2.5 p
 The figure of merit is 10 log((jitter / 1 s)^2 (power / 1 mW)). At tt the power is power_mw, the whole ``pll`` on transistors in lock. At the other corners the block bench does not run ``pll`` in lock, so the figure takes power_sum_mw, the sum of the block supplies. The block bench of the second cut prints fom_db at every corner and says in its log which power it used. The first cut's bench did not print it, so its figures above are computed in the same way from that run's jitter_rms_ps and power.
 
 The second cut meets all three aims. Its largest jitter is 2.12 ps (at ss_wire2x), its figure of merit at tt is -230.3 dB, and it draws 3.31 mW at tt. At tt the ring's part fell from 1.715 to 0.871 ps, because each stage carries four times the current into four times the load, and the filter resistor's part fell from 1.438 to 1.020 ps with half the resistance. The pump's part moved from 0.621 to 0.554 ps, and vco_bias's rose from 0.594 to 0.841 ps.
+
+The pump's part in the table fell less than an even scaling of its current would give, because the pass switches that connect the four-unit legs to their bias kept 2 fins while the legs doubled. Their thermal noise voltage reaches the leg's gate whole, so twice the gm gave four times their noise power. The pass switches now have 4 fins, twice the first cut's. With up and dn on at tt and 1 MHz the pump gives 20.15 pA/rtHz, of which the code switches give 13.93 and the replica unit 13.28 (in quadrature), against 14.25, 9.85 and 9.39 in the first cut, exactly twice the power in every group. The white noise averaged over the reference period is 5.57e-24 A^2/Hz, 2.12 times the first cut's, the rest being the reset pulse of 56.5 ps against 53.3 ps. With 2-fin switches it was 8.31e-24 A^2/Hz, the figure of the CI run on 5d1e62b in the table. These figures are from ``make pump-noise`` at tt on f7d6e2f (per-device ``.noise`` contributions at each cut's 4.0 GHz lock point, the first cut's netlist from 582b19e, schematic), and the pump's part of the jitter in the final CI run is in the table of rows.
 
 vco_bias's share grew because it runs at half its current. At the 4.0 GHz lock point its input noise is white at 4.06e-18 V^2/Hz (2.01 nV/rtHz) with a flicker corner of 426 kHz at tt, and its input gm is 11.5 mS. At ff the white level is 2.91e-18 V^2/Hz with a corner of 245 kHz and a gm of 14.0 mS (block bench of the clean-clone CI run on 5d1e62b, schematic). Over the corners its input noise is 1.90 to 3.15 nV/rtHz at 1 MHz and 1.73 to 2.67 nV/rtHz at 10 MHz, against the budget of 4.1 nV/rtHz at half the current. The model on the block bench's schematic figures, by hand on 064f28f, gives vco_bias's part of the jitter as 0.841 ps at tt with its flicker noise and 0.807 ps from the white part alone, so flicker adds 8% of its power, and 0.677 and 0.664 ps at ff (4%). The loop's bandwidth of 8 to 12 MHz high-passes this noise, so flicker, with its corner near 0.4 MHz, adds little. A longer input device at half the current would have less gm and more of the white noise that dominates, so the input device kept its length and was halved in width (144 fins).
 
@@ -1123,6 +1324,114 @@ The ring and vco_bias draw far more when vctrl is high, and nothing in the analo
 
 The ring is starved lightly, so it keeps running with vctrl at 0 V, at 2.26 GHz on band 0 and 2.49 GHz on band 7, where it draws 0.92 mW.
 
+Area
+----
+
+No analog block is drawn yet, so every analog figure in this section is an estimate from the schematic netlists. ``make area`` (``benches/area.py``) reads the subcircuits in ``spice/``, counts each transistor by its fins and gates as the instance line writes them, with subcircuit parameters such as ``fins`` and ``units`` evaluated, and prices each capacitor at a density of its kind. The figures below are from ``make area`` on f7d6e2f, with the kit figures that ``make moscap`` wrote on b361d1c (``sizing/moscap.toml``, ngspice at tt).
+
+.. list-table:: Area by block, ``make area`` on f7d6e2f (estimate from the schematic netlists)
+   :header-rows: 1
+
+   * - block
+     - devices (um2)
+     - capacitors (pF)
+     - capacitors (um2)
+     - total (um2)
+   * - bias
+     - 1.5
+     - 0.30
+     - 26.1
+     - 27.6
+   * - pfd
+     - 0.4
+     - 0
+     - 0
+     - 0.4
+   * - ref_buffer
+     - 0.1
+     - 0
+     - 0
+     - 0.1
+   * - ref_guard
+     - 3.2
+     - 0
+     - 0
+     - 3.2
+   * - pump
+     - 7.6
+     - 4.00
+     - 348.0
+     - 355.6
+   * - filter
+     - 0.7
+     - 284.40
+     - 19354.7
+     - 19355.4
+   * - modulator
+     - 336.5
+     - 70.80
+     - 3532.7
+     - 3869.2
+   * - vco_bias
+     - 22.1
+     - 0
+     - 0
+     - 22.1
+   * - ring
+     - 74.3
+     - 0.04
+     - 3.5
+     - 77.7
+   * - divider
+     - 0.7
+     - 0
+     - 0
+     - 0.7
+   * - clock_switch
+     - 0.5
+     - 0
+     - 0
+     - 0.5
+   * - hold gate of ``pll``
+     - 0.1
+     - 0
+     - 0
+     - 0.1
+   * - **pll in all**
+     - **447.8**
+     - **359.54**
+     - **23264.9**
+     - **23712.7**
+   * - spine (at the core)
+     - 8.4
+     - 0
+     - 0
+     - 8.4
+   * - replica (at the core)
+     - 3.7
+     - 0
+     - 0
+     - 3.7
+
+The blocks above ``pll in all`` are the ones that ``pll`` instantiates in ``spice/pll.sp``, with the NOR gate and inverter that hold the pump. The spine and the replica are separate subcircuits placed at the core, which ``pll`` drives through ``out``, so they are not part of its total. The analog top level comes to about 23,700 um2 (0.024 mm2), and its capacitors are 98.1% of it. C1 alone takes 19,055 um2, 80% of ``pll``, and the filter and the modulator together 98%. Most of the modulator's devices are its phase bypasses, two of 3200 fins in each unit (280 um2).
+
+The controller ``pll_ctrl`` is the one block with a layout. The routed block holds 470 um2 of cells on a die 37.0 um square, 1,369 um2 (``make flow`` on b1277b2, layout of the logic). With it the IP comes to about 25,100 um2.
+
+The estimate rests on these figures and rules:
+
+* A fin under one gate takes the fin pitch times the gate pitch, 27 nm by 54 nm (rules FIN.S.1 and GATE.S.1 of the ASAP7 design rule manual), times an overhead of 2.0 for contacts, spacing and wells, which gives 2,916 nm2. The kit library's inverters and buffers of 78 to 216 fins come to 1.76 to 2.19 times their fins and pitches (cell sizes of the platform's LEF), without well taps or guard rings.
+* The kit draws a gate 20 nm wide (rule GATE.W.1), so a longer channel is counted as that many gates in series, rounded up: two for 30 and 40 nm, five for 100 nm and eight for 160 nm. ``nf`` and ``m`` multiply as written. No instance uses either today.
+* C1, C2, Cmid and Cf are MOS capacitors of the kit's thin-oxide devices, each priced at its lowest capacitance per fin over the voltages it sees: 0.20 to 0.50 V for C1 and C2, the supply of every corner (0.665 to 0.735 V) for Cf, and for Cmid the window of C1. Cmid sits on vmid, which the precharge divider holds at half the supply, but it is tied to the top of C1 whenever the precharge switch closes.
+* ``make moscap`` sweeps the gate of every nmos and pmos flavour (10 fins, 20 nm) from -0.8 to 0.8 V at tt, with source, drain and body tied, and takes the capacitance from a 1 MHz ac run at each point. An nmos can serve only with its source and drain on vss, because its body is the substrate. The best device for every MOS capacitor is pmos_slvt with its gate on the lower plate and its source, drain and n-well on the upper plate: 0.0428 fF a fin at 0.20 V (14.7 fF/um2) and 0.0675 fF a fin at 0.665 V (23.1 fF/um2). An orientation that leaves the device off gives only the overlap capacitance, 0.020 to 0.023 fF a fin.
+* Cu must keep its value with its plate at either rail, where a MOS capacitor would be off, so it is a metal finger capacitor. So are the ring's band capacitors, whose node swings from rail to rail, and the small capacitors of the bias and the pump (Creference, Ccomp, Cvbp and Cdump, 4.3 pF in all). The finger density is 11.49 fF/um2, the lateral coupling at minimum spacing of M2 to M7 from the extraction rules of the OpenROAD flow's asap7 platform (``rcx_patterns.rules``), each layer between filled layers, over the line pitch of the platform's technology LEF. Fringe and diagonal coupling are left out, and no area is added for the bus bars.
+* The wire loads (the ``Cw_`` capacitors of 0.15 fF and the like, and the spine's Ccore of 250 fF, which stands for the core's clock wiring) are not devices and take no area.
+* The 49 resistors are ideal in the netlists, because the kit has no resistor device, and they are not in the figures.
+* Every area is added to the rest, with no capacitor drawn over devices.
+
+The same sweep gives the gate current, which makes the MOS figures for C1 and C2 an area estimate only. At tt a thin-oxide C1 would leak up to 5.7 uA over 0.20 to 0.50 V and C2 up to 8 nA, against a held pump leakage below 6 nA on the same node. C1 and C2 must therefore be metal capacitors. As metal fingers they take 24,361 and 35 um2, which puts ``pll`` near 29,000 um2 (design review case A1).
+
+The reference paper, A 32nm, 0.9V Supply-Noise Sensitivity Tracking PLL for Improved Clock Data Compensation Featuring a Deep Trench Capacitor Based Loop Filter, reports a 92.1% smaller area from deep trench capacitors in its loop filter's integrating capacitor (abstract, and section Deep Trench Capacitor Based Loop Filter). The same capacitor here, C1, is 80% of the estimate, so a denser capacitor would act on most of the area, but ASAP7 offers none, and these figures are not compared with the area of the paper's chip.
+
 Specification rows
 ------------------
 
@@ -1135,13 +1444,13 @@ Routed logic
 
 .. figure:: plots/routed_logic.png
 
-   Routing layers M1 to M7 of the routed controller, drawn by ``flow/plot_layout.py`` from the GDS of the flow bench run by hand on 8f015cc (``make flow``, layout of the logic), the present RTL with the warm restart's table. The block holds 470 um2 of cells at 44% utilisation on a die 37.0 um square, from 435.3 um2 after synthesis.
+   Routing layers M1 to M7 of the routed controller, drawn by ``flow/plot_layout.py`` from the GDS of the flow bench run by hand on b1277b2 (``make flow``, layout of the logic), the present RTL with the warm restart's table. The block holds 470 um2 of cells at 44% utilisation on a die 37.0 um square, from 435.3 um2 after synthesis.
 
 The routed controller has no LVS, because the flow's ``make lvs`` fails as installed, and no DRC beyond the detailed router's own checks.
 
 Open items
 ----------
 
-* No analog block has a layout, so every analog figure is from the schematic with estimated wire loads. The corner ss_wire2x doubles the wire loads of the ring and the modulator to show the margin that remains.
+* No analog block has a layout, so every analog figure is from the schematic with estimated wire loads. The corner ss_wire2x doubles the wire loads of the ring and the modulator to show the margin that remains. Each wire load is 0.15 fF, small beside the device capacitance of a ring stage whose inverters have 1,080 fins, so doubling them moves little. In the clean-clone CI run on 5d1e62b bandwidth_low is 6.53 MHz at ss and 6.48 MHz at ss_wire2x, and jitter 2.110 and 2.118 ps. The page Doubled wire loads gives every row's margin at ss and ss_wire2x from the clean-clone CI run on ce496cc, before the second cut.
 * The stretch row tracking_share (at least 90%) is met only at ff (see Phase calibration).
 * The stretch row fmax_gain (at least 10%) is missed at every corner, with 3.7 to 5.8% in the CI runs on 99791f3 and 5812cdc (model). A clock that follows the core path exactly would gain 5.6 to 6.6% at 5% of supply noise, so the row is out of reach of tracking at that noise.

@@ -457,7 +457,7 @@ The second cut scales the ring by M = 4, vco_bias by 1/D with D = 2, and the fil
 Findings on the warm restart
 ----------------------------
 
-The warm restart (MODE bit 3), in which the controller keeps a band and a calibrated pair for each N and starts from them at a new N, was reviewed before it was built. Tracking in lock, in which the walk keeps running after calibration, and a glide of N in lock were weighed beside it and are not built. The logic bench figures below are from ``make logic`` on 8f015cc (RTL simulation on the behavioural plant at typical values).
+The warm restart (MODE bit 3), in which the controller keeps a band and a calibrated pair for each N and starts from them at a new N, was reviewed before it was built. Tracking in lock, in which the walk keeps running after calibration, and a glide of N in lock were weighed beside it and are not built. The logic bench figures below are from ``make logic`` on b1277b2 (RTL simulation on the behavioural plant at typical values).
 
 .. list-table::
    :header-rows: 1
@@ -530,4 +530,59 @@ A review of tracking in lock, as in the 32 nm tracking PLL of the reference pape
    * - K6
      - A MOS capacitor at one bias cannot price Cu (off with its plate at one rail) or C1 and C2 (near threshold over the window).
      - minor
-     - Pending: the area estimate is not built yet (``area`` on ``signoff/pending``). Its method takes each capacitor at its lowest capacitance over its voltages, and Cu as a metal finger capacitor.
+     - The area estimate (datasheet, Area) takes C1, C2 and Cmid at 0.0428 fF a fin, the lowest of pmos_slvt over 0.20 to 0.50 V, and Cf at 0.0675 fF a fin over the supply, and prices Cu as metal fingers at 11.49 fF/um2 (``make moscap`` on b361d1c at tt, ``make area``). The same sweep shows that a thin-oxide C1 would leak up to 5.7 uA at tt, so the MOS figures of C1 and C2 are an area estimate only (case A1 below).
+
+Findings on the documents, the area and the spur
+------------------------------------------------
+
+The sixth review read the documents against the second cut and the warm restart, and found stale or unexplained figures, a README that had become a record of the work, no area figure, and a spur taken without mismatch. The two cases after the table were found while those findings were mended.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The calibration model's log at 100 and 300 MHz said that the model has no pole of vco_bias and named the printed ratio (0.978 at +5.5 degrees) the filter's high-pass, while the model multiplies in the pole at the measured bandwidth.
+     - minor
+     - The log prints the filter's high-pass and vco_bias's pole, each as magnitude and phase over their values at 150 MHz, their product, and each phase code's local lag, from the same factors that the model applies (``Replica.droop_factors``).
+     - ``tests/test_phase_calibration.py``: the printed factors multiply to the printed product and equal the model's response, a high-pass with its corner at 150 MHz gives 0.7845 at +11.31 degrees at 100 MHz and 1.2649 at -18.43 degrees at 300 MHz, a 1 GHz pole matches its formula, and the phase-mode run reads both droop lines.
+   * - W3
+     - The datasheet's lag by phase code was of the first cut's filter, and the crossings of the divider and the clock switch ran against the first cut's ring.
+     - minor
+     - Both were rerun on the second cut. The lag at phase codes 1 to 3 is 17.9, 32.4 and 39.7 degrees at tt and 12.5, 24.7 and 31.2 degrees at ff, within 0.4 degrees of the first cut. The divider's headroom at the crossings is 95.5 to 136.3% against the second cut's ring, and the switch's shortest high or low time 48.2 to 48.9%.
+     - ``benches/pllbench/spine.py CORNER --phase-sweep`` at tt, ss, ff and ss_wire2x by hand on b1277b2 (schematic, datasheet, Phase calibration). ``make crossings`` with ``--blocks divider clock_switch`` on 762153e (schematic, corner crossings page), and ``tests/test_crossings.py``, which checks that a watched run passes the divider bench's options on.
+   * - W4
+     - The pump's white noise was 3.2 times the first cut's where the scaling gives 2, and nothing said why.
+     - minor
+     - Broken down by device, the pass switches of the four-unit legs (Npass_n and Npass_p of xcode2) had kept 2 fins while the legs' gm doubled, so their noise power grew four times and gave all of the excess. The reset pulse, 1.06 times longer, gave the rest. Every pass switch now has 4 fins, and the pump's noise with up and dn on is twice the first cut's in every group (design failure note on the pump's noise in the second cut).
+     - ``make pump-noise`` at tt on bebc4d5 (2-fin switches) and f7d6e2f (4-fin switches), per-device ``.noise`` contributions, schematic. ``tests/test_pump_noise.py``. The jitter rows of the final CI run.
+   * - W5
+     - The README read as a record of the work: its CI time section and parts of its results narrated failed runs, attempts and mends, and a row of ``signoff/pending`` ran to a paragraph. A user looks there for what the IP is, what it meets and how to run it.
+     - minor
+     - The README is a user guide: the IP, its diagram, its results with their runs, its modes, its commands, its folders and CI time as one table. The history of runs and mends is in the design failures, the bench tables and methods are in the datasheet (Modes, Calibration, Tuning, Lock), and each row of ``signoff/pending`` gives its figure, run and reason in a few sentences.
+     - README of 136 lines against 285. Design failure notes "CI: CPU over its aim of 200 CPU-minutes", "CI: the ten cycles started twenty minutes in" and "Second cut: CI run on 5d1e62b, the settling run's pace and the logic bench's precharge".
+   * - W6
+     - No area figure existed, although 280 pF of C1 and 71 pF of phase filters and units dominate the PLL, and area was the reference paper's headline.
+     - minor
+     - Area by block from the cell netlists, with devices priced by fins and gates at the kit's pitches and an overhead of 2.0, C1, C2, Cmid and Cf as thin-oxide MOS capacitors at their lowest capacitance per fin, and Cu as metal fingers. ``pll`` comes to about 23,700 um2, 98.1% of it capacitors and 80% C1 alone (datasheet, Area).
+     - ``make area`` (``benches/area.py``) with the kit figures of ``make moscap`` on b361d1c (``sizing/moscap.toml``, ngspice at tt). ``tests/test_area.py``: a small netlist with a known area, garbled or missing fin counts and capacitor values, a capacitor with no pricing rule, and a missing or garbled kit file.
+   * - W7
+     - The spur deck and the static phase offset ran with no device offsets, and 15 mV of threshold offset can unbalance the pump's up and dn currents.
+     - minor
+     - ``make spur-mismatch`` runs the spur deck at tt and ss with no offsets and with the glitch bench's seeds 1, 2 and 3 on every device of the PFD, guard, bias, pump, filter, merged modulator and vco_bias. The worst spur is -81.0 dBc and the worst static phase offset 29.2 ps with fb ahead of ref, both at ss with seed 3, against -93.0 dBc and 0.75 ps with no offsets (datasheet, Reference spur and static phase offset). At seed 3 the pump's up and dn currents differ by about 25% at tt, not the 10% that the review estimated.
+     - ``make spur-mismatch`` by hand on 94ec2b8 and, with the pump's 4-fin pass switches, on f7d6e2f (``benches/spur_mismatch.py``, schematic, the spur an estimate through K). ``tests/test_spur_mismatch.py`` and ``tests/test_spur.py``.
+   * - A1
+     - The same sweep that prices the MOS capacitors gives their gate current. At tt a thin-oxide C1 would leak up to 5.7 uA over 0.20 to 0.50 V and C2 up to 8 nA, onto the node whose held leakage the holdover row allows below 6 nA, and 5.7 uA would also need a static phase offset of several percent of the reference period.
+     - serious
+     - C1 and C2 must be built as leakage-free capacitors. The kit has no thick-oxide device, so the datasheet prices them also as metal fingers (24,361 and 35 um2), which puts ``pll`` near 29,000 um2. The netlists keep ideal capacitors, so every simulated row holds for that build.
+     - ``make moscap`` on b361d1c (gate current of the sweep, tt only) and the datasheet's Area section. No corner beyond tt was swept.
+   * - M1
+     - In the spur runs over mismatch, seed 2 gives the pump about 124 uA up and down at tt, 64% above the 75.8 uA with no offsets, from the bias's own offsets. The loop's bandwidth grows with the pump current, and the model on the typical plant at 4.0 GHz gives 17.9 MHz at 124 uA against 10.3 MHz at 75.8 uA, above the 16 MHz of bandwidth_high.
+     - serious
+     - Not mended. The bandwidth and phase margin rows run with no device offsets, as signoff's corners do. A mend needs the bias and pump mirrors at a higher overdrive or a trim of the pump current against its reference, and is open on ``signoff/pending`` (``pump_mismatch``).
+     - Operating-point runs by hand at tt with seeds 2 and 3 of the glitch bench on 94ec2b8 (schematic), and the model's bandwidth by hand at 75.8 and 124 uA (estimate).

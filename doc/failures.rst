@@ -279,7 +279,7 @@ signoff starts eight bench commands at once, and each bench kept two to four ngs
 CI: the ten cycles started twenty minutes in
 --------------------------------------------
 
-The clean-clone CI runs on bf9961a and b1b9f04 took 49.4 and 47.9 minutes, over the 45-minute limit, although the benches' ngspice CPU over 8 cores came to about 35 minutes. The benches took a free ngspice slot by polling, the block and loop benches ten times as often as the glitch and spine benches. In the release try on b1b9f04 the loop bench's four ten-cycle runs, its longest, waited behind the block bench's many short runs and started 1,343 to 1,629 s into the spec check, so they ended between 2,592 and 2,896 s. The glitch and spine benches at some corners got no slot until then and began their chains of short steps at about 2,830 s, and the spec check took 3,401 s (with hand runs sharing the machine). Slots are now granted in the order asked, the loop bench's runs before any other and the block bench's before the glitch and spine benches' (a queue of tickets beside the slot files). A scratch model of that queue (not kept in the project) over the runs of the four benches at tt, with their order and each run's CPU from ``signoff sim`` at tt, put the spec check within 1% of the ngspice CPU over 8 cores. The guard deck's largest step went from 2 to 4 ps, and the holdover corner's steps, which a fault run waits on, now run side by side. In the clean-clone CI run on 6253afd the ten cycles started 235 to 582 s in, the spec check took 2,296 s and the faults check 93 s, and the whole run 40.4 minutes against 47.9 on b1b9f04. Shown by the file times of the release try on b1b9f04 and of that CI run, and by ``tests/test_bench_measures.py``.
+The clean-clone CI runs on bf9961a and b1b9f04 took 49.4 and 47.9 minutes, over the 45-minute limit, although the benches' ngspice CPU over 8 cores came to about 35 minutes. The benches took a free ngspice slot by polling, the block and loop benches ten times as often as the glitch and spine benches. In the release try on b1b9f04 the loop bench's four ten-cycle runs, its longest, waited behind the block bench's many short runs and started 1,343 to 1,629 s into the spec check, so they ended between 2,592 and 2,896 s. The glitch and spine benches at some corners got no slot until then and began their chains of short steps at about 2,830 s, and the spec check took 3,401 s (with hand runs sharing the machine). Slots are now granted in the order asked, the loop bench's runs before any other and the block bench's before the glitch and spine benches' (a queue of tickets beside the slot files). A scratch model of that queue (not kept in the project) over the runs of the four benches at tt, with their order and each run's CPU from ``signoff sim`` at tt, put the spec check within 1% of the ngspice CPU over 8 cores. The guard deck's largest step went from 2 to 4 ps, and the holdover corner's steps, which a fault run waits on, now run side by side. In the clean-clone CI run on 6253afd the ten cycles started 235 to 582 s in, at least eight ngspice runs were going from the first minute to the 36th, the spec check took 2,296 s and the faults check 93 s, and the whole run 40.4 minutes against 47.9 on b1b9f04. The release try itself (``signoff run signoff/pll.toml --release``) ended ``SIGNOFF PASS pll: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`` in 59.4 minutes, with the spec check at 31 of 31 and the faults check at 4 of 4 in 164 s. It was not repeated after the slot queue and the guard step, which change no row's figure, because a release run is a whole second sign-off run. Shown by the file times of the release try on b1b9f04 and of that CI run, and by ``tests/test_bench_measures.py``.
 
 Clock switch: output held high by a reference stopped high
 ----------------------------------------------------------
@@ -360,7 +360,7 @@ With sel0, sel1, force_pll and rst driven through the controller's port buffers,
 CI: the flow bench started last and the flow fault ran it again
 ---------------------------------------------------------------
 
-The clean-clone CI run on a1a8c4b spent 42 minutes in signoff's spec check alone, which left too little of CI's 45 minutes for the faults that follow it. signoff starts no more bench commands than it has cores and takes them in the order of the locked rows, so the flow bench, whose rows come last, started 25 minutes in, and the flow fault then ran the whole flow again after every other check. signoff is now given twice the cores, so every bench command starts at once and the ngspice slots of the benches keep the simulator runs at the core count. The flow bench times the synthesised netlist against the committed constraints before placement and stops there when any endpoint is untimed, printing that count as unconstrained_endpoints and no routed figure, so the fault is caught in about a minute.
+The clean-clone CI run on a1a8c4b spent 42 minutes in signoff's spec check alone, which left too little of CI's 45 minutes for the faults that follow it. signoff starts no more bench commands than it has cores and takes them in the order of the locked rows, so the flow bench, whose rows come last, started 25 minutes in, and the flow fault then ran the whole flow again after every other check. signoff was given twice the cores, so every bench command starts at once and the ngspice slots of the benches keep the simulator runs at the core count. The flow bench times the synthesised netlist against the committed constraints before placement and stops there when any endpoint is untimed, printing that count as unconstrained_endpoints and no routed figure, so the fault is caught in about a minute. The Makefile now gives signoff three times the cores, so that all 19 bench commands start at once on 8 cores.
 
 Calibration harness: code read before the walk back
 ---------------------------------------------------
@@ -517,7 +517,9 @@ The divider bench looked for the highest input frequency on a grid from 4 to 12 
 Second cut: the pump's noise grew four times with its current
 --------------------------------------------------------------
 
-The second cut doubles the pump's current at the same current densities, so that its noise current rises by the square root of 2 while the filter's impedance halves. The first build doubled every leg, switch and driver but kept the bias at 7.5 uA and the reference diode at 8 fins, so each leg mirrored the reference with twice the ratio. The reference's noise then reached the legs with four times its power, and the pump's white noise with up and dn on went from 2.63e-24 to 1.07e-23 A^2/Hz at tt, four times instead of two, which left the pump's part of the jitter where it was. The bias now delivers 15 uA with every device doubled and every resistor halved, and the reference diode and the replica are doubled. The pump's white noise fell to 8.3e-24 A^2/Hz, still 3.2 times the first cut's, and its part of the jitter at tt from 0.621 to 0.554 ps, short of the 0.44 ps that an even scaling would give. The pump's noise deck was not broken down by device to find the rest. Shown by the block bench at tt on 507d586 (the first build, through ``signoff sim``) and by hand on 064f28f (schematic, model estimate).
+The second cut doubles the pump's current at the same current densities, so that its noise current rises by the square root of 2 while the filter's impedance halves. A block bench run at tt through ``signoff sim`` early in the second cut printed the pump's white noise, averaged over the reference period, at 1.07e-23 A^2/Hz against the first cut's 2.63e-24, four times instead of two, and the reference's noise reaching the legs at twice the mirror ratio was taken as the cause. The bias was then rebuilt at 15 uA with every device doubled and every resistor halved, and the reference diode and the replica were doubled (064f28f). The pump's white noise fell to 8.3e-24 A^2/Hz, still 3.2 times the first cut's, and its part of the jitter at tt from 0.621 to 0.554 ps, short of the 0.44 ps that an even scaling would give (by hand on 064f28f, schematic, model estimate). The tree of that first run is not in the history. 507d586 already holds the 15 uA bias and the 16-fin reference diode and gives the same 8.31e-24 A^2/Hz as 064f28f (``benches/pump_noise.py --first 507d586`` at tt), and the bias block and the reference diode give less than 0.3 pA/rtHz of the pump's noise in every build, so the reference was never the main cause.
+
+The cause is the pass switches of the pump's current register. Broken down by device with up and dn on at tt and 1 MHz, the pump's noise grew 2.95 times in power (14.25 to 24.49 pA/rtHz), and every group that carries more than 1% of it grew twice, as the scaling gives, except the pass switches of the four-unit legs (Npass_n and Npass_p of xcode2), which grew four times, from 9.85 to 19.70 pA/rtHz, and gave all of the excess. A pass switch carries no current and lies in series with its leg's gate, so its thermal noise voltage reaches that gate whole. The second cut doubled the legs' gm and kept the 2-fin switches, so the same voltage drove twice the noise current. The reset pulse, 56.5 ps against 53.3 ps from the PFD's doubled output stage, gives the remaining 1.06 of the 3.16. Every pass switch now has 4 fins, twice the first cut's with its legs. The pump's noise with up and dn on is then exactly twice the first cut's at 1 and 10 MHz in every group (20.15 pA/rtHz at 1 MHz), and its white noise averaged over the period 5.57e-24 A^2/Hz, 2.12 times. Shown by ``make pump-noise`` at tt (``benches/pump_noise.py``, per-device ``.noise`` contributions of the block bench's pump noise deck at each cut's 4.0 GHz lock point, 0.352 V and 0.350 V in band 2, the first cut's netlist from 582b19e, schematic), on bebc4d5 with the 2-fin switches and on f7d6e2f with the 4-fin ones, and by the final CI run's jitter rows.
 
 Second cut: the sensitivity deck's operating point at tt
 --------------------------------------------------------
@@ -532,19 +534,29 @@ With the PFD's output stage doubled, the guard deck at the crossing ss_cold (ss,
 Second cut: CI run on 5d1e62b, the settling run's pace and the logic bench's precharge
 --------------------------------------------------------------------------------------
 
-The clean-clone CI run on 5d1e62b ended SIGNOFF FAIL for two causes. At tt the loop bench's settling run stopped at the 12 ps pace at 10 ns, and at ff at the 8 ps pace at 114 ns, both with ngspice's "timestep too small" on the stand-in oscillator's phase node, and both ran through when the bench repeated them at 8 and 6 ps (settled errors 13.4 and 9.0 ps). signoff voids a bench whose output reports an ngspice error, even one that a repeat recovers, so the lock rows at tt and ff gave no value. The settling run now starts at 8 ps, and at 6 ps at ff, the paces that ran through. In the same run the logic bench failed its seven cold starts: its behavioural precharge still took the first cut's 1.5 kohm switch into C1, which the second cut doubled, so vctrl stood at 0.325 V instead of 0.35 V at the first band count. It now takes the switch at its budget of 750 ohm, and ``make logic`` on c03bdba passes all 58 cases.
+The clean-clone CI run on 5d1e62b ended SIGNOFF FAIL for two causes. At tt the loop bench's settling run stopped at the 12 ps pace at 10 ns, and at ff at the 8 ps pace at 114 ns, both with ngspice's "timestep too small" on the stand-in oscillator's phase node, and both ran through when the bench repeated them at 8 and 6 ps (settled errors 13.4 and 9.0 ps). signoff voids a bench whose output reports an ngspice error, even one that a repeat recovers, so the lock rows at tt and ff gave no value. The settling run now starts at 8 ps, and at 6 ps at ff, the paces that ran through. In the same run the logic bench failed its seven cold starts: its behavioural precharge still took the first cut's 1.5 kohm switch into C1, which the second cut doubled, so vctrl stood at 0.325 V instead of 0.35 V at the first band count. It now takes the switch at its budget of 750 ohm, and ``make logic`` on c03bdba passes all 58 cases. The run on 5d1e62b printed 46.8 minutes and 303.7 CPU-minutes, with the corner crossings and two tuning plots sharing the machine for part of its time.
 
 Warm restart: the logic bench's plant kept the first ring's bands
 -----------------------------------------------------------------
 
-The behavioural PLL of the logic bench still took its band centres and K from the first cut's ring (2.50 to 5.21 GHz at vmid, adjacent bands 8 to 16% apart, K 3.47 /V), where the second cut's ring runs 3.89 to 4.36 GHz at vmid with bands 1.2 to 2.1% apart and K 4.29 to 4.74 /V at tt. With those bands the trial of a stored band, which accepts a count of 63 or 64, would have refused the search's own band at N = 15 and 17, so the bench would have tested the warm restart on a ring that no longer exists. The cold-start cases had passed on it because the search itself does not depend on the spacing. The plant now takes the second cut's band centres at vmid and K at the three lock points, from ring runs by hand at tt on 54ff0ba (schematic), and a unit test holds the spacing to one count of 64 or so and 3.0 to 4.5 GHz inside the pump's window. Shown by ``make logic`` on 8f015cc (83 cases, none failed).
+The behavioural PLL of the logic bench still took its band centres and K from the first cut's ring (2.50 to 5.21 GHz at vmid, adjacent bands 8 to 16% apart, K 3.47 /V), where the second cut's ring runs 3.89 to 4.36 GHz at vmid with bands 1.2 to 2.1% apart and K 4.29 to 4.74 /V at tt. With those bands the trial of a stored band, which accepts a count of 63 or 64, would have refused the search's own band at N = 15 and 17, so the bench would have tested the warm restart on a ring that no longer exists. The cold-start cases had passed on it because the search itself does not depend on the spacing. The plant now takes the second cut's band centres at vmid and K at the three lock points, from ring runs by hand at tt on the ring netlist of 507d586, unchanged since (schematic), and a unit test holds the spacing to one count of 64 or so and 3.0 to 4.5 GHz inside the pump's window. Shown by ``make logic`` on b1277b2 (83 cases, none failed).
 
 CI: CPU over its aim of 200 CPU-minutes
 ---------------------------------------
 
-From the first transistor loop to the second cut, every clean-clone ``.ci/run`` on the machines of the design work printed more CPU than the aim of 200 CPU-minutes, which keeps a 2-core machine within CI's 120 minutes: 285.5 to 319.8 CPU-minutes before the phase shift, 273.5 to 324.5 CPU-minutes and 40.4 to 49.4 minutes from f0c6346 to 582b19e, and 303.7 to 313.5 CPU-minutes and 40.8 to 46.8 minutes for the second cut (5d1e62b, 99791f3, 793cbe3). Most of it was ngspice (260 to 283 CPU-minutes), and a ring deck took 1.6 times its CPU with two or more cores busy against alone, so the same decks cost far more on a busy machine. The locked figure names keep the four benches apart, so the merged bench of the architecture could not be used, and the CPU was cut inside the benches instead: operating-point presets, narrower pace windows, a merged modulator where every unit holds one code, a 1 ns start clamp, steps side by side, one ngspice slot a core granted in the order asked with the loop bench first, preset switch flops, a 23 ns switch sequence, every bench command started at once, the flow fault stopped after synthesis, 2 ns sensitivity decks, a 2 ps tuning grid where not cold, a one-fit lock in the spine bench, the unit tests beside signoff, ring runs and lock fits of 2.5 ns, sensitivity decks of 1 ns and 1.25 ripple cycles, spur, PFD gain and reset-pulse decks paced at the clock edges, 3 ps switch runs where not cold, the sparse solver first for the ten cycles at a cold corner, the guard deck at a 4 ps largest step and the holdover corner's steps side by side. Passive OpenMP waiting in the flow changed nothing (1,660 against 1,690 CPU-s), and the ten cycles at a 3 ps largest step stopped at ff on a reference edge, so neither was kept. The clean-clone run on 5812cdc, on an 8-core machine with nothing else running, printed 22.1 minutes and 165.1 CPU-minutes for the same benches, with the warm restart's model, calibration and logic cases added. Shown by those CI runs.
+From the first transistor loop to the second cut, every clean-clone ``.ci/run`` on the machines of the design work printed more CPU than the aim of 200 CPU-minutes, which keeps a 2-core machine within CI's 120 minutes: 285.5 to 319.8 CPU-minutes before the phase shift, 273.5 to 324.5 CPU-minutes and 40.4 to 49.4 minutes from f0c6346 to 582b19e, and 303.7 to 313.5 CPU-minutes and 40.8 to 46.8 minutes for the second cut (5d1e62b, 99791f3, 793cbe3). Most of it was ngspice (260 to 283 CPU-minutes), and a ring deck at tt took 11.3 s of CPU alone, 14.3 s with two copies running and 17.9 to 18.3 s with four, six or eight, so the same decks cost far more on a busy machine, and fewer ngspice slots would save no CPU. The locked figure names keep the four benches apart, because signoff takes a figure BENCH.NAME only from the bench named BENCH (shown with a scratch configuration outside the project), so the merged bench of the architecture could not be used, and the CPU was cut inside the benches instead: operating-point presets, narrower pace windows, a merged modulator where every unit holds one code, a 1 ns start clamp, steps side by side, one ngspice slot a core granted in the order asked with the loop bench first, preset switch flops, a 23 ns switch sequence, every bench command started at once, the flow fault stopped after synthesis, 2 ns sensitivity decks, a 2 ps tuning grid where not cold, a one-fit lock in the spine bench, the unit tests beside signoff, ring runs and lock fits of 2.5 ns, sensitivity decks of 1 ns and 1.25 ripple cycles, spur, PFD gain and reset-pulse decks paced at the clock edges, 3 ps switch runs where not cold, the sparse solver first for the ten cycles at a cold corner, the guard deck at a 4 ps largest step and the holdover corner's steps side by side. Passive OpenMP waiting in the flow changed nothing (1,660 against 1,690 CPU-s), and the ten cycles at a 3 ps largest step stopped at ff on a reference edge, so neither was kept. At tt the last cuts took the ring over bands from 314 to 190 s, the loop bench's lock fit from 94 to 38 s and the glitch bench's from 122 to 55 s, the sensitivity decks from 174 to 153 s, the spur deck from 131 to 86 s, the PFD gain deck from 36 to 11 s, a switch run from 150 to 103 s and the guard deck from 132 to 72 s, and the faults check fell from 164 to 93 s. Every range, overlap, K and S0 stayed within 0.01%, the worst sensitivity at code 15 moved by 0.4%, the shortest pulse by at most 0.1 point from the 2 ps runs of e0aa821, t_guard, t_late and the returned charge's pulses by at most 0.2%, and the reset pulse from 53.4 to 54.9 ps at tt, inside the guard's budget of 40 to 80 ps (hand runs at tt, and at ff and 105 C for the guard). In the clean-clone runs on 582b19e and 99791f3, each bench's ngspice CPU a corner was 1,048 to 1,523 s for the block bench, 1,379 to 1,815 s for the loop bench, 485 to 826 s for the glitch bench and 656 to 775 s for the spine bench, and the second cut's scalings moved them within the machine's spread of 5 to 15% from run to run. The clean-clone run on 5812cdc, on an 8-core machine with nothing else running, printed 22.1 minutes and 165.1 CPU-minutes for the same benches, with the warm restart's model, calibration and logic cases added, and a later clean-clone run of the same work printed 19.3 minutes and 144.4 CPU-minutes. Both commits are of a checkout whose history was rewritten into the one commit b1277b2. Shown by those CI runs.
 
 Warm restart: Icarus refused the table's unpacked arrays
 --------------------------------------------------------
 
-The first ``warm_table`` kept its bands, codes and phase codes as unpacked arrays and copied them whole in its next-state logic. Verilator and Yosys took it, but Icarus 13 stopped the reset test at elaboration ("the type of the variable doesn't match the context type"), so the logic bench failed before its Icarus step. The arrays are now packed (``logic [Entries-1:0][2:0]``), which every tool of the bench reads, and the reset test checks every table read. Shown by ``make logic``-style runs of the logic bench by hand before dbbd155, and by ``make logic`` on 8f015cc.
+The first ``warm_table`` kept its bands, codes and phase codes as unpacked arrays and copied them whole in its next-state logic. Verilator and Yosys took it, but Icarus 13 stopped the reset test at elaboration ("the type of the variable doesn't match the context type"), so the logic bench failed before its Icarus step. The arrays are now packed (``logic [Entries-1:0][2:0]``), which every tool of the bench reads, and the reset test checks every table read. Shown by ``make logic``-style runs of the logic bench by hand before dbbd155, and by ``make logic`` on b1277b2.
+
+Area: a thin-oxide C1 would leak onto the control node
+------------------------------------------------------
+
+The area estimate prices C1, C2, Cmid and Cf as MOS capacitors of the kit's thin-oxide devices, and the sweep that gives their capacitance per fin also gives their gate current. At tt a pmos_slvt C1 of 280 pF would leak up to 5.7 uA over 0.20 to 0.50 V, and C2 up to 8 nA. The pump's held leakage on that node stays below 6 nA for the holdover row, and in lock the pump would have to return up to 5.7 uA, a static phase offset of several percent of the reference period. The kit has no thick-oxide device, so C1 and C2 must be metal capacitors, which the datasheet prices at 24,361 and 35 um2 beside the MOS figures. The netlists keep ideal capacitors, so every simulated row holds for that build. Shown by ``make moscap`` on b361d1c (tt only) and ``make area`` on f7d6e2f.
+
+Mismatch: the bias's offsets move the pump current by 64%
+---------------------------------------------------------
+
+The spur runs over the glitch bench's three mismatch seeds put a 15 mV sigma threshold offset on every device of the PFD, guard, bias, pump, filter, modulator and vco_bias. With seed 2 the bias's own offsets raise the pump's up and dn currents to 124.4 and 122.5 uA at tt, against 75.8 uA with no offsets, and with seed 3 the pump's mirrors leave 79.9 uA up against 60.2 uA down. The loop's bandwidth follows the pump current, and the model on the typical plant at 4.0 GHz gives 17.9 MHz at 124 uA against 10.3 MHz at 75.8 uA, past the 16 MHz of bandwidth_high. The loop rows run with no offsets, as signoff's corners do, so no row shows it. It is not mended. A mend needs the bias and pump mirrors at a higher overdrive, which the 0.7 V supply leaves little room for, or a trim of the pump current against its reference at start-up, and the case stays open (``pump_mismatch`` on the open items, design review case M1). Shown by op runs by hand at tt with seeds 2 and 3 on 94ec2b8 and by the model's bandwidth by hand at both currents (schematic, model estimate).

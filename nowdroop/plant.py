@@ -300,8 +300,8 @@ def typical_parameters(netlist=SCHEMATIC):
     own subcircuits at scale 1.
 
     Band centres are the second cut's ring at vmid (0.35 V) at tt, and K is the mean of its gains at
-    the 3.0, 4.0 and 4.5 GHz lock points (4.74, 4.44 and 4.29 /V), from ring runs by hand on 54ff0ba
-    (schematic). Adjacent bands sit 1.2 to 2.1% apart there.
+    the 3.0, 4.0 and 4.5 GHz lock points (4.74, 4.44 and 4.29 /V), from ring runs by hand on the ring
+    netlist of 507d586, unchanged since (schematic). Adjacent bands sit 1.2 to 2.1% apart there.
     """
     values = passives(netlist, 1.0, 1.0)
     return {

@@ -60,7 +60,7 @@ The run ended `SIGNOFF PASS pll`, with the spec check at 31 of 31 items and the 
 | Settling run at tt (loop bench by hand on f569678, before the second cut; datasheet, Lock) | Ring tuning by band at tt, pump window shaded (`make tuning-plot` by hand on 7b17fd0) |
 |---|---|
 | ![Lock transient at tt](doc/plots/lock_transient_tt.png) | ![Tuning at tt](doc/plots/tuning_tt.png) |
-| **Phase noise by source at tt (block bench of the clean-clone CI run on 5d1e62b, model estimate)** | **Routed controller, layers M1 to M7 (`make flow` on 8f015cc, layout)** |
+| **Phase noise by source at tt (block bench of the clean-clone CI run on 5d1e62b, model estimate)** | **Routed controller, layers M1 to M7 (`make flow` on b1277b2, layout)** |
 | ![Phase noise by source at tt](doc/plots/phase_noise_tt.png) | ![Routed controller](doc/plots/routed_logic.png) |
 
 ## Modes
