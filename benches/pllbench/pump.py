@@ -9,10 +9,10 @@ import numpy as np
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
     from pllbench import analog_top
-    from pllbench.common import Context, SimulationError, control_input
+    from pllbench.common import Context, SimulationError, control_input, pacing
 else:
     from . import analog_top
-    from .common import Context, SimulationError, control_input
+    from .common import Context, SimulationError, control_input, pacing
 
 LOCK_LOW = 0.20
 LOCK_HIGH = 0.50
@@ -294,12 +294,21 @@ def controller_hold_figures(leak, levels, vdd):
     return {"pump_leak_controller_na": leak, "guard_hold_high_v": guard, "pump_hold_low_v": held}
 
 
+# The enable edge through the kit inverters is paced at 20 ps from 100 ps before it to 400 ps after,
+# because at ff the 0.2 ns step stopped ngspice 14 ps into the edge (timestep too small on stepb).
+ENABLE_EDGE = 10e-9
+ENABLE_PACE = 20e-12
+ENABLE_WINDOW = (ENABLE_EDGE - 100e-12, ENABLE_EDGE + 400e-12)
+
+
 def bias_settling(ctx):
     """Time from the enable edge until iref stays within 1% of its final value"""
+    pace = "\n".join(pacing([ENABLE_WINDOW], ENABLE_PACE))
     body = f"""
 .option method=trap
 vsupply vdd 0 {{vdd}}
 vstep step 0 pwl(0 0 10n 0 10.02n {{vdd}})
+{pace}
 xdrive_a 0 vdd step stepb INVx2_ASAP7_75t_R
 xdrive_b 0 vdd stepb en INVx2_ASAP7_75t_R
 {_inputs(0, 0, 0, 0)}
