@@ -1454,3 +1454,5 @@ Open items
 * No analog block has a layout, so every analog figure is from the schematic with estimated wire loads. The corner ss_wire2x doubles the wire loads of the ring and the modulator to show the margin that remains. Each wire load is 0.15 fF, small beside the device capacitance of a ring stage whose inverters have 1,080 fins, so doubling them moves little. In the clean-clone CI run on 5d1e62b bandwidth_low is 6.53 MHz at ss and 6.48 MHz at ss_wire2x, and jitter 2.110 and 2.118 ps. The page Doubled wire loads gives every row's margin at ss and ss_wire2x from the clean-clone CI run on ce496cc, before the second cut.
 * The stretch row tracking_share (at least 90%) is met only at ff (see Phase calibration).
 * The stretch row fmax_gain (at least 10%) is missed at every corner, with 3.7 to 5.8% in the CI runs on 99791f3 and 5812cdc (model). A clock that follows the core path exactly would gain 5.6 to 6.6% at 5% of supply noise, so the row is out of reach of tracking at that noise.
+* With the glitch bench's seed 2 of 15 mV threshold offsets, the bias raises the pump current by 64% at tt, and the model then puts the bandwidth above the 16 MHz of bandwidth_high (see Reference spur and static phase offset). The loop rows run with no offsets, and no mend is built yet.
+* C1 and C2 must be built as metal capacitors, because a thin-oxide MOS capacitor would leak microamperes onto the control node (see Area).

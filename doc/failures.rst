@@ -560,3 +560,8 @@ Mismatch: the bias's offsets move the pump current by 64%
 ---------------------------------------------------------
 
 The spur runs over the glitch bench's three mismatch seeds put a 15 mV sigma threshold offset on every device of the PFD, guard, bias, pump, filter, modulator and vco_bias. With seed 2 the bias's own offsets raise the pump's up and dn currents to 124.4 and 122.5 uA at tt, against 75.8 uA with no offsets, and with seed 3 the pump's mirrors leave 79.9 uA up against 60.2 uA down. The loop's bandwidth follows the pump current, and the model on the typical plant at 4.0 GHz gives 17.9 MHz at 124 uA against 10.3 MHz at 75.8 uA, past the 16 MHz of bandwidth_high. The loop rows run with no offsets, as signoff's corners do, so no row shows it. It is not mended. A mend needs the bias and pump mirrors at a higher overdrive, which the 0.7 V supply leaves little room for, or a trim of the pump current against its reference at start-up, and the case stays open (``pump_mismatch`` on the open items, design review case M1). Shown by op runs by hand at tt with seeds 2 and 3 on 94ec2b8 and by the model's bandwidth by hand at both currents (schematic, model estimate).
+
+CI run on cc862dc: the bias settling deck stopped at ff
+-------------------------------------------------------
+
+The clean-clone CI run on cc862dc, the first with the pump's 4-fin pass switches, ended SIGNOFF FAIL. At ff the block bench's first pump deck, the bias's settling from its enable edge, stopped 14 ps into the edge with ngspice's "timestep too small" on stepb, the output of the first kit inverter that drives en, so the block bench gave no row at ff. The same deck ran through at tt, ss, ss_wire2x and ff at 105 C, and with the 2-fin switches at ff, but the step there is on a knife-edge: with the 2-fin switches it also stopped under gear integration and under paces of 100 ps. The deck took its 0.2 ns largest step through the 20 ps edge, and a 0.05 ns largest step ran through at four times the CPU. The enable edge is now paced at 20 ps from 100 ps before it to 400 ps after, as the spur and PFD decks pace their clock edges. Paces of 20 and 50 ps over four windows ran through at all five corners with both pass switches (80 runs by hand from the CI run's decks), and bias_settle_us moved by at most 0.02 ns. Every other bench of that run passed at every corner, and the faults check caught 4 of 4.

@@ -57,6 +57,8 @@ Every figure below comes from one `signoff run signoff/pll.toml` on a clean clon
 
 The run ended `SIGNOFF PASS pll`, with the spec check at 31 of 31 items and the faults check at 4 of 4. The clean-clone CI run on 5812cdc, which adds the warm restart, ended `SIGNOFF PASS pll` with every figure the same to the digits printed but the flow's slacks. Every binding row meets its limit at every corner. The stretch rows jitter (3 ps) and reference_spur are met at every corner, tracking_share (90%) only at ff, and fmax_gain (10%) at none, because a clock that follows the core path exactly would gain only 5.6 to 6.6% at 5% of supply noise. Both missed stretch rows are on `signoff/pending`. The [datasheet](doc/datasheet.rst) gives every row at every corner (Specification rows) and the figures behind them (Tuning, Lock, Calibration, Phase calibration, Noise, Power).
 
+The IP's area is an estimate from the schematic netlists, because no analog block is drawn (`make area` on f7d6e2f, datasheet, Area). `pll` comes to about 23,700 um2, 98.1% of it capacitors and 80% C1 alone, with C1, C2, Cmid and Cf priced as thin-oxide MOS capacitors and Cu as metal fingers. A thin-oxide C1 would leak microamperes onto the control node, so C1 and C2 must be metal capacitors, which brings `pll` near 29,000 um2. The routed controller takes a die of 1,369 um2 (`make flow` on b1277b2, layout).
+
 | Settling run at tt (loop bench by hand on f569678, before the second cut; datasheet, Lock) | Ring tuning by band at tt, pump window shaded (`make tuning-plot` by hand on 7b17fd0) |
 |---|---|
 | ![Lock transient at tt](doc/plots/lock_transient_tt.png) | ![Tuning at tt](doc/plots/tuning_tt.png) |
@@ -97,6 +99,9 @@ You need ngspice 45, Python 3.11, Verilator, Icarus, Yosys, the stock OpenROAD f
 | `make crossings` | each block's shortest bench and the model at the four corner crossings, outside signoff, into `doc/crossings_results.toml` |
 | `make datasheet-rows RUN="..."` | the datasheet's table of rows and its power plot, from the signoff run in `build/signoff/pll`, naming it as given |
 | `make margins RUN="..."` | the page of doubled wire loads from the same run |
+| `make area` | the area by block from the netlists, priced with the kit figures that `make moscap` measures in ngspice |
+| `make spur-mismatch` | the reference spur and static phase offset at tt and ss with the glitch bench's three mismatch seeds (about 15 CPU-minutes) |
+| `make pump-noise` | the pump's output noise by device at tt, against the first cut's netlist |
 | `make bench-cpu` | each bench command's ngspice CPU from the logs of the last signoff run |
 
 Every target first builds a virtual environment in `.venv` from the pinned `requirements.txt`. The faults check of `signoff run` applies the four planted faults of `tests/faults/` to a copy of the project, and each must fail its row: the pump's dn driver ignoring hold (holdover), the guard delay cell's long device typed a decade short (the guard mode of the command bench at tt), the loss-of-lock comparison off by one (logic_bench), and `fb_clk` created on a misspelt port in the flow's constraints (logic_constrained). No fault is planted on the glitch bench, because both circuit faults already sit on transistor benches and one there would rerun that bench at every corner, about 40 CPU-minutes.
