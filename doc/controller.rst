@@ -192,7 +192,7 @@ Adjacent bands of the second cut sit 1.2 to 2.1% apart at vmid (ring runs by han
 
 Once Locked after a new N, a valid pair of that N is walked to as an override is walked: k one unit a crossing, with ``mod_slew_o`` asserted, and p once no plate crosses. With the phase mode off only k is restored and p goes to 0. If calibration is enabled, it then starts from the stored pair. In the phase mode it goes straight to the pair walk (see Phase mode) from the stored pair, because k was settled when the pair was stored, so a calibration whose best pair has not moved ends after one round. In the k mode it settles k from the stored code. A calibration that is enabled again without a new N also walks to the current N's stored pair first when that entry is valid, and otherwise starts from the pair in force, as it does with the warm mode off. A new N in the warm mode ends the calibration of the last N, so ``cal_done`` and ``cal_fail`` fall until the new N's calibration ends. With the warm mode off a finished calibration is kept across a new N, as before.
 
-Note that a re-calibration puts each neighbour pair on the plates for about 100 us, so until ``cal_done`` the core must keep a margin for the worst neighbour of the stored pair. In the spine bench's 64-pair tables at tt and 4.0 GHz (the clean-clone CI run on 5812cdc, model on the schematic's figures) the worst of the six neighbours that a round measures around the calibrated pair (phase 1, code 6) loses 1.0% of fmax for supply noise at 150 MHz, and 1.8% for noise at 300 MHz.
+Note that a re-calibration puts each neighbour pair on the plates for about 100 us, so until ``cal_done`` the core must keep a margin for the worst neighbour of the stored pair. In the spine bench's 64-pair tables at tt and 4.0 GHz (the clean-clone CI run on 41e48e9, model on the schematic's figures) the worst of the six neighbours that a round measures around the calibrated pair (phase 1, code 6) loses 1.0% of fmax for supply noise at 150 MHz, and 1.8% for noise at 300 MHz.
 
 Overrides in force take precedence over the table:
 

@@ -652,9 +652,9 @@ A new N costs a cold start, band search included, unless you set MODE bit 3, the
 
 Overrides in force take precedence. A band override skips the trial, and a sensitivity or phase override in force at lock keeps its codes and cancels the walk. Reset clears the table, and so does a MODE write with bit 4 set. A refused trial clears the entry of its N, and ``cal_fail`` clears the pair of its N. A loss of the reference keeps the table. The controller guide gives the whole rule.
 
-Until ``cal_done``, a re-calibration puts neighbour pairs on the plates for about 100 us each, so keep a margin for the worst neighbour of the stored pair until then. At tt and 4.0 GHz the worst neighbour that a round measures around the calibrated pair (phase 1, code 6) loses 1.0% of fmax for supply noise at 150 MHz, and 1.8% for noise at 300 MHz (the spine bench's 64-pair tables in the clean-clone CI run on 5812cdc, model on the schematic's figures).
+Until ``cal_done``, a re-calibration puts neighbour pairs on the plates for about 100 us each, so keep a margin for the worst neighbour of the stored pair until then. At tt and 4.0 GHz the worst neighbour that a round measures around the calibrated pair (phase 1, code 6) loses 1.0% of fmax for supply noise at 150 MHz, and 1.8% for noise at 300 MHz (the spine bench's 64-pair tables in the clean-clone CI run on 41e48e9, model on the schematic's figures).
 
-.. list-table:: Warm restart (clean-clone CI run on 5812cdc: block bench, model on the schematic's figures, worst over N = 12 to 18; spine bench, calibration model with sens_cal in Verilator)
+.. list-table:: Warm restart (clean-clone CI run on 41e48e9: block bench, model on the schematic's figures, worst over N = 12 to 18; spine bench, calibration model with sens_cal in Verilator)
    :header-rows: 1
 
    * - corner
@@ -1128,7 +1128,7 @@ The figure of merit is 10 log((jitter / 1 s)^2 (power / 1 mW)). At tt the power 
 
 The second cut meets all three aims. Its largest jitter is 2.12 ps (at ss_wire2x), its figure of merit at tt is -230.3 dB, and it draws 3.31 mW at tt. At tt the ring's part fell from 1.715 to 0.871 ps, because each stage carries four times the current into four times the load, and the filter resistor's part fell from 1.438 to 1.020 ps with half the resistance. The pump's part moved from 0.621 to 0.554 ps, and vco_bias's rose from 0.594 to 0.841 ps.
 
-The pump's part in the table fell less than an even scaling of its current would give, because the pass switches that connect the four-unit legs to their bias kept 2 fins while the legs doubled. Their thermal noise voltage reaches the leg's gate whole, so twice the gm gave four times their noise power. The pass switches now have 4 fins, twice the first cut's. With up and dn on at tt and 1 MHz the pump gives 20.15 pA/rtHz, of which the code switches give 13.93 and the replica unit 13.28 (in quadrature), against 14.25, 9.85 and 9.39 in the first cut, exactly twice the power in every group. The white noise averaged over the reference period is 5.57e-24 A^2/Hz, 2.12 times the first cut's, the rest being the reset pulse of 56.5 ps against 53.3 ps. With 2-fin switches it was 8.31e-24 A^2/Hz, the figure of the CI run on 5d1e62b in the table. These figures are from ``make pump-noise`` at tt on f7d6e2f (per-device ``.noise`` contributions at each cut's 4.0 GHz lock point, the first cut's netlist from 582b19e, schematic), and the pump's part of the jitter in the final CI run is in the table of rows.
+The pump's part in the table fell less than an even scaling of its current would give, because the pass switches that connect the four-unit legs to their bias kept 2 fins while the legs doubled. Their thermal noise voltage reaches the leg's gate whole, so twice the gm gave four times their noise power. The pass switches now have 4 fins, twice the first cut's. With up and dn on at tt and 1 MHz the pump gives 20.15 pA/rtHz, of which the code switches give 13.93 and the replica unit 13.28 (in quadrature), against 14.25, 9.85 and 9.39 in the first cut, exactly twice the power in every group. The white noise averaged over the reference period is 5.57e-24 A^2/Hz, 2.12 times the first cut's, the rest being the reset pulse of 56.5 ps against 53.3 ps. With 2-fin switches it was 8.31e-24 A^2/Hz, the figure of the CI run on 5d1e62b in the table. These figures are from ``make pump-noise`` at tt on f7d6e2f (per-device ``.noise`` contributions at each cut's 4.0 GHz lock point, the first cut's netlist from 582b19e, schematic). In the clean-clone CI run on 41e48e9, with the 4-fin switches, the pump's part of the jitter at tt is 0.453 ps against 0.554 ps, the jitter 1.647, 2.078, 1.373 and 2.087 ps at tt, ss, ff and ss_wire2x, and the figure of merit at tt -230.5 dB (block bench, model estimate on schematic figures).
 
 vco_bias's share grew because it runs at half its current. At the 4.0 GHz lock point its input noise is white at 4.06e-18 V^2/Hz (2.01 nV/rtHz) with a flicker corner of 426 kHz at tt, and its input gm is 11.5 mS. At ff the white level is 2.91e-18 V^2/Hz with a corner of 245 kHz and a gm of 14.0 mS (block bench of the clean-clone CI run on 5d1e62b, schematic). Over the corners its input noise is 1.90 to 3.15 nV/rtHz at 1 MHz and 1.73 to 2.67 nV/rtHz at 10 MHz, against the budget of 4.1 nV/rtHz at half the current. The model on the block bench's schematic figures, by hand on 064f28f, gives vco_bias's part of the jitter as 0.841 ps at tt with its flicker noise and 0.807 ps from the white part alone, so flicker adds 8% of its power, and 0.677 and 0.664 ps at ff (4%). The loop's bandwidth of 8 to 12 MHz high-passes this noise, so flicker, with its corner near 0.4 MHz, adds little. A longer input device at half the current would have less gm and more of the white noise that dominates, so the input device kept its length and was halved in width (144 fins).
 
@@ -1279,7 +1279,7 @@ The pump and bias column is the pump's supply with its bias. The sum of the bloc
 
 .. figure:: plots/power_by_block.png
 
-   Supply power by block at 4.0 GHz at tt, with their sum and the whole PLL in lock. Generated by ``make datasheet-rows`` (``benches/datasheet_rows.py``) from the block bench's figures of the clean-clone CI run on 5812cdc, schematic.
+   Supply power by block at 4.0 GHz at tt, with their sum and the whole PLL in lock. Generated by ``make datasheet-rows`` (``benches/datasheet_rows.py``) from the block bench's figures of the clean-clone CI run on 41e48e9, schematic.
 
 The ring and vco_bias draw far more when vctrl is high, and nothing in the analog loop keeps vctrl below the supply. ``make power-sweep`` sweeps vctrl from 0 V to the supply at ff on the fastest band (7) and the slowest (0), and prints the largest supply power of ring and vco_bias together. In the run by hand on 7b17fd0 (schematic, 15 points a band, 253 s of ngspice CPU) the largest is 13.58 mW, with vctrl at the supply (0.735 V) on band 7 at 10.70 GHz, of which vco_bias draws 9.89 mW and the ring 3.69 mW. Band 0 gives the same 13.58 mW at 9.86 GHz, because vco_bias's current does not depend on the band. Plan the supply for about 14 mW of ring and vco_bias at ff, beside the other blocks. The first cut drew 20.71 mW there, 19.77 mW of it in vco_bias (by hand on de3aa1b). Note that the specification's power limit of 20 mW applies at tt and 4.0 GHz in lock only.
 
@@ -1435,7 +1435,7 @@ The reference paper, A 32nm, 0.9V Supply-Noise Sensitivity Tracking PLL for Impr
 Specification rows
 ------------------
 
-The table below is generated by ``make datasheet-rows RUN="..."`` (``benches/datasheet_rows.py``) from a finished signoff run in ``build/signoff/pll``. It was last generated from the clean-clone CI run on 5812cdc, which ended SIGNOFF PASS with every figure the same as on 99791f3 to the digits printed, but for the flow's slacks after the warm restart's table was added. The first run of the second cut, on 5d1e62b, had ended SIGNOFF FAIL: at tt and ff ngspice stopped the loop bench's settling run at its first pace and the bench repeated it at a finer one, so signoff recorded the lock rows there as errors, and the logic bench failed its seven cold starts, because its behavioural precharge still took the first cut's 1.5 kohm switch into twice C1. In c03bdba the settling run starts at the pace that ran through at each corner (8 ps, 6 ps at ff), and the logic bench takes the switch at its budget of 750 ohm.
+The table below is generated by ``make datasheet-rows RUN="..."`` (``benches/datasheet_rows.py``) from a finished signoff run in ``build/signoff/pll``. It was last generated from the clean-clone CI run on 41e48e9, which ended SIGNOFF PASS with every binding row met at every corner. The history of earlier runs, the failed ones among them, is in the design failures.
 
 .. include:: datasheet_rows.rst
 
@@ -1451,8 +1451,8 @@ The routed controller has no LVS, because the flow's ``make lvs`` fails as insta
 Open items
 ----------
 
-* No analog block has a layout, so every analog figure is from the schematic with estimated wire loads. The corner ss_wire2x doubles the wire loads of the ring and the modulator to show the margin that remains. Each wire load is 0.15 fF, small beside the device capacitance of a ring stage whose inverters have 1,080 fins, so doubling them moves little. In the clean-clone CI run on 5d1e62b bandwidth_low is 6.53 MHz at ss and 6.48 MHz at ss_wire2x, and jitter 2.110 and 2.118 ps. The page Doubled wire loads gives every row's margin at ss and ss_wire2x from the clean-clone CI run on ce496cc, before the second cut.
+* No analog block has a layout, so every analog figure is from the schematic with estimated wire loads. The corner ss_wire2x doubles the wire loads of the ring and the modulator to show the margin that remains. Each wire load is 0.15 fF, small beside the device capacitance of a ring stage whose inverters have 1,080 fins, so doubling them moves little. In the clean-clone CI run on 41e48e9 bandwidth_low is 6.53 MHz at ss and 6.48 MHz at ss_wire2x, and jitter 2.078 and 2.087 ps. The page Doubled wire loads gives every row's margin at ss and ss_wire2x from that run.
 * The stretch row tracking_share (at least 90%) is met only at ff (see Phase calibration).
-* The stretch row fmax_gain (at least 10%) is missed at every corner, with 3.7 to 5.8% in the CI runs on 99791f3 and 5812cdc (model). A clock that follows the core path exactly would gain 5.6 to 6.6% at 5% of supply noise, so the row is out of reach of tracking at that noise.
+* The stretch row fmax_gain (at least 10%) is missed at every corner, with 3.7 to 5.8% in the CI runs on 99791f3 and 41e48e9 (model). A clock that follows the core path exactly would gain 5.6 to 6.6% at 5% of supply noise, so the row is out of reach of tracking at that noise.
 * With the glitch bench's seed 2 of 15 mV threshold offsets, the bias raises the pump current by 64% at tt, and the model then puts the bandwidth above the 16 MHz of bandwidth_high (see Reference spur and static phase offset). The loop rows run with no offsets, and no mend is built yet.
 * C1 and C2 must be built as metal capacitors, because a thin-oxide MOS capacitor would leak microamperes onto the control node (see Area).

@@ -110,7 +110,7 @@ Findings on the first loop on transistors
      - CI used 4 to 5 hours of CPU with the loop at tt alone, and the loop at every corner would take it past its 120 minutes on a machine of 2 cores.
      - serious
      - Each run's ngspice CPU is printed, and CI prints its whole CPU. Op-run presets, narrower pace windows, a lock fit on 12 points and sensitivity over 7 ns and 3 ripple cycles came first. Then the decks whose modulator units all hold one code take a merged unit of fifteen times the fins (a third of the CPU), the ten cycles start behind a 1 ns clamp on vctrl in place of a 20 ns reset, the block bench runs its independent steps side by side, and every bench takes one of as many ngspice slots as there are cores. A leaner modulator unit failed its crossing and was not taken.
-     - CI's last line: 28.0 minutes of wall time on 8 cores and 190.0 CPU-minutes on edcf735, and 31.2 minutes and 207.0 CPU-minutes on 4dcb878, before the glitch bench; 36.2 minutes and 240.2 CPU-minutes on 2f351b2 and 33.3 minutes and 225.1 CPU-minutes on 917e456, with it (clean-clone ``.ci/run`` each). With the flow bench and the steady-lock spur, every bench started at once and the flow fault stopped after synthesis, 42.2 minutes and 298.9 CPU-minutes on e0aa821. The aim of 200 CPU-minutes was missed on those machines (``ci_cpu`` on the open items until the clean-clone run on 5812cdc, 22.1 minutes and 165.1 CPU-minutes on an 8-core machine with nothing else running).
+     - CI's last line: 28.0 minutes of wall time on 8 cores and 190.0 CPU-minutes on edcf735, and 31.2 minutes and 207.0 CPU-minutes on 4dcb878, before the glitch bench; 36.2 minutes and 240.2 CPU-minutes on 2f351b2 and 33.3 minutes and 225.1 CPU-minutes on 917e456, with it (clean-clone ``.ci/run`` each). With the flow bench and the steady-lock spur, every bench started at once and the flow fault stopped after synthesis, 42.2 minutes and 298.9 CPU-minutes on e0aa821. The aim of 200 CPU-minutes was missed on those machines (``ci_cpu`` on the open items). The clean-clone run on 41e48e9 printed 19.6 minutes and 147.8 CPU-minutes on an 8-core machine with nothing else running.
    * - L2
      - The power row was a sum of six separate block benches.
      - minor
@@ -307,7 +307,7 @@ Findings on the spine, replica, calibration and flow
      - CI printed 285 to 320 CPU-minutes against the aim of 200, with about 220 s a corner of measurements repeated across benches.
      - serious (cost)
      - The architecture's shape of one bench that also runs the glitch cases and the spine cannot carry the locked figure names, because signoff takes a figure BENCH.NAME only from the bench of that name (shown with a scratch configuration), so the four benches stay. Inside them the ring's runs stop at 2.5 ns, the lock fit's band centres run at the tuning grid's step, the sensitivity decks settle for 1 ns and fit 1.25 ripple cycles, the spur, PFD gain and reset pulse decks are paced at the clock edges, and the glitch bench's switch runs take a 3 ps step where the corner is not cold. Every bench prints its ngspice CPU by deck family at its end, and ``make test`` prints each bench command's total.
-     - The clean-clone CI run on 6253afd took 40.4 minutes and 308.1 CPU-minutes, within the 45-minute limit, after the ngspice slots were granted in the order asked with the loop bench's runs first (design failure note "CI: the ten cycles started twenty minutes in"). The CPU aim stayed open as ``ci_cpu`` on ``signoff/pending`` until the clean-clone run on 5812cdc printed 165.1 CPU-minutes (see the README, CI time).
+     - The clean-clone CI run on 6253afd took 40.4 minutes and 308.1 CPU-minutes, within the 45-minute limit, after the ngspice slots were granted in the order asked with the loop bench's runs first (design failure note "CI: the ten cycles started twenty minutes in"). The CPU aim stayed open as ``ci_cpu`` on ``signoff/pending`` until the runs of the warm restart's work printed 144 to 165 CPU-minutes, and the clean-clone run on 41e48e9 printed 147.8 (see the README, CI time).
    * - U6
      - Clock-to-q and setup were measured with the flops clocked from a kit buffer, not from the spine, whose last stage drives 250 fF and the flops' clock pins.
      - minor
@@ -472,12 +472,12 @@ The warm restart (MODE bit 3), in which the controller keeps a band and a calibr
      - A stored band that no longer locks held the loop in Acquire for 4,096 cycles before the search, 20.8 to 21.1 us on the bypass, and a stale band that still locked sat far from vmid.
      - serious
      - One Settle and Count on the stored band at vmid after the precharge. The band is loaded only if its count is one that the search would accept for it (at most 64 and at least 63, with band 0 kept at any higher count and band 7 at any lower one). Otherwise the entry is cleared and the search goes on from Settle without a second precharge.
-     - Logic bench cases ``warm_stored_band_refused`` (band 2 refused at a count of 67, band 0 loaded, lock 3.72 us after the new N, no second precharge, entry cleared), ``warm_stored_band_accepted_after_drift``, ``warm_end_bands_accepted_beyond_a_step`` and ``warm_lock_within_3us_n12`` to ``n18`` (2.48 to 2.73 us). Block bench figures ``warm_start_us`` (2.66 to 2.92 us) and ``warm_refused_us`` (3.82 to 4.07 us) against a cold start of 3.43 to 3.69 us over the corners, the stored band accepted at every N and corner (clean-clone CI run on 5812cdc, model on the schematic's figures).
+     - Logic bench cases ``warm_stored_band_refused`` (band 2 refused at a count of 67, band 0 loaded, lock 3.72 us after the new N, no second precharge, entry cleared), ``warm_stored_band_accepted_after_drift``, ``warm_end_bands_accepted_beyond_a_step`` and ``warm_lock_within_3us_n12`` to ``n18`` (2.48 to 2.73 us). Block bench figures ``warm_start_us`` (2.66 to 2.92 us) and ``warm_refused_us`` (3.82 to 4.07 us) against a cold start of 3.43 to 3.69 us over the corners, the stored band accepted at every N and corner (clean-clone CI run on 41e48e9, model on the schematic's figures).
    * - F2
      - A calibration enabled again without a new N started from (0, 0) and walked the core through every pair below the stored one, and lowering N as a relief restarts the loop.
      - serious
      - A calibration that is enabled again walks to the current N's stored pair first and starts from it. The margin that the core must keep for the worst neighbour until ``cal_done`` is stated in the controller guide and the datasheet.
-     - Logic bench cases ``warm_recalibration_from_stored_pair`` (from code 0 in force to the stored (2, 1), 7 pairs measured in 0.73 ms), ``warm_calibration_from_stored_code`` and ``warm_phase_calibration_from_stored_pair`` (no code below 1 measured, done within one code of the best). Spine bench figure ``warm_calibration_us``, 529.6 to 736.5 us from a new N to ``cal_done`` at every corner, ending on the stored pair after one round (clean-clone CI run on 5812cdc, model with sens_cal in Verilator).
+     - Logic bench cases ``warm_recalibration_from_stored_pair`` (from code 0 in force to the stored (2, 1), 7 pairs measured in 0.73 ms), ``warm_calibration_from_stored_code`` and ``warm_phase_calibration_from_stored_pair`` (no code below 1 measured, done within one code of the best). Spine bench figure ``warm_calibration_us``, 529.6 to 736.5 us from a new N to ``cal_done`` at every corner, ending on the stored pair after one round (clean-clone CI run on 41e48e9, model with sens_cal in Verilator).
    * - F3
      - A warm restart ignored a band, icode or sensitivity override in force, and an override band was written into the table.
      - minor
@@ -510,7 +510,7 @@ A review of tracking in lock, as in the 32 nm tracking PLL of the reference pape
    * - K1
      - A tracking round puts each neighbour pair on the plates for about 115 us. At ss a phase neighbour is 11 to 21 degrees off and costs 1.2 to 2.2% of fmax, so a core margin that covers it leaves less gain than k alone, and shares printed at the settled pair would hide it.
      - serious
-     - Tracking in lock is not built. In the spine bench's 64-pair tables at tt and 4.0 GHz (clean-clone CI run on 5812cdc, model) the six neighbours that a round measures around the calibrated pair (phase 1, code 6) lose 0.6 to 1.0% of fmax for noise at 150 MHz, and up to 1.8% for noise at 300 MHz. A re-calibration costs the same margin, but only until ``cal_done``, which from a stored pair came after one round at every corner (``warm_calibration_us``, F2).
+     - Tracking in lock is not built. In the spine bench's 64-pair tables at tt and 4.0 GHz (clean-clone CI run on 41e48e9, model) the six neighbours that a round measures around the calibrated pair (phase 1, code 6) lose 0.6 to 1.0% of fmax for noise at 150 MHz, and up to 1.8% for noise at 300 MHz. A re-calibration costs the same margin, but only until ``cal_done``, which from a stored pair came after one round at every corner (``warm_calibration_us``, F2).
    * - K2
      - A DC sag of 2% moves the replica's edge past trim 0, no neighbour can show a longer edge, and ``cal_fail`` follows on an ordinary drift, because the tap never moves.
      - serious
@@ -518,7 +518,7 @@ A review of tracking in lock, as in the 32 nm tracking PLL of the reference pape
    * - K3
      - CI's CPU on the developers' machines (274 to 321 CPU-minutes) cannot fit 120 minutes on 2 cores, and tracking would add ngspice runs to CI.
      - serious
-     - The warm restart adds no ngspice run to CI. Its figures come from the model in the block bench, from the calibration model in the spine bench, and from the logic bench. The clean-clone CI run on 5812cdc, with the warm restart, took 22.1 minutes and 165.1 CPU-minutes on 8 cores with nothing else running.
+     - The warm restart adds no ngspice run to CI. Its figures come from the model in the block bench, from the calibration model in the spine bench, and from the logic bench. The clean-clone CI run on 41e48e9, with the warm restart, took 19.6 minutes and 147.8 CPU-minutes on 8 cores with nothing else running.
    * - K4
      - With a margin of one trim step, an edge on a trim boundary moves the code one round in twenty.
      - minor
@@ -551,6 +551,11 @@ The sixth review read the documents against the second cut and the warm restart,
      - minor
      - The log prints the filter's high-pass and vco_bias's pole, each as magnitude and phase over their values at 150 MHz, their product, and each phase code's local lag, from the same factors that the model applies (``Replica.droop_factors``).
      - ``tests/test_phase_calibration.py``: the printed factors multiply to the printed product and equal the model's response, a high-pass with its corner at 150 MHz gives 0.7845 at +11.31 degrees at 100 MHz and 1.2649 at -18.43 degrees at 300 MHz, a 1 GHz pole matches its formula, and the phase-mode run reads both droop lines.
+   * - W2
+     - The report of each row's margin with doubled wire loads was from a run before the phase shift and the second cut, and the README quoted two rows of a later run beside it.
+     - minor
+     - The page Doubled wire loads is regenerated by ``make margins`` from the final clean-clone CI run and names it. The README no longer quotes its rows.
+     - ``make margins RUN="the clean-clone CI run on 41e48e9"`` in the clone of that run (``benches/margins.py``, schematic and model).
    * - W3
      - The datasheet's lag by phase code was of the first cut's filter, and the crossings of the divider and the clock switch ran against the first cut's ring.
      - minor

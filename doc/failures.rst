@@ -544,7 +544,7 @@ The behavioural PLL of the logic bench still took its band centres and K from th
 CI: CPU over its aim of 200 CPU-minutes
 ---------------------------------------
 
-From the first transistor loop to the second cut, every clean-clone ``.ci/run`` on the machines of the design work printed more CPU than the aim of 200 CPU-minutes, which keeps a 2-core machine within CI's 120 minutes: 285.5 to 319.8 CPU-minutes before the phase shift, 273.5 to 324.5 CPU-minutes and 40.4 to 49.4 minutes from f0c6346 to 582b19e, and 303.7 to 313.5 CPU-minutes and 40.8 to 46.8 minutes for the second cut (5d1e62b, 99791f3, 793cbe3). Most of it was ngspice (260 to 283 CPU-minutes), and a ring deck at tt took 11.3 s of CPU alone, 14.3 s with two copies running and 17.9 to 18.3 s with four, six or eight, so the same decks cost far more on a busy machine, and fewer ngspice slots would save no CPU. The locked figure names keep the four benches apart, because signoff takes a figure BENCH.NAME only from the bench named BENCH (shown with a scratch configuration outside the project), so the merged bench of the architecture could not be used, and the CPU was cut inside the benches instead: operating-point presets, narrower pace windows, a merged modulator where every unit holds one code, a 1 ns start clamp, steps side by side, one ngspice slot a core granted in the order asked with the loop bench first, preset switch flops, a 23 ns switch sequence, every bench command started at once, the flow fault stopped after synthesis, 2 ns sensitivity decks, a 2 ps tuning grid where not cold, a one-fit lock in the spine bench, the unit tests beside signoff, ring runs and lock fits of 2.5 ns, sensitivity decks of 1 ns and 1.25 ripple cycles, spur, PFD gain and reset-pulse decks paced at the clock edges, 3 ps switch runs where not cold, the sparse solver first for the ten cycles at a cold corner, the guard deck at a 4 ps largest step and the holdover corner's steps side by side. Passive OpenMP waiting in the flow changed nothing (1,660 against 1,690 CPU-s), and the ten cycles at a 3 ps largest step stopped at ff on a reference edge, so neither was kept. At tt the last cuts took the ring over bands from 314 to 190 s, the loop bench's lock fit from 94 to 38 s and the glitch bench's from 122 to 55 s, the sensitivity decks from 174 to 153 s, the spur deck from 131 to 86 s, the PFD gain deck from 36 to 11 s, a switch run from 150 to 103 s and the guard deck from 132 to 72 s, and the faults check fell from 164 to 93 s. Every range, overlap, K and S0 stayed within 0.01%, the worst sensitivity at code 15 moved by 0.4%, the shortest pulse by at most 0.1 point from the 2 ps runs of e0aa821, t_guard, t_late and the returned charge's pulses by at most 0.2%, and the reset pulse from 53.4 to 54.9 ps at tt, inside the guard's budget of 40 to 80 ps (hand runs at tt, and at ff and 105 C for the guard). In the clean-clone runs on 582b19e and 99791f3, each bench's ngspice CPU a corner was 1,048 to 1,523 s for the block bench, 1,379 to 1,815 s for the loop bench, 485 to 826 s for the glitch bench and 656 to 775 s for the spine bench, and the second cut's scalings moved them within the machine's spread of 5 to 15% from run to run. The clean-clone run on 5812cdc, on an 8-core machine with nothing else running, printed 22.1 minutes and 165.1 CPU-minutes for the same benches, with the warm restart's model, calibration and logic cases added, and a later clean-clone run of the same work printed 19.3 minutes and 144.4 CPU-minutes. Both commits are of a checkout whose history was rewritten into the one commit b1277b2. Shown by those CI runs.
+From the first transistor loop to the second cut, every clean-clone ``.ci/run`` on the machines of the design work printed more CPU than the aim of 200 CPU-minutes, which keeps a 2-core machine within CI's 120 minutes: 285.5 to 319.8 CPU-minutes before the phase shift, 273.5 to 324.5 CPU-minutes and 40.4 to 49.4 minutes from f0c6346 to 582b19e, and 303.7 to 313.5 CPU-minutes and 40.8 to 46.8 minutes for the second cut (5d1e62b, 99791f3, 793cbe3). Most of it was ngspice (260 to 283 CPU-minutes), and a ring deck at tt took 11.3 s of CPU alone, 14.3 s with two copies running and 17.9 to 18.3 s with four, six or eight, so the same decks cost far more on a busy machine, and fewer ngspice slots would save no CPU. The locked figure names keep the four benches apart, because signoff takes a figure BENCH.NAME only from the bench named BENCH (shown with a scratch configuration outside the project), so the merged bench of the architecture could not be used, and the CPU was cut inside the benches instead: operating-point presets, narrower pace windows, a merged modulator where every unit holds one code, a 1 ns start clamp, steps side by side, one ngspice slot a core granted in the order asked with the loop bench first, preset switch flops, a 23 ns switch sequence, every bench command started at once, the flow fault stopped after synthesis, 2 ns sensitivity decks, a 2 ps tuning grid where not cold, a one-fit lock in the spine bench, the unit tests beside signoff, ring runs and lock fits of 2.5 ns, sensitivity decks of 1 ns and 1.25 ripple cycles, spur, PFD gain and reset-pulse decks paced at the clock edges, 3 ps switch runs where not cold, the sparse solver first for the ten cycles at a cold corner, the guard deck at a 4 ps largest step and the holdover corner's steps side by side. Passive OpenMP waiting in the flow changed nothing (1,660 against 1,690 CPU-s), and the ten cycles at a 3 ps largest step stopped at ff on a reference edge, so neither was kept. At tt the last cuts took the ring over bands from 314 to 190 s, the loop bench's lock fit from 94 to 38 s and the glitch bench's from 122 to 55 s, the sensitivity decks from 174 to 153 s, the spur deck from 131 to 86 s, the PFD gain deck from 36 to 11 s, a switch run from 150 to 103 s and the guard deck from 132 to 72 s, and the faults check fell from 164 to 93 s. Every range, overlap, K and S0 stayed within 0.01%, the worst sensitivity at code 15 moved by 0.4%, the shortest pulse by at most 0.1 point from the 2 ps runs of e0aa821, t_guard, t_late and the returned charge's pulses by at most 0.2%, and the reset pulse from 53.4 to 54.9 ps at tt, inside the guard's budget of 40 to 80 ps (hand runs at tt, and at ff and 105 C for the guard). In the clean-clone runs on 582b19e and 99791f3, each bench's ngspice CPU a corner was 1,048 to 1,523 s for the block bench, 1,379 to 1,815 s for the loop bench, 485 to 826 s for the glitch bench and 656 to 775 s for the spine bench, and the second cut's scalings moved them within the machine's spread of 5 to 15% from run to run. On an 8-core machine with nothing else running, the clean-clone runs of the warm restart's work printed 22.1 minutes and 165.1 CPU-minutes and then 19.3 minutes and 144.4 CPU-minutes for the same benches, with the warm restart's model, calibration and logic cases added. Their commits (5812cdc and 70db9e8) were lost with the checkout that held them, and the same work was committed again as b1277b2. The clean-clone run on 41e48e9, with the area, the pump's pass switches and the paced bias deck, printed 19.6 minutes and 147.8 CPU-minutes (124.4 CPU-minutes of ngspice). Shown by those CI runs.
 
 Warm restart: Icarus refused the table's unpacked arrays
 --------------------------------------------------------

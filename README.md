@@ -18,7 +18,7 @@ nowdroop-tracking-pll is the core clock generator of a many-core processor on AS
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/pll.toml` on a clean clone through `.ci/run` (commit 99791f3), unless its row names another run. Apart from the rows lock, model agreement, logic bench and holdover, each figure is also that of the clean-clone CI run on 5d1e62b to the digits printed, and the datasheet's tables quote that run. Block rows are from the schematic (ASAP7 BSIM-CMG models in ngspice 45, every net with its estimated wire load), model rows from the phase-domain model run in the same bench on the figures measured at that corner. The flow rows are from the routed layout of the controller with its extracted parasitics. No analog block is from an extracted layout. Jitter, phase noise and the spur are estimates.
+Every figure below comes from one `signoff run signoff/pll.toml` on a clean clone through `.ci/run` (commit 41e48e9). The datasheet's bench tables quote the clean-clone CI run on 5d1e62b, the first of the second cut, and name it. Block rows are from the schematic (ASAP7 BSIM-CMG models in ngspice 45, every net with its estimated wire load), model rows from the phase-domain model run in the same bench on the figures measured at that corner. The flow rows are from the routed layout of the controller with its extracted parasitics. No analog block is from an extracted layout. Jitter, phase noise and the spur are estimates.
 
 | row (limit) | tt | ss | ff | ss_wire2x | source |
 |---|---|---|---|---|---|
@@ -26,26 +26,26 @@ Every figure below comes from one `signoff run signoff/pll.toml` on a clean clon
 | range_high, highest band at the window's top (at least 4.5 GHz) | 8.67 | 6.86 | 10.11 | 6.85 | bench blocks, schematic |
 | band_overlap (at least 10%) | 99.2 | 99.1 | 99.4 | 99.0 | bench blocks, schematic |
 | bandwidth_low (at least 4 MHz) | 7.95 | 6.53 | 6.51 | 6.48 | bench blocks, model |
-| bandwidth_high (at most 16 MHz) | 11.99 | 10.72 | 12.11 | 10.73 | bench blocks, model |
+| bandwidth_high (at most 16 MHz) | 11.99 | 10.72 | 12.11 | 10.72 | bench blocks, model |
 | phase_margin (at least 50 deg) | 62.1 | 61.1 | 59.2 | 61.1 | bench blocks, model |
-| jitter, 10 kHz to 100 MHz at 4.0 GHz (at most 4 ps; stretch 3 ps) | 1.68 | 2.11 | 1.40 | 2.12 | bench blocks, model estimate |
+| jitter, 10 kHz to 100 MHz at 4.0 GHz (at most 4 ps; stretch 3 ps) | 1.65 | 2.08 | 1.37 | 2.09 | bench blocks, model estimate |
 | sensitivity_low, code 0 at 150 MHz (at most 0.5 %/%) | 0.20 | -0.01 | 0.29 | -0.01 | bench blocks, schematic |
 | sensitivity_high, code 15 at 150 MHz (at least 1.8 %/%) | 2.57 | 2.13 | 2.69 | 2.13 | bench blocks, schematic |
 | divider_headroom (at least 0%) | 114.4 | 112.6 | 133.7 | 112.9 | bench blocks, schematic |
 | holdover at ff and 105 C (at most 1%) | | | 0.55 | | bench blocks, model with the larger held leakage of the two hold paths, the guard timing and the hold gate's delay from the schematic |
 | cold_start (at most 10 us) | 3.43 | 3.69 | 3.43 | 3.69 | bench blocks, model |
 | power at 4.0 GHz (at most 20 mW, tt only) | 3.31 | | | | bench blocks, `pll` on transistors in lock for two reference cycles (the sum of the block supplies is 3.30) |
-| reference_spur, steady lock (stretch, at most -35 dBc) | -97.1 | -93.6 | -97.2 | -93.6 | bench blocks, schematic ripple in steady lock through the ring's K (estimate) |
-| lock_typical and lock_corners, settled error (at most 25 ps) | 13.4 | 16.1 | 9.0 | 16.1 | bench loop, settling run, schematic |
+| reference_spur, steady lock (stretch, at most -35 dBc) | -95.5 | -93.0 | -98.8 | -92.9 | bench blocks, schematic ripple in steady lock through the ring's K (estimate) |
+| lock_typical and lock_corners, settled error (at most 25 ps) | 13.6 | 16.3 | 9.2 | 16.3 | bench loop, settling run, schematic |
 | lock_start, start error (at least 200 ps) | 235.9 | 232.4 | 238.2 | 232.4 | bench loop, settling run, schematic |
-| model_agreement (at most 20%) | 2.4 | 2.0 | 2.7 | 2.0 | bench loop, settling run against the model |
+| model_agreement (at most 20%) | 2.4 | 2.0 | 2.8 | 2.0 | bench loop, settling run against the model |
 | logic_bench, failed checks (0) | 0 | | | | bench logic, RTL |
 | logic_reset, unknown outputs after reset (0) | 0 | | | | bench logic, RTL in Icarus |
 | pulse_width, shortest high or low time over three mismatch seeds (at least 40%) | 45.4 | 44.8 | 45.0 | 44.7 | bench glitch, schematic |
 | code_step, period change in 100 ns after a unit step or slew's fall (at most 1%) | 0.18 | 0.19 | 0.21 | 0.19 | bench glitch, schematic through the ring's K |
 | logic_routing, detailed router violations (0) | 0 | | | | bench flow, layout of the logic |
-| logic_setup_slow and logic_hold_slow, slack at the slow library corner with a 5% derate (at least 0 ps) | 325.9, 54.5 | | | | bench flow in the CI run on 5812cdc, layout of the logic with the warm restart's table, extracted parasitics |
-| logic_setup_fast and logic_hold_fast, slack at the fast library corner (at least 0 ps) | 546.9, 25.0 | | | | bench flow in the CI run on 5812cdc, layout of the logic with the warm restart's table, extracted parasitics |
+| logic_setup_slow and logic_hold_slow, slack at the slow library corner with a 5% derate (at least 0 ps) | 325.9, 54.5 | | | | bench flow, layout of the logic with the warm restart's table, extracted parasitics |
+| logic_setup_fast and logic_hold_fast, slack at the fast library corner (at least 0 ps) | 546.9, 25.0 | | | | bench flow, layout of the logic with the warm restart's table, extracted parasitics |
 | logic_constrained, unconstrained endpoints (0) | 0 | | | | bench flow, layout of the logic |
 | calibration, distance of the calibrated code from the best (at most 1 code) | 0 | 1 | 0 | 1 | bench spine, model with sens_cal (Verilator) on the schematic's spine, replica and ring |
 | cal_fail, cases where cal_fail must rise and did not, or that could not be formed (at most 0) | 0 | 0 | 0 | 0 | bench spine, model with sens_cal (Verilator) on the schematic's figures |
@@ -55,7 +55,7 @@ Every figure below comes from one `signoff run signoff/pll.toml` on a clean clon
 | fmax_gain_phase, gain at the calibrated pair over (0, 0) at 4.0 GHz (%) | 5.26 | 5.77 | 5.38 | 5.76 | bench spine, model |
 | tracking_share, that gain over the ideal gain (stretch, at least 90%) | 85.7 | 87.8 | 96.2 | 87.7 | bench spine, model |
 
-The run ended `SIGNOFF PASS pll`, with the spec check at 31 of 31 items and the faults check at 4 of 4. The clean-clone CI run on 5812cdc, which adds the warm restart, ended `SIGNOFF PASS pll` with every figure the same to the digits printed but the flow's slacks. Every binding row meets its limit at every corner. The stretch rows jitter (3 ps) and reference_spur are met at every corner, tracking_share (90%) only at ff, and fmax_gain (10%) at none, because a clock that follows the core path exactly would gain only 5.6 to 6.6% at 5% of supply noise. Both missed stretch rows are on `signoff/pending`. The [datasheet](doc/datasheet.rst) gives every row at every corner (Specification rows) and the figures behind them (Tuning, Lock, Calibration, Phase calibration, Noise, Power).
+The run ended `SIGNOFF PASS pll`, with the spec check at 31 of 31 items and the faults check at 4 of 4. Every binding row meets its limit at every corner. The stretch rows jitter (3 ps) and reference_spur are met at every corner, tracking_share (90%) only at ff, and fmax_gain (10%) at none, because a clock that follows the core path exactly would gain only 5.6 to 6.6% at 5% of supply noise. Both missed stretch rows are on `signoff/pending`, with the pump current's spread over mismatch (design review case M1). The [datasheet](doc/datasheet.rst) gives every row at every corner (Specification rows) and the figures behind them (Tuning, Lock, Calibration, Phase calibration, Noise, Power).
 
 The IP's area is an estimate from the schematic netlists, because no analog block is drawn (`make area` on f7d6e2f, datasheet, Area). `pll` comes to about 23,700 um2, 98.1% of it capacitors and 80% C1 alone, with C1, C2, Cmid and Cf priced as thin-oxide MOS capacitors and Cu as metal fingers. A thin-oxide C1 would leak microamperes onto the control node, so C1 and C2 must be metal capacitors, which brings `pll` near 29,000 um2. The routed controller takes a die of 1,369 um2 (`make flow` on b1277b2, layout).
 
@@ -135,7 +135,7 @@ CI runs `.ci/run`, which installs the system packages it needs, calls `make test
 
 | run | commit | result | wall time | CPU | ngspice CPU |
 |---|---|---|---|---|---|
-| clean-clone CI run of the warm restart's work (now b1277b2), on 8 cores with nothing else running | 5812cdc | `SIGNOFF PASS pll`, 933 unit tests, spec 31 of 31 in 1,227 s, faults 4 of 4 in 79 s | 22.1 min | 165.1 CPU-min | 141.4 CPU-min |
-| later clean-clone CI run of the same work (now b1277b2) | 70db9e8 | `SIGNOFF PASS pll`, 933 unit tests, spec 31 of 31 in 1,074 s, faults 4 of 4 in 56 s | 19.3 min | 144.4 CPU-min | not quoted |
+| clean-clone CI run, 8 cores with nothing else running | 41e48e9 | `SIGNOFF PASS pll`, 1,016 unit tests, spec 31 of 31 in 1,095 s, faults 4 of 4 in 58 s | 19.6 min | 147.8 CPU-min | 124.4 CPU-min |
+| clean-clone CI run, the same machine | cc862dc | `SIGNOFF FAIL pll`, the block bench stopped at ff (design failure note "CI run on cc862dc: the bias settling deck stopped at ff") | 20.0 min | 150.0 CPU-min | 124.5 CPU-min |
 
-The commits 5812cdc and 70db9e8 are of a checkout whose history was rewritten into the one commit b1277b2. The earlier runs, which printed more than 200 CPU-minutes, and the cuts that brought the CPU within its aim are in the design failures (CI: CPU over its aim of 200 CPU-minutes).
+The earlier runs, some of which printed more than 200 CPU-minutes, and the cuts that brought the CPU within its aim are in the design failures (CI: CPU over its aim of 200 CPU-minutes).
