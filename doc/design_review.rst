@@ -362,7 +362,7 @@ The programmable phase shift alongside the sensitivity (a 2-bit phase code that 
 Findings on the top level and CI's cost
 ---------------------------------------
 
-The top level, the held-current run, the calibration cases, the pump's noise deck and the CPU work were rerun on a clean clone of 4cdc0f3 and read as netlists, logs and waveforms. V2 and V3 concern the plan; the others were built as below.
+The top level, the held-current run, the calibration cases, the pump's noise deck and the CPU work were rerun on a clean clone of 4cdc0f3 and read as netlists, logs and waveforms. V2 and V3 concern the architecture; the others were built as below.
 
 .. list-table::
    :header-rows: 1
@@ -385,9 +385,9 @@ The top level, the held-current run, the calibration cases, the pump's noise dec
      - See J1 to J6.
    * - V3
      - One script for every block, the glitch cases and the spine cannot carry the locked figure names, because signoff takes BENCH.NAME only from the bench named BENCH.
-     - serious (plan)
+     - serious (architecture)
      - The four benches stay apart and their repeats are counted.
-     - The CPU of each bench a corner in the README (CI time), and the attempts in design failure note "CI: CPU over its aim of 200 CPU-minutes".
+     - The CPU of each bench a corner and the attempts, in design failure note "CI: CPU over its aim of 200 CPU-minutes".
    * - V4
      - A parameter written where a node belongs (``{vdd}``) made a new floating net with no error, which is how the pump's noise deck lost a code bit.
      - minor
@@ -412,7 +412,7 @@ The top level, the held-current run, the calibration cases, the pump's noise dec
 Findings on the second cut of jitter and power
 ----------------------------------------------
 
-The second cut scales the ring by M = 4, vco_bias by 1/D with D = 2, and the filter, pump and modulator to 1/a of their impedance level with a = 2. A review of the plan worked its scalings by hand before it was built. The figures below are from the clean-clone CI run on 5d1e62b (schematic, and model estimates for jitter) unless named otherwise.
+The second cut scales the ring by M = 4, vco_bias by 1/D with D = 2, and the filter, pump and modulator to 1/a of their impedance level with a = 2. A review of the architecture worked its scalings by hand before it was built. The figures below are from the clean-clone CI run on 5d1e62b (schematic, and model estimates for jitter) unless named otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -449,7 +449,7 @@ The second cut scales the ring by M = 4, vco_bias by 1/D with D = 2, and the fil
      - The PFD's output stage, the guard's ret NOR, pll's hold gate and the pump's switch drivers are doubled, and the guard bench loads the PFD and guard outputs with 1 fF for the doubled gates (f7cee44).
      - Reset pulse 56.5, 75.3, 45.8 and 75.3 ps at tt, ss, ff and ss_wire2x in the CI run on 5d1e62b (53.3, 71.0, 43.3 and 71.0 before), inside 40 to 80 ps. At ss, 0 C and 0.665 V the guard deck's operating point then failed (design failure note "Second cut: the guard deck's operating point at ss and 0 C").
    * - J6
-     - The plan took vco_bias's noise as flicker, while 4kT/gm at 2 mS alone gives about the whole measured part.
+     - The architecture took vco_bias's noise as flicker, while 4kT/gm at 2 mS alone gives about the whole measured part.
      - minor
      - Split at the 4.0 GHz lock point before choosing. The input's gm is 11.5 mS at tt, its white noise 4.06e-18 V^2/Hz referred to vctrl, and the flicker corner 426 kHz, below the loop's bandwidth of 8 to 12 MHz. The white part gives 0.807 of the 0.841 ps of vco_bias's jitter at tt and 0.664 of 0.677 ps at ff, so a longer input device, with less gm at the same current, would add noise. The input halved its width at the same length.
      - Block bench figures vco_bias_noise_white_v2hz, vco_bias_flicker_corner_hz and vco_bias_gm_ms at every corner; the split by the model with the flicker corner set to zero on the figures of the block bench by hand on 064f28f (estimate).
@@ -570,7 +570,7 @@ The sixth review read the documents against the second cut and the warm restart,
      - The README read as a record of the work: its CI time section and parts of its results narrated failed runs, attempts and mends, and a row of ``signoff/pending`` ran to a paragraph. A user looks there for what the IP is, what it meets and how to run it.
      - minor
      - The README is a user guide: the IP, its diagram, its results with their runs, its modes, its commands, its folders and CI time as one table. The history of runs and mends is in the design failures, the bench tables and methods are in the datasheet (Modes, Calibration, Tuning, Lock), and each row of ``signoff/pending`` gives its figure, run and reason in a few sentences.
-     - README of 136 lines against 285. Design failure notes "CI: CPU over its aim of 200 CPU-minutes", "CI: the ten cycles started twenty minutes in" and "Second cut: CI run on 5d1e62b, the settling run's pace and the logic bench's precharge".
+     - README of 141 lines against 285. Design failure notes "CI: CPU over its aim of 200 CPU-minutes", "CI: the ten cycles started twenty minutes in" and "Second cut: CI run on 5d1e62b, the settling run's pace and the logic bench's precharge".
    * - W6
      - No area figure existed, although 280 pF of C1 and 71 pF of phase filters and units dominate the PLL, and area was the reference paper's headline.
      - minor
