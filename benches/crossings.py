@@ -2,12 +2,10 @@
 """Corner crossings"""
 
 import argparse
-import datetime
 import json
 import math
 import re
 import shutil
-import subprocess
 import sys
 import time
 import tomllib
@@ -18,7 +16,7 @@ from pathlib import Path
 sys.path[:0] = [str(Path(__file__).resolve().parents[1]), str(Path(__file__).resolve().parent)]
 
 from pllbench import divider, model_rows, noise, pfd, pump, ring, sensitivity  # noqa: E402
-from pllbench.common import ROOT, Context, LineOutput, SimulationError, slew_cycles  # noqa: E402
+from pllbench.common import Context, LineOutput, SimulationError, run_identity, slew_cycles  # noqa: E402
 from nowdroop import cases  # noqa: E402
 from nowdroop.controller import constants  # noqa: E402
 from nowdroop.measure import MeasurementError, band_overlap_pct  # noqa: E402
@@ -486,19 +484,6 @@ def run_crossing(crossing, folder, blocks=None):
             divided.verdict = "not judged"
             divided.note = "the ring run gave no top frequency to judge the headroom against"
     return list(records.values())
-
-
-def run_identity():
-    """Commit and date of this run, for the record"""
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                                check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
-                               text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        commit, dirty = "unknown", ""
-    date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    return {"commit": commit, "tree": "with uncommitted changes" if dirty else "clean", "date": date}
 
 
 def toml_value(value):

@@ -5,15 +5,13 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
-import time
 import zlib
 from pathlib import Path
 
 sys.path[:0] = [str(Path(__file__).resolve().parents[1]), str(Path(__file__).resolve().parent)]
 
-from pllbench.common import Context, SimulationError  # noqa: E402
+from pllbench.common import Context, SimulationError, run_identity  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = "benches/moscap.py"
@@ -189,18 +187,6 @@ def library_overhead(pdk, flow_home, pitches):
           f"{len(largest)} drivers of {largest[-1][0]} to {largest[0][0]} fins", flush=True)
     return {"cells": [name for _, name in largest], "fins": [fins for fins, _ in largest],
             "ratio": [round(ratio, 3) for ratio in ratios]}
-
-
-def run_identity():
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                                check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        commit, dirty = "unknown", ""
-    return {"commit": commit, "tree": "with uncommitted changes" if dirty else "clean",
-            "date": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())}
 
 
 def number_list(values, scale):

@@ -26,6 +26,9 @@ PREFIX = "onoise_"
 SHOWN = 12
 NAMED_SHARE = 0.01
 
+# an excess below this share of the second cut's power is an even scaling
+EVEN_SHARE = 0.01
+
 # each device's role, by its path in the deck
 ROLES = (
     (r"^\w\.xbias\.", "bias block"),
@@ -134,13 +137,17 @@ def by_role(powers):
 
 def excess(first, second, scale=2.0):
     """Each name's power in the second cut beyond scale times the first, and its share of the whole excess,
-    largest first"""
+    largest first. Where the whole excess is within EVEN_SHARE of the second cut's power, the cuts scale
+    evenly and every share is None."""
     names = sorted(set(first) | set(second))
+    total = sum(second.values())
+    if not total > 0:
+        raise BreakdownError("the second cut has no noise power")
     extra = {name: second.get(name, 0.0) - scale * first.get(name, 0.0) for name in names}
     whole = sum(extra.values())
-    if whole == 0:
-        raise BreakdownError("the second cut's noise is exactly the scaled first's, so nothing is in excess")
-    return sorted(((name, value, value / whole) for name, value in extra.items()), key=lambda item: -item[1])
+    even = abs(whole) < EVEN_SHARE * total
+    return sorted(((name, value, None if even else value / whole) for name, value in extra.items()),
+                  key=lambda item: -item[1])
 
 
 # netlists
@@ -220,8 +227,8 @@ def table(title, first, second, shown=None):
     for name in sorted(shares, key=lambda key: -second.get(key, 0.0))[:shown]:
         low, high = first.get(name, 0.0), second.get(name, 0.0)
         ratio = f"{high / low:.2f}" if low > 0 else "new"
-        share = round(100 * shares[name], 1) + 0.0
-        print(f"{name:<34} {density(low):>14} {density(high):>15} {ratio:>7} {share:>15.1f}%", flush=True)
+        share = "-" if shares[name] is None else f"{round(100 * shares[name], 1) + 0.0:.1f}%"
+        print(f"{name:<34} {density(low):>14} {density(high):>15} {ratio:>7} {share:>16}", flush=True)
     return shares
 
 
@@ -238,6 +245,10 @@ def report(first, second):
               f"{density(one['total'])}, power ratio {two['total'] / one['total']:.2f}", flush=True)
         table("role", by_role(one["devices"]), by_role(two["devices"]))
         shares = table("device", one["devices"], two["devices"], SHOWN)
+        if any(share is None for share in shares.values()):
+            print(f"excess at {hz / 1e6:g} MHz: none, the second cut's power is within {100 * EVEN_SHARE:g}% of "
+                  "twice the first cut's", flush=True)
+            continue
         named = [f"{name} ({100 * share:.1f}%)" for name, share in shares.items() if share >= NAMED_SHARE]
         print(f"excess (the second cut's power less twice the first cut's, as an even scaling gives) at "
               f"{hz / 1e6:g} MHz: " + ", ".join(named), flush=True)

@@ -3,7 +3,6 @@
 
 import argparse
 import math
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -12,7 +11,7 @@ from pathlib import Path
 sys.path[:0] = [str(Path(__file__).resolve().parents[1]), str(Path(__file__).resolve().parent)]
 
 from pllbench import glitch, mismatch, ring, spur  # noqa: E402
-from pllbench.common import ROOT, Context, LineOutput, SimulationError  # noqa: E402
+from pllbench.common import Context, LineOutput, SimulationError, run_identity  # noqa: E402
 from nowdroop.measure import MeasurementError  # noqa: E402
 
 CORNERS = ("tt", "ss")
@@ -90,14 +89,8 @@ def spur_run(corner, seed, lock, folder):
 
 
 def commit():
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                              check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "an unknown commit"
-    return head + (" with uncommitted changes" if dirty else "")
+    identity = run_identity()
+    return identity["commit"] + (" with uncommitted changes" if identity["tree"] != "clean" else "")
 
 
 def main():

@@ -112,8 +112,13 @@ def test_excess_over_an_even_scaling():
     # the same with the larger excess given first
     found = pump_noise.excess({"b": 0.5, "a": 2.0}, {"b": 1.0, "a": 9.0})
     assert [name for name, _, _ in found] == ["a", "b"] and found[0][2] == pytest.approx(1.0)
+
+    # an even scaling, exactly or within the tolerance, has no excess to share out
+    for second in ({"a": 2.0, "b": 4.0}, {"a": 2.01, "b": 3.995}):
+        found = pump_noise.excess({"a": 1.0, "b": 2.0}, second)
+        assert all(share is None for _, _, share in found)
     with pytest.raises(BreakdownError):
-        pump_noise.excess({"a": 1.0}, {"a": 2.0})
+        pump_noise.excess({"a": 1.0}, {"a": 0.0})
 
 
 def test_roles_add_the_powers():
@@ -148,3 +153,11 @@ def test_table_rows_follow_the_second_cut(capsys):
     assert [row.split()[0] for row in rows[1:]] == ["b", "a"]
     assert rows[2].split() == ["a", "1.00", "2.00", "4.00", "100.0%"]
     assert rows[1].split()[-1] == "0.0%" and shares["a"] == pytest.approx(1.0)
+
+
+def test_table_of_an_even_scaling_shows_no_share(capsys):
+    shares = pump_noise.table("device", {"a": 1e-24, "b": 4e-24}, {"a": 2e-24, "b": 8e-24})
+    rows = capsys.readouterr().out.splitlines()
+    print("\n".join(rows))
+    assert rows[1].split() == ["b", "2.00", "2.83", "2.00", "-"]
+    assert all(share is None for share in shares.values())

@@ -505,6 +505,19 @@ def pacing(windows, period):
     ]
 
 
+
+def run_identity():
+    """Commit, tree state and date of this run, for the record of a run by hand"""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                                check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
+                               text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        commit, dirty = "unknown", ""
+    return {"commit": commit, "tree": "with uncommitted changes" if dirty else "clean",
+            "date": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())}
+
 # The OpenROAD flow buffers every output port of the synthesised controller with the platform's
 # smallest buffer, BUFx2 (the xp cells are on the ASAP7 dont-use list), so a bench drives each
 # switching control input through one, from the bench supply.
