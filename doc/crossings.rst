@@ -131,6 +131,8 @@ Every figure below is from the schematic (ASAP7 BSIM-CMG models in ngspice, ever
 
 The second cut (582b19e to 5d1e62b) scaled the ring by M = 4, vco_bias to half its current (D = 2), and the filter, pump and modulator to half their impedance level (a = 2). It also doubled the PFD's outputs, the guard's ret NOR and pll's hold gate. The divider and the clock switch are not part of it. Their rows are from the run on 762153e, whose netlists differ from those of 5d1e62b only in the comments beside the devices, so the divider's headroom is taken against the second cut's ring. That run repeats every pump and ring figure of the runs on 5d1e62b and f7cee44 to the digits recorded, so the vco_bias and model rows sit on the present pump and ring rows.
 
+The pump's pass switches went from 2 to 4 fins after every run recorded here (f7d6e2f). They carry no current, and holdover at ff and 105 C, the row that the pump's leakage sets, moved from 0.5467% in the clean-clone CI run on 99791f3 to 0.5464% in the one on 41e48e9, so the pump rows below were not run again.
+
 Of what the crossings run, f7cee44 changes the PFD bench alone. It loads the PFD's and the guard's outputs with 1 fF each for the doubled pump drivers, a heavier load than on 5d1e62b, and it adds a last attempt of the guard deck (see "The guard deck at ss_cold" below). The pfd row at ss_cold was therefore taken with the heavier load, and the rows at the other crossings with the lighter one. The ring gave the same 4.0 GHz point at ss_cold in every run (band 7 at 0.384 V). The record of the run on f7cee44 says "with uncommitted changes", because the results file that the run writes into was not yet committed and the venv link of its worktree was untracked.
 
 .. list-table:: Verdicts (schematic)

@@ -786,7 +786,7 @@ The spine bench (``make spine CORNER=...``) measures on transistors, at 0.95, 1.
 
 The calibration model runs on these figures at the bench's corner, with the supply at VDD (1 + 0.05 sin 2 pi 150 MHz t). The ring makes edge n at t_n with the period T0 (1 - 0.05 m sin(w t_n + phi)), where m and phi are the magnitude and phase of S(k), the loop holding the mean frequency. Each edge reaches the flops a spine delay later, taken at the supply halfway down the spine. A cycle fails when clock-to-q, the path and setup at the supply of its launch exceed the period at the flops, and fmax of a code is the highest frequency at which no cycle fails over eight noise periods. At each of 3.0, 4.0 and 4.5 GHz the core path is the replica's path at tap 7 and trim 32, scaled so that its fmax at code 0 is that frequency, and the best code is the one of highest fmax for it. sens_cal, built by Verilator, then runs from code 0 on the replica's sticky error through a two-flop synchroniser. A window errs when any cycle of one 20 ns repeat of the reference and the noise (5 reference cycles, 3 noise periods) errs at the window's code, tap and trim, and a cycle in which a plate crosses errs when either code errs. In the run on 5d1e62b the calibrated codes come within 0.30% of the best code's gain.
 
-The replica reaches the edge of error at both ends of the output range. Its shortest path with clock-to-q and setup is 194.0 ps at ss (210.7 ps at 0.95 of the supply), inside the 222 ps of 4.5 GHz under the noise, and its longest is 384.9 ps at ff, beyond the 333 ps of 3.0 GHz (hand runs of the replica bench on the final cell, schematic).
+The replica reaches the edge of error at both ends of the output range. Its shortest path with clock-to-q and setup is 194.0 ps at ss (210.7 ps at 0.95 of the supply), inside the 222 ps of 4.5 GHz under the noise, and its longest is 384.9 ps at ff, beyond the 333 ps of 3.0 GHz (hand runs of the replica bench on 19623b0, whose spine and replica are unchanged since, schematic).
 
 Phase calibration
 ~~~~~~~~~~~~~~~~~
@@ -1004,7 +1004,7 @@ These commits predate the guard's long-device delay cell, which moved no figure 
 Reference spur and static phase offset
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-In steady lock the block bench's spur deck places fb at the offset behind ref where the pump's net charge a cycle is within 0.012 fC, and that offset is the static phase offset. The reference spur is the control node's 250 MHz ripple through the ring's K, an estimate. ``make spur-mismatch`` (``benches/spur_mismatch.py``) runs the same deck at tt and ss with no offsets and with each of the glitch bench's three seeds, which give every device of the PFD, guard, bias, pump, filter, merged modulator and vco_bias its own threshold offset of 15 mV sigma. The lock point and K at 4.0 GHz come from the ring's lock fit with no offsets (band 2, 0.350 V and 4.44 /V at tt, band 7, 0.367 V and 3.96 /V at ss).
+In steady lock the block bench's spur deck places fb at the offset behind ref where the pump's net charge a cycle is within 0.012 fC, and that offset is the static phase offset. The reference spur is the control node's 250 MHz ripple through the ring's K, an estimate. ``make spur-mismatch`` (``benches/spur_mismatch.py``) runs the same deck at tt and ss with no offsets and with each of the glitch bench's three seeds, which give every device of the PFD, guard, bias, pump, filter, merged modulator and vco_bias its own threshold offset of 15 mV sigma. The merged modulator takes one draw a device for its fifteen units, so the units carry the same offsets. The lock point and K at 4.0 GHz come from the ring's lock fit with no offsets (band 2, 0.350 V and 4.44 /V at tt, band 7, 0.367 V and 3.96 /V at ss).
 
 .. list-table:: Reference spur and static phase offset at 4.0 GHz over mismatch (``make spur-mismatch`` by hand on f7d6e2f, schematic, the spur through K)
    :header-rows: 1

@@ -535,7 +535,7 @@ A review of tracking in lock, as in the 32 nm tracking PLL of the reference pape
 Findings on the documents, the area and the spur
 ------------------------------------------------
 
-The sixth review read the documents against the second cut and the warm restart, and found stale or unexplained figures, a README that had become a record of the work, no area figure, and a spur taken without mismatch. The two cases after the table were found while those findings were mended.
+The sixth review read the documents against the second cut and the warm restart, and found stale or unexplained figures, a README that had become a record of the work, no area figure, and a spur taken without mismatch. The cases A1 to C3 at the end of the table were found while those findings were mended.
 
 .. list-table::
    :header-rows: 1
@@ -591,3 +591,18 @@ The sixth review read the documents against the second cut and the warm restart,
      - serious
      - Not mended. The bandwidth and phase margin rows run with no device offsets, as signoff's corners do. A mend needs the bias and pump mirrors at a higher overdrive or a trim of the pump current against its reference, and is open on ``signoff/pending`` (``pump_mismatch``).
      - Operating-point runs by hand at tt with seeds 2 and 3 of the glitch bench on 94ec2b8 (schematic), and the model's bandwidth by hand at 75.8 and 124 uA (estimate).
+   * - C1
+     - The clean-clone CI run on cc862dc, the first with the pump's 4-fin pass switches, ended SIGNOFF FAIL: the block bench's bias settling deck stopped at ff 14 ps into the enable edge with "timestep too small", so no block row was measured at ff.
+     - serious
+     - The enable edge is paced at 20 ps from 100 ps before it to 400 ps after (design failure note "CI run on cc862dc: the bias settling deck stopped at ff").
+     - 80 runs by hand of the CI run's decks (paces of 20 and 50 ps, four windows, five corners, both switch widths), ``make blocks CORNER=ff`` on 640904b, and the clean-clone CI run on 41e48e9 (SIGNOFF PASS).
+   * - C2
+     - The crossings script's watched run dropped the divider bench's ``measures_may_fail``, so the rerun of the divider at the crossings stopped at its first deck.
+     - minor
+     - The wrapper passes every option on (design failure note "Crossings: the watched run dropped the divider bench's option").
+     - ``tests/test_crossings.py`` and the crossings run on 762153e.
+   * - C3
+     - With the cuts scaling evenly, the pump noise breakdown divided each device's excess by a rounding residue and named devices as the excess, and an exact even scaling would have stopped it.
+     - minor
+     - An excess below 1% of the second cut's power counts as an even scaling and is reported as none.
+     - ``tests/test_pump_noise.py`` and ``make pump-noise`` at tt on 06bbc82.

@@ -565,3 +565,13 @@ CI run on cc862dc: the bias settling deck stopped at ff
 -------------------------------------------------------
 
 The clean-clone CI run on cc862dc, the first with the pump's 4-fin pass switches, ended SIGNOFF FAIL. At ff the block bench's first pump deck, the bias's settling from its enable edge, stopped 14 ps into the edge with ngspice's "timestep too small" on stepb, the output of the first kit inverter that drives en, so the block bench gave no row at ff. The same deck ran through at tt, ss, ss_wire2x and ff at 105 C, and with the 2-fin switches at ff, but the step there is on a knife-edge: with the 2-fin switches it also stopped under gear integration and under paces of 100 ps. The deck took its 0.2 ns largest step through the 20 ps edge, and a 0.05 ns largest step ran through at four times the CPU. The enable edge is now paced at 20 ps from 100 ps before it to 400 ps after, as the spur and PFD decks pace their clock edges. Paces of 20 and 50 ps over four windows ran through at all five corners with both pass switches (80 runs by hand from the CI run's decks), and bias_settle_us moved by at most 0.02 ns. Every other bench of that run passed at every corner, and the faults check caught 4 of 4.
+
+Crossings: the watched run dropped the divider bench's option
+-------------------------------------------------------------
+
+The rerun of the divider and the clock switch at the corner crossings on the second cut stopped at its first divider deck. The crossings script wraps each ngspice run of a block bench to keep its log when the bench repeats a run, and the wrapper took only the deck's name, body and time-out, so the divider bench's ``measures_may_fail``, with which it judges a ratio that stops dividing, raised a TypeError. The wrapper now passes every option on, and a unit test checks that both a run with the option and one with a time-out reach ngspice as given. The rerun on 762153e then went through at every crossing. Shown by ``benches/crossings.py --blocks divider clock_switch`` before 762153e (stopped) and on 762153e (ran through), and by ``tests/test_crossings.py``.
+
+Pump noise breakdown: shares of an excess that had gone
+-------------------------------------------------------
+
+With the 4-fin pass switches the pump's noise is twice the first cut's in every group, so the whole excess over an even scaling is a rounding residue. ``benches/pump_noise.py`` still divided each device's excess by that residue and named devices with shares of -12 to +38% as the excess, and an exact even scaling would have stopped it. An excess below 1% of the second cut's power now counts as an even scaling, for which the tables print no share and the run says that there is no excess. Shown by ``make pump-noise`` at tt on f7d6e2f and on 06bbc82, and by ``tests/test_pump_noise.py``.
