@@ -135,7 +135,8 @@ CI runs `.ci/run`, which installs the system packages it needs, calls `make test
 
 | run | commit | result | wall time | CPU | ngspice CPU |
 |---|---|---|---|---|---|
-| clean-clone CI run, 8 cores with nothing else running | 41e48e9 | `SIGNOFF PASS pll`, 1,016 unit tests, spec 31 of 31 in 1,095 s, faults 4 of 4 in 58 s | 19.6 min | 147.8 CPU-min | 124.4 CPU-min |
+| clean-clone CI run, 8 cores with nothing else running | 494b82d | `SIGNOFF PASS pll`, 1,017 unit tests, spec 31 of 31 in 1,120 s, faults 4 of 4 in 55 s, every row's figure as on 41e48e9 | 19.9 min | 150.5 CPU-min | 127.6 CPU-min |
+| clean-clone CI run, the same machine | 41e48e9 | `SIGNOFF PASS pll`, 1,016 unit tests, spec 31 of 31 in 1,095 s, faults 4 of 4 in 58 s | 19.6 min | 147.8 CPU-min | 124.4 CPU-min |
 | clean-clone CI run, the same machine | cc862dc | `SIGNOFF FAIL pll`, the block bench stopped at ff (design failure note "CI run on cc862dc: the bias settling deck stopped at ff") | 20.0 min | 150.0 CPU-min | 124.5 CPU-min |
 
 The earlier runs, some of which printed more than 200 CPU-minutes, and the cuts that brought the CPU within its aim are in the design failures (CI: CPU over its aim of 200 CPU-minutes).
