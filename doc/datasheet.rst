@@ -44,7 +44,7 @@ Ports
 
 The analog blocks are joined in one subcircuit, ``pll`` in ``spice/pll.sp``, whose ports are listed below in their order, with buses as flat bit names (``icode0`` to ``icode2``, ``code0`` to ``code14``). The spine and the replica are separate subcircuits placed at the core, so ``out`` leaves ``pll`` for the spine's first stage. Every control input is driven from a controller output through the buffer that the flow places on it (``BUFx2_ASAP7_75t_R``).
 
-The pump has one hold input, which ``pll`` drives from a NOR gate and an inverter of its own, so that ``hold`` holds the pump while ``ref_guard`` is idle. Held from ``hold`` alone with the guard disarmed, the pump leaks 0.043 nA into vctrl at ff and 105 C, as it does when held at its own input. The gate adds 9.9 ps to the guard's hold there, which the holdover row includes (bench blocks in its holdover mode by hand on b8ff659, schematic).
+The pump has one hold input, which ``pll`` drives from a NOR gate and an inverter of its own, so that ``hold`` holds the pump while ``ref_guard`` is idle. At ff and 105 C, with vctrl swept from 0.20 to 0.50 V in each of the three up/dn states, the pump held from ``hold`` alone with the guard disarmed leaks at most 0.086 nA into vctrl, as it does when held at its own input. The gate adds 9.2 ps to the guard's hold there, which the holdover row includes (bench blocks at ff and 105 C in the clean-clone CI run on d11adf2, schematic).
 
 .. list-table:: Analog top (``pll``)
    :header-rows: 1

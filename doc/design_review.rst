@@ -297,7 +297,7 @@ Findings on the spine, replica, calibration and flow
      - No netlist joined the analog blocks, and the controller's pump hold reached no pump, so a loss of reference seen by the controller held nothing in the shipped circuit.
      - serious
      - ``spice/pll.sp`` joins every analog block in the subcircuit ``pll``, whose NOR gate and inverter OR the controller's ``hold`` with ``ref_guard``'s hold into the pump's one hold input. The ten reference cycles at every corner and the power run instantiate ``pll`` with every control input through ``BUFx2_ASAP7_75t_R``, the merged modulator standing for the fifteen units (said in the deck and the log).
-     - Bench blocks in its holdover mode at ff and 105 C: the pump held from ``hold`` alone with the guard disarmed leaks 0.043 nA into vctrl, as when held at its own input, and the holdover row takes the larger of the two currents and the gate's delay. Fault ``pump_dn_unheld`` fails both held paths. Bench loop (ten cycles on ``pll``) and bench blocks (power on ``pll``) at every corner. ``tests/test_analog_top.py``.
+     - Bench blocks in its holdover mode at ff and 105 C, clean-clone CI run on d11adf2: the pump held from ``hold`` alone with the guard disarmed leaks at most 0.086 nA into vctrl over 0.20 to 0.50 V, as when held at its own input, and the holdover row takes the larger of the two currents and the gate's delay. Fault ``pump_dn_unheld`` fails both held paths. Bench loop (ten cycles on ``pll``) and bench blocks (power on ``pll``) at every corner. ``tests/test_analog_top.py``.
    * - U4
      - At ss, 0 C, 0.665 V with passives +20% the jitter estimate was 4.40 ps against 4 ps, 3.49 ps of it from the pump, whose noise with up and dn both on was three times that of the other crossings.
      - serious
@@ -535,7 +535,7 @@ A review of tracking in lock, as in the 32 nm tracking PLL of the reference pape
 Findings on the documents, the area and the spur
 ------------------------------------------------
 
-The sixth review read the documents against the second cut and the warm restart, and found stale or unexplained figures, a README that had become a record of the work, no area figure, and a spur taken without mismatch. The cases A1 to C3 at the end of the table were found while those findings were mended.
+The sixth review read the documents against the second cut and the warm restart, and found stale or unexplained figures, a README that had become a record of the work, no area figure, and a spur taken without mismatch. The cases A1 to C3 at the end of the table were found while those findings were mended, and C4 later.
 
 .. list-table::
    :header-rows: 1
@@ -606,3 +606,8 @@ The sixth review read the documents against the second cut and the warm restart,
      - minor
      - An excess below 1% of the second cut's power counts as an even scaling and is reported as none.
      - ``tests/test_pump_noise.py`` and ``make pump-noise`` at tt on 06bbc82.
+   * - C4
+     - The datasheet's held pump leakage at ff and 105 C came from a run before later pump changes, half its present value.
+     - minor
+     - Restated from the block bench at that corner.
+     - Clean-clone CI run on d11adf2.
