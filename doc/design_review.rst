@@ -589,8 +589,8 @@ The sixth review read the documents against the second cut and the warm restart,
    * - M1
      - In the spur runs over mismatch, seed 2 gives the pump about 124 uA up and down at tt, 64% above the 75.8 uA with no offsets, from the bias's own offsets. The loop's bandwidth grows with the pump current, and the model on the typical plant at 4.0 GHz gives 17.9 MHz at 124 uA against 10.3 MHz at 75.8 uA, above the 16 MHz of bandwidth_high.
      - serious
-     - Not mended. The bandwidth and phase margin rows run with no device offsets, as signoff's corners do. A mend needs the bias and pump mirrors at a higher overdrive or a trim of the pump current against its reference, and is open on ``signoff/pending`` (``pump_mismatch``).
-     - Operating-point runs by hand at tt with seeds 2 and 3 of the glitch bench on 94ec2b8 (schematic), and the model's bandwidth by hand at 75.8 and 124 uA (estimate).
+     - Not mended. The bandwidth and phase margin rows run with no device offsets, as signoff's corners do. A mend needs the bias and pump mirrors at a higher overdrive or a trim of the pump current against its reference, and is open on ``signoff/pending`` (``pump_mismatch``). The specification's rows bandwidth_low_mismatch, bandwidth_high_mismatch, phase_margin_mismatch and holdover_mismatch now hold this case over 30 fixed seeds; they are not built yet and stand open on ``signoff/pending``.
+     - Operating-point runs by hand at tt with seeds 2 and 3 of the glitch bench on 94ec2b8 (schematic), and the model's bandwidth by hand at 75.8 and 124 uA (estimate). The spec check's four rows over mismatch, which failed as not built (no figure printed) in the clean-clone CI run on f0e6501.
    * - C1
      - The clean-clone CI run on cc862dc, the first with the pump's 4-fin pass switches, ended SIGNOFF FAIL: the block bench's bias settling deck stopped at ff 14 ps into the enable edge with "timestep too small", so no block row was measured at ff.
      - serious

@@ -566,6 +566,11 @@ CI run on cc862dc: the bias settling deck stopped at ff
 
 The clean-clone CI run on cc862dc, the first with the pump's 4-fin pass switches, ended SIGNOFF FAIL. At ff the block bench's first pump deck, the bias's settling from its enable edge, stopped 14 ps into the edge with ngspice's "timestep too small" on stepb, the output of the first kit inverter that drives en, so the block bench gave no row at ff. The same deck ran through at tt, ss, ss_wire2x and ff at 105 C, and with the 2-fin switches at ff, but the step there is on a knife-edge: with the 2-fin switches it also stopped under gear integration and under paces of 100 ps. The deck took its 0.2 ns largest step through the 20 ps edge, and a 0.05 ns largest step ran through at four times the CPU. The enable edge is now paced at 20 ps from 100 ps before it to 400 ps after, as the spur and PFD decks pace their clock edges. Paces of 20 and 50 ps over four windows ran through at all five corners with both pass switches (80 runs by hand from the CI run's decks), and bias_settle_us moved by at most 0.02 ns. Every other bench of that run passed at every corner, and the faults check caught 4 of 4.
 
+CI run on e7f7e8a: the lock check failed on the limits
+------------------------------------------------------
+
+The CI run on e7f7e8a ended SIGNOFF FAIL on the lock check alone: the locked limits had gained four rows over mismatch (bandwidth_low_mismatch, bandwidth_high_mismatch, phase_margin_mismatch and holdover_mismatch), and the project's copy still lacked them. Every bench had passed, spec 31 of 31 and faults 4 of 4. The locked file is now copied in unchanged. No bench prints the four rows' figures yet, so each stands on ``signoff/pending`` as not built, and the clean-clone CI run on f0e6501 ended SIGNOFF OPEN with the lock check at 2 of 2 and spec at 31 of 35.
+
 Crossings: the watched run dropped the divider bench's option
 -------------------------------------------------------------
 

@@ -55,7 +55,7 @@ Every figure below comes from one `signoff run signoff/pll.toml` on a clean clon
 | fmax_gain_phase, gain at the calibrated pair over (0, 0) at 4.0 GHz (%) | 5.26 | 5.77 | 5.38 | 5.76 | bench spine, model |
 | tracking_share, that gain over the ideal gain (stretch, at least 90%) | 85.7 | 87.8 | 96.2 | 87.7 | bench spine, model |
 
-The run ended `SIGNOFF PASS pll`, with the spec check at 31 of 31 items and the faults check at 4 of 4. Every binding row meets its limit at every corner. The stretch rows jitter (3 ps) and reference_spur are met at every corner, tracking_share (90%) only at ff, and fmax_gain (10%) at none, because a clock that follows the core path exactly would gain only 5.6 to 6.6% at 5% of supply noise. Both missed stretch rows are on `signoff/pending`, with the pump current's spread over mismatch (design review case M1). The specification has since gained four rows over its 15 mV threshold mismatch, on 30 fixed seeds: bandwidth_low_mismatch, bandwidth_high_mismatch, phase_margin_mismatch and holdover_mismatch. They are not built yet (bias and pump have no matching, trims or gain calibration, and no bench prints their figures), so each fails in every run and stands on `signoff/pending`, and a run ends `SIGNOFF OPEN pll`, which is not signed off (the clean-clone CI run on f0e6501: spec 31 of 35, faults 4 of 4). The [datasheet](doc/datasheet.rst) gives every row at every corner (Specification rows) and the figures behind them (Tuning, Lock, Calibration, Phase calibration, Noise, Power).
+The run ended `SIGNOFF PASS pll`, with the spec check at 31 of 31 items and the faults check at 4 of 4. Every binding row meets its limit at every corner. The stretch rows jitter (3 ps) and reference_spur are met at every corner, tracking_share (90%) only at ff, and fmax_gain (10%) at none, because a clock that follows the core path exactly would gain only 5.6 to 6.6% at 5% of supply noise. Both missed stretch rows are on `signoff/pending`, with the pump current's spread over mismatch (design review case M1). Four rows of the specification hold the loop over its 15 mV threshold mismatch, on 30 fixed seeds: bandwidth_low_mismatch, bandwidth_high_mismatch, phase_margin_mismatch and holdover_mismatch. They are not built yet (bias and pump have no matching, trims or gain calibration, and no bench prints their figures), so each fails in every run and stands on `signoff/pending`, and a run ends `SIGNOFF OPEN pll`, which is not signed off (the clean-clone CI run on f0e6501: spec 31 of 35, faults 4 of 4). The [datasheet](doc/datasheet.rst) gives every row at every corner (Specification rows) and the figures behind them (Tuning, Lock, Calibration, Phase calibration, Noise, Power).
 
 The IP's area is an estimate from the schematic netlists, because no analog block is drawn (`make area` on f7d6e2f, datasheet, Area). `pll` comes to about 23,700 um2, 98.1% of it capacitors and 80% C1 alone, with C1, C2, Cmid and Cf priced as thin-oxide MOS capacitors and Cu as metal fingers. A thin-oxide C1 would leak microamperes onto the control node, so C1 and C2 must be metal capacitors, which brings `pll` near 29,000 um2. The routed controller takes a die of 1,369 um2 (`make flow` on b1277b2, layout).
 
